@@ -1,0 +1,80 @@
+"""The process kits RACER knows, where their files lie, and the few device facts the hand analysis uses.
+
+Device facts are the kit's documented figures (cmim) or first-order estimates of the hv MOS that
+the benches then measure; each is named here once.
+"""
+import os
+from pathlib import Path
+
+from .errors import RacerInputError
+
+KNOWN_KITS = ("ihp-sg13g2",)
+DEFAULT_KIT = "ihp-sg13g2"
+
+# Facts per kit. Lengths in metres, capacitances in farads.
+FACTS = {
+    "ihp-sg13g2": {
+        "supply_v": 3.3,
+        "grid": 5e-9,
+        # cap_cmim: C = ca * W * L + cp * 2 (W + L); kit limits on W and area.
+        "cmim_ca": 1.5e-3,            # F/m^2  (1.5 fF/um^2)
+        "cmim_cp": 4e-11,             # F/m    (0.04 fF/um)
+        "cmim_w_min": 1.14e-6,
+        "cmim_area_min": 1.3e-12,
+        "cmim_area_max": 5625e-12,
+        # sg13_hv MOS (thick oxide, 3.3 V): kit's size limits and first-order estimates for hand analysis.
+        "hv_nmos_l_min": 0.45e-6,
+        "hv_pmos_l_min": 0.40e-6,
+        "hv_w_min": 0.30e-6,
+        "hv_w_max": 10e-6,
+        "hv_cox": 4.6e-3,             # F/m^2, estimate for ~7.5 nm gate oxide
+        "hv_nmos_kp": 110e-6,         # A/V^2 (mu_n Cox), estimate
+        "hv_pmos_kp": 40e-6,          # A/V^2 (mu_p Cox), estimate
+        "hv_vth_n": 0.75,             # V, estimate incl. body effect at mid-supply
+        "hv_vth_p": 0.75,
+        "hv_cov_per_w": 0.35e-9,      # F/m gate-drain overlap+fringe, estimate
+    },
+}
+
+
+def check_kit(name):
+    if name not in KNOWN_KITS:
+        raise RacerInputError(f"unknown kit '{name}' (known: {', '.join(KNOWN_KITS)})")
+    return FACTS[name]
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir(name=DEFAULT_KIT):
+    check_kit(name)
+    d = pdk_root() / name
+    if not d.is_dir():
+        raise RacerInputError(f"kit '{name}' not found under PDK_ROOT={pdk_root()}")
+    return d
+
+
+def klayout_tech(name=DEFAULT_KIT):
+    return kit_dir(name) / "libs.tech" / "klayout" / "tech"
+
+
+def ngspice_models(name=DEFAULT_KIT):
+    return kit_dir(name) / "libs.tech" / "ngspice" / "models"
+
+
+def ngspice_osdi(name=DEFAULT_KIT):
+    return kit_dir(name) / "libs.tech" / "ngspice" / "osdi"
+
+
+def xschemrc(name=DEFAULT_KIT):
+    return kit_dir(name) / "libs.tech" / "xschem" / "xschemrc"
+
+
+def tool_env(name=DEFAULT_KIT):
+    """Environment for the kit's tools: PDK must name this kit (the machine sets sky130A)."""
+    env = dict(os.environ)
+    env["PDK"] = name
+    env["PDK_ROOT"] = str(pdk_root())
+    env.setdefault("OMP_NUM_THREADS", "1")
+    return env

@@ -1,0 +1,1 @@
+"""klayout.db layout of racer_core from our own primitives."""

@@ -1,0 +1,53 @@
+"""racer size: first sizing of the readout."""
+import json
+from pathlib import Path
+
+from . import kit as kitmod
+from . import sizing
+from .errors import RacerInputError
+from .units import parse_si
+
+
+def add_arguments(p):
+    p.add_argument("--cs", required=True, help="sense capacitor C_S, e.g. 100f")
+    p.add_argument("--cr", required=True, help="reference capacitor C_R, e.g. 103f")
+    p.add_argument("--cp", required=True, help="parasitic capacitance at V_x, e.g. 1p")
+    p.add_argument("--vref", required=True, help="reference voltage V_ref (the DAC spans V_cm +- V_ref)")
+    p.add_argument("--bits", required=True, help="DAC and SAR bits, 1..20")
+    p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
+    p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
+    p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into")
+
+
+def parse_bits(text):
+    try:
+        return int(str(text), 10)
+    except ValueError:
+        raise RacerInputError(f"--bits must be an integer in 1..20, got '{text}'") from None
+
+
+def sizes_from_args(args):
+    kitmod.check_kit(args.pdk)
+    return sizing.size(parse_si(args.cs, "--cs", "F"), parse_si(args.cr, "--cr", "F"),
+                       parse_si(args.cp, "--cp", "F"), parse_si(args.vref, "--vref", "V"),
+                       parse_bits(args.bits), kit=args.pdk)
+
+
+def write_outputs(s, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sizes.json").write_text(sizing.to_json(s) + "\n")
+    (out / "sizes.tcl").write_text(sizing.to_tcl(s))
+    (out / "hand_analysis.md").write_text(sizing.hand_analysis(s))
+    return out
+
+
+def run(args):
+    s = sizes_from_args(args)
+    if args.out:
+        write_outputs(s, args.out)
+    if args.json:
+        print(json.dumps(sizing.summary(s), sort_keys=True))
+    else:
+        print(sizing.text_report(s), end="")
+    return 0

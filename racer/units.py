@@ -1,0 +1,42 @@
+"""SI value parsing and printing for the command line and the reports."""
+import math
+import re
+
+from .errors import RacerInputError
+
+_PREFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6,
+           "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+_RX = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(meg|[afpnuµmkg]?)\s*([a-zA-Z]*)\s*$")
+
+
+def parse_si(text, name="value", unit=""):
+    """'100f', '1p', '1.65', '2.2e-13', '100fF', '1.65V' -> float. Raises RacerInputError."""
+    if isinstance(text, (int, float)):
+        value = float(text)
+    else:
+        m = _RX.match(str(text).lower() if str(text)[-3:].lower() == "meg" else str(text))
+        if not m:
+            raise RacerInputError(f"{name}: cannot parse '{text}' as a number (examples: 100f, 1.65, 2e-13)")
+        num, prefix, suffix = m.groups()
+        if prefix.lower() == "meg":
+            prefix = "meg"
+        elif prefix == "M":
+            prefix = "m"
+        if suffix and suffix.upper() != unit.upper():
+            raise RacerInputError(f"{name}: unexpected unit '{suffix}' in '{text}' (expected {unit or 'none'})")
+        value = float(num) * _PREFIX[prefix.lower() if prefix != "µ" else "µ"]
+    if not math.isfinite(value):
+        raise RacerInputError(f"{name}: '{text}' is not a finite number")
+    return value
+
+
+def fmt_si(value, unit="", digits=4):
+    """1.03e-13 -> '103 fF'."""
+    if value is None:
+        return "-"
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g} {unit}".strip()
+    exp = int(math.floor(math.log10(abs(value)) / 3) * 3)
+    exp = max(-18, min(9, exp))
+    names = {-18: "a", -15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G"}
+    return f"{value / 10 ** exp:.{digits}g} {names[exp]}{unit}".strip()

@@ -1,0 +1,74 @@
+# racer_core: the cell and the road it travels
+
+This page is the contract between RACER's parts: the sizing output, the schematic, the layout
+generator, the checks and the benches. Change it only with a written reason here.
+
+## One source of sizes
+
+`racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 --out build/racer_core` writes
+
+- `build/racer_core/sizes.json`: the whole sizing in SI units (`racer.sizing.size()`); device sizes
+  under `devices`: `unit_cs`, `unit_cr`, `unit_cc`, `unit_dummy` (cmim `w`, `l`, count `n`),
+  `s3`, `s12` (transmission gates `wn`, `wp`, `ln`, `lp`), `inv` (control inverters), and under
+  `bench.c_p` the cmim that stands for C_P in the benches;
+- `build/racer_core/sizes.tcl`: the same device sizes as `::racer(<device>_<key>)` for xschem;
+- `build/racer_core/hand_analysis.md`.
+
+Nobody types a size: the schematic reads `sizes.tcl`, the layout generator and the benches read
+`sizes.json` (`racer.sizing` is the only writer).
+
+## Cell racer_core: pins (this order in every .subckt)
+
+| pin | role |
+|---|---|
+| VX | top node V_x: the Metal5 (MINUS) side of every cmim of C_S, C_R and C_C |
+| VDAC | C_C's switched plate (TopMetal1); the bench drives it with the ideal DAC source |
+| VFB | the far side of S3; a later issue ties it to the preamp output, the bench drives it |
+| PR, PS | the switched plates (TopMetal1, PLUS) of C_R and C_S; test pins, left open in the readout |
+| VREFP, VCM, VREFN | V_cm + V_ref, V_cm, V_cm - V_ref |
+| S1P, S1M, S1N | S1 (C_R's plate, net PR) to VREFP, VCM, VREFN; digital, active high |
+| S2P, S2M, S2N | S2 (C_S's plate, net PS) to VREFP, VCM, VREFN; digital, active high |
+| S3 | S3 closed (VX to VFB) when high |
+| VDD, VSS | 3.3 V supply and ground; VSS is the substrate |
+
+Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS`
+
+## Devices (only sg13_hv_nmos, sg13_hv_pmos, cap_cmim, and the ptap1 the kit's LVS extracts)
+
+- C_S: `unit_cs.n` cmim units, PLUS = PS, MINUS = VX. C_R: `unit_cr.n` units, PLUS = PR, MINUS = VX.
+- C_C: `unit_cc.n` units of the C_S unit, PLUS = VDAC, MINUS = VX.
+- Dummies: cmim units of `unit_dummy` size around the active array, PLUS (TopMetal1) = VCM,
+  MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x.
+- Six transmission gates (S1, S2 positions) and S3: nmos (`s12` / `s3` wn, ln; gate = control,
+  bulk VSS) in parallel with pmos (wp, lp; gate = inverted control, bulk VDD).
+- Seven control inverters (`inv`), one per control pin, making the inverted control.
+- ptap1: the substrate ties (guard ring) between VSS and the substrate.
+
+## Layout conventions
+
+- Switched plates of C_S, C_R and C_C are cmim top plates (TopMetal1); V_x is the Metal5 side.
+- C_S and C_R: 2x2 units each, interleaved in two rows (S R R S / R S S R), C_R units scaled in
+  area about the same centres; C_C units in rows above and below, half each; a ring of dummy
+  units around; a p+ substrate guard ring (Activ + pSD + Cont + Metal1, VSS) closed around the
+  array. Switches and inverters sit outside the ring.
+- Labels on `<layer>/25` (KLayout LVS) and pins on `<layer>/2`, one per pin of the table above.
+
+## Build folder
+
+Everything generated goes under `build/` (ignored): `build/racer_core/` for the default
+example; `layout/racer_core.gds` and fault variants `layout/racer_core_<fault>.gds`;
+`netlist/racer_core_lvs.spice` (LVS reference) and `netlist/racer_core.spice` (simulation subckt);
+`drc/<gds-stem>/`, `lvs/<gds-stem>/`, `pex/`, `sim/<bench>_<corner>_<view>[_<sample>]/`,
+`results/*.json`. One run folder per tool run: parallel runs never share one.
+
+## Results
+
+Each check writes `build/racer_core/results/<name>.json`: a list of records
+`{"row": id, "corner": name or "-", "view": "schematic" | "extracted" | "layout", "value": number,
+"unit": text, "used": {conditions and limits the run used}, "detail": {...}}`.
+`racer spec` reads them all, holds each against `spec/racer_core.yaml` and prints
+row, corner, view, value, limit, verdict, then the unmet list.
+
+## Exit codes
+
+0 pass, 1 a check failed, 2 bad input (one line on stderr, never a traceback).
