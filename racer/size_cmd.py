@@ -9,11 +9,13 @@ from .units import parse_si
 
 
 def add_arguments(p):
-    p.add_argument("--cs", required=True, help="sense capacitor C_S, e.g. 100f")
-    p.add_argument("--cr", required=True, help="reference capacitor C_R, e.g. 103f")
-    p.add_argument("--cp", required=True, help="parasitic capacitance at V_x, e.g. 1p")
-    p.add_argument("--vref", required=True, help="reference voltage V_ref (the DAC spans V_cm +- V_ref)")
-    p.add_argument("--bits", required=True, help="DAC and SAR bits, 1..20")
+    p.add_argument("--cs", help="sense capacitor C_S, e.g. 100f")
+    p.add_argument("--cr", help="reference capacitor C_R, e.g. 103f")
+    p.add_argument("--cp", help="parasitic capacitance at V_x, e.g. 1p")
+    p.add_argument("--vref", help="reference voltage V_ref (the DAC spans V_cm +- V_ref)")
+    p.add_argument("--bits", help="DAC and SAR bits, 1..20")
+    p.add_argument("--example", action="store_true",
+                   help="take the five inputs from the spec's default example (spec/racer_core.yaml)")
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
     p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
     p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into")
@@ -26,8 +28,20 @@ def parse_bits(text):
         raise RacerInputError(f"--bits must be an integer in 1..20, got '{text}'") from None
 
 
+_INPUTS = (("cs", "c_s"), ("cr", "c_r"), ("cp", "c_p"), ("vref", "v_ref"), ("bits", "bits"))
+
+
 def sizes_from_args(args):
     kitmod.check_kit(args.pdk)
+    if args.example:
+        from . import spec as specmod
+        ex = specmod.load()["example"]
+        for opt, key in _INPUTS:
+            if getattr(args, opt) is None:
+                setattr(args, opt, str(ex[key]))
+    missing = [f"--{opt}" for opt, _ in _INPUTS if getattr(args, opt) is None]
+    if missing:
+        raise RacerInputError(f"missing {', '.join(missing)} (or give --example)")
     return sizing.size(parse_si(args.cs, "--cs", "F"), parse_si(args.cr, "--cr", "F"),
                        parse_si(args.cp, "--cp", "F"), parse_si(args.vref, "--vref", "V"),
                        parse_bits(args.bits), kit=args.pdk)

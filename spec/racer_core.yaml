@@ -3,7 +3,13 @@
 # against ../shared/brief/racer_brief.yaml.
 cell: racer_core
 brief: racer-1
-kit: ihp-sg13g2
+released: false       # from the first release on, an unmet binding row fails CI
+process:
+  kit: ihp-sg13g2
+  mos: [sg13_hv_nmos, sg13_hv_pmos]
+  capacitor: cap_cmim
+  supply_v: 3.3
+ci_minutes_max: 60
 
 # The default example: the paper's 3 % case (Table II, C_large).
 example: {c_s: 100e-15, c_r: 103e-15, c_p: 1e-12, v_ref: 1.65, bits: 12}
@@ -76,14 +82,16 @@ rows:
     views: [schematic, extracted]
     corners: all
     measured_by: racer sim
+    reason: "one LSB is the converter's quantum: a systematic error of one LSB in the cell alone would spend the whole calibrated-residual budget (brief: < 1 LSB)."
   - id: delta
     kind: check
     name: delta, V_x step per DAC volt (eq. 4)
-    limit: {min: 0.125, max: 0.155}
+    limit: {min: 0.128, max: 0.150}
     unit: ratio
     views: [schematic, extracted]
     corners: all
     measured_by: racer sim
+    reason: "sizing gives delta = C_C / C_total = 0.1426 without wiring; hand estimate of the extra V_x parasitics (S3 junctions ~2 fF, Metal5 plate to substrate ~15 fF, wiring ~10 fF) is under 3 % of C_total; the comparator resolution (eq. 3) is sized with 10 % margin, so delta may fall 10 % (0.128); nothing can raise it above the ideal but a smaller C_P than stated, 5 % allowed (0.150)."
   - id: delta_error
     kind: check
     name: delta against eq. (4) with the AC-measured caps, relative
@@ -92,6 +100,7 @@ rows:
     views: [schematic, extracted]
     corners: all
     measured_by: racer sim
+    reason: "eq. (4) is exact for linear caps; the junction caps on V_x (~2 fF of 1400 fF) move by well under 1 % of C_total over the 0.1 V DAC step, so the transient delta and the AC caps agree within 1 %."
   - id: s3_injection
     kind: check
     name: V_x step when S3 opens and no plate moves
@@ -100,6 +109,7 @@ rows:
     views: [schematic, extracted]
     corners: all
     measured_by: racer sim
+    reason: "hand analysis (racer size, eq. 5) gives 1.26 mV for S3's nmos alone on C_total; the transmission gate must do no worse than its nmos alone (1.26 mV, limit 1.5 mV), and the calibration range -Q_S3/C_C stays below 11 mV of the DAC's 1.65 V."
   - id: s3_injection_c
     kind: stretch
     name: S3 injection as the capacitance difference it would read as
@@ -115,6 +125,7 @@ rows:
     views: [schematic]
     corners: [tt]
     measured_by: racer sim --mc
+    reason: "the calibration subtracts S3's injection per die; what is left is systematic and must stay within half the eq. (1) budget (0.5 LSB)."
   - id: mc_error_sigma
     kind: check
     name: Monte Carlo sigma of reading error
@@ -123,6 +134,7 @@ rows:
     views: [schematic]
     corners: [tt]
     measured_by: racer sim --mc
+    reason: "per-die spread of what calibration leaves: hand estimate of S3 injection mismatch ~11 uV at V_x, /delta = 77 uV = 0.1 LSB; limit half an LSB."
   - id: mc_dc_sigma
     kind: stretch
     name: Monte Carlo sigma of the true C_R - C_S (cmim mismatch)
@@ -137,6 +149,7 @@ rows:
     unit: count
     views: [layout]
     measured_by: racer drc
+    reason: "the kit's full deck: zero errors (brief ci.drc)."
   - id: drc_own
     kind: check
     name: RACER layout-rule violations (guard ring, centroid, neighbours, Vmim)
@@ -144,6 +157,7 @@ rows:
     unit: count
     views: [layout]
     measured_by: racer drc
+    reason: "RACER's own layout rules: zero violations."
   - id: lvs
     kind: check
     name: LVS against the xschem netlist (all circuits match, no port error)
@@ -151,6 +165,7 @@ rows:
     unit: pass
     views: [layout]
     measured_by: racer lvs
+    reason: "match with pins and device sizes, no property errors (brief ci.lvs)."
   - id: pex
     kind: check
     name: extracted netlist loads and simulates in ngspice
@@ -158,3 +173,15 @@ rows:
     unit: pass
     views: [extracted]
     measured_by: racer pex
+    reason: "the brief's figures are held after extraction: the extracted netlist must simulate."
+
+# The brief's planted faults (and the issue's): the check that must fail, and the test that plants it.
+planted_faults:
+  spacing_cut: {check: drc_kit, test: tests/test_faults.py::test_spacing_cut}
+  short_between_top_plates_of_c_s_and_c_r: {check: lvs, test: tests/test_faults.py::test_top_plate_short}
+  net_shorted_in_layout: {check: lvs, test: tests/test_faults.py::test_top_plate_short}
+  net_opened_in_layout: {check: lvs, test: tests/test_faults.py::test_net_open}
+  key_device_mis_sized: {check: lvs, test: tests/test_faults.py::test_s3_wide_layout}
+  s3_four_times_wider_with_calibration_off: {check: eq1_error, test: tests/test_faults.py::test_s3_wide_nocal}
+  c_c_halved: {check: eq1_error, test: tests/test_faults.py::test_c_c_halved}
+  dac_read_with_wrong_sign: {check: eq1_error, test: tests/test_faults.py::test_dac_sign}

@@ -1,0 +1,211 @@
+"""The project's spec held against the user's brief, and every spec gate at its edges."""
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from racer import paths
+from racer import spec as specmod
+from racer.errors import RacerInputError
+
+BRIEF = paths.ROOT.parent / "shared" / "brief" / "racer_brief.yaml"
+
+
+@pytest.fixture(scope="module")
+def brief():
+    assert BRIEF.is_file(), f"the brief must lie beside the project: {BRIEF}"
+    return specmod.read_yaml(BRIEF)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specmod.load()
+
+
+def test_every_brief_row_is_a_binding_row(brief, spec):
+    for b in brief["binding_rows"]:
+        r = specmod.row(spec, b["id"])
+        assert r["kind"] == "binding", b["id"]
+        assert r.get("brief") == b["figure"], f"{b['id']}: the brief's figure must stand beside the row"
+        if "conditions" in b:
+            assert r.get("conditions") == b["conditions"], b["id"]
+
+
+def test_limits_equal_the_brief_or_revised_once_by_at_most_2x(brief, spec):
+    for b in brief["binding_rows"]:
+        r = specmod.row(spec, b["id"])
+        blim = {k: v for k, v in (b.get("limit") or {}).items() if k != "unit"}
+        if "unit" in (b.get("limit") or {}):
+            assert r["unit"] == b["limit"]["unit"], b["id"]
+        rev = r.get("revised")
+        for k, v in blim.items():
+            if rev is None:
+                assert float(r["limit"][k]) == float(v), f"{b['id']}.{k}: differs from the brief without a revision"
+            else:
+                assert rev.get("reason"), f"{b['id']}: a revision needs its written reason"
+                assert float(rev["brief"][k]) == float(v), f"{b['id']}: revision must quote the brief's figure"
+                ratio = float(r["limit"][k]) / float(v) if float(v) else 1.0
+                assert 0.5 <= ratio <= 2.0, f"{b['id']}.{k}: revised by more than a factor of 2"
+    # a revision, where there is one, is a single step (no history of revisions)
+    for r in spec["rows"]:
+        assert not isinstance(r.get("revised"), list), r["id"]
+
+
+def test_process_matches_the_brief(brief, spec):
+    assert spec["process"] == brief["process"]
+    assert spec["ci_minutes_max"] == brief["ci"]["minutes_max"]
+
+
+def test_every_planted_fault_of_the_brief_has_a_test_that_exists(brief, spec):
+    pf = spec["planted_faults"]
+    for name in brief["planted_faults"]:
+        assert name in pf, f"planted fault {name} is not in the spec"
+    for name, f in pf.items():
+        specmod.row(spec, f["check"])                       # the check it must fail is a spec row
+        path, func = f["test"].split("::")
+        text = (paths.ROOT / path).read_text()
+        assert re.search(rf"^def {func}\(", text, re.M), f"{name}: {f['test']} does not exist"
+
+
+def test_corners_combine_tokens_defined_once(spec):
+    assert len(spec["corners"]) >= 3                       # typical and two extremes (brief ci.corners)
+    assert "tt" in spec["corners"]
+    tt = specmod.corner(spec, "tt")
+    assert (tt["mos"], tt["cap"], tt["temp"], tt["vdd"]) == ("mos_tt", "cap_typ", 27.0, 3.3)
+    assert tt["v_ref"] == pytest.approx(1.65) and tt["v_cm"] == pytest.approx(1.65)
+    extremes = [specmod.corner(spec, n) for n in spec["corners"] if n != "tt"]
+    assert {c["mos"] for c in extremes} == {"mos_ss", "mos_ff"}
+    assert {c["cap"] for c in extremes} == {"cap_wcs", "cap_bcs"}
+    assert {c["temp"] > 27 for c in extremes} == {True, False}
+    assert {c["vdd"] > 3.3 for c in extremes} == {True, False}
+    for c in specmod.corners(spec):                         # every corner has its RC corner
+        assert c["rc"] == spec["tokens"]["rc"][spec["corners"][c["name"]]["rc"]]
+
+
+def test_example_is_the_papers_three_percent_case(spec):
+    ex = spec["example"]
+    assert (ex["c_r"] - ex["c_s"]) / ex["c_s"] == pytest.approx(0.03)
+
+
+def test_unmet_list_holds_the_unmeasured_binding_rows(spec):
+    lines, unmet = specmod.evaluate(spec, [])
+    assert set(unmet) == {"resolution", "calibrated_residual", "mismatch_3pct", "dac_sign"}
+    assert not spec["released"]
+    text = specmod.unmet_text(spec, unmet)
+    for rid in unmet:
+        assert rid in text
+
+
+def test_release_makes_unmet_rows_fail(spec):
+    passing = _passing_records(spec)
+    lines, unmet = specmod.evaluate(spec, passing)
+    assert specmod.gate(spec, lines, unmet) == 0            # before the release: unmet rows only print
+    released = copy.deepcopy(spec)
+    released["released"] = True
+    assert specmod.gate(released, *specmod.evaluate(released, passing)) == 1
+
+
+def _inside(r):
+    lim = r["limit"]
+    if "min" in lim and "max" in lim:
+        return (float(lim["min"]) + float(lim["max"])) / 2
+    return float(lim.get("max", lim.get("min")))
+
+
+def _passing_records(spec):
+    recs = []
+    for r in spec["rows"]:
+        if r.get("measured_by") is None or r["kind"] == "stretch":
+            continue
+        for v in r.get("views", ["-"]):
+            for c in specmod.row_corners(spec, r):
+                recs.append({"row": r["id"], "corner": c, "view": v, "value": _inside(r)})
+    return recs
+
+
+def _gated_rows(spec):
+    return [r for r in spec["rows"] if r["kind"] != "stretch"]
+
+
+def _edge_cases(spec):
+    """(row, value, expected verdict): at each limit, just inside, and just past, on each side."""
+    cases = []
+    for r in _gated_rows(spec):
+        for side in ("min", "max"):
+            if side not in r["limit"]:
+                continue
+            lim = float(r["limit"][side])
+            step = 1 if r.get("unit") in ("count", "pass") else max(abs(lim), 1e-30) * 1e-6
+            outward = -step if side == "min" else step
+            cases.append((r["id"], lim, "pass"))
+            cases.append((r["id"], lim - outward, "pass"))
+            cases.append((r["id"], lim + outward, "fail"))
+    return cases
+
+
+@pytest.mark.parametrize("rid, value, expected", _edge_cases(specmod.load()))
+def test_every_gate_passes_at_and_inside_its_limit_and_fails_just_past(spec, rid, value, expected):
+    r = specmod.row(spec, rid)
+    if r["limit"].get("min") is not None and r["limit"].get("max") is not None:
+        lo, hi = float(r["limit"]["min"]), float(r["limit"]["max"])
+        if lo == hi and value != lo:                         # an equality gate: any other value fails
+            expected = "fail"
+        elif not (lo <= value <= hi):
+            expected = "fail"
+    assert specmod.verdict(r, value) == expected
+
+
+def test_counts_and_pass_gates_are_integers_at_zero_and_one(spec):
+    for rid in ("drc_kit", "drc_own"):
+        r = specmod.row(spec, rid)
+        assert specmod.verdict(r, 0) == "pass" and specmod.verdict(r, 1) == "fail"
+    for rid in ("lvs", "pex"):
+        r = specmod.row(spec, rid)
+        assert specmod.verdict(r, 1) == "pass" and specmod.verdict(r, 0) == "fail"
+
+
+def test_a_missing_measurement_fails_a_check_row(spec):
+    recs = [x for x in _passing_records(spec) if not (x["row"] == "eq1_error" and x["corner"] == "ss_hot")]
+    lines, unmet = specmod.evaluate(spec, recs)
+    bad = specmod.failures(lines)
+    assert [(b["row"], b["corner"], b["view"]) for b in bad] == [
+        ("eq1_error", "ss_hot", "schematic"), ("eq1_error", "ss_hot", "extracted")]
+    assert specmod.gate(spec, lines, unmet) == 1
+
+
+def test_a_failing_check_fails_the_gate_and_a_stretch_row_never_does(spec):
+    recs = _passing_records(spec)
+    recs.append({"row": "s3_injection_c", "corner": "tt", "view": "schematic", "value": 1.0})
+    assert specmod.gate(spec, *specmod.evaluate(spec, recs)) == 0
+    recs[0] = dict(recs[0], value=1e9)
+    assert specmod.gate(spec, *specmod.evaluate(spec, recs)) == 1
+
+
+@pytest.mark.parametrize("mutate, words", [
+    (lambda s: s["rows"][4].update(kind="maybe"), "kind"),
+    (lambda s: s["rows"][4].update(limit={"min": 2, "max": 1}), "min > max"),
+    (lambda s: s["rows"][4].update(limit={}), "needs a min or a max"),
+    (lambda s: s["rows"].append(copy.deepcopy(s["rows"][0])), "repeated"),
+    (lambda s: s["corners"]["tt"].update(process="xx"), "unknown process token"),
+    (lambda s: s["rows"][4].update(corners=["nowhere"]), "unknown corner"),
+])
+def test_a_broken_spec_is_a_clear_error(spec, mutate, words):
+    bad = copy.deepcopy(spec)
+    mutate(bad)
+    with pytest.raises(RacerInputError, match=words):
+        specmod.validate(bad)
+
+
+def test_every_check_row_states_its_reason(spec):
+    for r in spec["rows"]:
+        if r["kind"] == "check":
+            assert r.get("reason"), f"{r['id']}: a check row needs the hand-analysis reason for its limit"
+
+
+def test_ci_prints_the_unmet_list_and_runs_the_readme_test_command():
+    ci = (paths.ROOT / ".ci" / "run").read_text()
+    readme = (paths.ROOT / "README.md").read_text()
+    assert "README.md" in ci and "racer spec" in ci
+    m = re.search(r"<!-- test-command -->\s*```\w*\n(.+?)\n```", readme, re.S)
+    assert m, "README.md must mark its test command"
