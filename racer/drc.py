@@ -1,10 +1,149 @@
-"""Placeholder: being written."""
-from .errors import RacerInputError
+"""racer drc: the kit's full DRC deck (with its extra rules, no density) plus RACER's own layout rules.
+
+    racer drc GDS [--topcell NAME] [--run-dir DIR]
+
+Runs `$PYTHON_EXE .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density`
+with PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
+racer.layout.checks on the same GDS, prints a short table and writes results/drc.json with the
+rows drc_kit and drc_own (view "layout"). Exit 0 clean, 1 on any violation, 2 on bad input.
+"""
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import kit as kitmod
+from . import paths
+from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 
 def add_arguments(p):
-    pass
+    p.add_argument("gds", help="layout to check (GDS)")
+    p.add_argument("--topcell", help=f"top cell (default: the file's only top cell, else {paths.CELL})")
+    p.add_argument("--run-dir", help="run folder (default build/<cell>/drc/<gds-stem>/)")
+
+
+def count_lyrdb(path):
+    """Violations per category of a KLayout report database: {category name: item count}.
+
+    Categories without items are left out, so an empty dict means clean. A missing or unreadable
+    file raises RacerInputError."""
+    import klayout.rdb as rdb
+    p = Path(path)
+    if not p.is_file():
+        raise RacerInputError(f"no DRC report at {p}")
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(p))
+    except Exception as e:     # klayout raises RuntimeError with the parser's message
+        raise RacerInputError(f"{p}: not a KLayout report database ({str(e).splitlines()[0]})") from None
+    counts = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id())
+        name = cat.name() if cat is not None else "?"
+        # sub-categories print as parent.child; keep the path so nothing is merged away
+        parent = cat.parent() if cat is not None else None
+        while parent is not None:
+            name = f"{parent.name()}.{name}"
+            parent = parent.parent()
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def top_cells(gds):
+    """Top cell names of a GDS; RacerInputError if it cannot be read."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:
+        raise RacerInputError(f"cannot read layout '{gds}' ({str(e).splitlines()[0]})") from None
+    return [c.name for c in ly.top_cells()]
+
+
+def resolve_topcell(gds, topcell=None):
+    tops = top_cells(gds)
+    if topcell:
+        import klayout.db as kdb
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        if not ly.has_cell(topcell):
+            raise RacerInputError(f"no cell '{topcell}' in {gds} (top cells: {', '.join(tops) or 'none'})")
+        return topcell
+    if len(tops) == 1:
+        return tops[0]
+    if paths.CELL in tops:
+        return paths.CELL
+    raise RacerInputError(f"{gds} has top cells {', '.join(tops) or 'none'}: name one with --topcell")
+
+
+def run_kit_drc(gds, topcell, run_dir, timeout=3600):
+    """Run the kit's run_drc.py (full deck, extra rules, no density, one process).
+
+    Returns (counts per category, seconds, path of the _full.lyrdb). The run folder is emptied first."""
+    script = kitmod.klayout_tech() / "drc" / "run_drc.py"
+    if not script.is_file():
+        raise RacerInputError(f"the kit's DRC runner is missing: {script}")
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
+    run_dir = Path(run_dir).resolve()
+    if run_dir.is_dir():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--mp=1", "--no_density"]
+    t0 = time.monotonic()
+    with open(run_dir / "run_drc.out", "w") as log:
+        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                           env=kitmod.tool_env(), cwd=run_dir, timeout=timeout)
+    seconds = time.monotonic() - t0
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        tail = (run_dir / "run_drc.out").read_text().strip()
+        last = tail.splitlines()[-1] if tail else "no output"
+        raise RacerInputError(f"the kit's DRC wrote no *_full.lyrdb in {run_dir} (exit {p.returncode}): {last}")
+    return count_lyrdb(reports[0]), seconds, reports[0]
+
+
+def _table(rows):
+    w = max(len(a) for a, _ in rows)
+    return "\n".join(f"  {a:<{w}}  {b}" for a, b in rows)
 
 
 def run(args):
-    raise RacerInputError("not implemented yet")
+    gds = paths.need_file(args.gds, "GDS")
+    topcell = resolve_topcell(gds, args.topcell)
+    run_dir = Path(args.run_dir) if args.run_dir else paths.build_dir() / "drc" / gds.stem
+    kit_counts, seconds, report = run_kit_drc(gds, topcell, run_dir)
+    from .layout import checks
+    own = checks.check_gds(gds, topcell)
+    own_counts = {}
+    for v in own:
+        own_counts[v.rule] = own_counts.get(v.rule, 0) + 1
+    n_kit, n_own = sum(kit_counts.values()), len(own)
+
+    print(f"racer drc: {gds} (top cell {topcell}), kit deck {seconds:.1f} s, report {report}")
+    rows = [("kit deck violations", str(n_kit))]
+    rows += [(f"  {k}", str(v)) for k, v in sorted(kit_counts.items())]
+    rows += [("RACER rule violations", str(n_own))]
+    rows += [(f"  {k}", str(v)) for k, v in sorted(own_counts.items())]
+    print(_table(rows))
+    for v in own[:20]:
+        print(f"  {v.rule}: {v.message} at {v.where}")
+
+    used = {"gds": str(gds), "topcell": topcell, "run_dir": str(run_dir), "deck": "run_drc.py full, extra rules",
+            "switches": ["--mp=1", "--no_density"], "seconds": round(seconds, 1)}
+    records = [
+        {"row": "drc_kit", "corner": "-", "view": "layout", "value": n_kit, "unit": "count",
+         "used": used, "detail": {"per_rule": kit_counts, "report": str(report)}},
+        {"row": "drc_own", "corner": "-", "view": "layout", "value": n_own, "unit": "count",
+         "used": {"gds": str(gds), "topcell": topcell, "rules": list(checks.RULES)},
+         "detail": {"per_rule": own_counts,
+                    "violations": [{"rule": v.rule, "message": v.message, "where": v.where} for v in own[:200]]}},
+    ]
+    out = paths.write_results("drc", records)
+    print(f"  results: {out}")
+    verdict = "clean" if n_kit == 0 and n_own == 0 else "VIOLATIONS"
+    print(f"racer drc: {verdict}")
+    return EXIT_PASS if n_kit == 0 and n_own == 0 else EXIT_FAIL

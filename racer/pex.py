@@ -1,10 +1,429 @@
-"""Placeholder: being written."""
-from .errors import RacerInputError
+"""racer pex: klayout-pex (kpex) 2.5D parasitic extraction of a GDS, and a load check in ngspice.
+
+kpex lives in its own Python 3.12 venv ($RACER_PEX_VENV, default <repo>/.venv-pex; made by
+scripts/setup-pex.sh). It runs its own copy of the kit's LVS (the layout against the LVS netlist),
+then the 2.5D engine, with `--blackbox true` so that each cmim stays a `cap_cmim` model instance and
+only the wiring's capacitances are added (`Cext_*`, and `Rext_*` in RC mode).
+
+kpex names the subckt's ports after the layout's labels, in the layout's order (not the schematic's),
+and adds a port `sub!` for the substrate when no substrate tie joins it to a labelled net. The stable
+netlist `<out>/<gds-stem>_pex.spice` is kpex's, with the `.SUBCKT <top>` header's ports put in the
+LVS netlist's order (the contract's order of docs/design.md), then any extra layout port, `sub!`
+last (tie it to VSS). Only the header changes: the devices and parasitics are kpex's lines.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from . import kit as kitmod
+from . import paths
+from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
+
+DEFAULT_VENV = paths.ROOT / ".venv-pex"
+SUBSTRATE_PORT = "sub!"
+KPEX_TIMEOUT_S = 3600
+NGSPICE_TIMEOUT_S = 600
+# pins the load check biases (others sit at 0 V through 1 kOhm)
+LOAD_BIAS = {"VDD": 3.3}
+
+
+class PexError(Exception):
+    """kpex ran but gave no usable netlist (exit 1)."""
+
+
+def pex_venv():
+    return Path(os.environ.get("RACER_PEX_VENV") or DEFAULT_VENV)
+
+
+def kpex_exe():
+    """The kpex command of the pex venv; RacerInputError (exit 2) when it is not installed."""
+    exe = pex_venv() / "bin" / "kpex"
+    if not (exe.is_file() and os.access(exe, os.X_OK)):
+        raise RacerInputError(f"klayout-pex is not installed in {pex_venv()}: run scripts/setup-pex.sh")
+    return exe
+
+
+def kpex_version():
+    try:
+        p = subprocess.run([str(kpex_exe()), "--version"], capture_output=True, text=True, timeout=60,
+                           stdin=subprocess.DEVNULL)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    return p.stdout.strip().split()[-1] if p.returncode == 0 and p.stdout.strip() else None
+
+
+# ---------------------------------------------------------------------------------------------
+# input checks
+
+def gds_cells(gds):
+    """Names of the GDS's top cells and of all its cells (klayout.db)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise RacerInputError(f"GDS '{gds}' cannot be read ({str(e).splitlines()[0]})") from None
+    return [c.name for c in ly.top_cells()], [c.name for c in ly.each_cell()]
+
+
+def check_gds(gds, topcell=None):
+    """The GDS path and the cell to extract; RacerInputError for a missing GDS or an unknown cell."""
+    gds = paths.need_file(gds, "GDS")
+    tops, cells = gds_cells(gds)
+    if topcell is None:
+        if len(tops) != 1:
+            raise RacerInputError(f"GDS '{gds}' has top cells {', '.join(tops) or '(none)'}: give --topcell")
+        return gds, tops[0]
+    if topcell not in cells:
+        raise RacerInputError(f"cell '{topcell}' not in GDS '{gds}' (top cells: {', '.join(tops) or '(none)'})")
+    return gds, topcell
+
+
+def _spice_lines(text):
+    """Logical SPICE lines: continuations (+) joined, comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt_pins(netlist, name=None):
+    """{subckt name: [pins]} of a SPICE netlist (names as written), or the pins of one (None if absent)."""
+    text = Path(netlist).read_text(errors="replace")
+    found = {}
+    for s in _spice_lines(text):
+        tok = s.split()
+        if tok[0].lower() == ".subckt" and len(tok) >= 2:
+            found[tok[1]] = [t for t in tok[2:] if "=" not in t]
+    if name is None:
+        return found
+    for k, v in found.items():
+        if k.lower() == name.lower():
+            return v
+    return None
+
+
+def top_subckt(netlist):
+    """The last .subckt of a netlist that no other one instantiates."""
+    names, used = [], set()
+    for s in _spice_lines(Path(netlist).read_text(errors="replace")):
+        tok = s.split()
+        if tok[0].lower() == ".subckt" and len(tok) >= 2:
+            names.append(tok[1])
+        elif tok[0][0].lower() == "x":
+            plain = [t for t in tok[1:] if "=" not in t]
+            if plain:
+                used.add(plain[-1].lower())
+    tops = [n for n in names if n.lower() not in used]
+    return (tops or names or [None])[-1]
+
+
+# ---------------------------------------------------------------------------------------------
+# extraction
+
+def _kpex_cmd(gds, lvs_netlist, topcell, rundir, mode, pdk, raw):
+    cmd = [str(kpex_exe()), "extract", "--pdk", pdk, "--gds", str(gds)]
+    if lvs_netlist is not None:
+        cmd += ["--schematic", str(lvs_netlist)]
+    cmd += ["--cell", topcell, "--2.5D", "--blackbox", "true", "--mode", mode,
+            "--out-dir", str(rundir), "--out-netlist", str(raw)]
+    return cmd
+
+
+def _lvs_verdict(log_text):
+    if "Congratulations! Netlists match" in re.sub(r"\s+", " ", log_text):
+        return True
+    if "Netlists don't match" in re.sub(r"\s+", " ", log_text):
+        return False
+    return None
+
+
+def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod.DEFAULT_KIT, info=None):
+    """Run kpex 2.5D on `topcell` of `gds` (LVS against `lvs_netlist`, or kpex's dummy schematic when
+    None) into `outdir/<gds-stem>/` and write `outdir/<gds-stem>_pex.spice` (see the module doc).
+    Returns that path. `info`, a dict if given, gets the run's facts (seconds, pins, LVS verdict).
+    RacerInputError for bad input or no kpex; PexError when kpex gives no netlist."""
+    kitmod.check_kit(pdk)
+    mode = {"C": "CC", "CC": "CC", "RC": "RC"}.get(str(mode).upper())
+    if mode is None:
+        raise RacerInputError("--mode must be C or RC")
+    gds, topcell = check_gds(gds, topcell)
+    schematic_pins = None
+    if lvs_netlist is not None:
+        lvs_netlist = paths.need_file(lvs_netlist, "LVS netlist").resolve()
+        schematic_pins = subckt_pins(lvs_netlist, topcell)
+        if schematic_pins is None:
+            raise RacerInputError(f"LVS netlist '{lvs_netlist}' has no .subckt {topcell}")
+    kpex_exe()
+    gds = Path(gds).resolve()
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    rundir = outdir / gds.stem
+    if rundir.exists():
+        shutil.rmtree(rundir)
+    rundir.mkdir(parents=True)
+    raw = rundir / f"{topcell}_kpex_raw.spice"
+    cmd = _kpex_cmd(gds, lvs_netlist, topcell, rundir, mode, pdk, raw)
+    env = kitmod.tool_env(pdk)
+    env.setdefault("COLUMNS", "160")
+    log = rundir / "kpex_stdout.log"
+    t0 = time.monotonic()
+    try:
+        with open(log, "w") as fh:
+            p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=rundir,
+                               stdin=subprocess.DEVNULL, timeout=KPEX_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise PexError(f"kpex took over {KPEX_TIMEOUT_S} s (log {log})") from None
+    seconds = time.monotonic() - t0
+    log_text = log.read_text(errors="replace")
+    log_text += "".join(q.read_text(errors="replace") for q in rundir.rglob("*_lvs.log"))
+    if p.returncode != 0:
+        tail = [ln.strip() for ln in log_text.splitlines() if ln.strip()][-1:] or ["(no output)"]
+        raise PexError(f"kpex exited {p.returncode}: {tail[0][:200]} (log {log})")
+    if not raw.is_file():  # older kpex: find the engine's netlist in the run folder
+        found = sorted(q for q in rundir.rglob("*_k25d_pex_netlist.spice") if "reduced" not in q.name)
+        if not found:
+            raise PexError(f"kpex wrote no *_k25d_pex_netlist.spice under {rundir} (log {log})")
+        shutil.copyfile(found[0], raw)
+    kpex_pins = subckt_pins(raw, topcell)
+    if kpex_pins is None:
+        raise PexError(f"kpex netlist {raw} has no .SUBCKT {topcell}")
+    stable = outdir / f"{gds.stem}_pex.spice"
+    ports, missing, extra = _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds)
+    if info is not None:
+        info.update(seconds=round(seconds, 2), kpex_pins=kpex_pins, pins=ports,
+                    missing_pins=missing, extra_pins=extra, lvs_match=_lvs_verdict(log_text),
+                    raw_netlist=str(raw), run_dir=str(rundir), command=cmd, mode=mode)
+    return stable
+
+
+def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds):
+    """kpex's netlist with the .SUBCKT header's ports in the LVS netlist's order, then the layout's
+    extra ports (kpex's substrate port `sub!` last). Returns (ports, missing pins, extra ports)."""
+    text = raw.read_text(errors="replace")
+    kp = {p.lower() for p in kpex_pins}
+    order = list(kpex_pins) if schematic_pins is None else list(schematic_pins)
+    names = {p.lower() for p in order}
+    missing = [p for p in order if p.lower() not in kp]
+    extra = [p for p in kpex_pins if p.lower() not in names and p != SUBSTRATE_PORT]
+    order += extra
+    if SUBSTRATE_PORT in kpex_pins and SUBSTRATE_PORT not in order:
+        order.append(SUBSTRATE_PORT)
+    head = re.compile(r"^[ \t]*\.subckt[ \t]+" + re.escape(topcell) + r"\b[^\n]*(\n\+[^\n]*)*", re.I | re.M)
+    m = head.search(text)
+    if not m:
+        raise PexError(f"kpex netlist {raw} has no .SUBCKT {topcell}")
+    body = text[:m.start()] + f".SUBCKT {topcell} {' '.join(order)}" + text[m.end():]
+    hdr = [
+        f"* {topcell}: parasitic extraction by racer pex ({time.strftime('%Y-%m-%d %H:%M:%S')}, "
+        f"{seconds:.1f} s)",
+        "* " + " ".join(Path(c).name if i == 0 else c for i, c in enumerate(cmd)),
+        f"* kpex's port order (layout): {' '.join(kpex_pins)}",
+        f"* ports here: the LVS netlist's order" + (", then the layout's extra ports" if extra else "")
+        + (f"; {SUBSTRATE_PORT} is the substrate: tie it to VSS" if SUBSTRATE_PORT in order else ""),
+    ]
+    if missing:
+        hdr.append(f"* WARNING: the layout has no pin for {' '.join(missing)} (unconnected ports)")
+    stable.write_text("\n".join(hdr) + "\n" + body.rstrip() + "\n")
+    return order, missing, extra
+
+
+# ---------------------------------------------------------------------------------------------
+# statistics of the extracted netlist
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
+
+
+def _value(tok):
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumkg])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise ValueError(tok)
+    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+
+
+def _net(node):
+    """The net of a node: RC mode splits nets into NET.<piece>.<layer> nodes."""
+    return node.split(".", 1)[0] if "." in node else node
+
+
+def parasitics(netlist, net="VX"):
+    """Counts of the parasitic C and R elements kpex added, their total C, and the capacitance
+    between `net` and every other net (F), from the `Cext`/`Rext` lines of a kpex netlist."""
+    n_c = n_r = 0
+    total = 0.0
+    coupling = {}
+    for s in _spice_lines(Path(netlist).read_text(errors="replace")):
+        tok = s.split()
+        if len(tok) < 4:
+            continue
+        kind = tok[0][0].upper()
+        if kind == "C" and not tok[0].lower().startswith("c$"):  # C$ would be a device (non-blackbox MIM)
+            try:
+                c = _value(tok[3])
+            except ValueError:
+                continue
+            n_c += 1
+            total += c
+            a, b = _net(tok[1]), _net(tok[2])
+            if a.lower() == net.lower() and b.lower() != net.lower():
+                coupling[b] = coupling.get(b, 0.0) + c
+            elif b.lower() == net.lower() and a.lower() != net.lower():
+                coupling[a] = coupling.get(a, 0.0) + c
+        elif kind == "R" and tok[0].lower().startswith("rext"):
+            n_r += 1
+    return {"n_caps": n_c, "n_res": n_r, "c_total_f": total,
+            "net": net, "net_total_f": sum(coupling.values()), "net_coupling_f": coupling}
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice load check
+
+def spiceinit_text(pdk=kitmod.DEFAULT_KIT):
+    """The kit's .spiceinit with absolute paths and one thread."""
+    models, osdi = kitmod.ngspice_models(pdk), kitmod.ngspice_osdi(pdk)
+    lines = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {models} )"]
+    lines += [f"osdi '{osdi / n}'" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def _node(pin):
+    return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", pin)
+
+
+_FATAL = re.compile(r"(^|\s)(error|fatal)\b|unknown subckt|could not find|no such vector|"
+                    r"singular matrix|timestep too small|simulation\(s\) aborted|too few parameters",
+                    re.I)
+
+
+def loads_in_ngspice(path, subckt=None, pdk=kitmod.DEFAULT_KIT, bias=None, keep_dir=None):
+    """True when ngspice (kit models, one thread) reads `path`, instantiates `subckt` (default the
+    file's last .subckt) with every pin tied through 1 kOhm to an ideal source (VDD
+    3.3 V, the others 0 V) and solves .op."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise RacerInputError(f"netlist '{path}' does not exist")
+    found = subckt_pins(path)
+    if not found:
+        return False
+    name = subckt or top_subckt(path)
+    pins = subckt_pins(path, name)
+    if pins is None:
+        return False
+    bias = dict(LOAD_BIAS if bias is None else bias)
+    deck = ["* racer pex: load check", ".lib cornerMOShv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+            ".lib cornerRES.lib res_typ", f".include {path}",
+            f"Xdut {' '.join(_node(p) for p in pins)} {name}"]
+    for i, p in enumerate(pins):
+        v = next((x for k, x in bias.items() if k.lower() == p.lower()), 0.0)
+        deck += [f"Rtie{i} {_node(p)} s{i} 1k", f"Vtie{i} s{i} 0 {v}"]
+    deck += [".control", "op", f"print v({_node(pins[0])})", "echo RACER_LOAD_DONE", ".endc", ".end"]
+    run_dir = Path(keep_dir) if keep_dir else Path(tempfile.mkdtemp(prefix="racer_pex_load_"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        (run_dir / ".spiceinit").write_text(spiceinit_text(pdk))
+        (run_dir / "load.sp").write_text("\n".join(deck) + "\n")
+        env = kitmod.tool_env(pdk)
+        try:
+            p = subprocess.run(["ngspice", "-b", "load.sp"], cwd=run_dir, env=env, capture_output=True,
+                               text=True, stdin=subprocess.DEVNULL, timeout=NGSPICE_TIMEOUT_S)
+        except (OSError, subprocess.TimeoutExpired):
+            return False
+        out = p.stdout + "\n" + p.stderr
+        (run_dir / "load.log").write_text(out)
+        ok_value = re.search(rf"^\s*v\({re.escape(_node(pins[0]).lower())}\)\s*=\s*[-+0-9.eE]+",
+                             out, re.I | re.M)
+        return p.returncode == 0 and bool(ok_value) and "RACER_LOAD_DONE" in out and not _FATAL.search(out)
+    finally:
+        if not keep_dir:
+            shutil.rmtree(run_dir, ignore_errors=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# command
+
+def _sig(x, digits=6):
+    return float(f"{x:.{digits}g}")
 
 
 def add_arguments(p):
-    pass
+    p.add_argument("gds", metavar="GDS", help="layout to extract")
+    p.add_argument("--schematic", metavar="NETLIST",
+                   help="LVS reference netlist (default <build>/<cell>/netlist/<cell>_lvs.spice when "
+                        "it exists; else kpex makes a dummy one and the pins keep the layout's order)")
+    p.add_argument("--topcell", metavar="NAME", help="cell to extract (default: the GDS's only top cell)")
+    p.add_argument("--out", metavar="DIR", help="output folder (default <build>/<cell>/pex)")
+    p.add_argument("--mode", default="C", type=str.upper, choices=("C", "RC"),
+                   help="C: capacitances only (default); RC: resistors too")
+    p.add_argument("--net", default="VX", help="net whose parasitic capacitance the results report (default VX)")
+    p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
+    p.add_argument("--no-results", action="store_true",
+                   help="do not write <build>/<cell>/results/pex.json (row pex, view extracted)")
 
 
 def run(args):
-    raise RacerInputError("not implemented yet")
+    kitmod.check_kit(args.pdk)
+    gds, topcell = check_gds(args.gds, args.topcell)
+    schematic = args.schematic
+    if schematic is not None:
+        schematic = paths.need_file(schematic, "LVS netlist").resolve()
+    kpex_exe()                                           # exit 2 early when kpex is missing
+    if schematic is None:
+        default = paths.build_dir(topcell) / "netlist" / f"{topcell}_lvs.spice"
+        schematic = default if default.is_file() else None
+        if schematic is None:
+            print(f"racer pex: no --schematic and no {default}: kpex uses a dummy schematic",
+                  file=sys.stderr)
+    outdir = Path(args.out) if args.out else paths.build_dir(topcell) / "pex"
+    info = {}
+    used = {"gds": str(Path(gds).resolve()), "schematic": str(schematic) if schematic else None,
+            "topcell": topcell, "mode": args.mode, "pdk": args.pdk, "kpex": kpex_version(),
+            "engine": "2.5D", "blackbox": True}
+    ok_extract, loads, err, stable, stats = False, False, None, None, {}
+    try:
+        stable = extract(gds, schematic, outdir, topcell=topcell, mode=args.mode, pdk=args.pdk, info=info)
+        ok_extract = True
+    except PexError as e:
+        err = str(e)
+    if ok_extract:
+        loads = loads_in_ngspice(stable, topcell, pdk=args.pdk, keep_dir=outdir / f"{Path(gds).stem}_load")
+        stats = parasitics(info["raw_netlist"], args.net)
+    passed = ok_extract and loads and not info.get("missing_pins")
+    detail = {"extracted": ok_extract, "loads_in_ngspice": loads, "netlist": str(stable) if stable else None,
+              "error": err}
+    for k in ("seconds", "lvs_match", "kpex_pins", "pins", "missing_pins", "extra_pins", "raw_netlist"):
+        if k in info:
+            detail[k] = info[k]
+    if stats:
+        detail.update(n_caps=stats["n_caps"], n_res=stats["n_res"], c_total_f=_sig(stats["c_total_f"]),
+                      net=stats["net"], net_total_f=_sig(stats["net_total_f"]),
+                      net_coupling_f={k: _sig(v) for k, v in sorted(stats["net_coupling_f"].items())})
+    rec = {"row": "pex", "corner": "-", "view": "extracted", "value": 1 if passed else 0, "unit": "-",
+           "used": used, "detail": detail}
+    res = "not written" if args.no_results else paths.write_results("pex", [rec], cell=topcell)
+    if err:
+        print(f"racer pex: {err}", file=sys.stderr)
+        print(f"racer pex: FAIL (results {res})")
+        return EXIT_FAIL
+    if info.get("lvs_match") is False:
+        print(f"racer pex: warning: kpex's LVS does not match the schematic (log {info['run_dir']})",
+              file=sys.stderr)
+    if info.get("missing_pins"):
+        print(f"racer pex: layout has no pin for {' '.join(info['missing_pins'])}", file=sys.stderr)
+    print(f"racer pex: {topcell}: {stats['n_caps']} parasitic C, {stats['n_res']} R in {info['seconds']:.1f} s; "
+          f"{stats['net']} to other nets {stats['net_total_f'] * 1e15:.3f} fF "
+          f"({', '.join(f'{k} {v * 1e15:.3f} fF' for k, v in sorted(stats['net_coupling_f'].items()))})")
+    print(f"racer pex: kpex ports {' '.join(info['kpex_pins'])} -> written as {' '.join(info['pins'])}")
+    print(f"racer pex: {stable}: {'loads' if loads else 'does NOT load'} in ngspice")
+    print(f"racer pex: {'PASS' if passed else 'FAIL'} (results {res})")
+    return EXIT_PASS if passed else EXIT_FAIL

@@ -128,12 +128,12 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     wn_settle = o["s3_margin"] / (r_max * g_per_wn)
     s3_wn = max(facts["hv_w_min"], _snap_up(wn_settle, 50e-9))
     s3_wp = _snap_up(o["wp_over_wn"] * s3_wn, 50e-9)
-    # eq. (5) estimate: half of each channel charge plus overlap feedthrough, nmos and pmos of opposite sign
-    q_n = -(0.5 * s3_wn * ln_n * facts["hv_cox"] * (vdd - v_cm - facts["hv_vth_n"]) + facts["hv_cov_per_w"] * s3_wn * vdd)
-    q_p = +(0.5 * s3_wp * lp * facts["hv_cox"] * (v_cm - facts["hv_vth_p"]) + facts["hv_cov_per_w"] * s3_wp * vdd)
-    q_s3_nmos_only = q_n
-    q_s3 = q_n + q_p
-    v_dac_cal = -q_s3 / c_c
+    # eq. (5) bound: S3's nmos alone would inject half its channel charge plus its overlap feedthrough.
+    # The transmission gate's pmos injects the opposite charge and cancels most of it; what is left
+    # depends on the devices' charge partition, which the calibration bench measures (racer sim).
+    q_s3_bound = -(0.5 * s3_wn * ln_n * facts["hv_cox"] * (vdd - v_cm - facts["hv_vth_n"])
+                   + facts["hv_cov_per_w"] * s3_wn * vdd)
+    v_dac_cal_bound = -q_s3_bound / c_c
 
     # Bench element for C_P: a cmim of the same family (the benches keep no ideal capacitor).
     cp_bench = cmim_square(c_p, facts) if c_p > 0 else None
@@ -151,13 +151,13 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         "s3_width": s3_wn,
         "averaging_count": averaging_count,
         "eq3_vx_error": delta * dV,
-        "eq5_v_dac_cal": v_dac_cal,
+        "eq5_v_dac_cal_bound": v_dac_cal_bound,
         "eq6_offset_gain": c_total / c_c,
         "eq7_error": 4 * dV,
         "eq9_ratio_error": 4 * dV / v_ref * c_c / c_s,
         "eq9_c_error": 4 * dV * c_c / v_ref,
-        "q_s3": q_s3, "q_s3_nmos_only": q_s3_nmos_only,
-        "vx_s3_injection": q_s3 / c_total,
+        "q_s3_bound": q_s3_bound,
+        "vx_s3_bound": q_s3_bound / c_total,
         "ktc_vx": vn_x, "ktc_c": sigma_c_noise, "quant_c": sigma_c_quant,
         "resolution_single": sigma_c_single, "resolution_avg": resolution_after_avg,
         "cc_bounds": {"min": cc_min, "max": cc_max, "n_min": n_min, "n_max": n_max},
@@ -246,9 +246,10 @@ def hand_analysis(s):
         f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; lsb_c = lsb_v C_C / V_ref = {s['lsb_c'] * f:.4g} fF.",
         f"- eq. (3): +-1/2 LSB at the DAC moves V_x by delta lsb_v / 2 = {s['eq3_vx_error'] * 1e6:.4g} uV: "
         f"the comparator resolution.",
-        f"- eq. (5): S3 (transmission gate, n {d['s3']['wn'] * 1e6:.3g} / p {d['s3']['wp'] * 1e6:.3g} um) injects "
-        f"about {s['q_s3'] * f:.3g} fC (nmos alone {s['q_s3_nmos_only'] * f:.3g} fC), V_x step "
-        f"{s['vx_s3_injection'] * 1e6:.3g} uV; calibration voltage -Q_S3 / C_C = {s['eq5_v_dac_cal'] * 1e3:.3g} mV.",
+        f"- eq. (5): S3's nmos alone (n {d['s3']['wn'] * 1e6:.3g} um) would inject {s['q_s3_bound'] * f:.3g} fC "
+        f"(half its channel charge plus overlap feedthrough), a V_x step of {s['vx_s3_bound'] * 1e3:.3g} mV and a "
+        f"calibration voltage -Q_S3 / C_C of {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV. The transmission gate's pmos "
+        f"(p {d['s3']['wp'] * 1e6:.3g} um) cancels most of it: these are bounds; the calibration bench measures the rest.",
         f"- eq. (6): open loop would multiply the comparator offset by C_total / C_C = {s['eq6_offset_gain']:.4g} "
         "(RACER is closed-loop: eq. (5) applies).",
         f"- eq. (7): V_DAC_meas = eq. (1) +- 4 dV = +- {s['eq7_error'] * 1e3:.4g} mV.",

@@ -170,6 +170,8 @@ def evaluate(spec, records):
     """Lines of the table (row, kind, corner, view, value, limit, verdict) and the unmet list."""
     by_row = {}
     for rec in records:
+        if (rec.get("used") or {}).get("fault"):
+            continue        # a planted fault's record belongs to its test, never to the sign-off table
         by_row.setdefault(rec["row"], []).append(rec)
     lines, unmet = [], []
     for r in spec["rows"]:

@@ -83,6 +83,15 @@ rows:
     corners: all
     measured_by: racer sim
     reason: "one LSB is the converter's quantum: a systematic error of one LSB in the cell alone would spend the whole calibrated-residual budget (brief: < 1 LSB)."
+  - id: gain_error
+    kind: check
+    name: conversion gain, (C_C/C_S) true over design, minus 1
+    limit: {min: -0.001, max: 0.001}
+    unit: ratio
+    views: [schematic, extracted]
+    corners: all
+    measured_by: racer sim
+    reason: "the readout converts with the design ratio C_C/C_S (eq. 2); a ratio error is a gain error that grows with the reading: at the largest reading the sizing allows (half the span, 1024 LSB at 12 bits) it must stay within 1 LSB, so |error| <= 1/1024 ~ 0.1 %."
   - id: delta
     kind: check
     name: delta, V_x step per DAC volt (eq. 4)
@@ -112,7 +121,7 @@ rows:
     reason: "hand analysis (racer size, eq. 5) gives 1.26 mV for S3's nmos alone on C_total; the transmission gate must do no worse than its nmos alone (1.26 mV, limit 1.5 mV), and the calibration range -Q_S3/C_C stays below 11 mV of the DAC's 1.65 V."
   - id: s3_injection_c
     kind: stretch
-    name: S3 injection as the capacitance difference it would read as
+    name: S3 injection referred to capacitance, V_x step x C_total / V_ref
     unit: F
     views: [schematic, extracted]
     corners: all
@@ -134,7 +143,7 @@ rows:
     views: [schematic]
     corners: [tt]
     measured_by: racer sim --mc
-    reason: "per-die spread of what calibration leaves: hand estimate of S3 injection mismatch ~11 uV at V_x, /delta = 77 uV = 0.1 LSB; limit half an LSB."
+    reason: "calibration cancels S3's injection per die; what is left per die is the C_C/C_S unit mismatch, a gain error on the 30 LSB reading: sqrt(1/8 + 1/4) x 1 %/4.03 um (cmim matching) x 30 LSB = 0.05 LSB by hand; limit half an LSB, where a one-LSB residual budget (brief) still has room."
   - id: mc_dc_sigma
     kind: stretch
     name: Monte Carlo sigma of the true C_R - C_S (cmim mismatch)

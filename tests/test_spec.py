@@ -209,3 +209,12 @@ def test_ci_prints_the_unmet_list_and_runs_the_readme_test_command():
     assert "README.md" in ci and "racer spec" in ci
     m = re.search(r"<!-- test-command -->\s*```\w*\n(.+?)\n```", readme, re.S)
     assert m, "README.md must mark its test command"
+
+
+def test_planted_fault_records_never_reach_the_table(spec):
+    recs = _passing_records(spec)
+    recs.append({"row": "eq1_error", "corner": "tt", "view": "schematic", "value": 30.0,
+                 "used": {"fault": "c_c_halved"}})
+    lines, unmet = specmod.evaluate(spec, recs)
+    assert specmod.gate(spec, lines, unmet) == 0
+    assert all(ln["value"] != 30.0 for ln in lines)

@@ -1,0 +1,437 @@
+"""The ngspice benches of racer_core: spec conditions and corners, the DUT netlist, deck rendering, runs.
+
+Templates live in `benches/<bench>/` (deck.spice, measures.spice) and `benches/common/`; this module
+fills them with numbers from `spec/racer_core.yaml` and `sizes.json` only, writes one run folder per
+run and runs ngspice there with one thread.
+"""
+import ast
+import math
+import operator
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from . import kit as kitmod
+from . import paths
+from . import spec as specmod
+from .errors import RacerInputError
+
+BENCHES = ("ac", "cal", "meas")
+VIEWS = ("schematic", "extracted")
+FAULTS = ("c_c_halved", "dac_sign", "s3_wide_nocal")
+PINS = ("VX", "VDAC", "VFB", "PR", "PS", "VREFP", "VCM", "VREFN",
+        "S1P", "S1M", "S1N", "S2P", "S2M", "S2N", "S3", "VDD", "VSS")
+SUBSTRATE_PORTS = ("sub!", "sub", "substrate", "gnd!")   # tied to VSS
+GROUND = "0"                                               # the benches' VSS
+RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cell)
+S3_WIDE_FACTOR = 4
+CMIM = "cap_cmim"
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# Messages in an ngspice log that mean the run cannot be trusted.
+_LOG_FAIL = re.compile(r"timestep too small|singular matrix|no convergence|convergence problem|"
+                       r"gmin stepping failed|source stepping failed|redefinition of|"
+                       r"could not find|unknown subckt|unable to find definition|error on line|"
+                       r"fatal error", re.I)
+
+
+# ----------------------------------------------------------------------------------------- spec
+
+def load_spec(path=None):
+    return specmod.load(path)
+
+
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def eval_expr(expr, names):
+    """A number, or a spec expression like 'vdd/2' over `names` (+ - * / and parentheses only)."""
+    if isinstance(expr, (int, float)) and not isinstance(expr, bool):
+        return float(expr)
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
+            return float(n.value)
+        if isinstance(n, ast.Name) and n.id in names:
+            return float(names[n.id])
+        if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
+            return _OPS[type(n.op)](ev(n.left), ev(n.right))
+        if isinstance(n, ast.UnaryOp) and type(n.op) in _OPS:
+            return _OPS[type(n.op)](ev(n.operand))
+        raise RacerInputError(f"spec expression '{expr}': only numbers, {sorted(names)} and + - * / are allowed")
+    try:
+        return ev(ast.parse(str(expr), mode="eval"))
+    except SyntaxError:
+        raise RacerInputError(f"spec expression '{expr}' does not parse") from None
+
+
+def corner_names(spec):
+    return list(spec["corners"])
+
+
+def corner(spec, name):
+    """racer.spec's corner (mos, cap, temp, vdd, rc, v_cm, v_ref) plus the spec's token names."""
+    c = specmod.corner(spec, name)
+    c["tokens"] = dict(spec["corners"][name])
+    return c
+
+
+CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")
+
+
+def conditions(spec, corner_info):
+    """The bench conditions at one corner as numbers (V_cm and V_ref follow the corner's vdd)."""
+    c = spec["conditions"]
+    vdd = corner_info["vdd"]
+    missing = [k for k in CONDITIONS if k not in c]
+    if missing:
+        raise RacerInputError(f"spec conditions lack {', '.join(missing)}")
+    out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"]}
+    out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in CONDITIONS})
+    if out["v_cm"] + out["v_ref"] > vdd + 1e-12 or out["v_cm"] - out["v_ref"] < -1e-12:
+        raise RacerInputError(f"spec conditions: V_cm +- V_ref = {out['v_cm']:g} +- {out['v_ref']:g} V "
+                              f"leaves the {vdd:g} V supply")
+    return out
+
+
+def monte_carlo(spec):
+    mc = dict(spec["conditions"]["monte_carlo"])
+    for k in ("samples", "seed", "corner", "sections"):
+        if k not in mc:
+            raise RacerInputError(f"spec conditions.monte_carlo lacks '{k}'")
+    return mc
+
+
+def mc_sections(mc):
+    """(mos section, cap section) of the Monte Carlo: one of each, both loaded together."""
+    mos = [s for s in mc["sections"] if s.startswith("mos_")]
+    cap = [s for s in mc["sections"] if s.startswith("cap_")]
+    if len(mos) != 1 or len(cap) != 1 or len(mc["sections"]) != 2:
+        raise RacerInputError(f"spec monte_carlo.sections must name one mos_ and one cap_ section, "
+                              f"got {mc['sections']}")
+    return mos[0], cap[0]
+
+
+def row_limits(spec):
+    return {r["id"]: (r.get("limit") or {}) for r in spec["rows"]}
+
+
+# -------------------------------------------------------------------------------------- netlist
+
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*$", re.I)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    m = _NUM.match(text.strip().strip("'\""))
+    if not m:
+        return None
+    return float(m.group(1)) * _SCALE[m.group(2).lower()]
+
+
+def _logical_lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        s = line.lstrip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
+            continue
+        out.append(s)
+    return out
+
+
+def _ports(header_tokens):
+    ports = []
+    for t in header_tokens[2:]:
+        if "=" in t or t.lower() == "params:":
+            break
+        ports.append(t)
+    return ports
+
+
+def read_netlist(path, cell=paths.CELL):
+    """The subckt blocks of a netlist file: (blocks as text lines, the cell's port list)."""
+    p = paths.need_file(path, "netlist")
+    lines = _logical_lines(p.read_text(errors="replace"))
+    blocks, cur, depth = [], None, 0
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            depth += 1
+            if depth == 1:
+                cur = []
+        if cur is not None:
+            cur.append(ln)
+        if low.startswith(".ends"):
+            depth -= 1
+            if depth == 0 and cur is not None:
+                blocks.append(cur)
+                cur = None
+    cells = {b[0].split()[1].lower(): b for b in blocks if len(b[0].split()) > 1}
+    if cell.lower() not in cells:
+        raise RacerInputError(f"{p}: no .subckt {cell} (subckts: {', '.join(cells) or 'none'})")
+    ports = _ports(cells[cell.lower()][0].split())
+    return blocks, ports
+
+
+def dut_nodes(ports, bench_node=lambda pin: pin.lower()):
+    """Bench nodes in the order of the netlist's own .subckt header, mapped by pin name."""
+    want = {p.lower(): p for p in PINS}
+    seen, nodes = set(), []
+    for port in ports:
+        key = port.lower()
+        if key in want:
+            seen.add(key)
+            nodes.append(GROUND if want[key] == "VSS" else bench_node(want[key]))
+        elif key in SUBSTRATE_PORTS:
+            nodes.append(GROUND)
+        else:
+            raise RacerInputError(f"the racer_core subckt has a port '{port}' outside the contract "
+                                  f"(docs/design.md pins, plus sub!)")
+    missing = [want[k] for k in want if k not in seen]
+    if missing:
+        raise RacerInputError(f"the racer_core subckt lacks pin(s) {', '.join(missing)}")
+    return nodes
+
+
+def _split_instance(line, models):
+    """(tokens, index of the model token) of an instance line whose model is one of `models`."""
+    toks = line.split()
+    if not toks or toks[0][0].lower() not in "xcm":
+        return toks, None
+    for i, t in enumerate(toks[1:], 1):
+        if "=" in t:
+            break
+        if t.lower() in models:
+            return toks, i
+    return toks, None
+
+
+def _set_param(toks, key, value):
+    for i, t in enumerate(toks):
+        if "=" in t and t.split("=", 1)[0].lower() == key:
+            toks[i] = f"{t.split('=', 1)[0]}={value:.6g}"
+            return True
+    return False
+
+
+def _get_param(toks, key, default=None):
+    for t in toks:
+        if "=" in t and t.split("=", 1)[0].lower() == key:
+            v = spice_number(t.split("=", 1)[1])
+            if v is None:
+                raise RacerInputError(f"cannot read {key} in '{' '.join(toks)}' (an expression?)")
+            return v
+    return default
+
+
+def _device_block(blocks, ports, cell):
+    """(index of the block that holds the cell's devices, its net name of each contract pin).
+
+    The schematic netlist has the devices in the cell's own subckt; racer pex wraps kpex's subckt in
+    a `.subckt racer_core` of the contract's pin order: follow such a one-instance wrapper down."""
+    defs = {b[0].split()[1].lower(): i for i, b in enumerate(blocks)}
+    idx = defs[cell.lower()]
+    nets = {p.lower(): p.lower() for p in ports}          # contract pin -> net in the current block
+    for _ in range(4):
+        body = blocks[idx][1:-1]
+        inst = [ln.split() for ln in body if ln[:1].lower() == "x"]
+        devices = [t for t in inst if any(m in (x.lower() for x in t[1:]) for m in (CMIM,) + MOS)]
+        subs = [t for t in inst if t not in devices]
+        if devices or len(subs) != 1:
+            return idx, nets
+        toks = subs[0]
+        names = [x for x in toks[1:] if "=" not in x]
+        model = names[-1].lower()
+        if model not in defs:
+            return idx, nets
+        inner = _ports(blocks[defs[model]][0].split())
+        conn = dict(zip((n.lower() for n in names[:-1]), (q.lower() for q in inner)))
+        nets = {pin: conn.get(net, net) for pin, net in nets.items()}
+        idx = defs[model]
+    return idx, nets
+
+
+def apply_fault(blocks, ports, fault, cell=paths.CELL):
+    """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
+    if fault not in ("c_c_halved", "s3_wide_nocal"):
+        return blocks, None
+    idx, nets = _device_block(blocks, ports, cell)
+    body = list(blocks[idx])
+    vx, vdac, vfb = nets.get("vx"), nets.get("vdac"), nets.get("vfb")
+    if fault == "c_c_halved":
+        hits = []
+        for i, ln in enumerate(body):
+            toks, k = _split_instance(ln, (CMIM,))
+            if k and {t.lower() for t in toks[1:k]} == {vdac, vx}:
+                hits.append((i, int(round(_get_param(toks, "m", 1.0)))))
+        if not hits:
+            raise RacerInputError("fault c_c_halved: no cap_cmim between VDAC and VX in the netlist")
+        total = sum(m for _, m in hits)
+        if total % 2:
+            raise RacerInputError(f"fault c_c_halved: C_C has an odd unit count ({total})")
+        drop = total // 2
+        for i, m in sorted(hits, key=lambda x: -x[1]):
+            if drop == 0:
+                break
+            toks, _ = _split_instance(body[i], (CMIM,))
+            take = min(m, drop)
+            drop -= take
+            if take == m:
+                body[i] = "* racer sim fault c_c_halved removed: " + body[i]
+            else:
+                if not _set_param(toks, "m", m - take):
+                    toks.append(f"m={m - take}")
+                body[i] = " ".join(toks)
+        note = f"C_C {total} -> {total // 2} units"
+    else:
+        n = 0
+        for i, ln in enumerate(body):
+            toks, k = _split_instance(ln, MOS)
+            if not k or k < 5:
+                continue
+            d, s = toks[1].lower(), toks[3].lower()
+            if {d, s} == {vx, vfb}:
+                w = _get_param(toks, "w")
+                if w is None:
+                    raise RacerInputError(f"fault s3_wide_nocal: no w= on '{ln}'")
+                _set_param(toks, "w", S3_WIDE_FACTOR * w)
+                body[i] = " ".join(toks)
+                n += 1
+        if n == 0:
+            raise RacerInputError("fault s3_wide_nocal: no MOS between VX and VFB in the netlist")
+        note = f"S3: {n} MOS widths x{S3_WIDE_FACTOR}"
+    blocks = list(blocks)
+    blocks[idx] = body
+    return blocks, note
+
+
+def dut_text(blocks, source, note=None):
+    head = [f"* racer_core DUT for racer sim, subckts copied from {source}"]
+    if note:
+        head.append(f"* fault: {note}")
+    return "\n".join(head + ["\n".join(b) + "\n" for b in blocks]) + "\n"
+
+
+# ---------------------------------------------------------------------------------------- decks
+
+def fmt(x):
+    return f"{x:.12g}"
+
+
+def _template(bench, name):
+    p = paths.BENCHES / bench / name
+    if not p.is_file():
+        raise RacerInputError(f"bench template {p} is missing")
+    return p.read_text()
+
+
+def timing(cond):
+    """Phase boundaries of the transient benches: four phases of t_phase, edges of `edge`."""
+    T, e = cond["t_phase"], cond["edge"]
+    if not (0 < 2 * e < T):
+        raise RacerInputError(f"spec conditions: edge {e:g} s must be under half of t_phase {T:g} s")
+    return {"t1": T, "t1e": T + e, "t2": 2 * T, "t2e": 2 * T + e, "t2ee": 2 * T + 2 * e,
+            "t3": 3 * T, "t3e": 3 * T + e, "t4": 4 * T, "tstop": 4 * T + e, "tstep": e}
+
+
+def render(bench, *, corner_info, cond, sizes, netlist, view, sample=None, seed=None, sections=None,
+           dac_sign=1):
+    """The deck text of one bench run."""
+    mos, cap = sections if sections else (corner_info["mos"], corner_info["cap"])
+    cp = (sizes.get("bench") or {}).get("c_p")
+    if not cp:
+        raise RacerInputError("sizes.json has no bench.c_p cmim (the bench's C_P)")
+    vals = {
+        "bench": bench, "corner": corner_info["name"], "view": view,
+        "sample_note": f", Monte Carlo sample {sample} (seed {seed})" if sample is not None else "",
+        "mos_section": mos, "cap_section": cap, "res_section": RES_SECTION,
+        "temp": fmt(corner_info["temp"]), "reltol": fmt(cond["reltol"]),
+        "vdd": fmt(corner_info["vdd"]), "v_cm": fmt(cond["v_cm"]),
+        "v_refp": fmt(cond["v_cm"] + cond["v_ref"]), "v_refn": fmt(cond["v_cm"] - cond["v_ref"]),
+        "cp_w": fmt(cp["w"]), "cp_l": fmt(cp["l"]),
+        "netlist": netlist["source"], "dut_nodes": " ".join(netlist["nodes"]),
+    }
+    header = _template("common", "header.spice").format(**vals)
+    t = {k: fmt(v) for k, v in timing(cond).items()}
+    mc = f"setseed {seed}\nmc_source" if seed is not None else "* nominal corner: no Monte Carlo draw"
+    common = dict(vals, **t, dac_step=fmt(cond["dac_step"]), dac_sign=str(int(dac_sign)),
+                  dac_gain=fmt(dac_sign * cond["dac_step"]), ac_freq=fmt(cond["ac_freq"]))
+    measures = _template(bench, "measures.spice").format(**common).rstrip()
+    return _template(bench, "deck.spice").format(**common, header=header.rstrip(), mc=mc, measures=measures)
+
+
+def spiceinit(pdk=kitmod.DEFAULT_KIT):
+    return _template("common", "spiceinit").format(pdk=pdk, models=kitmod.ngspice_models(pdk),
+                                                   osdi=kitmod.ngspice_osdi(pdk))
+
+
+# ------------------------------------------------------------------------------------------ runs
+
+_RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.I)
+
+
+def parse_meas(path):
+    out = {}
+    if path.is_file():
+        for ln in path.read_text(errors="replace").splitlines():
+            m = _RESULT.match(ln)
+            if m:
+                out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def write_run(folder, deck, dut, init):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("meas.txt", "fingerprint.txt", "ngspice.log"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "deck.spice").write_text(deck)
+    (folder / "dut.spice").write_text(dut)
+    (folder / ".spiceinit").write_text(init)
+    return folder
+
+
+def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
+    """Run deck.spice in its folder; return a dict with the values, the time and any problem."""
+    folder = Path(folder)
+    t0 = time.monotonic()
+    env = kitmod.tool_env(pdk)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            rc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    except FileNotFoundError:
+        raise RacerInputError("ngspice is not on PATH") from None
+    seconds = time.monotonic() - t0
+    values = parse_meas(folder / "meas.txt")
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    problems = []
+    if rc != 0:
+        problems.append(f"ngspice exit {rc}")
+    bad = sorted({m.group(0).lower() for m in _LOG_FAIL.finditer(log)})
+    if bad:
+        problems.append("log: " + ", ".join(bad))
+    missing = [k for k in expect if k not in values or not math.isfinite(values[k])]
+    if missing:
+        problems.append("missing measure(s): " + ", ".join(missing))
+    fp = folder / "fingerprint.txt"
+    return {"folder": str(folder), "values": values, "seconds": seconds, "problems": problems,
+            "fingerprint": fp.read_text() if fp.is_file() else None}
+
+
+EXPECT = {
+    "ac": ("c_s", "c_r", "c_c", "c_total"),
+    "cal": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
+    "meas": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
+}

@@ -1,0 +1,114 @@
+"""Planted faults (spec planted_faults): each must make its check fail.
+
+Each fault runs in its own build folder, seeded with the sign-off's sizes and netlists, so its
+records never reach the sign-off's spec table.
+"""
+import json
+import shutil
+
+import pytest
+
+from racer import spec as specmod
+
+from conftest import racer
+
+CELL = "racer_core"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specmod.load()
+
+
+def fault_build(signoff, tmp_path):
+    """A build folder with the sign-off's sizes and netlists, for one fault."""
+    src = signoff["cell"]
+    assert (src / "sizes.json").is_file(), "the sign-off did not size the cell:\n" + signoff["out"][-3000:]
+    dst = tmp_path / CELL
+    dst.mkdir(parents=True)
+    for name in ("sizes.json", "sizes.tcl"):
+        shutil.copy(src / name, dst / name)
+    shutil.copytree(src / "netlist", dst / "netlist")
+    return tmp_path
+
+
+def records(build, name):
+    return json.loads((build / CELL / "results" / f"{name}.json").read_text())
+
+
+def verdicts(spec, recs, rid):
+    r = specmod.row(spec, rid)
+    return [specmod.verdict(r, x["value"]) for x in recs if x["row"] == rid]
+
+
+def layout_fault(build, fault):
+    gds = build / CELL / "layout" / f"{CELL}_{fault}.gds"
+    p = racer("layout", "--fault", fault, "--out", gds, build=build)
+    assert p.returncode == 0, p.stderr
+    assert gds.is_file()
+    return gds
+
+
+def lvs_fails(spec, build, gds):
+    p = racer("lvs", gds, build / CELL / "netlist" / f"{CELL}_lvs.spice", build=build)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert verdicts(spec, records(build, "lvs"), "lvs") == ["fail"]
+    return p.stdout
+
+
+def test_spacing_cut(spec, signoff, tmp_path):
+    b = fault_build(signoff, tmp_path)
+    gds = layout_fault(b, "spacing_cut")
+    p = racer("drc", gds, build=b)
+    assert p.returncode == 1, p.stdout + p.stderr
+    kit = [x for x in records(b, "drc") if x["row"] == "drc_kit"]
+    assert len(kit) == 1 and kit[0]["value"] >= 1
+    assert verdicts(spec, kit, "drc_kit") == ["fail"]
+
+
+def test_top_plate_short(spec, signoff, tmp_path):
+    b = fault_build(signoff, tmp_path)
+    lvs_fails(spec, b, layout_fault(b, "top_plate_short"))
+
+
+def test_net_open(spec, signoff, tmp_path):
+    b = fault_build(signoff, tmp_path)
+    lvs_fails(spec, b, layout_fault(b, "net_open"))
+
+
+def test_s3_wide_layout(spec, signoff, tmp_path):
+    b = fault_build(signoff, tmp_path)
+    lvs_fails(spec, b, layout_fault(b, "s3_wide"))
+
+
+def sim_fault(spec, signoff, tmp_path, fault):
+    b = fault_build(signoff, tmp_path)
+    net = b / CELL / "netlist" / f"{CELL}.spice"
+    p = racer("sim", "--netlist", net, "--view", "schematic", "--corner", "tt", "--fault", fault, build=b)
+    assert p.returncode in (0, 1), p.stdout + p.stderr
+    recs = [x for f in (b / CELL / "results").glob("*.json") for x in json.loads(f.read_text())]
+    return recs
+
+
+def _fault_eq1(spec, signoff, tmp_path, fault):
+    recs = sim_fault(spec, signoff, tmp_path, fault)
+    v = verdicts(spec, recs, "eq1_error")
+    assert v and all(x == "fail" for x in v), recs
+    return recs
+
+
+def test_c_c_halved(spec, signoff, tmp_path):
+    recs = _fault_eq1(spec, signoff, tmp_path, "c_c_halved")
+    e = [x["value"] for x in recs if x["row"] == "eq1_error"][0]
+    # C_C halved doubles the null: the reading is twice the true 3 fF, about +30 LSB off
+    assert e > 10
+
+
+def test_dac_sign(spec, signoff, tmp_path):
+    recs = _fault_eq1(spec, signoff, tmp_path, "dac_sign")
+    e = [x["value"] for x in recs if x["row"] == "eq1_error"][0]
+    assert e < -10                                  # read as -3 fF: about -60 LSB
+
+
+def test_s3_wide_nocal(spec, signoff, tmp_path):
+    _fault_eq1(spec, signoff, tmp_path, "s3_wide_nocal")

@@ -1,0 +1,265 @@
+"""racer layout: the generator draws what sizes.json says, labels every pin, stays on the grid,
+keeps PS and PR alike towards V_x, and plants each fault where it says."""
+import json
+import os
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from racer import floorplan, sizing
+from racer.layout import checks, core, rules
+from racer.layout.primitives import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
+
+ROOT = Path(__file__).resolve().parent.parent
+EXAMPLE = dict(c_s=100e-15, c_r=103e-15, c_p=1e-12, v_ref=1.65, bits=12)
+
+
+def racer(*argv, build):
+    env = dict(os.environ, RACER_BUILD=str(build))
+    return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return json.loads(sizing.to_json(sizing.size(**EXAMPLE)))
+
+
+@pytest.fixture(scope="module")
+def cells(sizes, tmp_path_factory):
+    """The default cell and every fault variant, built once and written to a tmp folder."""
+    d = tmp_path_factory.mktemp("layout")
+    out = {}
+    for fault in (None,) + core.FAULTS:
+        lay = core.build(sizes, fault)
+        gds = d / f"racer_core{'_' + fault if fault else ''}.gds"
+        lay.write(gds)
+        out[fault] = (lay, gds)
+    return out
+
+
+def _um(x):
+    return round(x * 1e6, 4)
+
+
+def test_rule_table_matches_the_kit():
+    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
+        pytest.skip("no ihp-sg13g2 kit")
+    assert rules.kit_mismatches() == []
+    assert rules.R("M1.b") == 0.18 and rules.R("MIM.c") == 0.6 and rules.R("Cnt.b") == 0.18
+    with pytest.raises(KeyError):
+        rules.R("M9.z")
+
+
+def test_devices_are_the_sizes(sizes, cells):
+    lay, _ = cells[None]
+    d = sizes["devices"]
+    devs = lay.geo.devices
+    caps = Counter((x["nets"]["plus"], x["nets"]["minus"], x["w"], x["l"]) for x in devs if x["kind"] == "cmim")
+    u = {k: (_um(d[k]["w"]), _um(d[k]["l"])) for k in ("unit_cs", "unit_cr", "unit_cc", "unit_dummy")}
+    assert caps == {("PS", "VX") + u["unit_cs"]: d["unit_cs"]["n"],
+                    ("PR", "VX") + u["unit_cr"]: d["unit_cr"]["n"],
+                    ("VDAC", "VX") + u["unit_cc"]: d["unit_cc"]["n"],
+                    ("VCM", "VSS") + u["unit_dummy"]: floorplan.dummy_count_from_sizes(sizes)}
+    mos = [x for x in devs if x["kind"] in ("nmos", "pmos")]
+    assert len(mos) == 28
+    for x in mos:
+        g = x["nets"]["g"]
+        ctrl = g[:-2] if g.endswith("_B") else g
+        key = "inv" if x["name"].endswith("_inv") else ("s3" if ctrl == "S3" else "s12")
+        w, l = ("wn", "ln") if x["kind"] == "nmos" else ("wp", "lp")
+        assert (x["w"], x["l"]) == (_um(d[key][w]), _um(d[key][l])), x
+        assert x["nets"]["b"] == ("VSS" if x["kind"] == "nmos" else "VDD")
+    tg = {(x["nets"]["s"], x["nets"]["d"], x["nets"]["g"]) for x in mos if x["name"].endswith("_tg")}
+    for ctrl, a, b in core.SLICES:
+        assert (a, b, ctrl) in tg and (a, b, ctrl + "_B") in tg
+
+
+def test_gds_pins_labels_grid(cells):
+    _, gds = cells[None]
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()
+    assert [c.name for c in top] == ["racer_core"]
+    cell = top[0]
+    found = {}
+    for name, (ln, _) in LAYERS.items():
+        li_t = ly.find_layer(ln, LABEL_DATATYPE)
+        li_p = ly.find_layer(ln, PIN_DATATYPE)
+        if li_t is None:
+            continue
+        pins = db.Region(cell.begin_shapes_rec(li_p)) if li_p is not None else db.Region()
+        drawn = db.Region(cell.begin_shapes_rec(ly.find_layer(ln, 0)))
+        for sh in cell.shapes(li_t).each():
+            if sh.is_text():
+                p = sh.text.position()
+                assert pins.interacting(db.Region(db.Box(p, p).enlarged(1))).count() == 1, (name, sh.text.string)
+                assert drawn.interacting(db.Region(db.Box(p, p).enlarged(1))).count() >= 1, (name, sh.text.string)
+                found.setdefault(sh.text.string, []).append(name)
+    assert sorted(found) == sorted(core.PINS)
+    assert all(len(v) == 1 for v in found.values()), found
+    # every coordinate on the 5 nm grid
+    for li in ly.layer_indexes():
+        for sh in cell.shapes(li).each():
+            pts = [sh.text.position()] if sh.is_text() else list(sh.polygon.each_point_hull())
+            assert all(p.x % 5 == 0 and p.y % 5 == 0 for p in pts), (ly.get_info(li), sh)
+
+
+def test_own_rules_on_the_generated_cells(cells):
+    assert checks.check_gds(cells[None][1]) == []
+    short = checks.check_gds(cells["top_plate_short"][1])
+    assert [v.rule for v in short] == ["centroid"] and "both PS and PR" in short[0].message
+    opened = checks.check_gds(cells["net_open"][1])
+    assert [v.rule for v in opened] == ["centroid"]
+    assert checks.check_gds(cells["s3_wide"][1]) == []
+    assert checks.check_gds(cells["spacing_cut"][1]) == []
+
+
+def _layer_regions(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.top_cells()[0]
+    return {(i.layer, i.datatype): db.Region(cell.begin_shapes_rec(li)).merged()
+            for li, i in ((li, ly.get_info(li)) for li in ly.layer_indexes())}
+
+
+def test_faults_are_planted_where_they_say(sizes, cells):
+    base = _layer_regions(cells[None][1])
+    cut = _layer_regions(cells["spacing_cut"][1])
+    changed = [k for k in set(base) | set(cut) if (base.get(k, db.Region()) ^ cut.get(k, db.Region())).area() > 0]
+    assert changed == [LAYERS["Metal4"]]
+    m4 = cut[LAYERS["Metal4"]]
+    space = m4.space_check(int(rules.R("M4.b") * 1000))
+    assert space.count() >= 1
+    # s3_wide: S3's two transistors four times wider, every other device as drawn
+    d = sizes["devices"]["s3"]
+    wide = {x["name"]: x for x in cells["s3_wide"][0].geo.devices}
+    norm = {x["name"]: x for x in cells[None][0].geo.devices}
+    assert wide["MN_S3_tg"]["w"] == pytest.approx(4 * _um(d["wn"]))
+    assert wide["MP_S3_tg"]["w"] == pytest.approx(4 * _um(d["wp"]))
+    assert all(wide[k]["w"] == norm[k]["w"] for k in norm if k not in ("MN_S3_tg", "MP_S3_tg"))
+    # top_plate_short: one TopMetal1 bridge more; net_open: one TopMetal1 path less
+    tm1 = LAYERS["TopMetal1"]
+    short = _layer_regions(cells["top_plate_short"][1])[tm1]
+    opened = _layer_regions(cells["net_open"][1])[tm1]
+    assert (short - base[tm1]).count() == 1 and (base[tm1] - short).is_empty()
+    assert (opened - base[tm1]).is_empty() and not (base[tm1] - opened).is_empty()
+
+
+def test_ps_and_pr_see_vx_alike(cells):
+    """PS's and PR's wiring overlap the V_x plate by the same area (mirror images about y = 0)."""
+    _, gds = cells[None]
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.top_cells()[0]
+    nets = checks._Nets(ly, cell)
+    l2n = nets.l2n
+
+    def net(name):
+        return next(l2n.probe_net(nets.layers[m], p) for m, s, p in nets.texts if s == name)
+    vx = l2n.shapes_of_net(net("VX"), nets.layers["Metal5"], True)
+    mim = checks._region(ly, cell, "MIM")
+    area = {}
+    for name in ("PS", "PR", "VDAC"):
+        area[name] = sum(((l2n.shapes_of_net(net(name), nets.layers[m], True) & vx) - mim).area()
+                         for m in ("Metal3", "Metal4", "TopMetal1", "TopMetal2"))
+    assert area["PS"] == area["PR"] > 0
+    # C_C's wiring per unit over V_x is no worse than C_S's
+    assert area["VDAC"] / 8 <= area["PS"] / 4
+
+
+def test_cli_layout(tmp_path):
+    p = racer("size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
+              "--out", tmp_path / "racer_core", build=tmp_path)
+    assert p.returncode == 0, p.stderr
+    p = racer("layout", build=tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert (tmp_path / "racer_core" / "layout" / "racer_core.gds").is_file()
+    p = racer("layout", "--fault", "s3_wide", build=tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert (tmp_path / "racer_core" / "layout" / "racer_core_s3_wide.gds").is_file()
+    out = tmp_path / "x" / "mine.gds"
+    assert racer("layout", "--out", out, "--fault", "net_open", build=tmp_path).returncode == 0 and out.is_file()
+    for argv in (("--fault", "nope"), ("--sizes", tmp_path / "missing.json"), ("--out", tmp_path / "x.txt")):
+        p = racer("layout", *argv, build=tmp_path)
+        assert p.returncode == 2 and p.stderr.count("\n") == 1 and "Traceback" not in p.stderr, p.stderr
+    bad = tmp_path / "bad.json"
+    bad.write_text("{\"devices\": {}}")
+    p = racer("layout", "--sizes", bad, build=tmp_path)
+    assert p.returncode == 2 and "Traceback" not in p.stderr, p.stderr
+
+
+def test_layout_matches_its_own_netlist_in_the_kit_lvs(cells, tmp_path):
+    """The kit's LVS pairs the drawn GDS with the devices the generator says it drew."""
+    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
+        pytest.skip("no ihp-sg13g2 kit")
+    lay, gds = cells[None]
+    net = tmp_path / "drawn.spice"
+    net.write_text(lay.spice())
+    p = racer("lvs", gds, net, build=tmp_path)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def _mirror_xor(gds, names, layers):
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.top_cells()[0]
+    nets = checks._Nets(ly, cell)
+    l2n = nets.l2n
+
+    def shapes(name, layer):
+        n = next(l2n.probe_net(nets.layers[m], p) for m, s, p in nets.texts if s == name)
+        return l2n.shapes_of_net(n, nets.layers[layer], True).merged()
+    ring_m = round((rules.R("MIM.c") + core.RING_GAP + core.RING_W) * 1000)
+    ring = db.Region(checks._region(ly, cell, "MIM").bbox().enlarged(ring_m, ring_m))   # the guard ring's extent
+    flip = db.Trans(0, True, 0, 0)
+    out = {}
+    for a, b in names:
+        for layer in layers:
+            sa, sb = shapes(a, layer) & ring, shapes(b, layer) & ring
+            out[(a, b, layer)] = (sa.transformed(flip) ^ sb).area()
+    return out
+
+
+def test_array_wiring_is_mirror_symmetric(cells):
+    """Inside the guard ring PR's wiring is PS's mirror image about y = 0 on every layer, and the
+    C_C rows mirror each other."""
+    xor = _mirror_xor(cells[None][1], [("PS", "PR"), ("VDAC", "VDAC")],
+                      ("TopMetal1", "TopMetal2", "Metal5", "Metal4", "Metal3"))
+    assert all(v == 0 for v in xor.values()), xor
+
+
+def test_vx_plate_is_mirror_symmetric_for_equal_units(sizes, tmp_path):
+    """With C_R's units drawn at C_S's size the V_x plate (slots included) is its own mirror image;
+    with the real sizes it differs only along C_R's larger MIM margins."""
+    eq = json.loads(json.dumps(sizes))
+    eq["devices"]["unit_cr"].update(w=eq["devices"]["unit_cs"]["w"], l=eq["devices"]["unit_cs"]["l"])
+    gds = core.build(eq).write(tmp_path / "eq.gds")
+    xor = _mirror_xor(gds, [("VX", "VX"), ("PS", "PR")], ("Metal5", "TopMetal1"))
+    assert all(v == 0 for v in xor.values()), xor
+
+
+@pytest.mark.parametrize("point", [dict(c_s=50e-15, c_r=52e-15, c_p=1e-12, v_ref=1.65, bits=11),
+                                   dict(c_s=200e-15, c_r=206e-15, c_p=1e-12, v_ref=1.65, bits=13)])
+def test_other_sizes_draw_clean(point, tmp_path):
+    """Smaller and larger units: the pitch, plates and V_x slots follow the sizes; RACER's rules hold."""
+    s = json.loads(sizing.to_json(sizing.size(**point)))
+    lay = core.build(s)
+    gds = lay.write(tmp_path / "c.gds")
+    assert checks.check_gds(gds) == []
+    w = round(s["devices"]["unit_cr"]["w"] * 1e6, 4)
+    assert any(d["kind"] == "cmim" and d["w"] == pytest.approx(w) for d in lay.geo.devices)
+
+
+def test_unsupported_counts_are_bad_input(sizes):
+    from racer.errors import RacerInputError
+    s = json.loads(json.dumps(sizes))
+    s["devices"]["unit_cc"]["n"] = 4
+    with pytest.raises(RacerInputError):
+        core.build(s)
+    with pytest.raises(RacerInputError):
+        core.build(sizes, "no_such_fault")

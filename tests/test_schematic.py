@@ -1,0 +1,192 @@
+"""racer netlist: the schematic holds no size; the netlists follow sizes.tcl and the contract."""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from racer import floorplan, schematic, sizing
+from racer.errors import RacerInputError
+
+from conftest import ROOT, racer
+
+EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
+CONTRACT = ".subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS"
+SCH = ROOT / "design" / "racer_core.sch"
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    d = tmp_path_factory.mktemp("sized")
+    p = racer("size", *EXAMPLE, "--out", d)
+    assert p.returncode == 0, p.stderr
+    return d
+
+
+def si(text):
+    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]?)", text)
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}[m.group(2).lower()]
+    return float(m.group(1)) * scale
+
+
+def parse(path):
+    """[(name, nets, model, {param: value})] of the .subckt; the header line."""
+    head, devs = None, []
+    for line in Path(path).read_text().splitlines():
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].lower() == ".subckt":
+            head = " ".join(f)
+            continue
+        if f[0].startswith("."):
+            continue
+        params = dict(x.split("=", 1) for x in f if "=" in x)
+        pos = [x for x in f[1:] if "=" not in x]
+        devs.append((f[0], pos[:-1], pos[-1], {k: si(v) for k, v in params.items()}))
+    return head, devs
+
+
+def expected_devices(sizes):
+    """What the netlist must hold, from sizes.json and the floorplan's dummy rule alone."""
+    d = sizes["devices"]
+    caps = {("PS", "VX"): d["unit_cs"], ("PR", "VX"): d["unit_cr"], ("VDAC", "VX"): d["unit_cc"],
+            ("VCM", "VSS"): dict(d["unit_dummy"], n=floorplan.dummy_count_from_sizes(sizes))}
+    return caps
+
+
+def check_netlist(path, sizes, prefix_c, prefix_m):
+    head, devs = parse(path)
+    assert head == CONTRACT
+    caps = expected_devices(sizes)
+    d = sizes["devices"]
+    seen = {}
+    for name, nets, model, par in devs:
+        if model == "cap_cmim":
+            assert name[0].upper() == prefix_c, name
+            key = tuple(nets)
+            assert key in caps, f"{name}: cmim on {key}"
+            assert par["w"] == pytest.approx(caps[key]["w"], rel=1e-9)
+            assert par["l"] == pytest.approx(caps[key]["l"], rel=1e-9)
+            assert par["m"] == 1
+            seen[key] = seen.get(key, 0) + 1
+        else:
+            assert model in ("sg13_hv_nmos", "sg13_hv_pmos"), name
+            assert name[0].upper() == prefix_m, name
+            pol = "n" if model.endswith("nmos") else "p"
+            dev = "inv" if "I_" in name else ("s3" if name.endswith("_S3") else "s12")
+            assert par["w"] == pytest.approx(d[dev]["w" + pol], rel=1e-9), name
+            assert par["l"] == pytest.approx(d[dev]["l" + pol], rel=1e-9), name
+            assert par["m"] == 1 and par["ng"] == 1
+            seen[model] = seen.get(model, 0) + 1
+    assert {k: seen.get(k) for k in caps} == {k: v["n"] for k, v in caps.items()}
+    assert seen["sg13_hv_nmos"] == 14 and seen["sg13_hv_pmos"] == 14   # 7 gates + 7 inverters
+    return devs
+
+
+def test_schematic_holds_no_size():
+    text = SCH.read_text()
+    insts = [l for l in text.splitlines() if l.startswith("C {sg13g2_pr/")]
+    assert len(insts) == 4 + 28
+    for line in insts:
+        attrs = dict(re.findall(r"(\w+)=([^\s}]+)", line.split("{", 2)[2]))
+        for k in ("w", "l"):
+            assert re.fullmatch(r"tcleval\(\$::racer\(\w+\)\)", attrs[k]), line
+        assert attrs.get("m", "1") == "1"
+        if "cap_cmim" in line:
+            assert re.fullmatch(r"unit_\w+_n", attrs["units"]), line
+    assert "ptap1" not in text       # a plain p+ ring extracts no ptap1 (see the LVS notes)
+
+
+def test_default_netlists(sized, tmp_path):
+    out = tmp_path / "netlist"
+    p = racer("netlist", "--sizes-tcl", sized / "sizes.tcl", "--out", out, "--svg")
+    assert p.returncode == 0, p.stdout + p.stderr
+    sizes = json.loads((sized / "sizes.json").read_text())
+    lvs = check_netlist(out / "racer_core_lvs.spice", sizes, "C", "M")
+    sim = check_netlist(out / "racer_core.spice", sizes, "X", "X")
+    assert len(lvs) == len(sim)
+    assert (out / "racer_core.svg").read_text().lstrip().startswith("<svg")
+    assert "C_S: 4 units of 4.03u x 4.03u" in (out / "racer_core.svg").read_text()
+
+
+def test_netlist_follows_sizes_tcl(sized, tmp_path):
+    """Other sizes in a copy of sizes.tcl: the netlist carries them, and nothing else."""
+    s = sizing.size(150e-15, 160e-15, 2e-12, 1.2, 12)     # another sizing: other caps, C_C count, switches
+    s["devices"]["s3"]["wn"] = 2.35e-6                      # and a hand edit of one switch
+    s["devices"]["inv"]["lp"] = 0.55e-6
+    tcl = tmp_path / "sizes.tcl"
+    tcl.write_text(sizing.to_tcl(s))
+    out = tmp_path / "nl"
+    lvs, sim = schematic.netlist(tcl, out)
+    sizes = json.loads(sizing.to_json(s))
+    check_netlist(lvs, sizes, "C", "M")
+    check_netlist(sim, sizes, "X", "X")
+    assert "w=2.35u" in lvs.read_text() and "l=0.55u" in sim.read_text()
+
+
+def test_sim_netlist_loads_in_ngspice(sized, tmp_path):
+    """The simulation subckt runs an operating point with the kit's models (S3 closed)."""
+    if not shutil.which("ngspice"):
+        pytest.skip("ngspice not on PATH")
+    from racer import kit
+    lvs, sim = schematic.netlist(sized / "sizes.tcl", tmp_path / "nl")
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"setcs sourcepath = ( $sourcepath {kit.ngspice_models()} )\n"
+        f"osdi '{kit.ngspice_osdi()}/psp103.osdi'\n")
+    pins = CONTRACT.split()[2:]
+    volt = dict(VDD=3.3, VSS=0, VCM=1.65, VREFP=3.3, VREFN=0, VDAC=1.65, VFB=1.2, S3=3.3, S1M=3.3, S2M=3.3)
+    src = "\n".join(f"V{p} {p} 0 {volt.get(p, 0)}" for p in pins if p not in ("VX", "PR", "PS"))
+    (tmp_path / "op.sp").write_text(
+        f"* op\n.lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.include {sim}\n"
+        f"X1 {' '.join(pins)} racer_core\n{src}\n"
+        ".control\nop\nprint v(vx) v(pr) v(ps)\n.endc\n.end\n")
+    p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                       stdin=subprocess.DEVNULL, env=kit.tool_env())
+    got = dict(re.findall(r"v\((\w+)\) = ([-0-9.e+]+)", p.stdout))
+    assert got, p.stdout[-2000:] + p.stderr[-2000:]
+    assert float(got["vx"]) == pytest.approx(1.2, abs=1e-3)     # S3 closed: V_x follows VFB
+    assert float(got["pr"]) == pytest.approx(1.65, abs=1e-3)    # S1M closed: PR at V_cm
+    assert float(got["ps"]) == pytest.approx(1.65, abs=1e-3)
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (lambda t: "", "missing"),
+    (lambda t: t.replace("set ::racer(s3_wn)", "set ::racer(s3_wnx)"), "s3_wn"),
+    (lambda t: t + "puts hello\n", "not a `set"),
+    (lambda t: re.sub(r"(unit_cc_n\)) \d+", r"\1 2.5", t), "whole count"),
+])
+def test_bad_sizes_tcl(sized, tmp_path, edit, msg):
+    tcl = tmp_path / "sizes.tcl"
+    tcl.write_text(edit((sized / "sizes.tcl").read_text()))
+    with pytest.raises(RacerInputError, match=msg):
+        schematic.netlist(tcl, tmp_path / "nl")
+    p = racer("netlist", "--sizes-tcl", tcl, "--out", tmp_path / "nl")
+    assert p.returncode == 2 and p.stderr.startswith("racer netlist: error:") and len(p.stderr.splitlines()) == 1
+
+
+def test_missing_sizes_tcl(tmp_path):
+    p = racer("netlist", "--sizes-tcl", tmp_path / "none.tcl", "--out", tmp_path / "nl")
+    assert p.returncode == 2 and "no sizes.tcl" in p.stderr
+
+
+def test_default_paths_follow_racer_build(sized, tmp_path):
+    cell = tmp_path / "racer_core"
+    cell.mkdir()
+    shutil.copy(sized / "sizes.tcl", cell / "sizes.tcl")
+    p = racer("netlist", build=tmp_path)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert (cell / "netlist" / "racer_core_lvs.spice").is_file()
+    assert (cell / "netlist" / "racer_core.spice").is_file()
+
+
+def test_floorplan_rule():
+    g = floorplan.grid(4, 4, 8)
+    assert (g["cols"], g["rows"], g["n_dummy"]) == (6, 6, 20)     # 4x4 active units in a 6x6 grid
+    assert floorplan.dummy_count(4, 4, 2) == 6 * 6 - 10            # short C_C rows are filled with dummies
+    assert floorplan.dummy_count(4, 4, 12) == 6 * 8 - 20
+    with pytest.raises(RacerInputError):
+        floorplan.dummy_count(4, 2, 8)

@@ -1,0 +1,352 @@
+"""racer sim: every reported figure against an independent computation, the faults, repeatability.
+
+The benches run on the schematic netlist (`racer netlist`) of the default example in a build folder
+of their own (tt only, a few seconds). Independent references:
+- the kit's cmim formula (1.5 fF/um^2 area, 0.04 fF/um perimeter) for the AC-measured caps;
+- eq. (4) from the AC caps for delta, and the plates' V_x step -V_ref (C_R - C_S) / C_total;
+- eq. (1) from the AC caps for the null;
+- a separate bench of S3 alone (its transmission gate and inverter from sizes.json on an ideal
+  C_total) for the injection's sign and size.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from racer import benches as B
+from racer import kit as kitmod
+from racer import spec as specmod
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "racer_core"
+EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
+
+
+def racer(*argv, build):
+    env = dict(os.environ, RACER_BUILD=str(build))
+    return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
+
+
+def cmim(w, l):
+    """cap_cmim as the kit documents it (SI)."""
+    return 1.5e-3 * w * l + 4e-11 * 2 * (w + l)
+
+
+def make_build(base):
+    p = racer("size", *EXAMPLE, "--out", base / CELL, build=base)
+    assert p.returncode == 0, p.stderr
+    p = racer("netlist", build=base)
+    assert p.returncode == 0, p.stdout + p.stderr
+    net = base / CELL / "netlist" / f"{CELL}.spice"
+    assert net.is_file()
+    return net
+
+
+def results(build, name):
+    return {r["row"]: r for r in json.loads((build / CELL / "results" / f"{name}.json").read_text())}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specmod.load()
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    base = tmp_path_factory.mktemp("simbuild")
+    net = make_build(base)
+    p = racer("sim", "--netlist", net, "--view", "schematic", "--corner", "tt", build=base)
+    assert p.returncode == 0, p.stdout + p.stderr
+    sizes = json.loads((base / CELL / "sizes.json").read_text())
+    return {"base": base, "net": net, "sizes": sizes, "rows": results(base, "sim_schematic_tt"), "out": p.stdout}
+
+
+@pytest.fixture(scope="module")
+def detail(build):
+    return build["rows"]["eq1_error"]["detail"]
+
+
+# ---------------------------------------------------------------------------------- the figures
+
+def test_every_corner_row_is_written_and_passes(build, spec):
+    for rid in ("eq1_error", "delta", "delta_error", "s3_injection", "s3_injection_c"):
+        r = build["rows"][rid]
+        assert r["corner"] == "tt" and r["view"] == "schematic"
+        assert specmod.verdict(specmod.row(spec, rid), r["value"]) in ("pass", "info"), (rid, r["value"])
+
+
+def test_ac_caps_against_the_kit_formula(build, detail):
+    d = build["sizes"]["devices"]
+    for key, dev in (("c_s", "unit_cs"), ("c_r", "unit_cr"), ("c_c", "unit_cc")):
+        drawn = d[dev]["n"] * cmim(d[dev]["w"], d[dev]["l"])
+        assert detail[key] == pytest.approx(drawn, rel=0.005), key
+    cp = build["sizes"]["bench"]["c_p"]
+    caps = sum(d[k]["n"] * cmim(d[k]["w"], d[k]["l"]) for k in ("unit_cs", "unit_cr", "unit_cc"))
+    # C_total: the caps, the bench's C_P cmim, and a few fF of switch junctions and overlaps
+    c_sw = detail["c_total"] - caps - cmim(cp["w"], cp["l"])
+    assert 0 < c_sw < 0.01 * detail["c_total"], c_sw
+
+
+def test_delta_against_eq4_and_the_raw_vx(build, detail, spec):
+    delta = build["rows"]["delta"]["value"]
+    assert delta == pytest.approx(detail["c_c"] / detail["c_total"], rel=1e-3)
+    v = detail["vx_meas"]
+    step = float(spec["conditions"]["dac_step"])
+    assert delta == pytest.approx((v["v3"] - v["v2"]) / step, rel=1e-6)
+    assert delta == pytest.approx(build["sizes"]["delta"], rel=0.02)       # the sizing's eq. (4)
+    assert build["rows"]["delta_error"]["value"] == pytest.approx(
+        delta / (detail["c_c"] / detail["c_total"]) - 1, abs=1e-12)
+
+
+def test_plates_step_against_charge_conservation(detail):
+    """S1, S2 swap: V_x moves by -V_ref (C_R - C_S) / C_total (AC caps), whatever S3 injected before."""
+    v = detail["vx_meas"]
+    expect = -detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_total"]
+    assert expect < 0
+    assert v["v2"] - v["v1"] == pytest.approx(expect, rel=0.01)
+
+
+def test_null_against_eq1(build, detail):
+    lsb = 2 * detail["v_ref"] / 2 ** build["sizes"]["inputs"]["bits"]
+    eq1 = detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_c"]
+    assert eq1 > 0                                          # C_R > C_S: a positive DAC voltage
+    assert abs(detail["reading_v"] - eq1) < 0.1 * lsb
+    assert detail["reading_v"] == pytest.approx(build["sizes"]["v_dac_eq1"], rel=0.03)
+    # the row: against eq. (1) with C_C = (C_C/C_S)_design C_S
+    ratio = build["sizes"]["c_c"] / build["sizes"]["c_s_drawn"]
+    eq1_design = detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / (ratio * detail["c_s"])
+    assert build["rows"]["eq1_error"]["value"] == pytest.approx((detail["reading_v"] - eq1_design) / lsb, abs=1e-9)
+    # the calibration is subtracted: the measurement's null alone holds the injection
+    assert detail["reading_v"] == pytest.approx(detail["null_meas_v"] - detail["null_cal_v"], abs=1e-12)
+    assert detail["null_cal_v"] == pytest.approx(-build["rows"]["s3_injection"]["value"] / detail["delta_cal"],
+                                                 rel=0.02)
+    # the runs at the nulls landed V_x on its target
+    assert abs(detail["null_residual_meas_lsb"]) < 0.01 and abs(detail["null_residual_cal_lsb"]) < 0.01
+
+
+def s3_alone(tmp, sizes, spec, c_total):
+    """V_x step when S3 alone (TG + inverter of sizes.json) opens on an ideal C_total at tt."""
+    d = sizes["devices"]
+    tt = specmod.corner(spec, "tt")
+    cond = spec["conditions"]
+    T, e = float(cond["t_phase"]), float(cond["edge"])
+    s3, inv = d["s3"], d["inv"]
+    deck = f"""* S3 alone
+.lib cornerMOShv.lib {tt['mos']}
+.temp {tt['temp']}
+.options reltol={float(cond['reltol'])}
+VDD vdd 0 {tt['vdd']}
+VFB vfb 0 {tt['v_cm']}
+VS3 s3 0 pwl(0 {tt['vdd']} {T} {tt['vdd']} {T + e} 0)
+XMN vx s3 vfb 0 sg13_hv_nmos w={s3['wn']} l={s3['ln']}
+XMP vfb s3b vx vdd sg13_hv_pmos w={s3['wp']} l={s3['lp']}
+XIN s3b s3 0 0 sg13_hv_nmos w={inv['wn']} l={inv['ln']}
+XIP s3b s3 vdd vdd sg13_hv_pmos w={inv['wp']} l={inv['lp']}
+CX vx 0 {c_total}
+.control
+tran {e} {2 * T + e}
+let d = v(vx) - v(vfb)
+meas tran a find d at={T}
+meas tran b find d at={2 * T}
+let step = b - a
+print step > out.txt
+.endc
+.end
+"""
+    (tmp / "deck.spice").write_text(deck)
+    (tmp / ".spiceinit").write_text(B.spiceinit())
+    subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp, capture_output=True, env=kitmod.tool_env(),
+                   stdin=subprocess.DEVNULL)
+    m = re.search(r"step\s*=\s*(\S+)", (tmp / "out.txt").read_text())
+    return float(m.group(1))
+
+
+def test_injection_against_s3_alone(build, detail, spec, tmp_path):
+    inj = build["rows"]["s3_injection"]["value"]
+    alone = s3_alone(tmp_path, build["sizes"], spec, detail["c_total"])
+    assert alone != 0 and math.copysign(1, inj) == math.copysign(1, alone)
+    assert inj == pytest.approx(alone, rel=0.1, abs=5e-6)
+    assert build["rows"]["s3_injection_c"]["value"] == pytest.approx(inj * detail["c_total"] / detail["v_ref"],
+                                                                     rel=1e-9)
+
+
+def test_used_carries_the_spec(build, spec):
+    tt = specmod.corner(spec, "tt")
+    for rid, r in build["rows"].items():
+        u = r["used"]
+        for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref", "rc"):
+            assert u["corner"][k] == tt[k], (rid, k)
+        for k in ("edge", "t_phase", "dac_step", "ac_freq", "reltol"):
+            assert u["conditions"][k] == pytest.approx(float(spec["conditions"][k])), (rid, k)
+        assert u["limit"] == (specmod.row(spec, rid).get("limit") or {}), rid
+        assert u["sections"] == [tt["mos"], tt["cap"]]
+
+
+def test_run_folders_one_thread_and_the_kit(build, spec):
+    sim = build["base"] / CELL / "sim"
+    for bench in B.BENCHES:
+        f = sim / f"{bench}_tt_schematic"
+        init = (f / ".spiceinit").read_text()
+        assert "set num_threads=1" in init and "psp103.osdi" in init and "ihp-sg13g2" in init
+        deck = (f / "deck.spice").read_text()
+        tt = specmod.corner(spec, "tt")
+        assert f".lib cornerMOShv.lib {tt['mos']}" in deck and f".lib cornerCAP.lib {tt['cap']}" in deck
+        assert re.search(rf"^\.temp {tt['temp']:g}$", deck, re.M)
+        assert "{" not in deck and "}" not in deck
+        assert re.search(r"^XCP vx 0 cap_cmim ", deck, re.M)                      # C_P is a cmim
+        assert not re.search(r"^C\S*\s", deck, re.M | re.I)                       # no ideal capacitor
+
+
+def test_templates_type_no_number():
+    """Numbers come from the spec and sizes.json: the templates hold none but 0, 1 and 2."""
+    for p in (ROOT / "benches").rglob("*.spice"):
+        code = "\n".join(ln.split("*")[0] if not ln.lstrip().startswith("*") else ""
+                         for ln in p.read_text().splitlines())
+        code = re.sub(r"\{[^}]*\}|set numdgt=\d+", "", code)      # print precision is no condition
+        nums = set(re.findall(r"(?<![\w.])\d+(?:\.\d+)?(?:e-?\d+)?", code))
+        assert nums <= {"0", "1", "2"}, (p, nums)
+
+
+# ------------------------------------------------------------------------------------------ faults
+
+@pytest.mark.parametrize("fault", ["c_c_halved", "dac_sign"])
+def test_fault_fails_eq1(build, spec, fault):
+    base = build["base"]
+    p = racer("sim", "--netlist", build["net"], "--corner", "tt", "--fault", fault, build=base)
+    assert p.returncode == 1, p.stdout + p.stderr
+    rows = results(base, f"sim_schematic_tt_{fault}")
+    e = rows["eq1_error"]
+    assert specmod.verdict(specmod.row(spec, "eq1_error"), e["value"]) == "fail"
+    good = build["rows"]["eq1_error"]["detail"]["reading_v"]
+    if fault == "c_c_halved":
+        # half the C_C: the null doubles while the readout still converts with the design ratio
+        assert e["detail"]["reading_v"] == pytest.approx(2 * good, rel=0.01)
+        assert e["detail"]["c_c"] == pytest.approx(build["rows"]["eq1_error"]["detail"]["c_c"] / 2, rel=1e-3)
+        assert e["value"] > 10
+    else:
+        assert e["detail"]["reading_v"] == pytest.approx(-good, rel=0.01)
+        assert e["value"] < -10
+    # the good build's own rows are untouched
+    assert results(base, "sim_schematic_tt")["eq1_error"]["value"] == build["rows"]["eq1_error"]["value"]
+
+
+# ------------------------------------------------------------------------------------- Monte Carlo
+
+def mc_rows(base, net, seed, n=3):
+    p = racer("sim", "--netlist", net, "--mc", n, "--seed", seed, build=base)
+    assert p.returncode in (0, 1), p.stdout + p.stderr
+    assert "redefinition" not in "".join(
+        (base / CELL / "sim" / f"meas_tt_schematic_{k:03d}" / "ngspice.log").read_text() for k in range(n))
+    return p.returncode, results(base, "sim_schematic_mc")
+
+
+def test_monte_carlo_repeats_and_draws_both_mismatches(build, spec):
+    base, net = build["base"], build["net"]
+    rc1, a = mc_rows(base, net, 7)
+    rc2, b = mc_rows(base, net, 7)
+    assert rc1 == rc2 == 0
+    for rid in ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma"):
+        assert a[rid]["value"] == b[rid]["value"], rid              # same seed, same numbers
+    sa = a["mc_dc_sigma"]["detail"]["samples"]
+    assert [s["c_s"] for s in sa] == [s["c_s"] for s in b["mc_dc_sigma"]["detail"]["samples"]]
+    # cmim mismatch: each sample's C_S and C_R differ; MOS mismatch: the injection differs
+    nominal = build["rows"]["eq1_error"]["detail"]
+    assert len({s["c_s"] for s in sa}) == len(sa) and all(s["c_s"] != nominal["c_s"] for s in sa)
+    assert len({s["true_dc"] for s in sa}) == len(sa)
+    assert len({s["s3_injection"] for s in sa}) == len(sa)
+    # kit: sigma(dC/C) = 1 % / sqrt(A / um^2) per unit; four units per cap: sigma(C_R - C_S) ~ 0.18 fF
+    d = build["sizes"]["devices"]
+    sig = math.hypot(*(d[k]["n"] ** 0.5 * d[k]["c"] * 0.01 / (d[k]["w"] * 1e6) for k in ("unit_cs", "unit_cr")))
+    assert 0.2 * sig < a["mc_dc_sigma"]["value"] < 3 * sig
+    # reading error of each sample = (reading - true C_R - C_S) / lsb_c
+    for s in sa:
+        assert s["eq1_error"] == pytest.approx((s["reading_dc"] - s["true_dc"]) / s["lsb_c"], rel=1e-9, abs=1e-9)
+    u = a["mc_error_sigma"]["used"]
+    mc = spec["conditions"]["monte_carlo"]
+    assert u["seed"] == 7 and u["samples"] == 3 and u["sections"] == list(mc["sections"])
+    _, c = mc_rows(base, net, 8, n=2)
+    assert c["mc_dc_sigma"]["value"] != a["mc_dc_sigma"]["value"]     # another seed, another draw
+
+
+# ---------------------------------------------------------------------------------- netlist parts
+
+def test_pins_mapped_by_name_with_sub_tied_to_vss(tmp_path):
+    ports = list(reversed(B.PINS)) + ["sub!"]
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt racer_core " + " ".join(ports[:9]) + "\n+ " + " ".join(ports[9:]) + "\n"
+                   "XC1 PS VX cap_cmim w=1u l=1u\n.ends\n")
+    blocks, got = B.read_netlist(net)
+    assert got == ports
+    nodes = B.dut_nodes(got)
+    assert nodes == [("0" if p in ("VSS", "sub!") else p.lower()) for p in ports]
+    with pytest.raises(Exception):
+        B.dut_nodes(got[:-2] + ["sub!"])                         # VSS missing
+    with pytest.raises(Exception):
+        B.dut_nodes(got + ["EXTRA"])
+
+
+def test_fault_edits_units_m_and_a_wrapper(tmp_path):
+    body = "\n".join(f"XCC{i} VDAC VX cap_cmim w=4u l=4u m=1" for i in range(8))
+    pins = " ".join(B.PINS)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(f".subckt racer_core {pins}\n{body}\nXS VFB G VX VSS sg13_hv_nmos w=0.85u l=0.45u\n.ends\n")
+    blocks, ports = B.read_netlist(flat)
+    out, note = B.apply_fault(blocks, ports, "c_c_halved")
+    text = B.dut_text(out, flat)
+    assert len(re.findall(r"^XCC\d", text, re.M)) == 4 and "8 -> 4" in note
+    out, note = B.apply_fault(blocks, ports, "s3_wide_nocal")
+    assert "w=3.4e-06" in B.dut_text(out, flat)
+    m8 = tmp_path / "m8.spice"
+    m8.write_text(f".subckt inner A B {pins.replace('VX', 'Q')}\nXC VDAC Q cap_cmim w=4u l=4u m=8\n.ends\n"
+                  f".subckt racer_core {pins}\nXI n1 n2 {pins} inner\n.ends\n")
+    blocks, ports = B.read_netlist(m8)
+    out, note = B.apply_fault(blocks, ports, "c_c_halved")
+    assert "XC VDAC Q cap_cmim w=4u l=4u m=4" in B.dut_text(out, m8)
+
+
+def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
+    """kpex orders the pins its own way and adds sub!; a wiring cap PS-VX of 2 fF adds to C_S and,
+    with the readout converting with the design C_C/C_S, shows in eq1_error as eq. (1) predicts."""
+    text = build["net"].read_text()
+    head = re.search(r"^\.subckt racer_core (.*)$", text, re.M | re.I)
+    ports = head.group(1).split()
+    order = list(reversed(ports)) + ["sub!"]
+    extra = 2e-15
+    text = text.replace(head.group(0), ".subckt racer_core " + " ".join(order))
+    text = re.sub(r"^\.ends", f"Cext_1 PS VX {extra}\nCext_2 VX sub! 1e-15\n.ends", text, count=1, flags=re.M | re.I)
+    net = tmp_path / "racer_core_pex.spice"
+    net.write_text(text)
+    base = build["base"]
+    p = racer("sim", "--netlist", net, "--view", "extracted", "--corner", "tt", build=base)
+    assert p.returncode in (0, 1), p.stdout + p.stderr
+    x = results(base, "sim_extracted_tt")["eq1_error"]
+    s = build["rows"]["eq1_error"]["detail"]                       # the schematic's caps
+    assert x["detail"]["c_s"] == pytest.approx(s["c_s"] + extra, rel=1e-3)
+    assert x["detail"]["c_total"] == pytest.approx(s["c_total"] + 1e-15, rel=1e-3)
+    c_s, c_r, c_c, v_ref = s["c_s"] + extra, s["c_r"], s["c_c"], s["v_ref"]
+    ratio = build["sizes"]["c_c"] / build["sizes"]["c_s_drawn"]
+    lsb = 2 * v_ref / 2 ** build["sizes"]["inputs"]["bits"]
+    predicted = v_ref * (c_r - c_s) * (1 / c_c - 1 / (ratio * c_s)) / lsb
+    assert x["value"] == pytest.approx(predicted, abs=0.02)
+    assert (base / CELL / "sim" / "meas_tt_extracted" / "deck.spice").read_text().count(" 0 racer_core") == 1
+
+
+# --------------------------------------------------------------------------------------- bad input
+
+def test_bad_input_exits_2(build, tmp_path):
+    base, net = build["base"], build["net"]
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt other A B\n.ends\n")
+    for argv in (["--netlist", tmp_path / "nope.spice"], ["--netlist", empty], ["--netlist", net, "--corner", "xx"],
+                 ["--netlist", net, "--mc", "1"], ["--netlist", net, "--seed", "3"],
+                 ["--netlist", net, "--jobs", "0"], ["--netlist", net, "--fault", "nope"],
+                 ["--netlist", net, "--sizes", tmp_path / "nope.json"]):
+        p = racer("sim", *argv, build=base)
+        assert p.returncode == 2, (argv, p.stdout, p.stderr)
+        assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
