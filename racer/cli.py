@@ -1,7 +1,6 @@
 """`racer` command line. Every subcommand exits 0 on pass, 1 when a check fails, 2 on bad input."""
 import argparse
 import importlib
-import json
 import sys
 
 from . import __version__

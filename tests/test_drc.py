@@ -1,5 +1,6 @@
-"""racer drc: counting a KLayout report, the kit's deck on the default cell and on the planted
-spacing cut, RACER's own rules in the verdict, and bad input. Two kit DRC runs in all (~20 s each)."""
+"""racer drc: counting a KLayout report, RACER's own rules in the verdict, and bad input.
+The kit's deck runs on the default cell in the sign-off (tests/test_signoff.py) and on the planted
+spacing cut in tests/test_faults.py."""
 import json
 import os
 import subprocess
@@ -15,8 +16,6 @@ from racer import drc
 from racer.errors import RacerInputError
 
 ROOT = Path(__file__).resolve().parent.parent
-HAVE_KIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout").is_dir()
-kit = pytest.mark.skipif(not HAVE_KIT, reason="no ihp-sg13g2 kit")
 
 
 def racer(*argv, build):
@@ -75,28 +74,6 @@ def build(tmp_path_factory):
 
 def _records(b):
     return {r["row"]: r for r in json.loads((b / "racer_core" / "results" / "drc.json").read_text())}
-
-
-@kit
-def test_default_cell_is_clean(build):
-    gds = build / "racer_core" / "layout" / "racer_core.gds"
-    p = racer("drc", gds, build=build)
-    assert p.returncode == 0, p.stdout + p.stderr
-    rec = _records(build)
-    assert rec["drc_kit"]["value"] == 0 and rec["drc_own"]["value"] == 0
-    assert rec["drc_kit"]["view"] == "layout" and rec["drc_own"]["view"] == "layout"
-    assert list((build / "racer_core" / "drc" / "racer_core").glob("*_full.lyrdb"))
-
-
-@kit
-def test_spacing_cut_fails_on_the_kit_deck(build, tmp_path):
-    gds = build / "racer_core" / "layout" / "racer_core_spacing_cut.gds"
-    p = racer("drc", gds, "--run-dir", tmp_path / "run", build=build)
-    assert p.returncode == 1, p.stdout + p.stderr
-    rec = _records(build)
-    assert rec["drc_kit"]["value"] >= 1 and "M4.b" in rec["drc_kit"]["detail"]["per_rule"]
-    assert rec["drc_own"]["value"] == 0
-    assert list((tmp_path / "run").glob("*_full.lyrdb"))
 
 
 def test_own_rule_violation_fails_the_command(tmp_path, monkeypatch):

@@ -49,11 +49,12 @@ def layout_fault(build, fault):
     return gds
 
 
-def lvs_fails(spec, build, gds):
+def lvs_fails(spec, build, gds, cause):
     p = racer("lvs", gds, build / CELL / "netlist" / f"{CELL}_lvs.spice", build=build)
     assert p.returncode == 1, p.stdout + p.stderr
-    assert verdicts(spec, records(build, "lvs"), "lvs") == ["fail"]
-    return p.stdout
+    recs = records(build, "lvs")
+    assert verdicts(spec, recs, "lvs") == ["fail"]
+    assert any(cause in x for x in recs[0]["detail"]["reasons"]), recs[0]["detail"]["reasons"]
 
 
 def test_spacing_cut(spec, signoff, tmp_path):
@@ -61,24 +62,25 @@ def test_spacing_cut(spec, signoff, tmp_path):
     gds = layout_fault(b, "spacing_cut")
     p = racer("drc", gds, build=b)
     assert p.returncode == 1, p.stdout + p.stderr
-    kit = [x for x in records(b, "drc") if x["row"] == "drc_kit"]
-    assert len(kit) == 1 and kit[0]["value"] >= 1
-    assert verdicts(spec, kit, "drc_kit") == ["fail"]
+    rec = {x["row"]: x for x in records(b, "drc")}
+    assert rec["drc_kit"]["value"] >= 1 and "M4.b" in rec["drc_kit"]["detail"]["per_rule"]
+    assert verdicts(spec, [rec["drc_kit"]], "drc_kit") == ["fail"]
+    assert rec["drc_own"]["value"] == 0            # the cut is the kit's to find
 
 
 def test_top_plate_short(spec, signoff, tmp_path):
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "top_plate_short"))
+    lvs_fails(spec, b, layout_fault(b, "top_plate_short"), "PR and PS shorted")
 
 
 def test_net_open(spec, signoff, tmp_path):
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "net_open"))
+    lvs_fails(spec, b, layout_fault(b, "net_open"), "open")
 
 
 def test_s3_wide_layout(spec, signoff, tmp_path):
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "s3_wide"))
+    lvs_fails(spec, b, layout_fault(b, "s3_wide"), "size mismatch")
 
 
 def sim_fault(spec, signoff, tmp_path, fault):
@@ -97,18 +99,33 @@ def _fault_eq1(spec, signoff, tmp_path, fault):
     return recs
 
 
+def good_eq1(signoff):
+    return [x for x in json.loads((signoff["cell"] / "results" / "sim_schematic_tt.json").read_text())
+            if x["row"] == "eq1_error"][0]
+
+
 def test_c_c_halved(spec, signoff, tmp_path):
     recs = _fault_eq1(spec, signoff, tmp_path, "c_c_halved")
-    e = [x["value"] for x in recs if x["row"] == "eq1_error"][0]
-    # C_C halved doubles the null: the reading is twice the true 3 fF, about +30 LSB off
-    assert e > 10
+    e = [x for x in recs if x["row"] == "eq1_error"][0]
+    good = good_eq1(signoff)
+    # half the C_C: the null doubles while the readout still converts with the design ratio
+    assert e["detail"]["c_c"] == pytest.approx(good["detail"]["c_c"] / 2, rel=1e-3)
+    assert e["detail"]["reading_v"] == pytest.approx(2 * good["detail"]["reading_v"], rel=0.01)
+    assert e["value"] > 10                          # about +30 LSB
 
 
 def test_dac_sign(spec, signoff, tmp_path):
     recs = _fault_eq1(spec, signoff, tmp_path, "dac_sign")
-    e = [x["value"] for x in recs if x["row"] == "eq1_error"][0]
-    assert e < -10                                  # read as -3 fF: about -60 LSB
+    e = [x for x in recs if x["row"] == "eq1_error"][0]
+    assert e["detail"]["reading_v"] == pytest.approx(-good_eq1(signoff)["detail"]["reading_v"], rel=0.01)
+    assert e["value"] < -10                         # read as -3 fF: about -60 LSB
 
 
 def test_s3_wide_nocal(spec, signoff, tmp_path):
-    _fault_eq1(spec, signoff, tmp_path, "s3_wide_nocal")
+    recs = _fault_eq1(spec, signoff, tmp_path, "s3_wide_nocal")
+    e = [x for x in recs if x["row"] == "eq1_error"][0]
+    assert e["detail"]["calibration_subtracted"] is False
+    inj = [x for x in recs if x["row"] == "s3_injection"][0]["value"]
+    good = [x for x in json.loads((signoff["cell"] / "results" / "sim_schematic_tt.json").read_text())
+            if x["row"] == "s3_injection"][0]["value"]
+    assert abs(inj) > 3 * abs(good)                 # four times the switch, several times the charge

@@ -47,8 +47,6 @@ def _um(x):
 
 
 def test_rule_table_matches_the_kit():
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
-        pytest.skip("no ihp-sg13g2 kit")
     assert rules.kit_mismatches() == []
     assert rules.R("M1.b") == 0.18 and rules.R("MIM.c") == 0.6 and rules.R("Cnt.b") == 0.18
     with pytest.raises(KeyError):
@@ -195,8 +193,6 @@ def test_cli_layout(tmp_path):
 
 def test_layout_matches_its_own_netlist_in_the_kit_lvs(cells, tmp_path):
     """The kit's LVS pairs the drawn GDS with the devices the generator says it drew."""
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
-        pytest.skip("no ihp-sg13g2 kit")
     lay, gds = cells[None]
     net = tmp_path / "drawn.spice"
     net.write_text(lay.spice())

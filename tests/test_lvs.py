@@ -92,39 +92,3 @@ def test_cli_writes_results(tmp_path):
     rec = json.loads((tmp_path / CELL / "results" / "lvs.json").read_text())
     assert [(r["row"], r["view"], r["value"]) for r in rec] == [("lvs", "layout", 0)]
     assert (tmp_path / CELL / "lvs" / "tiny").is_dir()          # default run folder: lvs/<gds-stem>/
-
-
-# ------------------------------------------------------------------------------------------------
-# The cell: default layout matches, each LVS fault fails
-
-@pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    """A build folder with sizes, netlists and the default layout of racer_core."""
-    b = tmp_path_factory.mktemp("cellbuild")
-    out = b / CELL
-    for argv in (["size", *EXAMPLE, "--out", out], ["netlist"], ["layout"]):
-        p = racer(*argv, build=b, timeout=1800)
-        assert p.returncode == 0, (argv, p.stdout[-2000:], p.stderr[-2000:])
-    return b
-
-
-def test_cell_matches(cell):
-    gds = cell / CELL / "layout" / f"{CELL}.gds"
-    p = racer("lvs", gds, cell / CELL / "netlist" / f"{CELL}_lvs.spice", build=cell, timeout=1800)
-    assert p.returncode == 0, p.stdout + p.stderr
-    rec = json.loads((cell / CELL / "results" / "lvs.json").read_text())
-    assert rec[0]["value"] == 1 and rec[0]["detail"]["reasons"] == []
-
-
-@pytest.mark.parametrize("fault, cause", [
-    ("top_plate_short", "shorted"),
-    ("net_open", "open"),
-    ("s3_wide", "size mismatch"),
-])
-def test_cell_fault_fails(cell, tmp_path, fault, cause):
-    gds = tmp_path / f"{CELL}_{fault}.gds"
-    p = racer("layout", "--fault", fault, "--out", gds, build=cell, timeout=1800)
-    assert p.returncode == 0 and gds.is_file(), p.stdout + p.stderr
-    r = lvs.run_lvs(gds, cell / CELL / "netlist" / f"{CELL}_lvs.spice", run_dir=tmp_path / "run")
-    assert not r["ok"]
-    assert any(cause in x for x in r["reasons"]), r["reasons"]

@@ -129,8 +129,7 @@ def test_netlist_follows_sizes_tcl(sized, tmp_path):
 
 def test_sim_netlist_loads_in_ngspice(sized, tmp_path):
     """The simulation subckt runs an operating point with the kit's models (S3 closed)."""
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice not on PATH")
+    assert shutil.which("ngspice"), "ngspice not on PATH: run scripts/setup.sh"
     from racer import kit
     lvs, sim = schematic.netlist(sized / "sizes.tcl", tmp_path / "nl")
     (tmp_path / ".spiceinit").write_text(

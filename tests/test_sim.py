@@ -215,27 +215,6 @@ def test_templates_type_no_number():
 
 # ------------------------------------------------------------------------------------------ faults
 
-@pytest.mark.parametrize("fault", ["c_c_halved", "dac_sign"])
-def test_fault_fails_eq1(build, spec, fault):
-    base = build["base"]
-    p = racer("sim", "--netlist", build["net"], "--corner", "tt", "--fault", fault, build=base)
-    assert p.returncode == 1, p.stdout + p.stderr
-    rows = results(base, f"sim_schematic_tt_{fault}")
-    e = rows["eq1_error"]
-    assert specmod.verdict(specmod.row(spec, "eq1_error"), e["value"]) == "fail"
-    good = build["rows"]["eq1_error"]["detail"]["reading_v"]
-    if fault == "c_c_halved":
-        # half the C_C: the null doubles while the readout still converts with the design ratio
-        assert e["detail"]["reading_v"] == pytest.approx(2 * good, rel=0.01)
-        assert e["detail"]["c_c"] == pytest.approx(build["rows"]["eq1_error"]["detail"]["c_c"] / 2, rel=1e-3)
-        assert e["value"] > 10
-    else:
-        assert e["detail"]["reading_v"] == pytest.approx(-good, rel=0.01)
-        assert e["value"] < -10
-    # the good build's own rows are untouched
-    assert results(base, "sim_schematic_tt")["eq1_error"]["value"] == build["rows"]["eq1_error"]["value"]
-
-
 # ------------------------------------------------------------------------------------- Monte Carlo
 
 def mc_rows(base, net, seed, n=3):

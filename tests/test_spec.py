@@ -1,7 +1,6 @@
 """The project's spec held against the user's brief, and every spec gate at its edges."""
 import copy
 import re
-from pathlib import Path
 
 import pytest
 
@@ -218,3 +217,41 @@ def test_planted_fault_records_never_reach_the_table(spec):
     lines, unmet = specmod.evaluate(spec, recs)
     assert specmod.gate(spec, lines, unmet) == 0
     assert all(ln["value"] != 30.0 for ln in lines)
+
+
+# --- the values the benches actually used, from the sign-off's records, against the spec ---
+
+@pytest.fixture(scope="module")
+def records(signoff):
+    return specmod.load_records(signoff["cell"] / "results")
+
+
+def test_benches_used_the_spec_corners_and_rc_pairs(spec, records):
+    sims = [r for r in records if r.get("view") in ("schematic", "extracted") and r["row"] != "pex"]
+    assert sims
+    for r in sims:
+        c = specmod.corner(spec, r["corner"])
+        used = r["used"]["corner"]
+        for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
+            assert used[k] == pytest.approx(c[k]) if isinstance(c[k], float) else used[k] == c[k], (r["row"], k)
+        if r["view"] == "extracted":
+            assert used["rc"] == c["rc"], r["row"]
+
+
+def test_benches_used_the_spec_conditions_and_limits(spec, records):
+    cond = spec["conditions"]
+    for r in records:
+        if r.get("view") not in ("schematic", "extracted") or r["row"] == "pex":
+            continue
+        used = r["used"]
+        for k in ("edge", "t_phase", "dac_step", "ac_freq"):
+            assert used["conditions"][k] == pytest.approx(float(cond[k])), (r["row"], k)
+        row = specmod.row(spec, r["row"])
+        assert used.get("limit", {}) == (row.get("limit") or {}), r["row"]
+
+
+def test_monte_carlo_used_the_spec_seed_and_count(spec, records):
+    mc = spec["conditions"]["monte_carlo"]
+    recs = [r for r in records if r["row"] == "mc_error_sigma"]
+    assert len(recs) == 1
+    assert recs[0]["used"]["samples"] == mc["samples"] and recs[0]["used"]["seed"] == mc["seed"]
