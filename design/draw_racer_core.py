@@ -79,7 +79,7 @@ class Sch:
         Path(path).write_text("".join(self.lines))
 
 
-def draw_sch():
+def draw_sch(folder=HERE):
     s = Sch()
     s.text(0, -330, "racer_core: charge-redistribution capacitance readout core (IHP SG13G2)", 0.6)
     s.text(0, -290, "No size is typed here: W, L and cmim w/l read ::racer(...) from build/racer_core/sizes.tcl "
@@ -132,10 +132,10 @@ def draw_sch():
         s.wire(x - 40, (yp + yn) // 2, x - 40, yn, ctl)
         s.wire(x - 40, yn, x - 20, yn, ctl)
         s.pin_to(x - 40, (yp + yn) // 2, -20, 0, ctl)
-    s.write(HERE / f"{CELL}.sch")
+    s.write(Path(folder) / f"{CELL}.sch")
 
 
-def draw_sym():
+def draw_sym(folder=HERE):
     left = [p for p, d in PINS if d == "i"]
     right = [p for p, d in PINS if d != "i" and p not in ("VDD", "VSS")]
     h = 20 * max(len(left), len(right)) + 20
@@ -169,7 +169,7 @@ def draw_sym():
             L.append(f"T {{{p}}} 95 {y - 6} 0 1 0.2 0.2 {{}}\n")
     L.append(f"T {{@symname}} -60 {-y0 - 40} 0 0 0.3 0.3 {{}}\n")
     L.append(f"T {{@name}} 105 {y0 - 25} 0 0 0.2 0.2 {{}}\n")
-    (HERE / f"{CELL}.sym").write_text("".join(L))
+    (Path(folder) / f"{CELL}.sym").write_text("".join(L))
 
 
 if __name__ == "__main__":

@@ -189,3 +189,15 @@ def test_floorplan_rule():
     assert floorplan.dummy_count(4, 4, 12) == 6 * 8 - 20
     with pytest.raises(RacerInputError):
         floorplan.dummy_count(4, 2, 8)
+
+
+def test_committed_drawing_is_what_the_script_draws(tmp_path):
+    """design/racer_core.sch and .sym are the output of design/draw_racer_core.py, unchanged."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("draw_racer_core", ROOT / "design" / "draw_racer_core.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    mod.draw_sch(tmp_path)
+    mod.draw_sym(tmp_path)
+    for name in ("racer_core.sch", "racer_core.sym"):
+        assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text(), name

@@ -33,16 +33,21 @@ Nobody types a size: the schematic reads `sizes.tcl`, the layout generator and t
 
 Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS`
 
-## Devices (only sg13_hv_nmos, sg13_hv_pmos, cap_cmim, and the ptap1 the kit's LVS extracts)
+## Devices (only sg13_hv_nmos, sg13_hv_pmos and cap_cmim)
 
 - C_S: `unit_cs.n` cmim units, PLUS = PS, MINUS = VX. C_R: `unit_cr.n` units, PLUS = PR, MINUS = VX.
 - C_C: `unit_cc.n` units of the C_S unit, PLUS = VDAC, MINUS = VX.
 - Dummies: cmim units of `unit_dummy` size around the active array, PLUS (TopMetal1) = VCM,
-  MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x.
+  MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x. Their number has one source,
+  `racer.floorplan` (the ring of units around the active array), read by the layout generator
+  and by `racer netlist` (netlist/racer_core_units.tcl).
 - Six transmission gates (S1, S2 positions) and S3: nmos (`s12` / `s3` wn, ln; gate = control,
   bulk VSS) in parallel with pmos (wp, lp; gate = inverted control, bulk VDD).
 - Seven control inverters (`inv`), one per control pin, making the inverted control.
-- ptap1: the substrate ties (guard ring) between VSS and the substrate.
+- No ptap1: the kit's LVS extracts a plain p+ ring (Activ + pSD + Cont + Metal1) as a
+  connection of the substrate to VSS, not as a device (it makes ptap1 only under its Substrate
+  marker); so the nmos bulks are VSS in the schematic too. Changed from the first draft of this
+  page, which listed a ptap1, after LVS showed it.
 
 ## Layout conventions
 
@@ -58,14 +63,17 @@ Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S
 Everything generated goes under `build/` (ignored): `build/racer_core/` for the default
 example; `layout/racer_core.gds` and fault variants `layout/racer_core_<fault>.gds`;
 `netlist/racer_core_lvs.spice` (LVS reference) and `netlist/racer_core.spice` (simulation subckt);
-`drc/<gds-stem>/`, `lvs/<gds-stem>/`, `pex/`, `sim/<bench>_<corner>_<view>[_<sample>]/`,
-`results/*.json`. One run folder per tool run: parallel runs never share one.
+`drc/<gds-stem>/`, `lvs/<gds-stem>/`, `pex/`, `sim/<bench>_<corner>_<view>[_<sample>][_<fault>]/`,
+`results/*.json` (`drc.json`, `lvs.json`, `pex.json`, `sim_<view>_<corner>[_<fault>].json`,
+`sim_<view>_mc.json`). One run folder per tool run: parallel runs never share one.
+Tests give each worker and each planted fault its own build folder (`RACER_BUILD`).
 
 ## Results
 
 Each check writes `build/racer_core/results/<name>.json`: a list of records
 `{"row": id, "corner": name or "-", "view": "schematic" | "extracted" | "layout", "value": number,
-"unit": text, "used": {conditions and limits the run used}, "detail": {...}}`.
+"unit": text, "used": {conditions, corner tokens and limits the run used; "fault" for a planted
+fault}, "detail": {...}}`. A record whose `used.fault` is set never reaches the sign-off table.
 `racer spec` reads them all, holds each against `spec/racer_core.yaml` and prints
 row, corner, view, value, limit, verdict, then the unmet list.
 
