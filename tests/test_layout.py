@@ -148,8 +148,18 @@ def test_faults_are_planted_where_they_say(sizes, cells):
     assert (opened - base[tm1]).is_empty() and not (base[tm1] - opened).is_empty()
 
 
-def test_ps_and_pr_see_vx_alike(cells):
-    """PS's and PR's wiring overlap the V_x plate by the same area (mirror images about y = 0)."""
+def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
+    """Every active unit is a tile: its TopMetal1 plate covers its own V_x Metal5 (the MIM with its
+    MIM.c margin), and V_x shows itself to nothing else. So PS, PR and VDAC couple to V_x per unit,
+    alike for a C_S and a C_C unit (C_C/C_S keeps its 8 : 4), and PR differs from PS only by C_R's
+    larger units:
+
+    - PS's, PR's and VDAC's TopMetal1 overlaps V_x's Metal5 (outside the MIMs) inside their own
+      units' tiles only, by exactly the tiles' margin area;
+    - no PS, PR or VDAC Metal3/Metal4 lies over V_x, and their TopMetal2 over V_x has TopMetal1
+      under it all the way;
+    - V_x below Metal5 (its links inside the guard ring) lies under Metal5 or under the VSS Metal4
+      collars: from above, nothing of it is in sight."""
     _, gds = cells[None]
     ly = db.Layout()
     ly.read(str(gds))
@@ -159,15 +169,35 @@ def test_ps_and_pr_see_vx_alike(cells):
 
     def net(name):
         return next(l2n.probe_net(nets.layers[m], p) for m, s, p in nets.texts if s == name)
-    vx = l2n.shapes_of_net(net("VX"), nets.layers["Metal5"], True)
+
+    def shapes(name, layer):
+        return l2n.shapes_of_net(net(name), nets.layers[layer], True).merged()
+    vx = shapes("VX", "Metal5")
     mim = checks._region(ly, cell, "MIM")
+    tm1 = checks._region(ly, cell, "TopMetal1")
+    c = round(rules.R("MIM.c") * 1000)
+    d = sizes["devices"]
+    side = {k: round(d[k]["w"] * 1e9) for k in ("unit_cs", "unit_cr", "unit_cc")}
+    margin = {k: (v + 2 * c) ** 2 - v ** 2 for k, v in side.items()}
+    tiles = db.Region([p.bbox().enlarged(c, c) for p in mim.each()])
     area = {}
     for name in ("PS", "PR", "VDAC"):
-        area[name] = sum(((l2n.shapes_of_net(net(name), nets.layers[m], True) & vx) - mim).area()
-                         for m in ("Metal3", "Metal4", "TopMetal1", "TopMetal2"))
-    assert area["PS"] == area["PR"] > 0
-    # C_C's wiring per unit over V_x is no worse than C_S's
-    assert area["VDAC"] / 8 <= area["PS"] / 4
+        over = (shapes(name, "TopMetal1") & vx) - mim
+        area[name] = over.area()
+        assert (over - tiles).is_empty(), name
+        for m in ("Metal3", "Metal4"):
+            assert (shapes(name, m) & vx).is_empty(), (name, m)
+        assert ((shapes(name, "TopMetal2") & vx) - tm1).is_empty(), name
+    assert area["PS"] == d["unit_cs"]["n"] * margin["unit_cs"]
+    assert area["PR"] == d["unit_cr"]["n"] * margin["unit_cr"]
+    assert area["VDAC"] == d["unit_cc"]["n"] * margin["unit_cc"] == 2 * area["PS"]
+    ring_m = round((rules.R("MIM.c") + core.RING_GAP + core.RING_W) * 1000)
+    ring = db.Region(mim.bbox().enlarged(ring_m, ring_m))
+    m5 = checks._region(ly, cell, "Metal5")
+    m4_other = checks._region(ly, cell, "Metal4") - shapes("VX", "Metal4")
+    below = (shapes("VX", "Metal3") + shapes("VX", "Metal4")) & ring
+    assert not below.is_empty()
+    assert (below - m5 - m4_other).is_empty()
 
 
 def test_cli_layout(tmp_path):

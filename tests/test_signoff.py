@@ -1,4 +1,5 @@
 """The sign-off of the default example: every check row passes, and the benches used the spec's values."""
+import json
 
 import pytest
 
@@ -27,3 +28,13 @@ def test_report_carries_the_table_and_the_unmet_list(signoff):
     text = (signoff["cell"] / "signoff.md").read_text()
     for word in ("eq1_error", "delta", "s3_injection", "drc_kit", "lvs", "pex", "UNMET", "mismatch_3pct"):
         assert word in text
+
+
+def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
+    """racer size bounds S3's injection by its nmos alone (eq. 5); the transmission gate stays inside."""
+    sizes = json.loads((signoff["cell"] / "sizes.json").read_text())
+    bound = abs(sizes["vx_s3_bound"])
+    inj = [r for r in records if r["row"] == "s3_injection" and r["view"] == "schematic"]
+    assert len(inj) == 3
+    for r in inj:
+        assert abs(r["value"]) < bound, (r["corner"], r["value"], bound)

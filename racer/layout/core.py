@@ -3,23 +3,29 @@
 Floorplan (x right, y up, the array's centre at the origin):
 
     - cap array, unit grid from racer.floorplan (6 x 6 for the default sizes): a dummy ring
-      (PLUS/TopMetal1 = VCM through a TopMetal2 ring over the dummies, MINUS/Metal5 = VSS), C_C rows
-      at the top and bottom of the active 4 x 4, C_S / C_R in the middle rows (S R R S / R S S R);
+      (PLUS/TopMetal1 = VCM through TopMetal1 bridges between the dummies, MINUS/Metal5 = VSS), C_C
+      rows at the top and bottom of the active 4 x 4, C_S / C_R in the middle rows (S R R S / R S S R);
       C_R units are C_S units grown in area about the same centres. One pitch both ways.
-    - V_x: one Metal5 plate under the active units. Where a TopMetal1 wire crosses it the plate is
-      slotted across the whole channel, keeping only the MIM.c margins (a 10 um wire then couples
-      about 0.9 fF instead of 1.5 fF). It leaves on Metal5 at y = 0 to the right, runs down its
-      own lane (and as far up, so PS's and PR's right-hand lanes see it alike) and reaches S3
-      below the switch row, crossing no bus.
-    - switched plates: TopMetal1 plates (inside their MIM) joined by TopMetal1 bridges between
-      same-net neighbours and TopMetal1 tracks in the channels between units, drawn BAG-style:
-      PR's half is drawn and mirrored about y = 0 into PS's, the top C_C row's into the bottom's.
-      Inside the guard ring PS and PR are wired alike by construction (tests/test_layout.py holds
-      it); kpex 2.5D gives PS-VX 3.453 fF, PR-VX 3.431 fF (3.447 fF each with equal units) and
-      VDAC-VX 3.669 fF for the default sizes.
-    - a closed p+ guard ring (VSS) just outside the dummy ring, under the dummies' VSS Metal5,
-      tied to it by via stacks.
-    - outside the ring: TopMetal1 exits land on via stacks; Metal3 runs vertical, Metal4 horizontal,
+    - every active unit is a tile, alike for C_S, C_R and C_C: its V_x Metal5 is its MIM with the
+      MIM.c margin; its TopMetal1 plate (one size for all active units) covers that Metal5 and the
+      M5.b gap round it; its only way up is a TopVia2 to TopMetal2. Between the tiles the Metal5 is
+      a VSS sheet (the dummies' bottom plate), and the tiles join through Metal3 legs (one on each
+      side of every tile, out to the channel's middle) under VSS Metal4 collars that close the
+      M5.b gaps from below. So V_x is in sight of its own units' plates only: PS, PR and VDAC couple
+      to V_x per unit (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D
+      gives PS-VX 2.274 fF, PR-VX 2.302 fF (C_R's units are larger) and VDAC-VX 4.550 fF for the
+      default sizes.
+    - V_x leaves on Metal3 at y = 0 to the right, under the VSS sheet and the guard ring, to its own
+      Metal5 lane (VX_CLEAR beyond any switched-plate wiring) and reaches S3 below the switch row,
+      crossing no bus.
+    - switched plates: TopMetal2 straps over the array, drawn BAG-style: PR's half is drawn and
+      mirrored about y = 0 into PS's, the top C_C row's into the bottom's (tests/test_layout.py holds
+      it). C_C: two bridged pairs per row, each out through the channel between its units; PR: its
+      centre pair bridged and out through the middle channel, its corner units out sideways (the
+      right-hand one over the dummy column and round to the far side, clear of V_x's lane).
+    - a closed p+ guard ring (VSS) just outside the dummy ring, under the VSS Metal5 sheet, tied to
+      it by via stacks.
+    - outside the ring: TopMetal2 exits land on via stacks; Metal3 runs vertical, Metal4 horizontal,
       in lanes around the ring and in a bus lane below it (VDAC, PS, PR, VREFP, VCM, VREFN), each
       bus as long as its drops need.
     - a switch row below the bus lane: seven slices, each one control inverter and one
@@ -27,8 +33,8 @@ Floorplan (x right, y up, the array's centre at the origin):
       PMOS, a VSS substrate-tie rail on top (strapped to the guard ring), a VDD NWell-tie rail below.
 
 Planted faults (build(fault=...)): spacing_cut grows the VDAC bus to half Metal4's space from the
-PS bus; top_plate_short bridges an S and an R top plate on TopMetal1; net_open cuts the strap from
-one R corner unit's plate to its channel (that unit floats); s3_wide draws S3's two transistors
+PS bus; top_plate_short bridges an S and an R top plate on TopMetal1; net_open cuts the TopMetal1
+hop of the left-hand R corner unit's exit (that unit floats); s3_wide draws S3's two transistors
 four times wider.
 
 Sizes come from sizes.json only (SI units); rule values from racer.layout.rules only.
@@ -56,7 +62,7 @@ PINS = ["VX", "VDAC", "VFB", "PR", "PS", "VREFP", "VCM", "VREFN",
 
 # Layout choices (um), each a margin on top of the kit's rules, not a rule.
 PLATE_MARGIN = 0.19     # TopMetal1 plate beyond the smallest size that holds its vias, each side
-PITCH_MARGIN = 0.10     # unit pitch beyond what a TopMetal1 track between two plates needs
+PITCH_MARGIN = 0.10     # unit pitch beyond what two active plates (TM1.b apart) need
 RING_GAP = 0.40         # dummy Metal5 edge to the guard ring's Activ
 RING_W = 1.00           # guard ring width
 LANE0 = 2.00            # guard ring's outer edge to the first routing lane
@@ -64,7 +70,9 @@ LANE = 1.50             # routing lane pitch around the ring
 WIRE = 0.40             # Metal3/Metal4 wire width
 BUS_W = 0.60            # bus width (Metal4)
 BUS_PITCH = 1.30
-VX_W = 1.20             # V_x Metal5 exit width
+VX_W = 1.20             # V_x Metal5 lane width
+VX_CLEAR = 8.50         # V_x's lane beyond the nearest switched-plate wiring (past the 2.5D extraction's 8 um halo)
+HOP = 4.00              # left-hand corner exits: TopMetal1 hop from their TopVia2 landing to their Metal3 landing
 S3_GAP = 2.00           # extra room between S3 (V_x) and its neighbour slice (PS)
 SLICE_W = 4.00          # switch slice pitch
 SLICE_INV_X = 0.40      # inverter's Activ from the slice's left edge
@@ -135,13 +143,18 @@ def _array_params(ds):
                               f"(a {least} um TopMetal1 plate must sit inside every MIM)")
     plate = min(wanted, room)
     plate = int(round(plate * 1000)) // (2 * G) * (2 * G) * DBU
-    # pitch: a TopMetal1 track between two plates (TM1.b each side), and MIM.e from the track to
-    # the largest MIM; MIM.b between units trivially follows
-    p1 = plate + 2 * R("TM1.b") + R("TM1.a")
-    p2 = size + 2 * R("MIM.e") + R("TM1.a")
+    # active units: a plate of one size covering the largest active unit's Metal5 (MIM.c all round)
+    # and the M5.b gap round it, so that nothing of V_x is in sight from above but under a unit's
+    # own plate
+    biggest = max(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"])
+    aplate = nm(biggest) + 2 * r("MIM.c") + 2 * r("M5.b")
+    # pitch: TM1.b between two active plates; a VSS Metal5 strip (M5.b each side) between two V_x
+    # tiles; MIM.b between units; a dummy plate and its TopMetal1 bridges are smaller than these
+    p1 = aplate * DBU + R("TM1.b")
+    p2 = biggest + 2 * R("MIM.c") + 2 * R("M5.b") + R("M5.a")
     pitch = max(p1, p2, size + R("MIM.b")) + PITCH_MARGIN
     pitch = -(-nm(pitch) // (4 * G)) * (4 * G)           # half and quarter pitch stay on the grid
-    return nm(plate), pitch
+    return nm(plate), aplate, pitch
 
 
 def _grid_kinds(ds):
@@ -170,10 +183,11 @@ def build(sizes, fault=None):
     if fault == "s3_wide":
         ds["s3"] = dict(ds["s3"], wn=round(4 * ds["s3"]["wn"], 4), wp=round(4 * ds["s3"]["wp"], 4))
     kinds, gr = _grid_kinds(ds)
-    plate, pitch = _array_params(ds)
+    plate, aplate, pitch = _array_params(ds)
     rows, cols = len(kinds), len(kinds[0])
     top = Geo(CELL)
-    info = {"pitch_um": pitch * DBU, "plate_um": plate * DBU, "rows": rows, "cols": cols, "fault": fault}
+    info = {"pitch_um": pitch * DBU, "plate_um": plate * DBU, "active_plate_um": aplate * DBU,
+            "rows": rows, "cols": cols, "fault": fault}
 
     def X(j):
         return (2 * j - (cols - 1)) * pitch // 2
@@ -191,118 +205,88 @@ def build(sizes, fault=None):
         for j in range(cols):
             k = kinds[i][j]
             count[k] += 1
-            u = P.cmim_unit(unit_size[k]["w"], unit_size[k]["l"], plate * DBU, plus_net[k],
-                            "VSS" if k == "D" else "VX", name=f"C{k}{count[k]}", bottom=(k == "D"))
+            u = P.cmim_unit(unit_size[k]["w"], unit_size[k]["l"], (plate if k == "D" else aplate) * DBU,
+                            plus_net[k], "VSS" if k == "D" else "VX", name=f"C{k}{count[k]}",
+                            bottom=(k == "D"), via_plate=plate * DBU)
             top.place(u, X(j), Y(i))
             units.append({"kind": k, "i": i, "j": j, "x": X(j), "y": Y(i), "w": nm(unit_size[k]["w"])})
     info["units"] = [(u["kind"], u["x"] * DBU, u["y"] * DBU) for u in units]
 
-    # ---- TopMetal1 wiring of the switched plates, BAG-style: one half drawn, the other its mirror
-    # image about y = 0. PR's wiring (its centre pair in row 1 bridged and out at the top, its corner
-    # units in row 2 down into channel h3 and out sideways) mirrored is PS's; the top C_C row's
-    # (two bridged pairs, each out through the channel between its units) mirrored is the bottom
-    # row's. Inside the guard ring PS and PR are wired alike by construction; outside, each exit
-    # runs on to its own landing.
-    tm = Geo("tm1")
+    # ---- every active unit is one tile, alike for C_S, C_R and C_C (see the module's docstring): V_x
+    # shows itself to nothing but its own unit's plate, so every switched plate couples to V_x through
+    # its own units only, never through wiring. All wiring of the switched plates runs on TopMetal2.
     c1, c2, c3, c4 = 1, 2, cols - 3, cols - 2          # active columns (4 of them)
     r_ct, r_1, r_2, r_cb = 1, 2, 3, rows - 2           # active rows
     xm = lambda a, b: (X(a) + X(b)) // 2               # channel between columns a and b
-    ym = lambda a, b: (Y(a) + Y(b)) // 2               # channel between rows a and b
     if Y(r_1) != -Y(r_2) or Y(r_ct) != -Y(r_cb):
         raise RuntimeError("the unit grid is not centred: the mirror construction needs it")
-
-    def bridge(g, i, ja, jb):
-        g.box("TopMetal1", X(ja) + half, Y(i) - T // 2, X(jb) - half, Y(i) + T // 2)
+    act = [u for u in units if u["kind"] != "D"]
+    dum = [u for u in units if u["kind"] == "D"]
+    mc = r("MIM.c")
+    tile = lambda u: box_c(u["x"], u["y"], u["w"] + 2 * mc, u["w"] + 2 * mc)
 
     # guard ring and lanes
-    mim_ext = max(u["w"] for u in units if u["kind"] == "D") // 2
-    dummy_m5 = X(cols - 1) + mim_ext + r("MIM.c")        # outer edge of the dummies' Metal5
+    mim_ext = max(u["w"] for u in dum) // 2
+    dummy_m5 = X(cols - 1) + mim_ext + mc                # outer edge of the dummies' Metal5
     ring_in = dummy_m5 + nm(RING_GAP)
     ring_out = ring_in + nm(RING_W)
     lane = lambda k: ring_out + nm(LANE0) + k * nm(LANE)
-    y_top = lambda k: ring_out + nm(LANE0) + k * nm(LANE)
-    y_bot0 = -(ring_out + nm(LANE0))
-    edge = ring_out                                    # the half-wiring ends just past the guard ring
-    yh1, yh3 = ym(r_ct, r_1), ym(r_2, r_cb)
+    y_top = lane
+    y_bot0 = -lane(0)
+    edge = ring_out                                    # the mirrored halves end just past the guard ring
 
-    cc_half = Geo("cc_top")
-    for ja, jb in ((c1, c2), (c3, c4)):
-        bridge(cc_half, r_ct, ja, jb)
-        wire(cc_half, "TopMetal1", xm(ja, jb), Y(r_ct), xm(ja, jb), edge, T)
-    pr_half = Geo("pr")
-    bridge(pr_half, r_1, c2, c3)
-    wire(pr_half, "TopMetal1", 0, Y(r_1), 0, edge, T)
-    for jc, sx in ((c1, -1), (c4, 1)):
-        wire(pr_half, "TopMetal1", X(jc), Y(r_2), X(jc), yh3, T)
-        wire(pr_half, "TopMetal1", X(jc), yh3, sx * edge, yh3, T)
-    for half_geo in (cc_half, pr_half):
-        tm.place(half_geo)
-        tm.place(half_geo, mirror_y=True)
-    # exits on to their landings: top C_C on lane 0, PR centre on lane 1; bottom C_C and PS centre;
-    # left PR on lane 0, PS on lane 1; right both on lane 0 (PS up, PR down: mirror images beside V_x)
-    side_land = {-1: {"PS": lane(1), "PR": lane(0)}, 1: {"PS": lane(0), "PR": lane(0)}}
-    for ja, jb in ((c1, c2), (c3, c4)):
-        wire(tm, "TopMetal1", xm(ja, jb), edge, xm(ja, jb), y_top(0), T)
-        wire(tm, "TopMetal1", xm(ja, jb), -edge, xm(ja, jb), y_bot0, T)
-    wire(tm, "TopMetal1", 0, edge, 0, y_top(1), T)
-    wire(tm, "TopMetal1", 0, -edge, 0, y_bot0, T)
-    for sx in (-1, 1):
-        wire(tm, "TopMetal1", sx * edge, yh1, sx * side_land[sx]["PS"], yh1, T)
-        wire(tm, "TopMetal1", sx * edge, yh3, sx * side_land[sx]["PR"], yh3, T)
-    if fault == "top_plate_short":
-        bridge(tm, r_1, c1, c2)                             # S (row 1, col 1) to R (row 1, col 2)
-    if fault == "net_open":
-        # the strap from the left-hand R corner unit's plate down to its channel, cut: that unit floats
-        tm.cut("TopMetal1", db.Box(X(c1) - T, yh3 + T // 2, X(c1) + T, Y(r_2) - half))
-    top.place(tm)
-    info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom"]
-
-    # ---- V_x: one Metal5 plate under the active units, slotted under the TopMetal1 wiring
-    act = [u for u in units if u["kind"] != "D"]
+    # ---- V_x: the tiles, joined by Metal3 legs under VSS Metal4 collars. Each tile has one leg on
+    # each side, from a via stack (Metal3 to Metal5) at its MIM's edge out to the channel's middle: two
+    # legs make a link between neighbours, a leg towards a dummy ends there. Round each tile a VSS
+    # Metal4 collar lies under the M5.b gap between the tile and the VSS sheet, so that from above the
+    # only V_x in sight is the tile itself, under its own plate (which also covers that gap).
     vx = db.Region()
     for u in act:
-        vx.insert(box_c(u["x"], u["y"], u["w"], u["w"]))
-    vx_box = grow(vx.bbox(), r("MIM.c"))
-    keep = db.Region()
+        vx.insert(tile(u))
+    top.add("Metal5", vx)
+    pos = {(u["i"], u["j"]): u for u in act}
+    w = nm(WIRE)
+    gap5 = r("M5.b")
+    probe = via_stack("Metal3", "Metal5", 0, 0)
+    pad4 = probe.ports["Metal4"][1].width()             # the stack's Metal4 pad (square)
+    inset = pad4 + r("M4.b")                            # collar's inner edge from the MIM edge
+    if inset > mc + G:
+        raise RuntimeError("no room for V_x's via stack and its Metal4 collar in the MIM.c margin")
+    # the collar reaches under the VSS sheet far enough for a via stack (Metal4 to Metal5) to tie it
+    probe5 = via_stack("Metal4", "Metal5", 0, 0).ports["Metal5"][1].width()
+    collar_out = gap5 + probe5
     for u in act:
-        keep.insert(grow(box_c(u["x"], u["y"], u["w"], u["w"]), r("MIM.c")))
-    # each slot clears the whole channel a wire runs in, keeping only the MIM.c margins: the wire's
-    # fringe to V_x falls by a third against a slot of the wire's width. A slot widens a wire across
-    # its run, never along it; if V_x would split, the slots narrow (down to the wires' width).
-    chan = pitch - min(u["w"] for u in act)
-    wires = [p.bbox() for p in tm.region("TopMetal1").each()]
-    vx_plate = None
-    for grow_slot in range(max(0, (chan - T) // 2 // G * G), -1, -10 * G):
-        slots = db.Region()
-        for b in wires:
-            slots.insert(grow(b, 0, grow_slot) if b.width() >= b.height() else grow(b, grow_slot, 0))
-        slots = (slots & db.Region(vx_box)) - keep
-        vx_plate = (db.Region(vx_box) - slots).merged()
-        # close notches narrower than M5.b, then drop slivers narrower than M5.a
-        c, o = (r("M5.b") + 2 * G) // (2 * G) * G, (r("M5.a") + 2 * G) // (2 * G) * G
-        vx_plate = vx_plate.sized(c).sized(-c).sized(-o).sized(o).merged()
-        if vx_plate.count() == 1:
-            break
-    info["vx_slot_um"] = grow_slot * DBU
-    # the V_x exit: Metal5 at y = 0 to the right, out to its lane, then down
-    x_vx = lane(4)                    # four lanes clear of PS's and PR's right-hand lane
-    vx_plate.insert(db.Box(vx_box.right - 10 * G, -nm(VX_W) // 2, x_vx + nm(VX_W) // 2, nm(VX_W) // 2))
-    vx_plate = vx_plate.merged()
-    if vx_plate.count() != 1:
-        raise RuntimeError(f"V_x plate fell into {vx_plate.count()} pieces")
-    top.add("Metal5", vx_plate)
+        t = tile(u)
+        collar = db.Region(grow(t, collar_out)) - db.Region(grow(t, inset - mc))
+        top.add("Metal4", collar)
+        for sx in (-1, 1):
+            for sy in (-1, 1):
+                cx = u["x"] + sx * (t.width() // 2 + gap5 + probe5 // 2)
+                cy = u["y"] + sy * (t.height() // 2 + gap5 + probe5 // 2)
+                top.place(via_stack("Metal4", "Metal5", cx // G * G, cy // G * G))
+        edge_off = u["w"] // 2 + pad4 // 2 // G * G       # via stack centre: its pad just outside the MIM
+        for dx1, dy1 in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            xa, ya = u["x"] + dx1 * edge_off, u["y"] + dy1 * edge_off
+            xb, yb = u["x"] + dx1 * pitch // 2, u["y"] + dy1 * pitch // 2
+            wire(top, "Metal3", xa, ya, xb, yb, w)
+            top.place(via_stack("Metal3", "Metal5", xa, ya))
+    # the exit: Metal3 at y = 0 from the link between the right-hand tiles of rows r_1 and r_2, under
+    # the VSS sheet and the guard ring, out to V_x's lane; the lane (Metal5) runs down to S3. The lane
+    # stays VX_CLEAR beyond PR's right-hand route (TopMetal2 over the dummy column and its landing).
+    w2 = r("TM2.a")
+    x_vx = lane(0)
+    while x_vx - nm(VX_W) // 2 < X(cols - 1) + w2 // 2 + nm(VX_CLEAR):
+        x_vx += nm(LANE)
+    wire(top, "Metal3", X(c4), 0, x_vx, 0, w)
+    top.place(via_stack("Metal3", "Metal5", x_vx, 0))
     top.pin("Metal5", "VX", db.Box(x_vx - nm(VX_W) // 2, -nm(VX_W) // 2, x_vx + nm(VX_W) // 2, nm(VX_W) // 2))
 
-    # ---- dummies' Metal5 (VSS): one ring from the V_x plate's neighbourhood out over the guard ring,
-    # open where V_x leaves
+    # ---- VSS Metal5: one sheet from the tiles out over the guard ring (the dummies' bottom plates)
     outer = db.Box(-ring_out, -ring_out, ring_out, ring_out)
-    inner = grow(vx_box, (pitch - max(u["w"] for u in act) - 2 * r("MIM.c")) // 2 // G * G)
-    vss_m5 = db.Region(outer) - db.Region(inner)
-    gap = r("M5.e") * 2
-    vss_m5 -= db.Region(db.Box(inner.right - G, -nm(VX_W) // 2 - gap, ring_out + G, nm(VX_W) // 2 + gap))
+    vss_m5 = db.Region(outer) - vx.sized(r("M5.b"))
     top.add("Metal5", vss_m5)
 
-    # ---- guard ring, tied to the dummy Metal5 by via stacks between the TopMetal1 exits
+    # ---- guard ring, tied to the VSS Metal5 by via stacks (none where V_x's Metal3 leaves)
     gr_geo = P.guard_ring(outer, nm(RING_W), "VSS")
     top.place(gr_geo)
     rc = (ring_in + ring_out) // 2
@@ -313,47 +297,99 @@ def build(sizes, fault=None):
             top.place(via_stack("Metal1", "Metal5", x, y))
     top.pin("Metal1", "VSS", db.Box(-ring_out, -rc - nm(RING_W) // 4, -ring_out + nm(RING_W), -rc + nm(RING_W) // 4))
 
-    # ---- dummies' top plates: TopVia2 up to a TopMetal2 ring (VCM), stub out to the left lane
-    tv2 = r("TV2.a")
-    dum = [u for u in units if u["kind"] == "D"]
+    # ---- dummies' top plates (VCM): TopMetal1 bridges around the dummy ring, a stub out to the left lane
+    T = r("TM1.a")
+    half = plate // 2
     for u in dum:
-        top.box("TopVia2", u["x"] - tv2 // 2, u["y"] - tv2 // 2, u["x"] + tv2 // 2, u["y"] + tv2 // 2)
-    tw = r("TM2.a")
-    xr = X(cols - 1)
-    ring2 = db.Region(grow(db.Box(-xr, -xr, xr, xr), tw // 2)) - db.Region(grow(db.Box(-xr, -xr, xr, xr), -tw // 2))
-    top.add("TopMetal2", ring2)
-    x_vcm = -lane(3)
-    wire(top, "TopMetal2", -xr, 0, x_vcm, 0, tw)
-    top.place(via_stack("Metal3", "TopMetal2", x_vcm, 0))
+        for (i2, j2) in ((u["i"], u["j"] + 1), (u["i"] + 1, u["j"])):
+            if not (0 <= i2 < rows and 0 <= j2 < cols) or kinds[i2][j2] != "D":
+                continue
+            if i2 == u["i"]:
+                top.box("TopMetal1", u["x"] + half, u["y"] - T // 2, X(j2) - half, u["y"] + T // 2)
+            else:
+                top.box("TopMetal1", u["x"] - T // 2, Y(i2) + half, u["x"] + T // 2, u["y"] - half)
+    x_vcm = -lane(3)                                    # from the top-left corner dummy, clear of the side exits
+    wire(top, "TopMetal1", X(0), Y(0), x_vcm, Y(0), T)
+    top.place(via_stack("Metal3", "TopMetal1", x_vcm, Y(0)))
 
-    # ---- landings of the TopMetal1 exits
-    def land(x, y, lo="Metal3"):
-        return top.place(via_stack(lo, "TopMetal1", x, y))
+    # ---- TopMetal2 wiring of the switched plates: a TopVia2 on each active plate, one half drawn and
+    # mirrored about y = 0. The top C_C row: two bridged pairs, each out at the top through the channel
+    # between its units; PR (mirrored: PS): its centre pair bridged and out at the top through the
+    # middle channel, its corner units out sideways (the right-hand one over the dummy column and down).
+    def pad(g, x, y):
+        return g.place(via_stack("TopMetal1", "TopMetal2", x, y))
 
-    w = nm(WIRE)
+    # the C_C units beside the middle exit keep their TopVia2 a TopMetal2 space from it
+    room = w2 // 2 + r("TM2.b") + w2 // 2
+    shift = max(0, room - X(c3)) // G * G
+    cc_half = Geo("cc_top")
+    for ja, jb in ((c1, c2), (c3, c4)):
+        xa = X(ja) - (shift if ja == c2 else 0) + (shift if ja == c3 else 0)
+        xb = X(jb) - (shift if jb == c2 else 0) + (shift if jb == c3 else 0)
+        pad(cc_half, xa, Y(r_ct))
+        pad(cc_half, xb, Y(r_ct))
+        wire(cc_half, "TopMetal2", xa, Y(r_ct), xb, Y(r_ct), w2)
+        wire(cc_half, "TopMetal2", xm(ja, jb), Y(r_ct), xm(ja, jb), edge, w2)
+    pr_half = Geo("pr")
+    pad(pr_half, X(c2), Y(r_1))
+    pad(pr_half, X(c3), Y(r_1))
+    wire(pr_half, "TopMetal2", X(c2), Y(r_1), X(c3), Y(r_1), w2)
+    wire(pr_half, "TopMetal2", 0, Y(r_1), 0, edge, w2)
+    pad(pr_half, X(c1), Y(r_2))
+    wire(pr_half, "TopMetal2", X(c1), Y(r_2), -edge, Y(r_2), w2)
+    pad(pr_half, X(c4), Y(r_2))
+    wire(pr_half, "TopMetal2", X(c4), Y(r_2), X(cols - 1), Y(r_2), w2)
+    wire(pr_half, "TopMetal2", X(cols - 1), Y(r_2), X(cols - 1), -edge, w2)
+    tm = Geo("tm2")
+    for half_geo in (cc_half, pr_half):
+        tm.place(half_geo)
+        tm.place(half_geo, mirror_y=True)
+    top.place(tm)
+    info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom"]
+    if fault == "top_plate_short":
+        # an S and an R top plate (row r_1, columns c1 and c2) bridged on TopMetal1
+        aph = aplate // 2
+        top.box("TopMetal1", X(c1) + aph, Y(r_1) - T // 2, X(c2) - aph, Y(r_1) + T // 2)
+
+    # ---- outside the ring: TopMetal2 exits land on via stacks; Metal3 runs vertical, Metal4
+    # horizontal, in lanes around the ring and in a bus lane below it (VDAC, PS, PR, VREFP, VCM, VREFN)
+    def land(x, y, lo="Metal3", hi="TopMetal2"):
+        return top.place(via_stack(lo, hi, x, y))
+
     bus_y = {}
     y0 = y_bot0 - nm(LANE0)
     for k, net in enumerate(BUSES):
         bus_y[net] = y0 - k * nm(BUS_PITCH)
-    y_ps_top = -bus_y["PR"]        # PS's wire over the top mirrors PR's bus about y = 0 on the V_x side
-    # top: both C_C pairs on lane 0 (Metal4 to the left lane 2), PR centre on lane 1 (to left lane 0)
-    for ja, jb in ((c1, c2), (c3, c4)):
-        land(xm(ja, jb), y_top(0), "Metal4")
+    # top: both C_C pairs on y_top(0) (Metal4 to the left lane 2), PR's centre on y_top(1) (to the
+    # left lane 0), PS's right-hand unit on y_top(2) (to the left lane 1)
+    x_d = X(cols - 1)
+    for x, k in ((xm(c1, c2), 0), (xm(c3, c4), 0), (0, 1), (x_d, 2)):
+        wire(top, "TopMetal2", x, edge, x, y_top(k), w2)
+        land(x, y_top(k), "Metal4")
     wire(top, "Metal4", xm(c3, c4), y_top(0), -lane(2), y_top(0), w)
-    land(0, y_top(1), "Metal4")
     wire(top, "Metal4", 0, y_top(1), -lane(0), y_top(1), w)
-    # right-hand PS exit goes up its lane and over the top to the left PS lane
-    wire(top, "Metal4", lane(0), y_ps_top, -lane(1), y_ps_top, w)
-    for x, y in ((-lane(2), y_top(0)), (-lane(0), y_top(1)), (lane(0), y_ps_top), (-lane(1), y_ps_top)):
+    wire(top, "Metal4", x_d, y_top(2), -lane(1), y_top(2), w)
+    for x, y in ((-lane(2), y_top(0)), (-lane(0), y_top(1)), (-lane(1), y_top(2))):
         top.place(via_stack("Metal3", "Metal4", x, y))
-    # sides
-    for sx in (-1, 1):
-        land(sx * side_land[sx]["PS"], yh1)
-        land(sx * side_land[sx]["PR"], yh3)
-    # bottom: C_C pairs and PS centre
-    for ja, jb in ((c1, c2), (c3, c4)):
-        land(xm(ja, jb), y_bot0)
-    land(0, y_bot0)
+    # left: the corner units' exits come down to TopMetal1 on their lanes (PR's on lane 0, PS's on
+    # lane 1) and hop along the lane on TopMetal1 before they go down to Metal3 (net_open cuts PR's hop)
+    hop = nm(HOP)
+    hops = {}
+    for net, k, y, sy in (("PR", 0, Y(r_2), -1), ("PS", 1, Y(r_1), 1)):
+        wire(top, "TopMetal2", -edge, y, -lane(k), y, w2)
+        p_hi = land(-lane(k), y, "TopMetal1")
+        wire(top, "TopMetal1", -lane(k), y, -lane(k), y + sy * hop, T)
+        p_lo = land(-lane(k), y + sy * hop, "Metal3", "TopMetal1")
+        hops[net] = (k, y + sy * hop, p_hi["TopMetal1"][1], p_lo["TopMetal1"][1])
+    if fault == "net_open":
+        # PR's hop cut between its two landings: the left-hand R corner unit floats
+        _, _, b_hi, b_lo = hops["PR"]
+        xk = -lane(0)
+        top.cut("TopMetal1", db.Box(xk - T, b_lo.top, xk + T, b_hi.bottom))
+    # bottom: C_C pairs, PS's centre pair, PR's right-hand unit
+    for x in (xm(c1, c2), xm(c3, c4), 0, x_d):
+        wire(top, "TopMetal2", x, -edge, x, y_bot0, w2)
+        land(x, y_bot0)
 
     # ---- Metal3 drops onto the bus lane (Metal4) below the ring
     bus_x = {net: [] for net in BUSES}
@@ -368,14 +404,14 @@ def build(sizes, fault=None):
 
     drop(-lane(2), y_top(0), "VDAC")
     drop(-lane(0), y_top(1), "PR")
-    drop(-lane(1), y_ps_top, "PS")
-    wire(top, "Metal3", lane(0), yh1, lane(0), y_ps_top, w)      # right PS lane goes up
-    drop(-lane(0), yh3, "PR")
-    drop(lane(0), yh3, "PR")
-    drop(-lane(3), 0, "VCM")
+    drop(-lane(1), y_top(2), "PS")
+    for net, (k, y, _, _) in hops.items():
+        drop(-lane(k), y, net)
+    drop(x_vcm, Y(0), "VCM")
     for ja, jb in ((c1, c2), (c3, c4)):
         drop(xm(ja, jb), y_bot0, "VDAC")
     drop(0, y_bot0, "PS")
+    drop(x_d, y_bot0, "PR")
 
     # ---- switch row
     sw, sw_info = switch_row(ds)
@@ -396,8 +432,7 @@ def build(sizes, fault=None):
                 wire(top, "Metal3", x, y, x, y_vx, w)
                 top.place(via_stack("Metal3", "Metal5", x, y_vx))
                 wire(top, "Metal5", x, y_vx, x_vx, y_vx, nm(VX_W))
-                # V_x's lane runs as far above y = 0 as below: PS's and PR's right-hand lanes see it alike
-                wire(top, "Metal5", x_vx, y_ps_top + 2 * nm(LANE), x_vx, y_vx, nm(VX_W))
+                wire(top, "Metal5", x_vx, 0, x_vx, y_vx, nm(VX_W))
             else:                                            # VFB: a Metal3 stub with the pin
                 y_pin = y + nm(LANE0)
                 wire(top, "Metal3", x, y, x, y_pin, w)

@@ -397,13 +397,19 @@ def via_stack(bottom, top, cx, cy, w=0, h=0, name="via"):
 # --------------------------------------------------------------------------------------------
 # cmim unit
 
-def cmim_unit(w, l, plate, plus, minus, name="C", bottom=True):
+def cmim_unit(w, l, plate, plus, minus, name="C", bottom=True, via_plate=None):
     """cap_cmim of w x l um centred at the origin: MIM over Metal5 (MIM.c enclosure) under a square
     TopMetal1 plate of side `plate` um, joined to the MIM by TopVia1 inside MIM (MIM.d).
+
+    The plate may sit inside the MIM or cover it together with its Metal5 margin (the MIM.c
+    enclosure all round, or more: the plate then hides the unit's own bottom plate from everything
+    above it).
+    The TopVia1 array fills a centred square of side `via_plate` um (default: the plate) inside the MIM.
     bottom=False leaves the Metal5 to the caller (a shared plate). Ports: plate, mim, bottom."""
     g = Geo(name)
     W, L, P = nm(w), nm(l), nm(plate)
-    if W % (2 * G) or L % (2 * G) or P % (2 * G):
+    VP = P if via_plate is None else min(nm(via_plate), P)
+    if W % (2 * G) or L % (2 * G) or P % (2 * G) or VP % (2 * G):
         raise ValueError("cmim sizes must be even multiples of the grid to stay centred")
     if min(w, l) < R("MIM.a") - 1e-9 or w * l < R("MIM.f") - 1e-9 or w * l > R("MIM.g"):
         raise ValueError(f"cmim {w} x {l} um is outside MIM.a/f/g")
@@ -414,12 +420,12 @@ def cmim_unit(w, l, plate, plus, minus, name="C", bottom=True):
     if bottom:
         g.box("Metal5", m5.left, m5.bottom, m5.right, m5.top)
     g.port("bottom", "Metal5", m5)
-    if P < r("TM1.a") or P > min(W, L):
-        raise ValueError(f"plate {plate} um must be within TM1.a and the MIM")
+    if P < r("TM1.a") or VP < r("TM1.a") or VP > min(W, L):
+        raise ValueError(f"plate {plate} um (vias on {VP * DBU} um) must be at least TM1.a, its vias inside the MIM")
     pl = g.box("TopMetal1", -P // 2, -P // 2, P // 2, P // 2)
     g.port("plate", "TopMetal1", pl)
     size, space = r("TV1.a"), r("TV1.b")
-    area = grow(pl, -r("TV1.d")) & grow(mim, -r("MIM.d"))
+    area = grow(box_c(0, 0, VP, VP), -r("TV1.d")) & grow(mim, -r("MIM.d"))
     cut_array(g, "TopVia1", area, size, space, 0)
     g.device("cmim", name, {"plus": plus, "minus": minus}, w=round(W * DBU, 4), l=round(L * DBU, 4))
     return g
