@@ -100,7 +100,7 @@ rows:
     views: [schematic, extracted]
     corners: all
     measured_by: racer sim
-    reason: "sizing gives delta = C_C / C_total = 0.1426 without wiring; hand estimate of the extra V_x parasitics (S3 junctions ~2 fF, Metal5 plate to substrate ~15 fF, wiring ~10 fF) is under 3 % of C_total; the comparator resolution (eq. 3) is sized with 10 % margin, so delta may fall 10 % (0.128); nothing can raise it above the ideal but a smaller C_P than stated, 5 % allowed (0.150)."
+    reason: "sizing gives delta = C_C / C_total = 0.1426 without wiring; the layout shields each V_x tile with VSS (Metal5 sheet between tiles, Metal4 collars under the gaps) so that the switched plates see V_x only through their own units: hand estimate of the extra V_x capacitance ~0.05 fF/um of tile edge x 16 tiles x 19 um + S3 junctions ~2 fF, about 5 % of C_total; the comparator resolution (eq. 3) is sized with 10 % margin, so delta may fall 10 % (0.128); nothing can raise it above the ideal but a smaller C_P than stated, 5 % allowed (0.150)."
   - id: delta_error
     kind: check
     name: delta against eq. (4) with the AC-measured caps, relative

@@ -38,3 +38,22 @@ def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
     assert len(inj) == 3
     for r in inj:
         assert abs(r["value"]) < bound, (r["corner"], r["value"], bound)
+
+
+def test_extracted_caps_against_the_extracted_netlist(signoff, records):
+    """The AC-measured C_S, C_R, C_C of the extracted view (tt) against an independent sum: the kit's
+    cmim formula for the drawn units plus the coupling to V_x that kpex wrote into the netlist."""
+    sizes = json.loads((signoff["cell"] / "sizes.json").read_text())
+    d = sizes["devices"]
+    pex = [r for r in records if r["row"] == "pex"][0]["detail"]["net_coupling_f"]
+    ac = [r for r in records if r["row"] == "eq1_error" and r["view"] == "extracted" and r["corner"] == "tt"][0]
+
+    def cmim(w, l):
+        return 1.5e-3 * w * l + 4e-11 * 2 * (w + l)
+    for key, dev, net in (("c_s", "unit_cs", "PS"), ("c_r", "unit_cr", "PR"), ("c_c", "unit_cc", "VDAC")):
+        expect = d[dev]["n"] * cmim(d[dev]["w"], d[dev]["l"]) + pex[net]
+        assert ac["detail"][key] == pytest.approx(expect, rel=2e-4), key
+    gain = [r for r in records if r["row"] == "gain_error" and r["view"] == "extracted" and r["corner"] == "tt"][0]
+    sum_ratio = ((d["unit_cc"]["n"] * cmim(d["unit_cc"]["w"], d["unit_cc"]["l"]) + pex["VDAC"])
+                 / (d["unit_cs"]["n"] * cmim(d["unit_cs"]["w"], d["unit_cs"]["l"]) + pex["PS"]))
+    assert gain["value"] == pytest.approx(sum_ratio / (sizes["c_c"] / sizes["c_s_drawn"]) - 1, abs=2e-4)
