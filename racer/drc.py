@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 from . import kit as kitmod
+from . import gds as gds_mod
 from . import paths
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
@@ -52,31 +53,8 @@ def count_lyrdb(path):
     return counts
 
 
-def top_cells(gds):
-    """Top cell names of a GDS; RacerInputError if it cannot be read."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except Exception as e:
-        raise RacerInputError(f"cannot read layout '{gds}' ({str(e).splitlines()[0]})") from None
-    return [c.name for c in ly.top_cells()]
-
-
 def resolve_topcell(gds, topcell=None):
-    tops = top_cells(gds)
-    if topcell:
-        import klayout.db as kdb
-        ly = kdb.Layout()
-        ly.read(str(gds))
-        if not ly.has_cell(topcell):
-            raise RacerInputError(f"no cell '{topcell}' in {gds} (top cells: {', '.join(tops) or 'none'})")
-        return topcell
-    if len(tops) == 1:
-        return tops[0]
-    if paths.CELL in tops:
-        return paths.CELL
-    raise RacerInputError(f"{gds} has top cells {', '.join(tops) or 'none'}: name one with --topcell")
+    return gds_mod.top_cell(gds, topcell)[1]
 
 
 def run_kit_drc(gds, topcell, run_dir, timeout=3600):

@@ -12,6 +12,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import gds as gds_mod
 from . import kit, paths
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
@@ -19,8 +20,6 @@ ROW = "lvs"
 MAX_REASONS = 12
 LVS_TIMEOUT = 3600
 
-_GDS_MAGIC = b"\x00\x06\x00\x02"          # GDSII: first record is HEADER (6 bytes, type 0x00, data 0x02)
-_OASIS_MAGIC = b"%SEMI-OASIS\r\n"
 
 
 # ----------------------------------------------------------------------------------------------
@@ -300,24 +299,6 @@ def _pin_reasons(xref, cp):
 # ----------------------------------------------------------------------------------------------
 # Running the kit's LVS
 
-def layout_top_cells(gds):
-    """Top cell names of a GDS/OASIS; RacerInputError if it is missing or not a layout."""
-    import klayout.db as db
-    p = Path(gds)
-    if not p.is_file():
-        raise RacerInputError(f"layout '{gds}' does not exist")
-    with open(p, "rb") as f:
-        head = f.read(16)
-    if not (head.startswith(_GDS_MAGIC) or head.startswith(_OASIS_MAGIC)):
-        raise RacerInputError(f"'{gds}' is not a GDS (or OASIS) file")
-    ly = db.Layout()
-    try:
-        ly.read(str(p))
-    except RuntimeError as e:
-        raise RacerInputError(f"'{gds}' is not a readable layout ({str(e).splitlines()[0][:120]})") from None
-    return [c.name for c in ly.top_cells()]
-
-
 def netlist_subckts(path):
     p = Path(path)
     if not p.is_file():
@@ -341,17 +322,7 @@ def _python_exe():
 
 def run_lvs(gds, netlist, topcell=None, run_dir=None):
     """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log."""
-    tops = layout_top_cells(gds)
-    if topcell is None:
-        if len(tops) != 1:
-            raise RacerInputError(f"'{gds}' has top cells {', '.join(tops) or '(none)'}: name one with --topcell")
-        topcell = tops[0]
-    else:
-        import klayout.db as db
-        ly = db.Layout()
-        ly.read(str(gds))
-        if not ly.has_cell(topcell):
-            raise RacerInputError(f"'{gds}' has no cell '{topcell}' (top cells: {', '.join(tops)})")
+    topcell = gds_mod.top_cell(gds, topcell)[1]
     subs = netlist_subckts(netlist)
     if topcell.lower() not in (s.lower() for s in subs):
         raise RacerInputError(f"netlist '{netlist}' has no .subckt {topcell} (it has {', '.join(subs)})")

@@ -21,6 +21,7 @@ import time
 from pathlib import Path
 
 from . import kit as kitmod
+from . import gds as gds_mod
 from . import paths
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
@@ -60,28 +61,9 @@ def kpex_version():
 # ---------------------------------------------------------------------------------------------
 # input checks
 
-def gds_cells(gds):
-    """Names of the GDS's top cells and of all its cells (klayout.db)."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise RacerInputError(f"GDS '{gds}' cannot be read ({str(e).splitlines()[0]})") from None
-    return [c.name for c in ly.top_cells()], [c.name for c in ly.each_cell()]
-
-
 def check_gds(gds, topcell=None):
     """The GDS path and the cell to extract; RacerInputError for a missing GDS or an unknown cell."""
-    gds = paths.need_file(gds, "GDS")
-    tops, cells = gds_cells(gds)
-    if topcell is None:
-        if len(tops) != 1:
-            raise RacerInputError(f"GDS '{gds}' has top cells {', '.join(tops) or '(none)'}: give --topcell")
-        return gds, tops[0]
-    if topcell not in cells:
-        raise RacerInputError(f"cell '{topcell}' not in GDS '{gds}' (top cells: {', '.join(tops) or '(none)'})")
-    return gds, topcell
+    return Path(gds), gds_mod.top_cell(gds, topcell)[1]
 
 
 def _spice_lines(text):

@@ -48,18 +48,9 @@ def _at(x, y):
 
 
 def check_gds(path, topcell=None):
-    ly = db.Layout()
-    ly.read(str(path))
-    if topcell:
-        cell = ly.cell(topcell)
-        if cell is None:
-            raise ValueError(f"no cell {topcell} in {path}")
-    else:
-        tops = ly.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"{path} has {len(tops)} top cells: name one")
-        cell = tops[0]
-    return check_layout(ly, cell)
+    from ..gds import top_cell
+    ly, name = top_cell(path, topcell)
+    return check_layout(ly, ly.cell(name))
 
 
 def _region(ly, cell, name):
