@@ -43,7 +43,7 @@ sim-extracted: pex ## benches on the extracted netlist at every corner
 	$(RACER) sim --netlist $(PEXN) --view extracted --corner all
 
 sim-mc: netlist ## Monte Carlo of cmim and MOS mismatch (fixed seed)
-	$(RACER) sim --netlist $(SIMN) --view schematic --mc 20 --seed 1234
+	$(RACER) sim --netlist $(SIMN) --view schematic --mc
 
 spec: ## the spec table and the unmet list from the results so far
 	$(RACER) spec

@@ -77,9 +77,7 @@ def run(args):
                                             "--corner", "all", "--jobs", jobs)),)
         stage(Step("sim_extracted", _racer("sim", "--netlist", pex_net, "--view", "extracted",
                                             "--corner", "all", "--jobs", jobs)),)
-        mc = spec["conditions"]["monte_carlo"]
-        stage(Step("sim_mc", _racer("sim", "--netlist", sim_net, "--view", "schematic", "--mc", mc["samples"],
-                                     "--seed", mc["seed"], "--jobs", jobs)),)
+        stage(Step("sim_mc", _racer("sim", "--netlist", sim_net, "--view", "schematic", "--mc", "--jobs", jobs)),)
     total = time.monotonic() - t_all
 
     lines, unmet = specmod.evaluate(spec, specmod.load_records(paths.results_dir()))

@@ -41,8 +41,9 @@ def add_arguments(p):
                                      "in the build folder)")
     p.add_argument("--view", choices=B.VIEWS, default="schematic", help="schematic (default) or extracted")
     p.add_argument("--corner", help="a spec corner or 'all' (default all; with --mc, none unless given)")
-    p.add_argument("--mc", type=int, metavar="N", help="N Monte Carlo samples at the spec's Monte Carlo "
-                                                       "corner and sections")
+    p.add_argument("--mc", type=int, nargs="?", const=-1, metavar="N",
+                   help="N Monte Carlo samples at the spec's Monte Carlo corner and sections "
+                        "(--mc alone: the spec's conditions.monte_carlo.samples)")
     p.add_argument("--seed", type=int, help="Monte Carlo seed (default spec conditions.monte_carlo.seed); "
                                             "sample k runs `setseed seed+k` then `mc_source`")
     p.add_argument("--sizes", help="sizes.json (default build/racer_core/sizes.json)")
@@ -95,6 +96,8 @@ def plan_runs(args, spec):
             runs.append((c, None, None, None))
     if args.mc is not None:
         mc = B.monte_carlo(spec)
+        if args.mc == -1:
+            args.mc = int(mc["samples"])
         if args.mc < 2:
             raise RacerInputError(f"--mc needs at least 2 samples for a sigma, got {args.mc}")
         seed = int(mc["seed"]) if args.seed is None else args.seed
