@@ -1,54 +1,60 @@
-# RACER: `make help` lists the targets. Every target is a `racer` subcommand on the default example.
+# RACER: `make help` lists the targets. Each target is a `racer` subcommand on one cell of the library
+# (CELL=<name>, default the library's top cell; `make cells` lists them) and the default example.
 SHELL := /bin/bash
 VENV  ?= .venv
 RACER := $(VENV)/bin/racer
-CELL  := racer_core
-B     := $(or $(RACER_BUILD),build)/$(CELL)
-GDS   := $(B)/layout/$(CELL).gds
-LVSN  := $(B)/netlist/$(CELL)_lvs.spice
-SIMN  := $(B)/netlist/$(CELL).spice
-PEXN  := $(B)/pex/$(CELL)_pex.spice
+CELL  ?= $(shell sed -n 's/^top: *\([A-Za-z0-9_]*\).*/\1/p' cells/library.yaml)
+C     := --cell $(CELL)
+MC_LONG ?= 200
 
-
-.PHONY: help setup size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc spec signoff test clean
+.PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff test clean
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
+	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
+	@echo "  (CELL=$(CELL); cells: $$(sed -n 's/^cells: *\[\(.*\)\].*/\1/p' cells/library.yaml))"
 
 setup: ## system packages, the tool's venv and klayout-pex's venv
 	bash scripts/setup.sh
 
-size: ## first sizing of the default example (writes sizes.json, sizes.tcl, hand_analysis.md)
-	$(RACER) size --example --out $(B)
+cells: ## the library's cells, in sign-off order
+	@sed -n 's/^cells: *\[\(.*\)\].*/\1/p' cells/library.yaml | tr -d ' ' | tr ',' '\n'
 
-netlist: size ## xschem batch netlists: LVS reference and simulation subckt
-	$(RACER) netlist
+size: ## the one sizing of the default example (build/sizing: sizes.json, sizes.tcl, hand_analysis.md)
+	$(RACER) size --example --out $(or $(RACER_BUILD),build)/sizing
 
-layout: size ## klayout.db generator: the cell's GDS
-	$(RACER) layout
+netlist: size ## xschem batch netlists of CELL: LVS reference and simulation subckt
+	$(RACER) netlist $(C)
 
-drc: layout ## kit's full DRC deck plus our layout rules
-	$(RACER) drc $(GDS)
+layout: size ## CELL's layout generator: its GDS
+	$(RACER) layout $(C)
 
-lvs: layout netlist ## kit's LVS against the xschem netlist
-	$(RACER) lvs $(GDS) $(LVSN)
+drc: layout ## kit's full DRC deck plus RACER's layout rules on CELL
+	$(RACER) drc $(C)
 
-pex: layout netlist ## klayout-pex 2.5D extraction
-	$(RACER) pex $(GDS) --schematic $(LVSN)
+lvs: layout netlist ## kit's LVS of CELL against its xschem netlist
+	$(RACER) lvs $(C)
 
-sim-schematic: netlist ## benches on the schematic netlist at every corner
-	$(RACER) sim --netlist $(SIMN) --view schematic --corner all
+pex: layout netlist ## klayout-pex 2.5D extraction of CELL
+	$(RACER) pex $(C)
 
-sim-extracted: pex ## benches on the extracted netlist at every corner
-	$(RACER) sim --netlist $(PEXN) --view extracted --corner all
+sim-schematic: netlist ## CELL's benches on the schematic netlist at every corner
+	$(RACER) sim $(C) --view schematic --corner all
 
-sim-mc: netlist ## Monte Carlo of cmim and MOS mismatch (fixed seed)
-	$(RACER) sim --netlist $(SIMN) --view schematic --mc
+sim-extracted: pex ## CELL's benches on the extracted netlist at every corner
+	$(RACER) sim $(C) --view extracted --corner all
 
-spec: ## the spec table and the unmet list from the results so far
-	$(RACER) spec
+sim-mc: netlist pex ## Monte Carlo (the spec's sample count, fixed seed) on both views
+	$(RACER) sim $(C) --view schematic --mc
+	$(RACER) sim $(C) --view extracted --mc
 
-signoff: ## the whole road on the default example, with a markdown report
+mc-long: netlist pex ## Monte Carlo of MC_LONG (200) samples on both views, same seed
+	$(RACER) sim $(C) --view schematic --mc $(MC_LONG)
+	$(RACER) sim $(C) --view extracted --mc $(MC_LONG)
+
+spec: ## every cell's spec table and the unmet list from the results so far
+	$(RACER) spec --cell all
+
+signoff: ## the whole road for every cell, with a markdown report (build/signoff.md)
 	$(RACER) signoff
 
 test: ## the test suite (what CI runs)

@@ -1,8 +1,9 @@
-"""The ngspice benches of racer_core: spec conditions and corners, the DUT netlist, deck rendering, runs.
+"""The ngspice benches of any cell: spec conditions and corners, the DUT netlist, deck rendering, runs.
 
-Templates live in `benches/<bench>/` (deck.spice, measures.spice) and `benches/common/`; this module
-fills them with numbers from `spec/racer_core.yaml` and `sizes.json` only, writes one run folder per
-run and runs ngspice there with one thread.
+A cell's templates live in `cells/<cell>/benches/<bench>/` (deck.spice, measures.spice) beside its
+`header.spice`; the cell's `benches/figures.py` names its benches, their measures, its planted
+faults and how the measures become rows. This module fills the templates with numbers from the
+cell's spec and `sizes.json` only, writes one run folder per run and runs ngspice there with one thread.
 """
 import ast
 import math
@@ -12,20 +13,15 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import cells
 from . import kit as kitmod
 from . import paths
 from . import spec as specmod
 from .errors import RacerInputError
 
-BENCHES = ("ac", "cal", "meas")
-VIEWS = ("schematic", "extracted")
-FAULTS = ("c_c_halved", "dac_sign", "s3_wide_nocal")
-PINS = ("VX", "VDAC", "VFB", "PR", "PS", "VREFP", "VCM", "VREFN",
-        "S1P", "S1M", "S1N", "S2P", "S2M", "S2N", "S3", "VDD", "VSS")
 SUBSTRATE_PORTS = ("sub!", "sub", "substrate", "gnd!")   # tied to VSS
 GROUND = "0"                                               # the benches' VSS
-RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cell)
-S3_WIDE_FACTOR = 4
+RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cells)
 CMIM = "cap_cmim"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -37,10 +33,6 @@ _LOG_FAIL = re.compile(r"timestep too small|singular matrix|no convergence|conve
 
 
 # ----------------------------------------------------------------------------------------- spec
-
-def load_spec(path=None):
-    return specmod.load(path)
-
 
 _OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
         ast.USub: operator.neg, ast.UAdd: operator.pos}
@@ -73,25 +65,18 @@ def corner_names(spec):
     return list(spec["corners"])
 
 
-def corner(spec, name):
-    """racer.spec's corner (mos, cap, temp, vdd, rc, v_cm, v_ref) plus the spec's token names."""
-    c = specmod.corner(spec, name)
-    c["tokens"] = dict(spec["corners"][name])
-    return c
+corner = specmod.corner
 
 
-CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")
-
-
-def conditions(spec, corner_info):
-    """The bench conditions at one corner as numbers (V_cm and V_ref follow the corner's vdd)."""
-    c = spec["conditions"]
+def conditions(spec, corner_info, keys):
+    """The bench conditions `keys` at one corner as numbers (V_cm and V_ref follow the corner's vdd)."""
+    c = spec.get("conditions") or {}
     vdd = corner_info["vdd"]
-    missing = [k for k in CONDITIONS if k not in c]
+    missing = [k for k in keys if k not in c]
     if missing:
         raise RacerInputError(f"spec conditions lack {', '.join(missing)}")
     out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"]}
-    out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in CONDITIONS})
+    out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in keys})
     if out["v_cm"] + out["v_ref"] > vdd + 1e-12 or out["v_cm"] - out["v_ref"] < -1e-12:
         raise RacerInputError(f"spec conditions: V_cm +- V_ref = {out['v_cm']:g} +- {out['v_ref']:g} V "
                               f"leaves the {vdd:g} V supply")
@@ -99,7 +84,10 @@ def conditions(spec, corner_info):
 
 
 def monte_carlo(spec):
-    mc = dict(spec["conditions"]["monte_carlo"])
+    mc = (spec.get("conditions") or {}).get("monte_carlo")
+    if not isinstance(mc, dict):
+        raise RacerInputError("spec conditions lack monte_carlo")
+    mc = dict(mc)
     for k in ("samples", "seed", "corner", "sections"):
         if k not in mc:
             raise RacerInputError(f"spec conditions.monte_carlo lacks '{k}'")
@@ -159,10 +147,14 @@ def _ports(header_tokens):
     return ports
 
 
-def read_netlist(path, cell=paths.CELL):
+def read_netlist(path, cell):
     """The subckt blocks of a netlist file: (blocks as text lines, the cell's port list)."""
     p = paths.need_file(path, "netlist")
-    lines = _logical_lines(p.read_text(errors="replace"))
+    try:
+        text = p.read_text()
+    except UnicodeDecodeError:
+        raise RacerInputError(f"netlist '{p}' is not a text file") from None
+    lines = _logical_lines(text)
     blocks, cur, depth = [], None, 0
     for ln in lines:
         low = ln.lower()
@@ -180,13 +172,19 @@ def read_netlist(path, cell=paths.CELL):
     cells = {b[0].split()[1].lower(): b for b in blocks if len(b[0].split()) > 1}
     if cell.lower() not in cells:
         raise RacerInputError(f"{p}: no .subckt {cell} (subckts: {', '.join(cells) or 'none'})")
+    body = cells[cell.lower()][1:-1]
+    if any(ln[:1].upper() in "MC" and ln[:1].upper() != "X" for ln in body) and not any(
+            ln[:1].upper() == "X" for ln in body):
+        raise RacerInputError(f"{p}: .subckt {cell} is an LVS netlist (M/C devices without the kit's X "
+                              "instances); simulate the simulation netlist (racer netlist's <cell>.spice)")
     ports = _ports(cells[cell.lower()][0].split())
     return blocks, ports
 
 
-def dut_nodes(ports, bench_node=lambda pin: pin.lower()):
-    """Bench nodes in the order of the netlist's own .subckt header, mapped by pin name."""
-    want = {p.lower(): p for p in PINS}
+def dut_nodes(ports, pins, cell, bench_node=lambda pin: pin.lower()):
+    """Bench nodes in the order of the netlist's own .subckt header, mapped by pin name (VSS and a
+    substrate port on the bench's ground)."""
+    want = {p.lower(): p for p in pins}
     seen, nodes = set(), []
     for port in ports:
         key = port.lower()
@@ -196,11 +194,11 @@ def dut_nodes(ports, bench_node=lambda pin: pin.lower()):
         elif key in SUBSTRATE_PORTS:
             nodes.append(GROUND)
         else:
-            raise RacerInputError(f"the racer_core subckt has a port '{port}' outside the contract "
-                                  f"(docs/design.md pins, plus sub!)")
+            raise RacerInputError(f"the {cell} subckt has a port '{port}' outside the cell's pins "
+                                  f"(cells/{cell}/spec.yaml, plus sub!)")
     missing = [want[k] for k in want if k not in seen]
     if missing:
-        raise RacerInputError(f"the racer_core subckt lacks pin(s) {', '.join(missing)}")
+        raise RacerInputError(f"the {cell} subckt lacks pin(s) {', '.join(missing)}")
     return nodes
 
 
@@ -238,8 +236,8 @@ def _get_param(toks, key, default=None):
 def _device_block(blocks, ports, cell):
     """(index of the block that holds the cell's devices, its net name of each contract pin).
 
-    The schematic netlist has the devices in the cell's own subckt; racer pex wraps kpex's subckt in
-    a `.subckt racer_core` of the contract's pin order: follow such a one-instance wrapper down."""
+    The schematic netlist has the devices in the cell's own subckt; a netlist may wrap them in a
+    `.subckt <cell>` of the contract's pin order: follow such a one-instance wrapper down."""
     defs = {b[0].split()[1].lower(): i for i, b in enumerate(blocks)}
     idx = defs[cell.lower()]
     nets = {p.lower(): p.lower() for p in ports}          # contract pin -> net in the current block
@@ -262,62 +260,8 @@ def _device_block(blocks, ports, cell):
     return idx, nets
 
 
-def apply_fault(blocks, ports, fault, cell=paths.CELL):
-    """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
-    if fault not in ("c_c_halved", "s3_wide_nocal"):
-        return blocks, None
-    idx, nets = _device_block(blocks, ports, cell)
-    body = list(blocks[idx])
-    vx, vdac, vfb = nets.get("vx"), nets.get("vdac"), nets.get("vfb")
-    if fault == "c_c_halved":
-        hits = []
-        for i, ln in enumerate(body):
-            toks, k = _split_instance(ln, (CMIM,))
-            if k and {t.lower() for t in toks[1:k]} == {vdac, vx}:
-                hits.append((i, int(round(_get_param(toks, "m", 1.0)))))
-        if not hits:
-            raise RacerInputError("fault c_c_halved: no cap_cmim between VDAC and VX in the netlist")
-        total = sum(m for _, m in hits)
-        if total % 2:
-            raise RacerInputError(f"fault c_c_halved: C_C has an odd unit count ({total})")
-        drop = total // 2
-        for i, m in sorted(hits, key=lambda x: -x[1]):
-            if drop == 0:
-                break
-            toks, _ = _split_instance(body[i], (CMIM,))
-            take = min(m, drop)
-            drop -= take
-            if take == m:
-                body[i] = "* racer sim fault c_c_halved removed: " + body[i]
-            else:
-                if not _set_param(toks, "m", m - take):
-                    toks.append(f"m={m - take}")
-                body[i] = " ".join(toks)
-        note = f"C_C {total} -> {total // 2} units"
-    else:
-        n = 0
-        for i, ln in enumerate(body):
-            toks, k = _split_instance(ln, MOS)
-            if not k or k < 5:
-                continue
-            d, s = toks[1].lower(), toks[3].lower()
-            if {d, s} == {vx, vfb}:
-                w = _get_param(toks, "w")
-                if w is None:
-                    raise RacerInputError(f"fault s3_wide_nocal: no w= on '{ln}'")
-                _set_param(toks, "w", S3_WIDE_FACTOR * w)
-                body[i] = " ".join(toks)
-                n += 1
-        if n == 0:
-            raise RacerInputError("fault s3_wide_nocal: no MOS between VX and VFB in the netlist")
-        note = f"S3: {n} MOS widths x{S3_WIDE_FACTOR}"
-    blocks = list(blocks)
-    blocks[idx] = body
-    return blocks, note
-
-
-def dut_text(blocks, source, note=None):
-    head = [f"* racer_core DUT for racer sim, subckts copied from {source}"]
+def dut_text(blocks, source, cell, note=None):
+    head = [f"* {cell} DUT for racer sim, subckts copied from {source}"]
     if note:
         head.append(f"* fault: {note}")
     return "\n".join(head + ["\n".join(b) + "\n" for b in blocks]) + "\n"
@@ -329,8 +273,8 @@ def fmt(x):
     return f"{x:.12g}"
 
 
-def _template(bench, name):
-    p = paths.BENCHES / bench / name
+def _template(cell, *parts):
+    p = cells.bench_dir(cell).joinpath(*parts)
     if not p.is_file():
         raise RacerInputError(f"bench template {p} is missing")
     return p.read_text()
@@ -345,35 +289,29 @@ def timing(cond):
             "t3": 3 * T, "t3e": 3 * T + e, "t4": 4 * T, "tstop": 4 * T + e, "tstep": e}
 
 
-def render(bench, *, corner_info, cond, sizes, netlist, view, sample=None, seed=None, sections=None,
-           dac_sign=1):
-    """The deck text of one bench run."""
+def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None, seed=None, sections=None):
+    """The deck text of one bench run: cells/<cell>/benches/header.spice, then <bench>/deck.spice
+    with <bench>/measures.spice, filled from the corner, the conditions and the cell's `values`."""
     mos, cap = sections if sections else (corner_info["mos"], corner_info["cap"])
-    cp = (sizes.get("bench") or {}).get("c_p")
-    if not cp:
-        raise RacerInputError("sizes.json has no bench.c_p cmim (the bench's C_P)")
     vals = {
-        "bench": bench, "corner": corner_info["name"], "view": view,
+        "cell": cell, "bench": bench, "corner": corner_info["name"], "view": view,
         "sample_note": f", Monte Carlo sample {sample} (seed {seed})" if sample is not None else "",
         "mos_section": mos, "cap_section": cap, "res_section": RES_SECTION,
         "temp": fmt(corner_info["temp"]), "reltol": fmt(cond["reltol"]),
         "vdd": fmt(corner_info["vdd"]), "v_cm": fmt(cond["v_cm"]),
         "v_refp": fmt(cond["v_cm"] + cond["v_ref"]), "v_refn": fmt(cond["v_cm"] - cond["v_ref"]),
-        "cp_w": fmt(cp["w"]), "cp_l": fmt(cp["l"]),
         "netlist": netlist["source"], "dut_nodes": " ".join(netlist["nodes"]),
     }
-    header = _template("common", "header.spice").format(**vals)
-    t = {k: fmt(v) for k, v in timing(cond).items()}
+    vals.update(values)
     mc = f"setseed {seed}\nmc_source" if seed is not None else "* nominal corner: no Monte Carlo draw"
-    common = dict(vals, **t, dac_step=fmt(cond["dac_step"]), dac_sign=str(int(dac_sign)),
-                  dac_gain=fmt(dac_sign * cond["dac_step"]), ac_freq=fmt(cond["ac_freq"]))
-    measures = _template(bench, "measures.spice").format(**common).rstrip()
-    return _template(bench, "deck.spice").format(**common, header=header.rstrip(), mc=mc, measures=measures)
-
-
-def spiceinit(pdk=kitmod.DEFAULT_KIT):
-    return _template("common", "spiceinit").format(pdk=pdk, models=kitmod.ngspice_models(pdk),
-                                                   osdi=kitmod.ngspice_osdi(pdk))
+    try:
+        header = _template(cell, "header.spice").format(**vals)
+        common = dict(vals, **{k: fmt(v) for k, v in timing(cond).items()})
+        measures = _template(cell, bench, "measures.spice").format(**common).rstrip()
+        return _template(cell, bench, "deck.spice").format(**common, header=header.rstrip(), mc=mc,
+                                                             measures=measures)
+    except KeyError as e:
+        raise RacerInputError(f"bench {cell}/{bench}: the template names {e}, which nothing fills") from None
 
 
 # ------------------------------------------------------------------------------------------ runs
@@ -428,10 +366,3 @@ def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
     fp = folder / "fingerprint.txt"
     return {"folder": str(folder), "values": values, "seconds": seconds, "problems": problems,
             "fingerprint": fp.read_text() if fp.is_file() else None}
-
-
-EXPECT = {
-    "ac": ("c_s", "c_r", "c_c", "c_total"),
-    "cal": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
-    "meas": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
-}

@@ -1,11 +1,13 @@
 """racer drc: the kit's full DRC deck (with its extra rules, no density) plus RACER's own layout rules.
 
-    racer drc GDS [--topcell NAME] [--run-dir DIR]
+    racer drc [--cell NAME] [GDS] [--topcell NAME] [--run-dir DIR]
 
 Runs `$PYTHON_EXE .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density`
 with PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
-racer.layout.checks on the same GDS, prints a short table and writes results/drc.json with the
-rows drc_kit and drc_own (view "layout"). Exit 0 clean, 1 on any violation, 2 on bad input.
+racer.layout.checks (the rules the cell's spec names in layout_rules) on the same GDS, prints a
+short table and writes build/<cell>/results/drc.json with the rows drc_kit and drc_own (view
+"layout"), or drc_<gds-stem>.json for a file other than the cell's own layout. A GDS whose top cell
+is not the cell is bad input (exit 2) unless --topcell names it. Exit 0 clean, 1 on any violation.
 """
 import os
 import shutil
@@ -14,15 +16,18 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit as kitmod
+from . import cells
 from . import gds as gds_mod
+from . import kit as kitmod
 from . import paths
+from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 
 def add_arguments(p):
-    p.add_argument("gds", help="layout to check (GDS)")
-    p.add_argument("--topcell", help=f"top cell (default: the file's only top cell, else {paths.CELL})")
+    cells.add_argument(p)
+    p.add_argument("gds", nargs="?", help="layout to check (default build/<cell>/layout/<cell>.gds)")
+    p.add_argument("--topcell", help="check another top cell of the GDS (its results do not count for the cell)")
     p.add_argument("--run-dir", help="run folder (default build/<cell>/drc/<gds-stem>/)")
 
 
@@ -53,10 +58,6 @@ def count_lyrdb(path):
     return counts
 
 
-def resolve_topcell(gds, topcell=None):
-    return gds_mod.top_cell(gds, topcell)[1]
-
-
 def run_kit_drc(gds, topcell, run_dir, timeout=3600):
     """Run the kit's run_drc.py (full deck, extra rules, no density, one process).
 
@@ -65,9 +66,8 @@ def run_kit_drc(gds, topcell, run_dir, timeout=3600):
     if not script.is_file():
         raise RacerInputError(f"the kit's DRC runner is missing: {script}")
     python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
-    run_dir = Path(run_dir).resolve()
-    if run_dir.is_dir():
-        shutil.rmtree(run_dir)
+    run_dir = paths.out_dir(run_dir, "run folder").resolve()
+    shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--mp=1", "--no_density"]
@@ -90,38 +90,45 @@ def _table(rows):
 
 
 def run(args):
-    gds = paths.need_file(args.gds, "GDS")
-    topcell = resolve_topcell(gds, args.topcell)
-    run_dir = Path(args.run_dir) if args.run_dir else paths.build_dir() / "drc" / gds.stem
-    kit_counts, seconds, report = run_kit_drc(gds, topcell, run_dir)
+    cell = cells.of(args)
+    spec = specmod.load(cell)
+    gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
+    run_dir = Path(args.run_dir) if args.run_dir else paths.build_dir(cell) / "drc" / gds.stem
+    paths.out_dir(run_dir, "run folder")
+    paths.results_dir(cell)
+    rules = spec.get("layout_rules") or {}
     from .layout import checks
-    own = checks.check_gds(gds, topcell)
+    if set(rules) - set(checks.RULES):
+        raise RacerInputError(f"spec layout_rules: unknown rule(s) {', '.join(sorted(set(rules) - set(checks.RULES)))}")
+    kit_counts, seconds, report = run_kit_drc(gds, topcell, run_dir)
+    own_rules = rules
+    viol = checks.check_gds(gds, topcell, own_rules)
     own_counts = {}
-    for v in own:
+    for v in viol:
         own_counts[v.rule] = own_counts.get(v.rule, 0) + 1
-    n_kit, n_own = sum(kit_counts.values()), len(own)
+    n_kit, n_own = sum(kit_counts.values()), len(viol)
 
     print(f"racer drc: {gds} (top cell {topcell}), kit deck {seconds:.1f} s, report {report}")
     rows = [("kit deck violations", str(n_kit))]
     rows += [(f"  {k}", str(v)) for k, v in sorted(kit_counts.items())]
-    rows += [("RACER rule violations", str(n_own))]
+    rows += [(f"RACER rule violations ({', '.join(own_rules) or 'none for this cell'})", str(n_own))]
     rows += [(f"  {k}", str(v)) for k, v in sorted(own_counts.items())]
     print(_table(rows))
-    for v in own[:20]:
+    for v in viol[:20]:
         print(f"  {v.rule}: {v.message} at {v.where}")
 
-    used = {"gds": str(gds), "topcell": topcell, "run_dir": str(run_dir), "deck": "run_drc.py full, extra rules",
-            "switches": ["--mp=1", "--no_density"], "seconds": round(seconds, 1)}
+    used = {"gds": str(gds.resolve()), "topcell": topcell, "own_layout": own, "run_dir": str(run_dir),
+            "deck": "run_drc.py full, extra rules", "switches": ["--mp=1", "--no_density"], "seconds": round(seconds, 1)}
     records = [
         {"row": "drc_kit", "corner": "-", "view": "layout", "value": n_kit, "unit": "count",
          "used": used, "detail": {"per_rule": kit_counts, "report": str(report)}},
         {"row": "drc_own", "corner": "-", "view": "layout", "value": n_own, "unit": "count",
-         "used": {"gds": str(gds), "topcell": topcell, "rules": list(checks.RULES)},
+         "used": dict(used, rules=list(own_rules)),
          "detail": {"per_rule": own_counts,
-                    "violations": [{"rule": v.rule, "message": v.message, "where": v.where} for v in own[:200]]}},
+                    "violations": [{"rule": v.rule, "message": v.message, "where": v.where} for v in viol[:200]]}},
     ]
-    out = paths.write_results("drc", records)
-    print(f"  results: {out}")
+    out = paths.write_results(gds_mod.results_name("drc", gds, own), records, cell)
+    print(f"  results: {out}" + ("" if own else f" (not {cell}'s own layout: not counted in its spec table)"))
     verdict = "clean" if n_kit == 0 and n_own == 0 else "VIOLATIONS"
     print(f"racer drc: {verdict}")
     return EXIT_PASS if n_kit == 0 and n_own == 0 else EXIT_FAIL

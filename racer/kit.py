@@ -78,3 +78,12 @@ def tool_env(name=DEFAULT_KIT):
     env["PDK_ROOT"] = str(pdk_root())
     env.setdefault("OMP_NUM_THREADS", "1")
     return env
+
+
+def spiceinit_text(name=DEFAULT_KIT):
+    """The .spiceinit every ngspice run of RACER gets: one thread, the kit's model path and OSDI devices."""
+    models, osdi = ngspice_models(name), ngspice_osdi(name)
+    lines = [f"* written by racer (PDK={name}): one thread, the kit's model path and OSDI devices",
+             "set num_threads=1", f"setcs sourcepath = ( $sourcepath {models} )"]
+    lines += [f"osdi '{osdi / n}'" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"

@@ -12,6 +12,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import cells
 from . import gds as gds_mod
 from . import kit, paths
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
@@ -300,9 +301,7 @@ def _pin_reasons(xref, cp):
 # Running the kit's LVS
 
 def netlist_subckts(path):
-    p = Path(path)
-    if not p.is_file():
-        raise RacerInputError(f"netlist '{path}' does not exist")
+    p = paths.need_file(path, "netlist")
     names = []
     for line in p.read_text(errors="replace").splitlines():
         f = line.split()
@@ -320,7 +319,7 @@ def _python_exe():
     return sys.executable
 
 
-def run_lvs(gds, netlist, topcell=None, run_dir=None):
+def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
     """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log."""
     topcell = gds_mod.top_cell(gds, topcell)[1]
     subs = netlist_subckts(netlist)
@@ -330,11 +329,8 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None):
     if not deck.is_file():
         raise RacerInputError(f"the kit's LVS runner is missing: {deck}")
     gds, netlist = Path(gds).resolve(), Path(netlist).resolve()
-    rd = Path(run_dir) if run_dir else paths.build_dir() / "lvs" / gds.stem
-    if rd.exists() and not rd.is_dir():
-        raise RacerInputError(f"run folder '{rd}' is a file")
-    rd.mkdir(parents=True, exist_ok=True)
-    rd = rd.resolve()
+    rd = Path(run_dir) if run_dir else paths.build_dir(cell or topcell) / "lvs" / gds.stem
+    rd = paths.out_dir(rd, "run folder").resolve()
     for pattern in ("*.lvsdb", "*_extracted.cir", "*.log", "racer_lvs_stdout.txt"):   # an earlier run's
         for f in rd.glob(pattern):
             f.unlink()
@@ -365,18 +361,29 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None):
 # Command line
 
 def add_arguments(p):
-    p.add_argument("gds", help="layout (GDS)")
-    p.add_argument("netlist", help="reference netlist (racer netlist's racer_core_lvs.spice)")
-    p.add_argument("--topcell", help="cell to compare (default: the layout's only top cell)")
-    p.add_argument("--run-dir", help="run folder (default build/racer_core/lvs/<gds-stem>/; an earlier run's lvsdb, netlist and logs there are removed)")
+    cells.add_argument(p)
+    p.add_argument("gds", nargs="?", help="layout (default build/<cell>/layout/<cell>.gds)")
+    p.add_argument("netlist", nargs="?", help="reference netlist (default build/<cell>/netlist/<cell>_lvs.spice)")
+    p.add_argument("--topcell", help="compare another top cell of the GDS (its results do not count for the cell)")
+    p.add_argument("--run-dir", help="run folder (default build/<cell>/lvs/<gds-stem>/; an earlier run's lvsdb, "
+                                     "netlist and logs there are removed)")
     p.add_argument("--no-results", action="store_true",
                    help="do not write build/<cell>/results/lvs.json (row lvs, view layout)")
 
 
 def run(args):
-    r = run_lvs(args.gds, args.netlist, topcell=args.topcell, run_dir=args.run_dir)
+    cell = cells.of(args)
+    gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
+    netlist = Path(args.netlist) if args.netlist else paths.build_dir(cell) / "netlist" / f"{cell}_lvs.spice"
+    if args.netlist is None and not netlist.is_file():
+        raise RacerInputError(f"no LVS netlist at {netlist}: run `racer netlist --cell {cell}` first, or give one")
+    own = own and (args.netlist is None or netlist.resolve() == (paths.build_dir(cell) / "netlist"
+                                                                 / f"{cell}_lvs.spice").resolve())
+    if not args.no_results:
+        paths.results_dir(cell)
+    r = run_lvs(gds, netlist, topcell=topcell, run_dir=args.run_dir, cell=cell)
     verdict = "MATCH" if r["ok"] else "MISMATCH"
-    print(f"racer lvs: {verdict}  {Path(args.gds).name} ({r['topcell']}) vs {Path(args.netlist).name}  "
+    print(f"racer lvs: {verdict}  {Path(gds).name} ({r['topcell']}) vs {Path(netlist).name}  "
           f"[{r['seconds']:.1f} s, {r['run_dir']}]")
     for line in r["reasons"][:MAX_REASONS]:
         print(f"  - {line}")
@@ -384,10 +391,11 @@ def run(args):
         print(f"  ... and {len(r['reasons']) - MAX_REASONS} more (lvsdb: {r['lvsdb']})")
     if not args.no_results:
         rec = {"row": ROW, "corner": "-", "view": "layout", "value": 1 if r["ok"] else 0, "unit": "pass",
-               "used": {"gds": str(Path(args.gds).resolve()), "netlist": str(Path(args.netlist).resolve()),
-                        "topcell": r["topcell"], "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep"},
+               "used": {"gds": str(Path(gds).resolve()), "netlist": str(Path(netlist).resolve()),
+                        "topcell": r["topcell"], "own_layout": own,
+                        "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep"},
                "detail": {"reasons": r["reasons"], "seconds": round(r["seconds"], 2), "lvsdb": r["lvsdb"],
                           "run_dir": r["run_dir"]}}
-        out = paths.write_results(ROW, [rec])
-        print(f"  results: {out}")
+        out = paths.write_results(gds_mod.results_name(ROW, gds, own), [rec], cell)
+        print(f"  results: {out}" + ("" if own else f" (not {cell}'s own layout and netlist: not counted)"))
     return EXIT_PASS if r["ok"] else EXIT_FAIL

@@ -1,51 +1,138 @@
-"""Where RACER's files lie: the repository's sources and the ignored build folder."""
+"""Where RACER's files lie (the repository's sources, the ignored build folder), and how it writes.
+
+Every command checks a folder or file it will write before it deletes or writes anything
+(`out_dir`, `out_file`), and writes its results atomically (`write_text`: a temporary file beside
+the target, then a rename), so that bad input or a crash never leaves a half-written or lost file.
+"""
 import json
 import os
+import tempfile
 from pathlib import Path
 
 from .errors import RacerInputError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "racer_core"
-SPEC = ROOT / "spec" / f"{CELL}.yaml"
-DESIGN = ROOT / "design"
-BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
 
 
-def build_dir(cell=CELL):
-    """build/<cell>/, or $RACER_BUILD/<cell>/ (tests give each worker its own)."""
-    base = Path(os.environ.get("RACER_BUILD", ROOT / "build"))
-    return base / cell
+def build_root():
+    """build/, or $RACER_BUILD (tests give each worker its own)."""
+    env = os.environ.get("RACER_BUILD")
+    return Path(env) if env else ROOT / "build"
 
 
-def sizes_path(cell=CELL):
-    return build_dir(cell) / "sizes.json"
+def build_dir(cell):
+    """build/<cell>/: the cell's generated views, run folders and results."""
+    return build_root() / cell
+
+
+def sizing_dir():
+    """build/sizing/: the one sizing (sizes.json, sizes.tcl, hand_analysis.md) every cell reads."""
+    return build_root() / "sizing"
+
+
+def sizes_path():
+    return sizing_dir() / "sizes.json"
+
+
+def sizes_tcl_path():
+    return sizing_dir() / "sizes.tcl"
 
 
 def load_sizes(path=None):
     p = Path(path) if path else sizes_path()
+    if p.is_dir():
+        raise RacerInputError(f"sizes '{p}' is a folder, not a sizes.json file")
     if not p.is_file():
         raise RacerInputError(f"no sizes at {p}: run `racer size ... --out {p.parent}` first")
     try:
-        return json.loads(p.read_text())
-    except json.JSONDecodeError as e:
-        raise RacerInputError(f"{p}: not a sizes JSON ({e.msg})") from None
+        data = json.loads(p.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise RacerInputError(f"{p}: not a sizes JSON ({getattr(e, 'msg', 'not text')})") from None
+    except OSError as e:
+        raise RacerInputError(f"{p}: cannot read ({e.strerror})") from None
+    if not isinstance(data, dict):
+        raise RacerInputError(f"{p}: not a sizes JSON object")
+    return data
 
 
-def results_dir(cell=CELL):
-    d = build_dir(cell) / "results"
-    d.mkdir(parents=True, exist_ok=True)
-    return d
-
-
-def write_results(name, records, cell=CELL):
-    p = results_dir(cell) / f"{name}.json"
-    p.write_text(json.dumps(records, indent=1, sort_keys=True) + "\n")
-    return p
-
+# ------------------------------------------------------------------------------------------ input
 
 def need_file(path, what):
+    """An existing, readable file; RacerInputError names what is wrong (missing, a folder, unreadable)."""
     p = Path(path)
+    if p.is_dir():
+        raise RacerInputError(f"{what} '{path}' is a folder, not a file")
     if not p.is_file():
         raise RacerInputError(f"{what} '{path}' does not exist")
+    if not os.access(p, os.R_OK):
+        raise RacerInputError(f"{what} '{path}' is not readable")
     return p
+
+
+def need_dir(path, what):
+    p = Path(path)
+    if p.exists() and not p.is_dir():
+        raise RacerInputError(f"{what} '{path}' is a file, not a folder")
+    if not p.is_dir():
+        raise RacerInputError(f"{what} '{path}' does not exist")
+    return p
+
+
+# ----------------------------------------------------------------------------------------- output
+
+def out_dir(path, what="output folder"):
+    """A folder the command may write into: made if missing; RacerInputError if it is a file, lies
+    under a file, or cannot be written. Checked before anything is deleted or written."""
+    p = Path(path)
+    for q in [p, *p.parents]:
+        if q.exists():
+            if not q.is_dir():
+                raise RacerInputError(f"{what} '{path}': '{q}' is a file, not a folder")
+            break
+    try:
+        p.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise RacerInputError(f"{what} '{path}' cannot be made ({e.strerror})") from None
+    if not os.access(p, os.W_OK | os.X_OK):
+        raise RacerInputError(f"{what} '{path}' is not writable")
+    return p
+
+
+def out_file(path, what="output file", suffixes=None):
+    """A file the command may (over)write: its folder is made if missing; RacerInputError if the
+    path is a folder, its folder cannot be written, or (with `suffixes`) its name ends otherwise."""
+    p = Path(path)
+    if str(path).endswith(("/", os.sep)) or p.is_dir():
+        raise RacerInputError(f"{what} '{path}' is a folder; give a file name")
+    if suffixes and p.suffix.lower() not in suffixes:
+        raise RacerInputError(f"{what} '{path}' must end in {' or '.join(suffixes)}")
+    out_dir(p.parent, f"folder of {what}")
+    if p.exists() and not os.access(p, os.W_OK):
+        raise RacerInputError(f"{what} '{path}' is not writable")
+    return p
+
+
+def write_text(path, text):
+    """Write a file atomically: a temporary file in the same folder, then a rename over the target."""
+    p = Path(path)
+    fd, tmp = tempfile.mkstemp(prefix=f".{p.name}.", suffix=".tmp", dir=p.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, p)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return p
+
+
+def results_dir(cell):
+    return out_dir(build_dir(cell) / "results", "results folder")
+
+
+def write_results(name, records, cell):
+    """build/<cell>/results/<name>.json, atomically; each record carries the cell it belongs to."""
+    for rec in records:
+        rec.setdefault("cell", cell)
+    return write_text(results_dir(cell) / f"{name}.json", json.dumps(records, indent=1, sort_keys=True) + "\n")

@@ -20,8 +20,9 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import kit as kitmod
+from . import cells
 from . import gds as gds_mod
+from . import kit as kitmod
 from . import paths
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
@@ -339,34 +340,62 @@ def _sig(x, digits=6):
 
 
 def add_arguments(p):
-    p.add_argument("gds", metavar="GDS", help="layout to extract")
+    cells.add_argument(p)
+    p.add_argument("gds", metavar="GDS", nargs="?", help="layout to extract (default build/<cell>/layout/<cell>.gds)")
     p.add_argument("--schematic", metavar="NETLIST",
-                   help="LVS reference netlist (default <build>/<cell>/netlist/<cell>_lvs.spice when "
+                   help="LVS reference netlist (default build/<cell>/netlist/<cell>_lvs.spice when "
                         "it exists; else kpex makes a dummy one and the pins keep the layout's order)")
-    p.add_argument("--topcell", metavar="NAME", help="cell to extract (default: the GDS's only top cell)")
-    p.add_argument("--out", metavar="DIR", help="output folder (default <build>/<cell>/pex)")
+    p.add_argument("--topcell", metavar="NAME", help="extract another top cell of the GDS (its results do not "
+                                                     "count for the cell)")
+    p.add_argument("--out", metavar="DIR", help="output folder (default build/<cell>/pex)")
     p.add_argument("--mode", default="C", type=str.upper, choices=("C", "RC"),
                    help="C: capacitances only (default); RC: resistors too")
     p.add_argument("--net", default="VX", help="net whose parasitic capacitance the results report (default VX)")
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
     p.add_argument("--no-results", action="store_true",
-                   help="do not write <build>/<cell>/results/pex.json (row pex, view extracted)")
+                   help="do not write build/<cell>/results/pex.json (row pex, view extracted)")
+
+
+def _layout_nets(gds, topcell):
+    """The label texts of the GDS's cell (the net names a --net may give)."""
+    import klayout.db as kdb
+    from .layout.primitives import LABEL_DATATYPE
+    ly = gds_mod.read(gds)
+    cell = ly.cell(topcell)
+    names = set()
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype != LABEL_DATATYPE:
+            continue
+        it = kdb.RecursiveShapeIterator(ly, cell, li)
+        while not it.at_end():
+            if it.shape().is_text():
+                names.add(it.shape().text.string)
+            it.next()
+    return names
 
 
 def run(args):
     kitmod.check_kit(args.pdk)
-    gds, topcell = check_gds(args.gds, args.topcell)
+    cell = cells.of(args)
+    gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     schematic = args.schematic
     if schematic is not None:
         schematic = paths.need_file(schematic, "LVS netlist").resolve()
+        if subckt_pins(schematic, topcell) is None:
+            raise RacerInputError(f"LVS netlist '{args.schematic}' has no .subckt {topcell}")
+    else:
+        default = paths.build_dir(cell) / "netlist" / f"{topcell}_lvs.spice"
+        schematic = default.resolve() if default.is_file() else None
+    nets = _layout_nets(gds, topcell)
+    if nets and args.net.lower() not in {n.lower() for n in nets}:
+        raise RacerInputError(f"--net {args.net}: no such net in {topcell} (labels: {', '.join(sorted(nets))})")
     kpex_exe()                                           # exit 2 early when kpex is missing
+    outdir = paths.out_dir(Path(args.out) if args.out else paths.build_dir(cell) / "pex", "--out folder")
+    if not args.no_results:
+        paths.results_dir(cell)
     if schematic is None:
-        default = paths.build_dir(topcell) / "netlist" / f"{topcell}_lvs.spice"
-        schematic = default if default.is_file() else None
-        if schematic is None:
-            print(f"racer pex: no --schematic and no {default}: kpex uses a dummy schematic",
-                  file=sys.stderr)
-    outdir = Path(args.out) if args.out else paths.build_dir(topcell) / "pex"
+        print(f"racer pex: no --schematic and no LVS netlist of {topcell}: kpex uses a dummy schematic",
+              file=sys.stderr)
     info = {}
     used = {"gds": str(Path(gds).resolve()), "schematic": str(schematic) if schematic else None,
             "topcell": topcell, "mode": args.mode, "pdk": args.pdk, "kpex": kpex_version(),
@@ -390,9 +419,10 @@ def run(args):
         detail.update(n_caps=stats["n_caps"], n_res=stats["n_res"], c_total_f=_sig(stats["c_total_f"]),
                       net=stats["net"], net_total_f=_sig(stats["net_total_f"]),
                       net_coupling_f={k: _sig(v) for k, v in sorted(stats["net_coupling_f"].items())})
-    rec = {"row": "pex", "corner": "-", "view": "extracted", "value": 1 if passed else 0, "unit": "-",
+    used["own_layout"] = own
+    rec = {"row": "pex", "corner": "-", "view": "extracted", "value": 1 if passed else 0, "unit": "pass",
            "used": used, "detail": detail}
-    res = "not written" if args.no_results else paths.write_results("pex", [rec], cell=topcell)
+    res = "not written" if args.no_results else paths.write_results(gds_mod.results_name("pex", gds, own), [rec], cell)
     if err:
         print(f"racer pex: {err}", file=sys.stderr)
         print(f"racer pex: FAIL (results {res})")

@@ -1,42 +1,37 @@
-"""racer netlist: xschem batch netlists of racer_core from design/racer_core.sch.
+"""racer netlist: xschem batch netlists of a cell from cells/<cell>/schematic/<cell>.sch.
 
 The schematic holds no size. Its instances read every W, L and cmim w/l from `::racer(...)`
 through xschem's tcleval(); `sizes.tcl` (written by `racer size`) is sourced before the schematic
-is loaded. Each cap instance names its unit count by key (`units=unit_cs_n`): before netlisting,
+is loaded. A cap instance may name its unit count by key (`units=unit_cs_n`): before netlisting,
 the batch script renames such an instance `CS` to the vector `CS[n-1:0]`, which xschem netlists
 as n separate unit instances (one cmim per unit, as the layout draws them: the LVS combines
-parallel units on both sides, and each unit draws its own mismatch in Monte Carlo). The dummy
-count is not a sizing result: it comes from racer.floorplan (the array rule the layout follows)
-and is passed as `::racer(unit_dummy_n)`.
+parallel units on both sides, and each unit draws its own mismatch in Monte Carlo). Counts that
+are not sizing results (racer_core's dummy ring) come from the cell's layout module
+(`netlist_params`, the array rule the layout follows) and are passed in `<cell>_units.tcl`.
 
-Two netlists, one xschem run:
+Two netlists, one xschem run, written into a temporary folder and moved into place only when both
+are checked (a failed run leaves the earlier netlists as they were):
 - `<cell>_lvs.spice`: the LVS reference (`lvs_netlist`: M and C prefixes, kit model names);
 - `<cell>.spice`: a simulatable .subckt (`top_is_subckt`: the kit's X instances).
+The keys the schematic reads are found in the schematic itself (every `::racer(<key>)` and
+`units=<key>`); each must be in sizes.tcl or given by the cell.
 """
 import argparse
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
-from . import floorplan, kit, paths
+from . import cells, kit, paths
+from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 from .units import parse_si
 
-CELL = paths.CELL
-SCHEMATIC = paths.DESIGN / f"{CELL}.sch"
-
-# docs/design.md: the subckt pin order of every racer_core netlist.
-PINS = ("VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS").split()
-
-# The keys the schematic reads from sizes.tcl (racer.sizing.to_tcl writes them).
-SIZE_KEYS = tuple(
-    [f"{d}_{k}" for d in ("unit_cs", "unit_cr", "unit_cc") for k in ("w", "l", "n")]
-    + ["unit_dummy_w", "unit_dummy_l"]
-    + [f"{d}_{k}" for d in ("s3", "s12", "inv") for k in ("wn", "wp", "ln", "lp")])
-COUNT_KEYS = ("unit_cs_n", "unit_cr_n", "unit_cc_n")
-
 _SET_RX = re.compile(r"^\s*set\s+::racer\((\w+)\)\s+(\S+)\s*$")
+_KEY_RX = re.compile(r"::racer\((\w+)\)")
+_UNITS_RX = re.compile(r"\bunits=(\w+)")
 XSCHEM_TIMEOUT = 120
 
 
@@ -44,24 +39,34 @@ class NetlistError(Exception):
     """xschem ran but did not leave a usable netlist (a check failed, exit 1)."""
 
 
-def read_sizes_tcl(path):
-    """{key: text} of a sizes.tcl; RacerInputError if it is missing, malformed or incomplete."""
-    p = Path(path)
-    if not p.is_file():
-        raise RacerInputError(f"no sizes.tcl at {p}: run `racer size ... --out {p.parent}` first")
+def schematic_keys(sch):
+    """(every ::racer key the schematic reads, the keys of its units= counts)."""
+    text = Path(sch).read_text(errors="replace")
+    units = set(_UNITS_RX.findall(text))
+    return set(_KEY_RX.findall(text)) | units, units
+
+
+def read_sizes_tcl(path, keys=(), counts=()):
+    """{key: text} of a sizes.tcl; RacerInputError if it is missing, malformed or lacks one of `keys`
+    (the `counts` among them must be whole counts, the others positive lengths)."""
+    p = paths.need_file(path, "sizes.tcl")
+    try:
+        text = p.read_text()
+    except UnicodeDecodeError:
+        raise RacerInputError(f"{p}: not a text file (sizes.tcl is written by `racer size`)") from None
     vals = {}
-    for n, line in enumerate(p.read_text().splitlines(), 1):
+    for n, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         m = _SET_RX.match(line)
         if not m:
-            raise RacerInputError(f"{p}:{n}: not a `set ::racer(<key>) <value>` line: {line.strip()[:60]}")
+            raise RacerInputError(f"{p}:{n}: not a `set ::racer(<key>) <value>` line: {line.strip()[:60]!r}")
         vals[m.group(1)] = m.group(2)
-    missing = [k for k in SIZE_KEYS if k not in vals]
+    missing = sorted(k for k in keys if k not in vals)
     if missing:
         raise RacerInputError(f"{p}: missing {', '.join(missing)} (rewrite it with `racer size`)")
-    for k in SIZE_KEYS:
-        if k in COUNT_KEYS:
+    for k in keys:
+        if k in counts:
             if not re.fullmatch(r"[1-9]\d*", vals[k]):
                 raise RacerInputError(f"{p}: ::racer({k}) must be a positive whole count, got '{vals[k]}'")
         elif not parse_si(vals[k], f"{p.name}: ::racer({k})", "") > 0:
@@ -69,9 +74,11 @@ def read_sizes_tcl(path):
     return vals
 
 
-def dummy_count(vals):
-    """Dummy units for the sizes of read_sizes_tcl(): racer.floorplan's rule."""
-    return floorplan.dummy_count(*(int(vals[k]) for k in COUNT_KEYS))
+def cell_params(cell, vals):
+    """Values the cell adds to sizes.tcl (counts that are not sizing results), from its layout module."""
+    mod = cells.module(cell, "layout")
+    fn = getattr(mod, "netlist_params", None)
+    return dict(fn(vals)) if fn else {}
 
 
 def _tcl_path(p):
@@ -123,10 +130,10 @@ def _xschem():
     return exe
 
 
-def _run_xschem(argv, cwd):
+def _run_xschem(xschem, argv, cwd):
     env = kit.tool_env()
     try:
-        p = subprocess.run([_xschem(), *argv], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+        p = subprocess.run([xschem, *argv], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                            capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise NetlistError(f"xschem did not finish in {XSCHEM_TIMEOUT} s") from None
@@ -157,11 +164,11 @@ def read_subckt(path):
     return pins, body
 
 
-def check_netlist(path, prefixes):
-    """The header is the contract's, every attribute was resolved, every line is a known element."""
-    pins, body = read_subckt(path)
-    if pins != list(PINS):
-        raise NetlistError(f"{path}: pins {' '.join(pins)} are not the contract's {' '.join(PINS)}")
+def check_netlist(path, prefixes, pins):
+    """The header is the cell's pins, every attribute was resolved, every line is a known element."""
+    got, body = read_subckt(path)
+    if got != list(pins):
+        raise NetlistError(f"{path}: pins {' '.join(got)} are not the spec's {' '.join(pins)}")
     for line in body:
         if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
             raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
@@ -170,72 +177,84 @@ def check_netlist(path, prefixes):
     return body
 
 
-def netlist(sizes_tcl=None, outdir=None, svg=False, schematic=None):
-    """Write <outdir>/racer_core_lvs.spice and racer_core.spice; return (lvs_path, sim_path).
+def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
+    """Write <outdir>/<cell>_lvs.spice and <cell>.spice; return (lvs_path, sim_path).
 
-    sizes_tcl defaults to build/<cell>/sizes.tcl, outdir to build/<cell>/netlist/. With svg=True
-    also <outdir>/racer_core.svg (the schematic, sizes and unit counts filled in)."""
-    sizes_tcl = Path(sizes_tcl) if sizes_tcl else paths.build_dir() / "sizes.tcl"
-    outdir = Path(outdir) if outdir else paths.build_dir() / "netlist"
-    sch = Path(schematic) if schematic else SCHEMATIC
-    if not sch.is_file():
-        raise RacerInputError(f"schematic {sch} does not exist")
-    vals = read_sizes_tcl(sizes_tcl)
-    n_dummy = dummy_count(vals)
-    outdir.mkdir(parents=True, exist_ok=True)
-    units_tcl = outdir / f"{CELL}_units.tcl"
-    units_tcl.write_text("# written by racer netlist: counts that are not sizing results\n"
-                         f"# dummy units around the array: racer.floorplan.dummy_count()\n"
-                         f"set ::racer(unit_dummy_n) {n_dummy}\n")
-    lvs, sim = outdir / f"{CELL}_lvs.spice", outdir / f"{CELL}.spice"
-    status = outdir / f"{CELL}_netlist.status"
-    script = outdir / f"{CELL}_netlist.tcl"
-    for f in (lvs, sim, status):
-        f.unlink(missing_ok=True)
-    script.write_text(_script(sizes_tcl, units_tcl, sch, lvs.name, sim.name, status))
+    sizes_tcl defaults to build/sizing/sizes.tcl, outdir to build/<cell>/netlist/. With svg=True
+    also <outdir>/<cell>.svg (the schematic, sizes and unit counts filled in). Every input and the
+    output folder are checked first; xschem writes into a temporary folder, and the two netlists
+    replace the earlier ones only when both are checked."""
+    spec = specmod.load(cell)
+    pins = specmod.pin_names(spec)
+    sizes_tcl = Path(sizes_tcl) if sizes_tcl else paths.sizes_tcl_path()
+    outdir = Path(outdir) if outdir else paths.build_dir(cell) / "netlist"
+    sch = Path(schematic) if schematic else cells.schematic(cell)
+    paths.need_file(sch, "schematic")
+    keys, counts = schematic_keys(sch)
+    given = set(getattr(cells.module(cell, "layout"), "NETLIST_PARAMS", ()))
+    vals = read_sizes_tcl(sizes_tcl, keys - given, counts - given)
+    extra = cell_params(cell, vals)
     rc = kit.xschemrc()
     if not rc.is_file():
         raise RacerInputError(f"the kit's xschemrc is missing: {rc}")
-    p = _run_xschem(["-x", "-q", "-s", "--rcfile", str(rc), "-o", str(outdir.resolve()),
-                     "--script", str(script.resolve())], cwd=outdir)
-    state = status.read_text().splitlines() if status.is_file() else []
-    errors = [s[6:] for s in state if s.startswith("error ")]
-    if errors or "ok" not in state:
-        why = errors[0] if errors else (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[-1]
-        raise NetlistError(f"xschem netlisting of {sch.name} failed: {why}")
-    for f in (lvs, sim):
-        if not f.is_file():
-            raise NetlistError(f"xschem wrote no {f}")
-    check_netlist(lvs, "CM")
-    check_netlist(sim, "X")
-    if svg:
-        render_svg(sizes_tcl, units_tcl, sch, outdir / f"{CELL}.svg")
-    return lvs, sim
+    xschem = _xschem()
+    paths.out_dir(outdir, "netlist folder")
+    work = Path(tempfile.mkdtemp(prefix=".racer_netlist_", dir=outdir))
+    try:
+        units_tcl = work / f"{cell}_units.tcl"
+        units_tcl.write_text("# written by racer netlist: counts that are not sizing results (the cell's layout rule)\n"
+                             + "".join(f"set ::racer({k}) {v}\n" for k, v in sorted(extra.items())))
+        lvs, sim = work / f"{cell}_lvs.spice", work / f"{cell}.spice"
+        status = work / f"{cell}_netlist.status"
+        script = work / f"{cell}_netlist.tcl"
+        script.write_text(_script(sizes_tcl, units_tcl, sch, lvs.name, sim.name, status))
+        p = _run_xschem(xschem, ["-x", "-q", "-s", "--rcfile", str(rc), "-o", str(work.resolve()),
+                                 "--script", str(script.resolve())], cwd=work)
+        state = status.read_text().splitlines() if status.is_file() else []
+        errors = [s[6:] for s in state if s.startswith("error ")]
+        if errors or "ok" not in state:
+            why = errors[0] if errors else (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[-1]
+            raise NetlistError(f"xschem netlisting of {sch.name} failed: {why}")
+        for f in (lvs, sim):
+            if not f.is_file():
+                raise NetlistError(f"xschem wrote no {f.name}")
+        check_netlist(lvs, "CM", pins)
+        check_netlist(sim, "X", pins)
+        if svg:
+            render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg")
+        for f in work.iterdir():
+            if f.is_file() and f.suffix in (".spice", ".svg", ".tcl"):
+                os.replace(f, outdir / f.name)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    return outdir / f"{cell}_lvs.spice", outdir / f"{cell}.spice"
 
 
-def render_svg(sizes_tcl, units_tcl, sch, out):
+def render_svg(xschem, sizes_tcl, units_tcl, sch, out):
     """The schematic as SVG (light colours), attributes evaluated against the sizes."""
     rc = kit.xschemrc()
     out = Path(out)
     out.unlink(missing_ok=True)
     tcl = f"set dark_colorscheme 0; source {_tcl_path(sizes_tcl)}; source {_tcl_path(units_tcl)}"
-    p = _run_xschem(["-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "--svg", "--plotfile", str(out.resolve()),
-                     str(Path(sch).resolve())], cwd=out.parent)
+    p = _run_xschem(xschem, ["-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "--svg", "--plotfile",
+                             str(out.resolve()), str(Path(sch).resolve())], cwd=out.parent)
     if not out.is_file():
         raise NetlistError(f"xschem wrote no SVG ({p.stderr.strip()[-200:] or f'exit {p.returncode}'})")
     return out
 
 
 def add_arguments(p):
-    p.add_argument("--sizes-tcl", help="sizes written by `racer size` (default build/racer_core/sizes.tcl)")
-    p.add_argument("--out", help="folder for the netlists (default build/racer_core/netlist)")
-    p.add_argument("--svg", action="store_true", help="also render the schematic to <out>/racer_core.svg")
+    cells.add_argument(p)
+    p.add_argument("--sizes-tcl", help="sizes written by `racer size` (default build/sizing/sizes.tcl)")
+    p.add_argument("--out", help="folder for the netlists (default build/<cell>/netlist)")
+    p.add_argument("--svg", action="store_true", help="also render the schematic to <out>/<cell>.svg")
     p.add_argument("--schematic", help=argparse.SUPPRESS)   # another .sch with the same pins (tests)
 
 
 def run(args):
+    cell = cells.of(args)
     try:
-        lvs, sim = netlist(args.sizes_tcl, args.out, svg=args.svg, schematic=args.schematic)
+        lvs, sim = netlist(cell, args.sizes_tcl, args.out, svg=args.svg, schematic=args.schematic)
     except NetlistError as e:
         print(f"racer netlist: {e}")
         return EXIT_FAIL
@@ -246,5 +265,5 @@ def run(args):
     print(f"LVS reference: {lvs}  ({n['C']} cmim units, {n['M']} transistors)")
     print(f"simulation:    {sim}")
     if args.svg:
-        print(f"schematic SVG: {Path(lvs).parent / (CELL + '.svg')}")
+        print(f"schematic SVG: {Path(lvs).parent / (cell + '.svg')}")
     return EXIT_PASS

@@ -1,26 +1,36 @@
-"""racer signoff: the whole road on the spec's default example, and a short markdown report.
+"""racer signoff: the whole road for every cell of the library (or one), and a report a designer reads.
 
-size -> netlist -> layout -> (DRC | LVS | PEX) -> benches on the schematic and the extracted
-netlist at every corner -> Monte Carlo -> spec table. Each step is the same `racer` subcommand a
-designer would run by hand; each writes its records into build/<cell>/results/.
+size (once, the top cell's example) -> per cell: netlist, layout -> DRC | LVS | PEX side by side ->
+the cell's benches on each view its spec's rows name (every corner), the Monte Carlo on each view
+the Monte Carlo rows name -> the spec table. Each step is the `racer` subcommand a designer would
+run by hand, in its own run folder; each writes its records into build/<cell>/results/.
+
+Inputs are checked before anything is removed: the kit, the tools, --jobs, the report's folder.
+Then the earlier results of each signed-off cell move to results.prev/ (nothing is lost); the
+report is build/signoff.md, a section per cell, written atomically.
 """
 import concurrent.futures as cf
-import os
+import datetime
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import paths
+from . import cells, kit, paths
 from . import spec as specmod
+from .errors import RacerInputError
+from .sim import cores
 from .units import fmt_si
 
 
 def add_arguments(p):
-    p.add_argument("--jobs", type=int, default=0, help="parallel tool runs (default: min(2, nproc))")
-    p.add_argument("--keep", action="store_true", help="keep earlier results (default: start clean)")
-    p.add_argument("--report", help="markdown report path (default build/<cell>/signoff.md)")
+    cells.add_argument(p, all_ok=True)
+    p.add_argument("--jobs", type=int, default=None, help="parallel tool runs and ngspice processes "
+                                                          "(default: every core)")
+    p.add_argument("--keep", action="store_true", help="keep earlier results in results/ (default: they move "
+                                                       "to results.prev/ and the sign-off starts clean)")
+    p.add_argument("--report", help="markdown report path (default build/signoff.md)")
 
 
 def _racer(*argv):
@@ -28,8 +38,8 @@ def _racer(*argv):
 
 
 class Step:
-    def __init__(self, name, argv):
-        self.name, self.argv = name, argv
+    def __init__(self, cell, name, argv):
+        self.cell, self.name, self.argv = cell, name, argv
         self.rc, self.seconds, self.out = None, 0.0, ""
 
     def run(self, logdir):
@@ -37,72 +47,221 @@ class Step:
         p = subprocess.run(self.argv, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         self.seconds = time.monotonic() - t0
         self.rc, self.out = p.returncode, p.stdout + p.stderr
-        (logdir / f"{self.name}.txt").write_text(" ".join(self.argv) + "\n\n" + self.out)
+        self.err = p.stderr
+        paths.write_text(logdir / f"{self.name}.txt", " ".join(map(str, self.argv)) + "\n\n" + self.out)
         return self
+
+    def why(self):
+        """The line that says why a step failed: its error line, else its last line."""
+        lines = [ln for ln in (self.err or "").splitlines() if ln.strip()]
+        errs = [ln for ln in lines if "error" in ln.lower() or "fail" in ln.lower()]
+        pick = errs or lines or [ln for ln in self.out.splitlines() if ln.strip()][-1:] or ["(no output)"]
+        return pick[-1].strip()[:240]
+
+
+def _tools():
+    missing = [t for t in ("ngspice", "xschem", "klayout") if not shutil.which(t)]
+    if missing:
+        raise RacerInputError(f"not on PATH: {', '.join(missing)} (run scripts/setup.sh)")
+    from .pex import kpex_exe
+    kpex_exe()
+
+
+def _views(spec, measured_by):
+    out = []
+    for r in spec["rows"]:
+        if r.get("measured_by") == measured_by:
+            out += [v for v in r.get("views", []) if v not in out]
+    return out
+
+
+def plan(cell, spec, jobs):
+    """The cell's steps, stage by stage (the steps of a stage run side by side)."""
+    b = paths.build_dir(cell)
+    gds = b / "layout" / f"{cell}.gds"
+    lvs_net = b / "netlist" / f"{cell}_lvs.spice"
+    nets = {"schematic": b / "netlist" / f"{cell}.spice", "extracted": b / "pex" / f"{cell}_pex.spice"}
+    c = ("--cell", cell)
+    stages = [[Step(cell, "netlist", _racer("netlist", *c)), Step(cell, "layout", _racer("layout", *c))],
+              [Step(cell, "drc", _racer("drc", *c, gds)), Step(cell, "lvs", _racer("lvs", *c, gds, lvs_net)),
+               Step(cell, "pex", _racer("pex", *c, gds, "--schematic", lvs_net))]]
+    for view in _views(spec, "racer sim"):
+        stages.append([Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
+                                                      "--corner", "all", "--jobs", jobs))])
+    for view in _views(spec, "racer sim --mc"):
+        stages.append([Step(cell, f"sim_mc_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
+                                                         "--mc", "--jobs", jobs))])
+    return stages
 
 
 def run(args):
-    spec = specmod.load()
-    ex = spec["example"]
-    b = paths.build_dir()
-    jobs = args.jobs or min(2, os.cpu_count() or 1)
-    if not args.keep and (b / "results").is_dir():
-        shutil.rmtree(b / "results")
-    logdir = b / "signoff_logs"
-    logdir.mkdir(parents=True, exist_ok=True)
-    gds = b / "layout" / f"{paths.CELL}.gds"
-    lvs_net = b / "netlist" / f"{paths.CELL}_lvs.spice"
-    sim_net = b / "netlist" / f"{paths.CELL}.spice"
-    pex_net = b / "pex" / f"{paths.CELL}_pex.spice"
-    steps = []
-    t_all = time.monotonic()
+    names = cells.names() if args.cell in (None, "all") else [cells.check(args.cell)]
+    jobs = cores() if args.jobs is None else args.jobs
+    if jobs < 1:
+        raise RacerInputError(f"--jobs must be at least 1, got {jobs}")
+    top = specmod.load(cells.top())
+    specs = {n: specmod.load(n) for n in names}
+    kit.kit_dir()
+    _tools()
+    report = Path(args.report) if args.report else paths.build_root() / "signoff.md"
+    paths.out_file(report, "--report", suffixes=(".md",))
+    for n in names:
+        paths.out_dir(paths.build_dir(n), "build folder")
+    sizing = paths.out_dir(paths.sizing_dir(), "sizing folder")
 
-    def stage(*group):
-        """Run a group of steps side by side (each its own run folder), stop the road on bad input."""
+    # inputs checked: only now does anything move
+    for n in names:
+        res = paths.build_dir(n) / "results"
+        if not args.keep and res.is_dir() and any(res.iterdir()):
+            prev = paths.build_dir(n) / "results.prev"
+            shutil.rmtree(prev, ignore_errors=True)
+            res.rename(prev)
+    logdir = paths.out_dir(paths.build_root() / "signoff_logs", "log folder")
+    t_all = time.monotonic()
+    steps = []
+
+    def stage(group):
         with cf.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(group)))) as pool:
             done = list(pool.map(lambda s: s.run(logdir), group))
         steps.extend(done)
         for s in done:
-            print(f"  {s.name:<16} rc={s.rc}  {s.seconds:7.1f} s", flush=True)
+            print(f"  {s.cell:<12} {s.name:<18} rc={s.rc}  {s.seconds:7.1f} s"
+                  + (f"   {s.why()}" if s.rc not in (0,) else ""), flush=True)
         return all(s.rc in (0, 1) for s in done)
 
-    print(f"racer signoff: {paths.CELL} in {b}", flush=True)
-    ok = stage(Step("size", _racer("size", "--cs", ex["c_s"], "--cr", ex["c_r"], "--cp", ex["c_p"],
-                                   "--vref", ex["v_ref"], "--bits", ex["bits"], "--out", b)))
-    ok = ok and stage(Step("netlist", _racer("netlist")), Step("layout", _racer("layout")))
-    ok = ok and stage(Step("drc", _racer("drc", gds)), Step("lvs", _racer("lvs", gds, lvs_net)),
-                      Step("pex", _racer("pex", gds, "--schematic", lvs_net)))
-    if ok:
-        stage(Step("sim_schematic", _racer("sim", "--netlist", sim_net, "--view", "schematic",
-                                            "--corner", "all", "--jobs", jobs)),)
-        stage(Step("sim_extracted", _racer("sim", "--netlist", pex_net, "--view", "extracted",
-                                            "--corner", "all", "--jobs", jobs)),)
-        stage(Step("sim_mc", _racer("sim", "--netlist", sim_net, "--view", "schematic", "--mc", "--jobs", jobs)),)
+    ex = top["example"]
+    print(f"racer signoff: {', '.join(names)} in {paths.build_root()} ({jobs} jobs)", flush=True)
+    ok = stage([Step("-", "size", _racer("size", "--cs", ex["c_s"], "--cr", ex["c_r"], "--cp", ex["c_p"],
+                                         "--vref", ex["v_ref"], "--bits", ex["bits"], "--out", sizing))])
+    for n in names:
+        for group in plan(n, specs[n], jobs):
+            if not ok:
+                break
+            for s in group:
+                s.name = f"{n}_{s.name}" if len(names) > 1 else s.name
+            ok = stage(group)
     total = time.monotonic() - t_all
 
-    lines, unmet = specmod.evaluate(spec, specmod.load_records(paths.results_dir()))
-    report = Path(args.report) if args.report else b / "signoff.md"
-    report.write_text(_report(spec, steps, lines, unmet, total))
+    results = {}
+    for n in names:
+        lines, unmet = specmod.evaluate(specs[n], specmod.load_records(paths.build_dir(n) / "results"))
+        results[n] = (lines, unmet)
+    verdict = _verdict(specs, results, steps, ok)
+    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs))
     print()
-    print(specmod.table(lines), end="")
-    print()
-    print(specmod.unmet_text(spec, unmet), end="")
-    print(f"\nreport: {report}  ({total:.0f} s)")
-    bad = [s.name for s in steps if s.rc != 0]
-    if bad:
-        print("steps that failed: " + ", ".join(bad) + f" (logs in {logdir})")
+    for n in names:
+        print(f"== {n} ==")
+        print(specmod.table(results[n][0]), end="")
+        print()
+    print(specmod.unmet_text([u for n in names for u in specmod.unmet_rows(specs[n], results[n][1])]), end="")
+    print(f"\n{verdict}\nreport: {report}  ({total:.0f} s)")
+    bad = [s for s in steps if s.rc != 0]
+    for s in bad:
+        print(f"step {s.cell}/{s.name} exit {s.rc}: {s.why()} (log {logdir / (s.name + '.txt')})")
     if not ok:
         return 2 if any(s.rc == 2 for s in steps) else 1
-    return 1 if bad else specmod.gate(spec, lines, unmet)
+    if bad:
+        return 1
+    return max(specmod.gate(specs[n], *results[n]) for n in names)
 
 
-def _report(spec, steps, lines, unmet, total):
-    ex = spec["example"]
-    out = [f"# {spec['cell']} sign-off", "",
-           f"Example: C_S = {fmt_si(ex['c_s'], 'F')}, C_R = {fmt_si(ex['c_r'], 'F')}, C_P = {fmt_si(ex['c_p'], 'F')}, "
-           f"V_ref = {ex['v_ref']} V, {ex['bits']} bits; kit {spec['process']['kit']}.", "",
-           "## Steps", "", "| step | exit | seconds |", "|---|---|---|"]
-    out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} |" for s in steps]
-    out += [f"| total | | {total:.1f} |", "", "## Spec table", "", specmod.table(lines, markdown=True),
-            "## Unmet", "", "```", specmod.unmet_text(spec, unmet).rstrip(), "```", ""]
+def _verdict(specs, results, steps, ok):
+    fails = sum(len(specmod.failures(results[n][0])) for n in specs)
+    unmet = sum(len(results[n][1]) for n in specs)
+    bad = [f"{s.cell}/{s.name}" for s in steps if s.rc != 0]
+    released = any(specs[n].get("released") for n in specs)
+    if not ok or bad or fails or (released and unmet):
+        why = []
+        if bad:
+            why.append(f"step(s) {', '.join(bad)} failed")
+        if fails:
+            why.append(f"{fails} check row(s) fail or are missing")
+        if released and unmet:
+            why.append(f"{unmet} binding row(s) unmet after the release")
+        return "VERDICT: FAIL (" + "; ".join(why) + ")"
+    return (f"VERDICT: PASS: every check row of {', '.join(specs)} passes"
+            + (f"; {unmet} binding row(s) of the brief not yet met (unmet list)" if unmet else ""))
+
+
+def _git(*argv):
+    try:
+        p = subprocess.run(["git", *argv], cwd=paths.ROOT, capture_output=True, text=True, timeout=20,
+                           stdin=subprocess.DEVNULL)
+        return p.stdout.strip() if p.returncode == 0 else None
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+
+
+def _version(argv, pick=lambda s: s.splitlines()[0] if s else None):
+    try:
+        p = subprocess.run(argv, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+        return pick((p.stdout + p.stderr).strip())
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+
+
+def tool_versions():
+    from .pex import kpex_version
+    ng = _version(["ngspice", "-v"], lambda s: next((ln.strip("* ").strip() for ln in s.splitlines()
+                                                     if "ngspice-" in ln), None))
+    import klayout.db as kdb
+    return {"ngspice": ng, "xschem": _version(["xschem", "-v"], lambda s: next(
+                (ln.strip() for ln in s.splitlines() if "XSCHEM V" in ln.upper()), s.splitlines()[0] if s else None)),
+            "klayout": _version(["klayout", "-v"]), "klayout (python)": kdb.__version__ if hasattr(kdb, "__version__")
+            else None, "klayout-pex": kpex_version(), "python": sys.version.split()[0],
+            "kit": f"{kit.DEFAULT_KIT} at {kit.kit_dir()}"}
+
+
+def _sized(sizing_dir):
+    p = sizing_dir / "sizes.json"
+    if not p.is_file():
+        return ["(no sizing: the size step did not run)"]
+    s = paths.load_sizes(p)
+    d = s.get("devices", {})
+    rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(d.get('unit_cc', {}).get('c', 0), 'F')})"),
+            ("delta = C_C / C_total (eq. 4)", f"{s['delta']:.4f} (C_total {fmt_si(s['c_total'], 'F')})"),
+            ("comparator resolution (eq. 3)", fmt_si(s["comparator_resolution"], "V")),
+            ("S3 width (n / p)", f"{fmt_si(d['s3']['wn'], 'm')} / {fmt_si(d['s3']['wp'], 'm')}"),
+            ("averaging count", str(s["averaging_count"])),
+            ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')} = {fmt_si(s['lsb_c'], 'F')}")]
+    out = ["| sized figure | value |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows]
+    out += ["", f"The reasons for each: the hand analysis, [{sizing_dir.name}/hand_analysis.md]"
+                f"({sizing_dir.name}/hand_analysis.md) (eq. 1, 3-9 and kT/C)."]
+    return out
+
+
+def _report(specs, results, steps, total, verdict, jobs):
+    top = specs.get(cells.top()) or specmod.load(cells.top())
+    ex = top["example"]
+    commit = _git("rev-parse", "--short=12", "HEAD") or "unknown"
+    dirty = _git("status", "--porcelain", "--untracked-files=no")
+    out = [f"# RACER sign-off: {', '.join(specs)}", "", f"**{verdict}**", "",
+           f"- example: C_S = {fmt_si(ex['c_s'], 'F')}, C_R = {fmt_si(ex['c_r'], 'F')}, "
+           f"C_P = {fmt_si(ex['c_p'], 'F')} (a fixed bench element: the sensor's parasitic), "
+           f"V_ref = {ex['v_ref']} V, {ex['bits']} bits; kit {top['process']['kit']}",
+           f"- commit {commit}{' with local changes' if dirty else ''}, "
+           f"{datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, "
+           f"{total:.0f} s on {jobs} jobs", ""]
+    out += ["## Sized values", ""] + _sized(paths.sizing_dir()) + [""]
+    out += ["## Corners", "", "| corner | process | cap | temperature | VDD | V_cm, V_ref | RC |", "|---|---|---|---|---|---|---|"]
+    for c in specmod.corners(top):
+        out.append(f"| {c['name']} | {c['mos']} | {c['cap']} | {c['temp']:g} C | {c['vdd']:g} V | "
+                   f"{c['v_cm']:g} V, {c['v_ref']:g} V | {c['rc']} |")
+    out.append("")
+    for n, spec in specs.items():
+        lines, unmet = results[n]
+        out += [f"## Cell {n}", ""]
+        mc = (spec.get("conditions") or {}).get("monte_carlo")
+        if mc:
+            out += [f"Monte Carlo: {mc['samples']} samples at {mc['corner']}, seed {mc['seed']} (sample k: "
+                    f"`setseed seed+k`, `mc_source`), sections {', '.join(mc['sections'])}.", ""]
+        out += ["| step | exit | seconds | note |", "|---|---|---|---|"]
+        out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {'' if s.rc == 0 else s.why()} |"
+                for s in steps if s.cell in (n, "-")]
+        out += ["", specmod.table(lines, markdown=True)]
+    out += ["## Unmet binding rows", "", "```",
+            specmod.unmet_text([u for n in specs for u in specmod.unmet_rows(specs[n], results[n][1])]).rstrip(),
+            "```", "", "## Tools", ""]
+    out += [f"- {k}: {v or 'unknown'}" for k, v in tool_versions().items()]
+    out.append("")
     return "\n".join(out)

@@ -1,9 +1,8 @@
 """racer size: first sizing of the readout."""
 import json
-from pathlib import Path
 
 from . import kit as kitmod
-from . import sizing
+from . import paths, sizing
 from .errors import RacerInputError
 from .units import parse_si
 
@@ -15,10 +14,11 @@ def add_arguments(p):
     p.add_argument("--vref", help="reference voltage V_ref (the DAC spans V_cm +- V_ref)")
     p.add_argument("--bits", help="DAC and SAR bits, 1..20")
     p.add_argument("--example", action="store_true",
-                   help="take the five inputs from the spec's default example (spec/racer_core.yaml)")
+                   help="take the five inputs from the top cell's default example (cells/<top>/spec.yaml)")
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
     p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
-    p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into")
+    p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into "
+                                 "(the other commands read build/sizing/)")
 
 
 def parse_bits(text):
@@ -35,7 +35,7 @@ def sizes_from_args(args):
     kitmod.check_kit(args.pdk)
     if args.example:
         from . import spec as specmod
-        ex = specmod.load()["example"]
+        ex = specmod.load()["example"]                   # the top cell's spec
         for opt, key in _INPUTS:
             if getattr(args, opt) is None:
                 setattr(args, opt, str(ex[key]))
@@ -48,15 +48,16 @@ def sizes_from_args(args):
 
 
 def write_outputs(s, out):
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sizes.json").write_text(sizing.to_json(s) + "\n")
-    (out / "sizes.tcl").write_text(sizing.to_tcl(s))
-    (out / "hand_analysis.md").write_text(sizing.hand_analysis(s))
+    out = paths.out_dir(out, "--out folder")
+    paths.write_text(out / "sizes.json", sizing.to_json(s) + "\n")
+    paths.write_text(out / "sizes.tcl", sizing.to_tcl(s))
+    paths.write_text(out / "hand_analysis.md", sizing.hand_analysis(s))
     return out
 
 
 def run(args):
+    if args.out:
+        paths.out_dir(args.out, "--out folder")          # before any work: a bad folder is bad input
     s = sizes_from_args(args)
     if args.out:
         write_outputs(s, args.out)

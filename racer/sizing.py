@@ -50,14 +50,26 @@ def cmim_square(c_target, facts, step=10e-9):
     return {"w": w, "l": w, "c": cmim_value(w, w, facts)}
 
 
+# Input ranges, each with its reason (racer size refuses what it cannot size, in one line).
+V_REF_MIN = 0.1          # V: below it an LSB of 12 bits (49 uV) falls under the kT/C noise of one reading
+C_P_MAX = 100e-12        # F: beyond it delta = C_C / C_total falls under 0.2 % and eq. (3) asks the
+                         # comparator for less than 1 uV
+
+
 def _check_inputs(c_s, c_r, c_p, v_ref, bits, facts):
     for name, v in (("--cs", c_s), ("--cr", c_r)):
         if not v > 0:
             raise RacerInputError(f"{name} must be a positive capacitance, got {v:g}")
     if not c_p >= 0:
         raise RacerInputError(f"--cp must be zero or a positive capacitance, got {c_p:g}")
+    if c_p > C_P_MAX:
+        raise RacerInputError(f"--cp {c_p:g} F is above {C_P_MAX * 1e12:g} pF: delta = C_C / C_total would fall "
+                              "so low that no comparator resolves eq. (3)")
     if not v_ref > 0:
         raise RacerInputError(f"--vref must be positive, got {v_ref:g}")
+    if v_ref < V_REF_MIN:
+        raise RacerInputError(f"--vref {v_ref:g} V is below {V_REF_MIN:g} V: the LSB would sink under the "
+                              "kT/C noise of one reading")
     if 2 * v_ref > facts["supply_v"] + 1e-9:
         raise RacerInputError(f"--vref {v_ref:g} V: +-V_ref about V_cm must fit in the {facts['supply_v']} V supply")
     if not (isinstance(bits, int) and 1 <= bits <= 20):

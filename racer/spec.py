@@ -1,9 +1,12 @@
-"""racer spec: the one spec file, its corners and conditions, verdicts, the table and the unmet list.
+"""racer spec: a cell's spec file, its corners and conditions, verdicts, the table and the unmet list.
 
-A row has an id, a kind (binding: the brief's, gates the release; check: gates CI now; stretch:
-printed only), limits (min and/or max, inclusive), a unit, the views and corners it is measured
-at, and where the brief has one, the brief's figure. Records come from build/<cell>/results/*.json
-(docs/design.md). A binding row that no bench measures, or that misses, stands in the unmet list.
+A cell's spec (cells/<cell>/spec.yaml) has its pins, rows and conditions; the corner tokens and
+corners are the library's (cells/library.yaml), merged in by `load()`. A row has an id, a kind
+(binding: the brief's, gates the release; check: gates CI now; stretch: printed only), limits
+(min and/or max, inclusive), a unit, the views and corners it is measured at, and where the brief
+has one, the brief's figure. Records come from build/<cell>/results/*.json (docs/design.md); only
+records of this cell count, and of a layout step only those of the cell's own layout. A binding
+row that no bench measures, or that misses, stands in the unmet list.
 """
 import json
 import math
@@ -12,10 +15,15 @@ from pathlib import Path
 
 import yaml
 
-from . import paths
+from . import cells, paths
 from .errors import RacerInputError
+from .units import fmt_si
 
 KINDS = ("binding", "check", "stretch")
+VIEWS = ("schematic", "extracted", "layout")
+SI_UNITS = ("F", "V", "s", "A", "Hz", "Ohm")
+LIBRARY_KEYS = ("tokens", "corners", "released")
+CORNER_KEYS = ("process", "cap", "temp", "vdd", "rc")
 
 
 class Loader(yaml.SafeLoader):
@@ -29,41 +37,90 @@ Loader.add_implicit_resolver(
 
 
 def read_yaml(path):
-    return yaml.load(Path(path).read_text(), Loader=Loader)
-VIEWS = ("schematic", "extracted", "layout")
-
-
-def load(path=None):
-    p = Path(path) if path else paths.SPEC
+    p = Path(path)
+    if p.is_dir():
+        raise RacerInputError(f"'{p}' is a folder, not a YAML file")
     try:
-        spec = read_yaml(p)
+        return yaml.load(p.read_text(), Loader=Loader)
     except FileNotFoundError:
-        raise RacerInputError(f"spec file '{p}' does not exist") from None
+        raise RacerInputError(f"'{p}' does not exist") from None
+    except UnicodeDecodeError:
+        raise RacerInputError(f"'{p}' is not a text file") from None
     except yaml.YAMLError as e:
-        raise RacerInputError(f"spec file '{p}' is not valid YAML: {e}") from None
-    validate(spec)
+        first = str(e).replace("\n", " ")[:160]
+        raise RacerInputError(f"'{p}' is not valid YAML: {first}") from None
+    except OSError as e:
+        raise RacerInputError(f"'{p}' cannot be read ({e.strerror})") from None
+
+
+def load(cell=None, path=None):
+    """The spec of `cell` (default the top cell), or of the file `path`, with the library's corners."""
+    p = Path(path) if path else cells.spec_path(cells.check(cell))
+    spec = read_yaml(p)
+    if not isinstance(spec, dict):
+        raise RacerInputError(f"spec '{p}': not a mapping of keys (cell, rows, ...)")
+    for k in LIBRARY_KEYS:
+        if k in spec:
+            raise RacerInputError(f"spec '{p}': '{k}' is the library's (cells/library.yaml), not a cell's")
+    lib = cells.library()
+    spec = dict(spec, tokens=lib.get("tokens"), corners=lib.get("corners"), released=bool(lib.get("released")))
+    try:
+        validate(spec)
+    except RacerInputError as e:
+        raise RacerInputError(f"spec '{p}': {e}") from None
     return spec
 
 
+def _number(x, where):
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(float(x)):
+        raise RacerInputError(f"{where} must be a finite number, got {x!r}")
+    return float(x)
+
+
 def validate(spec):
-    if not isinstance(spec, dict) or "rows" not in spec or "corners" not in spec:
-        raise RacerInputError("spec: needs 'rows' and 'corners'")
+    if not isinstance(spec, dict):
+        raise RacerInputError("spec: not a mapping")
+    if not isinstance(spec.get("cell"), str):
+        raise RacerInputError("spec: needs 'cell', the cell's name")
+    if not isinstance(spec.get("rows"), list) or not spec["rows"]:
+        raise RacerInputError("spec: 'rows' must be a list of rows")
+    if not isinstance(spec.get("corners"), dict) or not spec["corners"]:
+        raise RacerInputError("spec: needs 'corners'")
+    tokens = spec.get("tokens")
+    if not isinstance(tokens, dict):
+        raise RacerInputError("spec: needs corner 'tokens'")
+    pins = spec.get("pins")
+    if pins is not None:
+        if not isinstance(pins, list) or not all(isinstance(q, dict) and isinstance(q.get("name"), str) for q in pins):
+            raise RacerInputError("spec: 'pins' must be a list of {name, dir, role}")
+        names = [q["name"] for q in pins]
+        if len(set(n.lower() for n in names)) != len(names):
+            raise RacerInputError("spec: a pin name is repeated")
     seen = set()
     for r in spec["rows"]:
+        if not isinstance(r, dict):
+            raise RacerInputError(f"spec: a row is not a mapping: {r!r}"[:120])
         rid = r.get("id")
-        if not rid or rid in seen:
+        if not rid or not isinstance(rid, str) or rid in seen:
             raise RacerInputError(f"spec: row id missing or repeated: {rid!r}")
         seen.add(rid)
         if r.get("kind") not in KINDS:
             raise RacerInputError(f"spec: row {rid}: kind must be one of {KINDS}")
         lim = r.get("limit", {}) or {}
+        if not isinstance(lim, dict):
+            raise RacerInputError(f"spec: row {rid}: limit must be a mapping of min, typ, max")
         if set(lim) - {"min", "typ", "max"}:
             raise RacerInputError(f"spec: row {rid}: limit keys are min, typ, max")
+        for k, v in lim.items():
+            _number(v, f"spec: row {rid}: limit {k}")
         if r["kind"] != "stretch" and not ({"min", "max"} & set(lim)):
             raise RacerInputError(f"spec: row {rid}: a {r['kind']} row needs a min or a max")
         if "min" in lim and "max" in lim and float(lim["min"]) > float(lim["max"]):
             raise RacerInputError(f"spec: row {rid}: min > max")
-        for v in r.get("views", []):
+        views = r.get("views", [])
+        if not isinstance(views, list):
+            raise RacerInputError(f"spec: row {rid}: views must be a list")
+        for v in views:
             if v not in VIEWS:
                 raise RacerInputError(f"spec: row {rid}: unknown view {v}")
         cs = r.get("corners")
@@ -71,10 +128,26 @@ def validate(spec):
             for c in cs:
                 if c not in spec["corners"]:
                     raise RacerInputError(f"spec: row {rid}: unknown corner {c}")
-    tokens = spec.get("tokens", {})
+        elif cs not in (None, "all"):
+            raise RacerInputError(f"spec: row {rid}: corners must be 'all' or a list of corner names")
+        rev = r.get("revised")
+        if rev is not None:
+            if not isinstance(rev, dict) or not rev.get("reason"):
+                raise RacerInputError(f"spec: row {rid}: a revision needs its written reason")
+            was = rev.get("brief", rev.get("was"))
+            if not isinstance(was, dict):
+                raise RacerInputError(f"spec: row {rid}: a revision quotes the limit it replaces (brief: or was:)")
+            for k, v in was.items():
+                if k in ("min", "max"):
+                    _number(v, f"spec: row {rid}: revised limit {k}")
     for name, c in spec["corners"].items():
+        if not isinstance(c, dict):
+            raise RacerInputError(f"spec: corner {name}: not a mapping of tokens")
+        for kind in CORNER_KEYS:
+            if kind not in c:
+                raise RacerInputError(f"spec: corner {name}: no {kind} token")
         for kind, tok in c.items():
-            if tok not in tokens.get(kind, {}):
+            if tok not in (tokens.get(kind) or {}):
                 raise RacerInputError(f"spec: corner {name}: unknown {kind} token {tok!r}")
 
 
@@ -85,33 +158,49 @@ def row(spec, rid):
     raise KeyError(rid)
 
 
+def pin_names(spec):
+    return [q["name"] for q in spec.get("pins") or []]
+
+
 def _eval(expr, env):
     """Conditions like 'vdd/2': numbers, names of the corner and + - * /, nothing else."""
-    if isinstance(expr, (int, float)):
+    if isinstance(expr, (int, float)) and not isinstance(expr, bool):
         return float(expr)
-    code = compile(str(expr), "<spec>", "eval")
+    try:
+        code = compile(str(expr), "<spec>", "eval")
+    except SyntaxError:
+        raise RacerInputError(f"spec: expression {expr!r} does not parse") from None
     for name in code.co_names:
         if name not in env:
             raise RacerInputError(f"spec: unknown name {name!r} in {expr!r}")
-    return float(eval(code, {"__builtins__": {}}, dict(env)))  # noqa: S307 - names checked above
+    try:
+        return float(eval(code, {"__builtins__": {}}, dict(env)))  # noqa: S307 - names checked above
+    except (TypeError, ValueError, ZeroDivisionError, ArithmeticError) as e:
+        raise RacerInputError(f"spec: expression {expr!r}: {e}") from None
 
 
 def corner(spec, name):
-    """A corner with its tokens resolved: mos, cap, temp, vdd, rc, v_cm, v_ref."""
+    """A corner with its tokens resolved: mos, cap, temp, vdd, rc, v_cm, v_ref, and its token names."""
     if name not in spec["corners"]:
         raise RacerInputError(f"unknown corner '{name}' (known: {', '.join(spec['corners'])})")
     c = spec["corners"][name]
     t = spec["tokens"]
     out = {"name": name, "mos": t["process"][c["process"]], "cap": t["cap"][c["cap"]],
            "temp": float(t["temp"][c["temp"]]), "vdd": float(t["vdd"][c["vdd"]]), "rc": t["rc"][c["rc"]]}
-    cond = spec.get("conditions", {})
+    cond = spec.get("conditions") or {}
     out["v_cm"] = _eval(cond.get("v_cm", "vdd/2"), out)
     out["v_ref"] = _eval(cond.get("v_ref", "vdd/2"), out)
+    out["tokens"] = dict(c)
     return out
 
 
 def corners(spec):
     return [corner(spec, n) for n in spec["corners"]]
+
+
+def corner_text(c):
+    """'mos_ss, cap_wcs, 125 C, VDD 3.0 V, RC typical'."""
+    return f"{c['mos']}, {c['cap']}, {c['temp']:g} C, VDD {c['vdd']:g} V, RC {c['rc']}"
 
 
 def row_corners(spec, r):
@@ -125,7 +214,7 @@ def verdict(r, value):
     """'pass', 'fail' or 'info' (stretch rows and rows without limits gate nothing)."""
     if r["kind"] == "stretch":
         return "info"
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
         return "fail"
     lim = r.get("limit", {}) or {}
     if "min" in lim and value < float(lim["min"]):
@@ -135,50 +224,91 @@ def verdict(r, value):
     return "pass"
 
 
-def limit_text(r):
-    lim = r.get("limit", {}) or {}
-    u = r.get("unit", "")
+def fmt_value(v, unit, digits=5):
+    """A value in its row's unit: SI prefix for physical units ('533.77 uV'), plain otherwise."""
+    if v is None:
+        return "-"
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return str(v)
+    if unit in SI_UNITS:
+        return fmt_si(v, unit, digits)
+    s = f"{int(v)}" if unit in ("count", "pass") and float(v).is_integer() else f"{v:.{digits}g}"
+    return s if unit in ("ratio", "pass", "-", "") else f"{s} {unit}"
+
+
+def _lim_text(lim, u):
     lo, hi = lim.get("min"), lim.get("max")
+    f = (lambda x: fmt_value(float(x), u, 4)) if u in SI_UNITS else (lambda x: f"{float(x):g}")
+    tail = "" if u in SI_UNITS or u in ("ratio", "pass", "-", "") else f" {u}"
     if lo is not None and hi is not None:
-        s = f"{lo:g} .. {hi:g}" if lo != hi else f"= {lo:g}"
+        s = f"{f(lo)} .. {f(hi)}" if float(lo) != float(hi) else f"= {f(lo)}"
     elif hi is not None:
-        s = f"<= {hi:g}"
+        s = f"<= {f(hi)}"
     elif lo is not None:
-        s = f">= {lo:g}"
+        s = f">= {f(lo)}"
     else:
         return "-"
-    return f"{s} {u}".strip()
+    return f"{s}{tail}"
 
 
-def load_records(results=None):
-    d = Path(results) if results else paths.results_dir()
+def limit_text(r):
+    """The row's limit in the row's unit ('-1.5 mV .. 1.5 mV', '-1 .. 1 LSB'), and a revision's old one."""
+    u = r.get("unit", "")
+    s = _lim_text(r.get("limit", {}) or {}, u)
+    rev = r.get("revised")
+    if rev and isinstance(rev.get("was"), dict):
+        s += f" (was {_lim_text(rev['was'], u)})"
+    return s
+
+
+def load_records(results):
+    """Every record of a results folder; RacerInputError (exit 2) for a file that is not results."""
+    d = Path(results)
     recs = []
     if not d.is_dir():
         return recs
     for p in sorted(d.glob("*.json")):
         try:
             data = json.loads(p.read_text())
-        except json.JSONDecodeError as e:
-            raise RacerInputError(f"{p}: not JSON ({e.msg})") from None
+        except (json.JSONDecodeError, UnicodeDecodeError) as e:
+            raise RacerInputError(f"{p}: not JSON ({getattr(e, 'msg', 'not text')})") from None
         for rec in data if isinstance(data, list) else [data]:
+            if not isinstance(rec, dict) or not isinstance(rec.get("row"), str):
+                raise RacerInputError(f"{p}: a record is not a mapping with a 'row'")
+            v = rec.get("value")
+            if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
+                raise RacerInputError(f"{p}: row {rec['row']}: value {v!r} is not a number")
             rec.setdefault("source", p.name)
             recs.append(rec)
     return recs
+
+
+def _counts(spec, rec):
+    """A record counts for the sign-off table when it is this cell's, of no planted fault, and (for a
+    layout step) of the cell's own layout, not of another file."""
+    used = rec.get("used") or {}
+    if used.get("fault"):
+        return False
+    if rec.get("cell", spec["cell"]) != spec["cell"]:
+        return False
+    if rec.get("view") in ("layout", "extracted") and "topcell" in used and used["topcell"] != spec["cell"]:
+        return False
+    return True
 
 
 def evaluate(spec, records):
     """Lines of the table (row, kind, corner, view, value, limit, verdict) and the unmet list."""
     by_row = {}
     for rec in records:
-        if (rec.get("used") or {}).get("fault"):
-            continue        # a planted fault's record belongs to its test, never to the sign-off table
-        by_row.setdefault(rec["row"], []).append(rec)
+        if _counts(spec, rec):
+            by_row.setdefault(rec["row"], []).append(rec)
     lines, unmet = [], []
     for r in spec["rows"]:
         recs = by_row.get(r["id"], [])
+        base = dict(row=r["id"], kind=r["kind"], unit=r.get("unit", ""), limit=limit_text(r), brief=r.get("brief"),
+                    cell=spec["cell"])
         if r.get("measured_by") is None:
-            lines.append(dict(row=r["id"], kind=r["kind"], corner="-", view="-", value=None,
-                              unit=r.get("unit", ""), limit=limit_text(r), verdict="unmet", brief=r.get("brief")))
+            lines.append(dict(base, corner="-", view="-", value=None, verdict="unmet"))
             if r["kind"] == "binding":
                 unmet.append(r["id"])
             continue
@@ -188,12 +318,9 @@ def evaluate(spec, records):
             rec = got.pop((c, v), None)
             value = None if rec is None else rec.get("value")
             vd = verdict(r, value) if rec is not None else ("info" if r["kind"] == "stretch" else "missing")
-            lines.append(dict(row=r["id"], kind=r["kind"], corner=c, view=v, value=value,
-                              unit=r.get("unit", ""), limit=limit_text(r), verdict=vd, brief=r.get("brief")))
+            lines.append(dict(base, corner=c, view=v, value=value, verdict=vd))
         for (c, v), rec in got.items():   # records outside the row's plan still count
-            lines.append(dict(row=r["id"], kind=r["kind"], corner=c, view=v, value=rec.get("value"),
-                              unit=r.get("unit", ""), limit=limit_text(r), verdict=verdict(r, rec.get("value")),
-                              brief=r.get("brief")))
+            lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=verdict(r, rec.get("value"))))
         if r["kind"] == "binding" and any(ln["verdict"] in ("fail", "missing") for ln in lines if ln["row"] == r["id"]):
             unmet.append(r["id"])
     return lines, unmet
@@ -203,20 +330,9 @@ def failures(lines):
     return [ln for ln in lines if ln["kind"] == "check" and ln["verdict"] in ("fail", "missing")]
 
 
-def _fmt_value(v, unit):
-    if v is None:
-        return "-"
-    if unit in ("F", "V", "s") and v != 0:
-        from .units import fmt_si
-        return fmt_si(v, unit, 5)
-    if isinstance(v, float):
-        return f"{v:.5g}"
-    return str(v)
-
-
 def table(lines, markdown=False):
     head = ["row", "kind", "corner", "view", "value", "limit", "verdict"]
-    rows = [[ln["row"], ln["kind"], ln["corner"], ln["view"], _fmt_value(ln["value"], ln["unit"]),
+    rows = [[ln["row"], ln["kind"], ln["corner"], ln["view"], fmt_value(ln["value"], ln["unit"]),
              ln["limit"] + (f"  (brief: {ln['brief']})" if ln.get("brief") and ln["kind"] == "binding" else ""),
              ln["verdict"].upper() if ln["verdict"] in ("fail", "missing") else ln["verdict"]] for ln in lines]
     if markdown:
@@ -229,14 +345,18 @@ def table(lines, markdown=False):
     return "\n".join(out) + "\n"
 
 
-def unmet_text(spec, unmet):
-    if not unmet:
+def unmet_text(unmet_rows):
+    """The one unmet list: [(cell, row dict)] of binding rows not yet met."""
+    if not unmet_rows:
         return "UNMET binding rows: none\n"
-    out = [f"UNMET binding rows ({len(unmet)}): the release waits for each"]
-    for rid in unmet:
-        r = row(spec, rid)
-        out.append(f"  - {rid}: {r.get('name', '')} [{limit_text(r)}] (brief: {r.get('brief', '-')})")
+    out = [f"UNMET binding rows ({len(unmet_rows)}): the release waits for each"]
+    for cell, r in unmet_rows:
+        out.append(f"  - {cell}/{r['id']}: {r.get('name', '')} [{limit_text(r)}] (brief: {r.get('brief', '-')})")
     return "\n".join(out) + "\n"
+
+
+def unmet_rows(spec, unmet):
+    return [(spec["cell"], row(spec, rid)) for rid in unmet]
 
 
 def gate(spec, lines, unmet):
@@ -249,22 +369,35 @@ def gate(spec, lines, unmet):
 
 
 def add_arguments(p):
-    p.add_argument("--spec", help="spec file (default spec/racer_core.yaml)")
-    p.add_argument("--results", help="results folder (default build/racer_core/results)")
+    cells.add_argument(p, all_ok=True)
+    p.add_argument("--spec", help="spec file (default cells/<cell>/spec.yaml; needs one --cell)")
+    p.add_argument("--results", help="results folder (default build/<cell>/results; needs one --cell)")
     p.add_argument("--markdown", action="store_true", help="print the table as markdown")
     p.add_argument("--unmet-only", action="store_true", help="print only the unmet list")
 
 
 def run(args):
-    spec = load(args.spec)
-    if args.results and not Path(args.results).is_dir():
-        raise RacerInputError(f"results folder '{args.results}' does not exist")
-    lines, unmet = evaluate(spec, load_records(args.results))
-    if not args.unmet_only:
-        print(table(lines, args.markdown), end="")
-        print()
-    print(unmet_text(spec, unmet), end="")
-    bad = failures(lines)
-    if bad:
-        print(f"{len(bad)} check row(s) fail or are missing: " + ", ".join(sorted({b['row'] for b in bad})))
-    return gate(spec, lines, unmet)
+    names = cells.names() if args.cell == "all" else [cells.check(args.cell)]
+    if (args.spec or args.results) and len(names) > 1:
+        raise RacerInputError("--spec and --results name one cell's files: give --cell NAME")
+    if args.results:
+        paths.need_dir(args.results, "results folder")
+    work = []
+    for name in names:
+        spec = load(name, args.spec)
+        recs = load_records(args.results or paths.build_dir(name) / "results")
+        work.append((spec, *evaluate(spec, recs)))
+    rc, all_unmet = 0, []
+    for spec, lines, unmet in work:
+        if not args.unmet_only:
+            print(f"== {spec['cell']} ==")
+            print(table(lines, args.markdown), end="")
+            print()
+        bad = failures(lines)
+        if bad:
+            print(f"{spec['cell']}: {len(bad)} check row(s) fail or are missing: "
+                  + ", ".join(sorted({b['row'] for b in bad})))
+        all_unmet += unmet_rows(spec, unmet)
+        rc = max(rc, gate(spec, lines, unmet))
+    print(unmet_text(all_unmet), end="")
+    return rc

@@ -6,7 +6,7 @@ from .errors import RacerInputError
 
 _PREFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6,
            "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
-_RX = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(meg|[afpnuµmkg]?)\s*([a-zA-Z]*)\s*$")
+_RX = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[afpnuµmkg]?)([a-zA-Z]*)$")
 
 
 def parse_si(text, name="value", unit=""):
@@ -14,6 +14,10 @@ def parse_si(text, name="value", unit=""):
     if isinstance(text, (int, float)):
         value = float(text)
     else:
+        if re.search(r"\s", str(text).strip()):
+            raise RacerInputError(f"{name}: '{text}' has a space in it: write the number and its prefix "
+                                  "together (100f, 100fF, 1.65)")
+        text = str(text).strip()
         m = _RX.match(str(text).lower() if str(text)[-3:].lower() == "meg" else str(text))
         if not m:
             raise RacerInputError(f"{name}: cannot parse '{text}' as a number (examples: 100f, 1.65, 2e-13)")

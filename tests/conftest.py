@@ -22,8 +22,9 @@ def signoff(tmp_path_factory):
     """Run `racer signoff` once; tests read its build folder (build/<cell>/ inside RACER_BUILD)."""
     base = Path(os.environ.get("RACER_BUILD") or tmp_path_factory.mktemp("build"))
     cell = base / "racer_core"
-    if os.environ.get("RACER_REUSE_BUILD") == "1" and (cell / "signoff.md").is_file():
-        return {"build": base, "cell": cell, "rc": 0, "out": "(reused)"}
+    found = {"build": base, "cell": cell, "sizing": base / "sizing", "report": base / "signoff.md"}
+    if os.environ.get("RACER_REUSE_BUILD") == "1" and (base / "signoff.md").is_file():
+        return dict(found, rc=0, out="(reused)")
     p = racer("signoff", build=base)
     print(p.stdout[-4000:], p.stderr[-2000:])
-    return {"build": base, "cell": cell, "rc": p.returncode, "out": p.stdout + p.stderr}
+    return dict(found, rc=p.returncode, out=p.stdout + p.stderr)

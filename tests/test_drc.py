@@ -64,7 +64,7 @@ def test_count_lyrdb_bad_files(tmp_path):
 def build(tmp_path_factory):
     b = tmp_path_factory.mktemp("drcbuild")
     p = racer("size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
-              "--out", b / "racer_core", build=b)
+              "--out", b / "sizing", build=b)
     assert p.returncode == 0, p.stderr
     for fault in (None, "spacing_cut"):
         p = racer("layout", *(("--fault", fault) if fault else ()), build=b)
@@ -72,8 +72,8 @@ def build(tmp_path_factory):
     return b
 
 
-def _records(b):
-    return {r["row"]: r for r in json.loads((b / "racer_core" / "results" / "drc.json").read_text())}
+def _records(b, name="drc"):
+    return {r["row"]: r for r in json.loads((b / "racer_core" / "results" / f"{name}.json").read_text())}
 
 
 def test_own_rule_violation_fails_the_command(tmp_path, monkeypatch):
@@ -83,8 +83,8 @@ def test_own_rule_violation_fails_the_command(tmp_path, monkeypatch):
     report = lyrdb(tmp_path / "r.lyrdb", [])
     monkeypatch.setenv("RACER_BUILD", str(tmp_path / "b"))
     monkeypatch.setattr(drc, "run_kit_drc", lambda gds, top, run_dir: ({}, 0.0, report))
-    assert drc.run(Namespace(gds=str(gds), topcell=None, run_dir=None)) == 1
-    rec = _records(tmp_path / "b")
+    assert drc.run(Namespace(cell=None, gds=str(gds), topcell="mini", run_dir=None)) == 1
+    rec = _records(tmp_path / "b", "drc_open_ring")          # not the cell's own layout: its own file
     assert rec["drc_kit"]["value"] == 0 and rec["drc_own"]["value"] >= 1
     assert "ring" in rec["drc_own"]["detail"]["per_rule"]
 

@@ -23,11 +23,10 @@ def spec():
 def fault_build(signoff, tmp_path):
     """A build folder with the sign-off's sizes and netlists, for one fault."""
     src = signoff["cell"]
-    assert (src / "sizes.json").is_file(), "the sign-off did not size the cell:\n" + signoff["out"][-3000:]
+    assert (signoff["sizing"] / "sizes.json").is_file(), "the sign-off did not size the cell:\n" + signoff["out"][-3000:]
+    shutil.copytree(signoff["sizing"], tmp_path / "sizing")
     dst = tmp_path / CELL
     dst.mkdir(parents=True)
-    for name in ("sizes.json", "sizes.tcl"):
-        shutil.copy(src / name, dst / name)
     shutil.copytree(src / "netlist", dst / "netlist")
     return tmp_path
 
@@ -52,7 +51,7 @@ def layout_fault(build, fault):
 def lvs_fails(spec, build, gds, cause):
     p = racer("lvs", gds, build / CELL / "netlist" / f"{CELL}_lvs.spice", build=build)
     assert p.returncode == 1, p.stdout + p.stderr
-    recs = records(build, "lvs")
+    recs = records(build, f"lvs_{gds.stem}")          # another file than the cell's own layout
     assert verdicts(spec, recs, "lvs") == ["fail"]
     assert any(cause in x for x in recs[0]["detail"]["reasons"]), recs[0]["detail"]["reasons"]
 
@@ -62,7 +61,7 @@ def test_spacing_cut(spec, signoff, tmp_path):
     gds = layout_fault(b, "spacing_cut")
     p = racer("drc", gds, build=b)
     assert p.returncode == 1, p.stdout + p.stderr
-    rec = {x["row"]: x for x in records(b, "drc")}
+    rec = {x["row"]: x for x in records(b, f"drc_{gds.stem}")}
     assert rec["drc_kit"]["value"] >= 1 and "M4.b" in rec["drc_kit"]["detail"]["per_rule"]
     assert verdicts(spec, [rec["drc_kit"]], "drc_kit") == ["fail"]
     assert rec["drc_own"]["value"] == 0            # the cut is the kit's to find

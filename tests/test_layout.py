@@ -10,11 +10,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from racer import cells as racer_cells
 from racer import floorplan, sizing
-from racer.layout import checks, core, rules
+from racer.layout import checks, rules
 from racer.layout.primitives import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
 
 ROOT = Path(__file__).resolve().parent.parent
+core = racer_cells.module("racer_core", "layout")      # the cell's generator, cells/racer_core/layout.py
 EXAMPLE = dict(c_s=100e-15, c_r=103e-15, c_p=1e-12, v_ref=1.65, bits=12)
 
 
@@ -202,7 +204,7 @@ def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
 
 def test_cli_layout(tmp_path):
     p = racer("size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
-              "--out", tmp_path / "racer_core", build=tmp_path)
+              "--out", tmp_path / "sizing", build=tmp_path)
     assert p.returncode == 0, p.stderr
     p = racer("layout", build=tmp_path)
     assert p.returncode == 0, p.stderr

@@ -89,7 +89,7 @@ def test_centroid_two_grid_steps_fails(tmp_path, axis):
 
 def test_centroid_needs_both_groups(tmp_path):
     hit = rules_hit(mini(tmp_path / "m.gds", drop=((1, 2), (2, 1))), "centroid")
-    assert len(hit) == 1 and "C_R" in hit[0].message
+    assert len(hit) == 1 and "PR" in hit[0].message
 
 
 # -- neighbours: a unit or dummy one pitch away on every side, within one grid step

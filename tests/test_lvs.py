@@ -77,8 +77,10 @@ def test_cli_bad_input(tiny, tmp_path):
         ([gds, tmp_path / "none.spice"], "does not exist"),
         ([gds, net, "--topcell", "nope"], "no cell 'nope'"),
         ([gds, gds], "no .subckt"),
+        ([tmp_path, net], "is a folder"),
     ]:
-        p = racer("lvs", *argv, "--run-dir", tmp_path / "run", build=tmp_path)
+        top = [] if "--topcell" in argv else ["--topcell", "tiny"]
+        p = racer("lvs", *argv, *top, "--run-dir", tmp_path / "run", build=tmp_path)
         assert p.returncode == 2, (argv, p.stdout, p.stderr)
         assert p.stderr.startswith("racer lvs: error:") and msg in p.stderr and len(p.stderr.splitlines()) == 1
 
@@ -87,8 +89,12 @@ def test_cli_writes_results(tmp_path):
     gds = lvs_tiny.draw(tmp_path / "tiny.gds", "short")
     net = lvs_tiny.reference(tmp_path / "tiny.spice")
     p = racer("lvs", gds, net, build=tmp_path)
+    assert p.returncode == 2 and "not tiny" not in p.stderr and "'racer_core'" in p.stderr   # not the cell
+    p = racer("lvs", gds, net, "--topcell", "tiny", build=tmp_path)
     assert p.returncode == 1, p.stdout + p.stderr
     assert "MISMATCH" in p.stdout and "nets PR and PS shorted" in p.stdout
-    rec = json.loads((tmp_path / CELL / "results" / "lvs.json").read_text())
+    assert not (tmp_path / CELL / "results" / "lvs.json").exists()    # another cell: never the cell's lvs.json
+    rec = json.loads((tmp_path / CELL / "results" / "lvs_tiny.json").read_text())
+    assert rec[0]["used"]["topcell"] == "tiny" and rec[0]["used"]["own_layout"] is False
     assert [(r["row"], r["view"], r["value"]) for r in rec] == [("lvs", "layout", 0)]
     assert (tmp_path / CELL / "lvs" / "tiny").is_dir()          # default run folder: lvs/<gds-stem>/

@@ -86,7 +86,7 @@ def extracted(request, tiny):
     p = racer("pex", str(gds), "--schematic", str(lvs), "--topcell", CELL, "--out", str(out),
               "--mode", mode, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
-    res = json.loads((d / f"build_{mode}" / CELL / "results" / "pex.json").read_text())
+    res = json.loads((d / f"build_{mode}" / "racer_core" / "results" / f"pex_{CELL}.json").read_text())
     return mode, out / f"{CELL}_pex.spice", res
 
 
@@ -177,7 +177,7 @@ def test_unknown_topcell_exits_2(tiny, tmp_path):
 def test_missing_pex_venv_exits_2_with_hint(tiny, tmp_path):
     d, gds, lvs = tiny
     env = dict(os.environ, RACER_BUILD=str(tmp_path), RACER_PEX_VENV=str(tmp_path / "no-venv"))
-    p = racer("pex", str(gds), "--schematic", str(lvs), "--out", str(tmp_path / "o"), env=env)
+    p = racer("pex", str(gds), "--schematic", str(lvs), "--topcell", CELL, "--out", str(tmp_path / "o"), env=env)
     assert p.returncode == 2
     assert "run scripts/setup-pex.sh" in p.stderr and p.stderr.count("\n") == 1
 

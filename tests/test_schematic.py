@@ -14,7 +14,7 @@ from conftest import ROOT, racer
 
 EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
 CONTRACT = ".subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS"
-SCH = ROOT / "design" / "racer_core.sch"
+SCH = ROOT / "cells" / "racer_core" / "schematic" / "racer_core.sch"
 
 
 @pytest.fixture(scope="module")
@@ -120,7 +120,7 @@ def test_netlist_follows_sizes_tcl(sized, tmp_path):
     tcl = tmp_path / "sizes.tcl"
     tcl.write_text(sizing.to_tcl(s))
     out = tmp_path / "nl"
-    lvs, sim = schematic.netlist(tcl, out)
+    lvs, sim = schematic.netlist("racer_core", tcl, out)
     sizes = json.loads(sizing.to_json(s))
     check_netlist(lvs, sizes, "C", "M")
     check_netlist(sim, sizes, "X", "X")
@@ -131,7 +131,7 @@ def test_sim_netlist_loads_in_ngspice(sized, tmp_path):
     """The simulation subckt runs an operating point with the kit's models (S3 closed)."""
     assert shutil.which("ngspice"), "ngspice not on PATH: run scripts/setup.sh"
     from racer import kit
-    lvs, sim = schematic.netlist(sized / "sizes.tcl", tmp_path / "nl")
+    lvs, sim = schematic.netlist("racer_core", sized / "sizes.tcl", tmp_path / "nl")
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"setcs sourcepath = ( $sourcepath {kit.ngspice_models()} )\n"
@@ -162,20 +162,20 @@ def test_bad_sizes_tcl(sized, tmp_path, edit, msg):
     tcl = tmp_path / "sizes.tcl"
     tcl.write_text(edit((sized / "sizes.tcl").read_text()))
     with pytest.raises(RacerInputError, match=msg):
-        schematic.netlist(tcl, tmp_path / "nl")
+        schematic.netlist("racer_core", tcl, tmp_path / "nl")
     p = racer("netlist", "--sizes-tcl", tcl, "--out", tmp_path / "nl")
     assert p.returncode == 2 and p.stderr.startswith("racer netlist: error:") and len(p.stderr.splitlines()) == 1
 
 
 def test_missing_sizes_tcl(tmp_path):
     p = racer("netlist", "--sizes-tcl", tmp_path / "none.tcl", "--out", tmp_path / "nl")
-    assert p.returncode == 2 and "no sizes.tcl" in p.stderr
+    assert p.returncode == 2 and "sizes.tcl" in p.stderr and "does not exist" in p.stderr
 
 
 def test_default_paths_follow_racer_build(sized, tmp_path):
     cell = tmp_path / "racer_core"
-    cell.mkdir()
-    shutil.copy(sized / "sizes.tcl", cell / "sizes.tcl")
+    (tmp_path / "sizing").mkdir()
+    shutil.copy(sized / "sizes.tcl", tmp_path / "sizing" / "sizes.tcl")
     p = racer("netlist", build=tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
     assert (cell / "netlist" / "racer_core_lvs.spice").is_file()
@@ -192,12 +192,12 @@ def test_floorplan_rule():
 
 
 def test_committed_drawing_is_what_the_script_draws(tmp_path):
-    """design/racer_core.sch and .sym are the output of design/draw_racer_core.py, unchanged."""
+    """cells/racer_core/schematic/racer_core.sch and .sym are the output of its draw.py, unchanged."""
     import importlib.util
-    spec = importlib.util.spec_from_file_location("draw_racer_core", ROOT / "design" / "draw_racer_core.py")
+    spec = importlib.util.spec_from_file_location("draw_racer_core", SCH.parent / "draw.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     mod.draw_sch(tmp_path)
     mod.draw_sym(tmp_path)
     for name in ("racer_core.sch", "racer_core.sym"):
-        assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text(), name
+        assert (tmp_path / name).read_text() == (SCH.parent / name).read_text(), name

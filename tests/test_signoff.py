@@ -21,18 +21,18 @@ def test_signoff_passes_every_check_row(spec, signoff, records):
     bad = specmod.failures(lines)
     assert not bad, specmod.table(bad) + "\n" + signoff["out"][-3000:]
     assert signoff["rc"] == 0, signoff["out"][-3000:]
-    assert (signoff["cell"] / "signoff.md").is_file()
+    assert (signoff["report"]).is_file()
 
 
 def test_report_carries_the_table_and_the_unmet_list(signoff):
-    text = (signoff["cell"] / "signoff.md").read_text()
+    text = (signoff["report"]).read_text()
     for word in ("eq1_error", "delta", "s3_injection", "drc_kit", "lvs", "pex", "UNMET", "mismatch_3pct"):
         assert word in text
 
 
 def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
     """racer size bounds S3's injection by its nmos alone (eq. 5); the transmission gate stays inside."""
-    sizes = json.loads((signoff["cell"] / "sizes.json").read_text())
+    sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
     bound = abs(sizes["vx_s3_bound"])
     inj = [r for r in records if r["row"] == "s3_injection" and r["view"] == "schematic"]
     assert len(inj) == 3
@@ -43,7 +43,7 @@ def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
 def test_extracted_caps_against_the_extracted_netlist(signoff, records):
     """The AC-measured C_S, C_R, C_C of the extracted view (tt) against an independent sum: the kit's
     cmim formula for the drawn units plus the coupling to V_x that kpex wrote into the netlist."""
-    sizes = json.loads((signoff["cell"] / "sizes.json").read_text())
+    sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
     d = sizes["devices"]
     pex = [r for r in records if r["row"] == "pex"][0]["detail"]["net_coupling_f"]
     ac = [r for r in records if r["row"] == "eq1_error" and r["view"] == "extracted" and r["corner"] == "tt"][0]

@@ -19,11 +19,14 @@ from pathlib import Path
 import pytest
 
 from racer import benches as B
+from racer import cells
 from racer import kit as kitmod
 from racer import spec as specmod
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "racer_core"
+FIG = cells.module(CELL, "figures")          # the cell's benches: cells/racer_core/benches/figures.py
+PINS = specmod.pin_names(specmod.load(CELL))
 EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
 
 
@@ -39,7 +42,7 @@ def cmim(w, l):
 
 
 def make_build(base):
-    p = racer("size", *EXAMPLE, "--out", base / CELL, build=base)
+    p = racer("size", *EXAMPLE, "--out", base / "sizing", build=base)
     assert p.returncode == 0, p.stderr
     p = racer("netlist", build=base)
     assert p.returncode == 0, p.stdout + p.stderr
@@ -63,7 +66,7 @@ def build(tmp_path_factory):
     net = make_build(base)
     p = racer("sim", "--netlist", net, "--view", "schematic", "--corner", "tt", build=base)
     assert p.returncode == 0, p.stdout + p.stderr
-    sizes = json.loads((base / CELL / "sizes.json").read_text())
+    sizes = json.loads((base / "sizing" / "sizes.json").read_text())
     return {"base": base, "net": net, "sizes": sizes, "rows": results(base, "sim_schematic_tt"), "out": p.stdout}
 
 
@@ -160,7 +163,7 @@ print step > out.txt
 .end
 """
     (tmp / "deck.spice").write_text(deck)
-    (tmp / ".spiceinit").write_text(B.spiceinit())
+    (tmp / ".spiceinit").write_text(kitmod.spiceinit_text())
     subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp, capture_output=True, env=kitmod.tool_env(),
                    stdin=subprocess.DEVNULL)
     m = re.search(r"step\s*=\s*(\S+)", (tmp / "out.txt").read_text())
@@ -190,7 +193,7 @@ def test_used_carries_the_spec(build, spec):
 
 def test_run_folders_one_thread_and_the_kit(build, spec):
     sim = build["base"] / CELL / "sim"
-    for bench in B.BENCHES:
+    for bench in FIG.BENCHES:
         f = sim / f"{bench}_tt_schematic"
         init = (f / ".spiceinit").read_text()
         assert "set num_threads=1" in init and "psp103.osdi" in init and "ihp-sg13g2" in init
@@ -205,7 +208,7 @@ def test_run_folders_one_thread_and_the_kit(build, spec):
 
 def test_templates_type_no_number():
     """Numbers come from the spec and sizes.json: the templates hold none but 0, 1 and 2."""
-    for p in (ROOT / "benches").rglob("*.spice"):
+    for p in (ROOT / "cells").rglob("benches/**/*.spice"):
         code = "\n".join(ln.split("*")[0] if not ln.lstrip().startswith("*") else ""
                          for ln in p.read_text().splitlines())
         code = re.sub(r"\{[^}]*\}|set numdgt=\d+", "", code)      # print precision is no condition
@@ -256,37 +259,37 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, spec):
 # ---------------------------------------------------------------------------------- netlist parts
 
 def test_pins_mapped_by_name_with_sub_tied_to_vss(tmp_path):
-    ports = list(reversed(B.PINS)) + ["sub!"]
+    ports = list(reversed(PINS)) + ["sub!"]
     net = tmp_path / "x.spice"
     net.write_text(".subckt racer_core " + " ".join(ports[:9]) + "\n+ " + " ".join(ports[9:]) + "\n"
                    "XC1 PS VX cap_cmim w=1u l=1u\n.ends\n")
-    blocks, got = B.read_netlist(net)
+    blocks, got = B.read_netlist(net, CELL)
     assert got == ports
-    nodes = B.dut_nodes(got)
+    nodes = B.dut_nodes(got, PINS, CELL)
     assert nodes == [("0" if p in ("VSS", "sub!") else p.lower()) for p in ports]
     with pytest.raises(Exception):
-        B.dut_nodes(got[:-2] + ["sub!"])                         # VSS missing
+        B.dut_nodes(got[:-2] + ["sub!"], PINS, CELL)             # VSS missing
     with pytest.raises(Exception):
-        B.dut_nodes(got + ["EXTRA"])
+        B.dut_nodes(got + ["EXTRA"], PINS, CELL)
 
 
 def test_fault_edits_units_m_and_a_wrapper(tmp_path):
     body = "\n".join(f"XCC{i} VDAC VX cap_cmim w=4u l=4u m=1" for i in range(8))
-    pins = " ".join(B.PINS)
+    pins = " ".join(PINS)
     flat = tmp_path / "flat.spice"
     flat.write_text(f".subckt racer_core {pins}\n{body}\nXS VFB G VX VSS sg13_hv_nmos w=0.85u l=0.45u\n.ends\n")
-    blocks, ports = B.read_netlist(flat)
-    out, note = B.apply_fault(blocks, ports, "c_c_halved")
-    text = B.dut_text(out, flat)
+    blocks, ports = B.read_netlist(flat, CELL)
+    out, note = FIG.apply_fault(blocks, ports, "c_c_halved", CELL)
+    text = B.dut_text(out, flat, CELL)
     assert len(re.findall(r"^XCC\d", text, re.M)) == 4 and "8 -> 4" in note
-    out, note = B.apply_fault(blocks, ports, "s3_wide_nocal")
-    assert "w=3.4e-06" in B.dut_text(out, flat)
+    out, note = FIG.apply_fault(blocks, ports, "s3_wide_nocal", CELL)
+    assert "w=3.4e-06" in B.dut_text(out, flat, CELL)
     m8 = tmp_path / "m8.spice"
     m8.write_text(f".subckt inner A B {pins.replace('VX', 'Q')}\nXC VDAC Q cap_cmim w=4u l=4u m=8\n.ends\n"
                   f".subckt racer_core {pins}\nXI n1 n2 {pins} inner\n.ends\n")
-    blocks, ports = B.read_netlist(m8)
-    out, note = B.apply_fault(blocks, ports, "c_c_halved")
-    assert "XC VDAC Q cap_cmim w=4u l=4u m=4" in B.dut_text(out, m8)
+    blocks, ports = B.read_netlist(m8, CELL)
+    out, note = FIG.apply_fault(blocks, ports, "c_c_halved", CELL)
+    assert "XC VDAC Q cap_cmim w=4u l=4u m=4" in B.dut_text(out, m8, CELL)
 
 
 def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):

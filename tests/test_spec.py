@@ -91,7 +91,7 @@ def test_unmet_list_holds_the_unmeasured_binding_rows(spec):
     lines, unmet = specmod.evaluate(spec, [])
     assert set(unmet) == {"resolution", "calibrated_residual", "mismatch_3pct", "dac_sign"}
     assert not spec["released"]
-    text = specmod.unmet_text(spec, unmet)
+    text = specmod.unmet_text(specmod.unmet_rows(spec, unmet))
     for rid in unmet:
         assert rid in text
 

@@ -47,10 +47,15 @@ def _at(x, y):
     return f"({x:.3f}, {y:.3f}) um"
 
 
-def check_gds(path, topcell=None):
+DEFAULT_RULES = {"ring": {"net": "VSS"}, "centroid": {"pairs": [["PS", "PR"]]}, "neighbours": {"net": "VX"},
+                 "vmim": {}}
+
+
+def check_gds(path, topcell=None, rules=None):
+    """Violations of the GDS's cell; `rules` is a cell spec's layout_rules (default racer_core's)."""
     from ..gds import top_cell
     ly, name = top_cell(path, topcell)
-    return check_layout(ly, ly.cell(name))
+    return check_layout(ly, ly.cell(name), rules)
 
 
 def _region(ly, cell, name):
@@ -142,16 +147,25 @@ def _inner_point(poly):
     return None
 
 
-def check_layout(ly, cell):
+def check_layout(ly, cell, rules=None):
+    rules = DEFAULT_RULES if rules is None else rules
+    unknown = set(rules) - set(RULES)
+    if unknown:
+        raise ValueError(f"unknown layout rule(s) {', '.join(sorted(unknown))} (known: {', '.join(RULES)})")
     out = []
     grid = int(round(GRID / ly.dbu))
     nets = _Nets(ly, cell)
     units = _units(ly, cell, nets)
     um = lambda v: v * ly.dbu
-    out += _check_ring(ly, cell, nets, units, um)
-    out += _check_centroid(nets, units, grid, um)
-    out += _check_neighbours(nets, units, grid, um)
-    out += _check_vmim(ly, cell, um)
+    if "ring" in rules:
+        out += _check_ring(ly, cell, nets, units, um, (rules["ring"] or {}).get("net", "VSS"))
+    if "centroid" in rules:
+        for a, b in (rules["centroid"] or {}).get("pairs", []):
+            out += _check_centroid(nets, units, grid, um, a, b)
+    if "neighbours" in rules:
+        out += _check_neighbours(nets, units, grid, um, (rules["neighbours"] or {}).get("net", "VX"))
+    if "vmim" in rules:
+        out += _check_vmim(ly, cell, um)
     return out
 
 
@@ -169,7 +183,7 @@ def _closed_around(region, targets):
     return found
 
 
-def _check_ring(ly, cell, nets, units, um):
+def _check_ring(ly, cell, nets, units, um, net_name="VSS"):
     if not units:
         return []
     mims = db.Region([u["poly"] for u in units])
@@ -190,11 +204,11 @@ def _check_ring(ly, cell, nets, units, um):
         out.append(Violation("ring", "Metal1 does not cover the whole p+ ring", _at(um(bad.left), um(bad.bottom))))
     if not _closed_around(m1.interacting(ring), mims):
         out.append(Violation("ring", "the ring's Metal1 is not closed around the array", where))
-    if any(s == "VSS" for _, s, _ in nets.texts):
+    if any(s == net_name for _, s, _ in nets.texts):
         c = next(iter(rings[0].each_point_hull()))
         net = nets.net_at("Metal1", c)
-        if net is None or "VSS" not in nets.names(net):
-            out.append(Violation("ring", f"the guard ring is not on VSS (its net carries "
+        if net is None or net_name not in nets.names(net):
+            out.append(Violation("ring", f"the guard ring is not on {net_name} (its net carries "
                                          f"{sorted(nets.names(net)) if net is not None else 'nothing'})", where))
     return out
 
@@ -207,29 +221,29 @@ def _centroid(group):
     return (sum(u["cx"] * u["area"] for u in group) / a, sum(u["cy"] * u["area"] for u in group) / a)
 
 
-def _check_centroid(nets, units, grid, um):
+def _check_centroid(nets, units, grid, um, a="PS", b="PR"):
     s_units, r_units, both = [], [], []
     for u in units:
         names = set().union(*(nets.names(n) for n in u["top"])) if u["top"] else set()
-        if "PS" in names and "PR" in names:
+        if a in names and b in names:
             both.append(u)
-        elif "PS" in names:
+        elif a in names:
             s_units.append(u)
-        elif "PR" in names:
+        elif b in names:
             r_units.append(u)
     out = []
     if both:
         u = both[0]
-        out.append(Violation("centroid", f"{len(both)} unit(s) have a top plate on a net labelled both PS and PR "
-                                         "(C_S and C_R cannot be told apart)", _at(um(u["cx"]), um(u["cy"]))))
+        out.append(Violation("centroid", f"{len(both)} unit(s) have a top plate on a net labelled both {a} and {b} "
+                                         "(the two caps cannot be told apart)", _at(um(u["cx"]), um(u["cy"]))))
         return out
     if not s_units or not r_units:
-        missing = "C_S (PS)" if not s_units else "C_R (PR)"
-        return [Violation("centroid", f"no {missing} unit found by its top plate's net", "-")]
+        missing = a if not s_units else b
+        return [Violation("centroid", f"no unit with its top plate on {missing} found", "-")]
     (sx, sy), (rx, ry) = _centroid(s_units), _centroid(r_units)
     dx, dy = rx - sx, ry - sy
     if abs(dx) > grid + 1e-6 or abs(dy) > grid + 1e-6:
-        out.append(Violation("centroid", f"C_R's centroid is off C_S's by ({um(dx) * 1000:.1f}, {um(dy) * 1000:.1f}) nm, "
+        out.append(Violation("centroid", f"{b}'s centroid is off {a}'s by ({um(dx) * 1000:.1f}, {um(dy) * 1000:.1f}) nm, "
                                          f"more than one grid step ({um(grid) * 1000:.0f} nm)", _at(um(sx), um(sy))))
     return out
 
@@ -247,10 +261,10 @@ def _pitch(units, axis, grid):
     return median(d) if d else None
 
 
-def _check_neighbours(nets, units, grid, um):
-    active = [u for u in units if u["bottom"] is not None and "VX" in nets.names(u["bottom"])]
+def _check_neighbours(nets, units, grid, um, net_name="VX"):
+    active = [u for u in units if u["bottom"] is not None and net_name in nets.names(u["bottom"])]
     if not active:
-        return [Violation("neighbours", "no active unit found (no MIM over the VX Metal5)", "-")]
+        return [Violation("neighbours", f"no active unit found (no MIM over the {net_name} Metal5)", "-")]
     px, py = _pitch(units, "x", grid), _pitch(units, "y", grid)
     out = []
     for u in active:

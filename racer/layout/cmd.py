@@ -1,47 +1,50 @@
-"""racer layout: draw racer_core's GDS from sizes.json with RACER's own klayout.db primitives.
+"""racer layout: draw a cell's GDS from sizes.json with its generator (cells/<cell>/layout.py).
 
-    racer layout [--sizes PATH] [--out GDS] [--fault NAME]
+    racer layout [--cell NAME] [--sizes PATH] [--out GDS] [--fault NAME]
 
-Defaults: sizes from racer.paths.sizes_path(); out build/racer_core/layout/racer_core.gds, or
-racer_core_<fault>.gds for a planted fault (spacing_cut, top_plate_short, net_open, s3_wide).
-Beside the GDS it writes <stem>_drawn.spice: the devices as drawn, with the nets they were
-drawn for (a cross-check for LVS; it does not see a planted short or open).
+Defaults: sizes from build/sizing/sizes.json; out build/<cell>/layout/<cell>.gds, or
+<cell>_<fault>.gds for a planted fault (the generator's FAULTS). Beside the GDS it writes
+<stem>_drawn.spice: the devices as drawn, with the nets they were drawn for (a cross-check for
+LVS; it does not see a planted short or open). The GDS is written to a temporary file and renamed.
 """
+import os
 from pathlib import Path
 
-from .. import paths
+from .. import cells, paths
 from ..errors import RacerInputError
-from . import core
 
 
 def add_arguments(p):
-    p.add_argument("--sizes", help="sizes.json (default: build/racer_core/sizes.json)")
-    p.add_argument("--out", help="GDS to write (default build/racer_core/layout/racer_core[_<fault>].gds)")
-    p.add_argument("--fault", choices=None, metavar="NAME",
-                   help=f"planted fault: {', '.join(core.FAULTS)}")
+    cells.add_argument(p)
+    p.add_argument("--sizes", help="sizes.json (default: build/sizing/sizes.json)")
+    p.add_argument("--out", help="GDS to write (default build/<cell>/layout/<cell>[_<fault>].gds)")
+    p.add_argument("--fault", metavar="NAME", help="a planted fault of the cell's generator (its FAULTS)")
 
 
-def default_out(fault=None):
-    stem = paths.CELL if not fault else f"{paths.CELL}_{fault}"
-    return paths.build_dir() / "layout" / f"{stem}.gds"
+def default_out(cell, fault=None):
+    stem = cell if not fault else f"{cell}_{fault}"
+    return paths.build_dir(cell) / "layout" / f"{stem}.gds"
 
 
 def run(args):
-    if args.fault is not None and args.fault not in core.FAULTS:
-        raise RacerInputError(f"unknown fault '{args.fault}' (known: {', '.join(core.FAULTS)})")
+    cell = cells.of(args)
+    gen = cells.module(cell, "layout")
+    if args.fault is not None and args.fault not in gen.FAULTS:
+        raise RacerInputError(f"unknown fault '{args.fault}' of {cell}'s layout (known: {', '.join(gen.FAULTS)})")
     sizes = paths.load_sizes(args.sizes)
-    if not isinstance(sizes, dict):
-        raise RacerInputError(f"{args.sizes or paths.sizes_path()}: not a sizes JSON object")
-    out = Path(args.out) if args.out else default_out(args.fault)
-    if out.suffix.lower() not in (".gds", ".gds2", ".gdsii"):
-        raise RacerInputError(f"--out '{out}' must name a .gds file")
+    out = Path(args.out) if args.out else default_out(cell, args.fault)
+    paths.out_file(out, "--out", suffixes=(".gds", ".gds2", ".gdsii"))
     try:
-        lay = core.build(sizes, args.fault)
-    except ValueError as e:          # a size the primitives cannot draw (off the grid, below a rule)
+        lay = gen.build(sizes, args.fault)
+    except (ValueError, KeyError, TypeError) as e:     # a size the primitives cannot draw
         raise RacerInputError(f"cannot draw these sizes: {e}") from None
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lay.write(out)
-    out.with_name(out.stem + "_drawn.spice").write_text(lay.spice())
+    tmp = out.with_name(f".{out.name}.tmp.gds")
+    try:
+        lay.write(tmp)
+        os.replace(tmp, out)
+    finally:
+        tmp.unlink(missing_ok=True)
+    paths.write_text(out.with_name(out.stem + "_drawn.spice"), lay.spice())
     x1, y1, x2, y2 = lay.info["bbox_um"]
     print(f"racer layout: {out} ({x2 - x1:.2f} x {y2 - y1:.2f} um, unit pitch {lay.info['pitch_um']:.2f} um"
           f"{', fault ' + args.fault if args.fault else ''})")

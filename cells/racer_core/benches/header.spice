@@ -1,5 +1,5 @@
-* racer_core bench {bench}, corner {corner}, view {view}{sample_note}
-* written by racer sim from benches/{bench}/deck.spice; do not edit
+* {cell} bench {bench}, corner {corner}, view {view}{sample_note}
+* written by racer sim from cells/{cell}/benches/{bench}/deck.spice; do not edit
 .lib cornerMOShv.lib {mos_section}
 .lib cornerCAP.lib {cap_section}
 .lib cornerRES.lib {res_section}
@@ -16,4 +16,4 @@ VREFN vrefn 0 {v_refn}
 * C_P: a cmim of the family (sizes.json bench.c_p) between VX and VSS
 XCP vx 0 cap_cmim w={cp_w} l={cp_l}
 * the device under test ({netlist})
-XDUT {dut_nodes} racer_core
+XDUT {dut_nodes} {cell}

@@ -1,4 +1,5 @@
-"""racer_core from sizes.json: the cap array, its guard ring, the switches and the routing.
+"""racer_core's layout generator: the cap array, its guard ring, the switches and the routing, from
+sizes.json, on racer.layout's shared primitives (`racer layout --cell racer_core`).
 
 Floorplan (x right, y up, the array's centre at the origin):
 
@@ -41,11 +42,12 @@ Sizes come from sizes.json only (SI units); rule values from racer.layout.rules 
 """
 import klayout.db as db
 
-from .. import floorplan
-from ..errors import RacerInputError
-from . import primitives as P
-from .primitives import DBU, G, Geo, box_c, grow, nm, r, via_stack, wire
-from .rules import GRID, R
+from racer import floorplan
+from racer import spec as specmod
+from racer.errors import RacerInputError
+from racer.layout import primitives as P
+from racer.layout.primitives import DBU, G, Geo, box_c, grow, nm, r, via_stack, wire
+from racer.layout.rules import GRID, R
 
 CELL = "racer_core"
 FAULTS = ("spacing_cut", "top_plate_short", "net_open", "s3_wide")
@@ -57,8 +59,8 @@ SLICES = [
     ("S3", "VX", "VFB"),
 ]
 BUSES = ["VDAC", "PS", "PR", "VREFP", "VCM", "VREFN"]     # top (array side) to bottom (switch side)
-PINS = ["VX", "VDAC", "VFB", "PR", "PS", "VREFP", "VCM", "VREFN",
-        "S1P", "S1M", "S1N", "S2P", "S2M", "S2N", "S3", "VDD", "VSS"]
+PINS = specmod.pin_names(specmod.load(CELL))               # the spec's pin order
+NETLIST_PARAMS = ("unit_dummy_n",)      # what `racer netlist` takes from here, not from sizes.tcl
 
 # Layout choices (um), each a margin on top of the kit's rules, not a rule.
 PLATE_MARGIN = 0.19     # TopMetal1 plate beyond the smallest size that holds its vias, each side
@@ -79,6 +81,15 @@ SLICE_INV_X = 0.40      # inverter's Activ from the slice's left edge
 SLICE_TG_X = 1.80       # transmission gate's Activ from the slice's left edge
 MID_MARGIN = 0.40       # between the NMOS and PMOS rows beyond the NWell/pSD rules
 CTRL_PIN_DEPTH = 1.20   # control pins below the VDD rail
+
+
+def netlist_params(vals):
+    """The dummy unit count for the schematic (`racer netlist`), from sizes.tcl's unit counts: the
+    array rule this generator draws (racer.floorplan)."""
+    try:
+        return {"unit_dummy_n": floorplan.dummy_count(*(int(vals[k]) for k in ("unit_cs_n", "unit_cr_n", "unit_cc_n")))}
+    except (KeyError, ValueError):
+        return {}
 
 
 def _size_um(v):
@@ -574,7 +585,7 @@ def switch_row(ds):
 # netlist of what was drawn
 
 def netlist(geo, cell=CELL, pins=PINS):
-    lines = [f"* {cell}: devices as drawn by racer.layout.core", f".subckt {cell} {' '.join(pins)}"]
+    lines = [f"* {cell}: devices as drawn by cells/{cell}/layout.py", f".subckt {cell} {' '.join(pins)}"]
     for d in geo.devices:
         n = d["nets"]
         if d["kind"] in ("nmos", "pmos"):

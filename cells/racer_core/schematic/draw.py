@@ -1,22 +1,21 @@
-"""Draws design/racer_core.sch and design/racer_core.sym (run once; the two files are committed).
+"""Draws racer_core.sch and racer_core.sym beside it (run once; the two files are committed).
 
 The drawing holds connectivity and attribute *names* only: every W, L, cmim w/l reads
-::racer(<device>_<key>) from build/<cell>/sizes.tcl through xschem's tcleval(), and each cap
+::racer(<device>_<key>) from build/sizing/sizes.tcl through xschem's tcleval(), and each cap
 instance names its unit count by key (`units=unit_cs_n`); `racer netlist` expands it into that
 many unit instances at netlist time (racer/schematic.py). Re-run after changing the topology:
 
-    .venv/bin/python design/draw_racer_core.py
+    .venv/bin/python cells/racer_core/schematic/draw.py
 """
 from pathlib import Path
+
+from racer import spec as specmod
 
 HERE = Path(__file__).resolve().parent
 CELL = "racer_core"
 
-# Contract pin order (docs/design.md) and each pin's direction.
-PINS = [("VX", "io"), ("VDAC", "i"), ("VFB", "io"), ("PR", "io"), ("PS", "io"),
-        ("VREFP", "i"), ("VCM", "i"), ("VREFN", "i"),
-        ("S1P", "i"), ("S1M", "i"), ("S1N", "i"), ("S2P", "i"), ("S2M", "i"), ("S2N", "i"), ("S3", "i"),
-        ("VDD", "io"), ("VSS", "io")]
+# The spec's pin order (cells/racer_core/spec.yaml pins) and each pin's direction.
+PINS = [(q["name"], q["dir"]) for q in specmod.load(CELL)["pins"]]
 
 # Switches: control pin, the two nets it joins, the size key (sizes.tcl prefix).
 SWITCHES = [("S1P", "PR", "VREFP", "s12"), ("S1M", "PR", "VCM", "s12"), ("S1N", "PR", "VREFN", "s12"),
@@ -82,10 +81,10 @@ class Sch:
 def draw_sch(folder=HERE):
     s = Sch()
     s.text(0, -330, "racer_core: charge-redistribution capacitance readout core (IHP SG13G2)", 0.6)
-    s.text(0, -290, "No size is typed here: W, L and cmim w/l read ::racer(...) from build/racer_core/sizes.tcl "
+    s.text(0, -290, "No size is typed here: W, L and cmim w/l read ::racer(...) from build/sizing/sizes.tcl "
                        "(racer size); each cap's units=<key> is its unit count,", 0.3)
     s.text(0, -270, "expanded into that many unit instances by `racer netlist` "
-                       "(the dummy count comes from racer.floorplan). Netlist with `racer netlist`.", 0.3)
+                       "(the dummy count comes from the layout's array rule). Netlist with `racer netlist`.", 0.3)
 
     # Pins, in contract order, down the left edge.
     for i, (name, d) in enumerate(PINS):

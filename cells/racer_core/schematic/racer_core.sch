@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {racer_core: charge-redistribution capacitance readout core (IHP SG13G2)} 0 -330 0 0 0.6 0.6 {}
-T {No size is typed here: W, L and cmim w/l read ::racer(...) from build/racer_core/sizes.tcl (racer size); each cap's units=<key> is its unit count,} 0 -290 0 0 0.3 0.3 {}
-T {expanded into that many unit instances by `racer netlist` (the dummy count comes from racer.floorplan). Netlist with `racer netlist`.} 0 -270 0 0 0.3 0.3 {}
+T {No size is typed here: W, L and cmim w/l read ::racer(...) from build/sizing/sizes.tcl (racer size); each cap's units=<key> is its unit count,} 0 -290 0 0 0.3 0.3 {}
+T {expanded into that many unit instances by `racer netlist` (the dummy count comes from the layout's array rule). Netlist with `racer netlist`.} 0 -270 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -200 0 0 {name=p1 lab=VX}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=VDAC}
 C {iopin.sym} -360 -140 0 0 {name=p3 lab=VFB}

@@ -9,10 +9,12 @@ the result on a real cell on IHP SG13G2 (sg13_hv MOS at 3.3 V, cap_cmim): xschem
 klayout.db layout of our own primitives, the kit's DRC and LVS, klayout-pex extraction, and
 ngspice benches at corners and Monte Carlo, all held against one spec file.
 
-This release carries the central cell, `racer_core`: C_S and C_R in a common-centroid cmim
-array with dummies inside a p+ guard ring, C_C, the bottom-plate switches S1 and S2
-(V_ref+, V_cm, V_ref- each), and S3. The comparator, SAR, DAC and the calibration cycle come
-in later issues; until then their binding rows stand in the unmet list that CI prints.
+RACER is a library of cells, each a room of its own under `cells/<name>/` (its spec, schematic,
+layout generator and benches side by side; `make cells` lists them). Today it holds one cell,
+`racer_core`: C_S and C_R in a common-centroid cmim array with dummies inside a p+ guard ring,
+C_C, the bottom-plate switches S1 and S2 (V_ref+, V_cm, V_ref- each), and S3. The comparator, the
+DAC, the SAR and the calibration cycle come as cells of later issues; until then the brief's binding
+rows stand in the unmet list that CI prints.
 
 ## Set-up (a fresh Debian machine with the kit under `$PDK_ROOT`, default /opt/pdk)
 
@@ -24,7 +26,7 @@ source .venv/bin/activate
 ## Sign off the default example (the paper's 3 % case: C_S 100 fF, C_R 103 fF, C_P 1 pF)
 
 ```sh
-make signoff                     # = racer signoff; report in build/racer_core/signoff.md
+make signoff                     # = racer signoff: every cell; report in build/signoff.md
 ```
 
 ## Tests
@@ -35,30 +37,35 @@ make test
 ```
 
 `make help` lists every step (`make size`, `netlist`, `layout`, `drc`, `lvs`, `pex`,
-`sim-schematic`, `sim-extracted`, `sim-mc`, `spec`).
+`sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `spec`); each takes `CELL=<name>`
+(default the top cell).
 
 ## The tool
 
+Every step but `size` takes `--cell NAME` (default the library's top cell, `cells/library.yaml`).
+
 | command | what it does |
 |---|---|
-| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [--json] [--out DIR]` | first sizing and hand analysis; `--example` takes the spec's example |
+| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [--json] [--out DIR]` | the sizing and its hand analysis; `--example` takes the top cell's example; the steps read `build/sizing/` |
 | `racer netlist` | xschem batch netlists: LVS reference and simulation subckt |
-| `racer layout [--fault NAME]` | the cell's GDS from our klayout.db primitives |
-| `racer drc GDS` | kit's full DRC deck (extra rules, no density) and RACER's layout rules |
-| `racer lvs GDS NETLIST` | kit's LVS, judged from the lvsdb (every circuit matches, no port error) |
-| `racer pex GDS` | klayout-pex 2.5D extraction, checked to simulate |
-| `racer sim` | ngspice benches: eq. (1), delta (eq. 4), S3 injection, at corners and Monte Carlo |
-| `racer spec` | the spec table (row, corner, view, value, limit, verdict) and the unmet list |
-| `racer signoff` | the whole road on the default example |
+| `racer layout [--fault NAME]` | the cell's GDS from its generator on our klayout.db primitives |
+| `racer drc [GDS]` | kit's full DRC deck (extra rules, no density) and RACER's layout rules |
+| `racer lvs [GDS NETLIST]` | kit's LVS, judged from the lvsdb (every circuit matches, no port error) |
+| `racer pex [GDS]` | klayout-pex 2.5D extraction, canonicalised, checked to simulate |
+| `racer sim [--view V] [--corner C] [--mc [N]]` | the cell's ngspice benches at every corner and in Monte Carlo, one thread a run, every core |
+| `racer spec [--cell all]` | the spec table (row, corner, view, value, limit, verdict) and the unmet list |
+| `racer signoff` | the whole road for every cell, with the report `build/signoff.md` |
 
-Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback).
+Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback); it
+checks its inputs and output folders before it deletes or writes anything.
 
 ## Where things are
 
-- `spec/racer_core.yaml`: the one spec: limits with their reasons, corners, bench conditions, the
-  brief's binding rows and planted faults. `tests/test_spec.py` holds it against
-  `../shared/brief/racer_brief.yaml`.
-- `racer/`: the Python package. `design/`: xschem schematic and symbol. `benches/`: ngspice decks.
-- `docs/design.md`: the cell's pins and devices, the contract between sizing, schematic, layout
-  and benches. `docs/refs/`: the paper.
-- `build/` (ignored): everything generated: GDS, netlists, run folders, results, reports.
+- `cells/library.yaml`: the cells, the top cell, corner tokens and corners (defined once).
+- `cells/<cell>/`: `spec.yaml` (the one spec of the cell: pins, limits with their reasons, bench
+  conditions, the brief's binding rows and planted faults), `schematic/`, `layout.py`, `benches/`.
+  `tests/test_spec.py` holds the spec against `../shared/brief/racer_brief.yaml`.
+- `racer/`: the Python package (the sizing, the steps, the shared layout primitives and rules).
+- `docs/design.md`: the contract between sizing, schematic, layout and benches. `docs/refs/`: the paper.
+- `build/` (ignored): everything generated: `sizing/`, `<cell>/` (GDS, netlists, run folders,
+  results), `signoff.md`.

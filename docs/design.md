@@ -1,23 +1,39 @@
-# racer_core: the cell and the road it travels
+# RACER's cells and the road they travel
 
-This page is the contract between RACER's parts: the sizing output, the schematic, the layout
-generator, the checks and the benches. Change it only with a written reason here.
+This page is the contract between RACER's parts: the sizing output, the schematics, the layout
+generators, the checks and the benches. Change it only with a written reason here.
+
+## A library of cells
+
+RACER is a library of cells; each is a room, `cells/<name>/`, with everything of the cell side by side:
+
+| file | what it is |
+|---|---|
+| `cells/<name>/spec.yaml` | the cell's pins (in their .subckt order), rows and limits with their reasons, bench conditions, Monte Carlo, own layout rules, planted faults |
+| `cells/<name>/schematic/` | `<name>.sch`, `<name>.sym` (xschem) and the script that drew them |
+| `cells/<name>/layout.py` | the cell's layout generator on the shared primitives (`racer/layout/primitives.py`) |
+| `cells/<name>/benches/` | one folder per ngspice bench (`deck.spice`, `measures.spice`), `header.spice`, and `figures.py` (measures to rows) |
+
+`cells/library.yaml` holds what all cells share: the top cell (the default of every `--cell`), the
+sign-off order, `released`, and the corner tokens and corners, defined once. Every step takes the
+cell as a parameter: `racer netlist|layout|drc|lvs|pex|sim|spec --cell NAME`; `racer signoff`
+signs off every cell (or `--cell NAME`), with a section per cell in `build/signoff.md`.
 
 ## One source of sizes
 
-`racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 --out build/racer_core` writes
+`racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 --out build/sizing` writes
 
-- `build/racer_core/sizes.json`: the whole sizing in SI units (`racer.sizing.size()`); device sizes
+- `build/sizing/sizes.json`: the whole sizing in SI units (`racer.sizing.size()`); device sizes
   under `devices`: `unit_cs`, `unit_cr`, `unit_cc`, `unit_dummy` (cmim `w`, `l`, count `n`),
-  `s3`, `s12` (transmission gates `wn`, `wp`, `ln`, `lp`), `inv` (control inverters), and under
-  `bench.c_p` the cmim that stands for C_P in the benches;
-- `build/racer_core/sizes.tcl`: the same device sizes as `::racer(<device>_<key>)` for xschem;
-- `build/racer_core/hand_analysis.md`.
+  `s3`, `s12` (transmission gates `wn`, `wp`, `ln`, `lp`), `inv` (control inverters);
+- `build/sizing/sizes.tcl`: the same device sizes as `::racer(<device>_<key>)` for xschem;
+- `build/sizing/hand_analysis.md`.
 
-Nobody types a size: the schematic reads `sizes.tcl`, the layout generator and the benches read
-`sizes.json` (`racer.sizing` is the only writer).
+Nobody types a size: the schematics read `sizes.tcl`, the layout generators and the benches read
+`sizes.json` (`racer.sizing` is the only writer). `racer netlist` checks that `sizes.tcl` holds
+every key the schematic reads (it finds them in the schematic).
 
-## Cell racer_core: pins (this order in every .subckt)
+## Cell racer_core: pins (this order in every .subckt; `pins:` in its spec.yaml)
 
 | pin | role |
 |---|---|
@@ -40,7 +56,7 @@ Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S
 - Dummies: cmim units of `unit_dummy` size around the active array, PLUS (TopMetal1) = VCM,
   MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x. Their number has one source,
   `racer.floorplan` (the ring of units around the active array), read by the layout generator
-  and by `racer netlist` (netlist/racer_core_units.tcl).
+  and by `racer netlist` (through the generator's `netlist_params`).
 - Six transmission gates (S1, S2 positions) and S3: nmos (`s12` / `s3` wn, ln; gate = control,
   bulk VSS) in parallel with pmos (wp, lp; gate = inverted control, bulk VDD).
 - Seven control inverters (`inv`), one per control pin, making the inverted control.
@@ -60,22 +76,31 @@ Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S
 
 ## Build folder
 
-Everything generated goes under `build/` (ignored): `build/racer_core/` for the default
-example; `layout/racer_core.gds` and fault variants `layout/racer_core_<fault>.gds`;
-`netlist/racer_core_lvs.spice` (LVS reference) and `netlist/racer_core.spice` (simulation subckt);
-`drc/<gds-stem>/`, `lvs/<gds-stem>/`, `pex/`, `sim/<bench>_<corner>_<view>[_<sample>][_<fault>]/`,
-`results/*.json` (`drc.json`, `lvs.json`, `pex.json`, `sim_<view>_<corner>[_<fault>].json`,
-`sim_<view>_mc.json`). One run folder per tool run: parallel runs never share one.
-Tests give each worker and each planted fault its own build folder (`RACER_BUILD`).
+Everything generated goes under `build/` (ignored; `$RACER_BUILD` moves it): `build/sizing/` (the
+one sizing), `build/signoff.md` (the report), `build/signoff_logs/`, and per cell `build/<cell>/`:
+`layout/<cell>.gds` and fault variants `layout/<cell>_<fault>.gds`; `netlist/<cell>_lvs.spice` (LVS
+reference) and `netlist/<cell>.spice` (simulation subckt); `drc/<gds-stem>/`, `lvs/<gds-stem>/`,
+`pex/`, `sim/<bench>_<corner>_<view>[_<sample>][_<fault>]/`, `results/*.json`. One run folder per
+tool run: parallel runs never share one. Tests give each worker and each planted fault its own
+build folder (`RACER_BUILD`).
 
 ## Results
 
-Each check writes `build/racer_core/results/<name>.json`: a list of records
-`{"row": id, "corner": name or "-", "view": "schematic" | "extracted" | "layout", "value": number,
-"unit": text, "used": {conditions, corner tokens and limits the run used; "fault" for a planted
-fault}, "detail": {...}}`. A record whose `used.fault` is set never reaches the sign-off table.
-`racer spec` reads them all, holds each against `spec/racer_core.yaml` and prints
-row, corner, view, value, limit, verdict, then the unmet list.
+Each check writes `build/<cell>/results/<name>.json` atomically: a list of records
+`{"row": id, "cell": name, "corner": name or "-", "view": "schematic" | "extracted" | "layout",
+"value": number, "unit": text, "used": {conditions, corner tokens, limits, the file checked
+(`gds`, `netlist`), `topcell`; "fault" for a planted fault}, "detail": {...}}`. `drc.json`,
+`lvs.json`, `pex.json` hold the checks of the cell's own layout (`build/<cell>/layout/<cell>.gds`);
+a check of any other file writes `<step>_<gds-stem>.json` with `used.own_layout` false. `racer spec`
+counts only records of its cell, of its own layout, and of no planted fault; it prints row, corner,
+view, value, limit (in the row's unit, SI prefixes), verdict, then the one unmet list.
+
+## Bad input
+
+Every command checks its inputs and the folders and files it will write before it deletes or
+writes anything: a missing or unreadable file, a folder given as a file, an unwritable folder, a
+GDS whose top cell is not the cell, a net the layout does not have, a number with a space or
+out of its range, a spec that is not one. It then prints one line on stderr and exits 2.
 
 ## Exit codes
 

@@ -1,20 +1,21 @@
 # Benches of racer_core
 
-`racer sim` renders each bench into its own run folder
+`racer sim --cell racer_core` renders each bench into its own run folder
 `build/racer_core/sim/<bench>_<corner>_<view>[_<sample>]/` (or under `$RACER_BUILD`) and runs ngspice
-there, one thread per run. Every number in a deck comes from `spec/racer_core.yaml` (conditions,
-corner tokens, Monte Carlo) or from `sizes.json` (the bench's C_P cmim); the templates hold none.
+there, one thread per run, all runs in parallel. Every number in a deck comes from `../spec.yaml`
+(conditions, Monte Carlo), the library's corners (`cells/library.yaml`) or `sizes.json`; the
+templates hold none. `figures.py` names the benches and their measures and turns them into rows.
 
 | folder | what it does | measures |
 |---|---|---|
-| `common/` | `header.spice`: corner libraries, temperature, reltol, ideal supply and references, C_P (cmim, VX to VSS), the DUT; `spiceinit`: one thread, kit models, OSDI | - |
+| `header.spice` | corner libraries, temperature, reltol, ideal supply and references, C_P (VX to VSS), the DUT; every run's `.spiceinit` (one thread, kit models, OSDI) is racer.kit's | - |
 | `cal/` | calibration cycle: S3 closed on VFB = V_cm (ideal preamp), S1 on VREFP, S2 on VCM, DAC at V_cm; S3 opens; no plate moves; the DAC steps by `dac_step`; then a second run with the DAC at the null | V_x at the end of each phase; the S3 injection; delta; the calibration null; the residual at the null |
 | `meas/` | measurement cycle (steps 1 and 2): as `cal/`, but after S3 opens C_R's plate goes VREFP to VCM and C_S's plate VCM to VREFP (break before make), then the DAC step; a second run at the null | as `cal/` |
 | `ac/` | each cap from an AC current at `ac_freq`, all switches open: VX held by an ideal source; PS, then PR, then VDAC driven with 1 V AC; then VX driven for C_total (S3 open, as while the DAC steps) | C_S, C_R, C_C, C_total |
 
 Each bench folder holds `deck.spice` (the deck template: bench sources and the `.control` script)
 and `measures.spice` (the `meas` lines and what is printed to `meas.txt`). Placeholders are
-`{name}` (Python `str.format`); the values are filled in by `racer/benches.py`.
+`{name}` (Python `str.format`); the values are filled in by `racer/benches.py` and `figures.py`.
 
 Differences are measured as `v(vx)-v(vcm)` (meas keeps about 7 digits). The DAC is an ideal VCVS
 `EDAC` (V_cm + gain x a unit step), so the run at the null only alters its gain. In a Monte Carlo
@@ -22,7 +23,7 @@ run every bench of one sample calls `setseed <seed + sample>` then `mc_source` a
 `fingerprint.txt` (every capacitor's value): `racer sim` checks that the three benches of a sample
 drew the same circuit.
 
-`racer sim` (racer/sim.py, racer/benches.py) turns the measures into the spec rows:
+`figures.py` turns the measures into the spec rows:
 
 - delta = (V_x(DAC step) - V_x(V_cm)) / dac_step; null = -(V_x(V_cm) - V_x(reset)) / delta (the
   linear solve; V_x is linear in V_DAC, the run at the null confirms it to ~1e-5 LSB at tt);
