@@ -22,6 +22,7 @@ FACTS = {
         "cmim_w_min": 1.14e-6,
         "cmim_area_min": 1.3e-12,
         "cmim_area_max": 5625e-12,
+        "cmim_spread": 0.10,          # cap_bcs / cap_wcs: the density's spec spread, 1.35-1.65 fF/um2
         # sg13_hv MOS (thick oxide, 3.3 V): kit's size limits and first-order estimates for hand analysis.
         "hv_nmos_l_min": 0.45e-6,
         "hv_pmos_l_min": 0.40e-6,

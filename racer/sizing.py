@@ -147,8 +147,15 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
                    + facts["hv_cov_per_w"] * s3_wn * vdd)
     v_dac_cal_bound = -q_s3_bound / c_c
 
-    # Bench element for C_P: a cmim of the same family (the benches keep no ideal capacitor).
-    cp_bench = cmim_square(c_p, facts) if c_p > 0 else None
+    # C_P is the sensor's parasitic, outside the block: a fixed capacitance (the benches drive it so).
+    # The on-chip caps follow the cmim corner (kit spread of the density) while C_P does not, so
+    # delta moves over the cap corners: its range, for the comparator (eq. 3) and delta's limits.
+    spread = facts["cmim_spread"]
+    c_on = c_r_d + c_s_d + c_c
+    delta_range = {k: f * c_c / (c_p + f * c_on) for k, f in (("bcs", 1 - spread), ("wcs", 1 + spread))}
+    # The drawn pair against the request: the units are squares on a 10 nm step, so C_R - C_S is
+    # drawn only to a step of about 4 x 2 ca w 10 nm; the reading can be no closer than this.
+    dc_drawn = c_r_d - c_s_d
 
     s = {
         "kit": kit,
@@ -186,7 +193,8 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
             "inv": {"wn": facts["hv_w_min"], "wp": _snap_up(o["wp_over_wn"] * facts["hv_w_min"], 50e-9),
                     "ln": ln_n, "lp": lp},
         },
-        "bench": {"c_p": cp_bench},
+        "delta_bcs": delta_range["bcs"], "delta_wcs": delta_range["wcs"], "cmim_spread": spread,
+        "dc_requested": c_r - c_s, "dc_drawn": dc_drawn, "dc_drawn_error": dc_drawn - (c_r - c_s),
     }
     return s
 
@@ -242,6 +250,10 @@ def hand_analysis(s):
         f"({d['unit_cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
         f"C_R = {d['unit_cr']['n']} units of {d['unit_cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
         "scaled in area about the same centres.",
+        f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
+        f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c']:+.2f} LSB): the unit sides step by "
+        "10 nm, so the drawn difference steps by about 4 x 2 x 1.5 fF/um2 x side x 10 nm; the reading can be "
+        "no closer to the request than this.",
         "",
         "## C_C: range against LSB against delta",
         f"- Range: the difference may use {o['range_fraction']:.0%} of the DAC span, so C_C >= |C_R - C_S| / "
@@ -254,7 +266,9 @@ def hand_analysis(s):
         "## Equations",
         f"- eq. (1): V_DAC = V_ref (C_R - C_S) / C_C = {s['v_dac_eq1'] * 1e3:.5g} mV "
         f"({s['v_dac_eq1'] / s['lsb_v']:.4g} LSB).",
-        f"- eq. (4): C_total = {s['c_total'] * f:.5g} fF, delta = C_C / C_total = {s['delta']:.5g}.",
+        f"- eq. (4): C_total = {s['c_total'] * f:.5g} fF, delta = C_C / C_total = {s['delta']:.5g}. C_P is the "
+        f"sensor's, fixed; the on-chip caps follow the cmim corner (+-{s['cmim_spread']:.0%}): delta "
+        f"{s['delta_bcs']:.4f} at cap_bcs to {s['delta_wcs']:.4f} at cap_wcs, before the wiring on V_x.",
         f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; lsb_c = lsb_v C_C / V_ref = {s['lsb_c'] * f:.4g} fF.",
         f"- eq. (3): +-1/2 LSB at the DAC moves V_x by delta lsb_v / 2 = {s['eq3_vx_error'] * 1e6:.4g} uV: "
         f"the comparator resolution.",

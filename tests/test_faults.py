@@ -82,20 +82,26 @@ def test_s3_wide_layout(spec, signoff, tmp_path):
     lvs_fails(spec, b, layout_fault(b, "s3_wide"), "size mismatch")
 
 
-def sim_fault(spec, signoff, tmp_path, fault):
+def sim_fault(spec, signoff, tmp_path, fault, view="schematic"):
     b = fault_build(signoff, tmp_path)
-    net = b / CELL / "netlist" / f"{CELL}.spice"
-    p = racer("sim", "--netlist", net, "--view", "schematic", "--corner", "tt", "--fault", fault, build=b)
-    assert p.returncode in (0, 1), p.stdout + p.stderr
+    net = (b / CELL / "netlist" / f"{CELL}.spice" if view == "schematic"
+           else signoff["cell"] / "pex" / f"{CELL}_pex.spice")
+    p = racer("sim", "--netlist", net, "--view", view, "--corner", "tt", "--fault", fault, build=b)
+    assert p.returncode == 1, p.stdout + p.stderr              # the fault fails a check: exit 1
     recs = [x for f in (b / CELL / "results").glob("*.json") for x in json.loads(f.read_text())]
+    assert recs and all(x["used"]["fault"] == fault for x in recs)
+    return recs
+
+
+def _fault_fails(spec, signoff, tmp_path, fault, row="eq1_error", view="schematic"):
+    recs = sim_fault(spec, signoff, tmp_path, fault, view)
+    v = verdicts(spec, recs, row)
+    assert v and all(x == "fail" for x in v), recs
     return recs
 
 
 def _fault_eq1(spec, signoff, tmp_path, fault):
-    recs = sim_fault(spec, signoff, tmp_path, fault)
-    v = verdicts(spec, recs, "eq1_error")
-    assert v and all(x == "fail" for x in v), recs
-    return recs
+    return _fault_fails(spec, signoff, tmp_path, fault, "eq1_error")
 
 
 def good_eq1(signoff):
@@ -104,13 +110,30 @@ def good_eq1(signoff):
 
 
 def test_c_c_halved(spec, signoff, tmp_path):
-    recs = _fault_eq1(spec, signoff, tmp_path, "c_c_halved")
-    e = [x for x in recs if x["row"] == "eq1_error"][0]
+    recs = _fault_fails(spec, signoff, tmp_path, "c_c_halved", "gain_error")
+    row = {x["row"]: x for x in recs}
     good = good_eq1(signoff)
-    # half the C_C: the null doubles while the readout still converts with the design ratio
-    assert e["detail"]["c_c"] == pytest.approx(good["detail"]["c_c"] / 2, rel=1e-3)
-    assert e["detail"]["reading_v"] == pytest.approx(2 * good["detail"]["reading_v"], rel=0.01)
-    assert e["value"] > 10                          # about +30 LSB
+    # half the C_C: the null doubles while the readout still converts with the sizing's ratio
+    assert row["gain_error"]["detail"]["c_c"] == pytest.approx(good["detail"]["c_c"] / 2, rel=1e-3)
+    assert row["gain_error"]["detail"]["reading_v"] == pytest.approx(2 * good["detail"]["reading_v"], rel=0.01)
+    assert row["gain_error"]["value"] == pytest.approx(1.0, abs=0.01)          # the ratio read twice the true
+    assert row["reading_error"]["value"] > 25                                  # about +30 LSB: fails too
+    assert verdicts(spec, [row["reading_error"]], "reading_error") == ["fail"]
+    assert abs(row["eq1_error"]["value"]) < 0.05                               # eq. (1) itself still holds
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_cs_unit_mis_sized(spec, signoff, tmp_path, view):
+    """One C_S unit 5 % wider (+2.6 % of C_S): the readout, converting with the sizing's C_C/C_S, reports the
+    ratio 2.6 % high against the drawn one, in either view."""
+    recs = _fault_fails(spec, signoff, tmp_path, "cs_unit_mis_sized", "gain_error", view)
+    row = {x["row"]: x for x in recs}
+    d = row["gain_error"]["detail"]
+    u = json.loads((signoff["sizing"] / "sizes.json").read_text())["devices"]["unit_cs"]
+    grown = 1.5e-3 * u["w"] * u["l"] * (1.05 - 1) + 4e-11 * u["l"] * (1.05 - 1) * 2   # the kit's formula
+    expect = d["c_s"] / (d["c_s"] - grown) - 1                      # C_S (with the fault) over C_S as sized
+    assert row["gain_error"]["value"] == pytest.approx(expect, rel=0.05)
+    assert abs(row["eq1_error"]["value"]) < 0.05
 
 
 def test_dac_sign(spec, signoff, tmp_path):

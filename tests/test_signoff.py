@@ -35,7 +35,7 @@ def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
     bound = abs(sizes["vx_s3_bound"])
     inj = [r for r in records if r["row"] == "s3_injection" and r["view"] == "schematic"]
-    assert len(inj) == 3
+    assert len(inj) == len(specmod.load()["corners"])
     for r in inj:
         assert abs(r["value"]) < bound, (r["corner"], r["value"], bound)
 
@@ -56,4 +56,5 @@ def test_extracted_caps_against_the_extracted_netlist(signoff, records):
     gain = [r for r in records if r["row"] == "gain_error" and r["view"] == "extracted" and r["corner"] == "tt"][0]
     sum_ratio = ((d["unit_cc"]["n"] * cmim(d["unit_cc"]["w"], d["unit_cc"]["l"]) + pex["VDAC"])
                  / (d["unit_cs"]["n"] * cmim(d["unit_cs"]["w"], d["unit_cs"]["l"]) + pex["PS"]))
-    assert gain["value"] == pytest.approx(sum_ratio / (sizes["c_c"] / sizes["c_s_drawn"]) - 1, abs=2e-4)
+    # the conversion's gain: the sizing's ratio over the extracted one (eq. 1 holds to ~1e-5 LSB)
+    assert gain["value"] == pytest.approx((sizes["c_c"] / sizes["c_s_drawn"]) / sum_ratio - 1, abs=2e-4)

@@ -78,7 +78,8 @@ def detail(build):
 # ---------------------------------------------------------------------------------- the figures
 
 def test_every_corner_row_is_written_and_passes(build, spec):
-    for rid in ("eq1_error", "delta", "delta_error", "s3_injection", "s3_injection_c"):
+    for rid in ("eq1_error", "gain_error", "reading_error", "dc_drawn_error", "delta", "delta_error", "s3_injection",
+                "s3_injection_c"):
         r = build["rows"][rid]
         assert r["corner"] == "tt" and r["view"] == "schematic"
         assert specmod.verdict(specmod.row(spec, rid), r["value"]) in ("pass", "info"), (rid, r["value"])
@@ -89,10 +90,10 @@ def test_ac_caps_against_the_kit_formula(build, detail):
     for key, dev in (("c_s", "unit_cs"), ("c_r", "unit_cr"), ("c_c", "unit_cc")):
         drawn = d[dev]["n"] * cmim(d[dev]["w"], d[dev]["l"])
         assert detail[key] == pytest.approx(drawn, rel=0.005), key
-    cp = build["sizes"]["bench"]["c_p"]
+    cp = build["sizes"]["inputs"]["c_p"]
     caps = sum(d[k]["n"] * cmim(d[k]["w"], d[k]["l"]) for k in ("unit_cs", "unit_cr", "unit_cc"))
-    # C_total: the caps, the bench's C_P cmim, and a few fF of switch junctions and overlaps
-    c_sw = detail["c_total"] - caps - cmim(cp["w"], cp["l"])
+    # C_total: the caps, the sensor's fixed C_P, and a few fF of switch junctions and overlaps
+    c_sw = detail["c_total"] - caps - cp
     assert 0 < c_sw < 0.01 * detail["c_total"], c_sw
 
 
@@ -121,10 +122,21 @@ def test_null_against_eq1(build, detail):
     assert eq1 > 0                                          # C_R > C_S: a positive DAC voltage
     assert abs(detail["reading_v"] - eq1) < 0.1 * lsb
     assert detail["reading_v"] == pytest.approx(build["sizes"]["v_dac_eq1"], rel=0.03)
-    # the row: against eq. (1) with C_C = (C_C/C_S)_design C_S
+    # the row: against eq. (1) with the netlist's own caps
+    assert build["rows"]["eq1_error"]["value"] == pytest.approx((detail["reading_v"] - eq1) / lsb, abs=1e-9)
+    # gain: the ratio read with the sizing's C_C/C_S (eq. 8) over the true (C_R - C_S)/C_S
     ratio = build["sizes"]["c_c"] / build["sizes"]["c_s_drawn"]
-    eq1_design = detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / (ratio * detail["c_s"])
-    assert build["rows"]["eq1_error"]["value"] == pytest.approx((detail["reading_v"] - eq1_design) / lsb, abs=1e-9)
+    true = (detail["c_r"] - detail["c_s"]) / detail["c_s"]
+    assert build["rows"]["gain_error"]["value"] == pytest.approx(detail["reading_v"] / detail["v_ref"] * ratio / true - 1,
+                                                                abs=1e-12)
+    # the reading against what the user asked for (3 fF), in LSB of 2 C_C / 2^bits
+    lsb_c = 2 * build["sizes"]["c_c"] / 2 ** build["sizes"]["inputs"]["bits"]
+    asked = build["sizes"]["inputs"]["c_r"] - build["sizes"]["inputs"]["c_s"]
+    got = detail["reading_v"] * build["sizes"]["c_c"] / detail["v_ref"]
+    assert build["rows"]["reading_error"]["value"] == pytest.approx((got - asked) / lsb_c, abs=1e-9)
+    # in the schematic the reading misses the request by the drawn pair's error alone (sizing's figure)
+    assert build["rows"]["reading_error"]["value"] == pytest.approx(build["sizes"]["dc_drawn_error"] / lsb_c, abs=0.02)
+    assert build["rows"]["dc_drawn_error"]["value"] == pytest.approx(build["sizes"]["dc_drawn_error"], abs=1e-18)
     # the calibration is subtracted: the measurement's null alone holds the injection
     assert detail["reading_v"] == pytest.approx(detail["null_meas_v"] - detail["null_cal_v"], abs=1e-12)
     assert detail["null_cal_v"] == pytest.approx(-build["rows"]["s3_injection"]["value"] / detail["delta_cal"],
@@ -202,8 +214,10 @@ def test_run_folders_one_thread_and_the_kit(build, spec):
         assert f".lib cornerMOShv.lib {tt['mos']}" in deck and f".lib cornerCAP.lib {tt['cap']}" in deck
         assert re.search(rf"^\.temp {tt['temp']:g}$", deck, re.M)
         assert "{" not in deck and "}" not in deck
-        assert re.search(r"^XCP vx 0 cap_cmim ", deck, re.M)                      # C_P is a cmim
-        assert not re.search(r"^C\S*\s", deck, re.M | re.I)                       # no ideal capacitor
+        cp = build["sizes"]["inputs"]["c_p"]
+        assert re.search(rf"^CP vx 0 {cp:.12g}$", deck, re.M)                  # C_P: the sensor's, fixed
+        caps = re.findall(r"^C\S*\s.*$", deck, re.M | re.I)
+        assert caps == [f"CP vx 0 {cp:.12g}"]                                 # the only ideal capacitor
 
 
 def test_templates_type_no_number():
@@ -248,7 +262,7 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, spec):
     assert 0.2 * sig < a["mc_dc_sigma"]["value"] < 3 * sig
     # reading error of each sample = (reading - true C_R - C_S) / lsb_c
     for s in sa:
-        assert s["eq1_error"] == pytest.approx((s["reading_dc"] - s["true_dc"]) / s["lsb_c"], rel=1e-9, abs=1e-9)
+        assert s["mc_error"] == pytest.approx((s["reading_dc"] - s["true_dc"]) / s["lsb_c"], rel=1e-9, abs=1e-9)
     u = a["mc_error_sigma"]["used"]
     mc = spec["conditions"]["monte_carlo"]
     assert u["seed"] == 7 and u["samples"] == 3 and u["sections"] == list(mc["sections"])
@@ -293,8 +307,10 @@ def test_fault_edits_units_m_and_a_wrapper(tmp_path):
 
 
 def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
-    """kpex orders the pins its own way and adds sub!; a wiring cap PS-VX of 2 fF adds to C_S and,
-    with the readout converting with the design C_C/C_S, shows in eq1_error as eq. (1) predicts."""
+    """kpex orders the pins its own way and adds sub!; a wiring cap PS-VX of 2 fF adds to C_S. Eq. (1)
+    with the netlist's own caps still holds (eq1_error ~ 0: the equation is right), while the readout,
+    converting with the sizing's C_C/C_S, reads a smaller difference: gain_error and reading_error
+    show it as the hand predicts, and gain_error fails its limit."""
     text = build["net"].read_text()
     head = re.search(r"^\.subckt racer_core (.*)$", text, re.M | re.I)
     ports = head.group(1).split()
@@ -307,15 +323,22 @@ def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
     base = build["base"]
     p = racer("sim", "--netlist", net, "--view", "extracted", "--corner", "tt", build=base)
     assert p.returncode in (0, 1), p.stdout + p.stderr
-    x = results(base, "sim_extracted_tt")["eq1_error"]
+    rows = results(base, "sim_extracted_tt")
+    x = rows["eq1_error"]
     s = build["rows"]["eq1_error"]["detail"]                       # the schematic's caps
     assert x["detail"]["c_s"] == pytest.approx(s["c_s"] + extra, rel=1e-3)
     assert x["detail"]["c_total"] == pytest.approx(s["c_total"] + 1e-15, rel=1e-3)
-    c_s, c_r, c_c, v_ref = s["c_s"] + extra, s["c_r"], s["c_c"], s["v_ref"]
-    ratio = build["sizes"]["c_c"] / build["sizes"]["c_s_drawn"]
-    lsb = 2 * v_ref / 2 ** build["sizes"]["inputs"]["bits"]
-    predicted = v_ref * (c_r - c_s) * (1 / c_c - 1 / (ratio * c_s)) / lsb
-    assert x["value"] == pytest.approx(predicted, abs=0.02)
+    assert abs(x["value"]) < 0.02                                  # the equation holds
+    c_s, c_r, c_c = s["c_s"] + extra, s["c_r"], s["c_c"]
+    sz = build["sizes"]
+    ratio = sz["c_c"] / sz["c_s_drawn"]
+    gain = ratio * c_s / c_c - 1                                   # by hand: +2 % of C_S
+    assert rows["gain_error"]["value"] == pytest.approx(gain, abs=2e-4)
+    assert specmod.verdict(specmod.row(spec, "gain_error"), rows["gain_error"]["value"]) == "fail"
+    lsb_c = 2 * sz["c_c"] / 2 ** sz["inputs"]["bits"]
+    reading = ((c_r - c_s) * sz["c_c"] / c_c - (sz["inputs"]["c_r"] - sz["inputs"]["c_s"])) / lsb_c
+    assert rows["reading_error"]["value"] == pytest.approx(reading, abs=0.02)
+    assert rows["reading_error"]["value"] < -20                   # 2 fF of a 3 fF difference lost
     assert (base / CELL / "sim" / "meas_tt_extracted" / "deck.spice").read_text().count(" 0 racer_core") == 1
 
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from racer import paths
+from racer import cells, paths
 from racer import spec as specmod
 from racer.errors import RacerInputError
 
@@ -51,6 +51,18 @@ def test_limits_equal_the_brief_or_revised_once_by_at_most_2x(brief, spec):
         assert not isinstance(r.get("revised"), list), r["id"]
 
 
+def test_a_revised_check_limit_is_one_step_within_2x_and_printed(spec):
+    """delta's limits moved once (fixed C_P): the old limit is quoted, by at most a factor of 2,
+    with a written reason, and the table shows it beside the new one."""
+    revised = [r for r in spec["rows"] if r.get("revised") and "was" in r["revised"]]
+    assert [r["id"] for r in revised] == ["delta"]
+    for r in revised:
+        assert len(r["revised"]["reason"]) > 100
+        for k, old in r["revised"]["was"].items():
+            assert 0.5 <= float(r["limit"][k]) / float(old) <= 2.0, (r["id"], k)
+        assert "was" in specmod.limit_text(r)
+
+
 def test_process_matches_the_brief(brief, spec):
     assert spec["process"] == brief["process"]
     assert spec["ci_minutes_max"] == brief["ci"]["minutes_max"]
@@ -74,12 +86,21 @@ def test_corners_combine_tokens_defined_once(spec):
     assert (tt["mos"], tt["cap"], tt["temp"], tt["vdd"]) == ("mos_tt", "cap_typ", 27.0, 3.3)
     assert tt["v_ref"] == pytest.approx(1.65) and tt["v_cm"] == pytest.approx(1.65)
     extremes = [specmod.corner(spec, n) for n in spec["corners"] if n != "tt"]
-    assert {c["mos"] for c in extremes} == {"mos_ss", "mos_ff"}
-    assert {c["cap"] for c in extremes} == {"cap_wcs", "cap_bcs"}
+    assert {c["mos"] for c in extremes} == {"mos_ss", "mos_ff", "mos_sf", "mos_fs"}   # the n/p skews too
+    assert {c["cap"] for c in extremes} >= {"cap_wcs", "cap_bcs"}
     assert {c["temp"] > 27 for c in extremes} == {True, False}
     assert {c["vdd"] > 3.3 for c in extremes} == {True, False}
+    # the corners the issue names: the worst extracted injection (ff hot), the sign change (ss cold)
+    want = {"ss_hot": ("mos_ss", 125.0), "ff_cold": ("mos_ff", -40.0), "ff_hot": ("mos_ff", 125.0),
+            "ss_cold": ("mos_ss", -40.0), "sf": ("mos_sf", 27.0), "fs": ("mos_fs", 27.0)}
+    for name, (mos, temp) in want.items():
+        c = specmod.corner(spec, name)
+        assert (c["mos"], c["temp"]) == (mos, temp), name
     for c in specmod.corners(spec):                         # every corner has its RC corner
         assert c["rc"] == spec["tokens"]["rc"][spec["corners"][c["name"]]["rc"]]
+    # defined once: the cell's spec file names no token and no corner of its own
+    raw = specmod.read_yaml(cells.spec_path("racer_core"))
+    assert "tokens" not in raw and "corners" not in raw
 
 
 def test_example_is_the_papers_three_percent_case(spec):
@@ -253,5 +274,6 @@ def test_benches_used_the_spec_conditions_and_limits(spec, records):
 def test_monte_carlo_used_the_spec_seed_and_count(spec, records):
     mc = spec["conditions"]["monte_carlo"]
     recs = [r for r in records if r["row"] == "mc_error_sigma"]
-    assert len(recs) == 1
-    assert recs[0]["used"]["samples"] == mc["samples"] and recs[0]["used"]["seed"] == mc["seed"]
+    assert sorted(r["view"] for r in recs) == ["extracted", "schematic"]          # both views
+    for r in recs:
+        assert r["used"]["samples"] == mc["samples"] and r["used"]["seed"] == mc["seed"]

@@ -9,13 +9,23 @@ follow Kung, Lee, Howe:
 - each null by linear solve from V_x at V_cm and at V_cm + dac_step (V_x back to its value before
   S3 opened), then confirmed by a run with the DAC at the null (residual in the detail);
 - reading = V_null(meas) - V_null(cal): the calibration subtracted digitally, eq. (5)-(7);
-- eq. (1) with the AC-measured C_R, C_S and C_C = (C_C/C_S)_design x C_S (the readout converts with
-  the design ratio), eq1_error = (reading - eq. 1) / lsb_v, lsb_v = 2 V_ref / 2^bits;
-- gain_error = (C_C/C_S)_AC / (C_C/C_S)_design - 1: the conversion's gain, whatever the difference;
+- eq1_error = (reading - V_ref (C_R - C_S) / C_C) / lsb_v with the caps of the same netlist (AC),
+  lsb_v = 2 V_ref / 2^bits: the equation itself (charge conservation with injection cancelled);
+- gain_error = (reading / V_ref (C_C/C_S)_sizing) / ((C_R - C_S) / C_S)_AC - 1: the ratio the
+  readout reports (eq. 8, converting with the sizing's ratio) over the true ratio: a mis-sized unit
+  of C_C or C_S in any view moves it;
+- reading_error = (reading C_C,sizing / V_ref - (C_R - C_S)_asked) / lsb_c: the reading against the
+  difference the user asked for (sizing inputs), in LSB (lsb_c = 2 C_C,sizing / 2^bits): everything
+  between the request and the reading (the drawn pair, the wiring, the conversion);
+- dc_drawn_error = ((C_R - C_S) / C_S)_AC C_S,asked - (C_R - C_S)_asked: the drawn pair against the
+  request, referred to C_S so that the cap corner's common scale drops out;
 - delta = V_x step per DAC volt (meas), delta_error = delta / (C_C / C_total)_AC - 1 (eq. 4);
 - s3_injection = V_x step when S3 opens (cal), s3_injection_c = step x C_total / V_ref;
-- Monte Carlo: reading error = (reading - true C_R - C_S) in LSB, true from each sample's AC run.
+- Monte Carlo: reading error = (reading (C_C/C_S)_sizing C_S / V_ref - (C_R - C_S)) / lsb_c with each
+  sample's own caps (AC): what the die reads against what the die has; and the drawn pair's spread
+  against the brief's 3 % row (how many dice of this pair would miss 3 % +- a tenth).
 """
+import math
 import statistics
 
 from racer import benches as B
@@ -28,16 +38,20 @@ EXPECT = {
     "meas": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
 }
 CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")   # the spec's bench conditions used
-CORNER_ROWS = ("eq1_error", "gain_error", "delta", "delta_error", "s3_injection", "s3_injection_c")
-MC_ROWS = ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma")
-SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "bench", "delta", "v_dac_eq1")
+CORNER_ROWS = ("eq1_error", "gain_error", "reading_error", "dc_drawn_error", "delta", "delta_error",
+               "s3_injection", "s3_injection_c")
+MC_ROWS = ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma", "mc_dc_miss")
+SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "delta", "v_dac_eq1")
+MISMATCH_ROW = {"min": 0.027, "max": 0.033}     # the brief's 3 % row (spec mismatch_3pct), for mc_dc_miss
 NULL_RESIDUAL_MAX_LSB = 0.1     # the run at the null must land V_x within this of its target, or the
                                 # linear solve is not trusted (the run counts as failed)
 S3_WIDE_FACTOR = 4
+CS_UNIT_FACTOR = 1.05
 FAULTS = {
     "c_c_halved": "C_C units halved in a copy of the netlist",
     "dac_sign": "the DAC driven with the inverted sign of what the readout assumes",
     "s3_wide_nocal": "S3 4x wider, calibration not subtracted",
+    "cs_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
 }
 
 
@@ -45,16 +59,17 @@ def check_sizes(sizes, where):
     missing = [k for k in SIZES_KEYS if k not in sizes]
     if missing:
         raise RacerInputError(f"{where}: not a racer sizes.json (no {', '.join(missing)})")
-    cp = (sizes.get("bench") or {}).get("c_p")
-    if not isinstance(cp, dict) or not {"w", "l"} <= set(cp):
-        raise RacerInputError(f"{where}: sizes.json has no bench.c_p cmim (the bench's C_P)")
+    inputs = sizes["inputs"] if isinstance(sizes["inputs"], dict) else {}
+    for k in ("c_s", "c_r", "c_p", "v_ref", "bits"):
+        v = inputs.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise RacerInputError(f"{where}: inputs.{k} is not a number >= 0 (rewrite it with `racer size`)")
 
 
 def values(sizes, fault=None):
-    """The cell's own template values: the bench's C_P and the DAC's sign."""
-    cp = sizes["bench"]["c_p"]
+    """The cell's own template values: the sensor's fixed C_P and the DAC's sign."""
     sign = -1 if fault == "dac_sign" else 1
-    return {"cp_w": B.fmt(cp["w"]), "cp_l": B.fmt(cp["l"]), "dac_sign": str(sign)}
+    return {"c_p": B.fmt(sizes["inputs"]["c_p"]), "dac_sign": str(sign)}
 
 
 def cond_values(cond, fault=None):
@@ -67,7 +82,7 @@ def cond_values(cond, fault=None):
 
 def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
-    if fault not in ("c_c_halved", "s3_wide_nocal"):
+    if fault not in ("c_c_halved", "s3_wide_nocal", "cs_unit_mis_sized"):
         return blocks, None
     idx, nets = B._device_block(blocks, ports, cell)
     body = list(blocks[idx])
@@ -97,6 +112,20 @@ def apply_fault(blocks, ports, fault, cell):
                     toks.append(f"m={m - take}")
                 body[i] = " ".join(toks)
         note = f"C_C {total} -> {total // 2} units"
+    elif fault == "cs_unit_mis_sized":
+        ps = nets.get("ps")
+        for i, ln in enumerate(body):
+            toks, k = B._split_instance(ln, (B.CMIM,))
+            if k and {t.lower() for t in toks[1:k]} == {ps, vx}:
+                w = B._get_param(toks, "w")
+                if w is None or B._get_param(toks, "m", 1.0) != 1.0:
+                    raise RacerInputError(f"fault cs_unit_mis_sized: not a single unit with w=: '{ln}'")
+                B._set_param(toks, "w", CS_UNIT_FACTOR * w)
+                body[i] = " ".join(toks)
+                break
+        else:
+            raise RacerInputError("fault cs_unit_mis_sized: no cap_cmim between PS and VX in the netlist")
+        note = f"one C_S unit: w x{CS_UNIT_FACTOR}"
     else:
         n = 0
         for i, ln in enumerate(body):
@@ -134,20 +163,26 @@ def figures(runs, cond, sizes, fault=None):
     ac, cal, meas = runs["ac"], runs["cal"], runs["meas"]
     step, v_ref = cond["dac_step"], cond["v_ref"]
     bits = int(sizes["inputs"]["bits"])
-    ratio = sizes["c_c"] / sizes["c_s_drawn"]            # (C_C/C_S)_design: what the readout converts with
+    cc_d = sizes["c_c"]                                  # C_C as sized: what the readout converts with
+    ratio = cc_d / sizes["c_s_drawn"]                    # (C_C/C_S)_sizing (eq. 8)
+    dc_asked = sizes["inputs"]["c_r"] - sizes["inputs"]["c_s"]
     lsb_v = 2 * v_ref / 2 ** bits
+    lsb_c = 2 * cc_d / 2 ** bits                          # one LSB in farads: lsb_v C_C / V_ref
     d_cal, null_cal, resid_cal = null_of(cal, step)
     d_meas, null_meas, resid_meas = null_of(meas, step)
     subtract = fault != "s3_wide_nocal"
     reading = null_meas - (null_cal if subtract else 0.0)
     c_s, c_r, c_c, c_tot = ac["c_s"], ac["c_r"], ac["c_c"], ac["c_total"]
-    eq1 = v_ref * (c_r - c_s) / (ratio * c_s)
-    lsb_c = lsb_v * ratio * c_s / v_ref
+    true_dc = c_r - c_s
+    eq1 = v_ref * true_dc / c_c                          # eq. (1) with the netlist's own caps
+    reading_ratio = reading / v_ref * ratio              # eq. (8): dC/C_S as the readout reports it
     inj = cal["v1"] - cal["v0"]
     delta_eq4 = c_c / c_tot
     return {
         "eq1_error": (reading - eq1) / lsb_v,
-        "gain_error": (c_c / c_s) / ratio - 1,
+        "gain_error": reading_ratio / (true_dc / c_s) - 1,
+        "reading_error": (reading * cc_d / v_ref - dc_asked) / lsb_c,
+        "dc_drawn_error": true_dc / c_s * sizes["inputs"]["c_s"] - dc_asked,
         "delta": d_meas,
         "delta_error": d_meas / delta_eq4 - 1,
         "s3_injection": inj,
@@ -155,11 +190,13 @@ def figures(runs, cond, sizes, fault=None):
         "eq1_error_v": reading - eq1,
         "reading_v": reading, "null_meas_v": null_meas, "null_cal_v": null_cal,
         "calibration_subtracted": subtract,
-        "eq1_v": eq1, "eq1_true_cc_v": v_ref * (c_r - c_s) / c_c, "eq1_hand_v": sizes["v_dac_eq1"],
+        "eq1_v": eq1, "eq1_hand_v": sizes["v_dac_eq1"], "reading_ratio": reading_ratio,
+        "reading_dc_sized": reading * cc_d / v_ref, "dc_asked": dc_asked,
         "delta_cal": d_cal, "delta_eq4_ac": delta_eq4, "delta_hand": sizes["delta"],
         "null_residual_cal_lsb": resid_cal / lsb_v, "null_residual_meas_lsb": resid_meas / lsb_v,
-        "c_s": c_s, "c_r": c_r, "c_c": c_c, "c_total": c_tot, "true_dc": c_r - c_s,
-        "reading_dc": reading * ratio * c_s / v_ref,
+        "c_s": c_s, "c_r": c_r, "c_c": c_c, "c_total": c_tot, "true_dc": true_dc,
+        "reading_dc": reading_ratio * c_s,
+        "mc_error": (reading_ratio * c_s - true_dc) / lsb_c,
         "cc_over_cs_true": c_c / c_s, "cc_over_cs_design": ratio,
         "lsb_v": lsb_v, "lsb_c": lsb_c, "v_ref": v_ref, "bits": bits,
         "vx_cal": {k: cal[k] for k in ("v0", "v1", "v2", "v3", "w0", "w3")},
@@ -178,28 +215,40 @@ def check_figures(f):
 
 def one_line(name, f):
     """A line of the run's log for one corner."""
-    return (f"{name}: eq1_error {f['eq1_error_v'] * 1e6:+.2f} uV, reading {f['reading_v'] * 1e3:.4f} mV, "
-            f"eq.1 {f['eq1_v'] * 1e3:.4f} mV; C_S {f['c_s'] * 1e15:.3f} fF, C_R {f['c_r'] * 1e15:.3f} fF, "
-            f"C_C {f['c_c'] * 1e15:.3f} fF, C_total {f['c_total'] * 1e15:.1f} fF")
+    return (f"{name}: reading {f['reading_v'] * 1e3:.4f} mV = {f['reading_dc_sized'] * 1e15:.4f} fF "
+            f"(asked {f['dc_asked'] * 1e15:.4g} fF), eq.1 {f['eq1_v'] * 1e3:.4f} mV; C_S {f['c_s'] * 1e15:.3f} fF, "
+            f"C_R {f['c_r'] * 1e15:.3f} fF, C_C {f['c_c'] * 1e15:.3f} fF, C_total {f['c_total'] * 1e15:.1f} fF")
 
 
-MC_SAMPLE_KEYS = ("eq1_error", "true_dc", "reading_dc", "s3_injection", "delta", "c_s", "c_r", "c_c", "c_total",
-                  "lsb_c", "null_cal_v", "null_meas_v")
+MC_SAMPLE_KEYS = ("mc_error", "true_dc", "reading_dc", "s3_injection", "delta", "c_s", "c_r", "c_c", "c_total",
+                  "lsb_c", "null_cal_v", "null_meas_v", "reading_error")
+
+
+def _normal_cdf(x):
+    return 0.5 * (1 + math.erf(x / math.sqrt(2)))
 
 
 def monte_carlo(samples):
     """(values of MC_ROWS, detail, problems) from the samples' figures."""
-    errs = [x["eq1_error"] for x in samples]
+    errs = [x["mc_error"] for x in samples]
     dcs = [x["true_dc"] for x in samples]
+    ratios = [x["true_dc"] / x["c_s"] for x in samples]
     injs = [x["s3_injection"] for x in samples]
     problems = []
     if not statistics.stdev(dcs) > 0:
         problems.append("Monte Carlo: the true C_R - C_S does not vary: cmim mismatch is not active")
     if not statistics.stdev(injs) > 0:
         problems.append("Monte Carlo: the S3 injection does not vary: MOS mismatch is not active")
+    # the drawn pair against the brief's 3 % row: the share of dice whose own (C_R - C_S) / C_S lies
+    # outside 3 % +- a tenth, from the normal law of the samples' ratio (and the count among them)
+    mu, sd = statistics.fmean(ratios), statistics.stdev(ratios)
+    lo, hi = MISMATCH_ROW["min"], MISMATCH_ROW["max"]
+    miss = _normal_cdf((lo - mu) / sd) + 1 - _normal_cdf((hi - mu) / sd) if sd > 0 else float(not lo <= mu <= hi)
     values = {"mc_error_mean": statistics.fmean(errs), "mc_error_sigma": statistics.stdev(errs),
-              "mc_dc_sigma": statistics.stdev(dcs)}
+              "mc_dc_sigma": statistics.stdev(dcs), "mc_dc_miss": miss}
     detail = {"samples": samples, "true_dc_mean": statistics.fmean(dcs),
+              "ratio_mean": mu, "ratio_sigma": sd, "ratio_row": [lo, hi],
+              "samples_missing_the_row": sum(not lo <= r <= hi for r in ratios),
               "s3_injection_mean": statistics.fmean(injs), "s3_injection_sigma": statistics.stdev(injs),
               "error_min": min(errs), "error_max": max(errs)}
     return values, detail, problems

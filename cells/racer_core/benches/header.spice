@@ -13,7 +13,8 @@ VCM vcm 0 {v_cm}
 VREFP vrefp 0 {v_refp}
 VREFN vrefn 0 {v_refn}
 
-* C_P: a cmim of the family (sizes.json bench.c_p) between VX and VSS
-XCP vx 0 cap_cmim w={cp_w} l={cp_l}
+* C_P: the sensor's parasitic, outside the block: a fixed capacitor (sizes.json inputs.c_p), which
+* does not follow the cap corner; the only ideal capacitor of the benches, and not part of the cell
+CP vx 0 {c_p}
 * the device under test ({netlist})
 XDUT {dut_nodes} {cell}
