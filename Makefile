@@ -5,7 +5,6 @@ VENV  ?= .venv
 RACER := $(VENV)/bin/racer
 CELL  ?= $(shell sed -n 's/^top: *\([A-Za-z0-9_]*\).*/\1/p' cells/library.yaml)
 C     := --cell $(CELL)
-MC_LONG ?= 200
 
 .PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff test clean
 
@@ -47,9 +46,9 @@ sim-mc: netlist pex ## Monte Carlo (the spec's sample count, fixed seed) on both
 	$(RACER) sim $(C) --view schematic --mc
 	$(RACER) sim $(C) --view extracted --mc
 
-mc-long: netlist pex ## Monte Carlo of MC_LONG (200) samples on both views, same seed
-	$(RACER) sim $(C) --view schematic --mc $(MC_LONG)
-	$(RACER) sim $(C) --view extracted --mc $(MC_LONG)
+mc-long: netlist pex ## the spec's long Monte Carlo (samples_long, same seed) on both views
+	$(RACER) sim $(C) --view schematic --mc --long
+	$(RACER) sim $(C) --view extracted --mc --long
 
 spec: ## every cell's spec table and the unmet list from the results so far
 	$(RACER) spec --cell all

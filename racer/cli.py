@@ -22,7 +22,8 @@ COMMANDS = {
 
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
-        self.exit(EXIT_BAD_INPUT, f"racer: error: {message}\n")
+        # one line, named after the subcommand ("racer sim: error: ..."), as every other bad input
+        self.exit(EXIT_BAD_INPUT, f"{self.prog}: error: {' '.join(str(message).split())}\n")
 
 
 def build_parser():
@@ -40,12 +41,20 @@ def main(argv=None):
     parser = build_parser()
     args = parser.parse_args(argv)
     if not getattr(args, "command", None):
-        parser.print_help()
+        print("racer: error: give a command (racer --help lists them)", file=sys.stderr)
         return EXIT_BAD_INPUT
     try:
         return int(importlib.import_module(args._module).run(args) or EXIT_PASS)
     except RacerInputError as e:
-        print(f"racer {args.command}: error: {e}", file=sys.stderr)
+        print(f"racer {args.command}: error: {' '.join(str(e).splitlines())}", file=sys.stderr)
+        return EXIT_BAD_INPUT
+    except (OSError, UnicodeDecodeError) as e:
+        # last line of defence: a file or folder no input check foresaw is still bad input, in one line
+        if isinstance(e, OSError) and e.filename is not None:
+            what = f"'{e.filename}': {e.strerror or e}"
+        else:
+            what = str(e) or type(e).__name__
+        print(f"racer {args.command}: error: {' '.join(what.splitlines())}", file=sys.stderr)
         return EXIT_BAD_INPUT
     except KeyboardInterrupt:
         return 130

@@ -23,6 +23,8 @@ from . import paths
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
+RUN_MARKS = ("run_drc.out", "*.lyrdb")     # what an earlier run left: only such a folder is emptied
+
 
 def add_arguments(p):
     cells.add_argument(p)
@@ -66,7 +68,7 @@ def run_kit_drc(gds, topcell, run_dir, timeout=3600):
     if not script.is_file():
         raise RacerInputError(f"the kit's DRC runner is missing: {script}")
     python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
-    run_dir = paths.out_dir(run_dir, "run folder").resolve()
+    run_dir = paths.run_folder(run_dir, RUN_MARKS).resolve()
     shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
@@ -94,7 +96,7 @@ def run(args):
     spec = specmod.load(cell)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     run_dir = Path(args.run_dir) if args.run_dir else paths.build_dir(cell) / "drc" / gds.stem
-    paths.out_dir(run_dir, "run folder")
+    paths.run_folder(run_dir, RUN_MARKS)
     paths.results_dir(cell)
     rules = spec.get("layout_rules") or {}
     from .layout import checks

@@ -48,7 +48,7 @@ def for_cell(cell, gds=None, topcell=None):
     library); then, as for any file other than the cell's own layout, `own` is False and the check's
     records go to results/<step>_<gds-stem>.json, which the cell's spec table does not count."""
     p = Path(gds) if gds else own_layout(cell)
-    if gds is None and not p.is_file():
+    if gds is None and not p.exists():          # a folder there: read() calls it one
         raise RacerInputError(f"no layout at {p}: run `racer layout --cell {cell}` first, or give a GDS")
     ly = read(p)
     tops = [c.name for c in ly.top_cells()]

@@ -312,6 +312,37 @@ def netlist_subckts(path):
     return names
 
 
+def check_reference(path, topcell):
+    """RacerInputError when the .subckt `topcell` of a reference netlist instantiates (X lines) a subckt
+    the file does not define and includes from nowhere: the kit's LVS reads devices as M/C lines, so
+    the simulation netlist (X instances of the kit's models) is the wrong file, not a mismatch."""
+    lines = []
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    low = [ln.lower().split() for ln in lines]
+    if any(t[0] in (".include", ".inc", ".lib") for t in low):
+        return
+    defined = {t[1] for t in low if t[0] == ".subckt" and len(t) > 1}
+    inside, undefined = False, []
+    for t in low:
+        if t[0] == ".subckt":
+            inside = len(t) > 1 and t[1] == topcell.lower()
+        elif t[0].startswith(".ends"):
+            inside = False
+        elif inside and t[0].startswith("x"):
+            plain = [x for x in t[1:] if "=" not in x and x != "params:"]
+            if plain and plain[-1] not in defined:
+                undefined.append(plain[-1])
+    if undefined:
+        raise RacerInputError(f"netlist '{path}': .subckt {topcell} instantiates {', '.join(sorted(set(undefined)))} "
+                              "(X lines) without defining it: LVS needs the reference netlist with M/C devices "
+                              "(racer netlist's <cell>_lvs.spice), not the simulation one")
+
+
 def _python_exe():
     exe = os.environ.get("PYTHON_EXE")
     if exe and Path(exe).is_file():
@@ -325,12 +356,13 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
     subs = netlist_subckts(netlist)
     if topcell.lower() not in (s.lower() for s in subs):
         raise RacerInputError(f"netlist '{netlist}' has no .subckt {topcell} (it has {', '.join(subs)})")
+    check_reference(netlist, topcell)
     deck = kit.klayout_tech() / "lvs" / "run_lvs.py"
     if not deck.is_file():
         raise RacerInputError(f"the kit's LVS runner is missing: {deck}")
     gds, netlist = Path(gds).resolve(), Path(netlist).resolve()
     rd = Path(run_dir) if run_dir else paths.build_dir(cell or topcell) / "lvs" / gds.stem
-    rd = paths.out_dir(rd, "run folder").resolve()
+    rd = paths.run_folder(rd, ("racer_lvs_stdout.txt", "*.lvsdb")).resolve()   # only an LVS run's is cleared
     for pattern in ("*.lvsdb", "*_extracted.cir", "*.log", "racer_lvs_stdout.txt"):   # an earlier run's
         for f in rd.glob(pattern):
             f.unlink()
@@ -375,7 +407,7 @@ def run(args):
     cell = cells.of(args)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     netlist = Path(args.netlist) if args.netlist else paths.build_dir(cell) / "netlist" / f"{cell}_lvs.spice"
-    if args.netlist is None and not netlist.is_file():
+    if args.netlist is None and not netlist.exists():      # a folder there: netlist_subckts() calls it one
         raise RacerInputError(f"no LVS netlist at {netlist}: run `racer netlist --cell {cell}` first, or give one")
     own = own and (args.netlist is None or netlist.resolve() == (paths.build_dir(cell) / "netlist"
                                                                  / f"{cell}_lvs.spice").resolve())

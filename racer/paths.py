@@ -18,7 +18,14 @@ CELLS = ROOT / "cells"
 def build_root():
     """build/, or $RACER_BUILD (tests give each worker its own)."""
     env = os.environ.get("RACER_BUILD")
-    return Path(env) if env else ROOT / "build"
+    p = Path(env) if env else ROOT / "build"
+    for q in [p, *p.parents]:                # a file where the build folder (or one above it) should be
+        if q.exists():
+            if not q.is_dir():
+                where = f"RACER_BUILD={env}" if env else f"build folder '{p}'"
+                raise RacerInputError(f"{where}: '{q}' is a file, not a folder")
+            break
+    return p
 
 
 def build_dir(cell):
@@ -96,6 +103,23 @@ def out_dir(path, what="output folder"):
         raise RacerInputError(f"{what} '{path}' cannot be made ({e.strerror})") from None
     if not os.access(p, os.W_OK | os.X_OK):
         raise RacerInputError(f"{what} '{path}' is not writable")
+    try:                                     # os.access says yes to root and on /proc: try a file
+        fd, probe = tempfile.mkstemp(prefix=".racer_probe_", dir=p)
+        os.close(fd)
+        os.unlink(probe)
+    except OSError as e:
+        raise RacerInputError(f"{what} '{path}' is not writable ({e.strerror})") from None
+    return p
+
+
+def run_folder(path, marks, what="run folder"):
+    """A tool's run folder, which the command empties before the run: made if missing; RacerInputError
+    if it holds files but none of `marks` (names an earlier run of the tool left there), so that a
+    mistyped folder (the build folder, the results, the repository) is never emptied."""
+    p = out_dir(path, what)
+    if any(p.iterdir()) and not any(any(p.glob(m)) for m in marks):
+        raise RacerInputError(f"{what} '{path}' holds other files (no {' or '.join(marks)} of an earlier run): "
+                              "give a new or empty folder")
     return p
 
 
@@ -103,8 +127,10 @@ def out_file(path, what="output file", suffixes=None):
     """A file the command may (over)write: its folder is made if missing; RacerInputError if the
     path is a folder, its folder cannot be written, or (with `suffixes`) its name ends otherwise."""
     p = Path(path)
-    if str(path).endswith(("/", os.sep)) or p.is_dir():
+    if p.is_dir():
         raise RacerInputError(f"{what} '{path}' is a folder; give a file name")
+    if str(path).endswith(("/", os.sep)):
+        raise RacerInputError(f"{what} '{path}' ends in '/', a folder; give a file name")
     if suffixes and p.suffix.lower() not in suffixes:
         raise RacerInputError(f"{what} '{path}' must end in {' or '.join(suffixes)}")
     out_dir(p.parent, f"folder of {what}")

@@ -198,7 +198,12 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
     if not rc.is_file():
         raise RacerInputError(f"the kit's xschemrc is missing: {rc}")
     xschem = _xschem()
+    for q in (sizes_tcl, sch, outdir):           # the batch script names them in Tcl: no braces
+        _tcl_path(q)
     paths.out_dir(outdir, "netlist folder")
+    for name in (f"{cell}_lvs.spice", f"{cell}.spice", f"{cell}_units.tcl", f"{cell}_netlist.tcl",
+                 *([f"{cell}.svg"] if svg else [])):      # each file the move below replaces
+        paths.out_file(outdir / name, "netlist output")
     work = Path(tempfile.mkdtemp(prefix=".racer_netlist_", dir=outdir))
     try:
         units_tcl = work / f"{cell}_units.tcl"

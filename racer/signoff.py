@@ -40,7 +40,7 @@ def _racer(*argv):
 class Step:
     def __init__(self, cell, name, argv):
         self.cell, self.name, self.argv = cell, name, argv
-        self.rc, self.seconds, self.out = None, 0.0, ""
+        self.rc, self.seconds, self.out, self.err = None, 0.0, "", ""
 
     def run(self, logdir):
         t0 = time.monotonic()
@@ -101,13 +101,24 @@ def run(args):
         raise RacerInputError(f"--jobs must be at least 1, got {jobs}")
     top = specmod.load(cells.top())
     specs = {n: specmod.load(n) for n in names}
-    kit.kit_dir()
+    tech = kit.klayout_tech()
+    for f in (kit.xschemrc(), tech / "drc" / "run_drc.py", tech / "lvs" / "run_lvs.py",
+              kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
+        if not f.is_file():                      # each step needs one of these: missing, they would all fail
+            raise RacerInputError(f"the kit's file {f} is missing (PDK_ROOT={kit.pdk_root()})")
     _tools()
     report = Path(args.report) if args.report else paths.build_root() / "signoff.md"
-    paths.out_file(report, "--report", suffixes=(".md",))
+    paths.out_file(args.report or report, "--report", suffixes=(".md",))   # as typed: 'x/' is a folder
     for n in names:
         paths.out_dir(paths.build_dir(n), "build folder")
+        for sub in ("results", "results.prev"):
+            q = paths.build_dir(n) / sub
+            if q.exists() and not q.is_dir():
+                raise RacerInputError(f"{sub} folder '{q}' is a file, not a folder")
+        if args.keep:                                     # kept results count in the table: readable ones
+            specmod.load_records(paths.build_dir(n) / "results")
     sizing = paths.out_dir(paths.sizing_dir(), "sizing folder")
+    logdir = paths.out_dir(paths.build_root() / "signoff_logs", "log folder")
 
     # inputs checked: only now does anything move
     for n in names:
@@ -115,8 +126,9 @@ def run(args):
         if not args.keep and res.is_dir() and any(res.iterdir()):
             prev = paths.build_dir(n) / "results.prev"
             shutil.rmtree(prev, ignore_errors=True)
+            if prev.exists():
+                raise RacerInputError(f"cannot clear '{prev}' to keep the earlier results there")
             res.rename(prev)
-    logdir = paths.out_dir(paths.build_root() / "signoff_logs", "log folder")
     t_all = time.monotonic()
     steps = []
 

@@ -30,6 +30,8 @@ def add_arguments(p):
     p.add_argument("--mc", type=int, nargs="?", const=-1, metavar="N",
                    help="N Monte Carlo samples at the spec's Monte Carlo corner and sections "
                         "(--mc alone: the spec's conditions.monte_carlo.samples)")
+    p.add_argument("--long", action="store_true",
+                   help="with --mc alone: the spec's long Monte Carlo (conditions.monte_carlo.samples_long)")
     p.add_argument("--seed", type=int, help="Monte Carlo seed (default spec conditions.monte_carlo.seed); "
                                             "sample k runs `setseed seed+k` then `mc_source`")
     p.add_argument("--sizes", help="sizes.json (default build/sizing/sizes.json)")
@@ -57,7 +59,7 @@ def jobs_count(n):
 def default_netlist(cell, view):
     bd = paths.build_dir(cell)
     p = bd / "netlist" / f"{cell}.spice" if view == "schematic" else bd / "pex" / f"{cell}_pex.spice"
-    if not p.is_file():
+    if not p.exists():                          # a folder there: read_netlist() calls it one
         how = "racer netlist" if view == "schematic" else "racer pex"
         raise RacerInputError(f"no {view} netlist at {p}: run `{how} --cell {cell}` first, or give --netlist")
     return p
@@ -73,7 +75,13 @@ def plan_runs(args, spec):
             runs.append((c, None, None, None))
     if args.mc is not None:
         mc = B.monte_carlo(spec)
-        n = int(mc["samples"]) if args.mc == -1 else args.mc
+        if getattr(args, "long", False):
+            if args.mc != -1:
+                raise RacerInputError("--long takes the spec's long sample count: give --mc without a number")
+            if "samples_long" not in mc:
+                raise RacerInputError("spec conditions.monte_carlo has no samples_long")
+        n = (int(mc["samples_long"] if getattr(args, "long", False) else mc["samples"]) if args.mc == -1
+             else args.mc)
         if n < 2:
             raise RacerInputError(f"--mc needs at least 2 samples for a sigma, got {n}")
         seed = int(mc["seed"]) if args.seed is None else args.seed
@@ -82,14 +90,17 @@ def plan_runs(args, spec):
         B.corner(spec, mc["corner"])
         sections = B.mc_sections(mc)
         runs += [(mc["corner"], k, seed + k, sections) for k in range(n)]
-    elif args.seed is not None:
-        raise RacerInputError("--seed applies to --mc only")
+    elif args.seed is not None or getattr(args, "long", False):
+        raise RacerInputError("--seed and --long apply to --mc only")
     return runs
 
 
 def run(args):
     cell = cells.of(args)
     spec = specmod.load(cell)
+    for f in (kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
+        if not f.is_file():                      # a kit without its ngspice files: no run can load a model
+            raise RacerInputError(f"the kit's ngspice file {f} is missing (PDK_ROOT={kit.pdk_root()})")
     fig = cells.module(cell, "figures")
     if args.fault is not None and args.fault not in fig.FAULTS:
         raise RacerInputError(f"unknown fault '{args.fault}' of {cell}'s benches (known: {', '.join(fig.FAULTS)})")
@@ -123,8 +134,10 @@ def run(args):
             tasks.append(((cname, sample), bench, folder, deck))
     paths.out_dir(sim_dir, "run folder")
     paths.results_dir(cell)
+    for _, _, folder, _ in tasks:                # every run folder checked before one is touched
+        paths.out_dir(folder, "run folder")
     for _, _, folder, deck in tasks:
-        B.write_run(paths.out_dir(folder, "run folder"), deck, dut, init)
+        B.write_run(folder, deck, dut, init)
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         outs = list(ex.map(lambda t: B.run_ngspice(t[2], fig.EXPECT[t[1]]), tasks))
     by_key = {}

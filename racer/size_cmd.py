@@ -47,17 +47,28 @@ def sizes_from_args(args):
                        parse_bits(args.bits), kit=args.pdk)
 
 
-def write_outputs(s, out):
+OUT_FILES = ("sizes.json", "sizes.tcl", "hand_analysis.md")
+
+
+def check_out(out):
+    """The --out folder and each file it will hold (a folder named sizes.tcl is bad input too)."""
     out = paths.out_dir(out, "--out folder")
-    paths.write_text(out / "sizes.json", sizing.to_json(s) + "\n")
-    paths.write_text(out / "sizes.tcl", sizing.to_tcl(s))
-    paths.write_text(out / "hand_analysis.md", sizing.hand_analysis(s))
+    for name in OUT_FILES:
+        paths.out_file(out / name, "--out file")
+    return out
+
+
+def write_outputs(s, out):
+    out = check_out(out)
+    texts = dict(zip(OUT_FILES, (sizing.to_json(s) + "\n", sizing.to_tcl(s), sizing.hand_analysis(s))))
+    for name, text in texts.items():                    # all three made before the first is written
+        paths.write_text(out / name, text)
     return out
 
 
 def run(args):
     if args.out:
-        paths.out_dir(args.out, "--out folder")          # before any work: a bad folder is bad input
+        check_out(args.out)                              # before any work: a bad folder is bad input
     s = sizes_from_args(args)
     if args.out:
         write_outputs(s, args.out)

@@ -67,7 +67,7 @@ def load(cell=None, path=None):
     try:
         validate(spec)
     except RacerInputError as e:
-        raise RacerInputError(f"spec '{p}': {e}") from None
+        raise RacerInputError(f"spec '{p}': {str(e).removeprefix('spec: ')}") from None
     return spec
 
 
@@ -265,16 +265,27 @@ def load_records(results):
     """Every record of a results folder; RacerInputError (exit 2) for a file that is not results."""
     d = Path(results)
     recs = []
+    if d.exists() and not d.is_dir():
+        raise RacerInputError(f"results folder '{d}' is a file, not a folder")
     if not d.is_dir():
         return recs
     for p in sorted(d.glob("*.json")):
+        if p.is_dir():
+            raise RacerInputError(f"results file '{p}' is a folder, not a file")
         try:
             data = json.loads(p.read_text())
         except (json.JSONDecodeError, UnicodeDecodeError) as e:
             raise RacerInputError(f"{p}: not JSON ({getattr(e, 'msg', 'not text')})") from None
+        except OSError as e:
+            raise RacerInputError(f"{p}: cannot be read ({e.strerror})") from None
         for rec in data if isinstance(data, list) else [data]:
             if not isinstance(rec, dict) or not isinstance(rec.get("row"), str):
                 raise RacerInputError(f"{p}: a record is not a mapping with a 'row'")
+            for k in ("cell", "corner", "view"):
+                if k in rec and not isinstance(rec[k], str):
+                    raise RacerInputError(f"{p}: row {rec['row']}: {k} {rec[k]!r} is not a name")
+            if rec.get("used") is not None and not isinstance(rec["used"], dict):
+                raise RacerInputError(f"{p}: row {rec['row']}: 'used' is not a mapping")
             v = rec.get("value")
             if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
                 raise RacerInputError(f"{p}: row {rec['row']}: value {v!r} is not a number")
@@ -385,6 +396,9 @@ def run(args):
     work = []
     for name in names:
         spec = load(name, args.spec)
+        if spec["cell"] != name:
+            raise RacerInputError(f"spec '{args.spec}' is the spec of cell {spec['cell']!r}, not of {name} "
+                                  f"(give --cell {spec['cell']} if the library has it)")
         recs = load_records(args.results or paths.build_dir(name) / "results")
         work.append((spec, *evaluate(spec, recs)))
     rc, all_unmet = 0, []

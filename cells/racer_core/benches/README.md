@@ -28,12 +28,21 @@ drew the same circuit.
 - delta = (V_x(DAC step) - V_x(V_cm)) / dac_step; null = -(V_x(V_cm) - V_x(reset)) / delta (the
   linear solve; V_x is linear in V_DAC, the run at the null confirms it to ~1e-5 LSB at tt);
 - reading = null(meas) - null(cal) (eq. 5-7, calibration subtracted digitally);
-- eq1_error = (reading - V_ref (C_R - C_S) / ((C_C/C_S)_design C_S)) / (2 V_ref / 2^bits), caps from `ac/`;
+- eq1_error = (reading - V_ref (C_R - C_S) / C_C) / (2 V_ref / 2^bits), caps from `ac/` (the equation);
+- gain_error = (reading / V_ref (C_C/C_S)_sizing) / ((C_R - C_S) / C_S)_ac - 1 (the conversion's gain);
+- reading_error = (reading C_C,sizing / V_ref - (C_R - C_S)_asked) / (2 C_C,sizing / 2^bits) (the
+  reading against the request); dc_drawn_error = ((C_R - C_S) / C_S)_ac C_S,asked - (C_R - C_S)_asked;
 - delta_error = delta / (C_C / C_total) - 1; s3_injection = V_x(S3 open) - V_x(reset) in `cal/`,
-  s3_injection_c = s3_injection x C_total / V_ref.
+  s3_injection_c = s3_injection x C_total / V_ref;
+- Monte Carlo: the reading error against each sample's own C_R - C_S, its mean and sigma; the sigma of
+  the drawn pair's C_R - C_S, and the share of dice whose own (C_R - C_S) / C_S misses 3 % +- a tenth.
+
+C_P is the sensor's parasitic, outside the cell: the benches drive it as a fixed capacitor
+(`inputs.c_p` of sizes.json), the only ideal capacitor of a bench; it does not follow the cap corner.
 
 Faults (`--fault`): `c_c_halved` comments out half of the C_C cmim units (or halves `m=`) in the
 run's copy of the netlist (`dut.spice`); `dac_sign` drives the DAC with the sign opposite to what
 the readout assumes (EDAC gain negated); `s3_wide_nocal` multiplies the W of the MOS between VX and
-VFB by 4 and leaves the calibration unsubtracted. Run folders then end in `_<fault>`, records go to
+VFB by 4 and leaves the calibration unsubtracted; `cs_unit_mis_sized` draws one C_S unit 5 % wider.
+Run folders then end in `_<fault>`, records go to
 `results/sim_<view>_<corner>_<fault>.json` with `used.fault` set (racer spec leaves them out).
