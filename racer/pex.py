@@ -5,11 +5,14 @@ scripts/setup-pex.sh). It runs its own copy of the kit's LVS (the layout against
 then the 2.5D engine, with `--blackbox true` so that each cmim stays a `cap_cmim` model instance and
 only the wiring's capacitances are added (`Cext_*`, and `Rext_*` in RC mode).
 
-kpex names the subckt's ports after the layout's labels, in the layout's order (not the schematic's),
-and adds a port `sub!` for the substrate when no substrate tie joins it to a labelled net. The stable
-netlist `<out>/<gds-stem>_pex.spice` is kpex's, with the `.SUBCKT <top>` header's ports put in the
-LVS netlist's order (the contract's order of docs/design.md), then any extra layout port, `sub!`
-last (tie it to VSS). Only the header changes: the devices and parasitics are kpex's lines.
+kpex names the subckt's ports after the layout's labels, in an order that changes from run to run
+(not the schematic's), and adds a port `sub!` for the substrate when no substrate tie joins it to a
+labelled net. The stable netlist `<out>/<gds-stem>_pex.spice` is kpex's in a canonical form
+(`canonical_netlist`): the `.SUBCKT <top>` header's ports in the LVS netlist's order (the contract's
+order of docs/design.md; by name without an LVS netlist), then any extra layout port by name, `sub!`
+last (tie it to VSS); internal nets and instances renamed from the circuit's structure and the lines
+sorted, the devices' parameters and the parasitics' values as kpex wrote them. Two extractions of the
+same layout give the same file byte for byte (no date or run time in it: the run's info has them).
 """
 import os
 import re
@@ -161,6 +164,7 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
     env = kitmod.tool_env(pdk)
     env.setdefault("COLUMNS", "160")
     log = rundir / "kpex_stdout.log"
+    started = time.strftime("%Y-%m-%d %H:%M:%S")
     t0 = time.monotonic()
     try:
         with open(log, "w") as fh:
@@ -185,21 +189,27 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
     stable = outdir / f"{gds.stem}_pex.spice"
     ports, missing, extra = _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds)
     if info is not None:
-        info.update(seconds=round(seconds, 2), kpex_pins=kpex_pins, pins=ports,
+        info.update(seconds=round(seconds, 2), started=started, kpex_pins=kpex_pins, pins=ports,
                     missing_pins=missing, extra_pins=extra, lvs_match=_lvs_verdict(log_text),
                     raw_netlist=str(raw), run_dir=str(rundir), command=cmd, mode=mode)
     return stable
 
 
-def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds):
-    """kpex's netlist with the .SUBCKT header's ports in the LVS netlist's order, then the layout's
-    extra ports (kpex's substrate port `sub!` last). Returns (ports, missing pins, extra ports)."""
+def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds=None):
+    """kpex's netlist in the canonical form of `canonical_netlist`, the .SUBCKT header's ports in the
+    LVS netlist's order (by name when there is none), then the layout's extra ports by name (kpex's
+    substrate port `sub!` last). The header comments carry no date, run time or folder (the run's info
+    keeps them; `seconds` is not written), so that two extractions of the same layout give the same
+    file. Returns (ports, missing pins, extra ports)."""
     text = raw.read_text(errors="replace")
     kp = {p.lower() for p in kpex_pins}
-    order = list(kpex_pins) if schematic_pins is None else list(schematic_pins)
+    if schematic_pins is None:                  # kpex's own order changes from run to run
+        order = sorted((p for p in kpex_pins if p != SUBSTRATE_PORT), key=_natural)
+    else:
+        order = list(schematic_pins)
     names = {p.lower() for p in order}
     missing = [p for p in order if p.lower() not in kp]
-    extra = [p for p in kpex_pins if p.lower() not in names and p != SUBSTRATE_PORT]
+    extra = sorted((p for p in kpex_pins if p.lower() not in names and p != SUBSTRATE_PORT), key=_natural)
     order += extra
     if SUBSTRATE_PORT in kpex_pins and SUBSTRATE_PORT not in order:
         order.append(SUBSTRATE_PORT)
@@ -207,19 +217,248 @@ def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds)
     m = head.search(text)
     if not m:
         raise PexError(f"kpex netlist {raw} has no .SUBCKT {topcell}")
+    banner = _kpex_banner(text[:m.start()])
     body = text[:m.start()] + f".SUBCKT {topcell} {' '.join(order)}" + text[m.end():]
+    try:
+        body = canonical_netlist(body, topcell)
+    except ValueError as e:
+        raise PexError(f"kpex netlist {raw}: {e}") from None
     hdr = [
-        f"* {topcell}: parasitic extraction by racer pex ({time.strftime('%Y-%m-%d %H:%M:%S')}, "
-        f"{seconds:.1f} s)",
-        "* " + " ".join(Path(c).name if i == 0 else c for i, c in enumerate(cmd)),
-        f"* kpex's port order (layout): {' '.join(kpex_pins)}",
-        f"* ports here: the LVS netlist's order" + (", then the layout's extra ports" if extra else "")
+        f"* {topcell}: parasitic extraction by racer pex, in racer's canonical form",
+        "* " + " ".join(Path(c).name if i == 0 or os.sep in c else c for i, c in enumerate(cmd)),
+    ]
+    if banner:
+        hdr.append(f"* {banner}")
+    hdr += [
+        ("* ports: by name (no LVS netlist)" if schematic_pins is None else "* ports: the LVS netlist's order"
+         + (", then the layout's extra ports by name" if extra else ""))
         + (f"; {SUBSTRATE_PORT} is the substrate: tie it to VSS" if SUBSTRATE_PORT in order else ""),
+        "* internal nets renamed n<k> from the circuit's structure, elements renumbered and sorted "
+        "(values as kpex wrote them)",
     ]
     if missing:
         hdr.append(f"* WARNING: the layout has no pin for {' '.join(missing)} (unconnected ports)")
-    stable.write_text("\n".join(hdr) + "\n" + body.rstrip() + "\n")
+    paths.write_text(stable, "\n".join(hdr) + "\n" + body)
     return order, missing, extra
+
+
+def _kpex_banner(text):
+    """kpex's comment banner in one line, without its date."""
+    keep = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s.startswith("*"):
+            continue
+        s = s.lstrip("*").strip()
+        if (not re.search(r"[A-Za-z0-9]", s) or re.search(r"\b(date|time)\b", s, re.I)
+                or re.search(r"\d{4}-\d\d-\d\d|\d\d:\d\d", s)):
+            continue
+        keep.append(s)
+    return "; ".join(keep)
+
+
+# ---------------------------------------------------------------------------------------------
+# canonical form of an extracted netlist
+#
+# kpex numbers the internal nets (\$5) and the instances (X$1, Cext_7) in an order that changes from
+# run to run, and writes the lines in that order: the same layout gives netlists that ngspice
+# assembles differently, so its figures move in their last digits. canonical_netlist() rewrites the
+# top subckt so that the text depends on the circuit only:
+# - nets: the ports, ground (0, gnd) and .global names keep their names; every other net is named
+#   n<k> (another prefix if a kept name looks like one) in the order of a colour that is refined from
+#   the elements around the net (element kind, name prefix, model or value, terminal) and the colours
+#   of the nets on their other terminals, until no class splits any more (Weisfeiler-Lehman). Nets
+#   left in one class (the smallest such class first) are split by trying each as the first
+#   (individualisation, then refinement again) and keeping the labelling whose sorted element lines
+#   on internal nets come first; past _SEARCH_BUDGET refinements the first net in kpex's order is
+#   taken (reached only when many nets are interchangeable, where any choice gives the same text).
+# - RC mode nodes NET.<piece>.<layer> keep their suffix; only NET is renamed.
+# - elements: sorted by group (X, other devices, C, R), name prefix, model, nodes (C and R with their
+#   two nodes in order), numeric value, then the text; renamed <prefix><k> with kpex's prefix
+#   (X$, C$, Cext_, Rext_) numbered from 1 per prefix. Values and parameters stay kpex's tokens;
+#   parallel caps stay separate lines.
+# - comments and kpex's banner are dropped; lines outside the top subckt are kept in their order.
+
+_N_NODES = {"C": 2, "R": 2, "L": 2, "D": 2, "V": 2, "I": 2, "B": 2, "F": 2, "H": 2, "J": 3, "M": 4,
+            "E": 4, "G": 4}       # nodes of an element by its letter; X and others: plain tokens before the model
+_UNORDERED = {"C", "R"}          # two terminals that may be swapped
+_GROUP = {"X": 0, "C": 2, "R": 3}
+_GROUND = {"0", "gnd"}
+_SEARCH_BUDGET = 400            # refinements spent on trying tied nets; past it the first is taken
+
+
+def _natural(s):
+    """Sort key: digit runs compared as numbers ('n2' before 'n10'), then the text itself."""
+    parts = re.split(r"(\d+)", s.lower())
+    return tuple(int(p) if i % 2 else p for i, p in enumerate(parts)), s
+
+
+def _num(tok):
+    try:
+        return _value(tok)
+    except ValueError:
+        return float("inf")
+
+
+def _parse_element(line):
+    """(name, letter, nodes, rest tokens, name prefix) of an element line."""
+    tok = line.split()
+    name = tok[0]
+    kind = name[0].upper()
+    if kind in _N_NODES:
+        n = _N_NODES[kind]
+        if len(tok) < n + 1:
+            raise ValueError(f"too few nodes in '{line[:80]}'")
+        nodes, rest = tok[1:n + 1], tok[n + 1:]
+    else:
+        k = 1
+        while k < len(tok) and "=" not in tok[k]:
+            k += 1
+        if k < 3:
+            raise ValueError(f"no nodes or no model in '{line[:80]}'")
+        nodes, rest = tok[1:k - 1], tok[k - 1:]
+    prefix = re.match(r"[A-Za-z_]+\$?", name)
+    return name, kind, nodes, rest, prefix.group(0) if prefix else kind
+
+
+def _net_key(node):
+    return node.split(".", 1)[0].lower()
+
+
+def _refine(colors, incidence):
+    """Colour refinement to a stable partition. colors: {net: int}; incidence: {internal net:
+    [(label, role, ((role, net), ...)), ...]}. Colours are ranks of sorted signatures, so they do not
+    depend on the nets' names."""
+    n_classes = len(set(colors.values()))
+    while True:
+        sig = {}
+        for v, c in colors.items():
+            inc = incidence.get(v)
+            if inc is None:
+                sig[v] = (c, ())
+            else:
+                sig[v] = (c, tuple(sorted((lab, role, tuple(sorted((r, colors[u]) for r, u in others)))
+                                          for lab, role, others in inc)))
+        ranks = {s: i for i, s in enumerate(sorted(set(sig.values())))}
+        if len(ranks) == n_classes:
+            return colors
+        colors = {v: ranks[s] for v, s in sig.items()}
+        n_classes = len(ranks)
+
+
+def canonical_netlist(text, topcell):
+    """The netlist `text` with its .SUBCKT `topcell` in canonical form (see above): ports in the
+    header's order, internal nets and instances renamed from the circuit's structure, element lines
+    sorted, values untouched. ValueError when there is no such subckt or a line cannot be read."""
+    lines = _spice_lines(text)
+    start = next((i for i, s in enumerate(lines) if s.split()[0].lower() == ".subckt"
+                  and len(s.split()) > 1 and s.split()[1].lower() == topcell.lower()), None)
+    if start is None:
+        raise ValueError(f"no .SUBCKT {topcell}")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise ValueError(f"no .ENDS for {topcell}")
+    header = " ".join(lines[start].split())
+    ports = [t for t in lines[start].split()[2:] if "=" not in t]
+    anchors = {p.lower() for p in ports} | _GROUND
+    for s in lines:
+        if s.split()[0].lower() == ".global":
+            anchors |= {t.lower() for t in s.split()[1:]}
+    dots, elems = [], []
+    for s in lines[start + 1:end]:
+        if s.startswith("."):
+            if s.split()[0].lower() == ".subckt":
+                raise ValueError(f"nested .SUBCKT in {topcell}")
+            dots.append(" ".join(s.split()))
+        else:
+            elems.append(_parse_element(s))
+
+    first_seen = {}                                   # internal net -> its position in kpex's text
+    labels = sorted({(kind, prefix.lower(), " ".join(rest)) for _, kind, _, rest, prefix in elems})
+    label_id = {lab: i for i, lab in enumerate(labels)}
+    incidence = {}
+    for _, kind, nodes, rest, prefix in elems:
+        lab = label_id[(kind, prefix.lower(), " ".join(rest))]
+        terms = [(0 if kind in _UNORDERED else i, _net_key(n)) for i, n in enumerate(nodes)]
+        for i, (role, v) in enumerate(terms):
+            if v in anchors:
+                continue
+            first_seen.setdefault(v, len(first_seen))
+            others = tuple(t for j, t in enumerate(terms) if j != i)
+            incidence.setdefault(v, []).append((lab, role, others))
+    nets = anchors | {_net_key(n) for _, _, nodes, _, _ in elems for n in nodes}
+    internal = sorted(incidence, key=first_seen.get)
+    start_sig = {v: (1, "") if v in incidence else (0, v) for v in nets}
+    ranks = {s: i for i, s in enumerate(sorted(set(start_sig.values())))}
+    colors = {v: ranks[s] for v, s in start_sig.items()}
+
+    pfx = "n"
+    while any(re.fullmatch(re.escape(pfx) + r"\d+", a) for a in anchors):
+        pfx += "_"
+
+    touches = [any(_net_key(n) in incidence for n in e[2]) for e in elems]
+
+    def rows(colors, only_internal=False):
+        name = {v: f"{pfx}{k + 1}" for k, v in enumerate(sorted(internal, key=colors.get))}
+        out = []
+        for (_, kind, nodes, rest, prefix), touch in zip(elems, touches):
+            if only_internal and not touch:
+                continue
+            new = []
+            for n in nodes:
+                net, dot, suffix = n.partition(".")
+                new.append(name[net.lower()] + dot + suffix if net.lower() in name else n)
+            if kind in _UNORDERED:
+                new.sort(key=_natural)
+            model = rest[0].lower() if rest and kind not in _UNORDERED else ""
+            key = (_GROUP.get(kind, 1), kind, prefix.lower(), model, tuple(_natural(n) for n in new),
+                   _num(rest[0]) if rest else 0.0, tuple(rest))
+            out.append((key, prefix, new, rest))
+        out.sort(key=lambda r: r[0])
+        return out
+
+    spent = [0]
+
+    def first(colors, v):
+        """`colors` with net v put first in its class, as a class of its own."""
+        split = {u: (c, 0 if u == v else 1) for u, c in colors.items()}
+        ranks = {s: i for i, s in enumerate(sorted(set(split.values())))}
+        return {u: ranks[s] for u, s in split.items()}
+
+    def search(colors):
+        """(certificate, colours) of the smallest labelling below `colors`; the certificate is the
+        sorted element lines on internal nets (the others read the same in every labelling)."""
+        while True:
+            colors = _refine(colors, incidence)
+            spent[0] += 1
+            cells = {}
+            for v in internal:
+                cells.setdefault(colors[v], []).append(v)
+            tied = [c for c in cells if len(cells[c]) > 1]
+            if not tied:
+                return tuple(r[0] for r in rows(colors, only_internal=True)), colors
+            cell = cells[min(tied, key=lambda c: (len(cells[c]), c))]   # in kpex's order
+            if spent[0] < _SEARCH_BUDGET:
+                break
+            colors = first(colors, cell[0])            # past the budget: the first, without search
+        best = None
+        for k, v in enumerate(cell):
+            if k and spent[0] >= _SEARCH_BUDGET:
+                break
+            got = search(first(colors, v))
+            if best is None or got[0] < best[0]:
+                best = got
+        return best
+
+    count = {}
+    body = []
+    for _, prefix, new, rest in rows(search(colors)[1]):
+        count[prefix] = count.get(prefix, 0) + 1
+        body.append(" ".join([f"{prefix}{count[prefix]}"] + new + rest))
+    out = [" ".join(s.split()) for s in lines[:start]]
+    out += [header] + dots + body + [" ".join(lines[end].split())]
+    out += [" ".join(s.split()) for s in lines[end + 1:]]
+    return "\n".join(out) + "\n"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -272,12 +511,7 @@ def parasitics(netlist, net="VX"):
 # ---------------------------------------------------------------------------------------------
 # ngspice load check
 
-def spiceinit_text(pdk=kitmod.DEFAULT_KIT):
-    """The kit's .spiceinit with absolute paths and one thread."""
-    models, osdi = kitmod.ngspice_models(pdk), kitmod.ngspice_osdi(pdk)
-    lines = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {models} )"]
-    lines += [f"osdi '{osdi / n}'" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
+spiceinit_text = kitmod.spiceinit_text
 
 
 def _node(pin):
@@ -344,13 +578,13 @@ def add_arguments(p):
     p.add_argument("gds", metavar="GDS", nargs="?", help="layout to extract (default build/<cell>/layout/<cell>.gds)")
     p.add_argument("--schematic", metavar="NETLIST",
                    help="LVS reference netlist (default build/<cell>/netlist/<cell>_lvs.spice when "
-                        "it exists; else kpex makes a dummy one and the pins keep the layout's order)")
+                        "it exists; else kpex makes a dummy one and the pins are sorted by name)")
     p.add_argument("--topcell", metavar="NAME", help="extract another top cell of the GDS (its results do not "
                                                      "count for the cell)")
     p.add_argument("--out", metavar="DIR", help="output folder (default build/<cell>/pex)")
     p.add_argument("--mode", default="C", type=str.upper, choices=("C", "RC"),
                    help="C: capacitances only (default); RC: resistors too")
-    p.add_argument("--net", default="VX", help="net whose parasitic capacitance the results report (default VX)")
+    p.add_argument("--net", help="net whose parasitic capacitance the results report (default VX)")
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
     p.add_argument("--no-results", action="store_true",
                    help="do not write build/<cell>/results/pex.json (row pex, view extracted)")
@@ -376,6 +610,9 @@ def _layout_nets(gds, topcell):
 
 def run(args):
     kitmod.check_kit(args.pdk)
+    for f in (kitmod.klayout_tech(args.pdk), kitmod.ngspice_models(args.pdk)):   # kpex and the load check
+        if not f.is_dir():
+            raise RacerInputError(f"the kit's folder {f} is missing (PDK_ROOT={kitmod.pdk_root()})")
     cell = cells.of(args)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     schematic = args.schematic
@@ -385,12 +622,24 @@ def run(args):
             raise RacerInputError(f"LVS netlist '{args.schematic}' has no .subckt {topcell}")
     else:
         default = paths.build_dir(cell) / "netlist" / f"{topcell}_lvs.spice"
+        if default.exists() and not default.is_file():
+            raise RacerInputError(f"LVS netlist '{default}' is a folder, not a file")
         schematic = default.resolve() if default.is_file() else None
+    if schematic is not None:
+        from .lvs import check_reference
+        check_reference(schematic, topcell)               # kpex's LVS needs the M/C netlist, not the X one
     nets = _layout_nets(gds, topcell)
+    if not nets and args.net is not None:
+        raise RacerInputError(f"--net {args.net}: {topcell} in '{gds}' has no net labels")
+    args.net = "VX" if args.net is None else args.net
     if nets and args.net.lower() not in {n.lower() for n in nets}:
         raise RacerInputError(f"--net {args.net}: no such net in {topcell} (labels: {', '.join(sorted(nets))})")
     kpex_exe()                                           # exit 2 early when kpex is missing
     outdir = paths.out_dir(Path(args.out) if args.out else paths.build_dir(cell) / "pex", "--out folder")
+    stem = Path(gds).stem                                # what extract() and the load check will write
+    paths.run_folder(outdir / stem, ("kpex_stdout.log",), "kpex run folder")   # extract() empties it
+    paths.out_dir(outdir / f"{stem}_load", "load check folder")
+    paths.out_file(outdir / f"{stem}_pex.spice", "extracted netlist")
     if not args.no_results:
         paths.results_dir(cell)
     if schematic is None:
@@ -408,7 +657,7 @@ def run(args):
         err = str(e)
     if ok_extract:
         loads = loads_in_ngspice(stable, topcell, pdk=args.pdk, keep_dir=outdir / f"{Path(gds).stem}_load")
-        stats = parasitics(info["raw_netlist"], args.net)
+        stats = parasitics(stable, args.net)             # the canonical netlist: net names fixed
     passed = ok_extract and loads and not info.get("missing_pins")
     detail = {"extracted": ok_extract, "loads_in_ngspice": loads, "netlist": str(stable) if stable else None,
               "error": err}
