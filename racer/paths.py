@@ -52,18 +52,23 @@ def load_sizes(path=None):
         raise RacerInputError(f"sizes '{p}' is a folder, not a sizes.json file")
     if not p.is_file():
         raise RacerInputError(f"no sizes at {p}: run `racer size ... --out {p.parent}` first")
-    try:
-        data = json.loads(p.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as e:
-        raise RacerInputError(f"{p}: not a sizes JSON ({getattr(e, 'msg', 'not text')})") from None
-    except OSError as e:
-        raise RacerInputError(f"{p}: cannot read ({e.strerror})") from None
+    data = read_json(p, "a sizes JSON")
     if not isinstance(data, dict):
         raise RacerInputError(f"{p}: not a sizes JSON object")
     return data
 
 
 # ------------------------------------------------------------------------------------------ input
+
+def read_json(p, what="JSON"):
+    """The JSON of an existing file; RacerInputError (one line) if it is not text, not JSON or unreadable."""
+    try:
+        return json.loads(Path(p).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise RacerInputError(f"{p}: not {what} ({getattr(e, 'msg', 'not text')})") from None
+    except OSError as e:
+        raise RacerInputError(f"{p}: cannot be read ({e.strerror})") from None
+
 
 def need_file(path, what):
     """An existing, readable file; RacerInputError names what is wrong (missing, a folder, unreadable)."""

@@ -8,7 +8,6 @@ has one, the brief's figure. Records come from build/<cell>/results/*.json (docs
 records of this cell count, and of a layout step only those of the cell's own layout. A binding
 row that no bench measures, or that misses, stands in the unmet list.
 """
-import json
 import math
 import re
 from pathlib import Path
@@ -272,12 +271,7 @@ def load_records(results):
     for p in sorted(d.glob("*.json")):
         if p.is_dir():
             raise RacerInputError(f"results file '{p}' is a folder, not a file")
-        try:
-            data = json.loads(p.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as e:
-            raise RacerInputError(f"{p}: not JSON ({getattr(e, 'msg', 'not text')})") from None
-        except OSError as e:
-            raise RacerInputError(f"{p}: cannot be read ({e.strerror})") from None
+        data = paths.read_json(p)
         for rec in data if isinstance(data, list) else [data]:
             if not isinstance(rec, dict) or not isinstance(rec.get("row"), str):
                 raise RacerInputError(f"{p}: a record is not a mapping with a 'row'")
