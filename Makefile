@@ -50,11 +50,19 @@ mc-long: netlist pex ## the spec's long Monte Carlo (samples_long, same seed) on
 	$(RACER) sim $(C) --view schematic --mc --long
 	$(RACER) sim $(C) --view extracted --mc --long
 
+.PHONY: bench
+bench: netlist ## CELL's equation benches (eq. 1, 3-10) on the schematic netlist against the hand figures (build/CELL/bench/)
+	$(RACER) bench $(C) --view schematic
+
 spec: ## every cell's spec table and the unmet list from the results so far
 	$(RACER) spec --cell all
 
 signoff: ## the whole road for every cell, with a markdown report (build/signoff.md)
 	$(RACER) signoff
+
+.PHONY: paper-fixtures
+paper-fixtures: ## the paper's Tables II-IV parsed from docs/refs into tests/fixtures/paper_tables.json
+	$(VENV)/bin/python -m racer.paper --out tests/fixtures/paper_tables.json
 
 test: ## the test suite (what CI runs)
 	$(VENV)/bin/python -m pytest -q tests

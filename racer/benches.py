@@ -75,7 +75,7 @@ def conditions(spec, corner_info, keys):
     missing = [k for k in keys if k not in c]
     if missing:
         raise RacerInputError(f"spec conditions lack {', '.join(missing)}")
-    out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"]}
+    out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"], "vdd": vdd}
     out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in keys})
     if out["v_cm"] + out["v_ref"] > vdd + 1e-12 or out["v_cm"] - out["v_ref"] < -1e-12:
         raise RacerInputError(f"spec conditions: V_cm +- V_ref = {out['v_cm']:g} +- {out['v_ref']:g} V "

@@ -8,13 +8,16 @@ from .errors import EXIT_BAD_INPUT, EXIT_PASS, RacerInputError
 
 # subcommand -> module that defines add_arguments(parser) and run(args) -> exit code
 COMMANDS = {
-    "size": ("racer.size_cmd", "first sizing and hand analysis (eq. 1, 3-9, kT/C)"),
+    "size": ("racer.size_cmd", "the sizing: C_C between its bounds, every figure with its reason; hand analysis "
+                               "(eq. 1, 3-10, kT/C)"),
+    "read": ("racer.read", "a DAC reading as dC/C (eq. 2/8), its eq. (9) error bar and (C_R - C_S)/C"),
     "netlist": ("racer.schematic", "xschem batch netlists of the cell (LVS reference and simulation subckt)"),
     "layout": ("racer.layout.cmd", "klayout.db generator: write the cell's GDS"),
     "drc": ("racer.drc", "kit's full DRC deck plus RACER's own layout rules on a GDS"),
     "lvs": ("racer.lvs", "kit's LVS of a GDS against a netlist, decided from the lvsdb"),
     "pex": ("racer.pex", "klayout-pex 2.5D extraction of a GDS"),
     "sim": ("racer.sim", "ngspice benches at the spec's corners and Monte Carlo"),
+    "bench": ("racer.bench", "one ngspice bench per equation (1, 3-10), written by the tool, against the hand figure"),
     "spec": ("racer.spec", "the spec table with verdicts and the unmet list"),
     "signoff": ("racer.signoff", "the whole road on the default example, with a markdown report"),
 }

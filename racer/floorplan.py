@@ -6,7 +6,8 @@ One place for the count rule that both the schematic (the dummy cap's unit count
 docs/design.md, "Layout conventions": C_S and C_R are 2x2 units each, interleaved in two rows
 (S R R S / R S S R); C_C's units sit in rows above and below, half each; a ring of dummy units
 closes the array. Grid positions a C_C row leaves empty are filled with dummies too, so the array
-is a full rectangle (every active unit sees the same neighbours' edges).
+is a full rectangle (every active unit sees the same neighbours' edges); the layout generator puts
+the short row outermost, next to the dummy ring.
 """
 import math
 

@@ -55,6 +55,9 @@ def load_sizes(path=None):
     data = read_json(p, "a sizes JSON")
     if not isinstance(data, dict):
         raise RacerInputError(f"{p}: not a sizes JSON object")
+    if data.get("kit") == "none" or data.get("devices", {}) is None:
+        raise RacerInputError(f"{p}: sized with --pdk none (hand analysis only): nothing to draw or simulate; "
+                              "size with a kit")
     return data
 
 

@@ -88,6 +88,9 @@ def plan(cell, spec, jobs):
     for view in _views(spec, "racer sim"):
         stages.append([Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
                                                       "--corner", "all", "--jobs", jobs))])
+    for view in _views(spec, "racer bench"):         # the equation benches, at the corners their rows name
+        stages.append([Step(cell, f"bench_{view}", _racer("bench", *c, "--netlist", nets[view], "--view", view,
+                                                          "--jobs", jobs))])
     for view in _views(spec, "racer sim --mc"):
         stages.append([Step(cell, f"sim_mc_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
                                                          "--mc", "--jobs", jobs))])
@@ -144,7 +147,9 @@ def run(args):
     ex = top["example"]
     print(f"racer signoff: {', '.join(names)} in {paths.build_root()} ({jobs} jobs)", flush=True)
     ok = stage([Step("-", "size", _racer("size", "--cs", ex["c_s"], "--cr", ex["c_r"], "--cp", ex["c_p"],
-                                         "--vref", ex["v_ref"], "--bits", ex["bits"], "--out", sizing))])
+                                         "--vref", ex["v_ref"], "--bits", ex["bits"],
+                                         *(("--sequence", ex["sequence"]) if ex.get("sequence") else ()),
+                                         "--out", sizing))])
     for n in names:
         for group in plan(n, specs[n], jobs):
             if not ok:
@@ -224,21 +229,45 @@ def tool_versions():
             "kit": f"{kit.DEFAULT_KIT} at {kit.kit_dir()}"}
 
 
+def _stand_ins(cell):
+    """{row: [stand-in, ...]} of the cell's results whose benches lean on an ideal stand-in."""
+    out = {}
+    for rec in specmod.load_records(paths.build_dir(cell) / "results"):
+        s = (rec.get("detail") or {}).get("stand_ins") if isinstance(rec.get("detail"), dict) else None
+        if s and not (rec.get("used") or {}).get("fault"):
+            out.setdefault(rec["row"], list(s))
+    return out
+
+
 def _sized(sizing_dir):
     p = sizing_dir / "sizes.json"
     if not p.is_file():
         return ["(no sizing: the size step did not run)"]
     s = paths.load_sizes(p)
     d = s.get("devices", {})
-    rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(d.get('unit_cc', {}).get('c', 0), 'F')})"),
-            ("delta = C_C / C_total (eq. 4)", f"{s['delta']:.4f} (C_total {fmt_si(s['c_total'], 'F')})"),
-            ("comparator resolution (eq. 3)", fmt_si(s["comparator_resolution"], "V")),
-            ("S3 width (n / p)", f"{fmt_si(d['s3']['wn'], 'm')} / {fmt_si(d['s3']['wp'], 'm')}"),
-            ("averaging count", str(s["averaging_count"])),
-            ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')} = {fmt_si(s['lsb_c'], 'F')}")]
-    out = ["| sized figure | value |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows]
-    out += ["", f"The reasons for each: the hand analysis, [{sizing_dir.name}/hand_analysis.md]"
-                f"({sizing_dir.name}/hand_analysis.md) (eq. 1, 3-9 and kT/C)."]
+    figs = s.get("figures", {})
+    seq = s.get("sequence", {})
+
+    def why(key):
+        f = figs.get(key) or {}
+        m = f.get("margin")
+        return f"{f.get('set_by', '')} | {'' if m is None else f'{m:.3g}x'}"
+    rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(d.get('unit_cc', {}).get('c', 0), 'F')})",
+             why("c_c")),
+            ("delta = C_C / C_total (eq. 4)", f"{s['delta']:.4f} (C_total {fmt_si(s['c_total'], 'F')}; "
+             f"min {s.get('delta_min', float('nan')):.4f})", why("delta")),
+            ("comparator resolution (eq. 3, at delta min)", fmt_si(s["comparator_resolution"], "V"),
+             why("comparator_resolution")),
+            ("S3 width (n / p)", f"{fmt_si(d['s3']['wn'], 'm')} / {fmt_si(d['s3']['wp'], 'm')}", why("s3_width")),
+            ("averaging count", f"{s['averaging_count']} ({fmt_si(s.get('resolution_avg', 0), 'F')} rms)",
+             why("averaging_count")),
+            ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')}; of the reading {fmt_si(s.get('lsb_c_seq', s['lsb_c']), 'F')}",
+             why("lsb_c")),
+            ("switching sequence (Table IV)", f"{seq.get('number')} (g = {seq.get('gain')})", "option | "),
+            ("conversion time", fmt_si(s.get("t_conversion", 0), "s"), why("t_conversion"))]
+    out = ["| sized figure | value | set by | margin |", "|---|---|---|---|"] + [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    out += ["", f"The reasons for each, and every bound on C_C with its margin: the hand analysis, "
+                f"[{sizing_dir.name}/hand_analysis.md]({sizing_dir.name}/hand_analysis.md) (eq. 1, 3-10 and kT/C)."]
     return out
 
 
@@ -271,6 +300,10 @@ def _report(specs, results, steps, total, verdict, jobs):
         out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {'' if s.rc == 0 else s.why()} |"
                 for s in steps if s.cell in (n, "-")]
         out += ["", specmod.table(lines, markdown=True)]
+        leans = _stand_ins(n)
+        if leans:
+            out += ["Rows measured on the benches' ideal stand-ins (the part each names is not yet a cell):", ""]
+            out += [f"- {rid}: {'; '.join(s)}" for rid, s in leans.items()] + [""]
     out += ["## Unmet binding rows", "", "```",
             specmod.unmet_text([u for n in specs for u in specmod.unmet_rows(specs[n], results[n][1])]).rstrip(),
             "```", "", "## Tools", ""]

@@ -126,7 +126,7 @@ def run(args):
     for cname, sample, seed, sections in plan:
         ci = B.corner(spec, cname)
         cond = B.conditions(spec, ci, fig.CONDITIONS)
-        vals = dict(fig.values(sizes, args.fault), **fig.cond_values(cond, args.fault))
+        vals = dict(fig.values(sizes, args.fault), **fig.cond_values(cond, args.fault, sizes))
         for bench in fig.BENCHES:
             folder = sim_dir / (f"{bench}_{cname}_{view}" + (f"_{sample:03d}" if sample is not None else "") + suffix)
             deck = B.render(cell, bench, corner_info=ci, cond=cond, values=vals, netlist=netlist, view=view,
@@ -208,7 +208,7 @@ def run(args):
         if v == "fail":
             failed.append(f"{r['row']} {r['corner']} {r['view']}")
         print(f"{r['row']:<16}{r['corner']:<9}{specmod.fmt_value(r['value'], r['unit']):>18}  "
-              f"{specmod.limit_text(srow):<28}{v.upper() if v == 'fail' else v}")
+              f"{specmod.limit_text(srow):<28} {v.upper() if v == 'fail' else v}")
     for cname, sample, _, _ in plan:
         f = figs.get((cname, sample))
         if f and sample is None:

@@ -2,7 +2,7 @@
 import json
 
 from . import kit as kitmod
-from . import paths, sizing
+from . import paths, sequences, sizing
 from .errors import RacerInputError
 from .units import parse_si
 
@@ -15,10 +15,50 @@ def add_arguments(p):
     p.add_argument("--bits", help="DAC and SAR bits, 1..20")
     p.add_argument("--example", action="store_true",
                    help="take the five inputs from the top cell's default example (cells/<top>/spec.yaml)")
-    p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
+    p.add_argument("--pdk", default=kitmod.DEFAULT_KIT,
+                   help=f"process kit (default {kitmod.DEFAULT_KIT}); 'none' for pure hand analysis (the paper's "
+                        "case: no unit caps, no switches, no supply)")
+    for name, (default, unit, why) in sizing.OPTIONS.items():
+        flag, _, shown = _OPTION_FLAGS[name]
+        p.add_argument(flag, dest=f"opt_{name}", metavar=unit or "N",
+                       help=f"{why} (default {shown})")
     p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
     p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into "
                                  "(the other commands read build/sizing/)")
+
+
+# sizing option -> (flag, parser, default as shown in --help)
+_OPTION_FLAGS = {
+    "sequence": ("--sequence", None, "9"),
+    "range": ("--range", "F", "C_S/10"),
+    "resolution": ("--resolution", "F", "50a"),
+    "averages_max": ("--averages-max", None, "16"),
+    "t_bit": ("--t-bit", "s", "250n"),
+    "t_reset": ("--t-reset", "s", "100n"),
+    "temp_c": ("--temp", "C", "27, in C"),
+    "vos": ("--vos", "V", "10m"),
+    "comp_res_min": ("--comp-res-min", "V", "20u"),
+    "comp_noise_ratio": ("--comp-noise-ratio", "", "1"),
+}
+
+
+def parse_options(args):
+    """The sizing options given on the command line, parsed (SI with the option's unit)."""
+    out = {}
+    for name, (flag, unit, _) in _OPTION_FLAGS.items():
+        text = getattr(args, f"opt_{name}", None)
+        if text is None:
+            continue
+        if name == "sequence":
+            out[name] = sequences.check_supported(text)
+        elif name == "averages_max":
+            try:
+                out[name] = int(str(text), 10)
+            except ValueError:
+                raise RacerInputError(f"{flag} must be a whole count, got '{text}'") from None
+        else:
+            out[name] = parse_si(text, flag, unit or "")
+    return out
 
 
 def parse_bits(text):
@@ -32,19 +72,23 @@ _INPUTS = (("cs", "c_s"), ("cr", "c_r"), ("cp", "c_p"), ("vref", "v_ref"), ("bit
 
 
 def sizes_from_args(args):
-    kitmod.check_kit(args.pdk)
+    if args.pdk != sizing.NO_KIT:
+        kitmod.check_kit(args.pdk)
+    opts = parse_options(args)
     if args.example:
         from . import spec as specmod
         ex = specmod.load()["example"]                   # the top cell's spec
         for opt, key in _INPUTS:
             if getattr(args, opt) is None:
                 setattr(args, opt, str(ex[key]))
+        if ex.get("sequence") is not None and getattr(args, "opt_sequence", None) is None:
+            args.opt_sequence = str(ex["sequence"])
     missing = [f"--{opt}" for opt, _ in _INPUTS if getattr(args, opt) is None]
     if missing:
         raise RacerInputError(f"missing {', '.join(missing)} (or give --example)")
     return sizing.size(parse_si(args.cs, "--cs", "F"), parse_si(args.cr, "--cr", "F"),
                        parse_si(args.cp, "--cp", "F"), parse_si(args.vref, "--vref", "V"),
-                       parse_bits(args.bits), kit=args.pdk)
+                       parse_bits(args.bits), kit=args.pdk, **opts)
 
 
 OUT_FILES = ("sizes.json", "sizes.tcl", "hand_analysis.md")
@@ -60,7 +104,11 @@ def check_out(out):
 
 def write_outputs(s, out):
     out = check_out(out)
-    texts = dict(zip(OUT_FILES, (sizing.to_json(s) + "\n", sizing.to_tcl(s), sizing.hand_analysis(s))))
+    texts = {"sizes.json": sizing.to_json(s) + "\n", "hand_analysis.md": sizing.hand_analysis(s)}
+    if s["devices"]:                                     # --pdk none: nothing to draw, no sizes.tcl
+        texts["sizes.tcl"] = sizing.to_tcl(s)
+    else:
+        (out / "sizes.tcl").unlink(missing_ok=True)      # a kit's earlier sizes must not outlive this sizing
     for name, text in texts.items():                    # all three made before the first is written
         paths.write_text(out / name, text)
     return out

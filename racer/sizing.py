@@ -1,28 +1,68 @@
-"""First sizing of the charge-redistribution readout from C_S, C_R, C_P, V_ref and the bit count.
+"""The sizing of the charge-redistribution readout from C_S, C_R, C_P, V_ref and the bit count.
 
-Every figure is a closed-form hand analysis of Kung, Lee, Howe (docs/refs), equations (1), (3)-(9)
-and kT/C; the benches then hold the drawn circuit against it. The output of `size()` is the one
-source of device sizes: the schematic, the layout generator and the benches all read it.
+Every figure is a closed-form hand analysis of Kung, Lee, Howe (docs/refs), equations (1), (3)-(10)
+and kT/C; `racer bench` and the cells' benches then hold the drawn circuit against it. The output
+of `size()` is the one source of device sizes: the schematic, the layout generator and the benches
+all read it. Each sized figure carries the bound that set it and its margin to the others
+(`figures`, `cc_bounds`), in the hand analysis and in --json.
+
+C_C is chosen between four bounds (see `_cc_bounds`):
+  range  (C_C >= ...): the largest reading plus the calibration voltage within the DAC's +-V_ref;
+  delta  (C_C >= ...): the comparator must be asked to resolve no less than its floor (eq. 3, 4),
+                       at the cap corner that makes delta smallest;
+  lsb    (C_C <= ...): one LSB of the reading finer than the target resolution, so that the
+                       resolution row does not rest on noise dithering alone;
+  noise  (C_C <= ...): kT/C, the comparator's noise budget and quantization, averaged over at most
+                       averages_max readings, within the target resolution.
+The largest C_C the upper bounds allow is taken (the largest delta, the least the comparator is
+asked for). Where the range or delta needs more than the LSB bound allows, they win and the hand
+analysis says the resolution then rests on averaging with noise as dither; the noise bound never
+yields (an impossible combination is bad input naming the bounds and by how much they miss).
 """
 import json
 import math
 
 from . import kit as kitmod
+from . import sequences
 from .errors import RacerInputError
 
 K_BOLTZMANN = 1.380649e-23
+NO_KIT = "none"             # --pdk none: pure hand analysis, the paper's case (no unit caps, no MOS)
 
-# Design choices of the first sizing, each with its reason (see hand_analysis()).
-DEFAULTS = {
-    "resolution": 0.05e-15,   # F, the brief's resolution row (after averaging)
-    "averages_max": 16,       # the paper's "reasonable averaging of 16 times"
-    "units_per_cap": 4,       # C_S and C_R: 2x2 interleaved units each (common centroid)
-    "range_fraction": 0.5,    # the measured difference may use half the DAC span; the rest is for calibration
-    "t_reset": 100e-9,        # s, time S3 is given to settle V_x
-    "s3_margin": 2.0,         # on-resistance margin of S3 for the slow, hot corner
-    "temp_k": 300.15,
-    "wp_over_wn": 2.0,        # transmission gates: pmos twice as wide (mobility, and charge cancellation)
+# Options a designer sets: name -> (default, unit, what it is and why the default). `None` as the
+# range's default means C_S / 10.
+OPTIONS = {
+    "sequence": (sequences.DEFAULT, "", "switching sequence of Table IV (1, 6 or 9). Default 9: its plates swing "
+                 "from +V_ref to -V_ref, so the reading is twice eq. (1) (g = 2): for the same LSB of the "
+                 "reading C_C may be twice as large, which doubles delta (eq. 4) and halves kT/C referred to "
+                 "the reading"),
+    "range": (None, "F", "full-scale |C_R - C_S| the reading must reach; default C_S / 10 (+-10 % of C_S, the "
+              "converter's ramp)"),
+    "resolution": (0.05e-15, "F", "target rms resolution of the averaged reading (the brief's resolution row)"),
+    "averages_max": (16, "", "most readings averaged for one result (the paper's 'reasonable averaging of 16 times')"),
+    "t_bit": (250e-9, "s", "time of one SAR bit: twelve bits, the plate step and the reset fit the 4 us "
+              "conversion RACER aims at (the paper took 120 us)"),
+    "t_reset": (100e-9, "s", "time S3 is closed to settle V_x before it opens"),
+    "temp_c": (27.0, "C", "temperature of the noise figures (kT)"),
+    "vos": (10e-3, "V", "a comparator offset for eq. (6): what the open-loop calibration would make of it"),
+    "comp_res_min": (20e-6, "V", "the smallest V_x step RACER asks a comparator to decide: below it the "
+                     "preamp's residual offset after auto-zero (its hold switch's injection) and the latch's "
+                     "kickback are of the same size; a third of kT/C on V_x at 1.4 pF"),
+    "comp_noise_ratio": (1.0, "", "the comparator's input noise budget at V_x, rms, over kT/C on V_x"),
 }
+# Design constants of the first sizing, each with its reason (in the hand analysis too).
+INTERNAL = {
+    "units_per_cap": 4,       # C_S and C_R: 2 x 2 interleaved units each (common centroid)
+    "s3_margin": 2.0,         # on-resistance margin of S3 for the slow, hot corner
+    "wp_over_wn": 2.0,        # transmission gates: pmos twice as wide (mobility, and charge cancellation)
+    "vx_wiring": 0.05,        # V_x wiring to its VSS shield, a share of C_total (kpex: 65 fF of 1.40 pF)
+}
+AVERAGES_LIMIT = 4096
+
+
+def flag(name):
+    """The command-line flag of a sizing option (racer size)."""
+    return {"temp_c": "--temp"}.get(name, "--" + name.replace("_", "-"))
 
 
 def _snap_up(x, step):
@@ -70,140 +110,373 @@ def _check_inputs(c_s, c_r, c_p, v_ref, bits, facts):
     if v_ref < V_REF_MIN:
         raise RacerInputError(f"--vref {v_ref:g} V is below {V_REF_MIN:g} V: the LSB would sink under the "
                               "kT/C noise of one reading")
-    if 2 * v_ref > facts["supply_v"] + 1e-9:
+    if facts is not None and 2 * v_ref > facts["supply_v"] + 1e-9:
         raise RacerInputError(f"--vref {v_ref:g} V: +-V_ref about V_cm must fit in the {facts['supply_v']} V supply")
-    if not (isinstance(bits, int) and 1 <= bits <= 20):
+    if not (isinstance(bits, int) and not isinstance(bits, bool) and 1 <= bits <= 20):
         raise RacerInputError(f"--bits must be an integer in 1..20, got {bits}")
 
 
-def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
-    """Return the sizing as a dict in SI units (see README for the keys)."""
-    facts = kitmod.check_kit(kit)
-    _check_inputs(c_s, c_r, c_p, v_ref, bits, facts)
-    o = dict(DEFAULTS)
-    unknown = set(options) - set(o)
+def _options(options, c_s):
+    unknown = set(options) - set(OPTIONS) - set(INTERNAL)
     if unknown:
         raise RacerInputError(f"unknown sizing option(s): {', '.join(sorted(unknown))}")
-    o.update(options)
-    n_u = o["units_per_cap"]
+    o = {k: v[0] for k, v in OPTIONS.items()}
+    o.update(INTERNAL)
+    o.update({k: v for k, v in options.items() if v is not None})
+    o["sequence"] = sequences.check_supported(o["sequence"])
+    if o["range"] is None:
+        o["range"] = c_s / 10
 
-    # Unit caps: C_S units are the family's unit; C_R units are the same units scaled in area.
-    u_s = cmim_square(c_s / n_u, facts)
-    u_r = cmim_square(c_r / n_u, facts)
-    c_s_d, c_r_d = n_u * u_s["c"], n_u * u_r["c"]
-    dc = abs(c_r - c_s)
+    def need(name, ok, what):
+        v = o[name]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or not ok(v):
+            raise RacerInputError(f"{flag(name)} must be {what}, got {v!r}")
+    need("range", lambda v: v > 0, "a positive capacitance")
+    need("resolution", lambda v: v > 0, "a positive capacitance")
+    need("averages_max", lambda v: v == int(v) and 1 <= v <= AVERAGES_LIMIT, f"a whole count in 1..{AVERAGES_LIMIT}")
+    o["averages_max"] = int(o["averages_max"])
+    need("t_bit", lambda v: 0 < v <= 1e-3, "a time in (0, 1 ms]")
+    need("t_reset", lambda v: 0 < v <= 1e-3, "a time in (0, 1 ms]")
+    need("temp_c", lambda v: -273.15 < v <= 300, "a temperature in C above absolute zero (and <= 300)")
+    need("vos", lambda v: abs(v) < 1, "an offset in V, |V_os| < 1 V")
+    need("comp_res_min", lambda v: v > 0, "a positive voltage")
+    need("comp_noise_ratio", lambda v: 0 <= v <= 10, "a ratio in 0..10")
+    for k in ("s3_margin", "wp_over_wn"):
+        need(k, lambda v: v > 0, "positive")
+    need("units_per_cap", lambda v: v == int(v) and v >= 2 and int(v) % 2 == 0, "an even count >= 2")
+    need("vx_wiring", lambda v: 0 <= v < 0.5, "a share in [0, 0.5)")
+    o["units_per_cap"] = int(o["units_per_cap"])
+    return o
 
-    # C_C: whole C_S units, an even count (half above, half below the C_S/C_R rows: one centroid).
-    lsb_over_cc = 2.0 / 2 ** bits                       # lsb_c = lsb_v C_C / V_ref = 2 C_C / 2^bits
-    cc_min = dc / o["range_fraction"]                   # range: V_ref |dC| / C_C within range_fraction of V_ref
-    # eq. (9): single-measurement bound 4 dV C_C / V_ref = 2 lsb_c; averaging N_max times must bring it to the target
-    cc_max = o["resolution"] * math.sqrt(o["averages_max"]) / (2 * lsb_over_cc)
-    n_min = max(2, 2 * math.ceil(cc_min / u_s["c"] / 2 - 1e-9))
-    n_max = 2 * math.floor(cc_max / u_s["c"] / 2 + 1e-9)
-    if n_min > n_max:
-        raise RacerInputError(
-            f"no C_C fits: range needs C_C >= {cc_min * 1e15:.3g} fF, the LSB needs C_C <= {cc_max * 1e15:.3g} fF "
-            f"at {bits} bits; use more bits or a smaller difference")
-    n_cc = n_max                                         # largest: best delta (eq. 4), least comparator demand
-    c_c = n_cc * u_s["c"]
-    c_total = c_p + c_r_d + c_s_d + c_c
-    delta = c_c / c_total
 
-    lsb_v = 2 * v_ref / 2 ** bits
-    lsb_c = lsb_v * c_c / v_ref
-    dV = lsb_v / 2                                       # DAC quantization error, +-1/2 LSB
-    v_dac_eq1 = v_ref * (c_r - c_s) / c_c
+# What to change when a lower bound of C_C overruns the noise bound.
+HINTS = {
+    "range": "use more bits, a smaller --range, or more averages",
+    "delta": "use a larger --vref, fewer bits, a smaller C_P, or a lower --comp-res-min",
+}
 
-    # Comparator: it must resolve what half an LSB makes at V_x (eq. 3).
-    comparator_resolution = delta * dV
 
-    # kT/C sampled on V_x when S3 opens; calibration and measurement each sample once.
-    kT = K_BOLTZMANN * o["temp_k"]
-    vn_x = math.sqrt(kT / c_total)
-    sigma_c_noise = math.sqrt(2 * kT * c_total) / v_ref
-    sigma_c_quant = math.sqrt(2) * lsb_c / math.sqrt(12)
-    sigma_c_single = math.hypot(sigma_c_noise, sigma_c_quant)
-    averaging_count = 1
-    while sigma_c_single / math.sqrt(averaging_count) > o["resolution"] and averaging_count < 1024:
-        averaging_count *= 2
-    resolution_after_avg = sigma_c_single / math.sqrt(averaging_count)
+def _sigma_avg(c_c, c0, kT, ag, v_ref, bits, o, n):
+    """rms of the reading in farads after n averages: kT/C on V_x sampled in calibration and in
+    measurement (calibration averaged as often as the measurement), the comparator's budget alike,
+    and the quantization of calibration and measurement; all referred to C_R - C_S through g V_ref."""
+    s_ktc = math.sqrt(2 * kT * (c0 + c_c)) / (ag * v_ref)
+    s_q = math.sqrt(2 / 12) * (2 * c_c / 2 ** bits) / ag
+    return math.sqrt(s_ktc ** 2 * (1 + o["comp_noise_ratio"] ** 2) + s_q ** 2) / math.sqrt(n)
 
-    # S3: a transmission gate at V_cm. It must settle V_x within t_reset to a quarter of the comparator
-    # resolution from a V_ref-sized start; then the smallest width that does so, for least injection.
+
+def _noise_max(c0, kT, ag, v_ref, bits, o):
+    """The largest C_C whose averaged noise stays within the target (None when even C_C -> 0 misses)."""
+    target, n = o["resolution"], o["averages_max"]
+    if _sigma_avg(0.0, c0, kT, ag, v_ref, bits, o, n) > target:
+        return None
+    lo, hi = 0.0, 1e-15
+    while _sigma_avg(hi, c0, kT, ag, v_ref, bits, o, n) <= target and hi < 1e-6:
+        lo, hi = hi, hi * 2
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if _sigma_avg(mid, c0, kT, ag, v_ref, bits, o, n) <= target else (lo, mid)
+    return lo
+
+
+def _s3(c_total, comp_res, v_ref, facts, o):
+    """S3: a transmission gate at V_cm. It must settle V_x within t_reset to a quarter of the
+    comparator resolution from a V_ref-sized start; the smallest width that does so (least injection).
+    Returns its sizes, the settling figures and the injection bound (nmos alone)."""
     vdd = facts["supply_v"]
     v_cm = vdd / 2
     ln_n, lp = facts["hv_nmos_l_min"], facts["hv_pmos_l_min"]
-    n_tau = math.log(v_ref / (comparator_resolution / 4))
+    n_tau = math.log(v_ref / (comp_res / 4))
     r_max = o["t_reset"] / (n_tau * c_total)
     g_per_wn = (facts["hv_nmos_kp"] * (vdd - v_cm - facts["hv_vth_n"]) / ln_n
                 + o["wp_over_wn"] * facts["hv_pmos_kp"] * (v_cm - facts["hv_vth_p"]) / lp)
     wn_settle = o["s3_margin"] / (r_max * g_per_wn)
-    s3_wn = max(facts["hv_w_min"], _snap_up(wn_settle, 50e-9))
-    s3_wp = _snap_up(o["wp_over_wn"] * s3_wn, 50e-9)
+    wn = max(facts["hv_w_min"], _snap_up(wn_settle, 50e-9))
+    wp = _snap_up(o["wp_over_wn"] * wn, 50e-9)
     # eq. (5) bound: S3's nmos alone would inject half its channel charge plus its overlap feedthrough.
-    # The transmission gate's pmos injects the opposite charge and cancels most of it; what is left
-    # depends on the devices' charge partition, which the calibration bench measures (racer sim).
-    q_s3_bound = -(0.5 * s3_wn * ln_n * facts["hv_cox"] * (vdd - v_cm - facts["hv_vth_n"])
-                   + facts["hv_cov_per_w"] * s3_wn * vdd)
-    v_dac_cal_bound = -q_s3_bound / c_c
+    q = -(0.5 * wn * ln_n * facts["hv_cox"] * (vdd - v_cm - facts["hv_vth_n"]) + facts["hv_cov_per_w"] * wn * vdd)
+    r_on = 1 / (wn * g_per_wn)
+    return {"wn": wn, "wp": wp, "ln": ln_n, "lp": lp, "n_tau": n_tau, "r_max": r_max, "wn_settle": wn_settle,
+            "g_per_wn": g_per_wn, "r_on": r_on, "q": q, "settle_margin": r_max / r_on}
 
-    # C_P is the sensor's parasitic, outside the block: a fixed capacitance (the benches drive it so).
-    # The on-chip caps follow the cmim corner (kit spread of the density) while C_P does not, so
-    # delta moves over the cap corners: its range, for the comparator (eq. 3) and delta's limits.
-    spread = facts["cmim_spread"]
-    c_on = c_r_d + c_s_d + c_c
-    delta_range = {k: f * c_c / (c_p + f * c_on) for k, f in (("bcs", 1 - spread), ("wcs", 1 + spread))}
-    # The drawn pair against the request: the units are squares on a 10 nm step, so C_R - C_S is
-    # drawn only to a step of about 4 x 2 ca w 10 nm; the reading can be no closer than this.
-    dc_drawn = c_r_d - c_s_d
 
-    s = {
-        "kit": kit,
-        "inputs": {"c_s": c_s, "c_r": c_r, "c_p": c_p, "v_ref": v_ref, "bits": bits},
-        "options": o,
-        "c_c": c_c, "n_cc": n_cc,
-        "c_s_drawn": c_s_d, "c_r_drawn": c_r_d,
-        "c_total": c_total, "delta": delta,
-        "lsb_v": lsb_v, "lsb_c": lsb_c, "v_dac_eq1": v_dac_eq1,
-        "v_cm": v_cm, "vdd": vdd,
-        "comparator_resolution": comparator_resolution,
-        "s3_width": s3_wn,
-        "averaging_count": averaging_count,
-        "eq3_vx_error": delta * dV,
-        "eq5_v_dac_cal_bound": v_dac_cal_bound,
-        "eq6_offset_gain": c_total / c_c,
-        "eq7_error": 4 * dV,
-        "eq9_ratio_error": 4 * dV / v_ref * c_c / c_s,
-        "eq9_c_error": 4 * dV * c_c / v_ref,
-        "q_s3_bound": q_s3_bound,
-        "vx_s3_bound": q_s3_bound / c_total,
-        "ktc_vx": vn_x, "ktc_c": sigma_c_noise, "quant_c": sigma_c_quant,
-        "resolution_single": sigma_c_single, "resolution_avg": resolution_after_avg,
-        "cc_bounds": {"min": cc_min, "max": cc_max, "n_min": n_min, "n_max": n_max},
-        "s3_settle": {"n_tau": n_tau, "r_max": r_max, "wn_settle": wn_settle},
-        "devices": {
+def _delta_min(c_c, c_p, c_sr, spread, wiring):
+    """delta at the cap corner that makes it smallest (on-chip caps low, C_P fixed), less the V_x wiring."""
+    f = 1 - spread
+    return f * c_c / (c_p + f * (c_sr + c_c)) * (1 - wiring)
+
+
+def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
+    """Return the sizing as a dict in SI units (see README for the keys)."""
+    nokit = kit == NO_KIT
+    facts = None if nokit else kitmod.check_kit(kit)
+    _check_inputs(c_s, c_r, c_p, v_ref, bits, facts)
+    o = _options(options, c_s)
+    seq = o["sequence"]
+    g = sequences.gain(seq)
+    ag = abs(g)
+    dc = c_r - c_s
+    if abs(dc) > o["range"] * (1 + 1e-9):
+        raise RacerInputError(f"--range {o['range'] * 1e15:.4g} fF is below the difference to read, "
+                              f"|C_R - C_S| = {abs(dc) * 1e15:.4g} fF")
+    kT = K_BOLTZMANN * (o["temp_c"] + 273.15)
+    spread = facts["cmim_spread"] if facts else 0.0
+    wiring = o["vx_wiring"] if facts else 0.0
+    n_u = o["units_per_cap"]
+
+    # ---- unit caps: C_S units are the family's unit; C_R units are the same units scaled in area
+    if facts:
+        u_s = cmim_square(c_s / n_u, facts)
+        u_r = cmim_square(c_r / n_u, facts)
+        c_s_d, c_r_d = n_u * u_s["c"], n_u * u_r["c"]
+        unit = u_s["c"]
+    else:
+        u_s = u_r = None
+        c_s_d, c_r_d, unit = c_s, c_r, None
+    c_sr = c_s_d + c_r_d
+    c0 = c_p + c_sr
+    lsb_v = 2 * v_ref / 2 ** bits
+
+    # ---- the bounds on C_C (continuous), then whole even counts of C_S units
+    target = o["resolution"]
+    lsb_max = ag * target * 2 ** bits / 2                 # lsb_c / |g| = 2 C_C / (|g| 2^bits) <= target
+    noise_max = _noise_max(c0, kT, ag, v_ref, bits, o)
+    if noise_max is None:
+        floor = _sigma_avg(0.0, c0, kT, ag, v_ref, bits, o, o["averages_max"])
+        raise RacerInputError(
+            f"no C_C fits: the noise floor alone (kT/C and the comparator's budget on C_P + C_S + C_R) is "
+            f"{floor * 1e15:.3g} fF rms after {o['averages_max']} averages, {floor / target - 1:.0%} above the "
+            f"target {target * 1e15:.3g} fF; allow more averages, a coarser target, a smaller C_P or sequence 9")
+    x = 2 * o["comp_res_min"] / lsb_v                     # delta the comparator floor needs (eq. 3)
+    f, w = 1 - spread, 1 - wiring
+    if x >= w:                                            # delta_min tends to 1 - wiring as C_C grows
+        raise RacerInputError(
+            f"no C_C fits: half an LSB ({lsb_v / 2 * 1e6:.3g} uV) is below the comparator floor "
+            f"{o['comp_res_min'] * 1e6:.3g} uV even with delta = 1; use fewer bits or a larger V_ref")
+    # delta_min(C_C) >= x, solved for C_C
+    delta_cc = x * (c_p + f * c_sr) / (f * (w - x))
+
+    def choose(q_s3):
+        range_cc = ag * o["range"] + abs(q_s3) / v_ref     # |g V_ref dC_fs / C_C| + |Q_S3| / C_C <= V_ref
+        lower = {"range": range_cc, "delta": delta_cc}
+        upper = {"lsb": lsb_max, "noise": noise_max}
+        lo_name = max(lower, key=lower.get)
+        up_name = min(upper, key=upper.get)
+        if unit:
+            n_lo = max(2, 2 * math.ceil(lower[lo_name] / unit / 2 - 1e-9))
+            n_up = 2 * math.floor(upper[up_name] / unit / 2 + 1e-9)
+            n_noise = 2 * math.floor(noise_max / unit / 2 + 1e-9)
+            if n_up >= n_lo:
+                n, decides = n_up, up_name
+            elif n_noise >= n_lo:
+                n, decides = n_lo, lo_name                  # the LSB bound yields to the range (or delta)
+            else:
+                raise RacerInputError(
+                    f"no C_C fits: the {lo_name} bound needs C_C >= {lower[lo_name] * 1e15:.4g} fF "
+                    f"({n_lo} units of {unit * 1e15:.4g} fF), the noise bound allows <= {noise_max * 1e15:.4g} fF "
+                    f"({max(n_noise, 0)} units) at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
+                    + HINTS[lo_name])
+            return n, n * unit, decides, lower, upper
+        if upper[up_name] >= lower[lo_name]:
+            return None, upper[up_name], up_name, lower, upper
+        if noise_max >= lower[lo_name]:
+            return None, lower[lo_name], lo_name, lower, upper
+        raise RacerInputError(
+            f"no C_C fits: the {lo_name} bound needs C_C >= {lower[lo_name] * 1e15:.4g} fF, the noise bound "
+            f"allows <= {noise_max * 1e15:.4g} fF at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
+            + HINTS[lo_name])
+
+    # S3 depends on C_total (C_C) and the range bound on S3's injection: two passes settle it
+    q_s3 = 0.0
+    s3 = None
+    for _ in range(4):
+        n_cc, c_c, decides, lower, upper = choose(q_s3)
+        c_total = c0 + c_c
+        comp_res = _delta_min(c_c, c_p, c_sr, spread, wiring) * lsb_v / 2
+        if not facts:
+            break
+        s3 = _s3(c_total, comp_res, v_ref, facts, o)
+        if abs(s3["q"] - q_s3) <= 1e-21:
+            break
+        q_s3 = s3["q"]
+    c_total = c0 + c_c
+    delta = c_c / c_total
+    delta_min = _delta_min(c_c, c_p, c_sr, spread, wiring)
+    delta_bcs = _delta_min(c_c, c_p, c_sr, spread, 0.0)
+    delta_wcs = _delta_min(c_c, c_p, c_sr, -spread, 0.0)
+    comparator_resolution = delta_min * lsb_v / 2
+    lsb_c = lsb_v * c_c / v_ref                          # one LSB of the DAC on C_C
+    lsb_c_seq = lsb_c / ag                               # one LSB of the reading of C_R - C_S
+    dV = lsb_v / 2                                       # DAC quantization error, +-1/2 LSB
+
+    # ---- noise and averaging
+    vn_x = math.sqrt(kT / c_total)
+    ktc_c = math.sqrt(2 * kT * c_total) / (ag * v_ref)
+    comp_c = o["comp_noise_ratio"] * ktc_c
+    quant_c = math.sqrt(2 / 12) * lsb_c_seq
+    sigma_single = math.sqrt(ktc_c ** 2 + comp_c ** 2 + quant_c ** 2)
+    averaging_count = 1
+    while sigma_single / math.sqrt(averaging_count) > target and averaging_count < o["averages_max"]:
+        averaging_count *= 2
+    averaging_count = min(averaging_count, o["averages_max"])
+    resolution_avg = sigma_single / math.sqrt(averaging_count)
+
+    # ---- switches and their settling
+    devices = None
+    s12_margin = None
+    if facts:
+        ln_n, lp = s3["ln"], s3["lp"]
+        # S1, S2 step one plate by up to 2 V_ref at the start of step 2; the plate must settle within one
+        # bit time to a quarter of the comparator resolution as seen at V_x (through C_S / C_total)
+        c_plate = c_r_d * (c_total - c_r_d) / c_total
+        vstep = 2 * v_ref * c_r_d / c_total
+        n_tau_p = math.log(max(vstep / (comparator_resolution / 4), math.e))
+        r_max_p = o["t_bit"] / (n_tau_p * c_plate)
+        s12_wn = max(s3["wn"], _snap_up(o["s3_margin"] / (r_max_p * s3["g_per_wn"]), 50e-9))
+        s12_wp = _snap_up(o["wp_over_wn"] * s12_wn, 50e-9)
+        s12_margin = r_max_p * s12_wn * s3["g_per_wn"]
+        devices = {
             "unit_cs": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"], "n": n_u},
             "unit_cr": {"w": u_r["w"], "l": u_r["l"], "c": u_r["c"], "n": n_u},
             "unit_cc": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"], "n": n_cc},
             "unit_dummy": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"]},
-            "s3": {"wn": s3_wn, "wp": s3_wp, "ln": ln_n, "lp": lp},
-            # S1, S2 drive C_S or C_R alone, over ten times less than S3 settles: S3's gate serves them.
-            "s12": {"wn": s3_wn, "wp": s3_wp, "ln": ln_n, "lp": lp},
-            # Inverters drive a few fF of transmission-gate gate: minimum width.
+            "s3": {"wn": s3["wn"], "wp": s3["wp"], "ln": ln_n, "lp": lp},
+            "s12": {"wn": s12_wn, "wp": s12_wp, "ln": ln_n, "lp": lp},
+            # inverters drive a few fF of transmission-gate gate: minimum width
             "inv": {"wn": facts["hv_w_min"], "wp": _snap_up(o["wp_over_wn"] * facts["hv_w_min"], 50e-9),
                     "ln": ln_n, "lp": lp},
-        },
-        "delta_bcs": delta_range["bcs"], "delta_wcs": delta_range["wcs"], "cmim_spread": spread,
-        "dc_requested": c_r - c_s, "dc_drawn": dc_drawn, "dc_drawn_error": dc_drawn - (c_r - c_s),
+        }
+    q_s3_bound = s3["q"] if s3 else None
+    v_dac_cal_bound = -q_s3_bound / c_c if s3 else 0.0
+
+    # ---- eq. (5) against eq. (6): closed loop cancels V_os; open loop multiplies it by C_total / C_C
+    offset_gain = c_total / c_c
+    eq6_cal = o["vos"] * offset_gain + v_dac_cal_bound
+    vos_open_max = (v_ref - abs(v_dac_cal_bound)) / offset_gain
+    # ---- timing
+    t_conv = o["t_reset"] + (bits + 1) * o["t_bit"]      # reset, plates, one bit time per bit
+    vdd = facts["supply_v"] if facts else None
+
+    # ---- every bound's margin (>= 1 where it holds) and the deciding one
+    bounds = {}
+    for name, v in lower.items():
+        bounds[name] = {"kind": "min", "c_c": v, "margin": c_c / v if v > 0 else math.inf}
+    for name, v in upper.items():
+        bounds[name] = {"kind": "max", "c_c": v, "margin": v / c_c}
+    bounds["range"]["reason"] = (f"the largest reading |g| V_ref dC_fs / C_C (g = {g}, dC_fs = {o['range'] * 1e15:.4g} fF) "
+                                 f"plus the calibration voltage |Q_S3| / C_C within the DAC's V_ref: "
+                                 f"C_C >= |g| dC_fs + |Q_S3| / V_ref")
+    bounds["delta"]["reason"] = (f"the comparator is asked to resolve delta_min lsb_v / 2 (eq. 3) >= its floor "
+                                 f"{o['comp_res_min'] * 1e6:.3g} uV, delta_min at the low cap corner with the V_x wiring")
+    bounds["lsb"]["reason"] = (f"one LSB of the reading, 2 C_C / (|g| 2^bits), finer than the target "
+                               f"{target * 1e15:.3g} fF")
+    bounds["noise"]["reason"] = (f"kT/C, the comparator's budget and quantization, averaged {o['averages_max']} "
+                                 f"times, within {target * 1e15:.3g} fF rms")
+    lsb_yields = decides in ("range", "delta")
+    cc_bounds = {"decides": decides, "lsb_yields": lsb_yields, "bounds": bounds,
+                 "min": max(lower.values()), "max": min(upper.values())}
+    if unit:
+        cc_bounds.update(n_min=max(2, 2 * math.ceil(max(lower.values()) / unit / 2 - 1e-9)),
+                         n_max=2 * math.floor(min(upper.values()) / unit / 2 + 1e-9))
+
+    figures = _figures(locals())
+    s = {
+        "kit": kit,
+        "inputs": {"c_s": c_s, "c_r": c_r, "c_p": c_p, "v_ref": v_ref, "bits": bits},
+        "options": o,
+        "sequence": {"number": seq, "levels": list(sequences.levels(seq)), "gain": g},
+        "c_c": c_c, "n_cc": n_cc,
+        "c_s_drawn": c_s_d, "c_r_drawn": c_r_d,
+        "c_total": c_total, "delta": delta, "delta_min": delta_min,
+        "lsb_v": lsb_v, "lsb_c": lsb_c, "lsb_c_seq": lsb_c_seq,
+        "v_dac_eq1": g * v_ref * dc / c_c,
+        "v_dac_eq1_drawn": g * v_ref * (c_r_d - c_s_d) / c_c,
+        "v_cm": vdd / 2 if vdd else None, "vdd": vdd,
+        "comparator_resolution": comparator_resolution,
+        "comparator_noise_budget": o["comp_noise_ratio"] * vn_x,
+        "s3_width": s3["wn"] if s3 else None,
+        "averaging_count": averaging_count,
+        "eq3_vx_error": delta * dV,
+        "eq5_v_dac_cal_bound": v_dac_cal_bound,
+        "eq6_offset_gain": offset_gain, "eq6_v_dac_cal": eq6_cal, "eq6_vos_max": vos_open_max,
+        "eq7_error": 4 * dV,
+        "eq9_ratio_error": 4 * dV / (ag * v_ref) * c_c / c_s_d,
+        "eq9_c_error": 4 * dV * c_c / (ag * v_ref),
+        "q_s3_bound": q_s3_bound,
+        "vx_s3_bound": q_s3_bound / c_total if s3 else None,
+        "ktc_vx": vn_x, "ktc_c": ktc_c, "comp_noise_c": comp_c, "quant_c": quant_c,
+        "resolution_single": sigma_single, "resolution_avg": resolution_avg,
+        "t_conversion": t_conv, "t_measurement": 2 * averaging_count * t_conv,
+        "cc_bounds": cc_bounds,
+        "s3_settle": ({k: s3[k] for k in ("n_tau", "r_max", "wn_settle", "r_on", "settle_margin")} if s3 else None),
+        "s12_settle_margin": s12_margin,
+        "devices": devices,
+        "delta_bcs": delta_bcs, "delta_wcs": delta_wcs, "cmim_spread": spread, "vx_wiring": wiring,
+        "dc_requested": dc, "dc_drawn": c_r_d - c_s_d, "dc_drawn_error": (c_r_d - c_s_d) - dc,
+        "figures": figures,
     }
     return s
 
 
+def _figures(v):
+    """Each sized figure: value (SI), unit, the bound that set it, its margin, and the reason."""
+    o, b = v["o"], v["bounds"]
+    f15 = 1e15
+    others = ", ".join(f"{k} {b[k]['margin']:.3g}x" for k in ("range", "delta", "lsb", "noise") if k != v["decides"])
+    out = {
+        "c_c": {"value": v["c_c"], "unit": "F", "set_by": f"{v['decides']} bound",
+                "margin": b[v["decides"]]["margin"],
+                "reason": f"the largest C_C the upper bounds allow, in whole C_S units: set by the {v['decides']} "
+                          f"bound ({b[v['decides']]['reason']}); margins to the others: {others}"
+                          + ("; the LSB bound yields: the resolution rests on averaging with noise as dither"
+                             if v["lsb_yields"] else "")},
+        "delta": {"value": v["delta"], "unit": "", "set_by": "C_C / C_total (eq. 4)",
+                  "margin": v["delta_min"] / v["x"],
+                  "reason": f"eq. (4); at the low cap corner with the V_x wiring {v['delta_min']:.4g}, "
+                            f"{v['delta_min'] / v['x']:.3g}x the {v['x']:.4g} the comparator floor needs"},
+        "comparator_resolution": {"value": v["comparator_resolution"], "unit": "V", "set_by": "eq. (3) at delta_min",
+                                  "margin": v["comparator_resolution"] / o["comp_res_min"],
+                                  "reason": f"half an LSB at the DAC seen at V_x through delta_min: "
+                                            f"{v['comparator_resolution'] / o['comp_res_min']:.3g}x the floor "
+                                            f"{o['comp_res_min'] * 1e6:.3g} uV"},
+        "averaging_count": {"value": v["averaging_count"], "unit": "", "set_by": "target resolution",
+                            "margin": o["resolution"] / v["resolution_avg"],
+                            "reason": f"the fewest (power of two) readings whose average is within "
+                                      f"{o['resolution'] * f15:.3g} fF rms: one reading {v['sigma_single'] * f15:.3g} fF, "
+                                      f"{v['averaging_count']} give {v['resolution_avg'] * f15:.3g} fF "
+                                      f"(at most {o['averages_max']})"},
+        "lsb_c": {"value": v["lsb_c_seq"], "unit": "F", "set_by": "lsb bound",
+                  "margin": o["resolution"] / v["lsb_c_seq"],
+                  "reason": f"one LSB of the reading of C_R - C_S: 2 C_C / (|g| 2^bits), "
+                            f"{o['resolution'] / v['lsb_c_seq']:.3g}x finer than the target"},
+        "t_conversion": {"value": v["t_conv"], "unit": "s", "set_by": "t_reset + (bits + 1) t_bit",
+                         "margin": None, "reason": "reset, the plate step, one bit time per bit"},
+    }
+    if v["s3"]:
+        s3 = v["s3"]
+        out["s3_width"] = {"value": s3["wn"], "unit": "m", "set_by": "reset settling",
+                           "margin": s3["settle_margin"],
+                           "reason": f"V_x settles in t_reset = {o['t_reset'] * 1e9:.4g} ns to a quarter of the "
+                                     f"comparator resolution ({s3['n_tau']:.3g} time constants on C_total), "
+                                     f"{o['s3_margin']}x for the slow corner; the smallest such width, for the "
+                                     f"least injection (|Q_S3| <= {abs(s3['q']) * f15:.3g} fC)"}
+        out["s12_width"] = {"value": v["devices"]["s12"]["wn"], "unit": "m", "set_by": "plate settling in one bit",
+                            "margin": v["s12_margin"],
+                            "reason": "C_R's plate steps by up to 2 V_ref at step 2 and must settle, as seen at "
+                                      "V_x, to a quarter of the comparator resolution within one bit time; never "
+                                      "narrower than S3"}
+    return out
+
+
 def summary(s):
-    """The keys the issue names, for --json."""
-    keys = ("c_c", "c_total", "delta", "lsb_v", "lsb_c", "v_dac_eq1", "comparator_resolution",
-            "s3_width", "averaging_count")
+    """--json: a key per sized figure (SI), the figures with their bounds and reasons, and all sizes."""
+    keys = ("c_c", "c_total", "delta", "delta_min", "lsb_v", "lsb_c", "lsb_c_seq", "v_dac_eq1",
+            "comparator_resolution", "comparator_noise_budget", "s3_width", "averaging_count",
+            "resolution_single", "resolution_avg", "t_conversion", "t_measurement")
     out = {k: s[k] for k in keys}
+    out["sequence"] = s["sequence"]["number"]
+    out["decides"] = s["cc_bounds"]["decides"]
+    out["figures"] = s["figures"]
     out["sizes"] = s
     return out
 
@@ -215,6 +488,8 @@ def to_json(s):
 def to_tcl(s):
     """Sizes for xschem: `source` this file, then instance attributes read ::racer(<name>)."""
     d = s["devices"]
+    if not d:
+        raise RacerInputError("a sizing with --pdk none has no devices to draw")
     rows = []
 
     def um(x):
@@ -232,83 +507,167 @@ def to_tcl(s):
     return "\n".join(lines) + "\n"
 
 
+def _m(x):
+    return "-" if x is None else f"{x:.3g}x"
+
+
 def hand_analysis(s):
-    """Markdown hand analysis of eq. (1), (3)-(9) and kT/C, with the choices and their reasons."""
+    """Markdown hand analysis of eq. (1), (3)-(10) and kT/C, with every choice, its bound and reason."""
     i, o, d = s["inputs"], s["options"], s["devices"]
     f = 1e15
     b = s["cc_bounds"]
-    t = s["s3_settle"]
+    sq = s["sequence"]
+    g = sq["gain"]
+    nokit = s["kit"] == NO_KIT
     L = [
         "# RACER hand analysis",
         "",
         f"Inputs: C_S = {i['c_s'] * f:.4g} fF, C_R = {i['c_r'] * f:.4g} fF, C_P = {i['c_p'] * f:.4g} fF, "
-        f"V_ref = {i['v_ref']:.4g} V, {i['bits']} bits, kit {s['kit']}.",
-        f"Single {s['vdd']:.3g} V supply: the paper's ground is V_cm = {s['v_cm']:.4g} V; the DAC spans V_cm +- V_ref.",
+        f"V_ref = {i['v_ref']:.4g} V, {i['bits']} bits, kit {s['kit']}"
+        + (" (pure hand analysis: no unit caps, no switches)." if nokit else "."),
+        ("No supply is assumed (the paper's +-5 V)." if nokit else
+         f"Single {s['vdd']:.3g} V supply: the paper's ground is V_cm = {s['v_cm']:.4g} V; the DAC spans V_cm +- V_ref."),
         "",
-        "## Unit capacitors",
-        f"C_S = {d['unit_cs']['n']} units of {d['unit_cs']['w'] * 1e6:.3f} x {d['unit_cs']['l'] * 1e6:.3f} um "
-        f"({d['unit_cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
-        f"C_R = {d['unit_cr']['n']} units of {d['unit_cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
-        "scaled in area about the same centres.",
-        f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
-        f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c']:+.2f} LSB): the unit sides step by "
-        "10 nm, so the drawn difference steps by about 4 x 2 x 1.5 fF/um2 x side x 10 nm; the reading can be "
-        "no closer to the request than this.",
+        "## Options",
         "",
-        "## C_C: range against LSB against delta",
-        f"- Range: the difference may use {o['range_fraction']:.0%} of the DAC span, so C_C >= |C_R - C_S| / "
-        f"{o['range_fraction']} = {b['min'] * f:.4g} fF.",
-        f"- LSB: eq. (9) bounds one measurement by 4 dV C_C / V_ref = 2 lsb_c; {o['averages_max']} averages must bring "
-        f"it to {o['resolution'] * f:.3g} fF, so C_C <= {b['max'] * f:.4g} fF.",
-        f"- Delta: within those bounds the largest even number of units gives the largest delta: "
-        f"{s['n_cc']} units (allowed {b['n_min']}..{b['n_max']}), C_C = {s['c_c'] * f:.5g} fF.",
+        "| option | value | what it is, and why the default |",
+        "|---|---|---|",
+    ]
+    for k, (default, unit, why) in OPTIONS.items():
+        val = o[k]
+        shown = f"{val:.4g} {unit}".strip() if isinstance(val, float) else f"{val} {unit}".strip()
+        if unit == "F":
+            shown = f"{val * f:.4g} fF"
+        elif unit == "s":
+            shown = f"{val * 1e9:.4g} ns"
+        elif unit == "V" and abs(val) < 1e-3:
+            shown = f"{val * 1e6:.4g} uV"
+        elif unit == "V":
+            shown = f"{val * 1e3:.4g} mV"
+        L.append(f"| {k} | {shown} | {why} |")
+    L += [
         "",
-        "## Equations",
-        f"- eq. (1): V_DAC = V_ref (C_R - C_S) / C_C = {s['v_dac_eq1'] * 1e3:.5g} mV "
-        f"({s['v_dac_eq1'] / s['lsb_v']:.4g} LSB).",
-        f"- eq. (4): C_total = {s['c_total'] * f:.5g} fF, delta = C_C / C_total = {s['delta']:.5g}. C_P is the "
-        f"sensor's, fixed; the on-chip caps follow the cmim corner (+-{s['cmim_spread']:.0%}): delta "
-        f"{s['delta_bcs']:.4f} at cap_bcs to {s['delta_wcs']:.4f} at cap_wcs, before the wiring on V_x.",
-        f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; lsb_c = lsb_v C_C / V_ref = {s['lsb_c'] * f:.4g} fF.",
-        f"- eq. (3): +-1/2 LSB at the DAC moves V_x by delta lsb_v / 2 = {s['eq3_vx_error'] * 1e6:.4g} uV: "
-        f"the comparator resolution.",
-        f"- eq. (5): S3's nmos alone (n {d['s3']['wn'] * 1e6:.3g} um) would inject {s['q_s3_bound'] * f:.3g} fC "
-        f"(half its channel charge plus overlap feedthrough), a V_x step of {s['vx_s3_bound'] * 1e3:.3g} mV and a "
-        f"calibration voltage -Q_S3 / C_C of {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV. The transmission gate's pmos "
-        f"(p {d['s3']['wp'] * 1e6:.3g} um) cancels most of it: these are bounds; the calibration bench measures the rest.",
-        f"- eq. (6): open loop would multiply the comparator offset by C_total / C_C = {s['eq6_offset_gain']:.4g} "
-        "(RACER is closed-loop: eq. (5) applies).",
-        f"- eq. (7): V_DAC_meas = eq. (1) +- 4 dV = +- {s['eq7_error'] * 1e3:.4g} mV.",
-        f"- eq. (8), (9): dC/C = V_DAC/V_ref C_C/C +- {s['eq9_ratio_error'] * 100:.4g} % "
-        f"(+- {s['eq9_c_error'] * f:.4g} fF on C_S).",
-        f"- kT/C: sqrt(kT / C_total) = {s['ktc_vx'] * 1e6:.4g} uV at V_x, sampled in calibration and in measurement: "
-        f"sqrt(2 kT C_total) / V_ref = {s['ktc_c'] * f:.4g} fF; quantization sqrt(2) lsb_c / sqrt(12) = "
-        f"{s['quant_c'] * f:.4g} fF; one measurement {s['resolution_single'] * f:.4g} fF rms.",
-        f"- Averaging: {s['averaging_count']} averages give {s['resolution_avg'] * f:.4g} fF rms "
-        f"(target {o['resolution'] * f:.3g} fF).",
-        "",
-        "## S3 width",
-        f"V_x must settle in {o['t_reset'] * 1e9:.4g} ns to a quarter of the comparator resolution: "
-        f"{t['n_tau']:.3g} time constants, R_on <= {t['r_max'] / 1e3:.4g} kOhm on C_total; with a {o['s3_margin']}x "
-        f"margin for the slow corner Wn >= {t['wn_settle'] * 1e6:.3g} um, drawn {s['s3_width'] * 1e6:.3g} um "
-        "(the smallest width, for the least injection).",
+        f"## Switching sequence {sq['number']} (Table IV)",
+        f"Plates in units of V_ref about V_cm: step 1 V_R1 = {sq['levels'][0]:+d}, V_S1 = {sq['levels'][1]:+d}; "
+        f"step 2 V_R2 = {sq['levels'][2]:+d}, V_S2 = {sq['levels'][3]:+d}. Charge conservation on V_x: "
+        f"V_DAC C_C = (V_R1 - V_R2) C_R + (V_S1 - V_S2) C_S = g V_ref (C_R - C_S), g = {g:+d}.",
         "",
     ]
+    if not nokit:
+        L += [
+            "## Unit capacitors",
+            f"C_S = {d['unit_cs']['n']} units of {d['unit_cs']['w'] * 1e6:.3f} x {d['unit_cs']['l'] * 1e6:.3f} um "
+            f"({d['unit_cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
+            f"C_R = {d['unit_cr']['n']} units of {d['unit_cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
+            "scaled in area about the same centres.",
+            f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
+            f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c_seq']:+.2f} LSB): the unit sides step "
+            "by 10 nm, so the drawn difference steps by about 4 x 2 x 1.5 fF/um2 x side x 10 nm; the reading can "
+            "be no closer to the request than this.",
+            "",
+        ]
+    L += [
+        "## C_C: range, delta, LSB and noise",
+        "",
+        "| bound | C_C | margin | reason |",
+        "|---|---|---|---|",
+    ]
+    for name in ("range", "delta", "lsb", "noise"):
+        x = b["bounds"][name]
+        sign = ">=" if x["kind"] == "min" else "<="
+        mark = " **(decides)**" if name == b["decides"] else ""
+        L.append(f"| {name}{mark} | {sign} {x['c_c'] * f:.4g} fF | {_m(x['margin'])} | {x['reason']} |")
+    L += [
+        "",
+        (f"C_C = {s['c_c'] * f:.5g} fF" + (f" ({s['n_cc']} units of C_S's unit, an even count: half above, half "
+                                          f"below the C_S/C_R rows)" if not nokit else "")
+         + f": {s['figures']['c_c']['reason']}."),
+        "",
+        "## Equations",
+        f"- eq. (1), with sequence {sq['number']}: V_DAC = g V_ref (C_R - C_S) / C_C = {s['v_dac_eq1'] * 1e3:.5g} mV "
+        f"({s['v_dac_eq1'] / s['lsb_v']:.4g} LSB); with the drawn caps {s['v_dac_eq1_drawn'] * 1e3:.5g} mV.",
+        f"- eq. (2): dC/C = (V_DAC / V_ref)(C_C / C) as the paper tabulates it; C_R - C_S is that over g = {g:+d}.",
+        f"- eq. (4): C_total = {s['c_total'] * f:.5g} fF, delta = C_C / C_total = {s['delta']:.5g}."
+        + ("" if nokit else
+           f" C_P is the sensor's, fixed; the on-chip caps follow the cmim corner (+-{s['cmim_spread']:.0%}): "
+           f"delta {s['delta_bcs']:.4f} at cap_bcs to {s['delta_wcs']:.4f} at cap_wcs; with "
+           f"{s['vx_wiring']:.0%} of C_total for the V_x wiring delta_min = {s['delta_min']:.4f}."),
+        f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; on C_C lsb_v C_C / V_ref = {s['lsb_c'] * f:.4g} fF; "
+        f"of the reading of C_R - C_S {s['lsb_c_seq'] * f:.4g} fF (over |g|).",
+        f"- eq. (3): +-1/2 LSB at the DAC moves V_x by delta lsb_v / 2 = {s['eq3_vx_error'] * 1e6:.4g} uV "
+        f"(typical); at delta_min {s['comparator_resolution'] * 1e6:.4g} uV: the comparator resolution.",
+    ]
+    if not nokit:
+        L.append(
+            f"- eq. (5): closed loop, V_DAC_cal = -Q_S3 / C_C +- 2 dV. S3's nmos alone (n {d['s3']['wn'] * 1e6:.3g} um) "
+            f"would inject {s['q_s3_bound'] * f:.3g} fC (half its channel charge plus overlap feedthrough), a V_x step "
+            f"of {s['vx_s3_bound'] * 1e3:.3g} mV and V_DAC_cal = {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV; the "
+            f"transmission gate's pmos (p {d['s3']['wp'] * 1e6:.3g} um) cancels most of it: a bound; the benches "
+            "measure the rest. The comparator's offset does not appear: the loop through S3 resets V_x to it.")
+    else:
+        L.append("- eq. (5): closed loop, V_DAC_cal = -Q_S3 / C_C +- 2 dV (no kit: Q_S3 is not sized here and the "
+                 "range bound takes it as 0).")
+    L += [
+        f"- eq. (6): open loop, V_DAC_cal = V_os C_total / C_C - Q_S3 / C_C: the offset is multiplied by "
+        f"{s['eq6_offset_gain']:.4g}; V_os = {o['vos'] * 1e3:.3g} mV gives {s['eq6_v_dac_cal'] * 1e3:.4g} mV "
+        f"against the closed loop's {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV, and an offset beyond "
+        f"{s['eq6_vos_max'] * 1e3:.4g} mV would push the open-loop calibration out of the DAC's span "
+        "(the paper's reason to prefer the closed loop, which RACER is).",
+        f"- eq. (7): V_DAC_meas = eq. (1) +- 4 dV = +- {s['eq7_error'] * 1e3:.4g} mV.",
+        f"- eq. (8), (9): dC/C = V_DAC / (g V_ref) C_C / C +- 4 dV / (|g| V_ref) C_C / C = +- "
+        f"{s['eq9_ratio_error'] * 100:.4g} % on C_S (+- {s['eq9_c_error'] * f:.4g} fF) for one measurement.",
+        f"- eq. (10), kT/C: sqrt(kT / C_total) = {s['ktc_vx'] * 1e6:.4g} uV at V_x at {o['temp_c']:.4g} C, sampled "
+        f"when S3 opens, in calibration and in measurement: sqrt(2 kT C_total) / (|g| V_ref) = {s['ktc_c'] * f:.4g} fF "
+        f"of the reading; the comparator's budget ({o['comp_noise_ratio']:.3g} x kT/C, "
+        f"{s['comparator_noise_budget'] * 1e6:.4g} uV rms at V_x) {s['comp_noise_c'] * f:.4g} fF; quantization "
+        f"sqrt(2) lsb / sqrt(12) = {s['quant_c'] * f:.4g} fF; one reading {s['resolution_single'] * f:.4g} fF rms.",
+        f"- Averaging: {s['averaging_count']} readings give {s['resolution_avg'] * f:.4g} fF rms "
+        f"(target {o['resolution'] * f:.3g} fF, at most {o['averages_max']}).",
+        f"- Time: one conversion t_reset + (bits + 1) t_bit = {s['t_conversion'] * 1e6:.4g} us; an averaged reading "
+        f"with its calibration (2 x {s['averaging_count']} conversions) {s['t_measurement'] * 1e6:.4g} us.",
+        "",
+    ]
+    if not nokit:
+        t = s["s3_settle"]
+        L += [
+            "## Switches",
+            f"- S3: V_x must settle in {o['t_reset'] * 1e9:.4g} ns to a quarter of the comparator resolution: "
+            f"{t['n_tau']:.3g} time constants, R_on <= {t['r_max'] / 1e3:.4g} kOhm on C_total; with a "
+            f"{o['s3_margin']}x margin for the slow corner Wn >= {t['wn_settle'] * 1e6:.3g} um, drawn "
+            f"{s['s3_width'] * 1e6:.3g} um / p {d['s3']['wp'] * 1e6:.3g} um (the smallest width, for the least "
+            f"injection); R_on {t['r_on'] / 1e3:.4g} kOhm, {t['settle_margin']:.3g}x inside the bound.",
+            f"- S1, S2: {s['figures']['s12_width']['reason']}: Wn {d['s12']['wn'] * 1e6:.3g} um, "
+            f"{s['s12_settle_margin']:.3g}x inside the bound.",
+            "",
+        ]
+    L += ["## Sized figures", "", "| figure | value | set by | margin | reason |", "|---|---|---|---|---|"]
+    for k, x in s["figures"].items():
+        L.append(f"| {k} | {_fmt(x['value'], x['unit'])} | {x['set_by']} | {_m(x['margin'])} | {x['reason']} |")
+    L.append("")
     return "\n".join(L)
+
+
+def _fmt(v, unit):
+    from .units import fmt_si
+    if unit in ("", None):
+        return f"{v:.5g}" if isinstance(v, float) else str(v)
+    return fmt_si(v, unit)
 
 
 def text_report(s):
     f = 1e15
+    b = s["cc_bounds"]
     rows = [
-        ("C_C", f"{s['c_c'] * f:.5g} fF ({s['n_cc']} units)"),
+        ("C_C", f"{s['c_c'] * f:.5g} fF" + (f" ({s['n_cc']} units)" if s["n_cc"] else "")
+         + f", set by the {b['decides']} bound"),
         ("C_total", f"{s['c_total'] * f:.5g} fF"),
-        ("delta (eq. 4)", f"{s['delta']:.5g}"),
+        ("delta (eq. 4)", f"{s['delta']:.5g} (min {s['delta_min']:.4g})"),
         ("lsb_v", f"{s['lsb_v'] * 1e3:.5g} mV"),
-        ("lsb_c", f"{s['lsb_c'] * f:.5g} fF"),
+        ("lsb of the reading", f"{s['lsb_c_seq'] * f:.5g} fF (sequence {s['sequence']['number']}, g = {s['sequence']['gain']:+d})"),
         ("V_DAC (eq. 1)", f"{s['v_dac_eq1'] * 1e3:.5g} mV"),
         ("comparator resolution", f"{s['comparator_resolution'] * 1e6:.4g} uV"),
-        ("S3 width (n)", f"{s['s3_width'] * 1e6:.3g} um"),
-        ("averaging count", f"{s['averaging_count']}"),
+        ("S3 width (n)", f"{s['s3_width'] * 1e6:.3g} um" if s["s3_width"] else "- (no kit)"),
+        ("averaging count", f"{s['averaging_count']} ({s['resolution_avg'] * f:.3g} fF rms)"),
     ]
     w = max(len(r[0]) for r in rows)
     return "\n".join(f"{a:<{w}}  {b}" for a, b in rows) + "\n\n" + hand_analysis(s)

@@ -301,6 +301,9 @@ def _counts(spec, rec):
     return True
 
 
+BAD = ("fail", "missing", "stale")     # verdicts that fail a check row (and keep a binding row unmet)
+
+
 def evaluate(spec, records):
     """Lines of the table (row, kind, corner, view, value, limit, verdict) and the unmet list."""
     by_row = {}
@@ -319,27 +322,34 @@ def evaluate(spec, records):
             continue
         expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r)]
         got = {(rec.get("corner", "-"), rec.get("view", "-")): rec for rec in recs}
+        def judged(rec):
+            # a record written when the row had another unit is stale, not a value of this row
+            if "unit" in rec and rec["unit"] != r.get("unit", ""):
+                return "stale"
+            return verdict(r, rec.get("value"))
         for c, v in expected:
             rec = got.pop((c, v), None)
             value = None if rec is None else rec.get("value")
-            vd = verdict(r, value) if rec is not None else ("info" if r["kind"] == "stretch" else "missing")
-            lines.append(dict(base, corner=c, view=v, value=value, verdict=vd))
+            vd = judged(rec) if rec is not None else ("info" if r["kind"] == "stretch" else "missing")
+            unit = rec.get("unit", base["unit"]) if rec is not None else base["unit"]
+            lines.append(dict(base, corner=c, view=v, value=value, verdict=vd, unit=unit))
         for (c, v), rec in got.items():   # records outside the row's plan still count
-            lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=verdict(r, rec.get("value"))))
-        if r["kind"] == "binding" and any(ln["verdict"] in ("fail", "missing") for ln in lines if ln["row"] == r["id"]):
+            lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=judged(rec),
+                              unit=rec.get("unit", base["unit"])))
+        if r["kind"] == "binding" and any(ln["verdict"] in BAD for ln in lines if ln["row"] == r["id"]):
             unmet.append(r["id"])
     return lines, unmet
 
 
 def failures(lines):
-    return [ln for ln in lines if ln["kind"] == "check" and ln["verdict"] in ("fail", "missing")]
+    return [ln for ln in lines if ln["kind"] == "check" and ln["verdict"] in BAD]
 
 
 def table(lines, markdown=False):
     head = ["row", "kind", "corner", "view", "value", "limit", "verdict"]
     rows = [[ln["row"], ln["kind"], ln["corner"], ln["view"], fmt_value(ln["value"], ln["unit"]),
              ln["limit"] + (f"  (brief: {ln['brief']})" if ln.get("brief") and ln["kind"] == "binding" else ""),
-             ln["verdict"].upper() if ln["verdict"] in ("fail", "missing") else ln["verdict"]] for ln in lines]
+             ln["verdict"].upper() if ln["verdict"] in BAD else ln["verdict"]] for ln in lines]
     if markdown:
         out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]

@@ -24,6 +24,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from racer import cli
 
 CELL = "racer_core"
 MC_RUN = r"_\d{3}(_|$)"                      # Monte Carlo run folders of the sign-off: not copied
@@ -95,6 +96,38 @@ CASES = [
     ("size-out-proc", ["size", "--example", "--out", "/proc/racer_sizing"], {}),
     ("size-out-dev-null", ["size", "--example", "--out", "/dev/null/sizing"], {}),
     ("size-out-tcl-is-folder", ["size", "--example", "--out", "{J}/size_out"], {}),
+    ("size-sequence-not-1-6-9", ["size", *SIZE, "--sequence", "5", "--out", "{B}/sizing"], {}),
+    ("size-sequence-word", ["size", *SIZE, "--sequence", "nine", "--out", "{B}/sizing"], {}),
+    ("size-range-below-difference", ["size", *SIZE, "--range", "1f", "--out", "{B}/sizing"], {}),
+    ("size-resolution-negative", ["size", *SIZE, "--resolution=-50a", "--out", "{B}/sizing"], {}),
+    ("size-resolution-unreachable", ["size", *SIZE, "--resolution", "1a", "--out", "{B}/sizing"], {}),
+    ("size-averages-fraction", ["size", *SIZE, "--averages-max", "2.5", "--out", "{B}/sizing"], {}),
+    ("size-t-bit-volts", ["size", *SIZE, "--t-bit", "250nV", "--out", "{B}/sizing"], {}),
+    ("size-t-reset-zero", ["size", *SIZE, "--t-reset", "0", "--out", "{B}/sizing"], {}),
+    ("size-temp-below-zero-kelvin", ["size", *SIZE, "--temp=-300", "--out", "{B}/sizing"], {}),
+    ("size-comp-floor-above-lsb", ["size", *SIZE, "--comp-res-min", "1m", "--out", "{B}/sizing"], {}),
+    ("size-pdk-none-then-layout", ["layout", "--sizes", "{J}/nokit_sizes.json", "--out", "{J}/x.gds"], {}),
+    # ---------------------------------------------------------------------------------------- read
+    ("read-no-reading", ["read", "--vref", "5", "--ratio", "0.4"], {}),
+    ("read-both-readings", ["read", "--vdac", "0.1", "--code", "5", "--vref", "5", "--ratio", "0.4"], {}),
+    ("read-code-beyond", ["read", "--code", "4096", "--vref", "5", "--ratio", "0.4"], {}),
+    ("read-vdac-beyond-span", ["read", "--vdac", "6", "--vref", "5", "--ratio", "0.4"], {}),
+    ("read-ratio-zero", ["read", "--vdac", "0.1", "--vref", "5", "--ratio", "0"], {}),
+    ("read-sequence-11", ["read", "--vdac", "0.1", "--vref", "5", "--ratio", "0.4", "--sequence", "11"], {}),
+    ("read-sizes-folder", ["read", "--sizes", "{J}/folder", "--code", "1"], {}),
+    ("read-sizes-garbage", ["read", "--sizes", "{J}/garbage.tcl", "--code", "1"], {}),
+    ("read-sizes-not-a-sizing", ["read", "--sizes", "{C}/results/sim_schematic_tt.json", "--code", "1"], {}),
+    # --------------------------------------------------------------------------------------- bench
+    ("bench-eq-nosuch", ["bench", "--eq", "eq2"], {}),
+    ("bench-corner-nosuch", ["bench", "--corner", "tt,nosuch"], {}),
+    ("bench-jobs-zero", ["bench", "--jobs", "0"], {}),
+    ("bench-fault-nosuch", ["bench", "--fault", "nosuch"], {}),
+    ("bench-sizes-lacks-keys", ["bench", "--sizes", "{J}/object.json"], {}),
+    ("bench-sizes-no-kit", ["bench", "--sizes", "{J}/nokit_sizes.json"], {}),
+    ("bench-netlist-lvs-flavour", ["bench", "--netlist", "{C}/netlist/racer_core_lvs.spice"], {}),
+    ("bench-no-kit", ["bench"], NOKIT),
+    ("bench-build-is-file", ["bench"], {"RACER_BUILD": "{J}/afile"}),
+    ("bench-results-is-file", ["bench", "--eq", "eq4"], {"RACER_BUILD": "{J}/b_results_file"}),
     # ------------------------------------------------------------------------------------- netlist
     ("netlist-cell-nosuch", ["netlist", "--cell", "nosuch"], {}),
     ("netlist-cell-empty", ["netlist", "--cell", ""], {}),
@@ -348,6 +381,7 @@ def _odd_files(j, good):
     (j / "metre.json").write_text(json.dumps(sizes))
     sizes["devices"]["s3"]["wn"] = float("nan")
     (j / "nan.json").write_text(json.dumps(sizes))
+    (j / "nokit_sizes.json").write_text(json.dumps(dict(sizes, kit="none", devices=None)))   # --pdk none
     tcl = (good / "sizing" / "sizes.tcl").read_text().splitlines()
     (j / "garbage.tcl").write_text("hello, xschem\n")
     (j / "lacks.tcl").write_text("\n".join(ln for ln in tcl if "unit_cs_w)" not in ln) + "\n")
@@ -513,5 +547,5 @@ def test_count_of_bad_inputs(capsys):
     with capsys.disabled():
         print(f"\nbad inputs tried: {tried}, passed: {passed}")
     assert len(CASES) >= 70
-    assert set(per_cmd) == {"size", "netlist", "layout", "drc", "lvs", "pex", "sim", "spec", "signoff"}
+    assert set(per_cmd) == set(cli.COMMANDS)                       # every command has its bad inputs
     assert min(per_cmd.values()) >= 4, per_cmd

@@ -117,7 +117,7 @@ def test_c_c_halved(spec, signoff, tmp_path):
     assert row["gain_error"]["detail"]["c_c"] == pytest.approx(good["detail"]["c_c"] / 2, rel=1e-3)
     assert row["gain_error"]["detail"]["reading_v"] == pytest.approx(2 * good["detail"]["reading_v"], rel=0.01)
     assert row["gain_error"]["value"] == pytest.approx(1.0, abs=0.01)          # the ratio read twice the true
-    assert row["reading_error"]["value"] > 25                                  # about +30 LSB: fails too
+    assert row["reading_error"]["value"] > 2.5e-15                             # about +3 fF: fails too
     assert verdicts(spec, [row["reading_error"]], "reading_error") == ["fail"]
     assert abs(row["eq1_error"]["value"]) < 0.05                               # eq. (1) itself still holds
 

@@ -162,7 +162,14 @@ def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
       under it all the way;
     - V_x below Metal5 (its links inside the guard ring) lies under Metal5 or under the VSS Metal4
       collars: from above, nothing of it is in sight."""
-    _, gds = cells[None]
+    area = check_vx_tiles(cells[None][1], sizes)
+    assert area["VDAC"] == 2 * area["PS"]
+
+
+def check_vx_tiles(gds, sizes):
+    """The tile property of test_switched_plates_see_vx_only_through_their_own_units on any GDS of
+    the generator (tests/test_layout_sweep.py runs it on other sizes); returns each plate's TopMetal1
+    area over V_x's Metal5 outside the MIMs (dbu^2)."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.top_cells()[0]
@@ -192,7 +199,7 @@ def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
         assert ((shapes(name, "TopMetal2") & vx) - tm1).is_empty(), name
     assert area["PS"] == d["unit_cs"]["n"] * margin["unit_cs"]
     assert area["PR"] == d["unit_cr"]["n"] * margin["unit_cr"]
-    assert area["VDAC"] == d["unit_cc"]["n"] * margin["unit_cc"] == 2 * area["PS"]
+    assert area["VDAC"] == d["unit_cc"]["n"] * margin["unit_cc"]
     ring_m = round((rules.R("MIM.c") + core.RING_GAP + core.RING_W) * 1000)
     ring = db.Region(mim.bbox().enlarged(ring_m, ring_m))
     m5 = checks._region(ly, cell, "Metal5")
@@ -200,6 +207,7 @@ def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
     below = (shapes("VX", "Metal3") + shapes("VX", "Metal4")) & ring
     assert not below.is_empty()
     assert (below - m5 - m4_other).is_empty()
+    return area
 
 
 def test_cli_layout(tmp_path):
@@ -271,23 +279,50 @@ def test_vx_plate_is_mirror_symmetric_for_equal_units(sizes, tmp_path):
     assert all(v == 0 for v in xor.values()), xor
 
 
-@pytest.mark.parametrize("point", [dict(c_s=50e-15, c_r=52e-15, c_p=1e-12, v_ref=1.65, bits=11),
+@pytest.mark.parametrize("point", [dict(c_s=20e-15, c_r=20.6e-15, c_p=1e-12, v_ref=1.65, bits=12),
+                                   dict(c_s=50e-15, c_r=52e-15, c_p=1e-12, v_ref=1.65, bits=11),
+                                   dict(c_s=70e-15, c_r=72.1e-15, c_p=1e-12, v_ref=1.65, bits=12),
                                    dict(c_s=200e-15, c_r=206e-15, c_p=1e-12, v_ref=1.65, bits=13)])
 def test_other_sizes_draw_clean(point, tmp_path):
-    """Smaller and larger units: the pitch, plates and V_x slots follow the sizes; RACER's rules hold."""
+    """Smaller and larger units and other C_C counts: the pitch, plates and V_x tiles follow the sizes,
+    C_C takes as many rows as its count needs (dummies fill a short row), every count drawn is the
+    sizes' and the floorplan's, and RACER's rules hold (the kit's DRC and LVS of such points:
+    tests/test_layout_sweep.py)."""
     s = json.loads(sizing.to_json(sizing.size(**point)))
+    d = s["devices"]
     lay = core.build(s)
     gds = lay.write(tmp_path / "c.gds")
     assert checks.check_gds(gds) == []
-    w = round(s["devices"]["unit_cr"]["w"] * 1e6, 4)
-    assert any(d["kind"] == "cmim" and d["w"] == pytest.approx(w) for d in lay.geo.devices)
+    caps = Counter((x["nets"]["plus"], x["w"]) for x in lay.geo.devices if x["kind"] == "cmim")
+    assert caps == {("PS", _um(d["unit_cs"]["w"])): d["unit_cs"]["n"], ("PR", _um(d["unit_cr"]["w"])): d["unit_cr"]["n"],
+                    ("VDAC", _um(d["unit_cc"]["w"])): d["unit_cc"]["n"],
+                    ("VCM", _um(d["unit_dummy"]["w"])): floorplan.dummy_count_from_sizes(s)}
+    gr = floorplan.grid(d["unit_cs"]["n"], d["unit_cr"]["n"], d["unit_cc"]["n"])
+    assert (lay.info["rows"], lay.info["cols"]) == (gr["rows"], gr["cols"])
+    assert lay.info["active_plate_um"] >= _um(d["unit_cr"]["w"]) + 2 * (rules.R("MIM.c") + rules.R("M5.b")) - 1e-9
 
 
 def test_unsupported_counts_are_bad_input(sizes):
+    """Counts the array cannot draw (C_S or C_R other than 4 units, C_C odd, none or beyond CC_MAX),
+    a unit too small for a plate's via field, and an unknown fault: RacerInputError, one line."""
     from racer.errors import RacerInputError
+    bad = [("unit_cc", "n", 0), ("unit_cc", "n", core.CC_MAX + 2), ("unit_cc", "n", 9),
+           ("unit_cs", "n", 6), ("unit_cr", "n", 2), ("unit_dummy", "w", 1.5e-6)]
+    for dev, key, v in bad:
+        s = json.loads(json.dumps(sizes))
+        s["devices"][dev][key] = v
+        if key == "w":
+            s["devices"][dev]["l"] = v
+        with pytest.raises(RacerInputError) as e:
+            core.build(s)
+        assert "\n" not in str(e.value), (dev, key, v)
     s = json.loads(json.dumps(sizes))
-    s["devices"]["unit_cc"]["n"] = 4
-    with pytest.raises(RacerInputError):
+    s["devices"]["unit_cs"]["n"] = s["devices"]["unit_cr"]["n"] = 6
+    with pytest.raises(RacerInputError, match="4 units"):
         core.build(s)
     with pytest.raises(RacerInputError):
         core.build(sizes, "no_such_fault")
+    for n_cc in range(2, core.CC_MAX + 1, 2):             # every even count up to CC_MAX draws
+        s = json.loads(json.dumps(sizes))
+        s["devices"]["unit_cc"]["n"] = n_cc
+        assert sum(1 for x in core.build(s).geo.devices if x["nets"].get("plus") == "VDAC") == n_cc

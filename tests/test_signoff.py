@@ -91,9 +91,9 @@ def test_reading_error_extracted_against_the_extracted_caps(signoff, records):
          for k, dev, net in (("s", "unit_cs", "PS"), ("r", "unit_cr", "PR"), ("c", "unit_cc", "VDAC"))}
     read = (c["r"] - c["s"]) * sizes["c_c"] / c["c"]
     asked = sizes["inputs"]["c_r"] - sizes["inputs"]["c_s"]
-    lsb_c = 2 * sizes["c_c"] / 2 ** sizes["inputs"]["bits"]
+    lsb_c = 2 * sizes["c_c"] / (sizes["sequence"]["gain"] * 2 ** sizes["inputs"]["bits"])
     got = _rec(records, "reading_error", "tt", "extracted")["value"]
-    assert got == pytest.approx((read - asked) / lsb_c, abs=0.03)
+    assert got == pytest.approx(read - asked, abs=0.06 * lsb_c)
     assert got < _rec(records, "reading_error", "tt", "schematic")["value"] < 0    # the wiring costs
 
 

@@ -109,16 +109,19 @@ def test_delta_against_eq4_and_the_raw_vx(build, detail, spec):
 
 
 def test_plates_step_against_charge_conservation(detail):
-    """S1, S2 swap: V_x moves by -V_ref (C_R - C_S) / C_total (AC caps), whatever S3 injected before."""
+    """The plates go from the sequence's step-1 to step-2 levels: V_x moves by -g V_ref (C_R - C_S) /
+    C_total (AC caps, g of Table IV's sequence), whatever S3 injected before."""
     v = detail["vx_meas"]
-    expect = -detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_total"]
+    expect = -detail["sequence_gain"] * detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_total"]
     assert expect < 0
     assert v["v2"] - v["v1"] == pytest.approx(expect, rel=0.01)
 
 
 def test_null_against_eq1(build, detail):
     lsb = 2 * detail["v_ref"] / 2 ** build["sizes"]["inputs"]["bits"]
-    eq1 = detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_c"]
+    g = build["sizes"]["sequence"]["gain"]
+    assert g == detail["sequence_gain"] == 2                # the sizing's default, sequence 9
+    eq1 = g * detail["v_ref"] * (detail["c_r"] - detail["c_s"]) / detail["c_c"]
     assert eq1 > 0                                          # C_R > C_S: a positive DAC voltage
     assert abs(detail["reading_v"] - eq1) < 0.1 * lsb
     assert detail["reading_v"] == pytest.approx(build["sizes"]["v_dac_eq1"], rel=0.03)
@@ -127,15 +130,16 @@ def test_null_against_eq1(build, detail):
     # gain: the ratio read with the sizing's C_C/C_S (eq. 8) over the true (C_R - C_S)/C_S
     ratio = build["sizes"]["c_c"] / build["sizes"]["c_s_drawn"]
     true = (detail["c_r"] - detail["c_s"]) / detail["c_s"]
-    assert build["rows"]["gain_error"]["value"] == pytest.approx(detail["reading_v"] / detail["v_ref"] * ratio / true - 1,
-                                                                abs=1e-12)
-    # the reading against what the user asked for (3 fF), in LSB of 2 C_C / 2^bits
-    lsb_c = 2 * build["sizes"]["c_c"] / 2 ** build["sizes"]["inputs"]["bits"]
+    assert build["rows"]["gain_error"]["value"] == pytest.approx(
+        detail["reading_v"] / (g * detail["v_ref"]) * ratio / true - 1, abs=1e-12)
+    # the reading against what the user asked for (3 fF), in farads
+    lsb_c = 2 * build["sizes"]["c_c"] / (g * 2 ** build["sizes"]["inputs"]["bits"])
     asked = build["sizes"]["inputs"]["c_r"] - build["sizes"]["inputs"]["c_s"]
-    got = detail["reading_v"] * build["sizes"]["c_c"] / detail["v_ref"]
-    assert build["rows"]["reading_error"]["value"] == pytest.approx((got - asked) / lsb_c, abs=1e-9)
+    got = detail["reading_v"] * build["sizes"]["c_c"] / (g * detail["v_ref"])
+    assert build["rows"]["reading_error"]["value"] == pytest.approx(got - asked, abs=1e-24)
     # in the schematic the reading misses the request by the drawn pair's error alone (sizing's figure)
-    assert build["rows"]["reading_error"]["value"] == pytest.approx(build["sizes"]["dc_drawn_error"] / lsb_c, abs=0.02)
+    assert build["rows"]["reading_error"]["value"] == pytest.approx(build["sizes"]["dc_drawn_error"],
+                                                                   abs=0.02 * lsb_c)
     assert build["rows"]["dc_drawn_error"]["value"] == pytest.approx(build["sizes"]["dc_drawn_error"], abs=1e-18)
     # the calibration is subtracted: the measurement's null alone holds the injection
     assert detail["reading_v"] == pytest.approx(detail["null_meas_v"] - detail["null_cal_v"], abs=1e-12)
@@ -335,10 +339,10 @@ def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
     gain = ratio * c_s / c_c - 1                                   # by hand: +2 % of C_S
     assert rows["gain_error"]["value"] == pytest.approx(gain, abs=2e-4)
     assert specmod.verdict(specmod.row(spec, "gain_error"), rows["gain_error"]["value"]) == "fail"
-    lsb_c = 2 * sz["c_c"] / 2 ** sz["inputs"]["bits"]
-    reading = ((c_r - c_s) * sz["c_c"] / c_c - (sz["inputs"]["c_r"] - sz["inputs"]["c_s"])) / lsb_c
-    assert rows["reading_error"]["value"] == pytest.approx(reading, abs=0.02)
-    assert rows["reading_error"]["value"] < -20                   # 2 fF of a 3 fF difference lost
+    lsb_c = 2 * sz["c_c"] / (sz["sequence"]["gain"] * 2 ** sz["inputs"]["bits"])
+    reading = (c_r - c_s) * sz["c_c"] / c_c - (sz["inputs"]["c_r"] - sz["inputs"]["c_s"])
+    assert rows["reading_error"]["value"] == pytest.approx(reading, abs=0.02 * lsb_c)
+    assert rows["reading_error"]["value"] < -1.9e-15               # 2 fF of a 3 fF difference lost
     assert (base / CELL / "sim" / "meas_tt_extracted" / "deck.spice").read_text().count(" 0 racer_core") == 1
 
 

@@ -46,18 +46,97 @@ def test_figures_against_the_paper(sized):
     assert sized["delta"] == pytest.approx(c_c / c_total, rel=1e-9)
     assert sized["lsb_v"] == pytest.approx(3.3 / 4096, rel=1e-12)      # 2 V_ref / 2^12
     assert sized["lsb_c"] == pytest.approx(2 * c_c / 4096, rel=1e-9)
-    assert sized["v_dac_eq1"] == pytest.approx(1.65 * 3e-15 / c_c, rel=1e-9)   # eq. (1), positive for C_R > C_S
-    assert sized["v_dac_eq1"] > 0
-    assert sized["comparator_resolution"] == pytest.approx(c_c / c_total * 3.3 / 4096 / 2, rel=1e-9)  # eq. (3)
+    # the default sequence is 9 (Table IV: +V_ref -V_ref, then -V_ref +V_ref): eq. (1) twice
+    assert sized["sequence"] == 9 and s["sequence"]["gain"] == 2
+    assert sized["lsb_c_seq"] == pytest.approx(2 * c_c / 4096 / 2, rel=1e-9)
+    assert sized["v_dac_eq1"] == pytest.approx(2 * 1.65 * 3e-15 / c_c, rel=1e-9)   # positive for C_R > C_S
+    # eq. (3) at the low cap corner (on-chip caps -10 %, C_P fixed) less 5 % for the V_x wiring
+    d_min = 0.9 * c_c / (1e-12 + 0.9 * (c_s + c_r + c_c)) * 0.95
+    assert sized["comparator_resolution"] == pytest.approx(d_min * 3.3 / 4096 / 2, rel=1e-9)
+    assert s["eq3_vx_error"] == pytest.approx(c_c / c_total * 3.3 / 4096 / 2, rel=1e-9)
 
 
 def test_cc_choice_is_whole_units_within_its_bounds(sized):
     s = sized["sizes"]
     u = s["devices"]["unit_cs"]["c"]
+    b = s["cc_bounds"]["bounds"]
     assert s["n_cc"] % 2 == 0 and s["c_c"] == pytest.approx(s["n_cc"] * u)
-    assert s["c_c"] >= 2 * 3e-15                      # range: the 3 fF difference in half the DAC span
-    assert 2 * s["lsb_c"] / math.sqrt(16) <= 0.05e-15  # eq. (9) bound after 16 averages
-    assert (s["n_cc"] + 2) * u * 2 / 4096 * 2 / 4 > 0.05e-15   # two more units would break the LSB bound
+    assert sized["decides"] == "lsb"
+    # the LSB of the reading, 2 C_C / (g 2^12), finer than the 0.05 fF target; two more units break it
+    assert 2 * s["c_c"] / (2 * 4096) <= 0.05e-15 < 2 * (s["c_c"] + 2 * u) / (2 * 4096)
+    assert b["lsb"]["c_c"] == pytest.approx(2 * 0.05e-15 * 4096 / 2)
+    # range: g x 10 fF (C_S / 10) plus the calibration charge over V_ref
+    assert b["range"]["c_c"] == pytest.approx(2 * 10e-15 + abs(s["q_s3_bound"]) / 1.65)
+    # delta: delta_min lsb_v / 2 >= 20 uV
+    x = 2 * 20e-6 / (3.3 / 4096)
+    c_sr = s["c_s_drawn"] + s["c_r_drawn"]
+    assert b["delta"]["c_c"] == pytest.approx(x * (1e-12 + 0.9 * c_sr) / (0.9 * (0.95 - x)), rel=1e-9)
+    for name, x in b.items():
+        assert x["margin"] >= 1, name
+        assert x["margin"] == pytest.approx(s["c_c"] / x["c_c"] if x["kind"] == "min" else x["c_c"] / s["c_c"])
+    # the noise bound holds with equality at its C_C: kT/C (cal + meas) x (1 + comparator budget) + quantization
+    kT = 1.380649e-23 * 300.15
+    cc = b["noise"]["c_c"]
+    ct = 1e-12 + c_sr + cc
+    sig = math.sqrt(2 * kT * ct * 2 / (2 * 1.65) ** 2 + (2 / 12) * (2 * cc / 4096 / 2) ** 2) / 4
+    assert sig == pytest.approx(0.05e-15, rel=1e-6)
+
+
+def test_every_figure_has_its_bound_margin_and_reason(sized):
+    figs = sized["figures"]
+    for k in ("c_c", "delta", "comparator_resolution", "s3_width", "averaging_count", "lsb_c"):
+        f = figs[k]
+        assert f["set_by"] and len(f["reason"]) > 20, k
+        assert f["margin"] is None or f["margin"] >= 1, k
+        assert f["value"] == pytest.approx(sized[k if k != "lsb_c" else "lsb_c_seq"]), k
+    assert figs["c_c"]["set_by"] == "lsb bound"
+
+
+def test_averaging_count_by_hand(sized):
+    s = sized["sizes"]
+    kT = 1.380649e-23 * 300.15
+    ktc = math.sqrt(2 * kT * sized["c_total"]) / (2 * 1.65)       # cal + meas, over g V_ref
+    q = math.sqrt(2 / 12) * sized["lsb_c_seq"]
+    one = math.sqrt(2 * ktc ** 2 + q ** 2)                        # the comparator's budget equal to kT/C
+    assert s["resolution_single"] == pytest.approx(one, rel=1e-9)
+    n = sized["averaging_count"]
+    assert one / math.sqrt(n) <= 0.05e-15 < one / math.sqrt(n / 2) if n > 1 else one <= 0.05e-15
+
+
+def test_sequences_change_c_c_by_their_gain():
+    out = {}
+    for seq in (1, 6, 9):
+        p = racer("size", *EXAMPLE, "--sequence", str(seq), "--json")
+        assert p.returncode == 0, p.stderr
+        out[seq] = json.loads(p.stdout)
+    assert out[1]["c_c"] == out[6]["c_c"] == pytest.approx(out[9]["c_c"] / 2, rel=0.02)
+    assert out[1]["v_dac_eq1"] == pytest.approx(-out[6]["v_dac_eq1"])   # Table IV's 1 reads C_S - C_R
+    assert out[9]["v_dac_eq1"] == pytest.approx(2 * out[6]["v_dac_eq1"] * out[6]["c_c"] / out[9]["c_c"])
+
+
+def test_no_kit_sizes_cannot_be_drawn(tmp_path):
+    p = racer("size", "--pdk", "none", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "5", "--bits", "12",
+              "--out", str(tmp_path))
+    assert p.returncode == 0, p.stderr
+    assert not (tmp_path / "sizes.tcl").exists() and (tmp_path / "hand_analysis.md").is_file()
+    p = racer("layout", "--sizes", str(tmp_path / "sizes.json"), "--out", str(tmp_path / "x.gds"))
+    assert p.returncode == 2 and "--pdk none" in p.stderr
+
+
+def test_eq6_against_eq5(sized):
+    # open loop multiplies the offset by C_total / C_C; the closed loop's calibration does not see it
+    s = sized["sizes"]
+    assert s["eq6_offset_gain"] == pytest.approx(sized["c_total"] / sized["c_c"])
+    assert s["eq6_v_dac_cal"] - s["eq5_v_dac_cal_bound"] == pytest.approx(10e-3 * sized["c_total"] / sized["c_c"])
+    assert s["eq6_vos_max"] == pytest.approx((1.65 - abs(s["eq5_v_dac_cal_bound"])) * sized["c_c"] / sized["c_total"])
+
+
+def test_large_cp_lets_delta_decide_and_says_so():
+    p = racer("size", *EXAMPLE[:4], "--cp", "5p", *EXAMPLE[6:], "--json")
+    assert p.returncode == 0, p.stderr
+    d = json.loads(p.stdout)
+    assert d["decides"] == "delta" and d["sizes"]["cc_bounds"]["lsb_yields"]
+    assert d["lsb_c_seq"] > 0.05e-15 and "yields" in d["figures"]["c_c"]["reason"]
 
 
 def test_sign_follows_the_difference():
@@ -93,6 +172,18 @@ def test_writes_the_one_source_of_sizes(tmp_path, sized):
     (["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "0", "--bits", "12"], "--vref"),
     (["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12", "--pdk", "nokit"], "nokit"),
     (["--cs", "100f"], "missing"),
+    (EXAMPLE + ["--sequence", "5"], "--sequence"),
+    (EXAMPLE + ["--range", "2f"], "--range"),
+    (EXAMPLE + ["--resolution", "0"], "--resolution"),
+    (EXAMPLE + ["--resolution", "10a"], "noise floor"),
+    (EXAMPLE + ["--averages-max", "0"], "--averages-max"),
+    (EXAMPLE + ["--averages-max", "many"], "--averages-max"),
+    (EXAMPLE + ["--t-bit", "0"], "--t-bit"),
+    (EXAMPLE + ["--t-reset", "-1n"], "--t-reset"),
+    (EXAMPLE + ["--temp", "-300"], "--temp"),
+    (EXAMPLE + ["--comp-res-min", "300u"], "delta bound"),
+    (EXAMPLE + ["--comp-res-min", "2m"], "comparator floor"),
+    (EXAMPLE + ["--comp-noise-ratio", "-1"], "--comp-noise-ratio"),
 ])
 def test_bad_input_is_one_line_and_exit_2(argv, words):
     p = racer("size", *argv)
@@ -102,8 +193,10 @@ def test_bad_input_is_one_line_and_exit_2(argv, words):
 
 
 def test_bits_edges_inside():
-    # 20 bits is inside 1..20 and sizes; 1 bit is a valid count whose LSB no C_C can meet: a clear error
+    # 1 and 20 bits are inside 1..20 but no C_C meets them: each a clear error naming the bound
     p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "20")
-    assert p.returncode == 0, p.stderr
+    assert p.returncode == 2 and "comparator floor" in p.stderr and "--bits must" not in p.stderr
     p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "1")
-    assert p.returncode == 2 and "no C_C fits" in p.stderr and "--bits" not in p.stderr
+    assert p.returncode == 2 and "no C_C fits" in p.stderr and "--bits must" not in p.stderr
+    p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "14")
+    assert p.returncode == 0, p.stderr

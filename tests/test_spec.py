@@ -194,6 +194,20 @@ def test_a_missing_measurement_fails_a_check_row(spec):
     assert specmod.gate(spec, lines, unmet) == 1
 
 
+def test_a_record_in_another_unit_is_stale_and_fails_a_check_row(spec):
+    """A result written when the row had another unit (reading_error was in LSB before it was in F)
+    is not judged against the new limit: it is stale, and the gate fails until it is measured again."""
+    recs = _passing_records(spec)
+    for x in recs:
+        if x["row"] == "reading_error" and x["corner"] == "tt" and x["view"] == "extracted":
+            x["unit"], x["value"] = "LSB", -0.78
+    lines, unmet = specmod.evaluate(spec, recs)
+    bad = specmod.failures(lines)
+    assert [(b["row"], b["corner"], b["view"], b["verdict"]) for b in bad] == [
+        ("reading_error", "tt", "extracted", "stale")]
+    assert specmod.gate(spec, lines, unmet) == 1
+
+
 def test_a_failing_check_fails_the_gate_and_a_stretch_row_never_does(spec):
     recs = _passing_records(spec)
     recs.append({"row": "s3_injection_c", "corner": "tt", "view": "schematic", "value": 1.0})

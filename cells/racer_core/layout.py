@@ -3,10 +3,16 @@ sizes.json, on racer.layout's shared primitives (`racer layout --cell racer_core
 
 Floorplan (x right, y up, the array's centre at the origin):
 
-    - cap array, unit grid from racer.floorplan (6 x 6 for the default sizes): a dummy ring
-      (PLUS/TopMetal1 = VCM through TopMetal1 bridges between the dummies, MINUS/Metal5 = VSS), C_C
-      rows at the top and bottom of the active 4 x 4, C_S / C_R in the middle rows (S R R S / R S S R);
-      C_R units are C_S units grown in area about the same centres. One pitch both ways.
+    - cap array, unit grid from racer.floorplan (6 x 6 for the default sizes; 6 wide and 4 + 2k
+      high for k C_C rows each side): a dummy ring (PLUS/TopMetal1 = VCM through TopMetal1 bridges
+      between the dummies, MINUS/Metal5 = VSS), C_S / C_R in the two middle rows of the 4 active
+      columns (S R R S / R S S R), C_C's n_cc / 2 units in k = ceil(n_cc / 8) rows above and as many
+      below (cc_rows): the rows next to the middle full, the outermost row holding the rest, centred
+      (an odd rest: columns 2, or 1 to 3), its empty slots dummies bridged to the ring's. The bottom
+      half of C_C is the top half's mirror image about y = 0 where every row holds an even count, else
+      its point image about the centre: C_C's centroid is the array's centre either way. C_R units are
+      C_S units grown in area about the same centres. One pitch both ways; it grows past the plates'
+      needs on small units so that PR's middle exit passes the C_C units beside it (_array_params).
     - every active unit is a tile, alike for C_S, C_R and C_C: its V_x Metal5 is its MIM with the
       MIM.c margin; its TopMetal1 plate (one size for all active units) covers that Metal5 and the
       M5.b gap round it; its only way up is a TopVia2 to TopMetal2. Between the tiles the Metal5 is
@@ -20,10 +26,13 @@ Floorplan (x right, y up, the array's centre at the origin):
       Metal5 lane (VX_CLEAR beyond any switched-plate wiring) and reaches S3 below the switch row,
       crossing no bus.
     - switched plates: TopMetal2 straps over the array, drawn BAG-style: PR's half is drawn and
-      mirrored about y = 0 into PS's, the top C_C row's into the bottom's (tests/test_layout.py holds
-      it). C_C: two bridged pairs per row, each out through the channel between its units; PR: its
-      centre pair bridged and out through the middle channel, its corner units out sideways (the
-      right-hand one over the dummy column and round to the far side, clear of V_x's lane).
+      mirrored about y = 0 into PS's, the top C_C rows' into the bottom's (mirrored, or turned half
+      round for a point image; tests/test_layout.py and tests/test_layout_sweep.py hold it). C_C: in
+      every row the units of columns 1-2 and of columns 3-4 bridged to a strap in the channel between
+      them, the two straps (one where only one pair has units) out at the top past the outer rows;
+      PR: its centre pair bridged and out through the middle channel (past every C_C row, between the
+      straps), its corner units out sideways (the right-hand one over the dummy column and round to
+      the far side, clear of V_x's lane).
     - a closed p+ guard ring (VSS) just outside the dummy ring, under the VSS Metal5 sheet, tied to
       it by via stacks.
     - outside the ring: TopMetal2 exits land on via stacks; Metal3 runs vertical, Metal4 horizontal,
@@ -46,7 +55,7 @@ from racer import floorplan
 from racer import spec as specmod
 from racer.errors import RacerInputError
 from racer.layout import primitives as P
-from racer.layout.primitives import DBU, G, Geo, box_c, grow, nm, r, via_stack, wire
+from racer.layout.primitives import DBU, G, Geo, box_c, grow, nm, nm_up, r, via_stack, wire
 from racer.layout.rules import GRID, R
 
 CELL = "racer_core"
@@ -144,46 +153,93 @@ class Layout:
 def _array_params(ds):
     size = max(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"], ds["unit_dummy"]["w"])
     smallest = min(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"], ds["unit_dummy"]["w"])
-    # plate: a 2 x 2 TopVia1 array inside TopMetal1 (fewer vias on small units, down to one),
-    # and on dummies one TopVia2; inside every MIM by MIM.d
-    least = max(R("TV1.a") + 2 * R("TV1.d"), R("TV2.a") + 2 * R("TV2.c"), R("TM1.a"))
-    wanted = max(2 * R("TV1.a") + R("TV1.b") + 2 * R("TV1.d"), least) + 2 * PLATE_MARGIN
-    room = smallest - 2 * R("MIM.d")
-    if least > room + 1e-9:
-        raise RacerInputError(f"unit caps of {smallest} um are too small for RACER's array "
-                              f"(a {least} um TopMetal1 plate must sit inside every MIM)")
-    plate = min(wanted, room)
-    plate = int(round(plate * 1000)) // (2 * G) * (2 * G) * DBU
+    # via field: a 2 x 2 TopVia1 array (fewer vias on small units, down to one) inside every MIM by
+    # MIM.d and inside TopMetal1 by TV1.d, at least TM1.a wide and never wider than the MIM; dummy
+    # plate: the via field
+    even = lambda v: -(-v // (2 * G)) * (2 * G)        # up to an even number of grid steps
+    least = even(max(nm_up(R("TV1.a") + 2 * R("TV1.d")), r("TM1.a")))
+    wanted = nm(max(2 * R("TV1.a") + R("TV1.b") + 2 * R("TV1.d"), least * DBU) + 2 * PLATE_MARGIN)
+    room = nm(smallest) - 2 * r("MIM.d")
+    field = max(min(wanted, room) // (2 * G) * (2 * G), least)
+    if field > nm(smallest):
+        raise RacerInputError(f"unit caps of {smallest} um are too small for RACER's array (a {least * DBU:g} um "
+                              f"TopMetal1 via field must fit inside every MIM)")
+    plate = field
     # active units: a plate of one size covering the largest active unit's Metal5 (MIM.c all round)
     # and the M5.b gap round it, so that nothing of V_x is in sight from above but under a unit's
     # own plate
     biggest = max(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"])
     aplate = nm(biggest) + 2 * r("MIM.c") + 2 * r("M5.b")
     # pitch: TM1.b between two active plates; a VSS Metal5 strip (M5.b each side) between two V_x
-    # tiles; MIM.b between units; a dummy plate and its TopMetal1 bridges are smaller than these
+    # tiles; MIM.b between units; a dummy plate and its TopMetal1 bridges are smaller than these;
+    # and room for PR's TopMetal2 exit in the middle channel of every C_C row, with the C_C units
+    # beside it keeping their TopVia2 a TopMetal2 space from it and its TopMetal1 pad on their plate
     p1 = aplate * DBU + R("TM1.b")
     p2 = biggest + 2 * R("MIM.c") + 2 * R("M5.b") + R("M5.a")
-    pitch = max(p1, p2, size + R("MIM.b")) + PITCH_MARGIN
+    p3 = (2 * _mid_room() + _tv2_pad("TopMetal1") - aplate) * DBU
+    pitch = max(p1, p2, p3, size + R("MIM.b")) + PITCH_MARGIN
     pitch = -(-nm(pitch) // (4 * G)) * (4 * G)           # half and quarter pitch stay on the grid
-    return nm(plate), aplate, pitch
+    return plate, aplate, pitch, field
+
+
+def _tv2_pad(metal):
+    """Width of a TopVia2 landing's pad on `metal` (TopMetal1 or TopMetal2), dbu."""
+    return via_stack("TopMetal1", "TopMetal2", 0, 0).ports[metal][1].width()
+
+
+def _mid_room():
+    """Least distance (dbu) from the middle channel's TopMetal2 exit (x = 0) to the centre of a
+    TopVia2 landing beside it: half the wire, the TopMetal2 space, half the landing."""
+    return r("TM2.a") // 2 + r("TM2.b") + r("TM2.a") // 2
+
+
+# C_C's rows: n_cc / 2 units on each side of the C_S / C_R rows, in rows of up to ACTIVE_COLS; the
+# rows nearest the middle are full, the outermost holds the rest, the empty slots are dummies.
+ACTIVE_COLS = 4
+CC_MAX = 48             # RACER's array is drawn and checked for C_C of 2 to CC_MAX units
+# the outermost row's units (active columns 0..3) by their count: centred where the count is even
+# (the bottom half is the top half's mirror image), else the bottom half is its point image
+CC_OUTER = {1: (1,), 2: (1, 2), 3: (0, 1, 2), 4: (0, 1, 2, 3)}
+
+
+def cc_rows(n_cc):
+    """C_C's top rows, outermost first: each a tuple of active columns (0..3); and whether the bottom
+    half is the top half's mirror image about y = 0 (True) or its point image about the centre."""
+    m = n_cc // 2
+    k = -(-m // ACTIVE_COLS)
+    rem = m - ACTIVE_COLS * (k - 1)
+    rows = [CC_OUTER[rem]] + [tuple(range(ACTIVE_COLS))] * (k - 1)
+    return rows, all(len(cs) % 2 == 0 for cs in rows)
 
 
 def _grid_kinds(ds):
     n_cs, n_cr, n_cc = ds["unit_cs"]["n"], ds["unit_cr"]["n"], ds["unit_cc"]["n"]
     gr = floorplan.grid(n_cs, n_cr, n_cc)
-    if n_cs != 4 or n_cr != 4 or n_cc != 8:
-        raise RacerInputError(f"the layout generator draws C_S and C_R of 4 units and C_C of 8 "
-                              f"(got {n_cs}, {n_cr}, {n_cc}): other counts need a new array routing")
+    if n_cs != 4 or n_cr != 4:
+        raise RacerInputError(f"the layout generator draws C_S and C_R of 4 units each (S R R S / R S S R), "
+                              f"got {n_cs} and {n_cr}")
+    if not 2 <= n_cc <= CC_MAX:
+        raise RacerInputError(f"the layout generator draws C_C of 2 to {CC_MAX} units (an even count), got {n_cc}")
     rows, cols = gr["rows"], gr["cols"]
+    if cols != ACTIVE_COLS + 2:
+        raise RuntimeError("racer.floorplan's grid is not 4 active columns wide")
+    top_rows, mirror = cc_rows(n_cc)
+    if rows != 2 * len(top_rows) + 4:
+        raise RuntimeError("racer.floorplan's C_C rows differ from the generator's")
     kinds = [["D"] * cols for _ in range(rows)]
-    for j in range(1, cols - 1):
-        kinds[1][j] = "C"
-        kinds[rows - 2][j] = "C"
+    for t, cs in enumerate(top_rows):
+        for a in cs:
+            kinds[1 + t][1 + a] = "C"
+            kinds[rows - 2 - t][1 + (a if mirror else ACTIVE_COLS - 1 - a)] = "C"
+    mid = 1 + len(top_rows)
     for j, k in enumerate("SRRS"):
-        kinds[2][1 + j] = k
+        kinds[mid][1 + j] = k
     for j, k in enumerate("RSSR"):
-        kinds[3][1 + j] = k
-    return kinds, gr
+        kinds[mid + 1][1 + j] = k
+    n_d = sum(row.count("D") for row in kinds)
+    if n_d != gr["n_dummy"] or sum(row.count("C") for row in kinds) != n_cc:
+        raise RuntimeError("the drawn grid and racer.floorplan disagree on the dummy count")
+    return kinds, gr, top_rows, mirror
 
 
 def build(sizes, fault=None):
@@ -193,12 +249,12 @@ def build(sizes, fault=None):
     ds = device_sizes(sizes)
     if fault == "s3_wide":
         ds["s3"] = dict(ds["s3"], wn=round(4 * ds["s3"]["wn"], 4), wp=round(4 * ds["s3"]["wp"], 4))
-    kinds, gr = _grid_kinds(ds)
-    plate, aplate, pitch = _array_params(ds)
+    kinds, gr, cc_top, cc_mirror = _grid_kinds(ds)
+    plate, aplate, pitch, field = _array_params(ds)
     rows, cols = len(kinds), len(kinds[0])
     top = Geo(CELL)
     info = {"pitch_um": pitch * DBU, "plate_um": plate * DBU, "active_plate_um": aplate * DBU,
-            "rows": rows, "cols": cols, "fault": fault}
+            "rows": rows, "cols": cols, "fault": fault, "cc_rows_each_side": len(cc_top)}
 
     def X(j):
         return (2 * j - (cols - 1)) * pitch // 2
@@ -218,7 +274,7 @@ def build(sizes, fault=None):
             count[k] += 1
             u = P.cmim_unit(unit_size[k]["w"], unit_size[k]["l"], (plate if k == "D" else aplate) * DBU,
                             plus_net[k], "VSS" if k == "D" else "VX", name=f"C{k}{count[k]}",
-                            bottom=(k == "D"), via_plate=plate * DBU)
+                            bottom=(k == "D"), via_plate=field * DBU)
             top.place(u, X(j), Y(i))
             units.append({"kind": k, "i": i, "j": j, "x": X(j), "y": Y(i), "w": nm(unit_size[k]["w"])})
     info["units"] = [(u["kind"], u["x"] * DBU, u["y"] * DBU) for u in units]
@@ -227,9 +283,9 @@ def build(sizes, fault=None):
     # shows itself to nothing but its own unit's plate, so every switched plate couples to V_x through
     # its own units only, never through wiring. All wiring of the switched plates runs on TopMetal2.
     c1, c2, c3, c4 = 1, 2, cols - 3, cols - 2          # active columns (4 of them)
-    r_ct, r_1, r_2, r_cb = 1, 2, 3, rows - 2           # active rows
+    r_1, r_2 = 1 + len(cc_top), 2 + len(cc_top)        # the C_S / C_R rows; C_C's rows above and below
     xm = lambda a, b: (X(a) + X(b)) // 2               # channel between columns a and b
-    if Y(r_1) != -Y(r_2) or Y(r_ct) != -Y(r_cb):
+    if Y(r_1) != -Y(r_2) or X(c2) != -X(c3):
         raise RuntimeError("the unit grid is not centred: the mirror construction needs it")
     act = [u for u in units if u["kind"] != "D"]
     dum = [u for u in units if u["kind"] == "D"]
@@ -237,14 +293,16 @@ def build(sizes, fault=None):
     tile = lambda u: box_c(u["x"], u["y"], u["w"] + 2 * mc, u["w"] + 2 * mc)
 
     # guard ring and lanes
+    # (x and y apart: the array is taller than wide when C_C takes more than one row each side)
     mim_ext = max(u["w"] for u in dum) // 2
-    dummy_m5 = X(cols - 1) + mim_ext + mc                # outer edge of the dummies' Metal5
-    ring_in = dummy_m5 + nm(RING_GAP)
+    ring_in = X(cols - 1) + mim_ext + mc + nm(RING_GAP)  # the dummies' Metal5 edge, then the gap
     ring_out = ring_in + nm(RING_W)
-    lane = lambda k: ring_out + nm(LANE0) + k * nm(LANE)
-    y_top = lane
-    y_bot0 = -lane(0)
-    edge = ring_out                                    # the mirrored halves end just past the guard ring
+    ring_in_y = Y(0) + mim_ext + mc + nm(RING_GAP)
+    ring_out_y = ring_in_y + nm(RING_W)
+    lane = lambda k: ring_out + nm(LANE0) + k * nm(LANE)            # x of the lanes beside the ring
+    y_top = lambda k: ring_out_y + nm(LANE0) + k * nm(LANE)         # y of the lanes above it
+    y_bot0 = -y_top(0)
+    edge, edge_y = ring_out, ring_out_y                # the mirrored halves end just past the guard ring
 
     # ---- V_x: the tiles, joined by Metal3 legs under VSS Metal4 collars. Each tile has one leg on
     # each side, from a via stack (Metal3 to Metal5) at its MIM's edge out to the channel's middle: two
@@ -293,20 +351,20 @@ def build(sizes, fault=None):
     top.pin("Metal5", "VX", db.Box(x_vx - nm(VX_W) // 2, -nm(VX_W) // 2, x_vx + nm(VX_W) // 2, nm(VX_W) // 2))
 
     # ---- VSS Metal5: one sheet from the tiles out over the guard ring (the dummies' bottom plates)
-    outer = db.Box(-ring_out, -ring_out, ring_out, ring_out)
+    outer = db.Box(-ring_out, -ring_out_y, ring_out, ring_out_y)
     vss_m5 = db.Region(outer) - vx.sized(r("M5.b"))
     top.add("Metal5", vss_m5)
 
     # ---- guard ring, tied to the VSS Metal5 by via stacks (none where V_x's Metal3 leaves)
     gr_geo = P.guard_ring(outer, nm(RING_W), "VSS")
     top.place(gr_geo)
-    rc = (ring_in + ring_out) // 2
-    for k in range(cols):
-        for (x, y) in ((X(k), rc), (X(k), -rc), (-rc, X(k)), (rc, X(k))):
-            if abs(y) < nm(VX_W) + pitch // 4 and x > 0:
-                continue
-            top.place(via_stack("Metal1", "Metal5", x, y))
-    top.pin("Metal1", "VSS", db.Box(-ring_out, -rc - nm(RING_W) // 4, -ring_out + nm(RING_W), -rc + nm(RING_W) // 4))
+    rc, rc_y = (ring_in + ring_out) // 2, (ring_in_y + ring_out_y) // 2
+    ties = [(X(j), s * rc_y) for j in range(cols) for s in (1, -1)] + [(s * rc, Y(i)) for i in range(rows) for s in (-1, 1)]
+    for (x, y) in ties:
+        if abs(y) < nm(VX_W) + pitch // 4 and x > 0:
+            continue
+        top.place(via_stack("Metal1", "Metal5", x, y))
+    top.pin("Metal1", "VSS", db.Box(-ring_out, -rc_y - nm(RING_W) // 4, -ring_out + nm(RING_W), -rc_y + nm(RING_W) // 4))
 
     # ---- dummies' top plates (VCM): TopMetal1 bridges around the dummy ring, a stub out to the left lane
     T = r("TM1.a")
@@ -324,39 +382,49 @@ def build(sizes, fault=None):
     top.place(via_stack("Metal3", "TopMetal1", x_vcm, Y(0)))
 
     # ---- TopMetal2 wiring of the switched plates: a TopVia2 on each active plate, one half drawn and
-    # mirrored about y = 0. The top C_C row: two bridged pairs, each out at the top through the channel
-    # between its units; PR (mirrored: PS): its centre pair bridged and out at the top through the
-    # middle channel, its corner units out sideways (the right-hand one over the dummy column and down).
+    # mirrored about y = 0 (C_C's: its point image where its rows are not mirror-symmetric). C_C's
+    # rows: the units of each pair of columns (c1 c2, c3 c4) bridged to a strap in the channel between
+    # them, the two straps out at the top past every C_C row; PR (mirrored: PS): its centre pair
+    # bridged and out at the top through the middle channel (between the C_C straps), its corner units
+    # out sideways (the right-hand one over the dummy column and down).
     def pad(g, x, y):
         return g.place(via_stack("TopMetal1", "TopMetal2", x, y))
 
-    # the C_C units beside the middle exit keep their TopVia2 a TopMetal2 space from it
-    room = w2 // 2 + r("TM2.b") + w2 // 2
-    shift = max(0, room - X(c3)) // G * G
+    # the C_C units beside the middle exit keep their TopVia2 a TopMetal2 space from it (the pitch
+    # leaves room for their TopMetal1 pads on their plates, see _array_params)
+    shift = max(0, _mid_room() - X(c3)) // G * G
+    strap_x = {c1: xm(c1, c2), c2: xm(c1, c2), c3: xm(c3, c4), c4: xm(c3, c4)}
     cc_half = Geo("cc_top")
-    for ja, jb in ((c1, c2), (c3, c4)):
-        xa = X(ja) - (shift if ja == c2 else 0) + (shift if ja == c3 else 0)
-        xb = X(jb) - (shift if jb == c2 else 0) + (shift if jb == c3 else 0)
-        pad(cc_half, xa, Y(r_ct))
-        pad(cc_half, xb, Y(r_ct))
-        wire(cc_half, "TopMetal2", xa, Y(r_ct), xb, Y(r_ct), w2)
-        wire(cc_half, "TopMetal2", xm(ja, jb), Y(r_ct), xm(ja, jb), edge, w2)
+    straps = {}                                       # strap x -> y of its innermost row
+    for t, cs in enumerate(cc_top):
+        y = Y(1 + t)
+        for a in cs:
+            j = c1 + a
+            xa = X(j) - (shift if j == c2 else 0) + (shift if j == c3 else 0)
+            pad(cc_half, xa, y)
+            wire(cc_half, "TopMetal2", xa, y, strap_x[j], y, w2)
+            straps[strap_x[j]] = y
+    for xs, y in straps.items():
+        wire(cc_half, "TopMetal2", xs, y, xs, edge_y, w2)
+    vdac_top = sorted(straps)
+    vdac_bot = vdac_top if cc_mirror else sorted(-x for x in vdac_top)
     pr_half = Geo("pr")
     pad(pr_half, X(c2), Y(r_1))
     pad(pr_half, X(c3), Y(r_1))
     wire(pr_half, "TopMetal2", X(c2), Y(r_1), X(c3), Y(r_1), w2)
-    wire(pr_half, "TopMetal2", 0, Y(r_1), 0, edge, w2)
+    wire(pr_half, "TopMetal2", 0, Y(r_1), 0, edge_y, w2)
     pad(pr_half, X(c1), Y(r_2))
     wire(pr_half, "TopMetal2", X(c1), Y(r_2), -edge, Y(r_2), w2)
     pad(pr_half, X(c4), Y(r_2))
     wire(pr_half, "TopMetal2", X(c4), Y(r_2), X(cols - 1), Y(r_2), w2)
-    wire(pr_half, "TopMetal2", X(cols - 1), Y(r_2), X(cols - 1), -edge, w2)
+    wire(pr_half, "TopMetal2", X(cols - 1), Y(r_2), X(cols - 1), -edge_y, w2)
     tm = Geo("tm2")
-    for half_geo in (cc_half, pr_half):
-        tm.place(half_geo)
-        tm.place(half_geo, mirror_y=True)
+    tm.place(cc_half)
+    tm.place(cc_half, mirror_x=not cc_mirror, mirror_y=True)
+    tm.place(pr_half)
+    tm.place(pr_half, mirror_y=True)
     top.place(tm)
-    info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom"]
+    info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom" if cc_mirror else "C_C top -> bottom (point image)"]
     if fault == "top_plate_short":
         # an S and an R top plate (row r_1, columns c1 and c2) bridged on TopMetal1
         aph = aplate // 2
@@ -371,13 +439,13 @@ def build(sizes, fault=None):
     y0 = y_bot0 - nm(LANE0)
     for k, net in enumerate(BUSES):
         bus_y[net] = y0 - k * nm(BUS_PITCH)
-    # top: both C_C pairs on y_top(0) (Metal4 to the left lane 2), PR's centre on y_top(1) (to the
+    # top: C_C's straps on y_top(0) (Metal4 to the left lane 2), PR's centre on y_top(1) (to the
     # left lane 0), PS's right-hand unit on y_top(2) (to the left lane 1)
     x_d = X(cols - 1)
-    for x, k in ((xm(c1, c2), 0), (xm(c3, c4), 0), (0, 1), (x_d, 2)):
-        wire(top, "TopMetal2", x, edge, x, y_top(k), w2)
+    for x, k in [(x, 0) for x in vdac_top] + [(0, 1), (x_d, 2)]:
+        wire(top, "TopMetal2", x, edge_y, x, y_top(k), w2)
         land(x, y_top(k), "Metal4")
-    wire(top, "Metal4", xm(c3, c4), y_top(0), -lane(2), y_top(0), w)
+    wire(top, "Metal4", max(vdac_top), y_top(0), -lane(2), y_top(0), w)
     wire(top, "Metal4", 0, y_top(1), -lane(0), y_top(1), w)
     wire(top, "Metal4", x_d, y_top(2), -lane(1), y_top(2), w)
     for x, y in ((-lane(2), y_top(0)), (-lane(0), y_top(1)), (-lane(1), y_top(2))):
@@ -397,9 +465,9 @@ def build(sizes, fault=None):
         _, _, b_hi, b_lo = hops["PR"]
         xk = -lane(0)
         top.cut("TopMetal1", db.Box(xk - T, b_lo.top, xk + T, b_hi.bottom))
-    # bottom: C_C pairs, PS's centre pair, PR's right-hand unit
-    for x in (xm(c1, c2), xm(c3, c4), 0, x_d):
-        wire(top, "TopMetal2", x, -edge, x, y_bot0, w2)
+    # bottom: C_C's straps, PS's centre pair, PR's right-hand unit
+    for x in vdac_bot + [0, x_d]:
+        wire(top, "TopMetal2", x, -edge_y, x, y_bot0, w2)
         land(x, y_bot0)
 
     # ---- Metal3 drops onto the bus lane (Metal4) below the ring
@@ -419,8 +487,8 @@ def build(sizes, fault=None):
     for net, (k, y, _, _) in hops.items():
         drop(-lane(k), y, net)
     drop(x_vcm, Y(0), "VCM")
-    for ja, jb in ((c1, c2), (c3, c4)):
-        drop(xm(ja, jb), y_bot0, "VDAC")
+    for x in vdac_bot:
+        drop(x, y_bot0, "VDAC")
     drop(0, y_bot0, "PS")
     drop(x_d, y_bot0, "PR")
 
@@ -466,7 +534,7 @@ def build(sizes, fault=None):
     _, vss = ports["vss"]
     sw_w = nm(1.0)
     for x in (vss.left, vss.right - sw_w):
-        top.box("Metal1", x, vss.bottom, x + sw_w, -ring_in)
+        top.box("Metal1", x, vss.bottom, x + sw_w, -ring_in_y)
     info["bbox_um"] = [v * DBU for v in (top.bbox().left, top.bbox().bottom, top.bbox().right, top.bbox().top)]
     info["bus_y_um"] = {k: v * DBU for k, v in bus_y.items()}
     return Layout(top, info)

@@ -8,21 +8,24 @@ follow Kung, Lee, Howe:
 
 - each null by linear solve from V_x at V_cm and at V_cm + dac_step (V_x back to its value before
   S3 opened), then confirmed by a run with the DAC at the null (residual in the detail);
+- the plates follow the sizing's switching sequence (sizes.json sequence: Table IV's levels, and g of
+  V_DAC = g V_ref (C_R - C_S) / C_C; the calibration holds the plates at their step-1 levels);
 - reading = V_null(meas) - V_null(cal): the calibration subtracted digitally, eq. (5)-(7);
-- eq1_error = (reading - V_ref (C_R - C_S) / C_C) / lsb_v with the caps of the same netlist (AC),
+- eq1_error = (reading - g V_ref (C_R - C_S) / C_C) / lsb_v with the caps of the same netlist (AC),
   lsb_v = 2 V_ref / 2^bits: the equation itself (charge conservation with injection cancelled);
-- gain_error = (reading / V_ref (C_C/C_S)_sizing) / ((C_R - C_S) / C_S)_AC - 1: the ratio the
+- gain_error = (reading / (g V_ref) (C_C/C_S)_sizing) / ((C_R - C_S) / C_S)_AC - 1: the ratio the
   readout reports (eq. 8, converting with the sizing's ratio) over the true ratio: a mis-sized unit
   of C_C or C_S in any view moves it;
-- reading_error = (reading C_C,sizing / V_ref - (C_R - C_S)_asked) / lsb_c: the reading against the
-  difference the user asked for (sizing inputs), in LSB (lsb_c = 2 C_C,sizing / 2^bits): everything
-  between the request and the reading (the drawn pair, the wiring, the conversion);
+- reading_error = reading C_C,sizing / (g V_ref) - (C_R - C_S)_asked, in farads: the reading against
+  the difference the user asked for (sizing inputs): everything between the request and the reading
+  (the drawn pair, the wiring, the conversion);
 - dc_drawn_error = ((C_R - C_S) / C_S)_AC C_S,asked - (C_R - C_S)_asked: the drawn pair against the
   request, referred to C_S so that the cap corner's common scale drops out;
 - delta = V_x step per DAC volt (meas), delta_error = delta / (C_C / C_total)_AC - 1 (eq. 4);
 - s3_injection = V_x step when S3 opens (cal), s3_injection_c = step x C_total / V_ref;
-- Monte Carlo: reading error = (reading (C_C/C_S)_sizing C_S / V_ref - (C_R - C_S)) / lsb_c with each
-  sample's own caps (AC): what the die reads against what the die has; and the drawn pair's spread
+- Monte Carlo: reading error = (reading (C_C/C_S)_sizing C_S / (g V_ref) - (C_R - C_S)) / lsb_c with each
+  sample's own caps (AC), lsb_c = 2 C_C / (|g| 2^bits) one LSB of the reading: what the die reads
+  against what the die has; and the drawn pair's spread
   against the brief's 3 % row (how many dice of this pair would miss 3 % +- a tenth).
 """
 import math
@@ -41,7 +44,7 @@ CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")   # the spec's
 CORNER_ROWS = ("eq1_error", "gain_error", "reading_error", "dc_drawn_error", "delta", "delta_error",
                "s3_injection", "s3_injection_c")
 MC_ROWS = ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma", "mc_dc_miss")
-SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "delta", "v_dac_eq1")
+SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "delta", "v_dac_eq1", "sequence")
 MISMATCH_ROW = {"min": 0.027, "max": 0.033}     # the brief's 3 % row (spec mismatch_3pct), for mc_dc_miss
 NULL_RESIDUAL_MAX_LSB = 0.1     # the run at the null must land V_x within this of its target, or the
                                 # linear solve is not trusted (the run counts as failed)
@@ -72,10 +75,29 @@ def values(sizes, fault=None):
     return {"c_p": B.fmt(sizes["inputs"]["c_p"]), "dac_sign": str(sign)}
 
 
-def cond_values(cond, fault=None):
+def plate_controls(levels, vdd):
+    """The six plate controls of a switching sequence (sizes.json sequence.levels: V_R1, V_S1, V_R2,
+    V_S2 in units of V_ref): for each, its level in step 1, between (break before make: low if it
+    changes) and in step 2, in volts. S1x put PR on VREFP/VCM/VREFN (+1/0/-1), S2x likewise PS."""
+    vr1, vs1, vr2, vs2 = levels
+    out = {}
+    for sw, (a, b) in (("s1", (vr1, vr2)), ("s2", (vs1, vs2))):
+        for c, lvl in (("p", 1), ("m", 0), ("n", -1)):
+            on1, on2 = a == lvl, b == lvl
+            out[f"{sw}{c}_1"] = B.fmt(vdd if on1 else 0.0)
+            out[f"{sw}{c}_m"] = B.fmt(vdd if (on1 and on2) else 0.0)
+            out[f"{sw}{c}_2"] = B.fmt(vdd if on2 else 0.0)
+    return out
+
+
+def cond_values(cond, fault=None, sizes=None):
     sign = -1 if fault == "dac_sign" else 1
-    return {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(sign * cond["dac_step"]),
-            "ac_freq": B.fmt(cond["ac_freq"])}
+    out = {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(sign * cond["dac_step"]),
+           "ac_freq": B.fmt(cond["ac_freq"])}
+    if sizes is not None:
+        seq = sizes["sequence"]
+        out.update(plate_controls(seq["levels"], cond["vdd"]), sequence=str(seq["number"]))
+    return out
 
 
 # ------------------------------------------------------------------------------------------ faults
@@ -163,25 +185,26 @@ def figures(runs, cond, sizes, fault=None):
     ac, cal, meas = runs["ac"], runs["cal"], runs["meas"]
     step, v_ref = cond["dac_step"], cond["v_ref"]
     bits = int(sizes["inputs"]["bits"])
+    g = sizes["sequence"]["gain"]                        # V_DAC = g V_ref (C_R - C_S) / C_C (Table IV)
     cc_d = sizes["c_c"]                                  # C_C as sized: what the readout converts with
     ratio = cc_d / sizes["c_s_drawn"]                    # (C_C/C_S)_sizing (eq. 8)
     dc_asked = sizes["inputs"]["c_r"] - sizes["inputs"]["c_s"]
     lsb_v = 2 * v_ref / 2 ** bits
-    lsb_c = 2 * cc_d / 2 ** bits                          # one LSB in farads: lsb_v C_C / V_ref
+    lsb_c = 2 * cc_d / (abs(g) * 2 ** bits)               # one LSB of the reading in farads: lsb_v C_C / (|g| V_ref)
     d_cal, null_cal, resid_cal = null_of(cal, step)
     d_meas, null_meas, resid_meas = null_of(meas, step)
     subtract = fault != "s3_wide_nocal"
     reading = null_meas - (null_cal if subtract else 0.0)
     c_s, c_r, c_c, c_tot = ac["c_s"], ac["c_r"], ac["c_c"], ac["c_total"]
     true_dc = c_r - c_s
-    eq1 = v_ref * true_dc / c_c                          # eq. (1) with the netlist's own caps
-    reading_ratio = reading / v_ref * ratio              # eq. (8): dC/C_S as the readout reports it
+    eq1 = g * v_ref * true_dc / c_c                      # eq. (1) with the netlist's own caps, times g
+    reading_ratio = reading / (g * v_ref) * ratio        # eq. (8) over g: dC/C_S as the readout reports it
     inj = cal["v1"] - cal["v0"]
     delta_eq4 = c_c / c_tot
     return {
         "eq1_error": (reading - eq1) / lsb_v,
         "gain_error": reading_ratio / (true_dc / c_s) - 1,
-        "reading_error": (reading * cc_d / v_ref - dc_asked) / lsb_c,
+        "reading_error": reading * cc_d / (g * v_ref) - dc_asked,
         "dc_drawn_error": true_dc / c_s * sizes["inputs"]["c_s"] - dc_asked,
         "delta": d_meas,
         "delta_error": d_meas / delta_eq4 - 1,
@@ -191,7 +214,7 @@ def figures(runs, cond, sizes, fault=None):
         "reading_v": reading, "null_meas_v": null_meas, "null_cal_v": null_cal,
         "calibration_subtracted": subtract,
         "eq1_v": eq1, "eq1_hand_v": sizes["v_dac_eq1"], "reading_ratio": reading_ratio,
-        "reading_dc_sized": reading * cc_d / v_ref, "dc_asked": dc_asked,
+        "reading_dc_sized": reading * cc_d / (g * v_ref), "dc_asked": dc_asked, "sequence_gain": g,
         "delta_cal": d_cal, "delta_eq4_ac": delta_eq4, "delta_hand": sizes["delta"],
         "null_residual_cal_lsb": resid_cal / lsb_v, "null_residual_meas_lsb": resid_meas / lsb_v,
         "c_s": c_s, "c_r": c_r, "c_c": c_c, "c_total": c_tot, "true_dc": true_dc,

@@ -1,0 +1,262 @@
+"""racer_core at any size: for C_S from 20 to 200 fF (C_R = 1.03 C_S) the whole road from the sizing to
+the kit's sign-off of the layout: `racer size`, `racer netlist`, `racer layout`, the kit's full DRC deck
+and RACER's own rules (`racer drc`: 0 and 0), and the kit's LVS (`racer lvs`: match). Two more points
+force C_C counts the sizing does not give in this range (3 units each side, the point-image case with a
+partial row, at a large unit; 24 each side, six rows, at the smallest unit); a third draws one unit
+each side.
+
+The points run in parallel, one thread each (a thread waits on its tools, each tool runs one
+process), as many at a time as this process may use cores. Per point the DRC and LVS wall seconds
+go to `layout_sweep/summary.json` under $RACER_BUILD (or a tmp folder) and are printed
+(`pytest -s` shows them).
+
+The layout-only checks (every even C_C count from 2 to 48, common centroids, mirror or point
+images) run in-process on the generator and take a second or two.
+"""
+import json
+import math
+import os
+import re
+import time
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from racer import cells as racer_cells
+from racer import floorplan, sizing
+from racer.errors import RacerInputError
+from racer.layout import checks, rules
+
+from conftest import racer
+from test_layout import check_vx_tiles
+
+core = racer_cells.module("racer_core", "layout")
+CELL = "racer_core"
+RATIO = 1.03                     # C_R / C_S
+BASE = dict(c_p=1e-12, v_ref=1.65, bits=12)
+
+# (label, C_S in fF, forced C_C unit count or None for the sizing's own)
+POINTS = [("cs20", 20, None), ("cs30", 30, None), ("cs50", 50, None), ("cs70", 70, None),
+          ("cs150", 150, None), ("cs200", 200, None),
+          ("cs150_cc6", 150, 6), ("cs20_cc48", 20, 48), ("cs70_cc2", 70, 2)]
+
+
+def _fmt(x):
+    return f"{x:g}"
+
+
+def _base(tmp_path_factory):
+    b = os.environ.get("RACER_BUILD")
+    return (Path(b) if b else tmp_path_factory.mktemp("build")) / "layout_sweep"
+
+
+def _force_cc(sizing_dir, n_cc):
+    """Rewrite the C_C unit count of a sizing (sizes.json and sizes.tcl alike): a count the sizing
+    does not give at this unit size, to draw a row pattern the sweep would not reach otherwise."""
+    sj = sizing_dir / "sizes.json"
+    s = json.loads(sj.read_text())
+    s["devices"]["unit_cc"]["n"] = n_cc
+    sj.write_text(json.dumps(s, indent=1))
+    st = sizing_dir / "sizes.tcl"
+    text, n = re.subn(r"(set ::racer\(unit_cc_n\)) \d+", rf"\g<1> {n_cc}", st.read_text())
+    assert n == 1, "sizes.tcl has no unit_cc_n"
+    st.write_text(text)
+
+
+def _run_point(base, label, cs_ff, n_cc):
+    """One point of the sweep in its own build folder; returns what the tests check."""
+    b = base / label
+    b.mkdir(parents=True, exist_ok=True)
+    out = {"label": label, "cs_fF": cs_ff, "cr_fF": round(cs_ff * RATIO, 4), "steps": {}}
+
+    def step(name, *argv):
+        t = time.monotonic()
+        p = racer(*argv, build=b, timeout=1800)
+        out["steps"][name] = {"rc": p.returncode, "seconds": round(time.monotonic() - t, 2),
+                              "out": (p.stdout + p.stderr)[-3000:]}
+        return p.returncode == 0
+
+    sz, net, gds = b / "sizing", b / "netlist", b / "layout" / f"{CELL}.gds"
+    ok = step("size", "size", "--cs", f"{_fmt(cs_ff)}f", "--cr", f"{_fmt(out['cr_fF'])}f", "--cp", "1p",
+              "--vref", "1.65", "--bits", "12", "--out", sz)
+    if ok and n_cc is not None:
+        _force_cc(sz, n_cc)
+    ok = ok and step("netlist", "netlist", "--sizes-tcl", sz / "sizes.tcl", "--out", net)
+    ok = ok and step("layout", "layout", "--sizes", sz / "sizes.json", "--out", gds)
+    if ok:
+        step("drc", "drc", gds, "--run-dir", b / "drc")
+        step("lvs", "lvs", gds, net / f"{CELL}_lvs.spice", "--run-dir", b / "lvs")
+    out["build"] = str(b)
+    if (sz / "sizes.json").is_file():
+        d = json.loads((sz / "sizes.json").read_text())["devices"]
+        out["n_cc"] = d["unit_cc"]["n"]
+        out["unit_um"] = round(d["unit_cs"]["w"] * 1e6, 4)
+    res = b / CELL / "results"
+    for name in ("drc", "lvs"):
+        f = res / f"{name}_{gds.stem}.json"
+        if f.is_file():
+            out[name] = {x["row"]: x["value"] for x in json.loads(f.read_text())}
+    return out
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    base = _base(tmp_path_factory)
+    base.mkdir(parents=True, exist_ok=True)
+    workers = max(1, min(len(POINTS), len(os.sched_getaffinity(0))))
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda p: _run_point(base, *p), POINTS))
+    wall = round(time.monotonic() - t0, 1)
+    summary = {"workers": workers, "wall_seconds": wall, "points": [
+        {k: r.get(k) for k in ("label", "cs_fF", "cr_fF", "unit_um", "n_cc", "drc", "lvs")}
+        | {f"{s}_seconds": r["steps"].get(s, {}).get("seconds") for s in ("drc", "lvs")}
+        for r in results]}
+    (base / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"\nlayout sweep: {len(POINTS)} points on {workers} worker(s) in {wall} s; {base / 'summary.json'}")
+    print(f"{'point':<11}{'C_S fF':>7}{'unit um':>8}{'n_cc':>5}{'DRC kit/own':>12}{'LVS':>4}{'DRC s':>7}{'LVS s':>7}")
+    for p in summary["points"]:
+        drc_, lvs_ = p["drc"] or {}, p["lvs"] or {}
+        print(f"{p['label']:<11}{p['cs_fF']:>7g}{p['unit_um'] or 0:>8.2f}{p['n_cc'] or 0:>5}"
+              f"{str(drc_.get('drc_kit')) + '/' + str(drc_.get('drc_own')):>12}{str(lvs_.get('lvs')):>4}"
+              f"{p['drc_seconds'] or 0:>7.1f}{p['lvs_seconds'] or 0:>7.1f}")
+    return {r["label"]: r for r in results}
+
+
+@pytest.mark.parametrize("label", [p[0] for p in POINTS])
+def test_point_signs_off(sweep, label):
+    r = sweep[label]
+    for name in ("size", "netlist", "layout", "drc", "lvs"):
+        s = r["steps"].get(name)
+        assert s is not None and s["rc"] == 0, f"{label}: racer {name} failed:\n" + (s or {}).get("out", "not run")
+    assert r["drc"] == {"drc_kit": 0, "drc_own": 0}, r["drc"]
+    assert r["lvs"] == {"lvs": 1}, r["lvs"]
+
+
+@pytest.mark.parametrize("label", [p[0] for p in POINTS])
+def test_point_netlist_follows_the_sizes(sweep, label):
+    """xschem's LVS netlist holds sizes.tcl's unit counts and racer.floorplan's dummy count, as drawn."""
+    r = sweep[label]
+    b = Path(r["build"])
+    d = json.loads((b / "sizing" / "sizes.json").read_text())["devices"]
+    forced = dict((p[0], p[2]) for p in POINTS)[label]
+    if forced is not None:
+        assert d["unit_cc"]["n"] == forced
+    tcl = dict(re.findall(r"set ::racer\((\w+)\) (\S+)", (b / "sizing" / "sizes.tcl").read_text()))
+    for k in ("unit_cs", "unit_cr", "unit_cc"):
+        assert int(tcl[f"{k}_n"]) == d[k]["n"]
+    um = lambda v: f"{round(v * 1e6, 4):g}u"
+    want = Counter({("PS", "VX", um(d["unit_cs"]["w"])): d["unit_cs"]["n"],
+                    ("PR", "VX", um(d["unit_cr"]["w"])): d["unit_cr"]["n"],
+                    ("VDAC", "VX", um(d["unit_cc"]["w"])): d["unit_cc"]["n"],
+                    ("VCM", "VSS", um(d["unit_dummy"]["w"])): floorplan.dummy_count_from_sizes({"devices": d})})
+    for name in (b / "netlist" / f"{CELL}_lvs.spice", b / "layout" / f"{CELL}_drawn.spice"):
+        got = Counter()
+        for line in name.read_text().splitlines():
+            f = line.split()
+            if len(f) >= 5 and f[0][:1].upper() == "C" and "cap_cmim" in f:
+                w = next(x.split("=")[1] for x in f if x.startswith("w="))
+                got[(f[1].upper(), f[2].upper(), f"{float(w.rstrip('u')):g}u")] += 1
+        assert got == want, (name.name, got, want)
+
+
+def test_sweep_covers_the_row_patterns(sweep):
+    """Between them the points draw C_C in one row and in several rows each side, as mirror images
+    and as point images, with partial rows; C_S from 20 to 200 fF."""
+    n = {lab: r["n_cc"] for lab, r in sweep.items()}
+    pats = {lab: core.cc_rows(v) for lab, v in n.items()}
+    assert any(len(rows) == 1 for rows, _ in pats.values()) and any(len(rows) >= 5 for rows, _ in pats.values())
+    assert any(m for _, m in pats.values()) and any(not m for _, m in pats.values())
+    assert any(len(rows[0]) < 4 for rows, _ in pats.values())
+    cs = [r["cs_fF"] for r in sweep.values()]
+    assert min(cs) <= 20 and max(cs) >= 200 and len({c for c in cs}) >= 5
+
+
+# ---------------------------------------------------------------------------------------------
+# layout only (in-process, fast)
+
+def _sizes(cs_ff, n_cc=None):
+    s = json.loads(sizing.to_json(sizing.size(c_s=cs_ff * 1e-15, c_r=cs_ff * RATIO * 1e-15, **BASE)))
+    if n_cc is not None:
+        s["devices"]["unit_cc"]["n"] = n_cc
+    return s
+
+
+def _centroid(units, kind):
+    pts = [(x, y) for k, x, y in units if k == kind]
+    return sum(x for x, _ in pts) / len(pts), sum(y for _, y in pts) / len(pts)
+
+
+def _net_shapes_xor(gds, net, layers, trans):
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.top_cells()[0]
+    nets = checks._Nets(ly, cell)
+    n = next(nets.l2n.probe_net(nets.layers[m], p) for m, s, p in nets.texts if s == net)
+    m = round((rules.R("MIM.c") + core.RING_GAP + core.RING_W) * 1000)
+    ring = db.Region(checks._region(ly, cell, "MIM").bbox().enlarged(m, m))
+    out = {}
+    for layer in layers:
+        sh = nets.l2n.shapes_of_net(n, nets.layers[layer], True).merged() & ring
+        out[layer] = (sh.transformed(trans) ^ sh).area()
+    return out
+
+
+@pytest.mark.parametrize("cs_ff, n_cc", [(20, n) for n in range(2, 49, 2)] + [(200, n) for n in (2, 4, 6, 10, 26, 48)])
+def test_every_cc_count_draws_clean(cs_ff, n_cc, tmp_path):
+    """Every even C_C count from 2 to 48, at the smallest and the largest unit: the counts drawn are
+    the sizes and the floorplan's, RACER's rules hold, C_C's units share the array's centre with C_S
+    and C_R, and C_C's wiring is its own mirror image about y = 0 (or its own point image where a row
+    holds an odd count)."""
+    s = _sizes(cs_ff, n_cc)
+    lay = core.build(s)
+    caps = Counter(d["nets"]["plus"] for d in lay.geo.devices if d["kind"] == "cmim")
+    assert caps == {"PS": 4, "PR": 4, "VDAC": n_cc, "VCM": floorplan.dummy_count(4, 4, n_cc)}
+    gds = lay.write(tmp_path / "c.gds")
+    assert checks.check_gds(gds) == []
+    units = lay.info["units"]
+    for kind in ("C", "S", "R"):
+        cx, cy = _centroid(units, kind)
+        assert abs(cx) < 1e-6 and abs(cy) < 1e-6, (kind, cx, cy)
+    rows, mirror = core.cc_rows(n_cc)
+    assert lay.info["cc_rows_each_side"] == len(rows) == math.ceil(n_cc / 8)
+    flip = db.Trans(0, True, 0, 0) if mirror else db.Trans(2, False, 0, 0)
+    xor = _net_shapes_xor(gds, "VDAC", ("TopMetal1", "TopMetal2"), flip)
+    assert all(v == 0 for v in xor.values()), xor
+
+
+@pytest.mark.parametrize("cs_ff, n_cc", [(20, None), (30, None), (70, None), (200, None), (150, 6), (70, 2)])
+def test_vx_seen_only_through_own_units(cs_ff, n_cc, tmp_path):
+    """The V_x tile scheme at other sizes and counts: PS, PR and VDAC see V_x through their own units'
+    tiles only, by exactly their margin areas, and V_x's links stay hidden under VSS."""
+    s = _sizes(cs_ff, n_cc)
+    check_vx_tiles(core.build(s).write(tmp_path / "c.gds"), s)
+
+
+@pytest.mark.parametrize("cs_ff", [20, 200])
+def test_faults_plant_at_other_sizes(cs_ff, tmp_path):
+    """The planted faults draw at any size; RACER's rules see the top-plate short and the open."""
+    s = _sizes(cs_ff)
+    for fault in core.FAULTS:
+        v = checks.check_gds(core.build(s, fault).write(tmp_path / f"{fault}.gds"))
+        assert [x.rule for x in v] == (["centroid"] if fault in ("top_plate_short", "net_open") else []), (fault, v)
+
+
+@pytest.mark.parametrize("n_cc", [0, 50, 64, 7])
+def test_counts_outside_the_array_are_bad_input(n_cc):
+    with pytest.raises(RacerInputError) as e:
+        core.build(_sizes(100, n_cc))
+    assert "\n" not in str(e.value)
+
+
+def test_cli_refuses_a_count_it_cannot_draw(tmp_path):
+    """`racer layout` on a C_C count beyond the array: one line on stderr, exit 2, no GDS."""
+    s = _sizes(100, core.CC_MAX + 2)
+    (tmp_path / "sizes.json").write_text(json.dumps(s))
+    gds = tmp_path / "x.gds"
+    p = racer("layout", "--sizes", tmp_path / "sizes.json", "--out", gds, build=tmp_path)
+    assert p.returncode == 2 and p.stderr.count("\n") == 1 and "Traceback" not in p.stderr, p.stderr
+    assert f"2 to {core.CC_MAX}" in p.stderr and not gds.exists()

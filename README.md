@@ -37,8 +37,9 @@ make test
 ```
 
 `make help` lists every step (`make size`, `netlist`, `layout`, `drc`, `lvs`, `pex`,
-`sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `spec`); each takes `CELL=<name>`
-(default the top cell).
+`sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `bench`, `spec`); each takes `CELL=<name>`
+(default the top cell). `make paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables
+I-IV) from the paper's text in `docs/refs/`; a test holds the committed file to it.
 
 ## The tool
 
@@ -46,7 +47,9 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 
 | command | what it does |
 |---|---|
-| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [--json] [--out DIR]` | the sizing and its hand analysis; `--example` takes the top cell's example; the steps read `build/sizing/` |
+| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [options] [--json] [--out DIR]` | the sizing and its hand analysis (eq. 1, 3-10, kT/C): C_C chosen between its range, delta, LSB and noise bounds, each sized figure with the bound that set it, its margin and its reason; options with defaults and units (`--sequence 1/6/9`, `--range`, `--resolution`, `--averages-max`, `--t-bit`, `--t-reset`, `--temp`, `--vos`, ...: `racer size --help`); `--pdk none` is the paper's pure hand analysis; `--example` takes the top cell's example; the steps read `build/sizing/` |
+| `racer read --vdac V \| --code N --vref V --ratio C_C/C [--sequence N \| --meas plus/minus] [--bits]` | a DAC reading to dC/C by eq. (2)/(8), with the eq. (9) error bar and C_R - C_S over the sequence's g |
+| `racer bench [--eq LIST] [--corner C]` | one ngspice bench per equation (1, 3, 4, 5, 6, 7, 8/9, 10) for the sized design, written into its own folder (deck, measures, limits) that runs by hand, each simulated figure against its hand figure |
 | `racer netlist` | xschem batch netlists: LVS reference and simulation subckt |
 | `racer layout [--fault NAME]` | the cell's GDS from its generator on our klayout.db primitives |
 | `racer drc [GDS]` | kit's full DRC deck (extra rules, no density) and RACER's layout rules |

@@ -12,7 +12,7 @@ RACER is a library of cells; each is a room, `cells/<name>/`, with everything of
 | `cells/<name>/spec.yaml` | the cell's pins (in their .subckt order), rows and limits with their reasons, bench conditions, Monte Carlo, own layout rules, planted faults |
 | `cells/<name>/schematic/` | `<name>.sch`, `<name>.sym` (xschem) and the script that drew them |
 | `cells/<name>/layout.py` | the cell's layout generator on the shared primitives (`racer/layout/primitives.py`) |
-| `cells/<name>/benches/` | one folder per ngspice bench (`deck.spice`, `measures.spice`), `header.spice`, and `figures.py` (measures to rows) |
+| `cells/<name>/benches/` | one folder per ngspice bench (`deck.spice`, `measures.spice`), `header.spice`, `figures.py` (the `racer sim` benches' measures to rows) and, for racer_core, `equations.py` (`racer bench`: one bench per equation of the paper against the sizing's hand figure) |
 
 `cells/library.yaml` holds what all cells share: the top cell (the default of every `--cell`), the
 sign-off order, `released`, and the corner tokens and corners, defined once. Every step takes the
@@ -32,6 +32,28 @@ signs off every cell (or `--cell NAME`), with a section per cell in `build/signo
 Nobody types a size: the schematics read `sizes.tcl`, the layout generators and the benches read
 `sizes.json` (`racer.sizing` is the only writer). `racer netlist` checks that `sizes.tcl` holds
 every key the schematic reads (it finds them in the schematic).
+
+`sizes.json` also holds, for every sized figure, the bound that set it, its margin and its reason
+(`figures`), every bound on C_C (`cc_bounds`: range and delta from below, LSB and noise from
+above, the deciding one named), the options it was sized with (`options`, each with a default
+and a unit: `racer size --help`) and the switching sequence (`sequence`). `racer size --pdk none`
+is the paper's pure hand analysis: no unit caps, no switches, no supply; its `sizes.json` has
+`devices: null`, writes no `sizes.tcl`, and every drawing or simulating command refuses it.
+
+## Switching sequences and the sign of a reading
+
+Table IV's sequences give the plate levels in units of V_ref about the paper's ground, which is
+V_cm here (+1 = VREFP, 0 = VCM, -1 = VREFN): step 1 (V_R1, V_S1) with S3 closed, step 2 (V_R2,
+V_S2) with S3 open (`racer/sequences.py` holds the table; `tests/test_paper.py` holds it against
+the paper's text). Charge conservation on V_x with the DAC nulling it gives
+V_DAC C_C = (V_R1 - V_R2) C_R + (V_S1 - V_S2) C_S = g V_ref (C_R - C_S): g = -1 for sequence 1,
++1 for 6, +2 for 9. The paper's text (section II, and Table II's +meas) switches C_R from V_ref to
+ground and C_S the other way: that is Table IV's sequence 5 (g = +1); Table IV's sequence 1 is
+Table II's -meas (C_S has V_ref across it in step 1) and reads C_S - C_R. RACER's convention:
+a reading is reported as the paper tabulates it, dC/C = (V_DAC / V_ref)(C_C / C) (eq. 2 and 8,
+sign as read), and C_R - C_S is that divided by g (`racer read` prints both). The sizing takes
+sequence 9 by default (twice the signal: C_C twice as large for the same LSB of the reading);
+the calibration holds the plates at the sequence's step-1 levels.
 
 ## Cell racer_core: pins (this order in every .subckt; `pins:` in its spec.yaml)
 
@@ -72,6 +94,17 @@ Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S
   area about the same centres; C_C units in rows above and below, half each; a ring of dummy
   units around; a p+ substrate guard ring (Activ + pSD + Cont + Metal1, VSS) closed around the
   array. Switches and inverters sit outside the ring.
+- Any size the sizing gives (C_S 20 to 200 fF): the array is 4 active columns wide; C_C's n_cc / 2
+  units each side take ceil(n_cc / 8) rows, the rows next to C_S / C_R full, the outermost holding
+  the rest centred (an odd rest: columns 2, or 1 to 3 of 4), its empty slots dummies (the count
+  `racer.floorplan` gives the schematic). The bottom C_C rows are the top rows' mirror image about
+  the middle where every row holds an even count, else their point image: C_C's centroid is the
+  array's centre, as C_S's and C_R's are. The generator draws C_S = C_R = 4 units and C_C of 2 to
+  48 units (even); any other count is bad input. The unit pitch follows the largest unit (plates
+  TM1.b apart) and, on small units, grows so that PR's exit in the middle channel passes the C_C
+  units beside it; the default sizes (C_S 100 fF, C_C 8 units) keep the geometry whose extracted
+  figures were validated. `tests/test_layout_sweep.py` takes C_S 20 to 200 fF (and forced C_C
+  counts) through size, netlist, layout, the kit's DRC, RACER's rules and LVS.
 - Labels on `<layer>/25` (KLayout LVS) and pins on `<layer>/2`, one per pin of the table above.
 
 ## Build folder
@@ -80,7 +113,9 @@ Everything generated goes under `build/` (ignored; `$RACER_BUILD` moves it): `bu
 one sizing), `build/signoff.md` (the report), `build/signoff_logs/`, and per cell `build/<cell>/`:
 `layout/<cell>.gds` and fault variants `layout/<cell>_<fault>.gds`; `netlist/<cell>_lvs.spice` (LVS
 reference) and `netlist/<cell>.spice` (simulation subckt); `drc/<gds-stem>/`, `lvs/<gds-stem>/`,
-`pex/`, `sim/<bench>_<corner>_<view>[_<sample>][_<fault>]/`, `results/*.json`. One run folder per
+`pex/`, `sim/<bench>_<corner>_<view>[_<sample>][_<fault>]/`, `bench/<eq>_<corner>_<view>[_<fault>]/`
+(`racer bench`: each equation's deck, DUT, `.spiceinit` and `limits.txt`, runnable by hand with
+`ngspice -b deck.spice`), `results/*.json`. One run folder per
 tool run: parallel runs never share one. Tests give each worker and each planted fault its own
 build folder (`RACER_BUILD`).
 

@@ -46,3 +46,40 @@ the readout assumes (EDAC gain negated); `s3_wide_nocal` multiplies the W of the
 VFB by 4 and leaves the calibration unsubtracted; `cs_unit_mis_sized` draws one C_S unit 5 % wider.
 Run folders then end in `_<fault>`, records go to
 `results/sim_<view>_<corner>_<fault>.json` with `used.fault` set (racer spec leaves them out).
+
+## Equation benches (`racer bench`)
+
+`racer bench --cell racer_core [--eq eq1,eq7] [--corner tt|all|a,b] [--view schematic|extracted]
+[--write-only] [--jobs N] [--fault NAME]` renders one bench per equation of the paper into
+`build/racer_core/bench/<eq>_<corner>_<view>[_<fault>]/` (deck.spice, dut.spice, .spiceinit, and
+limits.txt: the rows, their hand figures, limits and reasons), runs them side by side (one thread
+each), recomputes every row from `meas.txt`, judges it with the spec and writes
+`results/bench_<view>_<corner>.json`. `cd` into a folder and `ngspice -b deck.spice` reruns a bench
+by hand; its control script prints the measures to `meas.txt` and a line
+`racer bench: <row> = <value> PASS|FAIL, limit ...` per row. Each bench uses the sizing's switching
+sequence (sizes.json `sequence`: Table IV levels of C_R's and C_S's plates in step 1 and step 2, g
+on eq. 1); by default each runs at the corners its rows name in `../spec.yaml`. `equations.py`
+says what each bench measures and how it becomes a row (racer sim's `figures.py` is not used here).
+
+| folder | what it does | rows |
+|---|---|---|
+| `eq1/` | calibration cycle (no plate moves) and measurement cycle (the plates switch): each null by linear solve from two DAC codes, then a run at the null; reading = difference | `eq1_null_ratio`: reading / g V_ref (C_R - C_S)_drawn / C_C |
+| `eq3/` | the null (linear solve), then the DAC at the null +- 1/2 LSB | `eq3_vx_ratio`: the V_x error / (delta lsb_v / 2) |
+| `eq4/` | after step 2 the DAC steps by +dac_step (and -dac_step) | `eq4_delta_ratio`: V_x step / DAC step / (C_C / C_total) |
+| `eq5/` | closed loop: the preamp (VCVS, one pole, clamped output; a planted input offset V_os) drives VFB; S3 opens, no plate moves; V_DAC_cal by linear solve back to V_th = V_cm + V_os, with V_os = 0 and the sizing's `options.vos` | `eq5_cal_ratio`: V_DAC_cal / (-Q_S3 / C_C), Q_S3 = C_total x S3's V_x step (same run); `eq5_vos_gain`: dV_DAC_cal / dV_os (hand 0) |
+| `eq6/` | open loop: VFB a V_cm source, the comparator's threshold V_cm + V_os; V_DAC_cal with V_os = 0 and `options.vos` | `eq6_vos_ratio`: dV_DAC_cal / dV_os / (C_total / C_C) |
+| `eq7/` | closed loop as eq5; a SAR of `bits` bits in the `.control` loop (`alter`, one `tran` per trial; the comparator decides on V_x - V_th) reads V_DAC_cal, its negative is preset on C_C, a second SAR reads V_DAC_meas | `eq7_meas_error`: (V_DAC_meas - g V_ref (C_R - C_S)_drawn / C_C) / lsb_v, limit +-4 dV |
+| `eq8/` | as eq7, the DAC at V_cm in step 1 of both cycles, the calibration subtracted digitally; eq. (8) with the sizing's C_C/C_S | `eq8_ratio`: dC/C_S read / drawn; `eq9_error_bar`: its error / the eq. (9) bar |
+| `eq10/` | `.noise` with S3 closed (the state before it opens), 1 kHz - 1 THz; V_x, and the frozen charge q_x / C_total through a noiseless probe (BQ) | `eq10_vx_noise`, `eq10_frozen_noise`: rms / sqrt(kT / C_total) |
+
+Stand-ins, printed beside each row: the DAC (an ideal source, `VPRESET` + `ESTEP` x a unit step, then
+`EDAC` = V_cm + sign x code, until the DAC issue); VFB (an ideal V_cm source, or in eq5, eq7, eq8 the
+preamp: `EPRE` gain, `RPRE`/`CPRE` its pole, `BPRE` the clamp, until racer_comp); the comparator
+(the control script's decision on V_x - V_th). Their numbers (gain, bandwidth, noise band, the
+default V_os) are named once, with their reasons, in `equations.py`. Plate controls are declared as
+`pwl` sources and set per cycle by `alter @vs1p[pwl] = [...]` (hold: step-1 level throughout; move:
+step 1 -> step 2 at the end of phase 1, break before make). Figures kept across `tran` runs are
+vectors of the `const` plot (made there with `setplot const`; `destroy all` frees each run's plot).
+Faults (`--fault`, as racer sim's): `c_c_halved`, `cs_unit_mis_sized` edit the run's netlist copy;
+`dac_sign` negates EDAC; `s3_wide_nocal` widens S3 by 4 and applies no calibration (no subtraction in
+eq1/eq8, no preset in eq7); records go to `results/bench_<view>_<corner>_<fault>.json`.
