@@ -9,7 +9,6 @@ folder runs, one ngspice thread each, in parallel; racer bench recomputes each r
 measures, judges it with the spec, prints the table, writes the records (results/bench_<view>_<corner>.json,
 which `racer spec` judges) and exits 1 on a failed row.
 """
-import importlib.util
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,18 +41,8 @@ def add_arguments(p):
 
 
 def equations(cell):
-    """The cell's cells/<cell>/benches/equations.py, loaded once by path."""
-    where = cells.bench_dir(cell) / "equations.py"
-    key = f"racer_cell_{cell}_equations"
-    if key in sys.modules:
-        return sys.modules[key]
-    if not where.is_file():
-        raise RacerInputError(f"cell {cell} has no equation benches ({where.relative_to(paths.ROOT)})")
-    spec = importlib.util.spec_from_file_location(key, where)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[key] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    """The cell's cells/<cell>/benches/equations.py (RacerInputError if the cell has none)."""
+    return cells.module(cell, "equations")
 
 
 def _list(text, what):

@@ -72,9 +72,11 @@ def bench_dir(name):
 
 
 def module(name, part):
-    """The cell's Python module `part`: "layout" (cells/<name>/layout.py) or "figures"
-    (cells/<name>/benches/figures.py), loaded once by path."""
-    where = {"layout": folder(name) / "layout.py", "figures": bench_dir(name) / "figures.py"}[part]
+    """The cell's Python module `part`: "layout" (cells/<name>/layout.py), "figures"
+    (cells/<name>/benches/figures.py) or "equations" (cells/<name>/benches/equations.py, the
+    `racer bench` equation benches), loaded once by path."""
+    where = {"layout": folder(name) / "layout.py", "figures": bench_dir(name) / "figures.py",
+             "equations": bench_dir(name) / "equations.py"}[part]
     key = f"racer_cell_{name}_{part}"
     if key in sys.modules:
         return sys.modules[key]

@@ -508,8 +508,9 @@ def outcomes(signoff, tmp_path_factory, request):
             src / CELL / "sim" / "ac_tt_schematic" / "meas.txt", src / CELL / "sim" / "cal_tt_schematic" / "meas.txt"]
     missing = [str(p) for p in need if not p.is_file()]
     assert not missing, f"the sign-off did not make {missing}:\n" + signoff["out"][-3000:]
-    chosen = {item.callspec.params["case"][0] for item in request.session.items
-              if getattr(item, "originalname", None) == "test_bad_input" and hasattr(item, "callspec")}
+    chosen = {item.callspec.params["case"][0] for item in request.session.items   # this file's cases only
+              if getattr(item, "originalname", None) == "test_bad_input" and hasattr(item, "callspec")
+              and getattr(item, "module", None) is request.module}
     todo = [c for c in CASES if c[0] in chosen]
     n = max(1, min(WORKERS, len(todo)))
     worlds = [_world(src, tmp_path_factory.mktemp("bad_input")) for _ in range(n)]

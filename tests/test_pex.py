@@ -134,8 +134,9 @@ def test_extracts_and_loads(extracted):
 def test_pins_and_blackboxed_cmim(extracted):
     mode, net, res = extracted
     text = net.read_text()
-    # kpex writes the layout's order (VX PS sub!); racer pex puts the LVS netlist's order, sub! last
-    assert pex.subckt_pins(res[0]["detail"]["raw_netlist"], CELL) == ["VX", "PS", "sub!"]
+    # kpex writes the pins in an order of its own (seen both VX PS and PS VX from one layout, run to
+    # run); racer pex puts the LVS netlist's order, sub! last, whatever kpex gave
+    assert sorted(pex.subckt_pins(res[0]["detail"]["raw_netlist"], CELL)) == sorted(["VX", "PS", "sub!"])
     assert pex.subckt_pins(net, CELL) == ["PS", "VX", "sub!"]
     assert list(pex.subckt_pins(net)) == [CELL]
     # --blackbox true: the cmim stays a model instance with the drawn size
