@@ -99,9 +99,7 @@ def run(args):
                 raise RacerInputError(f"bench {e}: cells/{cell}/spec.yaml has no row {rid}") from None
     runs = plan(args.corner, spec, eqs, spec_rows, eqmod)
     corners = list(dict.fromkeys(c for c, _ in runs))
-    for f in (kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
-        if not f.is_file():
-            raise RacerInputError(f"the kit's ngspice file {f} is missing (PDK_ROOT={kit.pdk_root()})")
+    B.check_kit_models()
     sizes_p = Path(args.sizes) if args.sizes else paths.sizes_path()
     sizes = paths.load_sizes(sizes_p)
     eqmod.check_sizes(sizes, sizes_p)
@@ -112,7 +110,7 @@ def run(args):
     fault_note = None
     if args.fault in ("c_c_halved", "s3_wide_nocal", "cs_unit_mis_sized"):
         blocks, fault_note = cells.module(cell, "figures").apply_fault(blocks, ports, args.fault, cell)
-    dut = B.dut_text(blocks, netlist_p, cell, fault_note).replace("for racer sim", "for racer bench", 1)
+    dut = B.dut_text(blocks, netlist_p, cell, fault_note, tool=MEASURED_BY)
     netlist = {"source": str(netlist_p.resolve()), "nodes": nodes}
     suffix = f"_{args.fault}" if args.fault else ""
     init = kit.spiceinit_text()
@@ -124,8 +122,8 @@ def run(args):
         ci = B.corner(spec, cname)
         cond = B.conditions(spec, ci, eqmod.CONDITIONS)
         vals = eqmod.values(e, sizes, ci, cond, spec_rows, args.fault)
-        deck = B.render(cell, e, corner_info=ci, cond=cond, values=vals, netlist=netlist, view=view)
-        deck = deck.replace("written by racer sim", "written by racer bench", 1)
+        deck = B.render(cell, e, corner_info=ci, cond=cond, values=vals, netlist=netlist, view=view,
+                        tool=MEASURED_BY)
         lim = eqmod.limits_text(e, cell, cname, view, sizes, ci, cond, spec_rows, args.fault)
         tasks.append((cname, e, bench_dir / f"{e}_{cname}_{view}{suffix}", deck, lim))
     if not args.write_only:

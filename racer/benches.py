@@ -260,8 +260,8 @@ def _device_block(blocks, ports, cell):
     return idx, nets
 
 
-def dut_text(blocks, source, cell, note=None):
-    head = [f"* {cell} DUT for racer sim, subckts copied from {source}"]
+def dut_text(blocks, source, cell, note=None, tool="racer sim"):
+    head = [f"* {cell} DUT for {tool}, subckts copied from {source}"]
     if note:
         head.append(f"* fault: {note}")
     return "\n".join(head + ["\n".join(b) + "\n" for b in blocks]) + "\n"
@@ -289,12 +289,20 @@ def timing(cond):
             "t3": 3 * T, "t3e": 3 * T + e, "t4": 4 * T, "tstop": 4 * T + e, "tstep": e}
 
 
-def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None, seed=None, sections=None):
+def check_kit_models():
+    """The kit's ngspice files every bench loads; RacerInputError (one line) when the kit lacks them."""
+    for f in (kitmod.ngspice_models() / "cornerMOShv.lib", kitmod.ngspice_osdi() / "psp103.osdi"):
+        if not f.is_file():                      # a kit without its ngspice files: no run can load a model
+            raise RacerInputError(f"the kit's ngspice file {f} is missing (PDK_ROOT={kitmod.pdk_root()})")
+
+
+def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None, seed=None, sections=None,
+           tool="racer sim"):
     """The deck text of one bench run: cells/<cell>/benches/header.spice, then <bench>/deck.spice
     with <bench>/measures.spice, filled from the corner, the conditions and the cell's `values`."""
     mos, cap = sections if sections else (corner_info["mos"], corner_info["cap"])
     vals = {
-        "cell": cell, "bench": bench, "corner": corner_info["name"], "view": view,
+        "cell": cell, "bench": bench, "corner": corner_info["name"], "view": view, "tool": tool,
         "sample_note": f", Monte Carlo sample {sample} (seed {seed})" if sample is not None else "",
         "mos_section": mos, "cap_section": cap, "res_section": RES_SECTION,
         "temp": fmt(corner_info["temp"]), "reltol": fmt(cond["reltol"]),

@@ -98,9 +98,7 @@ def plan_runs(args, spec):
 def run(args):
     cell = cells.of(args)
     spec = specmod.load(cell)
-    for f in (kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
-        if not f.is_file():                      # a kit without its ngspice files: no run can load a model
-            raise RacerInputError(f"the kit's ngspice file {f} is missing (PDK_ROOT={kit.pdk_root()})")
+    B.check_kit_models()
     fig = cells.module(cell, "figures")
     if args.fault is not None and args.fault not in fig.FAULTS:
         raise RacerInputError(f"unknown fault '{args.fault}' of {cell}'s benches (known: {', '.join(fig.FAULTS)})")

@@ -379,7 +379,11 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         cc_bounds.update(n_min=max(2, 2 * math.ceil(max(lower.values()) / unit / 2 - 1e-9)),
                          n_max=2 * math.floor(min(upper.values()) / unit / 2 + 1e-9))
 
-    figures = _figures(locals())
+    figures = _figures(dict(
+        o=o, bounds=bounds, decides=decides, lsb_yields=lsb_yields, c_c=c_c, delta=delta, delta_min=delta_min,
+        x=x, comparator_resolution=comparator_resolution, averaging_count=averaging_count,
+        resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c_seq=lsb_c_seq, t_conv=t_conv, s3=s3,
+        devices=devices, s12_margin=s12_margin))
     s = {
         "kit": kit,
         "inputs": {"c_s": c_s, "c_r": c_r, "c_p": c_p, "v_ref": v_ref, "bits": bits},

@@ -200,3 +200,17 @@ def test_bits_edges_inside():
     assert p.returncode == 2 and "no C_C fits" in p.stderr and "--bits must" not in p.stderr
     p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "14")
     assert p.returncode == 0, p.stderr
+
+
+def test_range_bound_just_past_the_lsb_bound_decides():
+    """The range bound, g dC_fs + |Q_S3| / V_ref, just inside the LSB bound's 204.8 fF leaves the LSB bound
+    deciding; just past it, the range decides, C_C grows by whole units and the LSB bound yields."""
+    def sized(rng):
+        p = racer("size", *EXAMPLE, "--range", rng, "--json")
+        assert p.returncode == 0, p.stderr
+        return json.loads(p.stdout)
+    inside, past = sized("98f"), sized("102.5f")
+    assert inside["decides"] == "lsb" and inside["sizes"]["n_cc"] == 8
+    assert past["decides"] == "range" and past["sizes"]["n_cc"] == 10
+    assert past["sizes"]["cc_bounds"]["lsb_yields"] and past["lsb_c_seq"] > 0.05e-15
+    assert past["c_c"] >= past["sizes"]["cc_bounds"]["bounds"]["range"]["c_c"] > 204.8e-15

@@ -1,5 +1,5 @@
 * {cell} bench {bench}, corner {corner}, view {view}{sample_note}
-* written by racer sim from cells/{cell}/benches/{bench}/deck.spice; do not edit
+* written by {tool} from cells/{cell}/benches/{bench}/deck.spice; do not edit
 .lib cornerMOShv.lib {mos_section}
 .lib cornerCAP.lib {cap_section}
 .lib cornerRES.lib {res_section}
