@@ -3,10 +3,13 @@
 SHELL := /bin/bash
 VENV  ?= .venv
 RACER := $(VENV)/bin/racer
+BUILD := $(or $(RACER_BUILD),build)
+SIZES := $(BUILD)/sizing/sizes.json
 CELL  ?= $(shell sed -n 's/^top: *\([A-Za-z0-9_]*\).*/\1/p' cells/library.yaml)
 C     := --cell $(CELL)
 
-.PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff test clean
+.PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff \
+        signoff-full cost test clean
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -18,13 +21,18 @@ setup: ## system packages, the tool's venv and klayout-pex's venv
 cells: ## the library's cells, in sign-off order
 	@sed -n 's/^cells: *\[\(.*\)\].*/\1/p' cells/library.yaml | tr -d ' ' | tr ',' '\n'
 
-size: ## the one sizing of the default example (build/sizing: sizes.json, sizes.tcl, hand_analysis.md)
-	$(RACER) size --example --out $(or $(RACER_BUILD),build)/sizing
+size: ## (re)size the default example (build/sizing: sizes.json, sizes.tcl, hand_analysis.md)
+	$(RACER) size --example --out $(BUILD)/sizing
 
-netlist: size ## xschem batch netlists of CELL: LVS reference and simulation subckt
+# The steps below use the sizing there is (any options: racer size ... --out build/sizing); only when there
+# is none do they size the default example first. They never overwrite a sizing.
+$(SIZES):
+	$(RACER) size --example --out $(BUILD)/sizing
+
+netlist: | $(SIZES) ## xschem batch netlists of CELL: LVS reference and simulation subckt
 	$(RACER) netlist $(C)
 
-layout: size ## CELL's layout generator: its GDS
+layout: | $(SIZES) ## CELL's layout generator: its GDS
 	$(RACER) layout $(C)
 
 drc: layout ## kit's full DRC deck plus RACER's layout rules on CELL
@@ -36,13 +44,13 @@ lvs: layout netlist ## kit's LVS of CELL against its xschem netlist
 pex: layout netlist ## klayout-pex 2.5D extraction of CELL
 	$(RACER) pex $(C)
 
-sim-schematic: netlist ## CELL's benches on the schematic netlist at every corner
-	$(RACER) sim $(C) --view schematic --corner all
+sim-schematic: netlist ## CELL's benches on the schematic netlist at every corner (the long form's)
+	$(RACER) sim $(C) --view schematic --long
 
-sim-extracted: pex ## CELL's benches on the extracted netlist at every corner
-	$(RACER) sim $(C) --view extracted --corner all
+sim-extracted: pex ## CELL's benches on the extracted netlist at every corner (the long form's)
+	$(RACER) sim $(C) --view extracted --long
 
-sim-mc: netlist pex ## Monte Carlo (the spec's sample count, fixed seed) on both views
+sim-mc: netlist pex ## Monte Carlo (the spec's short sample count, fixed seed) on both views
 	$(RACER) sim $(C) --view schematic --mc
 	$(RACER) sim $(C) --view extracted --mc
 
@@ -57,8 +65,14 @@ bench: netlist ## CELL's equation benches (eq. 1, 3-10) on the schematic netlist
 spec: ## every cell's spec table and the unmet list from the results so far
 	$(RACER) spec --cell all
 
-signoff: ## the whole road for every cell, with a markdown report (build/signoff.md)
+signoff: ## the short form (CI's): every cell at tt and the extremes, the short Monte Carlo (build/signoff.md)
 	$(RACER) signoff
+
+signoff-full: ## the long form: every corner of the library and the long Monte Carlo (build/signoff.md)
+	$(RACER) signoff --long
+
+cost: ## a benchmark (it prints, it is no test): each bench's runs, CPU and wall seconds, the short and long forms
+	$(VENV)/bin/python -m racer.cost
 
 .PHONY: paper-fixtures
 paper-fixtures: ## the paper's Tables II-IV parsed from docs/refs into tests/fixtures/paper_tables.json

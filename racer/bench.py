@@ -11,38 +11,24 @@ which `racer spec` judges) and exits 1 on a failed row.
 """
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import benches as B
-from . import cells, kit, paths
-from . import sim as simmod
+from . import paths, runs
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
-VIEWS = simmod.VIEWS
+VIEWS = runs.VIEWS
 MEASURED_BY = "racer bench"
 
 
 def add_arguments(p):
-    cells.add_argument(p)
+    runs.add_common(p, "equation benches")
     p.add_argument("--eq", metavar="LIST", help="the equation benches, comma-separated (default all: "
                                                "eq1,eq3,eq4,eq5,eq6,eq7,eq8,eq10)")
-    p.add_argument("--corner", help="a library corner, a comma-separated list or 'all' (default: the corners "
-                                    "of the spec's racer bench rows)")
-    p.add_argument("--view", choices=VIEWS, default="schematic", help="schematic (default) or extracted")
-    p.add_argument("--sizes", help="sizes.json (default build/sizing/sizes.json)")
-    p.add_argument("--netlist", help="DUT netlist with .subckt <cell> (default: the view's netlist in the "
-                                     "build folder: netlist/<cell>.spice or pex/<cell>_pex.spice)")
+    p.add_argument("--corner", help="a library corner, a comma-separated list or 'all' (default: the form's "
+                                    "corners among those of each bench's rows)")
     p.add_argument("--write-only", action="store_true", help="write the bench folders, run nothing")
-    p.add_argument("--jobs", type=int, help="parallel ngspice processes, one thread each (default: every core)")
-    p.add_argument("--fault", metavar="NAME", help="a planted fault (equations.py FAULTS); records go to "
-                                                   "results/bench_<view>_<corner>_<fault>.json")
-
-
-def equations(cell):
-    """The cell's cells/<cell>/benches/equations.py (RacerInputError if the cell has none)."""
-    return cells.module(cell, "equations")
 
 
 def _list(text, what):
@@ -62,104 +48,82 @@ def pick_eqs(arg, eqmod):
     return names
 
 
-def row_corners(spec, rows):
-    """The corners the spec names for these rows, in the library's order (tt if none)."""
-    want = {c for r in rows for c in specmod.row_corners(spec, r)}
-    return [c for c in B.corner_names(spec) if c in want] or ["tt"]
+def eq_rows(spec, eq):
+    """{row id: spec row} of the spec's rows that this equation bench measures."""
+    return {r["id"]: r for r in spec["rows"] if r.get("measured_by") == MEASURED_BY and eq in (r.get("bench") or [])}
 
 
-def plan(arg, spec, eqs, spec_rows, eqmod):
-    """[(corner, eq)]: every bench at the --corner(s), or by default at the corners its rows name."""
-    if arg is None:
-        per = {e: row_corners(spec, [spec_rows[r] for r in eqmod.EQUATIONS[e].rows]) for e in eqs}
-    else:
-        names = B.corner_names(spec) if arg == "all" else _list(arg, "--corner")
-        per = {e: names for e in eqs}
-    out = [(c, e) for c in B.corner_names(spec) for e in eqs if c in per[e]]
-    for c in {c for cs in per.values() for c in cs}:
-        B.corner(spec, c)                              # an unknown name is bad input
+def plan(arg, spec, eqs, form):
+    """[(corner, eq)]: every bench at the --corner(s), or by default at its rows' corners in the form."""
+    out = []
+    if arg is not None:
+        cs = runs.corners_of(spec, arg, form)
+        return [(c, e) for c in cs for e in eqs]
+    for c in specmod.form_corners(spec, form):
+        for e in eqs:
+            if any(c in specmod.row_corners(spec, r, form) for r in eq_rows(spec, e).values()):
+                out.append((c, e))
     return out
 
 
 def run(args):
     t_start = time.monotonic()
-    cell = cells.of(args)
-    spec = specmod.load(cell)
-    eqmod = equations(cell)
+    ctx = runs.context(args, MEASURED_BY)
+    cell, spec, sizes, view = ctx.cell, ctx.spec, ctx.sizes, ctx.view
+    eqmod = cell.equations
     eqs = pick_eqs(args.eq, eqmod)
-    jobs = simmod.jobs_count(args.jobs)
-    if args.fault is not None and args.fault not in eqmod.FAULTS:
-        raise RacerInputError(f"unknown fault '{args.fault}' (known: {', '.join(eqmod.FAULTS)})")
-    spec_rows = {}
+    jobs = runs.jobs_count(args.jobs)
     for e in eqs:
-        for rid in eqmod.EQUATIONS[e].rows:
-            try:
-                spec_rows[rid] = specmod.row(spec, rid)
-            except KeyError:
-                raise RacerInputError(f"bench {e}: cells/{cell}/spec.yaml has no row {rid}") from None
-    runs = plan(args.corner, spec, eqs, spec_rows, eqmod)
-    corners = list(dict.fromkeys(c for c, _ in runs))
-    B.check_kit_models()
-    sizes_p = Path(args.sizes) if args.sizes else paths.sizes_path()
-    sizes = paths.load_sizes(sizes_p)
-    eqmod.check_sizes(sizes, sizes_p)
-    view = args.view
-    netlist_p = Path(args.netlist) if args.netlist else simmod.default_netlist(cell, view)
-    blocks, ports = B.read_netlist(netlist_p, cell)
-    nodes = B.dut_nodes(ports, specmod.pin_names(spec), cell)
-    fault_note = None
-    if args.fault in ("c_c_halved", "s3_wide_nocal", "cs_unit_mis_sized"):
-        blocks, fault_note = cells.module(cell, "figures").apply_fault(blocks, ports, args.fault, cell)
-    dut = B.dut_text(blocks, netlist_p, cell, fault_note, tool=MEASURED_BY)
-    netlist = {"source": str(netlist_p.resolve()), "nodes": nodes}
-    suffix = f"_{args.fault}" if args.fault else ""
-    init = kit.spiceinit_text()
+        if not eq_rows(spec, e):
+            raise RacerInputError(f"bench {e}: no row of {cell.spec_file} names it (bench: [{e}])")
+    tasks_plan = plan(args.corner, spec, eqs, ctx.form)
+    corners = list(dict.fromkeys(c for c, _ in tasks_plan))
+    eqmod.check_sizes(sizes, ctx.sizes_p)
+    suffix = f"_{ctx.fault}" if ctx.fault else ""
 
     # every deck first: a template, sizing or condition error stops here, before any folder is touched
-    tasks = []                                               # (corner, eq, folder, deck, limits.txt)
-    bench_dir = paths.build_dir(cell) / "bench"
-    for cname, e in runs:
-        ci = B.corner(spec, cname)
-        cond = B.conditions(spec, ci, eqmod.CONDITIONS)
-        vals = eqmod.values(e, sizes, ci, cond, spec_rows, args.fault)
-        deck = B.render(cell, e, corner_info=ci, cond=cond, values=vals, netlist=netlist, view=view,
+    tasks = []
+    bench_dir = paths.build_dir(cell.name) / "bench"
+    for cname, e in tasks_plan:
+        ci = B.corner(spec, cname, sizes)
+        cond = B.conditions(spec, ci, sizes)
+        rows = eq_rows(spec, e)
+        vals = eqmod.values(e, sizes, ci, cond, rows, ctx.fault)
+        deck = B.render(cell.name, e, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
                         tool=MEASURED_BY)
-        lim = eqmod.limits_text(e, cell, cname, view, sizes, ci, cond, spec_rows, args.fault)
-        tasks.append((cname, e, bench_dir / f"{e}_{cname}_{view}{suffix}", deck, lim))
+        lim = eqmod.limits_text(e, cell.name, cname, view, sizes, ci, cond, rows, ctx.fault)
+        tasks.append(runs.Task((cname, None), e, bench_dir / f"{e}_{cname}_{view}{suffix}", deck, {"limits.txt": lim}))
     if not args.write_only:
-        paths.results_dir(cell)
+        paths.results_dir(cell.name)
     paths.out_dir(bench_dir, "bench folder")
-    for t in tasks:
-        paths.out_dir(t[2], "bench folder")
-    for _, _, folder, deck, lim in tasks:
-        B.write_run(folder, deck, dut, init)
-        (folder / "limits.txt").write_text(lim)
 
-    head = (f"racer bench: {cell}, view {view}, netlist {netlist_p}, corner(s) {', '.join(corners)}"
-            + (f", fault {args.fault}: {fault_note or eqmod.FAULTS[args.fault]}" if args.fault else ""))
+    head = (f"racer bench: {cell.name}, view {view}, netlist {ctx.netlist_p}, corner(s) {', '.join(corners)}"
+            + (f", fault {ctx.fault}: {ctx.fault_note or eqmod.FAULTS[ctx.fault]}" if ctx.fault else ""))
     if args.write_only:
+        for t in tasks:
+            paths.out_dir(t.folder, "bench folder")
+        for t in tasks:
+            B.write_run(t.folder, t.deck, ctx.dut, ctx.init)
+            (t.folder / "limits.txt").write_text(t.files["limits.txt"])
         print(head + f"; {len(tasks)} bench folder(s) written (run `ngspice -b deck.spice` in each):")
         for t in tasks:
-            print(f"  {t[2]}")
+            print(f"  {t.folder}")
         return EXIT_PASS
     print(head + f", {len(tasks)} ngspice runs on {jobs} job(s)", flush=True)
-    order = sorted(range(len(tasks)), key=lambda i: -eqmod.EQUATIONS[tasks[i][1]].runs)   # the long ones first
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        done = dict(zip(order, ex.map(lambda i: B.run_ngspice(tasks[i][2], eqmod.EQUATIONS[tasks[i][1]].expect),
-                                      order)))
-    outs = [done[i] for i in range(len(tasks))]
+    order = sorted(range(len(tasks)), key=lambda i: -eqmod.EQUATIONS[tasks[i].bench].runs)   # the long ones first
+    outs = runs.execute(tasks, ctx, jobs, lambda t: eqmod.EQUATIONS[t.bench].expect, order)
 
     problems, records = [], []
-    base_used = {"netlist": str(netlist_p.resolve()), "sizes": str(sizes_p.resolve()), "fault": args.fault,
-                 "view": view, "topcell": cell}
-    for (cname, e, folder, _, _), out in zip(tasks, outs):
+    for t, out in zip(tasks, outs):
+        cname, e, folder = t.key[0], t.bench, t.folder
+        spec_rows = eq_rows(spec, e)
         bad = [f"{folder.name}: {p}" for p in out["problems"] + _log_errors(folder)]
-        ci = B.corner(spec, cname)
-        cond = B.conditions(spec, ci, eqmod.CONDITIONS)
-        rows = {}
+        ci = B.corner(spec, cname, sizes)
+        cond = B.conditions(spec, ci, sizes)
+        rows, detail = {}, {}
         if not bad:
             try:
-                rows, detail, more = eqmod.figures(e, out["values"], sizes, ci, cond, args.fault)
+                rows, detail, more = eqmod.figures(e, out["values"], sizes, ci, cond, ctx.fault)
             except ZeroDivisionError:
                 bad.append(f"{folder.name}: a zero step or figure (the DAC does not reach the DUT?)")
             else:
@@ -170,15 +134,13 @@ def run(args):
                 bad.append(f"{folder.name}: the deck says {deck_says.get(rid)} for {rid}, the spec "
                            f"{specmod.verdict(spec_rows[rid], value)}")
         problems += bad
-        for rid in eqmod.EQUATIONS[e].rows:
-            srow = spec_rows[rid]
+        for rid, srow in spec_rows.items():
             sim, hand, value = rows.get(rid, (None, None, None))
             d = dict(detail, simulated=sim, hand_figure=hand, deck_verdict=deck_says.get(rid),
-                     folder=str(folder), seconds=round(out["seconds"], 3),
+                     folder=str(folder), seconds=round(out["seconds"], 3), cpu=round(out["cpu"], 3),
                      stand_ins=list(eqmod.EQUATIONS[e].stand_ins)) if rid in rows else {
                 "folder": str(folder), "problems": bad}
-            used = dict(base_used, conditions=cond, corner=ci, limit=srow.get("limit") or {},
-                        sections=[ci["mos"], ci["cap"]], bench=e, sequence=eqmod.sequence(sizes)[0])
+            used = ctx.used(MEASURED_BY, ci, cond, srow.get("limit") or {}, bench=e, sequence=eqmod.sequence(sizes)[0])
             records.append({"row": rid, "corner": cname, "view": view, "value": value,
                             "unit": srow.get("unit", ""), "used": used, "detail": d})
 
@@ -187,16 +149,18 @@ def run(args):
           f"{'limit':<18}{'verdict':<8}stand-ins")
     failed = []
     for r in records:
-        srow = spec_rows[r["row"]]
+        srow = specmod.row(spec, r["row"])
         v = specmod.verdict(srow, r["value"])
-        if v == "fail":
+        if v == "fail" and srow.get("unmet"):
+            v = "unmet"                          # a row not met yet: it stands in the unmet list, not failing
+        elif v == "fail":
             failed.append(f"{r['row']} {r['corner']} {r['view']}")
         su = eqmod.UNITS[r["row"]][0]
         sim, hand = r["detail"].get("simulated"), r["detail"].get("hand_figure")
         ratio = f"{sim / hand:.6g}" if sim is not None and hand else "-"
         print(f"{r['used']['bench']:<5}{r['row']:<19}{r['corner']:<8}{_fmt(sim, su):>13}{_fmt(hand, su):>13}"
               f"{ratio:>10}{specmod.fmt_value(r['value'], r['unit'], 6):>15}  {specmod.limit_text(srow):<18}"
-              f"{(v.upper() if v == 'fail' else v):<8}{'; '.join(r['detail'].get('stand_ins', []))}")
+              f"{(v.upper() if v in ('fail', 'unmet') else v):<8}{'; '.join(r['detail'].get('stand_ins', []))}")
     for r in records:
         if r["row"] == "eq9_error_bar" and r["value"] is not None:
             d = r["detail"]
@@ -206,7 +170,7 @@ def run(args):
         print(f"racer bench: {p}", file=sys.stderr)
     for cname in corners:
         recs = [r for r in records if r["corner"] == cname]
-        print(f"results: {write_records(cell, f'bench_{view}_{cname}{suffix}', recs)}")
+        print(f"results: {write_records(cell.name, f'bench_{view}_{cname}{suffix}', recs)}")
     print(f"racer bench: {len(tasks)} benches in {time.monotonic() - t_start:.1f} s")
     if failed:
         print("fails: " + "; ".join(failed))

@@ -8,6 +8,7 @@ cell's spec and `sizes.json` only, writes one run folder per run and runs ngspic
 import ast
 import math
 import operator
+import os
 import re
 import subprocess
 import time
@@ -65,21 +66,20 @@ def corner_names(spec):
     return list(spec["corners"])
 
 
-corner = specmod.corner
+def corner(spec, name, sizes=None):
+    return specmod.corner(spec, name, sizes)
 
 
-def conditions(spec, corner_info, keys):
-    """The bench conditions `keys` at one corner as numbers (V_cm and V_ref follow the corner's vdd)."""
+def conditions(spec, corner_info, sizes):
+    """Every scalar bench condition of the spec at one corner as a number (expressions over the sizing
+    and the corner's vdd and temp; V_cm and V_ref follow the supply), and the Monte Carlo's."""
+    env = specmod.names(spec, sizes, corner_info)
     c = spec.get("conditions") or {}
-    vdd = corner_info["vdd"]
-    missing = [k for k in keys if k not in c]
-    if missing:
-        raise RacerInputError(f"spec conditions lack {', '.join(missing)}")
-    out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"], "vdd": vdd, "temp": corner_info["temp"]}
-    out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in keys})
-    if out["v_cm"] + out["v_ref"] > vdd + 1e-12 or out["v_cm"] - out["v_ref"] < -1e-12:
+    out = {"v_cm": env["v_cm"], "v_ref": env["v_ref"], "vdd": corner_info["vdd"], "temp": corner_info["temp"]}
+    out.update({k: env[k] for k, v in c.items() if not isinstance(v, (dict, list)) and k not in out})
+    if out["v_cm"] + out["v_ref"] > out["vdd"] + 1e-9 or out["v_cm"] - out["v_ref"] < -1e-9:
         raise RacerInputError(f"spec conditions: V_cm +- V_ref = {out['v_cm']:g} +- {out['v_ref']:g} V "
-                              f"leaves the {vdd:g} V supply")
+                              f"leaves the {out['vdd']:g} V supply at this corner")
     return out
 
 
@@ -88,7 +88,7 @@ def monte_carlo(spec):
     if not isinstance(mc, dict):
         raise RacerInputError("spec conditions lack monte_carlo")
     mc = dict(mc)
-    for k in ("samples", "seed", "corner", "sections"):
+    for k in ("samples", "samples_long", "seed", "corner", "sections"):
         if k not in mc:
             raise RacerInputError(f"spec conditions.monte_carlo lacks '{k}'")
     return mc
@@ -263,14 +263,14 @@ def _device_block(blocks, ports, cell):
 def around_cells(fig, view):
     """The cells a cell's benches put around it (its figures.py AROUND, e.g. racer_core around the
     comparator), each at the same view: their netlists (the build folder's), subckt blocks and bench
-    nodes (pin names lowercased, or the cell's AROUND_NODE mapping)."""
+    nodes (figures.py AROUND_NODE's mapping of their pins)."""
     out = []
-    for name in getattr(fig, "AROUND", ()):
-        from . import sim as simmod
+    for name in fig.AROUND:
+        from . import runs as runsmod
         spec = specmod.load(name)
-        p = simmod.default_netlist(name, view)
+        p = runsmod.default_netlist(name, view)
         blocks, ports = read_netlist(p, name)
-        node = (getattr(fig, "AROUND_NODE", {}) or {}).get(name, lambda pin: pin.lower())
+        node = fig.AROUND_NODE.get(name, str.lower)
         out.append({"cell": name, "source": str(Path(p).resolve()), "blocks": blocks,
                     "nodes": dut_nodes(ports, specmod.pin_names(spec), name, node)})
     return out
@@ -384,11 +384,20 @@ def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
     env = kitmod.tool_env(pdk)
     try:
         with open(folder / "ngspice.log", "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+            proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, env=env, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            try:
+                _, status, usage = os.wait4(proc.pid, 0)     # this run's own CPU time, whatever runs beside it
+            except BaseException:
+                proc.kill()
+                proc.wait()
+                raise
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            rc = proc.returncode
     except FileNotFoundError:
         raise RacerInputError("ngspice is not on PATH") from None
     seconds = time.monotonic() - t0
+    cpu = usage.ru_utime + usage.ru_stime
     values = parse_meas(folder / "meas.txt")
     log = (folder / "ngspice.log").read_text(errors="replace")
     problems = []
@@ -401,5 +410,5 @@ def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
     if missing:
         problems.append("missing measure(s): " + ", ".join(missing))
     fp = folder / "fingerprint.txt"
-    return {"folder": str(folder), "values": values, "seconds": seconds, "problems": problems,
+    return {"folder": str(folder), "values": values, "seconds": seconds, "cpu": cpu, "problems": problems,
             "fingerprint": fp.read_text() if fp.is_file() else None}

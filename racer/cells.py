@@ -1,40 +1,113 @@
-"""RACER's library of cells: cells/<name>/ is one cell's room, side by side under its name.
+"""RACER's library of cells: cells/<name>/ is one cell's room, everything of the cell side by side.
 
-    cells/library.yaml          the top cell, the sign-off order, corner tokens and corners (once for all)
-    cells/<name>/spec.yaml      the cell's pins, rows, limits, bench conditions, planted faults
-    cells/<name>/schematic/     <name>.sch and <name>.sym (xschem)
-    cells/<name>/layout.py      the cell's layout generator on racer.layout's shared primitives
-    cells/<name>/benches/       ngspice deck templates, one folder per bench, and figures.py (measures -> rows)
+    <library>/library.yaml      the top cell, the sign-off order, corner tokens, corners and forms
+    <library>/<name>/spec.yaml  the cell's pins, rows, limits, bench conditions, planted faults
+    <library>/<name>/sizing.py  its devices and figures from the system's budget (racer.sizing)
+    <library>/<name>/schematic/ <name>.sch and <name>.sym (xschem) and the draw.py that wrote them
+    <library>/<name>/layout.py  its layout generator on racer.layout's shared primitives
+    <library>/<name>/benches/   ngspice deck templates, one folder per bench; figures.py (racer sim)
+                                and equations.py (racer bench) turn measures into the spec's rows
 
-Every step takes the cell as a parameter (`--cell NAME`, default the library's top cell).
+The library is the repository's cells/ folder, or $RACER_CELLS (a folder of the same shape: tests
+use it for libraries of their own). `get(name)` gives a cell's one interface, `Cell`: its spec, its
+pins, its room's modules, its planted faults and the steps it travels. Each module of a room has a
+fixed interface (`INTERFACE`): a name a module lacks is a one-line error naming it, never a
+silent default. Every step takes the cell as a parameter (`--cell NAME`, default the top cell).
 """
 import importlib.util
+import os
 import sys
+from pathlib import Path
 
 from . import paths
 from .errors import RacerInputError
 
-LIBRARY = paths.CELLS / "library.yaml"
-_cache = {}
+LIBRARY_ENV = "RACER_CELLS"
+
+# What each module of a room must define, and what each name is (the lines say it to the designer).
+INTERFACE = {
+    "sizing": {
+        "TCL_PREFIX": "the prefix of its devices' keys in sizes.tcl",
+        "size": "size(budget, sized, facts) -> {devices, figures, feedback}",
+        "sized_figures": "sized_figures(result, budget) -> {key: {value, unit, set_by, margin, reason}}",
+        "hand_analysis": "hand_analysis(result, budget) -> markdown lines",
+    },
+    "layout": {
+        "FAULTS": "{planted fault: what it draws}",
+        "NETLIST_PARAMS": "the keys it gives racer netlist beside sizes.tcl",
+        "netlist_params": "netlist_params(vals) -> {key: value}",
+        "build": "build(cell, sizes, fault=None) -> CellLayout",
+    },
+    "figures": {
+        "EXPECT": "{bench: the measures without which its run failed}",
+        "FAULTS": "{planted fault: what it changes in the benches}",
+        "AROUND": "the cells its benches put around it, () for none",
+        "AROUND_NODE": "{cell around it: pin -> bench node}",
+        "BENCH_NODE": "pin -> bench node of the cell itself",
+        "MC_SAMPLE_KEYS": "the figures a Monte Carlo sample keeps",
+        "check_sizes": "check_sizes(sizes, where)",
+        "values": "values(sizes, fault) -> template values",
+        "cond_values": "cond_values(cond, fault, sizes) -> template values",
+        "apply_fault": "apply_fault(netlist, cell, fault) -> (netlist, note)",
+        "figures": "figures(runs, cond, sizes, fault) -> {row or figure: value}",
+        "mc_figures": "mc_figures(runs, cond, sizes, fault) -> figures of one Monte Carlo sample",
+        "check_figures": "check_figures(figures) -> problems",
+        "one_line": "one_line(corner, figures) -> a log line",
+        "monte_carlo": "monte_carlo(samples) -> (values, detail, problems)",
+    },
+    "equations": {
+        "EQUATIONS": "{bench: Eq(title, stand_ins, expect, runs)}",
+        "FAULTS": "{planted fault: what it changes in the benches}",
+        "UNITS": "{row: (unit of the simulated and hand figures, ...)}",
+        "check_sizes": "check_sizes(sizes, where)",
+        "values": "values(eq, sizes, corner, cond, rows, fault) -> template values",
+        "limits_text": "limits_text(eq, cell, corner, view, sizes, ci, cond, rows, fault) -> limits.txt",
+        "figures": "figures(eq, measures, sizes, ci, cond, fault) -> (rows, detail, problems)",
+        "sequence": "sequence(sizes) -> (number, levels, g)",
+    },
+}
+# Where each module lies in the room.
+PLACES = {"sizing": ("sizing.py",), "layout": ("layout.py",), "figures": ("benches", "figures.py"),
+          "equations": ("benches", "equations.py")}
+
+_libs = {}
+_cells = {}
+
+
+def library_dir():
+    """The library folder: $RACER_CELLS, else the repository's cells/."""
+    env = os.environ.get(LIBRARY_ENV)
+    if env:
+        p = Path(env)
+        if not p.is_dir():
+            raise RacerInputError(f"{LIBRARY_ENV}={env}: no such folder (a library holds library.yaml and cell rooms)")
+        return p.resolve()
+    return paths.CELLS
 
 
 def library():
-    """cells/library.yaml, checked: a top cell, the sign-off order, tokens and corners."""
-    if "lib" not in _cache:
+    """library.yaml, checked: a top cell, the sign-off order, tokens, corners and forms."""
+    d = library_dir()
+    if d not in _libs:
         from .spec import read_yaml
+        f = d / "library.yaml"
         try:
-            lib = read_yaml(LIBRARY)
+            lib = read_yaml(f)
         except (OSError, ValueError) as e:
-            raise RacerInputError(f"cell library {LIBRARY}: {e}") from None
+            raise RacerInputError(f"cell library {f}: {e}") from None
         if not isinstance(lib, dict) or not isinstance(lib.get("cells"), list) or not lib["cells"]:
-            raise RacerInputError(f"cell library {LIBRARY}: needs a list 'cells'")
+            raise RacerInputError(f"cell library {f}: needs a list 'cells'")
+        if len(set(map(str, lib["cells"]))) != len(lib["cells"]):
+            raise RacerInputError(f"cell library {f}: a cell is named twice in 'cells'")
         if lib.get("top") not in lib["cells"]:
-            raise RacerInputError(f"cell library {LIBRARY}: top cell {lib.get('top')!r} is not in 'cells'")
+            raise RacerInputError(f"cell library {f}: top cell {lib.get('top')!r} is not in 'cells'")
         for name in lib["cells"]:
-            if not (paths.CELLS / name / "spec.yaml").is_file():
-                raise RacerInputError(f"cell library {LIBRARY}: cell {name} has no cells/{name}/spec.yaml")
-        _cache["lib"] = lib
-    return _cache["lib"]
+            if not isinstance(name, str) or not name.isidentifier():
+                raise RacerInputError(f"cell library {f}: cell name {name!r} is not a plain name")
+            if not (d / name / "spec.yaml").is_file():
+                raise RacerInputError(f"cell library {f}: cell {name} has no {name}/spec.yaml")
+        _libs[d] = lib
+    return _libs[d]
 
 
 def names():
@@ -56,37 +129,146 @@ def check(name):
 
 
 def folder(name):
-    return paths.CELLS / check(name)
+    return library_dir() / check(name)
 
 
-def spec_path(name):
-    return folder(name) / "spec.yaml"
+class Cell:
+    """One cell of the library: its room, spec, pins, modules, planted faults and steps."""
+
+    def __init__(self, name):
+        self.name = check(name)
+        self.room = library_dir() / self.name
+        self.spec_file = self.room / "spec.yaml"
+        self.schematic = self.room / "schematic" / f"{self.name}.sch"
+        self.symbol = self.room / "schematic" / f"{self.name}.sym"
+        self.bench_dir = self.room / "benches"
+        self._mods = {}
+        self._spec = None
+
+    def __repr__(self):
+        return f"Cell({self.name})"
+
+    # -- the spec (limits unevaluated: racer.spec.load(cell, sizes) evaluates them)
+    @property
+    def spec(self):
+        if self._spec is None:
+            from . import spec as specmod
+            self._spec = specmod.load(self.name)
+        return self._spec
+
+    @property
+    def pins(self):
+        return [q["name"] for q in self.spec.get("pins") or []]
+
+    # -- the room's modules
+    def has(self, part):
+        return self.room.joinpath(*PLACES[part]).is_file()
+
+    def module(self, part):
+        """The room's module `part` (sizing, layout, figures, equations), loaded once by path and held
+        to its interface."""
+        if part in self._mods:
+            return self._mods[part]
+        where = self.room.joinpath(*PLACES[part])
+        if not where.is_file():
+            raise RacerInputError(f"cell {self.name} has no {'/'.join(PLACES[part])} (its {part})")
+        key = f"racer_cell_{abs(hash(str(self.room)))}_{self.name}_{part}"
+        mod = sys.modules.get(key)
+        if mod is None:
+            spec = importlib.util.spec_from_file_location(key, where)
+            mod = importlib.util.module_from_spec(spec)
+            sys.modules[key] = mod
+            try:
+                spec.loader.exec_module(mod)
+            except BaseException:
+                sys.modules.pop(key, None)
+                raise
+        missing = [n for n in INTERFACE[part] if not hasattr(mod, n)]
+        if missing:
+            raise RacerInputError(f"cell {self.name}: {'/'.join(PLACES[part])} lacks {missing[0]} "
+                                  f"({INTERFACE[part][missing[0]]})")
+        self._mods[part] = mod
+        return mod
+
+    @property
+    def sizing(self):
+        """sizing.py, or None for a cell without devices of its own to size."""
+        return self.module("sizing") if self.has("sizing") else None
+
+    @property
+    def layout(self):
+        return self.module("layout")
+
+    @property
+    def figures(self):
+        return self.module("figures")
+
+    @property
+    def equations(self):
+        return self.module("equations")
+
+    # -- planted faults: the spec's names, one name everywhere
+    def faults(self, step):
+        """{name: spec entry} of the planted faults a step plants (layout, sim or bench)."""
+        out = {}
+        for name, f in (self.spec.get("planted_faults") or {}).items():
+            if step in (f.get("steps") or []):
+                out[name] = f
+        return out
+
+    def check_fault(self, step, fault, command):
+        """The fault's name if this cell plants it at `step`; RacerInputError (exit 2) otherwise."""
+        if fault is None:
+            return None
+        known = self.faults(step)
+        if fault not in known:
+            raise RacerInputError(f"unknown fault '{fault}' of {self.name}'s {command} "
+                                  f"(known: {', '.join(known) or 'none'})")
+        return fault
+
+    # -- the road
+    def steps(self):
+        """The steps the cell travels in a sign-off, in order: netlist and layout, then the checks of
+        its layout, then the benches its rows name on each view."""
+        by = {}
+        for r in self.spec["rows"]:
+            by.setdefault(r.get("measured_by"), []).append(r)
+        out = ["netlist", "layout"]
+        out += [s for s in ("drc", "lvs", "pex") if f"racer {s}" in by]
+        return out
+
+    def benches(self, measured_by="racer sim"):
+        """The benches the spec's rows name (row `bench:` lists), in the spec's order."""
+        out = []
+        for r in self.spec["rows"]:
+            if r.get("measured_by") == measured_by:
+                out += [b for b in r.get("bench") or [] if b not in out]
+        return out
 
 
-def schematic(name):
-    return folder(name) / "schematic" / f"{name}.sch"
-
-
-def bench_dir(name):
-    return folder(name) / "benches"
+def get(name=None):
+    """The Cell `name` (default the top cell) of the library in use."""
+    key = (library_dir(), check(name))
+    if key not in _cells:
+        _cells[key] = Cell(key[1])
+    return _cells[key]
 
 
 def module(name, part):
-    """The cell's Python module `part`: "layout" (cells/<name>/layout.py), "figures"
-    (cells/<name>/benches/figures.py) or "equations" (cells/<name>/benches/equations.py, the
-    `racer bench` equation benches), loaded once by path."""
-    where = {"layout": folder(name) / "layout.py", "figures": bench_dir(name) / "figures.py",
-             "equations": bench_dir(name) / "equations.py"}[part]
-    key = f"racer_cell_{name}_{part}"
-    if key in sys.modules:
-        return sys.modules[key]
-    if not where.is_file():
-        raise RacerInputError(f"cell {name} has no {where.relative_to(paths.ROOT)}")
-    spec = importlib.util.spec_from_file_location(key, where)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[key] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    """The module `part` of cell `name` (see Cell.module)."""
+    return get(name).module(part)
+
+
+def spec_path(name):
+    return get(name).spec_file
+
+
+def schematic(name):
+    return get(name).schematic
+
+
+def bench_dir(name):
+    return get(name).bench_dir
 
 
 def add_argument(p, all_ok=False):

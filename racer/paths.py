@@ -46,7 +46,8 @@ def sizes_tcl_path():
     return sizing_dir() / "sizes.tcl"
 
 
-def load_sizes(path=None):
+def load_sizes(path=None, cell=None):
+    """sizes.json (default build/sizing/), checked; with `cell`, it must hold that cell's devices."""
     p = Path(path) if path else sizes_path()
     if p.is_dir():
         raise RacerInputError(f"sizes '{p}' is a folder, not a sizes.json file")
@@ -55,9 +56,14 @@ def load_sizes(path=None):
     data = read_json(p, "a sizes JSON")
     if not isinstance(data, dict):
         raise RacerInputError(f"{p}: not a sizes JSON object")
-    if data.get("kit") == "none" or data.get("devices", {}) is None:
+    if data.get("kit") == "none":
         raise RacerInputError(f"{p}: sized with --pdk none (hand analysis only): nothing to draw or simulate; "
                               "size with a kit")
+    if not isinstance(data.get("cells"), dict):
+        raise RacerInputError(f"{p}: not a sizes.json of this RACER (no cells): rewrite it with `racer size`")
+    if cell is not None and not isinstance(data["cells"].get(cell), dict):
+        raise RacerInputError(f"{p}: no sizes for cell {cell} (it sized {', '.join(data['cells']) or 'no cell'}): "
+                              "rewrite it with `racer size` on this library")
     return data
 
 

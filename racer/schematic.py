@@ -76,9 +76,7 @@ def read_sizes_tcl(path, keys=(), counts=()):
 
 def cell_params(cell, vals):
     """Values the cell adds to sizes.tcl (counts that are not sizing results), from its layout module."""
-    mod = cells.module(cell, "layout")
-    fn = getattr(mod, "netlist_params", None)
-    return dict(fn(vals)) if fn else {}
+    return dict(cells.get(cell).layout.netlist_params(vals))
 
 
 def _tcl_path(p):
@@ -191,7 +189,7 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
     sch = Path(schematic) if schematic else cells.schematic(cell)
     paths.need_file(sch, "schematic")
     keys, counts = schematic_keys(sch)
-    given = set(getattr(cells.module(cell, "layout"), "NETLIST_PARAMS", ()))
+    given = set(cells.get(cell).layout.NETLIST_PARAMS)
     vals = read_sizes_tcl(sizes_tcl, keys - given, counts - given)
     extra = cell_params(cell, vals)
     rc = kit.xschemrc()

@@ -1,9 +1,11 @@
 """racer signoff: the whole road for every cell of the library (or one), and a report a designer reads.
 
 size (once, the top cell's example) -> per cell: netlist, layout -> DRC | LVS | PEX side by side ->
-the cell's benches on each view its spec's rows name (every corner), the Monte Carlo on each view
-the Monte Carlo rows name -> the spec table. Each step is the `racer` subcommand a designer would
-run by hand, in its own run folder; each writes its records into build/<cell>/results/.
+the cell's benches on each view its spec's rows name, the Monte Carlo on each view the Monte Carlo
+rows name -> the spec table. The short form (CI's; the default) runs the library's short corners
+and the spec's Monte Carlo samples; --long (make signoff-full) every corner and samples_long. Each
+step is the `racer` subcommand a designer would run by hand, in its own run folder; each writes its
+records into build/<cell>/results/.
 
 Inputs are checked before anything is removed: the kit, the tools, --jobs, the report's folder.
 Then the earlier results of each signed-off cell move to results.prev/ (nothing is lost); the
@@ -20,7 +22,7 @@ from pathlib import Path
 from . import cells, kit, paths
 from . import spec as specmod
 from .errors import RacerInputError
-from .sim import cores
+from .runs import cores
 from .units import fmt_si
 
 
@@ -31,6 +33,8 @@ def add_arguments(p):
     p.add_argument("--keep", action="store_true", help="keep earlier results in results/ (default: they move "
                                                        "to results.prev/ and the sign-off starts clean)")
     p.add_argument("--report", help="markdown report path (default build/signoff.md)")
+    p.add_argument("--long", action="store_true", help="the long form: every corner of the library and the "
+                                                       "spec's long Monte Carlo (make signoff-full)")
 
 
 def _racer(*argv):
@@ -75,19 +79,20 @@ def _views(spec, measured_by):
     return out
 
 
-def plan(cell, spec, jobs):
+def plan(cell, spec, jobs, form="short"):
     """The cell's steps, stage by stage (the steps of a stage run side by side)."""
     b = paths.build_dir(cell)
     gds = b / "layout" / f"{cell}.gds"
     lvs_net = b / "netlist" / f"{cell}_lvs.spice"
     nets = {"schematic": b / "netlist" / f"{cell}.spice", "extracted": b / "pex" / f"{cell}_pex.spice"}
-    c = ("--cell", cell)
-    stages = [[Step(cell, "netlist", _racer("netlist", *c)), Step(cell, "layout", _racer("layout", *c))],
-              [Step(cell, "drc", _racer("drc", *c, gds)), Step(cell, "lvs", _racer("lvs", *c, gds, lvs_net)),
-               Step(cell, "pex", _racer("pex", *c, gds, "--schematic", lvs_net))]]
+    c = ("--cell", cell, *(("--long",) if form == "long" else ()))
+    k = ("--cell", cell)
+    stages = [[Step(cell, "netlist", _racer("netlist", *k)), Step(cell, "layout", _racer("layout", *k))],
+              [Step(cell, "drc", _racer("drc", *k, gds)), Step(cell, "lvs", _racer("lvs", *k, gds, lvs_net)),
+               Step(cell, "pex", _racer("pex", *k, gds, "--schematic", lvs_net))]]
     for view in _views(spec, "racer sim"):
         stages.append([Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
-                                                      "--corner", "all", "--jobs", jobs))])
+                                                      "--jobs", jobs))])
     for view in _views(spec, "racer bench"):         # the equation benches, at the corners their rows name
         stages.append([Step(cell, f"bench_{view}", _racer("bench", *c, "--netlist", nets[view], "--view", view,
                                                           "--jobs", jobs))])
@@ -102,8 +107,10 @@ def run(args):
     jobs = cores() if args.jobs is None else args.jobs
     if jobs < 1:
         raise RacerInputError(f"--jobs must be at least 1, got {jobs}")
+    form = "long" if args.long else "short"
     top = specmod.load(cells.top())
-    specs = {n: specmod.load(n) for n in names}
+    for n in names:
+        specmod.load(n)                          # a broken spec is bad input before anything runs
     tech = kit.klayout_tech()
     for f in (kit.xschemrc(), tech / "drc" / "run_drc.py", tech / "lvs" / "run_lvs.py",
               kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
@@ -120,6 +127,7 @@ def run(args):
                 raise RacerInputError(f"{sub} folder '{q}' is a file, not a folder")
         if args.keep:                                     # kept results count in the table: readable ones
             specmod.load_records(paths.build_dir(n) / "results")
+    specs = None
     sizing = paths.out_dir(paths.sizing_dir(), "sizing folder")
     logdir = paths.out_dir(paths.build_root() / "signoff_logs", "log folder")
 
@@ -145,13 +153,15 @@ def run(args):
         return all(s.rc in (0, 1) for s in done)
 
     ex = top["example"]
-    print(f"racer signoff: {', '.join(names)} in {paths.build_root()} ({jobs} jobs)", flush=True)
+    print(f"racer signoff: {', '.join(names)} in {paths.build_root()} ({jobs} jobs, {form} form)", flush=True)
     ok = stage([Step("-", "size", _racer("size", "--cs", ex["c_s"], "--cr", ex["c_r"], "--cp", ex["c_p"],
                                          "--vref", ex["v_ref"], "--bits", ex["bits"],
                                          *(("--sequence", ex["sequence"]) if ex.get("sequence") else ()),
                                          "--out", sizing))])
+    specs = {n: specmod.load(n, sizes=sizing / "sizes.json") for n in names} if ok else {
+        n: specmod.load(n) for n in names}
     for n in names:
-        for group in plan(n, specs[n], jobs):
+        for group in plan(n, specs[n], jobs, form):
             if not ok:
                 break
             for s in group:
@@ -161,16 +171,18 @@ def run(args):
 
     results = {}
     for n in names:
-        lines, unmet = specmod.evaluate(specs[n], specmod.load_records(paths.build_dir(n) / "results"))
+        lines, unmet = specmod.evaluate(specmod.judged(specs[n]), specmod.load_records(paths.build_dir(n) / "results"),
+                                        form)
         results[n] = (lines, unmet)
     verdict = _verdict(specs, results, steps, ok)
-    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs))
+    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs, form))
     print()
     for n in names:
         print(f"== {n} ==")
         print(specmod.table(results[n][0]), end="")
         print()
-    print(specmod.unmet_text([u for n in names for u in specmod.unmet_rows(specs[n], results[n][1])]), end="")
+    print(specmod.unmet_text([u for n in names for u in specmod.unmet_rows(specs[n], results[n][1], results[n][0])]),
+          end="")
     print(f"\n{verdict}\nreport: {report}  ({total:.0f} s)")
     bad = [s for s in steps if s.rc != 0]
     for s in bad:
@@ -194,10 +206,10 @@ def _verdict(specs, results, steps, ok):
         if fails:
             why.append(f"{fails} check row(s) fail or are missing")
         if released and unmet:
-            why.append(f"{unmet} binding row(s) unmet after the release")
+            why.append(f"{unmet} row(s) unmet after the release")
         return "VERDICT: FAIL (" + "; ".join(why) + ")"
     return (f"VERDICT: PASS: every check row of {', '.join(specs)} passes"
-            + (f"; {unmet} binding row(s) of the brief not yet met (unmet list)" if unmet else ""))
+            + (f"; {unmet} row(s) not yet met (the unmet list)" if unmet else ""))
 
 
 def _git(*argv):
@@ -244,45 +256,34 @@ def _sized(sizing_dir):
     if not p.is_file():
         return ["(no sizing: the size step did not run)"]
     s = paths.load_sizes(p)
-    d = s.get("devices", {})
     figs = s.get("figures", {})
     seq = s.get("sequence", {})
 
-    def why(key):
-        f = figs.get(key) or {}
+    def why(f):
         m = f.get("margin")
         return f"{f.get('set_by', '')} | {'' if m is None else f'{m:.3g}x'}"
-    rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(d.get('unit_cc', {}).get('c', 0), 'F')})",
-             why("c_c")),
+    rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(s['units']['cs']['c'], 'F')})",
+             why(figs["c_c"])),
             ("delta = C_C / C_total (eq. 4)", f"{s['delta']:.4f} (C_total {fmt_si(s['c_total'], 'F')}; "
-             f"min {s.get('delta_min', float('nan')):.4f})", why("delta")),
+             f"min {s.get('delta_min', float('nan')):.4f})", why(figs["delta"])),
             ("comparator resolution (eq. 3, at delta min)", fmt_si(s["comparator_resolution"], "V"),
-             why("comparator_resolution")),
-            ("S3 width (n / p)", f"{fmt_si(d['s3']['wn'], 'm')} / {fmt_si(d['s3']['wp'], 'm')}", why("s3_width")),
+             why(figs["comparator_resolution"])),
             ("averaging count", f"{s['averaging_count']} ({fmt_si(s.get('resolution_avg', 0), 'F')} rms)",
-             why("averaging_count")),
+             why(figs["averaging_count"])),
             ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')}; of the reading {fmt_si(s.get('lsb_c_seq', s['lsb_c']), 'F')}",
-             why("lsb_c")),
+             why(figs["lsb_c"])),
             ("switching sequence (Table IV)", f"{seq.get('number')} (g = {seq.get('gain')})", "option | "),
-            ("conversion time", fmt_si(s.get("t_conversion", 0), "s"), why("t_conversion"))]
-    comp = (s.get("comparator") or {}).get("figures")
-    if comp:
-        cd = s["comparator"]["devices"]
-        rows += [("comparator: preamp tail (racer_comp)", f"{fmt_si(comp['i_tail'], 'A')}; input pair "
-                  f"{fmt_si(cd['in']['w'], 'm')} / {fmt_si(cd['in']['l'], 'm')} in {cd['in']['ng']} fingers",
-                  why("comp_tail_current")),
-                 ("comparator: S3 loop UGF, gain, phase margin (hand)", f"{fmt_si(comp['ugf'], 'Hz')}, "
-                  f"{comp['loop_gain_db']:.1f} dB, {comp['pm']:.0f} deg", why("comp_ugf")),
-                 ("comparator: noise at V_x (frozen share and decision)", fmt_si(comp["v_comp"], "V"), why("comp_noise")),
-                 ("comparator: threshold offset after auto-zero (sigma)", fmt_si(comp["sigma_after"], "V"),
-                  why("comp_offset_after_az"))]
+            ("conversion time", fmt_si(s.get("t_conversion", 0), "s"), why(figs["t_conversion"]))]
+    for name, c in s["cells"].items():            # each cell's sized figures, from its sizing.py
+        for k, f in c.get("sized", {}).items():
+            rows.append((f"{name}: {k}", fmt_si(f["value"], f["unit"]) if f["unit"] else f"{f['value']:.4g}", why(f)))
     out = ["| sized figure | value | set by | margin |", "|---|---|---|---|"] + [f"| {a} | {b} | {c} |" for a, b, c in rows]
     out += ["", f"The reasons for each, and every bound on C_C with its margin: the hand analysis, "
                 f"[{sizing_dir.name}/hand_analysis.md]({sizing_dir.name}/hand_analysis.md) (eq. 1, 3-10 and kT/C)."]
     return out
 
 
-def _report(specs, results, steps, total, verdict, jobs):
+def _report(specs, results, steps, total, verdict, jobs, form):
     top = specs.get(cells.top()) or specmod.load(cells.top())
     ex = top["example"]
     commit = _git("rev-parse", "--short=12", "HEAD") or "unknown"
@@ -293,10 +294,11 @@ def _report(specs, results, steps, total, verdict, jobs):
            f"V_ref = {ex['v_ref']} V, {ex['bits']} bits; kit {top['process']['kit']}",
            f"- commit {commit}{' with local changes' if dirty else ''}, "
            f"{datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, "
-           f"{total:.0f} s on {jobs} jobs", ""]
+           f"{total:.0f} s on {jobs} jobs, the {form} form ({', '.join(specmod.form_corners(top, form))})", ""]
     out += ["## Sized values", ""] + _sized(paths.sizing_dir()) + [""]
     out += ["## Corners", "", "| corner | process | cap | temperature | VDD | V_cm, V_ref | RC |", "|---|---|---|---|---|---|---|"]
-    for c in specmod.corners(top):
+    sz = paths.sizes_path()
+    for c in specmod.corners(top, paths.load_sizes(sz) if sz.is_file() else None):
         out.append(f"| {c['name']} | {c['mos']} | {c['cap']} | {c['temp']:g} C | {c['vdd']:g} V | "
                    f"{c['v_cm']:g} V, {c['v_ref']:g} V | {c['rc']} |")
     out.append("")
@@ -311,12 +313,16 @@ def _report(specs, results, steps, total, verdict, jobs):
         out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {'' if s.rc == 0 else s.why()} |"
                 for s in steps if s.cell in (n, "-")]
         out += ["", specmod.table(lines, markdown=True)]
+        lim = specmod.limits(spec)
+        if lim:
+            out += ["Limits that follow the sizing (expression = value for this sizing):", "", "```", *lim, "```", ""]
         leans = _stand_ins(n)
         if leans:
             out += ["Rows measured on the benches' ideal stand-ins (the part each names is not yet a cell):", ""]
             out += [f"- {rid}: {'; '.join(s)}" for rid, s in leans.items()] + [""]
     out += ["## Unmet binding rows", "", "```",
-            specmod.unmet_text([u for n in specs for u in specmod.unmet_rows(specs[n], results[n][1])]).rstrip(),
+            specmod.unmet_text([u for n in specs for u in specmod.unmet_rows(specs[n], results[n][1],
+                                                                              results[n][0])]).rstrip(),
             "```", "", "## Tools", ""]
     out += [f"- {k}: {v or 'unknown'}" for k, v in tool_versions().items()]
     out.append("")

@@ -18,34 +18,18 @@ def add_arguments(p):
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT,
                    help=f"process kit (default {kitmod.DEFAULT_KIT}); 'none' for pure hand analysis (the paper's "
                         "case: no unit caps, no switches, no supply)")
-    for name, (default, unit, why) in sizing.OPTIONS.items():
-        flag, _, shown = _OPTION_FLAGS[name]
-        p.add_argument(flag, dest=f"opt_{name}", metavar=unit or "N",
-                       help=f"{why} (default {shown})")
+    for name, opt in sizing.OPTIONS.items():
+        p.add_argument(opt.flag, dest=f"opt_{name}", metavar=opt.unit or "N",
+                       help=f"{opt.help} (default {opt.default_text()})".replace("%", "%%"))
     p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
     p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into "
                                  "(the other commands read build/sizing/)")
 
 
-# sizing option -> (flag, parser, default as shown in --help)
-_OPTION_FLAGS = {
-    "sequence": ("--sequence", None, "9"),
-    "range": ("--range", "F", "C_S/10"),
-    "resolution": ("--resolution", "F", "50a"),
-    "averages_max": ("--averages-max", None, "16"),
-    "t_bit": ("--t-bit", "s", "250n"),
-    "t_reset": ("--t-reset", "s", "100n"),
-    "temp_c": ("--temp", "C", "27, in C"),
-    "vos": ("--vos", "V", "10m"),
-    "comp_res_min": ("--comp-res-min", "V", "20u"),
-    "comp_noise_ratio": ("--comp-noise-ratio", "", "1"),
-}
-
-
 def parse_options(args):
     """The sizing options given on the command line, parsed (SI with the option's unit)."""
     out = {}
-    for name, (flag, unit, _) in _OPTION_FLAGS.items():
+    for name, opt in sizing.OPTIONS.items():
         text = getattr(args, f"opt_{name}", None)
         if text is None:
             continue
@@ -55,9 +39,9 @@ def parse_options(args):
             try:
                 out[name] = int(str(text), 10)
             except ValueError:
-                raise RacerInputError(f"{flag} must be a whole count, got '{text}'") from None
+                raise RacerInputError(f"{opt.flag} must be a whole count, got '{text}'") from None
         else:
-            out[name] = parse_si(text, flag, unit or "")
+            out[name] = parse_si(text, opt.flag, opt.unit)
     return out
 
 
@@ -105,7 +89,7 @@ def check_out(out):
 def write_outputs(s, out):
     out = check_out(out)
     texts = {"sizes.json": sizing.to_json(s) + "\n", "hand_analysis.md": sizing.hand_analysis(s)}
-    if s["devices"]:                                     # --pdk none: nothing to draw, no sizes.tcl
+    if s["cells"]:                                       # --pdk none: nothing to draw, no sizes.tcl
         texts["sizes.tcl"] = sizing.to_tcl(s)
     else:
         (out / "sizes.tcl").unlink(missing_ok=True)      # a kit's earlier sizes must not outlive this sizing

@@ -22,7 +22,6 @@ yields (an impossible combination is bad input naming the bounds and by how much
 import json
 import math
 
-from . import comparator as compmod
 from . import kit as kitmod
 from . import sequences
 from .errors import RacerInputError
@@ -30,35 +29,52 @@ from .errors import RacerInputError
 K_BOLTZMANN = 1.380649e-23
 NO_KIT = "none"             # --pdk none: pure hand analysis, the paper's case (no unit caps, no MOS)
 
-# Options a designer sets: name -> (default, unit, what it is and why the default). `None` as the
-# range's default means C_S / 10.
+class Option:
+    """A sizing option: its command-line flag, default (SI), unit, the default as --help shows it, and
+    what it is. `racer size --help` and the sizing read this one table."""
+
+    def __init__(self, flag, default, unit, help, shown=None):
+        self.flag, self.default, self.unit, self.help = flag, default, unit, help
+        self.shown = shown
+
+    def default_text(self):
+        if self.shown is not None:
+            return self.shown
+        from .units import fmt_si
+        if self.unit in ("F", "s", "V"):
+            return fmt_si(self.default, self.unit).replace(" ", "")
+        return f"{self.default:g}{(' ' + self.unit) if self.unit else ''}"
+
+
+# Options a designer sets (racer size): name -> Option. `None` as the range's default means C_S / 10.
 OPTIONS = {
-    "sequence": (sequences.DEFAULT, "", "switching sequence of Table IV (1, 6 or 9). Default 9: its plates swing "
-                 "from +V_ref to -V_ref, so the reading is twice eq. (1) (g = 2): for the same LSB of the "
-                 "reading C_C may be twice as large, which doubles delta (eq. 4) and halves kT/C referred to "
-                 "the reading"),
-    "range": (None, "F", "full-scale |C_R - C_S| the reading must reach; default C_S / 10 (+-10 % of C_S, the "
-              "converter's ramp)"),
-    "resolution": (0.05e-15, "F", "target rms resolution of the averaged reading (the brief's resolution row)"),
-    "averages_max": (16, "", "most readings averaged for one result (the paper's 'reasonable averaging of 16 times')"),
-    "t_bit": (250e-9, "s", "time of one SAR bit: twelve bits, the plate step and the reset fit the 4 us "
-              "conversion RACER aims at (the paper took 120 us)"),
-    "t_reset": (100e-9, "s", "time S3 is closed to settle V_x before it opens"),
-    "temp_c": (27.0, "C", "temperature of the noise figures (kT)"),
-    "vos": (10e-3, "V", "a comparator offset for eq. (6): what the open-loop calibration would make of it"),
-    "comp_res_min": (20e-6, "V", "the smallest V_x step RACER asks a comparator to decide: below it the "
-                     "preamp's residual offset after auto-zero (its storage switches' injection) and the latch's "
-                     "kickback are of the same size; a third of kT/C on V_x at 1.4 pF"),
-    "comp_noise_ratio": (2.0, "", "the comparator's noise budget at V_x, rms, over kT/C on V_x. Default 2: a "
-                         "single-stage preamp closed by S3 freezes about 2 gamma (1 + gm_load / gm) kT/C of its own "
-                         "noise on V_x (1.4 kT/C by hand for racer_comp) and adds its decision noise: 1.5 kT/C "
-                         "in all, 2 leaves a third for the corners"),
+    "sequence": Option("--sequence", sequences.DEFAULT, "", "switching sequence of Table IV (1, 6 or 9). Default 9: "
+                       "its plates swing from +V_ref to -V_ref, so the reading is twice eq. (1) (g = 2): for the same "
+                       "LSB of the reading C_C may be twice as large, which doubles delta (eq. 4) and halves kT/C "
+                       "referred to the reading"),
+    "range": Option("--range", None, "F", "full-scale |C_R - C_S| the reading must reach; default C_S / 10 (+-10 "
+                    "percent of C_S, the converter's ramp)", shown="C_S/10"),
+    "resolution": Option("--resolution", 0.05e-15, "F", "target rms resolution of the averaged reading (the brief's "
+                         "resolution row)"),
+    "averages_max": Option("--averages-max", 16, "", "most readings averaged for one result (the paper's 'reasonable "
+                           "averaging of 16 times')"),
+    "t_bit": Option("--t-bit", 250e-9, "s", "time of one SAR bit: twelve bits, the plate step and the reset fit the "
+                    "4 us conversion RACER aims at (the paper took 120 us)"),
+    "t_reset": Option("--t-reset", 100e-9, "s", "time S3 is closed to settle V_x before it opens"),
+    "temp_c": Option("--temp", 27.0, "C", "temperature of the noise figures (kT), in C"),
+    "vos": Option("--vos", 10e-3, "V", "a comparator offset for eq. (6): what the open-loop calibration would make of "
+                  "it"),
+    "comp_res_min": Option("--comp-res-min", 20e-6, "V", "the smallest V_x step RACER asks a comparator to decide: "
+                           "below it the preamp's residual offset after auto-zero (its storage switches' injection) "
+                           "and the latch's kickback are of the same size; a third of kT/C on V_x at 1.4 pF"),
+    "comp_noise_ratio": Option("--comp-noise-ratio", 2.0, "", "the comparator's noise budget at V_x, rms, over kT/C on "
+                               "V_x. Default 2: a single-stage preamp closed by S3 freezes about 2 gamma (1 + gm_load / "
+                               "gm) kT/C of its own noise on V_x (1.4 kT/C by hand for racer_comp) and adds its "
+                               "decision noise: 1.5 kT/C in all, 2 leaves a third for the corners"),
 }
-# Design constants of the first sizing, each with its reason (in the hand analysis too).
+# Design constants of the budget, each with its reason (in the hand analysis too).
 INTERNAL = {
     "units_per_cap": 4,       # C_S and C_R: 2 x 2 interleaved units each (common centroid)
-    "s3_margin": 2.0,         # on-resistance margin of S3 for the slow, hot corner
-    "wp_over_wn": 2.0,        # transmission gates: pmos twice as wide (mobility, and charge cancellation)
     "vx_wiring": 0.05,        # V_x wiring to its VSS shield, a share of C_total (kpex: 65 fF of 1.40 pF)
 }
 AVERAGES_LIMIT = 4096
@@ -66,7 +82,7 @@ AVERAGES_LIMIT = 4096
 
 def flag(name):
     """The command-line flag of a sizing option (racer size)."""
-    return {"temp_c": "--temp"}.get(name, "--" + name.replace("_", "-"))
+    return OPTIONS[name].flag if name in OPTIONS else name
 
 
 def _snap_up(x, step):
@@ -124,7 +140,7 @@ def _options(options, c_s):
     unknown = set(options) - set(OPTIONS) - set(INTERNAL)
     if unknown:
         raise RacerInputError(f"unknown sizing option(s): {', '.join(sorted(unknown))}")
-    o = {k: v[0] for k, v in OPTIONS.items()}
+    o = {k: v.default for k, v in OPTIONS.items()}
     o.update(INTERNAL)
     o.update({k: v for k, v in options.items() if v is not None})
     o["sequence"] = sequences.check_supported(o["sequence"])
@@ -145,8 +161,6 @@ def _options(options, c_s):
     need("vos", lambda v: abs(v) < 1, "an offset in V, |V_os| < 1 V")
     need("comp_res_min", lambda v: v > 0, "a positive voltage")
     need("comp_noise_ratio", lambda v: 0 <= v <= 10, "a ratio in 0..10")
-    for k in ("s3_margin", "wp_over_wn"):
-        need(k, lambda v: v > 0, "positive")
     need("units_per_cap", lambda v: v == int(v) and v >= 2 and int(v) % 2 == 0, "an even count >= 2")
     need("vx_wiring", lambda v: 0 <= v < 0.5, "a share in [0, 0.5)")
     o["units_per_cap"] = int(o["units_per_cap"])
@@ -181,27 +195,6 @@ def _noise_max(c0, kT, ag, v_ref, bits, o):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if _sigma_avg(mid, c0, kT, ag, v_ref, bits, o, n) <= target else (lo, mid)
     return lo
-
-
-def _s3(c_total, comp_res, v_ref, facts, o):
-    """S3: a transmission gate at V_cm. It must settle V_x within t_reset to a quarter of the
-    comparator resolution from a V_ref-sized start; the smallest width that does so (least injection).
-    Returns its sizes, the settling figures and the injection bound (nmos alone)."""
-    vdd = facts["supply_v"]
-    v_cm = vdd / 2
-    ln_n, lp = facts["hv_nmos_l_min"], facts["hv_pmos_l_min"]
-    n_tau = math.log(v_ref / (comp_res / 4))
-    r_max = o["t_reset"] / (n_tau * c_total)
-    g_per_wn = (facts["hv_nmos_kp"] * (vdd - v_cm - facts["hv_vth_n"]) / ln_n
-                + o["wp_over_wn"] * facts["hv_pmos_kp"] * (v_cm - facts["hv_vth_p"]) / lp)
-    wn_settle = o["s3_margin"] / (r_max * g_per_wn)
-    wn = max(facts["hv_w_min"], _snap_up(wn_settle, 50e-9))
-    wp = _snap_up(o["wp_over_wn"] * wn, 50e-9)
-    # eq. (5) bound: S3's nmos alone would inject half its channel charge plus its overlap feedthrough.
-    q = -(0.5 * wn * ln_n * facts["hv_cox"] * (vdd - v_cm - facts["hv_vth_n"]) + facts["hv_cov_per_w"] * wn * vdd)
-    r_on = 1 / (wn * g_per_wn)
-    return {"wn": wn, "wp": wp, "ln": ln_n, "lp": lp, "n_tau": n_tau, "r_max": r_max, "wn_settle": wn_settle,
-            "g_per_wn": g_per_wn, "r_on": r_on, "q": q, "settle_margin": r_max / r_on}
 
 
 def _delta_min(c_c, c_p, c_sr, spread, wiring):
@@ -290,31 +283,47 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
             f"allows <= {noise_max * 1e15:.4g} fF at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
             + HINTS[lo_name])
 
-    # S3 depends on C_total (C_C) and the range bound on S3's injection: two passes settle it
-    q_s3 = 0.0
-    s3 = None
-    for _ in range(4):
-        n_cc, c_c, decides, lower, upper = choose(q_s3)
+    # The cells' switches inject charge on V_x (racer_core's S3), which the range bound must leave room
+    # for, and their sizes depend on C_total (C_C): a few passes settle it. Each pass sizes every cell of
+    # the library in sign-off order from the budget (racer.cells: cells/<name>/sizing.py).
+    q_vx = 0.0
+    sized = {}
+    for _ in range(6):
+        n_cc, c_c, decides, lower, upper = choose(q_vx)
         c_total = c0 + c_c
-        comp_res = _delta_min(c_c, c_p, c_sr, spread, wiring) * lsb_v / 2
+        delta_min = _delta_min(c_c, c_p, c_sr, spread, wiring)
+        comparator_resolution = delta_min * lsb_v / 2
+        vn_x = math.sqrt(kT / c_total)
+        core = {"kit": kit, "inputs": {"c_s": c_s, "c_r": c_r, "c_p": c_p, "v_ref": v_ref, "bits": bits},
+                "options": o, "sequence": {"number": seq, "levels": list(sequences.levels(seq)), "gain": g},
+                "c_c": c_c, "n_cc": n_cc, "c_s_drawn": c_s_d, "c_r_drawn": c_r_d, "c_total": c_total,
+                "delta": c_c / c_total, "delta_min": delta_min, "lsb_v": lsb_v,
+                "v_cm": facts["supply_v"] / 2 if facts else None, "vdd": facts["supply_v"] if facts else None,
+                "comparator_resolution": comparator_resolution, "ktc_vx": vn_x,
+                "comparator_noise_budget": o["comp_noise_ratio"] * vn_x,
+                "units": ({"cs": u_s, "cr": u_r, "n_per_cap": n_u} if facts else None)}
         if not facts:
             break
-        s3 = _s3(c_total, comp_res, v_ref, facts, o)
-        if abs(s3["q"] - q_s3) <= 1e-21:
+        sized = _size_cells(core, facts)
+        q_new = sum(r["feedback"].get("q_vx", 0.0) for r in sized.values())
+        if abs(q_new - q_vx) <= 1e-21:
             break
-        q_s3 = s3["q"]
-    c_total = c0 + c_c
+        q_vx = q_new
+    feedback = {}
+    for name, r in sized.items():
+        for k, v in r["feedback"].items():
+            if k in feedback and k != "q_vx":
+                raise RacerInputError(f"cells {feedback[k][0]} and {name} both give the sizing's {k}")
+            feedback[k] = (name, v)
+    s3_width = feedback.get("s3_width", (None, None))[1]
     delta = c_c / c_total
-    delta_min = _delta_min(c_c, c_p, c_sr, spread, wiring)
     delta_bcs = _delta_min(c_c, c_p, c_sr, spread, 0.0)
     delta_wcs = _delta_min(c_c, c_p, c_sr, -spread, 0.0)
-    comparator_resolution = delta_min * lsb_v / 2
     lsb_c = lsb_v * c_c / v_ref                          # one LSB of the DAC on C_C
     lsb_c_seq = lsb_c / ag                               # one LSB of the reading of C_R - C_S
     dV = lsb_v / 2                                       # DAC quantization error, +-1/2 LSB
 
     # ---- noise and averaging
-    vn_x = math.sqrt(kT / c_total)
     ktc_c = math.sqrt(2 * kT * c_total) / (ag * v_ref)
     comp_c = o["comp_noise_ratio"] * ktc_c
     quant_c = math.sqrt(2 / 12) * lsb_c_seq
@@ -325,38 +334,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     averaging_count = min(averaging_count, o["averages_max"])
     resolution_avg = sigma_single / math.sqrt(averaging_count)
 
-    # ---- switches and their settling
-    devices = None
-    s12_margin = None
-    if facts:
-        ln_n, lp = s3["ln"], s3["lp"]
-        # S1, S2 step one plate by up to 2 V_ref at the start of step 2; the plate must settle within one
-        # bit time to a quarter of the comparator resolution as seen at V_x (through C_S / C_total)
-        c_plate = c_r_d * (c_total - c_r_d) / c_total
-        vstep = 2 * v_ref * c_r_d / c_total
-        n_tau_p = math.log(max(vstep / (comparator_resolution / 4), math.e))
-        r_max_p = o["t_bit"] / (n_tau_p * c_plate)
-        s12_wn = max(s3["wn"], _snap_up(o["s3_margin"] / (r_max_p * s3["g_per_wn"]), 50e-9))
-        s12_wp = _snap_up(o["wp_over_wn"] * s12_wn, 50e-9)
-        s12_margin = r_max_p * s12_wn * s3["g_per_wn"]
-        devices = {
-            "unit_cs": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"], "n": n_u},
-            "unit_cr": {"w": u_r["w"], "l": u_r["l"], "c": u_r["c"], "n": n_u},
-            "unit_cc": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"], "n": n_cc},
-            "unit_dummy": {"w": u_s["w"], "l": u_s["l"], "c": u_s["c"]},
-            "s3": {"wn": s3["wn"], "wp": s3["wp"], "ln": ln_n, "lp": lp},
-            "s12": {"wn": s12_wn, "wp": s12_wp, "ln": ln_n, "lp": lp},
-            # inverters drive a few fF of transmission-gate gate: minimum width
-            "inv": {"wn": facts["hv_w_min"], "wp": _snap_up(o["wp_over_wn"] * facts["hv_w_min"], 50e-9),
-                    "ln": ln_n, "lp": lp},
-        }
-    comp = None
-    if facts:
-        cdev, cfig = compmod.size(c_total, comparator_resolution, v_ref, facts["supply_v"], o["t_reset"], o["t_bit"],
-                                  o["temp_c"], o["comp_noise_ratio"] * vn_x, facts, s3["r_on"])
-        comp = {"devices": cdev, "figures": cfig}
-    q_s3_bound = s3["q"] if s3 else None
-    v_dac_cal_bound = -q_s3_bound / c_c if s3 else 0.0
+    v_dac_cal_bound = -q_vx / c_c                        # eq. (5): the calibration voltage of the injection
 
     # ---- eq. (5) against eq. (6): closed loop cancels V_os; open loop multiplies it by C_total / C_C
     offset_gain = c_total / c_c
@@ -364,7 +342,6 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     vos_open_max = (v_ref - abs(v_dac_cal_bound)) / offset_gain
     # ---- timing
     t_conv = o["t_reset"] + (bits + 1) * o["t_bit"]      # reset, plates, one bit time per bit
-    vdd = facts["supply_v"] if facts else None
 
     # ---- every bound's margin (>= 1 where it holds) and the deciding one
     bounds = {}
@@ -373,8 +350,8 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     for name, v in upper.items():
         bounds[name] = {"kind": "max", "c_c": v, "margin": v / c_c}
     bounds["range"]["reason"] = (f"the largest reading |g| V_ref dC_fs / C_C (g = {g}, dC_fs = {o['range'] * 1e15:.4g} fF) "
-                                 f"plus the calibration voltage |Q_S3| / C_C within the DAC's V_ref: "
-                                 f"C_C >= |g| dC_fs + |Q_S3| / V_ref")
+                                 f"plus the calibration voltage |Q_inj| / C_C of the charge the switches inject on "
+                                 f"V_x within the DAC's V_ref: C_C >= |g| dC_fs + |Q_inj| / V_ref")
     bounds["delta"]["reason"] = (f"the comparator is asked to resolve delta_min lsb_v / 2 (eq. 3) >= its floor "
                                  f"{o['comp_res_min'] * 1e6:.3g} uV, delta_min at the low cap corner with the V_x wiring")
     bounds["lsb"]["reason"] = (f"one LSB of the reading, 2 C_C / (|g| 2^bits), finer than the target "
@@ -388,48 +365,55 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         cc_bounds.update(n_min=max(2, 2 * math.ceil(max(lower.values()) / unit / 2 - 1e-9)),
                          n_max=2 * math.floor(min(upper.values()) / unit / 2 + 1e-9))
 
-    figures = _figures(dict(comp=comp, 
+    figures = _figures(dict(
         o=o, bounds=bounds, decides=decides, lsb_yields=lsb_yields, c_c=c_c, delta=delta, delta_min=delta_min,
         x=x, comparator_resolution=comparator_resolution, averaging_count=averaging_count,
-        resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c_seq=lsb_c_seq, t_conv=t_conv, s3=s3,
-        devices=devices, s12_margin=s12_margin))
-    s = {
-        "kit": kit,
-        "inputs": {"c_s": c_s, "c_r": c_r, "c_p": c_p, "v_ref": v_ref, "bits": bits},
-        "options": o,
-        "sequence": {"number": seq, "levels": list(sequences.levels(seq)), "gain": g},
-        "c_c": c_c, "n_cc": n_cc,
-        "c_s_drawn": c_s_d, "c_r_drawn": c_r_d,
-        "c_total": c_total, "delta": delta, "delta_min": delta_min,
-        "lsb_v": lsb_v, "lsb_c": lsb_c, "lsb_c_seq": lsb_c_seq,
+        resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c_seq=lsb_c_seq, t_conv=t_conv))
+    s = dict(core)
+    s.update({
+        "delta": delta,
+        "lsb_c": lsb_c, "lsb_c_seq": lsb_c_seq,
         "v_dac_eq1": g * v_ref * dc / c_c,
         "v_dac_eq1_drawn": g * v_ref * (c_r_d - c_s_d) / c_c,
-        "v_cm": vdd / 2 if vdd else None, "vdd": vdd,
-        "comparator_resolution": comparator_resolution,
-        "comparator_noise_budget": o["comp_noise_ratio"] * vn_x,
-        "s3_width": s3["wn"] if s3 else None,
+        "s3_width": s3_width,
         "averaging_count": averaging_count,
+        "q_vx": q_vx,
         "eq3_vx_error": delta * dV,
         "eq5_v_dac_cal_bound": v_dac_cal_bound,
         "eq6_offset_gain": offset_gain, "eq6_v_dac_cal": eq6_cal, "eq6_vos_max": vos_open_max,
         "eq7_error": 4 * dV,
         "eq9_ratio_error": 4 * dV / (ag * v_ref) * c_c / c_s_d,
         "eq9_c_error": 4 * dV * c_c / (ag * v_ref),
-        "q_s3_bound": q_s3_bound,
-        "vx_s3_bound": q_s3_bound / c_total if s3 else None,
-        "ktc_vx": vn_x, "ktc_c": ktc_c, "comp_noise_c": comp_c, "quant_c": quant_c,
+        "ktc_c": ktc_c, "comp_noise_c": comp_c, "quant_c": quant_c,
         "resolution_single": sigma_single, "resolution_avg": resolution_avg,
         "t_conversion": t_conv, "t_measurement": 2 * averaging_count * t_conv,
         "cc_bounds": cc_bounds,
-        "s3_settle": ({k: s3[k] for k in ("n_tau", "r_max", "wn_settle", "r_on", "settle_margin")} if s3 else None),
-        "s12_settle_margin": s12_margin,
-        "devices": devices,
         "delta_bcs": delta_bcs, "delta_wcs": delta_wcs, "cmim_spread": spread, "vx_wiring": wiring,
         "dc_requested": dc, "dc_drawn": c_r_d - c_s_d, "dc_drawn_error": (c_r_d - c_s_d) - dc,
         "figures": figures,
-        "comparator": comp,
-    }
+        "cells": {},
+    })
+    for name, r in sized.items():
+        s["cells"][name] = {"devices": r["devices"], "figures": r["figures"],
+                            "sized": r["module"].sized_figures(r, s)}
     return s
+
+
+def _size_cells(budget, facts):
+    """Every cell of the library with a sizing.py, in sign-off order: {cell: its result} (devices,
+    figures, feedback to the budget)."""
+    from . import cells as cellsmod
+    sized = {}
+    for name in cellsmod.names():
+        cell = cellsmod.get(name)
+        mod = cell.sizing
+        if mod is None:
+            continue
+        r = mod.size(budget, sized, facts)
+        if not isinstance(r, dict) or not {"devices", "figures", "feedback"} <= set(r):
+            raise RacerInputError(f"cell {name}: sizing.py size() must return devices, figures and feedback")
+        sized[name] = dict(r, module=mod)
+    return sized
 
 
 def _figures(v):
@@ -466,39 +450,6 @@ def _figures(v):
         "t_conversion": {"value": v["t_conv"], "unit": "s", "set_by": "t_reset + (bits + 1) t_bit",
                          "margin": None, "reason": "reset, the plate step, one bit time per bit"},
     }
-    if v.get("comp"):
-        c = v["comp"]["figures"]
-        out["comp_tail_current"] = {
-            "value": c["i_tail"], "unit": "A", "set_by": "reset: slewing and UGF",
-            "margin": c["i_tail"] / max(c["i_slew"], c["i_ugf"]),
-            "reason": f"the preamp slews a V_ref-sized start on C_total within a third of t_reset "
-                      f"({c['i_slew'] * 1e6:.3g} uA) and reaches its UGF at its gm/I_D ({c['i_ugf'] * 1e6:.3g} uA); "
-                      f"in whole bias units ({c['n_tail']})"}
-        out["comp_ugf"] = {
-            "value": c["ugf"], "unit": "Hz", "set_by": "reset settling", "margin": c["ugf"] / c["ugf_min"],
-            "reason": f"gm / (2 pi C_total) of the S3 loop against the {c['ugf_min'] / 1e6:.3g} MHz that settles V_x to a "
-                      "quarter of the comparator resolution in what the slew leaves of t_reset"}
-        out["comp_noise"] = {
-            "value": c["v_comp"], "unit": "V", "set_by": "comparator noise budget", "margin": c["noise_margin"],
-            "reason": f"the preamp's noise frozen on V_x with S3 and its decision noise, against comp_noise_ratio x "
-                      f"kT/C_total = {c['noise_budget'] * 1e6:.3g} uV"}
-        out["comp_offset_after_az"] = {
-            "value": c["sigma_after"], "unit": "V", "set_by": "gain to the latch", "margin": c["resolution"] / 4 / c["sigma_after"],
-            "reason": f"the latch's offset over the gain from V_x to it ({c['gain_to_latch']:.3g}): sigma against a quarter "
-                      "of the comparator resolution"}
-    if v["s3"]:
-        s3 = v["s3"]
-        out["s3_width"] = {"value": s3["wn"], "unit": "m", "set_by": "reset settling",
-                           "margin": s3["settle_margin"],
-                           "reason": f"V_x settles in t_reset = {o['t_reset'] * 1e9:.4g} ns to a quarter of the "
-                                     f"comparator resolution ({s3['n_tau']:.3g} time constants on C_total), "
-                                     f"{o['s3_margin']}x for the slow corner; the smallest such width, for the "
-                                     f"least injection (|Q_S3| <= {abs(s3['q']) * f15:.3g} fC)"}
-        out["s12_width"] = {"value": v["devices"]["s12"]["wn"], "unit": "m", "set_by": "plate settling in one bit",
-                            "margin": v["s12_margin"],
-                            "reason": "C_R's plate steps by up to 2 V_ref at step 2 and must settle, as seen at "
-                                      "V_x, to a quarter of the comparator resolution within one bit time; never "
-                                      "narrower than S3"}
     return out
 
 
@@ -519,31 +470,34 @@ def to_json(s):
     return json.dumps(s, indent=1, sort_keys=True)
 
 
+LENGTHS = ("w", "l", "wn", "wp", "ln", "lp")     # device parameters written to sizes.tcl in um
+COUNTS = ("n", "ng")                              # and as whole counts
+
+
 def to_tcl(s):
-    """Sizes for xschem: `source` this file, then instance attributes read ::racer(<name>)."""
-    d = s["devices"]
-    if not d:
+    """Sizes for xschem: `source` this file, then instance attributes read ::racer(<key>). Every cell's
+    devices, keyed <the cell's TCL_PREFIX><device>_<parameter>: lengths in um, counts as integers."""
+    from . import cells as cellsmod
+    if not s.get("cells"):
         raise RacerInputError("a sizing with --pdk none has no devices to draw")
-    rows = []
+    rows, owner = {}, {}
 
     def um(x):
         return f"{x * 1e6:.4g}u"
-    for dev in ("unit_cs", "unit_cr", "unit_cc", "unit_dummy"):
-        rows.append((f"{dev}_w", um(d[dev]["w"])))
-        rows.append((f"{dev}_l", um(d[dev]["l"])))
-        if "n" in d[dev]:
-            rows.append((f"{dev}_n", str(d[dev]["n"])))
-    for dev in ("s3", "s12", "inv"):
-        for k in ("wn", "wp", "ln", "lp"):
-            rows.append((f"{dev}_{k}", um(d[dev][k])))
-    comp = (s.get("comparator") or {}).get("devices") or {}
-    for dev, x in comp.items():
-        rows.append((f"comp_{dev}_w", um(x["w"])))
-        rows.append((f"comp_{dev}_l", um(x["l"])))
-        if "ng" in x:
-            rows.append((f"comp_{dev}_ng", str(x["ng"])))
-    lines = ["# written by racer size; the one source of device sizes for the schematic"]
-    lines += [f"set ::racer({k}) {v}" for k, v in rows]
+    for name, c in s["cells"].items():
+        prefix = cellsmod.get(name).sizing.TCL_PREFIX
+        for dev, x in c["devices"].items():
+            for k, v in x.items():
+                if k not in LENGTHS + COUNTS:
+                    continue
+                key, text = f"{prefix}{dev}_{k}", (um(v) if k in LENGTHS else str(int(v)))
+                if key in rows and rows[key] != text:
+                    raise RacerInputError(f"sizes.tcl: cells {owner[key]} and {name} give ::racer({key}) "
+                                          f"{rows[key]} and {text}: give one of them another TCL_PREFIX")
+                rows.setdefault(key, text)
+                owner.setdefault(key, name)
+    lines = ["# written by racer size; the one source of device sizes for the schematics"]
+    lines += [f"set ::racer({k}) {v}" for k, v in rows.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -553,7 +507,8 @@ def _m(x):
 
 def hand_analysis(s):
     """Markdown hand analysis of eq. (1), (3)-(10) and kT/C, with every choice, its bound and reason."""
-    i, o, d = s["inputs"], s["options"], s["devices"]
+    i, o = s["inputs"], s["options"]
+    u = s["units"]
     f = 1e15
     b = s["cc_bounds"]
     sq = s["sequence"]
@@ -573,8 +528,8 @@ def hand_analysis(s):
         "| option | value | what it is, and why the default |",
         "|---|---|---|",
     ]
-    for k, (default, unit, why) in OPTIONS.items():
-        val = o[k]
+    for k, opt in OPTIONS.items():
+        val, unit, why = o[k], opt.unit, opt.help
         shown = f"{val:.4g} {unit}".strip() if isinstance(val, float) else f"{val} {unit}".strip()
         if unit == "F":
             shown = f"{val * f:.4g} fF"
@@ -584,7 +539,7 @@ def hand_analysis(s):
             shown = f"{val * 1e6:.4g} uV"
         elif unit == "V":
             shown = f"{val * 1e3:.4g} mV"
-        L.append(f"| {k} | {shown} | {why} |")
+        L.append(f"| {k} ({opt.flag}) | {shown} | {why} |")
     L += [
         "",
         f"## Switching sequence {sq['number']} (Table IV)",
@@ -596,9 +551,9 @@ def hand_analysis(s):
     if not nokit:
         L += [
             "## Unit capacitors",
-            f"C_S = {d['unit_cs']['n']} units of {d['unit_cs']['w'] * 1e6:.3f} x {d['unit_cs']['l'] * 1e6:.3f} um "
-            f"({d['unit_cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
-            f"C_R = {d['unit_cr']['n']} units of {d['unit_cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
+            f"C_S = {u['n_per_cap']} units of {u['cs']['w'] * 1e6:.3f} x {u['cs']['l'] * 1e6:.3f} um "
+            f"({u['cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
+            f"C_R = {u['n_per_cap']} units of {u['cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
             "scaled in area about the same centres.",
             f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
             f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c_seq']:+.2f} LSB): the unit sides step "
@@ -639,11 +594,10 @@ def hand_analysis(s):
     ]
     if not nokit:
         L.append(
-            f"- eq. (5): closed loop, V_DAC_cal = -Q_S3 / C_C +- 2 dV. S3's nmos alone (n {d['s3']['wn'] * 1e6:.3g} um) "
-            f"would inject {s['q_s3_bound'] * f:.3g} fC (half its channel charge plus overlap feedthrough), a V_x step "
-            f"of {s['vx_s3_bound'] * 1e3:.3g} mV and V_DAC_cal = {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV; the "
-            f"transmission gate's pmos (p {d['s3']['wp'] * 1e6:.3g} um) cancels most of it: a bound; the benches "
-            "measure the rest. The comparator's offset does not appear: the loop through S3 resets V_x to it.")
+            f"- eq. (5): closed loop, V_DAC_cal = -Q_inj / C_C +- 2 dV: the cells' switches inject at most "
+            f"{abs(s['q_vx']) * f:.3g} fC on V_x (their sections below), V_DAC_cal = {s['eq5_v_dac_cal_bound'] * 1e3:.3g} mV "
+            "by that bound; the benches measure it. The comparator's offset does not appear: the loop through S3 "
+            "resets V_x to it.")
     else:
         L.append("- eq. (5): closed loop, V_DAC_cal = -Q_S3 / C_C +- 2 dV (no kit: Q_S3 is not sized here and the "
                  "range bound takes it as 0).")
@@ -667,23 +621,12 @@ def hand_analysis(s):
         f"with its calibration (2 x {s['averaging_count']} conversions) {s['t_measurement'] * 1e6:.4g} us.",
         "",
     ]
-    if not nokit:
-        t = s["s3_settle"]
-        L += [
-            "## Switches",
-            f"- S3: V_x must settle in {o['t_reset'] * 1e9:.4g} ns to a quarter of the comparator resolution: "
-            f"{t['n_tau']:.3g} time constants, R_on <= {t['r_max'] / 1e3:.4g} kOhm on C_total; with a "
-            f"{o['s3_margin']}x margin for the slow corner Wn >= {t['wn_settle'] * 1e6:.3g} um, drawn "
-            f"{s['s3_width'] * 1e6:.3g} um / p {d['s3']['wp'] * 1e6:.3g} um (the smallest width, for the least "
-            f"injection); R_on {t['r_on'] / 1e3:.4g} kOhm, {t['settle_margin']:.3g}x inside the bound.",
-            f"- S1, S2: {s['figures']['s12_width']['reason']}: Wn {d['s12']['wn'] * 1e6:.3g} um, "
-            f"{s['s12_settle_margin']:.3g}x inside the bound.",
-            "",
-        ]
-    if s.get("comparator"):
-        L += compmod.hand_analysis(s["comparator"], s["comparator_resolution"])
+    from . import cells as cellsmod
+    for name, c in s.get("cells", {}).items():
+        L += cellsmod.get(name).sizing.hand_analysis(c, s)
     L += ["## Sized figures", "", "| figure | value | set by | margin | reason |", "|---|---|---|---|---|"]
-    for k, x in s["figures"].items():
+    rows = list(s["figures"].items()) + [(k, x) for c in s.get("cells", {}).values() for k, x in c["sized"].items()]
+    for k, x in rows:
         L.append(f"| {k} | {_fmt(x['value'], x['unit'])} | {x['set_by']} | {_m(x['margin'])} | {x['reason']} |")
     L.append("")
     return "\n".join(L)

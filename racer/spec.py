@@ -1,28 +1,42 @@
-"""racer spec: a cell's spec file, its corners and conditions, verdicts, the table and the unmet list.
+"""racer spec: a cell's spec file, its corners, forms and conditions, its limits over the sizing,
+verdicts, the table and the unmet list.
 
-A cell's spec (cells/<cell>/spec.yaml) has its pins, rows and conditions; the corner tokens and
-corners are the library's (cells/library.yaml), merged in by `load()`. A row has an id, a kind
-(binding: the brief's, gates the release; check: gates CI now; stretch: printed only), limits
-(min and/or max, inclusive), a unit, the views and corners it is measured at, and where the brief
-has one, the brief's figure. Records come from build/<cell>/results/*.json (docs/design.md); only
-records of this cell count, and of a layout step only those of the cell's own layout. A binding
-row that no bench measures, or that misses, stands in the unmet list.
+A cell's spec (cells/<cell>/spec.yaml) has its pins, rows and conditions; the corner tokens, corners
+and forms (short: what CI runs; long: make signoff-full) are the library's (cells/library.yaml),
+merged in by `load()`. A row has an id, a kind (binding: the brief's, gates the release; check: gates
+CI now; stretch: printed only), limits (min and/or max, inclusive), a unit, the views and corners it
+is measured at, the benches that measure it (`bench:`), and where the brief has one, the brief's
+figure. A limit or a bench condition that follows the sensor, the options or a sized figure is an
+expression over the sizing (racer.expr: `0.9 * delta`, `cell.ugf_min`, `clk_high * t_bit - edge`),
+evaluated once per sizing by `load(cell, sizes)`; the table prints its value, `limits()` its value and
+its expression. A limit never changes: a `revised:` entry is refused. A check row the design does not
+meet yet is marked `unmet:` with why: its misses stand in the unmet list, with its best figure,
+instead of failing CI (until the release, after which every miss fails). Records come from
+build/<cell>/results/*.json (docs/design.md); only records of this cell and of its sizing count, and
+of a layout step only those of the cell's own layout. A binding row that no bench measures, or that
+misses, stands in the unmet list.
 """
+import hashlib
 import math
 import re
 from pathlib import Path
 
 import yaml
 
-from . import cells, paths
+from . import cells, expr, paths
 from .errors import RacerInputError
 from .units import fmt_si
 
 KINDS = ("binding", "check", "stretch")
 VIEWS = ("schematic", "extracted", "layout")
 SI_UNITS = ("F", "V", "s", "A", "Hz", "Ohm")
-LIBRARY_KEYS = ("tokens", "corners", "released")
+LIBRARY_KEYS = ("tokens", "corners", "released", "forms")
 CORNER_KEYS = ("process", "cap", "temp", "vdd", "rc")
+FORMS = ("short", "long")
+FAULT_STEPS = ("layout", "sim", "bench")
+K_BOLTZMANN = 1.380649e-23
+ROW_KEYS = {"id", "kind", "name", "limit", "unit", "views", "corners", "measured_by", "bench", "reason", "brief",
+            "conditions", "unmet"}
 
 
 class Loader(yaml.SafeLoader):
@@ -52,9 +66,13 @@ def read_yaml(path):
         raise RacerInputError(f"'{p}' cannot be read ({e.strerror})") from None
 
 
-def load(cell=None, path=None):
-    """The spec of `cell` (default the top cell), or of the file `path`, with the library's corners."""
-    p = Path(path) if path else cells.spec_path(cells.check(cell))
+def load(cell=None, path=None, sizes=None):
+    """The spec of `cell` (default the top cell), or of the file `path`, with the library's corners and
+    forms. Its limits that are expressions are evaluated over `sizes` (a sizes.json dict, or a path to
+    one); with no `sizes`, over the build folder's sizing if there is one (else they stay expressions,
+    and `spec["sizing"]` is None: such a spec can be read, not judged)."""
+    name = cells.check(cell) if path is None else None
+    p = Path(path) if path else cells.spec_path(name)
     spec = read_yaml(p)
     if not isinstance(spec, dict):
         raise RacerInputError(f"spec '{p}': not a mapping of keys (cell, rows, ...)")
@@ -62,11 +80,103 @@ def load(cell=None, path=None):
         if k in spec:
             raise RacerInputError(f"spec '{p}': '{k}' is the library's (cells/library.yaml), not a cell's")
     lib = cells.library()
-    spec = dict(spec, tokens=lib.get("tokens"), corners=lib.get("corners"), released=bool(lib.get("released")))
+    spec = dict(spec, tokens=lib.get("tokens"), corners=lib.get("corners"), released=bool(lib.get("released")),
+                forms=lib.get("forms"))
     try:
         validate(spec)
+        if name is not None and spec["cell"] != name:
+            raise RacerInputError(f"spec: cell {spec['cell']!r} in the room of cell {name}")
+        evaluate_limits(spec, sizes)
     except RacerInputError as e:
         raise RacerInputError(f"spec '{p}': {str(e).removeprefix('spec: ')}") from None
+    return spec
+
+
+def sizing_id(sizes):
+    """The fingerprint of a sizing (its JSON, keys sorted): records carry it, the table judges only
+    records of the sizing it evaluates its limits over."""
+    import json
+    return hashlib.sha256(json.dumps(sizes, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def _default_sizes():
+    p = paths.sizes_path()
+    if not p.is_file():
+        return None
+    return paths.read_json(p, "a sizes JSON")
+
+
+def names(spec, sizes, corner_info=None):
+    """The names a limit or condition expression may use: the budget's numbers (sizes.json's top level,
+    its inputs and options), g (the sequence's), dc (C_R - C_S asked for), `cell.<figure>` (this
+    cell's sized figures), `<other cell>.<figure>`, the library's temp_max and temp_min (C), supply_v (the
+    nominal supply), k_b; the cell's constant conditions; at a corner vdd and temp too."""
+    env = {}
+    for k, v in sizes.items():
+        if isinstance(v, (int, float)) and not isinstance(v, bool):
+            env[k] = v
+    for part in ("inputs", "options"):
+        for k, v in (sizes.get(part) or {}).items():
+            if isinstance(v, (int, float)) and not isinstance(v, bool):
+                env.setdefault(k, v)
+    env["g"] = sizes["sequence"]["gain"]
+    env["dc"] = sizes["inputs"]["c_r"] - sizes["inputs"]["c_s"]
+    for name, c in (sizes.get("cells") or {}).items():
+        env[name] = dict(c.get("figures") or {})
+    if spec["cell"] in env:
+        env["cell"] = env[spec["cell"]]
+    temps = [float(v) for v in spec["tokens"]["temp"].values()]
+    env.update(temp_max=max(temps), temp_min=min(temps), k_b=K_BOLTZMANN,
+               supply_v=float(spec["process"]["supply_v"]) if isinstance(spec.get("process"), dict) else 3.3)
+    if corner_info is not None:
+        env.update(vdd=corner_info["vdd"], temp=corner_info["temp"])
+    # the cell's conditions, in order: without a corner only those that need none (a sizing name keeps its
+    # meaning there); at a corner all of them (v_ref there is the bench's V_ref at the corner's supply)
+    for k, v in (spec.get("conditions") or {}).items():
+        if isinstance(v, (dict, list)):
+            continue
+        if corner_info is None:
+            if k in env:
+                continue
+            try:
+                env[k] = expr.evaluate(v, env, f"spec condition {k}")
+            except RacerInputError:
+                continue
+        else:
+            env[k] = expr.evaluate(v, env, f"spec condition {k}")
+    return env
+
+
+def evaluate_limits(spec, sizes=None):
+    """Each row's limits as numbers (`limit`) over the sizing, the expressions kept (`limit_expr`)."""
+    if isinstance(sizes, (str, Path)):
+        sizes = paths.load_sizes(sizes)
+    if sizes is None:
+        sizes = _default_sizes()
+    exprs = any(isinstance(v, str) for r in spec["rows"] for v in (r.get("limit") or {}).values())
+    spec["sizing"] = None
+    if sizes is None or not isinstance(sizes.get("cells"), dict) or "sequence" not in sizes:
+        for r in spec["rows"]:
+            r["limit_expr"] = dict(r.get("limit") or {})
+        return spec
+    env = names(spec, sizes) if exprs else {}
+    for r in spec["rows"]:
+        lim = r.get("limit") or {}
+        r["limit_expr"] = dict(lim)
+        r["limit"] = {k: expr.evaluate(v, env, f"row {r['id']}: limit {k}") for k, v in lim.items()}
+        if "min" in r["limit"] and "max" in r["limit"] and r["limit"]["min"] > r["limit"]["max"]:
+            raise RacerInputError(f"row {r['id']}: min > max over this sizing "
+                                  f"({r['limit']['min']:g} > {r['limit']['max']:g})")
+    spec["sizing"] = sizing_id(sizes)
+    return spec
+
+
+def judged(spec):
+    """RacerInputError unless the spec's limits are numbers (evaluated over a sizing)."""
+    if spec.get("sizing") is None and any(isinstance(v, str) for r in spec["rows"]
+                                          for v in (r.get("limit") or {}).values()):
+        raise RacerInputError(f"{spec['cell']}: its limits follow the sizing and there is none at "
+                              f"{paths.sizes_path()}: run `racer size` first")
     return spec
 
 
@@ -105,17 +215,35 @@ def validate(spec):
         seen.add(rid)
         if r.get("kind") not in KINDS:
             raise RacerInputError(f"spec: row {rid}: kind must be one of {KINDS}")
+        if "revised" in r:
+            raise RacerInputError(f"spec: row {rid}: a limit never changes: no 'revised:' entry (put the first "
+                                  "limit back; a figure not yet met stands in the unmet list, `unmet:` says why)")
+        extra = set(r) - ROW_KEYS
+        if extra:
+            raise RacerInputError(f"spec: row {rid}: unknown key(s) {', '.join(sorted(extra))}")
         lim = r.get("limit", {}) or {}
         if not isinstance(lim, dict):
             raise RacerInputError(f"spec: row {rid}: limit must be a mapping of min, typ, max")
         if set(lim) - {"min", "typ", "max"}:
             raise RacerInputError(f"spec: row {rid}: limit keys are min, typ, max")
         for k, v in lim.items():
-            _number(v, f"spec: row {rid}: limit {k}")
+            if isinstance(v, str):
+                expr.check(v, f"spec: row {rid}: limit {k}")      # it parses; its names: over a sizing
+            else:
+                _number(v, f"spec: row {rid}: limit {k}")
         if r["kind"] != "stretch" and not ({"min", "max"} & set(lim)):
             raise RacerInputError(f"spec: row {rid}: a {r['kind']} row needs a min or a max")
-        if "min" in lim and "max" in lim and float(lim["min"]) > float(lim["max"]):
+        if ("min" in lim and "max" in lim and not isinstance(lim["min"], str) and not isinstance(lim["max"], str)
+                and float(lim["min"]) > float(lim["max"])):
             raise RacerInputError(f"spec: row {rid}: min > max")
+        if r.get("unmet") is not None and (r["kind"] != "check" or not isinstance(r["unmet"], str)
+                                           or len(r["unmet"]) < 20):
+            raise RacerInputError(f"spec: row {rid}: 'unmet:' marks a check row not met yet, with why (a sentence)")
+        bench = r.get("bench")
+        if bench is not None and (not isinstance(bench, list) or not all(isinstance(b, str) for b in bench)):
+            raise RacerInputError(f"spec: row {rid}: bench must be a list of bench names")
+        if r.get("measured_by") in ("racer sim", "racer sim --mc", "racer bench") and not bench:
+            raise RacerInputError(f"spec: row {rid}: a row {r['measured_by']} measures names its bench(es)")
         views = r.get("views", [])
         if not isinstance(views, list):
             raise RacerInputError(f"spec: row {rid}: views must be a list")
@@ -129,16 +257,6 @@ def validate(spec):
                     raise RacerInputError(f"spec: row {rid}: unknown corner {c}")
         elif cs not in (None, "all"):
             raise RacerInputError(f"spec: row {rid}: corners must be 'all' or a list of corner names")
-        rev = r.get("revised")
-        if rev is not None:
-            if not isinstance(rev, dict) or not rev.get("reason"):
-                raise RacerInputError(f"spec: row {rid}: a revision needs its written reason")
-            was = rev.get("brief", rev.get("was"))
-            if not isinstance(was, dict):
-                raise RacerInputError(f"spec: row {rid}: a revision quotes the limit it replaces (brief: or was:)")
-            for k, v in was.items():
-                if k in ("min", "max"):
-                    _number(v, f"spec: row {rid}: revised limit {k}")
     for name, c in spec["corners"].items():
         if not isinstance(c, dict):
             raise RacerInputError(f"spec: corner {name}: not a mapping of tokens")
@@ -148,6 +266,22 @@ def validate(spec):
         for kind, tok in c.items():
             if tok not in (tokens.get(kind) or {}):
                 raise RacerInputError(f"spec: corner {name}: unknown {kind} token {tok!r}")
+    forms = spec.get("forms")
+    if not isinstance(forms, dict) or set(forms) != set(FORMS):
+        raise RacerInputError("spec: the library needs forms short and long")
+    for f, v in forms.items():
+        cs = (v or {}).get("corners")
+        if cs != "all" and (not isinstance(cs, list) or not cs or any(c not in spec["corners"] for c in cs)):
+            raise RacerInputError(f"spec: form {f}: corners must be 'all' or a list of the library's corners")
+    for name, f in (spec.get("planted_faults") or {}).items():
+        if not isinstance(f, dict) or not isinstance(f.get("check"), str):
+            raise RacerInputError(f"spec: planted fault {name}: needs the row it must fail (check:)")
+        if f["check"] not in seen:
+            raise RacerInputError(f"spec: planted fault {name}: check {f['check']!r} is not a row")
+        steps = f.get("steps")
+        if not isinstance(steps, list) or not steps or any(s not in FAULT_STEPS for s in steps):
+            raise RacerInputError(f"spec: planted fault {name}: steps must list where it is planted "
+                                  f"({', '.join(FAULT_STEPS)})")
 
 
 def row(spec, rid):
@@ -161,25 +295,9 @@ def pin_names(spec):
     return [q["name"] for q in spec.get("pins") or []]
 
 
-def _eval(expr, env):
-    """Conditions like 'vdd/2': numbers, names of the corner and + - * /, nothing else."""
-    if isinstance(expr, (int, float)) and not isinstance(expr, bool):
-        return float(expr)
-    try:
-        code = compile(str(expr), "<spec>", "eval")
-    except SyntaxError:
-        raise RacerInputError(f"spec: expression {expr!r} does not parse") from None
-    for name in code.co_names:
-        if name not in env:
-            raise RacerInputError(f"spec: unknown name {name!r} in {expr!r}")
-    try:
-        return float(eval(code, {"__builtins__": {}}, dict(env)))  # noqa: S307 - names checked above
-    except (TypeError, ValueError, ZeroDivisionError, ArithmeticError) as e:
-        raise RacerInputError(f"spec: expression {expr!r}: {e}") from None
-
-
-def corner(spec, name):
-    """A corner with its tokens resolved: mos, cap, temp, vdd, rc, v_cm, v_ref, and its token names."""
+def corner(spec, name, sizes=None):
+    """A corner with its tokens resolved: mos, cap, temp, vdd, rc, v_cm, v_ref (the spec's conditions
+    over the sizing at this corner), and its token names."""
     if name not in spec["corners"]:
         raise RacerInputError(f"unknown corner '{name}' (known: {', '.join(spec['corners'])})")
     c = spec["corners"][name]
@@ -187,14 +305,27 @@ def corner(spec, name):
     out = {"name": name, "mos": t["process"][c["process"]], "cap": t["cap"][c["cap"]],
            "temp": float(t["temp"][c["temp"]]), "vdd": float(t["vdd"][c["vdd"]]), "rc": t["rc"][c["rc"]]}
     cond = spec.get("conditions") or {}
-    out["v_cm"] = _eval(cond.get("v_cm", "vdd/2"), out)
-    out["v_ref"] = _eval(cond.get("v_ref", "vdd/2"), out)
+    if sizes is not None:
+        env = names(spec, sizes, out)            # every condition at this corner, v_cm and v_ref among them
+        out["v_cm"], out["v_ref"] = env["v_cm"], env["v_ref"]
+    else:                                        # no sizing: the supply's halves (a sizing-free look)
+        env = dict(vdd=out["vdd"], temp=out["temp"])
+        out["v_cm"] = expr.evaluate(cond.get("v_cm", "vdd/2"), env, "spec condition v_cm")
+        out["v_ref"] = out["vdd"] / 2
     out["tokens"] = dict(c)
     return out
 
 
-def corners(spec):
-    return [corner(spec, n) for n in spec["corners"]]
+def form_corners(spec, form="short"):
+    """The corners a form runs, in the library's order."""
+    if form not in FORMS:
+        raise RacerInputError(f"unknown form '{form}' (forms: {', '.join(FORMS)})")
+    cs = spec["forms"][form]["corners"]
+    return list(spec["corners"]) if cs == "all" else [c for c in spec["corners"] if c in cs]
+
+
+def corners(spec, sizes=None):
+    return [corner(spec, n, sizes) for n in spec["corners"]]
 
 
 def corner_text(c):
@@ -202,11 +333,13 @@ def corner_text(c):
     return f"{c['mos']}, {c['cap']}, {c['temp']:g} C, VDD {c['vdd']:g} V, RC {c['rc']}"
 
 
-def row_corners(spec, r):
+def row_corners(spec, r, form="long"):
+    """The corners a row is measured at in a form: its own ('all' or a list) among the form's."""
     cs = r.get("corners")
-    if cs == "all":
-        return list(spec["corners"])
-    return list(cs or ["-"])
+    if cs is None:
+        return ["-"]
+    within = form_corners(spec, form)
+    return [c for c in within if cs == "all" or c in cs]
 
 
 def verdict(r, value):
@@ -251,13 +384,34 @@ def _lim_text(lim, u):
 
 
 def limit_text(r):
-    """The row's limit in the row's unit ('-1.5 mV .. 1.5 mV', '-1 .. 1 LSB'), and a revision's old one."""
-    u = r.get("unit", "")
-    s = _lim_text(r.get("limit", {}) or {}, u)
-    rev = r.get("revised")
-    if rev and isinstance(rev.get("was"), dict):
-        s += f" (was {_lim_text(rev['was'], u)})"
-    return s
+    """The row's limit in the row's unit ('-1.5 mV .. 1.5 mV', '-1 .. 1 LSB'); an expression not yet
+    evaluated over a sizing as its text."""
+    lim = r.get("limit", {}) or {}
+    if any(isinstance(v, str) for v in lim.values()):
+        return " .. ".join(f"{k} {v}" for k, v in lim.items())
+    return _lim_text(lim, r.get("unit", ""))
+
+
+def follows(r):
+    """True when a row's limit is an expression over the sizing."""
+    return any(isinstance(v, str) for v in (r.get("limit_expr") or r.get("limit") or {}).values())
+
+
+def limits(spec):
+    """Lines of the limits that follow the sizing: each expression and its value over this sizing."""
+    out = []
+    for r in spec["rows"]:
+        if not follows(r):
+            continue
+        ex = r["limit_expr"]
+        parts = []
+        for k in ("min", "typ", "max"):
+            if k in ex:
+                val = r["limit"].get(k)
+                shown = "-" if isinstance(val, str) or val is None else fmt_value(float(val), r.get("unit", ""), 5)
+                parts.append(f"{k} {ex[k]} = {shown}")
+        out.append(f"  {r['id']}: " + "; ".join(parts))
+    return out
 
 
 def load_records(results):
@@ -288,6 +442,12 @@ def load_records(results):
     return recs
 
 
+def _other_sizing(spec, rec):
+    """A record of a bench run on another sizing than the one the limits are evaluated over."""
+    sid = (rec.get("used") or {}).get("sizing")
+    return sid is not None and spec.get("sizing") is not None and sid != spec["sizing"]
+
+
 def _counts(spec, rec):
     """A record counts for the sign-off table when it is this cell's, of no planted fault, and (for a
     layout step) of the cell's own layout, not of another file."""
@@ -302,10 +462,14 @@ def _counts(spec, rec):
 
 
 BAD = ("fail", "missing", "stale")     # verdicts that fail a check row (and keep a binding row unmet)
+# "unmet": a miss of a check row marked unmet (it stands in the unmet list; after the release it fails)
 
 
-def evaluate(spec, records):
-    """Lines of the table (row, kind, corner, view, value, limit, verdict) and the unmet list."""
+def evaluate(spec, records, form="short"):
+    """Lines of the table (row, kind, corner, view, value, limit, verdict) and the unmet list: the rows
+    of `form`'s plan (a record outside the plan, e.g. of the long form, is shown and judged too). A check
+    row marked `unmet:` that misses stands in the unmet list (its lines read UNMET) instead of failing."""
+    judged(spec)
     by_row = {}
     for rec in records:
         if _counts(spec, rec):
@@ -320,11 +484,14 @@ def evaluate(spec, records):
             if r["kind"] == "binding":
                 unmet.append(r["id"])
             continue
-        expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r)]
+        expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r, form)]
         got = {(rec.get("corner", "-"), rec.get("view", "-")): rec for rec in recs}
         def judged(rec):
-            # a record written when the row had another unit is stale, not a value of this row
+            # a record written when the row had another unit, or on another sizing, is stale, not a value
+            # of this row under these limits
             if "unit" in rec and rec["unit"] != r.get("unit", ""):
+                return "stale"
+            if _other_sizing(spec, rec):
                 return "stale"
             return verdict(r, rec.get("value"))
         for c, v in expected:
@@ -336,9 +503,31 @@ def evaluate(spec, records):
         for (c, v), rec in got.items():   # records outside the row's plan still count
             lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=judged(rec),
                               unit=rec.get("unit", base["unit"])))
-        if r["kind"] == "binding" and any(ln["verdict"] in BAD for ln in lines if ln["row"] == r["id"]):
+        mine = [ln for ln in lines if ln["row"] == r["id"]]
+        if r["kind"] == "binding" and any(ln["verdict"] in BAD for ln in mine):
+            unmet.append(r["id"])
+        elif r.get("unmet") and any(ln["verdict"] in BAD for ln in mine):
+            for ln in mine:
+                if ln["verdict"] in BAD:
+                    ln["verdict"] = "unmet"
             unmet.append(r["id"])
     return lines, unmet
+
+
+def best_figure(r, lines):
+    """(value, corner, view) of a row's worst measurement against its limit (the figure that decides
+    whether it is met), or None when nothing was measured."""
+    got = [ln for ln in lines if ln["row"] == r["id"] and isinstance(ln.get("value"), (int, float))]
+    if not got:
+        return None
+    lim = r.get("limit") or {}
+
+    def short(ln):
+        v = ln["value"]
+        return max(float(lim["min"]) - v if "min" in lim else -math.inf, v - float(lim["max"]) if "max" in lim
+                   else -math.inf)
+    w = max(got, key=short)
+    return w["value"], w["corner"], w["view"]
 
 
 def failures(lines):
@@ -349,7 +538,7 @@ def table(lines, markdown=False):
     head = ["row", "kind", "corner", "view", "value", "limit", "verdict"]
     rows = [[ln["row"], ln["kind"], ln["corner"], ln["view"], fmt_value(ln["value"], ln["unit"]),
              ln["limit"] + (f"  (brief: {ln['brief']})" if ln.get("brief") and ln["kind"] == "binding" else ""),
-             ln["verdict"].upper() if ln["verdict"] in BAD else ln["verdict"]] for ln in lines]
+             ln["verdict"].upper() if ln["verdict"] in BAD + ("unmet",) else ln["verdict"]] for ln in lines]
     if markdown:
         out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
@@ -361,21 +550,25 @@ def table(lines, markdown=False):
 
 
 def unmet_text(unmet_rows):
-    """The one unmet list: [(cell, row dict)] of binding rows not yet met."""
+    """The one unmet list: [(cell, row dict, best figure or None)] of rows not yet met: the brief's
+    binding rows, and check rows marked unmet (a restored limit the design misses)."""
     if not unmet_rows:
-        return "UNMET binding rows: none\n"
-    out = [f"UNMET binding rows ({len(unmet_rows)}): the release waits for each"]
-    for cell, r in unmet_rows:
-        out.append(f"  - {cell}/{r['id']}: {r.get('name', '')} [{limit_text(r)}] (brief: {r.get('brief', '-')})")
+        return "UNMET rows: none\n"
+    out = [f"UNMET rows ({len(unmet_rows)}): the release waits for each"]
+    for cell, r, best in unmet_rows:
+        fig = ("not measured yet" if best is None else
+               f"best figure {fmt_value(best[0], r.get('unit', ''))} ({best[1]}, {best[2]})")
+        why = f"brief: {r.get('brief')}" if r["kind"] == "binding" else r.get("unmet", "")
+        out.append(f"  - {cell}/{r['id']} ({r['kind']}): {r.get('name', '')} [{limit_text(r)}]; {fig}; {why}")
     return "\n".join(out) + "\n"
 
 
-def unmet_rows(spec, unmet):
-    return [(spec["cell"], row(spec, rid)) for rid in unmet]
+def unmet_rows(spec, unmet, lines=()):
+    return [(spec["cell"], row(spec, rid), best_figure(row(spec, rid), lines)) for rid in unmet]
 
 
 def gate(spec, lines, unmet):
-    """Exit code: 1 when a check row fails or is missing, or (once released) a binding row is unmet."""
+    """Exit code: 1 when a check row fails or is missing, or (once released) a row is unmet."""
     if failures(lines):
         return 1
     if spec.get("released") and unmet:
@@ -387,35 +580,44 @@ def add_arguments(p):
     cells.add_argument(p, all_ok=True)
     p.add_argument("--spec", help="spec file (default cells/<cell>/spec.yaml; needs one --cell)")
     p.add_argument("--results", help="results folder (default build/<cell>/results; needs one --cell)")
+    p.add_argument("--sizes", help="the sizing the limits follow (default build/sizing/sizes.json)")
+    p.add_argument("--long", action="store_true", help="expect the long form's plan (every corner; make "
+                                                       "signoff-full), not CI's short form")
     p.add_argument("--markdown", action="store_true", help="print the table as markdown")
     p.add_argument("--unmet-only", action="store_true", help="print only the unmet list")
 
 
 def run(args):
-    names = cells.names() if args.cell == "all" else [cells.check(args.cell)]
-    if (args.spec or args.results) and len(names) > 1:
+    which = cells.names() if args.cell == "all" else [cells.check(args.cell)]
+    if (args.spec or args.results) and len(which) > 1:
         raise RacerInputError("--spec and --results name one cell's files: give --cell NAME")
     if args.results:
         paths.need_dir(args.results, "results folder")
+    sizes = paths.load_sizes(args.sizes) if args.sizes else None
+    form = "long" if args.long else "short"
     work = []
-    for name in names:
-        spec = load(name, args.spec)
+    for name in which:
+        spec = load(name, args.spec, sizes=sizes)
         if spec["cell"] != name:
             raise RacerInputError(f"spec '{args.spec}' is the spec of cell {spec['cell']!r}, not of {name} "
                                   f"(give --cell {spec['cell']} if the library has it)")
         recs = load_records(args.results or paths.build_dir(name) / "results")
-        work.append((spec, *evaluate(spec, recs)))
+        work.append((spec, *evaluate(spec, recs, form)))
     rc, all_unmet = 0, []
     for spec, lines, unmet in work:
         if not args.unmet_only:
-            print(f"== {spec['cell']} ==")
+            print(f"== {spec['cell']} ({form} form) ==")
             print(table(lines, args.markdown), end="")
+            lim = limits(spec)
+            if lim:
+                print("limits that follow the sizing (expression = value):")
+                print("\n".join(lim))
             print()
         bad = failures(lines)
         if bad:
             print(f"{spec['cell']}: {len(bad)} check row(s) fail or are missing: "
                   + ", ".join(sorted({b['row'] for b in bad})))
-        all_unmet += unmet_rows(spec, unmet)
+        all_unmet += unmet_rows(spec, unmet, lines)
         rc = max(rc, gate(spec, lines, unmet))
     print(unmet_text(all_unmet), end="")
     return rc

@@ -1,9 +1,9 @@
-"""racer_comp's layout generator: the comparator with its preamp, from sizes.json, on racer.layout's
+"""the comparator's layout generator: the comparator with its preamp, from sizes.json, on racer.layout's
 shared primitives (`racer layout --cell racer_comp`).
 
 The topology is the schematic's: every device's nets and size key are read from
 cells/racer_comp/schematic/draw.py (DEVICES, CAPS), every size from sizes.json
-(sizes["comparator"]["devices"][key]: w total, l, ng fingers; cmim w, l), every rule value from
+(sizes["cells"][cell]["devices"][key]: w total, l, ng fingers; cmim w, l), every rule value from
 racer.layout.rules. A MOS of width w and ng fingers is drawn as ng parallel fingers of w/ng (the
 kit's LVS adds them up). The generator checks that its floorplan (ROWS, PAIRS, CAP_ROWS) holds
 exactly the schematic's devices and caps.
@@ -62,18 +62,21 @@ from pathlib import Path
 
 import klayout.db as db
 
-from racer import spec as specmod
 from racer.errors import RacerInputError
 from racer.layout import primitives as P
 from racer.layout.primitives import DBU, G, Geo, grow, nm, r, via_stack, wire
 from racer.layout.rules import GRID
 
-CELL = "racer_comp"
 HERE = Path(__file__).resolve().parent
 FAULTS = {
-    "input_pair_mis_sized": "the left finger of M2 (gate VX) drawn 20 % narrower: LVS must fail on size",
+    "input_pair_mis_sized_in_layout": "the left finger of M2 (gate VX) drawn 20 % narrower: LVS must fail on size",
 }
-PINS = specmod.pin_names(specmod.load(CELL))               # the spec's pin order
+NETLIST_PARAMS = ()      # every count is a sizing result
+
+
+def netlist_params(vals):
+    """Nothing beside sizes.tcl: every size and count of the schematic is the sizing's."""
+    return {}
 FAULT_NARROW = 0.8      # the planted fault's width factor on M2's finger
 
 # Rows, bottom to top: (name, kind, centre items, half items from the centre out (mirrored),
@@ -148,11 +151,11 @@ def _um(v):
     return round(float(v) * 1e6, 4)
 
 
-def device_sizes(sizes, devs, caps):
+def device_sizes(sizes, devs, caps, cell):
     """{size key: {w, l (um per finger), ng}} of the MOS keys and {w, l} of the cmim keys, from
-    sizes["comparator"]["devices"]; RacerInputError if one is missing or cannot be drawn."""
+    sizes["cells"][cell]["devices"]; RacerInputError if one is missing or cannot be drawn."""
     try:
-        table = sizes["comparator"]["devices"]
+        table = sizes["cells"][cell]["devices"]
     except (KeyError, TypeError):
         raise RacerInputError("sizes: no comparator devices (size with a current `racer size`)") from None
     out = {}
@@ -179,8 +182,8 @@ def device_sizes(sizes, devs, caps):
     return out
 
 
-def Layout(geo, info):
-    return P.CellLayout(geo, info, CELL, PINS)
+def Layout(cell, geo, info):
+    return P.CellLayout(geo, info, cell.name, cell.pins)
 
 
 def partner(name):
@@ -226,7 +229,7 @@ class _Part:
                 continue
             dv = devs[what]
             if dv["kind"] != kind:
-                raise RacerInputError(f"racer_comp's layout: {what} is {dv['kind']}, placed in a {kind} row (ROWS)")
+                raise RacerInputError(f"the comparator's layout: {what} is {dv['kind']}, placed in a {kind} row (ROWS)")
             size = ds[dv["key"]]
             n = size["ng"] // 2 if split(what) else size["ng"]
             if split(what) and size["ng"] % 2:
@@ -289,7 +292,7 @@ class Row:
         fingers = [ds[devs[it.split(":")[0]]["key"]]["w"] for it in centre + half + extra_l + extra_r
                    if not it.startswith("tie")]
         tie_h = max(nm(max(fingers)), nm(1.0)) if fingers else nm(1.0)
-        narrow = {"M2": FAULT_NARROW} if fault == "input_pair_mis_sized" and name == "pair" else None
+        narrow = {"M2": FAULT_NARROW} if fault == "input_pair_mis_sized_in_layout" and name == "pair" else None
         parts = {
             "centre": _Part(centre, kind, devs, ds, tie_h, lambda d: False, centred=True),
             "right": _Part(half, kind, devs, ds, tie_h, split),
@@ -455,19 +458,19 @@ def _assign_tracks(intervals, sep, pairs):
 # ---------------------------------------------------------------------------------------------
 # the cell
 
-def build(sizes, fault=None):
-    """Draw racer_comp from a sizes dict (sizes.json). fault: None or one of FAULTS."""
+def build(cell, sizes, fault=None):
+    """Draw the cell (racer.cells.Cell) from a sizes dict (sizes.json). fault: None or one of FAULTS."""
     if fault is not None and fault not in FAULTS:
         raise RacerInputError(f"unknown fault '{fault}' (known: {', '.join(FAULTS)})")
     devs, caps = topology()
-    ds = device_sizes(sizes, devs, caps)
+    ds = device_sizes(sizes, devs, caps, cell.name)
     drawn = [it.split(":")[0] for spec in ROWS for part in spec[2:] for it in part if not it.startswith("tie")]
     want = set(devs)
     have = set(drawn) | {PAIRS[d] for d in drawn if d in PAIRS}
     if have != want:
-        raise RacerInputError(f"racer_comp's layout floorplan (ROWS, PAIRS) and its schematic differ: "
+        raise RacerInputError(f"the comparator's layout floorplan (ROWS, PAIRS) and its schematic differ: "
                               f"not drawn {sorted(want - have)}, not in the schematic {sorted(have - want)}")
-    top = Geo(CELL)
+    top = Geo(cell.name)
     info = {"fault": fault, "rows": [s[0] for s in ROWS]}
 
     # ---- placement: rows in their own frames
@@ -481,7 +484,7 @@ def build(sizes, fault=None):
     # cap holds the primary nets), each cap's top plate led out to an island (a TopMetal1 -> Metal4
     # via stack) on its outer side; a later pair lies beyond the earlier pair's islands
     if sorted(c for pair, _ in CAP_ROWS for c in pair) != sorted(caps):
-        raise RacerInputError("racer_comp's layout floorplan (CAP_ROWS) and its schematic's caps differ")
+        raise RacerInputError("the comparator's layout floorplan (CAP_ROWS) and its schematic's caps differ")
     isl5 = _pad("Metal4", "TopMetal1", "Metal5")
     isl_tm = _pad("Metal4", "TopMetal1", "TopMetal1")
     cap_geo = {}                     # cap -> dict(x (signed centre), m5, w, l, row, isl (x range, signed))
@@ -512,7 +515,7 @@ def build(sizes, fault=None):
     for net, (edge, rname, side) in PIN_EXITS.items():
         c = index[rname] + (1 if side == "u" else 0)
         if c not in chans.get(net, []):
-            raise RacerInputError(f"racer_comp's layout: pin {net} has no track in the channel {side} row {rname} (PIN_EXITS)")
+            raise RacerInputError(f"the comparator's layout: pin {net} has no track in the channel {side} row {rname} (PIN_EXITS)")
         pin_ch[net] = (edge, c)
     for net, (edge, c) in sorted(pin_ch.items(), key=lambda kv: abs(mean_x[kv[0]])):
         if edge != "bottom":
@@ -722,8 +725,4 @@ def build(sizes, fault=None):
     info["pitch_um"] = rt.pitch * DBU
     info["tracks"] = n_tracks
     info["mirror_halves"] = sorted({f"{d} -> {p}" for row in rows for d, p in row.mirrored})
-    return Layout(top, info)
-
-
-def netlist(geo, cell=CELL, pins=PINS):
-    return P.spice_netlist(geo, cell, pins)
+    return Layout(cell, top, info)

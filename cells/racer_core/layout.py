@@ -3,7 +3,7 @@ sizes.json, on racer.layout's shared primitives (`racer layout --cell racer_core
 
 Floorplan (x right, y up, the array's centre at the origin):
 
-    - cap array, unit grid from racer.floorplan (6 x 6 for the default sizes; 6 wide and 4 + 2k
+    - cap array, unit grid from the array's grid rule (grid()) (6 x 6 for the default sizes; 6 wide and 4 + 2k
       high for k C_C rows each side): a dummy ring (PLUS/TopMetal1 = VCM through TopMetal1 bridges
       between the dummies, MINUS/Metal5 = VSS), C_S / C_R in the two middle rows of the 4 active
       columns (S R R S / R S S R), C_C's n_cc / 2 units in k = ceil(n_cc / 8) rows above and as many
@@ -51,15 +51,22 @@ Sizes come from sizes.json only (SI units); rule values from racer.layout.rules 
 """
 import klayout.db as db
 
-from racer import floorplan
-from racer import spec as specmod
+import math
+
 from racer.errors import RacerInputError
 from racer.layout import primitives as P
 from racer.layout.primitives import DBU, G, Geo, box_c, grow, nm, nm_up, r, via_stack, wire
 from racer.layout.rules import GRID, R
 
-CELL = "racer_core"
-FAULTS = ("spacing_cut", "top_plate_short", "net_open", "s3_wide")
+# Planted faults (the spec's planted_faults names): what each draws.
+FAULTS = {
+    "spacing_cut": "the VDAC bus grown to half Metal4's space from the PS bus",
+    "short_between_top_plates_of_c_s_and_c_r": "an S and an R top plate bridged on TopMetal1",
+    "net_shorted_in_layout": "the same bridge: two nets (PS and PR) shorted in the layout",
+    "net_opened_in_layout": "the TopMetal1 hop of the left-hand R corner unit's exit cut (that unit floats)",
+    "key_device_mis_sized": "S3's two transistors drawn four times wider",
+}
+SHORT = ("short_between_top_plates_of_c_s_and_c_r", "net_shorted_in_layout")
 
 # Switch slices in the row, left to right: (control pin, transmission-gate A net, B net).
 SLICES = [
@@ -68,7 +75,6 @@ SLICES = [
     ("S3", "VX", "VFB"),
 ]
 BUSES = ["VDAC", "PS", "PR", "VREFP", "VCM", "VREFN"]     # top (array side) to bottom (switch side)
-PINS = specmod.pin_names(specmod.load(CELL))               # the spec's pin order
 NETLIST_PARAMS = ("unit_dummy_n",)      # what `racer netlist` takes from here, not from sizes.tcl
 
 # Layout choices (um), each a margin on top of the kit's rules, not a rule.
@@ -92,11 +98,44 @@ MID_MARGIN = 0.40       # between the NMOS and PMOS rows beyond the NWell/pSD ru
 CTRL_PIN_DEPTH = 1.20   # control pins below the VDD rail
 
 
+# ---------------------------------------------------------------------------------------------
+# the array's unit grid: one place for the count rule that the schematic (the dummy cap's unit count,
+# through netlist_params) and the layout (the dummy ring it draws) must agree on. It depends on the
+# unit counts only, never on a size: C_S and C_R are 2x2 units each, interleaved in two rows
+# (S R R S / R S S R); C_C's units sit in rows above and below, half each; a ring of dummy units
+# closes the array; grid positions a C_C row leaves empty are dummies too, so the array is a full
+# rectangle (every active unit sees the same neighbours' edges).
+
+def grid(n_cs, n_cr, n_cc):
+    """Unit grid of the array, dummy ring included: a dict with `cols`, `rows` (the whole grid),
+    `active_cols`, `active_rows`, `cc_rows_each_side`, `n_active`, `n_dummy`."""
+    for name, n in (("unit_cs.n", n_cs), ("unit_cr.n", n_cr), ("unit_cc.n", n_cc)):
+        if not (isinstance(n, int) and n >= 0):
+            raise RacerInputError(f"{name} must be a whole count, got {n!r}")
+    if n_cs != n_cr or n_cs % 2 or n_cs < 2:
+        raise RacerInputError(f"C_S and C_R interleave in two rows: they need the same even unit count "
+                              f"(got {n_cs} and {n_cr})")
+    if n_cc % 2:
+        raise RacerInputError(f"C_C's units sit half above, half below: an even count is needed, got {n_cc}")
+    cols = n_cs                                   # two rows of n_cs/2 + n_cr/2 units each
+    cc_rows = math.ceil(n_cc // 2 / cols)         # each side
+    active_rows = 2 + 2 * cc_rows
+    rows, all_cols = active_rows + 2, cols + 2    # one dummy unit all around
+    n_active = n_cs + n_cr + n_cc
+    return {"cols": all_cols, "rows": rows, "active_cols": cols, "active_rows": active_rows,
+            "cc_rows_each_side": cc_rows, "n_active": n_active, "n_dummy": all_cols * rows - n_active}
+
+
+def dummy_count(n_cs, n_cr, n_cc):
+    """Number of dummy cmim units (unit_dummy size, PLUS = VCM, MINUS = VSS)."""
+    return grid(n_cs, n_cr, n_cc)["n_dummy"]
+
+
 def netlist_params(vals):
     """The dummy unit count for the schematic (`racer netlist`), from sizes.tcl's unit counts: the
-    array rule this generator draws (racer.floorplan)."""
+    array rule this generator draws (the array's grid rule (grid()))."""
     try:
-        return {"unit_dummy_n": floorplan.dummy_count(*(int(vals[k]) for k in ("unit_cs_n", "unit_cr_n", "unit_cc_n")))}
+        return {"unit_dummy_n": dummy_count(*(int(vals[k]) for k in ("unit_cs_n", "unit_cr_n", "unit_cc_n")))}
     except (KeyError, ValueError):
         return {}
 
@@ -105,10 +144,10 @@ def _size_um(v):
     return round(float(v) * 1e6, 4)
 
 
-def device_sizes(sizes):
+def device_sizes(sizes, cell):
     """The device sizes the layout draws, in um, from a sizes.json dict; RacerInputError if unusable."""
     try:
-        d = sizes["devices"]
+        d = sizes["cells"][cell]["devices"]
         out = {k: {p: _size_um(d[k][p]) for p in ("w", "l")} for k in ("unit_cs", "unit_cr", "unit_cc", "unit_dummy")}
         for k in ("unit_cs", "unit_cr", "unit_cc"):
             out[k]["n"] = int(d[k]["n"])
@@ -128,8 +167,8 @@ def device_sizes(sizes):
     return out
 
 
-def Layout(geo, info):
-    return P.CellLayout(geo, info, CELL, PINS)
+def Layout(cell, geo, info):
+    return P.CellLayout(geo, info, cell.name, cell.pins)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -199,7 +238,7 @@ def cc_rows(n_cc):
 
 def _grid_kinds(ds):
     n_cs, n_cr, n_cc = ds["unit_cs"]["n"], ds["unit_cr"]["n"], ds["unit_cc"]["n"]
-    gr = floorplan.grid(n_cs, n_cr, n_cc)
+    gr = grid(n_cs, n_cr, n_cc)
     if n_cs != 4 or n_cr != 4:
         raise RacerInputError(f"the layout generator draws C_S and C_R of 4 units each (S R R S / R S S R), "
                               f"got {n_cs} and {n_cr}")
@@ -207,10 +246,10 @@ def _grid_kinds(ds):
         raise RacerInputError(f"the layout generator draws C_C of 2 to {CC_MAX} units (an even count), got {n_cc}")
     rows, cols = gr["rows"], gr["cols"]
     if cols != ACTIVE_COLS + 2:
-        raise RuntimeError("racer.floorplan's grid is not 4 active columns wide")
+        raise RuntimeError("the array's grid rule (grid())'s grid is not 4 active columns wide")
     top_rows, mirror = cc_rows(n_cc)
     if rows != 2 * len(top_rows) + 4:
-        raise RuntimeError("racer.floorplan's C_C rows differ from the generator's")
+        raise RuntimeError("the array's grid rule (grid())'s C_C rows differ from the generator's")
     kinds = [["D"] * cols for _ in range(rows)]
     for t, cs in enumerate(top_rows):
         for a in cs:
@@ -223,21 +262,21 @@ def _grid_kinds(ds):
         kinds[mid + 1][1 + j] = k
     n_d = sum(row.count("D") for row in kinds)
     if n_d != gr["n_dummy"] or sum(row.count("C") for row in kinds) != n_cc:
-        raise RuntimeError("the drawn grid and racer.floorplan disagree on the dummy count")
+        raise RuntimeError("the drawn grid and the array's grid rule (grid()) disagree on the dummy count")
     return kinds, gr, top_rows, mirror
 
 
-def build(sizes, fault=None):
-    """Draw racer_core from a sizes dict (sizes.json). fault: None or one of FAULTS."""
+def build(cell, sizes, fault=None):
+    """Draw the cell (racer.cells.Cell) from a sizes dict (sizes.json). fault: None or one of FAULTS."""
     if fault is not None and fault not in FAULTS:
         raise RacerInputError(f"unknown fault '{fault}' (known: {', '.join(FAULTS)})")
-    ds = device_sizes(sizes)
-    if fault == "s3_wide":
+    ds = device_sizes(sizes, cell.name)
+    if fault == "key_device_mis_sized":
         ds["s3"] = dict(ds["s3"], wn=round(4 * ds["s3"]["wn"], 4), wp=round(4 * ds["s3"]["wp"], 4))
     kinds, gr, cc_top, cc_mirror = _grid_kinds(ds)
     plate, aplate, pitch, field = _array_params(ds)
     rows, cols = len(kinds), len(kinds[0])
-    top = Geo(CELL)
+    top = Geo(cell.name)
     info = {"pitch_um": pitch * DBU, "plate_um": plate * DBU, "active_plate_um": aplate * DBU,
             "rows": rows, "cols": cols, "fault": fault, "cc_rows_each_side": len(cc_top)}
 
@@ -410,7 +449,7 @@ def build(sizes, fault=None):
     tm.place(pr_half, mirror_y=True)
     top.place(tm)
     info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom" if cc_mirror else "C_C top -> bottom (point image)"]
-    if fault == "top_plate_short":
+    if fault in SHORT:
         # an S and an R top plate (row r_1, columns c1 and c2) bridged on TopMetal1
         aph = aplate // 2
         top.box("TopMetal1", X(c1) + aph, Y(r_1) - T // 2, X(c2) - aph, Y(r_1) + T // 2)
@@ -445,7 +484,7 @@ def build(sizes, fault=None):
         wire(top, "TopMetal1", -lane(k), y, -lane(k), y + sy * hop, T)
         p_lo = land(-lane(k), y + sy * hop, "Metal3", "TopMetal1")
         hops[net] = (k, y + sy * hop, p_hi["TopMetal1"][1], p_lo["TopMetal1"][1])
-    if fault == "net_open":
+    if fault == "net_opened_in_layout":
         # PR's hop cut between its two landings: the left-hand R corner unit floats
         _, _, b_hi, b_lo = hops["PR"]
         xk = -lane(0)
@@ -522,7 +561,7 @@ def build(sizes, fault=None):
         top.box("Metal1", x, vss.bottom, x + sw_w, -ring_in_y)
     info["bbox_um"] = [v * DBU for v in (top.bbox().left, top.bbox().bottom, top.bbox().right, top.bbox().top)]
     info["bus_y_um"] = {k: v * DBU for k, v in bus_y.items()}
-    return Layout(top, info)
+    return Layout(cell, top, info)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -632,10 +671,3 @@ def switch_row(ds):
         g.port(f"{ctrl}_ctrl", "Metal3", db.Box(xc - nm(WIRE) // 2, y_in - nm(WIRE) // 2, xc + nm(WIRE) // 2, y_in + nm(WIRE) // 2))
     info = {"width": width, "top": y_v + tap_h, "vx_clear": nm(LANE0)}
     return g, info
-
-
-# ---------------------------------------------------------------------------------------------
-# netlist of what was drawn
-
-def netlist(geo, cell=CELL, pins=PINS):
-    return P.spice_netlist(geo, cell, pins)

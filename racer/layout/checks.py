@@ -10,7 +10,8 @@
                 centred one array pitch away on each of its four sides
     vmim        if Vmim is drawn, every Vmim lies inside MIM with the MIM.d enclosure
 
-`check_gds(path)` / `check_layout(layout, cell)` return a list of Violation(rule, message, where).
+`check_gds(path, topcell, rules)` / `check_layout(layout, cell, rules)` return a list of Violation(rule, message, where);
+`rules` is a cell spec's layout_rules, each with the nets it looks at.
 Connectivity: Metal1..TopMetal2 through their vias; TopVia1 joins Metal5 and TopMetal1 only
 outside MIM (inside, it lands on the MIM top plate). Labels are texts on <metal>/25.
 """
@@ -47,12 +48,8 @@ def _at(x, y):
     return f"({x:.3f}, {y:.3f}) um"
 
 
-DEFAULT_RULES = {"ring": {"net": "VSS"}, "centroid": {"pairs": [["PS", "PR"]]}, "neighbours": {"net": "VX"},
-                 "vmim": {}}
-
-
-def check_gds(path, topcell=None, rules=None):
-    """Violations of the GDS's cell; `rules` is a cell spec's layout_rules (default racer_core's)."""
+def check_gds(path, topcell, rules):
+    """Violations of the GDS's cell; `rules` is a cell spec's layout_rules ({rule: its nets})."""
     from ..gds import top_cell
     ly, name = top_cell(path, topcell)
     return check_layout(ly, ly.cell(name), rules)
@@ -147,8 +144,7 @@ def _inner_point(poly):
     return None
 
 
-def check_layout(ly, cell, rules=None):
-    rules = DEFAULT_RULES if rules is None else rules
+def check_layout(ly, cell, rules):
     unknown = set(rules) - set(RULES)
     if unknown:
         raise ValueError(f"unknown layout rule(s) {', '.join(sorted(unknown))} (known: {', '.join(RULES)})")
@@ -158,15 +154,22 @@ def check_layout(ly, cell, rules=None):
     units = _units(ly, cell, nets)
     um = lambda v: v * ly.dbu
     if "ring" in rules:
-        out += _check_ring(ly, cell, nets, units, um, (rules["ring"] or {}).get("net", "VSS"))
+        out += _check_ring(ly, cell, nets, units, um, _net(rules, "ring"))
     if "centroid" in rules:
         for a, b in (rules["centroid"] or {}).get("pairs", []):
             out += _check_centroid(nets, units, grid, um, a, b)
     if "neighbours" in rules:
-        out += _check_neighbours(nets, units, grid, um, (rules["neighbours"] or {}).get("net", "VX"))
+        out += _check_neighbours(nets, units, grid, um, _net(rules, "neighbours"))
     if "vmim" in rules:
         out += _check_vmim(ly, cell, um)
     return out
+
+
+def _net(rules, rule):
+    net = (rules[rule] or {}).get("net")
+    if not isinstance(net, str):
+        raise ValueError(f"layout rule {rule} needs its net (layout_rules: {rule}: {{net: NAME}})")
+    return net
 
 
 # -- (a) guard ring
@@ -183,7 +186,7 @@ def _closed_around(region, targets):
     return found
 
 
-def _check_ring(ly, cell, nets, units, um, net_name="VSS"):
+def _check_ring(ly, cell, nets, units, um, net_name):
     if not units:
         return []
     mims = db.Region([u["poly"] for u in units])
@@ -221,7 +224,7 @@ def _centroid(group):
     return (sum(u["cx"] * u["area"] for u in group) / a, sum(u["cy"] * u["area"] for u in group) / a)
 
 
-def _check_centroid(nets, units, grid, um, a="PS", b="PR"):
+def _check_centroid(nets, units, grid, um, a, b):
     s_units, r_units, both = [], [], []
     for u in units:
         names = set().union(*(nets.names(n) for n in u["top"])) if u["top"] else set()
@@ -261,7 +264,7 @@ def _pitch(units, axis, grid):
     return median(d) if d else None
 
 
-def _check_neighbours(nets, units, grid, um, net_name="VX"):
+def _check_neighbours(nets, units, grid, um, net_name):
     active = [u for u in units if u["bottom"] is not None and net_name in nets.names(u["bottom"])]
     if not active:
         return [Violation("neighbours", f"no active unit found (no MIM over the {net_name} Metal5)", "-")]

@@ -6,6 +6,7 @@ Defaults: sizes from build/sizing/sizes.json; out build/<cell>/layout/<cell>.gds
 <cell>_<fault>.gds for a planted fault (the generator's FAULTS). Beside the GDS it writes
 <stem>_drawn.spice: the devices as drawn, with the nets they were drawn for (a cross-check for
 LVS; it does not see a planted short or open). The GDS is written to a temporary file and renamed.
+A planted fault is one of the spec's planted_faults that the cell's generator draws (its FAULTS).
 """
 import math
 import os
@@ -20,7 +21,8 @@ def add_arguments(p):
     cells.add_argument(p)
     p.add_argument("--sizes", help="sizes.json (default: build/sizing/sizes.json)")
     p.add_argument("--out", help="GDS to write (default build/<cell>/layout/<cell>[_<fault>].gds)")
-    p.add_argument("--fault", metavar="NAME", help="a planted fault of the cell's generator (its FAULTS)")
+    p.add_argument("--fault", metavar="NAME", help="a planted fault of the cell's layout (its spec's planted_faults "
+                                                   "with step layout)")
 
 
 def default_out(cell, fault=None):
@@ -33,27 +35,29 @@ MAX_SIZE_M = 1e-3      # no device side reaches a millimetre: beyond it a number
 
 def check_device_sizes(sizes, where):
     """Every device length of sizes.json (w, l, wn, wp, ln, lp) a finite number in (0, 1 mm]."""
-    devices = sizes.get("devices")
-    for dev, d in (devices.items() if isinstance(devices, dict) else ()):
-        for k, v in (d.items() if isinstance(d, dict) else ()):
-            if k in ("w", "l", "wn", "wp", "ln", "lp") and isinstance(v, (int, float)) and not isinstance(v, bool):
-                if not (math.isfinite(v) and 0 < v <= MAX_SIZE_M):
-                    raise RacerInputError(f"{where}: devices.{dev}.{k} = {v!r} m is not a device size "
-                                          f"(0 < size <= {MAX_SIZE_M * 1e3:g} mm)")
+    from ..sizing import LENGTHS
+    cells_ = sizes.get("cells")
+    for cell, c in (cells_.items() if isinstance(cells_, dict) else ()):
+        devices = c.get("devices") if isinstance(c, dict) else None
+        for dev, d in (devices.items() if isinstance(devices, dict) else ()):
+            for k, v in (d.items() if isinstance(d, dict) else ()):
+                if k in LENGTHS and isinstance(v, (int, float)) and not isinstance(v, bool):
+                    if not (math.isfinite(v) and 0 < v <= MAX_SIZE_M):
+                        raise RacerInputError(f"{where}: cells.{cell}.devices.{dev}.{k} = {v!r} m is not a device "
+                                              f"size (0 < size <= {MAX_SIZE_M * 1e3:g} mm)")
 
 
 def run(args):
-    cell = cells.of(args)
-    gen = cells.module(cell, "layout")
-    if args.fault is not None and args.fault not in gen.FAULTS:
-        raise RacerInputError(f"unknown fault '{args.fault}' of {cell}'s layout (known: {', '.join(gen.FAULTS)})")
-    sizes = paths.load_sizes(args.sizes)
+    cell = cells.get(cells.of(args))
+    gen = cell.layout
+    cell.check_fault("layout", args.fault, "layout")
+    sizes = paths.load_sizes(args.sizes, cell.name)
     check_device_sizes(sizes, args.sizes or paths.sizes_path())
-    out = Path(args.out) if args.out else default_out(cell, args.fault)
+    out = Path(args.out) if args.out else default_out(cell.name, args.fault)
     paths.out_file(args.out or out, "--out", suffixes=(".gds", ".gds2", ".gdsii"))   # as typed: 'x/' is a folder
     drawn = paths.out_file(out.with_name(out.stem + "_drawn.spice"), "drawn netlist beside --out")
     try:
-        lay = gen.build(sizes, args.fault)
+        lay = gen.build(cell, sizes, args.fault)
         spice = lay.spice()                             # both files made before either is written
     except (ValueError, KeyError, TypeError) as e:     # a size the primitives cannot draw
         raise RacerInputError(f"cannot draw these sizes: {e}") from None

@@ -23,10 +23,6 @@ from racer import benches as B
 from racer import cells
 from racer.errors import RacerInputError
 
-BENCHES = ("loop", "step", "decision", "offset", "noise", "tnoise")
-# benches that run at some corners and views only (the transient noise: a long run, its row's corners)
-BENCH_WHERE = {"tnoise": {"views": ("schematic",), "corners": ("tt", "ss_hot", "ff_cold"), "faults": False}}
-MC_BENCHES = ("offset",)
 AROUND = ("racer_core",)
 AROUND_NODE = {"racer_core": lambda pin: "vfbc" if pin == "VFB" else pin.lower()}
 BENCH_NODE = lambda pin: "vcmd" if pin == "VCM" else pin.lower()  # noqa: E731 (VNIN joins it to vcm)
@@ -40,14 +36,8 @@ EXPECT = {
     "noise": ("frozen",),
     "tnoise": ("s_in", "n000"),
 }
-CONDITIONS = ("edge", "ibias", "t_az_lead", "clk_high", "big_step", "tran_step", "reltol", "noise_fmin",
-              "noise_fmax", "noise_samples", "noise_seed", "noise_hold", "noise_f_white", "noise_ts")
-CORNER_ROWS = ("loop_gain", "ugf", "phase_margin", "loop_tau_ratio", "step_overshoot", "reset_settling",
-               "decision", "decision_time", "kickback", "delta_loaded", "threshold_offset", "preamp_offset",
-               "noise_frozen", "noise_frozen_c", "noise_decision", "noise_tran_ratio", "i_quiescent", "i_bit")
-MC_ROWS = ("preamp_offset_mean", "preamp_offset_sigma", "threshold_offset_mc", "threshold_offset_sigma")
 MC_SAMPLE_KEYS = ("preamp_offset", "threshold_offset", "delta_offset_bench")
-SIZES_KEYS = ("comparator", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs")
+SIZES_KEYS = ("cell", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs")
 EXPECTED_DOUT = (0, 1, 0, 1, 0)       # the decision bench's bits: -big, +res, -res, +res/2, -res/2
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
 PROBE = 1e-3                          # V: the DAC probe that measures delta (V_x moves 140 uV: the preamp
@@ -65,17 +55,17 @@ HOLD_SWITCH = "vt=0.5 vh=0.1 ron=10 roff=1e15"   # the ideal bench switch that h
 TAU_FROM = 0.8       # the step bench's tau: from 0.8 of the kick's peak to 0.8/e (an exponential's ratio)
 TAU_TO = TAU_FROM * math.exp(-1)
 FAULTS = {
-    "input_device_narrow": "the preamp's VX input device 20 % narrower in a copy of the netlist",
-    "vfb_open": "the comparator's VFB left unconnected from racer_core's S3 (bench wiring)",
-    "clock_inverted": "the latch's clock inverted inside a copy of the netlist (an inverter on CLK)",
+    "input_device_20pct_narrow": "the preamp's VX input device 20 % narrower in a copy of the netlist",
+    "vfb_open_from_s3": "the comparator's VFB left unconnected from racer_core's S3 (bench wiring)",
+    "latch_clock_inverted": "the latch's clock inverted inside a copy of the netlist (an inverter on CLK)",
 }
 
 
 def check_sizes(sizes, where):
     missing = [k for k in SIZES_KEYS if k not in sizes]
-    if missing or not isinstance(sizes.get("comparator"), dict):
-        raise RacerInputError(f"{where}: not a racer sizes.json with a comparator (no {', '.join(missing) or 'comparator'}; "
-                              "rewrite it with `racer size`)")
+    if missing or not isinstance(sizes["cell"].get("figures"), dict) or AROUND[0] not in sizes.get("cells", {}):
+        raise RacerInputError(f"{where}: not a racer sizes.json with this comparator and {AROUND[0]} (no "
+                              f"{', '.join(missing) or 'figures'}; rewrite it with `racer size`)")
 
 
 def _core_figures():
@@ -140,7 +130,7 @@ def cond_values(cond, fault=None, sizes=None):
         u = (-cond["big_step"] * cond["v_ref"], res / d, -res / d, res / (2 * d), -res / (2 * d))
         out.update({f"u{k + 1}": B.fmt(x) for k, x in enumerate(u)})
         out["t_bit"] = B.fmt(sizes["options"]["t_bit"])
-    out["vz_to"] = "vfb_open" if fault == "vfb_open" else "vfb"
+    out["vz_to"] = "vfb_open" if fault == "vfb_open_from_s3" else "vfb"
     # the transient noise bench: S3 closed for t_reset, open for noise_hold, noise_samples times
     n, hold = int(cond["noise_samples"]), cond["noise_hold"]
     out.update(ts=B.fmt(cond["noise_ts"]), ts_delay=B.fmt(cond["noise_ts"] / 2.1), noise_seed=str(int(cond["noise_seed"])), f_white=B.fmt(cond["noise_f_white"]),
@@ -150,7 +140,7 @@ def cond_values(cond, fault=None, sizes=None):
         cyc = tr + hold
         kt = 1.380649e-23 * (cond["temp"] + 273.15)
         # S3's channel noise, 4kT/R_on one-sided, from trrandom steps of ts: sigma = sqrt(S / (2 ts))
-        g_s3 = math.sqrt(4 * kt / sizes["s3_settle"]["r_on"] / (2 * cond["noise_ts"]))
+        g_s3 = math.sqrt(4 * kt / sizes["cells"][AROUND[0]]["figures"]["s3_r_on"] / (2 * cond["noise_ts"]))
         out.update(t_hold=B.fmt(hold), t_on=B.fmt(tr - cond["edge"]), t_cycle=B.fmt(cyc),
                    t_stop_n=B.fmt(hold + n * cyc), g_s3=B.fmt(g_s3))
         at = [hold + (k + 1) * cyc - 2e-9 for k in range(n)]
@@ -164,11 +154,11 @@ def cond_values(cond, fault=None, sizes=None):
 
 def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
-    if fault not in ("input_device_narrow", "clock_inverted"):
-        return blocks, ({"vfb_open": "VZ joins racer_core's VFB to a dangling node"}.get(fault))
+    if fault not in ("input_device_20pct_narrow", "latch_clock_inverted"):
+        return blocks, ({"vfb_open_from_s3": "VZ joins racer_core's VFB to a dangling node"}.get(fault))
     idx, nets = B._device_block(blocks, ports, cell)
     body = list(blocks[idx])
-    if fault == "input_device_narrow":
+    if fault == "input_device_20pct_narrow":
         vx = nets.get("vx")
         hits = 0
         for i, ln in enumerate(body):
@@ -176,12 +166,12 @@ def apply_fault(blocks, ports, fault, cell):
             if k and k >= 5 and toks[2].lower() == vx:
                 w = B._get_param(toks, "w")
                 if w is None:
-                    raise RacerInputError(f"fault input_device_narrow: no w= on '{ln}'")
+                    raise RacerInputError(f"fault input_device_20pct_narrow: no w= on '{ln}'")
                 B._set_param(toks, "w", NARROW * w)
                 body[i] = " ".join(toks)
                 hits += 1
         if not hits:
-            raise RacerInputError("fault input_device_narrow: no MOS with its gate on VX in the netlist")
+            raise RacerInputError("fault input_device_20pct_narrow: no MOS with its gate on VX in the netlist")
         note = f"VX input: {hits} MOS widths x{NARROW}"
     else:
         clk, vdd, vss = nets.get("clk"), nets.get("vdd"), nets.get("vss")
@@ -193,7 +183,7 @@ def apply_fault(blocks, ports, fault, cell):
                 body[i] = " ".join(toks)
                 hits += 1
         if not hits:
-            raise RacerInputError("fault clock_inverted: no MOS with its gate on CLK in the netlist")
+            raise RacerInputError("fault latch_clock_inverted: no MOS with its gate on CLK in the netlist")
         body[-1:-1] = [f"XRACERFAULTN racer_fault_clkb {clk} {vss} {vss} sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
                        f"XRACERFAULTP racer_fault_clkb {clk} {vdd} {vdd} sg13_hv_pmos w=2u l=0.4u ng=1 m=1"]
         note = f"CLK inverted into {hits} latch gates"
@@ -221,7 +211,7 @@ def _f(fn, *xs):
 def figures(runs, cond, sizes, fault=None):
     """Every figure of one corner and view from the benches' measures (SI units; None where a measure
     is missing)."""
-    lp, st, dc, of, nz = (runs[b] for b in BENCHES[:5])
+    lp, st, dc, of, nz = (runs[b] for b in ("loop", "step", "decision", "offset", "noise"))
     tn = runs.get("tnoise")
     res = sizes["comparator_resolution"]
     vhalf = cond["vdd"] / 2
@@ -262,7 +252,7 @@ def figures(runs, cond, sizes, fault=None):
         "v_az": dc["v_az"], "v_open": dc["v_open"], "s3_step": dc["v_open"] - dc["v_az"],
         "threshold_bracket": of.get("bracket"), "delta_offset_bench": of["dact"],
         "vfb_noise": nz.get("vfb_noise"), "resolution": res, "c_total_sized": sizes["c_total"],
-        "hand": {k: sizes["comparator"]["figures"][k] for k in
+        "hand": {k: sizes["cell"]["figures"][k] for k in
                  ("loop_gain_db", "ugf", "pm", "v_frozen", "v_decision", "i_total", "sigma_after", "sigma_pre")},
     }
     if tn:
@@ -302,8 +292,8 @@ def one_line(name, f):
             f"I {x('i_quiescent', 1e6, '.0f')} uA")
 
 
-def monte_carlo(samples):
-    """(values of MC_ROWS, detail, problems) from the samples' figures."""
+def monte_carlo(samples, spec):
+    """(values of the Monte Carlo rows, detail, problems) from the samples' figures."""
     pre = [x["preamp_offset"] for x in samples]
     thr = [x["threshold_offset"] for x in samples]
     problems = []

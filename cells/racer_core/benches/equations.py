@@ -45,7 +45,6 @@ from racer.errors import RacerInputError
 
 K_BOLTZMANN = 1.380649e-23
 
-CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")   # the spec's conditions (records carry them)
 SIZES_KEYS = ("c_c", "c_s_drawn", "c_r_drawn", "c_total", "delta", "inputs")
 
 # Planted faults: the netlist faults are racer sim's (figures.apply_fault edits a copy of the netlist);
@@ -53,9 +52,9 @@ SIZES_KEYS = ("c_c", "c_s_drawn", "c_r_drawn", "c_total", "delta", "inputs")
 # by 4 and leaves the calibration out (no subtraction in eq1/eq8, no preset in eq7).
 FAULTS = {
     "c_c_halved": "C_C units halved in a copy of the netlist",
-    "dac_sign": "the DAC driven with the inverted sign of what the readout assumes",
-    "s3_wide_nocal": "S3 4x wider, calibration not applied",
-    "cs_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
+    "dac_read_with_wrong_sign": "the DAC driven with the inverted sign of what the readout assumes",
+    "s3_four_times_wider_with_calibration_off": "S3 4x wider, calibration not applied",
+    "c_s_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
 }
 
 # The comparator offset the benches plant when the sizing names none (sizes.json options.vos).
@@ -85,10 +84,11 @@ COMPARATOR = "comparator: ideal offset source and decision until racer_comp"
 
 
 class Eq:
-    """A bench: its title, its rows, the ideal stand-ins it leans on, the measures meas.txt must hold, and
-    its ngspice analyses (a run-order hint: the long ones start first)."""
-    def __init__(self, title, rows, stand_ins, expect, runs):
-        self.title, self.rows, self.stand_ins, self.expect, self.runs = title, rows, stand_ins, expect, runs
+    """A bench: its title, the ideal stand-ins it leans on, the measures meas.txt must hold, and its
+    ngspice analyses (a run-order hint: the long ones start first). Its rows are the spec's rows that
+    name it (`bench: [eqN]`)."""
+    def __init__(self, title, stand_ins, expect, runs):
+        self.title, self.stand_ins, self.expect, self.runs = title, stand_ins, expect, runs
 
 
 def _null(p):
@@ -97,28 +97,27 @@ def _null(p):
 
 EQUATIONS = {
     "eq1": Eq("eq. (1): the null against g V_ref (C_R - C_S) / C_C, calibration subtracted",
-              ("eq1_null_ratio",), (DAC, VFB_SOURCE), _null("c") + _null("m") + ("eq1_null_ratio",), 4),
+              (DAC, VFB_SOURCE), _null("c") + _null("m") + ("eq1_null_ratio",), 4),
     "eq3": Eq("eq. (3): V_x error of the DAC at the null +- 1/2 LSB against delta lsb_v / 2",
-              ("eq3_vx_ratio",), (DAC, VFB_SOURCE), _null("s") + ("p_v0", "p_v3", "n_v0", "n_v3", "eq3_vx_ratio"), 4),
+              (DAC, VFB_SOURCE), _null("s") + ("p_v0", "p_v3", "n_v0", "n_v3", "eq3_vx_ratio"), 4),
     "eq4": Eq("eq. (4): delta = V_x step / DAC step against C_C / C_total",
-              ("eq4_delta_ratio",), (DAC, VFB_SOURCE), ("u_v2", "u_v3", "d_v2", "d_v3", "eq4_delta_ratio"), 2),
+              (DAC, VFB_SOURCE), ("u_v2", "u_v3", "d_v2", "d_v3", "eq4_delta_ratio"), 2),
     "eq5": Eq("eq. (5): closed-loop V_DAC_cal against -Q_S3 / C_C, and its change with V_os",
-              ("eq5_cal_ratio", "eq5_vos_gain"), (DAC, PREAMP_NOTE),
+              (DAC, PREAMP_NOTE),
               tuple(f"{p}_{k}" for p in "ab" for k in ("v0", "v1", "v2", "v3", "w3"))
               + ("eq5_cal_ratio", "eq5_vos_gain"), 4),
     "eq6": Eq("eq. (6): open-loop V_DAC_cal per V_os against C_total / C_C",
-              ("eq6_vos_ratio",), (DAC, COMPARATOR),
+              (DAC, COMPARATOR),
               tuple(f"{p}_{k}" for p in "ab" for k in ("v0", "v2", "v3", "w3")) + ("eq6_vos_ratio",), 4),
     "eq7": Eq("eq. (7): V_DAC_meas (SAR) after the calibration preset, against eq. (1)",
-              ("eq7_meas_error",), (DAC, PREAMP_NOTE), ("c_code", "m_code", "eq7_meas_error"), 24),
+              (DAC, PREAMP_NOTE), ("c_code", "m_code", "eq7_meas_error"), 24),
     "eq8": Eq("eq. (8), (9): dC/C_S read (SAR, calibration subtracted) against the drawn ratio",
-              ("eq8_ratio", "eq9_error_bar"), (DAC, PREAMP_NOTE),
+              (DAC, PREAMP_NOTE),
               ("c_code", "m_code", "eq8_ratio", "eq9_error_bar"), 24),
     "eq10": Eq("eq. (10): kT/C noise with S3 closed, integrated, against sqrt(kT / C_total)",
-               ("eq10_vx_noise", "eq10_frozen_noise"), (DAC, VFB_SOURCE), ("vx_noise", "q_noise", "eq10_vx_noise",
+               (DAC, VFB_SOURCE), ("vx_noise", "q_noise", "eq10_vx_noise",
                                                                            "eq10_frozen_noise"), 2),
 }
-ROWS = {rid: name for name, eq in EQUATIONS.items() for rid in eq.rows}
 UNITS = {"eq1_null_ratio": ("V", "ratio"), "eq3_vx_ratio": ("V", "ratio"), "eq4_delta_ratio": ("", "ratio"),
          "eq5_cal_ratio": ("V", "ratio"), "eq5_vos_gain": ("V/V", "V/V"), "eq6_vos_ratio": ("V/V", "ratio"),
          "eq7_meas_error": ("V", "LSB"), "eq8_ratio": ("", "ratio"), "eq9_error_bar": ("", "bars"),
@@ -272,7 +271,8 @@ def limit_words(lim):
 
 
 def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
-    """The template values of one bench: sequence, plates, DAC, preamp, hand figures, verdict lines."""
+    """The template values of one bench (spec_rows: its rows, {id: spec row}): sequence, plates, DAC,
+    preamp, hand figures, verdict lines."""
     n, levels, g = sequence(sizes)
     h = hand(sizes, corner_info, cond)
     t = B.timing(cond)
@@ -289,10 +289,10 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
                         + _alter_block(waves, "hold")),
         "plates_move": ("* plates: step 1 -> step 2 at the end of phase 1 (break before make)\n"
                         + _alter_block(waves, "move")),
-        "dac_sign": str(-1 if fault == "dac_sign" else 1),
+        "dac_sign": str(-1 if fault == "dac_read_with_wrong_sign" else 1),
         "dac_step": f(cond["dac_step"]), "minus_dac_step": f(-cond["dac_step"]),
         "lsb": f(h["lsb"]), "half_lsb": f(h["lsb"] / 2), "bits": str(h["bits"]), "sar_half": str(2 ** (h["bits"] - 1)),
-        "cal_on": "0" if fault == "s3_wide_nocal" else "1",
+        "cal_on": "0" if fault == "s3_four_times_wider_with_calibration_off" else "1",
         "vos": f(h["vos"]),
         "pre_gain": f(PREAMP["gain"]), "pre_r": f(PREAMP["r"]), "pre_c": f(pre_c),
         "pre_swing": f(PREAMP["swing"] * cond["v_ref"]),
@@ -300,7 +300,7 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
         "hand_eq8": f(h["eq8"]), "cc_over_cs": f(h["cc_over_cs"]), "g_vref": f(g * cond["v_ref"]),
         "eq9_bar": f(h["eq9_bar"]), "hand_ktc": f(h["ktc"]), "k_r": f(h["k_r"]), "k_s": f(h["k_s"]),
         "noise_fmin": f(NOISE["fmin"]), "noise_fmax": f(NOISE["fmax"]), "noise_ppd": str(NOISE["per_decade"]),
-        "verdict": verdict_block(EQUATIONS[eq].rows, spec_rows),
+        "verdict": verdict_block(list(spec_rows), spec_rows),
     }
     for pin, w in waves.items():
         v[f"{pin}_hold"] = w["hold"][0]
@@ -319,8 +319,7 @@ def limits_text(eq, cell, corner, view, sizes, corner_info, cond, spec_rows, fau
              f"C_S {levels[1]:+d} -> {levels[3]:+d} (units of V_ref about V_cm)",
              "# run: ngspice -b deck.spice   (measures in meas.txt, a PASS/FAIL line per row on the terminal)",
              "# row | value | hand figure | limit | reason (cells/racer_core/spec.yaml)"]
-    for rid in e.rows:
-        r = spec_rows[rid]
+    for rid, r in spec_rows.items():
         lines.append(f"{rid} | {UNITS[rid][1]} | {hand_text(rid, h)} | {limit_words(r.get('limit') or {})} | "
                      f"{r.get('reason', '')}")
     lines += [f"# stand-in: {s}" for s in e.stand_ins]
@@ -357,7 +356,7 @@ def figures(eq, m, sizes, corner_info, cond, fault=None):
     """{row: {sim, hand, value}}, detail and problems of one bench from its measures (meas.txt)."""
     h = hand(sizes, corner_info, cond)
     step, lsb = cond["dac_step"], h["lsb"]
-    cal_on = fault != "s3_wide_nocal"
+    cal_on = fault != "s3_four_times_wider_with_calibration_off"
     rows, detail, problems = {}, {}, []
 
     def resid(name, r):

@@ -34,28 +34,27 @@ import statistics
 from racer import benches as B
 from racer.errors import RacerInputError
 
-BENCHES = ("ac", "cal", "meas")
 EXPECT = {
     "ac": ("c_s", "c_r", "c_c", "c_total"),
     "cal": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
     "meas": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
 }
-CONDITIONS = ("edge", "t_phase", "dac_step", "ac_freq", "reltol")   # the spec's bench conditions used
-CORNER_ROWS = ("eq1_error", "gain_error", "reading_error", "dc_drawn_error", "delta", "delta_error",
-               "s3_injection", "s3_injection_c")
-MC_ROWS = ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma", "mc_dc_miss")
 SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "delta", "v_dac_eq1", "sequence")
-MISMATCH_ROW = {"min": 0.027, "max": 0.033}     # the brief's 3 % row (spec mismatch_3pct), for mc_dc_miss
+MISMATCH_ROW = "mismatch_3pct"   # the brief's 3 % row: mc_dc_miss counts the dice of the drawn pair outside it
+AROUND = ()                      # no cell around it: its benches drive VFB with an ideal V_cm
+AROUND_NODE = {}
+BENCH_NODE = str.lower           # every pin on the bench node of its own name
 NULL_RESIDUAL_MAX_LSB = 0.1     # the run at the null must land V_x within this of its target, or the
                                 # linear solve is not trusted (the run counts as failed)
 S3_WIDE_FACTOR = 4
 CS_UNIT_FACTOR = 1.05
 FAULTS = {
     "c_c_halved": "C_C units halved in a copy of the netlist",
-    "dac_sign": "the DAC driven with the inverted sign of what the readout assumes",
-    "s3_wide_nocal": "S3 4x wider, calibration not subtracted",
-    "cs_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
+    "dac_read_with_wrong_sign": "the DAC driven with the inverted sign of what the readout assumes",
+    "s3_four_times_wider_with_calibration_off": "S3 4x wider, calibration not subtracted",
+    "c_s_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
 }
+NETLIST_FAULTS = ("c_c_halved", "s3_four_times_wider_with_calibration_off", "c_s_unit_mis_sized")   # edit a copy
 
 
 def check_sizes(sizes, where):
@@ -71,7 +70,7 @@ def check_sizes(sizes, where):
 
 def values(sizes, fault=None):
     """The cell's own template values: the sensor's fixed C_P and the DAC's sign."""
-    sign = -1 if fault == "dac_sign" else 1
+    sign = -1 if fault == "dac_read_with_wrong_sign" else 1
     return {"c_p": B.fmt(sizes["inputs"]["c_p"]), "dac_sign": str(sign)}
 
 
@@ -91,7 +90,7 @@ def plate_controls(levels, vdd):
 
 
 def cond_values(cond, fault=None, sizes=None):
-    sign = -1 if fault == "dac_sign" else 1
+    sign = -1 if fault == "dac_read_with_wrong_sign" else 1
     out = {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(sign * cond["dac_step"]),
            "ac_freq": B.fmt(cond["ac_freq"])}
     if sizes is not None:
@@ -104,7 +103,7 @@ def cond_values(cond, fault=None, sizes=None):
 
 def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
-    if fault not in ("c_c_halved", "s3_wide_nocal", "cs_unit_mis_sized"):
+    if fault not in NETLIST_FAULTS:
         return blocks, None
     idx, nets = B._device_block(blocks, ports, cell)
     body = list(blocks[idx])
@@ -134,19 +133,19 @@ def apply_fault(blocks, ports, fault, cell):
                     toks.append(f"m={m - take}")
                 body[i] = " ".join(toks)
         note = f"C_C {total} -> {total // 2} units"
-    elif fault == "cs_unit_mis_sized":
+    elif fault == "c_s_unit_mis_sized":
         ps = nets.get("ps")
         for i, ln in enumerate(body):
             toks, k = B._split_instance(ln, (B.CMIM,))
             if k and {t.lower() for t in toks[1:k]} == {ps, vx}:
                 w = B._get_param(toks, "w")
                 if w is None or B._get_param(toks, "m", 1.0) != 1.0:
-                    raise RacerInputError(f"fault cs_unit_mis_sized: not a single unit with w=: '{ln}'")
+                    raise RacerInputError(f"fault c_s_unit_mis_sized: not a single unit with w=: '{ln}'")
                 B._set_param(toks, "w", CS_UNIT_FACTOR * w)
                 body[i] = " ".join(toks)
                 break
         else:
-            raise RacerInputError("fault cs_unit_mis_sized: no cap_cmim between PS and VX in the netlist")
+            raise RacerInputError("fault c_s_unit_mis_sized: no cap_cmim between PS and VX in the netlist")
         note = f"one C_S unit: w x{CS_UNIT_FACTOR}"
     else:
         n = 0
@@ -158,12 +157,12 @@ def apply_fault(blocks, ports, fault, cell):
             if {d, s} == {vx, vfb}:
                 w = B._get_param(toks, "w")
                 if w is None:
-                    raise RacerInputError(f"fault s3_wide_nocal: no w= on '{ln}'")
+                    raise RacerInputError(f"fault s3_four_times_wider_with_calibration_off: no w= on '{ln}'")
                 B._set_param(toks, "w", S3_WIDE_FACTOR * w)
                 body[i] = " ".join(toks)
                 n += 1
         if n == 0:
-            raise RacerInputError("fault s3_wide_nocal: no MOS between VX and VFB in the netlist")
+            raise RacerInputError("fault s3_four_times_wider_with_calibration_off: no MOS between VX and VFB in the netlist")
         note = f"S3: {n} MOS widths x{S3_WIDE_FACTOR}"
     blocks = list(blocks)
     blocks[idx] = body
@@ -193,7 +192,7 @@ def figures(runs, cond, sizes, fault=None):
     lsb_c = 2 * cc_d / (abs(g) * 2 ** bits)               # one LSB of the reading in farads: lsb_v C_C / (|g| V_ref)
     d_cal, null_cal, resid_cal = null_of(cal, step)
     d_meas, null_meas, resid_meas = null_of(meas, step)
-    subtract = fault != "s3_wide_nocal"
+    subtract = fault != "s3_four_times_wider_with_calibration_off"
     reading = null_meas - (null_cal if subtract else 0.0)
     c_s, c_r, c_c, c_tot = ac["c_s"], ac["c_r"], ac["c_c"], ac["c_total"]
     true_dc = c_r - c_s
@@ -227,6 +226,9 @@ def figures(runs, cond, sizes, fault=None):
     }
 
 
+mc_figures = figures     # a Monte Carlo sample: the same three benches, the same figures
+
+
 def check_figures(f):
     """Problems that make the figures untrustworthy."""
     out = []
@@ -251,8 +253,8 @@ def _normal_cdf(x):
     return 0.5 * (1 + math.erf(x / math.sqrt(2)))
 
 
-def monte_carlo(samples):
-    """(values of MC_ROWS, detail, problems) from the samples' figures."""
+def monte_carlo(samples, spec):
+    """(values of the Monte Carlo rows, detail, problems) from the samples' figures."""
     errs = [x["mc_error"] for x in samples]
     dcs = [x["true_dc"] for x in samples]
     ratios = [x["true_dc"] / x["c_s"] for x in samples]
@@ -265,7 +267,8 @@ def monte_carlo(samples):
     # the drawn pair against the brief's 3 % row: the share of dice whose own (C_R - C_S) / C_S lies
     # outside 3 % +- a tenth, from the normal law of the samples' ratio (and the count among them)
     mu, sd = statistics.fmean(ratios), statistics.stdev(ratios)
-    lo, hi = MISMATCH_ROW["min"], MISMATCH_ROW["max"]
+    lim = next(r for r in spec["rows"] if r["id"] == MISMATCH_ROW)["limit"]
+    lo, hi = float(lim["min"]), float(lim["max"])
     miss = _normal_cdf((lo - mu) / sd) + 1 - _normal_cdf((hi - mu) / sd) if sd > 0 else float(not lo <= mu <= hi)
     values = {"mc_error_mean": statistics.fmean(errs), "mc_error_sigma": statistics.stdev(errs),
               "mc_dc_sigma": statistics.stdev(dcs), "mc_dc_miss": miss}

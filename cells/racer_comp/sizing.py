@@ -9,9 +9,13 @@ StrongARM latch that decides on CLK's rising edge; a NAND set-reset latch and a 
 
 Every figure here is first-order hand analysis with the kit's estimated device facts (racer/kit.py);
 the cell's benches measure each one (spec cells/racer_comp/spec.yaml). `size()` returns the device
-sizes (one source of sizes: schematic, layout and benches read them) and the figures with reasons.
+sizes (one source of sizes: schematic, layout and benches read them) and the figures; the cell
+interface (racer.cells) calls it with the system's budget and racer_core's sizing (S3's on-resistance).
 """
 import math
+
+TCL_PREFIX = "comp_"     # sizes.tcl keys: comp_in_w, ... (the schematic's ::racer(<key>))
+AROUND = "racer_core"    # the cell whose S3 closes the preamp's loop: its sizing comes first
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -79,7 +83,21 @@ def _snap(x, step=10e-9):
     return math.ceil(round(x / step, 6)) * step
 
 
-def size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, facts, r_s3):
+def size(budget, sized, facts):
+    """Devices and figures of the comparator for the budget (sizes.json's top level); S3's on-resistance
+    from racer_core's sizing (sized before it)."""
+    if AROUND not in sized:
+        from racer.errors import RacerInputError
+        raise RacerInputError(f"the comparator's sizing needs {AROUND}'s (S3's on-resistance): put {AROUND} "
+                              "before it in the library's cells")
+    o = budget["options"]
+    devices, figures = _size(budget["c_total"], budget["comparator_resolution"], budget["inputs"]["v_ref"],
+                             facts["supply_v"], o["t_reset"], o["t_bit"], o["temp_c"],
+                             budget["comparator_noise_budget"], facts, sized[AROUND]["figures"]["s3_r_on"])
+    return {"devices": devices, "figures": figures, "feedback": {}}
+
+
+def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, facts, r_s3):
     """Sizes and figures of racer_comp for a readout of C_total, resolution comp_res (V at V_x)."""
     kT = K_BOLTZMANN * (temp_c + 273.15)
     ib = _v("ibias")
@@ -207,8 +225,9 @@ def internal_rows():
     return [(k, v[0], v[1], v[2]) for k, v in INTERNAL.items()]
 
 
-def hand_analysis(c, res_v):
-    """Markdown section of the comparator's hand analysis from the sizing's comparator figures."""
+def hand_analysis(c, budget):
+    """Markdown section of the comparator's hand analysis from its sizing."""
+    res_v = budget["comparator_resolution"]
     f = c["figures"]
     d = c["devices"]
     um = 1e6
@@ -259,3 +278,28 @@ def hand_analysis(c, res_v):
         L.append(f"| {k} | {shown} | {why} |")
     L.append("")
     return L
+
+
+def sized_figures(r, budget):
+    """The comparator's sized figures, each with the bound that set it, its margin and its reason."""
+    c = r["figures"]
+    out = {}
+    out["comp_tail_current"] = {
+        "value": c["i_tail"], "unit": "A", "set_by": "reset: slewing and UGF",
+        "margin": c["i_tail"] / max(c["i_slew"], c["i_ugf"]),
+        "reason": f"the preamp slews a V_ref-sized start on C_total within a third of t_reset "
+                  f"({c['i_slew'] * 1e6:.3g} uA) and reaches its UGF at its gm/I_D ({c['i_ugf'] * 1e6:.3g} uA); "
+                  f"in whole bias units ({c['n_tail']})"}
+    out["comp_ugf"] = {
+        "value": c["ugf"], "unit": "Hz", "set_by": "reset settling", "margin": c["ugf"] / c["ugf_min"],
+        "reason": f"gm / (2 pi C_total) of the S3 loop against the {c['ugf_min'] / 1e6:.3g} MHz that settles V_x to a "
+                  "quarter of the comparator resolution in what the slew leaves of t_reset"}
+    out["comp_noise"] = {
+        "value": c["v_comp"], "unit": "V", "set_by": "comparator noise budget", "margin": c["noise_margin"],
+        "reason": f"the preamp's noise frozen on V_x with S3 and its decision noise, against comp_noise_ratio x "
+                  f"kT/C_total = {c['noise_budget'] * 1e6:.3g} uV"}
+    out["comp_offset_after_az"] = {
+        "value": c["sigma_after"], "unit": "V", "set_by": "gain to the latch", "margin": c["resolution"] / 4 / c["sigma_after"],
+        "reason": f"the latch's offset over the gain from V_x to it ({c['gain_to_latch']:.3g}): sigma against a quarter "
+                  "of the comparator resolution"}
+    return out
