@@ -71,7 +71,10 @@ signoff: ## the short form (CI's): every cell at tt and the extremes, the short 
 signoff-full: ## the long form: every corner of the library and the long Monte Carlo (build/signoff.md)
 	$(RACER) signoff --long
 
-cost: ## a benchmark (it prints, it is no test): each bench's runs, CPU and wall seconds, the short and long forms
+$(BUILD)/signoff.md:
+	$(RACER) signoff
+
+cost: | $(BUILD)/signoff.md ## a benchmark (it prints, no test): each bench's runs, CPU and wall s, short and long forms
 	$(VENV)/bin/python -m racer.cost
 
 .PHONY: paper-fixtures

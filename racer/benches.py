@@ -261,7 +261,7 @@ def _device_block(blocks, ports, cell):
 
 
 def around_cells(fig, view):
-    """The cells a cell's benches put around it (its figures.py AROUND, e.g. racer_core around the
+    """The cells a cell's benches put around it (its figures.py AROUND, e.g. the core cell around the
     comparator), each at the same view: their netlists (the build folder's), subckt blocks and bench
     nodes (figures.py AROUND_NODE's mapping of their pins)."""
     out = []

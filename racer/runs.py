@@ -76,10 +76,12 @@ class Context:
 
     def used(self, tool, ci, cond, limit, **more):
         """The `used` of a record: what the run was, for a reviewer and for `racer spec`."""
-        return dict(netlist=str(self.netlist_p.resolve()), sizes=str(self.sizes_p.resolve()),
-                    sizing=specmod.sizing_id(self.raw), fault=self.fault, view=self.view, topcell=self.cell.name,
-                    tool=tool, form=self.form, conditions=cond, corner=ci, limit=limit,
-                    sections=[ci["mos"], ci["cap"]], **more)
+        out = dict(netlist=str(self.netlist_p.resolve()), sizes=str(self.sizes_p.resolve()),
+                   sizing=specmod.sizing_id(self.raw), fault=self.fault, view=self.view, topcell=self.cell.name,
+                   tool=tool, form=self.form, conditions=cond, corner=ci, limit=limit,
+                   sections=[ci["mos"], ci["cap"]])
+        out.update(more)
+        return out
 
 
 def context(args, step):

@@ -6,7 +6,7 @@ is loaded. A cap instance may name its unit count by key (`units=unit_cs_n`): be
 the batch script renames such an instance `CS` to the vector `CS[n-1:0]`, which xschem netlists
 as n separate unit instances (one cmim per unit, as the layout draws them: the LVS combines
 parallel units on both sides, and each unit draws its own mismatch in Monte Carlo). Counts that
-are not sizing results (racer_core's dummy ring) come from the cell's layout module
+are not sizing results (a cap array's dummy ring) come from the cell's layout module
 (`netlist_params`, the array rule the layout follows) and are passed in `<cell>_units.tcl`.
 
 Two netlists, one xschem run, written into a temporary folder and moved into place only when both

@@ -69,7 +69,7 @@ OPTIONS = {
                            "and the latch's kickback are of the same size; a third of kT/C on V_x at 1.4 pF"),
     "comp_noise_ratio": Option("--comp-noise-ratio", 2.0, "", "the comparator's noise budget at V_x, rms, over kT/C on "
                                "V_x. Default 2: a single-stage preamp closed by S3 freezes about 2 gamma (1 + gm_load / "
-                               "gm) kT/C of its own noise on V_x (1.4 kT/C by hand for racer_comp) and adds its "
+                               "gm) kT/C of its own noise on V_x (1.4 kT/C by hand for the comparator cell) and adds its "
                                "decision noise: 1.5 kT/C in all, 2 leaves a third for the corners"),
 }
 # Design constants of the budget, each with its reason (in the hand analysis too).
@@ -283,7 +283,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
             f"allows <= {noise_max * 1e15:.4g} fF at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
             + HINTS[lo_name])
 
-    # The cells' switches inject charge on V_x (racer_core's S3), which the range bound must leave room
+    # The cells' switches inject charge on V_x (the reset switch S3), which the range bound must leave room
     # for, and their sizes depend on C_total (C_C): a few passes settle it. Each pass sizes every cell of
     # the library in sign-off order from the budget (racer.cells: cells/<name>/sizing.py).
     q_vx = 0.0
