@@ -350,10 +350,22 @@ def _python_exe():
     return sys.executable
 
 
+def flattened_cells(gds, topcell, netlist):
+    """The cells placed under `topcell` in the GDS that the reference netlist has no .subckt for: the
+    kit's LVS compares them flattened into their parents (KLayout's align), not as circuits of their
+    own (a reference of another name than the GDS cell's, or a flat reference)."""
+    ly = gds_mod.top_cell(gds, topcell)[0]
+    subs = {s.lower() for s in netlist_subckts(netlist)}
+    below = sorted({ly.cell(ci).name for ci in ly.cell(topcell).called_cells()})
+    return [c for c in below if c.lower() not in subs]
+
+
 def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
-    """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log."""
+    """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log, and
+    `flattened` (flattened_cells: placed cells compared flattened, not as circuits of their own)."""
     topcell = gds_mod.top_cell(gds, topcell)[1]
     subs = netlist_subckts(netlist)
+    flattened = flattened_cells(gds, topcell, netlist)
     if topcell.lower() not in (s.lower() for s in subs):
         raise RacerInputError(f"netlist '{netlist}' has no .subckt {topcell} (it has {', '.join(subs)})")
     check_reference(netlist, topcell)
@@ -374,7 +386,8 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
                            text=True, timeout=LVS_TIMEOUT)
     except subprocess.TimeoutExpired:
         return {"ok": False, "reasons": [f"LVS did not finish in {LVS_TIMEOUT} s"], "lvsdb": None,
-                "run_dir": str(rd), "topcell": topcell, "seconds": time.monotonic() - t0, "returncode": None}
+                "run_dir": str(rd), "topcell": topcell, "seconds": time.monotonic() - t0, "returncode": None,
+                "flattened": flattened}
     seconds = time.monotonic() - t0
     (rd / "racer_lvs_stdout.txt").write_text(" ".join(argv) + "\n\n" + p.stdout + p.stderr)
     dbs = sorted(rd.glob("*.lvsdb"), key=lambda f: f.stat().st_mtime)
@@ -382,11 +395,12 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
         tail = [ln for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln.upper()][-3:]
         return {"ok": False, "reasons": ["the kit's LVS wrote no lvsdb" + (": " + " | ".join(tail) if tail else "")],
                 "lvsdb": None, "run_dir": str(rd), "topcell": topcell, "seconds": seconds,
-                "returncode": p.returncode}
+                "returncode": p.returncode, "flattened": flattened}
     ok, reasons = judge_lvsdb(dbs[-1])
     ext = sorted(rd.glob("*_extracted.cir"))
     return {"ok": ok, "reasons": reasons, "lvsdb": str(dbs[-1]), "run_dir": str(rd), "topcell": topcell,
-            "seconds": seconds, "returncode": p.returncode, "extracted": str(ext[-1]) if ext else None}
+            "seconds": seconds, "returncode": p.returncode, "extracted": str(ext[-1]) if ext else None,
+            "flattened": flattened}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -417,6 +431,9 @@ def run(args):
     verdict = "MATCH" if r["ok"] else "MISMATCH"
     print(f"racer lvs: {verdict}  {Path(gds).name} ({r['topcell']}) vs {Path(netlist).name}  "
           f"[{r['seconds']:.1f} s, {r['run_dir']}]")
+    if r["flattened"]:
+        print(f"  note: compared flattened (no .subckt of that name in {Path(netlist).name}): "
+              f"{', '.join(r['flattened'])}")
     for line in r["reasons"][:MAX_REASONS]:
         print(f"  - {line}")
     if len(r["reasons"]) > MAX_REASONS:
@@ -427,7 +444,7 @@ def run(args):
                         "topcell": r["topcell"], "own_layout": own,
                         "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep"},
                "detail": {"reasons": r["reasons"], "seconds": round(r["seconds"], 2), "lvsdb": r["lvsdb"],
-                          "run_dir": r["run_dir"]}}
+                          "run_dir": r["run_dir"], "flattened": r["flattened"]}}
         out = paths.write_results(gds_mod.results_name(ROW, gds, own), [rec], cell)
         print(f"  results: {out}" + ("" if own else f" (not {cell}'s own layout and netlist: not counted)"))
     return EXIT_PASS if r["ok"] else EXIT_FAIL

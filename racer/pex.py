@@ -13,6 +13,14 @@ order of docs/design.md; by name without an LVS netlist), then any extra layout 
 last (tie it to VSS); internal nets and instances renamed from the circuit's structure and the lines
 sorted, the devices' parameters and the parasitics' values as kpex wrote them. Two extractions of the
 same layout give the same file byte for byte (no date or run time in it: the run's info has them).
+
+A cell that places other cells (GDS cell instances) is extracted flat: kpex 0.6.12 computes its
+capacitances on the flattened shapes but writes them into the top subckt beside the LVS netlist's
+hierarchy, so that a child's internal net is a dangling node in the top subckt (ngspice: singular
+matrix), a child's cmim counts again as a parasitic plate capacitance and its MOS overlaps as
+wiring capacitance, and every net under a child's pin shape becomes an extra port. `flat_copy`
+gives kpex the top cell flattened, with the child cells' labels and pin shapes left out (the top
+cell's own name its nets); kpex's LVS then flattens the reference's child .subckt to match.
 """
 import os
 import re
@@ -155,6 +163,28 @@ def split_fingers(netlist, out):
     return Path(out)
 
 
+def flat_copy(gds, topcell, out):
+    """Write `out`: `topcell` of `gds` flattened, the label texts (<layer>/25) and pin shapes
+    (<layer>/2) of the cells below it left out, the top cell's own kept; returns `out`, or None (and
+    writes nothing) when the top cell places no other cell."""
+    import klayout.db as kdb
+    from .layout.primitives import LABEL_DATATYPE, PIN_DATATYPE
+    ly = gds_mod.read(gds)
+    top = ly.cell(topcell)
+    below = list(top.called_cells())
+    if not below:
+        return None
+    marks = [li for li in ly.layer_indexes() if ly.get_info(li).datatype in (LABEL_DATATYPE, PIN_DATATYPE)]
+    for ci in below:
+        for li in marks:
+            ly.cell(ci).shapes(li).clear()
+    top.flatten(-1, True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return Path(out)
+
+
 def _lvs_verdict(log_text):
     if "Congratulations! Netlists match" in re.sub(r"\s+", " ", log_text):
         return True
@@ -189,7 +219,8 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
     rundir.mkdir(parents=True)
     raw = rundir / f"{topcell}_kpex_raw.spice"
     kpex_ref = None if lvs_netlist is None else split_fingers(lvs_netlist, rundir / f"{lvs_netlist.stem}_fingers.spice")
-    cmd = _kpex_cmd(gds, kpex_ref, topcell, rundir, mode, pdk, raw)
+    flat = flat_copy(gds, topcell, rundir / f"{topcell}_flat.gds")       # kpex takes a flat cell only
+    cmd = _kpex_cmd(flat or gds, kpex_ref, topcell, rundir, mode, pdk, raw)
     env = kitmod.tool_env(pdk)
     env.setdefault("COLUMNS", "160")
     log = rundir / "kpex_stdout.log"
@@ -220,7 +251,8 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
     if info is not None:
         info.update(seconds=round(seconds, 2), started=started, kpex_pins=kpex_pins, pins=ports,
                     missing_pins=missing, extra_pins=extra, lvs_match=_lvs_verdict(log_text),
-                    raw_netlist=str(raw), run_dir=str(rundir), command=cmd, mode=mode)
+                    raw_netlist=str(raw), run_dir=str(rundir), command=cmd, mode=mode,
+                    flattened=str(flat) if flat else None)
     return stable
 
 
@@ -620,8 +652,8 @@ def add_arguments(p):
 
 
 def _layout_nets(gds, topcell):
-    """The label texts of the GDS's cell (the net names a --net may give)."""
-    import klayout.db as kdb
+    """The label texts of the GDS's cell itself (the net names a --net may give; a placed cell's
+    labels name its own nets, which the flat extraction does not keep)."""
     from .layout.primitives import LABEL_DATATYPE
     ly = gds_mod.read(gds)
     cell = ly.cell(topcell)
@@ -629,11 +661,9 @@ def _layout_nets(gds, topcell):
     for li in ly.layer_indexes():
         if ly.get_info(li).datatype != LABEL_DATATYPE:
             continue
-        it = kdb.RecursiveShapeIterator(ly, cell, li)
-        while not it.at_end():
-            if it.shape().is_text():
-                names.add(it.shape().text.string)
-            it.next()
+        for sh in cell.shapes(li).each():
+            if sh.is_text():
+                names.add(sh.text.string)
     return names
 
 

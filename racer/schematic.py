@@ -15,6 +15,15 @@ are checked (a failed run leaves the earlier netlists as they were):
 - `<cell>.spice`: a simulatable .subckt (`top_is_subckt`: the kit's X instances).
 The keys the schematic reads are found in the schematic itself (every `::racer(<key>)` and
 `units=<key>`); each must be in sizes.tcl or given by the cell.
+
+Hierarchy: a schematic may place another library cell by its symbol's bare name (`C {<cell>.sym}`,
+drawn by racer.xsch's `Sch.cell`); the symbol is cells/<cell>/schematic/<cell>.sym (the room beside
+this cell's, in the same library folder) and its schematic the .sch beside it. `hierarchy()` finds
+them (recursively, each once), the batch script appends each child's schematic folder to xschem's
+XSCHEM_LIBRARY_PATH, and xschem writes the child's .subckt after the parent's (the parent's X lines
+call it). The keys and cell parameters of every cell in the hierarchy are read. A child's `units=`
+caps are expanded in a copy of its schematic (with its symbol) in the run's folder, which comes
+first on the path. A symbol xschem cannot find is an error (xschem writes "IS MISSING").
 """
 import argparse
 import os
@@ -44,6 +53,66 @@ def schematic_keys(sch):
     text = Path(sch).read_text(errors="replace")
     units = set(_UNITS_RX.findall(text))
     return set(_KEY_RX.findall(text)) | units, units
+
+
+_CELL_SYM_RX = re.compile(r"^C \{([A-Za-z_]\w*)\.sym\}", re.M)     # a symbol by its bare name
+
+
+def hierarchy(sch, library):
+    """[(cell, its .sch, its .sym)] of the library cells that `sch` places (`C {<cell>.sym}` where
+    <library>/<cell>/schematic/<cell>.sym exists), recursively, each once, children before their
+    parents. RacerInputError when such a symbol has no schematic beside it or a cell places itself."""
+    library = Path(library)
+    out, seen = [], set()
+
+    def walk(path, stack):
+        text = Path(path).read_text(errors="replace")
+        for name in dict.fromkeys(_CELL_SYM_RX.findall(text)):
+            room = library / name / "schematic"
+            sym, child = room / f"{name}.sym", room / f"{name}.sch"
+            if not sym.is_file():
+                continue                      # not a library cell (xschem's own symbols: ipin.sym, ...)
+            if name in stack:
+                raise RacerInputError(f"schematic {Path(path).name} places {name}, which places it: "
+                                      f"{' -> '.join(stack + [name])}")
+            if not child.is_file():
+                raise RacerInputError(f"cell symbol {sym} has no schematic beside it ({child.name})")
+            if name in seen:
+                continue
+            walk(child, stack + [name])
+            seen.add(name)
+            out.append((name, child, sym))
+    walk(sch, [Path(sch).stem])
+    return out
+
+
+def hierarchy_keys(sch, children):
+    """schematic_keys of a schematic and every child schematic of `children` (hierarchy()'s list)."""
+    keys, counts = schematic_keys(sch)
+    for _name, child, _sym in children:
+        k, c = schematic_keys(child)
+        keys |= k
+        counts |= c
+    return keys, counts
+
+
+_INST_RX = re.compile(r"^(C \{[^}]*\}[^{\n]*\{)([^}]*)(\})", re.M)
+
+
+def expand_units(text, vals):
+    """A schematic's text with each instance that names its unit count (`units=<key>`) renamed to
+    the vector <name>[n-1:0] (n = vals[key]), as the batch script does for the top schematic."""
+    def one(m):
+        props = m.group(2)
+        u = _UNITS_RX.search(props)
+        if not u:
+            return m.group(0)
+        n = int(vals[u.group(1)])
+        if n == 1:
+            return m.group(0)
+        props = re.sub(r"\bname=(\S+)", lambda q: f"name={q.group(1)}[{n - 1}:0]", props, count=1)
+        return m.group(1) + props + m.group(3)
+    return _INST_RX.sub(one, text)
 
 
 def read_sizes_tcl(path, keys=(), counts=()):
@@ -88,14 +157,23 @@ def _tcl_path(p):
     return "{" + s + "}"
 
 
-def _script(sizes_tcl, units_tcl, sch, lvs_name, sim_name, status):
-    """The batch script: source the sizes, load, expand each cap into its units, two netlists."""
+def _libpath_tcl(libdirs):
+    """Tcl that appends folders to xschem's symbol search path (where the placed cells' symbols lie)."""
+    return "".join(f"append XSCHEM_LIBRARY_PATH {{:{_tcl_path(d)[1:-1]}}}\n" for d in libdirs)
+
+
+def _script(sizes_tcl, units_tcl, sch, lvs_name, sim_name, status, libdirs=()):
+    """The batch script: source the sizes, load, expand each cap into its units, two netlists.
+    libdirs: folders appended to XSCHEM_LIBRARY_PATH (the placed cells' symbols), in this order."""
+    for d in libdirs:
+        if ":" in str(Path(d).resolve()):
+            raise RacerInputError(f"folder {d}: a ':' cannot stand in xschem's library path")
     return f"""# written by racer netlist
 set racer_status [open {_tcl_path(status)} w]
 if {{[catch {{
   source {_tcl_path(sizes_tcl)}
   source {_tcl_path(units_tcl)}
-  xschem load {_tcl_path(sch)}
+{_libpath_tcl(libdirs)}  xschem load {_tcl_path(sch)}
   set n [xschem get instances]
   for {{set i 0}} {{$i < $n}} {{incr i}} {{
     set key [xschem getprop instance $i units]
@@ -183,22 +261,52 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
     sizes_tcl defaults to build/sizing/sizes.tcl, outdir to build/<cell>/netlist/. With svg=True
     also <outdir>/<cell>.svg (the schematic, sizes and unit counts filled in). Every input and the
     output folder are checked first; xschem writes into a temporary folder, and the two netlists
-    replace the earlier ones only when both are checked."""
+    replace the earlier ones only when both are checked. The library cells the schematic places
+    (hierarchy()) are the rooms beside this cell's: their .subckt follow this cell's in both files."""
     spec = specmod.load(cell)
     pins = specmod.pin_names(spec)
-    sizes_tcl = Path(sizes_tcl) if sizes_tcl else paths.sizes_tcl_path()
-    outdir = Path(outdir) if outdir else paths.build_dir(cell) / "netlist"
     sch = Path(schematic) if schematic else cells.schematic(cell)
     paths.need_file(sch, "schematic")
-    keys, counts = schematic_keys(sch)
-    given = set(getattr(cells.module(cell, "layout"), "NETLIST_PARAMS", ()))
+    children = hierarchy(sch, cells.folder(cell).parent)
+    names = [cell] + [c for c, _, _ in children]
+    for c in names[1:]:
+        cells.check(c)                        # a placed cell must be one of the library's
+    given = set()
+    for c in names:
+        given |= set(getattr(cells.module(c, "layout"), "NETLIST_PARAMS", ()))
+    child_pins = {c: specmod.pin_names(specmod.load(c)) for c in names[1:]}
+
+    def params(vals):
+        out = {}
+        for c in names:
+            out.update(cell_params(c, vals))
+        return out
+    return write_netlists(cell, sch, pins, sizes_tcl, outdir, children=children, child_pins=child_pins,
+                          given=given, params=params, svg=svg)
+
+
+def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), child_pins=None, given=(),
+                   params=None, svg=False):
+    """netlist()'s work on explicit inputs: the schematic `sch` of `cell` with `pins`; `children`
+    hierarchy()'s list of the cells it places and `child_pins` {child: its pins}; `given` the keys
+    the cells give themselves and `params(vals)` their values (the layout modules' netlist_params)."""
+    sch = Path(sch)
+    sizes_tcl = Path(sizes_tcl) if sizes_tcl else paths.sizes_tcl_path()
+    outdir = Path(outdir) if outdir else paths.build_dir(cell) / "netlist"
+    paths.need_file(sch, "schematic")
+    child_pins = dict(child_pins or {})
+    missing = [c for c, _, _ in children if c not in child_pins]
+    if missing:
+        raise RacerInputError(f"no pins given for the placed cell(s) {', '.join(missing)}")
+    keys, counts = hierarchy_keys(sch, children)
+    given = set(given)
     vals = read_sizes_tcl(sizes_tcl, keys - given, counts - given)
-    extra = cell_params(cell, vals)
+    extra = dict(params(vals)) if params else {}
     rc = kit.xschemrc()
     if not rc.is_file():
         raise RacerInputError(f"the kit's xschemrc is missing: {rc}")
     xschem = _xschem()
-    for q in (sizes_tcl, sch, outdir):           # the batch script names them in Tcl: no braces
+    for q in (sizes_tcl, sch, outdir, *(sy.parent for _, _, sy in children)):   # named in Tcl: no braces
         _tcl_path(q)
     paths.out_dir(outdir, "netlist folder")
     for name in (f"{cell}_lvs.spice", f"{cell}.spice", f"{cell}_units.tcl", f"{cell}_netlist.tcl",
@@ -209,10 +317,11 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
         units_tcl = work / f"{cell}_units.tcl"
         units_tcl.write_text("# written by racer netlist: counts that are not sizing results (the cell's layout rule)\n"
                              + "".join(f"set ::racer({k}) {v}\n" for k, v in sorted(extra.items())))
+        libdirs = _child_libdirs(children, dict(vals, **{k: str(v) for k, v in extra.items()}), work / "lib")
         lvs, sim = work / f"{cell}_lvs.spice", work / f"{cell}.spice"
         status = work / f"{cell}_netlist.status"
         script = work / f"{cell}_netlist.tcl"
-        script.write_text(_script(sizes_tcl, units_tcl, sch, lvs.name, sim.name, status))
+        script.write_text(_script(sizes_tcl, units_tcl, sch, lvs.name, sim.name, status, libdirs))
         p = _run_xschem(xschem, ["-x", "-q", "-s", "--rcfile", str(rc), "-o", str(work.resolve()),
                                  "--script", str(script.resolve())], cwd=work)
         state = status.read_text().splitlines() if status.is_file() else []
@@ -223,10 +332,14 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
         for f in (lvs, sim):
             if not f.is_file():
                 raise NetlistError(f"xschem wrote no {f.name}")
-        check_netlist(lvs, "CM", pins)
-        check_netlist(sim, "X", pins)
+        for f, prefixes in ((lvs, "CM"), (sim, "X")):
+            if children:
+                check_hierarchy(f, prefixes, cell, pins, child_pins)
+            else:
+                _no_missing_symbol(f)
+                check_netlist(f, prefixes, pins)
         if svg:
-            render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg")
+            render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg", libdirs)
         for f in work.iterdir():
             if f.is_file() and f.suffix in (".spice", ".svg", ".tcl"):
                 os.replace(f, outdir / f.name)
@@ -235,12 +348,89 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
     return outdir / f"{cell}_lvs.spice", outdir / f"{cell}.spice"
 
 
-def render_svg(xschem, sizes_tcl, units_tcl, sch, out):
-    """The schematic as SVG (light colours), attributes evaluated against the sizes."""
+def _child_libdirs(children, vals, lib):
+    """The folders xschem searches for the placed cells' symbols: `lib` first, holding a copy (symbol
+    and schematic, its units= caps expanded) of each child whose schematic names unit counts, then
+    each child's own schematic folder."""
+    dirs = []
+    for name, child, sym in children:
+        _keys, units = schematic_keys(child)
+        if units:
+            lib.mkdir(exist_ok=True)
+            (lib / f"{name}.sch").write_text(expand_units(child.read_text(), vals))
+            shutil.copyfile(sym, lib / f"{name}.sym")
+    if children and lib.is_dir():
+        dirs.append(lib)
+    for _name, _child, sym in children:
+        if sym.parent not in dirs:
+            dirs.append(sym.parent)
+    return dirs
+
+
+def _no_missing_symbol(path):
+    """NetlistError when xschem could not find a placed symbol (it writes `* x1 - sym IS MISSING`)."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if "IS MISSING" in line:
+            raise NetlistError(f"{Path(path).name}: xschem found no symbol: {line.strip('* ').strip()}")
+
+
+def subckt_blocks(path):
+    """{name: text} of each .subckt ... .ends block of a netlist, in file order."""
+    blocks, cur, name = {}, None, None
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        low = raw.strip().lower()
+        if low.startswith(".subckt"):
+            name = raw.split()[1] if len(raw.split()) > 1 else ""
+            cur = [raw]
+        elif cur is not None:
+            cur.append(raw)
+            if low.startswith(".ends"):
+                blocks[name] = "\n".join(cur) + "\n"
+                cur = None
+    return blocks
+
+
+def check_hierarchy(path, prefixes, top, pins, child_pins):
+    """check_netlist for a netlist of several .subckt: `top` with `pins`, each child of `child_pins`
+    with its pins, nothing else; each block checked by check_netlist (its own file beside `path`),
+    its X lines also allowed where a child is placed: in the LVS netlist (prefixes without X) every
+    X line must call one of the children. Returns {subckt: body}."""
+    _no_missing_symbol(path)
+    path = Path(path)
+    blocks = subckt_blocks(path)
+    want = {top: list(pins), **{c: list(p) for c, p in child_pins.items()}}
+    lower = {k.lower(): k for k in blocks}
+    missing = [c for c in want if c.lower() not in lower]
+    extra = [k for k in blocks if k.lower() not in {c.lower() for c in want}]
+    if missing or extra:
+        raise NetlistError(f"{path}: .subckt " + "; ".join(
+            ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unexpected {', '.join(extra)}"] if extra else [])))
+    children = {c.lower() for c in child_pins}
+    bodies = {}
+    for name, want_pins in want.items():
+        part = path.with_name(f"{path.stem}.{name}.spice")
+        part.write_text(blocks[lower[name.lower()]])
+        try:
+            body = check_netlist(part, prefixes if "X" in prefixes else prefixes + "X", want_pins)
+        finally:
+            part.unlink(missing_ok=True)
+        for line in body:
+            if line[0].upper() == "X" and "X" not in prefixes:
+                plain = [t for t in line.split()[1:] if "=" not in t]
+                if not plain or plain[-1].lower() not in children:
+                    raise NetlistError(f"{path}: {name}: an X line that calls no placed cell: {line[:100]}")
+        bodies[name] = body
+    return bodies
+
+
+def render_svg(xschem, sizes_tcl, units_tcl, sch, out, libdirs=()):
+    """The schematic as SVG (light colours), attributes evaluated against the sizes; libdirs are
+    appended to the symbol search path (the placed cells' symbols)."""
     rc = kit.xschemrc()
     out = Path(out)
     out.unlink(missing_ok=True)
-    tcl = f"set dark_colorscheme 0; source {_tcl_path(sizes_tcl)}; source {_tcl_path(units_tcl)}"
+    tcl = (f"set dark_colorscheme 0; source {_tcl_path(sizes_tcl)}; source {_tcl_path(units_tcl)}; "
+           + _libpath_tcl(libdirs).replace("\n", "; "))
     p = _run_xschem(xschem, ["-x", "-q", "--rcfile", str(rc), "--tcl", tcl, "--svg", "--plotfile",
                              str(out.resolve()), str(Path(sch).resolve())], cwd=out.parent)
     if not out.is_file():
@@ -263,11 +453,14 @@ def run(args):
     except NetlistError as e:
         print(f"racer netlist: {e}")
         return EXIT_FAIL
-    _, body = read_subckt(lvs)
-    n = {"C": 0, "M": 0}
-    for line in body:
-        n[line[0].upper()] = n.get(line[0].upper(), 0) + 1
-    print(f"LVS reference: {lvs}  ({n['C']} cmim units, {n['M']} transistors)")
+    blocks = subckt_blocks(lvs)
+    n = {"C": 0, "M": 0, "X": 0}
+    for text in blocks.values():
+        for line in text.splitlines()[1:]:
+            if line.strip() and line.strip()[0].upper() in n:
+                n[line.strip()[0].upper()] += 1
+    cells_in = f"; {n['X']} cell instances, .subckt {' '.join(blocks)}" if len(blocks) > 1 else ""
+    print(f"LVS reference: {lvs}  ({n['C']} cmim units, {n['M']} transistors{cells_in})")
     print(f"simulation:    {sim}")
     if args.svg:
         print(f"schematic SVG: {Path(lvs).parent / (cell + '.svg')}")

@@ -66,6 +66,23 @@ class Sch:
         self.pin_to(x, y - 30, 0, -30, plus)
         self.pin_to(x, y + 30, 0, 30, minus)
 
+    def cell(self, sym, name, x, y, pins, nets, stub=40):
+        """Another cell's symbol (`sym`, e.g. "tiny_inv.sym": its name only, found on the library
+        path `racer netlist` sets) at (x, y) as instance `name` (x<k>: a SPICE subcircuit call), each
+        pin wired by a stub to a label of its net. pins: the child's [(name, dir)] in its contract
+        order (its spec), as `symbol` drew them; nets: {child pin: net here}, every pin."""
+        if not name[:1] in ("x", "X"):
+            raise ValueError(f"cell instance {name}: the name of a subcircuit call starts with x")
+        missing = [p for p, _d in pins if p not in nets]
+        if missing or set(nets) - {p for p, _d in pins}:
+            raise ValueError(f"cell instance {name}: nets must name every pin of {sym} "
+                             f"(missing {missing}, unknown {sorted(set(nets) - {p for p, _d in pins})})")
+        self.inst(sym, x, y, f"name={name}")
+        step = {"left": (-stub, 0), "right": (stub, 0), "top": (0, -stub), "bottom": (0, stub)}
+        for p, (px, py, side) in symbol_pins(pins).items():
+            dx, dy = step[side]
+            self.pin_to(x + px, y + py, dx, dy, nets[p])
+
     def pins(self, pins, x0=-300, y0=-200):
         """The cell's pins (name, dir) in contract order down the left edge."""
         for i, (name, d) in enumerate(pins):
@@ -75,6 +92,24 @@ class Sch:
 
     def write(self, path):
         Path(path).write_text("".join(self.lines))
+
+
+def symbol_pins(pins):
+    """{pin: (x, y, side)} of a cell symbol's pins (as `symbol` draws them): inputs on the left
+    (x -120, side "left"), outputs and inouts on the right (x 120, "right"), VDD on top ("top"),
+    VSS below ("bottom"); y from the top in contract order."""
+    left = [p for p, d in pins if d == "i"]
+    right = [p for p, d in pins if d != "i" and p not in ("VDD", "VSS")]
+    h = 20 * max(len(left), len(right)) + 20
+    y0 = -h // 2
+    pos = {}
+    for i, p in enumerate(left):
+        pos[p] = (-120, y0 + 20 + 20 * i, "left")
+    for i, p in enumerate(right):
+        pos[p] = (120, y0 + 20 + 20 * i, "right")
+    pos["VDD"] = (0, y0 - 20, "top")
+    pos["VSS"] = (0, -y0 + 20, "bottom")
+    return {p: pos[p] for p, _d in pins}
 
 
 def symbol(pins, path):
@@ -89,15 +124,11 @@ def symbol(pins, path):
          "V {}\n", "S {}\n", "E {}\n",
          f"L 4 -100 {y0} 100 {y0} {{}}\n", f"L 4 -100 {-y0} 100 {-y0} {{}}\n",
          f"L 4 -100 {y0} -100 {-y0} {{}}\n", f"L 4 100 {y0} 100 {-y0} {{}}\n"]
-    pos = {}
-    for i, p in enumerate(left):
-        pos[p] = (-120, y0 + 20 + 20 * i, "in")
-    for i, p in enumerate(right):
-        pos[p] = (120, y0 + 20 + 20 * i, "out" if dict(pins)[p] == "o" else "inout")
-    pos["VDD"] = (0, y0 - 20, "inout")
-    pos["VSS"] = (0, -y0 + 20, "inout")
+    pos = symbol_pins(pins)
+    dirs = dict(pins)
     for p, _d in pins:
-        x, y, d = pos[p]
+        x, y, _side = pos[p]
+        d = "in" if dirs[p] == "i" else "out" if dirs[p] == "o" and p not in ("VDD", "VSS") else "inout"
         L.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir={d}}}\n")
     for p, _d in pins:
         x, y, _ = pos[p]

@@ -3,7 +3,12 @@
 Every primitive returns a `Geo`: its shapes per layer (klayout.db.Region, 1 nm database unit,
 every coordinate on the 5 nm grid), the devices it contains with their nets and sizes, and named
 ports (a layer and a box) that a caller connects to. Layout and netlist travel together, as in
-glayout: `Geo.place()` copies a child with its devices, renaming nets on the way.
+glayout: `Geo.place()` copies a child with its devices, renaming nets on the way (flat).
+
+A cell is a `CellLayout` (a Geo with the cell's name and pins). One cell may place another cell as
+an instance (`CellLayout.place()`): the GDS then holds the child as a cell of its own, placed by
+reference, and the as-drawn netlist the child's .subckt and an X line (hierarchy, not flattening).
+The parent joins a child pin by drawing metal onto the child's pin shape (`Instance.pin()`).
 
 Rule values come from racer.layout.rules by the kit's rule name; none is typed here.
 """
@@ -444,9 +449,10 @@ def wire(g, layer, x1, y1, x2, y2, width):
 # --------------------------------------------------------------------------------------------
 # netlist of what was drawn
 
-def spice_netlist(geo, cell, pins):
+def spice_netlist(geo, cell, pins, instances=()):
     """Reference netlist of a Geo's devices as drawn (M/C prefixes, as the kit's LVS wants): one
-    .subckt `cell` with `pins` in order; every MOS finger its own line (the LVS adds parallel fingers)."""
+    .subckt `cell` with `pins` in order; every MOS finger its own line (the LVS adds parallel fingers);
+    then one X line per placed cell instance (`Instance`), its nets in the child's pin order."""
     lines = [f"* {cell}: devices as drawn by cells/{cell}/layout.py", f".subckt {cell} {' '.join(pins)}"]
     for d in geo.devices:
         n = d["nets"]
@@ -456,25 +462,155 @@ def spice_netlist(geo, cell, pins):
                          f"w={d['w']:.4g}u l={d['l']:.4g}u ng=1 m=1")
         elif d["kind"] == "cmim":
             lines.append(f"C{d['name']} {n['plus']} {n['minus']} cap_cmim w={d['w']:.4g}u l={d['l']:.4g}u m=1")
+    for inst in instances:
+        lines.append(inst.spice_line())
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
+class Instance:
+    """A cell placed in another by reference: `name`, the child `CellLayout`, `trans` (db.Trans: the
+    child's mirror, then the move) and `nets` ({child pin: parent net}, every pin of the child).
+
+    `ports` and `pins` are the child's, transformed into the parent's frame: ports {name: (layer,
+    box)} as Geo.place returns them; pins {pin name: [(layer, box), ...]} the child's pin shapes (the
+    shapes the parent draws its metal onto)."""
+
+    def __init__(self, name, child, trans, nets):
+        self.name, self.child, self.trans, self.nets = name, child, trans, dict(nets)
+        self.ports = {k: (layer, b.transformed(trans)) for k, (layer, b) in child.geo.ports.items()}
+        self.pins = {}
+        for layer, text, b in child.geo.pins:
+            self.pins.setdefault(text, []).append((layer, b.transformed(trans)))
+
+    def pin(self, name, layer=None):
+        """(layer, box) of the child's pin `name` in the parent's frame: its only shape (on `layer`
+        if given); ValueError when the child has no such pin shape or several."""
+        shapes = [s for s in self.pins.get(name, []) if layer is None or s[0] == layer]
+        if len(shapes) != 1:
+            have = ", ".join(f"{t} on {l}" for t, v in sorted(self.pins.items()) for l, _ in v)
+            raise ValueError(f"instance {self.name} ({self.child.cell}): {len(shapes)} pin shapes "
+                             f"for {name}{' on ' + layer if layer else ''} (has: {have})")
+        return shapes[0]
+
+    def bbox(self):
+        return self.child.bbox().transformed(self.trans)
+
+    def spice_line(self):
+        """X<name> <parent nets in the child's pin order> <child cell> (the name keeps a leading X)."""
+        head = self.name if self.name[:1] in ("X", "x") else f"X{self.name}"
+        return f"{head} {' '.join(self.nets[p] for p in self.child.pins)} {self.child.cell}"
+
+
 class CellLayout:
     """A generated cell: its Geo, what the checks and tests want to know about it (`info`), and the
-    cell's name and pins; writes its GDS and its as-drawn reference netlist."""
+    cell's name and pins; writes its GDS and its as-drawn reference netlist.
+
+    It may place other cells' CellLayouts as instances (`place`): `write()` then writes each distinct
+    child once as a GDS cell of its own (its shapes, labels <layer>/25 and pin shapes <layer>/2) and
+    the parent's cell holds references to it (CellInstArray); `spice()` writes each child's .subckt
+    once, children first, then the parent's with its devices and one X line per instance."""
 
     def __init__(self, geo, info, cell, pins):
         self.geo, self.info, self.cell, self.pins = geo, info, cell, pins
+        self.instances = []
+
+    def place(self, child, name, nets, dx=0, dy=0, mirror_x=False, mirror_y=False):
+        """Place the CellLayout `child` as instance `name`, mirrored (x -> -x if mirror_x, y -> -y if
+        mirror_y) then moved by (dx, dy) in dbu; `nets` maps each of the child's pins to the parent's
+        net it joins. Returns the Instance (its pins and ports in this cell's frame)."""
+        if not isinstance(child, CellLayout):
+            raise TypeError(f"place() takes a CellLayout, not {type(child).__name__} (Geo.place flattens a Geo)")
+        if child is self or self in child.cells():
+            raise ValueError(f"cell {self.cell} cannot place itself")
+        if any(i.name == name for i in self.instances):
+            raise ValueError(f"{self.cell}: instance name {name} used twice")
+        missing = [p for p in child.pins if p not in nets]
+        unknown = [p for p in nets if p not in child.pins]
+        if missing or unknown:
+            raise ValueError(f"{self.cell}: instance {name} of {child.cell}: "
+                             + "; ".join(([f"no net for pin(s) {', '.join(missing)}"] if missing else [])
+                                         + ([f"no such pin(s) {', '.join(unknown)}"] if unknown else [])))
+        for v in (dx, dy):
+            if v % G:
+                raise ValueError(f"off-grid placement {v} nm of instance {name}")
+        inst = Instance(name, child, _trans(dx, dy, mirror_x, mirror_y), nets)
+        self.instances.append(inst)
+        return inst
+
+    def cells(self):
+        """Every distinct cell below this one (not itself), children before their parents, each once;
+        ValueError when two different layouts carry one cell name."""
+        seen, out = {}, []
+
+        def walk(c):
+            for inst in c.instances:
+                ch = inst.child
+                other = seen.get(ch.cell)
+                if other is not None:
+                    if other is not ch:
+                        raise ValueError(f"two different layouts of cell {ch.cell} placed under {self.cell}")
+                    continue
+                walk(ch)
+                seen[ch.cell] = ch
+                out.append(ch)
+        walk(self)
+        if self.cell in seen:
+            raise ValueError(f"cell {self.cell} is placed inside itself")
+        return out
+
+    def bbox(self, *layers):
+        """Bounding box of the drawn shapes (dbu), the instances' included (all layers if none given)."""
+        bb = self.geo.bbox(*layers)
+        for inst in self.instances:
+            bb += inst.child.bbox(*layers).transformed(inst.trans)
+        return bb
+
+    def flat(self):
+        """One Geo with the instances' shapes, pins of this cell only and every device (flattened,
+        device names prefixed <instance>_); the hierarchy's view as Geo.place would draw it."""
+        g = Geo(self.cell)
+        g.place(self.geo)
+        for inst in self.instances:
+            sub = inst.child.flat()
+            sub.pins = []
+            _place_trans(g, sub, inst.trans, inst.nets, f"{inst.name}_")
+        return g
 
     def write(self, path):
+        """The GDS: this cell on top, each distinct child cell once, placed by reference."""
         ly = db.Layout()
         ly.dbu = DBU
-        top = ly.create_cell(self.cell)
-        self.geo.write(ly, top)
+        self._write_cell(ly, {c.cell: c for c in self.cells()}, {})
         ly.write(str(path))
         return path
 
+    def _write_cell(self, ly, known, done):
+        if self.cell in done:
+            return done[self.cell]
+        cell = ly.create_cell(self.cell)
+        done[self.cell] = cell.cell_index()
+        self.geo.write(ly, cell)
+        for inst in self.instances:
+            ci = known[inst.child.cell]._write_cell(ly, known, done)
+            cell.insert(db.CellInstArray(ci, inst.trans))
+        return cell.cell_index()
+
     def spice(self):
-        """Reference netlist of what was drawn (M/C prefixes, as the kit's LVS wants)."""
-        return spice_netlist(self.geo, self.cell, self.pins)
+        """Reference netlist of what was drawn (M/C prefixes, as the kit's LVS wants): each child's
+        .subckt once (children first), then this cell's with its devices and X lines."""
+        parts = [spice_netlist(c.geo, c.cell, c.pins, c.instances) for c in self.cells()]
+        return "".join(parts) + spice_netlist(self.geo, self.cell, self.pins, self.instances)
+
+
+def _place_trans(parent, child, t, nets, prefix):
+    """Geo.place with a db.Trans: child's shapes, pins and devices into parent (nets renamed)."""
+    for layer, reg in child.shapes.items():
+        parent.region(layer).insert(reg.transformed(t))
+    for layer, text, b in child.pins:
+        parent.pins.append((layer, nets.get(text, text), b.transformed(t)))
+    for d in child.devices:
+        d2 = dict(d)
+        d2["name"] = prefix + d["name"]
+        d2["nets"] = {k: nets[v] if v in nets else f"{prefix}{v}" for k, v in d["nets"].items()}   # internal: prefixed
+        parent.devices.append(d2)

@@ -1,0 +1,333 @@
+"""Hierarchy: a cell that places other cells, in layout (GDS cell instances), in its as-drawn netlist
+and its xschem netlists (child .subckt and X lines), through the kit's DRC and LVS and kpex.
+
+The cells are the test library tests/cases/library (tiny_inv; tiny_buf: two tiny_inv in series and
+a cmim load), sized by their own sizing.py, drawn by their layout.py and schematic/draw.py. The
+functions are called directly (racer.layout.primitives, racer.schematic, racer.drc, racer.lvs,
+racer.pex); every tool run has its own folder under tmp_path.
+"""
+import importlib.util
+import re
+import types
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+import pytest
+
+from racer import drc, lvs, pex, schematic, xsch
+from racer.errors import RacerInputError
+from racer.kit import FACTS
+from racer.layout import primitives as P
+from racer.spec import read_yaml
+
+from conftest import ROOT
+
+LIB = ROOT / "tests" / "cases" / "library"
+ORDER = read_yaml(LIB / "library.yaml")["cells"]
+LENGTHS = ("w", "l", "wn", "wp", "ln", "lp")
+COUNTS = ("ng", "n")
+
+
+def module(cell, part, lib=LIB):
+    key = f"racer_cell_{cell}_{part}"
+    spec = importlib.util.spec_from_file_location(key, lib / cell / f"{part}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def pins(cell, lib=LIB):
+    return [q["name"] for q in read_yaml(lib / cell / "spec.yaml")["pins"]]
+
+
+def cell_of(name):
+    return types.SimpleNamespace(name=name, room=LIB / name, pins=pins(name))
+
+
+def to_tcl(sized):
+    """sizes.tcl of the library's sizings: ::racer(<prefix><dev>_<param>), lengths in um, counts whole."""
+    lines = ["# sizes of the test library"]
+    for cell in ORDER:
+        prefix = module(cell, "sizing").TCL_PREFIX
+        for dev, par in sized[cell]["devices"].items():
+            for k, v in par.items():
+                if k in LENGTHS:
+                    lines.append(f"set ::racer({prefix}{dev}_{k}) {v * 1e6:.4g}u")
+                elif k in COUNTS:
+                    lines.append(f"set ::racer({prefix}{dev}_{k}) {int(v)}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Sizes, sizes.tcl, the GDS and as-drawn netlist of tiny_buf (and of its planted fault), and the
+    xschem netlists of tiny_buf."""
+    d = tmp_path_factory.mktemp("hier")
+    sized = {}
+    for cell in ORDER:
+        sized[cell] = module(cell, "sizing").size({}, dict(sized), FACTS["ihp-sg13g2"])
+    sizes = {"cells": sized}
+    (d / "sizes.tcl").write_text(to_tcl(sized))
+    gen = module("tiny_buf", "layout")
+    out = {"dir": d, "sizes": sizes, "tcl": d / "sizes.tcl"}
+    for fault in (None, *gen.FAULTS):
+        lay = gen.build(cell_of("tiny_buf"), sizes, fault)
+        stem = "tiny_buf" + (f"_{fault}" if fault else "")
+        lay.write(d / f"{stem}.gds")
+        (d / f"{stem}_drawn.spice").write_text(lay.spice())
+        out[fault or "layout"] = lay
+    sch = LIB / "tiny_buf" / "schematic" / "tiny_buf.sch"
+    children = schematic.hierarchy(sch, LIB)
+    out["lvs"], out["sim"] = schematic.write_netlists("tiny_buf", sch, pins("tiny_buf"), d / "sizes.tcl",
+                                                      d / "netlist", children=children,
+                                                      child_pins={c: pins(c) for c, _, _ in children})
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# the layout: one child cell, placed twice; its netlist: one child .subckt, two X lines
+
+def test_gds_holds_the_child_once_placed_twice(built):
+    ly = db.Layout()
+    ly.read(str(built["dir"] / "tiny_buf.gds"))
+    assert [c.name for c in ly.top_cells()] == ["tiny_buf"]
+    top = ly.cell("tiny_buf")
+    insts = list(top.each_inst())
+    assert len(insts) == 2 and {ly.cell(i.cell_index).name for i in insts} == {"tiny_inv"}
+    assert sorted(i.trans.disp.x for i in insts) == [0, built["layout"].info["pitch"]]
+    assert sorted(ly.cell(ci).name for ci in top.called_cells()) == ["tiny_inv"]
+    inv = ly.cell("tiny_inv")
+
+    def texts(cell):
+        out = set()
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype == P.LABEL_DATATYPE:
+                out |= {s.text.string for s in cell.shapes(li).each() if s.is_text()}
+        return out
+
+    def pin_shapes(cell):
+        return sum(cell.shapes(li).size() for li in ly.layer_indexes() if ly.get_info(li).datatype == P.PIN_DATATYPE)
+    assert texts(inv) == {"A", "Y", "VDD", "VSS"} == texts(top)
+    assert pin_shapes(inv) == 4 and pin_shapes(top) == 4
+    activ = ly.find_layer(*P.LAYERS["Activ"])
+    assert inv.shapes(activ).size() > 0 and top.shapes(activ).size() == 0    # the devices are the child's
+
+
+def test_drawn_netlist_has_the_child_subckt_once(built):
+    text = built["layout"].spice()
+    heads = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert heads == ["tiny_inv", "tiny_buf"]                 # the child first, once
+    top = text[text.index(".subckt tiny_buf"):]
+    x = [ln for ln in top.splitlines() if ln.startswith("X")]
+    assert x == ["XI1 A MID VDD VSS tiny_inv", "XI2 MID Y VDD VSS tiny_inv"]
+    assert re.search(r"^CCL Y VSS cap_cmim w=1\.64u l=1\.64u m=1$", top, re.M)
+    inv = text[:text.index(".subckt tiny_buf")]
+    assert len(re.findall(r"^M", inv, re.M)) == 2 and not re.search(r"^M", top, re.M)
+
+
+def test_flat_view_and_bbox(built):
+    lay = built["layout"]
+    g = lay.flat()
+    kinds = sorted(d["kind"] for d in g.devices)
+    assert kinds == ["cmim", "nmos", "nmos", "pmos", "pmos"]
+    nets = {(d["name"], d["nets"]["g"]) for d in g.devices if d["kind"] == "nmos"}
+    assert nets == {("I1_MN", "A"), ("I2_MN", "MID")}
+    assert lay.bbox() == g.bbox() and lay.bbox().width() > lay.geo.bbox().width()
+    assert [p[1] for p in g.pins] == [p[1] for p in lay.geo.pins]           # the top's pins only
+
+
+def test_instance_pins_follow_the_transform(built):
+    inv = built["layout"].instances[0].child
+    parent = P.CellLayout(P.Geo("p"), {}, "p", ["A", "Y", "VDD", "VSS"])
+    nets = {p: p for p in inv.pins}
+    a = parent.place(inv, "I1", nets, dx=1000, dy=2000)
+    b = parent.place(inv, "I2", nets, dx=1000, dy=2000, mirror_x=True)
+    _layer, name, box = inv.geo.pins[0]
+    assert a.pin(name)[1] == box.moved(1000, 2000)
+    assert b.pin(name)[1] == db.Box(-box.right + 1000, box.bottom + 2000, -box.left + 1000, box.top + 2000)
+    assert a.ports["Y"][1] == a.pin("Y")[1]
+
+
+@pytest.mark.parametrize("nets, msg", [
+    ({"A": "A", "Y": "Y", "VDD": "VDD"}, "no net for pin"),
+    ({"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS", "B": "B"}, "no such pin"),
+])
+def test_place_needs_every_pin(built, nets, msg):
+    inv = built["layout"].instances[0].child
+    parent = P.CellLayout(P.Geo("p"), {}, "p", ["A"])
+    with pytest.raises(ValueError, match=msg):
+        parent.place(inv, "I1", nets)
+
+
+def test_two_layouts_of_one_name_are_refused(built):
+    inv = built["layout"].instances[0].child
+    other = P.CellLayout(P.Geo("tiny_inv"), {}, "tiny_inv", list(inv.pins))
+    parent = P.CellLayout(P.Geo("p"), {}, "p", ["A"])
+    nets = {p: p for p in inv.pins}
+    parent.place(inv, "I1", nets)
+    parent.place(other, "I2", nets)
+    with pytest.raises(ValueError, match="two different layouts of cell tiny_inv"):
+        parent.spice()
+
+
+# ------------------------------------------------------------------------------------------------
+# xschem: the child's symbol found, its .subckt written after the parent's
+
+def test_xschem_netlists_are_hierarchical(built):
+    for path, dev in ((built["lvs"], "M"), (built["sim"], "X")):
+        blocks = schematic.subckt_blocks(path)
+        assert list(blocks) == ["tiny_buf", "tiny_inv"]
+        top = blocks["tiny_buf"].splitlines()
+        assert [ln for ln in top if ln.startswith("x")] == ["xI1 A MID VDD VSS tiny_inv", "xI2 MID Y VDD VSS tiny_inv"]
+        inv = [ln for ln in blocks["tiny_inv"].splitlines() if ln[:1] in ("M", "X")]
+        assert inv == [f"{dev}MN Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1",
+                       f"{dev}MP Y A VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1"]
+    assert "CCL Y VSS cap_cmim w=1.64u l=1.64u m=1" in built["lvs"].read_text()
+    assert pex.top_subckt(built["sim"]) == "tiny_buf"
+
+
+def test_xschem_sim_netlist_loads_in_ngspice(built, tmp_path):
+    assert pex.loads_in_ngspice(built["sim"], "tiny_buf", keep_dir=tmp_path / "load")
+
+
+def test_hierarchy_errors(tmp_path):
+    lib = tmp_path / "lib"
+    for c in ("tiny_inv", "tiny_buf"):
+        (lib / c / "schematic").mkdir(parents=True)
+        (lib / c / "schematic" / f"{c}.sym").write_text((LIB / c / "schematic" / f"{c}.sym").read_text())
+    (lib / "tiny_buf" / "schematic" / "tiny_buf.sch").write_text(
+        (LIB / "tiny_buf" / "schematic" / "tiny_buf.sch").read_text())
+    with pytest.raises(RacerInputError, match="has no schematic beside it"):
+        schematic.hierarchy(lib / "tiny_buf" / "schematic" / "tiny_buf.sch", lib)
+    (lib / "tiny_inv" / "schematic" / "tiny_inv.sch").write_text("C {tiny_buf.sym} 0 0 0 0 {name=x1}\n")
+    with pytest.raises(RacerInputError, match="tiny_buf -> tiny_inv -> tiny_buf"):
+        schematic.hierarchy(lib / "tiny_buf" / "schematic" / "tiny_buf.sch", lib)
+
+
+def test_missing_symbol_is_an_error(built, tmp_path):
+    """A schematic that places a cell xschem cannot find: xschem writes 'IS MISSING', racer says so."""
+    sch = tmp_path / "tiny_buf.sch"
+    sch.write_text((LIB / "tiny_buf" / "schematic" / "tiny_buf.sch").read_text())
+    with pytest.raises(schematic.NetlistError, match="IS MISSING"):
+        schematic.write_netlists("tiny_buf", sch, pins("tiny_buf"), built["tcl"], tmp_path / "nl")
+
+
+def test_child_units_are_expanded(built, tmp_path):
+    """A placed cell whose cap names its unit count (units=<key>): the child's .subckt holds the units."""
+    lib = tmp_path / "lib"
+    for c in ("tiny_inv", "tiny_buf"):
+        (lib / c / "schematic").mkdir(parents=True)
+        for f in (f"{c}.sym", f"{c}.sch"):
+            (lib / c / "schematic" / f).write_text((LIB / c / "schematic" / f).read_text())
+    sch = lib / "tiny_buf" / "schematic" / "tiny_buf.sch"
+    sch.write_text(sch.read_text().replace("{name=CL ", "{name=CL units=tbuf_cl_n "))
+    s = xsch.Sch()
+    s.pins([(p, d) for p, d in [("A", "i"), ("Y", "o"), ("VDD", "io"), ("VSS", "io")]])
+    s.cell("tiny_buf.sym", "xB", 200, -100, [(p, d) for p, d in [("A", "i"), ("Y", "o"), ("VDD", "io"), ("VSS", "io")]],
+           {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"})
+    (lib / "top" / "schematic").mkdir(parents=True)
+    top = lib / "top" / "schematic" / "top.sch"
+    s.write(top)
+    children = schematic.hierarchy(top, lib)
+    assert [c for c, _, _ in children] == ["tiny_inv", "tiny_buf"]
+    tcl = tmp_path / "sizes.tcl"
+    tcl.write_text(built["tcl"].read_text() + "set ::racer(tbuf_cl_n) 3\n")
+    lvs_path, _ = schematic.write_netlists("top", top, ["A", "Y", "VDD", "VSS"], tcl, tmp_path / "nl",
+                                           children=children, child_pins={c: pins(c) for c, _, _ in children})
+    blocks = schematic.subckt_blocks(lvs_path)
+    assert list(blocks) == ["top", "tiny_buf", "tiny_inv"]
+    assert len(re.findall(r"^C?CL\[\d\] Y VSS cap_cmim", blocks["tiny_buf"], re.M)) == 3   # xschem: CCL[2], CL[1], CL[0]
+
+
+@pytest.mark.parametrize("cell", ORDER)
+def test_committed_drawing_is_what_the_script_draws(tmp_path, cell):
+    draw = module(cell, "schematic/draw")
+    draw.draw_sch(tmp_path)
+    draw.draw_sym(tmp_path)
+    for f in (f"{cell}.sch", f"{cell}.sym"):
+        assert (tmp_path / f).read_text() == (LIB / cell / "schematic" / f).read_text(), f
+
+
+def test_sizing_interface():
+    facts = FACTS["ihp-sg13g2"]
+    inv = module("tiny_inv", "sizing").size({}, {}, facts)
+    assert inv["devices"]["mn"] == {"w": facts["hv_w_min"], "l": facts["hv_nmos_l_min"], "ng": 1}
+    buf = module("tiny_buf", "sizing").size({}, {"tiny_inv": inv}, facts)
+    cl = buf["devices"]["cl"]
+    assert cl["w"] == cl["l"] == pytest.approx(1.64e-6) and cl["n"] == 1
+    for cell, res in (("tiny_inv", inv), ("tiny_buf", buf)):
+        mod = module(cell, "sizing")
+        assert set(res) == {"devices", "figures", "feedback"}
+        assert all(set(v) >= {"value", "unit", "set_by", "margin", "reason"} for v in mod.sized_figures(res, {}).values())
+        assert mod.hand_analysis(res, {})[0].startswith("## " + cell)
+
+
+# ------------------------------------------------------------------------------------------------
+# the kit's tools on the hierarchical layout
+
+@pytest.fixture(scope="module")
+def checked(built):
+    """Kit DRC of tiny_buf; LVS against its as-drawn netlist, the xschem LVS netlist, and of the
+    planted open; two tools at a time."""
+    d = built["dir"]
+    gds = d / "tiny_buf.gds"
+    jobs = {
+        "drc": lambda: drc.run_kit_drc(gds, "tiny_buf", d / "drc"),
+        "lvs_drawn": lambda: lvs.run_lvs(gds, d / "tiny_buf_drawn.spice", run_dir=d / "lvs_drawn"),
+        "lvs_xschem": lambda: lvs.run_lvs(gds, built["lvs"], run_dir=d / "lvs_xschem"),
+        "lvs_open": lambda: lvs.run_lvs(d / "tiny_buf_open_between_inverters.gds", built["lvs"],
+                                        run_dir=d / "lvs_open"),
+    }
+    with ThreadPoolExecutor(2) as ex:
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_kit_drc_clean(checked):
+    counts, _seconds, _report = checked["drc"]
+    assert counts == {}
+
+
+def _circuit_pairs(lvsdb):
+    x = db.LayoutVsSchematic()
+    x.read(lvsdb)
+    return {(cp.first().name.lower() if cp.first() else None, cp.second().name.lower() if cp.second() else None):
+            str(cp.status()).split(".")[-1] for cp in x.xref().each_circuit_pair()}
+
+
+@pytest.mark.parametrize("ref", ["lvs_drawn", "lvs_xschem"])
+def test_lvs_matches_per_circuit(checked, ref):
+    r = checked[ref]
+    assert r["ok"], r["reasons"]
+    assert r["flattened"] == []
+    assert _circuit_pairs(r["lvsdb"]) == {("tiny_buf", "tiny_buf"): "Match", ("tiny_inv", "tiny_inv"): "Match"}
+
+
+def test_open_between_inverters_fails_lvs(checked):
+    r = checked["lvs_open"]
+    assert not r["ok"]
+    assert "circuit tiny_buf: NoMatch" in r["reasons"]
+    assert _circuit_pairs(r["lvsdb"])[("tiny_inv", "tiny_inv")] == "Match"     # the inverters are fine
+
+
+def test_flattened_cells_are_named(built, tmp_path):
+    """A reference without the child's .subckt: the kit's LVS compares flat, run_lvs says which."""
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt tiny_buf A Y VDD VSS\nCCL Y VSS cap_cmim w=1.64u l=1.64u m=1\n.ends\n")
+    assert lvs.flattened_cells(built["dir"] / "tiny_buf.gds", "tiny_buf", flat) == ["tiny_inv"]
+
+
+def test_kpex_extracts_the_hierarchy_flat(built):
+    """kpex gets the cell flattened (pex.flat_copy): its LVS matches the hierarchical reference, the
+    netlist has the spec's ports only, every device in one subckt, and it loads in ngspice."""
+    d = built["dir"]
+    info = {}
+    out = pex.extract(d / "tiny_buf.gds", built["lvs"], d / "pex", topcell="tiny_buf", info=info)
+    assert info["lvs_match"] is True and info["flattened"]
+    assert info["pins"] == pins("tiny_buf") and info["extra_pins"] == [] and info["missing_pins"] == []
+    blocks = schematic.subckt_blocks(out)
+    assert list(blocks) == ["tiny_buf"]
+    body = blocks["tiny_buf"]
+    assert len(re.findall(r"sg13_hv_[np]mos", body)) == 4 and body.count("cap_cmim") == 1
+    assert re.search(r"^Cext_\d+ ", body, re.M)
+    assert pex.loads_in_ngspice(out, "tiny_buf", keep_dir=d / "pex_load")

@@ -162,6 +162,23 @@ racer_comp (cells/racer_comp/layout.py):
   ring on VSS around the cell (the `ring` rule of its spec). The storage caps C21/C22 over the
   second stage's loads, C31/C32 over the third's (TopMetal1 on the floating L/K nodes).
 
+Cells that place cells (hierarchy; the test library `tests/cases/library`: tiny_buf places tiny_inv twice):
+
+- Layout: a generator builds the child's `CellLayout` with the child's own `build()` and places it
+  with `CellLayout.place(child, name, nets, dx, dy, mirror_x, mirror_y)` (nets: every child pin to
+  a parent net). The GDS holds each distinct child once as a cell of its own (its labels and pin
+  shapes) and the parent references it; the parent joins a child pin by drawing metal onto its pin
+  shape (`Instance.pin(name)`). The as-drawn netlist writes each child's .subckt once, first, and
+  an `X<name>` line per instance. `Geo.place` still copies (flattens) a Geo.
+- Schematic: the parent places the child's symbol by its bare name (`C {<child>.sym}`, racer.xsch's
+  `Sch.cell`); `racer netlist` finds the child's room beside the parent's, appends its schematic
+  folder to xschem's library path, and both netlists hold the child's .subckt after the parent's.
+- LVS: the kit's LVS compares a hierarchical GDS against a hierarchical reference circuit by circuit
+  (the GDS cell and the .subckt share the name); a child without a .subckt of its name is compared
+  flattened into its parent (`run_lvs` lists such cells as `flattened`).
+- Extraction: `racer pex` gives kpex the top cell flattened (kpex 0.6.12 mis-extracts placed cells:
+  see racer/pex.py); the extracted netlist is one flat .subckt.
+
 ## Build folder
 
 Everything generated goes under `build/` (ignored; `$RACER_BUILD` moves it): `build/sizing/` (the
