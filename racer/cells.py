@@ -207,6 +207,11 @@ class Cell:
     def equations(self):
         return self.module("equations")
 
+    def build_layout(self, sizes, fault=None):
+        """The cell's layout (a CellLayout: its GDS and its as-drawn netlist) from its generator: what a
+        parent cell's generator places (CellLayout.place) to draw a hierarchy."""
+        return self.layout.build(self, sizes, fault)
+
     # -- planted faults: the spec's names, one name everywhere
     def faults(self, step):
         """{name: spec entry} of the planted faults a step plants (layout, sim or bench)."""
