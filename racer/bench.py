@@ -105,7 +105,7 @@ def run(args):
     eqmod.check_sizes(sizes, sizes_p)
     view = args.view
     netlist_p = Path(args.netlist) if args.netlist else simmod.default_netlist(cell, view)
-    blocks, ports = B.read_netlist(netlist_p, cell)
+    blocks, ports = B.read_dut(netlist_p, cell)
     nodes = B.dut_nodes(ports, specmod.pin_names(spec), cell)
     fault_note = None
     if args.fault in ("c_c_halved", "s3_wide_nocal", "cs_unit_mis_sized"):

@@ -5,25 +5,29 @@ A cell's templates live in `cells/<cell>/benches/<bench>/` (deck.spice, measures
 faults and how the measures become rows. This module fills the templates with numbers from the
 cell's spec and `sizes.json` only, writes one run folder per run and runs ngspice there with one thread.
 """
-import ast
 import math
-import operator
 import re
 import subprocess
 import time
 from pathlib import Path
 
 from . import cells
+from . import expr as exprmod
 from . import kit as kitmod
-from . import paths
 from . import spec as specmod
+from . import spice
 from .errors import RacerInputError
 
 SUBSTRATE_PORTS = ("sub!", "sub", "substrate", "gnd!")   # tied to VSS
 GROUND = "0"                                               # the benches' VSS
 RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cells)
-CMIM = "cap_cmim"
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+CMIM = spice.CMIM  # alias for cells/*/figures.py until they call racer.spice
+MOS = spice.MOS  # alias for cells/*/figures.py until they call racer.spice
+_split_instance = spice.split_instance  # alias for cells/*/figures.py until they call racer.spice
+_set_param = spice.set_param  # alias for cells/*/figures.py until they call racer.spice
+_get_param = spice.get_param  # alias for cells/*/figures.py until they call racer.spice
+_device_block = spice.device_block  # alias for cells/*/figures.py until they call racer.spice
 
 # Messages in an ngspice log that mean the run cannot be trusted.
 _LOG_FAIL = re.compile(r"timestep too small|singular matrix|no convergence|convergence problem|"
@@ -33,33 +37,6 @@ _LOG_FAIL = re.compile(r"timestep too small|singular matrix|no convergence|conve
 
 
 # ----------------------------------------------------------------------------------------- spec
-
-_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-        ast.USub: operator.neg, ast.UAdd: operator.pos}
-
-
-def eval_expr(expr, names):
-    """A number, or a spec expression like 'vdd/2' over `names` (+ - * / and parentheses only)."""
-    if isinstance(expr, (int, float)) and not isinstance(expr, bool):
-        return float(expr)
-
-    def ev(n):
-        if isinstance(n, ast.Expression):
-            return ev(n.body)
-        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)):
-            return float(n.value)
-        if isinstance(n, ast.Name) and n.id in names:
-            return float(names[n.id])
-        if isinstance(n, ast.BinOp) and type(n.op) in _OPS:
-            return _OPS[type(n.op)](ev(n.left), ev(n.right))
-        if isinstance(n, ast.UnaryOp) and type(n.op) in _OPS:
-            return _OPS[type(n.op)](ev(n.operand))
-        raise RacerInputError(f"spec expression '{expr}': only numbers, {sorted(names)} and + - * / are allowed")
-    try:
-        return ev(ast.parse(str(expr), mode="eval"))
-    except SyntaxError:
-        raise RacerInputError(f"spec expression '{expr}' does not parse") from None
-
 
 def corner_names(spec):
     return list(spec["corners"])
@@ -76,7 +53,7 @@ def conditions(spec, corner_info, keys):
     if missing:
         raise RacerInputError(f"spec conditions lack {', '.join(missing)}")
     out = {"v_cm": corner_info["v_cm"], "v_ref": corner_info["v_ref"], "vdd": vdd, "temp": corner_info["temp"]}
-    out.update({k: eval_expr(c[k], {"vdd": vdd}) for k in keys})
+    out.update({k: exprmod.evaluate(c[k], {"vdd": vdd}, f"spec conditions.{k}") for k in keys})
     if out["v_cm"] + out["v_ref"] > vdd + 1e-12 or out["v_cm"] - out["v_ref"] < -1e-12:
         raise RacerInputError(f"spec conditions: V_cm +- V_ref = {out['v_cm']:g} +- {out['v_ref']:g} V "
                               f"leaves the {vdd:g} V supply")
@@ -110,75 +87,18 @@ def row_limits(spec):
 
 # -------------------------------------------------------------------------------------- netlist
 
-_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*$", re.I)
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(text):
-    m = _NUM.match(text.strip().strip("'\""))
-    if not m:
-        return None
-    return float(m.group(1)) * _SCALE[m.group(2).lower()]
-
-
-def _logical_lines(text):
-    """Netlist lines with '+' continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        s = line.lstrip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if out:
-                out[-1] += " " + s[1:].strip()
-            continue
-        out.append(s)
-    return out
-
-
-def _ports(header_tokens):
-    ports = []
-    for t in header_tokens[2:]:
-        if "=" in t or t.lower() == "params:":
-            break
-        ports.append(t)
-    return ports
-
-
-def read_netlist(path, cell):
-    """The subckt blocks of a netlist file: (blocks as text lines, the cell's port list)."""
-    p = paths.need_file(path, "netlist")
-    try:
-        text = p.read_text()
-    except UnicodeDecodeError:
-        raise RacerInputError(f"netlist '{p}' is not a text file") from None
-    lines = _logical_lines(text)
-    blocks, cur, depth = [], None, 0
-    for ln in lines:
-        low = ln.lower()
-        if low.startswith(".subckt"):
-            depth += 1
-            if depth == 1:
-                cur = []
-        if cur is not None:
-            cur.append(ln)
-        if low.startswith(".ends"):
-            depth -= 1
-            if depth == 0 and cur is not None:
-                blocks.append(cur)
-                cur = None
-    cells = {b[0].split()[1].lower(): b for b in blocks if len(b[0].split()) > 1}
-    if cell.lower() not in cells:
-        raise RacerInputError(f"{p}: no .subckt {cell} (subckts: {', '.join(cells) or 'none'})")
-    body = cells[cell.lower()][1:-1]
-    if any(ln[:1].upper() in "MC" and ln[:1].upper() != "X" for ln in body) and not any(
-            ln[:1].upper() == "X" for ln in body):
-        raise RacerInputError(f"{p}: .subckt {cell} is an LVS netlist (M/C devices without the kit's X "
-                              "instances); simulate the simulation netlist (racer netlist's <cell>.spice)")
-    ports = _ports(cells[cell.lower()][0].split())
-    return blocks, ports
+def read_dut(path, cell):
+    """The DUT netlist of a bench: (its subckts as line lists, the ports of the cell's subckt). An LVS
+    netlist (the kit's devices on M/C lines, which ngspice cannot run) is bad input."""
+    net = spice.read(path, "netlist")
+    ports = net.subckt(cell).pins
+    lvs = [i for s in net.all_subckts() for i in s.instances()
+           if i.kind in "MC" and (i.model or "").lower() in spice.DEVICE_MODELS]
+    if lvs:
+        raise RacerInputError(f"{net.source}: an LVS netlist ({lvs[0].name} is the kit's {lvs[0].model} as an "
+                              f"{lvs[0].kind} element, not an X instance); simulate the simulation netlist "
+                              "(racer netlist's <cell>.spice)")
+    return net.blocks(), ports
 
 
 def dut_nodes(ports, pins, cell, bench_node=lambda pin: pin.lower()):
@@ -202,64 +122,6 @@ def dut_nodes(ports, pins, cell, bench_node=lambda pin: pin.lower()):
     return nodes
 
 
-def _split_instance(line, models):
-    """(tokens, index of the model token) of an instance line whose model is one of `models`."""
-    toks = line.split()
-    if not toks or toks[0][0].lower() not in "xcm":
-        return toks, None
-    for i, t in enumerate(toks[1:], 1):
-        if "=" in t:
-            break
-        if t.lower() in models:
-            return toks, i
-    return toks, None
-
-
-def _set_param(toks, key, value):
-    for i, t in enumerate(toks):
-        if "=" in t and t.split("=", 1)[0].lower() == key:
-            toks[i] = f"{t.split('=', 1)[0]}={value:.6g}"
-            return True
-    return False
-
-
-def _get_param(toks, key, default=None):
-    for t in toks:
-        if "=" in t and t.split("=", 1)[0].lower() == key:
-            v = spice_number(t.split("=", 1)[1])
-            if v is None:
-                raise RacerInputError(f"cannot read {key} in '{' '.join(toks)}' (an expression?)")
-            return v
-    return default
-
-
-def _device_block(blocks, ports, cell):
-    """(index of the block that holds the cell's devices, its net name of each contract pin).
-
-    The schematic netlist has the devices in the cell's own subckt; a netlist may wrap them in a
-    `.subckt <cell>` of the contract's pin order: follow such a one-instance wrapper down."""
-    defs = {b[0].split()[1].lower(): i for i, b in enumerate(blocks)}
-    idx = defs[cell.lower()]
-    nets = {p.lower(): p.lower() for p in ports}          # contract pin -> net in the current block
-    for _ in range(4):
-        body = blocks[idx][1:-1]
-        inst = [ln.split() for ln in body if ln[:1].lower() == "x"]
-        devices = [t for t in inst if any(m in (x.lower() for x in t[1:]) for m in (CMIM,) + MOS)]
-        subs = [t for t in inst if t not in devices]
-        if devices or len(subs) != 1:
-            return idx, nets
-        toks = subs[0]
-        names = [x for x in toks[1:] if "=" not in x]
-        model = names[-1].lower()
-        if model not in defs:
-            return idx, nets
-        inner = _ports(blocks[defs[model]][0].split())
-        conn = dict(zip((n.lower() for n in names[:-1]), (q.lower() for q in inner)))
-        nets = {pin: conn.get(net, net) for pin, net in nets.items()}
-        idx = defs[model]
-    return idx, nets
-
-
 def around_cells(fig, view):
     """The cells a cell's benches put around it (its figures.py AROUND, e.g. racer_core around the
     comparator), each at the same view: their netlists (the build folder's), subckt blocks and bench
@@ -269,7 +131,7 @@ def around_cells(fig, view):
         from . import sim as simmod
         spec = specmod.load(name)
         p = simmod.default_netlist(name, view)
-        blocks, ports = read_netlist(p, name)
+        blocks, ports = read_dut(p, name)
         node = (getattr(fig, "AROUND_NODE", {}) or {}).get(name, lambda pin: pin.lower())
         out.append({"cell": name, "source": str(Path(p).resolve()), "blocks": blocks,
                     "nodes": dut_nodes(ports, specmod.pin_names(spec), name, node)})
@@ -280,12 +142,12 @@ def dut_text(blocks, source, cell, note=None, tool="racer sim", around=()):
     head = [f"* {cell} DUT for {tool}, subckts copied from {source}"]
     if note:
         head.append(f"* fault: {note}")
-    seen = {b[0].split()[1].lower(): b for b in blocks}
+    seen = {spice.header(b[0])[0].lower(): b for b in blocks}
     extra = []
     for a in around:
         head.append(f"* around it: {a['cell']}, subckts copied from {a['source']}")
         for b in a["blocks"]:
-            name = b[0].split()[1].lower()
+            name = spice.header(b[0])[0].lower()
             if name in seen:
                 if seen[name] != b:
                     raise RacerInputError(f"{a['source']}: subckt {name} differs from the one of {source}")
@@ -319,9 +181,7 @@ def timing(cond):
 
 def check_kit_models():
     """The kit's ngspice files every bench loads; RacerInputError (one line) when the kit lacks them."""
-    for f in (kitmod.ngspice_models() / "cornerMOShv.lib", kitmod.ngspice_osdi() / "psp103.osdi"):
-        if not f.is_file():                      # a kit without its ngspice files: no run can load a model
-            raise RacerInputError(f"the kit's ngspice file {f} is missing (PDK_ROOT={kitmod.pdk_root()})")
+    kitmod.need("models", "osdi")
 
 
 def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None, seed=None, sections=None,

@@ -64,9 +64,7 @@ def run_kit_drc(gds, topcell, run_dir, timeout=3600):
     """Run the kit's run_drc.py (full deck, extra rules, no density, one process).
 
     Returns (counts per category, seconds, path of the _full.lyrdb). The run folder is emptied first."""
-    script = kitmod.klayout_tech() / "drc" / "run_drc.py"
-    if not script.is_file():
-        raise RacerInputError(f"the kit's DRC runner is missing: {script}")
+    script, = kitmod.need("run_drc")
     python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
     run_dir = paths.run_folder(run_dir, RUN_MARKS).resolve()
     shutil.rmtree(run_dir)
@@ -94,6 +92,7 @@ def _table(rows):
 def run(args):
     cell = cells.of(args)
     spec = specmod.load(cell)
+    kitmod.need("run_drc")
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     run_dir = Path(args.run_dir) if args.run_dir else paths.build_dir(cell) / "drc" / gds.stem
     paths.run_folder(run_dir, RUN_MARKS)

@@ -11,6 +11,11 @@ from .errors import RacerInputError
 KNOWN_KITS = ("ihp-sg13g2",)
 DEFAULT_KIT = "ihp-sg13g2"
 
+# The kit's device models as the netlists name them (subckts of the kit: X instances in simulation,
+# M and C lines in the LVS reference).
+CMIM = "cap_cmim"
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
 # Facts per kit. Lengths in metres, capacitances in farads.
 FACTS = {
     "ihp-sg13g2": {
@@ -70,6 +75,33 @@ def ngspice_osdi(name=DEFAULT_KIT):
 
 def xschemrc(name=DEFAULT_KIT):
     return kit_dir(name) / "libs.tech" / "xschem" / "xschemrc"
+
+
+# The kit's files a step may need: name -> (what it is, its path in a kit); klayout_tech is a folder.
+KIT_FILES = {
+    "xschemrc": ("xschemrc", xschemrc),
+    "run_drc": ("DRC runner", lambda kit: klayout_tech(kit) / "drc" / "run_drc.py"),
+    "run_lvs": ("LVS runner", lambda kit: klayout_tech(kit) / "lvs" / "run_lvs.py"),
+    "models": ("ngspice model library", lambda kit: ngspice_models(kit) / "cornerMOShv.lib"),
+    "osdi": ("ngspice OSDI model", lambda kit: ngspice_osdi(kit) / "psp103.osdi"),
+    "klayout_tech": ("KLayout technology folder", klayout_tech),
+}
+
+
+def need(*names, kit=DEFAULT_KIT):
+    """The paths of the kit's files `names` (keys of KIT_FILES) that a step needs, in that order; one
+    RacerInputError naming the first missing one and PDK_ROOT (an unknown kit or none under PDK_ROOT too)."""
+    unknown = [n for n in names if n not in KIT_FILES]
+    if unknown:
+        raise ValueError(f"unknown kit file(s) {', '.join(unknown)} (known: {', '.join(KIT_FILES)})")
+    out = []
+    for n in names:
+        what, where = KIT_FILES[n]
+        p = where(kit)
+        if not (p.is_dir() if n == "klayout_tech" else p.is_file()):
+            raise RacerInputError(f"the kit's {what} {p} is missing (PDK_ROOT={pdk_root()})")
+        out.append(p)
+    return out
 
 
 def tool_env(name=DEFAULT_KIT):

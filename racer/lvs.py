@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import cells
 from . import gds as gds_mod
-from . import kit, paths
+from . import kit, paths, spice
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 ROW = "lvs"
@@ -300,47 +300,37 @@ def _pin_reasons(xref, cp):
 # ----------------------------------------------------------------------------------------------
 # Running the kit's LVS
 
-def netlist_subckts(path):
-    p = paths.need_file(path, "netlist")
-    names = []
-    for line in p.read_text(errors="replace").splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt":
-            names.append(f[1])
-    if not names:
+def read_reference(path, topcell):
+    """The reference netlist of an LVS run, checked: it defines .subckt `topcell`, and `topcell` and the
+    subckts below it instantiate (X lines) only subckts the file defines, unless it includes other
+    files. The kit's LVS reads devices as M/C lines, so the simulation netlist (X instances of the
+    kit's models) is the wrong file, not a mismatch. RacerInputError (one line) otherwise."""
+    net = spice.read(path, "netlist")
+    if not net.subckts:
         raise RacerInputError(f"netlist '{path}' holds no .subckt")
-    return names
-
-
-def check_reference(path, topcell):
-    """RacerInputError when the .subckt `topcell` of a reference netlist instantiates (X lines) a subckt
-    the file does not define and includes from nowhere: the kit's LVS reads devices as M/C lines, so
-    the simulation netlist (X instances of the kit's models) is the wrong file, not a mismatch."""
-    lines = []
-    for raw in Path(path).read_text(errors="replace").splitlines():
-        s = raw.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            lines.append(s)
-    low = [ln.lower().split() for ln in lines]
-    if any(t[0] in (".include", ".inc", ".lib") for t in low):
-        return
-    defined = {t[1] for t in low if t[0] == ".subckt" and len(t) > 1}
-    inside, undefined = False, []
-    for t in low:
-        if t[0] == ".subckt":
-            inside = len(t) > 1 and t[1] == topcell.lower()
-        elif t[0].startswith(".ends"):
-            inside = False
-        elif inside and t[0].startswith("x"):
-            plain = [x for x in t[1:] if "=" not in x and x != "params:"]
-            if plain and plain[-1] not in defined:
-                undefined.append(plain[-1])
+    if net.find(topcell) is None:
+        raise RacerInputError(f"netlist '{path}' has no .subckt {topcell} "
+                              f"(it has {', '.join(s.name for s in net.all_subckts())})")
+    if any(ln.split()[0].lower() in (".include", ".inc", ".lib") for ln in net.lines):
+        return net
+    undefined, todo, seen = [], [net.find(topcell)], set()
+    while todo:
+        sub = todo.pop()
+        if sub.name.lower() in seen:
+            continue
+        seen.add(sub.name.lower())
+        for inst in sub.instances():
+            if inst.kind != "X" or not inst.model:
+                continue
+            if net.find(inst.model) is None:
+                undefined.append(inst.model)
+            else:
+                todo.append(net.find(inst.model))
     if undefined:
         raise RacerInputError(f"netlist '{path}': .subckt {topcell} instantiates {', '.join(sorted(set(undefined)))} "
                               "(X lines) without defining it: LVS needs the reference netlist with M/C devices "
                               "(racer netlist's <cell>_lvs.spice), not the simulation one")
+    return net
 
 
 def _python_exe():
@@ -353,13 +343,8 @@ def _python_exe():
 def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
     """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log."""
     topcell = gds_mod.top_cell(gds, topcell)[1]
-    subs = netlist_subckts(netlist)
-    if topcell.lower() not in (s.lower() for s in subs):
-        raise RacerInputError(f"netlist '{netlist}' has no .subckt {topcell} (it has {', '.join(subs)})")
-    check_reference(netlist, topcell)
-    deck = kit.klayout_tech() / "lvs" / "run_lvs.py"
-    if not deck.is_file():
-        raise RacerInputError(f"the kit's LVS runner is missing: {deck}")
+    read_reference(netlist, topcell)
+    deck, = kit.need("run_lvs")
     gds, netlist = Path(gds).resolve(), Path(netlist).resolve()
     rd = Path(run_dir) if run_dir else paths.build_dir(cell or topcell) / "lvs" / gds.stem
     rd = paths.run_folder(rd, ("racer_lvs_stdout.txt", "*.lvsdb")).resolve()   # only an LVS run's is cleared
@@ -407,7 +392,7 @@ def run(args):
     cell = cells.of(args)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     netlist = Path(args.netlist) if args.netlist else paths.build_dir(cell) / "netlist" / f"{cell}_lvs.spice"
-    if args.netlist is None and not netlist.exists():      # a folder there: netlist_subckts() calls it one
+    if args.netlist is None and not netlist.exists():      # a folder there: read_reference() calls it one
         raise RacerInputError(f"no LVS netlist at {netlist}: run `racer netlist --cell {cell}` first, or give one")
     own = own and (args.netlist is None or netlist.resolve() == (paths.build_dir(cell) / "netlist"
                                                                  / f"{cell}_lvs.spice").resolve())

@@ -8,8 +8,8 @@ only the wiring's capacitances are added (`Cext_*`, and `Rext_*` in RC mode).
 kpex names the subckt's ports after the layout's labels, in an order that changes from run to run
 (not the schematic's), and adds a port `sub!` for the substrate when no substrate tie joins it to a
 labelled net. The stable netlist `<out>/<gds-stem>_pex.spice` is kpex's in a canonical form
-(`canonical_netlist`): the `.SUBCKT <top>` header's ports in the LVS netlist's order (the contract's
-order of docs/design.md; by name without an LVS netlist), then any extra layout port by name, `sub!`
+(`racer.spice.canonical_netlist`): the `.SUBCKT <top>` header's ports in the LVS netlist's order (the
+contract's order of docs/design.md; by name without an LVS netlist), then any extra layout port by name, `sub!`
 last (tie it to VSS); internal nets and instances renamed from the circuit's structure and the lines
 sorted, the devices' parameters and the parasitics' values as kpex wrote them. Two extractions of the
 same layout give the same file byte for byte (no date or run time in it: the run's info has them).
@@ -27,6 +27,7 @@ from . import cells
 from . import gds as gds_mod
 from . import kit as kitmod
 from . import paths
+from . import spice
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 DEFAULT_VENV = paths.ROOT / ".venv-pex"
@@ -70,49 +71,12 @@ def check_gds(gds, topcell=None):
     return Path(gds), gds_mod.top_cell(gds, topcell)[1]
 
 
-def _spice_lines(text):
-    """Logical SPICE lines: continuations (+) joined, comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-def subckt_pins(netlist, name=None):
-    """{subckt name: [pins]} of a SPICE netlist (names as written), or the pins of one (None if absent)."""
-    text = Path(netlist).read_text(errors="replace")
-    found = {}
-    for s in _spice_lines(text):
-        tok = s.split()
-        if tok[0].lower() == ".subckt" and len(tok) >= 2:
-            found[tok[1]] = [t for t in tok[2:] if "=" not in t]
-    if name is None:
-        return found
-    for k, v in found.items():
-        if k.lower() == name.lower():
-            return v
-    return None
-
-
-def top_subckt(netlist):
-    """The last .subckt of a netlist that no other one instantiates."""
-    names, used = [], set()
-    for s in _spice_lines(Path(netlist).read_text(errors="replace")):
-        tok = s.split()
-        if tok[0].lower() == ".subckt" and len(tok) >= 2:
-            names.append(tok[1])
-        elif tok[0][0].lower() == "x":
-            plain = [t for t in tok[1:] if "=" not in t]
-            if plain:
-                used.add(plain[-1].lower())
-    tops = [n for n in names if n.lower() not in used]
-    return (tops or names or [None])[-1]
+def _pins(netlist, name, what, error=RacerInputError):
+    """The pins of subckt `name` of a netlist file (None when it has none); `error` when it is not SPICE."""
+    try:
+        return spice.read(netlist, what).pins(name)
+    except RacerInputError as e:
+        raise error(str(e)) from None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -133,22 +97,22 @@ def split_fingers(netlist, out):
     total W, ng fingers). Writes `out`, the reference with each such device as ng devices of W/ng
     (the same circuit), and returns it; returns `netlist` itself when no device has fingers."""
     lines, split = [], False
-    for s in _spice_lines(Path(netlist).read_text(errors="replace")):
-        tok = s.split()
-        par = {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in tok if "=" in t}
+    for s in spice.read(netlist, "LVS netlist").lines:
+        inst = spice.Instance.parse(s)
         try:
-            ng = int(float(par.get("ng", "1"))) if tok[0][0].upper() == "M" else 1
-            w = _value(par["w"]) / ng if ng > 1 else None
-        except (KeyError, ValueError):
+            ng = int(inst.get("ng", 1)) if inst.kind == "M" else 1
+            w = inst.get("w") / ng if ng > 1 else None
+        except (RacerInputError, TypeError):          # ng or w an expression, or no w
             ng = 1
         if ng <= 1:
             lines.append(s)
             continue
         split = True
         for k in range(ng):
-            lines.append(" ".join([f"{tok[0]}_f{k}"] + [f"w={w * 1e6:.6g}u" if t.lower().startswith("w=") else
-                                                        "ng=1" if t.lower().startswith("ng=") else t
-                                                        for t in tok[1:]]))
+            f = spice.Instance([f"{inst.name}_f{k}"] + inst.tokens[1:])
+            f.set("w", f"{w * 1e6:.6g}u")
+            f.set("ng", "1")
+            lines.append(f.text())
     if not split:
         return netlist
     paths.write_text(out, "\n".join(lines) + "\n")
@@ -176,7 +140,7 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
     schematic_pins = None
     if lvs_netlist is not None:
         lvs_netlist = paths.need_file(lvs_netlist, "LVS netlist").resolve()
-        schematic_pins = subckt_pins(lvs_netlist, topcell)
+        schematic_pins = _pins(lvs_netlist, topcell, "LVS netlist")
         if schematic_pins is None:
             raise RacerInputError(f"LVS netlist '{lvs_netlist}' has no .subckt {topcell}")
     kpex_exe()
@@ -212,7 +176,7 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
         if not found:
             raise PexError(f"kpex wrote no *_k25d_pex_netlist.spice under {rundir} (log {log})")
         shutil.copyfile(found[0], raw)
-    kpex_pins = subckt_pins(raw, topcell)
+    kpex_pins = _pins(raw, topcell, "kpex netlist", PexError)
     if kpex_pins is None:
         raise PexError(f"kpex netlist {raw} has no .SUBCKT {topcell}")
     stable = outdir / f"{gds.stem}_pex.spice"
@@ -225,7 +189,7 @@ def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod
 
 
 def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds=None):
-    """kpex's netlist in the canonical form of `canonical_netlist`, the .SUBCKT header's ports in the
+    """kpex's netlist in the canonical form of `spice.canonical_netlist`, the .SUBCKT header's ports in the
     LVS netlist's order (by name when there is none), then the layout's extra ports by name (kpex's
     substrate port `sub!` last). The header comments carry no date, run time or folder (the run's info
     keeps them; `seconds` is not written), so that two extractions of the same layout give the same
@@ -233,12 +197,12 @@ def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds=
     text = raw.read_text(errors="replace")
     kp = {p.lower() for p in kpex_pins}
     if schematic_pins is None:                  # kpex's own order changes from run to run
-        order = sorted((p for p in kpex_pins if p != SUBSTRATE_PORT), key=_natural)
+        order = sorted((p for p in kpex_pins if p != SUBSTRATE_PORT), key=spice.natural_key)
     else:
         order = list(schematic_pins)
     names = {p.lower() for p in order}
     missing = [p for p in order if p.lower() not in kp]
-    extra = sorted((p for p in kpex_pins if p.lower() not in names and p != SUBSTRATE_PORT), key=_natural)
+    extra = sorted((p for p in kpex_pins if p.lower() not in names and p != SUBSTRATE_PORT), key=spice.natural_key)
     order += extra
     if SUBSTRATE_PORT in kpex_pins and SUBSTRATE_PORT not in order:
         order.append(SUBSTRATE_PORT)
@@ -249,7 +213,7 @@ def _write_stable(raw, stable, topcell, kpex_pins, schematic_pins, cmd, seconds=
     banner = _kpex_banner(text[:m.start()])
     body = text[:m.start()] + f".SUBCKT {topcell} {' '.join(order)}" + text[m.end():]
     try:
-        body = canonical_netlist(body, topcell)
+        body = spice.canonical_netlist(body, topcell)
     except ValueError as e:
         raise PexError(f"kpex netlist {raw}: {e}") from None
     hdr = [
@@ -287,226 +251,7 @@ def _kpex_banner(text):
 
 
 # ---------------------------------------------------------------------------------------------
-# canonical form of an extracted netlist
-#
-# kpex numbers the internal nets (\$5) and the instances (X$1, Cext_7) in an order that changes from
-# run to run, and writes the lines in that order: the same layout gives netlists that ngspice
-# assembles differently, so its figures move in their last digits. canonical_netlist() rewrites the
-# top subckt so that the text depends on the circuit only:
-# - nets: the ports, ground (0, gnd) and .global names keep their names; every other net is named
-#   n<k> (another prefix if a kept name looks like one) in the order of a colour that is refined from
-#   the elements around the net (element kind, name prefix, model or value, terminal) and the colours
-#   of the nets on their other terminals, until no class splits any more (Weisfeiler-Lehman). Nets
-#   left in one class (the smallest such class first) are split by trying each as the first
-#   (individualisation, then refinement again) and keeping the labelling whose sorted element lines
-#   on internal nets come first; past _SEARCH_BUDGET refinements the first net in kpex's order is
-#   taken (reached only when many nets are interchangeable, where any choice gives the same text).
-# - RC mode nodes NET.<piece>.<layer> keep their suffix; only NET is renamed.
-# - elements: sorted by group (X, other devices, C, R), name prefix, model, nodes (C and R with their
-#   two nodes in order), numeric value, then the text; renamed <prefix><k> with kpex's prefix
-#   (X$, C$, Cext_, Rext_) numbered from 1 per prefix. Values and parameters stay kpex's tokens;
-#   parallel caps stay separate lines.
-# - comments and kpex's banner are dropped; lines outside the top subckt are kept in their order.
-
-_N_NODES = {"C": 2, "R": 2, "L": 2, "D": 2, "V": 2, "I": 2, "B": 2, "F": 2, "H": 2, "J": 3, "M": 4,
-            "E": 4, "G": 4}       # nodes of an element by its letter; X and others: plain tokens before the model
-_UNORDERED = {"C", "R"}          # two terminals that may be swapped
-_GROUP = {"X": 0, "C": 2, "R": 3}
-_GROUND = {"0", "gnd"}
-_SEARCH_BUDGET = 400            # refinements spent on trying tied nets; past it the first is taken
-
-
-def _natural(s):
-    """Sort key: digit runs compared as numbers ('n2' before 'n10'), then the text itself."""
-    parts = re.split(r"(\d+)", s.lower())
-    return tuple(int(p) if i % 2 else p for i, p in enumerate(parts)), s
-
-
-def _num(tok):
-    try:
-        return _value(tok)
-    except ValueError:
-        return float("inf")
-
-
-def _parse_element(line):
-    """(name, letter, nodes, rest tokens, name prefix) of an element line."""
-    tok = line.split()
-    name = tok[0]
-    kind = name[0].upper()
-    if kind in _N_NODES:
-        n = _N_NODES[kind]
-        if len(tok) < n + 1:
-            raise ValueError(f"too few nodes in '{line[:80]}'")
-        nodes, rest = tok[1:n + 1], tok[n + 1:]
-    else:
-        k = 1
-        while k < len(tok) and "=" not in tok[k]:
-            k += 1
-        if k < 3:
-            raise ValueError(f"no nodes or no model in '{line[:80]}'")
-        nodes, rest = tok[1:k - 1], tok[k - 1:]
-    prefix = re.match(r"[A-Za-z_]+\$?", name)
-    return name, kind, nodes, rest, prefix.group(0) if prefix else kind
-
-
-def _net_key(node):
-    return node.split(".", 1)[0].lower()
-
-
-def _refine(colors, incidence):
-    """Colour refinement to a stable partition. colors: {net: int}; incidence: {internal net:
-    [(label, role, ((role, net), ...)), ...]}. Colours are ranks of sorted signatures, so they do not
-    depend on the nets' names."""
-    n_classes = len(set(colors.values()))
-    while True:
-        sig = {}
-        for v, c in colors.items():
-            inc = incidence.get(v)
-            if inc is None:
-                sig[v] = (c, ())
-            else:
-                sig[v] = (c, tuple(sorted((lab, role, tuple(sorted((r, colors[u]) for r, u in others)))
-                                          for lab, role, others in inc)))
-        ranks = {s: i for i, s in enumerate(sorted(set(sig.values())))}
-        if len(ranks) == n_classes:
-            return colors
-        colors = {v: ranks[s] for v, s in sig.items()}
-        n_classes = len(ranks)
-
-
-def canonical_netlist(text, topcell):
-    """The netlist `text` with its .SUBCKT `topcell` in canonical form (see above): ports in the
-    header's order, internal nets and instances renamed from the circuit's structure, element lines
-    sorted, values untouched. ValueError when there is no such subckt or a line cannot be read."""
-    lines = _spice_lines(text)
-    start = next((i for i, s in enumerate(lines) if s.split()[0].lower() == ".subckt"
-                  and len(s.split()) > 1 and s.split()[1].lower() == topcell.lower()), None)
-    if start is None:
-        raise ValueError(f"no .SUBCKT {topcell}")
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise ValueError(f"no .ENDS for {topcell}")
-    header = " ".join(lines[start].split())
-    ports = [t for t in lines[start].split()[2:] if "=" not in t]
-    anchors = {p.lower() for p in ports} | _GROUND
-    for s in lines:
-        if s.split()[0].lower() == ".global":
-            anchors |= {t.lower() for t in s.split()[1:]}
-    dots, elems = [], []
-    for s in lines[start + 1:end]:
-        if s.startswith("."):
-            if s.split()[0].lower() == ".subckt":
-                raise ValueError(f"nested .SUBCKT in {topcell}")
-            dots.append(" ".join(s.split()))
-        else:
-            elems.append(_parse_element(s))
-
-    first_seen = {}                                   # internal net -> its position in kpex's text
-    labels = sorted({(kind, prefix.lower(), " ".join(rest)) for _, kind, _, rest, prefix in elems})
-    label_id = {lab: i for i, lab in enumerate(labels)}
-    incidence = {}
-    for _, kind, nodes, rest, prefix in elems:
-        lab = label_id[(kind, prefix.lower(), " ".join(rest))]
-        terms = [(0 if kind in _UNORDERED else i, _net_key(n)) for i, n in enumerate(nodes)]
-        for i, (role, v) in enumerate(terms):
-            if v in anchors:
-                continue
-            first_seen.setdefault(v, len(first_seen))
-            others = tuple(t for j, t in enumerate(terms) if j != i)
-            incidence.setdefault(v, []).append((lab, role, others))
-    nets = anchors | {_net_key(n) for _, _, nodes, _, _ in elems for n in nodes}
-    internal = sorted(incidence, key=first_seen.get)
-    start_sig = {v: (1, "") if v in incidence else (0, v) for v in nets}
-    ranks = {s: i for i, s in enumerate(sorted(set(start_sig.values())))}
-    colors = {v: ranks[s] for v, s in start_sig.items()}
-
-    pfx = "n"
-    while any(re.fullmatch(re.escape(pfx) + r"\d+", a) for a in anchors):
-        pfx += "_"
-
-    touches = [any(_net_key(n) in incidence for n in e[2]) for e in elems]
-
-    def rows(colors, only_internal=False):
-        name = {v: f"{pfx}{k + 1}" for k, v in enumerate(sorted(internal, key=colors.get))}
-        out = []
-        for (_, kind, nodes, rest, prefix), touch in zip(elems, touches):
-            if only_internal and not touch:
-                continue
-            new = []
-            for n in nodes:
-                net, dot, suffix = n.partition(".")
-                new.append(name[net.lower()] + dot + suffix if net.lower() in name else n)
-            if kind in _UNORDERED:
-                new.sort(key=_natural)
-            model = rest[0].lower() if rest and kind not in _UNORDERED else ""
-            key = (_GROUP.get(kind, 1), kind, prefix.lower(), model, tuple(_natural(n) for n in new),
-                   _num(rest[0]) if rest else 0.0, tuple(rest))
-            out.append((key, prefix, new, rest))
-        out.sort(key=lambda r: r[0])
-        return out
-
-    spent = [0]
-
-    def first(colors, v):
-        """`colors` with net v put first in its class, as a class of its own."""
-        split = {u: (c, 0 if u == v else 1) for u, c in colors.items()}
-        ranks = {s: i for i, s in enumerate(sorted(set(split.values())))}
-        return {u: ranks[s] for u, s in split.items()}
-
-    def search(colors):
-        """(certificate, colours) of the smallest labelling below `colors`; the certificate is the
-        sorted element lines on internal nets (the others read the same in every labelling)."""
-        while True:
-            colors = _refine(colors, incidence)
-            spent[0] += 1
-            cells = {}
-            for v in internal:
-                cells.setdefault(colors[v], []).append(v)
-            tied = [c for c in cells if len(cells[c]) > 1]
-            if not tied:
-                return tuple(r[0] for r in rows(colors, only_internal=True)), colors
-            cell = cells[min(tied, key=lambda c: (len(cells[c]), c))]   # in kpex's order
-            if spent[0] < _SEARCH_BUDGET:
-                break
-            colors = first(colors, cell[0])            # past the budget: the first, without search
-        best = None
-        for k, v in enumerate(cell):
-            if k and spent[0] >= _SEARCH_BUDGET:
-                break
-            got = search(first(colors, v))
-            if best is None or got[0] < best[0]:
-                best = got
-        return best
-
-    count = {}
-    body = []
-    for _, prefix, new, rest in rows(search(colors)[1]):
-        count[prefix] = count.get(prefix, 0) + 1
-        body.append(" ".join([f"{prefix}{count[prefix]}"] + new + rest))
-    out = [" ".join(s.split()) for s in lines[:start]]
-    out += [header] + dots + body + [" ".join(lines[end].split())]
-    out += [" ".join(s.split()) for s in lines[end + 1:]]
-    return "\n".join(out) + "\n"
-
-
-# ---------------------------------------------------------------------------------------------
 # statistics of the extracted netlist
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
-
-
-def _value(tok):
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumkg])?[a-z]*", tok.strip().lower())
-    if not m:
-        raise ValueError(tok)
-    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
-
-
-def _net(node):
-    """The net of a node: RC mode splits nets into NET.<piece>.<layer> nodes."""
-    return node.split(".", 1)[0] if "." in node else node
-
 
 def parasitics(netlist, net="VX"):
     """Counts of the parasitic C and R elements kpex added, their total C, and the capacitance
@@ -514,19 +259,18 @@ def parasitics(netlist, net="VX"):
     n_c = n_r = 0
     total = 0.0
     coupling = {}
-    for s in _spice_lines(Path(netlist).read_text(errors="replace")):
-        tok = s.split()
+    for s in spice.read(netlist, "extracted netlist").lines:
+        tok = spice.tokens(s)
         if len(tok) < 4:
             continue
         kind = tok[0][0].upper()
         if kind == "C" and not tok[0].lower().startswith("c$"):  # C$ would be a device (non-blackbox MIM)
-            try:
-                c = _value(tok[3])
-            except ValueError:
+            c = spice.number(tok[3])
+            if c is None:
                 continue
             n_c += 1
             total += c
-            a, b = _net(tok[1]), _net(tok[2])
+            a, b = spice.node_net(tok[1]), spice.node_net(tok[2])
             if a.lower() == net.lower() and b.lower() != net.lower():
                 coupling[b] = coupling.get(b, 0.0) + c
             elif b.lower() == net.lower() and a.lower() != net.lower():
@@ -559,11 +303,14 @@ def loads_in_ngspice(path, subckt=None, pdk=kitmod.DEFAULT_KIT, bias=None, keep_
     path = Path(path).resolve()
     if not path.is_file():
         raise RacerInputError(f"netlist '{path}' does not exist")
-    found = subckt_pins(path)
-    if not found:
+    try:
+        net = spice.read(path)
+    except RacerInputError:                              # not readable SPICE: it does not load
         return False
-    name = subckt or top_subckt(path)
-    pins = subckt_pins(path, name)
+    if not net.subckts:
+        return False
+    name = subckt or net.top().name
+    pins = net.pins(name)
     if pins is None:
         return False
     bias = dict(LOAD_BIAS if bias is None else bias)
@@ -639,24 +386,20 @@ def _layout_nets(gds, topcell):
 
 def run(args):
     kitmod.check_kit(args.pdk)
-    for f in (kitmod.klayout_tech(args.pdk), kitmod.ngspice_models(args.pdk)):   # kpex and the load check
-        if not f.is_dir():
-            raise RacerInputError(f"the kit's folder {f} is missing (PDK_ROOT={kitmod.pdk_root()})")
+    kitmod.need("klayout_tech", "models", "osdi", kit=args.pdk)       # kpex and the load check
     cell = cells.of(args)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     schematic = args.schematic
     if schematic is not None:
         schematic = paths.need_file(schematic, "LVS netlist").resolve()
-        if subckt_pins(schematic, topcell) is None:
-            raise RacerInputError(f"LVS netlist '{args.schematic}' has no .subckt {topcell}")
     else:
         default = paths.build_dir(cell) / "netlist" / f"{topcell}_lvs.spice"
         if default.exists() and not default.is_file():
             raise RacerInputError(f"LVS netlist '{default}' is a folder, not a file")
         schematic = default.resolve() if default.is_file() else None
-    if schematic is not None:
-        from .lvs import check_reference
-        check_reference(schematic, topcell)               # kpex's LVS needs the M/C netlist, not the X one
+    if schematic is not None:                            # it defines topcell, with M/C devices (kpex's LVS
+        from .lvs import read_reference                  # needs them, not the simulation netlist's X lines)
+        read_reference(schematic, topcell)
     nets = _layout_nets(gds, topcell)
     if not nets and args.net is not None:
         raise RacerInputError(f"--net {args.net}: {topcell} in '{gds}' has no net labels")

@@ -24,7 +24,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import cells, kit, paths
+from . import cells, kit, paths, spice
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 from .units import parse_si
@@ -140,41 +140,31 @@ def _run_xschem(xschem, argv, cwd):
     return p
 
 
-def read_subckt(path):
-    """(pins, device lines) of the one .subckt in an xschem netlist."""
-    text = Path(path).read_text()
-    lines, pins, body, inside = [], None, [], False
-    for raw in text.splitlines():           # join SPICE continuation lines
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    for line in lines:
-        low = line.lower()
-        if low.startswith(".subckt"):
-            if pins is not None:
-                raise NetlistError(f"{path}: more than one .subckt")
-            pins, inside = line.split()[2:], True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and line and not line.startswith("*"):
-            body.append(line)
-    if pins is None:
-        raise NetlistError(f"{path}: no .subckt")
-    return pins, body
-
-
-def check_netlist(path, prefixes, pins):
-    """The header is the cell's pins, every attribute was resolved, every line is a known element."""
-    got, body = read_subckt(path)
-    if got != list(pins):
-        raise NetlistError(f"{path}: pins {' '.join(got)} are not the spec's {' '.join(pins)}")
-    for line in body:
-        if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
-            raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
-        if line[0].upper() not in prefixes:
-            raise NetlistError(f"{path}: unexpected element: {line[:100]}")
-    return body
+def check_netlist(path, prefixes, pins, cell):
+    """An xschem netlist as RACER needs it: .subckt `cell` has the spec's pins in order, every attribute
+    was resolved, and every element line of every subckt is of a known kind (`prefixes`, or an X
+    instance of a subckt the netlist defines). Returns the netlist; NetlistError otherwise."""
+    try:
+        net = spice.read(path, "xschem netlist")
+    except RacerInputError as e:                 # xschem's output, not the user's input
+        raise NetlistError(str(e)) from None
+    sub = net.find(cell)
+    if sub is None:
+        have = ", ".join(s.name for s in net.all_subckts()) or "none"
+        raise NetlistError(f"{path}: no .subckt {cell} (subckts: {have})")
+    if sub.pins != list(pins):
+        raise NetlistError(f"{path}: pins {' '.join(sub.pins)} are not the spec's {' '.join(pins)}")
+    for s in net.all_subckts():
+        if s.dots:
+            raise NetlistError(f"{path}: unexpected element: {s.dots[0][:100]}")
+        for inst in s.instances():
+            line = inst.text()
+            if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
+                raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
+            local = inst.kind == "X" and inst.model is not None and net.find(inst.model) is not None
+            if inst.kind not in prefixes and not local:
+                raise NetlistError(f"{path}: unexpected element: {line[:100]}")
+    return net
 
 
 def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
@@ -194,9 +184,7 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
     given = set(getattr(cells.module(cell, "layout"), "NETLIST_PARAMS", ()))
     vals = read_sizes_tcl(sizes_tcl, keys - given, counts - given)
     extra = cell_params(cell, vals)
-    rc = kit.xschemrc()
-    if not rc.is_file():
-        raise RacerInputError(f"the kit's xschemrc is missing: {rc}")
+    rc, = kit.need("xschemrc")
     xschem = _xschem()
     for q in (sizes_tcl, sch, outdir):           # the batch script names them in Tcl: no braces
         _tcl_path(q)
@@ -223,8 +211,8 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
         for f in (lvs, sim):
             if not f.is_file():
                 raise NetlistError(f"xschem wrote no {f.name}")
-        check_netlist(lvs, "CM", pins)
-        check_netlist(sim, "X", pins)
+        check_netlist(lvs, "CM", pins, cell)
+        check_netlist(sim, "X", pins, cell)
         if svg:
             render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg")
         for f in work.iterdir():
@@ -263,10 +251,10 @@ def run(args):
     except NetlistError as e:
         print(f"racer netlist: {e}")
         return EXIT_FAIL
-    _, body = read_subckt(lvs)
     n = {"C": 0, "M": 0}
-    for line in body:
-        n[line[0].upper()] = n.get(line[0].upper(), 0) + 1
+    for sub in spice.read(lvs, "LVS netlist").all_subckts():
+        for inst in sub.instances():
+            n[inst.kind] = n.get(inst.kind, 0) + 1
     print(f"LVS reference: {lvs}  ({n['C']} cmim units, {n['M']} transistors)")
     print(f"simulation:    {sim}")
     if args.svg:

@@ -59,7 +59,7 @@ def jobs_count(n):
 def default_netlist(cell, view):
     bd = paths.build_dir(cell)
     p = bd / "netlist" / f"{cell}.spice" if view == "schematic" else bd / "pex" / f"{cell}_pex.spice"
-    if not p.exists():                          # a folder there: read_netlist() calls it one
+    if not p.exists():                          # a folder there: read_dut() calls it one
         how = "racer netlist" if view == "schematic" else "racer pex"
         raise RacerInputError(f"no {view} netlist at {p}: run `{how} --cell {cell}` first, or give --netlist")
     return p
@@ -122,7 +122,7 @@ def run(args):
     fig.check_sizes(sizes, sizes_p)
     view = args.view
     netlist_p = Path(args.netlist) if args.netlist else default_netlist(cell, view)
-    blocks, ports = B.read_netlist(netlist_p, cell)
+    blocks, ports = B.read_dut(netlist_p, cell)
     nodes = B.dut_nodes(ports, specmod.pin_names(spec), cell, getattr(fig, "BENCH_NODE", lambda pin: pin.lower()))
     blocks, fault_note = fig.apply_fault(blocks, ports, args.fault, cell)
     around = B.around_cells(fig, view)                 # the cells the benches put around this one

@@ -3,9 +3,9 @@ import math
 import re
 
 from .errors import RacerInputError
+from .spice import PREFIX
 
-_PREFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6,
-           "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+_PREFIX = {**PREFIX, "µ": 1e-6}          # SPICE's scale factors, and µ; the pattern below admits no 't'
 _RX = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[afpnuµmkg]?)([a-zA-Z]*)$")
 
 

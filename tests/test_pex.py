@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from racer import kit as kitmod
-from racer import pex
+from racer import pex, spice
 
 RACER = [sys.executable, "-m", "racer.cli"]
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,9 +136,9 @@ def test_pins_and_blackboxed_cmim(extracted):
     text = net.read_text()
     # kpex writes the pins in an order of its own (seen both VX PS and PS VX from one layout, run to
     # run); racer pex puts the LVS netlist's order, sub! last, whatever kpex gave
-    assert sorted(pex.subckt_pins(res[0]["detail"]["raw_netlist"], CELL)) == sorted(["VX", "PS", "sub!"])
-    assert pex.subckt_pins(net, CELL) == ["PS", "VX", "sub!"]
-    assert list(pex.subckt_pins(net)) == [CELL]
+    assert sorted(spice.read(res[0]["detail"]["raw_netlist"]).pins(CELL)) == sorted(["VX", "PS", "sub!"])
+    assert spice.read(net).pins(CELL) == ["PS", "VX", "sub!"]
+    assert [sub.name for sub in spice.read(net).subckts] == [CELL]
     # --blackbox true: the cmim stays a model instance with the drawn size
     inst = [ln for ln in text.splitlines() if re.search(r"\bcap_cmim\b", ln) and ln.upper().startswith("X")]
     assert len(inst) == 1, text
@@ -201,11 +201,11 @@ def test_ports_put_in_the_schematic_order(tmp_path):
     raw.write_text("* kpex\n.SUBCKT top B sub! A\n+ X\nX$1 A B cap_cmim w=1e-05 l=1e-05 m=1\n"
                    "Cext_1 A sub! 1f\n.ENDS top\n")
     out = tmp_path / "top_pex.spice"
-    order, missing, extra = pex._write_stable(raw, out, "top", pex.subckt_pins(raw, "top"),
+    order, missing, extra = pex._write_stable(raw, out, "top", spice.read(raw).pins("top"),
                                               ["A", "B", "C"], ["kpex", "extract"], 1.0)
     assert order == ["A", "B", "C", "X", "sub!"]
     assert (missing, extra) == (["C"], ["X"])
-    assert pex.subckt_pins(out, "top") == order
+    assert spice.read(out).pins("top") == order
     body = [ln for ln in out.read_text().splitlines() if ln and not ln.startswith("*")]
     assert body[1:] == ["X$1 A B cap_cmim w=1e-05 l=1e-05 m=1", "Cext_1 A sub! 1f", ".ENDS top"]
-    assert pex.top_subckt(out) == "top"
+    assert spice.read(out).top().name == "top"

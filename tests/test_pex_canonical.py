@@ -1,4 +1,4 @@
-"""The extracted netlist in canonical form (racer.pex.canonical_netlist): kpex numbers internal nets and
+"""The extracted netlist in canonical form (racer.spice.canonical_netlist): kpex numbers internal nets and
 instances and orders lines differently on every run; racer pex writes a text that depends on the
 circuit only. Unit tests on hand-written netlists scrambled the way kpex scrambles them, then two real
 extractions of racer_core (generated here, with internal nets) that must give the same file byte for
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from racer import pex
+from racer import pex, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RACER = [sys.executable, "-m", "racer.cli"]
@@ -132,12 +132,12 @@ def body_lines(text):
 
 @pytest.mark.parametrize("text", [NET, NET_RC], ids=["C", "RC"])
 def test_same_circuit_same_text(text):
-    ref = pex.canonical_netlist(text, "top")
+    ref = spice.canonical_netlist(text, "top")
     for seed in range(40):
         other = scramble(text, seed)
         assert other != text
-        assert pex.canonical_netlist(other, "top") == ref, seed
-    assert pex.canonical_netlist(ref, "top") == ref   # a fixed point
+        assert spice.canonical_netlist(other, "top") == ref, seed
+    assert spice.canonical_netlist(ref, "top") == ref   # a fixed point
 
 
 def test_hand_scrambled_copy():
@@ -160,7 +160,7 @@ X$4 \$3 VSS cap_cmim w=4.03e-06 l=4.03e-06 m=1
 Cext_6 VSS \$3 15.5796f
 .ENDS top
 """
-    assert pex.canonical_netlist(other, "top") == pex.canonical_netlist(NET, "top")
+    assert spice.canonical_netlist(other, "top") == spice.canonical_netlist(NET, "top")
 
 
 @pytest.mark.parametrize("old,new", [
@@ -171,11 +171,11 @@ Cext_6 VSS \$3 15.5796f
 ])
 def test_other_circuit_other_text(old, new):
     assert old in NET
-    assert pex.canonical_netlist(NET.replace(old, new), "top") != pex.canonical_netlist(NET, "top")
+    assert spice.canonical_netlist(NET.replace(old, new), "top") != spice.canonical_netlist(NET, "top")
 
 
 def test_form_of_the_output():
-    out = pex.canonical_netlist(NET, "top")
+    out = spice.canonical_netlist(NET, "top")
     lines = out.splitlines()
     assert lines[0] == ".SUBCKT top IN OUT VDD VSS sub!"      # the header's port order, continuation joined
     assert lines[-1] == ".ENDS top"
@@ -195,15 +195,15 @@ def test_form_of_the_output():
 
 def test_ports_keep_their_names_and_order(tmp_path):
     text = NET.replace(".SUBCKT top IN OUT VDD VSS\n+ sub!", ".SUBCKT top VSS sub! OUT IN VDD")
-    out = pex.canonical_netlist(text, "top")
+    out = spice.canonical_netlist(text, "top")
     assert out.splitlines()[0] == ".SUBCKT top VSS sub! OUT IN VDD"
     f = tmp_path / "c.spice"
     f.write_text(out)
-    assert pex.subckt_pins(f, "top") == ["VSS", "sub!", "OUT", "IN", "VDD"]
+    assert spice.read(f).pins("top") == ["VSS", "sub!", "OUT", "IN", "VDD"]
 
 
 def test_rc_suffixes_survive(tmp_path):
-    out = pex.canonical_netlist(NET_RC, "top")
+    out = spice.canonical_netlist(NET_RC, "top")
     nodes = [t for ln in out.splitlines()[1:-1] for t in ln.split()[1:]
              if "=" not in t and not re.match(r"[-0-9.]", t) and not t.startswith("sg13")]
     internal = [n for n in nodes if re.match(r"n\d", n)]
@@ -239,13 +239,13 @@ Cext_2 \$4 IN 0.2f
 Cext_3 \$6 IN 0.2f
 .ENDS sym
 """
-    ref = pex.canonical_netlist(chain, "sym")
+    ref = spice.canonical_netlist(chain, "sym")
     assert "n1" in ref and "n2" in ref
     for seed in range(20):
-        assert pex.canonical_netlist(scramble(chain, seed), "sym") == ref
+        assert spice.canonical_netlist(scramble(chain, seed), "sym") == ref
     # broken symmetry: which net carries the odd cap follows the circuit, not the numbering
-    a = pex.canonical_netlist(chain.replace("Cext_3 \\$6 IN 0.2f", "Cext_3 \\$6 IN 0.3f"), "sym")
-    b = pex.canonical_netlist(chain.replace("Cext_2 \\$4 IN 0.2f", "Cext_2 \\$4 IN 0.3f"), "sym")
+    a = spice.canonical_netlist(chain.replace("Cext_3 \\$6 IN 0.2f", "Cext_3 \\$6 IN 0.3f"), "sym")
+    b = spice.canonical_netlist(chain.replace("Cext_2 \\$4 IN 0.2f", "Cext_2 \\$4 IN 0.3f"), "sym")
     assert a == b != ref
 
 
@@ -264,27 +264,27 @@ def test_interchangeable_rings():
         return "\n".join(lines + [".ENDS ring"]) + "\n"
     six = ring([[3, 4, 5, 6, 7, 8]])
     two = ring([[3, 4, 5], [6, 7, 8]])
-    c6, c33 = pex.canonical_netlist(six, "ring"), pex.canonical_netlist(two, "ring")
+    c6, c33 = spice.canonical_netlist(six, "ring"), spice.canonical_netlist(two, "ring")
     assert c6 != c33
     for seed in range(10):
-        assert pex.canonical_netlist(scramble(six, seed), "ring") == c6
-        assert pex.canonical_netlist(scramble(two, seed), "ring") == c33
+        assert spice.canonical_netlist(scramble(six, seed), "ring") == c6
+        assert spice.canonical_netlist(scramble(two, seed), "ring") == c33
 
 
 def test_name_clash_with_a_port():
     text = NET.replace("IN", "n1")
-    out = pex.canonical_netlist(text, "top")
+    out = spice.canonical_netlist(text, "top")
     assert out.splitlines()[0] == ".SUBCKT top n1 OUT VDD VSS sub!"
     internal = {t.split(".")[0] for ln in out.splitlines()[1:-1] for t in ln.split()[1:]
                 if re.fullmatch(r"n_+\d+", t)}
     assert internal == {"n_1", "n_2"}
     for seed in range(5):
-        assert pex.canonical_netlist(scramble(text, seed), "top") == out
+        assert spice.canonical_netlist(scramble(text, seed), "top") == out
 
 
 def test_no_such_subckt():
     with pytest.raises(ValueError):
-        pex.canonical_netlist(NET, "other")
+        spice.canonical_netlist(NET, "other")
 
 
 def test_written_file_has_no_date_time_or_folder(tmp_path):
@@ -296,7 +296,7 @@ def test_written_file_has_no_date_time_or_folder(tmp_path):
         out = tmp_path / f"top{k}_pex.spice"
         cmd = [f"{folder}/.venv-pex/bin/kpex", "extract", "--gds", f"{folder}/top.gds", "--out-dir",
                f"{folder}/pex/top", "--mode", "CC"]
-        pex._write_stable(raw, out, "top", pex.subckt_pins(raw, "top"), ["IN", "OUT", "VDD", "VSS"],
+        pex._write_stable(raw, out, "top", spice.read(raw).pins("top"), ["IN", "OUT", "VDD", "VSS"],
                           cmd, seconds)
         outs.append(out.read_text())
     assert outs[0] == outs[1]
@@ -309,7 +309,7 @@ def test_written_file_has_no_date_time_or_folder(tmp_path):
 def test_canonical_form_loads_in_ngspice(tmp_path):
     for k, text in enumerate((NET, NET_RC)):
         f = tmp_path / f"c{k}.spice"
-        f.write_text(pex.canonical_netlist(text, "top"))
+        f.write_text(spice.canonical_netlist(text, "top"))
         assert pex.loads_in_ngspice(f, "top") is True, f.read_text()
 
 
@@ -347,7 +347,7 @@ def test_two_extractions_are_byte_identical(twice):
     d, ((a, raw_a), (b, raw_b)) = twice
     assert a.read_bytes() == b.read_bytes()
     text = a.read_text()
-    assert pex.subckt_pins(a, CELL) == pex.subckt_pins(d / "netlist" / f"{CELL}_lvs.spice", CELL)
+    assert spice.read(a).pins(CELL) == spice.read(d / "netlist" / f"{CELL}_lvs.spice").pins(CELL)
     internal = set(re.findall(r"(?<!\S)(n\d+)(?!\S)", text))
     assert len(internal) >= 2 and "\\$" not in text
     assert pex.loads_in_ngspice(a, CELL) is True
@@ -362,10 +362,10 @@ def test_real_netlist_renumbered_gives_the_same_file(twice, tmp_path):
     """kpex's own netlist of the run, renumbered and reordered the way another run could write it."""
     d, ((a, raw_a), _) = twice
     ref = body_lines(a.read_text())
-    pins = pex.subckt_pins(d / "netlist" / f"{CELL}_lvs.spice", CELL)
+    pins = spice.read(d / "netlist" / f"{CELL}_lvs.spice").pins(CELL)
     for seed in range(5):
         raw = tmp_path / f"raw{seed}.spice"
         raw.write_text(scramble(raw_a.read_text(), seed))
         out = tmp_path / f"out{seed}.spice"
-        pex._write_stable(raw, out, CELL, pex.subckt_pins(raw, CELL), pins, ["kpex"], 1.0)
+        pex._write_stable(raw, out, CELL, spice.read(raw).pins(CELL), pins, ["kpex"], 1.0)
         assert body_lines(out.read_text()) == ref, seed

@@ -281,7 +281,7 @@ def test_pins_mapped_by_name_with_sub_tied_to_vss(tmp_path):
     net = tmp_path / "x.spice"
     net.write_text(".subckt racer_core " + " ".join(ports[:9]) + "\n+ " + " ".join(ports[9:]) + "\n"
                    "XC1 PS VX cap_cmim w=1u l=1u\n.ends\n")
-    blocks, got = B.read_netlist(net, CELL)
+    blocks, got = B.read_dut(net, CELL)
     assert got == ports
     nodes = B.dut_nodes(got, PINS, CELL)
     assert nodes == [("0" if p in ("VSS", "sub!") else p.lower()) for p in ports]
@@ -296,7 +296,7 @@ def test_fault_edits_units_m_and_a_wrapper(tmp_path):
     pins = " ".join(PINS)
     flat = tmp_path / "flat.spice"
     flat.write_text(f".subckt racer_core {pins}\n{body}\nXS VFB G VX VSS sg13_hv_nmos w=0.85u l=0.45u\n.ends\n")
-    blocks, ports = B.read_netlist(flat, CELL)
+    blocks, ports = B.read_dut(flat, CELL)
     out, note = FIG.apply_fault(blocks, ports, "c_c_halved", CELL)
     text = B.dut_text(out, flat, CELL)
     assert len(re.findall(r"^XCC\d", text, re.M)) == 4 and "8 -> 4" in note
@@ -305,7 +305,7 @@ def test_fault_edits_units_m_and_a_wrapper(tmp_path):
     m8 = tmp_path / "m8.spice"
     m8.write_text(f".subckt inner A B {pins.replace('VX', 'Q')}\nXC VDAC Q cap_cmim w=4u l=4u m=8\n.ends\n"
                   f".subckt racer_core {pins}\nXI n1 n2 {pins} inner\n.ends\n")
-    blocks, ports = B.read_netlist(m8, CELL)
+    blocks, ports = B.read_dut(m8, CELL)
     out, note = FIG.apply_fault(blocks, ports, "c_c_halved", CELL)
     assert "XC VDAC Q cap_cmim w=4u l=4u m=4" in B.dut_text(out, m8, CELL)
 
