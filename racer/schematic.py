@@ -33,7 +33,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import cells, kit, paths
+from . import cells, kit, paths, spice
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 from .units import parse_si
@@ -216,41 +216,38 @@ def _run_xschem(xschem, argv, cwd):
     return p
 
 
-def read_subckt(path):
-    """(pins, device lines) of the one .subckt in an xschem netlist."""
-    text = Path(path).read_text()
-    lines, pins, body, inside = [], None, [], False
-    for raw in text.splitlines():           # join SPICE continuation lines
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    for line in lines:
-        low = line.lower()
-        if low.startswith(".subckt"):
-            if pins is not None:
-                raise NetlistError(f"{path}: more than one .subckt")
-            pins, inside = line.split()[2:], True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and line and not line.startswith("*"):
-            body.append(line)
-    if pins is None:
-        raise NetlistError(f"{path}: no .subckt")
-    return pins, body
-
-
-def check_netlist(path, prefixes, pins):
-    """The header is the cell's pins, every attribute was resolved, every line is a known element."""
-    got, body = read_subckt(path)
-    if got != list(pins):
-        raise NetlistError(f"{path}: pins {' '.join(got)} are not the spec's {' '.join(pins)}")
-    for line in body:
-        if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
-            raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
-        if line[0].upper() not in prefixes:
-            raise NetlistError(f"{path}: unexpected element: {line[:100]}")
-    return body
+def check_netlist(path, prefixes, pins, cell, child_pins=None):
+    """An xschem netlist as RACER needs it: .subckt `cell` has the spec's pins in order (and each placed
+    cell of `child_pins`, {cell: its spec's pins}, its own), every attribute was resolved, and every
+    element line of every subckt is of a known kind (`prefixes`, or an X instance of a subckt the
+    netlist defines). Returns the netlist; NetlistError otherwise."""
+    try:
+        net = spice.read(path, "xschem netlist")
+    except RacerInputError as e:                 # xschem's output, not the user's input
+        raise NetlistError(str(e)) from None
+    sub = net.find(cell)
+    if sub is None:
+        have = ", ".join(s.name for s in net.all_subckts()) or "none"
+        raise NetlistError(f"{path}: no .subckt {cell} (subckts: {have})")
+    if sub.pins != list(pins):
+        raise NetlistError(f"{path}: pins {' '.join(sub.pins)} are not the spec's {' '.join(pins)}")
+    for child, want in (child_pins or {}).items():
+        s = net.find(child)
+        if s is None:
+            raise NetlistError(f"{path}: no .subckt {child} of the placed cell {child}")
+        if s.pins != list(want):
+            raise NetlistError(f"{path}: {child}'s pins {' '.join(s.pins)} are not its spec's {' '.join(want)}")
+    for s in net.all_subckts():
+        if s.dots:
+            raise NetlistError(f"{path}: unexpected element: {s.dots[0][:100]}")
+        for inst in s.instances():
+            line = inst.text()
+            if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
+                raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
+            local = inst.kind == "X" and inst.model is not None and net.find(inst.model) is not None
+            if inst.kind not in prefixes and not local:
+                raise NetlistError(f"{path}: unexpected element: {line[:100]}")
+    return net
 
 
 def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
@@ -300,9 +297,7 @@ def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), ch
     given = set(given)
     vals = read_sizes_tcl(sizes_tcl, keys - given, counts - given)
     extra = dict(params(vals)) if params else {}
-    rc = kit.xschemrc()
-    if not rc.is_file():
-        raise RacerInputError(f"the kit's xschemrc is missing: {rc}")
+    rc, = kit.need("xschemrc")
     xschem = _xschem()
     for q in (sizes_tcl, sch, outdir, *(sy.parent for _, _, sy in children)):   # named in Tcl: no braces
         _tcl_path(q)
@@ -331,11 +326,8 @@ def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), ch
             if not f.is_file():
                 raise NetlistError(f"xschem wrote no {f.name}")
         for f, prefixes in ((lvs, "CM"), (sim, "X")):
-            if children:
-                check_hierarchy(f, prefixes, cell, pins, child_pins)
-            else:
-                _no_missing_symbol(f)
-                check_netlist(f, prefixes, pins)
+            _no_missing_symbol(f)
+            check_netlist(f, prefixes, pins, cell, child_pins)
         if svg:
             render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg", libdirs)
         for f in work.iterdir():
@@ -372,55 +364,6 @@ def _no_missing_symbol(path):
             raise NetlistError(f"{Path(path).name}: xschem found no symbol: {line.strip('* ').strip()}")
 
 
-def subckt_blocks(path):
-    """{name: text} of each .subckt ... .ends block of a netlist, in file order."""
-    blocks, cur, name = {}, None, None
-    for raw in Path(path).read_text(errors="replace").splitlines():
-        low = raw.strip().lower()
-        if low.startswith(".subckt"):
-            name = raw.split()[1] if len(raw.split()) > 1 else ""
-            cur = [raw]
-        elif cur is not None:
-            cur.append(raw)
-            if low.startswith(".ends"):
-                blocks[name] = "\n".join(cur) + "\n"
-                cur = None
-    return blocks
-
-
-def check_hierarchy(path, prefixes, top, pins, child_pins):
-    """check_netlist for a netlist of several .subckt: `top` with `pins`, each child of `child_pins`
-    with its pins, nothing else; each block checked by check_netlist (its own file beside `path`),
-    its X lines also allowed where a child is placed: in the LVS netlist (prefixes without X) every
-    X line must call one of the children. Returns {subckt: body}."""
-    _no_missing_symbol(path)
-    path = Path(path)
-    blocks = subckt_blocks(path)
-    want = {top: list(pins), **{c: list(p) for c, p in child_pins.items()}}
-    lower = {k.lower(): k for k in blocks}
-    missing = [c for c in want if c.lower() not in lower]
-    extra = [k for k in blocks if k.lower() not in {c.lower() for c in want}]
-    if missing or extra:
-        raise NetlistError(f"{path}: .subckt " + "; ".join(
-            ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unexpected {', '.join(extra)}"] if extra else [])))
-    children = {c.lower() for c in child_pins}
-    bodies = {}
-    for name, want_pins in want.items():
-        part = path.with_name(f"{path.stem}.{name}.spice")
-        part.write_text(blocks[lower[name.lower()]])
-        try:
-            body = check_netlist(part, prefixes if "X" in prefixes else prefixes + "X", want_pins)
-        finally:
-            part.unlink(missing_ok=True)
-        for line in body:
-            if line[0].upper() == "X" and "X" not in prefixes:
-                plain = [t for t in line.split()[1:] if "=" not in t]
-                if not plain or plain[-1].lower() not in children:
-                    raise NetlistError(f"{path}: {name}: an X line that calls no placed cell: {line[:100]}")
-        bodies[name] = body
-    return bodies
-
-
 def render_svg(xschem, sizes_tcl, units_tcl, sch, out, libdirs=()):
     """The schematic as SVG (light colours), attributes evaluated against the sizes; libdirs are
     appended to the symbol search path (the placed cells' symbols)."""
@@ -451,13 +394,12 @@ def run(args):
     except NetlistError as e:
         print(f"racer netlist: {e}")
         return EXIT_FAIL
-    blocks = subckt_blocks(lvs)
     n = {"C": 0, "M": 0, "X": 0}
-    for text in blocks.values():
-        for line in text.splitlines()[1:]:
-            if line.strip() and line.strip()[0].upper() in n:
-                n[line.strip()[0].upper()] += 1
-    cells_in = f"; {n['X']} cell instances, .subckt {' '.join(blocks)}" if len(blocks) > 1 else ""
+    subs = spice.read(lvs, "LVS netlist").all_subckts()
+    for sub in subs:
+        for inst in sub.instances():
+            n[inst.kind] = n.get(inst.kind, 0) + 1
+    cells_in = f"; {n['X']} cell instances, .subckt {' '.join(s.name for s in subs)}" if len(subs) > 1 else ""
     print(f"LVS reference: {lvs}  ({n['C']} cmim units, {n['M']} transistors{cells_in})")
     print(f"simulation:    {sim}")
     if args.svg:

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from racer import drc, lvs, pex, schematic, xsch
+from racer import drc, lvs, pex, schematic, spice, xsch
 from racer.errors import RacerInputError
 from racer.kit import FACTS
 from racer.layout import primitives as P
@@ -173,9 +173,15 @@ def test_two_layouts_of_one_name_are_refused(built):
 # ------------------------------------------------------------------------------------------------
 # xschem: the child's symbol found, its .subckt written after the parent's
 
+
+def _blocks(path):
+    """{name: text} of each .subckt of a netlist, in file order (racer.spice reads it)."""
+    return {s.name: "\n".join(s.lines()) + "\n" for s in spice.read(path).all_subckts()}
+
+
 def test_xschem_netlists_are_hierarchical(built):
     for path, dev in ((built["lvs"], "M"), (built["sim"], "X")):
-        blocks = schematic.subckt_blocks(path)
+        blocks = _blocks(path)
         assert list(blocks) == ["tiny_buf", "tiny_inv"]
         top = blocks["tiny_buf"].splitlines()
         assert [ln for ln in top if ln.startswith("x")] == ["xI1 A MID VDD VSS tiny_inv", "xI2 MID Y VDD VSS tiny_inv"]
@@ -183,7 +189,7 @@ def test_xschem_netlists_are_hierarchical(built):
         assert inv == [f"{dev}MN Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1",
                        f"{dev}MP Y A VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1"]
     assert "CCL Y VSS cap_cmim w=1.64u l=1.64u m=1" in built["lvs"].read_text()
-    assert pex.top_subckt(built["sim"]) == "tiny_buf"
+    assert spice.read(built["sim"]).top().name == "tiny_buf"
 
 
 def test_xschem_sim_netlist_loads_in_ngspice(built, tmp_path):
@@ -234,7 +240,7 @@ def test_child_units_are_expanded(built, tmp_path):
     tcl.write_text(built["tcl"].read_text() + "set ::racer(tbuf_cl_n) 3\n")
     lvs_path, _ = schematic.write_netlists("top", top, ["A", "Y", "VDD", "VSS"], tcl, tmp_path / "nl",
                                            children=children, child_pins={c: pins(c) for c, _, _ in children})
-    blocks = schematic.subckt_blocks(lvs_path)
+    blocks = _blocks(lvs_path)
     assert list(blocks) == ["top", "tiny_buf", "tiny_inv"]
     assert len(re.findall(r"^C?CL\[\d\] Y VSS cap_cmim", blocks["tiny_buf"], re.M)) == 3   # xschem: CCL[2], CL[1], CL[0]
 
@@ -325,7 +331,7 @@ def test_kpex_extracts_the_hierarchy_flat(built):
     out = pex.extract(d / "tiny_buf.gds", built["lvs"], d / "pex", topcell="tiny_buf", info=info)
     assert info["lvs_match"] is True and info["flattened"]
     assert info["pins"] == pins("tiny_buf") and info["extra_pins"] == [] and info["missing_pins"] == []
-    blocks = schematic.subckt_blocks(out)
+    blocks = _blocks(out)
     assert list(blocks) == ["tiny_buf"]
     body = blocks["tiny_buf"]
     assert len(re.findall(r"sg13_hv_[np]mos", body)) == 4 and body.count("cap_cmim") == 1

@@ -20,6 +20,7 @@ import math
 import statistics
 
 from racer import benches as B
+from racer import spice
 from racer import cells
 from racer.errors import RacerInputError
 
@@ -156,18 +157,18 @@ def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
     if fault not in ("input_device_20pct_narrow", "latch_clock_inverted"):
         return blocks, ({"vfb_open_from_s3": "VZ joins racer_core's VFB to a dangling node"}.get(fault))
-    idx, nets = B._device_block(blocks, ports, cell)
+    idx, nets = spice.device_block(blocks, ports, cell)
     body = list(blocks[idx])
     if fault == "input_device_20pct_narrow":
         vx = nets.get("vx")
         hits = 0
         for i, ln in enumerate(body):
-            toks, k = B._split_instance(ln, B.MOS)
+            toks, k = spice.split_instance(ln, spice.MOS)
             if k and k >= 5 and toks[2].lower() == vx:
-                w = B._get_param(toks, "w")
+                w = spice.get_param(toks, "w")
                 if w is None:
                     raise RacerInputError(f"fault input_device_20pct_narrow: no w= on '{ln}'")
-                B._set_param(toks, "w", NARROW * w)
+                spice.set_param(toks, "w", NARROW * w)
                 body[i] = " ".join(toks)
                 hits += 1
         if not hits:
@@ -177,7 +178,7 @@ def apply_fault(blocks, ports, fault, cell):
         clk, vdd, vss = nets.get("clk"), nets.get("vdd"), nets.get("vss")
         hits = 0
         for i, ln in enumerate(body):
-            toks, k = B._split_instance(ln, B.MOS)
+            toks, k = spice.split_instance(ln, spice.MOS)
             if k and k >= 5 and toks[2].lower() == clk:
                 toks[2] = "racer_fault_clkb"
                 body[i] = " ".join(toks)

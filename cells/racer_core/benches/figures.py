@@ -32,6 +32,7 @@ import math
 import statistics
 
 from racer import benches as B
+from racer import spice
 from racer.errors import RacerInputError
 
 EXPECT = {
@@ -105,15 +106,15 @@ def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
     if fault not in NETLIST_FAULTS:
         return blocks, None
-    idx, nets = B._device_block(blocks, ports, cell)
+    idx, nets = spice.device_block(blocks, ports, cell)
     body = list(blocks[idx])
     vx, vdac, vfb = nets.get("vx"), nets.get("vdac"), nets.get("vfb")
     if fault == "c_c_halved":
         hits = []
         for i, ln in enumerate(body):
-            toks, k = B._split_instance(ln, (B.CMIM,))
+            toks, k = spice.split_instance(ln, (spice.CMIM,))
             if k and {t.lower() for t in toks[1:k]} == {vdac, vx}:
-                hits.append((i, int(round(B._get_param(toks, "m", 1.0)))))
+                hits.append((i, int(round(spice.get_param(toks, "m", 1.0)))))
         if not hits:
             raise RacerInputError("fault c_c_halved: no cap_cmim between VDAC and VX in the netlist")
         total = sum(m for _, m in hits)
@@ -123,25 +124,25 @@ def apply_fault(blocks, ports, fault, cell):
         for i, m in sorted(hits, key=lambda x: -x[1]):
             if drop == 0:
                 break
-            toks, _ = B._split_instance(body[i], (B.CMIM,))
+            toks, _ = spice.split_instance(body[i], (spice.CMIM,))
             take = min(m, drop)
             drop -= take
             if take == m:
                 body[i] = "* racer sim fault c_c_halved removed: " + body[i]
             else:
-                if not B._set_param(toks, "m", m - take):
+                if not spice.set_param(toks, "m", m - take):
                     toks.append(f"m={m - take}")
                 body[i] = " ".join(toks)
         note = f"C_C {total} -> {total // 2} units"
     elif fault == "c_s_unit_mis_sized":
         ps = nets.get("ps")
         for i, ln in enumerate(body):
-            toks, k = B._split_instance(ln, (B.CMIM,))
+            toks, k = spice.split_instance(ln, (spice.CMIM,))
             if k and {t.lower() for t in toks[1:k]} == {ps, vx}:
-                w = B._get_param(toks, "w")
-                if w is None or B._get_param(toks, "m", 1.0) != 1.0:
+                w = spice.get_param(toks, "w")
+                if w is None or spice.get_param(toks, "m", 1.0) != 1.0:
                     raise RacerInputError(f"fault c_s_unit_mis_sized: not a single unit with w=: '{ln}'")
-                B._set_param(toks, "w", CS_UNIT_FACTOR * w)
+                spice.set_param(toks, "w", CS_UNIT_FACTOR * w)
                 body[i] = " ".join(toks)
                 break
         else:
@@ -150,15 +151,15 @@ def apply_fault(blocks, ports, fault, cell):
     else:
         n = 0
         for i, ln in enumerate(body):
-            toks, k = B._split_instance(ln, B.MOS)
+            toks, k = spice.split_instance(ln, spice.MOS)
             if not k or k < 5:
                 continue
             d, s = toks[1].lower(), toks[3].lower()
             if {d, s} == {vx, vfb}:
-                w = B._get_param(toks, "w")
+                w = spice.get_param(toks, "w")
                 if w is None:
                     raise RacerInputError(f"fault s3_four_times_wider_with_calibration_off: no w= on '{ln}'")
-                B._set_param(toks, "w", S3_WIDE_FACTOR * w)
+                spice.set_param(toks, "w", S3_WIDE_FACTOR * w)
                 body[i] = " ".join(toks)
                 n += 1
         if n == 0:
