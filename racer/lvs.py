@@ -345,7 +345,7 @@ def flattened_cells(gds, topcell, netlist):
     kit's LVS compares them flattened into their parents (KLayout's align), not as circuits of their
     own (a reference of another name than the GDS cell's, or a flat reference)."""
     ly = gds_mod.top_cell(gds, topcell)[0]
-    subs = {s.lower() for s in netlist_subckts(netlist)}
+    subs = {s.name.lower() for s in spice.read(netlist, "reference netlist").all_subckts()}
     below = sorted({ly.cell(ci).name for ci in ly.cell(topcell).called_cells()})
     return [c for c in below if c.lower() not in subs]
 
@@ -382,6 +382,10 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
                 "lvsdb": None, "run_dir": str(rd), "topcell": topcell, "seconds": seconds,
                 "returncode": p.returncode, "flattened": flattened}
     ok, reasons = judge_lvsdb(dbs[-1])
+    if flattened:                 # our own placed cells must match as circuits of their own: no silent flattening
+        ok = False
+        reasons = [f"placed cell(s) {', '.join(flattened)} compared flattened: the reference netlist has no "
+                   ".subckt of that name (a cell of our own is never a black box, nor dissolved)"] + reasons
     ext = sorted(rd.glob("*_extracted.cir"))
     return {"ok": ok, "reasons": reasons, "lvsdb": str(dbs[-1]), "run_dir": str(rd), "topcell": topcell,
             "seconds": seconds, "returncode": p.returncode, "extracted": str(ext[-1]) if ext else None,
@@ -416,9 +420,6 @@ def run(args):
     verdict = "MATCH" if r["ok"] else "MISMATCH"
     print(f"racer lvs: {verdict}  {Path(gds).name} ({r['topcell']}) vs {Path(netlist).name}  "
           f"[{r['seconds']:.1f} s, {r['run_dir']}]")
-    if r["flattened"]:
-        print(f"  note: compared flattened (no .subckt of that name in {Path(netlist).name}): "
-              f"{', '.join(r['flattened'])}")
     for line in r["reasons"][:MAX_REASONS]:
         print(f"  - {line}")
     if len(r["reasons"]) > MAX_REASONS:

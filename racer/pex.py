@@ -157,7 +157,7 @@ def _lvs_verdict(log_text):
     return None
 
 
-def extract(gds, lvs_netlist, outdir, topcell="racer_core", mode="C", pdk=kitmod.DEFAULT_KIT, info=None):
+def extract(gds, lvs_netlist, outdir, topcell, mode="C", pdk=kitmod.DEFAULT_KIT, info=None):
     """Run kpex 2.5D on `topcell` of `gds` (LVS against `lvs_netlist`, or kpex's dummy schematic when
     None) into `outdir/<gds-stem>/` and write `outdir/<gds-stem>_pex.spice` (see the module doc).
     Returns that path. `info`, a dict if given, gets the run's facts (seconds, pins, LVS verdict).
@@ -285,9 +285,9 @@ def _kpex_banner(text):
 # ---------------------------------------------------------------------------------------------
 # statistics of the extracted netlist
 
-def parasitics(netlist, net="VX"):
-    """Counts of the parasitic C and R elements kpex added, their total C, and the capacitance
-    between `net` and every other net (F), from the `Cext`/`Rext` lines of a kpex netlist."""
+def parasitics(netlist, net=None):
+    """Counts of the parasitic C and R elements kpex added, their total C, and (with `net`) the
+    capacitance between `net` and every other net (F), from the `Cext`/`Rext` lines of a kpex netlist."""
     n_c = n_r = 0
     total = 0.0
     coupling = {}
@@ -303,6 +303,8 @@ def parasitics(netlist, net="VX"):
             n_c += 1
             total += c
             a, b = spice.node_net(tok[1]), spice.node_net(tok[2])
+            if net is None:
+                continue
             if a.lower() == net.lower() and b.lower() != net.lower():
                 coupling[b] = coupling.get(b, 0.0) + c
             elif b.lower() == net.lower() and a.lower() != net.lower():
@@ -392,7 +394,8 @@ def add_arguments(p):
     p.add_argument("--out", metavar="DIR", help="output folder (default build/<cell>/pex)")
     p.add_argument("--mode", default="C", type=str.upper, choices=("C", "RC"),
                    help="C: capacitances only (default); RC: resistors too")
-    p.add_argument("--net", help="net whose parasitic capacitance the results report (default VX)")
+    p.add_argument("--net", help="net whose parasitic capacitance the results report (default: the cell "
+                                 "spec's pex: {net: NAME}; none: the totals only)")
     p.add_argument("--pdk", default=kitmod.DEFAULT_KIT, help=f"process kit (default {kitmod.DEFAULT_KIT})")
     p.add_argument("--no-results", action="store_true",
                    help="do not write build/<cell>/results/pex.json (row pex, view extracted)")
@@ -433,8 +436,9 @@ def run(args):
     nets = _layout_nets(gds, topcell)
     if not nets and args.net is not None:
         raise RacerInputError(f"--net {args.net}: {topcell} in '{gds}' has no net labels")
-    args.net = "VX" if args.net is None else args.net
-    if nets and args.net.lower() not in {n.lower() for n in nets}:
+    if args.net is None:                                 # the cell's spec names the net it reports (pex: {net: })
+        args.net = (cells.get(cell).spec.get("pex") or {}).get("net")
+    if args.net is not None and nets and args.net.lower() not in {n.lower() for n in nets}:
         raise RacerInputError(f"--net {args.net}: no such net in {topcell} (labels: {', '.join(sorted(nets))})")
     kpex_exe()                                           # exit 2 early when kpex is missing
     outdir = paths.out_dir(Path(args.out) if args.out else paths.build_dir(cell) / "pex", "--out folder")
@@ -483,9 +487,11 @@ def run(args):
               file=sys.stderr)
     if info.get("missing_pins"):
         print(f"racer pex: layout has no pin for {' '.join(info['missing_pins'])}", file=sys.stderr)
-    print(f"racer pex: {topcell}: {stats['n_caps']} parasitic C, {stats['n_res']} R in {info['seconds']:.1f} s; "
-          f"{stats['net']} to other nets {stats['net_total_f'] * 1e15:.3f} fF "
-          f"({', '.join(f'{k} {v * 1e15:.3f} fF' for k, v in sorted(stats['net_coupling_f'].items()))})")
+    net_text = "" if stats["net"] is None else (
+        f"; {stats['net']} to other nets {stats['net_total_f'] * 1e15:.3f} fF "
+        f"({', '.join(f'{k} {v * 1e15:.3f} fF' for k, v in sorted(stats['net_coupling_f'].items()))})")
+    print(f"racer pex: {topcell}: {stats['n_caps']} parasitic C ({stats['c_total_f'] * 1e15:.3f} fF), "
+          f"{stats['n_res']} R in {info['seconds']:.1f} s{net_text}")
     print(f"racer pex: kpex ports {' '.join(info['kpex_pins'])} -> written as {' '.join(info['pins'])}")
     print(f"racer pex: {stable}: {'loads' if loads else 'does NOT load'} in ngspice")
     print(f"racer pex: {'PASS' if passed else 'FAIL'} (results {res})")

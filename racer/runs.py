@@ -136,15 +136,19 @@ def rows_at(spec, measured_by, corner, view):
     return out
 
 
+def long_benches(spec):
+    """The benches the spec calls long (benches: <name>: {long: true}): started first, and left out of a
+    planted fault's run."""
+    return {b for b, o in (spec.get("benches") or {}).items() if isinstance(o, dict) and o.get("long") is True}
+
+
 def benches_for(spec, rows, fault=None):
-    """The benches these rows need, in the spec's order; under a planted fault, not the benches its
-    spec says a fault's run leaves out (benches: <name>: {faults: false})."""
+    """The benches these rows need, in the spec's order; under a planted fault, not the long ones."""
     out = []
     for r in rows:
         out += [b for b in r.get("bench") or [] if b not in out]
     if fault is not None:
-        skip = {b for b, o in (spec.get("benches") or {}).items() if isinstance(o, dict) and o.get("faults") is False}
-        out = [b for b in out if b not in skip]
+        out = [b for b in out if b not in long_benches(spec)]
     return out
 
 

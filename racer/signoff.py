@@ -80,7 +80,9 @@ def _views(spec, measured_by):
 
 
 def plan(cell, spec, jobs, form="short"):
-    """The cell's steps, stage by stage (the steps of a stage run side by side)."""
+    """The cell's steps in three stages: netlist and layout; DRC, LVS and PEX; every bench run (the
+    sims, the equation benches, the Monte Carlo). The sign-off runs each stage of every cell side by
+    side: one cell's benches may put another's netlists around it, which the stages before made."""
     b = paths.build_dir(cell)
     gds = b / "layout" / f"{cell}.gds"
     lvs_net = b / "netlist" / f"{cell}_lvs.spice"
@@ -90,16 +92,17 @@ def plan(cell, spec, jobs, form="short"):
     stages = [[Step(cell, "netlist", _racer("netlist", *k)), Step(cell, "layout", _racer("layout", *k))],
               [Step(cell, "drc", _racer("drc", *k, gds)), Step(cell, "lvs", _racer("lvs", *k, gds, lvs_net)),
                Step(cell, "pex", _racer("pex", *k, gds, "--schematic", lvs_net))]]
+    sims = []
     for view in _views(spec, "racer sim"):
-        stages.append([Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
-                                                      "--jobs", jobs))])
+        sims.append(Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
+                                                     "--jobs", jobs)))
     for view in _views(spec, "racer bench"):         # the equation benches, at the corners their rows name
-        stages.append([Step(cell, f"bench_{view}", _racer("bench", *c, "--netlist", nets[view], "--view", view,
-                                                          "--jobs", jobs))])
+        sims.append(Step(cell, f"bench_{view}", _racer("bench", *c, "--netlist", nets[view], "--view", view,
+                                                       "--jobs", jobs)))
     for view in _views(spec, "racer sim --mc"):
-        stages.append([Step(cell, f"sim_mc_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
-                                                         "--mc", "--jobs", jobs))])
-    return stages
+        sims.append(Step(cell, f"sim_mc_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
+                                                        "--mc", "--jobs", jobs)))
+    return stages + [sims]
 
 
 def run(args):
@@ -144,7 +147,10 @@ def run(args):
     steps = []
 
     def stage(group):
-        with cf.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(group)))) as pool:
+        # every step of a stage at once: each runs its own tool processes (a bench step up to --jobs
+        # ngspice runs); the machine's scheduler shares the cores, and no stage waits on its slowest
+        # step's tail while cores idle
+        with cf.ThreadPoolExecutor(max_workers=max(1, len(group))) as pool:
             done = list(pool.map(lambda s: s.run(logdir), group))
         steps.extend(done)
         for s in done:
@@ -160,13 +166,14 @@ def run(args):
                                          "--out", sizing))])
     specs = {n: specmod.load(n, sizes=sizing / "sizes.json") for n in names} if ok else {
         n: specmod.load(n) for n in names}
-    for n in names:
-        for group in plan(n, specs[n], jobs, form):
-            if not ok:
-                break
-            for s in group:
-                s.name = f"{n}_{s.name}" if len(names) > 1 else s.name
-            ok = stage(group)
+    plans = {n: plan(n, specs[n], jobs, form) for n in names}
+    for k in range(3):                               # each stage of every cell side by side
+        if not ok:
+            break
+        group = [s for n in names for s in plans[n][k]]
+        for s in group:
+            s.name = f"{s.cell}_{s.name}" if len(names) > 1 else s.name
+        ok = stage(group)
     total = time.monotonic() - t_all
 
     results = {}

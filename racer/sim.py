@@ -97,7 +97,9 @@ def run(args):
                               f"on the {view} view (its rows' corners and views)")
     paths.out_dir(sim_dir, "run folder")
     paths.results_dir(cell.name)
-    outs = runs.execute(tasks, ctx, jobs, lambda t: fig.EXPECT[t.bench])
+    slow = runs.long_benches(spec)
+    order = sorted(range(len(tasks)), key=lambda i: tasks[i].bench not in slow)      # the long ones first
+    outs = runs.execute(tasks, ctx, jobs, lambda t: fig.EXPECT[t.bench], order)
     by_key = {}
     for t, out in zip(tasks, outs):
         by_key.setdefault(t.key, {})[t.bench] = out

@@ -7,14 +7,14 @@ functions are called directly (racer.layout.primitives, racer.schematic, racer.d
 racer.pex); every tool run has its own folder under tmp_path.
 """
 import importlib.util
+import os
 import re
-import types
 from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from racer import drc, lvs, pex, schematic, spice, xsch
+from racer import cells, drc, lvs, pex, schematic, spice, xsch
 from racer.errors import RacerInputError
 from racer.kit import FACTS
 from racer.layout import primitives as P
@@ -28,8 +28,24 @@ LENGTHS = ("w", "l", "wn", "wp", "ln", "lp")
 COUNTS = ("ng", "n")
 
 
+@pytest.fixture(scope="module", autouse=True)
+def tiny_library():
+    """This module's library is the test library (racer.cells reads $RACER_CELLS), restored after."""
+    old = os.environ.get("RACER_CELLS")
+    os.environ["RACER_CELLS"] = str(LIB)
+    yield LIB
+    if old is None:
+        os.environ.pop("RACER_CELLS", None)
+    else:
+        os.environ["RACER_CELLS"] = old
+
+
 def module(cell, part, lib=LIB):
-    key = f"racer_cell_{cell}_{part}"
+    """A module of a room of the test library: through the cell interface (sizing, layout), or by path
+    for a script of the room (schematic/draw)."""
+    if "/" not in part:
+        return cells.module(cell, part)
+    key = f"racer_test_{cell}_{part.replace('/', '_')}"
     spec = importlib.util.spec_from_file_location(key, lib / cell / f"{part}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
@@ -41,7 +57,7 @@ def pins(cell, lib=LIB):
 
 
 def cell_of(name):
-    return types.SimpleNamespace(name=name, room=LIB / name, pins=pins(name))
+    return cells.get(name)
 
 
 def to_tcl(sized):
@@ -337,3 +353,58 @@ def test_kpex_extracts_the_hierarchy_flat(built):
     assert len(re.findall(r"sg13_hv_[np]mos", body)) == 4 and body.count("cap_cmim") == 1
     assert re.search(r"^Cext_\d+ ", body, re.M)
     assert pex.loads_in_ngspice(out, "tiny_buf", keep_dir=d / "pex_load")
+
+
+# ------------------------------------------------------------------------------------------------
+# every step on the placed cell, through the command line: netlist, layout, DRC, LVS, PEX and a bench
+
+def _racer(*argv, build):
+    import subprocess
+    import sys
+    env = dict(os.environ, RACER_CELLS=str(LIB), RACER_BUILD=str(build))
+    return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
+
+
+def test_every_step_takes_a_cell_that_places_another(tmp_path):
+    """tiny_buf places tiny_inv twice: `racer netlist` writes both .subckt, `racer layout` both GDS cells,
+    the kit's DRC is clean and its LVS matches each inverter as a circuit of its own, kpex extracts it,
+    and `racer sim` runs its bench on the schematic view (several .subckt) and on the extracted one."""
+    b = tmp_path / "build"
+    steps = [["size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
+              "--out", b / "sizing"],
+             ["netlist", "--cell", "tiny_buf"], ["layout", "--cell", "tiny_buf"], ["drc", "--cell", "tiny_buf"],
+             ["lvs", "--cell", "tiny_buf"], ["pex", "--cell", "tiny_buf"],
+             ["sim", "--cell", "tiny_buf", "--corner", "tt", "--view", "schematic", "--jobs", "1"],
+             ["sim", "--cell", "tiny_buf", "--corner", "tt", "--view", "extracted", "--jobs", "1"]]
+    for argv in steps:
+        p = _racer(*argv, build=b)
+        assert p.returncode == 0, (argv, p.stdout[-2000:], p.stderr[-2000:])
+    net = spice.read(b / "tiny_buf" / "netlist" / "tiny_buf.spice")
+    assert [s.name for s in net.all_subckts()] == ["tiny_buf", "tiny_inv"]
+    import json
+    res = b / "tiny_buf" / "results"
+    lvs_rec = json.loads((res / "lvs.json").read_text())[0]
+    assert lvs_rec["value"] == 1 and lvs_rec["detail"]["flattened"] == []
+    for view in ("schematic", "extracted"):
+        recs = {r["row"]: r for r in json.loads((res / f"sim_{view}_tt.json").read_text())}
+        assert recs["follows"]["value"] == 1, recs["follows"]
+        assert 0 < recs["y_delay"]["value"] < 5e-9
+    # the extracted view is slower than the schematic: the wiring's capacitance
+    d = {v: json.loads((res / f"sim_{v}_tt.json").read_text()) for v in ("schematic", "extracted")}
+    delay = {v: next(r["value"] for r in d[v] if r["row"] == "y_delay") for v in d}
+    assert delay["extracted"] > delay["schematic"]
+
+
+def test_a_flat_reference_of_a_placed_cell_fails_lvs(built, tmp_path):
+    """The kit's LVS would compare the inverters flattened, silently, against a reference without their
+    .subckt: RACER's verdict fails it (our own cells are never dissolved nor black boxes)."""
+    flat = tmp_path / "flat.spice"
+    inv = [ln for ln in built["lvs"].read_text().splitlines() if ln.startswith("M")]
+    flat.write_text(".subckt tiny_buf A Y VDD VSS\n"
+                    + "\n".join(ln.replace(" Y A ", " MID A ", 1) for ln in inv[:2]) + "\n"
+                    + "\n".join(ln.replace(" Y A ", " Y MID ", 1) for ln in inv[:2]) + "\n"
+                    + "CCL Y VSS cap_cmim w=1.64u l=1.64u m=1\n.ends\n")
+    r = lvs.run_lvs(built["dir"] / "tiny_buf.gds", flat, topcell="tiny_buf", run_dir=tmp_path / "lvs")
+    assert r["flattened"] == ["tiny_inv"] and r["ok"] is False
+    assert "compared flattened" in r["reasons"][0]

@@ -5,6 +5,11 @@ top: tiny_buf
 cells: [tiny_inv, tiny_buf]     # sizing and sign-off order: a cell after the cells it places
 released: false
 
+# The forms of a sign-off (as cells/library.yaml's): short, tt and the two extremes; long, every corner.
+forms:
+  short: {corners: [tt, ss_hot, ff_cold]}
+  long: {corners: all}
+
 # Corner tokens, defined once for all cells, and the corners that combine them.
 tokens:
   process: {tt: mos_tt, ss: mos_ss, ff: mos_ff, sf: mos_sf, fs: mos_fs}   # sf: slow n, fast p

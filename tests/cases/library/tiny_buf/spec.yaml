@@ -16,6 +16,14 @@ pins:
 
 layout_rules: {}       # no guard ring: a plain substrate tie strip
 
+# Conditions of its one bench (benches/step): an input step, the output must follow through both inverters.
+conditions:
+  v_cm: vdd/2
+  v_ref: vdd/2
+  edge: 1e-9            # s, the input's edges
+  t_half: 20e-9         # s, A low, then A high, this long each
+  reltol: 1e-4
+
 rows:
   - id: drc_kit
     kind: check
@@ -41,6 +49,24 @@ rows:
     views: [layout]
     measured_by: racer lvs
     reason: "match with pins and device sizes, each inverter as a circuit of its own (hierarchy)."
+  - id: follows
+    kind: check
+    name: Y follows A through both inverters (low after A low, high after A high)
+    limit: {min: 1, max: 1}
+    unit: pass
+    views: [schematic, extracted]
+    corners: all
+    bench: [step]
+    measured_by: racer sim
+    reason: "a buffer: the second inverter undoes the first; the step bench reads Y at the end of each half."
+  - id: y_delay
+    kind: stretch
+    name: A's rise to Y's rise at mid-supply, the load on Y
+    unit: s
+    views: [schematic, extracted]
+    corners: all
+    bench: [step]
+    measured_by: racer sim
   - id: pex
     kind: check
     name: extracted netlist loads and simulates in ngspice
@@ -51,4 +77,4 @@ rows:
     reason: "the extracted netlist must simulate."
 
 planted_faults:
-  open_between_inverters: {check: lvs, test: tests/test_hierarchy.py::test_open_between_inverters_fails_lvs}
+  open_between_inverters: {check: lvs, steps: [layout], test: tests/test_hierarchy.py::test_open_between_inverters_fails_lvs}
