@@ -86,7 +86,7 @@ def run(args):
     bench_dir = paths.build_dir(cell.name) / "bench"
     for cname, e in tasks_plan:
         ci = B.corner(spec, cname, sizes)
-        cond = B.conditions(spec, ci, sizes)
+        cond = B.conditions(spec, ci, sizes, ctx.form)
         rows = eq_rows(spec, e)
         vals = eqmod.values(e, sizes, ci, cond, rows, ctx.fault)
         deck = B.render(cell.name, e, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
@@ -119,7 +119,7 @@ def run(args):
         spec_rows = eq_rows(spec, e)
         bad = [f"{folder.name}: {p}" for p in out["problems"] + _log_errors(folder)]
         ci = B.corner(spec, cname, sizes)
-        cond = B.conditions(spec, ci, sizes)
+        cond = B.conditions(spec, ci, sizes, ctx.form)
         rows, detail = {}, {}
         if not bad:
             try:

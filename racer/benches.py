@@ -41,11 +41,12 @@ def corner(spec, name, sizes=None):
     return specmod.corner(spec, name, sizes)
 
 
-def conditions(spec, corner_info, sizes):
+def conditions(spec, corner_info, sizes, form="short"):
     """Every scalar bench condition of the spec at one corner as a number (expressions over the sizing
-    and the corner's vdd and temp; V_cm and V_ref follow the supply), and the Monte Carlo's."""
-    env = specmod.names(spec, sizes, corner_info)
-    c = spec.get("conditions") or {}
+    and the corner's vdd and temp; V_cm and V_ref follow the supply; a condition given per form at
+    `form`)."""
+    env = specmod.names(spec, sizes, corner_info, form)
+    c = {k: specmod.form_value(v, form) for k, v in (spec.get("conditions") or {}).items()}
     out = {"v_cm": env["v_cm"], "v_ref": env["v_ref"], "vdd": corner_info["vdd"], "temp": corner_info["temp"]}
     out.update({k: env[k] for k, v in c.items() if not isinstance(v, (dict, list)) and k not in out})
     if out["v_cm"] + out["v_ref"] > out["vdd"] + 1e-9 or out["v_cm"] - out["v_ref"] < -1e-9:

@@ -85,7 +85,7 @@ def run(args):
     tasks, sim_dir = [], paths.build_dir(cell.name) / "sim"
     for cname, sample, seed, sections in plan:
         ci = B.corner(spec, cname, sizes)
-        cond = B.conditions(spec, ci, sizes)
+        cond = B.conditions(spec, ci, sizes, ctx.form)
         vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(cond, ctx.fault, sizes))
         for bench in runs.benches_for(spec, rows_here(cname, sample), ctx.fault):
             folder = sim_dir / (f"{bench}_{cname}_{view}" + (f"_{sample:03d}" if sample is not None else "") + suffix)
@@ -114,7 +114,7 @@ def run(args):
         if not bad and (None in fps or len(set(fps)) != 1):
             bad.append(f"{cname} sample {sample}: the benches did not draw the same circuit (fingerprint.txt)")
         if not bad:
-            cond = B.conditions(spec, B.corner(spec, cname, sizes), sizes)
+            cond = B.conditions(spec, B.corner(spec, cname, sizes), sizes, ctx.form)
             fn = fig.figures if sample is None else fig.mc_figures
             try:
                 f = fn({b: r["values"] for b, r in got.items()}, cond, sizes, ctx.fault)
@@ -134,7 +134,7 @@ def run(args):
         if sample is not None or (cname, sample) not in by_key:
             continue
         ci = B.corner(spec, cname, sizes)
-        cond = B.conditions(spec, ci, sizes)
+        cond = B.conditions(spec, ci, sizes, ctx.form)
         for r in rows_here(cname, None):
             if not set(r["bench"]) <= set(by_key[(cname, None)]):
                 continue                         # its benches left out (a planted fault's run)
@@ -153,7 +153,7 @@ def run(args):
             values, detail, bad = fig.monte_carlo(samples, spec)
             problems += bad
             ci = B.corner(spec, mc["corner"], sizes)
-            cond = B.conditions(spec, ci, sizes)
+            cond = B.conditions(spec, ci, sizes, ctx.form)
             for r in rows_here(mc["corner"], 0):
                 used = ctx.used(MC_BY, ci, cond, r["limit"], sections=list(B.mc_sections(mc)), samples=len(mc_keys),
                                 seed=plan[len(plan) - len(mc_keys)][2], mc_corner=mc["corner"],
@@ -165,7 +165,7 @@ def run(args):
     print(f"racer sim: {cell.name}, view {view}, netlist {ctx.netlist_p}"
           + (f", fault {ctx.fault}: {ctx.fault_note or fig.FAULTS[ctx.fault]}" if ctx.fault else "")
           + f", {len(tasks)} ngspice runs on {jobs} job(s)")
-    print(f"{'row':<22}{'corner':<9}{'value':>18}  {'limit':<28}verdict")
+    print(f"{'row':<24}{'corner':<9}{'value':>18}  {'limit':<28}verdict")
     failed = []
     for r in records:
         srow = specmod.row(spec, r["row"])
@@ -174,7 +174,7 @@ def run(args):
             v = "unmet"                          # a row not met yet: it stands in the unmet list, not failing
         elif v == "fail":
             failed.append(f"{r['row']} {r['corner']} {r['view']}")
-        print(f"{r['row']:<22}{r['corner']:<9}{specmod.fmt_value(r['value'], r['unit']):>18}  "
+        print(f"{r['row']:<24}{r['corner']:<9}{specmod.fmt_value(r['value'], r['unit']):>18}  "
               f"{specmod.limit_text(srow):<28} {v.upper() if v in ('fail', 'unmet') else v}")
     for cname, sample, _, _ in plan:
         f = figs.get((cname, sample))

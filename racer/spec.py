@@ -106,7 +106,14 @@ def _default_sizes():
     return paths.read_json(p, "a sizes JSON")
 
 
-def names(spec, sizes, corner_info=None):
+def form_value(v, form):
+    """A condition given per form ({short: x, long: y}) at `form`; any other value as it is."""
+    if isinstance(v, dict) and set(v) == set(FORMS):
+        return v[form]
+    return v
+
+
+def names(spec, sizes, corner_info=None, form="short"):
     """The names a limit or condition expression may use: the budget's numbers (sizes.json's top level,
     its inputs and options), g (the sequence's), dc (C_R - C_S asked for), `cell.<figure>` (this
     cell's sized figures), `<other cell>.<figure>`, the library's temp_max and temp_min (C), supply_v (the
@@ -133,6 +140,7 @@ def names(spec, sizes, corner_info=None):
     # the cell's conditions, in order: without a corner only those that need none (a sizing name keeps its
     # meaning there); at a corner all of them (v_ref there is the bench's V_ref at the corner's supply)
     for k, v in (spec.get("conditions") or {}).items():
+        v = form_value(v, form) if corner_info is not None else v
         if isinstance(v, (dict, list)):
             continue
         if corner_info is None:
@@ -273,6 +281,9 @@ def validate(spec):
         cs = (v or {}).get("corners")
         if cs != "all" and (not isinstance(cs, list) or not cs or any(c not in spec["corners"] for c in cs)):
             raise RacerInputError(f"spec: form {f}: corners must be 'all' or a list of the library's corners")
+    for k, v in (spec.get("conditions") or {}).items():
+        if isinstance(v, dict) and k != "monte_carlo" and set(v) != set(FORMS):
+            raise RacerInputError(f"spec: condition {k}: a mapping gives its value per form (short, long)")
     for name, b in (spec.get("benches") or {}).items():
         if not isinstance(b, dict) or set(b) - {"long"} or not isinstance(b.get("long", False), bool):
             raise RacerInputError(f"spec: benches: {name}: only 'long: true|false' is known")
@@ -518,8 +529,8 @@ def evaluate(spec, records, form="short"):
 
 
 def best_figure(r, lines):
-    """(value, corner, view) of a row's worst measurement against its limit (the figure that decides
-    whether it is met), or None when nothing was measured."""
+    """(value, corner, view) of the row's figure as the design stands: its worst measurement against the
+    limit (the one that decides whether it is met), or None when nothing was measured."""
     got = [ln for ln in lines if ln["row"] == r["id"] and isinstance(ln.get("value"), (int, float))]
     if not got:
         return None
@@ -560,7 +571,7 @@ def unmet_text(unmet_rows):
     out = [f"UNMET rows ({len(unmet_rows)}): the release waits for each"]
     for cell, r, best in unmet_rows:
         fig = ("not measured yet" if best is None else
-               f"best figure {fmt_value(best[0], r.get('unit', ''))} ({best[1]}, {best[2]})")
+               f"its figure {fmt_value(best[0], r.get('unit', ''))} ({best[1]}, {best[2]}: the worst against the limit)")
         why = f"brief: {r.get('brief')}" if r["kind"] == "binding" else r.get("unmet", "")
         out.append(f"  - {cell}/{r['id']} ({r['kind']}): {r.get('name', '')} [{limit_text(r)}]; {fig}; {why}")
     return "\n".join(out) + "\n"

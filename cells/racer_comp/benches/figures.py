@@ -15,6 +15,9 @@ share one netlist:
 - `offset`: the threshold after auto-zero by bisection of a one-bit step; the preamp's own offset
   (V_x - V_cm with S3 closed). Also the Monte Carlo bench (mos and cap mismatch, fixed seed).
 - `noise`: .noise of the closed loop at V_x (frozen when S3 opens) and of the open preamp at VFB.
+- `opoff`: the preamp's offset without auto-zero as a DC figure, the operating point with S3 closed
+  (the Monte Carlo's: each sample's draw, beside the offset bench's threshold; the offset bench's own
+  V_x - V_cm before AZ falls, a transient's, is kept with each sample as its second measurement).
 """
 import math
 import statistics
@@ -34,10 +37,11 @@ EXPECT = {
     "step": ("e_final", "e_final2"),
     "decision": ("v_az", "v_open", "d1", "d2", "d3", "d4", "d5"),
     "offset": ("v_az", "dact"),
+    "opoff": ("v_az",),
     "noise": ("frozen",),
     "tnoise": ("s_in", "n000"),
 }
-MC_SAMPLE_KEYS = ("preamp_offset", "threshold_offset", "delta_offset_bench")
+MC_SAMPLE_KEYS = ("preamp_offset", "threshold_offset", "delta_offset_bench", "preamp_offset_transient")
 SIZES_KEYS = ("cell", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs")
 EXPECTED_DOUT = (0, 1, 0, 1, 0)       # the decision bench's bits: -big, +res, -res, +res/2, -res/2
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
@@ -270,9 +274,12 @@ def _tran_sigma(tn):
 
 
 def mc_figures(runs, cond, sizes, fault=None):
+    """One Monte Carlo sample: the preamp's offset, a DC figure, from the operating point (opoff); the
+    threshold after auto-zero from the offset bench's bisection."""
     of = runs["offset"]
-    return {"preamp_offset": of["v_az"], "threshold_offset": of["threshold"], "delta_offset_bench": of["dact"],
-            "threshold_bracket": of["bracket"]}
+    return {"preamp_offset": runs["opoff"]["v_az"], "threshold_offset": of["threshold"],
+            "delta_offset_bench": of["dact"], "threshold_bracket": of["bracket"],
+            "preamp_offset_transient": of["v_az"]}
 
 
 def check_figures(f):
