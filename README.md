@@ -28,8 +28,12 @@ source .venv/bin/activate
 ## Sign off the default example (the paper's 3 % case: C_S 100 fF, C_R 103 fF, C_P 1 pF)
 
 ```sh
-make signoff                     # = racer signoff: every cell; report in build/signoff.md
+make signoff                     # = racer signoff: every cell, the short form CI runs; report in build/signoff.md
 ```
+
+`make signoff-full` is the long form (every corner of the library, the long Monte Carlo); `make cost`
+prints what each costs (each bench's ngspice runs, CPU and wall seconds, the tools' times, both forms'
+totals projected to 2 cores).
 
 ## Tests
 
@@ -39,9 +43,11 @@ make test
 ```
 
 `make help` lists every step (`make size`, `netlist`, `layout`, `drc`, `lvs`, `pex`,
-`sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `bench`, `spec`); each takes `CELL=<name>`
-(default the top cell). `make paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables
-I-IV) from the paper's text in `docs/refs/`; a test holds the committed file to it.
+`sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `bench`, `spec`, `signoff`, `signoff-full`,
+`cost`); each takes `CELL=<name>` (default the top cell). The steps use the sizing in `build/sizing/`,
+whatever options made it; only when there is none do they size the default example. `make
+paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables I-IV) from the paper's text in
+`docs/refs/`; a test holds the committed file to it.
 
 ## The tool
 
@@ -57,20 +63,25 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 | `racer drc [GDS]` | kit's full DRC deck (extra rules, no density) and RACER's layout rules |
 | `racer lvs [GDS NETLIST]` | kit's LVS, judged from the lvsdb (every circuit matches, no port error) |
 | `racer pex [GDS]` | klayout-pex 2.5D extraction, canonicalised, checked to simulate |
-| `racer sim [--view V] [--corner C] [--mc [N]]` | the cell's ngspice benches at every corner and in Monte Carlo, one thread a run, every core |
-| `racer spec [--cell all]` | the spec table (row, corner, view, value, limit, verdict) and the unmet list |
-| `racer signoff` | the whole road for every cell, with the report `build/signoff.md` |
+| `racer sim [--view V] [--corner C] [--bench LIST] [--mc [N]] [--long]` | the cell's ngspice benches at the form's corners (or `--corner`) and in Monte Carlo, one thread a run, every core |
+| `racer spec [--cell all] [--long]` | the spec table (row, corner, view, value, limit, verdict), the limits that follow the sizing (expression and value), and the unmet list |
+| `racer signoff [--long]` | the whole road for every cell (the short form, or the long), with the report `build/signoff.md` |
 
 Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback); it
 checks its inputs and output folders before it deletes or writes anything.
 
 ## Where things are
 
-- `cells/library.yaml`: the cells, the top cell, corner tokens and corners (defined once).
-- `cells/<cell>/`: `spec.yaml` (the one spec of the cell: pins, limits with their reasons, bench
-  conditions, the brief's binding rows and planted faults), `schematic/`, `layout.py`, `benches/`.
-  `tests/test_spec.py` holds the spec against `../shared/brief/racer_brief.yaml`.
-- `racer/`: the Python package (the sizing, the steps, the shared layout primitives and rules).
+- `cells/library.yaml`: the cells, the top cell, corner tokens and corners (defined once), and the
+  forms (short: CI's corners; long: every corner). `$RACER_CELLS` names another library folder.
+- `cells/<cell>/`: a room with everything of the cell: `spec.yaml` (the one spec of the cell: pins,
+  limits with their reasons, numbers or expressions over the sizing, bench conditions, the benches
+  of each row, the brief's binding rows and planted faults), `sizing.py` (its devices from the
+  system's budget), `schematic/`, `layout.py`, `benches/`. A new cell is a new room and one line in
+  `library.yaml`; `racer.cells` holds each room to its interface. `tests/test_spec.py` holds the
+  specs against `../shared/brief/racer_brief.yaml`.
+- `racer/`: the Python package (the system budget, the steps, the shared layout primitives and
+  rules, one SPICE reader, one expression evaluator); no cell's name or net is typed there.
 - `docs/design.md`: the contract between sizing, schematic, layout and benches. `docs/refs/`: the paper.
 - `build/` (ignored): everything generated: `sizing/`, `<cell>/` (GDS, netlists, run folders,
   results), `signoff.md`.

@@ -9,42 +9,66 @@ RACER is a library of cells; each is a room, `cells/<name>/`, with everything of
 
 | file | what it is |
 |---|---|
-| `cells/<name>/spec.yaml` | the cell's pins (in their .subckt order), rows and limits with their reasons, bench conditions, Monte Carlo, own layout rules, planted faults |
+| `cells/<name>/spec.yaml` | the cell's pins (in their .subckt order), rows and limits with their reasons (numbers, or expressions over the sizing), the benches of each row, bench conditions, Monte Carlo, own layout rules, the net `racer pex` reports, planted faults |
+| `cells/<name>/sizing.py` | the cell's devices and figures from the system's budget (`racer.sizing`), its sized figures with their reasons, its section of the hand analysis |
 | `cells/<name>/schematic/` | `<name>.sch`, `<name>.sym` (xschem) and the script that drew them |
-| `cells/<name>/layout.py` | the cell's layout generator on the shared primitives (`racer/layout/primitives.py`) |
+| `cells/<name>/layout.py` | the cell's layout generator on the shared primitives (`racer/layout/primitives.py`); it may place other cells' layouts |
 | `cells/<name>/benches/` | one folder per ngspice bench (`deck.spice`, `measures.spice`), `header.spice`, `figures.py` (the `racer sim` benches' measures to rows) and, for racer_core, `equations.py` (`racer bench`: one bench per equation of the paper against the sizing's hand figure) |
 
-A cell's `figures.py` may also name the cells its benches put around it (`AROUND`: racer_comp's
-benches take racer_core's netlist of the same view from the build folder, so the sign-off order puts
-racer_core first), the benches of its Monte Carlo (`MC_BENCHES`), and benches that run at some
-corners and views only (`BENCH_WHERE`, with its row's corners in the spec), skipped under a planted
-fault where they say so.
+`racer.cells` is the one cell interface: `cells.get(name)` gives a `Cell` (its room, spec, pins,
+schematic, planted faults, steps) whose modules are held to a fixed interface (`cells.INTERFACE`): a
+name a room lacks is a one-line error naming it, never a default. sizing.py: `TCL_PREFIX`,
+`size(budget, sized, facts)` (devices, figures, and feedback to the budget: the charge its switches
+inject on V_x, `q_vx`, which the range bound leaves room for), `sized_figures`, `hand_analysis`.
+layout.py: `FAULTS`, `NETLIST_PARAMS`, `netlist_params`, `build(cell, sizes, fault)`. figures.py:
+`EXPECT`, `FAULTS`, `AROUND`, `AROUND_NODE`, `BENCH_NODE`, `MC_SAMPLE_KEYS`, `check_sizes`, `values`,
+`cond_values`, `apply_fault`, `figures`, `mc_figures`, `check_figures`, `one_line`, `monte_carlo`.
+The package keeps the system budget, the steps and the shared primitives; no cell's name or net is
+typed under `racer/` (a test holds it). A new cell is a new room and one line in `library.yaml`
+(a test copies racer_comp's room under a new name into a temporary library and takes it through
+netlist, layout, DRC, LVS and a bench with no file under `racer/` changed).
+
+The spec says which rows each bench measures (`bench:`), at which views and corners; `racer sim` and
+`racer bench` run, at each corner and view, the benches of the rows planned there (one run skeleton,
+`racer.runs`). A spec's `benches:` marks long benches (`long: true`: started first, left out of a
+planted fault's run). `racer sim` puts the cells a cell's benches need around it (figures.py
+`AROUND`: racer_comp's benches take racer_core's netlist of the same view from the build folder).
+
+Planted faults have one name everywhere: the spec's `planted_faults` key, with the row that must fail
+(`check`), the steps that plant it (`steps: [layout, sim, bench]`) and its test; the generators' and
+benches' `FAULTS` are keyed by the same names.
+
+Hierarchy: a layout generator places another cell's layout (`cells.get(child).build_layout(sizes)`,
+`CellLayout.place`): the GDS holds the child as a cell of its own, the as-drawn netlist its .subckt
+once and an X line per instance. A schematic places another cell's symbol; `racer netlist` finds its
+room beside this one and writes both .subckt. LVS compares each placed cell as a circuit of its own
+(a placed cell compared flattened fails); kpex extracts a flattened copy (it mishandles placed
+cells); `racer sim` reads netlists of several .subckt. The test library `tests/cases/library`
+(tiny_buf placing tiny_inv twice) takes it through every step.
 
 `cells/library.yaml` holds what all cells share: the top cell (the default of every `--cell`), the
-sign-off order, `released`, and the corner tokens and corners, defined once. Every step takes the
-cell as a parameter: `racer netlist|layout|drc|lvs|pex|sim|spec --cell NAME`; `racer signoff`
-signs off every cell (or `--cell NAME`), with a section per cell in `build/signoff.md`.
+sign-off order (a cell after the cells it places or its benches put around it), `released`, the
+forms of a sign-off (short: CI's corners, tt and the two extremes; long: every corner), and the
+corner tokens and corners, defined once. `$RACER_CELLS` names another library folder of the same
+shape. Every step takes the cell as a parameter: `racer netlist|layout|drc|lvs|pex|sim|spec --cell
+NAME`; `racer signoff` signs off every cell (or `--cell NAME`), with a section per cell in
+`build/signoff.md`.
 
-## One source of sizes
+## Limits that follow the sizing
 
-`racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 --out build/sizing` writes
-
-- `build/sizing/sizes.json`: the whole sizing in SI units (`racer.sizing.size()`); device sizes
-  under `devices`: `unit_cs`, `unit_cr`, `unit_cc`, `unit_dummy` (cmim `w`, `l`, count `n`),
-  `s3`, `s12` (transmission gates `wn`, `wp`, `ln`, `lp`), `inv` (control inverters);
-- `build/sizing/sizes.tcl`: the same device sizes as `::racer(<device>_<key>)` for xschem;
-- `build/sizing/hand_analysis.md`.
-
-Nobody types a size: the schematics read `sizes.tcl`, the layout generators and the benches read
-`sizes.json` (`racer.sizing` is the only writer). `racer netlist` checks that `sizes.tcl` holds
-every key the schematic reads (it finds them in the schematic).
-
-`sizes.json` also holds, for every sized figure, the bound that set it, its margin and its reason
-(`figures`), every bound on C_C (`cc_bounds`: range and delta from below, LSB and noise from
-above, the deciding one named), the options it was sized with (`options`, each with a default
-and a unit: `racer size --help`) and the switching sequence (`sequence`). `racer size --pdk none`
-is the paper's pure hand analysis: no unit caps, no switches, no supply; its `sizes.json` has
-`devices: null`, writes no `sizes.tcl`, and every drawing or simulating command refuses it.
+A limit or a bench condition that depends on the sensor, the options or a sized figure is an
+expression over the sizing (`racer.expr`: numbers, names, + - * / **, sqrt, abs, min, max, log10,
+exp, ceil, floor, round(x, n), sig(x, n)), evaluated once per sizing by `racer.spec.load(cell,
+sizes)`. Its names: the budget's numbers (sizes.json's top level: c_c, c_total, delta, lsb_v,
+lsb_c_seq, comparator_resolution, ...), its inputs and options (v_ref, bits, t_bit, t_reset, vos,
+comp_noise_ratio, vx_wiring, ...), g and dc, `cell.<figure>` (the cell's own sizing), `<cell>.<figure>`
+(another cell's), temp_max, temp_min, supply_v, k_b, and the cell's constant conditions. For the
+default example each evaluates to the value first written for its row (rounded as it was written:
+`sig`, `round`, `ceil`). A limit never changes: a `revised:` entry is refused; a row the design misses
+after its first limit came back is marked `unmet:` with why, and stands in the unmet list with its
+figure (its worst measurement against the limit) instead of failing CI until the release. A
+condition may take a value per form (`{short: 50, long: 100}`). Records carry the sizing's
+fingerprint; `racer spec` judges a record of another sizing as stale.
 
 ## Switching sequences and the sign of a reading
 
@@ -82,9 +106,9 @@ Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S
 - C_S: `unit_cs.n` cmim units, PLUS = PS, MINUS = VX. C_R: `unit_cr.n` units, PLUS = PR, MINUS = VX.
 - C_C: `unit_cc.n` units of the C_S unit, PLUS = VDAC, MINUS = VX.
 - Dummies: cmim units of `unit_dummy` size around the active array, PLUS (TopMetal1) = VCM,
-  MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x. Their number has one source,
-  `racer.floorplan` (the ring of units around the active array), read by the layout generator
-  and by `racer netlist` (through the generator's `netlist_params`).
+  MINUS (Metal5) = VSS: a decoupling cap on V_cm, never on V_x. Their number has one source, the
+  array's grid rule in cells/racer_core/layout.py (`grid()`: the ring of units around the active
+  array), read by the generator and by `racer netlist` (through its `netlist_params`).
 - Six transmission gates (S1, S2 positions) and S3: nmos (`s12` / `s3` wn, ln; gate = control,
   bulk VSS) in parallel with pmos (wp, lp; gate = inverted control, bulk VDD).
 - Seven control inverters (`inv`), one per control pin, making the inverted control.
@@ -118,8 +142,8 @@ threshold after the injection and after the kT/C frozen on V_x: both cancel (the
 option of the resolution issue). S3 opens, then V_x rests one bit time (the plates' step in the
 readout) before the first bit; CLK is high for the last quarter of each bit.
 
-Devices (`racer.comparator` sizes them; `sizes.json` `comparator.devices`, `sizes.tcl`
-`comp_<key>_w|l|ng`): a telescopic preamp (nmos pair `in` in common centroid, nmos cascodes `cas`
+Devices (`cells/racer_comp/sizing.py` sizes them; `sizes.json` `cells.racer_comp.devices`,
+`sizes.tcl` `comp_<key>_w|l|ng`): a telescopic preamp (nmos pair `in` in common centroid, nmos cascodes `cas`
 on VCN, plain pmos mirror `load`, tail `tail1` of bias units `bias`); the cascode bias VCN from a
 diode (`vcn`) standing on the preamp's tail, fed by a pmos mirror (`pbias`), so that it follows
 V_cm; a second and a third stage alike (cascoded nmos pair `s2in`/`s2cas`, diode loads `s2load`
@@ -137,7 +161,7 @@ plate (TopMetal1) a switch (`sw`) holds at VCM while AZ is high; a StrongARM lat
 - Any size the sizing gives (C_S 20 to 200 fF): the array is 4 active columns wide; C_C's n_cc / 2
   units each side take ceil(n_cc / 8) rows, the rows next to C_S / C_R full, the outermost holding
   the rest centred (an odd rest: columns 2, or 1 to 3 of 4), its empty slots dummies (the count
-  `racer.floorplan` gives the schematic). The bottom C_C rows are the top rows' mirror image about
+  the generator's `grid()` gives the schematic). The bottom C_C rows are the top rows' mirror image about
   the middle where every row holds an even count, else their point image: C_C's centroid is the
   array's centre, as C_S's and C_R's are. The generator draws C_S = C_R = 4 units and C_C of 2 to
   48 units (even); any other count is bad input. The unit pitch follows the largest unit (plates
