@@ -114,11 +114,7 @@ def run(args):
     top = specmod.load(cells.top())
     for n in names:
         specmod.load(n)                          # a broken spec is bad input before anything runs
-    tech = kit.klayout_tech()
-    for f in (kit.xschemrc(), tech / "drc" / "run_drc.py", tech / "lvs" / "run_lvs.py",
-              kit.ngspice_models() / "cornerMOShv.lib", kit.ngspice_osdi() / "psp103.osdi"):
-        if not f.is_file():                      # each step needs one of these: missing, they would all fail
-            raise RacerInputError(f"the kit's file {f} is missing (PDK_ROOT={kit.pdk_root()})")
+    kit.need("xschemrc", "run_drc", "run_lvs", "models", "osdi")   # each step needs one: missing, all would fail
     _tools()
     report = Path(args.report) if args.report else paths.build_root() / "signoff.md"
     paths.out_file(args.report or report, "--report", suffixes=(".md",))   # as typed: 'x/' is a folder

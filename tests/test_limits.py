@@ -1,0 +1,121 @@
+"""Every limit follows the sizing where it depends on it, and for the default example it is the value
+first written for its row: the spec's expressions evaluated over `racer size --example` against the
+table tests/cases/limits_example.yaml (a limit never changes). And a limit that follows the sizing
+moves with it: another sensor, other bits, another sequence."""
+import math
+import re
+
+import pytest
+
+from racer import cells, expr, sizing
+from racer import spec as specmod
+
+from conftest import ROOT
+
+TABLE = ROOT / "tests" / "cases" / "limits_example.yaml"
+
+
+def _example():
+    ex = specmod.load(cells.top(), sizes={})["example"]
+    return sizing.size(ex["c_s"], ex["c_r"], ex["c_p"], ex["v_ref"], int(ex["bits"]), sequence=ex["sequence"])
+
+
+@pytest.fixture(scope="module")
+def example():
+    return _example()
+
+
+@pytest.fixture(scope="module")
+def table():
+    return specmod.read_yaml(TABLE)
+
+
+def _restored(cell, rid):
+    for line in TABLE.read_text().splitlines():
+        if re.match(rf"\s+{rid}:", line) and "# restored" in line:
+            return True
+    return False
+
+
+def _digits(x):
+    """The significant digits a limit was written with (0.128 -> 3, 200e-6 -> 1, 1.016 -> 4)."""
+    m = f"{abs(x):.10e}".split("e")[0].rstrip("0").replace(".", "").lstrip("0")
+    return max(1, len(m))
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_every_limit_for_the_example_is_its_first_value(cell, example, table):
+    spec = specmod.load(cell, sizes=example)
+    want = table[cell]
+    assert [r["id"] for r in spec["rows"]] == list(want), f"{cell}: the table lists every row, in order"
+    for r in spec["rows"]:
+        first = want[r["id"]] or {}
+        got = r["limit"]
+        assert set(got) == set(first), (cell, r["id"], got, first)
+        for k, v in first.items():
+            if _restored(cell, r["id"]):             # its first limit, as an expression: to the digits first written
+                n = _digits(v)
+                assert float(f"{got[k]:.{n}g}") == pytest.approx(v, rel=1e-12), (cell, r["id"], k, got[k], v)
+            else:
+                assert got[k] == pytest.approx(v, rel=1e-12, abs=0), (cell, r["id"], k, got[k], v)
+
+
+def test_the_restored_rows_carry_why_they_are_not_met(example):
+    for cell, rid in (("racer_core", "delta"), ("racer_comp", "delta_loaded"), ("racer_comp", "i_quiescent")):
+        r = specmod.row(specmod.load(cell, sizes=example), rid)
+        assert _restored(cell, rid) and len(r["unmet"]) > 60, (cell, rid)
+
+
+def test_limits_that_follow_the_sizing_are_expressions(example):
+    """The rows whose limit depends on the sensor, the options or a sized figure are written over the
+    sizing: none of them is a number typed for the example."""
+    follow = {"racer_core": {"gain_error", "reading_error", "delta", "s3_injection", "eq1_null_ratio", "eq3_vx_ratio",
+                             "eq4_delta_ratio", "eq5_cal_ratio", "eq6_vos_ratio", "eq8_ratio", "eq10_vx_noise"},
+              "racer_comp": {"ugf", "reset_settling", "decision_time", "kickback", "delta_loaded", "threshold_offset",
+                             "preamp_offset", "preamp_offset_mean", "preamp_offset_sigma", "threshold_offset_mc",
+                             "noise_frozen", "noise_decision"}}
+    for cell, rows in follow.items():
+        spec = specmod.load(cell, sizes=example)
+        got = {r["id"] for r in spec["rows"] if specmod.follows(r)}
+        assert got == rows, (cell, got ^ rows)
+        for line in specmod.limits(spec):                      # each printed with its expression and value
+            assert "=" in line
+
+
+def test_limits_move_with_another_sensor():
+    """A sensor of 30 and 31 fF on 5 pF at 10 bits, and one of 200 and 190 fF on 2 pF: delta's window
+    follows its sized delta, the comparator's rows its resolution, the bench windows its LSB."""
+    for ins, opts in (((30e-15, 31e-15, 5e-12, 1.65, 10), {}), ((200e-15, 190e-15, 2e-12, 1.65, 12), {})):
+        s = sizing.size(*ins, **opts)
+        core = specmod.load("racer_core", sizes=s)
+        comp = specmod.load("racer_comp", sizes=s)
+        d = specmod.row(core, "delta")["limit"]
+        assert d["min"] == pytest.approx(0.9 * s["delta"]) and d["max"] == pytest.approx(1.05 * s["delta"])
+        assert specmod.row(comp, "kickback")["limit"]["max"] == pytest.approx(s["comparator_resolution"] / 4, rel=0.05)
+        assert specmod.row(core, "gain_error")["limit"]["max"] == pytest.approx(1 / 2 ** (ins[4] - 2), rel=0.5)
+        assert specmod.row(core, "reading_error")["limit"]["max"] == pytest.approx(3 * s["lsb_c_seq"], rel=0.01)
+        assert specmod.row(comp, "ugf")["limit"]["min"] == pytest.approx(
+            s["cells"]["racer_comp"]["figures"]["ugf_min"], rel=0.01)
+
+
+def test_a_revised_limit_is_refused(tmp_path, example):
+    text = (cells.get("racer_core").spec_file).read_text()
+    bad = text.replace("    unmet: \"C_P is fixed", "    revised: {was: {min: 0.12}, reason: \"eased\"}\n    unmet: \"C_P is fixed", 1)
+    assert bad != text
+    p = tmp_path / "spec.yaml"
+    p.write_text(bad)
+    with pytest.raises(specmod.RacerInputError, match="a limit never changes"):
+        specmod.load(path=p, sizes=example)
+
+
+def test_expression_limits_judge_just_past_their_value(example):
+    """An expression limit gates as a number does: at its value it passes, just past it fails."""
+    spec = specmod.load("racer_comp", sizes=example)
+    r = specmod.row(spec, "decision_time")
+    lim = r["limit"]["max"]
+    assert lim == pytest.approx(57.5e-9)
+    assert specmod.verdict(r, lim) == "pass" and specmod.verdict(r, lim * (1 + 1e-9)) == "fail"
+    r = specmod.row(specmod.load("racer_core", sizes=example), "delta")
+    assert specmod.verdict(r, r["limit"]["min"]) == "pass"
+    assert specmod.verdict(r, math.nextafter(r["limit"]["min"], 0)) == "fail"
+    assert specmod.verdict(r, math.nextafter(r["limit"]["max"], 1)) == "fail"
