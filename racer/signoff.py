@@ -89,9 +89,11 @@ def plan(cell, spec, jobs, form="short"):
     nets = {"schematic": b / "netlist" / f"{cell}.spice", "extracted": b / "pex" / f"{cell}_pex.spice"}
     c = ("--cell", cell, *(("--long",) if form == "long" else ()))
     k = ("--cell", cell)
-    stages = [[Step(cell, "netlist", _racer("netlist", *k)), Step(cell, "layout", _racer("layout", *k))],
-              [Step(cell, "drc", _racer("drc", *k, gds)), Step(cell, "lvs", _racer("lvs", *k, gds, lvs_net)),
-               Step(cell, "pex", _racer("pex", *k, gds, "--schematic", lvs_net))]]
+    tools = {"netlist": ("netlist", *k), "layout": ("layout", *k), "drc": ("drc", *k, gds),
+             "lvs": ("lvs", *k, gds, lvs_net), "pex": ("pex", *k, gds, "--schematic", lvs_net)}
+    steps = cells.get(cell).steps()                  # the tools the cell's rows name
+    stages = [[Step(cell, s, _racer(*tools[s])) for s in ("netlist", "layout") if s in steps],
+              [Step(cell, s, _racer(*tools[s])) for s in ("drc", "lvs", "pex") if s in steps]]
     sims = []
     for view in _views(spec, "racer sim"):
         sims.append(Step(cell, f"sim_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
