@@ -214,54 +214,51 @@ def _f(fn, *xs):
 
 
 def figures(runs, cond, sizes, fault=None):
-    """Every figure of one corner and view from the benches' measures (SI units; None where a measure
-    is missing)."""
-    lp, st, dc, of, nz = (runs[b] for b in ("loop", "step", "decision", "offset", "noise"))
-    tn = runs.get("tnoise")
+    """Every figure of one corner and view from the measures of the benches that ran (SI units; None
+    where a measure is missing): each bench's rows, and the rows of two benches when both ran."""
     res = sizes["comparator_resolution"]
     vhalf = cond["vdd"] / 2
-    t = _timing(sizes, cond)
-    window = t["t_stop_s"] - t["t_close"]
-    band = res / 4
-    # reset settling: both starts must end on the same level (the loop's), else the loop is broken
-    s_lo, s_hi = st.get("settle_lo"), st.get("settle_hi")
-    same_end = abs(st["e_final"] - st["e_final2"]) <= band
-    settle = max(_num(s_lo, window), _num(s_hi, window)) if same_end else window
-    dout = [dc[f"d{k}"] for k in range(1, 6)]
-    right = all((d > vhalf) == bool(want) for d, want in zip(dout, EXPECTED_DOUT))
-    delays = [dc.get(f"td{k}") for k in range(2, 6)]
-    kicks = [_f(lambda y, x: y - x, dc.get(f"y{k}"), dc.get(f"x{k}")) for k in range(2, 6)]
-    a0, ugf = lp.get("a0_db"), lp.get("ugf")
-    f = {
-        "loop_gain": a0, "ugf": ugf, "phase_margin": lp.get("pm"),
-        "loop_tau_ratio": _f(lambda a, b: a * 2 * math.pi * b, st.get("tau_step"), ugf),
-        "step_overshoot": _f(lambda x: max(0.0, x), st.get("overshoot")),
-        "reset_settling": settle,
-        "decision": 1.0 if right else 0.0,
-        "decision_time": None if None in delays else max(delays),
-        "kickback": None if None in kicks else max(abs(k) for k in kicks),
-        "delta_loaded": dc.get("delta_loaded"),
-        "threshold_offset": of.get("threshold"),
-        "preamp_offset": of["v_az"],
-        "noise_frozen": nz["frozen"],
-        "noise_frozen_c": nz["frozen"] * sizes["c_total"] / sizes["inputs"]["v_ref"],
-        "noise_decision": _f(lambda n, a: n / 10 ** (a / 20), nz.get("vfb_noise"), a0),
-        **({"noise_tran_ratio": _tran_sigma(tn) / nz["frozen"]} if tn else {}),
-        "i_quiescent": _f(lambda i: -i, dc.get("i_q")),
-        "i_bit": _f(lambda i: -i, dc.get("i_bit")),
-        # detail
-        "dout": dout, "expected_dout": list(EXPECTED_DOUT), "delays": delays, "kicks": kicks,
-        "vx_steps": [_f(lambda x, v: x - v, dc.get(f"x{k}"), dc["v_az"]) for k in range(2, 6)],
-        "settle_lo": s_lo, "settle_hi": s_hi, "settle_same_end": same_end,
-        "e_final_lo": st["e_final"], "e_final_hi": st["e_final2"], "tau_step": st.get("tau_step"),
-        "v_az": dc["v_az"], "v_open": dc["v_open"], "s3_step": dc["v_open"] - dc["v_az"],
-        "threshold_bracket": of.get("bracket"), "delta_offset_bench": of["dact"],
-        "vfb_noise": nz.get("vfb_noise"), "resolution": res, "c_total_sized": sizes["c_total"],
-        "hand": {k: sizes["cell"]["figures"][k] for k in
-                 ("loop_gain_db", "ugf", "pm", "v_frozen", "v_decision", "i_total", "sigma_after", "sigma_pre")},
-    }
-    if tn:
-        f.update(tnoise_sigma=_tran_sigma(tn), tnoise_s_in=tn["s_in"], tnoise_samples=len(_tran_samples(tn)))
+    f = {"resolution": res, "c_total_sized": sizes["c_total"],
+         "hand": {k: sizes["cell"]["figures"][k] for k in
+                  ("loop_gain_db", "ugf", "pm", "v_frozen", "v_decision", "i_total", "sigma_after", "sigma_pre")}}
+    lp, st, dc, of, nz, tn = (runs.get(b) for b in ("loop", "step", "decision", "offset", "noise", "tnoise"))
+    if lp is not None:
+        f.update(loop_gain=lp.get("a0_db"), ugf=lp.get("ugf"), phase_margin=lp.get("pm"))
+    if st is not None:
+        t = _timing(sizes, cond)
+        window = t["t_stop_s"] - t["t_close"]
+        # reset settling: both starts must end on the same level (the loop's), else the loop is broken
+        s_lo, s_hi = st.get("settle_lo"), st.get("settle_hi")
+        same_end = abs(st["e_final"] - st["e_final2"]) <= res / 4
+        f.update(step_overshoot=_f(lambda x: max(0.0, x), st.get("overshoot")),
+                 reset_settling=max(_num(s_lo, window), _num(s_hi, window)) if same_end else window,
+                 settle_lo=s_lo, settle_hi=s_hi, settle_same_end=same_end, e_final_lo=st["e_final"],
+                 e_final_hi=st["e_final2"], tau_step=st.get("tau_step"))
+    if st is not None and lp is not None:
+        f["loop_tau_ratio"] = _f(lambda a, b: a * 2 * math.pi * b, st.get("tau_step"), lp.get("ugf"))
+    if dc is not None:
+        dout = [dc[f"d{k}"] for k in range(1, 6)]
+        delays = [dc.get(f"td{k}") for k in range(2, 6)]
+        kicks = [_f(lambda y, x: y - x, dc.get(f"y{k}"), dc.get(f"x{k}")) for k in range(2, 6)]
+        f.update(decision=1.0 if all((d > vhalf) == bool(w) for d, w in zip(dout, EXPECTED_DOUT)) else 0.0,
+                 decision_time=None if None in delays else max(delays),
+                 kickback=None if None in kicks else max(abs(k) for k in kicks),
+                 delta_loaded=dc.get("delta_loaded"),
+                 i_quiescent=_f(lambda i: -i, dc.get("i_q")), i_bit=_f(lambda i: -i, dc.get("i_bit")),
+                 dout=dout, expected_dout=list(EXPECTED_DOUT), delays=delays, kicks=kicks,
+                 vx_steps=[_f(lambda x, v: x - v, dc.get(f"x{k}"), dc["v_az"]) for k in range(2, 6)],
+                 v_az=dc["v_az"], v_open=dc["v_open"], s3_step=dc["v_open"] - dc["v_az"])
+    if of is not None:
+        f.update(threshold_offset=of.get("threshold"), preamp_offset=of["v_az"],
+                 threshold_bracket=of.get("bracket"), delta_offset_bench=of["dact"])
+    if nz is not None:
+        f.update(noise_frozen=nz["frozen"], noise_frozen_c=nz["frozen"] * sizes["c_total"] / sizes["inputs"]["v_ref"],
+                 vfb_noise=nz.get("vfb_noise"))
+    if nz is not None and lp is not None:
+        f["noise_decision"] = _f(lambda n, a: n / 10 ** (a / 20), nz.get("vfb_noise"), lp.get("a0_db"))
+    if tn is not None and nz is not None:
+        f.update(noise_tran_ratio=_tran_sigma(tn) / nz["frozen"], tnoise_sigma=_tran_sigma(tn),
+                 tnoise_s_in=tn["s_in"], tnoise_samples=len(_tran_samples(tn)))
     return f
 
 
@@ -293,10 +290,11 @@ def check_figures(f):
 def one_line(name, f):
     def x(k, scale, fmt):
         return "-" if f.get(k) is None else format(f[k] * scale, fmt)
+    dec = "-" if f.get("decision") is None else ("right" if f["decision"] else "WRONG")
     return (f"{name}: loop {x('loop_gain', 1, '.1f')} dB, UGF {x('ugf', 1e-6, '.1f')} MHz, PM {x('phase_margin', 1, '.1f')} deg, "
-            f"settle {f['reset_settling'] * 1e9:.1f} ns, decisions {'right' if f['decision'] else 'WRONG'} "
+            f"settle {x('reset_settling', 1e9, '.1f')} ns, decisions {dec} "
             f"(slowest {x('decision_time', 1e9, '.1f')} ns), threshold {x('threshold_offset', 1e6, '+.2f')} uV, "
-            f"preamp offset {f['preamp_offset'] * 1e3:+.2f} mV, frozen noise {f['noise_frozen'] * 1e6:.1f} uV, "
+            f"preamp offset {x('preamp_offset', 1e3, '+.2f')} mV, frozen noise {x('noise_frozen', 1e6, '.1f')} uV, "
             f"I {x('i_quiescent', 1e6, '.0f')} uA")
 
 
