@@ -13,7 +13,6 @@ import time
 from pathlib import Path
 
 from . import cells
-from . import expr as exprmod
 from . import kit as kitmod
 from . import spec as specmod
 from . import spice
@@ -75,12 +74,6 @@ def mc_sections(mc):
                               f"got {mc['sections']}")
     return mos[0], cap[0]
 
-
-def row_limits(spec):
-    return {r["id"]: (r.get("limit") or {}) for r in spec["rows"]}
-
-
-# -------------------------------------------------------------------------------------- netlist
 
 def read_dut(path, cell):
     """The DUT netlist of a bench: (its subckts as line lists, the ports of the cell's subckt). An LVS
