@@ -138,6 +138,7 @@ def run(args):
             sim, hand, value = rows.get(rid, (None, None, None))
             d = dict(detail, simulated=sim, hand_figure=hand, deck_verdict=deck_says.get(rid),
                      folder=str(folder), seconds=round(out["seconds"], 3), cpu=round(out["cpu"], 3),
+                     retried=out["retried"],
                      stand_ins=list(eqmod.EQUATIONS[e].stand_ins)) if rid in rows else {
                 "folder": str(folder), "problems": bad}
             used = ctx.used(MEASURED_BY, ci, cond, srow.get("limit") or {}, bench=e, sequence=eqmod.sequence(sizes)[0])

@@ -217,7 +217,7 @@ def parse_meas(path):
 def write_run(folder, deck, dut, init):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("meas.txt", "fingerprint.txt", "ngspice.log"):
+    for stale in ("meas.txt", "fingerprint.txt", "ngspice.log", "ngspice_trap.log", "deck_trap.spice"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "deck.spice").write_text(deck)
     (folder / "dut.spice").write_text(dut)
@@ -225,9 +225,36 @@ def write_run(folder, deck, dut, init):
     return folder
 
 
+# A run whose time step collapses (ngspice: "timestep too small", the trapezoidal rule ringing on a node) is
+# run once more with Gear's integration; the folder keeps the first attempt (deck_trap.spice,
+# ngspice_trap.log), its deck.spice is the one that gave meas.txt, and the outcome says so (`retried`).
+RETRY = ("timestep too small", ".options method=gear")
+
+
 def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
-    """Run deck.spice in its folder; return a dict with the values, the time and any problem."""
+    """Run deck.spice in its folder; return a dict with the values, the time, any problem, and whether the
+    run was retried with Gear's integration (RETRY)."""
     folder = Path(folder)
+    out = _run_once(folder, expect, pdk)
+    if any(RETRY[0] in p for p in out["problems"]):
+        deck = folder / "deck.spice"
+        text = deck.read_text()
+        os.replace(deck, folder / "deck_trap.spice")
+        os.replace(folder / "ngspice.log", folder / "ngspice_trap.log")
+        lines = text.splitlines()
+        at = next((i + 1 for i, ln in enumerate(lines) if ln.lower().startswith(".options")), 1)
+        lines[at:at] = ["* racer: retried with Gear's integration, the trapezoidal run's time step collapsed (deck_trap.spice)",
+                        RETRY[1]]
+        deck.write_text("\n".join(lines) + "\n")
+        (folder / "meas.txt").unlink(missing_ok=True)
+        again = _run_once(folder, expect, pdk)
+        again.update(seconds=out["seconds"] + again["seconds"], cpu=out["cpu"] + again["cpu"],
+                     retried=f"{RETRY[1]} (the trapezoidal run: {RETRY[0]})")
+        return again
+    return out
+
+
+def _run_once(folder, expect, pdk):
     t0 = time.monotonic()
     env = kitmod.tool_env(pdk)
     try:
@@ -259,4 +286,4 @@ def run_ngspice(folder, expect, pdk=kitmod.DEFAULT_KIT):
         problems.append("missing measure(s): " + ", ".join(missing))
     fp = folder / "fingerprint.txt"
     return {"folder": str(folder), "values": values, "seconds": seconds, "cpu": cpu, "problems": problems,
-            "fingerprint": fp.read_text() if fp.is_file() else None}
+            "fingerprint": fp.read_text() if fp.is_file() else None, "retried": None}

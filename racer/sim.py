@@ -124,6 +124,7 @@ def run(args):
                 bad += [f"{cname} sample {sample}: {p}" for p in fig.check_figures(f)]
                 f["seconds"] = {b: round(r["seconds"], 3) for b, r in got.items()}
                 f["cpu"] = {b: round(r["cpu"], 3) for b, r in got.items()}
+                f["retried"] = {b: r["retried"] for b, r in got.items() if r["retried"]}
                 f["folders"] = {b: r["folder"] for b, r in got.items()}
                 figs[(cname, sample)] = f
         problems += bad
@@ -146,7 +147,7 @@ def run(args):
     if mc_keys:
         mc = B.monte_carlo(spec)
         samples = [dict(sample=s, seed=seed, seconds=figs[(c, s)]["seconds"], cpu=figs[(c, s)]["cpu"],
-                        folders=figs[(c, s)]["folders"],
+                        folders=figs[(c, s)]["folders"], retried=figs[(c, s)]["retried"],
                         **{k: figs[(c, s)][k] for k in fig.MC_SAMPLE_KEYS})
                    for c, s, seed, _ in plan if s is not None and (c, s) in figs]
         if len(samples) == len(mc_keys):
@@ -186,6 +187,10 @@ def run(args):
             for b, x in (figs.get(k) or {}).get("seconds", {}).items():
                 tot[b] = tot.get(b, 0.0) + x
         print(f"  Monte Carlo: {len(mc_keys)} samples, ngspice s " + " ".join(f"{b} {x:.1f}" for b, x in tot.items()))
+    for t in tasks:
+        r = by_key[t.key][t.bench]
+        if r["retried"]:
+            print(f"  note: {t.folder.name} retried with {r['retried']}")
     for p in problems:
         print(f"racer sim: {p}", file=sys.stderr)
 
