@@ -486,7 +486,7 @@ def evaluate(spec, records, form="short"):
             continue
         expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r, form)]
         got = {(rec.get("corner", "-"), rec.get("view", "-")): rec for rec in recs}
-        def judged(rec):
+        def judge(rec):
             # a record written when the row had another unit, or on another sizing, is stale, not a value
             # of this row under these limits
             if "unit" in rec and rec["unit"] != r.get("unit", ""):
@@ -497,11 +497,11 @@ def evaluate(spec, records, form="short"):
         for c, v in expected:
             rec = got.pop((c, v), None)
             value = None if rec is None else rec.get("value")
-            vd = judged(rec) if rec is not None else ("info" if r["kind"] == "stretch" else "missing")
+            vd = judge(rec) if rec is not None else ("info" if r["kind"] == "stretch" else "missing")
             unit = rec.get("unit", base["unit"]) if rec is not None else base["unit"]
             lines.append(dict(base, corner=c, view=v, value=value, verdict=vd, unit=unit))
         for (c, v), rec in got.items():   # records outside the row's plan still count
-            lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=judged(rec),
+            lines.append(dict(base, corner=c, view=v, value=rec.get("value"), verdict=judge(rec),
                               unit=rec.get("unit", base["unit"])))
         mine = [ln for ln in lines if ln["row"] == r["id"]]
         if r["kind"] == "binding" and any(ln["verdict"] in BAD for ln in mine):

@@ -1,4 +1,9 @@
-"""Shared fixtures. The sign-off build runs once per session, in $RACER_BUILD (CI) or a tmp folder."""
+"""Shared fixtures. The sign-off build runs once per session, in $RACER_BUILD (CI) or a tmp folder.
+
+Tests that would run a tool (ngspice, DRC, LVS, PEX) on the default example's own cells read the
+sign-off's build folder instead (the `signoff` fixture): it ran each of them once already."""
+import functools
+import json
 import os
 import subprocess
 import sys
@@ -9,12 +14,40 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def _shared():
+    """The shared folder beside the project (the brief, the paper); from a git worktree of the project,
+    the one beside its main checkout."""
+    here = ROOT.parent / "shared"
+    if here.is_dir():
+        return here
+    q = subprocess.run(["git", "rev-parse", "--path-format=absolute", "--git-common-dir"], cwd=ROOT,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    main = Path(q.stdout.strip()).parent if q.returncode == 0 and q.stdout.strip() else ROOT
+    return main.parent / "shared"
+
+
+SHARED = _shared()
+
+
 def racer(*argv, build=None, timeout=None):
     env = dict(os.environ)
     if build is not None:
         env["RACER_BUILD"] = str(build)
     return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, env=env, cwd=ROOT, timeout=timeout)
+
+
+@functools.lru_cache(maxsize=None)
+def _example_json():
+    p = racer("size", "--example", "--json")
+    assert p.returncode == 0, p.stderr
+    return p.stdout
+
+
+def example_sizes():
+    """The default example's sizing (`racer size --example`, sizes.json's content), computed once; a
+    fresh copy each call. Module level too: parametrized tests read limits over it at collection."""
+    return json.loads(_example_json())["sizes"]
 
 
 @pytest.fixture(scope="session")

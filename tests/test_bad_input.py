@@ -122,6 +122,8 @@ CASES = [
     ("bench-corner-nosuch", ["bench", "--corner", "tt,nosuch"], {}),
     ("bench-jobs-zero", ["bench", "--jobs", "0"], {}),
     ("bench-fault-nosuch", ["bench", "--fault", "nosuch"], {}),
+    ("bench-fault-old-name", ["bench", "--fault", "dac_sign"], {}),
+    ("bench-fault-of-layout", ["bench", "--fault", "spacing_cut"], {}),
     ("bench-sizes-lacks-keys", ["bench", "--sizes", "{J}/object.json"], {}),
     ("bench-sizes-no-kit", ["bench", "--sizes", "{J}/nokit_sizes.json"], {}),
     ("bench-netlist-lvs-flavour", ["bench", "--netlist", "{C}/netlist/racer_core_lvs.spice"], {}),
@@ -156,6 +158,8 @@ CASES = [
     ("layout-cell-nosuch", ["layout", "--cell", "nosuch"], {}),
     ("layout-fault-nosuch", ["layout", "--fault", "nosuch"], {}),
     ("layout-fault-empty", ["layout", "--fault", ""], {}),
+    ("layout-fault-old-name", ["layout", "--fault", "top_plate_short"], {}),
+    ("layout-fault-of-sim", ["layout", "--fault", "c_c_halved"], {}),
     ("layout-sizes-missing", ["layout", "--sizes", "{J}/nope.json"], {}),
     ("layout-sizes-folder", ["layout", "--sizes", "{J}/folder"], {}),
     ("layout-sizes-binary", ["layout", "--sizes", "{J}/binary.bin"], {}),
@@ -246,6 +250,8 @@ CASES = [
     ("sim-corner-nosuch", ["sim", "--corner", "nosuch"], {}),
     ("sim-corner-empty", ["sim", "--corner", ""], {}),
     ("sim-fault-nosuch", ["sim", "--fault", "nosuch"], {}),
+    ("sim-fault-old-name", ["sim", "--fault", "s3_wide_nocal"], {}),
+    ("sim-bench-nosuch", ["sim", "--bench", "nosuch"], {}),
     ("sim-view-unknown", ["sim", "--view", "layout"], {}),
     ("sim-mc-one", ["sim", "--mc", "1"], {}),
     ("sim-mc-zero", ["sim", "--mc", "0"], {}),
@@ -292,6 +298,8 @@ CASES = [
     ("spec-results-json-folder", ["spec", "--results", "{J}/res_folder"], {}),
     ("spec-results-corner-list", ["spec", "--results", "{J}/res_corner"], {}),
     ("spec-spec-other-cell", ["spec", "--spec", "{J}/other_cell.yaml"], {}),
+    ("spec-spec-revised", ["spec", "--spec", "{J}/revised.yaml"], {}),
+    ("spec-sizes-missing", ["spec", "--sizes", "{J}/nope.json"], {}),
     ("spec-build-is-file", ["spec"], {"RACER_BUILD": "{J}/afile"}),
     ("spec-own-results-is-file", ["spec"], {"RACER_BUILD": "{J}/b_results_file"}),
     # ------------------------------------------------------------------------------------- signoff
@@ -374,14 +382,16 @@ def _odd_files(j, good):
     (j / "object.json").write_text('{"kit": "ihp-sg13g2"}\n')
     (j / "emptykit" / "ihp-sg13g2").mkdir(parents=True)
     sizes = json.loads((good / "sizing" / "sizes.json").read_text())
-    sizes["devices"]["unit_cs"]["w"] = -abs(sizes["devices"]["unit_cs"]["w"])
+    d = sizes["cells"][CELL]["devices"]
+    d["unit_cs"]["w"] = -abs(d["unit_cs"]["w"])
     (j / "negative.json").write_text(json.dumps(sizes))
     sizes = json.loads((good / "sizing" / "sizes.json").read_text())
-    sizes["devices"]["s3"]["wn"] = 1.0                  # a metre: u forgotten
+    d = sizes["cells"][CELL]["devices"]
+    d["s3"]["wn"] = 1.0                                 # a metre: u forgotten
     (j / "metre.json").write_text(json.dumps(sizes))
-    sizes["devices"]["s3"]["wn"] = float("nan")
+    d["s3"]["wn"] = float("nan")
     (j / "nan.json").write_text(json.dumps(sizes))
-    (j / "nokit_sizes.json").write_text(json.dumps(dict(sizes, kit="none", devices=None)))   # --pdk none
+    (j / "nokit_sizes.json").write_text(json.dumps(dict(sizes, kit="none", cells={}, units=None)))   # --pdk none
     tcl = (good / "sizing" / "sizes.tcl").read_text().splitlines()
     (j / "garbage.tcl").write_text("hello, xschem\n")
     (j / "lacks.tcl").write_text("\n".join(ln for ln in tcl if "unit_cs_w)" not in ln) + "\n")
@@ -407,6 +417,11 @@ def _odd_files(j, good):
     (j / "res_corner").mkdir()
     (j / "res_corner" / "drc.json").write_text('[{"row": "drc_kit", "corner": ["tt"], "value": 0}]\n')
     (j / "other_cell.yaml").write_text(yaml.safe_dump(dict(spec, cell="other")))
+    revised = dict(spec, rows=[dict(r) for r in spec["rows"]])   # a limit eased, its first figure quoted
+    delta = next(r for r in revised["rows"] if r["id"] == "delta")
+    delta["revised"] = {"was": dict(delta["limit"]), "reason": "eased once when the benches fixed C_P " * 3}
+    delta["limit"] = {"min": 0.120, "max": 0.160}
+    (j / "revised.yaml").write_text(yaml.safe_dump(revised))
     # output folders where one of the files to write is a folder
     for f in ("size_out/sizes.tcl", f"net_out/{CELL}.spice", "lay_out/x_drawn.spice"):
         (j / f).mkdir(parents=True)

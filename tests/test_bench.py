@@ -1,8 +1,9 @@
 """racer bench: the equation benches against the hand figures, their gates, planted faults and bad input.
 
-One real run of every bench at tt on the default sizing (schematic netlist, two jobs) in a build
-folder of its own; the planted faults run only the benches that must see them. Independent
-references: the sizing's own hand figures in sizes.json (eq. 1 drawn, eq. 3, delta, C_total / C_C,
+The runs of every bench on the default sizing (schematic netlist) are the sign-off's (`racer bench` at
+the short form's corners, in the session's build folder): not run again here. The planted faults run
+only the benches that must see them, in a build folder of their own seeded with the sign-off's sizing
+and netlist. Independent references: the sizing's own hand figures in sizes.json (eq. 1 drawn, eq. 3, delta, C_total / C_C,
 the eq. 9 bar, kT/C), the spec's limits, and a rerun of a written folder by hand (`ngspice -b`).
 """
 import json
@@ -15,15 +16,19 @@ from pathlib import Path
 
 import pytest
 
+from conftest import example_sizes
 from racer import bench as benchmod
+from racer import cells
 from racer import kit as kitmod
 from racer import spec as specmod
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "racer_core"
-EQ = benchmod.equations(CELL)                # cells/racer_core/benches/equations.py
-SPEC = specmod.load(CELL)
+EQ = cells.get(CELL).equations               # cells/racer_core/benches/equations.py
+SPEC = specmod.load(CELL, sizes=example_sizes())      # limits over the default example's sizing (the sign-off's)
 BENCH_ROWS = [r for r in SPEC["rows"] if r.get("measured_by") == "racer bench"]
+ROWS = {r["id"] for r in BENCH_ROWS}
+SHORT = specmod.form_corners(SPEC, "short")          # tt, ss_hot, ff_cold
 
 
 def racer(*argv, build, env=None):
@@ -37,26 +42,37 @@ def results(build, name):
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    base = tmp_path_factory.mktemp("benchbuild")
-    p = racer("size", "--example", "--out", base / "sizing", build=base)
-    assert p.returncode == 0, p.stderr
-    p = racer("netlist", "--cell", CELL, build=base)
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = racer("bench", "--cell", CELL, "--corner", "tt", "--jobs", 2, build=base)
+def build(signoff):
+    """The sign-off's `racer bench` on the schematic view: its records, its log, its bench folders."""
+    base = signoff["build"]
+    log = base / "signoff_logs" / f"{CELL}_bench_schematic.txt"
+    assert log.is_file(), "the sign-off did not run racer bench:\n" + signoff["out"][-3000:]
     sizes = json.loads((base / "sizing" / "sizes.json").read_text())
-    return {"base": base, "rc": p.returncode, "out": p.stdout, "err": p.stderr, "sizes": sizes,
-            "rows": results(base, "bench_schematic_tt") if p.returncode in (0, 1) else {}}
+    return {"base": base, "out": log.read_text(), "sizes": sizes, "rows": results(base, "bench_schematic_tt"),
+            "corners": {c: results(base, f"bench_schematic_{c}") for c in SHORT}}
+
+
+@pytest.fixture(scope="module")
+def fault_build(build, tmp_path_factory):
+    """A build folder for the planted faults' runs, seeded with the sign-off's sizing and netlist."""
+    base = tmp_path_factory.mktemp("benchfaults")
+    shutil.copytree(build["base"] / "sizing", base / "sizing")
+    shutil.copytree(build["base"] / CELL / "netlist", base / CELL / "netlist")
+    return base
 
 
 # ------------------------------------------------------------------------------------ the spec rows
 
 def test_every_bench_row_is_in_the_spec_with_its_reason_and_back():
-    assert {r["id"] for r in BENCH_ROWS} == set(EQ.ROWS)
+    assert ROWS == set(EQ.UNITS)
     for r in BENCH_ROWS:
         assert r["kind"] == "check" and len(r.get("reason", "")) > 80, r["id"]
         assert "schematic" in r["views"], r["id"]
         assert {"min", "max"} <= set(r["limit"]), r["id"]
+        assert r["bench"] and set(r["bench"]) <= set(EQ.EQUATIONS), r["id"]      # it names its bench(es)
+    for eq in EQ.EQUATIONS:                                                      # and each bench has rows
+        assert benchmod.eq_rows(SPEC, eq), eq
+    assert {rid for eq in EQ.EQUATIONS for rid in benchmod.eq_rows(SPEC, eq)} == ROWS
 
 
 def _edges():
@@ -91,20 +107,27 @@ def test_limits_catch_a_factor_of_two_a_swapped_sign_and_a_missing_value(rid):
 # ------------------------------------------------------------------------------- the real run at tt
 
 def test_every_bench_passes_at_tt_on_the_default_sizing(build):
-    assert build["rc"] == 0, build["out"][-3000:] + build["err"][-2000:]
-    assert set(build["rows"]) == set(EQ.ROWS)
-    for rid, rec in build["rows"].items():
-        assert rec["corner"] == "tt" and rec["view"] == "schematic"
-        assert specmod.verdict(specmod.row(SPEC, rid), rec["value"]) == "pass", (rid, rec["value"])
-        assert rec["detail"]["deck_verdict"] == "pass", rid           # the deck's own line agrees
-        assert rec["used"]["limit"] == specmod.row(SPEC, rid)["limit"]
-        assert rec["used"]["sequence"] == build["sizes"].get("sequence", {}).get("number", 9)
+    """Every row of every bench at each corner of the short form (eq7, eq8 and eq9's too, no longer tt
+    only), judged against the spec over the sign-off's sizing, the deck's own verdict agreeing."""
+    spec = specmod.load(CELL, sizes=build["sizes"])
+    assert spec["sizing"] == SPEC["sizing"]                          # the sign-off sized the default example
+    for c, rows in build["corners"].items():
+        assert set(rows) == ROWS, c
+        for rid, rec in rows.items():
+            assert rec["corner"] == c and rec["view"] == "schematic"
+            assert specmod.verdict(specmod.row(spec, rid), rec["value"]) == "pass", (c, rid, rec["value"])
+            assert rec["detail"]["deck_verdict"] == "pass", (c, rid)           # the deck's own line agrees
+            assert rec["used"]["limit"] == specmod.row(spec, rid)["limit"]
+            assert rec["used"]["sequence"] == build["sizes"]["sequence"]["number"]
+            assert (rec["used"]["sizing"], rec["used"]["tool"], rec["used"]["form"]) == (
+                spec["sizing"], "racer bench", "short"), (c, rid)
 
 
 def test_the_table_names_each_row_hand_figure_and_stand_in(build):
     out = build["out"]
-    for rid in EQ.ROWS:
-        assert re.search(rf"^eq\d+\s+{rid}\s", out, re.M), rid
+    for rid in ROWS:
+        for c in SHORT:
+            assert re.search(rf"^eq\d+\s+{rid}\s+{c}\s", out, re.M), (rid, c)
     assert "DAC: ideal source until the DAC issue" in out
     assert "preamp: ideal VCVS until racer_comp" in out
     assert re.search(r"eq\. \(9\) error bar \(tt\): dC/C_S read [\d.]+ % \+- [\d.]+ %", out)
@@ -174,7 +197,7 @@ def test_folders_can_be_rerun_by_hand(build, tmp_path):
         assert "{" not in deck and "}" not in deck and "written by racer bench" in deck
         assert ".include dut.spice" in deck
         lim = (f / "limits.txt").read_text()
-        for rid in EQ.EQUATIONS[eq].rows:
+        for rid in benchmod.eq_rows(SPEC, eq):
             assert re.search(rf"^{rid} \| ", lim, re.M), (eq, rid)
     # a designer's rerun of one folder, copied elsewhere: the same measures and the PASS line
     src = bdir / "eq4_tt_schematic"
@@ -215,39 +238,47 @@ def test_write_only_writes_the_folders_and_runs_nothing(build, tmp_path):
     assert f".lib cornerMOShv.lib {c['mos']}" in deck and f".temp {c['temp']:g}" in deck
 
 
-def test_the_default_plan_runs_each_bench_at_its_rows_corners():
-    rows = {r["id"]: r for r in BENCH_ROWS}
-    runs = benchmod.plan(None, SPEC, list(EQ.EQUATIONS), rows, EQ)
-    for eq, e in EQ.EQUATIONS.items():
-        want = {c for rid in e.rows for c in specmod.row_corners(SPEC, rows[rid])}
+@pytest.mark.parametrize("form", ["short", "long"])
+def test_the_default_plan_runs_each_bench_at_its_rows_corners(form):
+    """Without --corner each bench runs at its rows' corners within the form: the short form's three,
+    the long form's every corner (eq7, eq8 and eq9 included)."""
+    runs = benchmod.plan(None, SPEC, list(EQ.EQUATIONS), form)
+    for eq in EQ.EQUATIONS:
+        want = {c for r in benchmod.eq_rows(SPEC, eq).values() for c in specmod.row_corners(SPEC, r, form)}
         assert {c for c, x in runs if x == eq} == want, eq
+        assert want == set(specmod.form_corners(SPEC, form)), eq
+    assert set(specmod.form_corners(SPEC, "short")) == {"tt", "ss_hot", "ff_cold"}
+    assert specmod.form_corners(SPEC, "long") == list(SPEC["corners"])
 
 
 # ------------------------------------------------------------------------------------------ faults
 
 @pytest.mark.parametrize("fault, eqs, must_fail", [
-    ("dac_sign", "eq1,eq4,eq7,eq8", ("eq1_null_ratio", "eq4_delta_ratio", "eq7_meas_error", "eq8_ratio",
-                                     "eq9_error_bar")),
+    ("dac_read_with_wrong_sign", "eq1,eq4,eq7,eq8", ("eq1_null_ratio", "eq4_delta_ratio", "eq7_meas_error",
+                                                     "eq8_ratio", "eq9_error_bar")),
     ("c_c_halved", "eq1,eq4", ("eq1_null_ratio", "eq4_delta_ratio")),
-    ("s3_wide_nocal", "eq1", ("eq1_null_ratio",)),
-    ("cs_unit_mis_sized", "eq1", ("eq1_null_ratio",)),
+    ("s3_four_times_wider_with_calibration_off", "eq1", ("eq1_null_ratio",)),
+    ("c_s_unit_mis_sized", "eq1", ("eq1_null_ratio",)),
 ])
-def test_a_planted_fault_is_seen(build, fault, eqs, must_fail):
-    base = build["base"]
+def test_a_planted_fault_is_seen(build, fault_build, fault, eqs, must_fail):
+    assert fault in cells.get(CELL).faults("bench")          # the spec plants it at this step
+    base = fault_build
     p = racer("bench", "--eq", eqs, "--corner", "tt", "--fault", fault, "--jobs", 2, build=base)
     assert p.returncode == 1, p.stdout + p.stderr
     recs = results(base, f"bench_schematic_tt_{fault}")
     for rid in must_fail:
         assert specmod.verdict(specmod.row(SPEC, rid), recs[rid]["value"]) == "fail", (fault, rid, recs[rid]["value"])
         assert recs[rid]["used"]["fault"] == fault
-    if fault == "dac_sign":                               # the sign swapped: eq. (1) and delta read negative
+    if fault == "dac_read_with_wrong_sign":               # the sign swapped: eq. (1) and delta read negative
         assert recs["eq1_null_ratio"]["value"] == pytest.approx(-1, rel=1e-3)
         assert recs["eq4_delta_ratio"]["value"] == pytest.approx(-1, rel=2e-3)
     if fault == "c_c_halved":
         assert recs["eq1_null_ratio"]["value"] == pytest.approx(2, rel=1e-3)
     # the fault's records never reach the table: the good run's records are untouched
-    lines, _ = specmod.evaluate(SPEC, list(build["rows"].values()) + list(recs.values()))
-    assert not [ln for ln in lines if ln["row"] in EQ.ROWS and ln["verdict"] == "fail"]
+    good = [r for rows in build["corners"].values() for r in rows.values()]
+    spec = specmod.load(CELL, sizes=build["sizes"])
+    lines, _ = specmod.evaluate(spec, good + list(recs.values()))
+    assert not [ln for ln in lines if ln["row"] in ROWS and ln["verdict"] in specmod.BAD]
 
 
 # --------------------------------------------------------------------------------------- bad input
@@ -264,7 +295,7 @@ def _bad_cases(j):
     return [
         ["--eq", "eq2"], ["--eq", ""], ["--eq", "eq1,,eq3"], ["--corner", "nosuch"], ["--corner", ""],
         ["--corner", "tt,nosuch"], ["--view", "layout"], ["--jobs", "0"], ["--jobs", "two"],
-        ["--fault", "nosuch"], ["--cell", "nosuch"], ["--sizes", j / "nope.json"], ["--sizes", j / "folder"],
+        ["--fault", "nosuch"], ["--fault", "dac_sign"], ["--fault", "spacing_cut"], ["--cell", "nosuch"], ["--sizes", j / "nope.json"], ["--sizes", j / "folder"],
         ["--sizes", j / "object.json"], ["--sizes", j / "seq4.json"], ["--sizes", j / "vos0.json"],
         ["--sizes", j / "bits.json"], ["--netlist", j / "nope.spice"], ["--netlist", j / "folder"],
         ["--netlist", j / "lvs.spice"], ["--view", "extracted"],            # no extracted netlist in this build

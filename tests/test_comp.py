@@ -1,21 +1,27 @@
 """racer_comp, the comparator with its preamplifier: its sign-off rows, its figures against the sizing's
-hand analysis and against each other, and the issue's planted faults (each must fail its check)."""
+hand analysis and against each other, and the issue's planted faults (each must fail its check).
+
+Its figures are the sign-off's records; each planted fault runs, at tt, only the bench that measures
+the row it must fail, in a build folder of its own seeded with the sign-off's sizing and netlists."""
 import json
 import math
 import shutil
 
 import pytest
 
+from racer import cells
 from racer import spec as specmod
 
 from conftest import racer
 
 CELL = "racer_comp"
+AROUND = "racer_core"            # the cell its loop benches put around it
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return specmod.load(CELL)
+def spec(signoff):
+    """racer_comp's spec over the sign-off's sizing."""
+    return specmod.load(CELL, sizes=signoff["sizing"] / "sizes.json")
 
 
 @pytest.fixture(scope="module")
@@ -28,6 +34,12 @@ def sizes(signoff):
     return json.loads((signoff["sizing"] / "sizes.json").read_text())
 
 
+@pytest.fixture(scope="module")
+def hand(sizes):
+    """The comparator's hand figures (racer size: cells/racer_comp/sizing.py)."""
+    return sizes["cells"][CELL]["figures"]
+
+
 def _rec(records, row, corner="tt", view="schematic"):
     got = [r for r in records if r["row"] == row and r["corner"] == corner and r["view"] == view]
     assert len(got) == 1, (row, corner, view, len(got))
@@ -35,34 +47,42 @@ def _rec(records, row, corner="tt", view="schematic"):
 
 
 def test_every_check_row_of_the_comparator_passes(spec, records, signoff):
-    lines, _unmet = specmod.evaluate(spec, records)
+    """No check row fails; the rows marked unmet (delta_loaded, i_quiescent: their first limits, restored)
+    stand in the unmet list instead where they miss."""
+    lines, unmet = specmod.evaluate(spec, records)
     bad = specmod.failures(lines)
     assert not bad, specmod.table(bad) + "\n" + signoff["out"][-3000:]
+    assert set(unmet) <= {r["id"] for r in spec["rows"] if r.get("unmet") or r["kind"] == "binding"}
     text = signoff["report"].read_text()
     assert f"## Cell {CELL}" in text and "threshold_offset" in text
 
 
 def test_every_row_was_measured_where_the_spec_says(spec, records):
+    """At each corner of the short form (the sign-off's) its rows name, on each view."""
     for r in spec["rows"]:
         if r.get("measured_by") in (None, "racer drc", "racer lvs", "racer pex"):
             continue
         for v in r["views"]:
-            for c in specmod.row_corners(spec, r):
+            for c in specmod.row_corners(spec, r, "short"):
                 _rec(records, r["id"], c, v)
 
 
-def test_benches_used_the_spec_conditions_corners_and_limits(spec, records):
+def test_benches_used_the_spec_conditions_corners_and_limits(spec, records, sizes, hand):
     cond = spec["conditions"]
     sims = [r for r in records if r.get("view") in ("schematic", "extracted") and r["row"] != "pex"]
     assert sims
+    assert {r["corner"] for r in sims} == {"tt", "ss_hot", "ff_cold"}
     for r in sims:
-        c = specmod.corner(spec, r["corner"])
+        c = specmod.corner(spec, r["corner"], sizes)
         used = r["used"]
         for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
             assert used["corner"][k] == (pytest.approx(c[k]) if isinstance(c[k], float) else c[k]), (r["row"], k)
-        for k in ("edge", "ibias", "t_az_lead", "clk_high", "big_step", "noise_samples"):
+        for k in ("edge", "t_az_lead", "clk_high", "big_step", "noise_samples"):
             assert used["conditions"][k] == pytest.approx(float(cond[k])), (r["row"], k)
+        assert cond["ibias"] == "cell.ibias"                        # the sizing's unit current, an expression
+        assert used["conditions"]["ibias"] == pytest.approx(hand["ibias"]), r["row"]
         assert used.get("limit", {}) == (specmod.row(spec, r["row"]).get("limit") or {}), r["row"]
+        assert used["sizing"] == spec["sizing"] and used["form"] == "short", r["row"]
     mc = cond["monte_carlo"]
     for r in [r for r in records if r["row"] == "threshold_offset_mc"]:
         assert r["used"]["samples"] == mc["samples"] and r["used"]["seed"] == mc["seed"]
@@ -72,8 +92,7 @@ def test_benches_used_the_spec_conditions_corners_and_limits(spec, records):
 # a swapped sense, min for max ---
 
 @pytest.mark.parametrize("corner", ["tt"])
-def test_loop_against_the_hand_analysis(records, sizes, corner):
-    hand = sizes["comparator"]["figures"]
+def test_loop_against_the_hand_analysis(records, hand, corner):
     gain = _rec(records, "loop_gain", corner)["value"]
     assert abs(gain - hand["loop_gain_db"]) < 4.0, (gain, hand["loop_gain_db"])         # 6 dB is a factor 2
     ugf = _rec(records, "ugf", corner)["value"]
@@ -84,7 +103,7 @@ def test_loop_against_the_hand_analysis(records, sizes, corner):
 
 def test_the_loop_measured_twice_agrees(records, spec):
     """AC (Middlebrook) and transient (small kick) of the same loop: tau x 2 pi UGF near 1 everywhere."""
-    for c in specmod.row_corners(spec, specmod.row(spec, "loop_tau_ratio")):
+    for c in specmod.row_corners(spec, specmod.row(spec, "loop_tau_ratio"), "short"):
         for v in ("schematic", "extracted"):
             r = _rec(records, "loop_tau_ratio", c, v)
             assert 0.7 <= r["value"] <= 1.3, (c, v, r["value"])
@@ -93,21 +112,19 @@ def test_the_loop_measured_twice_agrees(records, spec):
             assert tau * 2 * math.pi * ugf == pytest.approx(r["value"], rel=1e-9)
 
 
-def test_noise_against_the_hand_analysis_and_the_transient(records, sizes):
-    hand = sizes["comparator"]["figures"]
+def test_noise_against_the_hand_analysis_and_the_transient(records, spec, hand):
     frozen = _rec(records, "noise_frozen")["value"]
     assert 0.7 < frozen / hand["v_frozen"] < 1.4, (frozen, hand["v_frozen"])
     assert frozen > hand["v_ktc"]                           # never below kT/C_total alone
     r = _rec(records, "noise_tran_ratio")
     assert 0.8 <= r["value"] <= 1.2
-    assert r["detail"]["tnoise_samples"] == specmod.load(CELL)["conditions"]["noise_samples"]
+    assert r["detail"]["tnoise_samples"] == spec["conditions"]["noise_samples"]
 
 
-def test_current_against_the_hand_analysis(records, sizes):
-    hand = sizes["comparator"]["figures"]["i_total"]
+def test_current_against_the_hand_analysis(records, hand):
     for v in ("schematic", "extracted"):
         i = _rec(records, "i_quiescent", "tt", v)["value"]
-        assert 0.85 < i / hand < 1.15, (v, i, hand)
+        assert 0.85 < i / hand["i_total"] < 1.15, (v, i, hand["i_total"])
 
 
 def test_decisions_and_threshold_agree(records, sizes):
@@ -123,8 +140,7 @@ def test_decisions_and_threshold_agree(records, sizes):
         assert [x > 0.5 * max(d["dout"]) for x in d["dout"]] == [bool(b) for b in d["expected_dout"]]
 
 
-def test_threshold_offset_monte_carlo_against_the_hand_sigma(records, sizes):
-    hand = sizes["comparator"]["figures"]
+def test_threshold_offset_monte_carlo_against_the_hand_sigma(records, hand):
     sig = _rec(records, "threshold_offset_sigma", "tt", "schematic")["value"]
     assert sig < 4 * hand["sigma_after"] + 1e-6, (sig, hand["sigma_after"])
     pre = _rec(records, "preamp_offset_sigma", "tt", "schematic")["value"]
@@ -135,44 +151,60 @@ def test_threshold_offset_monte_carlo_against_the_hand_sigma(records, sizes):
 
 # --- the issue's planted faults ---
 
-def _fault_sim(signoff, fault):
-    p = racer("sim", "--cell", CELL, "--corner", "tt", "--fault", fault, build=signoff["build"], timeout=1200)
+def fault_build(signoff, tmp_path):
+    """A build folder with the sign-off's sizing and the netlists of the comparator and the cell around it."""
+    build = tmp_path / "build"
+    shutil.copytree(signoff["sizing"], build / "sizing")
+    for name in (CELL, AROUND):
+        shutil.copytree(signoff["build"] / name / "netlist", build / name / "netlist")
+    return build
+
+
+def _fault_sim(signoff, tmp_path, spec, fault):
+    """The fault at tt on the schematic, only the benches of the row the spec says it must fail."""
+    assert fault in cells.get(CELL).faults("sim")
+    row = spec["planted_faults"][fault]["check"]
+    build = fault_build(signoff, tmp_path)
+    benches = ",".join(specmod.row(spec, row)["bench"])
+    p = racer("sim", "--cell", CELL, "--corner", "tt", "--bench", benches, "--fault", fault, build=build)
     assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]
-    out = signoff["build"] / CELL / "results" / f"sim_schematic_tt_{fault}.json"
-    recs = json.loads(out.read_text())
-    return {r["row"]: r for r in recs}, p.stdout
+    out = build / CELL / "results" / f"sim_schematic_tt_{fault}.json"
+    recs = {r["row"]: r for r in json.loads(out.read_text())}
+    assert row in recs and all(r["used"]["fault"] == fault for r in recs.values())
+    return recs, p.stdout
 
 
 def _fails(spec, rec):
     return specmod.verdict(specmod.row(spec, rec["row"]), rec["value"]) == "fail"
 
 
-def test_input_device_narrow_fails_the_offset_row(signoff, spec):
-    recs, out = _fault_sim(signoff, "input_device_narrow")
+def test_input_device_narrow_fails_the_offset_row(signoff, spec, tmp_path):
+    recs, out = _fault_sim(signoff, tmp_path, spec, "input_device_20pct_narrow")
     assert _fails(spec, recs["preamp_offset"]), recs["preamp_offset"]["value"]
-    assert recs["preamp_offset"]["used"]["fault"] == "input_device_narrow"
+    assert recs["preamp_offset"]["used"]["fault"] == "input_device_20pct_narrow"
 
 
-def test_vfb_open_fails_the_settling_row(signoff, spec):
-    recs, out = _fault_sim(signoff, "vfb_open")
+def test_vfb_open_fails_the_settling_row(signoff, spec, tmp_path):
+    recs, out = _fault_sim(signoff, tmp_path, spec, "vfb_open_from_s3")
     assert _fails(spec, recs["reset_settling"]), recs["reset_settling"]["value"]
 
 
-def test_clock_inverted_fails_the_decision_row(signoff, spec):
-    recs, out = _fault_sim(signoff, "clock_inverted")
+def test_clock_inverted_fails_the_decision_row(signoff, spec, tmp_path):
+    recs, out = _fault_sim(signoff, tmp_path, spec, "latch_clock_inverted")
     assert _fails(spec, recs["decision"]), recs["decision"]["detail"]["dout"]
 
 
-def test_input_pair_mis_sized_fails_lvs(signoff, tmp_path):
-    build = tmp_path / "build"
-    shutil.copytree(signoff["sizing"], build / "sizing")
-    (build / CELL).mkdir(parents=True)
-    shutil.copytree(signoff["build"] / CELL / "netlist", build / CELL / "netlist")
-    p = racer("layout", "--cell", CELL, "--fault", "input_pair_mis_sized", build=build, timeout=600)
+def test_input_pair_mis_sized_fails_lvs(signoff, spec, tmp_path):
+    fault = "input_pair_mis_sized_in_layout"
+    assert fault in cells.get(CELL).faults("layout") and spec["planted_faults"][fault]["check"] == "lvs"
+    build = fault_build(signoff, tmp_path)
+    p = racer("layout", "--cell", CELL, "--fault", fault, build=build)
     assert p.returncode == 0, p.stderr
-    gds = build / CELL / "layout" / f"{CELL}_input_pair_mis_sized.gds"
-    p = racer("lvs", "--cell", CELL, gds, build / CELL / "netlist" / f"{CELL}_lvs.spice", build=build, timeout=1200)
+    gds = build / CELL / "layout" / f"{CELL}_{fault}.gds"
+    p = racer("lvs", "--cell", CELL, gds, build / CELL / "netlist" / f"{CELL}_lvs.spice", build=build)
     assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-1000:]
+    rec = json.loads((build / CELL / "results" / f"lvs_{gds.stem}.json").read_text())
+    assert [specmod.verdict(specmod.row(spec, "lvs"), x["value"]) for x in rec] == ["fail"]
 
 
 def test_the_comparator_needs_racer_core_around_it(tmp_path):
@@ -180,10 +212,11 @@ def test_the_comparator_needs_racer_core_around_it(tmp_path):
     build = tmp_path / "build"
     p = racer("size", "--example", "--out", build / "sizing", build=build)
     assert p.returncode == 0
-    p = racer("netlist", "--cell", CELL, build=build, timeout=300)
+    p = racer("netlist", "--cell", CELL, build=build)
     assert p.returncode == 0, p.stderr
-    p = racer("sim", "--cell", CELL, "--corner", "tt", build=build, timeout=300)
+    p = racer("sim", "--cell", CELL, "--corner", "tt", build=build)
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert "racer_core" in p.stderr
-    p = racer("sim", "--cell", CELL, "--fault", "no_such_fault", build=build, timeout=300)
-    assert p.returncode == 2 and "unknown fault" in p.stderr
+    for old in ("no_such_fault", "clock_inverted", "vfb_open", "input_device_narrow", "input_pair_mis_sized_in_layout"):
+        p = racer("sim", "--cell", CELL, "--fault", old, build=build)
+        assert p.returncode == 2 and "unknown fault" in p.stderr, (old, p.stderr)

@@ -66,9 +66,8 @@ def build(tmp_path_factory):
     p = racer("size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
               "--out", b / "sizing", build=b)
     assert p.returncode == 0, p.stderr
-    for fault in (None, "spacing_cut"):
-        p = racer("layout", *(("--fault", fault) if fault else ()), build=b)
-        assert p.returncode == 0, p.stderr
+    p = racer("layout", build=b)                           # drawn only: no test here runs the kit's deck on it
+    assert p.returncode == 0, p.stderr
     return b
 
 

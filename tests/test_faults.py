@@ -1,13 +1,16 @@
 """Planted faults (spec planted_faults): each must make its check fail.
 
 Each fault runs in its own build folder, seeded with the sign-off's sizes and netlists, so its
-records never reach the sign-off's spec table.
+records never reach the sign-off's spec table. A fault goes by its name in the spec's planted_faults
+(the brief's names), one name at every step.
 """
 import json
 import shutil
 
+import klayout.db as db
 import pytest
 
+from racer import cells
 from racer import spec as specmod
 
 from conftest import racer
@@ -16,8 +19,18 @@ CELL = "racer_core"
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
+def spec(signoff):
+    """racer_core's spec over the sign-off's sizing."""
+    return specmod.load(CELL, sizes=signoff["sizing"] / "sizes.json")
+
+
+def test_every_planted_fault_plants_at_its_steps():
+    """The spec's planted faults are the ones each step knows, by the same names: layout.py draws the
+    layout's, figures.py (racer sim) and equations.py (racer bench) plant the others."""
+    cell = cells.get(CELL)
+    assert set(cell.module("layout").FAULTS) == set(cell.faults("layout"))
+    assert set(cell.figures.FAULTS) == set(cell.faults("sim"))
+    assert set(cell.equations.FAULTS) == set(cell.faults("bench"))
 
 
 def fault_build(signoff, tmp_path):
@@ -41,6 +54,7 @@ def verdicts(spec, recs, rid):
 
 
 def layout_fault(build, fault):
+    assert fault in cells.get(CELL).faults("layout")
     gds = build / CELL / "layout" / f"{CELL}_{fault}.gds"
     p = racer("layout", "--fault", fault, "--out", gds, build=build)
     assert p.returncode == 0, p.stderr
@@ -67,19 +81,33 @@ def test_spacing_cut(spec, signoff, tmp_path):
     assert rec["drc_own"]["value"] == 0            # the cut is the kit's to find
 
 
+def _regions(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.top_cells()[0]
+    return {(i.layer, i.datatype): db.Region(cell.begin_shapes_rec(li)).merged()
+            for li, i in ((li, ly.get_info(li)) for li in ly.layer_indexes())}
+
+
 def test_top_plate_short(spec, signoff, tmp_path):
+    """short_between_top_plates_of_c_s_and_c_r fails LVS; net_shorted_in_layout, the brief's other name for
+    the same bridge, draws the very same layout (so the one LVS run holds for both)."""
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "top_plate_short"), "PR and PS shorted")
+    gds = layout_fault(b, "short_between_top_plates_of_c_s_and_c_r")
+    lvs_fails(spec, b, gds, "PR and PS shorted")
+    same, whole = _regions(layout_fault(b, "net_shorted_in_layout")), _regions(gds)
+    assert set(same) == set(whole) and all((same[k] ^ whole[k]).is_empty() for k in whole)
+    assert spec["planted_faults"]["net_shorted_in_layout"]["check"] == "lvs"
 
 
 def test_net_open(spec, signoff, tmp_path):
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "net_open"), "open")
+    lvs_fails(spec, b, layout_fault(b, "net_opened_in_layout"), "open")
 
 
 def test_s3_wide_layout(spec, signoff, tmp_path):
     b = fault_build(signoff, tmp_path)
-    lvs_fails(spec, b, layout_fault(b, "s3_wide"), "size mismatch")
+    lvs_fails(spec, b, layout_fault(b, "key_device_mis_sized"), "size mismatch")
 
 
 def sim_fault(spec, signoff, tmp_path, fault, view="schematic"):
@@ -126,10 +154,10 @@ def test_c_c_halved(spec, signoff, tmp_path):
 def test_cs_unit_mis_sized(spec, signoff, tmp_path, view):
     """One C_S unit 5 % wider (+2.6 % of C_S): the readout, converting with the sizing's C_C/C_S, reports the
     ratio 2.6 % high against the drawn one, in either view."""
-    recs = _fault_fails(spec, signoff, tmp_path, "cs_unit_mis_sized", "gain_error", view)
+    recs = _fault_fails(spec, signoff, tmp_path, "c_s_unit_mis_sized", "gain_error", view)
     row = {x["row"]: x for x in recs}
     d = row["gain_error"]["detail"]
-    u = json.loads((signoff["sizing"] / "sizes.json").read_text())["devices"]["unit_cs"]
+    u = json.loads((signoff["sizing"] / "sizes.json").read_text())["cells"][CELL]["devices"]["unit_cs"]
     grown = 1.5e-3 * u["w"] * u["l"] * (1.05 - 1) + 4e-11 * u["l"] * (1.05 - 1) * 2   # the kit's formula
     expect = d["c_s"] / (d["c_s"] - grown) - 1                      # C_S (with the fault) over C_S as sized
     assert row["gain_error"]["value"] == pytest.approx(expect, rel=0.05)
@@ -137,14 +165,14 @@ def test_cs_unit_mis_sized(spec, signoff, tmp_path, view):
 
 
 def test_dac_sign(spec, signoff, tmp_path):
-    recs = _fault_eq1(spec, signoff, tmp_path, "dac_sign")
+    recs = _fault_eq1(spec, signoff, tmp_path, "dac_read_with_wrong_sign")
     e = [x for x in recs if x["row"] == "eq1_error"][0]
     assert e["detail"]["reading_v"] == pytest.approx(-good_eq1(signoff)["detail"]["reading_v"], rel=0.01)
     assert e["value"] < -10                         # read as -3 fF: about -60 LSB
 
 
 def test_s3_wide_nocal(spec, signoff, tmp_path):
-    recs = _fault_eq1(spec, signoff, tmp_path, "s3_wide_nocal")
+    recs = _fault_eq1(spec, signoff, tmp_path, "s3_four_times_wider_with_calibration_off")
     e = [x for x in recs if x["row"] == "eq1_error"][0]
     assert e["detail"]["calibration_subtracted"] is False
     inj = [x for x in recs if x["row"] == "s3_injection"][0]["value"]

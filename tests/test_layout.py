@@ -1,5 +1,7 @@
 """racer layout: the generator draws what sizes.json says, labels every pin, stays on the grid,
-keeps PS and PR alike towards V_x, and plants each fault where it says."""
+keeps PS and PR alike towards V_x, and plants each fault where it says. The kit's LVS of the default
+example's GDS is the sign-off's: a test here holds the generator's as-drawn netlist to the netlist
+that LVS matched, device for device, instead of running the kit's LVS on the same GDS again."""
 import json
 import os
 import subprocess
@@ -11,13 +13,26 @@ import klayout.db as db
 import pytest
 
 from racer import cells as racer_cells
-from racer import floorplan, sizing
+from racer import sizing
 from racer.layout import checks, rules
 from racer.layout.primitives import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
 
 ROOT = Path(__file__).resolve().parent.parent
-core = racer_cells.module("racer_core", "layout")      # the cell's generator, cells/racer_core/layout.py
+CELL = "racer_core"
+CORE = racer_cells.get(CELL)
+core = CORE.module("layout")                 # the cell's generator, cells/racer_core/layout.py
+RULES = CORE.spec["layout_rules"]
 EXAMPLE = dict(c_s=100e-15, c_r=103e-15, c_p=1e-12, v_ref=1.65, bits=12)
+SHORT, OPEN, WIDE = "short_between_top_plates_of_c_s_and_c_r", "net_opened_in_layout", "key_device_mis_sized"
+
+
+def devs(sizes):
+    """racer_core's devices in a sizes.json dict."""
+    return sizes["cells"][CELL]["devices"]
+
+
+def own(gds):
+    return checks.check_gds(gds, CELL, RULES)
 
 
 def racer(*argv, build):
@@ -36,8 +51,8 @@ def cells(sizes, tmp_path_factory):
     """The default cell and every fault variant, built once and written to a tmp folder."""
     d = tmp_path_factory.mktemp("layout")
     out = {}
-    for fault in (None,) + core.FAULTS:
-        lay = core.build(sizes, fault)
+    for fault in (None, *core.FAULTS):
+        lay = core.build(CORE, sizes, fault)
         gds = d / f"racer_core{'_' + fault if fault else ''}.gds"
         lay.write(gds)
         out[fault] = (lay, gds)
@@ -57,15 +72,16 @@ def test_rule_table_matches_the_kit():
 
 def test_devices_are_the_sizes(sizes, cells):
     lay, _ = cells[None]
-    d = sizes["devices"]
-    devs = lay.geo.devices
-    caps = Counter((x["nets"]["plus"], x["nets"]["minus"], x["w"], x["l"]) for x in devs if x["kind"] == "cmim")
+    d = devs(sizes)
+    drawn = lay.geo.devices
+    caps = Counter((x["nets"]["plus"], x["nets"]["minus"], x["w"], x["l"]) for x in drawn if x["kind"] == "cmim")
     u = {k: (_um(d[k]["w"]), _um(d[k]["l"])) for k in ("unit_cs", "unit_cr", "unit_cc", "unit_dummy")}
     assert caps == {("PS", "VX") + u["unit_cs"]: d["unit_cs"]["n"],
                     ("PR", "VX") + u["unit_cr"]: d["unit_cr"]["n"],
                     ("VDAC", "VX") + u["unit_cc"]: d["unit_cc"]["n"],
-                    ("VCM", "VSS") + u["unit_dummy"]: floorplan.dummy_count_from_sizes(sizes)}
-    mos = [x for x in devs if x["kind"] in ("nmos", "pmos")]
+                    ("VCM", "VSS") + u["unit_dummy"]: core.dummy_count(d["unit_cs"]["n"], d["unit_cr"]["n"],
+                                                                       d["unit_cc"]["n"])}
+    mos = [x for x in drawn if x["kind"] in ("nmos", "pmos")]
     assert len(mos) == 28
     for x in mos:
         g = x["nets"]["g"]
@@ -100,7 +116,7 @@ def test_gds_pins_labels_grid(cells):
                 assert pins.interacting(db.Region(db.Box(p, p).enlarged(1))).count() == 1, (name, sh.text.string)
                 assert drawn.interacting(db.Region(db.Box(p, p).enlarged(1))).count() >= 1, (name, sh.text.string)
                 found.setdefault(sh.text.string, []).append(name)
-    assert sorted(found) == sorted(core.PINS)
+    assert sorted(found) == sorted(CORE.pins)
     assert all(len(v) == 1 for v in found.values()), found
     # every coordinate on the 5 nm grid
     for li in ly.layer_indexes():
@@ -110,13 +126,15 @@ def test_gds_pins_labels_grid(cells):
 
 
 def test_own_rules_on_the_generated_cells(cells):
-    assert checks.check_gds(cells[None][1]) == []
-    short = checks.check_gds(cells["top_plate_short"][1])
-    assert [v.rule for v in short] == ["centroid"] and "both PS and PR" in short[0].message
-    opened = checks.check_gds(cells["net_open"][1])
+    assert set(core.FAULTS) == set(CORE.faults("layout"))          # the spec's planted faults, by its names
+    assert own(cells[None][1]) == []
+    for fault in (SHORT, "net_shorted_in_layout"):
+        short = own(cells[fault][1])
+        assert [v.rule for v in short] == ["centroid"] and "both PS and PR" in short[0].message
+    opened = own(cells[OPEN][1])
     assert [v.rule for v in opened] == ["centroid"]
-    assert checks.check_gds(cells["s3_wide"][1]) == []
-    assert checks.check_gds(cells["spacing_cut"][1]) == []
+    assert own(cells[WIDE][1]) == []
+    assert own(cells["spacing_cut"][1]) == []
 
 
 def _layer_regions(gds):
@@ -135,19 +153,23 @@ def test_faults_are_planted_where_they_say(sizes, cells):
     m4 = cut[LAYERS["Metal4"]]
     space = m4.space_check(int(rules.R("M4.b") * 1000))
     assert space.count() >= 1
-    # s3_wide: S3's two transistors four times wider, every other device as drawn
-    d = sizes["devices"]["s3"]
-    wide = {x["name"]: x for x in cells["s3_wide"][0].geo.devices}
+    # key_device_mis_sized: S3's two transistors four times wider, every other device as drawn
+    d = devs(sizes)["s3"]
+    wide = {x["name"]: x for x in cells[WIDE][0].geo.devices}
     norm = {x["name"]: x for x in cells[None][0].geo.devices}
     assert wide["MN_S3_tg"]["w"] == pytest.approx(4 * _um(d["wn"]))
     assert wide["MP_S3_tg"]["w"] == pytest.approx(4 * _um(d["wp"]))
     assert all(wide[k]["w"] == norm[k]["w"] for k in norm if k not in ("MN_S3_tg", "MP_S3_tg"))
-    # top_plate_short: one TopMetal1 bridge more; net_open: one TopMetal1 path less
+    # the top-plate short: one TopMetal1 bridge more; the open: one TopMetal1 path less
     tm1 = LAYERS["TopMetal1"]
-    short = _layer_regions(cells["top_plate_short"][1])[tm1]
-    opened = _layer_regions(cells["net_open"][1])[tm1]
+    short = _layer_regions(cells[SHORT][1])[tm1]
+    opened = _layer_regions(cells[OPEN][1])[tm1]
     assert (short - base[tm1]).count() == 1 and (base[tm1] - short).is_empty()
     assert (opened - base[tm1]).is_empty() and not (base[tm1] - opened).is_empty()
+    # net_shorted_in_layout is the same bridge (the brief's two names for it): the same drawing
+    same = _layer_regions(cells["net_shorted_in_layout"][1])
+    whole = _layer_regions(cells[SHORT][1])
+    assert set(same) == set(whole) and all((same[k] ^ whole[k]).is_empty() for k in whole)
 
 
 def test_switched_plates_see_vx_only_through_their_own_units(sizes, cells):
@@ -185,7 +207,7 @@ def check_vx_tiles(gds, sizes):
     mim = checks._region(ly, cell, "MIM")
     tm1 = checks._region(ly, cell, "TopMetal1")
     c = round(rules.R("MIM.c") * 1000)
-    d = sizes["devices"]
+    d = devs(sizes)
     side = {k: round(d[k]["w"] * 1e9) for k in ("unit_cs", "unit_cr", "unit_cc")}
     margin = {k: (v + 2 * c) ** 2 - v ** 2 for k, v in side.items()}
     tiles = db.Region([p.bbox().enlarged(c, c) for p in mim.each()])
@@ -217,12 +239,13 @@ def test_cli_layout(tmp_path):
     p = racer("layout", build=tmp_path)
     assert p.returncode == 0, p.stderr
     assert (tmp_path / "racer_core" / "layout" / "racer_core.gds").is_file()
-    p = racer("layout", "--fault", "s3_wide", build=tmp_path)
+    p = racer("layout", "--fault", WIDE, build=tmp_path)
     assert p.returncode == 0, p.stderr
-    assert (tmp_path / "racer_core" / "layout" / "racer_core_s3_wide.gds").is_file()
+    assert (tmp_path / "racer_core" / "layout" / f"racer_core_{WIDE}.gds").is_file()
     out = tmp_path / "x" / "mine.gds"
-    assert racer("layout", "--out", out, "--fault", "net_open", build=tmp_path).returncode == 0 and out.is_file()
-    for argv in (("--fault", "nope"), ("--sizes", tmp_path / "missing.json"), ("--out", tmp_path / "x.txt")):
+    assert racer("layout", "--out", out, "--fault", OPEN, build=tmp_path).returncode == 0 and out.is_file()
+    for argv in (("--fault", "nope"), ("--fault", "net_open"), ("--fault", "c_c_halved"),
+                 ("--sizes", tmp_path / "missing.json"), ("--out", tmp_path / "x.txt")):
         p = racer("layout", *argv, build=tmp_path)
         assert p.returncode == 2 and p.stderr.count("\n") == 1 and "Traceback" not in p.stderr, p.stderr
     bad = tmp_path / "bad.json"
@@ -231,13 +254,41 @@ def test_cli_layout(tmp_path):
     assert p.returncode == 2 and "Traceback" not in p.stderr, p.stderr
 
 
-def test_layout_matches_its_own_netlist_in_the_kit_lvs(cells, tmp_path):
-    """The kit's LVS pairs the drawn GDS with the devices the generator says it drew."""
+def _devices(text):
+    """A SPICE netlist's devices as a multiset: (model, terminals by net name, total W, L); a MOS's
+    source and drain as an unordered pair (the kit's LVS swaps them freely), sizes in um."""
+    out = Counter()
+    for line in text.splitlines():
+        f = line.split()
+        if not f or f[0][0].upper() not in "MC" or f[0].startswith("*"):
+            continue
+        kv = dict(x.split("=", 1) for x in f if "=" in x)
+        num = lambda k: round(float(kv[k].rstrip("u")), 4)
+        m = int(kv.get("m", 1))
+        if f[0][0].upper() == "M":
+            d, g, s, b, model = f[1:6]
+            out[(model, tuple(sorted((d.upper(), s.upper()))), g.upper(), b.upper(), num("w") * m, num("l"))] += 1
+        else:
+            plus, minus, model = f[1:4]
+            out[(model, plus.upper(), minus.upper(), num("w"), num("l"))] += m
+    return out
+
+
+def test_layout_matches_its_own_netlist_in_the_kit_lvs(cells, signoff):
+    """The kit's LVS pairs the drawn GDS with the devices the generator says it drew. The sign-off ran
+    the kit's LVS of this very GDS against xschem's netlist and it matched; the generator's as-drawn
+    netlist is that netlist device for device, net by net name: so it is the drawn GDS's too."""
     lay, gds = cells[None]
-    net = tmp_path / "drawn.spice"
-    net.write_text(lay.spice())
-    p = racer("lvs", gds, net, build=tmp_path)
-    assert p.returncode == 0, p.stdout + p.stderr
+    built = signoff["cell"]
+    lvs = json.loads((built / "results" / "lvs.json").read_text())
+    assert [x["value"] for x in lvs] == [1], lvs                      # the sign-off's LVS matched
+    # the GDS it matched is the one drawn here, shape for shape
+    mine, theirs = _layer_regions(gds), _layer_regions(built / "layout" / f"{CELL}.gds")
+    assert set(mine) == set(theirs) and all((mine[k] ^ theirs[k]).is_empty() for k in mine)
+    drawn = _devices(lay.spice())
+    assert drawn == _devices((built / "layout" / f"{CELL}_drawn.spice").read_text())
+    assert drawn == _devices((built / "netlist" / f"{CELL}_lvs.spice").read_text())
+    assert sum(drawn.values()) == len(lay.geo.devices)
 
 
 def _mirror_xor(gds, names, layers):
@@ -273,8 +324,8 @@ def test_vx_plate_is_mirror_symmetric_for_equal_units(sizes, tmp_path):
     """With C_R's units drawn at C_S's size the V_x plate (slots included) is its own mirror image;
     with the real sizes it differs only along C_R's larger MIM margins."""
     eq = json.loads(json.dumps(sizes))
-    eq["devices"]["unit_cr"].update(w=eq["devices"]["unit_cs"]["w"], l=eq["devices"]["unit_cs"]["l"])
-    gds = core.build(eq).write(tmp_path / "eq.gds")
+    devs(eq)["unit_cr"].update(w=devs(eq)["unit_cs"]["w"], l=devs(eq)["unit_cs"]["l"])
+    gds = core.build(CORE, eq).write(tmp_path / "eq.gds")
     xor = _mirror_xor(gds, [("VX", "VX"), ("PS", "PR")], ("Metal5", "TopMetal1"))
     assert all(v == 0 for v in xor.values()), xor
 
@@ -289,15 +340,16 @@ def test_other_sizes_draw_clean(point, tmp_path):
     sizes' and the floorplan's, and RACER's rules hold (the kit's DRC and LVS of such points:
     tests/test_layout_sweep.py)."""
     s = json.loads(sizing.to_json(sizing.size(**point)))
-    d = s["devices"]
-    lay = core.build(s)
+    d = devs(s)
+    lay = core.build(CORE, s)
     gds = lay.write(tmp_path / "c.gds")
-    assert checks.check_gds(gds) == []
+    assert own(gds) == []
     caps = Counter((x["nets"]["plus"], x["w"]) for x in lay.geo.devices if x["kind"] == "cmim")
     assert caps == {("PS", _um(d["unit_cs"]["w"])): d["unit_cs"]["n"], ("PR", _um(d["unit_cr"]["w"])): d["unit_cr"]["n"],
                     ("VDAC", _um(d["unit_cc"]["w"])): d["unit_cc"]["n"],
-                    ("VCM", _um(d["unit_dummy"]["w"])): floorplan.dummy_count_from_sizes(s)}
-    gr = floorplan.grid(d["unit_cs"]["n"], d["unit_cr"]["n"], d["unit_cc"]["n"])
+                    ("VCM", _um(d["unit_dummy"]["w"])): core.dummy_count(d["unit_cs"]["n"], d["unit_cr"]["n"],
+                                                                         d["unit_cc"]["n"])}
+    gr = core.grid(d["unit_cs"]["n"], d["unit_cr"]["n"], d["unit_cc"]["n"])
     assert (lay.info["rows"], lay.info["cols"]) == (gr["rows"], gr["cols"])
     assert lay.info["active_plate_um"] >= _um(d["unit_cr"]["w"]) + 2 * (rules.R("MIM.c") + rules.R("M5.b")) - 1e-9
 
@@ -310,19 +362,19 @@ def test_unsupported_counts_are_bad_input(sizes):
            ("unit_cs", "n", 6), ("unit_cr", "n", 2), ("unit_dummy", "w", 1.5e-6)]
     for dev, key, v in bad:
         s = json.loads(json.dumps(sizes))
-        s["devices"][dev][key] = v
+        devs(s)[dev][key] = v
         if key == "w":
-            s["devices"][dev]["l"] = v
+            devs(s)[dev]["l"] = v
         with pytest.raises(RacerInputError) as e:
-            core.build(s)
+            core.build(CORE, s)
         assert "\n" not in str(e.value), (dev, key, v)
     s = json.loads(json.dumps(sizes))
-    s["devices"]["unit_cs"]["n"] = s["devices"]["unit_cr"]["n"] = 6
+    devs(s)["unit_cs"]["n"] = devs(s)["unit_cr"]["n"] = 6
     with pytest.raises(RacerInputError, match="4 units"):
-        core.build(s)
+        core.build(CORE, s)
     with pytest.raises(RacerInputError):
-        core.build(sizes, "no_such_fault")
+        core.build(CORE, sizes, "no_such_fault")
     for n_cc in range(2, core.CC_MAX + 1, 2):             # every even count up to CC_MAX draws
         s = json.loads(json.dumps(sizes))
-        s["devices"]["unit_cc"]["n"] = n_cc
-        assert sum(1 for x in core.build(s).geo.devices if x["nets"].get("plus") == "VDAC") == n_cc
+        devs(s)["unit_cc"]["n"] = n_cc
+        assert sum(1 for x in core.build(CORE, s).geo.devices if x["nets"].get("plus") == "VDAC") == n_cc

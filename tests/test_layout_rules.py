@@ -5,6 +5,7 @@ a guard ring."""
 import klayout.db as db
 import pytest
 
+from racer import cells
 from racer.layout import checks
 from racer.layout import primitives as P
 from racer.layout.primitives import Geo, box_c, nm
@@ -15,6 +16,11 @@ UNIT = 4.03
 PLATE = 2.48
 KINDS = ["DDDD", "DSRD", "DRSD", "DDDD"]
 STEP = nm(GRID)
+RULES = cells.get("racer_core").spec["layout_rules"]     # the rules racer_core's spec names, with their nets
+
+
+def check(path):
+    return checks.check_gds(path, "mini", RULES)
 
 
 def centre(i, j):
@@ -63,11 +69,11 @@ def mini(path, shift=None, drop=(), ring_gap=0, vmim_encl=None, vss_on_ring=True
 
 
 def rules_hit(path, rule):
-    return [v for v in checks.check_gds(path) if v.rule == rule]
+    return [v for v in check(path) if v.rule == rule]
 
 
 def test_the_small_array_is_clean(tmp_path):
-    assert checks.check_gds(mini(tmp_path / "m.gds")) == []
+    assert check(mini(tmp_path / "m.gds")) == []
 
 
 # -- centroid: one grid step allowed. Moving one of the two R units by d moves C_R's centroid by d/2.

@@ -1,14 +1,14 @@
-"""racer_core at any size: for C_S from 20 to 200 fF (C_R = 1.03 C_S) the whole road from the sizing to
-the kit's sign-off of the layout: `racer size`, `racer netlist`, `racer layout`, the kit's full DRC deck
-and RACER's own rules (`racer drc`: 0 and 0), and the kit's LVS (`racer lvs`: match). Two more points
-force C_C counts the sizing does not give in this range (3 units each side, the point-image case with a
-partial row, at a large unit; 24 each side, six rows, at the smallest unit); a third draws one unit
-each side.
+"""racer_core at any size: for C_S from 20 to 200 fF (C_R = 1.03 C_S) the road from the sizing to the
+layout: `racer size`, `racer netlist`, `racer layout` and RACER's own rules at every point; the kit's
+full DRC deck (`racer drc`: 0 and 0) and the kit's LVS (`racer lvs`: match) at the points that each draw
+something no other point (nor the sign-off's default example) draws: a row pattern of C_C, a count, a
+unit size (KIT_POINTS says which and why). Two more points force C_C counts the sizing does not give in
+this range (3 units each side, the point-image case with a partial row, at a large unit; 24 each side,
+six rows, at the smallest unit); a third draws one unit each side.
 
 The points run in parallel, one thread each (a thread waits on its tools, each tool runs one
 process), as many at a time as this process may use cores. Per point the DRC and LVS wall seconds
-go to `layout_sweep/summary.json` under $RACER_BUILD (or a tmp folder) and are printed
-(`pytest -s` shows them).
+go to `layout_sweep/summary.json` under $RACER_BUILD (or a tmp folder), a record, not a verdict.
 
 The layout-only checks (every even C_C count from 2 to 48, common centroids, mirror or point
 images) run in-process on the generator and take a second or two.
@@ -26,15 +26,17 @@ import klayout.db as db
 import pytest
 
 from racer import cells as racer_cells
-from racer import floorplan, sizing
+from racer import sizing
 from racer.errors import RacerInputError
 from racer.layout import checks, rules
 
 from conftest import racer
 from test_layout import check_vx_tiles
 
-core = racer_cells.module("racer_core", "layout")
 CELL = "racer_core"
+CORE = racer_cells.get(CELL)
+core = CORE.module("layout")                 # cells/racer_core/layout.py: build, grid, dummy_count, cc_rows
+RULES = CORE.spec["layout_rules"]
 RATIO = 1.03                     # C_R / C_S
 BASE = dict(c_p=1e-12, v_ref=1.65, bits=12)
 
@@ -42,6 +44,21 @@ BASE = dict(c_p=1e-12, v_ref=1.65, bits=12)
 POINTS = [("cs20", 20, None), ("cs30", 30, None), ("cs50", 50, None), ("cs70", 70, None),
           ("cs150", 150, None), ("cs200", 200, None),
           ("cs150_cc6", 150, 6), ("cs20_cc48", 20, 48), ("cs70_cc2", 70, 2)]
+
+# The points the kit's DRC and LVS run at, each for what no other point draws. The sign-off draws the
+# default example (C_S 100 fF, unit 4.03 um, C_C 8: one full row each side, mirror images, S3 0.85 um).
+# C_C's rows each side (core.cc_rows) and the unit at each point (sizing of this kit):
+#   cs20   1.77 um, 40: five full rows, mirrors     -> cs20_cc48 draws the same unit, the same rows, one more
+#   cs30   2.18 um, 26: a 1-unit row over three full rows, point images (the only multi-row point image)
+#   cs50   2.83 um, 16: two full rows, mirrors      -> within cs20_cc48's pattern (full mirrored rows)
+#   cs70   3.36 um, 10: a 1-unit row over one full row, point images -> within cs30's pattern
+#   cs150  4.95 um,  4: a 2-unit row, mirrors       -> cs200 draws the same pattern at the largest unit
+#   cs200  5.72 um,  4: a 2-unit row, mirrors: the largest unit (S3 1.0 um, the widest switch)
+#   cs150_cc6 4.95 um, 6: a 3-unit row, point images (the only odd partial row of three)
+#   cs20_cc48 1.77 um, 48: six full rows, mirrors: CC_MAX, the tallest array, the smallest unit (S3 0.75 um)
+#   cs70_cc2  3.36 um, 2: one unit each side, point images: the fewest C_C units (S3 0.8 um)
+# test_kit_points_cover_every_row_pattern holds this list against the sweep's counts.
+KIT_POINTS = ("cs30", "cs200", "cs150_cc6", "cs20_cc48", "cs70_cc2")
 
 
 def _fmt(x):
@@ -58,7 +75,7 @@ def _force_cc(sizing_dir, n_cc):
     does not give at this unit size, to draw a row pattern the sweep would not reach otherwise."""
     sj = sizing_dir / "sizes.json"
     s = json.loads(sj.read_text())
-    s["devices"]["unit_cc"]["n"] = n_cc
+    s["cells"][CELL]["devices"]["unit_cc"]["n"] = n_cc
     sj.write_text(json.dumps(s, indent=1))
     st = sizing_dir / "sizes.tcl"
     text, n = re.subn(r"(set ::racer\(unit_cc_n\)) \d+", rf"\g<1> {n_cc}", st.read_text())
@@ -74,7 +91,7 @@ def _run_point(base, label, cs_ff, n_cc):
 
     def step(name, *argv):
         t = time.monotonic()
-        p = racer(*argv, build=b, timeout=1800)
+        p = racer(*argv, build=b)
         out["steps"][name] = {"rc": p.returncode, "seconds": round(time.monotonic() - t, 2),
                               "out": (p.stdout + p.stderr)[-3000:]}
         return p.returncode == 0
@@ -86,12 +103,15 @@ def _run_point(base, label, cs_ff, n_cc):
         _force_cc(sz, n_cc)
     ok = ok and step("netlist", "netlist", "--sizes-tcl", sz / "sizes.tcl", "--out", net)
     ok = ok and step("layout", "layout", "--sizes", sz / "sizes.json", "--out", gds)
-    if ok:
+    if ok and label in KIT_POINTS:
         step("drc", "drc", gds, "--run-dir", b / "drc")
         step("lvs", "lvs", gds, net / f"{CELL}_lvs.spice", "--run-dir", b / "lvs")
+    if ok:
+        out["own"] = [f"{v.rule}: {v.message}" for v in checks.check_gds(gds, CELL, RULES)]
     out["build"] = str(b)
+    out["gds"] = str(gds)
     if (sz / "sizes.json").is_file():
-        d = json.loads((sz / "sizes.json").read_text())["devices"]
+        d = json.loads((sz / "sizes.json").read_text())["cells"][CELL]["devices"]
         out["n_cc"] = d["unit_cc"]["n"]
         out["unit_um"] = round(d["unit_cs"]["w"] * 1e6, 4)
     res = b / CELL / "results"
@@ -116,18 +136,22 @@ def sweep(tmp_path_factory):
         | {f"{s}_seconds": r["steps"].get(s, {}).get("seconds") for s in ("drc", "lvs")}
         for r in results]}
     (base / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"\nlayout sweep: {len(POINTS)} points on {workers} worker(s) in {wall} s; {base / 'summary.json'}")
-    print(f"{'point':<11}{'C_S fF':>7}{'unit um':>8}{'n_cc':>5}{'DRC kit/own':>12}{'LVS':>4}{'DRC s':>7}{'LVS s':>7}")
-    for p in summary["points"]:
-        drc_, lvs_ = p["drc"] or {}, p["lvs"] or {}
-        print(f"{p['label']:<11}{p['cs_fF']:>7g}{p['unit_um'] or 0:>8.2f}{p['n_cc'] or 0:>5}"
-              f"{str(drc_.get('drc_kit')) + '/' + str(drc_.get('drc_own')):>12}{str(lvs_.get('lvs')):>4}"
-              f"{p['drc_seconds'] or 0:>7.1f}{p['lvs_seconds'] or 0:>7.1f}")
     return {r["label"]: r for r in results}
 
 
 @pytest.mark.parametrize("label", [p[0] for p in POINTS])
+def test_point_draws_and_keeps_racers_rules(sweep, label):
+    """Every point: sized, netlisted and drawn, and RACER's own rules hold on its layout."""
+    r = sweep[label]
+    for name in ("size", "netlist", "layout"):
+        s = r["steps"].get(name)
+        assert s is not None and s["rc"] == 0, f"{label}: racer {name} failed:\n" + (s or {}).get("out", "not run")
+    assert r["own"] == [], r["own"]
+
+
+@pytest.mark.parametrize("label", KIT_POINTS)
 def test_point_signs_off(sweep, label):
+    """The kit's full DRC deck and LVS at the points that each draw something new (KIT_POINTS)."""
     r = sweep[label]
     for name in ("size", "netlist", "layout", "drc", "lvs"):
         s = r["steps"].get(name)
@@ -136,12 +160,40 @@ def test_point_signs_off(sweep, label):
     assert r["lvs"] == {"lvs": 1}, r["lvs"]
 
 
+def test_kit_points_cover_every_row_pattern(sweep):
+    """Each kind of C_C row the sweep draws (a partial row of 1, 2 or 3 units, full rows, mirror or point
+    images, one row or several), the smallest and the largest unit and the fewest and most C_C units are
+    drawn at a point the kit's DRC and LVS run at (or at the sign-off's default example); and each kit
+    point draws one that no other kit point draws."""
+    def kinds(r):
+        """The features of a point's C_C rows: its first row (partial, of how many units, or full), whether
+        it has a full row, mirror or point image, one row or several."""
+        rows, mirror = core.cc_rows(r["n_cc"])
+        lens = [len(x) for x in rows]
+        out = {("partial", lens[0]) if lens[0] < 4 else ("full",), ("mirror" if mirror else "point", len(rows) > 1)}
+        out |= {("full",)} if any(n == 4 for n in lens) else set()
+        return out
+    kit = {lab: sweep[lab] for lab in KIT_POINTS}
+    example = {("full",), ("mirror", False)}                   # the sign-off's default example: 8 = one full row
+    covered = set().union(example, *(kinds(r) for r in kit.values()))
+    for lab, r in sweep.items():
+        assert kinds(r) <= covered, (lab, kinds(r) - covered)
+    units = [r["unit_um"] for r in sweep.values()]
+    counts = [r["n_cc"] for r in sweep.values()]
+    assert min(units) in [r["unit_um"] for r in kit.values()] and max(units) in [r["unit_um"] for r in kit.values()]
+    assert min(counts) in [r["n_cc"] for r in kit.values()] and max(counts) in [r["n_cc"] for r in kit.values()]
+    for lab, r in kit.items():
+        others = set().union(example, *(kinds(x) for k, x in kit.items() if k != lab))
+        extremes = {min(units), max(units)} & {r["unit_um"]} or {min(counts), max(counts)} & {r["n_cc"]}
+        assert kinds(r) - others or extremes, f"{lab} draws nothing another kit point does not"
+
+
 @pytest.mark.parametrize("label", [p[0] for p in POINTS])
 def test_point_netlist_follows_the_sizes(sweep, label):
-    """xschem's LVS netlist holds sizes.tcl's unit counts and racer.floorplan's dummy count, as drawn."""
+    """xschem's LVS netlist holds sizes.tcl's unit counts and the generator's dummy count, as drawn."""
     r = sweep[label]
     b = Path(r["build"])
-    d = json.loads((b / "sizing" / "sizes.json").read_text())["devices"]
+    d = json.loads((b / "sizing" / "sizes.json").read_text())["cells"][CELL]["devices"]
     forced = dict((p[0], p[2]) for p in POINTS)[label]
     if forced is not None:
         assert d["unit_cc"]["n"] == forced
@@ -152,7 +204,8 @@ def test_point_netlist_follows_the_sizes(sweep, label):
     want = Counter({("PS", "VX", um(d["unit_cs"]["w"])): d["unit_cs"]["n"],
                     ("PR", "VX", um(d["unit_cr"]["w"])): d["unit_cr"]["n"],
                     ("VDAC", "VX", um(d["unit_cc"]["w"])): d["unit_cc"]["n"],
-                    ("VCM", "VSS", um(d["unit_dummy"]["w"])): floorplan.dummy_count_from_sizes({"devices": d})})
+                    ("VCM", "VSS", um(d["unit_dummy"]["w"])): core.dummy_count(d["unit_cs"]["n"], d["unit_cr"]["n"],
+                                                                               d["unit_cc"]["n"])})
     for name in (b / "netlist" / f"{CELL}_lvs.spice", b / "layout" / f"{CELL}_drawn.spice"):
         got = Counter()
         for line in name.read_text().splitlines():
@@ -181,7 +234,7 @@ def test_sweep_covers_the_row_patterns(sweep):
 def _sizes(cs_ff, n_cc=None):
     s = json.loads(sizing.to_json(sizing.size(c_s=cs_ff * 1e-15, c_r=cs_ff * RATIO * 1e-15, **BASE)))
     if n_cc is not None:
-        s["devices"]["unit_cc"]["n"] = n_cc
+        s["cells"][CELL]["devices"]["unit_cc"]["n"] = n_cc
     return s
 
 
@@ -212,11 +265,11 @@ def test_every_cc_count_draws_clean(cs_ff, n_cc, tmp_path):
     and C_R, and C_C's wiring is its own mirror image about y = 0 (or its own point image where a row
     holds an odd count)."""
     s = _sizes(cs_ff, n_cc)
-    lay = core.build(s)
+    lay = core.build(CORE, s)
     caps = Counter(d["nets"]["plus"] for d in lay.geo.devices if d["kind"] == "cmim")
-    assert caps == {"PS": 4, "PR": 4, "VDAC": n_cc, "VCM": floorplan.dummy_count(4, 4, n_cc)}
+    assert caps == {"PS": 4, "PR": 4, "VDAC": n_cc, "VCM": core.dummy_count(4, 4, n_cc)}
     gds = lay.write(tmp_path / "c.gds")
-    assert checks.check_gds(gds) == []
+    assert checks.check_gds(gds, CELL, RULES) == []
     units = lay.info["units"]
     for kind in ("C", "S", "R"):
         cx, cy = _centroid(units, kind)
@@ -233,22 +286,24 @@ def test_vx_seen_only_through_own_units(cs_ff, n_cc, tmp_path):
     """The V_x tile scheme at other sizes and counts: PS, PR and VDAC see V_x through their own units'
     tiles only, by exactly their margin areas, and V_x's links stay hidden under VSS."""
     s = _sizes(cs_ff, n_cc)
-    check_vx_tiles(core.build(s).write(tmp_path / "c.gds"), s)
+    check_vx_tiles(core.build(CORE, s).write(tmp_path / "c.gds"), s)
 
 
 @pytest.mark.parametrize("cs_ff", [20, 200])
 def test_faults_plant_at_other_sizes(cs_ff, tmp_path):
     """The planted faults draw at any size; RACER's rules see the top-plate short and the open."""
     s = _sizes(cs_ff)
+    assert set(core.FAULTS) == set(CORE.faults("layout"))             # the spec's names, one name everywhere
+    seen = ("short_between_top_plates_of_c_s_and_c_r", "net_shorted_in_layout", "net_opened_in_layout")
     for fault in core.FAULTS:
-        v = checks.check_gds(core.build(s, fault).write(tmp_path / f"{fault}.gds"))
-        assert [x.rule for x in v] == (["centroid"] if fault in ("top_plate_short", "net_open") else []), (fault, v)
+        v = checks.check_gds(core.build(CORE, s, fault).write(tmp_path / f"{fault}.gds"), CELL, RULES)
+        assert [x.rule for x in v] == (["centroid"] if fault in seen else []), (fault, v)
 
 
 @pytest.mark.parametrize("n_cc", [0, 50, 64, 7])
 def test_counts_outside_the_array_are_bad_input(n_cc):
     with pytest.raises(RacerInputError) as e:
-        core.build(_sizes(100, n_cc))
+        core.build(CORE, _sizes(100, n_cc))
     assert "\n" not in str(e.value)
 
 

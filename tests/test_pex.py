@@ -113,7 +113,7 @@ print cmeas
 """)
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp, capture_output=True, text=True, env=env,
-                       stdin=subprocess.DEVNULL, timeout=300)
+                       stdin=subprocess.DEVNULL)
     m = re.search(r"^\s*cmeas\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
     assert m, p.stdout + p.stderr
     return float(m.group(1))

@@ -59,7 +59,7 @@ def test_size_lsb_is_table_iii():
     assert p.returncode == 0, p.stderr
     d = json.loads(p.stdout)
     assert d["lsb_v"] == pytest.approx(T3["1_lsb"]["value"], rel=5e-3)
-    assert d["sizes"]["devices"] is None and d["s3_width"] is None      # no kit: nothing drawn
+    assert d["sizes"]["cells"] == {} and d["sizes"]["units"] is None and d["s3_width"] is None   # no kit: nothing drawn
 
 
 # ------------------------------------------------------------------------------------ Table II

@@ -1,9 +1,10 @@
 """docs/refs is the shared paper copied unchanged (cp), with its INDEX.md."""
 import hashlib
 
+from conftest import SHARED
 from racer import paths
 
-SHARED = paths.ROOT.parent / "shared" / "refs"
+SHARED = SHARED / "refs"
 
 
 def digest(p):

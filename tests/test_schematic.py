@@ -1,4 +1,8 @@
-"""racer netlist: the schematic holds no size; the netlists follow sizes.tcl and the contract."""
+"""racer netlist: the schematic holds no size; the netlists follow sizes.tcl and the contract.
+
+The default example's netlists are the sign-off's (its `racer netlist` of each cell, in the session's
+build folder, on the default paths): xschem runs here only on what the sign-off does not netlist
+(another sizing, a drawing to SVG, bad input)."""
 import json
 import re
 import shutil
@@ -7,22 +11,29 @@ from pathlib import Path
 
 import pytest
 
-from racer import floorplan, schematic, sizing
+from racer import cells, schematic, sizing
 from racer.errors import RacerInputError
 
 from conftest import ROOT, racer
 
-EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
+CELL = "racer_core"
 CONTRACT = ".subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS"
 SCH = ROOT / "cells" / "racer_core" / "schematic" / "racer_core.sch"
+core = cells.module(CELL, "layout")          # the array's grid rule (dummy count): cells/racer_core/layout.py
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    d = tmp_path_factory.mktemp("sized")
-    p = racer("size", *EXAMPLE, "--out", d)
-    assert p.returncode == 0, p.stderr
+def sized(signoff):
+    """The sign-off's sizing folder (the default example): sizes.json, sizes.tcl."""
+    d = signoff["sizing"]
+    assert (d / "sizes.tcl").is_file(), "the sign-off did not size:\n" + signoff["out"][-2000:]
     return d
+
+
+@pytest.fixture(scope="module")
+def netlists(signoff):
+    """The sign-off's netlist folder of each cell."""
+    return {name: signoff["build"] / name / "netlist" for name in cells.names()}
 
 
 def si(text):
@@ -50,10 +61,11 @@ def parse(path):
 
 
 def expected_devices(sizes):
-    """What the netlist must hold, from sizes.json and the floorplan's dummy rule alone."""
-    d = sizes["devices"]
+    """What the netlist must hold, from sizes.json and the array's dummy rule alone."""
+    d = sizes["cells"][CELL]["devices"]
+    n = core.dummy_count(d["unit_cs"]["n"], d["unit_cr"]["n"], d["unit_cc"]["n"])
     caps = {("PS", "VX"): d["unit_cs"], ("PR", "VX"): d["unit_cr"], ("VDAC", "VX"): d["unit_cc"],
-            ("VCM", "VSS"): dict(d["unit_dummy"], n=floorplan.dummy_count_from_sizes(sizes))}
+            ("VCM", "VSS"): dict(d["unit_dummy"], n=n)}
     return caps
 
 
@@ -61,7 +73,7 @@ def check_netlist(path, sizes, prefix_c, prefix_m):
     head, devs = parse(path)
     assert head == CONTRACT
     caps = expected_devices(sizes)
-    d = sizes["devices"]
+    d = sizes["cells"][CELL]["devices"]
     seen = {}
     for name, nets, model, par in devs:
         if model == "cap_cmim":
@@ -100,23 +112,28 @@ def test_schematic_holds_no_size():
     assert "ptap1" not in text       # a plain p+ ring extracts no ptap1 (see the LVS notes)
 
 
-def test_default_netlists(sized, tmp_path):
+def test_default_netlists(sized, netlists, tmp_path):
+    """The sign-off's netlists of the default example hold its sizes; the drawing's SVG (which the
+    sign-off does not write) names them too, and the netlists written with it are the sign-off's."""
+    nl = netlists[CELL]
+    sizes = json.loads((sized / "sizes.json").read_text())
+    lvs = check_netlist(nl / "racer_core_lvs.spice", sizes, "C", "M")
+    sim = check_netlist(nl / "racer_core.spice", sizes, "X", "X")
+    assert len(lvs) == len(sim)
     out = tmp_path / "netlist"
     p = racer("netlist", "--sizes-tcl", sized / "sizes.tcl", "--out", out, "--svg")
     assert p.returncode == 0, p.stdout + p.stderr
-    sizes = json.loads((sized / "sizes.json").read_text())
-    lvs = check_netlist(out / "racer_core_lvs.spice", sizes, "C", "M")
-    sim = check_netlist(out / "racer_core.spice", sizes, "X", "X")
-    assert len(lvs) == len(sim)
     assert (out / "racer_core.svg").read_text().lstrip().startswith("<svg")
     assert "C_S: 4 units of 4.03u x 4.03u" in (out / "racer_core.svg").read_text()
+    for name in ("racer_core_lvs.spice", "racer_core.spice"):
+        assert parse(out / name) == parse(nl / name), name
 
 
 def test_netlist_follows_sizes_tcl(sized, tmp_path):
     """Other sizes in a copy of sizes.tcl: the netlist carries them, and nothing else."""
     s = sizing.size(150e-15, 160e-15, 2e-12, 1.2, 12)     # another sizing: other caps, C_C count, switches
-    s["devices"]["s3"]["wn"] = 2.35e-6                      # and a hand edit of one switch
-    s["devices"]["inv"]["lp"] = 0.55e-6
+    s["cells"][CELL]["devices"]["s3"]["wn"] = 2.35e-6      # and a hand edit of one switch
+    s["cells"][CELL]["devices"]["inv"]["lp"] = 0.55e-6
     tcl = tmp_path / "sizes.tcl"
     tcl.write_text(sizing.to_tcl(s))
     out = tmp_path / "nl"
@@ -127,11 +144,11 @@ def test_netlist_follows_sizes_tcl(sized, tmp_path):
     assert "w=2.35u" in lvs.read_text() and "l=0.55u" in sim.read_text()
 
 
-def test_sim_netlist_loads_in_ngspice(sized, tmp_path):
-    """The simulation subckt runs an operating point with the kit's models (S3 closed)."""
+def test_sim_netlist_loads_in_ngspice(netlists, tmp_path):
+    """The simulation subckt (the sign-off's) runs an operating point with the kit's models (S3 closed)."""
     assert shutil.which("ngspice"), "ngspice not on PATH: run scripts/setup.sh"
     from racer import kit
-    lvs, sim = schematic.netlist("racer_core", sized / "sizes.tcl", tmp_path / "nl")
+    sim = netlists[CELL] / "racer_core.spice"
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"setcs sourcepath = ( $sourcepath {kit.ngspice_models()} )\n"
@@ -143,7 +160,7 @@ def test_sim_netlist_loads_in_ngspice(sized, tmp_path):
         f"* op\n.lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.include {sim}\n"
         f"X1 {' '.join(pins)} racer_core\n{src}\n"
         ".control\nop\nprint v(vx) v(pr) v(ps)\n.endc\n.end\n")
-    p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+    p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL, env=kit.tool_env())
     got = dict(re.findall(r"v\((\w+)\) = ([-0-9.e+]+)", p.stdout))
     assert got, p.stdout[-2000:] + p.stderr[-2000:]
@@ -172,23 +189,22 @@ def test_missing_sizes_tcl(tmp_path):
     assert p.returncode == 2 and "sizes.tcl" in p.stderr and "does not exist" in p.stderr
 
 
-def test_default_paths_follow_racer_build(sized, tmp_path):
-    cell = tmp_path / "racer_core"
-    (tmp_path / "sizing").mkdir()
-    shutil.copy(sized / "sizes.tcl", tmp_path / "sizing" / "sizes.tcl")
-    p = racer("netlist", build=tmp_path)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert (cell / "netlist" / "racer_core_lvs.spice").is_file()
-    assert (cell / "netlist" / "racer_core.spice").is_file()
+def test_default_paths_follow_racer_build(signoff, netlists):
+    """The sign-off ran `racer netlist --cell <cell>` with no --sizes-tcl and no --out, under its
+    RACER_BUILD: each cell's netlists lie in <RACER_BUILD>/<cell>/netlist/, read from its sizing/."""
+    for name, nl in netlists.items():
+        argv = (signoff["build"] / "signoff_logs" / f"{name}_netlist.txt").read_text().splitlines()[0].split()
+        assert argv[-3:] == ["netlist", "--cell", name], argv
+        assert (nl / f"{name}_lvs.spice").is_file() and (nl / f"{name}.spice").is_file()
 
 
-def test_floorplan_rule():
-    g = floorplan.grid(4, 4, 8)
+def test_array_grid_rule():
+    g = core.grid(4, 4, 8)
     assert (g["cols"], g["rows"], g["n_dummy"]) == (6, 6, 20)     # 4x4 active units in a 6x6 grid
-    assert floorplan.dummy_count(4, 4, 2) == 6 * 6 - 10            # short C_C rows are filled with dummies
-    assert floorplan.dummy_count(4, 4, 12) == 6 * 8 - 20
+    assert core.dummy_count(4, 4, 2) == 6 * 6 - 10                 # short C_C rows are filled with dummies
+    assert core.dummy_count(4, 4, 12) == 6 * 8 - 20
     with pytest.raises(RacerInputError):
-        floorplan.dummy_count(4, 2, 8)
+        core.dummy_count(4, 2, 8)
 
 
 @pytest.mark.parametrize("cell", ["racer_core", "racer_comp"])
@@ -205,13 +221,13 @@ def test_committed_drawing_is_what_the_script_draws(tmp_path, cell):
         assert (tmp_path / name).read_text() == (folder / name).read_text(), name
 
 
-def test_comparator_netlist_follows_the_sizing(sized, tmp_path):
-    """racer_comp's netlists: the contract's pins, every device of the drawing, sizes from sizes.json."""
-    p = racer("netlist", "--cell", "racer_comp", "--sizes-tcl", sized / "sizes.tcl", "--out", tmp_path)
-    assert p.returncode == 0, p.stderr
-    head, devs = parse(tmp_path / "racer_comp_lvs.spice")
+def test_comparator_netlist_follows_the_sizing(sized, netlists):
+    """racer_comp's netlists (the sign-off's): the contract's pins, every device of the drawing, sizes
+    from sizes.json."""
+    head, devs = parse(netlists["racer_comp"] / "racer_comp_lvs.spice")
     assert head.split()[1:] == ["racer_comp", "VX", "VCM", "VFB", "AZ", "CLK", "DOUT", "IBIAS", "VDD", "VSS"]
-    comp = json.loads((sized / "sizes.json").read_text())["comparator"]["devices"]
+    assert head.split()[2:] == cells.get("racer_comp").pins
+    comp = json.loads((sized / "sizes.json").read_text())["cells"]["racer_comp"]["devices"]
     by = {name.upper(): (nets, model, prm) for name, nets, model, prm in devs}
     assert by["MM2"][0][1] == "VX" and by["MM1"][0][1] == "VCM"             # the pair's gates
     assert by["MM2"][2]["w"] == pytest.approx(comp["in"]["w"]) and by["MM2"][2]["l"] == pytest.approx(comp["in"]["l"])

@@ -1,14 +1,22 @@
-"""The sign-off of the default example: every check row passes, and the benches used the spec's values."""
+"""The sign-off of the default example (the short form: tt, ss_hot, ff_cold): every check row passes,
+and the benches used the spec's values."""
 import json
 
 import pytest
 
 from racer import spec as specmod
 
+CELL = "racer_core"
+
 
 @pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
+def spec(signoff):
+    """racer_core's spec over the sign-off's sizing."""
+    return specmod.load(CELL, sizes=signoff["sizing"] / "sizes.json")
+
+
+def devs(sizes):
+    return sizes["cells"][CELL]["devices"]
 
 
 @pytest.fixture(scope="module")
@@ -28,14 +36,15 @@ def test_report_carries_the_table_and_the_unmet_list(signoff):
     text = (signoff["report"]).read_text()
     for word in ("eq1_error", "delta", "s3_injection", "drc_kit", "lvs", "pex", "UNMET", "mismatch_3pct"):
         assert word in text
+    assert "short form" in text
 
 
-def test_s3_injection_within_the_sizings_nmos_bound(signoff, records):
+def test_s3_injection_within_the_sizings_nmos_bound(signoff, spec, records):
     """racer size bounds S3's injection by its nmos alone (eq. 5); the transmission gate stays inside."""
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
-    bound = abs(sizes["vx_s3_bound"])
+    bound = abs(sizes["cells"][CELL]["figures"]["vx_s3_bound"])
     inj = [r for r in records if r["row"] == "s3_injection" and r["view"] == "schematic"]
-    assert len(inj) == len(specmod.load()["corners"])
+    assert sorted(r["corner"] for r in inj) == sorted(specmod.form_corners(spec, "short"))    # tt, ss_hot, ff_cold
     for r in inj:
         assert abs(r["value"]) < bound, (r["corner"], r["value"], bound)
 
@@ -44,7 +53,7 @@ def test_extracted_caps_against_the_extracted_netlist(signoff, records):
     """The AC-measured C_S, C_R, C_C of the extracted view (tt) against an independent sum: the kit's
     cmim formula for the drawn units plus the coupling to V_x that kpex wrote into the netlist."""
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
-    d = sizes["devices"]
+    d = devs(sizes)
     pex = [r for r in records if r["row"] == "pex"][0]["detail"]["net_coupling_f"]
     ac = [r for r in records if r["row"] == "eq1_error" and r["view"] == "extracted" and r["corner"] == "tt"][0]
 
@@ -68,8 +77,8 @@ def test_delta_over_the_cap_corners_against_the_hand(signoff, spec, records):
     """C_P is the sensor's fixed 1 pF: at cap_bcs / cap_wcs the on-chip caps move 10 % and C_P does not.
     The schematic's delta at those corners against the sizing's hand figures (eq. 4 over the corners)."""
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
-    for name in spec["corners"]:
-        c = specmod.corner(spec, name)
+    for name in specmod.form_corners(spec, "short"):
+        c = specmod.corner(spec, name, sizes)
         hand = {"cap_bcs": sizes["delta_bcs"], "cap_wcs": sizes["delta_wcs"], "cap_typ": sizes["delta"]}[c["cap"]]
         got = _rec(records, "delta", name, "schematic")["value"]
         assert got == pytest.approx(hand, rel=0.005), (name, got, hand)      # junctions: ~0.1 %
@@ -82,7 +91,7 @@ def test_reading_error_extracted_against_the_extracted_caps(signoff, records):
     """The extracted reading against the request, by hand: the drawn units plus kpex's coupling to V_x
     give C_S, C_R and C_C; eq. (1) and the conversion with the sizing's C_C give the reading."""
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
-    d = sizes["devices"]
+    d = devs(sizes)
     pex = [r for r in records if r["row"] == "pex"][0]["detail"]["net_coupling_f"]
 
     def cmim(w, l):
@@ -102,7 +111,7 @@ def test_drawn_pair_spread_against_the_hand(signoff, records):
     kit's matching by hand (1 %/sqrt(um2) per unit, four units a cap) and the drawn ratio."""
     import math
     sizes = json.loads((signoff["sizing"] / "sizes.json").read_text())
-    d = sizes["devices"]
+    d = devs(sizes)
     sig = math.hypot(*(d[k]["n"] ** 0.5 * d[k]["c"] * 0.01 / (d[k]["w"] * 1e6) for k in ("unit_cs", "unit_cr")))
     mu = sizes["dc_drawn"] / sizes["c_s_drawn"]
     s = sig / sizes["c_s_drawn"]

@@ -1,7 +1,9 @@
 """racer sim: every reported figure against an independent computation, the faults, repeatability.
 
-The benches run on the schematic netlist (`racer netlist`) of the default example in a build folder
-of their own (tt only, a few seconds). Independent references:
+The figures are the sign-off's own (its `racer sim` of the default example's schematic netlist at tt,
+in the session's build folder: the benches are not run again here). The runs a test needs beyond the
+sign-off's (a short Monte Carlo at another seed, an edited netlist, bad input) go to a build folder of
+their own, seeded with the sign-off's sizing and netlist. Independent references:
 - the kit's cmim formula (1.5 fF/um^2 area, 0.04 fF/um perimeter) for the AC-measured caps;
 - eq. (4) from the AC caps for delta, and the plates' V_x step -V_ref (C_R - C_S) / C_total;
 - eq. (1) from the AC caps for the null;
@@ -12,6 +14,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,8 +29,7 @@ from racer import spec as specmod
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "racer_core"
 FIG = cells.module(CELL, "figures")          # the cell's benches: cells/racer_core/benches/figures.py
-PINS = specmod.pin_names(specmod.load(CELL))
-EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
+PINS = cells.get(CELL).pins
 
 
 def racer(*argv, build):
@@ -41,33 +43,40 @@ def cmim(w, l):
     return 1.5e-3 * w * l + 4e-11 * 2 * (w + l)
 
 
-def make_build(base):
-    p = racer("size", *EXAMPLE, "--out", base / "sizing", build=base)
-    assert p.returncode == 0, p.stderr
-    p = racer("netlist", build=base)
-    assert p.returncode == 0, p.stdout + p.stderr
-    net = base / CELL / "netlist" / f"{CELL}.spice"
-    assert net.is_file()
-    return net
-
-
 def results(build, name):
     return {r["row"]: r for r in json.loads((build / CELL / "results" / f"{name}.json").read_text())}
 
 
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
+def devs(sizes):
+    return sizes["cells"][CELL]["devices"]
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    base = tmp_path_factory.mktemp("simbuild")
-    net = make_build(base)
-    p = racer("sim", "--netlist", net, "--view", "schematic", "--corner", "tt", build=base)
-    assert p.returncode == 0, p.stdout + p.stderr
+def build(signoff):
+    """The sign-off's build folder: its sizing, its schematic netlist and its `racer sim` at tt."""
+    base = signoff["build"]
+    net = base / CELL / "netlist" / f"{CELL}.spice"
+    assert net.is_file(), "the sign-off wrote no netlist:\n" + signoff["out"][-3000:]
     sizes = json.loads((base / "sizing" / "sizes.json").read_text())
-    return {"base": base, "net": net, "sizes": sizes, "rows": results(base, "sim_schematic_tt"), "out": p.stdout}
+    log = base / "signoff_logs" / f"{CELL}_sim_schematic.txt"
+    return {"base": base, "net": net, "sizes": sizes, "rows": results(base, "sim_schematic_tt"),
+            "out": log.read_text() if log.is_file() else ""}
+
+
+@pytest.fixture(scope="module")
+def spec(build):
+    """racer_core's spec over the sign-off's sizing."""
+    return specmod.load(CELL, sizes=build["sizes"])
+
+
+@pytest.fixture(scope="module")
+def scratch(build, tmp_path_factory):
+    """A build folder of this module's own runs, seeded with the sign-off's sizing and netlist (its
+    records never reach the sign-off's results)."""
+    base = tmp_path_factory.mktemp("simbuild")
+    shutil.copytree(build["base"] / "sizing", base / "sizing")
+    shutil.copytree(build["base"] / CELL / "netlist", base / CELL / "netlist")
+    return {"base": base, "net": base / CELL / "netlist" / f"{CELL}.spice"}
 
 
 @pytest.fixture(scope="module")
@@ -86,7 +95,7 @@ def test_every_corner_row_is_written_and_passes(build, spec):
 
 
 def test_ac_caps_against_the_kit_formula(build, detail):
-    d = build["sizes"]["devices"]
+    d = devs(build["sizes"])
     for key, dev in (("c_s", "unit_cs"), ("c_r", "unit_cr"), ("c_c", "unit_cc")):
         drawn = d[dev]["n"] * cmim(d[dev]["w"], d[dev]["l"])
         assert detail[key] == pytest.approx(drawn, rel=0.005), key
@@ -151,8 +160,8 @@ def test_null_against_eq1(build, detail):
 
 def s3_alone(tmp, sizes, spec, c_total):
     """V_x step when S3 alone (TG + inverter of sizes.json) opens on an ideal C_total at tt."""
-    d = sizes["devices"]
-    tt = specmod.corner(spec, "tt")
+    d = devs(sizes)
+    tt = specmod.corner(spec, "tt", sizes)
     cond = spec["conditions"]
     T, e = float(cond["t_phase"]), float(cond["edge"])
     s3, inv = d["s3"], d["inv"]
@@ -196,7 +205,7 @@ def test_injection_against_s3_alone(build, detail, spec, tmp_path):
 
 
 def test_used_carries_the_spec(build, spec):
-    tt = specmod.corner(spec, "tt")
+    tt = specmod.corner(spec, "tt", build["sizes"])
     for rid, r in build["rows"].items():
         u = r["used"]
         for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref", "rc"):
@@ -205,16 +214,27 @@ def test_used_carries_the_spec(build, spec):
             assert u["conditions"][k] == pytest.approx(float(spec["conditions"][k])), (rid, k)
         assert u["limit"] == (specmod.row(spec, rid).get("limit") or {}), rid
         assert u["sections"] == [tt["mos"], tt["cap"]]
+        assert (u["sizing"], u["tool"], u["form"], u["topcell"]) == (spec["sizing"], "racer sim", "short", CELL), rid
+
+
+def test_the_rows_name_their_benches(build, spec):
+    """Each row racer sim measures names its benches; the sign-off ran each of them at tt, and no other."""
+    benches = cells.get(CELL).benches("racer sim")
+    assert set(benches) == set(FIG.EXPECT)
+    for rid, r in build["rows"].items():
+        assert set(specmod.row(spec, rid)["bench"]) <= set(benches), rid
+    ran = {p.name for p in (build["base"] / CELL / "sim").iterdir() if p.name.endswith("_tt_schematic")}
+    assert ran == {f"{b}_tt_schematic" for b in benches}
 
 
 def test_run_folders_one_thread_and_the_kit(build, spec):
     sim = build["base"] / CELL / "sim"
-    for bench in FIG.BENCHES:
+    for bench in cells.get(CELL).benches("racer sim"):
         f = sim / f"{bench}_tt_schematic"
         init = (f / ".spiceinit").read_text()
         assert "set num_threads=1" in init and "psp103.osdi" in init and "ihp-sg13g2" in init
         deck = (f / "deck.spice").read_text()
-        tt = specmod.corner(spec, "tt")
+        tt = specmod.corner(spec, "tt", build["sizes"])
         assert f".lib cornerMOShv.lib {tt['mos']}" in deck and f".lib cornerCAP.lib {tt['cap']}" in deck
         assert re.search(rf"^\.temp {tt['temp']:g}$", deck, re.M)
         assert "{" not in deck and "}" not in deck
@@ -246,32 +266,38 @@ def mc_rows(base, net, seed, n=3):
     return p.returncode, results(base, "sim_schematic_mc")
 
 
-def test_monte_carlo_repeats_and_draws_both_mismatches(build, spec):
-    base, net = build["base"], build["net"]
-    rc1, a = mc_rows(base, net, 7)
-    rc2, b = mc_rows(base, net, 7)
-    assert rc1 == rc2 == 0
-    for rid in ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma"):
-        assert a[rid]["value"] == b[rid]["value"], rid              # same seed, same numbers
+def test_monte_carlo_repeats_and_draws_both_mismatches(build, scratch, spec):
+    """The sign-off's Monte Carlo (the spec's seed and samples; sample k draws with setseed seed + k) and
+    one short run here of three samples from seed + 1: those repeat the sign-off's samples 1 to 3 number
+    for number (the same seed, the same draw), and each differs from sample 0 (another seed, another draw)."""
+    mc = spec["conditions"]["monte_carlo"]
+    a = results(build["base"], "sim_schematic_mc")
     sa = a["mc_dc_sigma"]["detail"]["samples"]
-    assert [s["c_s"] for s in sa] == [s["c_s"] for s in b["mc_dc_sigma"]["detail"]["samples"]]
+    assert len(sa) == mc["samples"]
+    for rid in ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma"):
+        u = a[rid]["used"]
+        assert u["seed"] == mc["seed"] and u["samples"] == mc["samples"] and u["sections"] == list(mc["sections"])
+    rc, b = mc_rows(scratch["base"], scratch["net"], mc["seed"] + 1, n=3)
+    assert rc == 0
+    sb = b["mc_dc_sigma"]["detail"]["samples"]
+    keys = ("c_s", "c_r", "true_dc", "reading_dc", "s3_injection", "mc_error")
+    for k in keys:
+        assert [s[k] for s in sb] == [s[k] for s in sa[1:4]], k         # same seed, same numbers
+        assert all(s[k] != sa[0][k] for s in sb), k                      # another seed, another draw
+    u = b["mc_error_sigma"]["used"]
+    assert u["seed"] == mc["seed"] + 1 and u["samples"] == 3 and u["sections"] == list(mc["sections"])
     # cmim mismatch: each sample's C_S and C_R differ; MOS mismatch: the injection differs
     nominal = build["rows"]["eq1_error"]["detail"]
     assert len({s["c_s"] for s in sa}) == len(sa) and all(s["c_s"] != nominal["c_s"] for s in sa)
     assert len({s["true_dc"] for s in sa}) == len(sa)
     assert len({s["s3_injection"] for s in sa}) == len(sa)
     # kit: sigma(dC/C) = 1 % / sqrt(A / um^2) per unit; four units per cap: sigma(C_R - C_S) ~ 0.18 fF
-    d = build["sizes"]["devices"]
+    d = devs(build["sizes"])
     sig = math.hypot(*(d[k]["n"] ** 0.5 * d[k]["c"] * 0.01 / (d[k]["w"] * 1e6) for k in ("unit_cs", "unit_cr")))
     assert 0.2 * sig < a["mc_dc_sigma"]["value"] < 3 * sig
     # reading error of each sample = (reading - true C_R - C_S) / lsb_c
-    for s in sa:
+    for s in sa + sb:
         assert s["mc_error"] == pytest.approx((s["reading_dc"] - s["true_dc"]) / s["lsb_c"], rel=1e-9, abs=1e-9)
-    u = a["mc_error_sigma"]["used"]
-    mc = spec["conditions"]["monte_carlo"]
-    assert u["seed"] == 7 and u["samples"] == 3 and u["sections"] == list(mc["sections"])
-    _, c = mc_rows(base, net, 8, n=2)
-    assert c["mc_dc_sigma"]["value"] != a["mc_dc_sigma"]["value"]     # another seed, another draw
 
 
 # ---------------------------------------------------------------------------------- netlist parts
@@ -283,12 +309,12 @@ def test_pins_mapped_by_name_with_sub_tied_to_vss(tmp_path):
                    "XC1 PS VX cap_cmim w=1u l=1u\n.ends\n")
     blocks, got = B.read_netlist(net, CELL)
     assert got == ports
-    nodes = B.dut_nodes(got, PINS, CELL)
+    nodes = B.dut_nodes(got, PINS, CELL, FIG.BENCH_NODE)
     assert nodes == [("0" if p in ("VSS", "sub!") else p.lower()) for p in ports]
     with pytest.raises(Exception):
-        B.dut_nodes(got[:-2] + ["sub!"], PINS, CELL)             # VSS missing
+        B.dut_nodes(got[:-2] + ["sub!"], PINS, CELL, FIG.BENCH_NODE)             # VSS missing
     with pytest.raises(Exception):
-        B.dut_nodes(got + ["EXTRA"], PINS, CELL)
+        B.dut_nodes(got + ["EXTRA"], PINS, CELL, FIG.BENCH_NODE)
 
 
 def test_fault_edits_units_m_and_a_wrapper(tmp_path):
@@ -300,7 +326,7 @@ def test_fault_edits_units_m_and_a_wrapper(tmp_path):
     out, note = FIG.apply_fault(blocks, ports, "c_c_halved", CELL)
     text = B.dut_text(out, flat, CELL)
     assert len(re.findall(r"^XCC\d", text, re.M)) == 4 and "8 -> 4" in note
-    out, note = FIG.apply_fault(blocks, ports, "s3_wide_nocal", CELL)
+    out, note = FIG.apply_fault(blocks, ports, "s3_four_times_wider_with_calibration_off", CELL)
     assert "w=3.4e-06" in B.dut_text(out, flat, CELL)
     m8 = tmp_path / "m8.spice"
     m8.write_text(f".subckt inner A B {pins.replace('VX', 'Q')}\nXC VDAC Q cap_cmim w=4u l=4u m=8\n.ends\n"
@@ -310,7 +336,7 @@ def test_fault_edits_units_m_and_a_wrapper(tmp_path):
     assert "XC VDAC Q cap_cmim w=4u l=4u m=4" in B.dut_text(out, m8, CELL)
 
 
-def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
+def test_extracted_style_netlist_pins_and_wiring_cap(build, scratch, spec, tmp_path):
     """kpex orders the pins its own way and adds sub!; a wiring cap PS-VX of 2 fF adds to C_S. Eq. (1)
     with the netlist's own caps still holds (eq1_error ~ 0: the equation is right), while the readout,
     converting with the sizing's C_C/C_S, reads a smaller difference: gain_error and reading_error
@@ -324,7 +350,7 @@ def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
     text = re.sub(r"^\.ends", f"Cext_1 PS VX {extra}\nCext_2 VX sub! 1e-15\n.ends", text, count=1, flags=re.M | re.I)
     net = tmp_path / "racer_core_pex.spice"
     net.write_text(text)
-    base = build["base"]
+    base = scratch["base"]
     p = racer("sim", "--netlist", net, "--view", "extracted", "--corner", "tt", build=base)
     assert p.returncode in (0, 1), p.stdout + p.stderr
     rows = results(base, "sim_extracted_tt")
@@ -348,13 +374,15 @@ def test_extracted_style_netlist_pins_and_wiring_cap(build, spec, tmp_path):
 
 # --------------------------------------------------------------------------------------- bad input
 
-def test_bad_input_exits_2(build, tmp_path):
-    base, net = build["base"], build["net"]
+def test_bad_input_exits_2(scratch, tmp_path):
+    base, net = scratch["base"], scratch["net"]
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt other A B\n.ends\n")
     for argv in (["--netlist", tmp_path / "nope.spice"], ["--netlist", empty], ["--netlist", net, "--corner", "xx"],
                  ["--netlist", net, "--mc", "1"], ["--netlist", net, "--seed", "3"],
                  ["--netlist", net, "--jobs", "0"], ["--netlist", net, "--fault", "nope"],
+                 ["--netlist", net, "--fault", "s3_wide_nocal"], ["--netlist", net, "--fault", "key_device_mis_sized"],
+                 ["--netlist", net, "--bench", "nosuch"], ["--netlist", net, "--corner", "tt,"],
                  ["--netlist", net, "--sizes", tmp_path / "nope.json"]):
         p = racer("sim", *argv, build=base)
         assert p.returncode == 2, (argv, p.stdout, p.stderr)

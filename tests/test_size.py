@@ -33,7 +33,9 @@ def test_json_keys(sized):
 
 def test_figures_against_the_paper(sized):
     s = sized["sizes"]
-    d = s["devices"]
+    d = s["cells"]["racer_core"]["devices"]
+    assert d["unit_cs"]["n"] == d["unit_cr"]["n"] == s["units"]["n_per_cap"]
+    assert (d["unit_cs"]["w"], d["unit_cr"]["w"]) == (s["units"]["cs"]["w"], s["units"]["cr"]["w"])
     c_s = d["unit_cs"]["n"] * cmim(d["unit_cs"]["w"], d["unit_cs"]["l"])
     c_r = d["unit_cr"]["n"] * cmim(d["unit_cr"]["w"], d["unit_cr"]["l"])
     c_c = d["unit_cc"]["n"] * cmim(d["unit_cc"]["w"], d["unit_cc"]["l"])
@@ -58,15 +60,16 @@ def test_figures_against_the_paper(sized):
 
 def test_cc_choice_is_whole_units_within_its_bounds(sized):
     s = sized["sizes"]
-    u = s["devices"]["unit_cs"]["c"]
+    u = s["cells"]["racer_core"]["devices"]["unit_cs"]["c"]
     b = s["cc_bounds"]["bounds"]
     assert s["n_cc"] % 2 == 0 and s["c_c"] == pytest.approx(s["n_cc"] * u)
     assert sized["decides"] == "lsb"
     # the LSB of the reading, 2 C_C / (g 2^12), finer than the 0.05 fF target; two more units break it
     assert 2 * s["c_c"] / (2 * 4096) <= 0.05e-15 < 2 * (s["c_c"] + 2 * u) / (2 * 4096)
     assert b["lsb"]["c_c"] == pytest.approx(2 * 0.05e-15 * 4096 / 2)
-    # range: g x 10 fF (C_S / 10) plus the calibration charge over V_ref
-    assert b["range"]["c_c"] == pytest.approx(2 * 10e-15 + abs(s["q_s3_bound"]) / 1.65)
+    # range: g x 10 fF (C_S / 10) plus the calibration charge over V_ref (S3's bound is the charge on V_x)
+    assert s["q_vx"] == pytest.approx(s["cells"]["racer_core"]["figures"]["q_s3_bound"], rel=1e-9)
+    assert b["range"]["c_c"] == pytest.approx(2 * 10e-15 + abs(s["q_vx"]) / 1.65)
     # delta: delta_min lsb_v / 2 >= 20 uV
     x = 2 * 20e-6 / (3.3 / 4096)
     c_sr = s["c_s_drawn"] + s["c_r_drawn"]
@@ -84,12 +87,22 @@ def test_cc_choice_is_whole_units_within_its_bounds(sized):
 
 def test_every_figure_has_its_bound_margin_and_reason(sized):
     figs = sized["figures"]
-    for k in ("c_c", "delta", "comparator_resolution", "s3_width", "averaging_count", "lsb_c"):
+    cells = sized["sizes"]["cells"]
+    for k in ("c_c", "delta", "comparator_resolution", "averaging_count", "lsb_c"):
         f = figs[k]
         assert f["set_by"] and len(f["reason"]) > 20, k
         assert f["margin"] is None or f["margin"] >= 1, k
         assert f["value"] == pytest.approx(sized[k if k != "lsb_c" else "lsb_c_seq"]), k
     assert figs["c_c"]["set_by"] == "lsb bound"
+    # each cell's own sized figures: bound, margin and reason too (S3's width is racer_core's)
+    for cell, keys in (("racer_core", ("s3_width", "s12_width")), ("racer_comp", ("comp_tail_current", "comp_ugf",
+                                                                                  "comp_noise", "comp_offset_after_az"))):
+        for k in keys:
+            f = cells[cell]["sized"][k]
+            assert f["set_by"] and len(f["reason"]) > 20, (cell, k)
+            assert f["margin"] is None or f["margin"] >= 1, (cell, k)
+    assert cells["racer_core"]["sized"]["s3_width"]["value"] == pytest.approx(sized["s3_width"])
+    assert sized["s3_width"] == cells["racer_core"]["devices"]["s3"]["wn"]
 
 
 def test_averaging_count_by_hand(sized):
@@ -158,7 +171,7 @@ def test_writes_the_one_source_of_sizes(tmp_path, sized):
     assert p.returncode == 0, p.stderr
     s = json.loads((tmp_path / "sizes.json").read_text())
     tcl = (tmp_path / "sizes.tcl").read_text()
-    assert f"set ::racer(s3_wn) {s['devices']['s3']['wn'] * 1e6:.4g}u" in tcl
+    assert f"set ::racer(s3_wn) {s['cells']['racer_core']['devices']['s3']['wn'] * 1e6:.4g}u" in tcl
     assert "eq. (1)" in (tmp_path / "hand_analysis.md").read_text()
 
 

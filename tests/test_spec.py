@@ -3,12 +3,23 @@ import copy
 import re
 
 import pytest
+import yaml
 
+from conftest import SHARED, example_sizes
 from racer import cells, paths
 from racer import spec as specmod
 from racer.errors import RacerInputError
 
-BRIEF = paths.ROOT.parent / "shared" / "brief" / "racer_brief.yaml"
+
+BRIEF = SHARED / "brief" / "racer_brief.yaml"
+
+
+def _raw(cell=None):
+    """A cell's spec as written (limits unevaluated) with the library's keys, as load() validates it."""
+    lib = cells.library()
+    raw = specmod.read_yaml(cells.spec_path(cell or cells.top()))
+    return dict(raw, tokens=lib["tokens"], corners=lib["corners"], released=bool(lib.get("released")),
+                forms=lib["forms"])
 
 
 @pytest.fixture(scope="module")
@@ -18,8 +29,14 @@ def brief():
 
 
 @pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
+def sizes():
+    return example_sizes()
+
+
+@pytest.fixture(scope="module")
+def spec(sizes):
+    """racer_core's spec, its limits evaluated over the default example's sizing."""
+    return specmod.load(sizes=sizes)
 
 
 def test_every_brief_row_is_a_binding_row(brief, spec):
@@ -31,36 +48,95 @@ def test_every_brief_row_is_a_binding_row(brief, spec):
             assert r.get("conditions") == b["conditions"], b["id"]
 
 
-def test_limits_equal_the_brief_or_revised_once_by_at_most_2x(brief, spec):
+def test_limits_equal_the_brief(brief, spec):
+    """A limit never changes (the brief: no limit is revised): every binding row carries the brief's
+    limit as it stands, and no row of any cell carries a revision."""
     for b in brief["binding_rows"]:
         r = specmod.row(spec, b["id"])
         blim = {k: v for k, v in (b.get("limit") or {}).items() if k != "unit"}
         if "unit" in (b.get("limit") or {}):
             assert r["unit"] == b["limit"]["unit"], b["id"]
-        rev = r.get("revised")
         for k, v in blim.items():
-            if rev is None:
-                assert float(r["limit"][k]) == float(v), f"{b['id']}.{k}: differs from the brief without a revision"
+            assert float(r["limit"][k]) == float(v), f"{b['id']}.{k}: differs from the brief"
+            assert r["limit_expr"][k] == v, f"{b['id']}.{k}: the brief's figure is a number, not an expression"
+    for c in cells.names():
+        for r in specmod.load(c, sizes=example_sizes())["rows"]:
+            assert "revised" not in r, (c, r["id"])
+
+
+def test_a_revised_limit_is_refused(tmp_path):
+    """A `revised:` entry (an eased limit with its old figure) is bad input, one line, in every cell's spec."""
+    for c in cells.names():
+        raw = _raw(c)
+        rid = {"racer_core": "delta", "racer_comp": "delta_loaded"}.get(c, raw["rows"][0]["id"])
+        r = next(x for x in raw["rows"] if x["id"] == rid)
+        r["revised"] = {"was": dict(r["limit"]), "reason": "eased once when the benches changed their C_P " * 3}
+        with pytest.raises(RacerInputError, match="a limit never changes: no 'revised:' entry"):
+            specmod.validate(raw)
+        f = tmp_path / f"{c}.yaml"
+        f.write_text(yaml.safe_dump({k: v for k, v in raw.items() if k not in specmod.LIBRARY_KEYS}, sort_keys=False))
+        with pytest.raises(RacerInputError, match=f"row {rid}: a limit never changes"):
+            specmod.load(path=f, sizes=example_sizes())
+
+
+# the limits first written, restored (each was eased once), and marked unmet: the design misses them yet
+RESTORED = {"racer_core": {"delta": {"min": "0.9 * delta", "max": "1.05 * delta"}},
+            "racer_comp": {"delta_loaded": {"min": "0.9 * delta", "max": "1.05 * delta"},
+                           "i_quiescent": {"max": 200e-6}}}
+
+
+def test_restored_limits_carry_unmet_with_their_first_limits(sizes):
+    """delta (racer_core), delta_loaded and i_quiescent (racer_comp) got their first limits back: 0.9x..1.05x
+    the sized delta (0.1283..0.1497 for the example) and 200 uA; each is a check row marked `unmet:` with
+    why, and no other row is."""
+    for c in cells.names():
+        spec = specmod.load(c, sizes=sizes)
+        marked = {r["id"] for r in spec["rows"] if r.get("unmet")}
+        assert marked == set(RESTORED.get(c, {})), c
+        for rid, first in RESTORED.get(c, {}).items():
+            r = specmod.row(spec, rid)
+            assert r["kind"] == "check" and len(r["unmet"]) > 100 and r.get("reason"), (c, rid)
+            assert r["limit_expr"] == first, (c, rid)
+            if "delta" in rid:
+                assert r["limit"]["min"] == pytest.approx(0.9 * sizes["delta"], rel=1e-12)
+                assert r["limit"]["max"] == pytest.approx(1.05 * sizes["delta"], rel=1e-12)
+                assert (round(r["limit"]["min"], 4), round(r["limit"]["max"], 4)) == (0.1283, 0.1497)
+                assert specmod.limit_text(r) == f"{0.9 * sizes['delta']:g} .. {1.05 * sizes['delta']:g}"
             else:
-                assert rev.get("reason"), f"{b['id']}: a revision needs its written reason"
-                assert float(rev["brief"][k]) == float(v), f"{b['id']}: revision must quote the brief's figure"
-                ratio = float(r["limit"][k]) / float(v) if float(v) else 1.0
-                assert 0.5 <= ratio <= 2.0, f"{b['id']}.{k}: revised by more than a factor of 2"
-    # a revision, where there is one, is a single step (no history of revisions)
-    for r in spec["rows"]:
-        assert not isinstance(r.get("revised"), list), r["id"]
+                assert r["limit"] == {"max": 200e-6}
+        # racer spec prints the limits that follow the sizing: the expression and its value
+        lim = "\n".join(specmod.limits(spec))
+        for rid, first in RESTORED.get(c, {}).items():
+            if specmod.follows(specmod.row(spec, rid)):
+                assert f"{rid}: min 0.9 * delta = 0.12832; max 1.05 * delta = 0.1497" in lim, lim
 
 
-def test_a_revised_check_limit_is_one_step_within_2x_and_printed(spec):
-    """delta's limits moved once (fixed C_P): the old limit is quoted, by at most a factor of 2,
-    with a written reason, and the table shows it beside the new one."""
-    revised = [r for r in spec["rows"] if r.get("revised") and "was" in r["revised"]]
-    assert [r["id"] for r in revised] == ["delta"]
-    for r in revised:
-        assert len(r["revised"]["reason"]) > 100
-        for k, old in r["revised"]["was"].items():
-            assert 0.5 <= float(r["limit"][k]) / float(old) <= 2.0, (r["id"], k)
-        assert "was" in specmod.limit_text(r)
+def test_a_miss_of_an_unmet_row_stands_in_the_unmet_list_with_its_best_figure(spec):
+    """A check row marked unmet that misses reads UNMET and stands in the unmet list with its worst
+    measurement (the figure that decides), the gate stays open; a row not marked still fails."""
+    recs = _passing_records(spec)
+    lo = specmod.row(spec, "delta")["limit"]["min"]
+    for x in recs:
+        if x["row"] == "delta" and x["view"] == "extracted" and x["corner"] in ("ss_hot", "ff_cold"):
+            x["value"] = {"ss_hot": lo - 0.001, "ff_cold": lo - 0.0015}[x["corner"]]
+    lines, unmet = specmod.evaluate(spec, recs)
+    assert not specmod.failures(lines) and specmod.gate(spec, lines, unmet) == 0
+    assert [ln["corner"] for ln in lines if ln["row"] == "delta" and ln["verdict"] == "unmet"] == ["ss_hot", "ff_cold"]
+    assert "delta" in unmet
+    best = specmod.best_figure(specmod.row(spec, "delta"), lines)
+    assert best == (pytest.approx(lo - 0.0015), "ff_cold", "extracted")
+    text = specmod.unmet_text(specmod.unmet_rows(spec, unmet, lines))
+    assert "racer_core/delta (check)" in text and "(ff_cold, extracted)" in text and "cap corner" in text
+    assert specmod.limit_text(specmod.row(spec, "delta")) in text
+    # once released, the unmet row fails the gate
+    released = dict(spec, released=True)
+    assert specmod.gate(released, *specmod.evaluate(released, recs)) == 1
+    # a miss just past the limit of a row not marked unmet (delta_error) fails the gate now
+    de = next(x for x in recs if x["row"] == "delta_error" and x["corner"] == "tt" and x["view"] == "schematic")
+    de["value"] = specmod.row(spec, "delta_error")["limit"]["max"] * (1 + 1e-6)
+    lines, unmet = specmod.evaluate(spec, recs)
+    assert [(b["row"], b["verdict"]) for b in specmod.failures(lines)] == [("delta_error", "fail")]
+    assert specmod.gate(spec, lines, unmet) == 1
 
 
 def test_process_matches_the_brief(brief, spec):
@@ -110,7 +186,8 @@ def test_example_is_the_papers_three_percent_case(spec):
 
 def test_unmet_list_holds_the_unmeasured_binding_rows(spec):
     lines, unmet = specmod.evaluate(spec, [])
-    assert set(unmet) == {"resolution", "calibrated_residual", "mismatch_3pct", "dac_sign"}
+    # the brief's binding rows, and delta (a check row marked unmet: missing, it stands there too)
+    assert set(unmet) == {"resolution", "calibrated_residual", "mismatch_3pct", "dac_sign", "delta"}
     assert not spec["released"]
     text = specmod.unmet_text(specmod.unmet_rows(spec, unmet))
     for rid in unmet:
@@ -139,7 +216,7 @@ def _passing_records(spec):
         if r.get("measured_by") is None or r["kind"] == "stretch":
             continue
         for v in r.get("views", ["-"]):
-            for c in specmod.row_corners(spec, r):
+            for c in specmod.row_corners(spec, r, "short"):
                 recs.append({"row": r["id"], "corner": c, "view": v, "value": _inside(r)})
     return recs
 
@@ -165,9 +242,11 @@ def _edge_cases(spec):
 
 
 @pytest.mark.parametrize("cell, rid, value, expected",
-                         [(c, *case) for c in cells.names() for case in _edge_cases(specmod.load(c))])
+                         [(c, *case) for c in cells.names()
+                          for case in _edge_cases(specmod.load(c, sizes=example_sizes()))])
 def test_every_gate_passes_at_and_inside_its_limit_and_fails_just_past(cell, rid, value, expected):
-    r = specmod.row(specmod.load(cell), rid)
+    """Every gate of every cell, its limits evaluated over the example's sizing (an expression's value)."""
+    r = specmod.row(specmod.load(cell, sizes=example_sizes()), rid)
     if r["limit"].get("min") is not None and r["limit"].get("max") is not None:
         lo, hi = float(r["limit"]["min"]), float(r["limit"]["max"])
         if lo == hi and value != lo:                         # an equality gate: any other value fails
@@ -224,9 +303,15 @@ def test_a_failing_check_fails_the_gate_and_a_stretch_row_never_does(spec):
     (lambda s: s["rows"].append(copy.deepcopy(s["rows"][0])), "repeated"),
     (lambda s: s["corners"]["tt"].update(process="xx"), "unknown process token"),
     (lambda s: s["rows"][4].update(corners=["nowhere"]), "unknown corner"),
+    (lambda s: s["rows"][4].update(revised={"was": {"min": -2, "max": 2}, "reason": "eased"}), "never changes"),
+    (lambda s: s["rows"][4].update(unmet="soon"), "'unmet:' marks a check row"),
+    (lambda s: s["rows"][0].update(unmet="the design does not meet it yet, see the issue"), "'unmet:' marks a check"),
+    (lambda s: s["rows"][4].update(bench=None), "names its bench"),
+    (lambda s: s["forms"]["short"].update(corners=["nowhere"]), "form short"),
+    (lambda s: s["planted_faults"]["c_c_halved"].update(steps=["tapeout"]), "steps must list"),
 ])
-def test_a_broken_spec_is_a_clear_error(spec, mutate, words):
-    bad = copy.deepcopy(spec)
+def test_a_broken_spec_is_a_clear_error(mutate, words):
+    bad = copy.deepcopy(_raw())
     mutate(bad)
     with pytest.raises(RacerInputError, match=words):
         specmod.validate(bad)
@@ -234,7 +319,7 @@ def test_a_broken_spec_is_a_clear_error(spec, mutate, words):
 
 @pytest.mark.parametrize("cell", cells.names())
 def test_every_check_row_states_its_reason(cell):
-    for r in specmod.load(cell)["rows"]:
+    for r in specmod.load(cell, sizes=example_sizes())["rows"]:
         if r["kind"] == "check":
             assert r.get("reason"), f"{cell} {r['id']}: a check row needs the hand-analysis reason for its limit"
 
@@ -263,11 +348,20 @@ def records(signoff):
     return specmod.load_records(signoff["cell"] / "results")
 
 
-def test_benches_used_the_spec_corners_and_rc_pairs(spec, records):
+@pytest.fixture(scope="module")
+def signed(signoff):
+    """racer_core's spec over the sign-off's own sizing, and that sizing."""
+    sizes = paths.load_sizes(signoff["sizing"] / "sizes.json")
+    return specmod.load(sizes=sizes), sizes
+
+
+def test_benches_used_the_spec_corners_and_rc_pairs(signed, records):
+    spec, sizes = signed
     sims = [r for r in records if r.get("view") in ("schematic", "extracted") and r["row"] != "pex"]
     assert sims
+    assert {r["corner"] for r in sims} == {"tt", "ss_hot", "ff_cold"}          # the short form's corners
     for r in sims:
-        c = specmod.corner(spec, r["corner"])
+        c = specmod.corner(spec, r["corner"], sizes)
         used = r["used"]["corner"]
         for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
             assert used[k] == pytest.approx(c[k]) if isinstance(c[k], float) else used[k] == c[k], (r["row"], k)
@@ -275,7 +369,8 @@ def test_benches_used_the_spec_corners_and_rc_pairs(spec, records):
             assert used["rc"] == c["rc"], r["row"]
 
 
-def test_benches_used_the_spec_conditions_and_limits(spec, records):
+def test_benches_used_the_spec_conditions_and_limits(signed, records):
+    spec, sizes = signed
     cond = spec["conditions"]
     for r in records:
         if r.get("view") not in ("schematic", "extracted") or r["row"] == "pex":
@@ -283,8 +378,14 @@ def test_benches_used_the_spec_conditions_and_limits(spec, records):
         used = r["used"]
         for k in ("edge", "t_phase", "dac_step", "ac_freq"):
             assert used["conditions"][k] == pytest.approx(float(cond[k])), (r["row"], k)
+        # V_ref over the sizing at the corner's supply (an expression of the spec)
+        assert used["conditions"]["v_ref"] == pytest.approx(
+            sizes["inputs"]["v_ref"] * used["corner"]["vdd"] / spec["process"]["supply_v"]), r["row"]
         row = specmod.row(spec, r["row"])
         assert used.get("limit", {}) == (row.get("limit") or {}), r["row"]
+        # each record names the sizing, the tool and the form it ran
+        assert used["sizing"] == spec["sizing"] == specmod.sizing_id(sizes), r["row"]
+        assert used["tool"] == row["measured_by"] and used["form"] == "short", r["row"]
 
 
 def test_monte_carlo_used_the_spec_seed_and_count(spec, records):
