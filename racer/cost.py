@@ -13,7 +13,6 @@ the CPU seconds over N, never less than the longest single run, plus the tool st
 import argparse
 import json
 import sys
-from pathlib import Path
 
 from . import cells, paths
 from . import spec as specmod

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import cells
 from . import gds as gds_mod
-from . import kit, paths
+from . import kit, paths, spice
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 ROW = "lvs"
@@ -300,47 +300,37 @@ def _pin_reasons(xref, cp):
 # ----------------------------------------------------------------------------------------------
 # Running the kit's LVS
 
-def netlist_subckts(path):
-    p = paths.need_file(path, "netlist")
-    names = []
-    for line in p.read_text(errors="replace").splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt":
-            names.append(f[1])
-    if not names:
+def read_reference(path, topcell):
+    """The reference netlist of an LVS run, checked: it defines .subckt `topcell`, and `topcell` and the
+    subckts below it instantiate (X lines) only subckts the file defines, unless it includes other
+    files. The kit's LVS reads devices as M/C lines, so the simulation netlist (X instances of the
+    kit's models) is the wrong file, not a mismatch. RacerInputError (one line) otherwise."""
+    net = spice.read(path, "netlist")
+    if not net.subckts:
         raise RacerInputError(f"netlist '{path}' holds no .subckt")
-    return names
-
-
-def check_reference(path, topcell):
-    """RacerInputError when the .subckt `topcell` of a reference netlist instantiates (X lines) a subckt
-    the file does not define and includes from nowhere: the kit's LVS reads devices as M/C lines, so
-    the simulation netlist (X instances of the kit's models) is the wrong file, not a mismatch."""
-    lines = []
-    for raw in Path(path).read_text(errors="replace").splitlines():
-        s = raw.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            lines.append(s)
-    low = [ln.lower().split() for ln in lines]
-    if any(t[0] in (".include", ".inc", ".lib") for t in low):
-        return
-    defined = {t[1] for t in low if t[0] == ".subckt" and len(t) > 1}
-    inside, undefined = False, []
-    for t in low:
-        if t[0] == ".subckt":
-            inside = len(t) > 1 and t[1] == topcell.lower()
-        elif t[0].startswith(".ends"):
-            inside = False
-        elif inside and t[0].startswith("x"):
-            plain = [x for x in t[1:] if "=" not in x and x != "params:"]
-            if plain and plain[-1] not in defined:
-                undefined.append(plain[-1])
+    if net.find(topcell) is None:
+        raise RacerInputError(f"netlist '{path}' has no .subckt {topcell} "
+                              f"(it has {', '.join(s.name for s in net.all_subckts())})")
+    if any(ln.split()[0].lower() in (".include", ".inc", ".lib") for ln in net.lines):
+        return net
+    undefined, todo, seen = [], [net.find(topcell)], set()
+    while todo:
+        sub = todo.pop()
+        if sub.name.lower() in seen:
+            continue
+        seen.add(sub.name.lower())
+        for inst in sub.instances():
+            if inst.kind != "X" or not inst.model:
+                continue
+            if net.find(inst.model) is None:
+                undefined.append(inst.model)
+            else:
+                todo.append(net.find(inst.model))
     if undefined:
         raise RacerInputError(f"netlist '{path}': .subckt {topcell} instantiates {', '.join(sorted(set(undefined)))} "
                               "(X lines) without defining it: LVS needs the reference netlist with M/C devices "
                               "(racer netlist's <cell>_lvs.spice), not the simulation one")
+    return net
 
 
 def _python_exe():
@@ -350,16 +340,23 @@ def _python_exe():
     return sys.executable
 
 
+def flattened_cells(gds, topcell, netlist):
+    """The cells placed under `topcell` in the GDS that the reference netlist has no .subckt for: the
+    kit's LVS compares them flattened into their parents (KLayout's align), not as circuits of their
+    own (a reference of another name than the GDS cell's, or a flat reference)."""
+    ly = gds_mod.top_cell(gds, topcell)[0]
+    subs = {s.name.lower() for s in spice.read(netlist, "reference netlist").all_subckts()}
+    below = sorted({ly.cell(ci).name for ci in ly.cell(topcell).called_cells()})
+    return [c for c in below if c.lower() not in subs]
+
+
 def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
-    """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log."""
+    """Run the kit's LVS; return a dict: ok, reasons, lvsdb, run_dir, topcell, seconds, log, and
+    `flattened` (flattened_cells: placed cells compared flattened, not as circuits of their own)."""
     topcell = gds_mod.top_cell(gds, topcell)[1]
-    subs = netlist_subckts(netlist)
-    if topcell.lower() not in (s.lower() for s in subs):
-        raise RacerInputError(f"netlist '{netlist}' has no .subckt {topcell} (it has {', '.join(subs)})")
-    check_reference(netlist, topcell)
-    deck = kit.klayout_tech() / "lvs" / "run_lvs.py"
-    if not deck.is_file():
-        raise RacerInputError(f"the kit's LVS runner is missing: {deck}")
+    flattened = flattened_cells(gds, topcell, netlist)
+    read_reference(netlist, topcell)
+    deck, = kit.need("run_lvs")
     gds, netlist = Path(gds).resolve(), Path(netlist).resolve()
     rd = Path(run_dir) if run_dir else paths.build_dir(cell or topcell) / "lvs" / gds.stem
     rd = paths.run_folder(rd, ("racer_lvs_stdout.txt", "*.lvsdb")).resolve()   # only an LVS run's is cleared
@@ -374,7 +371,8 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
                            text=True, timeout=LVS_TIMEOUT)
     except subprocess.TimeoutExpired:
         return {"ok": False, "reasons": [f"LVS did not finish in {LVS_TIMEOUT} s"], "lvsdb": None,
-                "run_dir": str(rd), "topcell": topcell, "seconds": time.monotonic() - t0, "returncode": None}
+                "run_dir": str(rd), "topcell": topcell, "seconds": time.monotonic() - t0, "returncode": None,
+                "flattened": flattened}
     seconds = time.monotonic() - t0
     (rd / "racer_lvs_stdout.txt").write_text(" ".join(argv) + "\n\n" + p.stdout + p.stderr)
     dbs = sorted(rd.glob("*.lvsdb"), key=lambda f: f.stat().st_mtime)
@@ -382,11 +380,16 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
         tail = [ln for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln.upper()][-3:]
         return {"ok": False, "reasons": ["the kit's LVS wrote no lvsdb" + (": " + " | ".join(tail) if tail else "")],
                 "lvsdb": None, "run_dir": str(rd), "topcell": topcell, "seconds": seconds,
-                "returncode": p.returncode}
+                "returncode": p.returncode, "flattened": flattened}
     ok, reasons = judge_lvsdb(dbs[-1])
+    if flattened:                 # our own placed cells must match as circuits of their own: no silent flattening
+        ok = False
+        reasons = [f"placed cell(s) {', '.join(flattened)} compared flattened: the reference netlist has no "
+                   ".subckt of that name (a cell of our own is never a black box, nor dissolved)"] + reasons
     ext = sorted(rd.glob("*_extracted.cir"))
     return {"ok": ok, "reasons": reasons, "lvsdb": str(dbs[-1]), "run_dir": str(rd), "topcell": topcell,
-            "seconds": seconds, "returncode": p.returncode, "extracted": str(ext[-1]) if ext else None}
+            "seconds": seconds, "returncode": p.returncode, "extracted": str(ext[-1]) if ext else None,
+            "flattened": flattened}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -407,7 +410,7 @@ def run(args):
     cell = cells.of(args)
     gds, topcell, own = gds_mod.for_cell(cell, args.gds, args.topcell)
     netlist = Path(args.netlist) if args.netlist else paths.build_dir(cell) / "netlist" / f"{cell}_lvs.spice"
-    if args.netlist is None and not netlist.exists():      # a folder there: netlist_subckts() calls it one
+    if args.netlist is None and not netlist.exists():      # a folder there: read_reference() calls it one
         raise RacerInputError(f"no LVS netlist at {netlist}: run `racer netlist --cell {cell}` first, or give one")
     own = own and (args.netlist is None or netlist.resolve() == (paths.build_dir(cell) / "netlist"
                                                                  / f"{cell}_lvs.spice").resolve())
@@ -427,7 +430,7 @@ def run(args):
                         "topcell": r["topcell"], "own_layout": own,
                         "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep"},
                "detail": {"reasons": r["reasons"], "seconds": round(r["seconds"], 2), "lvsdb": r["lvsdb"],
-                          "run_dir": r["run_dir"]}}
+                          "run_dir": r["run_dir"], "flattened": r["flattened"]}}
         out = paths.write_results(gds_mod.results_name(ROW, gds, own), [rec], cell)
         print(f"  results: {out}" + ("" if own else f" (not {cell}'s own layout and netlist: not counted)"))
     return EXIT_PASS if r["ok"] else EXIT_FAIL

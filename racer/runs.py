@@ -37,7 +37,7 @@ def jobs_count(n):
 def default_netlist(cell, view):
     bd = paths.build_dir(cell)
     p = bd / "netlist" / f"{cell}.spice" if view == "schematic" else bd / "pex" / f"{cell}_pex.spice"
-    if not p.exists():                          # a folder there: read_netlist() calls it one
+    if not p.exists():                          # a folder there: read_dut() calls it one
         how = "racer netlist" if view == "schematic" else "racer pex"
         raise RacerInputError(f"no {view} netlist at {p}: run `{how} --cell {cell}` first, or give --netlist")
     return p
@@ -97,7 +97,7 @@ def context(args, step):
     fig = cell.figures
     view = args.view
     netlist_p = Path(args.netlist) if args.netlist else default_netlist(cell.name, view)
-    blocks, ports = B.read_netlist(netlist_p, cell.name)
+    blocks, ports = B.read_dut(netlist_p, cell.name)
     nodes = B.dut_nodes(ports, cell.pins, cell.name, fig.BENCH_NODE)
     blocks, note = fig.apply_fault(blocks, ports, fault, cell.name)
     around = B.around_cells(fig, view) if step == "racer sim" else ()
@@ -136,15 +136,19 @@ def rows_at(spec, measured_by, corner, view):
     return out
 
 
+def long_benches(spec):
+    """The benches the spec calls long (benches: <name>: {long: true}): started first, and left out of a
+    planted fault's run."""
+    return {b for b, o in (spec.get("benches") or {}).items() if isinstance(o, dict) and o.get("long") is True}
+
+
 def benches_for(spec, rows, fault=None):
-    """The benches these rows need, in the spec's order; under a planted fault, not the benches its
-    spec says a fault's run leaves out (benches: <name>: {faults: false})."""
+    """The benches these rows need, in the spec's order; under a planted fault, not the long ones."""
     out = []
     for r in rows:
         out += [b for b in r.get("bench") or [] if b not in out]
     if fault is not None:
-        skip = {b for b, o in (spec.get("benches") or {}).items() if isinstance(o, dict) and o.get("faults") is False}
-        out = [b for b in out if b not in skip]
+        out = [b for b in out if b not in long_benches(spec)]
     return out
 
 

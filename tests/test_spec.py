@@ -126,7 +126,8 @@ def test_a_miss_of_an_unmet_row_stands_in_the_unmet_list_with_its_best_figure(sp
     best = specmod.best_figure(specmod.row(spec, "delta"), lines)
     assert best == (pytest.approx(lo - 0.0015), "ff_cold", "extracted")
     text = specmod.unmet_text(specmod.unmet_rows(spec, unmet, lines))
-    assert "racer_core/delta (check)" in text and "(ff_cold, extracted)" in text and "cap corner" in text
+    assert "racer_core/delta (check)" in text and "(ff_cold, extracted" in text and "cap corner" in text
+    assert specmod.fmt_value(lo - 0.0015, "ratio") in text                  # its best (the worst) figure
     assert specmod.limit_text(specmod.row(spec, "delta")) in text
     # once released, the unmet row fails the gate
     released = dict(spec, released=True)
