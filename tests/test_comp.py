@@ -77,8 +77,8 @@ def test_benches_used_the_spec_conditions_corners_and_limits(spec, records, size
         used = r["used"]
         for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
             assert used["corner"][k] == (pytest.approx(c[k]) if isinstance(c[k], float) else c[k]), (r["row"], k)
-        for k in ("edge", "t_az_lead", "clk_high", "big_step", "noise_samples"):
-            assert used["conditions"][k] == pytest.approx(float(cond[k])), (r["row"], k)
+        for k in ("edge", "t_az_lead", "clk_high", "big_step", "noise_samples"):    # a form's value (short)
+            assert used["conditions"][k] == pytest.approx(float(specmod.form_value(cond[k], "short"))), (r["row"], k)
         assert cond["ibias"] == "cell.ibias"                        # the sizing's unit current, an expression
         assert used["conditions"]["ibias"] == pytest.approx(hand["ibias"]), r["row"]
         assert used.get("limit", {}) == (specmod.row(spec, r["row"]).get("limit") or {}), r["row"]
@@ -118,7 +118,7 @@ def test_noise_against_the_hand_analysis_and_the_transient(records, spec, hand):
     assert frozen > hand["v_ktc"]                           # never below kT/C_total alone
     r = _rec(records, "noise_tran_ratio")
     assert 0.8 <= r["value"] <= 1.2
-    assert r["detail"]["tnoise_samples"] == spec["conditions"]["noise_samples"]
+    assert r["detail"]["tnoise_samples"] == specmod.form_value(spec["conditions"]["noise_samples"], "short")
 
 
 def test_current_against_the_hand_analysis(records, hand):
