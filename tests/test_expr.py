@@ -62,7 +62,7 @@ def test_numbers_pass_through():
     ("label", "n", "'label' is 'tt', not a number"),
     ("nothing", "n", "'nothing' is None, not a number"),
     ("'3'", "3", "'3' is not a number"),
-    ("sqr(4)", "sqrt(4)", "unknown function 'sqr' (known: sqrt, abs, log10, exp, min, max, round, sig)"),
+    ("sqr(4)", "sqrt(4)", "unknown function 'sqr' (known: sqrt, abs, log10, exp, min, max, round, sig, ceil, floor)"),
     ("math.sqrt(4)", "sqrt(4)", "unknown function 'math.sqrt'"),
     ("cell.ugf_min(2)", "cell.ugf_min * 2", "unknown function 'cell.ugf_min'"),
     ("sqrt(4, 2)", "sqrt(4)", "sqrt() takes 1 argument, got 2"),
@@ -115,9 +115,19 @@ def test_names_in():
 
 
 def test_bench_conditions_use_it():
-    spec = {"conditions": {"t_phase": "1e-6 * vdd / 3.3", "edge": "t_phase"}}
-    corner = {"vdd": 3.3, "v_cm": 1.65, "v_ref": 1.65, "temp": 27.0}
-    assert benches.conditions(spec, corner, ["t_phase"])["t_phase"] == pytest.approx(1e-6)
+    """A cell's bench conditions are expressions over the sizing and the corner, in order (a later one may
+    use an earlier one): racer.benches.conditions evaluates them with racer.expr."""
+    from conftest import example_sizes
+    from racer import spec as specmod
+    sizes = example_sizes()
+    spec = specmod.load("racer_core", sizes=sizes)
+    spec["conditions"] = {"v_cm": "vdd/2", "v_ref": "v_ref * vdd / supply_v", "t_phase": "1e-6 * vdd / 3.3",
+                          "edge": "t_phase / 100", "reltol": 1e-6}
+    corner = specmod.corner(spec, "ss_hot", sizes)
+    cond = benches.conditions(spec, corner, sizes)
+    assert cond["t_phase"] == pytest.approx(1e-6 * 3.0 / 3.3) and cond["edge"] == pytest.approx(cond["t_phase"] / 100)
+    assert cond["v_ref"] == pytest.approx(1.5) and cond["v_cm"] == pytest.approx(1.5)
+    spec["conditions"]["edge"] = "t_phaze / 100"
     with pytest.raises(RacerInputError) as e:
-        benches.conditions(spec, corner, ["edge"])
-    assert str(e.value) == "spec conditions.edge 't_phase': unknown name 't_phase' (known: vdd)"
+        benches.conditions(spec, corner, sizes)
+    assert str(e.value).startswith("spec condition edge 't_phaze / 100': unknown name 't_phaze'")

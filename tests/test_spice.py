@@ -10,6 +10,8 @@ import pytest
 from racer import benches, lvs, schematic, spice
 from racer.errors import RacerInputError
 
+from conftest import ROOT
+
 
 def one_line(excinfo):
     text = str(excinfo.value)
@@ -221,7 +223,9 @@ def test_token_list_edits_of_the_fault_code():
     assert spice.split_instance("XS VFB G VX VSS sg13_hv_nmos w=1u", (spice.CMIM,))[1] is None
     assert spice.split_instance("CC1 a b cap_cmim w=1u", (spice.CMIM,))[1] == 3
     assert spice.split_instance("R1 a b 1k", (spice.CMIM,))[1] is None
-    assert benches._split_instance is spice.split_instance and benches.MOS == spice.MOS
+    for cell in ("racer_core", "racer_comp"):          # the cells' planted faults edit through racer.spice
+        text = (ROOT / "cells" / cell / "benches" / "figures.py").read_text()
+        assert "spice.split_instance(" in text and "B._" not in text
 
 
 # ------------------------------------------------------------------------------ device blocks
