@@ -6,7 +6,9 @@ before one is touched, then one ngspice thread a run over every core, and the re
     tasks = [runs.Task(key, bench, folder, deck, extra_files), ...]
     outs = runs.execute(tasks, jobs, expect)        # {task index: ngspice outcome}
 """
+import fcntl
 import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -161,9 +163,61 @@ class Task:
     files: dict = field(default_factory=dict)     # more files of the run folder: name -> text
 
 
-def execute(tasks, ctx, jobs, expect, order=None):
+SLOTS_ENV = "RACER_JOB_SLOTS"      # a folder of slot files that the steps of one sign-off share
+
+
+class Slot:
+    """One of the machine's cores for one ngspice run. Steps that run side by side (the sign-off's bench
+    steps) share the folder $RACER_JOB_SLOTS of slot files, one per job: a run holds an flock on one of
+    them, so no more runs than jobs go at once across the steps (no core shared by two runs, whose
+    caches would slow both). Without the variable every run goes at once up to the step's own --jobs.
+    A long run (`first`) asks ten times as often for a free slot, so that it starts before the short
+    ones of every step and the cores do not idle on its tail."""
+
+    def __init__(self, first=False):
+        self.fd = None
+        self.wait = 0.005 if first else 0.05
+
+    def __enter__(self):
+        d = os.environ.get(SLOTS_ENV)
+        if not d:
+            return self
+        files = sorted(Path(d).glob("slot*"))
+        if not files:
+            return self
+        while True:
+            for f in files:
+                fd = os.open(f, os.O_RDWR)
+                try:
+                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    os.close(fd)
+                    continue
+                self.fd = fd
+                return self
+            time.sleep(self.wait)
+
+    def __exit__(self, *exc):
+        if self.fd is not None:
+            fcntl.flock(self.fd, fcntl.LOCK_UN)
+            os.close(self.fd)
+            self.fd = None
+
+
+def make_slots(folder, jobs):
+    """The slot folder of `jobs` slots the sign-off hands its steps (SLOTS_ENV)."""
+    folder = paths.out_dir(folder, "job slot folder")
+    for f in folder.glob("slot*"):
+        f.unlink()
+    for k in range(jobs):
+        (folder / f"slot{k:03d}").write_text("")
+    return folder
+
+
+def execute(tasks, ctx, jobs, expect, order=None, first=()):
     """Check every run folder, write every run, then run ngspice in each (one thread, `jobs` at a
-    time; `order`: the task indices to start first). Returns the outcomes in the tasks' order."""
+    time, each in a slot of its sign-off's; `order`: the task indices to start first, `first` the
+    long ones among them). Returns the outcomes in the tasks' order."""
     for t in tasks:                              # every run folder checked before one is touched
         paths.out_dir(t.folder, "run folder")
     for t in tasks:
@@ -171,6 +225,9 @@ def execute(tasks, ctx, jobs, expect, order=None):
         for name, text in t.files.items():
             (t.folder / name).write_text(text)
     idx = list(order) if order is not None else list(range(len(tasks)))
+    def one(i):
+        with Slot(first=i in first):
+            return B.run_ngspice(tasks[i].folder, expect(tasks[i]))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        done = dict(zip(idx, ex.map(lambda i: B.run_ngspice(tasks[i].folder, expect(tasks[i])), idx)))
+        done = dict(zip(idx, ex.map(one, idx)))
     return [done[i] for i in range(len(tasks))]

@@ -13,6 +13,7 @@ report is build/signoff.md, a section per cell, written atomically.
 """
 import concurrent.futures as cf
 import datetime
+import os
 import shutil
 import subprocess
 import sys
@@ -22,6 +23,7 @@ from pathlib import Path
 from . import cells, kit, paths
 from . import spec as specmod
 from .errors import RacerInputError
+from . import runs
 from .runs import cores
 from .units import fmt_si
 
@@ -45,10 +47,11 @@ class Step:
     def __init__(self, cell, name, argv):
         self.cell, self.name, self.argv = cell, name, argv
         self.rc, self.seconds, self.out, self.err = None, 0.0, "", ""
+        self.env = None
 
     def run(self, logdir):
         t0 = time.monotonic()
-        p = subprocess.run(self.argv, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        p = subprocess.run(self.argv, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=self.env)
         self.seconds = time.monotonic() - t0
         self.rc, self.out = p.returncode, p.stdout + p.stderr
         self.err = p.stderr
@@ -165,6 +168,10 @@ def run(args):
     specs = {n: specmod.load(n, sizes=sizing / "sizes.json") for n in names} if ok else {
         n: specmod.load(n) for n in names}
     plans = {n: plan(n, specs[n], jobs, form) for n in names}
+    slots = runs.make_slots(paths.build_root() / "signoff_slots", jobs)   # the bench steps share `jobs` cores
+    for n in names:
+        for s in plans[n][2]:
+            s.env = dict(os.environ, **{runs.SLOTS_ENV: str(slots)})
     for k in range(3):                               # each stage of every cell side by side
         if not ok:
             break

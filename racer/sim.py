@@ -99,7 +99,8 @@ def run(args):
     paths.results_dir(cell.name)
     slow = runs.long_benches(spec)
     order = sorted(range(len(tasks)), key=lambda i: tasks[i].bench not in slow)      # the long ones first
-    outs = runs.execute(tasks, ctx, jobs, lambda t: fig.EXPECT[t.bench], order)
+    outs = runs.execute(tasks, ctx, jobs, lambda t: fig.EXPECT[t.bench], order,
+                        first={i for i, t in enumerate(tasks) if t.bench in slow})
     by_key = {}
     for t, out in zip(tasks, outs):
         by_key.setdefault(t.key, {})[t.bench] = out

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from racer import cells, drc, lvs, pex, schematic, spice, xsch
+from racer import cells, lvs, schematic, spice, xsch
 from racer.errors import RacerInputError
 from racer.kit import FACTS
 from racer.layout import primitives as P
@@ -289,14 +289,12 @@ def test_sizing_interface():
 
 @pytest.fixture(scope="module")
 def checked(built):
-    """Kit DRC of tiny_buf; LVS against its as-drawn netlist, the xschem LVS netlist, and of the
-    planted open; two tools at a time."""
+    """LVS of tiny_buf against its as-drawn netlist, and of the planted open (the kit's DRC and the LVS
+    against the xschem netlist are the command line's, `cli`); two tools at a time."""
     d = built["dir"]
     gds = d / "tiny_buf.gds"
     jobs = {
-        "drc": lambda: drc.run_kit_drc(gds, "tiny_buf", d / "drc"),
         "lvs_drawn": lambda: lvs.run_lvs(gds, d / "tiny_buf_drawn.spice", run_dir=d / "lvs_drawn"),
-        "lvs_xschem": lambda: lvs.run_lvs(gds, built["lvs"], run_dir=d / "lvs_xschem"),
         "lvs_open": lambda: lvs.run_lvs(d / "tiny_buf_open_between_inverters.gds", built["lvs"],
                                         run_dir=d / "lvs_open"),
     }
@@ -305,9 +303,10 @@ def checked(built):
         return {k: f.result() for k, f in futs.items()}
 
 
-def test_kit_drc_clean(checked):
-    counts, _seconds, _report = checked["drc"]
-    assert counts == {}
+def test_kit_drc_clean(cli):
+    import json
+    drc_rec = {r["row"]: r for r in json.loads((cli / "tiny_buf" / "results" / "drc.json").read_text())}
+    assert drc_rec["drc_kit"]["value"] == 0 and drc_rec["drc_kit"]["detail"]["per_rule"] == {}
 
 
 def _circuit_pairs(lvsdb):
@@ -318,8 +317,14 @@ def _circuit_pairs(lvsdb):
 
 
 @pytest.mark.parametrize("ref", ["lvs_drawn", "lvs_xschem"])
-def test_lvs_matches_per_circuit(checked, ref):
-    r = checked[ref]
+def test_lvs_matches_per_circuit(checked, cli, ref):
+    import json
+    if ref == "lvs_xschem":                  # the command line's LVS against the xschem netlist
+        rec = json.loads((cli / "tiny_buf" / "results" / "lvs.json").read_text())[0]
+        r = {"ok": rec["value"] == 1, "reasons": rec["detail"]["reasons"], "flattened": rec["detail"]["flattened"],
+             "lvsdb": rec["detail"]["lvsdb"]}
+    else:
+        r = checked[ref]
     assert r["ok"], r["reasons"]
     assert r["flattened"] == []
     assert _circuit_pairs(r["lvsdb"]) == {("tiny_buf", "tiny_buf"): "Match", ("tiny_inv", "tiny_inv"): "Match"}
@@ -339,20 +344,21 @@ def test_flattened_cells_are_named(built, tmp_path):
     assert lvs.flattened_cells(built["dir"] / "tiny_buf.gds", "tiny_buf", flat) == ["tiny_inv"]
 
 
-def test_kpex_extracts_the_hierarchy_flat(built):
+def test_kpex_extracts_the_hierarchy_flat(cli):
     """kpex gets the cell flattened (pex.flat_copy): its LVS matches the hierarchical reference, the
-    netlist has the spec's ports only, every device in one subckt, and it loads in ngspice."""
-    d = built["dir"]
-    info = {}
-    out = pex.extract(d / "tiny_buf.gds", built["lvs"], d / "pex", topcell="tiny_buf", info=info)
-    assert info["lvs_match"] is True and info["flattened"]
+    netlist has the spec's ports only, every device in one subckt, and it loads in ngspice (the
+    command line's `racer pex`)."""
+    import json
+    rec = json.loads((cli / "tiny_buf" / "results" / "pex.json").read_text())[0]
+    info = rec["detail"]
+    assert rec["value"] == 1 and info["lvs_match"] is True and info["loads_in_ngspice"]
     assert info["pins"] == pins("tiny_buf") and info["extra_pins"] == [] and info["missing_pins"] == []
+    out = cli / "tiny_buf" / "pex" / "tiny_buf_pex.spice"
     blocks = _blocks(out)
     assert list(blocks) == ["tiny_buf"]
     body = blocks["tiny_buf"]
     assert len(re.findall(r"sg13_hv_[np]mos", body)) == 4 and body.count("cap_cmim") == 1
     assert re.search(r"^Cext_\d+ ", body, re.M)
-    assert pex.loads_in_ngspice(out, "tiny_buf", keep_dir=d / "pex_load")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -366,11 +372,10 @@ def _racer(*argv, build):
                           stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
 
 
-def test_every_step_takes_a_cell_that_places_another(tmp_path):
-    """tiny_buf places tiny_inv twice: `racer netlist` writes both .subckt, `racer layout` both GDS cells,
-    the kit's DRC is clean and its LVS matches each inverter as a circuit of its own, kpex extracts it,
-    and `racer sim` runs its bench on the schematic view (several .subckt) and on the extracted one."""
-    b = tmp_path / "build"
+@pytest.fixture(scope="module")
+def cli(tmp_path_factory):
+    """tiny_buf through every step on the command line, in a build folder of its own."""
+    b = tmp_path_factory.mktemp("cli") / "build"
     steps = [["size", "--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12",
               "--out", b / "sizing"],
              ["netlist", "--cell", "tiny_buf"], ["layout", "--cell", "tiny_buf"], ["drc", "--cell", "tiny_buf"],
@@ -380,6 +385,14 @@ def test_every_step_takes_a_cell_that_places_another(tmp_path):
     for argv in steps:
         p = _racer(*argv, build=b)
         assert p.returncode == 0, (argv, p.stdout[-2000:], p.stderr[-2000:])
+    return b
+
+
+def test_every_step_takes_a_cell_that_places_another(cli):
+    """tiny_buf places tiny_inv twice: `racer netlist` writes both .subckt, `racer layout` both GDS cells,
+    the kit's DRC is clean and its LVS matches each inverter as a circuit of its own, kpex extracts it,
+    and `racer sim` runs its bench on the schematic view (several .subckt) and on the extracted one."""
+    b = cli
     net = spice.read(b / "tiny_buf" / "netlist" / "tiny_buf.spice")
     assert [s.name for s in net.all_subckts()] == ["tiny_buf", "tiny_inv"]
     import json
