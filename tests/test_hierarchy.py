@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from racer import cells, lvs, schematic, spice, xsch
+from racer import cells, lvs, pex, schematic, spice, xsch
 from racer.errors import RacerInputError
 from racer.kit import FACTS
 from racer.layout import primitives as P
