@@ -161,7 +161,7 @@ def run(args):
         ratio = f"{sim / hand:.6g}" if sim is not None and hand else "-"
         print(f"{r['used']['bench']:<5}{r['row']:<19}{r['corner']:<8}{_fmt(sim, su):>13}{_fmt(hand, su):>13}"
               f"{ratio:>10}{specmod.fmt_value(r['value'], r['unit'], 6):>15}  {specmod.limit_text(srow):<18}"
-              f"{(v.upper() if v in ('fail', 'unmet') else v):<8}{'; '.join(r['detail'].get('stand_ins', []))}")
+              f"{(v.upper() if v == 'fail' else v):<8}{'; '.join(r['detail'].get('stand_ins', []))}")
     for r in records:
         if r["row"] == "eq9_error_bar" and r["value"] is not None:
             d = r["detail"]

@@ -177,7 +177,7 @@ def run(args):
         elif v == "fail":
             failed.append(f"{r['row']} {r['corner']} {r['view']}")
         print(f"{r['row']:<24}{r['corner']:<9}{specmod.fmt_value(r['value'], r['unit']):>18}  "
-              f"{specmod.limit_text(srow):<28} {v.upper() if v in ('fail', 'unmet') else v}")
+              f"{specmod.limit_text(srow):<28} {v.upper() if v == 'fail' else v}")
     for cname, sample, _, _ in plan:
         f = figs.get((cname, sample))
         if f and sample is None:

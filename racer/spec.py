@@ -552,7 +552,7 @@ def table(lines, markdown=False):
     head = ["row", "kind", "corner", "view", "value", "limit", "verdict"]
     rows = [[ln["row"], ln["kind"], ln["corner"], ln["view"], fmt_value(ln["value"], ln["unit"]),
              ln["limit"] + (f"  (brief: {ln['brief']})" if ln.get("brief") and ln["kind"] == "binding" else ""),
-             ln["verdict"].upper() if ln["verdict"] in BAD + ("unmet",) else ln["verdict"]] for ln in lines]
+             ln["verdict"].upper() if ln["verdict"] in BAD else ln["verdict"]] for ln in lines]
     if markdown:
         out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
