@@ -6,7 +6,8 @@ CPU seconds (each run's own, os.wait4) and wall seconds, the DRC, LVS and PEX ti
 the short form as run. The long form's totals are those of a long sign-off's records where there are
 any (used.form long), else projected: each bench's mean CPU seconds per run times the long form's run
 count (every corner, samples_long). The projection to N cores (default 2, the brief's CI machine) is
-the CPU seconds over N, never less than the longest single run, plus the tool steps that run alone.
+the bench runs' CPU seconds over N (never less than the longest run), plus the tools' seconds over N
+(they run side by side; never less than the longest tool).
 
     python -m racer.cost [--cores N]
 """
@@ -93,6 +94,7 @@ def table(n_cores=2):
     steps = _steps()
     longest = 0.0
     tool_s = {"short": 0.0, "long": 0.0}
+    tool_max = 0.0
     for name in cells.names():
         spec = specmod.load(name)
         runs = _runs(name)
@@ -128,10 +130,12 @@ def table(n_cores=2):
             lines.append("tools: " + ", ".join(f"{s} {x:.1f} s" for s, x in st.items()))
             tool_s["short"] += sum(st.values())
             tool_s["long"] += sum(st.values())
+            tool_max = max(tool_max, *st.values())
         lines.append("")
     for form in ("short", "long"):
         cpu, _, n = totals[form]
-        two = max(cpu / n_cores, longest) + tool_s[form]
+        # the bench runs share the cores (one a core); the tools of every cell run side by side before them
+        two = max(cpu / n_cores, longest) + max(tool_s[form] / n_cores, tool_max)
         lines.append(f"{form} form: {n} ngspice runs, {cpu:.0f} CPU s of ngspice, tools {tool_s[form]:.0f} s; "
                      f"on {n_cores} cores about {two:.0f} s ({two / 60:.1f} min) for the sign-off")
     return "\n".join(lines) + "\n"
