@@ -149,6 +149,20 @@ def test_threshold_offset_monte_carlo_against_the_hand_sigma(records, hand):
     assert sig < pre / 1000
 
 
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_preamp_offset_by_the_operating_point_against_the_transient(records, view):
+    """The Monte Carlo's preamp offset is a DC figure (opoff: the operating point with S3 closed); each
+    sample's own transient (the offset bench's V_x - V_cm before AZ falls, the same draw) measures it a
+    second way: they agree to a microvolt on every sample, and a swapped sign or a factor of 2 would not."""
+    rec = _rec(records, "preamp_offset_mean", "tt", view)
+    samples = rec["detail"]["samples"]
+    assert len(samples) == rec["used"]["samples"] >= 2
+    for s in samples:
+        assert abs(s["preamp_offset"] - s["preamp_offset_transient"]) < 1e-6, s["sample"]
+    spread = max(abs(s["preamp_offset"]) for s in samples)
+    assert spread > 100e-6                      # the samples differ enough that a wrong sign would show
+
+
 # --- the issue's planted faults ---
 
 def fault_build(signoff, tmp_path):
