@@ -53,15 +53,16 @@ def eq_rows(spec, eq):
     return {r["id"]: r for r in spec["rows"] if r.get("measured_by") == MEASURED_BY and eq in (r.get("bench") or [])}
 
 
-def plan(arg, spec, eqs, form):
-    """[(corner, eq)]: every bench at the --corner(s), or by default at its rows' corners in the form."""
+def plan(arg, spec, eqs, form, view=None):
+    """[(corner, eq)]: every bench at the --corner(s), or by default at its rows' corners in the form (on
+    the view)."""
     out = []
     if arg is not None:
-        cs = runs.corners_of(spec, arg, form)
+        cs = runs.corners_of(spec, arg, form, view)
         return [(c, e) for c in cs for e in eqs]
-    for c in specmod.form_corners(spec, form):
+    for c in specmod.form_corners(spec, form, view):
         for e in eqs:
-            if any(c in specmod.row_corners(spec, r, form) for r in eq_rows(spec, e).values()):
+            if any(c in specmod.row_corners(spec, r, form, view) for r in eq_rows(spec, e).values()):
                 out.append((c, e))
     return out
 
@@ -76,7 +77,7 @@ def run(args):
     for e in eqs:
         if not eq_rows(spec, e):
             raise RacerInputError(f"bench {e}: no row of {cell.spec_file} names it (bench: [{e}])")
-    tasks_plan = plan(args.corner, spec, eqs, ctx.form)
+    tasks_plan = plan(args.corner, spec, eqs, ctx.form, view)
     corners = list(dict.fromkeys(c for c, _ in tasks_plan))
     eqmod.check_sizes(sizes, ctx.sizes_p)
     suffix = f"_{ctx.fault}" if ctx.fault else ""

@@ -13,11 +13,12 @@ from .errors import RacerInputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+BUILD_ENV = "RACER_BUILD"
 
 
 def build_root():
     """build/, or $RACER_BUILD (tests give each worker its own)."""
-    env = os.environ.get("RACER_BUILD")
+    env = os.environ.get(BUILD_ENV)
     p = Path(env) if env else ROOT / "build"
     for q in [p, *p.parents]:                # a file where the build folder (or one above it) should be
         if q.exists():

@@ -54,6 +54,8 @@ def add_common(p, what):
     p.add_argument("--sizes", help="sizes.json (default build/sizing/sizes.json)")
     p.add_argument("--long", action="store_true", help="the long form (every corner; make signoff-full): "
                                                        "without --corner, the long form's corners")
+    p.add_argument("--form", help="a form of the library (cells/library.yaml forms: short, the default; long, "
+                                  "as --long; sensor, a signed-off sensor's: extracted at tt only, no Monte Carlo)")
     p.add_argument("--jobs", type=int, help="parallel ngspice processes, one thread each (default: every core)")
     p.add_argument("--fault", metavar="NAME", help=f"a planted fault of the cell's {what} (its spec's "
                                                    "planted_faults); records go to results/<name>_<fault>.json")
@@ -108,14 +110,27 @@ def context(args, step):
                **{f"{a['cell']}_nodes": " ".join(a["nodes"]) for a in around},
                **{f"{a['cell']}_source": a["source"] for a in around}}
     return Context(cell, spec, sizes, sizes_p, view, netlist_p, nodes, dut, netlist, fault, note,
-                   "long" if getattr(args, "long", False) else "short", kit.spiceinit_text(), raw)
+                   form_of(args, spec), kit.spiceinit_text(), raw)
 
 
-def corners_of(spec, arg, form):
+def form_of(args, spec):
+    """The form a run takes: --form, or --long, or the short form; one of the library's."""
+    f, long_ = getattr(args, "form", None), getattr(args, "long", False)
+    if f is not None and long_ and f != "long":
+        raise RacerInputError(f"--long and --form {f}: give one")
+    if f is None and not long_:
+        from . import sensors
+        f = (sensors.in_build() or {}).get("form")     # a sensor's build folder: the form it was signed off in
+    form = f or ("long" if long_ else "short")
+    specmod.check_form(spec, form)
+    return form
+
+
+def corners_of(spec, arg, form, view=None):
     """The corners a --corner argument names: a corner, a comma-separated list, 'all' (every corner of
-    the library), or by default the form's corners."""
+    the library), or by default the form's corners (on the view)."""
     if arg is None:
-        return specmod.form_corners(spec, form)
+        return specmod.form_corners(spec, form, view)
     if arg == "all":
         return list(spec["corners"])
     names = [x.strip() for x in str(arg).split(",")]

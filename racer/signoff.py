@@ -20,7 +20,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, kit, paths
+from . import cells, kit, paths, sensors, sizing
 from . import spec as specmod
 from .errors import RacerInputError
 from . import runs
@@ -34,9 +34,21 @@ def add_arguments(p):
                                                           "(default: every core)")
     p.add_argument("--keep", action="store_true", help="keep earlier results in results/ (default: they move "
                                                        "to results.prev/ and the sign-off starts clean)")
-    p.add_argument("--report", help="markdown report path (default build/signoff.md)")
+    p.add_argument("--report", help="markdown report path (default signoff.md in the sensor's build folder)")
     p.add_argument("--long", action="store_true", help="the long form: every corner of the library and the "
                                                        "spec's long Monte Carlo (make signoff-full)")
+    p.add_argument("--form", help="a form of the library (cells/library.yaml forms): short (the default), long "
+                                  "(as --long), sensor (the schematic at the short form's corners, the extracted "
+                                  "view at tt, no Monte Carlo: what CI runs for the library's sensors)")
+    p.add_argument("--sensor", help="sign off a sensor of the library's sensors.yaml by name, each of them ('all'), "
+                                    "or a sensor file (YAML: inputs {cs, cr, cp, vref, bits}, options {...}); "
+                                    "default: the sensor --cs ... --bits give, else the top cell's example")
+    for key, what, unit in sensors.INPUTS:
+        p.add_argument(f"--{key}", help=f"the sensor's {what}" + (f" ({unit})" if unit else "")
+                       + ": with the other four, sign off this sensor in build/sensors/<its name>/")
+    for name, opt in sizing.OPTIONS.items():
+        p.add_argument(opt.flag, dest=f"opt_{name}", metavar=opt.unit or "N",
+                       help=f"the sizing's option (racer size --help; default {opt.default_text()})".replace("%", "%%"))
 
 
 def _racer(*argv):
@@ -90,7 +102,7 @@ def plan(cell, spec, jobs, form="short"):
     gds = b / "layout" / f"{cell}.gds"
     lvs_net = b / "netlist" / f"{cell}_lvs.spice"
     nets = {"schematic": b / "netlist" / f"{cell}.spice", "extracted": b / "pex" / f"{cell}_pex.spice"}
-    c = ("--cell", cell, *(("--long",) if form == "long" else ()))
+    c = ("--cell", cell, "--form", form)
     k = ("--cell", cell)
     tools = {"netlist": ("netlist", *k), "layout": ("layout", *k), "drc": ("drc", *k, gds),
              "lvs": ("lvs", *k, gds, lvs_net), "pex": ("pex", *k, gds, "--schematic", lvs_net)}
@@ -104,10 +116,33 @@ def plan(cell, spec, jobs, form="short"):
     for view in _views(spec, "racer bench"):         # the equation benches, at the corners their rows name
         sims.append(Step(cell, f"bench_{view}", _racer("bench", *c, "--netlist", nets[view], "--view", view,
                                                        "--jobs", jobs)))
-    for view in _views(spec, "racer sim --mc"):
+    for view in (_views(spec, "racer sim --mc") if specmod.form_mc(spec, form) else ()):
         sims.append(Step(cell, f"sim_mc_{view}", _racer("sim", *c, "--netlist", nets[view], "--view", view,
                                                         "--mc", "--jobs", jobs)))
     return stages + [sims]
+
+
+def _size_check(sensor):
+    """The sensor sized in-process before anything is written: a sensor the sizing refuses is bad input."""
+    import argparse
+    from . import size_cmd
+    from .units import parse_si
+    opts = size_cmd.parse_options(argparse.Namespace(**{f"opt_{k}": v for k, v in sensor.options.items()}))
+    i = sensor.inputs
+    try:
+        return sizing.size(parse_si(i["cs"], "cs", "F"), parse_si(i["cr"], "cr", "F"), parse_si(i["cp"], "cp", "F"),
+                           parse_si(i["vref"], "vref", "V"), size_cmd.parse_bits(i["bits"]), **opts)
+    except RacerInputError as e:
+        raise RacerInputError(f"sensor {sensor.name} ({sensor.text()}): {e}") from None
+
+
+def _same_choice(sizes_p, s):
+    """Whether the sizing at sizes_p was made from the same inputs and options as `s` (a sizing dict)."""
+    try:
+        old = paths.read_json(sizes_p, "a sizes JSON")
+        return old.get("inputs") == s["inputs"] and old.get("options") == s["options"]
+    except RacerInputError:
+        return False
 
 
 def run(args):
@@ -115,13 +150,46 @@ def run(args):
     jobs = cores() if args.jobs is None else args.jobs
     if jobs < 1:
         raise RacerInputError(f"--jobs must be at least 1, got {jobs}")
-    form = "long" if args.long else "short"
     top = specmod.load(cells.top())
+    if args.form is not None and args.long and args.form != "long":
+        raise RacerInputError(f"--long and --form {args.form}: give one")
+    form = args.form or ("long" if args.long else "short")
+    specmod.check_form(top, form)
+    todo = sensors.from_args(args)
+    if args.report and len(todo) > 1:
+        raise RacerInputError("--report names one report: with --sensor all each sensor writes its own")
+    for sn in todo:
+        _size_check(sn)
+    root = paths.build_root()
+    if len(todo) == 1:
+        return _one(todo[0], root, names, jobs, form, args)
+    rcs, done = [], []
+    for sn in todo:
+        rc = _one(sn, root, names, jobs, form, args)
+        rcs.append(rc)
+        done.append((sn, rc))
+    summary = root / "sensors" / "signoff.md"
+    paths.write_text(summary, _sensors_report(done, root, names, form))
+    print(f"\nsensors: {', '.join(f'{sn.name} exit {rc}' for sn, rc in done)}; report {summary}")
+    return max(rcs)
+
+
+def _one(sensor, root, names, jobs, form, args):
+    """The whole road for one sensor in its build folder (the example's: build/ itself)."""
+    folder = sensor.folder(root)
+    os.environ[paths.BUILD_ENV] = str(folder)     # every step, and this process's paths, use the sensor's folder
     for n in names:
         specmod.load(n)                          # a broken spec is bad input before anything runs
     kit.need("xschemrc", "run_drc", "run_lvs", "models", "osdi")   # each step needs one: missing, all would fail
     _tools()
     report = Path(args.report) if args.report else paths.build_root() / "signoff.md"
+    top = specmod.load(cells.top())
+    sz_p = paths.sizes_path()
+    if sensor.example and sz_p.is_file() and not _same_choice(sz_p, _size_check(sensor)):
+        old = paths.read_json(sz_p, "a sizes JSON").get("inputs") or {}
+        raise RacerInputError(f"{sz_p} holds a sizing that is not the example's (C_S {old.get('c_s')}, C_R "
+                              f"{old.get('c_r')}, C_P {old.get('c_p')}, ...): sign that sensor off with racer signoff "
+                              f"--cs ... --bits (its own build folder), or remove {sz_p.parent}")
     paths.out_file(args.report or report, "--report", suffixes=(".md",))   # as typed: 'x/' is a folder
     for n in names:
         paths.out_dir(paths.build_dir(n), "build folder")
@@ -136,6 +204,9 @@ def run(args):
     logdir = paths.out_dir(paths.build_root() / "signoff_logs", "log folder")
 
     # inputs checked: only now does anything move
+    if not sensor.example:
+        paths.write_text(paths.build_root() / sensors.FILE_NAME,
+                         __import__("yaml").safe_dump(dict(sensor.record(), form=form), sort_keys=False))
     for n in names:
         res = paths.build_dir(n) / "results"
         if not args.keep and res.is_dir() and any(res.iterdir()):
@@ -159,12 +230,9 @@ def run(args):
                   + (f"   {s.why()}" if s.rc not in (0,) else ""), flush=True)
         return all(s.rc in (0, 1) for s in done)
 
-    ex = top["example"]
-    print(f"racer signoff: {', '.join(names)} in {paths.build_root()} ({jobs} jobs, {form} form)", flush=True)
-    ok = stage([Step("-", "size", _racer("size", "--cs", ex["c_s"], "--cr", ex["c_r"], "--cp", ex["c_p"],
-                                         "--vref", ex["v_ref"], "--bits", ex["bits"],
-                                         *(("--sequence", ex["sequence"]) if ex.get("sequence") else ()),
-                                         "--out", sizing))])
+    print(f"racer signoff: sensor {sensor.name} ({sensor.text()}): {', '.join(names)} in {paths.build_root()} "
+          f"({jobs} jobs, {form} form)", flush=True)
+    ok = stage([Step("-", "size", _racer("size", *sensor.size_argv(), "--out", sizing))])
     specs = {n: specmod.load(n, sizes=sizing / "sizes.json") for n in names} if ok else {
         n: specmod.load(n) for n in names}
     plans = {n: plan(n, specs[n], jobs, form) for n in names}
@@ -187,7 +255,7 @@ def run(args):
                                         form)
         results[n] = (lines, unmet)
     verdict = _verdict(specs, results, steps, ok)
-    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs, form))
+    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs, form, sensor))
     print()
     for n in names:
         print(f"== {n} ==")
@@ -204,6 +272,27 @@ def run(args):
     if bad:
         return 1
     return max(specmod.gate(specs[n], *results[n]) for n in names)
+
+
+def _sensors_report(done, root, names, form):
+    """build/sensors/signoff.md: each sensor's verdict, its sized figures and its cells' tables."""
+    out = ["# RACER sign-off of the library's sensors", "",
+           f"Each sensor of {sensors.library_file().name} in its own build folder, the {form} form; "
+           "each folder's signoff.md has the whole report.", "", "| sensor | what | exit | verdict |", "|---|---|---|---|"]
+    for sn, rc in done:
+        rep = sn.folder(root) / "signoff.md"
+        verdict = next((ln.strip("*") for ln in rep.read_text().splitlines() if ln.startswith("**VERDICT")),
+                       "no report") if rep.is_file() else "no report"
+        out.append(f"| {sn.name} | {sn.text()} | {rc} | {verdict} |")
+    out.append("")
+    for sn, rc in done:
+        rep = sn.folder(root) / "signoff.md"
+        out += [f"## Sensor {sn.name}", "", f"{sn.text()}" + (f": {sn.why}" if sn.why else ""), ""]
+        if rep.is_file():
+            body = rep.read_text().splitlines()
+            out += [("#" + ln if ln.startswith("#") else ln) for ln in body[1:]]
+        out.append("")
+    return "\n".join(out)
 
 
 def _verdict(specs, results, steps, ok):
@@ -295,18 +384,24 @@ def _sized(sizing_dir):
     return out
 
 
-def _report(specs, results, steps, total, verdict, jobs, form):
+def _form_text(spec, form):
+    views = (spec["forms"][form].get("views") or {})
+    out = ", ".join(specmod.form_corners(spec, form))
+    out += "".join(f"; {v} at {', '.join(specmod.form_corners(spec, form, v))}" for v in views)
+    return out + ("" if specmod.form_mc(spec, form) else "; no Monte Carlo (the long form runs it)")
+
+
+def _report(specs, results, steps, total, verdict, jobs, form, sensor):
     top = specs.get(cells.top()) or specmod.load(cells.top())
-    ex = top["example"]
     commit = _git("rev-parse", "--short=12", "HEAD") or "unknown"
     dirty = _git("status", "--porcelain", "--untracked-files=no")
-    out = [f"# RACER sign-off: {', '.join(specs)}", "", f"**{verdict}**", "",
-           f"- example: C_S = {fmt_si(ex['c_s'], 'F')}, C_R = {fmt_si(ex['c_r'], 'F')}, "
-           f"C_P = {fmt_si(ex['c_p'], 'F')} (a fixed bench element: the sensor's parasitic), "
-           f"V_ref = {ex['v_ref']} V, {ex['bits']} bits; kit {top['process']['kit']}",
+    what = "the example" if sensor.example else f"sensor {sensor.name}"
+    out = [f"# RACER sign-off of {what}: {', '.join(specs)}", "", f"**{verdict}**", "",
+           f"- {what}: {sensor.text()} (C_P a fixed bench element: the sensor's parasitic); kit "
+           f"{top['process']['kit']}" + (f"; {sensor.why}" if sensor.why else ""),
            f"- commit {commit}{' with local changes' if dirty else ''}, "
            f"{datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, "
-           f"{total:.0f} s on {jobs} jobs, the {form} form ({', '.join(specmod.form_corners(top, form))})", ""]
+           f"{total:.0f} s on {jobs} jobs, the {form} form ({_form_text(top, form)})", ""]
     out += ["## Sized values", ""] + _sized(paths.sizing_dir()) + [""]
     out += ["## Corners", "", "| corner | process | cap | temperature | VDD | V_cm, V_ref | RC |", "|---|---|---|---|---|---|---|"]
     sz = paths.sizes_path()

@@ -40,7 +40,7 @@ def plan_runs(args, spec, form):
     """[(corner, sample or None, seed or None, (mos, cap) sections or None)] to run."""
     out = []
     if args.corner is not None or args.mc is None:
-        out += [(c, None, None, None) for c in runs.corners_of(spec, args.corner, form)]
+        out += [(c, None, None, None) for c in runs.corners_of(spec, args.corner, form, args.view)]
     if args.mc is not None:
         mc = B.monte_carlo(spec)
         n = int(mc["samples_long" if form == "long" else "samples"]) if args.mc == -1 else args.mc

@@ -32,7 +32,10 @@ VIEWS = ("schematic", "extracted", "layout")
 SI_UNITS = ("F", "V", "s", "A", "Hz", "Ohm")
 LIBRARY_KEYS = ("tokens", "corners", "released", "forms")
 CORNER_KEYS = ("process", "cap", "temp", "vdd", "rc")
-FORMS = ("short", "long")
+FORMS = ("short", "long")      # every library has these two; conditions given per form name these
+# A form may also name the corners of a view (views: {extracted: [tt]}), and leave the Monte Carlo to the
+# long form (monte_carlo: false); a condition given per form takes the short form's value in any other form.
+FORM_KEYS = {"corners", "views", "monte_carlo"}
 FAULT_STEPS = ("layout", "sim", "bench")
 K_BOLTZMANN = 1.380649e-23
 ROW_KEYS = {"id", "kind", "name", "limit", "unit", "views", "corners", "measured_by", "bench", "reason", "brief",
@@ -87,9 +90,28 @@ def load(cell=None, path=None, sizes=None):
         if name is not None and spec["cell"] != name:
             raise RacerInputError(f"spec: cell {spec['cell']!r} in the room of cell {name}")
         evaluate_limits(spec, sizes)
+        _sensor_unmet(spec)
     except RacerInputError as e:
         raise RacerInputError(f"spec '{p}': {str(e).removeprefix('spec: ')}") from None
     return spec
+
+
+def _sensor_unmet(spec):
+    """A sensor's build folder (racer signoff --sensor) names the rows not yet met for that sensor (the
+    library's sensors.yaml, `unmet:`): each stands in the unmet list with its best figure, as a row marked
+    unmet in the spec does."""
+    from . import sensors
+    rec = sensors.in_build()
+    if not rec:
+        return
+    ids = {r["id"]: r for r in spec["rows"]}
+    for key, why in (rec.get("unmet") or {}).items():
+        cell, rid = str(key).split("/", 1)
+        if cell != spec["cell"]:
+            continue
+        if rid not in ids or ids[rid]["kind"] != "check":
+            raise RacerInputError(f"sensor {rec.get('name')}: unmet {key} is not a check row of {cell}")
+        ids[rid]["unmet"] = f"sensor {rec.get('name')}: {why}"
 
 
 def sizing_id(sizes):
@@ -109,7 +131,7 @@ def _default_sizes():
 def form_value(v, form):
     """A condition given per form ({short: x, long: y}) at `form`; any other value as it is."""
     if isinstance(v, dict) and set(v) == set(FORMS):
-        return v[form]
+        return v[form] if form in v else v["short"]
     return v
 
 
@@ -275,12 +297,21 @@ def validate(spec):
             if tok not in (tokens.get(kind) or {}):
                 raise RacerInputError(f"spec: corner {name}: unknown {kind} token {tok!r}")
     forms = spec.get("forms")
-    if not isinstance(forms, dict) or set(forms) != set(FORMS):
+    if not isinstance(forms, dict) or not set(FORMS) <= set(forms):
         raise RacerInputError("spec: the library needs forms short and long")
+
+    def corner_list(cs):
+        return cs == "all" or (isinstance(cs, list) and cs and all(c in spec["corners"] for c in cs))
     for f, v in forms.items():
-        cs = (v or {}).get("corners")
-        if cs != "all" and (not isinstance(cs, list) or not cs or any(c not in spec["corners"] for c in cs)):
+        if not isinstance(v, dict) or set(v) - FORM_KEYS:
+            raise RacerInputError(f"spec: form {f}: a mapping of {', '.join(sorted(FORM_KEYS))}")
+        if not corner_list(v.get("corners")):
             raise RacerInputError(f"spec: form {f}: corners must be 'all' or a list of the library's corners")
+        views = v.get("views", {})
+        if not isinstance(views, dict) or any(not corner_list(cs) for cs in views.values()):
+            raise RacerInputError(f"spec: form {f}: views maps a view to 'all' or a list of corners")
+        if not isinstance(v.get("monte_carlo", True), bool):
+            raise RacerInputError(f"spec: form {f}: monte_carlo is true or false")
     for k, v in (spec.get("conditions") or {}).items():
         if isinstance(v, dict) and k != "monte_carlo" and set(v) != set(FORMS):
             raise RacerInputError(f"spec: condition {k}: a mapping gives its value per form (short, long)")
@@ -330,12 +361,26 @@ def corner(spec, name, sizes=None):
     return out
 
 
-def form_corners(spec, form="short"):
-    """The corners a form runs, in the library's order."""
-    if form not in FORMS:
-        raise RacerInputError(f"unknown form '{form}' (forms: {', '.join(FORMS)})")
-    cs = spec["forms"][form]["corners"]
-    return list(spec["corners"]) if cs == "all" else [c for c in spec["corners"] if c in cs]
+def check_form(spec, form):
+    if form not in spec["forms"]:
+        raise RacerInputError(f"unknown form '{form}' (forms: {', '.join(spec['forms'])})")
+    return spec["forms"][form]
+
+
+def form_corners(spec, form="short", view=None):
+    """The corners a form runs (on `view`, where the form names that view's own), in the library's order."""
+    f = check_form(spec, form)
+    cs = f["corners"]
+    out = list(spec["corners"]) if cs == "all" else [c for c in spec["corners"] if c in cs]
+    vs = (f.get("views") or {}).get(view)
+    if vs is not None and vs != "all":
+        out = [c for c in out if c in vs]
+    return out
+
+
+def form_mc(spec, form="short"):
+    """Whether a form runs the Monte Carlo (a form may leave it to the long form)."""
+    return check_form(spec, form).get("monte_carlo", True)
 
 
 def corners(spec, sizes=None):
@@ -347,12 +392,14 @@ def corner_text(c):
     return f"{c['mos']}, {c['cap']}, {c['temp']:g} C, VDD {c['vdd']:g} V, RC {c['rc']}"
 
 
-def row_corners(spec, r, form="long"):
-    """The corners a row is measured at in a form: its own ('all' or a list) among the form's."""
+def row_corners(spec, r, form="long", view=None):
+    """The corners a row is measured at in a form (on a view): its own ('all' or a list) among the form's."""
     cs = r.get("corners")
     if cs is None:
         return ["-"]
-    within = form_corners(spec, form)
+    if r.get("measured_by") == "racer sim --mc" and not form_mc(spec, form):
+        return []
+    within = form_corners(spec, form, view)
     return [c for c in within if cs == "all" or c in cs]
 
 
@@ -498,7 +545,10 @@ def evaluate(spec, records, form="short"):
             if r["kind"] == "binding":
                 unmet.append(r["id"])
             continue
-        expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r, form)]
+        expected = [(c, v) for v in r.get("views", ["-"]) for c in row_corners(spec, r, form, v)]
+        if r.get("views") and not expected and recs == []:
+            lines.append(dict(base, corner="-", view="-", value=None, verdict=f"not in the {form} form"))
+            continue
         got = {(rec.get("corner", "-"), rec.get("view", "-")): rec for rec in recs}
         def judge(rec):
             # a record written when the row had another unit, or on another sizing, is stale, not a value
@@ -597,6 +647,7 @@ def add_arguments(p):
     p.add_argument("--sizes", help="the sizing the limits follow (default build/sizing/sizes.json)")
     p.add_argument("--long", action="store_true", help="expect the long form's plan (every corner; make "
                                                        "signoff-full), not CI's short form")
+    p.add_argument("--form", help="expect this form's plan (cells/library.yaml forms: short, long, sensor)")
     p.add_argument("--markdown", action="store_true", help="print the table as markdown")
     p.add_argument("--unmet-only", action="store_true", help="print only the unmet list")
 
@@ -608,10 +659,11 @@ def run(args):
     if args.results:
         paths.need_dir(args.results, "results folder")
     sizes = paths.load_sizes(args.sizes) if args.sizes else None
-    form = "long" if args.long else "short"
+    from .runs import form_of
     work = []
     for name in which:
         spec = load(name, args.spec, sizes=sizes)
+        form = form_of(args, spec)
         if spec["cell"] != name:
             raise RacerInputError(f"spec '{args.spec}' is the spec of cell {spec['cell']!r}, not of {name} "
                                   f"(give --cell {spec['cell']} if the library has it)")
