@@ -9,7 +9,7 @@ CELL  ?= $(shell sed -n 's/^top: *\([A-Za-z0-9_]*\).*/\1/p' cells/library.yaml)
 C     := --cell $(CELL)
 
 .PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff \
-        signoff-full cost test clean
+        signoff-full cost kit-corners test clean
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -76,6 +76,9 @@ $(BUILD)/signoff.md:
 
 cost: | $(BUILD)/signoff.md ## a benchmark (it prints, no test): each bench's runs, CPU and wall s, short and long forms
 	$(VENV)/bin/python -m racer.cost
+
+kit-corners: ## the kit's device facts at every library corner, measured with ngspice, into racer/kit_corners.json
+	$(VENV)/bin/python -m racer.corners --write
 
 .PHONY: paper-fixtures
 paper-fixtures: ## the paper's Tables II-IV parsed from docs/refs into tests/fixtures/paper_tables.json

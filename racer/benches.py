@@ -21,6 +21,13 @@ from .errors import RacerInputError
 SUBSTRATE_PORTS = ("sub!", "sub", "substrate", "gnd!")   # tied to VSS
 GROUND = "0"                                               # the benches' VSS
 RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cells)
+CORNER_LIBS = ("cornerMOShv.lib", "cornerCAP.lib", "cornerRES.lib")   # the kit's corner libraries (hv MOS, cap, res)
+
+
+def lib_lines(mos, cap, res=RES_SECTION):
+    """A deck's .lib lines of one corner: the kit's MOS, cap and res corner libraries at these sections
+    (the cells' header.spice spell the same three lines)."""
+    return "\n".join(f".lib {f} {s}" for f, s in zip(CORNER_LIBS, (mos, cap, res)))
 
 
 # Messages in an ngspice log that mean the run cannot be trusted.

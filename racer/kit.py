@@ -3,6 +3,7 @@
 Device facts are the kit's documented figures (cmim) or first-order estimates of the hv MOS that
 the benches then measure; each is named here once.
 """
+import json
 import os
 from pathlib import Path
 
@@ -120,3 +121,40 @@ def spiceinit_text(name=DEFAULT_KIT):
              "set num_threads=1", f"setcs sourcepath = ( $sourcepath {models} )"]
     lines += [f"osdi '{osdi / n}'" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     return "\n".join(lines) + "\n"
+
+
+# The device facts at every corner of the library, measured from the kit's models (racer.corners; make
+# kit-corners writes it).
+CORNER_TABLE = Path(__file__).with_name("kit_corners.json")
+
+
+def corner_facts(name=DEFAULT_KIT, path=None):
+    """{corner: {figure: value}} of the kit at every corner of the library (racer/kit_corners.json); one-line
+    RacerInputError when the table is missing, is another kit's, lacks a corner or a figure, or was measured
+    at a corner whose sections, temperature or supply the library has since changed."""
+    from .corners import FIGURES, library_corners
+    check_kit(name)
+    p = Path(path or CORNER_TABLE)
+    redo = "run `make kit-corners` (python -m racer.corners --write)"
+    try:
+        table = json.loads(p.read_text())
+        kit, got = table["header"]["kit"], table["corners"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise RacerInputError(f"the kit's corner table {p} cannot be read ({type(e).__name__}): {redo}") from None
+    if kit != name:
+        raise RacerInputError(f"the kit's corner table {p} is {kit}'s, not {name}'s: {redo}")
+    out = {}
+    for c in library_corners():
+        t = got.get(c["name"])
+        if not isinstance(t, dict):
+            raise RacerInputError(f"the kit's corner table {p} lacks the library's corner {c['name']}: {redo}")
+        was = (t.get("mos"), t.get("cap"), t.get("temp_c"), t.get("vdd"))
+        now = (c["mos"], c["cap"], c["temp"], c["vdd"])
+        if was != now:
+            raise RacerInputError(f"the kit's corner table {p} is stale at {c['name']} (measured at {was}, the "
+                                  f"library's is {now}): {redo}")
+        missing = [k for k in FIGURES if not isinstance(t.get(k), (int, float))]
+        if missing:
+            raise RacerInputError(f"the kit's corner table {p} lacks {', '.join(missing)} at {c['name']}: {redo}")
+        out[c["name"]] = {k: t[k] for k in FIGURES}
+    return out

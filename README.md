@@ -47,7 +47,10 @@ make test
 `cost`); each takes `CELL=<name>` (default the top cell). The steps use the sizing in `build/sizing/`,
 whatever options made it; only when there is none do they size the default example. `make
 paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables I-IV) from the paper's text in
-`docs/refs/`; a test holds the committed file to it.
+`docs/refs/`; a test holds the committed file to it. `make kit-corners` re-measures the kit's device
+facts at every corner of the library with ngspice (transmission-gate conductance, thresholds, kp, gm,
+the pmos Early voltage, the cmim factor) into `racer/kit_corners.json`, which `racer.kit.corner_facts`
+reads and `tests/test_kit_corners.py` re-measures.
 
 ## The tool
 
