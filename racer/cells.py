@@ -156,6 +156,20 @@ class Cell:
             self._spec = specmod.load(self.name)
         return self._spec
 
+    def limit(self, row, side):
+        """A row's limit (`min` or `max`) as the cell's spec writes it, a number: a sizing sizes its devices
+        to its own spec's limits (one source), read here without any sizing."""
+        from . import spec as specmod
+        raw = specmod.read_yaml(self.spec_file)
+        for r in (raw or {}).get("rows") or []:
+            if r.get("id") == row:
+                v = (r.get("limit") or {}).get(side)
+                if isinstance(v, bool) or not isinstance(v, (int, float)):
+                    raise RacerInputError(f"cell {self.name}: row {row}'s {side} limit is not a number ({v!r}): "
+                                          "the sizing sizes to it")
+                return float(v)
+        raise RacerInputError(f"cell {self.name}: its spec has no row {row} (its sizing sizes to it)")
+
     @property
     def pins(self):
         return [q["name"] for q in self.spec.get("pins") or []]

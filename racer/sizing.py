@@ -78,6 +78,8 @@ INTERNAL = {
     "vx_wiring": 0.05,        # V_x wiring to its VSS shield, a share of C_total (kpex: 65 fF of 1.40 pF)
 }
 AVERAGES_LIMIT = 4096
+T_RESET_STEP = 10e-9      # a lengthened reset in steps of 10 ns
+RESET_MAX = 2e-6          # the longest reset the sizing lengthens to: S3's junction leaks V_x away beyond it at 125 C
 
 
 def flag(name):
@@ -197,6 +199,23 @@ def _noise_max(c0, kT, ag, v_ref, bits, o):
     return lo
 
 
+def _corners(cfacts, supply_v, v_ref, c_p, c_onchip):
+    """The library's corners as the sizing sees them: the kit's device facts measured there (racer.corners,
+    racer/kit_corners.json), the bench's V_ref at the corner's supply (V_ref scales with VDD: the spec's
+    condition v_ref), C_total with the on-chip caps at the corner's cmim (C_P is the sensor's, fixed), kT."""
+    out = {}
+    for name, f in cfacts.items():
+        out[name] = dict(f, v_ref=f["vdd"] / supply_v * v_ref, c_total=c_p + f["cmim_factor"] * c_onchip,
+                         kT=K_BOLTZMANN * (f["temp_c"] + 273.15))
+    return out
+
+
+def worst(corners, fn, key=max):
+    """(corner, value) where fn(corner facts) is worst (largest by default)."""
+    name = key(corners, key=lambda c: fn(corners[c]))
+    return name, fn(corners[name])
+
+
 def _delta_min(c_c, c_p, c_sr, spread, wiring):
     """delta at the cap corner that makes it smallest (on-chip caps low, C_P fixed), less the V_x wiring."""
     f = 1 - spread
@@ -207,6 +226,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     """Return the sizing as a dict in SI units (see README for the keys)."""
     nokit = kit == NO_KIT
     facts = None if nokit else kitmod.check_kit(kit)
+    cfacts = None if nokit else kitmod.corner_facts(kit)
     _check_inputs(c_s, c_r, c_p, v_ref, bits, facts)
     o = _options(options, c_s)
     seq = o["sequence"]
@@ -237,9 +257,17 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     # ---- the bounds on C_C (continuous), then whole even counts of C_S units
     target = o["resolution"]
     lsb_max = ag * target * 2 ** bits / 2                 # lsb_c / |g| = 2 C_C / (|g| 2^bits) <= target
-    noise_max = _noise_max(c0, kT, ag, v_ref, bits, o)
+    # the noise bound at the library's corner where kT/C referred to the reading is largest (hot, the cmims
+    # high, V_ref low with the supply); without a kit at --temp
+    if cfacts:
+        nc = _corners(cfacts, facts["supply_v"], v_ref, c_p, c_sr)
+        noise_corner, _ = worst(nc, lambda f: f["kT"] * f["c_total"] / f["v_ref"] ** 2)
+        kT_n, v_ref_n, c0_n = nc[noise_corner]["kT"], nc[noise_corner]["v_ref"], nc[noise_corner]["c_total"]
+    else:
+        noise_corner, kT_n, v_ref_n, c0_n = None, kT, v_ref, c0
+    noise_max = _noise_max(c0_n, kT_n, ag, v_ref_n, bits, o)
     if noise_max is None:
-        floor = _sigma_avg(0.0, c0, kT, ag, v_ref, bits, o, o["averages_max"])
+        floor = _sigma_avg(0.0, c0_n, kT_n, ag, v_ref_n, bits, o, o["averages_max"])
         raise RacerInputError(
             f"no C_C fits: the noise floor alone (kT/C and the comparator's budget on C_P + C_S + C_R) is "
             f"{floor * 1e15:.3g} fF rms after {o['averages_max']} averages, {floor / target - 1:.0%} above the "
@@ -286,9 +314,14 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     # The cells' switches inject charge on V_x (the reset switch S3), which the range bound must leave room
     # for, and their sizes depend on C_total (C_C): a few passes settle it. Each pass sizes every cell of
     # the library in sign-off order from the budget (racer.cells: cells/<name>/sizing.py).
+    # A cell may need a longer reset than asked (S3 within its charge bound must still settle V_x at the
+    # worst corner; the comparator must slew and settle C_total within its current budget): its feedback
+    # t_reset_min lengthens the reset for every cell, and the sizing says so (notes).
     q_vx = 0.0
     sized = {}
-    for _ in range(6):
+    t_asked = o["t_reset"]
+    why_longer = {}
+    for _ in range(12):
         n_cc, c_c, decides, lower, upper = choose(q_vx)
         c_total = c0 + c_c
         delta_min = _delta_min(c_c, c_p, c_sr, spread, wiring)
@@ -301,17 +334,36 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
                 "v_cm": facts["supply_v"] / 2 if facts else None, "vdd": facts["supply_v"] if facts else None,
                 "comparator_resolution": comparator_resolution, "ktc_vx": vn_x,
                 "comparator_noise_budget": o["comp_noise_ratio"] * vn_x,
-                "units": ({"cs": u_s, "cr": u_r, "n_per_cap": n_u} if facts else None)}
+                "units": ({"cs": u_s, "cr": u_r, "n_per_cap": n_u} if facts else None),
+                "corners": (_corners(cfacts, facts["supply_v"], v_ref, c_p, c_sr + c_c) if cfacts else None)}
         if not facts:
             break
         sized = _size_cells(core, facts)
         q_new = sum(r["feedback"].get("q_vx", 0.0) for r in sized.values())
+        need = {n: r["feedback"]["t_reset_min"] for n, r in sized.items() if r["feedback"].get("t_reset_min")}
+        t_need = max(need.values(), default=0.0)
+        if t_need > o["t_reset"] * (1 + 1e-9):
+            o["t_reset"] = _snap_up(t_need, T_RESET_STEP)
+            why_longer = {n: v for n, v in need.items() if v > t_asked}
+            q_vx = q_new
+            continue
         if abs(q_new - q_vx) <= 1e-21:
             break
         q_vx = q_new
+    if o["t_reset"] > RESET_MAX:
+        raise RacerInputError(
+            f"no reset time fits: {', '.join(why_longer)} need(s) t_reset {o['t_reset'] * 1e9:.4g} ns, above "
+            f"{RESET_MAX * 1e9:.4g} ns: a smaller C_P, fewer bits or a larger --vref")
+    notes = []
+    if o["t_reset"] > t_asked * (1 + 1e-9):
+        notes.append(f"t_reset lengthened from {t_asked * 1e9:.4g} ns (asked) to {o['t_reset'] * 1e9:.4g} ns: "
+                     + "; ".join(f"{n} needs {v * 1e9:.4g} ns ({sized[n]['feedback'].get('t_reset_why', '')})"
+                                 for n, v in why_longer.items()))
     feedback = {}
     for name, r in sized.items():
         for k, v in r["feedback"].items():
+            if k in ("t_reset_min", "t_reset_why"):
+                continue
             if k in feedback and k != "q_vx":
                 raise RacerInputError(f"cells {feedback[k][0]} and {name} both give the sizing's {k}")
             feedback[k] = (name, v)
@@ -323,16 +375,36 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     lsb_c_seq = lsb_c / ag                               # one LSB of the reading of C_R - C_S
     dV = lsb_v / 2                                       # DAC quantization error, +-1/2 LSB
 
-    # ---- noise and averaging
+    # ---- noise and averaging: kT/C on V_x, the comparator's own noise (its cell's model where it gives one,
+    # feedback vx_noise per corner; else the budget's comp_noise_ratio x kT/C) and the quantization, at --temp
+    # (typical) and at every corner of the library; the averaging count is sized at the worst corner
     ktc_c = math.sqrt(2 * kT * c_total) / (ag * v_ref)
     comp_c = o["comp_noise_ratio"] * ktc_c
     quant_c = math.sqrt(2 / 12) * lsb_c_seq
-    sigma_single = math.sqrt(ktc_c ** 2 + comp_c ** 2 + quant_c ** 2)
+    sigma_typ = math.sqrt(ktc_c ** 2 + comp_c ** 2 + quant_c ** 2)
+    vx_noise = feedback.get("vx_noise", (None, None))[1]
+    noise_corners = {}
+    for name, f in (core["corners"] or {}).items():
+        ktc_v = math.sqrt(f["kT"] / f["c_total"])
+        comp_v = vx_noise[name] if vx_noise else o["comp_noise_ratio"] * ktc_v
+        to_c = math.sqrt(2) * f["c_total"] / (ag * f["v_ref"])
+        noise_corners[name] = {"ktc_c": ktc_v * to_c, "comp_c": comp_v * to_c,
+                               "sigma_single": math.sqrt((ktc_v * to_c) ** 2 + (comp_v * to_c) ** 2 + quant_c ** 2)}
+    if noise_corners:
+        sigma_corner, sigma_single = worst(noise_corners, lambda x: x["sigma_single"])
+    else:
+        sigma_corner, sigma_single = None, sigma_typ
     averaging_count = 1
     while sigma_single / math.sqrt(averaging_count) > target and averaging_count < o["averages_max"]:
         averaging_count *= 2
     averaging_count = min(averaging_count, o["averages_max"])
     resolution_avg = sigma_single / math.sqrt(averaging_count)
+    if resolution_avg > target * (1 + 1e-9):
+        need = 2 ** math.ceil(math.log2((sigma_single / target) ** 2))
+        raise RacerInputError(
+            f"no averaging count within --averages-max {o['averages_max']} reaches the target {target * 1e15:.3g} fF "
+            f"at {sigma_corner} (one reading {sigma_single * 1e15:.3g} fF with the comparator's noise there): "
+            f"--averages-max {need} would, or a coarser --resolution {resolution_avg * 1e15:.3g}f")
 
     v_dac_cal_bound = -q_vx / c_c                        # eq. (5): the calibration voltage of the injection
 
@@ -368,6 +440,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     figures = _figures(dict(
         o=o, bounds=bounds, decides=decides, lsb_yields=lsb_yields, c_c=c_c, delta=delta, delta_min=delta_min,
         x=x, comparator_resolution=comparator_resolution, averaging_count=averaging_count,
+        sigma_corner=sigma_corner, sigma_typ=sigma_typ,
         resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c_seq=lsb_c_seq, t_conv=t_conv))
     s = dict(core)
     s.update({
@@ -386,6 +459,9 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         "eq9_c_error": 4 * dV * c_c / (ag * v_ref),
         "ktc_c": ktc_c, "comp_noise_c": comp_c, "quant_c": quant_c,
         "resolution_single": sigma_single, "resolution_avg": resolution_avg,
+        "resolution_single_typ": sigma_typ, "resolution_avg_typ": sigma_typ / math.sqrt(averaging_count),
+        "resolution_corner": sigma_corner, "noise_corners": noise_corners, "noise_bound_corner": noise_corner,
+        "t_reset_asked": t_asked, "notes": notes,
         "t_conversion": t_conv, "t_measurement": 2 * averaging_count * t_conv,
         "cc_bounds": cc_bounds,
         "delta_bcs": delta_bcs, "delta_wcs": delta_wcs, "cmim_spread": spread, "vx_wiring": wiring,
@@ -394,7 +470,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         "cells": {},
     })
     for name, r in sized.items():
-        s["cells"][name] = {"devices": r["devices"], "figures": r["figures"],
+        s["cells"][name] = {"devices": r["devices"], "figures": r["figures"], "corners": r.get("corners", {}),
                             "sized": r["module"].sized_figures(r, s)}
     return s
 
@@ -438,11 +514,13 @@ def _figures(v):
                                             f"{v['comparator_resolution'] / o['comp_res_min']:.3g}x the floor "
                                             f"{o['comp_res_min'] * 1e6:.3g} uV"},
         "averaging_count": {"value": v["averaging_count"], "unit": "", "set_by": "target resolution",
-                            "margin": o["resolution"] / v["resolution_avg"],
+                            "margin": o["resolution"] / v["resolution_avg"], "corner": v["sigma_corner"],
+                            "margin_typ": o["resolution"] * math.sqrt(v["averaging_count"]) / v["sigma_typ"],
                             "reason": f"the fewest (power of two) readings whose average is within "
-                                      f"{o['resolution'] * f15:.3g} fF rms: one reading {v['sigma_single'] * f15:.3g} fF, "
-                                      f"{v['averaging_count']} give {v['resolution_avg'] * f15:.3g} fF "
-                                      f"(at most {o['averages_max']})"},
+                                      f"{o['resolution'] * f15:.3g} fF rms at the worst corner "
+                                      f"({v['sigma_corner'] or 'typical'}): one reading {v['sigma_single'] * f15:.3g} fF "
+                                      f"there ({v['sigma_typ'] * f15:.3g} fF typical), {v['averaging_count']} give "
+                                      f"{v['resolution_avg'] * f15:.3g} fF (at most {o['averages_max']})"},
         "lsb_c": {"value": v["lsb_c_seq"], "unit": "F", "set_by": "lsb bound",
                   "margin": o["resolution"] / v["lsb_c_seq"],
                   "reason": f"one LSB of the reading of C_R - C_S: 2 C_C / (|g| 2^bits), "
@@ -624,10 +702,17 @@ def hand_analysis(s):
     from . import cells as cellsmod
     for name, c in s.get("cells", {}).items():
         L += cellsmod.get(name).sizing.hand_analysis(c, s)
-    L += ["## Sized figures", "", "| figure | value | set by | margin | reason |", "|---|---|---|---|---|"]
+    L += ["## Sized figures", "",
+          "Each figure is sized at the library's corner where it is worst (racer/kit_corners.json: the kit's devices "
+          "measured there); its margin at the typical corner and at that one.", "",
+          "| figure | value | set by | margin (typical) | worst corner | margin there | reason |",
+          "|---|---|---|---|---|---|---|"]
     rows = list(s["figures"].items()) + [(k, x) for c in s.get("cells", {}).values() for k, x in c["sized"].items()]
     for k, x in rows:
-        L.append(f"| {k} | {_fmt(x['value'], x['unit'])} | {x['set_by']} | {_m(x['margin'])} | {x['reason']} |")
+        L.append(f"| {k} | {_fmt(x['value'], x['unit'])} | {x['set_by']} | {_m(x.get('margin_typ', x['margin']))} | "
+                 f"{x.get('corner') or '-'} | {_m(x['margin']) if x.get('corner') else '-'} | {x['reason']} |")
+    if s.get("notes"):
+        L += ["", "## Notes", ""] + [f"- {n}" for n in s["notes"]]
     L.append("")
     return "\n".join(L)
 
@@ -654,5 +739,8 @@ def text_report(s):
         ("S3 width (n)", f"{s['s3_width'] * 1e6:.3g} um" if s["s3_width"] else "- (no kit)"),
         ("averaging count", f"{s['averaging_count']} ({s['resolution_avg'] * f:.3g} fF rms)"),
     ]
+    rows.append(("conversion", f"{s['t_conversion'] * 1e6:.4g} us (reset {s['options']['t_reset'] * 1e9:.4g} ns, "
+                               f"bit {s['options']['t_bit'] * 1e9:.4g} ns)"))
     w = max(len(r[0]) for r in rows)
-    return "\n".join(f"{a:<{w}}  {b}" for a, b in rows) + "\n\n" + hand_analysis(s)
+    notes = "".join(f"note: {n}\n" for n in s.get("notes") or [])
+    return "\n".join(f"{a:<{w}}  {b}" for a, b in rows) + "\n" + notes + "\n" + hand_analysis(s)

@@ -15,6 +15,8 @@ interface (racer.cells) calls it with the system's budget and racer_core's sizin
 import math
 
 TCL_PREFIX = "comp_"     # sizes.tcl keys: comp_in_w, ... (the schematic's ::racer(<key>))
+CELL = "racer_comp"
+CURRENT_ROW = "i_quiescent"   # the row whose limit bounds the comparator's static current (the tail is sized to it)
 AROUND = "racer_core"    # the cell whose S3 closes the preamp's loop: its sizing comes first
 
 K_BOLTZMANN = 1.380649e-23
@@ -30,8 +32,14 @@ INTERNAL = {
     "gm_id_in": (5.0, "1/V", "input pair's gm/I_D, strong inversion: a small gate on V_x (its capacitance "
                              "lowers delta) and a loop gain gm/I_D x V_A of about 40 dB, which keeps the Miller "
                              "multiple of the VFB-to-V_x coupling (S3's drain to source) small; the current buys the gm"),
-    "ugf_over_min": (1.6, "", "the preamp's UGF over the least that settles the reset: the slow, hot corner keeps "
-                              "about 0.73 of the typical gm and the layout's wiring takes a few % more"),
+    "ugf_over_min": (1.3, "", "the preamp's UGF over the least that settles the reset, at the corner where its gm "
+                              "on C_total is least (the kit's gm measured there): the drawn pair's gm/I_D sits under its "
+                              "design value and the V_x wiring adds 5 % of C_total (the loop bench reads 0.83 of this "
+                              "model's UGF at ss_hot); 1.3 leaves about 10 % beyond them"),
+    "tail_max": (160e-6, "A", "the most preamp tail (16 bias units) before the reset is lengthened instead: what the "
+                              "example's 100 ns reset needs at ss_hot; a sensor with more C_total gets a longer reset, "
+                              "not more current (the static current is then about 220 uA: racer_comp's i_quiescent row, "
+                              "200 uA, stands in the unmet list)"),
     "cas_over_in": (2.0, "", "cascode width over the input pair's: a lower V_gs leaves the pair its V_ds"),
     "l_in": (1e-6, "m", "input pair length: matching (A_vt / sqrt(WL)) and a gate-drain overlap small "
                         "against C_total"),
@@ -73,6 +81,9 @@ AVT = 10e-9                 # V m: hv pair mismatch, sigma(dV_T) sqrt(W L) (seen
 VA_PER_L_P = 45e6           # V/m: hv pmos Early voltage per length (fitted: 8.9 / 0.4 um at 40 uA, ngspice)
 C_OVERLAP_PER_W = 0.35e-9   # F/m (kit.py hv_cov_per_w)
 C_JUNCTION_PER_W = 1.0e-9   # F/m: drain junction at mid-rail, per width (estimate)
+DECISION_EXCESS = 1.9       # the decision noise (.noise at VFB over the DC gain, S3 open) over the output pole's white
+                            # noise alone: the pair's and the load's 1/f noise and the second stage add to it; measured
+                            # 1.96, 1.75 and 2.0x at tt, ss_hot and ff_cold on the example (100 kHz up)
 
 
 def _v(key):
@@ -90,15 +101,26 @@ def size(budget, sized, facts):
         from racer.errors import RacerInputError
         raise RacerInputError(f"the comparator's sizing needs {AROUND}'s (S3's on-resistance): put {AROUND} "
                               "before it in the library's cells")
+    from racer import cells
     o = budget["options"]
-    devices, figures = _size(budget["c_total"], budget["comparator_resolution"], budget["inputs"]["v_ref"],
-                             facts["supply_v"], o["t_reset"], o["t_bit"], o["temp_c"],
-                             budget["comparator_noise_budget"], facts, sized[AROUND]["figures"]["s3_r_on"])
-    return {"devices": devices, "figures": figures, "feedback": {}}
+    i_max = cells.get(CELL).limit(CURRENT_ROW, "max")      # printed against the static current
+    r_on = {c: x["s3_r_on"] for c, x in sized[AROUND]["corners"].items()}
+    devices, figures, corners, t_need = _size(
+        budget["c_total"], budget["comparator_resolution"], budget["inputs"]["v_ref"], facts["supply_v"],
+        o["t_reset"], o["t_bit"], o["temp_c"], budget["comparator_noise_budget"], facts,
+        sized[AROUND]["figures"]["s3_r_on"], budget["corners"], r_on, i_max)
+    feedback = {"vx_noise": {c: x["v_comp"] for c, x in corners.items()}}
+    if t_need:
+        feedback["t_reset_min"] = t_need
+        feedback["t_reset_why"] = (f"the preamp slews and settles C_total at {figures['tail_corner']} with at most "
+                                   f"{_v('tail_max') * 1e6:.4g} uA of tail only in that time")
+    return {"devices": devices, "figures": figures, "corners": corners, "feedback": feedback}
 
 
-def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, facts, r_s3):
-    """Sizes and figures of racer_comp for a readout of C_total, resolution comp_res (V at V_x)."""
+def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, facts, r_s3, corners, r_on, i_max):
+    """Sizes and figures of racer_comp for a readout of C_total, resolution comp_res (V at V_x), at every corner
+    of the library (the budget's: the kit's devices, C_total and V_ref there); its static current within i_max
+    (a longer reset, t_need, where it does not fit)."""
     kT = K_BOLTZMANN * (temp_c + 273.15)
     ib = _v("ibias")
     kpn, kpp = facts["hv_nmos_kp"], facts["hv_pmos_kp"]
@@ -106,17 +128,29 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
     wmax = _v("w_finger_max")
     v_cm = vdd / 2
 
-    # ---- preamp tail: slew a V_ref-sized start on C_total within a share of the reset time
+    # ---- preamp tail: slew a V_ref-sized start on C_total within a share of the reset time, and reach the
+    # UGF that settles the rest, at the corner where each is hardest (C_total, V_ref and gm there)
     t_slew = _v("slew_share") * t_reset
-    i_slew = c_total * v_ref / t_slew
+    i_slew_c = {c: f["c_total"] * f["v_ref"] / t_slew for c, f in corners.items()}
     # settling after the slew: from the pair's linear range (sqrt(2) V_ov) to a quarter of the resolution
     v_ov_in = 2 / _v("gm_id_in")
     n_tau = math.log(math.sqrt(2) * v_ov_in / (comp_res / 4))
     tau_max = (t_reset - t_slew) / n_tau
     ugf_min = 1 / (2 * math.pi * tau_max)
-    i_ugf = 2 * 2 * math.pi * _v("ugf_over_min") * ugf_min * c_total / _v("gm_id_in")
-    n_tail = max(2, math.ceil(max(i_slew, i_ugf) / ib - 1e-9))
+    i_ugf_c = {c: 2 * 2 * math.pi * _v("ugf_over_min") * ugf_min * f["c_total"] / (_v("gm_id_in") * f["gm_ratio"])
+               for c, f in corners.items()}
+    need_c = {c: max(i_slew_c[c], i_ugf_c[c]) for c in corners}
+    tail_corner = max(need_c, key=need_c.get)
+    i_slew, i_ugf = i_slew_c[tail_corner], i_ugf_c[tail_corner]
+    n_tail = max(2, math.ceil(need_c[tail_corner] / ib - 1e-9))
     n_tail += n_tail % 2                                  # even: the tail is drawn in two mirrored halves
+    n_other = 2 + 2 * _v("s2_units")                      # bias branches, stages 2 and 3
+    n_tail_max = int(math.floor(_v("tail_max") / ib + 1e-9))
+    n_tail_max -= n_tail_max % 2
+    t_need = 0.0
+    if n_tail > n_tail_max:                               # both needs fall as 1 / t_reset
+        t_need = t_reset * need_c[tail_corner] / (n_tail_max * ib) * (1 + 1e-6)
+        n_tail = n_tail_max
     i_tail = n_tail * ib
     i_d = i_tail / 2
     # ---- input pair: gm from gm/I_D; width from the square law at that gm
@@ -177,9 +211,30 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
     v_frozen_ota = math.sqrt(s_in * gm1 / (4 * c_total))
     v_ktc = math.sqrt(kT / c_total)
     v_frozen = math.hypot(v_ktc, v_frozen_ota)
-    v_decision = math.sqrt(s_in / (4 * tau_o))
+    v_decision = DECISION_EXCESS * math.sqrt(s_in / (4 * tau_o))
     v_comp = math.hypot(v_frozen_ota, v_decision)
-    i_total = (n_tail + 2 + 2 * _v("s2_units")) * ib      # preamp (VCN's branch in its tail), bias, stages 2, 3
+    i_total = (n_tail + n_other) * ib                     # preamp (VCN's branch in its tail), bias, stages 2, 3
+    # ---- the same at every corner: kT, C_total, the pair's gm (the kit's gm there at the same W, L, I_D),
+    # the mirror's r_o (its Early voltage there), S3's R_on (racer_core's, there)
+    per = {}
+    for c, f in corners.items():
+        kT_c = K_BOLTZMANN * (f["temp_c"] + 273.15)
+        gm_c = gm1 * f["gm_ratio"]
+        ro_c = f["ro_p_va_per_l"] * l_p / i_d
+        tau_o_c = ro_c * c_o
+        s_in_c = 2 * 4 * kT_c * GAMMA * (1 + gm_p / gm_c) / gm_c
+        fro = math.sqrt(s_in_c * gm_c / (4 * f["c_total"]))
+        dec = DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c))
+        ugf_c = gm_c / (2 * math.pi * f["c_total"])
+        f_s3_c = 1 / (2 * math.pi * r_on.get(c, r_s3) * c_o)
+        per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro,
+                  "v_frozen": math.hypot(math.sqrt(kT_c / f["c_total"]), fro), "v_decision": dec,
+                  "v_comp": math.hypot(fro, dec), "ugf": ugf_c, "ugf_margin": ugf_c / ugf_min,
+                  "slew_margin": i_tail / i_slew_c[c], "a1_db": 20 * math.log10(gm_c * ro_c),
+                  "pm": 90 - math.degrees(math.atan(ugf_c / f_s3_c)) - math.degrees(math.atan(ugf_c / (2 * f_mirror)))}
+    noise_corner = max(per, key=lambda c: per[c]["v_comp"])
+    ugf_corner = min(per, key=lambda c: per[c]["ugf_margin"])
+    pm_corner = min(per, key=lambda c: per[c]["pm"])
 
     devices = {
         "bias": {"w": _v("unit_w"), "l": _v("unit_l"), "ng": 1},
@@ -215,9 +270,13 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
         "v_frozen": v_frozen, "v_decision": v_decision, "v_comp": v_comp, "noise_budget": noise_budget,
         "noise_margin": noise_budget / v_comp if v_comp > 0 else math.inf,
         "recovery_taus": t_bit * 0.75 / tau_o, "resolution": comp_res,
+        "tail_corner": tail_corner, "i_tail_need": need_c[tail_corner], "i_max": i_max, "n_tail_max": n_tail_max,
+        "noise_corner": noise_corner, "v_comp_worst": per[noise_corner]["v_comp"],
+        "ugf_corner": ugf_corner, "ugf_margin_worst": per[ugf_corner]["ugf_margin"],
+        "pm_corner": pm_corner, "pm_worst": per[pm_corner]["pm"],
         "gate_cap_vx": facts["hv_cox"] * w_in * l_in * 2 / 3 / 2 + C_OVERLAP_PER_W * w_in * 2,
     }
-    return devices, figures
+    return devices, figures, per, t_need
 
 
 def internal_rows():
