@@ -344,7 +344,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         t_need = max(need.values(), default=0.0)
         if t_need > o["t_reset"] * (1 + 1e-9):
             o["t_reset"] = _snap_up(t_need, T_RESET_STEP)
-            why_longer = {n: v for n, v in need.items() if v > t_asked}
+            why_longer = {n: (v, sized[n]["feedback"].get("t_reset_why", "")) for n, v in need.items() if v > t_asked}
             q_vx = q_new
             continue
         if abs(q_new - q_vx) <= 1e-21:
@@ -357,8 +357,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     notes = []
     if o["t_reset"] > t_asked * (1 + 1e-9):
         notes.append(f"t_reset lengthened from {t_asked * 1e9:.4g} ns (asked) to {o['t_reset'] * 1e9:.4g} ns: "
-                     + "; ".join(f"{n} needs {v * 1e9:.4g} ns ({sized[n]['feedback'].get('t_reset_why', '')})"
-                                 for n, v in why_longer.items()))
+                     + "; ".join(f"{n} needs {v * 1e9:.4g} ns ({why})" for n, (v, why) in why_longer.items()))
     feedback = {}
     for name, r in sized.items():
         for k, v in r["feedback"].items():
