@@ -118,6 +118,31 @@ C_P_MAX = 100e-12        # F: beyond it delta = C_C / C_total falls under 0.2 % 
                          # comparator for less than 1 uV
 
 
+# The envelope of sensors RACER signs off with a kit: inside it the sized design passes every row of every cell
+# at every corner and view of the short form, or stands in the unmet list with its best figure; outside it
+# racer size refuses (--pdk none still sizes by hand). The sequences are Table IV's 1, 6 and 9 (--sequence).
+ENVELOPE = {"c_s": ("--cs", "C_S", 20e-15, 200e-15, "F"), "c_r": ("--cr", "C_R", 20e-15, 200e-15, "F"),
+            "c_p": ("--cp", "C_P", 0.5e-12, 5e-12, "F"), "bits": ("--bits", "bits", 8, 12, "")}
+
+
+def envelope_text():
+    from .units import fmt_si
+    parts = [f"{what} {fmt_si(lo, u) if u else lo} to {fmt_si(hi, u) if u else hi}"
+             for _, what, lo, hi, u in ENVELOPE.values()]
+    return ", ".join(parts) + f", sequences {', '.join(map(str, sequences.SUPPORTED))}"
+
+
+def _check_envelope(values):
+    from .units import fmt_si
+    for key, (flag_, what, lo, hi, u) in ENVELOPE.items():
+        v = values[key]
+        if not lo * (1 - 1e-9) <= v <= hi * (1 + 1e-9):
+            shown = fmt_si(v, u).replace(" ", "") if u else v
+            side = f"below {fmt_si(lo, u) if u else lo}" if v < lo else f"above {fmt_si(hi, u) if u else hi}"
+            raise RacerInputError(f"{flag_} {shown} is {side}: outside the envelope RACER signs off ({envelope_text()}); "
+                                  "--pdk none sizes it by hand only")
+
+
 def _check_inputs(c_s, c_r, c_p, v_ref, bits, facts):
     for name, v in (("--cs", c_s), ("--cr", c_r)):
         if not v > 0:
@@ -136,6 +161,8 @@ def _check_inputs(c_s, c_r, c_p, v_ref, bits, facts):
         raise RacerInputError(f"--vref {v_ref:g} V: +-V_ref about V_cm must fit in the {facts['supply_v']} V supply")
     if not (isinstance(bits, int) and not isinstance(bits, bool) and 1 <= bits <= 20):
         raise RacerInputError(f"--bits must be an integer in 1..20, got {bits}")
+    if facts is not None:
+        _check_envelope({"c_s": c_s, "c_r": c_r, "c_p": c_p, "bits": bits})
 
 
 def _options(options, c_s):

@@ -353,10 +353,18 @@ def sized_figures(r, budget):
         "value": c["ugf"], "unit": "Hz", "set_by": "reset settling", "margin": c["ugf"] / c["ugf_min"],
         "reason": f"gm / (2 pi C_total) of the S3 loop against the {c['ugf_min'] / 1e6:.3g} MHz that settles V_x to a "
                   "quarter of the comparator resolution in what the slew leaves of t_reset"}
+    per = r.get("corners") or {}
+    nc = c["noise_corner"]
+    hot = budget["comparator_noise_budget"] / budget["ktc_vx"] * math.sqrt(
+        max(f["kT"] for f in budget["corners"].values()) / budget["c_total"])
     out["comp_noise"] = {
-        "value": c["v_comp"], "unit": "V", "set_by": "comparator noise budget", "margin": c["noise_margin"],
-        "reason": f"the preamp's noise frozen on V_x with S3 and its decision noise, against comp_noise_ratio x "
-                  f"kT/C_total = {c['noise_budget'] * 1e6:.3g} uV"}
+        "value": per[nc]["v_decision"], "unit": "V", "set_by": "comparator noise budget (hottest corner)",
+        "margin": hot / per[nc]["v_decision"], "corner": nc,
+        "margin_typ": hot / per["tt"]["v_decision"] if "tt" in per else None,
+        "reason": f"the preamp's decision noise (its output pole's band, 1/f and the second stage: x{DECISION_EXCESS}) "
+                  f"at {nc}, where its noise is largest, against comp_noise_ratio x kT/C_total at the hottest corner "
+                  f"= {hot * 1e6:.3g} uV (the noise_decision row); frozen on V_x with S3 there "
+                  f"{per[nc]['v_frozen'] * 1e6:.3g} uV with kT/C"}
     out["comp_offset_after_az"] = {
         "value": c["sigma_after"], "unit": "V", "set_by": "gain to the latch", "margin": c["resolution"] / 4 / c["sigma_after"],
         "reason": f"the latch's offset over the gain from V_x to it ({c['gain_to_latch']:.3g}): sigma against a quarter "
