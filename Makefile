@@ -25,8 +25,14 @@ size: ## (re)size the default example (build/sizing: sizes.json, sizes.tcl, hand
 	$(RACER) size --example --out $(BUILD)/sizing
 
 # The steps below use the sizing there is (any options: racer size ... --out build/sizing); only when there
-# is none do they size the default example first. They never overwrite a sizing.
+# is none do they size the default example first (an order-only prerequisite: a sizing older than the
+# sources is still the one asked for). They never overwrite a sizing. When the last racer size into
+# build/sizing was refused (it moved the sizing before it to build/sizing/previous/), they stop: the
+# example is not what was asked for either.
 $(SIZES):
+	@if [ -d "$(BUILD)/sizing/previous" ]; then \
+	  echo "make: no sizing in $(BUILD)/sizing: the last racer size there was refused (the one before it is in" \
+	       "$(BUILD)/sizing/previous/); size again, or 'make size' for the default example" >&2; exit 2; fi
 	$(RACER) size --example --out $(BUILD)/sizing
 
 netlist: | $(SIZES) ## xschem batch netlists of CELL: LVS reference and simulation subckt
@@ -71,10 +77,9 @@ signoff: ## the short form (CI's): every cell at tt and the extremes, the short 
 signoff-full: ## the long form: every corner of the library and the long Monte Carlo (build/signoff.md)
 	$(RACER) signoff --long
 
-$(BUILD)/signoff.md:
-	$(RACER) signoff
-
-cost: | $(BUILD)/signoff.md ## a benchmark (it prints, no test): each bench's runs, CPU and wall s, short and long forms
+# cost reads the last sign-off; without one it says so (it does not run one: that would size the example
+# over the sizing there is)
+cost: ## a benchmark (it prints, no test) of the last sign-off: each bench's runs, CPU and wall s, short and long forms
 	$(VENV)/bin/python -m racer.cost
 
 .PHONY: paper-fixtures

@@ -8,9 +8,14 @@ The reading is V_DAC about the paper's ground (RACER's V_cm): `--vdac` in volts,
     error bar = +-(4 dV / V_ref)(C_C / C)              eq. (9), dV = half an LSB = V_ref / 2^bits
     (C_R - C_S)/C = eq. (8) / g                        g of the switching sequence (racer.sequences.gain)
 
-The sequence is one of Table IV's 1..10 (default 5, the paper's text and Table II's +meas;
-`--meas plus` is 5, `--meas minus` is 1, Table II's -meas). C_C/C is `--ratio`, or `--cc` and `--c`;
-with `--c` as a capacitance C_R - C_S is given in farads too.
+The sequence is that of the sizing the reading comes from: `--sizes FILE` takes it from that
+sizes.json (with V_ref, bits, C_C and C_S), unless `--sequence N` or `--meas` is given as well.
+`--sequence N` is one of Table IV's 1..10 (racer size sizes 1, 6 or 9, its default 9, g = 2);
+`--meas plus` is 5 (the paper's text and Table II's +meas, g = 1), `--meas minus` is 1 (Table II's
+-meas, g = -1). There is no default: C_R - C_S is the reading over g, so a guessed sequence would be
+off by a factor of 2 (or of sign); without `--sizes`, `--sequence` or `--meas` the command asks for
+one (bad input). C_C/C is `--ratio`, or `--cc` and `--c`; with `--c` as a capacitance C_R - C_S is
+given in farads too.
 """
 import json
 import math
@@ -21,7 +26,7 @@ from .errors import RacerInputError
 from .units import fmt_si, parse_si
 
 MEAS = {"plus": 5, "minus": 1}                         # Table II's +meas / -meas (footnotes 3 and 4)
-NOTE = {5: "the paper's text, Table II +meas", 1: "Table II -meas"}
+NOTE = {5: "the paper's text, Table II +meas", 1: "Table II -meas", 9: "racer size's default"}
 BITS_DEFAULT = 12                                      # Table III
 
 
@@ -36,7 +41,8 @@ def add_arguments(p):
     p.add_argument("--ratio", help="C_C / C, e.g. 0.4")
     p.add_argument("--cc", help="coupling capacitor C_C (with --c instead of --ratio), e.g. 34f")
     p.add_argument("--c", help="normalising capacitance C (C_R or C_S), e.g. 85f; gives C_R - C_S in farads")
-    p.add_argument("--sequence", help="Table IV switching sequence 1..10 (default 5, the paper's text)")
+    p.add_argument("--sequence", help="the switching sequence of the sizing, Table IV's 1..10 (racer size sizes 1, 6 "
+                                      "or 9, default 9); no default here: give it, --meas or --sizes")
     p.add_argument("--meas", choices=sorted(MEAS), help="Table II's +meas (sequence 5) or -meas (sequence 1)")
     p.add_argument("--sizes", help="take V_ref, bits, C_C, C = C_S (as drawn) and the sequence from a sizes.json "
                                    "of racer size (a flag given as well wins)")
@@ -126,13 +132,16 @@ def inputs(args):
         except ValueError:
             seq = args.sequence
         sequences.levels(seq)                          # RacerInputError unless one of Table IV's 1..10
-    else:
-        seq = sequences.TEXT_SEQUENCE
+    else:                                              # no default: C_R - C_S is the reading over g
+        raise RacerInputError("which switching sequence? give --sequence N (1, 6 or 9 as racer size sizes them, 9 "
+                              "its default; any of Table IV's 1..10 reads) or --sizes FILE (the sizing's own); "
+                              "--meas plus/minus for the paper's Table II")
     return v_dac, v_ref, bits, code, ratio, c, c_c, seq
 
 
-def reading(v_dac, v_ref, ratio, sequence=sequences.TEXT_SEQUENCE, bits=BITS_DEFAULT, c=None, code=None, c_c=None):
-    """eq. (2)/(8), (9) and (C_R - C_S)/C of one reading, as a dict in SI units and ratios."""
+def reading(v_dac, v_ref, ratio, sequence, bits=BITS_DEFAULT, c=None, code=None, c_c=None):
+    """eq. (2)/(8), (9) and (C_R - C_S)/C of one reading with the switching sequence it was taken with
+    (no default: see the module's docstring), as a dict in SI units and ratios."""
     g = sequences.gain(sequence)
     lsb = 2 * v_ref / 2 ** bits
     dv = lsb / 2                                        # the DAC's +-1/2 LSB quantisation error

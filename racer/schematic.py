@@ -286,6 +286,9 @@ def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), ch
     hierarchy()'s list of the cells it places and `child_pins` {child: its pins}; `given` the keys
     the cells give themselves and `params(vals)` their values (the layout modules' netlist_params)."""
     sch = Path(sch)
+    if not sizes_tcl and not paths.sizes_tcl_path().exists():   # the step's own sizing: none (or a refused one moved)
+        raise RacerInputError(f"no sizes at {paths.sizes_tcl_path()}: run `racer size ... --out "
+                              f"{paths.sizing_dir()}` first")
     sizes_tcl = Path(sizes_tcl) if sizes_tcl else paths.sizes_tcl_path()
     outdir = Path(outdir) if outdir else paths.build_dir(cell) / "netlist"
     paths.need_file(sch, "schematic")

@@ -282,7 +282,7 @@ def _sized(sizing_dir):
              why(figs["comparator_resolution"])),
             ("averaging count", f"{s['averaging_count']} ({fmt_si(s.get('resolution_avg', 0), 'F')} rms)",
              why(figs["averaging_count"])),
-            ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')}; of the reading {fmt_si(s.get('lsb_c_seq', s['lsb_c']), 'F')}",
+            ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')}; of the reading {fmt_si(s['lsb_c'], 'F')}",
              why(figs["lsb_c"])),
             ("switching sequence (Table IV)", f"{seq.get('number')} (g = {seq.get('gain')})", "option | "),
             ("conversion time", fmt_si(s.get("t_conversion", 0), "s"), why(figs["t_conversion"]))]

@@ -1,5 +1,16 @@
-"""racer size: first sizing of the readout."""
+"""racer size: first sizing of the readout.
+
+Bad input (a flag, an option out of its range, a bad --out folder) changes nothing: it is checked
+before anything is written. When the inputs pass their checks but the sizing refuses them (no C_C
+fits, a cell that cannot be sized), an earlier sizing in --out DIR must not stay behind for the next
+step to take as this one: its files move to DIR/previous/ (replacing an older one there), and the
+error says so; `racer netlist` and the other steps then stop at their "no sizes" error.
+"""
 import json
+import os
+import shutil
+import tempfile
+from pathlib import Path
 
 from . import kit as kitmod
 from . import paths, sequences, sizing
@@ -22,8 +33,9 @@ def add_arguments(p):
         p.add_argument(opt.flag, dest=f"opt_{name}", metavar=opt.unit or "N",
                        help=f"{opt.help} (default {opt.default_text()})".replace("%", "%%"))
     p.add_argument("--json", action="store_true", help="print one JSON object in SI units")
-    p.add_argument("--out", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into "
-                                 "(the other commands read build/sizing/)")
+    p.add_argument("--out", metavar="DIR", help="folder to write sizes.json, sizes.tcl and hand_analysis.md into "
+                                                "(the other commands read build/sizing/); when the sizing refuses the "
+                                                "inputs, an earlier sizing there moves to DIR/previous/")
 
 
 def parse_options(args):
@@ -55,35 +67,75 @@ def parse_bits(text):
 _INPUTS = (("cs", "c_s"), ("cr", "c_r"), ("cp", "c_p"), ("vref", "v_ref"), ("bits", "bits"))
 
 
-def sizes_from_args(args):
+def inputs_from_args(args):
+    """The sizing's inputs from the command line, each checked (sizing.check): (positional, keywords)
+    for sizing.size. RacerInputError here is bad input: nothing has been written."""
     if args.pdk != sizing.NO_KIT:
         kitmod.check_kit(args.pdk)
-    opts = parse_options(args)
     if args.example:
         from . import spec as specmod
-        ex = specmod.load()["example"]                   # the top cell's spec
+        ex = specmod.load(sizes={})["example"]           # the top cell's spec (not over an earlier sizing)
         for opt, key in _INPUTS:
             if getattr(args, opt) is None:
                 setattr(args, opt, str(ex[key]))
         if ex.get("sequence") is not None and getattr(args, "opt_sequence", None) is None:
             args.opt_sequence = str(ex["sequence"])
+    opts = parse_options(args)                           # after --example: its sequence counts too
     missing = [f"--{opt}" for opt, _ in _INPUTS if getattr(args, opt) is None]
     if missing:
         raise RacerInputError(f"missing {', '.join(missing)} (or give --example)")
-    return sizing.size(parse_si(args.cs, "--cs", "F"), parse_si(args.cr, "--cr", "F"),
-                       parse_si(args.cp, "--cp", "F"), parse_si(args.vref, "--vref", "V"),
-                       parse_bits(args.bits), kit=args.pdk, **opts)
+    pos = (parse_si(args.cs, "--cs", "F"), parse_si(args.cr, "--cr", "F"), parse_si(args.cp, "--cp", "F"),
+           parse_si(args.vref, "--vref", "V"), parse_bits(args.bits))
+    kw = dict(opts, kit=args.pdk)
+    sizing.check(*pos, **kw)
+    return pos, kw
 
 
 OUT_FILES = ("sizes.json", "sizes.tcl", "hand_analysis.md")
+PREVIOUS = "previous"                                   # DIR/previous/: the sizing a refused one leaves
 
 
 def check_out(out):
-    """The --out folder and each file it will hold (a folder named sizes.tcl is bad input too)."""
+    """The --out folder and each file it will hold (a folder named sizes.tcl is bad input too), and
+    DIR/previous/, which a refused sizing replaces: absent, or a folder of an earlier sizing's files
+    only (never someone's other files)."""
     out = paths.out_dir(out, "--out folder")
     for name in OUT_FILES:
         paths.out_file(out / name, "--out file")
+    prev = out / PREVIOUS
+    if prev.is_symlink() or (prev.exists() and not prev.is_dir()):
+        raise RacerInputError(f"--out folder '{out}': '{prev}' is not a folder (a refused sizing moves the earlier "
+                              "one there): move it away or give another --out")
+    if prev.is_dir():
+        other = sorted(q.name for q in prev.iterdir() if q.name not in OUT_FILES or q.is_symlink() or not q.is_file())
+        if other:
+            raise RacerInputError(f"--out folder '{out}': '{prev}' holds more than an earlier sizing "
+                                  f"({', '.join(other[:3])}): move it away or give another --out")
     return out
+
+
+def retire(out):
+    """Move the sizing files in `out` to out/previous/ (replacing an older previous/; a temporary folder
+    beside it first, so a crash loses neither); the names moved (none: nothing was there to move)."""
+    out = Path(out)
+    there = [n for n in OUT_FILES if (out / n).is_file()]
+    if not there:
+        return []
+    tmp = Path(tempfile.mkdtemp(prefix=f".{PREVIOUS}.", dir=out))
+    mask = os.umask(0)
+    os.umask(mask)
+    tmp.chmod(0o777 & ~mask)                             # a folder as any other the command makes
+    for n in there:
+        os.replace(out / n, tmp / n)
+    prev = out / PREVIOUS
+    old = None
+    if prev.is_dir():
+        old = Path(tempfile.mkdtemp(prefix=f".{PREVIOUS}.old.", dir=out))
+        os.replace(prev, old / PREVIOUS)
+    os.replace(tmp, prev)
+    if old is not None:
+        shutil.rmtree(old)
+    return there
 
 
 def write_outputs(s, out):
@@ -99,9 +151,16 @@ def write_outputs(s, out):
 
 
 def run(args):
+    pos, kw = inputs_from_args(args)                     # bad flags: nothing written, nothing moved
     if args.out:
         check_out(args.out)                              # before any work: a bad folder is bad input
-    s = sizes_from_args(args)
+    try:
+        s = sizing.size(*pos, **kw)
+    except RacerInputError as e:                         # the sizing refuses: leave no earlier sizing behind
+        if args.out and retire(args.out):
+            shown = str(Path(args.out) / PREVIOUS)
+            raise RacerInputError(f"{e} (the earlier sizing moved to {shown}/)") from None
+        raise
     if args.out:
         write_outputs(s, args.out)
     if args.json:

@@ -203,19 +203,35 @@ def _delta_min(c_c, c_p, c_sr, spread, wiring):
     return f * c_c / (c_p + f * (c_sr + c_c)) * (1 - wiring)
 
 
-def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
-    """Return the sizing as a dict in SI units (see README for the keys)."""
-    nokit = kit == NO_KIT
-    facts = None if nokit else kitmod.check_kit(kit)
+def check(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
+    """The inputs' own checks, before any sizing: the kit, each input and option in its range, the
+    range against the difference to read, and C_S's and C_R's unit caps within what the kit draws.
+    RacerInputError (one line) names the flag; what passes here is a question the sizing answers,
+    and size() refusing it (no C_C fits, a cell that cannot be sized) is the sizing's answer.
+    Returns (the kit's facts or None, the options with their defaults)."""
+    facts = None if kit == NO_KIT else kitmod.check_kit(kit)
     _check_inputs(c_s, c_r, c_p, v_ref, bits, facts)
     o = _options(options, c_s)
-    seq = o["sequence"]
-    g = sequences.gain(seq)
-    ag = abs(g)
     dc = c_r - c_s
     if abs(dc) > o["range"] * (1 + 1e-9):
         raise RacerInputError(f"--range {o['range'] * 1e15:.4g} fF is below the difference to read, "
                               f"|C_R - C_S| = {abs(dc) * 1e15:.4g} fF")
+    if facts:
+        for name, c in (("--cs", c_s), ("--cr", c_r)):
+            try:
+                cmim_square(c / o["units_per_cap"], facts)
+            except RacerInputError as e:
+                raise RacerInputError(f"{name}: {e}") from None
+    return facts, o
+
+
+def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
+    """Return the sizing as a dict in SI units (see README for the keys)."""
+    facts, o = check(c_s, c_r, c_p, v_ref, bits, kit, **options)
+    seq = o["sequence"]
+    g = sequences.gain(seq)
+    ag = abs(g)
+    dc = c_r - c_s
     kT = K_BOLTZMANN * (o["temp_c"] + 273.15)
     spread = facts["cmim_spread"] if facts else 0.0
     wiring = o["vx_wiring"] if facts else 0.0
@@ -236,7 +252,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
 
     # ---- the bounds on C_C (continuous), then whole even counts of C_S units
     target = o["resolution"]
-    lsb_max = ag * target * 2 ** bits / 2                 # lsb_c / |g| = 2 C_C / (|g| 2^bits) <= target
+    lsb_max = ag * target * 2 ** bits / 2                 # lsb_c = 2 C_C / (|g| 2^bits) <= target
     noise_max = _noise_max(c0, kT, ag, v_ref, bits, o)
     if noise_max is None:
         floor = _sigma_avg(0.0, c0, kT, ag, v_ref, bits, o, o["averages_max"])
@@ -319,14 +335,14 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     delta = c_c / c_total
     delta_bcs = _delta_min(c_c, c_p, c_sr, spread, 0.0)
     delta_wcs = _delta_min(c_c, c_p, c_sr, -spread, 0.0)
-    lsb_c = lsb_v * c_c / v_ref                          # one LSB of the DAC on C_C
-    lsb_c_seq = lsb_c / ag                               # one LSB of the reading of C_R - C_S
+    lsb_cc = lsb_v * c_c / v_ref                         # one LSB of the DAC on C_C
+    lsb_c = lsb_cc / ag                                  # one LSB of the reading of C_R - C_S
     dV = lsb_v / 2                                       # DAC quantization error, +-1/2 LSB
 
     # ---- noise and averaging
     ktc_c = math.sqrt(2 * kT * c_total) / (ag * v_ref)
     comp_c = o["comp_noise_ratio"] * ktc_c
-    quant_c = math.sqrt(2 / 12) * lsb_c_seq
+    quant_c = math.sqrt(2 / 12) * lsb_c
     sigma_single = math.sqrt(ktc_c ** 2 + comp_c ** 2 + quant_c ** 2)
     averaging_count = 1
     while sigma_single / math.sqrt(averaging_count) > target and averaging_count < o["averages_max"]:
@@ -368,11 +384,11 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     figures = _figures(dict(
         o=o, bounds=bounds, decides=decides, lsb_yields=lsb_yields, c_c=c_c, delta=delta, delta_min=delta_min,
         x=x, comparator_resolution=comparator_resolution, averaging_count=averaging_count,
-        resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c_seq=lsb_c_seq, t_conv=t_conv))
+        resolution_avg=resolution_avg, sigma_single=sigma_single, lsb_c=lsb_c, t_conv=t_conv))
     s = dict(core)
     s.update({
         "delta": delta,
-        "lsb_c": lsb_c, "lsb_c_seq": lsb_c_seq,
+        "lsb_c": lsb_c, "lsb_cc": lsb_cc,
         "v_dac_eq1": g * v_ref * dc / c_c,
         "v_dac_eq1_drawn": g * v_ref * (c_r_d - c_s_d) / c_c,
         "s3_width": s3_width,
@@ -443,10 +459,10 @@ def _figures(v):
                                       f"{o['resolution'] * f15:.3g} fF rms: one reading {v['sigma_single'] * f15:.3g} fF, "
                                       f"{v['averaging_count']} give {v['resolution_avg'] * f15:.3g} fF "
                                       f"(at most {o['averages_max']})"},
-        "lsb_c": {"value": v["lsb_c_seq"], "unit": "F", "set_by": "lsb bound",
-                  "margin": o["resolution"] / v["lsb_c_seq"],
+        "lsb_c": {"value": v["lsb_c"], "unit": "F", "set_by": "lsb bound",
+                  "margin": o["resolution"] / v["lsb_c"],
                   "reason": f"one LSB of the reading of C_R - C_S: 2 C_C / (|g| 2^bits), "
-                            f"{o['resolution'] / v['lsb_c_seq']:.3g}x finer than the target"},
+                            f"{o['resolution'] / v['lsb_c']:.3g}x finer than the target"},
         "t_conversion": {"value": v["t_conv"], "unit": "s", "set_by": "t_reset + (bits + 1) t_bit",
                          "margin": None, "reason": "reset, the plate step, one bit time per bit"},
     }
@@ -455,7 +471,7 @@ def _figures(v):
 
 def summary(s):
     """--json: a key per sized figure (SI), the figures with their bounds and reasons, and all sizes."""
-    keys = ("c_c", "c_total", "delta", "delta_min", "lsb_v", "lsb_c", "lsb_c_seq", "v_dac_eq1",
+    keys = ("c_c", "c_total", "delta", "delta_min", "lsb_v", "lsb_c", "lsb_cc", "v_dac_eq1",
             "comparator_resolution", "comparator_noise_budget", "s3_width", "averaging_count",
             "resolution_single", "resolution_avg", "t_conversion", "t_measurement")
     out = {k: s[k] for k in keys}
@@ -556,7 +572,7 @@ def hand_analysis(s):
             f"C_R = {u['n_per_cap']} units of {u['cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
             "scaled in area about the same centres.",
             f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
-            f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c_seq']:+.2f} LSB): the unit sides step "
+            f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c']:+.2f} LSB): the unit sides step "
             "by 10 nm, so the drawn difference steps by about 4 x 2 x 1.5 fF/um2 x side x 10 nm; the reading can "
             "be no closer to the request than this.",
             "",
@@ -587,8 +603,8 @@ def hand_analysis(s):
            f" C_P is the sensor's, fixed; the on-chip caps follow the cmim corner (+-{s['cmim_spread']:.0%}): "
            f"delta {s['delta_bcs']:.4f} at cap_bcs to {s['delta_wcs']:.4f} at cap_wcs; with "
            f"{s['vx_wiring']:.0%} of C_total for the V_x wiring delta_min = {s['delta_min']:.4f}."),
-        f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; on C_C lsb_v C_C / V_ref = {s['lsb_c'] * f:.4g} fF; "
-        f"of the reading of C_R - C_S {s['lsb_c_seq'] * f:.4g} fF (over |g|).",
+        f"- LSB: lsb_v = 2 V_ref / 2^bits = {s['lsb_v'] * 1e3:.5g} mV; of the DAC on C_C lsb_cc = lsb_v C_C / V_ref = "
+        f"{s['lsb_cc'] * f:.4g} fF; of the reading of C_R - C_S lsb_c = lsb_cc / |g| = {s['lsb_c'] * f:.4g} fF.",
         f"- eq. (3): +-1/2 LSB at the DAC moves V_x by delta lsb_v / 2 = {s['eq3_vx_error'] * 1e6:.4g} uV "
         f"(typical); at delta_min {s['comparator_resolution'] * 1e6:.4g} uV: the comparator resolution.",
     ]
@@ -648,7 +664,7 @@ def text_report(s):
         ("C_total", f"{s['c_total'] * f:.5g} fF"),
         ("delta (eq. 4)", f"{s['delta']:.5g} (min {s['delta_min']:.4g})"),
         ("lsb_v", f"{s['lsb_v'] * 1e3:.5g} mV"),
-        ("lsb of the reading", f"{s['lsb_c_seq'] * f:.5g} fF (sequence {s['sequence']['number']}, g = {s['sequence']['gain']:+d})"),
+        ("lsb_c (of the reading)", f"{s['lsb_c'] * f:.5g} fF (sequence {s['sequence']['number']}, g = {s['sequence']['gain']:+d})"),
         ("V_DAC (eq. 1)", f"{s['v_dac_eq1'] * 1e3:.5g} mV"),
         ("comparator resolution", f"{s['comparator_resolution'] * 1e6:.4g} uV"),
         ("S3 width (n)", f"{s['s3_width'] * 1e6:.3g} um" if s["s3_width"] else "- (no kit)"),

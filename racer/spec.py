@@ -155,15 +155,29 @@ def names(spec, sizes, corner_info=None, form="short"):
     return env
 
 
+STALE = ("the sizing is of an earlier racer size (its lsb_c is the DAC's LSB on C_C, not the reading's): "
+         "rewrite it with `racer size`")
+
+
+def stale_sizing(sizes):
+    """True for a sizes.json written before lsb_c meant one LSB of the reading of C_R - C_S (it was the
+    DAC's LSB on C_C, now lsb_cc): its limits over lsb_c would come out |g| times too large."""
+    return "lsb_c" in sizes and "lsb_cc" not in sizes
+
+
 def evaluate_limits(spec, sizes=None):
     """Each row's limits as numbers (`limit`) over the sizing, the expressions kept (`limit_expr`)."""
     if isinstance(sizes, (str, Path)):
         sizes = paths.load_sizes(sizes)
-    if sizes is None:
+    implicit = sizes is None
+    if implicit:
         sizes = _default_sizes()
     exprs = any(isinstance(v, str) for r in spec["rows"] for v in (r.get("limit") or {}).values())
     spec["sizing"] = None
-    if sizes is None or not isinstance(sizes.get("cells"), dict) or "sequence" not in sizes:
+    spec["stale_sizing"] = stale = isinstance(sizes, dict) and stale_sizing(sizes)
+    if stale and not implicit:
+        raise RacerInputError(STALE)
+    if sizes is None or stale or not isinstance(sizes.get("cells"), dict) or "sequence" not in sizes:
         for r in spec["rows"]:
             r["limit_expr"] = dict(r.get("limit") or {})
         return spec
@@ -183,6 +197,8 @@ def judged(spec):
     """RacerInputError unless the spec's limits are numbers (evaluated over a sizing)."""
     if spec.get("sizing") is None and any(isinstance(v, str) for r in spec["rows"]
                                           for v in (r.get("limit") or {}).values()):
+        if spec.get("stale_sizing"):
+            raise RacerInputError(f"{spec['cell']}: {paths.sizes_path()}: {STALE}")
         raise RacerInputError(f"{spec['cell']}: its limits follow the sizing and there is none at "
                               f"{paths.sizes_path()}: run `racer size` first")
     return spec

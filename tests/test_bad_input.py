@@ -5,7 +5,9 @@ Each case runs against a copy of the sign-off's build folder (RACER_BUILD; its r
 the Monte Carlo's), beside a folder of odd files (text that claims to be a GDS, a GDS of another
 cell, binary files, folders where files are wanted, builds whose results folder is a file, ...).
 Before and after each case every file of both folders is hashed: a bad input must leave each byte
-where it was, and add no file. Every case must fail at its input check: none starts DRC, LVS, kpex
+where it was, and add no file. The one exception is a sizing that the sizing itself refuses (the
+inputs pass their checks, no C_C fits; MOVES): `racer size --out DIR` then moves the earlier sizing in
+DIR, each byte of it, to DIR/previous/, so that no step takes it for this one. Every case must fail at its input check: none starts DRC, LVS, kpex
 or an ngspice run. The cases run two at a time, each of the two workers in its own copy.
 
 Unwritable places are paths under an existing file, /proc/... and /dev/null/...: tests may run as
@@ -60,6 +62,9 @@ def size(**over):
 # (id, argv, env overrides); {B} is the good build, {C} its cell folder, {J} the folder of odd files.
 NOKIT = {"PDK_ROOT": "{J}/nokit"}
 EMPTYKIT = {"PDK_ROOT": "{J}/emptykit"}            # the kit's folder there, its files not
+# Cases whose inputs pass their checks but the sizing refuses them: the earlier sizing in the --out
+# folder moves to <folder>/previous/, each byte kept (racer size; test_size.py holds it further).
+MOVES = {"size-resolution-unreachable": "{B}/sizing", "size-comp-floor-above-lsb": "{B}/sizing"}
 CASES = [
     # ---------------------------------------------------------------------------------------- size
     ("size-cs-word", size(cs="abc"), {}),
@@ -114,6 +119,7 @@ CASES = [
     ("read-vdac-beyond-span", ["read", "--vdac", "6", "--vref", "5", "--ratio", "0.4"], {}),
     ("read-ratio-zero", ["read", "--vdac", "0.1", "--vref", "5", "--ratio", "0"], {}),
     ("read-sequence-11", ["read", "--vdac", "0.1", "--vref", "5", "--ratio", "0.4", "--sequence", "11"], {}),
+    ("read-no-sequence", ["read", "--vdac", "0.1", "--vref", "5", "--ratio", "0.4"], {}),
     ("read-sizes-folder", ["read", "--sizes", "{J}/folder", "--code", "1"], {}),
     ("read-sizes-garbage", ["read", "--sizes", "{J}/garbage.tcl", "--code", "1"], {}),
     ("read-sizes-not-a-sizing", ["read", "--sizes", "{C}/results/sim_schematic_tt.json", "--code", "1"], {}),
@@ -499,15 +505,32 @@ def _fill(x, good, odd):
 
 # ------------------------------------------------------------------------------------------- tests
 
+def _moved(before, after, folder):
+    """The changes of a refused sizing: each sizing file in `folder` moved, its bytes kept, into
+    folder/previous/ (replacing what was there). [] if that is all that changed, else what else did."""
+    want = {k: v for k, v in before.items() if not k.startswith(f"{folder}/previous/")}
+    for name in ("sizes.json", "sizes.tcl", "hand_analysis.md"):
+        k = f"{folder}/{name}"
+        if k in before:
+            want.pop(k)
+            want[f"{folder}/previous/{name}"] = before[k]
+    return sorted(k for k in want.keys() | after.keys() if want.get(k) != after.get(k))
+
+
 def _run(case, good, odd):
-    """Run one case in its world: (the process, its argv as run, the files it changed, added or lost)."""
-    _, argv, env = case
+    """Run one case in its world: (the process, its argv as run, the files it changed, added or lost; for
+    a case of MOVES what changed beyond the move of the earlier sizing, and whether that move happened)."""
+    cid, argv, env = case
     argv = [_fill(a, good, odd) for a in argv]
     before = snapshot(good, odd)
     p = racer(*argv, build=good, env={k: _fill(v, good, odd) for k, v in env.items()})
     after = snapshot(good, odd)
     changed = sorted(k for k in before.keys() | after.keys() if before.get(k) != after.get(k))
-    if changed:
+    if cid in MOVES:
+        folder = _fill(MOVES[cid], good, odd)
+        moved = bool(changed) and f"{folder}/sizes.json" in before and f"{folder}/sizes.json" not in after
+        changed = _moved(before, after, folder) if moved else changed + ["(the earlier sizing did not move)"]
+    if before != after:
         _restore(good, odd)
     return p, argv, changed
 
@@ -548,6 +571,8 @@ def test_bad_input(case, outcomes):
     assert p.returncode == 2, said
     lines = p.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"racer {argv[0]}: error: "), said
+    if cid in MOVES:
+        assert lines[0].endswith(f"(the earlier sizing moved to {ran[ran.index('--out') + 1]}/previous/)"), said
     assert not changed, f"files changed, added or lost: {changed[:10]}\n" + said
     RESULTS[cid] = True
 

@@ -93,7 +93,7 @@ def test_limits_move_with_another_sensor():
         assert d["min"] == pytest.approx(0.9 * s["delta"]) and d["max"] == pytest.approx(1.05 * s["delta"])
         assert specmod.row(comp, "kickback")["limit"]["max"] == pytest.approx(s["comparator_resolution"] / 4, rel=0.05)
         assert specmod.row(core, "gain_error")["limit"]["max"] == pytest.approx(1 / 2 ** (ins[4] - 2), rel=0.5)
-        assert specmod.row(core, "reading_error")["limit"]["max"] == pytest.approx(3 * s["lsb_c_seq"], rel=0.01)
+        assert specmod.row(core, "reading_error")["limit"]["max"] == pytest.approx(3 * s["lsb_c"], rel=0.01)
         assert specmod.row(comp, "ugf")["limit"]["min"] == pytest.approx(
             s["cells"]["racer_comp"]["figures"]["ugf_min"], rel=0.01)
 
@@ -119,3 +119,34 @@ def test_expression_limits_judge_just_past_their_value(example):
     assert specmod.verdict(r, r["limit"]["min"]) == "pass"
     assert specmod.verdict(r, math.nextafter(r["limit"]["min"], 0)) == "fail"
     assert specmod.verdict(r, math.nextafter(r["limit"]["max"], 1)) == "fail"
+
+
+def test_a_sizing_of_the_earlier_lsb_c_is_refused(tmp_path, example):
+    """A sizes.json written when lsb_c was the DAC's LSB on C_C (now lsb_cc; the reading's was lsb_c_seq)
+    would give a limit over lsb_c |g| times its value: given, it is bad input; found in the build folder,
+    `racer spec` asks for a new sizing, and `racer size` (which reads no earlier sizing) writes one."""
+    import json
+    import os
+    import subprocess
+    import sys
+    old = dict(example, lsb_c=example["lsb_cc"], lsb_c_seq=example["lsb_c"])
+    del old["lsb_cc"]
+    with pytest.raises(specmod.RacerInputError, match="earlier racer size"):
+        specmod.load("racer_core", sizes=old)
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "sizes.json").write_text(json.dumps(old))
+    env = dict(os.environ, RACER_BUILD=str(tmp_path))
+
+    def racer(*argv):
+        return subprocess.run([sys.executable, "-m", "racer.cli", *argv], capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
+    p = racer("spec", "--cell", "racer_core")
+    assert p.returncode == 2 and len(p.stderr.splitlines()) == 1 and "rewrite it with `racer size`" in p.stderr, p.stderr
+    p = racer("spec", "--sizes", str(tmp_path / "sizing" / "sizes.json"))
+    assert p.returncode == 2 and "earlier racer size" in p.stderr, p.stderr
+    assert racer("size", "--example", "--out", str(tmp_path / "sizing")).returncode == 0
+    assert racer("spec", "--cell", "racer_core").returncode in (0, 1)             # judged again: no results yet
+    s = json.loads((tmp_path / "sizing" / "sizes.json").read_text())
+    assert "lsb_cc" in s and "lsb_c_seq" not in s
+    r = specmod.row(specmod.load("racer_core", sizes=s), "reading_error")
+    assert r["limit"]["max"] == pytest.approx(0.147e-15, rel=1e-12)                # the limit as first written

@@ -49,7 +49,7 @@ def test_table_iii_lsb_is_two_vref_over_2_to_the_bits():
     number = lsb["text"].split()[0]
     assert T3["successive_approximation_register"]["value"] == BITS
     assert abs(2 * VREF / 2 ** BITS - lsb["value"]) <= paper.half_unit(number) * lsb["value"] / float(number)
-    r = read_json("--vdac", "0", "--vref", VREF, "--ratio", "1", "--bits", BITS)
+    r = read_json("--vdac", "0", "--vref", VREF, "--ratio", "1", "--bits", BITS, "--meas", "plus")
     assert r["lsb_v"] == 2 * VREF / 2 ** BITS and r["delta_v"] == r["lsb_v"] / 2
 
 
@@ -99,7 +99,7 @@ def test_std_dev_rows_agree(col, meas):
     r, r_rel = ratio_of(col)
     s_lsb, st_lsb = col[meas]["v_dac_std"]
     s_pct, st_pct = col[meas]["dc_c_std"]
-    got = read.reading(s_lsb * 2 * VREF / 2 ** BITS, VREF, r, bits=BITS)["dc_c"] * 100
+    got = read.reading(s_lsb * 2 * VREF / 2 ** BITS, VREF, r, read.MEAS[meas], bits=BITS)["dc_c"] * 100
     assert abs(got - s_pct) <= got * (r_rel + rel(st_lsb)) + paper.half_unit(st_pct), (got, st_pct)
 
 
@@ -107,7 +107,8 @@ def test_error_bar_eq9(capsys):
     """eq. (9) for C_large: (4 dV / V_ref)(C_C/C), dV = 1/2 LSB, i.e. 2 LSB / V_ref x C_C/C."""
     col = COLS[0]
     r, _ = ratio_of(col)
-    out = read_json("--vdac", col["plus"]["v_dac"][1], "--vref", VREF, "--ratio", repr(r), "--bits", BITS)
+    out = read_json("--vdac", col["plus"]["v_dac"][1], "--vref", VREF, "--ratio", repr(r), "--bits", BITS,
+                    "--meas", "plus")
     lsb = 2 * VREF / 2 ** BITS
     assert out["dc_c_error"] == pytest.approx(2 * lsb / VREF * r, rel=1e-12)
     assert out["dc_c_error"] == pytest.approx(2 * T3["1_lsb"]["value"] / VREF * r, rel=5e-3)   # Table III's LSB
@@ -122,7 +123,8 @@ def test_resolution_of_table_iii_is_eq9_on_c_c2():
     Table III's resolution (<= 0.05 fF)."""
     lo, hi = T1["C_C2"]["range"]
     for cc in (lo, hi):
-        out = read_json("--vdac", "0", "--vref", VREF, "--cc", repr(cc), "--c", repr(T1["C_S_large"]["range"][0]))
+        out = read_json("--vdac", "0", "--vref", VREF, "--cc", repr(cc), "--c", repr(T1["C_S_large"]["range"][0]),
+                        "--meas", "plus")
         assert out["cr_minus_cs_error"] == pytest.approx(4 * VREF / 2 ** BITS / VREF * cc, rel=1e-12)
         assert out["cr_minus_cs_error"] <= T3["resolution"]["value"]
 
@@ -131,9 +133,9 @@ def test_resolution_of_table_iii_is_eq9_on_c_c2():
 
 def test_code_reading():
     n = 2 ** (BITS - 1)
-    assert read_json("--code", n, "--vref", VREF, "--ratio", "1")["v_dac"] == 0
-    assert read_json("--code", 0, "--vref", VREF, "--ratio", "1")["v_dac"] == -VREF
-    out = read_json("--code", n + 106, "--vref", VREF, "--ratio", "0.4", "--bits", BITS)
+    assert read_json("--code", n, "--vref", VREF, "--ratio", "1", "--sequence", "5")["v_dac"] == 0
+    assert read_json("--code", 0, "--vref", VREF, "--ratio", "1", "--sequence", "5")["v_dac"] == -VREF
+    out = read_json("--code", n + 106, "--vref", VREF, "--ratio", "0.4", "--bits", BITS, "--sequence", "5")
     assert out["v_dac"] == pytest.approx(VREF * (2 * (n + 106) / 2 ** BITS - 1), rel=1e-12)
     assert out["code"] == n + 106
 
@@ -147,9 +149,25 @@ def test_farads_with_c():
     assert same["cr_minus_cs"] == pytest.approx(out["cr_minus_cs"]) and same["c_c"] == pytest.approx(34e-15)
 
 
-def test_default_sequence_is_the_papers_text():
-    out = read_json("--vdac", "0.258", "--vref", VREF, "--ratio", "0.4")
+def test_no_sequence_is_asked_for():
+    """No default sequence: C_R - C_S is the reading over g, and racer size's 9 (g = 2) read as the paper's
+    5 (g = 1) would come out twice too large. Without --sizes, --sequence or --meas: one line asking for
+    one, exit 2, nothing on stdout."""
+    p = racer("read", "--vdac", "0.258", "--vref", VREF, "--ratio", "0.4")
+    assert p.returncode == 2 and not p.stdout and "Traceback" not in p.stderr, p.stderr
+    lines = p.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("racer read: error: "), p.stderr
+    for word in ("--sequence N", "1, 6 or 9", "1..10", "--sizes FILE"):
+        assert word in lines[0], (word, lines[0])
+    assert racer("read", "--vdac", "0.258", "--vref", VREF, "--ratio", "0.4", "--json").returncode == 2
+
+
+def test_the_papers_text_is_said_explicitly():
+    """The paper's text and Table II's +meas are sequence 5, said as --meas plus or --sequence 5; racer
+    size's 9 reads the same dC/C and half the C_R - C_S."""
+    out = read_json("--vdac", "0.258", "--vref", VREF, "--ratio", "0.4", "--meas", "plus")
     assert out["sequence"] == sequences.TEXT_SEQUENCE == read.MEAS["plus"] and out["gain"] == 1
+    assert read_json("--vdac", "0.258", "--vref", VREF, "--ratio", "0.4", "--sequence", "5") == out
     nine = read_json("--vdac", "0.258", "--vref", VREF, "--ratio", "0.4", "--sequence", "9")
     assert nine["dc_c"] == out["dc_c"] and nine["cr_minus_cs_over_c"] == out["dc_c"] / 2
 
@@ -165,9 +183,12 @@ def test_human_output_is_a_table():
     assert len(p.stdout.splitlines()) <= 12
 
 
-V = ["--vref", "5", "--ratio", "0.4"]
+V0 = ["--vref", "5", "--ratio", "0.4"]
+V = [*V0, "--sequence", "9"]                 # every case but the sequence's: only its own flaw is bad
 BAD = [
     ("no-reading", V),
+    ("no-sequence", ["--vdac", "0", *V0]),
+    ("no-sequence-code", ["--code", "2048", *V0]),
     ("vdac-and-code", ["--vdac", "0.1", "--code", "2048", *V]),
     ("code-too-big", ["--code", "4096", *V]),
     ("code-negative", ["--code", "-1", *V]),
@@ -178,22 +199,22 @@ BAD = [
     ("vdac-word", ["--vdac", "half", *V]),
     ("vdac-space", ["--vdac", "0.1 V", *V]),
     ("vdac-wrong-unit", ["--vdac", "1fF", *V]),
-    ("vref-zero", ["--vdac", "0", "--vref", "0", "--ratio", "0.4"]),
-    ("vref-negative", ["--vdac", "0", "--vref=-5", "--ratio", "0.4"]),
-    ("vref-missing", ["--vdac", "0", "--ratio", "0.4"]),
-    ("ratio-zero", ["--vdac", "0", "--vref", "5", "--ratio", "0"]),
-    ("ratio-negative", ["--vdac", "0", "--vref", "5", "--ratio", "-0.4"]),
-    ("ratio-nan", ["--vdac", "0", "--vref", "5", "--ratio", "nan"]),
-    ("ratio-missing", ["--vdac", "0", "--vref", "5"]),
+    ("vref-zero", ["--vdac", "0", "--vref", "0", "--ratio", "0.4", "--sequence", "9"]),
+    ("vref-negative", ["--vdac", "0", "--vref=-5", "--ratio", "0.4", "--sequence", "9"]),
+    ("vref-missing", ["--vdac", "0", "--ratio", "0.4", "--sequence", "9"]),
+    ("ratio-zero", ["--vdac", "0", "--vref", "5", "--ratio", "0", "--sequence", "9"]),
+    ("ratio-negative", ["--vdac", "0", "--vref", "5", "--ratio", "-0.4", "--sequence", "9"]),
+    ("ratio-nan", ["--vdac", "0", "--vref", "5", "--ratio", "nan", "--sequence", "9"]),
+    ("ratio-missing", ["--vdac", "0", "--vref", "5", "--sequence", "9"]),
     ("ratio-and-cc", ["--vdac", "0", *V, "--cc", "34f", "--c", "85f"]),
-    ("cc-without-c", ["--vdac", "0", "--vref", "5", "--cc", "34f"]),
-    ("cc-zero", ["--vdac", "0", "--vref", "5", "--cc", "0", "--c", "85f"]),
-    ("c-negative", ["--vdac", "0", "--vref", "5", "--cc", "34f", "--c=-85f"]),
-    ("sequence-0", ["--vdac", "0", *V, "--sequence", "0"]),
-    ("sequence-11", ["--vdac", "0", *V, "--sequence", "11"]),
-    ("sequence-word", ["--vdac", "0", *V, "--sequence", "five"]),
-    ("sequence-and-meas", ["--vdac", "0", *V, "--sequence", "5", "--meas", "plus"]),
-    ("meas-unknown", ["--vdac", "0", *V, "--meas", "zero"]),
+    ("cc-without-c", ["--vdac", "0", "--vref", "5", "--cc", "34f", "--sequence", "9"]),
+    ("cc-zero", ["--vdac", "0", "--vref", "5", "--cc", "0", "--c", "85f", "--sequence", "9"]),
+    ("c-negative", ["--vdac", "0", "--vref", "5", "--cc", "34f", "--c=-85f", "--sequence", "9"]),
+    ("sequence-0", ["--vdac", "0", *V0, "--sequence", "0"]),
+    ("sequence-11", ["--vdac", "0", *V0, "--sequence", "11"]),
+    ("sequence-word", ["--vdac", "0", *V0, "--sequence", "five"]),
+    ("sequence-and-meas", ["--vdac", "0", *V0, "--sequence", "5", "--meas", "plus"]),
+    ("meas-unknown", ["--vdac", "0", *V0, "--meas", "zero"]),
     ("bits-0", ["--vdac", "0", *V, "--bits", "0"]),
     ("bits-21", ["--vdac", "0", *V, "--bits", "21"]),
     ("bits-word", ["--vdac", "0", *V, "--bits", "twelve"]),
@@ -228,5 +249,7 @@ def test_read_with_the_sized_design(tmp_path):
     # a flag given as well wins over the sizing's
     r6 = read_json("--sizes", tmp_path / "sizes.json", "--code", code, "--sequence", "6")
     assert r6["gain"] == 1
+    rm = read_json("--sizes", tmp_path / "sizes.json", "--code", code, "--meas", "minus")
+    assert rm["sequence"] == 1 and rm["cr_minus_cs"] == pytest.approx(-2 * r["cr_minus_cs"], rel=1e-12)
     bad = racer("read", "--sizes", tmp_path, "--code", "1")
     assert bad.returncode == 2 and len(bad.stderr.strip().splitlines()) == 1

@@ -1,11 +1,15 @@
 """racer size: the figures against an independent hand computation, and bad input."""
+import hashlib
 import json
 import math
+import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+ROOT = Path(__file__).resolve().parent.parent
 RACER = [sys.executable, "-m", "racer.cli"]
 EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
 
@@ -27,7 +31,7 @@ def sized():
 
 
 def test_json_keys(sized):
-    for k in ("c_c", "c_total", "delta", "lsb_v", "lsb_c", "v_dac_eq1"):
+    for k in ("c_c", "c_total", "delta", "lsb_v", "lsb_c", "lsb_cc", "v_dac_eq1"):
         assert isinstance(sized[k], float), k
 
 
@@ -47,10 +51,11 @@ def test_figures_against_the_paper(sized):
     assert sized["c_total"] == pytest.approx(c_total, rel=1e-9)
     assert sized["delta"] == pytest.approx(c_c / c_total, rel=1e-9)
     assert sized["lsb_v"] == pytest.approx(3.3 / 4096, rel=1e-12)      # 2 V_ref / 2^12
-    assert sized["lsb_c"] == pytest.approx(2 * c_c / 4096, rel=1e-9)
+    assert sized["lsb_cc"] == pytest.approx(2 * c_c / 4096, rel=1e-9)          # one LSB of the DAC on C_C
     # the default sequence is 9 (Table IV: +V_ref -V_ref, then -V_ref +V_ref): eq. (1) twice
     assert sized["sequence"] == 9 and s["sequence"]["gain"] == 2
-    assert sized["lsb_c_seq"] == pytest.approx(2 * c_c / 4096 / 2, rel=1e-9)
+    assert sized["lsb_c"] == pytest.approx(2 * c_c / 4096 / 2, rel=1e-9)      # one LSB of the reading, over g
+    assert "lsb_c_seq" not in sized and "lsb_c_seq" not in s
     assert sized["v_dac_eq1"] == pytest.approx(2 * 1.65 * 3e-15 / c_c, rel=1e-9)   # positive for C_R > C_S
     # eq. (3) at the low cap corner (on-chip caps -10 %, C_P fixed) less 5 % for the V_x wiring
     d_min = 0.9 * c_c / (1e-12 + 0.9 * (c_s + c_r + c_c)) * 0.95
@@ -92,7 +97,7 @@ def test_every_figure_has_its_bound_margin_and_reason(sized):
         f = figs[k]
         assert f["set_by"] and len(f["reason"]) > 20, k
         assert f["margin"] is None or f["margin"] >= 1, k
-        assert f["value"] == pytest.approx(sized[k if k != "lsb_c" else "lsb_c_seq"]), k
+        assert f["value"] == pytest.approx(sized[k]), k
     assert figs["c_c"]["set_by"] == "lsb bound"
     # each cell's own sized figures: bound, margin and reason too (S3's width is racer_core's)
     for cell, keys in (("racer_core", ("s3_width", "s12_width")), ("racer_comp", ("comp_tail_current", "comp_ugf",
@@ -109,7 +114,7 @@ def test_averaging_count_by_hand(sized):
     s = sized["sizes"]
     kT = 1.380649e-23 * 300.15
     ktc = math.sqrt(2 * kT * sized["c_total"]) / (2 * 1.65)       # cal + meas, over g V_ref
-    q = math.sqrt(2 / 12) * sized["lsb_c_seq"]
+    q = math.sqrt(2 / 12) * sized["lsb_c"]
     r = s["options"]["comp_noise_ratio"]                           # the comparator's budget over kT/C
     assert r == 2.0
     one = math.sqrt((1 + r ** 2) * ktc ** 2 + q ** 2)
@@ -151,7 +156,7 @@ def test_large_cp_lets_delta_decide_and_says_so():
     assert p.returncode == 0, p.stderr
     d = json.loads(p.stdout)
     assert d["decides"] == "delta" and d["sizes"]["cc_bounds"]["lsb_yields"]
-    assert d["lsb_c_seq"] > 0.05e-15 and "yields" in d["figures"]["c_c"]["reason"]
+    assert d["lsb_c"] > 0.05e-15 and "yields" in d["figures"]["c_c"]["reason"]
 
 
 def test_sign_follows_the_difference():
@@ -227,5 +232,141 @@ def test_range_bound_just_past_the_lsb_bound_decides():
     inside, past = sized("98f"), sized("102.5f")
     assert inside["decides"] == "lsb" and inside["sizes"]["n_cc"] == 8
     assert past["decides"] == "range" and past["sizes"]["n_cc"] == 10
-    assert past["sizes"]["cc_bounds"]["lsb_yields"] and past["lsb_c_seq"] > 0.05e-15
+    assert past["sizes"]["cc_bounds"]["lsb_yields"] and past["lsb_c"] > 0.05e-15
     assert past["c_c"] >= past["sizes"]["cc_bounds"]["bounds"]["range"]["c_c"] > 204.8e-15
+
+
+# ------------------------------------------------------------------------ lsb_c: one LSB of the reading
+
+def test_lsb_c_is_one_lsb_of_the_reading_everywhere(sized):
+    """lsb_c is one LSB of the reading of C_R - C_S, 2 C_C / (|g| 2^bits), in sizes.json, the --json summary,
+    the sized figures and the hand analysis; lsb_cc is the DAC's LSB on C_C, lsb_v C_C / V_ref."""
+    from racer import sizing
+    from racer.units import fmt_si
+    s = sized["sizes"]
+    g = abs(s["sequence"]["gain"])
+    assert s["lsb_cc"] == pytest.approx(s["lsb_v"] * s["c_c"] / 1.65, rel=1e-12)
+    assert s["lsb_c"] == s["lsb_cc"] / g == sized["lsb_c"] == sized["figures"]["lsb_c"]["value"]
+    assert sized["lsb_cc"] == s["lsb_cc"]
+    assert 48.8e-18 < s["lsb_c"] < 48.9e-18 and 97.6e-18 < s["lsb_cc"] < 97.8e-18     # the example's
+    md = sizing.hand_analysis(s)
+    assert f"| lsb_c | {fmt_si(s['lsb_c'], 'F')} | lsb bound |" in md
+    assert f"lsb_cc = lsb_v C_C / V_ref = {s['lsb_cc'] * 1e15:.4g} fF" in md
+    assert f"lsb_c = lsb_cc / |g| = {s['lsb_c'] * 1e15:.4g} fF" in md
+    assert "lsb_c_seq" not in md + sizing.text_report(s) + json.dumps(sized)
+
+
+# --------------------------------------------------------- a refused sizing leaves none behind in --out
+
+def racer_in(build, *argv):
+    env = dict(os.environ, RACER_BUILD=str(build))
+    return subprocess.run(RACER + [str(a) for a in argv], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=env, cwd=ROOT)
+
+
+def files(folder):
+    """{path relative to folder: sha256} of every file under it (hidden ones too)."""
+    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
+            for p in sorted(Path(folder).rglob("*")) if p.is_file()}
+
+
+def one_line(p):
+    assert p.returncode == 2 and not p.stdout and "Traceback" not in p.stderr, (p.returncode, p.stderr)
+    lines = p.stderr.splitlines()
+    assert len(lines) == 1, p.stderr
+    return lines[0]
+
+
+def test_a_refused_sizing_moves_the_earlier_one_to_previous(tmp_path):
+    """The inputs parse, the sizing refuses them (no C_C fits): the earlier sizing in --out moves to
+    previous/ whole, the error says so, and the next step stops at its "no sizes at" error instead of
+    running on the earlier sizing. A later refusal replaces previous/ with the sizing before it."""
+    out = tmp_path / "sizing"
+    assert racer_in(tmp_path, "size", *EXAMPLE, "--out", out).returncode == 0
+    good = files(out)
+    assert set(good) == {"sizes.json", "sizes.tcl", "hand_analysis.md"}
+    line = one_line(racer_in(tmp_path, "size", *EXAMPLE, "--resolution", "1a", "--out", out))
+    assert line.startswith("racer size: error: no C_C fits")
+    assert line.endswith(f"(the earlier sizing moved to {out}/previous/)"), line
+    assert files(out) == {f"previous/{k}": v for k, v in good.items()}        # nothing lost, nothing left
+    for step, missing in (("netlist", out / "sizes.tcl"), ("layout", out / "sizes.json"), ("bench", out / "sizes.json")):
+        line = one_line(racer_in(tmp_path, step))
+        assert f"no sizes at {missing}" in line, (step, line)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["sizing"]           # no step wrote anything
+    # refused again: nothing to move, nothing said about it, previous/ stays
+    line = one_line(racer_in(tmp_path, "size", *EXAMPLE, "--comp-res-min", "2m", "--out", out))
+    assert "comparator floor" in line and "moved" not in line
+    assert files(out) == {f"previous/{k}": v for k, v in good.items()}
+    # a new sizing, then a refusal: previous/ holds the newer one, the older is replaced
+    assert racer_in(tmp_path, "size", *EXAMPLE, "--sequence", "1", "--out", out).returncode == 0
+    newer = files(out)
+    newer = {k: v for k, v in newer.items() if not k.startswith("previous/")}
+    assert newer["sizes.json"] != good["sizes.json"]
+    line = one_line(racer_in(tmp_path, "size", *EXAMPLE, "--sequence", "1", "--resolution", "1a", "--out", out))
+    assert line.endswith(f"(the earlier sizing moved to {out}/previous/)"), line
+    assert files(out) == {f"previous/{k}": v for k, v in newer.items()}
+    assert sorted(p.name for p in out.iterdir()) == ["previous"]               # no temporary folder left
+
+
+@pytest.mark.parametrize("argv", [
+    ["--resolution=-50a"],                      # an option out of its range
+    ["--cs", "abc"],                            # a flag that does not parse
+    ["--sequence", "5"],                        # a sequence racer size does not size
+    ["--range", "1f"],                          # the range below the difference to read
+    ["--cs", "1a"],                             # a unit cap below the kit's smallest
+    ["--pdk", "nokit"],
+], ids=["resolution-negative", "cs-word", "sequence-5", "range-below-difference", "cs-tiny", "pdk-unknown"])
+def test_a_bad_flag_changes_nothing(tmp_path, argv):
+    """Bad input is checked before anything: the earlier sizing stays where it is, no previous/ appears."""
+    out = tmp_path / "sizing"
+    assert racer_in(tmp_path, "size", *EXAMPLE, "--out", out).returncode == 0
+    before = files(tmp_path)
+    args = list(EXAMPLE)
+    for i in range(0, len(argv), 2):
+        flag = argv[i].split("=")[0]
+        if flag in args:
+            j = args.index(flag)
+            del args[j:j + 2]
+    line = one_line(racer_in(tmp_path, "size", *args, *argv, "--out", out))
+    assert "moved" not in line
+    assert files(tmp_path) == before and not (out / "previous").exists()
+
+
+def test_previous_that_is_not_an_earlier_sizing_is_bad_input(tmp_path):
+    """DIR/previous/ is replaced by a refused sizing: a file there, or a folder of other files, is bad
+    input before anything (even for a sizing that would pass), and stays as it was."""
+    out = tmp_path / "sizing"
+    assert racer_in(tmp_path, "size", *EXAMPLE, "--out", out).returncode == 0
+    (out / "previous").write_text("a note of mine\n")
+    before = files(tmp_path)
+    for extra in ([], ["--resolution", "1a"]):
+        line = one_line(racer_in(tmp_path, "size", *EXAMPLE, *extra, "--out", out))
+        assert "previous" in line and "not a folder" in line, line
+    assert files(tmp_path) == before
+    (out / "previous").unlink()
+    (out / "previous").mkdir()
+    (out / "previous" / "notes.txt").write_text("mine\n")
+    before = files(tmp_path)
+    line = one_line(racer_in(tmp_path, "size", *EXAMPLE, "--resolution", "1a", "--out", out))
+    assert "notes.txt" in line and "moved" not in line, line
+    assert files(tmp_path) == before
+
+
+# ------------------------------------------------------------------------------------------ --help
+
+def test_help_lists_every_option_with_its_default_and_unit():
+    """racer size --help: every sizing option with its unit (the metavar) and its default as
+    sizing.OPTIONS gives it; exit 0."""
+    from racer import sizing
+    env = dict(os.environ, COLUMNS="1000")                 # one line per option: no wrapping inside a default
+    p = subprocess.run(RACER + ["size", "--help"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=env,
+                       cwd=ROOT)
+    assert p.returncode == 0 and not p.stderr, p.stderr
+    lines = p.stdout.splitlines()
+    for name, opt in sizing.OPTIONS.items():
+        row = [ln for ln in lines if ln.strip().startswith(f"{opt.flag} ")]
+        assert len(row) == 1, (opt.flag, p.stdout)
+        assert row[0].strip().startswith(f"{opt.flag} {opt.unit or 'N'} "), (name, row[0])
+        assert row[0].rstrip().endswith(f"(default {opt.default_text()})"), (name, row[0])
+    for flag in ("--cs", "--cr", "--cp", "--vref", "--bits", "--example", "--pdk", "--json", "--out"):
+        assert any(ln.strip().startswith(flag + " ") for ln in lines), flag

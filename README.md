@@ -32,8 +32,8 @@ make signoff                     # = racer signoff: every cell, the short form C
 ```
 
 `make signoff-full` is the long form (every corner of the library, the long Monte Carlo); `make cost`
-prints what each costs (each bench's ngspice runs, CPU and wall seconds, the tools' times, both forms'
-totals projected to 2 cores).
+prints what the last sign-off cost (each bench's ngspice runs, CPU and wall seconds, the tools' times,
+both forms' totals projected to 2 cores; it runs none).
 
 ## Tests
 
@@ -45,7 +45,9 @@ make test
 `make help` lists every step (`make size`, `netlist`, `layout`, `drc`, `lvs`, `pex`,
 `sim-schematic`, `sim-extracted`, `sim-mc`, `mc-long`, `bench`, `spec`, `signoff`, `signoff-full`,
 `cost`); each takes `CELL=<name>` (default the top cell). The steps use the sizing in `build/sizing/`,
-whatever options made it; only when there is none do they size the default example. `make
+whatever options made it; only when there is none do they size the default example. Only `make size`
+and the sign-offs (`make signoff`, `signoff-full`: the default example's whole road) (re)write it. After a refused `racer size --out build/sizing` (which moves the sizing before it
+to `build/sizing/previous/`) they stop and say so. `make
 paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables I-IV) from the paper's text in
 `docs/refs/`; a test holds the committed file to it.
 
@@ -55,8 +57,8 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 
 | command | what it does |
 |---|---|
-| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [options] [--json] [--out DIR]` | the sizing and its hand analysis (eq. 1, 3-10, kT/C): C_C chosen between its range, delta, LSB and noise bounds, each sized figure with the bound that set it, its margin and its reason; options with defaults and units (`--sequence 1/6/9`, `--range`, `--resolution`, `--averages-max`, `--t-bit`, `--t-reset`, `--temp`, `--vos`, ...: `racer size --help`); `--pdk none` is the paper's pure hand analysis; `--example` takes the top cell's example; the steps read `build/sizing/` |
-| `racer read --vdac V \| --code N --vref V --ratio C_C/C [--sequence N \| --meas plus/minus] [--bits]` | a DAC reading to dC/C by eq. (2)/(8), with the eq. (9) error bar and C_R - C_S over the sequence's g |
+| `racer size --cs 100f --cr 103f --cp 1p --vref 1.65 --bits 12 [options] [--json] [--out DIR]` | the sizing and its hand analysis (eq. 1, 3-10, kT/C): C_C chosen between its range, delta, LSB and noise bounds, each sized figure with the bound that set it, its margin and its reason; options with defaults and units (`--sequence 1/6/9`, `--range`, `--resolution`, `--averages-max`, `--t-bit`, `--t-reset`, `--temp`, `--vos`, ...: `racer size --help`); `--pdk none` is the paper's pure hand analysis; `--example` takes the top cell's example; the steps read `build/sizing/`; when the sizing refuses the inputs (no C_C fits, ...) an earlier sizing in `--out DIR` moves to `DIR/previous/`, so that no step takes it for this one |
+| `racer read (--vdac V \| --code N) (--sizes FILE \| --vref V --ratio C_C/C [--bits B] (--sequence N \| --meas plus/minus))` | a DAC reading to dC/C by eq. (2)/(8), with the eq. (9) error bar and C_R - C_S over the sequence's g; the sequence is the sizing's: from `--sizes` (with V_ref, bits, C_C and C_S), else `--sequence N` (1, 6 or 9 as `racer size` sizes them; any of Table IV's 1..10) or `--meas plus/minus` (the paper's 5 and 1); with none of them it asks for one (exit 2) |
 | `racer bench [--eq LIST] [--corner C]` | one ngspice bench per equation (1, 3, 4, 5, 6, 7, 8/9, 10) for the sized design, written into its own folder (deck, measures, limits) that runs by hand, each simulated figure against its hand figure |
 | `racer netlist` | xschem batch netlists: LVS reference and simulation subckt |
 | `racer layout [--fault NAME]` | the cell's GDS from its generator on our klayout.db primitives |

@@ -59,16 +59,17 @@ NAME`; `racer signoff` signs off every cell (or `--cell NAME`), with a section p
 A limit or a bench condition that depends on the sensor, the options or a sized figure is an
 expression over the sizing (`racer.expr`: numbers, names, + - * / **, sqrt, abs, min, max, log10,
 exp, ceil, floor, round(x, n), sig(x, n)), evaluated once per sizing by `racer.spec.load(cell,
-sizes)`. Its names: the budget's numbers (sizes.json's top level: c_c, c_total, delta, lsb_v,
-lsb_c_seq, comparator_resolution, ...), its inputs and options (v_ref, bits, t_bit, t_reset, vos,
-comp_noise_ratio, vx_wiring, ...), g and dc, `cell.<figure>` (the cell's own sizing), `<cell>.<figure>`
-(another cell's), temp_max, temp_min, supply_v, k_b, and the cell's constant conditions. For the
-default example each evaluates to the value first written for its row (rounded as it was written:
-`sig`, `round`, `ceil`). A limit never changes: a `revised:` entry is refused; a row the design misses
-after its first limit came back is marked `unmet:` with why, and stands in the unmet list with its
-figure (its worst measurement against the limit) instead of failing CI until the release. A
-condition may take a value per form (`{short: 50, long: 100}`). Records carry the sizing's
-fingerprint; `racer spec` judges a record of another sizing as stale.
+sizes)`. Its names: the budget's numbers (sizes.json's top level: c_c, c_total, delta, lsb_v, lsb_c
+(one LSB of the reading of C_R - C_S, 2 C_C / (|g| 2^bits)), lsb_cc (one LSB of the DAC on C_C,
+lsb_v C_C / V_ref = |g| lsb_c), comparator_resolution, ...), its inputs and options (v_ref, bits,
+t_bit, t_reset, vos, comp_noise_ratio, vx_wiring, ...), g and dc, `cell.<figure>` (the cell's own
+sizing), `<cell>.<figure>` (another cell's), temp_max, temp_min, supply_v, k_b, and the cell's
+constant conditions. For the default example each evaluates to the value first written for its row
+(rounded as it was written: `sig`, `round`, `ceil`). A limit never changes: a `revised:` entry is
+refused; a row the design misses after its first limit came back is marked `unmet:` with why, and
+stands in the unmet list with its figure (its worst measurement against the limit) instead of
+failing CI until the release. A condition may take a value per form (`{short: 50, long: 100}`).
+Records carry the sizing's fingerprint; `racer spec` judges a record of another sizing as stale.
 
 ## Switching sequences and the sign of a reading
 
@@ -83,7 +84,9 @@ Table II's -meas (C_S has V_ref across it in step 1) and reads C_S - C_R. RACER'
 a reading is reported as the paper tabulates it, dC/C = (V_DAC / V_ref)(C_C / C) (eq. 2 and 8,
 sign as read), and C_R - C_S is that divided by g (`racer read` prints both). The sizing takes
 sequence 9 by default (twice the signal: C_C twice as large for the same LSB of the reading);
-the calibration holds the plates at the sequence's step-1 levels.
+the calibration holds the plates at the sequence's step-1 levels. `racer read` has no default
+sequence: it takes the sizing's (`--sizes`), or `--sequence N` / `--meas plus|minus`, and asks for
+one otherwise, since a reading divided by the wrong g is off by a factor of 2 or in sign.
 
 ## Cell racer_core: pins (this order in every .subckt; `pins:` in its spec.yaml)
 
