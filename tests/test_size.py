@@ -111,14 +111,30 @@ def test_every_figure_has_its_bound_margin_and_reason(sized):
 
 
 def test_averaging_count_by_hand(sized):
+    """The averaging count at the worst corner, by hand from the kit's corners (kit_corners.json: temperature,
+    supply, cmim) and the comparator's own noise there (its sizing's per-corner figures); typical at --temp
+    with the budget's ratio."""
+    from racer import kit
     s = sized["sizes"]
-    kT = 1.380649e-23 * 300.15
-    ktc = math.sqrt(2 * kT * sized["c_total"]) / (2 * 1.65)       # cal + meas, over g V_ref
+    kb = 1.380649e-23
     q = math.sqrt(2 / 12) * sized["lsb_c"]
     r = s["options"]["comp_noise_ratio"]                           # the comparator's budget over kT/C
     assert r == 2.0
-    one = math.sqrt((1 + r ** 2) * ktc ** 2 + q ** 2)
+    ktc = math.sqrt(2 * kb * 300.15 * sized["c_total"]) / (2 * 1.65)    # cal + meas, over g V_ref
+    assert s["resolution_single_typ"] == pytest.approx(math.sqrt((1 + r ** 2) * ktc ** 2 + q ** 2), rel=1e-9)
+    comp = s["cells"]["racer_comp"]["corners"]
+    on_chip = s["c_s_drawn"] + s["c_r_drawn"] + s["c_c"]
+    worst = {}
+    for name, f in kit.corner_facts("ihp-sg13g2").items():
+        c = s["inputs"]["c_p"] + f["cmim_factor"] * on_chip
+        v_ref = 1.65 * f["vdd"] / 3.3
+        vx = math.sqrt(kb * (f["temp_c"] + 273.15) / c + comp[name]["v_comp"] ** 2)
+        worst[name] = math.sqrt(2 * (vx * c / (2 * v_ref)) ** 2 + q ** 2)
+    corner = max(worst, key=worst.get)
+    assert corner == s["resolution_corner"] == "ss_hot"
+    one = worst[corner]
     assert s["resolution_single"] == pytest.approx(one, rel=1e-9)
+    assert one > s["resolution_single_typ"]                        # the worst corner, not the typical
     n = sized["averaging_count"]
     assert one / math.sqrt(n) <= 0.05e-15 < one / math.sqrt(n / 2) if n > 1 else one <= 0.05e-15
 
@@ -152,7 +168,7 @@ def test_eq6_against_eq5(sized):
 
 
 def test_large_cp_lets_delta_decide_and_says_so():
-    p = racer("size", *EXAMPLE[:4], "--cp", "5p", *EXAMPLE[6:], "--json")
+    p = racer("size", *EXAMPLE[:4], "--cp", "5p", *EXAMPLE[6:], "--averages-max", "64", "--json")
     assert p.returncode == 0, p.stderr
     d = json.loads(p.stdout)
     assert d["decides"] == "delta" and d["sizes"]["cc_bounds"]["lsb_yields"]
@@ -213,13 +229,18 @@ def test_bad_input_is_one_line_and_exit_2(argv, words):
 
 
 def test_bits_edges_inside():
-    # 1 and 20 bits are inside 1..20 but no C_C meets them: each a clear error naming the bound
-    p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "20")
+    # 1 and 20 bits are inside 1..20 but no C_C meets them (by hand, --pdk none): each a clear error naming the
+    # bound; with the kit, bits outside the envelope (8 to 12) are refused first, naming it
+    hand = ["--pdk", "none", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits"]
+    p = racer("size", *hand, "20")
     assert p.returncode == 2 and "comparator floor" in p.stderr and "--bits must" not in p.stderr
-    p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "1")
+    p = racer("size", *hand, "1")
     assert p.returncode == 2 and "no C_C fits" in p.stderr and "--bits must" not in p.stderr
-    p = racer("size", "--cs", "100f", "--cr", "100.1f", "--cp", "1p", "--vref", "1.65", "--bits", "14")
+    p = racer("size", *hand, "14")
     assert p.returncode == 0, p.stderr
+    for b, side in (("14", "above 12"), ("7", "below 8")):
+        p = racer("size", *hand[2:], b)
+        assert p.returncode == 2 and f"--bits {b} is {side}" in p.stderr and "envelope" in p.stderr, p.stderr
 
 
 def test_range_bound_just_past_the_lsb_bound_decides():
