@@ -208,8 +208,8 @@ def check_vx_tiles(gds, sizes):
     tm1 = checks._region(ly, cell, "TopMetal1")
     c = round(rules.R("MIM.c") * 1000)
     d = devs(sizes)
-    side = {k: round(d[k]["w"] * 1e9) for k in ("unit_cs", "unit_cr", "unit_cc")}
-    margin = {k: (v + 2 * c) ** 2 - v ** 2 for k, v in side.items()}
+    wl = {k: (round(d[k]["w"] * 1e9), round(d[k]["l"] * 1e9)) for k in ("unit_cs", "unit_cr", "unit_cc")}
+    margin = {k: (w + 2 * c) * (l + 2 * c) - w * l for k, (w, l) in wl.items()}
     tiles = db.Region([p.bbox().enlarged(c, c) for p in mim.each()])
     area = {}
     for name in ("PS", "PR", "VDAC"):
@@ -355,10 +355,11 @@ def test_other_sizes_draw_clean(point, tmp_path):
 
 
 def test_unsupported_counts_are_bad_input(sizes):
-    """Counts the array cannot draw (C_S or C_R other than 4 units, C_C odd, none or beyond CC_MAX),
-    a unit too small for a plate's via field, and an unknown fault: RacerInputError, one line."""
+    """Counts the array cannot draw (C_S or C_R other than 4 units, C_C none or beyond CC_MAX), a unit
+    too small for a plate's via field, a C_S unit that is not square, a C_R unit far off square, and an
+    unknown fault: RacerInputError, one line."""
     from racer.errors import RacerInputError
-    bad = [("unit_cc", "n", 0), ("unit_cc", "n", core.CC_MAX + 2), ("unit_cc", "n", 9),
+    bad = [("unit_cc", "n", 0), ("unit_cc", "n", core.CC_MAX + 1), ("unit_cc", "n", core.CC_MAX + 2),
            ("unit_cs", "n", 6), ("unit_cr", "n", 2), ("unit_dummy", "w", 1.5e-6)]
     for dev, key, v in bad:
         s = json.loads(json.dumps(sizes))
@@ -374,7 +375,72 @@ def test_unsupported_counts_are_bad_input(sizes):
         core.build(CORE, s)
     with pytest.raises(RacerInputError):
         core.build(CORE, sizes, "no_such_fault")
-    for n_cc in range(2, core.CC_MAX + 1, 2):             # every even count up to CC_MAX draws
+    for dev, w, l in (("unit_cs", 4.03e-6, 4.05e-6), ("unit_cr", 4.0e-6, 4.4e-6)):
+        s = json.loads(json.dumps(sizes))
+        devs(s)[dev].update(w=w, l=l)
+        with pytest.raises(RacerInputError, match="square"):
+            core.build(CORE, s)
+    for n_cc in range(1, core.CC_MAX + 1):                 # every count up to CC_MAX draws, odd ones too
         s = json.loads(json.dumps(sizes))
         devs(s)["unit_cc"]["n"] = n_cc
         assert sum(1 for x in core.build(CORE, s).geo.devices if x["nets"].get("plus") == "VDAC") == n_cc
+
+
+def _odd_sizes(n_cc, point=None):
+    s = json.loads(sizing.to_json(sizing.size(**(point or EXAMPLE))))
+    devs(s)["unit_cc"]["n"] = n_cc
+    return s
+
+
+@pytest.mark.parametrize("n_cc", [1, 3, 5, 7, 9, 11, 13, 21, 47])
+def test_odd_cc_count_is_common_centroid(n_cc, tmp_path):
+    """An odd C_C count: its unit centres average to the array's centre (one unit on it, the others in
+    pairs about it), as C_S's and C_R's do; the grid is a full rectangle closed by a ring of dummies (every
+    slot a unit, every slot on the rim a dummy, the count the schematic is given); C_S / C_R keep their
+    rows (S R . R S / R S . S R) about the centre row; RACER's rules hold and V_x shows itself to no
+    plate but its own units'."""
+    s = _odd_sizes(n_cc)
+    lay = core.build(CORE, s)
+    units = lay.info["units"]
+    pitch = lay.info["pitch_um"]
+    for kind in ("C", "S", "R"):
+        pts = [(x, y) for k, x, y in units if k == kind]
+        assert abs(sum(x for x, _ in pts) / len(pts)) < 1e-9 and abs(sum(y for _, y in pts) / len(pts)) < 1e-9, kind
+    assert ("C", 0.0, 0.0) in [(k, round(x, 9), round(y, 9)) for k, x, y in units]      # the centre is C_C's
+    cc = sorted((round(x / pitch), round(y / pitch)) for k, x, y in units if k == "C")
+    assert cc == sorted((-a, -b) for a, b in cc)                                        # point symmetry
+    gr = core.grid(4, 4, n_cc)
+    rows, cols = lay.info["rows"], lay.info["cols"]
+    assert (rows, cols) == (gr["rows"], gr["cols"]) and cols == 7 and rows % 2 == 1
+    assert len(units) == rows * cols
+    half_w, half_h = (cols - 1) * pitch / 2, (rows - 1) * pitch / 2
+    rim = [k for k, x, y in units if abs(abs(x) - half_w) < 1e-6 or abs(abs(y) - half_h) < 1e-6]
+    assert rim == ["D"] * (2 * (rows + cols) - 4)
+    assert Counter(k for k, _, _ in units)["D"] == core.dummy_count(4, 4, n_cc)
+    sr = {(k, round(x / pitch), round(y / pitch)) for k, x, y in units if k in "SR"}
+    assert sr == {("S", -2, 1), ("R", -1, 1), ("R", 1, 1), ("S", 2, 1), ("R", -2, -1), ("S", -1, -1),
+                  ("S", 1, -1), ("R", 2, -1)}
+    gds = lay.write(tmp_path / "odd.gds")
+    assert own(gds) == []
+    check_vx_tiles(gds, s)
+
+
+def test_non_square_cr_unit_draws_as_sized(tmp_path):
+    """The 200 / 190 fF sensor at sequence 1: C_R's unit is a rectangle; the generator draws it w x l
+    (four MIMs of that outline, netlisted so), C_C's odd count about the centre, RACER's rules hold."""
+    point = dict(c_s=200e-15, c_r=190e-15, c_p=2e-12, v_ref=1.65, bits=12, sequence=1)
+    s = json.loads(sizing.to_json(sizing.size(**point)))
+    d = devs(s)
+    assert d["unit_cr"]["w"] != d["unit_cr"]["l"] and d["unit_cc"]["n"] == 3
+    lay = core.build(CORE, s)
+    got = Counter((x["nets"]["plus"], x["w"], x["l"]) for x in lay.geo.devices if x["kind"] == "cmim")
+    assert got[("PR", _um(d["unit_cr"]["w"]), _um(d["unit_cr"]["l"]))] == 4
+    gds = lay.write(tmp_path / "rect.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    mims = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.find_layer(*LAYERS["MIM"])))
+    w, l = round(d["unit_cr"]["w"] * 1e9), round(d["unit_cr"]["l"] * 1e9)
+    assert sum(1 for p in mims.each() if (p.bbox().width(), p.bbox().height()) == (w, l)) == 4
+    assert f"cap_cmim w={_um(d['unit_cr']['w']):.4g}u l={_um(d['unit_cr']['l']):.4g}u" in lay.spice()
+    assert own(gds) == []
+    check_vx_tiles(gds, s)

@@ -2,16 +2,17 @@
 layout: `racer size`, `racer netlist`, `racer layout` and RACER's own rules at every point; the kit's
 full DRC deck (`racer drc`: 0 and 0) and the kit's LVS (`racer lvs`: match) at the points that each draw
 something no other point (nor the sign-off's default example) draws: a row pattern of C_C, a count, a
-unit size (KIT_POINTS says which and why). Two more points force C_C counts the sizing does not give in
+unit size (KIT_POINTS says which and why). More points force C_C counts the sizing does not give in
 this range (3 units each side, the point-image case with a partial row, at a large unit; 24 each side,
-six rows, at the smallest unit); a third draws one unit each side.
+six rows, at the smallest unit; one unit each side; and the odd counts' centre row alone: one unit at
+the largest unit, three at the smallest).
 
 The points run in parallel, one thread each (a thread waits on its tools, each tool runs one
 process), as many at a time as this process may use cores. Per point the DRC and LVS wall seconds
 go to `layout_sweep/summary.json` under $RACER_BUILD (or a tmp folder), a record, not a verdict.
 
-The layout-only checks (every even C_C count from 2 to 48, common centroids, mirror or point
-images) run in-process on the generator and take a second or two.
+The layout-only checks (every C_C count from 1 to 48, common centroids, mirror or point images) run
+in-process on the generator and take a few seconds.
 """
 import json
 import math
@@ -43,22 +44,26 @@ BASE = dict(c_p=1e-12, v_ref=1.65, bits=12)
 # (label, C_S in fF, forced C_C unit count or None for the sizing's own)
 POINTS = [("cs20", 20, None), ("cs30", 30, None), ("cs50", 50, None), ("cs70", 70, None),
           ("cs150", 150, None), ("cs200", 200, None),
-          ("cs150_cc6", 150, 6), ("cs20_cc48", 20, 48), ("cs70_cc2", 70, 2)]
+          ("cs150_cc6", 150, 6), ("cs20_cc48", 20, 48), ("cs70_cc2", 70, 2),
+          ("cs200_cc1", 200, 1), ("cs20_cc3", 20, 3)]
 
 # The points the kit's DRC and LVS run at, each for what no other point draws. The sign-off draws the
 # default example (C_S 100 fF, unit 4.03 um, C_C 8: one full row each side, mirror images, S3 0.85 um).
-# C_C's rows each side (core.cc_rows) and the unit at each point (sizing of this kit):
-#   cs20   1.77 um, 40: five full rows, mirrors     -> cs20_cc48 draws the same unit, the same rows, one more
-#   cs30   2.18 um, 26: a 1-unit row over three full rows, point images (the only multi-row point image)
+# C_C's rows each side (core.cc_rows), an odd count's centre row (core.cc_centre) and the unit at each
+# point (sizing of this kit; C_R's unit a rectangle where that brings the drawn pair closer):
+#   cs20   1.77 um, 41: a centre row of 5, then a 2-unit row over four full rows each side, mirrors
+#   cs30   2.18 um, 27: a centre row of 5, then a 3-unit row over two full rows, point images
 #   cs50   2.83 um, 16: two full rows, mirrors      -> within cs20_cc48's pattern (full mirrored rows)
-#   cs70   3.36 um, 10: a 1-unit row over one full row, point images -> within cs30's pattern
-#   cs150  4.95 um,  4: a 2-unit row, mirrors       -> cs200 draws the same pattern at the largest unit
+#   cs70   3.36 um, 11: a centre row of 5, then one 3-unit row each side, point images
+#   cs150  4.95 um,  5: a centre row of 5 alone      -> within cs20's, cs30's and cs70's centre rows
 #   cs200  5.72 um,  4: a 2-unit row, mirrors: the largest unit (S3 1.0 um, the widest switch)
-#   cs150_cc6 4.95 um, 6: a 3-unit row, point images (the only odd partial row of three)
+#   cs150_cc6 4.95 um, 6: a 3-unit row, point images (the only even count's partial row of three)
 #   cs20_cc48 1.77 um, 48: six full rows, mirrors: CC_MAX, the tallest array, the smallest unit (S3 0.75 um)
-#   cs70_cc2  3.36 um, 2: one unit each side, point images: the fewest C_C units (S3 0.8 um)
+#   cs70_cc2  3.36 um, 2: one unit each side, point images (the only even count's 1-unit row)
+#   cs200_cc1 5.72 um, 1: one unit alone at the centre (V_x joined to it under the dummies): the fewest
+#   cs20_cc3  1.77 um, 3: a centre row of 3 and no other C_C row: the shortest array, the smallest unit
 # test_kit_points_cover_every_row_pattern holds this list against the sweep's counts.
-KIT_POINTS = ("cs30", "cs200", "cs150_cc6", "cs20_cc48", "cs70_cc2")
+KIT_POINTS = ("cs20", "cs30", "cs70", "cs200", "cs150_cc6", "cs20_cc48", "cs70_cc2", "cs200_cc1", "cs20_cc3")
 
 
 def _fmt(x):
@@ -166,12 +171,18 @@ def test_kit_points_cover_every_row_pattern(sweep):
     drawn at a point the kit's DRC and LVS run at (or at the sign-off's default example); and each kit
     point draws one that no other kit point draws."""
     def kinds(r):
-        """The features of a point's C_C rows: its first row (partial, of how many units, or full), whether
-        it has a full row, mirror or point image, one row or several."""
+        """The features of a point's C_C rows: an odd count's centre row (of how many units); its first row
+        each side (partial, of how many units, or full), whether it has a full row, mirror or point image,
+        one row or several (an odd count's rows are their own features: they skip the middle column)."""
         rows, mirror = core.cc_rows(r["n_cc"])
+        odd = ("odd",) if r["n_cc"] % 2 else ()
+        out = {("centre", len(core.cc_centre(r["n_cc"])))} if odd else set()
+        if not rows:
+            return out
         lens = [len(x) for x in rows]
-        out = {("partial", lens[0]) if lens[0] < 4 else ("full",), ("mirror" if mirror else "point", len(rows) > 1)}
-        out |= {("full",)} if any(n == 4 for n in lens) else set()
+        out |= {odd + (("partial", lens[0]) if lens[0] < 4 else ("full",)),
+                odd + ("mirror" if mirror else "point", len(rows) > 1)}
+        out |= {odd + ("full",)} if any(n == 4 for n in lens) else set()
         return out
     kit = {lab: sweep[lab] for lab in KIT_POINTS}
     example = {("full",), ("mirror", False)}                   # the sign-off's default example: 8 = one full row
@@ -223,7 +234,8 @@ def test_sweep_covers_the_row_patterns(sweep):
     pats = {lab: core.cc_rows(v) for lab, v in n.items()}
     assert any(len(rows) == 1 for rows, _ in pats.values()) and any(len(rows) >= 5 for rows, _ in pats.values())
     assert any(m for _, m in pats.values()) and any(not m for _, m in pats.values())
-    assert any(len(rows[0]) < 4 for rows, _ in pats.values())
+    assert any(rows and len(rows[0]) < 4 for rows, _ in pats.values())
+    assert {len(core.cc_centre(v)) for v in n.values()} >= {0, 1, 3, 5}          # odd counts' centre rows too
     cs = [r["cs_fF"] for r in sweep.values()]
     assert min(cs) <= 20 and max(cs) >= 200 and len({c for c in cs}) >= 5
 
@@ -243,7 +255,9 @@ def _centroid(units, kind):
     return sum(x for x, _ in pts) / len(pts), sum(y for _, y in pts) / len(pts)
 
 
-def _net_shapes_xor(gds, net, layers, trans):
+def _net_shapes_xor(gds, net, layers, trans, band=0, inside=False):
+    """Each layer's area of `net` (inside the guard ring; outside the band |y| < band um, or with
+    `inside` inside it only) that `trans` does not map onto itself."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.top_cells()[0]
@@ -251,6 +265,10 @@ def _net_shapes_xor(gds, net, layers, trans):
     n = next(nets.l2n.probe_net(nets.layers[m], p) for m, s, p in nets.texts if s == net)
     m = round((rules.R("MIM.c") + core.RING_GAP + core.RING_W) * 1000)
     ring = db.Region(checks._region(ly, cell, "MIM").bbox().enlarged(m, m))
+    if band:
+        b = round(band * 1000)
+        cut = db.Region(db.Box(ring.bbox().left, -b, ring.bbox().right, b))
+        ring = ring & cut if inside else ring - cut
     out = {}
     for layer in layers:
         sh = nets.l2n.shapes_of_net(n, nets.layers[layer], True).merged() & ring
@@ -258,12 +276,14 @@ def _net_shapes_xor(gds, net, layers, trans):
     return out
 
 
-@pytest.mark.parametrize("cs_ff, n_cc", [(20, n) for n in range(2, 49, 2)] + [(200, n) for n in (2, 4, 6, 10, 26, 48)])
+@pytest.mark.parametrize("cs_ff, n_cc", [(20, n) for n in range(1, 49)] + [(200, n) for n in (1, 2, 3, 4, 6, 7, 10, 26,
+                                                                                               47, 48)])
 def test_every_cc_count_draws_clean(cs_ff, n_cc, tmp_path):
-    """Every even C_C count from 2 to 48, at the smallest and the largest unit: the counts drawn are
-    the sizes and the floorplan's, RACER's rules hold, C_C's units share the array's centre with C_S
-    and C_R, and C_C's wiring is its own mirror image about y = 0 (or its own point image where a row
-    holds an odd count)."""
+    """Every C_C count from 1 to 48, at the smallest and the largest unit: the counts drawn are the
+    sizes and the floorplan's, RACER's rules hold, C_C's units share the array's centre with C_S and
+    C_R, and C_C's wiring is its own mirror image about y = 0 (or its own point image where a row holds
+    an odd count); an odd count's centre row (on y = 0, out to the left) is its own mirror image about
+    y = 0, and its rows above and below mirror or point-image each other as an even count's do."""
     s = _sizes(cs_ff, n_cc)
     lay = core.build(CORE, s)
     caps = Counter(d["nets"]["plus"] for d in lay.geo.devices if d["kind"] == "cmim")
@@ -275,13 +295,21 @@ def test_every_cc_count_draws_clean(cs_ff, n_cc, tmp_path):
         cx, cy = _centroid(units, kind)
         assert abs(cx) < 1e-6 and abs(cy) < 1e-6, (kind, cx, cy)
     rows, mirror = core.cc_rows(n_cc)
-    assert lay.info["cc_rows_each_side"] == len(rows) == math.ceil(n_cc / 8)
+    centre = len(core.cc_centre(n_cc))
+    assert centre == (min(n_cc, 5) if n_cc % 2 else 0) and lay.info["cc_centre"] == centre
+    assert lay.info["cc_rows_each_side"] == len(rows) == math.ceil((n_cc - centre) / 8)
+    assert sum(map(len, rows)) * 2 + centre == n_cc
     flip = db.Trans(0, True, 0, 0) if mirror else db.Trans(2, False, 0, 0)
-    xor = _net_shapes_xor(gds, "VDAC", ("TopMetal1", "TopMetal2"), flip)
+    band = lay.info["pitch_um"] / 2 if centre else 0
+    xor = _net_shapes_xor(gds, "VDAC", ("TopMetal1", "TopMetal2"), flip, band)
     assert all(v == 0 for v in xor.values()), xor
+    if centre:
+        xor = _net_shapes_xor(gds, "VDAC", ("TopMetal1", "TopMetal2"), db.Trans(0, True, 0, 0), band, inside=True)
+        assert all(v == 0 for v in xor.values()), xor
 
 
-@pytest.mark.parametrize("cs_ff, n_cc", [(20, None), (30, None), (70, None), (200, None), (150, 6), (70, 2)])
+@pytest.mark.parametrize("cs_ff, n_cc", [(20, None), (30, None), (70, None), (200, None), (150, 6), (70, 2),
+                                         (150, None), (200, 1), (20, 3)])
 def test_vx_seen_only_through_own_units(cs_ff, n_cc, tmp_path):
     """The V_x tile scheme at other sizes and counts: PS, PR and VDAC see V_x through their own units'
     tiles only, by exactly their margin areas, and V_x's links stay hidden under VSS."""
@@ -300,7 +328,7 @@ def test_faults_plant_at_other_sizes(cs_ff, tmp_path):
         assert [x.rule for x in v] == (["centroid"] if fault in seen else []), (fault, v)
 
 
-@pytest.mark.parametrize("n_cc", [0, 50, 64, 7])
+@pytest.mark.parametrize("n_cc", [0, 49, 50, 64])
 def test_counts_outside_the_array_are_bad_input(n_cc):
     with pytest.raises(RacerInputError) as e:
         core.build(CORE, _sizes(100, n_cc))
@@ -314,4 +342,4 @@ def test_cli_refuses_a_count_it_cannot_draw(tmp_path):
     gds = tmp_path / "x.gds"
     p = racer("layout", "--sizes", tmp_path / "sizes.json", "--out", gds, build=tmp_path)
     assert p.returncode == 2 and p.stderr.count("\n") == 1 and "Traceback" not in p.stderr, p.stderr
-    assert f"2 to {core.CC_MAX}" in p.stderr and not gds.exists()
+    assert f"1 to {core.CC_MAX}" in p.stderr and not gds.exists()

@@ -10,9 +10,14 @@ Floorplan (x right, y up, the array's centre at the origin):
       below (cc_rows): the rows next to the middle full, the outermost row holding the rest, centred
       (an odd rest: columns 2, or 1 to 3), its empty slots dummies bridged to the ring's. The bottom
       half of C_C is the top half's mirror image about y = 0 where every row holds an even count, else
-      its point image about the centre: C_C's centroid is the array's centre either way. C_R units are
-      C_S units grown in area about the same centres. One pitch both ways; it grows past the plates'
-      needs on small units so that PR's middle exit passes the C_C units beside it (_array_params).
+      its point image about the centre: C_C's centroid is the array's centre either way. An odd count
+      (7 wide, 5 + 2k high): a middle column of dummies and a centre row between the C_S / C_R rows
+      (S R . R S / R S . S R) holding 1, 3 or 5 C_C units centred (cc_centre), the rest in rows above
+      and below as an even count's (cc_rows; the middle column's slot in each a dummy): one C_C unit
+      on the centre, the others in pairs about it (floorplan()). C_R units are C_S units grown in area
+      about the same centres, squares or (as sized) rectangles w x l a few percent off square. One
+      pitch both ways, from the largest unit outline; it grows past the plates' needs on small units
+      so that PR's middle exit passes the C_C units beside it (_array_params).
     - every active unit is a tile, alike for C_S, C_R and C_C: its V_x Metal5 is its MIM with the
       MIM.c margin; its TopMetal1 plate (one size for all active units) covers that Metal5 and the
       M5.b gap round it; its only way up is a TopVia2 to TopMetal2. Between the tiles the Metal5 is
@@ -21,7 +26,8 @@ Floorplan (x right, y up, the array's centre at the origin):
       M5.b gaps from below. So V_x is in sight of its own units' plates only: PS, PR and VDAC couple
       to V_x per unit (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D
       gives PS-VX 2.274 fF, PR-VX 2.302 fF (C_R's units are larger) and VDAC-VX 4.550 fF for the
-      default sizes.
+      default sizes. An odd count's centre row: Metal3 links under its dummies join the tiles above
+      and below them (the middle column parts C_S's and C_R's halves; they meet there).
     - V_x leaves on Metal3 at y = 0 to the right, under the VSS sheet and the guard ring, to its own
       Metal5 lane (VX_CLEAR beyond any switched-plate wiring) and reaches S3 below the switch row,
       crossing no bus.
@@ -32,7 +38,9 @@ Floorplan (x right, y up, the array's centre at the origin):
       them, the two straps (one where only one pair has units) out at the top past the outer rows;
       PR: its centre pair bridged and out through the middle channel (past every C_C row, between the
       straps), its corner units out sideways (the right-hand one over the dummy column and round to
-      the far side, clear of V_x's lane).
+      the far side, clear of V_x's lane). An odd count: PR's centre pair bridged over the middle
+      column's dummy and out over the middle column; C_C's centre row bridged along y = 0 and out to
+      the left, to the lane of the C_C straps' drop.
     - a closed p+ guard ring (VSS) just outside the dummy ring, under the VSS Metal5 sheet, tied to
       it by via stacks.
     - outside the ring: TopMetal2 exits land on via stacks; Metal3 runs vertical, Metal4 horizontal,
@@ -102,28 +110,42 @@ CTRL_PIN_DEPTH = 1.20   # control pins below the VDD rail
 # the array's unit grid: one place for the count rule that the schematic (the dummy cap's unit count,
 # through netlist_params) and the layout (the dummy ring it draws) must agree on. It depends on the
 # unit counts only, never on a size: C_S and C_R are 2x2 units each, interleaved in two rows
-# (S R R S / R S S R); C_C's units sit in rows above and below, half each; a ring of dummy units
-# closes the array; grid positions a C_C row leaves empty are dummies too, so the array is a full
-# rectangle (every active unit sees the same neighbours' edges).
+# (S R R S / R S S R); a ring of dummy units closes the array; grid positions C_C leaves empty are
+# dummies too, so the array is a full rectangle (every active unit sees the same neighbours' edges).
+#
+# An even count of C_C sits in rows above and below the C_S / C_R rows, half each. An odd count
+# cannot share their centroid on that grid (every unit centre is an odd multiple of half a pitch
+# from the centre, and an odd number of them never sums to zero): its grid gets a middle column and
+# a centre row, so that the array's centre is a unit's centre. The middle column is dummies but at
+# the centre; the centre row, between the C_S / C_R rows (S R . R S / R S . S R), holds one, three or
+# five C_C units centred, and the rest sit in rows above and below as the even count's do (the
+# middle column's slots in them dummies): C_C is point-symmetric about the centre.
 
 def grid(n_cs, n_cr, n_cc):
     """Unit grid of the array, dummy ring included: a dict with `cols`, `rows` (the whole grid),
-    `active_cols`, `active_rows`, `cc_rows_each_side`, `n_active`, `n_dummy`."""
+    `active_cols`, `active_rows`, `cc_rows_each_side`, `cc_centre` (C_C's units in the centre row:
+    0 for an even count), `n_active`, `n_dummy`."""
     for name, n in (("unit_cs.n", n_cs), ("unit_cr.n", n_cr), ("unit_cc.n", n_cc)):
-        if not (isinstance(n, int) and n >= 0):
+        if not (isinstance(n, int) and not isinstance(n, bool) and n >= 0):
             raise RacerInputError(f"{name} must be a whole count, got {n!r}")
     if n_cs != n_cr or n_cs % 2 or n_cs < 2:
         raise RacerInputError(f"C_S and C_R interleave in two rows: they need the same even unit count "
                               f"(got {n_cs} and {n_cr})")
+    per_row = n_cs                                # two rows of n_cs/2 + n_cr/2 units each; C_C rows as wide
     if n_cc % 2:
-        raise RacerInputError(f"C_C's units sit half above, half below: an even count is needed, got {n_cc}")
-    cols = n_cs                                   # two rows of n_cs/2 + n_cr/2 units each
-    cc_rows = math.ceil(n_cc // 2 / cols)         # each side
-    active_rows = 2 + 2 * cc_rows
+        cols = per_row + 1                        # a middle column: the centre is a unit's
+        centre = min(n_cc, cols)                  # odd, centred in the centre row
+        cc_rows = math.ceil((n_cc - centre) // 2 / per_row)
+        active_rows = 3 + 2 * cc_rows
+    else:
+        cols, centre = per_row, 0
+        cc_rows = math.ceil(n_cc // 2 / per_row)  # each side
+        active_rows = 2 + 2 * cc_rows
     rows, all_cols = active_rows + 2, cols + 2    # one dummy unit all around
     n_active = n_cs + n_cr + n_cc
     return {"cols": all_cols, "rows": rows, "active_cols": cols, "active_rows": active_rows,
-            "cc_rows_each_side": cc_rows, "n_active": n_active, "n_dummy": all_cols * rows - n_active}
+            "cc_rows_each_side": cc_rows, "cc_centre": centre, "n_active": n_active,
+            "n_dummy": all_cols * rows - n_active}
 
 
 def dummy_count(n_cs, n_cr, n_cc):
@@ -161,10 +183,22 @@ def device_sizes(sizes, cell):
                 raise RacerInputError(f"sizes: {k}.{p} must be positive, got {x}")
             if p != "n" and abs(x / GRID - round(x / GRID)) > 1e-6:
                 raise RacerInputError(f"sizes: {k}.{p} = {x} um is off the {GRID * 1000:.0f} nm grid")
-    for k in ("unit_cs", "unit_cr", "unit_cc", "unit_dummy"):
+    for k in ("unit_cs", "unit_cc", "unit_dummy"):
         if out[k]["w"] != out[k]["l"]:
             raise RacerInputError(f"sizes: {k} must be square for the array (w {out[k]['w']}, l {out[k]['l']})")
+    w, l = out["unit_cr"]["w"], out["unit_cr"]["l"]
+    if max(w, l) > (1 + CR_ASPECT_MAX) * min(w, l) + 1e-9:
+        raise RacerInputError(f"sizes: unit_cr {w} x {l} um is more than {CR_ASPECT_MAX:.0%} off square: the array "
+                              "draws its units about one pitch")
     return out
+
+
+CR_ASPECT_MAX = 0.05    # C_R's unit may be a rectangle this near square (the sizing keeps within 3 %)
+
+
+def _side(d, biggest=True):
+    """A unit's longest (or shortest) side, um."""
+    return max(d["w"], d["l"]) if biggest else min(d["w"], d["l"])
 
 
 def Layout(cell, geo, info):
@@ -175,8 +209,9 @@ def Layout(cell, geo, info):
 # cap array
 
 def _array_params(ds):
-    size = max(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"], ds["unit_dummy"]["w"])
-    smallest = min(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"], ds["unit_dummy"]["w"])
+    kinds = ("unit_cs", "unit_cr", "unit_cc", "unit_dummy")
+    size = max(_side(ds[k]) for k in kinds)
+    smallest = min(_side(ds[k], False) for k in kinds)
     # via field: a 2 x 2 TopVia1 array (fewer vias on small units, down to one) inside every MIM by
     # MIM.d and inside TopMetal1 by TV1.d, at least TM1.a wide and never wider than the MIM; dummy
     # plate: the via field
@@ -192,7 +227,7 @@ def _array_params(ds):
     # active units: a plate of one size covering the largest active unit's Metal5 (MIM.c all round)
     # and the M5.b gap round it, so that nothing of V_x is in sight from above but under a unit's
     # own plate
-    biggest = max(ds["unit_cs"]["w"], ds["unit_cr"]["w"], ds["unit_cc"]["w"])
+    biggest = max(_side(ds[k]) for k in ("unit_cs", "unit_cr", "unit_cc"))
     aplate = nm(biggest) + 2 * r("MIM.c") + 2 * r("M5.b")
     # pitch: TM1.b between two active plates; a VSS Metal5 strip (M5.b each side) between two V_x
     # tiles; MIM.b between units; a dummy plate and its TopMetal1 bridges are smaller than these;
@@ -217,23 +252,49 @@ def _mid_room():
     return r("TM2.a") // 2 + r("TM2.b") + r("TM2.a") // 2
 
 
-# C_C's rows: n_cc / 2 units on each side of the C_S / C_R rows, in rows of up to ACTIVE_COLS; the
-# rows nearest the middle are full, the outermost holds the rest, the empty slots are dummies.
+# C_C's rows: its units above and below the C_S / C_R rows (for an odd count, those the centre row
+# leaves), half each side, in rows of up to ACTIVE_COLS; the rows nearest the middle are full, the
+# outermost holds the rest, the empty slots are dummies.
 ACTIVE_COLS = 4
-CC_MAX = 48             # RACER's array is drawn and checked for C_C of 2 to CC_MAX units
+CC_MAX = 48             # RACER's array is drawn and checked for C_C of 1 to CC_MAX units
 # the outermost row's units (active columns 0..3) by their count: centred where the count is even
 # (the bottom half is the top half's mirror image), else the bottom half is its point image
 CC_OUTER = {1: (1,), 2: (1, 2), 3: (0, 1, 2), 4: (0, 1, 2, 3)}
+# an odd count's centre row: its C_C units (of the five columns, the middle one 2) by their count
+CC_CENTRE = {1: (2,), 3: (1, 2, 3), 5: (0, 1, 2, 3, 4)}
+
+
+def cc_centre(n_cc):
+    """An odd count's C_C units in the centre row (columns 0..4 of its five, centred); () for an even one."""
+    return CC_CENTRE[min(n_cc, ACTIVE_COLS + 1)] if n_cc % 2 else ()
 
 
 def cc_rows(n_cc):
-    """C_C's top rows, outermost first: each a tuple of active columns (0..3); and whether the bottom
-    half is the top half's mirror image about y = 0 (True) or its point image about the centre."""
-    m = n_cc // 2
+    """C_C's top rows, outermost first: each a tuple of active columns (0..3 of the four C_C columns);
+    and whether the bottom half is the top half's mirror image about y = 0 (True) or its point image
+    about the centre. An odd count's rows hold what its centre row leaves (none for up to five)."""
+    m = (n_cc - len(cc_centre(n_cc))) // 2
+    if m == 0:
+        return [], True
     k = -(-m // ACTIVE_COLS)
     rem = m - ACTIVE_COLS * (k - 1)
     rows = [CC_OUTER[rem]] + [tuple(range(ACTIVE_COLS))] * (k - 1)
     return rows, all(len(cs) % 2 == 0 for cs in rows)
+
+
+def floorplan(n_cc):
+    """Where each kind sits, in grid columns and rows (dummy ring included; rows counted from the top)
+    for C_C of n_cc units: `cc_cols` (grid columns of the four C_C columns), `mid` (the middle column,
+    None for an even count), `inner` and `outer` (C_R's pair in row `r1` and its pair in row `r2`: the
+    middle pair and the corners), `r1`, `r2` (the C_S / C_R rows), `rc` (the centre row, None for an
+    even count), `centre` (C_C's grid columns in the centre row), `top` and `mirror` (cc_rows)."""
+    top, mirror = cc_rows(n_cc)
+    odd = n_cc % 2 == 1
+    k = len(top)
+    cols = [1, 2, 4, 5] if odd else [1, 2, 3, 4]
+    return {"cc_cols": cols, "mid": 3 if odd else None, "inner": (cols[1], cols[2]), "outer": (cols[0], cols[3]),
+            "r1": 1 + k, "r2": (3 if odd else 2) + k, "rc": 2 + k if odd else None,
+            "centre": tuple(1 + a for a in cc_centre(n_cc)), "top": top, "mirror": mirror}
 
 
 def _grid_kinds(ds):
@@ -242,28 +303,32 @@ def _grid_kinds(ds):
     if n_cs != 4 or n_cr != 4:
         raise RacerInputError(f"the layout generator draws C_S and C_R of 4 units each (S R R S / R S S R), "
                               f"got {n_cs} and {n_cr}")
-    if not 2 <= n_cc <= CC_MAX:
-        raise RacerInputError(f"the layout generator draws C_C of 2 to {CC_MAX} units (an even count), got {n_cc}")
+    if not 1 <= n_cc <= CC_MAX:
+        raise RacerInputError(f"the layout generator draws C_C of 1 to {CC_MAX} units, got {n_cc}")
     rows, cols = gr["rows"], gr["cols"]
-    if cols != ACTIVE_COLS + 2:
-        raise RuntimeError("the array's grid rule (grid())'s grid is not 4 active columns wide")
-    top_rows, mirror = cc_rows(n_cc)
-    if rows != 2 * len(top_rows) + 4:
+    fp = floorplan(n_cc)
+    top_rows, mirror = fp["top"], fp["mirror"]
+    if cols != ACTIVE_COLS + 2 + (n_cc % 2):
+        raise RuntimeError("the array's grid rule (grid())'s grid is not 4 (odd C_C: 5) active columns wide")
+    if rows != 2 * len(top_rows) + 4 + (n_cc % 2) or gr["cc_centre"] != len(fp["centre"]):
         raise RuntimeError("the array's grid rule (grid())'s C_C rows differ from the generator's")
     kinds = [["D"] * cols for _ in range(rows)]
+    cc = fp["cc_cols"]
     for t, cs in enumerate(top_rows):
         for a in cs:
-            kinds[1 + t][1 + a] = "C"
-            kinds[rows - 2 - t][1 + (a if mirror else ACTIVE_COLS - 1 - a)] = "C"
-    mid = 1 + len(top_rows)
-    for j, k in enumerate("SRRS"):
-        kinds[mid][1 + j] = k
-    for j, k in enumerate("RSSR"):
-        kinds[mid + 1][1 + j] = k
+            kinds[1 + t][cc[a]] = "C"
+            kinds[rows - 2 - t][cc[a if mirror else ACTIVE_COLS - 1 - a]] = "C"
+    (o1, o2), (i1, i2) = fp["outer"], fp["inner"]
+    for j, k in ((o1, "S"), (i1, "R"), (i2, "R"), (o2, "S")):
+        kinds[fp["r1"]][j] = k
+    for j, k in ((o1, "R"), (i1, "S"), (i2, "S"), (o2, "R")):
+        kinds[fp["r2"]][j] = k
+    for j in fp["centre"]:
+        kinds[fp["rc"]][j] = "C"
     n_d = sum(row.count("D") for row in kinds)
     if n_d != gr["n_dummy"] or sum(row.count("C") for row in kinds) != n_cc:
         raise RuntimeError("the drawn grid and the array's grid rule (grid()) disagree on the dummy count")
-    return kinds, gr, top_rows, mirror
+    return kinds, gr, fp
 
 
 def build(cell, sizes, fault=None):
@@ -273,12 +338,14 @@ def build(cell, sizes, fault=None):
     ds = device_sizes(sizes, cell.name)
     if fault == "key_device_mis_sized":
         ds["s3"] = dict(ds["s3"], wn=round(4 * ds["s3"]["wn"], 4), wp=round(4 * ds["s3"]["wp"], 4))
-    kinds, gr, cc_top, cc_mirror = _grid_kinds(ds)
+    kinds, gr, fp = _grid_kinds(ds)
+    cc_top, cc_mirror = fp["top"], fp["mirror"]
     plate, aplate, pitch, field = _array_params(ds)
     rows, cols = len(kinds), len(kinds[0])
     top = Geo(cell.name)
     info = {"pitch_um": pitch * DBU, "plate_um": plate * DBU, "active_plate_um": aplate * DBU,
-            "rows": rows, "cols": cols, "fault": fault, "cc_rows_each_side": len(cc_top)}
+            "rows": rows, "cols": cols, "fault": fault, "cc_rows_each_side": len(cc_top),
+            "cc_centre": len(fp["centre"])}
 
     def X(j):
         return (2 * j - (cols - 1)) * pitch // 2
@@ -300,25 +367,29 @@ def build(cell, sizes, fault=None):
                             plus_net[k], "VSS" if k == "D" else "VX", name=f"C{k}{count[k]}",
                             bottom=(k == "D"), via_plate=field * DBU)
             top.place(u, X(j), Y(i))
-            units.append({"kind": k, "i": i, "j": j, "x": X(j), "y": Y(i), "w": nm(unit_size[k]["w"])})
+            units.append({"kind": k, "i": i, "j": j, "x": X(j), "y": Y(i), "w": nm(unit_size[k]["w"]),
+                          "l": nm(unit_size[k]["l"])})
     info["units"] = [(u["kind"], u["x"] * DBU, u["y"] * DBU) for u in units]
 
     # ---- every active unit is one tile, alike for C_S, C_R and C_C (see the module's docstring): V_x
     # shows itself to nothing but its own unit's plate, so every switched plate couples to V_x through
     # its own units only, never through wiring. All wiring of the switched plates runs on TopMetal2.
-    c1, c2, c3, c4 = 1, 2, cols - 3, cols - 2          # active columns (4 of them)
-    r_1, r_2 = 1 + len(cc_top), 2 + len(cc_top)        # the C_S / C_R rows; C_C's rows above and below
+    c1, c2, c3, c4 = fp["cc_cols"]                     # C_C's four columns (an odd count: the middle one between)
+    (xo1, xo2), (xi1, xi2) = fp["outer"], fp["inner"]  # C_R's corners (row r_2) and middle pair (row r_1)
+    r_1, r_2 = fp["r1"], fp["r2"]                      # the C_S / C_R rows; C_C's rows above and below
     xm = lambda a, b: (X(a) + X(b)) // 2               # channel between columns a and b
-    if Y(r_1) != -Y(r_2) or X(c2) != -X(c3):
+    if Y(r_1) != -Y(r_2) or X(xi1) != -X(xi2) or X(xo1) != -X(xo2):
         raise RuntimeError("the unit grid is not centred: the mirror construction needs it")
+    if fp["rc"] is not None and Y(fp["rc"]) != 0:
+        raise RuntimeError("the centre row is not at the array's centre")
     act = [u for u in units if u["kind"] != "D"]
     dum = [u for u in units if u["kind"] == "D"]
     mc = r("MIM.c")
-    tile = lambda u: box_c(u["x"], u["y"], u["w"] + 2 * mc, u["w"] + 2 * mc)
+    tile = lambda u: box_c(u["x"], u["y"], u["w"] + 2 * mc, u["l"] + 2 * mc)
 
     # guard ring and lanes
     # (x and y apart: the array is taller than wide when C_C takes more than one row each side)
-    mim_ext = max(u["w"] for u in dum) // 2
+    mim_ext = max(max(u["w"], u["l"]) for u in dum) // 2
     ring_in = X(cols - 1) + mim_ext + mc + nm(RING_GAP)  # the dummies' Metal5 edge, then the gap
     ring_out = ring_in + nm(RING_W)
     ring_in_y = Y(0) + mim_ext + mc + nm(RING_GAP)
@@ -357,20 +428,36 @@ def build(cell, sizes, fault=None):
                 cx = u["x"] + sx * (t.width() // 2 + gap5 + probe5 // 2)
                 cy = u["y"] + sy * (t.height() // 2 + gap5 + probe5 // 2)
                 top.place(via_stack("Metal4", "Metal5", cx // G * G, cy // G * G))
-        edge_off = u["w"] // 2 + pad4 // 2 // G * G       # via stack centre: its pad just outside the MIM
+        off_x = u["w"] // 2 + pad4 // 2 // G * G          # via stack centres: their pads just outside the MIM
+        off_y = u["l"] // 2 + pad4 // 2 // G * G
         for dx1, dy1 in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            xa, ya = u["x"] + dx1 * edge_off, u["y"] + dy1 * edge_off
+            xa, ya = u["x"] + dx1 * off_x, u["y"] + dy1 * off_y
             xb, yb = u["x"] + dx1 * pitch // 2, u["y"] + dy1 * pitch // 2
             wire(top, "Metal3", xa, ya, xb, yb, w)
             top.place(via_stack("Metal3", "Metal5", xa, ya))
-    # the exit: Metal3 at y = 0 from the link between the right-hand tiles of rows r_1 and r_2, under
-    # the VSS sheet and the guard ring, out to V_x's lane; the lane (Metal5) runs down to S3. The lane
-    # stays VX_CLEAR beyond PR's right-hand route (TopMetal2 over the dummy column and its landing).
+    # an odd count's centre row: under each of its dummies a Metal3 link joins the legs of the tiles
+    # above and below it (C_S / C_R: the two halves of the array, which the middle column's dummies
+    # part, meet there and through the centre row's C_C units); a C_C unit there with no active
+    # neighbour (one unit alone at the centre) joins the links beside it by Metal3 along y = 0. Under
+    # a dummy V_x is hidden below its VSS Metal5. The links are their own mirror images about both axes.
+    if fp["rc"] is not None:
+        rc = fp["rc"]
+        for j in range(1, cols - 1):
+            if kinds[rc][j] == "D" and (rc - 1, j) in pos and (rc + 1, j) in pos:
+                wire(top, "Metal3", X(j), -pitch // 2, X(j), pitch // 2, w)
+        for u in act:
+            if u["i"] == rc and (rc, u["j"] - 1) not in pos and (rc, u["j"] + 1) not in pos:
+                for s in (1, -1):
+                    wire(top, "Metal3", u["x"] + s * pitch // 2, 0, u["x"] + s * pitch, 0, w)
+    # the exit: Metal3 at y = 0 from the link between the right-hand tiles of rows r_1 and r_2 (an odd
+    # count: through the centre row's right-hand slot), under the VSS sheet and the guard ring, out to
+    # V_x's lane; the lane (Metal5) runs down to S3. The lane stays VX_CLEAR beyond PR's right-hand
+    # route (TopMetal2 over the dummy column and its landing).
     w2 = r("TM2.a")
     x_vx = lane(0)
     while x_vx - nm(VX_W) // 2 < X(cols - 1) + w2 // 2 + nm(VX_CLEAR):
         x_vx += nm(LANE)
-    wire(top, "Metal3", X(c4), 0, x_vx, 0, w)
+    wire(top, "Metal3", X(xo2), 0, x_vx, 0, w)
     top.place(via_stack("Metal3", "Metal5", x_vx, 0))
     top.pin("Metal5", "VX", db.Box(x_vx - nm(VX_W) // 2, -nm(VX_W) // 2, x_vx + nm(VX_W) // 2, nm(VX_W) // 2))
 
@@ -409,8 +496,10 @@ def build(cell, sizes, fault=None):
     # mirrored about y = 0 (C_C's: its point image where its rows are not mirror-symmetric). C_C's
     # rows: the units of each pair of columns (c1 c2, c3 c4) bridged to a strap in the channel between
     # them, the two straps out at the top past every C_C row; PR (mirrored: PS): its centre pair
-    # bridged and out at the top through the middle channel (between the C_C straps), its corner units
-    # out sideways (the right-hand one over the dummy column and down).
+    # bridged and out at the top through the middle channel (an odd count: over the middle column's
+    # dummies; between the C_C straps), its corner units out sideways (the right-hand one over the
+    # dummy column and down). An odd count's centre row: its units bridged along y = 0 and out to the
+    # left lane of C_C's straps (its own mirror image about y = 0).
     def pad(g, x, y):
         return g.place(via_stack("TopMetal1", "TopMetal2", x, y))
 
@@ -423,7 +512,7 @@ def build(cell, sizes, fault=None):
     for t, cs in enumerate(cc_top):
         y = Y(1 + t)
         for a in cs:
-            j = c1 + a
+            j = fp["cc_cols"][a]
             xa = X(j) - (shift if j == c2 else 0) + (shift if j == c3 else 0)
             pad(cc_half, xa, y)
             wire(cc_half, "TopMetal2", xa, y, strap_x[j], y, w2)
@@ -433,14 +522,14 @@ def build(cell, sizes, fault=None):
     vdac_top = sorted(straps)
     vdac_bot = vdac_top if cc_mirror else sorted(-x for x in vdac_top)
     pr_half = Geo("pr")
-    pad(pr_half, X(c2), Y(r_1))
-    pad(pr_half, X(c3), Y(r_1))
-    wire(pr_half, "TopMetal2", X(c2), Y(r_1), X(c3), Y(r_1), w2)
+    pad(pr_half, X(xi1), Y(r_1))
+    pad(pr_half, X(xi2), Y(r_1))
+    wire(pr_half, "TopMetal2", X(xi1), Y(r_1), X(xi2), Y(r_1), w2)
     wire(pr_half, "TopMetal2", 0, Y(r_1), 0, edge_y, w2)
-    pad(pr_half, X(c1), Y(r_2))
-    wire(pr_half, "TopMetal2", X(c1), Y(r_2), -edge, Y(r_2), w2)
-    pad(pr_half, X(c4), Y(r_2))
-    wire(pr_half, "TopMetal2", X(c4), Y(r_2), X(cols - 1), Y(r_2), w2)
+    pad(pr_half, X(xo1), Y(r_2))
+    wire(pr_half, "TopMetal2", X(xo1), Y(r_2), -edge, Y(r_2), w2)
+    pad(pr_half, X(xo2), Y(r_2))
+    wire(pr_half, "TopMetal2", X(xo2), Y(r_2), X(cols - 1), Y(r_2), w2)
     wire(pr_half, "TopMetal2", X(cols - 1), Y(r_2), X(cols - 1), -edge_y, w2)
     tm = Geo("tm2")
     tm.place(cc_half)
@@ -449,10 +538,15 @@ def build(cell, sizes, fault=None):
     tm.place(pr_half, mirror_y=True)
     top.place(tm)
     info["mirror_halves"] = ["PR -> PS", "C_C top -> bottom" if cc_mirror else "C_C top -> bottom (point image)"]
+    centre_x = [X(j) for j in fp["centre"]]
+    for x in centre_x:
+        pad(top, x, 0)
+    if centre_x:
+        wire(top, "TopMetal2", max(centre_x), 0, -edge, 0, w2)
     if fault in SHORT:
-        # an S and an R top plate (row r_1, columns c1 and c2) bridged on TopMetal1
+        # an S and an R top plate (row r_1, the left-hand corner and its neighbour) bridged on TopMetal1
         aph = aplate // 2
-        top.box("TopMetal1", X(c1) + aph, Y(r_1) - T // 2, X(c2) - aph, Y(r_1) + T // 2)
+        top.box("TopMetal1", X(xo1) + aph, Y(r_1) - T // 2, X(xi1) - aph, Y(r_1) + T // 2)
 
     # ---- outside the ring: TopMetal2 exits land on via stacks; Metal3 runs vertical, Metal4
     # horizontal, in lanes around the ring and in a bus lane below it (VDAC, PS, PR, VREFP, VCM, VREFN)
@@ -464,21 +558,30 @@ def build(cell, sizes, fault=None):
     for k, net in enumerate(BUSES):
         bus_y[net] = y0 - k * nm(BUS_PITCH)
     # top: C_C's straps on y_top(0) (Metal4 to the left lane 2), PR's centre on y_top(1) (to the
-    # left lane 0), PS's right-hand unit on y_top(2) (to the left lane 1)
+    # left lane 0), PS's right-hand unit on y_top(2) (to the left lane 1); an odd count's centre row
+    # on TopMetal2 straight out to lane 2 at y = 0 (over lanes 0 and 1, between PR's and PS's hops)
     x_d = X(cols - 1)
     for x, k in [(x, 0) for x in vdac_top] + [(0, 1), (x_d, 2)]:
         wire(top, "TopMetal2", x, edge_y, x, y_top(k), w2)
         land(x, y_top(k), "Metal4")
-    wire(top, "Metal4", max(vdac_top), y_top(0), -lane(2), y_top(0), w)
+    if vdac_top:
+        wire(top, "Metal4", max(vdac_top), y_top(0), -lane(2), y_top(0), w)
     wire(top, "Metal4", 0, y_top(1), -lane(0), y_top(1), w)
     wire(top, "Metal4", x_d, y_top(2), -lane(1), y_top(2), w)
-    for x, y in ((-lane(2), y_top(0)), (-lane(0), y_top(1)), (-lane(1), y_top(2))):
+    for x, y in ([(-lane(2), y_top(0))] if vdac_top else []) + [(-lane(0), y_top(1)), (-lane(1), y_top(2))]:
         top.place(via_stack("Metal3", "Metal4", x, y))
+    if centre_x:
+        wire(top, "TopMetal2", -edge, 0, -lane(2), 0, w2)
+        land(-lane(2), 0)
     # left: the corner units' exits come down to TopMetal1 on their lanes (PR's on lane 0, PS's on
     # lane 1) and hop along the lane on TopMetal1 before they go down to Metal3 (net_open cuts PR's hop)
-    hop = nm(HOP)
+    # (PS's hop goes up towards the VCM stub on the top dummy row: where the array has no C_C row above
+    # C_S / C_R, the hop is shortened to keep its landing a TopMetal1 space from the stub)
+    pad_tm1 = via_stack("Metal3", "TopMetal1", 0, 0).ports["TopMetal1"][1].height()
+    room_ps = (Y(0) - T // 2 - r("TM1.b") - (pad_tm1 + 1) // 2 - Y(r_1)) // G * G
     hops = {}
     for net, k, y, sy in (("PR", 0, Y(r_2), -1), ("PS", 1, Y(r_1), 1)):
+        hop = nm(HOP) if sy < 0 else min(nm(HOP), room_ps)
         wire(top, "TopMetal2", -edge, y, -lane(k), y, w2)
         p_hi = land(-lane(k), y, "TopMetal1")
         wire(top, "TopMetal1", -lane(k), y, -lane(k), y + sy * hop, T)
@@ -505,7 +608,7 @@ def build(cell, sizes, fault=None):
             top.place(via_stack("Metal3", "Metal4", x, bus_y[net]))
             bus_x[net].append(x)
 
-    drop(-lane(2), y_top(0), "VDAC")
+    drop(-lane(2), y_top(0) if vdac_top else 0, "VDAC")
     drop(-lane(0), y_top(1), "PR")
     drop(-lane(1), y_top(2), "PS")
     for net, (k, y, _, _) in hops.items():

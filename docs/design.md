@@ -155,20 +155,34 @@ plate (TopMetal1) a switch (`sw`) holds at VCM while AZ is high; a StrongARM lat
 
 - Switched plates of C_S, C_R and C_C are cmim top plates (TopMetal1); V_x is the Metal5 side.
 - C_S and C_R: 2x2 units each, interleaved in two rows (S R R S / R S S R), C_R units scaled in
-  area about the same centres; C_C units in rows above and below, half each; a ring of dummy
-  units around; a p+ substrate guard ring (Activ + pSD + Cont + Metal1, VSS) closed around the
-  array. Switches and inverters sit outside the ring.
-- Any size the sizing gives (C_S 20 to 200 fF): the array is 4 active columns wide; C_C's n_cc / 2
-  units each side take ceil(n_cc / 8) rows, the rows next to C_S / C_R full, the outermost holding
-  the rest centred (an odd rest: columns 2, or 1 to 3 of 4), its empty slots dummies (the count
-  the generator's `grid()` gives the schematic). The bottom C_C rows are the top rows' mirror image about
-  the middle where every row holds an even count, else their point image: C_C's centroid is the
-  array's centre, as C_S's and C_R's are. The generator draws C_S = C_R = 4 units and C_C of 2 to
-  48 units (even); any other count is bad input. The unit pitch follows the largest unit (plates
-  TM1.b apart) and, on small units, grows so that PR's exit in the middle channel passes the C_C
-  units beside it; the default sizes (C_S 100 fF, C_C 8 units) keep the geometry whose extracted
-  figures were validated. `tests/test_layout_sweep.py` takes C_S 20 to 200 fF (and forced C_C
-  counts) through size, netlist, layout, the kit's DRC, RACER's rules and LVS.
+  area about the same centres; C_C units in rows above and below, half each (an odd count: one at
+  the centre, below); a ring of dummy units around; a p+ substrate guard ring (Activ + pSD + Cont +
+  Metal1, VSS) closed around the array. Switches and inverters sit outside the ring.
+- C_S's unit is square, the family's unit (C_C's and the dummies'). C_R's unit is a rectangle w x l
+  (each side on 10 nm, within 3 % of square, its long side at most 10 nm beyond the array's largest
+  square unit) chosen by the sizing so that the drawn C_R - C_S comes closest to the difference asked
+  for; the sizing holds what is left against the reading_error limit and warns beyond it. The
+  generator draws C_R's unit w across, l up; LVS compares cmim by area and perimeter.
+- Any size the sizing gives (C_S 20 to 200 fF). An even C_C count: the array is 4 active columns
+  wide; C_C's n_cc / 2 units each side take ceil(n_cc / 8) rows, the rows next to C_S / C_R full, the
+  outermost holding the rest centred (an odd rest: columns 2, or 1 to 3 of 4), its empty slots
+  dummies (the count the generator's `grid()` gives the schematic). The bottom C_C rows are the top
+  rows' mirror image about the middle where every row holds an even count, else their point image:
+  C_C's centroid is the array's centre, as C_S's and C_R's are.
+- An odd C_C count cannot share that centre on a grid of even rows and columns (every unit centre
+  is an odd multiple of half a pitch from it). Its array gets a middle column (dummies) and a centre
+  row between the C_S / C_R rows (S R . R S / R S . S R): the centre row holds 1, 3 or 5 C_C units
+  centred, bridged on TopMetal2 along y = 0 and out to the left lane of C_C's straps; the rest sit
+  in rows above and below as an even count's do (the middle column's slots dummies, PR's and PS's
+  middle exits run over them). Under the centre row's dummies V_x's tiles are joined by Metal3
+  links below the VSS Metal5, so that C_S's and C_R's halves, which the middle column parts, meet.
+  C_C is point-symmetric about the centre and its centroid is the centre.
+- The generator draws C_S = C_R = 4 units and C_C of 1 to 48 units; any other count is bad input.
+  The unit pitch follows the largest unit outline (plates TM1.b apart) and, on small units, grows so
+  that PR's exit in the middle channel passes the C_C units beside it; the default sizes (C_S 100 fF,
+  C_C 8 units) keep the geometry whose extracted figures were validated. `tests/test_layout_sweep.py`
+  takes C_S 20 to 200 fF (and forced C_C counts, odd ones among them) through size, netlist, layout,
+  the kit's DRC, RACER's rules and LVS.
 - Labels on `<layer>/25` (KLayout LVS) and pins on `<layer>/2`, one per pin of the table above.
 
 
