@@ -14,10 +14,19 @@ C_C is chosen between four bounds (see `_cc_bounds`):
                        resolution row does not rest on noise dithering alone;
   noise  (C_C <= ...): kT/C, the comparator's noise budget and quantization, averaged over at most
                        averages_max readings, within the target resolution.
-The largest C_C the upper bounds allow is taken (the largest delta, the least the comparator is
-asked for). Where the range or delta needs more than the LSB bound allows, they win and the hand
-analysis says the resolution then rests on averaging with noise as dither; the noise bound never
-yields (an impossible combination is bad input naming the bounds and by how much they miss).
+C_C is a whole count (one or more, odd or even) of C_S's unit; the largest count the upper bounds
+allow is taken (the largest delta, the least the comparator is asked for). Where the range or delta
+needs more than the LSB bound allows, they win and the hand analysis says the resolution then rests
+on averaging with noise as dither; the noise bound never yields. An impossible combination is bad
+input naming the bounds, by how much they miss, and each option that alone would make C_C fit, with
+the value it would need (`_fit_hints`: the sizing re-run with that option moved, the others as given).
+
+C_S's unit is a square (the family's unit, shared with C_C and the dummies); C_R's unit is the
+rectangle w x l on the 10 nm grid, within CR_ASPECT_MAX of square and its long side at most one
+step beyond the array's largest square unit, whose four copies make the drawn C_R - C_S closest to
+the requested difference (`cmim_fit`). Its remaining error is held against the top cell's
+reading_error limit (the spec's expression over this sizing): beyond it `racer size` warns
+(`warnings` in sizes.json).
 """
 import json
 import math
@@ -110,6 +119,37 @@ def cmim_square(c_target, facts, step=10e-9):
     return {"w": w, "l": w, "c": cmim_value(w, w, facts)}
 
 
+CR_ASPECT_MAX = 0.03     # C_R's unit: its long side at most 3 % longer than its short side
+CR_GRID = 10e-9          # and each side on 10 nm (two layout grid steps: the unit stays centred)
+
+
+def cmim_fit(c_target, facts, long_max, step=CR_GRID, aspect_max=CR_ASPECT_MAX):
+    """The cmim rectangle w x l (each on `step`, w <= l <= (1 + aspect_max) w, l <= long_max) whose
+    value is closest to c_target; on a tie the squarer one. Starts from the square of c_target."""
+    sq = cmim_square(c_target, facts, step)
+    ca, cp = facts["cmim_ca"], facts["cmim_cp"]
+    n_max = math.floor(round(long_max / step, 6))
+    n0 = round(sq["w"] / step)
+    best = (abs(sq["c"] - c_target), 0, sq["w"], sq["l"]) if n0 <= n_max else None
+    span = math.ceil(aspect_max * n0) + 2
+    for a in range(max(1, n0 - span), n0 + 1):
+        w = a * step
+        l_star = (c_target - 2 * cp * w) / (ca * w + 2 * cp)     # C(w, l) = c_target, solved for l
+        for b in (math.floor(l_star / step), math.ceil(l_star / step)):
+            if b < a or b > n_max or b > a * (1 + aspect_max) + 1e-9:
+                continue
+            l = b * step
+            if w < facts["cmim_w_min"] or w * l < facts["cmim_area_min"] or w * l > facts["cmim_area_max"]:
+                continue
+            key = (abs(cmim_value(w, l, facts) - c_target), b - a, w, l)
+            if best is None or key[:2] < best[:2]:
+                best = key
+    if best is None:
+        return sq
+    _, _, w, l = best
+    return {"w": w, "l": l, "c": cmim_value(w, l, facts)}
+
+
 # Input ranges, each with its reason (racer size refuses what it cannot size, in one line).
 V_REF_MIN = 0.1          # V: below it an LSB of 12 bits (49 uV) falls under the kT/C noise of one reading
 C_P_MAX = 100e-12        # F: beyond it delta = C_C / C_total falls under 0.2 % and eq. (3) asks the
@@ -167,11 +207,8 @@ def _options(options, c_s):
     return o
 
 
-# What to change when a lower bound of C_C overruns the noise bound.
-HINTS = {
-    "range": "use more bits, a smaller --range, or more averages",
-    "delta": "use a larger --vref, fewer bits, a smaller C_P, or a lower --comp-res-min",
-}
+class _NoFit(RacerInputError):
+    """No C_C fits: size() completes the refusal with the options that alone would make it fit."""
 
 
 def _sigma_avg(c_c, c0, kT, ag, v_ref, bits, o, n):
@@ -197,6 +234,16 @@ def _noise_max(c0, kT, ag, v_ref, bits, o):
     return lo
 
 
+def _units_min(c, unit):
+    """The fewest whole units (at least one) of `unit` that reach c."""
+    return max(1, math.ceil(c / unit - 1e-9))
+
+
+def _units_max(c, unit):
+    """The most whole units of `unit` within c."""
+    return math.floor(c / unit + 1e-9)
+
+
 def _delta_min(c_c, c_p, c_sr, spread, wiring):
     """delta at the cap corner that makes it smallest (on-chip caps low, C_P fixed), less the V_x wiring."""
     f = 1 - spread
@@ -204,7 +251,16 @@ def _delta_min(c_c, c_p, c_sr, spread, wiring):
 
 
 def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
-    """Return the sizing as a dict in SI units (see README for the keys)."""
+    """Return the sizing as a dict in SI units (see README for the keys). Where no C_C fits, the one-line
+    refusal names each option that alone would make it fit, and the value it would need."""
+    try:
+        return _size(c_s, c_r, c_p, v_ref, bits, kit, options)
+    except _NoFit as e:
+        hints = _fit_hints(c_s, c_r, c_p, v_ref, bits, kit, options)
+        raise RacerInputError(f"{e}; {hints}") from None
+
+
+def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     nokit = kit == NO_KIT
     facts = None if nokit else kitmod.check_kit(kit)
     _check_inputs(c_s, c_r, c_p, v_ref, bits, facts)
@@ -221,10 +277,14 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     wiring = o["vx_wiring"] if facts else 0.0
     n_u = o["units_per_cap"]
 
-    # ---- unit caps: C_S units are the family's unit; C_R units are the same units scaled in area
+    # ---- unit caps: C_S units are the family's unit (square, shared with C_C and the dummies); C_R's
+    # unit is the rectangle whose copies make the drawn C_R - C_S closest to the difference asked for,
+    # its long side at most one grid step beyond the array's largest square unit (the array's pitch
+    # follows its largest unit outline: a rectangle moves it by a rounding step at most)
     if facts:
         u_s = cmim_square(c_s / n_u, facts)
-        u_r = cmim_square(c_r / n_u, facts)
+        u_r_sq = cmim_square(c_r / n_u, facts)
+        u_r = cmim_fit((n_u * u_s["c"] + dc) / n_u, facts, long_max=max(u_s["w"], u_r_sq["w"]) + CR_GRID)
         c_s_d, c_r_d = n_u * u_s["c"], n_u * u_r["c"]
         unit = u_s["c"]
     else:
@@ -234,22 +294,22 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     c0 = c_p + c_sr
     lsb_v = 2 * v_ref / 2 ** bits
 
-    # ---- the bounds on C_C (continuous), then whole even counts of C_S units
+    # ---- the bounds on C_C (continuous), then whole counts of C_S units (one or more, odd or even)
     target = o["resolution"]
     lsb_max = ag * target * 2 ** bits / 2                 # lsb_c / |g| = 2 C_C / (|g| 2^bits) <= target
     noise_max = _noise_max(c0, kT, ag, v_ref, bits, o)
     if noise_max is None:
         floor = _sigma_avg(0.0, c0, kT, ag, v_ref, bits, o, o["averages_max"])
-        raise RacerInputError(
+        raise _NoFit(
             f"no C_C fits: the noise floor alone (kT/C and the comparator's budget on C_P + C_S + C_R) is "
             f"{floor * 1e15:.3g} fF rms after {o['averages_max']} averages, {floor / target - 1:.0%} above the "
-            f"target {target * 1e15:.3g} fF; allow more averages, a coarser target, a smaller C_P or sequence 9")
+            f"target {target * 1e15:.3g} fF")
     x = 2 * o["comp_res_min"] / lsb_v                     # delta the comparator floor needs (eq. 3)
     f, w = 1 - spread, 1 - wiring
     if x >= w:                                            # delta_min tends to 1 - wiring as C_C grows
-        raise RacerInputError(
+        raise _NoFit(
             f"no C_C fits: half an LSB ({lsb_v / 2 * 1e6:.3g} uV) is below the comparator floor "
-            f"{o['comp_res_min'] * 1e6:.3g} uV even with delta = 1; use fewer bits or a larger V_ref")
+            f"{o['comp_res_min'] * 1e6:.3g} uV even with delta = 1")
     # delta_min(C_C) >= x, solved for C_C
     delta_cc = x * (c_p + f * c_sr) / (f * (w - x))
 
@@ -260,28 +320,28 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
         lo_name = max(lower, key=lower.get)
         up_name = min(upper, key=upper.get)
         if unit:
-            n_lo = max(2, 2 * math.ceil(lower[lo_name] / unit / 2 - 1e-9))
-            n_up = 2 * math.floor(upper[up_name] / unit / 2 + 1e-9)
-            n_noise = 2 * math.floor(noise_max / unit / 2 + 1e-9)
+            n_lo = _units_min(lower[lo_name], unit)
+            n_up = _units_max(upper[up_name], unit)
+            n_noise = _units_max(noise_max, unit)
             if n_up >= n_lo:
                 n, decides = n_up, up_name
             elif n_noise >= n_lo:
                 n, decides = n_lo, lo_name                  # the LSB bound yields to the range (or delta)
             else:
-                raise RacerInputError(
+                miss = (f"{lower[lo_name] / noise_max - 1:.0%} too much" if lower[lo_name] > noise_max else
+                        "no whole count of units lies between them")
+                raise _NoFit(
                     f"no C_C fits: the {lo_name} bound needs C_C >= {lower[lo_name] * 1e15:.4g} fF "
                     f"({n_lo} units of {unit * 1e15:.4g} fF), the noise bound allows <= {noise_max * 1e15:.4g} fF "
-                    f"({max(n_noise, 0)} units) at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
-                    + HINTS[lo_name])
+                    f"({max(n_noise, 0)} units) at {bits} bits: {miss}")
             return n, n * unit, decides, lower, upper
         if upper[up_name] >= lower[lo_name]:
             return None, upper[up_name], up_name, lower, upper
         if noise_max >= lower[lo_name]:
             return None, lower[lo_name], lo_name, lower, upper
-        raise RacerInputError(
+        raise _NoFit(
             f"no C_C fits: the {lo_name} bound needs C_C >= {lower[lo_name] * 1e15:.4g} fF, the noise bound "
-            f"allows <= {noise_max * 1e15:.4g} fF at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much; "
-            + HINTS[lo_name])
+            f"allows <= {noise_max * 1e15:.4g} fF at {bits} bits: {lower[lo_name] / noise_max - 1:.0%} too much")
 
     # The cells' switches inject charge on V_x (the reset switch S3), which the range bound must leave room
     # for, and their sizes depend on C_total (C_C): a few passes settle it. Each pass sizes every cell of
@@ -362,8 +422,7 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     cc_bounds = {"decides": decides, "lsb_yields": lsb_yields, "bounds": bounds,
                  "min": max(lower.values()), "max": min(upper.values())}
     if unit:
-        cc_bounds.update(n_min=max(2, 2 * math.ceil(max(lower.values()) / unit / 2 - 1e-9)),
-                         n_max=2 * math.floor(min(upper.values()) / unit / 2 + 1e-9))
+        cc_bounds.update(n_min=_units_min(max(lower.values()), unit), n_max=_units_max(min(upper.values()), unit))
 
     figures = _figures(dict(
         o=o, bounds=bounds, decides=decides, lsb_yields=lsb_yields, c_c=c_c, delta=delta, delta_min=delta_min,
@@ -396,7 +455,151 @@ def size(c_s, c_r, c_p, v_ref, bits, kit=kitmod.DEFAULT_KIT, **options):
     for name, r in sized.items():
         s["cells"][name] = {"devices": r["devices"], "figures": r["figures"],
                             "sized": r["module"].sized_figures(r, s)}
+    # ---- the drawn pair against the reading_error limit (the top cell's spec row, over this sizing)
+    s["reading_error_limit"] = _reading_error_limit(s) if facts else None
+    s["warnings"] = []
+    lim = s["reading_error_limit"]
+    if lim is not None and not lim.get("min", -math.inf) <= s["dc_drawn_error"] <= lim.get("max", math.inf):
+        s["warnings"].append(
+            f"the drawn C_R - C_S misses the {dc * 1e15:.4g} fF asked for by {s['dc_drawn_error'] * 1e15:+.3g} fF, "
+            f"beyond the reading_error limit {_limit_text(lim)} ({lim['expr']}): whole units of C_S's unit and "
+            f"C_R's on the 10 nm grid come no closer")
     return s
+
+
+READING_ROW = "reading_error"      # the top cell's spec row the drawn C_R - C_S error is held against
+_SPECS = {}                        # (spec path, mtime) -> the top cell's spec, its limits as expressions
+
+
+def _reading_error_limit(s):
+    """The top cell's reading_error limit over the sizing `s`, as the spec evaluates it (racer.spec):
+    {min, max (F), expr}; None where the top cell has no such row."""
+    from . import cells as cellsmod
+    from . import expr
+    from . import spec as specmod
+    top = cellsmod.top()
+    path = cellsmod.spec_path(top)
+    key = (str(path), path.stat().st_mtime_ns)
+    if key not in _SPECS:
+        _SPECS[key] = specmod.load(top, sizes={})             # no sizing: its limits stay expressions
+    spec = _SPECS[key]
+    row = next((r for r in spec["rows"] if r["id"] == READING_ROW), None)
+    if row is None or not row.get("limit_expr"):
+        return None
+    env = specmod.names(spec, s)
+    out = {k: float(expr.evaluate(v, env, f"row {READING_ROW}: limit {k}")) for k, v in row["limit_expr"].items()}
+    out["expr"] = " .. ".join(str(row["limit_expr"][k]) for k in ("min", "max") if k in row["limit_expr"])
+    return out
+
+
+def _limit_text(lim):
+    lo, hi = lim.get("min"), lim.get("max")
+    if lo is not None and hi is not None and abs(lo + hi) <= 1e-9 * abs(hi):
+        return f"+-{hi * 1e15:.3g} fF"
+    return " .. ".join(f"{v * 1e15:.3g} fF" for v in (lo, hi) if v is not None)
+
+
+# ---- a refusal's hints: each option the designer sets, moved alone until a C_C fits
+# (name, flag, unit, direction): "up" or "down" for a bound the option moves one way, "int_up" for a
+# count, "scan" for one of a few values; --cp is the sensor's C_P (an input, not an option).
+KNOBS = (("averages_max", "--averages-max", "", "int_up"), ("resolution", "--resolution", "F", "up"),
+         ("v_ref", "--vref", "V", "up"), ("bits", "--bits", "", "scan"),
+         ("comp_res_min", "--comp-res-min", "V", "down"), ("comp_noise_ratio", "--comp-noise-ratio", "", "down"),
+         ("sequence", "--sequence", "", "scan"), ("range", "--range", "F", "down"), ("c_p", "--cp", "F", "down"))
+HINT_DIGITS = 3                    # a hint's value: three significant digits, rounded towards fitting
+_PREFIXES = {-18: "a", -15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
+
+
+def _fits(c_s, c_r, c_p, v_ref, bits, kit, options):
+    try:
+        _size(c_s, c_r, c_p, v_ref, bits, kit, options)
+        return True
+    except RacerInputError:
+        return False
+
+
+def _prefix_exp(v):
+    return 0 if v == 0 else max(-18, min(0, int(math.floor(math.log10(abs(v)) / 3) * 3)))
+
+
+def _shown(v, exp):
+    """v as `racer size` takes it, in the prefix of 10^exp: 5.8e-17 at -15 -> '0.058f'."""
+    return f"{v / 10 ** exp:.6g}{_PREFIXES[exp]}"
+
+
+def _round_sig(v, up):
+    """v to HINT_DIGITS significant digits, up or down (a hint rounds towards fitting)."""
+    if v == 0:
+        return 0.0
+    step = 10 ** (math.floor(math.log10(abs(v))) - HINT_DIGITS + 1)
+    q = math.ceil(v / step - 1e-9) if up else math.floor(v / step + 1e-9)
+    return float(f"{q * step:.{HINT_DIGITS + 2}g}")
+
+
+def _fit_hints(c_s, c_r, c_p, v_ref, bits, kit, options):
+    """'it would fit with --x V (now v), ... or --y W (now w)': each option the designer sets (KNOBS) that,
+    moved alone with the others as given, makes the sizing succeed, at the value nearest the one given
+    (bisection on the sizing itself, rounded towards fitting, and the value as printed sized again);
+    'none of the options alone makes it fit' where none does."""
+    from .units import parse_si
+    o = _options(options, c_s)
+    facts = None if kit == NO_KIT else kitmod.check_kit(kit)
+    now = dict(o, v_ref=v_ref, bits=bits, c_p=c_p)
+    inputs = ("c_p", "v_ref", "bits")
+
+    def fits(name, value):
+        args = {"c_p": c_p, "v_ref": v_ref, "bits": bits}
+        opts = dict(options)
+        (args if name in inputs else opts)[name] = value
+        return _fits(c_s, c_r, args["c_p"], args["v_ref"], args["bits"], kit, opts)
+
+    out = []
+    for name, fl, unit, how in KNOBS:
+        cur = now[name]
+        if how == "scan":
+            values = sequences.SUPPORTED if name == "sequence" else range(1, 21)
+            ok = [v for v in values if v != cur and fits(name, v)]
+            if ok and name == "bits":
+                ok = [min(ok, key=lambda v: (abs(v - cur), v))]
+            if ok:
+                out.append(f"{fl} {' or '.join(map(str, ok))} (now {cur})")
+            continue
+        if how == "int_up":
+            lo, hi = int(cur), AVERAGES_LIMIT
+            if hi <= lo or not fits(name, hi):
+                continue
+            while hi - lo > 1:                               # lo fails, hi fits
+                mid = (lo + hi) // 2
+                lo, hi = (lo, mid) if fits(name, mid) else (mid, hi)
+            out.append(f"{fl} {hi} (now {cur})")
+            continue
+        up = how == "up"
+        if up:
+            far = facts["supply_v"] / 2 if (name == "v_ref" and facts) else cur * 1e3
+        else:
+            far = {"range": abs(c_r - c_s), "c_p": 0.0, "comp_noise_ratio": 0.0}.get(name, cur * 1e-4)
+        if (far <= cur if up else far >= cur) or not fits(name, far):
+            continue
+        bad, good = cur, far
+        for _ in range(60):                                  # bad fails, good fits
+            mid = math.sqrt(bad * good) if bad > 0 and good > 0 else (bad + good) / 2
+            bad, good = (bad, mid) if fits(name, mid) else (mid, good)
+            if abs(good - bad) <= 1e-6 * abs(good):
+                break
+        exp = _prefix_exp(cur if cur else good)
+        if unit == "":
+            exp = 0
+        val = _round_sig(good, up)
+        for _ in range(3):                                   # the value as printed, as racer size parses it
+            text = _shown(val, exp)
+            parsed = parse_si(text, fl, unit)
+            if fits(name, parsed):
+                out.append(f"{fl} {text} (now {_shown(cur, exp)})")
+                break
+            val = _round_sig(val * (1 + 10 ** -HINT_DIGITS) if up else val * (1 - 10 ** -HINT_DIGITS), up)
+    if not out:
+        return "none of the options alone (" + ", ".join(k[1] for k in KNOBS) + ") makes it fit"
+    return "it would fit with " + (", ".join(out[:-1]) + " or " + out[-1] if len(out) > 1 else out[0])
 
 
 def _size_cells(budget, facts):
@@ -460,6 +663,7 @@ def summary(s):
             "resolution_single", "resolution_avg", "t_conversion", "t_measurement")
     out = {k: s[k] for k in keys}
     out["sequence"] = s["sequence"]["number"]
+    out["warnings"] = list(s.get("warnings") or ())
     out["decides"] = s["cc_bounds"]["decides"]
     out["figures"] = s["figures"]
     out["sizes"] = s
@@ -549,16 +753,29 @@ def hand_analysis(s):
         "",
     ]
     if not nokit:
+        ur = u["cr"]
+        shape = ("a square" if ur["w"] == ur["l"] else
+                 f"a rectangle {max(ur['w'], ur['l']) / min(ur['w'], ur['l']) - 1:.1%} off square")
+        lim = s.get("reading_error_limit")
+        err = s["dc_drawn_error"]
         L += [
             "## Unit capacitors",
             f"C_S = {u['n_per_cap']} units of {u['cs']['w'] * 1e6:.3f} x {u['cs']['l'] * 1e6:.3f} um "
-            f"({u['cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn); "
-            f"C_R = {u['n_per_cap']} units of {u['cr']['w'] * 1e6:.3f} um ({s['c_r_drawn'] * f:.5g} fF drawn), "
-            "scaled in area about the same centres.",
+            f"({u['cs']['c'] * f:.4g} fF each, {s['c_s_drawn'] * f:.5g} fF drawn), the family's unit (C_C's and the "
+            f"dummies'); C_R = {u['n_per_cap']} units of {ur['w'] * 1e6:.3f} x {ur['l'] * 1e6:.3f} um "
+            f"({ur['c'] * f:.4g} fF each, {s['c_r_drawn'] * f:.5g} fF drawn), {shape}, about the same centres: of "
+            f"the rectangles on the 10 nm grid within {CR_ASPECT_MAX:.0%} of square (the long side at most one step "
+            "beyond the array's largest square unit), the one whose copies bring the drawn C_R - C_S closest to the "
+            "difference asked for.",
             f"Drawn C_R - C_S = {s['dc_drawn'] * f:.4g} fF against the {s['dc_requested'] * f:.4g} fF asked for "
-            f"({s['dc_drawn_error'] * f:+.3g} fF, {s['dc_drawn_error'] / s['lsb_c_seq']:+.2f} LSB): the unit sides step "
-            "by 10 nm, so the drawn difference steps by about 4 x 2 x 1.5 fF/um2 x side x 10 nm; the reading can "
-            "be no closer to the request than this.",
+            f"({err * f:+.3g} fF, {err / s['lsb_c_seq']:+.2f} LSB of the reading): a side steps by 10 nm, one step of "
+            "one side of C_R's unit moves the drawn difference by about 4 x 1.5 fF/um2 x side x 10 nm, and a "
+            "rectangle's two sides stepped apart move it by less; the reading can be no closer to the request "
+            "than this."
+            + ("" if lim is None else
+               f" Against the reading_error limit {_limit_text(lim)} ({lim['expr']}, the top cell's spec row over "
+               f"this sizing): " + (f"within it, {abs(err) / lim['max']:.2f} of it." if not s["warnings"] else
+                                    f"**beyond it** ({abs(err) / lim['max']:.2f} of it): `racer size` warns.")),
             "",
         ]
     L += [
@@ -574,8 +791,11 @@ def hand_analysis(s):
         L.append(f"| {name}{mark} | {sign} {x['c_c'] * f:.4g} fF | {_m(x['margin'])} | {x['reason']} |")
     L += [
         "",
-        (f"C_C = {s['c_c'] * f:.5g} fF" + (f" ({s['n_cc']} units of C_S's unit, an even count: half above, half "
-                                          f"below the C_S/C_R rows)" if not nokit else "")
+        (f"C_C = {s['c_c'] * f:.5g} fF" + ((f" ({s['n_cc']} units of C_S's unit, an even count: half above, half "
+                                           "below the C_S/C_R rows)") if not nokit and s["n_cc"] % 2 == 0 else
+                                          (f" ({s['n_cc']} units of C_S's unit, an odd count: one at the array's "
+                                           "centre, between the C_S/C_R rows, the rest point-symmetric about it)")
+                                          if not nokit else "")
          + f": {s['figures']['c_c']['reason']}."),
         "",
         "## Equations",
@@ -654,5 +874,6 @@ def text_report(s):
         ("S3 width (n)", f"{s['s3_width'] * 1e6:.3g} um" if s["s3_width"] else "- (no kit)"),
         ("averaging count", f"{s['averaging_count']} ({s['resolution_avg'] * f:.3g} fF rms)"),
     ]
+    rows += [("warning", x) for x in s.get("warnings") or ()]
     w = max(len(r[0]) for r in rows)
     return "\n".join(f"{a:<{w}}  {b}" for a, b in rows) + "\n\n" + hand_analysis(s)

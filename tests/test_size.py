@@ -1,6 +1,7 @@
 """racer size: the figures against an independent hand computation, and bad input."""
 import json
 import math
+import re
 import subprocess
 import sys
 
@@ -62,10 +63,10 @@ def test_cc_choice_is_whole_units_within_its_bounds(sized):
     s = sized["sizes"]
     u = s["cells"]["racer_core"]["devices"]["unit_cs"]["c"]
     b = s["cc_bounds"]["bounds"]
-    assert s["n_cc"] % 2 == 0 and s["c_c"] == pytest.approx(s["n_cc"] * u)
+    assert s["n_cc"] == 8 and s["c_c"] == pytest.approx(s["n_cc"] * u)
     assert sized["decides"] == "lsb"
-    # the LSB of the reading, 2 C_C / (g 2^12), finer than the 0.05 fF target; two more units break it
-    assert 2 * s["c_c"] / (2 * 4096) <= 0.05e-15 < 2 * (s["c_c"] + 2 * u) / (2 * 4096)
+    # the LSB of the reading, 2 C_C / (g 2^12), finer than the 0.05 fF target; one more unit breaks it
+    assert 2 * s["c_c"] / (2 * 4096) <= 0.05e-15 < 2 * (s["c_c"] + u) / (2 * 4096)
     assert b["lsb"]["c_c"] == pytest.approx(2 * 0.05e-15 * 4096 / 2)
     # range: g x 10 fF (C_S / 10) plus the calibration charge over V_ref (S3's bound is the charge on V_x)
     assert s["q_vx"] == pytest.approx(s["cells"]["racer_core"]["figures"]["q_s3_bound"], rel=1e-9)
@@ -219,13 +220,157 @@ def test_bits_edges_inside():
 
 def test_range_bound_just_past_the_lsb_bound_decides():
     """The range bound, g dC_fs + |Q_S3| / V_ref, just inside the LSB bound's 204.8 fF leaves the LSB bound
-    deciding; just past it, the range decides, C_C grows by whole units and the LSB bound yields."""
+    deciding; just past it, the range decides, C_C grows by whole units (the fewest that reach it, here an
+    odd count) and the LSB bound yields."""
     def sized(rng):
         p = racer("size", *EXAMPLE, "--range", rng, "--json")
         assert p.returncode == 0, p.stderr
         return json.loads(p.stdout)
     inside, past = sized("98f"), sized("102.5f")
     assert inside["decides"] == "lsb" and inside["sizes"]["n_cc"] == 8
-    assert past["decides"] == "range" and past["sizes"]["n_cc"] == 10
+    assert past["decides"] == "range" and past["sizes"]["n_cc"] == 9
     assert past["sizes"]["cc_bounds"]["lsb_yields"] and past["lsb_c_seq"] > 0.05e-15
     assert past["c_c"] >= past["sizes"]["cc_bounds"]["bounds"]["range"]["c_c"] > 204.8e-15
+
+
+SENSOR = ["--cs", "200f", "--cr", "190f", "--cp", "2p", "--vref", "1.65", "--bits", "12", "--sequence", "1"]
+
+
+def test_an_odd_count_of_units_sizes():
+    """C_S 200 fF, C_R 190 fF on 2 pF at sequence 1: the delta bound needs 144 fF, the noise bound allows
+    166 fF: three units of 50 fF fit between them (an even count does not)."""
+    p = racer("size", *SENSOR, "--json")
+    assert p.returncode == 0, p.stderr
+    d = json.loads(p.stdout)
+    s = d["sizes"]
+    u = s["units"]["cs"]["c"]
+    b = s["cc_bounds"]["bounds"]
+    assert s["n_cc"] == 3 and s["c_c"] == pytest.approx(3 * u) and d["decides"] == "delta"
+    assert b["delta"]["c_c"] <= 3 * u <= b["noise"]["c_c"] < 4 * u and 2 * u < b["delta"]["c_c"]
+    assert s["cc_bounds"]["n_min"] == 3
+    assert "an odd count" in sizing_text(SENSOR)
+
+
+def sizing_text(argv):
+    p = racer("size", *argv)
+    assert p.returncode == 0, p.stderr
+    return p.stdout
+
+
+def _hints(stderr):
+    """The refusal's named options: [(flag, value as printed, now)]."""
+    assert stderr.count("\n") == 1
+    tail = stderr.split("it would fit with ", 1)[1]
+    return re.findall(r"(--[a-z-]+) ((?:[^ ,()]+)(?: or [^ ,()]+)*) \(now ([^)]+)\)", tail)
+
+
+def _with(argv, flag, value):
+    out = list(argv)
+    if flag in out:
+        out[out.index(flag) + 1] = value
+    else:
+        out += [flag, value]
+    return out
+
+
+def _short(value, now, integer):
+    """One step of the last printed digit from `value` towards `now` (SI text), or the next whole count."""
+    from racer.units import parse_si
+    v, n = parse_si(value), parse_si(now)
+    sign = 1 if n > v else -1
+    if integer:
+        return str(int(v) + sign)
+    step = 10 ** (math.floor(math.log10(abs(v))) - 2)
+    return f"{v + sign * step:.6g}"
+
+
+def test_a_refusal_names_each_option_that_alone_makes_it_fit():
+    """The 200 / 190 fF sensor at sequence 1 with a resolution finer than its noise allows: the one-line
+    refusal names every option that alone would make C_C fit, each at a value that sizes, and one step
+    short of it (the last printed digit, or one count) it does not; options that cannot help are not named."""
+    argv = SENSOR + ["--resolution", "0.045f"]
+    p = racer("size", *argv)
+    assert p.returncode == 2 and "no C_C fits" in p.stderr and "Traceback" not in p.stderr, p.stderr
+    named = _hints(p.stderr)
+    flags = [f for f, _, _ in named]
+    assert {"--averages-max", "--resolution", "--cp", "--sequence"} <= set(flags), p.stderr
+    assert "--vref" not in flags                      # V_ref is already half the supply
+    assert "--range" not in flags                     # the noise bound refuses, not the range
+    for flag, value, now in named:
+        for v in value.split(" or "):
+            ok = racer("size", *_with(argv, flag, v))
+            assert ok.returncode == 0, (flag, v, ok.stderr)
+        if flag == "--sequence":
+            continue
+        short = _short(value, now, flag in ("--averages-max", "--bits"))
+        bad = racer("size", *_with(argv, flag, short))
+        assert bad.returncode == 2 and "no C_C fits" in bad.stderr, (flag, value, short, bad.stdout[:200])
+
+
+def test_a_refusal_no_single_option_mends_says_so():
+    """Two misses at once (a noise floor above the target and a comparator floor above half an LSB): no
+    option alone makes it fit, and the refusal says so in its one line."""
+    p = racer("size", *EXAMPLE, "--resolution", "10a", "--comp-res-min", "2m")
+    assert p.returncode == 2 and p.stderr.count("\n") == 1, p.stderr
+    assert "none of the options alone" in p.stderr and "it would fit with" not in p.stderr
+
+
+def _sized(argv):
+    p = racer("size", *argv, "--json")
+    assert p.returncode == 0, p.stderr
+    return json.loads(p.stdout)
+
+
+def test_cr_unit_brings_the_drawn_pair_within_the_reading_error_limit():
+    """C_R's unit is the rectangle (10 nm grid, within 3 % of square) whose four copies bring the drawn
+    C_R - C_S closest to the difference asked for; its error is held against the reading_error limit,
+    which the sizing evaluates as the spec does. The 200 / 190 fF sensor: a square C_R unit would miss by
+    -0.257 fF, beyond the limit; the rectangle is well within it, and no warning."""
+    from racer import cells
+    from racer import spec as specmod
+    d = _sized(SENSOR + ["--averages-max", "32"])
+    s = d["sizes"]
+    ur, us = s["units"]["cr"], s["units"]["cs"]
+    assert ur["w"] != ur["l"] and max(ur["w"], ur["l"]) <= 1.03 * min(ur["w"], ur["l"])
+    assert all(abs(x / 10e-9 - round(x / 10e-9)) < 1e-6 for x in (ur["w"], ur["l"]))
+    assert max(ur["w"], ur["l"]) <= max(us["w"], 5.57e-6) + 10e-9 + 1e-12      # the array's largest square unit
+    assert us["w"] == us["l"]
+    drawn = 4 * cmim(ur["w"], ur["l"]) - 4 * cmim(us["w"], us["l"])
+    assert s["dc_drawn_error"] == pytest.approx(drawn - (-10e-15), abs=1e-21)
+    square = 4 * cmim(5.57e-6, 5.57e-6) - 4 * cmim(us["w"], us["l"]) + 10e-15     # the square unit it replaces
+    assert square == pytest.approx(-0.257e-15, abs=1e-19)
+    lim = s["reading_error_limit"]
+    row = specmod.row(specmod.load(cells.top(), sizes=s), "reading_error")["limit"]
+    assert (lim["min"], lim["max"]) == (row["min"], row["max"])
+    assert lim["max"] == pytest.approx(float(f"{3 * s['lsb_c_seq']:.3g}"))
+    assert abs(s["dc_drawn_error"]) < lim["max"] < abs(square)
+    assert s["warnings"] == [] and d["warnings"] == []
+    # no rectangle of the search does better
+    best = min(abs(4 * cmim(a * 10e-9, b * 10e-9) - 4 * cmim(us["w"], us["l"]) + 10e-15)
+               for a in range(540, 575) for b in range(a, 575)
+               if b <= 1.03 * a and b * 10e-9 <= max(us["w"], 5.57e-6) + 10e-9 + 1e-12)
+    assert abs(s["dc_drawn_error"]) == pytest.approx(best, abs=1e-22)
+
+
+def test_the_example_keeps_its_figures():
+    """The default example: C_R's unit stays the 4.09 um square (no rectangle comes closer), the drawn
+    error -0.0384 fF within the 0.147 fF limit; C_C 8 units, S3 0.85 um."""
+    s = _sized(["--example"])["sizes"]
+    assert (s["units"]["cr"]["w"], s["units"]["cr"]["l"]) == (4.09e-6, 4.09e-6)
+    assert s["dc_drawn_error"] == pytest.approx(-0.0384e-15, abs=1e-20)
+    assert s["reading_error_limit"]["max"] == pytest.approx(0.147e-15) and s["warnings"] == []
+    assert s["n_cc"] == 8 and s["s3_width"] == pytest.approx(0.85e-6)
+
+
+def test_a_drawn_pair_beyond_the_limit_warns(tmp_path):
+    """C_S 200 fF, C_R 210 fF: no rectangle within the rules comes within the 0.146 fF limit; `racer size`
+    prints a warning line and sizes.json carries it in `warnings` (exit 0: a warning, not a refusal)."""
+    argv = ["--cs", "200f", "--cr", "210f", "--cp", "1p", "--vref", "1.65", "--bits", "12"]
+    p = racer("size", *argv, "--out", str(tmp_path))
+    assert p.returncode == 0, p.stderr
+    s = json.loads((tmp_path / "sizes.json").read_text())
+    assert abs(s["dc_drawn_error"]) > s["reading_error_limit"]["max"]
+    assert len(s["warnings"]) == 1 and "reading_error" in s["warnings"][0]
+    warned = [ln for ln in p.stdout.splitlines() if ln.startswith("warning")]
+    assert len(warned) == 1 and warned[0].endswith(s["warnings"][0])
+    assert "**beyond it**" in (tmp_path / "hand_analysis.md").read_text()
