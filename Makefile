@@ -8,7 +8,7 @@ SIZES := $(BUILD)/sizing/sizes.json
 CELL  ?= $(shell sed -n 's/^top: *\([A-Za-z0-9_]*\).*/\1/p' cells/library.yaml)
 C     := --cell $(CELL)
 
-.PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff \
+.PHONY: help setup cells size netlist layout drc lvs pex sim-schematic sim-extracted sim-mc mc-long spec signoff signoff-sensors signoff-sensors-full \
         signoff-full cost kit-corners test clean
 
 help: ## list the targets
@@ -71,11 +71,17 @@ bench: netlist ## CELL's equation benches (eq. 1, 3-10) on the schematic netlist
 spec: ## every cell's spec table and the unmet list from the results so far
 	$(RACER) spec --cell all
 
-signoff: ## the short form (CI's): every cell at tt and the extremes, the short Monte Carlo (build/signoff.md)
-	$(RACER) signoff
+signoff: ## the short form (CI's) of the example, or of SENSOR="--cs 30f --cr 31f --cp 5p --vref 1.65 --bits 10 [options]" (build/sensors/<name>/)
+	$(RACER) signoff $(SENSOR)
 
-signoff-full: ## the long form: every corner of the library and the long Monte Carlo (build/signoff.md)
-	$(RACER) signoff --long
+signoff-full: ## the long form: every corner of the library and the long Monte Carlo, of the example or of SENSOR="..."
+	$(RACER) signoff --long $(SENSOR)
+
+signoff-sensors: ## the library's sensors (cells/sensors.yaml) in the sensor form, as CI (build/sensors/signoff.md)
+	$(RACER) signoff --sensor all --form sensor
+
+signoff-sensors-full: ## the library's sensors in the long form: every corner and the Monte Carlo for each
+	$(RACER) signoff --sensor all --long
 
 # cost reads the last sign-off; without one it says so (it does not run one: that would size the example
 # over the sizing there is)

@@ -160,8 +160,9 @@ class Cell:
         """A row's limit (`min` or `max`) as the cell's spec writes it, a number: a sizing sizes its devices
         to its own spec's limits (one source), read here without any sizing."""
         from . import spec as specmod
-        raw = specmod.read_yaml(self.spec_file)
-        for r in (raw or {}).get("rows") or []:
+        if getattr(self, "_raw", None) is None:
+            self._raw = specmod.read_yaml(self.spec_file) or {}
+        for r in self._raw.get("rows") or []:
             if r.get("id") == row:
                 v = (r.get("limit") or {}).get(side)
                 if isinstance(v, bool) or not isinstance(v, (int, float)):

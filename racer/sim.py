@@ -118,7 +118,7 @@ def run(args):
             cond = B.conditions(spec, B.corner(spec, cname, sizes), sizes, ctx.form)
             fn = fig.figures if sample is None else fig.mc_figures
             try:
-                f = fn({b: r["values"] for b, r in got.items()}, cond, sizes, ctx.fault)
+                f = fn({b: r["values"] for b, r in got.items()}, dict(cond, corner=cname), sizes, ctx.fault)
             except ZeroDivisionError:
                 bad.append(f"{cname} sample {sample}: a zero step or cap (the DAC does not reach the DUT)")
             else:

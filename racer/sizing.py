@@ -384,9 +384,9 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     # delta_min(C_C) >= x, solved for C_C
     delta_cc = x * (c_p + f * c_sr) / (f * (w - x))
 
-    def choose(q_s3):
+    def choose(q_s3, charge_cc=0.0):
         range_cc = ag * o["range"] + abs(q_s3) / v_ref     # |g V_ref dC_fs / C_C| + |Q_S3| / C_C <= V_ref
-        lower = {"range": range_cc, "delta": delta_cc}
+        lower = {"range": range_cc, "delta": delta_cc, "charge": charge_cc}
         upper = {"lsb": lsb_max, "noise": noise_max}
         lo_name = max(lower, key=lower.get)
         up_name = min(upper, key=upper.get)
@@ -424,8 +424,9 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     sized = {}
     t_asked = o["t_reset"]
     why_longer = {}
+    charge_cc = 0.0
     for _ in range(12):
-        n_cc, c_c, decides, lower, upper = choose(q_vx)
+        n_cc, c_c, decides, lower, upper = choose(q_vx, charge_cc)
         c_total = c0 + c_c
         delta_min = _delta_min(c_c, c_p, c_sr, spread, wiring)
         comparator_resolution = delta_min * lsb_v / 2
@@ -443,6 +444,11 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
             break
         sized = _size_cells(core, facts)
         q_new = sum(r["feedback"].get("q_vx", 0.0) for r in sized.values())
+        c_need = max((r["feedback"].get("c_c_min", 0.0) for r in sized.values()), default=0.0)
+        if c_need > charge_cc * (1 + 1e-9):               # a cell's least C_C (S3's gate charge over it)
+            charge_cc = c_need
+            q_vx = q_new
+            continue
         need = {n: r["feedback"]["t_reset_min"] for n, r in sized.items() if r["feedback"].get("t_reset_min")}
         t_need = max(need.values(), default=0.0)
         if t_need > o["t_reset"] * (1 + 1e-9):
@@ -464,7 +470,7 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     feedback = {}
     for name, r in sized.items():
         for k, v in r["feedback"].items():
-            if k in ("t_reset_min", "t_reset_why"):
+            if k in ("t_reset_min", "t_reset_why", "c_c_min"):
                 continue
             if k in feedback and k != "q_vx":
                 raise RacerInputError(f"cells {feedback[k][0]} and {name} both give the sizing's {k}")
@@ -527,11 +533,14 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
                                  f"V_x within the DAC's V_ref: C_C >= |g| dC_fs + |Q_inj| / V_ref")
     bounds["delta"]["reason"] = (f"the comparator is asked to resolve delta_min lsb_v / 2 (eq. 3) >= its floor "
                                  f"{o['comp_res_min'] * 1e6:.3g} uV, delta_min at the low cap corner with the V_x wiring")
+    bounds["charge"]["reason"] = ("S3's gate charge follows V_x's level: at the kit's least width it moves the closed-loop "
+                                  "calibration by its gate capacitance per volt over C_C, at most racer_core's "
+                                  "eq5_vos_gain limit (0 where S3 can be narrow enough)")
     bounds["lsb"]["reason"] = (f"one LSB of the reading, 2 C_C / (|g| 2^bits), finer than the target "
                                f"{target * 1e15:.3g} fF")
     bounds["noise"]["reason"] = (f"kT/C, the comparator's budget and quantization, averaged {o['averages_max']} "
                                  f"times, within {target * 1e15:.3g} fF rms")
-    lsb_yields = decides in ("range", "delta")
+    lsb_yields = decides in ("range", "delta", "charge")
     cc_bounds = {"decides": decides, "lsb_yields": lsb_yields, "bounds": bounds,
                  "min": max(lower.values()), "max": min(upper.values())}
     if unit:
@@ -575,6 +584,13 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     # ---- the drawn pair against the reading_error limit (the top cell's spec row, over this sizing)
     s["reading_error_limit"] = _reading_error_limit(s) if facts else None
     s["warnings"] = []
+    # a sized figure short of its bound (the LSB bound may yield: documented in C_C's reason) is a miss the
+    # benches will see: say so
+    for cell, c in s["cells"].items():
+        for k, x in c["sized"].items():
+            if x.get("margin") is not None and x["margin"] < 1:
+                s["warnings"].append(f"{cell} {k}: {x['margin']:.3g}x of its bound at {x.get('corner') or 'typical'} "
+                                     f"({x['set_by']}): its rows will miss there")
     lim = s["reading_error_limit"]
     if lim is not None and not lim.get("min", -math.inf) <= s["dc_drawn_error"] <= lim.get("max", math.inf):
         s["warnings"].append(
@@ -740,7 +756,7 @@ def _figures(v):
     """Each sized figure: value (SI), unit, the bound that set it, its margin, and the reason."""
     o, b = v["o"], v["bounds"]
     f15 = 1e15
-    others = ", ".join(f"{k} {b[k]['margin']:.3g}x" for k in ("range", "delta", "lsb", "noise") if k != v["decides"])
+    others = ", ".join(f"{k} {b[k]['margin']:.3g}x" for k in ("range", "delta", "charge", "lsb", "noise") if k != v["decides"])
     out = {
         "c_c": {"value": v["c_c"], "unit": "F", "set_by": f"{v['decides']} bound",
                 "margin": b[v["decides"]]["margin"],
@@ -903,7 +919,7 @@ def hand_analysis(s):
         "| bound | C_C | margin | reason |",
         "|---|---|---|---|",
     ]
-    for name in ("range", "delta", "lsb", "noise"):
+    for name in ("range", "delta", "charge", "lsb", "noise"):
         x = b["bounds"][name]
         sign = ">=" if x["kind"] == "min" else "<="
         mark = " **(decides)**" if name == b["decides"] else ""

@@ -61,3 +61,16 @@ def signoff(tmp_path_factory):
     p = racer("signoff", build=base)
     print(p.stdout[-4000:], p.stderr[-2000:])
     return dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+
+
+@pytest.fixture(scope="session")
+def sensors_signoff(signoff):
+    """Run `racer signoff --sensor all --form sensor` once, after the example's (its cores are free then):
+    each sensor of cells/sensors.yaml in its own folder, <build>/sensors/<name>/."""
+    base = signoff["build"]
+    found = {"build": base, "root": base / "sensors", "report": base / "sensors" / "signoff.md"}
+    if os.environ.get("RACER_REUSE_BUILD") == "1" and found["report"].is_file():
+        return dict(found, rc=0, out="(reused)")
+    p = racer("signoff", "--sensor", "all", "--form", "sensor", build=base)
+    print(p.stdout[-4000:], p.stderr[-2000:])
+    return dict(found, rc=p.returncode, out=p.stdout + p.stderr)

@@ -84,6 +84,11 @@ C_JUNCTION_PER_W = 1.0e-9   # F/m: drain junction at mid-rail, per width (estima
 DECISION_EXCESS = 1.9       # the decision noise (.noise at VFB over the DC gain, S3 open) over the output pole's white
                             # noise alone: the pair's and the load's 1/f noise and the second stage add to it; measured
                             # 1.96, 1.75 and 2.0x at tt, ss_hot and ff_cold on the example (100 kHz up)
+DECISION_PER_C = 1.7e7      # V/F: and a part that grows with C_total (added in power): 24 uV on the example's 1.4 pF,
+                            # 87 uV on 5.1 pF (fitted to the decision noise measured on four sensors, 1.4 to 5.1 pF)
+FROZEN_EXCESS = 1.09        # the frozen noise's preamp part over 2 gamma (1 + gm_load / gm) kT/C_total, and a floor
+FROZEN_FLOOR = 37e-6        # independent of C_total (V at 300 K, added in power): fitted to the frozen noise measured
+                            # on the example and three sensors (0.64 to 5.1 pF) at tt, within 3 %
 
 
 def _v(key):
@@ -208,10 +213,11 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
     # and its decision noise (open loop, bandwidth of the output pole)
     r = gm_p / gm1
     s_in = 2 * 4 * kT * GAMMA * (1 + r) / gm1              # V^2/Hz at the input
-    v_frozen_ota = math.sqrt(s_in * gm1 / (4 * c_total))
+    v_frozen_ota = math.hypot(FROZEN_EXCESS * math.sqrt(s_in * gm1 / (4 * c_total)),
+                              FROZEN_FLOOR * math.sqrt((temp_c + 273.15) / 300))
     v_ktc = math.sqrt(kT / c_total)
     v_frozen = math.hypot(v_ktc, v_frozen_ota)
-    v_decision = DECISION_EXCESS * math.sqrt(s_in / (4 * tau_o))
+    v_decision = math.hypot(DECISION_EXCESS * math.sqrt(s_in / (4 * tau_o)), DECISION_PER_C * c_total)
     v_comp = math.hypot(v_frozen_ota, v_decision)
     i_total = (n_tail + n_other) * ib                     # preamp (VCN's branch in its tail), bias, stages 2, 3
     # ---- the same at every corner: kT, C_total, the pair's gm (the kit's gm there at the same W, L, I_D),
@@ -223,8 +229,9 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
         ro_c = f["ro_p_va_per_l"] * l_p / i_d
         tau_o_c = ro_c * c_o
         s_in_c = 2 * 4 * kT_c * GAMMA * (1 + gm_p / gm_c) / gm_c
-        fro = math.sqrt(s_in_c * gm_c / (4 * f["c_total"]))
-        dec = DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c))
+        fro = math.hypot(FROZEN_EXCESS * math.sqrt(s_in_c * gm_c / (4 * f["c_total"])),
+                         FROZEN_FLOOR * math.sqrt((f["temp_c"] + 273.15) / 300))
+        dec = math.hypot(DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c)), DECISION_PER_C * f["c_total"])
         ugf_c = gm_c / (2 * math.pi * f["c_total"])
         f_s3_c = 1 / (2 * math.pi * r_on.get(c, r_s3) * c_o)
         per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro,

@@ -119,6 +119,8 @@ def size(budget, sized, facts):
     corner_figs = {c: {"s3_r_on": x["r_on"], "s3_r_max": x["r_max"], "s3_settle_margin": x["margin"],
                        "s12_settle_margin": s12_margin[c]} for c, x in s3["per"].items()}
     feedback = {"q_vx": s3["q"], "s3_width": s3["wn"]}
+    if s3["wn_charge"] < facts["hv_w_min"]:           # even the least width: C_C must carry S3's gate charge
+        feedback["c_c_min"] = facts["hv_w_min"] * s3["cg_per_wn"] / vos_gain_max * (1 + 1e-6)
     if s3["t_need"]:
         feedback["t_reset_min"] = s3["t_need"]
         feedback["t_reset_why"] = (f"S3 settles V_x at {hard} only {s3['per'][hard]['wn_settle'] * 1e6:.3g} um wide, "

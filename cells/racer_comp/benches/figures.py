@@ -256,6 +256,12 @@ def figures(runs, cond, sizes, fault=None):
                  vfb_noise=nz.get("vfb_noise"))
     if nz is not None and lp is not None:
         f["noise_decision"] = _f(lambda n, a: n / 10 ** (a / 20), nz.get("vfb_noise"), lp.get("a0_db"))
+    # the sizing's noise model at this corner (racer_comp's sizing, per corner) against the measured noise
+    model = (sizes["cell"].get("corners") or {}).get(cond.get("corner"))
+    if model and nz is not None:
+        f["noise_frozen_model"] = _f(lambda a, b: a / b, nz["frozen"], model["v_frozen"])
+    if model and f.get("noise_decision") is not None:
+        f["noise_decision_model"] = _f(lambda a, b: a / b, f["noise_decision"], model["v_decision"])
     if tn is not None and nz is not None:
         f.update(noise_tran_ratio=_tran_sigma(tn) / nz["frozen"], tnoise_sigma=_tran_sigma(tn),
                  tnoise_s_in=tn["s_in"], tnoise_samples=len(_tran_samples(tn)))
