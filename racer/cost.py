@@ -106,6 +106,7 @@ def table(n_cores=2):
         groups = {}
         for tool, b, view, corner, sample, form, cpu, wall in runs:
             g = groups.setdefault((b, view, tool), {"short": [0, 0.0, 0.0], "long": [0, 0.0, 0.0]})
+            g.setdefault(form, [0, 0.0, 0.0])
             g[form][0] += 1
             g[form][1] += cpu
             g[form][2] += wall
@@ -141,6 +142,37 @@ def table(n_cores=2):
     return "\n".join(lines) + "\n"
 
 
+def sensors(n_cores=2):
+    """Lines for the library's sensors signed off under <build>/sensors/ (racer signoff --sensor all): each
+    one's ngspice runs and CPU seconds, its tools, and its time projected to n_cores; and all of them."""
+    import os
+    root = paths.build_root()
+    folders = sorted(p.parent for p in (root / "sensors").glob("*/sensor.yaml"))
+    if not folders:
+        return ""
+    lines, total = ["== sensors (build/sensors/) =="], 0.0
+    old = os.environ.get(paths.BUILD_ENV)
+    try:
+        for f in folders:
+            os.environ[paths.BUILD_ENV] = str(f)
+            runs = [r for n in cells.names() for r in _runs(n)]
+            cpu = sum(r[6] for r in runs)
+            longest = max((r[6] for r in runs), default=0.0)
+            st = [x for (c, step), x in _steps().items() if step in TOOL_STEPS]
+            two = max(cpu / n_cores, longest) + max(sum(st) / n_cores, max(st, default=0.0))
+            total += two
+            forms = sorted({r[5] for r in runs})
+            lines.append(f"{f.name:<16} {', '.join(forms)} form: {len(runs)} ngspice runs, {cpu:.0f} CPU s, tools "
+                         f"{sum(st):.0f} s; on {n_cores} cores about {two:.0f} s")
+    finally:
+        if old is None:
+            os.environ.pop(paths.BUILD_ENV, None)
+        else:
+            os.environ[paths.BUILD_ENV] = old
+    lines.append(f"the sensors add about {total:.0f} s ({total / 60:.1f} min) on {n_cores} cores")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m racer.cost", description=__doc__.splitlines()[0])
     p.add_argument("--cores", type=int, default=2, help="the machine to project to (default 2, the brief's CI)")
@@ -152,6 +184,7 @@ def main(argv=None):
             raise RacerInputError(f"no sign-off in {paths.build_root()}: run `make signoff` (or signoff-full) first")
         print(f"racer cost: the sign-off in {paths.build_root()}")
         print(table(a.cores), end="")
+        print(sensors(a.cores), end="")
     except RacerInputError as e:
         print(f"racer cost: error: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
