@@ -19,6 +19,12 @@ from .units import parse_si
 
 
 def add_arguments(p):
+    p.epilog = (f"The envelope RACER signs off with a kit: {sizing.envelope_text()}. Inside it the sized design "
+                "passes every row of every cell at every corner of the short form, or the row stands in the unmet "
+                "list with its best figure; outside it, or where a bound cannot be met, racer size ends with exit 2 "
+                "and one line naming the bound, by how much it misses and the options that would fit. Each figure "
+                "is sized at the library's corner where it is worst. Sign a sensor off with racer signoff --cs ... "
+                "--bits ... [options].").replace("%", "%%")
     p.add_argument("--cs", help="sense capacitor C_S, e.g. 100f")
     p.add_argument("--cr", help="reference capacitor C_R, e.g. 103f")
     p.add_argument("--cp", help="parasitic capacitance at V_x, e.g. 1p")

@@ -33,7 +33,33 @@ make signoff                     # = racer signoff: every cell, the short form C
 
 `make signoff-full` is the long form (every corner of the library, the long Monte Carlo); `make cost`
 prints what the last sign-off cost (each bench's ngspice runs, CPU and wall seconds, the tools' times,
-both forms' totals projected to 2 cores; it runs none).
+both forms' totals projected to 2 cores, and what the signed-off sensors add; it runs none).
+
+## Sign off your own sensor (one command)
+
+```sh
+racer signoff --cs 30f --cr 31f --cp 5p --vref 1.65 --bits 10 [--sequence 1|6|9 --averages-max 64 ...]
+make signoff SENSOR="--cs 30f --cr 31f --cp 5p --vref 1.65 --bits 10"      # the same
+```
+
+It sizes, draws, checks (DRC, LVS, extraction) and simulates every cell for that sensor in a build folder
+of its own, `build/sensors/<name>/` (its `signoff.md` names the sensor); `--sensor FILE.yaml` takes a sensor
+file (`inputs: {cs: 30f, cr: 31f, cp: 5p, vref: 1.65, bits: 10}`, `options: {sequence: 1}`), `--form sensor`
+the quicker form CI uses, `--long` every corner and the Monte Carlo. The example is the default; nothing
+overwrites a sizing it was not asked to make.
+
+**The envelope RACER signs off:** C_S and C_R 20 to 200 fF, C_P 0.5 to 5 pF, 8 to 12 bits, switching
+sequences 1, 6 and 9 (the paper's capacitors and parasitics lie inside it). Each sized figure is sized at the
+library's corner where it is worst (the kit's devices measured at every corner: `racer/kit_corners.json`,
+`make kit-corners`), and the hand analysis prints its margin at tt and there. Inside the envelope the sized
+design passes every row of every cell at every corner and view of the short form, or the row stands in the
+unmet list with its best figure; outside it, or where a bound cannot be met, `racer size` ends with exit 2
+and one line naming the bound, by how much it misses and each option that alone would fit. The resolution
+the kT/C floor allows: the 0.05 fF target takes up to 8 averages on C_P up to 1 pF and up to 64 on 2 to
+5 pF (`--averages-max 64`); a larger C_P also lengthens the reset (the comparator keeps its 160 uA tail:
+380 ns for 30/31 fF on 5 pF) and the comparator's decision noise there misses its row (the unmet list).
+`cells/sensors.yaml` lists the three sensors at the envelope's edges that CI signs off besides the example
+(`make signoff-sensors`; `make signoff-sensors-full` for the long form).
 
 ## Tests
 
@@ -70,7 +96,7 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 | `racer pex [GDS]` | klayout-pex 2.5D extraction, canonicalised, checked to simulate |
 | `racer sim [--view V] [--corner C] [--bench LIST] [--mc [N]] [--long]` | the cell's ngspice benches at the form's corners (or `--corner`) and in Monte Carlo, one thread a run, every core |
 | `racer spec [--cell all] [--long]` | the spec table (row, corner, view, value, limit, verdict), the limits that follow the sizing (expression and value), and the unmet list |
-| `racer signoff [--long]` | the whole road for every cell (the short form, or the long), with the report `build/signoff.md` |
+| `racer signoff [--long \| --form sensor] [--cs .. --cr .. --cp .. --vref .. --bits .. [options] \| --sensor NAME\|FILE\|all]` | the whole road for every cell, for the example (build/, report `build/signoff.md`) or a sensor (its own `build/sensors/<name>/`, the report naming it); `--sensor all` each sensor of `cells/sensors.yaml`, with `build/sensors/signoff.md` over them |
 
 Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback); it
 checks its inputs and output folders before it deletes or writes anything.
