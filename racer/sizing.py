@@ -472,6 +472,9 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
         for k, v in r["feedback"].items():
             if k in ("t_reset_min", "t_reset_why", "c_c_min"):
                 continue
+            if k == "vx_noise" and k in feedback:       # several comparators on V_x: the noisiest at each corner
+                feedback[k] = (feedback[k][0], {c: max(x, v.get(c, 0.0)) for c, x in feedback[k][1].items()})
+                continue
             if k in feedback and k != "q_vx":
                 raise RacerInputError(f"cells {feedback[k][0]} and {name} both give the sizing's {k}")
             feedback[k] = (name, v)
@@ -534,7 +537,7 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     bounds["delta"]["reason"] = (f"the comparator is asked to resolve delta_min lsb_v / 2 (eq. 3) >= its floor "
                                  f"{o['comp_res_min'] * 1e6:.3g} uV, delta_min at the low cap corner with the V_x wiring")
     bounds["charge"]["reason"] = ("S3's gate charge follows V_x's level: at the kit's least width it moves the closed-loop "
-                                  "calibration by its gate capacitance per volt over C_C, at most racer_core's "
+                                  "calibration by its gate capacitance per volt over C_C, at most its cell's "
                                   "eq5_vos_gain limit (0 where S3 can be narrow enough)")
     bounds["lsb"]["reason"] = (f"one LSB of the reading, 2 C_C / (|g| 2^bits), finer than the target "
                                f"{target * 1e15:.3g} fF")
@@ -588,7 +591,7 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     # benches will see: say so
     for cell, c in s["cells"].items():
         for k, x in c["sized"].items():
-            if x.get("margin") is not None and x["margin"] < 1:
+            if x.get("margin") is not None and x["margin"] < x.get("margin_floor", 1):
                 s["warnings"].append(f"{cell} {k}: {x['margin']:.3g}x of its bound at {x.get('corner') or 'typical'} "
                                      f"({x['set_by']}): its rows will miss there")
     lim = s["reading_error_limit"]

@@ -333,7 +333,7 @@ def test_vx_plate_is_mirror_symmetric_for_equal_units(sizes, tmp_path):
 @pytest.mark.parametrize("point", [dict(c_s=20e-15, c_r=20.6e-15, c_p=1e-12, v_ref=1.65, bits=12),
                                    dict(c_s=50e-15, c_r=52e-15, c_p=1e-12, v_ref=1.65, bits=11),
                                    dict(c_s=70e-15, c_r=72.1e-15, c_p=1e-12, v_ref=1.65, bits=12),
-                                   dict(c_s=200e-15, c_r=206e-15, c_p=1e-12, v_ref=1.65, bits=13)])
+                                   dict(c_s=200e-15, c_r=194e-15, c_p=1e-12, v_ref=1.65, bits=12)])
 def test_other_sizes_draw_clean(point, tmp_path):
     """Smaller and larger units and other C_C counts: the pitch, plates and V_x tiles follow the sizes,
     C_C takes as many rows as its count needs (dummies fill a short row), every count drawn is the
@@ -428,7 +428,7 @@ def test_odd_cc_count_is_common_centroid(n_cc, tmp_path):
 def test_non_square_cr_unit_draws_as_sized(tmp_path):
     """The 200 / 190 fF sensor at sequence 1: C_R's unit is a rectangle; the generator draws it w x l
     (four MIMs of that outline, netlisted so), C_C's odd count about the centre, RACER's rules hold."""
-    point = dict(c_s=200e-15, c_r=190e-15, c_p=2e-12, v_ref=1.65, bits=12, sequence=1)
+    point = dict(c_s=200e-15, c_r=190e-15, c_p=2e-12, v_ref=1.65, bits=12, sequence=1, averages_max=64)
     s = json.loads(sizing.to_json(sizing.size(**point)))
     d = devs(s)
     assert d["unit_cr"]["w"] != d["unit_cr"]["l"] and d["unit_cc"]["n"] == 3

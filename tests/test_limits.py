@@ -85,7 +85,8 @@ def test_limits_that_follow_the_sizing_are_expressions(example):
 def test_limits_move_with_another_sensor():
     """A sensor of 30 and 31 fF on 5 pF at 10 bits, and one of 200 and 190 fF on 2 pF: delta's window
     follows its sized delta, the comparator's rows its resolution, the bench windows its LSB."""
-    for ins, opts in (((30e-15, 31e-15, 5e-12, 1.65, 10), {}), ((200e-15, 190e-15, 2e-12, 1.65, 12), {})):
+    for ins, opts in (((30e-15, 31e-15, 5e-12, 1.65, 10), {"averages_max": 64}),
+                      ((200e-15, 190e-15, 2e-12, 1.65, 12), {"averages_max": 64})):
         s = sizing.size(*ins, **opts)
         core = specmod.load("racer_core", sizes=s)
         comp = specmod.load("racer_comp", sizes=s)

@@ -350,17 +350,24 @@ def sized_figures(r, budget):
     """The comparator's sized figures, each with the bound that set it, its margin and its reason."""
     c = r["figures"]
     out = {}
-    out["comp_tail_current"] = {
-        "value": c["i_tail"], "unit": "A", "set_by": "reset: slewing and UGF",
-        "margin": c["i_tail"] / max(c["i_slew"], c["i_ugf"]),
-        "reason": f"the preamp slews a V_ref-sized start on C_total within a third of t_reset "
-                  f"({c['i_slew'] * 1e6:.3g} uA) and reaches its UGF at its gm/I_D ({c['i_ugf'] * 1e6:.3g} uA); "
-                  f"in whole bias units ({c['n_tail']})"}
-    out["comp_ugf"] = {
-        "value": c["ugf"], "unit": "Hz", "set_by": "reset settling", "margin": c["ugf"] / c["ugf_min"],
-        "reason": f"gm / (2 pi C_total) of the S3 loop against the {c['ugf_min'] / 1e6:.3g} MHz that settles V_x to a "
-                  "quarter of the comparator resolution in what the slew leaves of t_reset"}
     per = r.get("corners") or {}
+    tt = per.get("tt") or {}
+    out["comp_tail_current"] = {
+        "value": c["i_tail"], "unit": "A", "set_by": "reset: slewing and UGF at the worst corner",
+        "margin": c["i_tail"] / max(c["i_slew"], c["i_ugf"]), "corner": c["tail_corner"],
+        "margin_typ": tt.get("slew_margin") and min(tt["slew_margin"], tt["ugf_margin"] / _v("ugf_over_min")),
+        "reason": f"the preamp slews a V_ref-sized start on C_total within a third of t_reset "
+                  f"({c['i_slew'] * 1e6:.3g} uA at {c['tail_corner']}) and reaches its UGF there with the kit's gm "
+                  f"({c['i_ugf'] * 1e6:.3g} uA); in whole bias units ({c['n_tail']}), at most "
+                  f"{_v('tail_max') * 1e6:.3g} uA (a longer reset beyond); the static current "
+                  f"{c['i_total'] * 1e6:.3g} uA against the i_quiescent row's {c['i_max'] * 1e6:.3g} uA"}
+    out["comp_ugf"] = {
+        "value": c["ugf"], "unit": "Hz", "set_by": "reset settling", "margin": c["ugf_margin_worst"],
+        "corner": c["ugf_corner"], "margin_typ": c["ugf"] / c["ugf_min"],
+        "reason": f"gm / (2 pi C_total) of the S3 loop against the {c['ugf_min'] / 1e6:.3g} MHz that settles V_x to a "
+                  f"quarter of the comparator resolution in what the slew leaves of t_reset; least at "
+                  f"{c['ugf_corner']} (the kit's gm and C_total there); phase margin by hand {c['pm_worst']:.3g} deg "
+                  f"at {c['pm_corner']}"}
     nc = c["noise_corner"]
     hot = budget["comparator_noise_budget"] / budget["ktc_vx"] * math.sqrt(
         max(f["kT"] for f in budget["corners"].values()) / budget["c_total"])

@@ -13,11 +13,16 @@ TCL_PREFIX = ""          # sizes.tcl keys: unit_cs_w, s3_wn, ... (the schematic'
 
 # Design choices of the switches, each with its reason (in the hand analysis too).
 INTERNAL = {
-    "s3_margin": (1.25, "on-resistance margin of S3 (and S1/S2) beyond the worst corner's bound: the layout's wiring "
-                        "and contacts, and the conductance per width of wide devices (4 % below the 1 um figure)"),
+    "s3_margin": (1.0, "on-resistance margin of S3 (and S1/S2) beyond the worst corner's bound: none, the bound is "
+                       "already a worst case (the whole V_ref start settling through R_on alone, while the preamp slews "
+                       "most of it): the example's S3 meets it exactly at ss_hot and the loop settles there in 74 ns "
+                       "of its 100 ns (reset_settling)"),
     "wp_over_wn": (2.0, "transmission gates: pmos twice as wide (mobility, and charge cancellation)"),
 }
 SNAP = 50e-9             # switch widths in steps of 50 nm
+SNAP_DOWN = 0.03         # S3 snaps down when that leaves its R_on under 3 % above the hardest corner's bound: the bound
+                         # takes the whole V_ref start through R_on alone while the preamp slews most of it (the loop
+                         # settles in 74 of its 100 ns at ss_hot on the example), and the least width injects least
 VOS_GAIN_ROW = "eq5_vos_gain"   # the row that bounds S3's gate charge over C_C (its spec limit)
 
 
@@ -51,7 +56,9 @@ def _s3(corners, comp_res, t_reset, c_c, vos_gain_max, facts):
     # S3's channel follows V_x's level: half its gate capacitance per volt over C_C (eq5_vos_gain)
     cg_per_wn = facts["hv_cox"] * (ln_n + _v("wp_over_wn") * lp) / 2
     wn_charge = vos_gain_max * c_c / cg_per_wn
-    wn = max(facts["hv_w_min"], _snap_up(per[hard]["wn_settle"]))
+    down = math.floor(round(per[hard]["wn_settle"] / SNAP, 6)) * SNAP
+    wn = down if down >= per[hard]["wn_settle"] * (1 - SNAP_DOWN) else _snap_up(per[hard]["wn_settle"])
+    wn = max(facts["hv_w_min"], wn)
     t_need = 0.0
     if wn > wn_charge:
         wn_fit = max(facts["hv_w_min"], math.floor(round(wn_charge / SNAP, 6)) * SNAP)
@@ -134,7 +141,7 @@ def sized_figures(r, budget):
     return {
         "s3_width": {"value": d["s3"]["wn"], "unit": "m", "set_by": "reset settling at the worst corner",
                      "margin": f["s3_settle_margin_worst"], "corner": f["s3_corner"],
-                     "margin_typ": f["s3_settle_margin"],
+                     "margin_typ": f["s3_settle_margin"], "margin_floor": 1 - SNAP_DOWN,
                      "reason": f"V_x settles in t_reset = {o['t_reset'] * 1e9:.4g} ns to a quarter of the comparator "
                                f"resolution through S3's R_on on C_total at {f['s3_corner']}, where that is hardest "
                                f"(R_on {f['s3_r_on_worst'] / 1e3:.4g} kOhm against {f['s3_r_max_worst'] / 1e3:.4g} kOhm; "

@@ -58,6 +58,8 @@ racer_comp:
   noise_frozen: {max: 0.00014}
   noise_frozen_c: {}
   noise_decision: {max: 0.000125}
+  noise_frozen_model: {min: 0.8, max: 1.2}     # new row (issue 16): first written as this
+  noise_decision_model: {min: 0.8, max: 1.2}   # new row (issue 16): first written as this
   noise_tran_ratio: {min: 0.8, max: 1.2}
   i_quiescent: {max: 0.0002}    # restored: first written in e4f7ea1; eased to {min: 0.00015, max: 0.0003}
   i_bit: {}
