@@ -91,3 +91,55 @@ def test_sensor_figures_against_its_hand_figures(sensors_signoff, name):
     settle = _value(folder, "racer_comp", "reset_settling", "ss_hot")
     assert s["options"]["t_reset"] / 20 < settle <= s["options"]["t_reset"]
     assert _value(folder, "racer_comp", "ugf", "ff_cold") > _value(folder, "racer_comp", "ugf", "ss_hot")   # min for max
+
+
+# ---------------------------------------------------------------- the one command's bad input: nothing written
+
+from conftest import racer  # noqa: E402
+
+
+def _files(folder):
+    return sorted(str(p.relative_to(folder)) for p in folder.rglob("*")) if folder.exists() else []
+
+
+@pytest.mark.parametrize("argv,words", [
+    (["--cs", "30f"], "a sensor needs --cs, --cr, --cp, --vref and --bits"),
+    (["--sensor", "nosuch"], "not a sensor of sensors.yaml"),
+    (["--sensor", "all", "--cs", "30f"], "give it, or --cs ... --bits, not both"),
+    (["--cs", "300f", "--cr", "310f", "--cp", "1p", "--vref", "1.65", "--bits", "12"], "outside the envelope"),
+    (["--cs", "30f", "--cr", "31f", "--cp", "5p", "--vref", "1.65", "--bits", "10"], "no averaging count"),
+    (["--cs", "30x", "--cr", "31f", "--cp", "5p", "--vref", "1.65", "--bits", "10"], "cs"),
+    (["--sensor", "all", "--report", "x.md"], "--report names one report"),
+    (["--form", "nosuch"], "unknown form"),
+    (["--long", "--form", "sensor"], "give one"),
+], ids=["partial", "unknown-name", "name-and-flags", "outside-envelope", "refused-sizing", "bad-value", "report-all",
+        "form", "long-and-form"])
+def test_bad_sensor_is_one_line_and_writes_nothing(tmp_path, argv, words):
+    p = racer("signoff", *argv, build=tmp_path / "b")
+    assert p.returncode == 2 and "Traceback" not in p.stderr, p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and words in p.stderr, p.stderr
+    assert _files(tmp_path / "b") == []
+
+
+def test_a_bad_sensor_file_is_one_line(tmp_path):
+    f = tmp_path / "s.yaml"
+    f.write_text("inputs: {cs: 30f, cr: 31f, cp: 5p, vref: 1.65}\n")
+    p = racer("signoff", "--sensor", str(f), build=tmp_path / "b")
+    assert p.returncode == 2 and "inputs must give exactly" in p.stderr and len(p.stderr.splitlines()) == 1
+    f.write_text("inputs: {cs: 30f, cr: 31f, cp: 5p, vref: 1.65, bits: 10}\noptions: {nokit: 1}\n")
+    p = racer("signoff", "--sensor", str(f), build=tmp_path / "b")
+    assert p.returncode == 2 and "unknown sizing option" in p.stderr
+    assert _files(tmp_path / "b") == []
+
+
+def test_the_examples_signoff_keeps_a_sizing_it_was_not_asked_for(tmp_path):
+    """A designer's own sizing in build/sizing: `racer signoff` (the example) refuses to size over it and
+    names the way (the sensor's own command); the sizing stays byte for byte."""
+    b = tmp_path / "b"
+    mine = ["--cs", "30f", "--cr", "31f", "--cp", "5p", "--vref", "1.65", "--bits", "10", "--averages-max", "64"]
+    assert racer("size", *mine, "--out", b / "sizing", build=b).returncode == 0
+    before = (b / "sizing" / "sizes.json").read_bytes()
+    p = racer("signoff", build=b)
+    assert p.returncode == 2 and "not the example's" in p.stderr and "racer signoff" in p.stderr, p.stderr
+    assert (b / "sizing" / "sizes.json").read_bytes() == before
+    assert sorted(x.name for x in b.iterdir()) == ["sizing"]
