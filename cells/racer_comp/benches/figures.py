@@ -59,6 +59,9 @@ AC_PPD, NOISE_PPD = 40, 20      # points per decade of the loop's AC and of the 
 HOLD_SWITCH = "vt=0.5 vh=0.1 ron=10 roff=1e15"   # the ideal bench switch that holds V_x at its start
 TAU_FROM = 0.8       # the step bench's tau: from 0.8 of the kick's peak to 0.8/e (an exponential's ratio)
 TAU_TO = TAU_FROM * math.exp(-1)
+LOOP_FDC = 10.0      # Hz: the loop bench reads its DC loop gain here, far below the loop's dominant pole
+                     # (the preamp's output resistance on C_total through S3: 1 MOhm on 5 pF is 32 kHz; the
+                     # noise band's 100 kHz would read UGF / 100 kHz there, not the DC gain)
 FAULTS = {
     "input_device_20pct_narrow": "the preamp's VX input device 20 % narrower in a copy of the netlist",
     "vfb_open_from_s3": "the comparator's VFB left unconnected from racer_core's S3 (bench wiring)",
@@ -112,7 +115,7 @@ def values(sizes, fault=None):
     v = {"c_p": B.fmt(sizes["inputs"]["c_p"]), "delta_sized": B.fmt(sizes["delta"]),
          "r_dangle": B.fmt(R_DANGLE), "l_dc": B.fmt(L_DC), "r_dc": B.fmt(R_DC), "ac_ppd": str(AC_PPD),
          "noise_ppd": str(NOISE_PPD), "half_turn": "180", "hold_switch": HOLD_SWITCH,
-         "tau_from": B.fmt(TAU_FROM), "tau_to": B.fmt(TAU_TO),
+         "tau_from": B.fmt(TAU_FROM), "tau_to": B.fmt(TAU_TO), "loop_fdc": B.fmt(LOOP_FDC),
          "probe": B.fmt(PROBE), "iterations": str(ITERATIONS),
          "span": B.fmt(SPAN_RES * sizes["comparator_resolution"]),
          "settle_band": B.fmt(sizes["comparator_resolution"] / 4), "step_dac": B.fmt(STEP_KICK)}

@@ -6,8 +6,8 @@ let ex = v(vx) - v(vcm)
 meas tran e_before find ex at={t_kick}
 meas tran e_peak max ex from={t_kick} to={t_kick_end}
 let dev = (ex - e_before) / (e_peak - e_before)
-meas tran t_a when dev={tau_from} fall=1
-meas tran t_b when dev={tau_to} fall=1
+meas tran t_a when dev={tau_from} fall=1 td={t_kick}
+meas tran t_b when dev={tau_to} fall=1 td={t_kick}
 meas tran under min dev from={t_kick} to={t_stop_m}
 let tau_step = t_b - t_a
 let overshoot = -under
