@@ -361,8 +361,9 @@ def _sized(sizing_dir):
     seq = s.get("sequence", {})
 
     def why(f):
-        m = f.get("margin")
-        return f"{f.get('set_by', '')} | {'' if m is None else f'{m:.3g}x'}"
+        m, mt, c = f.get("margin"), f.get("margin_typ", f.get("margin")), f.get("corner")
+        return (f"{f.get('set_by', '')} | {'' if mt is None else f'{mt:.3g}x'} | {c or '-'} | "
+                f"{'-' if m is None or not c else f'{m:.3g}x'}")
     rows = [("C_C", f"{fmt_si(s['c_c'], 'F')} ({s.get('n_cc')} units of {fmt_si(s['units']['cs']['c'], 'F')})",
              why(figs["c_c"])),
             ("delta = C_C / C_total (eq. 4)", f"{s['delta']:.4f} (C_total {fmt_si(s['c_total'], 'F')}; "
@@ -373,12 +374,14 @@ def _sized(sizing_dir):
              why(figs["averaging_count"])),
             ("1 LSB", f"{fmt_si(s['lsb_v'], 'V')}; of the reading {fmt_si(s['lsb_c'], 'F')}",
              why(figs["lsb_c"])),
-            ("switching sequence (Table IV)", f"{seq.get('number')} (g = {seq.get('gain')})", "option | "),
+            ("switching sequence (Table IV)", f"{seq.get('number')} (g = {seq.get('gain')})", "option | | - | -"),
             ("conversion time", fmt_si(s.get("t_conversion", 0), "s"), why(figs["t_conversion"]))]
     for name, c in s["cells"].items():            # each cell's sized figures, from its sizing.py
         for k, f in c.get("sized", {}).items():
             rows.append((f"{name}: {k}", fmt_si(f["value"], f["unit"]) if f["unit"] else f"{f['value']:.4g}", why(f)))
-    out = ["| sized figure | value | set by | margin |", "|---|---|---|---|"] + [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    out = ["| sized figure | value | set by | margin (typical) | worst corner | margin there |", "|---|---|---|---|---|---|"]
+    out += [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    out += [""] + [f"- note: {n}" for n in s.get("notes") or []] + [f"- warning: {w}" for w in s.get("warnings") or []]
     out += ["", f"The reasons for each, and every bound on C_C with its margin: the hand analysis, "
                 f"[{sizing_dir.name}/hand_analysis.md]({sizing_dir.name}/hand_analysis.md) (eq. 1, 3-10 and kT/C)."]
     return out

@@ -522,12 +522,12 @@ def test_cr_unit_brings_the_drawn_pair_within_the_reading_error_limit():
 
 def test_the_example_keeps_its_figures():
     """The default example: C_R's unit stays the 4.09 um square (no rectangle comes closer), the drawn
-    error -0.0384 fF within the 0.147 fF limit; C_C 8 units, S3 1.1 um (sized at ss_hot, its worst corner)."""
+    error -0.0384 fF within the 0.147 fF limit; C_C 8 units, S3 0.85 um (sized at ss_hot, its worst corner, within 3 %)."""
     s = _sized(["--example"])["sizes"]
     assert (s["units"]["cr"]["w"], s["units"]["cr"]["l"]) == (4.09e-6, 4.09e-6)
     assert s["dc_drawn_error"] == pytest.approx(-0.0384e-15, abs=1e-20)
     assert s["reading_error_limit"]["max"] == pytest.approx(0.147e-15) and s["warnings"] == []
-    assert s["n_cc"] == 8 and s["s3_width"] == pytest.approx(1.1e-6)
+    assert s["n_cc"] == 8 and s["s3_width"] == pytest.approx(0.85e-6)
 
 
 def test_a_drawn_pair_beyond_the_limit_warns(tmp_path):

@@ -32,6 +32,13 @@ INTERNAL = {
     "gm_id_in": (5.0, "1/V", "input pair's gm/I_D, strong inversion: a small gate on V_x (its capacitance "
                              "lowers delta) and a loop gain gm/I_D x V_A of about 40 dB, which keeps the Miller "
                              "multiple of the VFB-to-V_x coupling (S3's drain to source) small; the current buys the gm"),
+    "gm_id_in_max": (8.0, "1/V", "the highest gm/I_D the pair may take when the decision noise asks for more gm than "
+                                 "the tail gives at gm_id_in (V_ov 0.25 V; a 23 um pair at 80 uA on a 5 pF C_total "
+                                 "passed every row at every corner, both views)"),
+    "gm_id_step": (1.0, "1/V", "the step from gm_id_in towards gm_id_in_max"),
+    "recovery_taus_min": (14.0, "", "fewest output time constants (A1 C_o / gm, by hand) in a bit's comparison window: "
+                                    "the extracted output node is slower than the hand's (2.3x at a 1 um mirror) and a "
+                                    "saturated output must come back within about 6 of its real ones; the example has 22"),
     "ugf_over_min": (1.3, "", "the preamp's UGF over the least that settles the reset, at the corner where its gm "
                               "on C_total is least (the kit's gm measured there): the drawn pair's gm/I_D sits under its "
                               "design value and the V_x wiring adds 5 % of C_total (the loop bench reads 0.83 of this "
@@ -84,8 +91,6 @@ C_JUNCTION_PER_W = 1.0e-9   # F/m: drain junction at mid-rail, per width (estima
 DECISION_EXCESS = 1.9       # the decision noise (.noise at VFB over the DC gain, S3 open) over the output pole's white
                             # noise alone: the pair's and the load's 1/f noise and the second stage add to it; measured
                             # 1.96, 1.75 and 2.0x at tt, ss_hot and ff_cold on the example (100 kHz up)
-DECISION_PER_C = 1.7e7      # V/F: and a part that grows with C_total (added in power): 24 uV on the example's 1.4 pF,
-                            # 87 uV on 5.1 pF (fitted to the decision noise measured on four sensors, 1.4 to 5.1 pF)
 FROZEN_EXCESS = 1.09        # the frozen noise's preamp part over 2 gamma (1 + gm_load / gm) kT/C_total, and a floor
 FROZEN_FLOOR = 37e-6        # independent of C_total (V at 300 K, added in power): fitted to the frozen noise measured
                             # on the example and three sensors (0.64 to 5.1 pF) at tt, within 3 %
@@ -133,115 +138,137 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
     wmax = _v("w_finger_max")
     v_cm = vdd / 2
 
-    # ---- preamp tail: slew a V_ref-sized start on C_total within a share of the reset time, and reach the
-    # UGF that settles the rest, at the corner where each is hardest (C_total, V_ref and gm there)
-    t_slew = _v("slew_share") * t_reset
-    i_slew_c = {c: f["c_total"] * f["v_ref"] / t_slew for c, f in corners.items()}
-    # settling after the slew: from the pair's linear range (sqrt(2) V_ov) to a quarter of the resolution
-    v_ov_in = 2 / _v("gm_id_in")
-    n_tau = math.log(math.sqrt(2) * v_ov_in / (comp_res / 4))
-    tau_max = (t_reset - t_slew) / n_tau
-    ugf_min = 1 / (2 * math.pi * tau_max)
-    i_ugf_c = {c: 2 * 2 * math.pi * _v("ugf_over_min") * ugf_min * f["c_total"] / (_v("gm_id_in") * f["gm_ratio"])
-               for c, f in corners.items()}
-    need_c = {c: max(i_slew_c[c], i_ugf_c[c]) for c in corners}
-    tail_corner = max(need_c, key=need_c.get)
-    i_slew, i_ugf = i_slew_c[tail_corner], i_ugf_c[tail_corner]
-    n_tail = max(2, math.ceil(need_c[tail_corner] / ib - 1e-9))
-    n_tail += n_tail % 2                                  # even: the tail is drawn in two mirrored halves
-    n_other = 2 + 2 * _v("s2_units")                      # bias branches, stages 2 and 3
-    n_tail_max = int(math.floor(_v("tail_max") / ib + 1e-9))
-    n_tail_max -= n_tail_max % 2
-    t_need = 0.0
-    if n_tail > n_tail_max:                               # both needs fall as 1 / t_reset
-        t_need = t_reset * need_c[tail_corner] / (n_tail_max * ib) * (1 + 1e-6)
-        n_tail = n_tail_max
-    i_tail = n_tail * ib
-    i_d = i_tail / 2
-    # ---- input pair: gm from gm/I_D; width from the square law at that gm
-    gm1 = _v("gm_id_in") * i_d
-    l_in = _v("l_in")
-    w_in = l_in * gm1 ** 2 / (2 * kpn * i_d)
-    ng_in = max(1, math.ceil(w_in / wmax - 1e-9))
-    ng_in += ng_in % 2                                    # even fingers: common centroid ABBA
-    w_in = ng_in * _snap(w_in / ng_in, 50e-9)
-    ugf = gm1 / (2 * math.pi * c_total)
-    w_cas = _v("cas_over_in") * w_in
-    ng_cas = max(ng_in, 2 * math.ceil(w_cas / wmax / 2 - 1e-9))
-    w_cas = ng_cas * _snap(w_cas / ng_cas, 50e-9)
-    # ---- pmos mirror load: overdrive vov_load at I_D, minimum length
-    l_p = _v("l_load")
-    w_p = 2 * i_d / (kpp * _v("vov_load") ** 2) * l_p
-    ng_p = max(1, math.ceil(w_p / wmax - 1e-9))
-    ng_p += ng_p % 2
-    w_p = ng_p * _snap(w_p / ng_p, 50e-9)
-    gm_p = 2 * i_d / _v("vov_load")
-    ro_p = VA_PER_L_P * l_p / i_d
-    a1 = gm1 * ro_p                                       # the cascoded nmos side is far above ro_p
-    # ---- output node: S3's drain, the mirror's and cascode's drains, the second stage's gate
-    s2_w, s2_l = _v("s2_w"), _v("s2_l")
-    c_o = (C_JUNCTION_PER_W * (w_p + w_in) + C_OVERLAP_PER_W * (w_p + w_in)
-           + facts["hv_cox"] * s2_w * s2_l * 2 / 3 + 10e-15)
-    tau_o = a1 * c_o / gm1                                # open-loop pole of the preamp (S3 open)
-    # phase margin: the S3 pole R_on C_o (C_o against C_total) and the mirror's pole-zero doublet
-    c_x = facts["hv_cox"] * w_p * l_p * 2 * 2 / 3
-    f_mirror = gm_p / (2 * math.pi * c_x)
-    f_s3 = 1 / (2 * math.pi * r_s3 * c_o)
-    pm = 90 - math.degrees(math.atan(ugf / f_s3)) - math.degrees(math.atan(ugf / (2 * f_mirror)))
-    # ---- cascode and its bias
-    vcn = v_cm + _v("vcn_over_vcm")
-    v_tail = v_cm - facts["hv_vth_n"] - v_ov_in
-    l_vcn = _v("l_vcn")
-    w_vcn = _snap(2 * ib * l_vcn / (kpn * (vcn - v_tail - _v("vth_body")) ** 2), 10e-9)
-    w_vcn = max(w_vcn, facts["hv_w_min"])
-    # ---- second stage, storage, latch
-    gm_d = math.sqrt(kpp * _v("s2_wload") / _v("s2_lload") * 2 * _v("s2_units") * ib / 2)
-    a2 = math.sqrt(kpn * s2_w / s2_l * 2 * _v("s2_units") * ib / 2) / (gm_d * (1 - _v("s2_wx") / _v("s2_wload")))
-    c_oos = facts["cmim_ca"] * _v("oos_side") ** 2 + facts["cmim_cp"] * 4 * _v("oos_side")
-    c_latch_in = facts["hv_cox"] * _v("latch_w_in") * _v("latch_l_in") * 2 / 3 + C_OVERLAP_PER_W * _v("latch_w_in")
-    c_s3_in = facts["hv_cox"] * s2_w * s2_l * 2 / 3 + C_OVERLAP_PER_W * s2_w
-    k_oos = c_oos / (c_oos + c_s3_in)                      # stage 2 -> stage 3's gates
-    k_oos2 = c_oos / (c_oos + c_latch_in)                  # stage 3 -> the latch's gates
-    gain_to_latch = a1 * a2 * k_oos * a2 * k_oos2
-    # ---- offsets: the preamp's (cancelled by the loop and the storage), the latch's (divided by the gain)
-    sig_in = math.sqrt(2) * AVT / math.sqrt(w_in * l_in)
-    sig_load = math.sqrt(2) * AVT / math.sqrt(w_p * l_p) * gm_p / gm1
-    sigma_pre = math.hypot(sig_in, sig_load)
-    latch_sigma = math.sqrt(2) * AVT / math.sqrt(_v("latch_w_in") * _v("latch_l_in"))
-    sigma_after = latch_sigma / gain_to_latch
-    # ---- noise: the preamp's share frozen on V_x with S3 (closed-loop bandwidth gm1 / 4 C_total),
-    # and its decision noise (open loop, bandwidth of the output pole)
-    r = gm_p / gm1
-    s_in = 2 * 4 * kT * GAMMA * (1 + r) / gm1              # V^2/Hz at the input
-    v_frozen_ota = math.hypot(FROZEN_EXCESS * math.sqrt(s_in * gm1 / (4 * c_total)),
-                              FROZEN_FLOOR * math.sqrt((temp_c + 273.15) / 300))
-    v_ktc = math.sqrt(kT / c_total)
-    v_frozen = math.hypot(v_ktc, v_frozen_ota)
-    v_decision = math.hypot(DECISION_EXCESS * math.sqrt(s_in / (4 * tau_o)), DECISION_PER_C * c_total)
-    v_comp = math.hypot(v_frozen_ota, v_decision)
-    i_total = (n_tail + n_other) * ib                     # preamp (VCN's branch in its tail), bias, stages 2, 3
-    # ---- the same at every corner: kT, C_total, the pair's gm (the kit's gm there at the same W, L, I_D),
-    # the mirror's r_o (its Early voltage there), S3's R_on (racer_core's, there)
-    per = {}
-    for c, f in corners.items():
-        kT_c = K_BOLTZMANN * (f["temp_c"] + 273.15)
-        gm_c = gm1 * f["gm_ratio"]
-        ro_c = f["ro_p_va_per_l"] * l_p / i_d
-        tau_o_c = ro_c * c_o
-        s_in_c = 2 * 4 * kT_c * GAMMA * (1 + gm_p / gm_c) / gm_c
-        fro = math.hypot(FROZEN_EXCESS * math.sqrt(s_in_c * gm_c / (4 * f["c_total"])),
-                         FROZEN_FLOOR * math.sqrt((f["temp_c"] + 273.15) / 300))
-        dec = math.hypot(DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c)), DECISION_PER_C * f["c_total"])
-        ugf_c = gm_c / (2 * math.pi * f["c_total"])
-        f_s3_c = 1 / (2 * math.pi * r_on.get(c, r_s3) * c_o)
-        per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro,
-                  "v_frozen": math.hypot(math.sqrt(kT_c / f["c_total"]), fro), "v_decision": dec,
-                  "v_comp": math.hypot(fro, dec), "ugf": ugf_c, "ugf_margin": ugf_c / ugf_min,
-                  "slew_margin": i_tail / i_slew_c[c], "a1_db": 20 * math.log10(gm_c * ro_c),
-                  "pm": 90 - math.degrees(math.atan(ugf_c / f_s3_c)) - math.degrees(math.atan(ugf_c / (2 * f_mirror)))}
-    noise_corner = max(per, key=lambda c: per[c]["v_comp"])
-    ugf_corner = min(per, key=lambda c: per[c]["ugf_margin"])
-    pm_corner = min(per, key=lambda c: per[c]["pm"])
+    # ---- the preamp: the first gm/I_D (from gm_id_in up to gm_id_in_max) whose decision noise at its worst corner
+    # fits the noise_decision row's budget (comp_noise_ratio x kT/C_total at the hottest corner) while its output
+    # still recovers within a bit (recovery_taus_min): a large C_total asks for little noise, so for gm, which
+    # comes from gm/I_D within the tail's budget; where none fits, the quietest that recovers (the sizing warns)
+    hot = noise_budget * math.sqrt((max(f["temp_c"] for f in corners.values()) + 273.15) / (temp_c + 273.15))
+    cands = []
+    g = _v("gm_id_in")
+    while g <= _v("gm_id_in_max") + 1e-9:
+        cands.append(g)
+        g += _v("gm_id_step")
+    scores = {}
+    for gm_id in cands + [None]:
+        if gm_id is None:                                 # none fits: the quietest of those that recover
+            fast = {g: x for g, x in scores.items() if x[1]} or scores
+            gm_id = min(fast, key=lambda g: fast[g][0])
+        # ---- preamp tail: slew a V_ref-sized start on C_total within a share of the reset time, and reach the
+        # UGF that settles the rest, at the corner where each is hardest (C_total, V_ref and gm there)
+        t_slew = _v("slew_share") * t_reset
+        i_slew_c = {c: f["c_total"] * f["v_ref"] / t_slew for c, f in corners.items()}
+        # settling after the slew: from the pair's linear range (sqrt(2) V_ov) to a quarter of the resolution
+        v_ov_in = 2 / gm_id
+        n_tau = math.log(math.sqrt(2) * v_ov_in / (comp_res / 4))
+        tau_max = (t_reset - t_slew) / n_tau
+        ugf_min = 1 / (2 * math.pi * tau_max)
+        i_ugf_c = {c: 2 * 2 * math.pi * _v("ugf_over_min") * ugf_min * f["c_total"] / (gm_id * f["gm_ratio"])
+                   for c, f in corners.items()}
+        need_c = {c: max(i_slew_c[c], i_ugf_c[c]) for c in corners}
+        tail_corner = max(need_c, key=need_c.get)
+        i_slew, i_ugf = i_slew_c[tail_corner], i_ugf_c[tail_corner]
+        n_tail = max(2, math.ceil(need_c[tail_corner] / ib - 1e-9))
+        n_tail += n_tail % 2                                  # even: the tail is drawn in two mirrored halves
+        n_other = 2 + 2 * _v("s2_units")                      # bias branches, stages 2 and 3
+        n_tail_max = int(math.floor(_v("tail_max") / ib + 1e-9))
+        n_tail_max -= n_tail_max % 2
+        t_need = 0.0
+        if n_tail > n_tail_max:                               # both needs fall as 1 / t_reset
+            t_need = t_reset * need_c[tail_corner] / (n_tail_max * ib) * (1 + 1e-6)
+            n_tail = n_tail_max
+        i_tail = n_tail * ib
+        i_d = i_tail / 2
+        # ---- input pair: gm from gm/I_D; width from the square law at that gm
+        gm1 = gm_id * i_d
+        l_in = _v("l_in")
+        w_in = l_in * gm1 ** 2 / (2 * kpn * i_d)
+        ng_in = max(1, math.ceil(w_in / wmax - 1e-9))
+        ng_in += ng_in % 2                                    # even fingers: common centroid ABBA
+        w_in = ng_in * _snap(w_in / ng_in, 50e-9)
+        ugf = gm1 / (2 * math.pi * c_total)
+        w_cas = _v("cas_over_in") * w_in
+        ng_cas = max(ng_in, 2 * math.ceil(w_cas / wmax / 2 - 1e-9))
+        w_cas = ng_cas * _snap(w_cas / ng_cas, 50e-9)
+        # ---- pmos mirror load: overdrive vov_load at I_D, minimum length
+        l_p = _v("l_load")
+        w_p = 2 * i_d / (kpp * _v("vov_load") ** 2) * l_p
+        ng_p = max(1, math.ceil(w_p / wmax - 1e-9))
+        ng_p += ng_p % 2
+        w_p = ng_p * _snap(w_p / ng_p, 50e-9)
+        gm_p = 2 * i_d / _v("vov_load")
+        ro_p = VA_PER_L_P * l_p / i_d
+        a1 = gm1 * ro_p                                       # the cascoded nmos side is far above ro_p
+        # ---- output node: S3's drain, the mirror's and cascode's drains, the second stage's gate
+        s2_w, s2_l = _v("s2_w"), _v("s2_l")
+        c_o = (C_JUNCTION_PER_W * (w_p + w_in) + C_OVERLAP_PER_W * (w_p + w_in)
+               + facts["hv_cox"] * s2_w * s2_l * 2 / 3 + 10e-15)
+        tau_o = a1 * c_o / gm1                                # open-loop pole of the preamp (S3 open)
+        # phase margin: the S3 pole R_on C_o (C_o against C_total) and the mirror's pole-zero doublet
+        c_x = facts["hv_cox"] * w_p * l_p * 2 * 2 / 3
+        f_mirror = gm_p / (2 * math.pi * c_x)
+        f_s3 = 1 / (2 * math.pi * r_s3 * c_o)
+        pm = 90 - math.degrees(math.atan(ugf / f_s3)) - math.degrees(math.atan(ugf / (2 * f_mirror)))
+        # ---- cascode and its bias
+        vcn = v_cm + _v("vcn_over_vcm")
+        v_tail = v_cm - facts["hv_vth_n"] - v_ov_in
+        l_vcn = _v("l_vcn")
+        w_vcn = _snap(2 * ib * l_vcn / (kpn * (vcn - v_tail - _v("vth_body")) ** 2), 10e-9)
+        w_vcn = max(w_vcn, facts["hv_w_min"])
+        # ---- second stage, storage, latch
+        gm_d = math.sqrt(kpp * _v("s2_wload") / _v("s2_lload") * 2 * _v("s2_units") * ib / 2)
+        a2 = math.sqrt(kpn * s2_w / s2_l * 2 * _v("s2_units") * ib / 2) / (gm_d * (1 - _v("s2_wx") / _v("s2_wload")))
+        c_oos = facts["cmim_ca"] * _v("oos_side") ** 2 + facts["cmim_cp"] * 4 * _v("oos_side")
+        c_latch_in = facts["hv_cox"] * _v("latch_w_in") * _v("latch_l_in") * 2 / 3 + C_OVERLAP_PER_W * _v("latch_w_in")
+        c_s3_in = facts["hv_cox"] * s2_w * s2_l * 2 / 3 + C_OVERLAP_PER_W * s2_w
+        k_oos = c_oos / (c_oos + c_s3_in)                      # stage 2 -> stage 3's gates
+        k_oos2 = c_oos / (c_oos + c_latch_in)                  # stage 3 -> the latch's gates
+        gain_to_latch = a1 * a2 * k_oos * a2 * k_oos2
+        # ---- offsets: the preamp's (cancelled by the loop and the storage), the latch's (divided by the gain)
+        sig_in = math.sqrt(2) * AVT / math.sqrt(w_in * l_in)
+        sig_load = math.sqrt(2) * AVT / math.sqrt(w_p * l_p) * gm_p / gm1
+        sigma_pre = math.hypot(sig_in, sig_load)
+        latch_sigma = math.sqrt(2) * AVT / math.sqrt(_v("latch_w_in") * _v("latch_l_in"))
+        sigma_after = latch_sigma / gain_to_latch
+        # ---- noise: the preamp's share frozen on V_x with S3 (closed-loop bandwidth gm1 / 4 C_total),
+        # and its decision noise (open loop, bandwidth of the output pole)
+        r = gm_p / gm1
+        s_in = 2 * 4 * kT * GAMMA * (1 + r) / gm1              # V^2/Hz at the input
+        v_frozen_ota = math.hypot(FROZEN_EXCESS * math.sqrt(s_in * gm1 / (4 * c_total)),
+                                  FROZEN_FLOOR * math.sqrt((temp_c + 273.15) / 300))
+        v_ktc = math.sqrt(kT / c_total)
+        v_frozen = math.hypot(v_ktc, v_frozen_ota)
+        v_decision = DECISION_EXCESS * math.sqrt(s_in / (4 * tau_o))
+        v_comp = math.hypot(v_frozen_ota, v_decision)
+        i_total = (n_tail + n_other) * ib                     # preamp (VCN's branch in its tail), bias, stages 2, 3
+        # ---- the same at every corner: kT, C_total, the pair's gm (the kit's gm there at the same W, L, I_D),
+        # the mirror's r_o (its Early voltage there), S3's R_on (racer_core's, there)
+        per = {}
+        for c, f in corners.items():
+            kT_c = K_BOLTZMANN * (f["temp_c"] + 273.15)
+            gm_c = gm1 * f["gm_ratio"]
+            ro_c = f["ro_p_va_per_l"] * l_p / i_d
+            tau_o_c = ro_c * c_o
+            s_in_c = 2 * 4 * kT_c * GAMMA * (1 + gm_p / gm_c) / gm_c
+            fro = math.hypot(FROZEN_EXCESS * math.sqrt(s_in_c * gm_c / (4 * f["c_total"])),
+                             FROZEN_FLOOR * math.sqrt((f["temp_c"] + 273.15) / 300))
+            dec = DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c))
+            ugf_c = gm_c / (2 * math.pi * f["c_total"])
+            f_s3_c = 1 / (2 * math.pi * r_on.get(c, r_s3) * c_o)
+            per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro,
+                      "v_frozen": math.hypot(math.sqrt(kT_c / f["c_total"]), fro), "v_decision": dec,
+                      "v_comp": math.hypot(fro, dec), "ugf": ugf_c, "ugf_margin": ugf_c / ugf_min,
+                      "slew_margin": i_tail / i_slew_c[c], "a1_db": 20 * math.log10(gm_c * ro_c),
+                      "pm": 90 - math.degrees(math.atan(ugf_c / f_s3_c)) - math.degrees(math.atan(ugf_c / (2 * f_mirror)))}
+        noise_corner = max(per, key=lambda c: per[c]["v_comp"])
+        ugf_corner = min(per, key=lambda c: per[c]["ugf_margin"])
+        pm_corner = min(per, key=lambda c: per[c]["pm"])
+        dec_worst = max(x["v_decision"] for x in per.values())
+        # the first gm/I_D is the cell's own design (its benches decide its recovery); a higher one must recover
+        recovers = gm_id == cands[0] or t_bit * 0.75 / tau_o >= _v("recovery_taus_min")
+        scores[gm_id] = (dec_worst, recovers)
+        if (dec_worst <= hot and recovers) or len(scores) > len(cands):
+            break
+    preamps_tried = [(g, x[0], x[1]) for g, x in scores.items()]
 
     devices = {
         "bias": {"w": _v("unit_w"), "l": _v("unit_l"), "ng": 1},
@@ -277,6 +304,7 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
         "v_frozen": v_frozen, "v_decision": v_decision, "v_comp": v_comp, "noise_budget": noise_budget,
         "noise_margin": noise_budget / v_comp if v_comp > 0 else math.inf,
         "recovery_taus": t_bit * 0.75 / tau_o, "resolution": comp_res,
+        "gm_id": gm_id, "preamps_tried": preamps_tried, "v_decision_hot_limit": hot,
         "tail_corner": tail_corner, "i_tail_need": need_c[tail_corner], "i_max": i_max, "n_tail_max": n_tail_max,
         "noise_corner": noise_corner, "v_comp_worst": per[noise_corner]["v_comp"],
         "ugf_corner": ugf_corner, "ugf_margin_worst": per[ugf_corner]["ugf_margin"],
@@ -303,10 +331,14 @@ def hand_analysis(c, budget):
         f"- Bias: IBIAS = {f['ibias'] * um:.3g} uA sunk by a diode-connected unit nmos "
         f"({d['bias']['w'] * um:.3g} / {d['bias']['l'] * um:.3g} um); every current is a whole number of units.",
         f"- Preamp tail: slewing C_total over V_ref within {f['t_slew'] * 1e9:.3g} ns needs {f['i_slew'] * um:.3g} uA; "
-        f"the UGF ({_v('ugf_over_min'):.3g}x the settling's least) at gm/I_D = {_v('gm_id_in'):.3g} needs "
+        f"the UGF ({_v('ugf_over_min'):.3g}x the settling's least) at gm/I_D = {f['gm_id']:.3g} needs "
         f"{f['i_ugf'] * um:.3g} uA: {f['n_tail']} units, {f['i_tail'] * um:.3g} uA.",
-        f"- Input pair: gm/I_D = {_v('gm_id_in'):.3g}: gm = {f['gm1'] * um:.4g} uS, W/L = {d['in']['w'] * um:.4g} / "
-        f"{d['in']['l'] * um:.3g} um in {d['in']['ng']} fingers (common centroid), V_ov ~ {f['v_ov_in']:.3g} V.",
+        f"- Input pair: gm/I_D = {f['gm_id']:.3g}: gm = {f['gm1'] * um:.4g} uS, W/L = {d['in']['w'] * um:.4g} / "
+        f"{d['in']['l'] * um:.3g} um in {d['in']['ng']} fingers (common centroid), V_ov ~ {f['v_ov_in']:.3g} V. "
+        f"The first gm/I_D from {_v('gm_id_in'):.3g} whose decision noise at its worst corner fits the noise_decision "
+        f"budget ({f['v_decision_hot_limit'] * 1e6:.3g} uV at the hottest corner) and whose output recovers within a "
+        f"bit: tried (gm/I_D, worst decision noise, recovers) "
+        + "; ".join(f"{g:.3g}, {v * 1e6:.3g} uV, {'yes' if ok else 'no'}" for g, v, ok in f["preamps_tried"]) + ".",
         f"- Unity-gain frequency of the S3 loop: gm / (2 pi C_total) = {f['ugf'] / 1e6:.4g} MHz; settling from the "
         f"pair's linear range to a quarter of the resolution takes {f['n_tau']:.3g} time constants in what the slew "
         f"leaves of t_reset: at least {f['ugf_min'] / 1e6:.4g} MHz ({f['ugf'] / f['ugf_min']:.3g}x).",
