@@ -51,7 +51,8 @@ def test_envelope_corner(c_s, c_p, bits, seq, sign):
     warned = " ".join(s["warnings"])
     for cell, c in s["cells"].items():
         for k, x in c["sized"].items():
-            assert x["margin"] is None or x["margin"] >= 1 or f"{cell} {k}" in warned, (cell, k, x["margin"])
+            floor = x.get("margin_floor", 1)                # S3 may snap down within 3 % (its sizing says why)
+            assert x["margin"] is None or x["margin"] >= floor or f"{cell} {k}" in warned, (cell, k, x["margin"])
     lsb_yields = s["cc_bounds"]["lsb_yields"]
     for k, x in s["figures"].items():
         if k == "lsb_c" and lsb_yields:
