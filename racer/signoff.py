@@ -422,6 +422,10 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor):
         out += ["| step | exit | seconds | note |", "|---|---|---|---|"]
         out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {'' if s.rc == 0 else s.why()} |"
                 for s in steps if s.cell in (n, "-")]
+        ln, m = specmod.tightest(spec, lines)
+        if ln is not None:
+            out += ["", f"Tightest passing row: {ln['row']} at {ln['corner']}, {ln['view']}: "
+                        f"{specmod.fmt_value(ln['value'], ln['unit'])} against {ln['limit']} ({m:.0%} of its room left)."]
         out += ["", specmod.table(lines, markdown=True)]
         lim = specmod.limits(spec)
         if lim:

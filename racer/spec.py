@@ -433,6 +433,36 @@ def verdict(r, value):
     return "pass"
 
 
+def margin(r, value):
+    """How far a passing value sits inside its row's limits, as a share: for a window, the distance to the
+    nearer edge over half the window; for one side, the distance over the limit's size. None when the row has
+    no numeric limits or no value (or an equality row: min = max)."""
+    lim = r.get("limit", {}) or {}
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+        return None
+    lo, hi = lim.get("min"), lim.get("max")
+    if lo is not None and hi is not None:
+        lo, hi = float(lo), float(hi)
+        return None if hi == lo else min(value - lo, hi - value) / ((hi - lo) / 2)
+    if hi is not None:
+        return (float(hi) - value) / abs(float(hi)) if float(hi) else None
+    if lo is not None:
+        return (value - float(lo)) / abs(float(lo)) if float(lo) else None
+    return None
+
+
+def tightest(spec, lines):
+    """The check line with the least margin (see margin): (line, margin), or (None, None)."""
+    best = (None, None)
+    for ln in lines:
+        if ln["kind"] != "check" or ln["verdict"] != "pass":
+            continue
+        m = margin(row(spec, ln["row"]), ln.get("value"))
+        if m is not None and (best[1] is None or m < best[1]):
+            best = (ln, m)
+    return best
+
+
 def fmt_value(v, unit, digits=5):
     """A value in its row's unit: SI prefix for physical units ('533.77 uV'), plain otherwise."""
     if v is None:

@@ -143,3 +143,14 @@ def test_the_examples_signoff_keeps_a_sizing_it_was_not_asked_for(tmp_path):
     assert p.returncode == 2 and "not the example's" in p.stderr and "racer signoff" in p.stderr, p.stderr
     assert (b / "sizing" / "sizes.json").read_bytes() == before
     assert sorted(x.name for x in b.iterdir()) == ["sizing"]
+
+
+def test_margin_is_the_share_of_room_left():
+    """The report's tightest row: the distance to the nearer edge over half a window, or over a one-sided
+    limit's size; none for an equality row."""
+    assert specmod.margin({"limit": {"min": 0.8, "max": 1.2}}, 1.1) == pytest.approx(0.5)
+    assert specmod.margin({"limit": {"min": 0.8, "max": 1.2}}, 0.85) == pytest.approx(0.25)
+    assert specmod.margin({"limit": {"max": 200e-6}}, 150e-6) == pytest.approx(0.25)
+    assert specmod.margin({"limit": {"min": 60}}, 87) == pytest.approx(0.45)
+    assert specmod.margin({"limit": {"min": 1, "max": 1}}, 1) is None
+    assert specmod.margin({"limit": {"max": 1}}, None) is None
