@@ -71,6 +71,28 @@ stands in the unmet list with its figure (its worst measurement against the limi
 failing CI until the release. A condition may take a value per form (`{short: 50, long: 100}`).
 Records carry the sizing's fingerprint; `racer spec` judges a record of another sizing as stale.
 
+## Sizing at the worst corner, the envelope, and a sensor's sign-off
+
+The kit's devices are measured at every corner of the library (`racer/corners.py` writes
+`racer/kit_corners.json`, `make kit-corners`; `tests/test_kit_corners.py` re-measures them): the
+transmission gate's conductance per width at V_cm, thresholds, mu Cox, the pair's gm at a fixed W, L and
+I_D, the pmos Early voltage, the cmim's corner factor. The budget (`racer.sizing`) hands every cell these
+corners with C_total, V_ref (it scales with VDD) and kT at each; a cell sizes each figure at the corner
+where it is worst and prints its margin there and at tt: S3 (settling at the worst corner, at most the
+gate charge eq5_vos_gain allows over C_C), S1/S2, the comparator's tail (slew and UGF, at most 160 uA),
+its gm/I_D (5 to 8, the first whose decision noise fits its row), its noise at every corner (held within
+20 % of the benches by the rows noise_frozen_model and noise_decision_model). A cell that cannot meet
+its figure within the reset asked for returns `t_reset_min`, and the budget lengthens the reset (the
+hand analysis's notes say why); a cell that needs a least C_C returns `c_c_min` (the charge bound). The
+averaging count is sized at the worst corner from the comparator's own noise there.
+
+The envelope (`racer.sizing.ENVELOPE`: C_S and C_R 20 to 200 fF, C_P 0.5 to 5 pF, 8 to 12 bits, sequences
+1, 6, 9) is what `racer size` sizes with a kit; outside it, or where no C_C fits, the one-line refusal
+names each option that alone would fit. A sized figure short of its bound is a warning (sizes.json
+`warnings`). `racer signoff --cs ... --bits ...` (or `--sensor NAME|FILE|all`) signs a sensor off in
+`build/sensors/<name>/`, whose `sensor.yaml` records what it is, the form, and the rows the library's
+`cells/sensors.yaml` records as not met for it (they stand in its unmet list with their figures).
+
 ## Switching sequences and the sign of a reading
 
 Table IV's sequences give the plate levels in units of V_ref about the paper's ground, which is
