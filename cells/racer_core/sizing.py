@@ -24,6 +24,8 @@ SNAP_DOWN = 0.03         # S3 snaps down when that leaves its R_on under 3 % abo
                          # takes the whole V_ref start through R_on alone while the preamp slews most of it (the loop
                          # settles in 74 of its 100 ns at ss_hot on the example), and the least width injects least
 VOS_GAIN_ROW = "eq5_vos_gain"   # the row that bounds S3's gate charge over C_C (its spec limit)
+VOS_GAIN_SHARE = 0.7     # of that limit the hand's gate charge may take: the bench reads up to 1.33x the hand's
+                         # half gate capacitance (-0.0564 V/V for 0.0423 by hand, a 1.3 um S3 at ff_cold)
 
 
 def _v(key):
@@ -84,7 +86,7 @@ def size(budget, sized, facts):
     c_total, res, v_ref = b["c_total"], b["comparator_resolution"], b["inputs"]["v_ref"]
     corners = b["corners"]
     vos_gain_max = cells.get("racer_core").limit(VOS_GAIN_ROW, "max")
-    s3 = _s3(corners, res, o["t_reset"], b["c_c"], vos_gain_max, facts)
+    s3 = _s3(corners, res, o["t_reset"], b["c_c"], VOS_GAIN_SHARE * vos_gain_max, facts)
     # S1, S2 step one plate by up to 2 V_ref at the start of step 2; the plate must settle within one
     # bit time to a quarter of the comparator resolution as seen at V_x (through C_R / C_total), at every corner
     c_r_d = b["c_r_drawn"]
@@ -127,12 +129,12 @@ def size(budget, sized, facts):
                        "s12_settle_margin": s12_margin[c]} for c, x in s3["per"].items()}
     feedback = {"q_vx": s3["q"], "s3_width": s3["wn"]}
     if s3["wn_charge"] < facts["hv_w_min"]:           # even the least width: C_C must carry S3's gate charge
-        feedback["c_c_min"] = facts["hv_w_min"] * s3["cg_per_wn"] / vos_gain_max * (1 + 1e-6)
+        feedback["c_c_min"] = facts["hv_w_min"] * s3["cg_per_wn"] / (VOS_GAIN_SHARE * vos_gain_max) * (1 + 1e-6)
     if s3["t_need"]:
         feedback["t_reset_min"] = s3["t_need"]
         feedback["t_reset_why"] = (f"S3 settles V_x at {hard} only {s3['per'][hard]['wn_settle'] * 1e6:.3g} um wide, "
                                    f"above the {s3['wn_charge'] * 1e6:.3g} um its gate charge over C_C allows "
-                                   f"({VOS_GAIN_ROW} <= {vos_gain_max:g})")
+                                   f"({VOS_GAIN_SHARE:g} of {VOS_GAIN_ROW} <= {vos_gain_max:g})")
     return {"devices": devices, "figures": figures, "corners": corner_figs, "feedback": feedback}
 
 
@@ -148,7 +150,7 @@ def sized_figures(r, budget):
                                f"typical {f['s3_r_on'] / 1e3:.4g} against {f['s3_r_max'] / 1e3:.4g}), {f['s3_margin']}x "
                                f"beyond it; the smallest such width, for the least injection (|Q_S3| <= "
                                f"{abs(f['q_s3_bound']) * 1e15:.3g} fC) and gate charge ({f['s3_vos_gain']:.3g} V/V of "
-                               f"offset over C_C, at most {f['vos_gain_max']:g})"},
+                               f"offset over C_C, at most {VOS_GAIN_SHARE:g} of {f['vos_gain_max']:g})"},
         "s12_width": {"value": d["s12"]["wn"], "unit": "m", "set_by": "plate settling in one bit",
                       "margin": f["s12_settle_margin_worst"], "corner": f["s12_corner"],
                       "margin_typ": f["s12_settle_margin"],
@@ -174,7 +176,7 @@ def hand_analysis(r, budget):
         f"{f['s3_r_on'] / 1e3:.4g} kOhm typical ({f['s3_settle_margin']:.3g}x inside), {f['s3_r_on_worst'] / 1e3:.4g} kOhm "
         f"at {f['s3_corner']} ({f['s3_settle_margin_worst']:.3g}x inside).",
         f"- S3's gate charge follows V_x's level, so a comparator offset moves the closed-loop calibration by half its "
-        f"gate capacitance per volt over C_C: {f['s3_vos_gain']:.3g} V/V, at most {f['vos_gain_max']:g} "
+        f"gate capacitance per volt over C_C: {f['s3_vos_gain']:.3g} V/V, at most {VOS_GAIN_SHARE:g} of {f['vos_gain_max']:g} "
         f"(row eq5_vos_gain): Wn <= {f['s3_wn_charge'] * 1e6:.3g} um."
         + (" Where the settling needs more, the reset is lengthened (the budget's notes)." if True else ""),
         f"- eq. (5): S3's nmos alone (n {d['s3']['wn'] * 1e6:.3g} um) would inject {f['q_s3_bound'] * 1e15:.3g} fC (half "
