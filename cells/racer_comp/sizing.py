@@ -146,13 +146,14 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
     cands = []
     g = _v("gm_id_in")
     while g <= _v("gm_id_in_max") + 1e-9:
-        cands.append(g)
+        cands += [(g, extra) for extra in range(0, int(round(_v("tail_max") / _v("ibias"))) + 1, 2)]
         g += _v("gm_id_step")
     scores = {}
-    for gm_id in cands + [None]:
-        if gm_id is None:                                 # none fits: the quietest of those that recover
+    for cand in cands + [None]:
+        if cand is None:                                  # none fits: the quietest of those that recover
             fast = {g: x for g, x in scores.items() if x[1]} or scores
-            gm_id = min(fast, key=lambda g: fast[g][0])
+            cand = min(fast, key=lambda g: fast[g][0])
+        gm_id, extra = cand
         # ---- preamp tail: slew a V_ref-sized start on C_total within a share of the reset time, and reach the
         # UGF that settles the rest, at the corner where each is hardest (C_total, V_ref and gm there)
         t_slew = _v("slew_share") * t_reset
@@ -176,6 +177,10 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
         if n_tail > n_tail_max:                               # both needs fall as 1 / t_reset
             t_need = t_reset * need_c[tail_corner] / (n_tail_max * ib) * (1 + 1e-6)
             n_tail = n_tail_max
+        if extra and not t_need:                          # more tail than the reset needs, for the noise
+            if n_tail + extra > n_tail_max:
+                continue
+            n_tail += extra
         i_tail = n_tail * ib
         i_d = i_tail / 2
         # ---- input pair: gm from gm/I_D; width from the square law at that gm
@@ -264,11 +269,11 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
         pm_corner = min(per, key=lambda c: per[c]["pm"])
         dec_worst = max(x["v_decision"] for x in per.values())
         # the first gm/I_D is the cell's own design (its benches decide its recovery); a higher one must recover
-        recovers = gm_id == cands[0] or t_bit * 0.75 / tau_o >= _v("recovery_taus_min")
-        scores[gm_id] = (dec_worst, recovers)
+        recovers = gm_id == cands[0][0] or t_bit * 0.75 / tau_o >= _v("recovery_taus_min")
+        scores[cand] = (dec_worst, recovers)
         if (dec_worst <= hot and recovers) or len(scores) > len(cands):
             break
-    preamps_tried = [(g, x[0], x[1]) for g, x in scores.items()]
+    preamps_tried = [(g, n, x[0], x[1]) for (g, n), x in scores.items()]
 
     devices = {
         "bias": {"w": _v("unit_w"), "l": _v("unit_l"), "ng": 1},
@@ -337,8 +342,10 @@ def hand_analysis(c, budget):
         f"{d['in']['l'] * um:.3g} um in {d['in']['ng']} fingers (common centroid), V_ov ~ {f['v_ov_in']:.3g} V. "
         f"The first gm/I_D from {_v('gm_id_in'):.3g} whose decision noise at its worst corner fits the noise_decision "
         f"budget ({f['v_decision_hot_limit'] * 1e6:.3g} uV at the hottest corner) and whose output recovers within a "
-        f"bit: tried (gm/I_D, worst decision noise, recovers) "
-        + "; ".join(f"{g:.3g}, {v * 1e6:.3g} uV, {'yes' if ok else 'no'}" for g, v, ok in f["preamps_tried"]) + ".",
+        f"bit, at the tail the reset needs and then with more (in bias units, at most the tail's budget): tried "
+        f"(gm/I_D, extra units, worst decision noise, recovers) "
+        + "; ".join(f"{g:.3g}, +{n}, {v * 1e6:.3g} uV, {'yes' if ok else 'no'}" for g, n, v, ok in f["preamps_tried"])
+        + ".",
         f"- Unity-gain frequency of the S3 loop: gm / (2 pi C_total) = {f['ugf'] / 1e6:.4g} MHz; settling from the "
         f"pair's linear range to a quarter of the resolution takes {f['n_tau']:.3g} time constants in what the slew "
         f"leaves of t_reset: at least {f['ugf_min'] / 1e6:.4g} MHz ({f['ugf'] / f['ugf_min']:.3g}x).",
