@@ -38,7 +38,12 @@ CELL = "racer_core"
 CORE = racer_cells.get(CELL)
 core = CORE.module("layout")                 # cells/racer_core/layout.py: build, grid, dummy_count, cc_rows
 RULES = CORE.spec["layout_rules"]
-RATIO = 1.03                     # C_R / C_S
+RATIO = 1.03                     # C_R / C_S (its inverse where C_R would leave the envelope's 200 fF)
+
+
+def cr_ff(cs_ff):
+    """C_R for a point: 3 % above C_S, or 3 % below it at the envelope's top (racer.sizing.ENVELOPE)."""
+    return round(cs_ff * RATIO if cs_ff * RATIO <= 200 else cs_ff * (2 - RATIO), 4)
 BASE = dict(c_p=1e-12, v_ref=1.65, bits=12)
 
 # (label, C_S in fF, forced C_C unit count or None for the sizing's own)
@@ -56,7 +61,7 @@ POINTS = [("cs20", 20, None), ("cs30", 30, None), ("cs50", 50, None), ("cs70", 7
 #   cs50   2.83 um, 16: two full rows, mirrors      -> within cs20_cc48's pattern (full mirrored rows)
 #   cs70   3.36 um, 11: a centre row of 5, then one 3-unit row each side, point images
 #   cs150  4.95 um,  5: a centre row of 5 alone      -> within cs20's, cs30's and cs70's centre rows
-#   cs200  5.72 um,  4: a 2-unit row, mirrors: the largest unit (S3 1.0 um, the widest switch)
+#   cs200  5.72 um,  4: a 2-unit row, mirrors: the largest unit (C_R 194 fF: 206 fF would leave the envelope)
 #   cs150_cc6 4.95 um, 6: a 3-unit row, point images (the only even count's partial row of three)
 #   cs20_cc48 1.77 um, 48: six full rows, mirrors: CC_MAX, the tallest array, the smallest unit (S3 0.75 um)
 #   cs70_cc2  3.36 um, 2: one unit each side, point images (the only even count's 1-unit row)
@@ -92,7 +97,7 @@ def _run_point(base, label, cs_ff, n_cc):
     """One point of the sweep in its own build folder; returns what the tests check."""
     b = base / label
     b.mkdir(parents=True, exist_ok=True)
-    out = {"label": label, "cs_fF": cs_ff, "cr_fF": round(cs_ff * RATIO, 4), "steps": {}}
+    out = {"label": label, "cs_fF": cs_ff, "cr_fF": cr_ff(cs_ff), "steps": {}}
 
     def step(name, *argv):
         t = time.monotonic()
@@ -244,7 +249,7 @@ def test_sweep_covers_the_row_patterns(sweep):
 # layout only (in-process, fast)
 
 def _sizes(cs_ff, n_cc=None):
-    s = json.loads(sizing.to_json(sizing.size(c_s=cs_ff * 1e-15, c_r=cs_ff * RATIO * 1e-15, **BASE)))
+    s = json.loads(sizing.to_json(sizing.size(c_s=cs_ff * 1e-15, c_r=cr_ff(cs_ff) * 1e-15, **BASE)))
     if n_cc is not None:
         s["cells"][CELL]["devices"]["unit_cc"]["n"] = n_cc
     return s
