@@ -131,7 +131,7 @@ def test_default_netlists(sized, netlists, tmp_path):
 
 def test_netlist_follows_sizes_tcl(sized, tmp_path):
     """Other sizes in a copy of sizes.tcl: the netlist carries them, and nothing else."""
-    s = sizing.size(150e-15, 160e-15, 2e-12, 1.2, 12)     # another sizing: other caps, C_C count, switches
+    s = sizing.size(150e-15, 160e-15, 2e-12, 1.2, 12, averages_max=32)     # another sizing: other caps, C_C count, switches
     s["cells"][CELL]["devices"]["s3"]["wn"] = 2.35e-6      # and a hand edit of one switch
     s["cells"][CELL]["devices"]["inv"]["lp"] = 0.55e-6
     tcl = tmp_path / "sizes.tcl"
