@@ -207,7 +207,9 @@ def _xschem():
 
 
 def _run_xschem(xschem, argv, cwd):
-    env = kit.tool_env()
+    # each run its own HOME (its run folder): two xschem runs side by side in one empty HOME (CI's) both
+    # create ~/.xschem at start, and one of them could end with exit 1 before its script ran
+    env = dict(kit.tool_env(), HOME=str(Path(cwd).resolve()))
     try:
         p = subprocess.run([xschem, *argv], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                            capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
@@ -318,12 +320,15 @@ def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), ch
         status = work / f"{cell}_netlist.status"
         script = work / f"{cell}_netlist.tcl"
         script.write_text(_script(sizes_tcl, units_tcl, sch, lvs.name, sim.name, status, libdirs))
-        p = _run_xschem(xschem, ["-x", "-q", "-s", "--rcfile", str(rc), "-o", str(work.resolve()),
-                                 "--script", str(script.resolve())], cwd=work)
+        argv = ["-x", "-q", "-s", "--rcfile", str(rc), "-o", str(work.resolve()), "--script", str(script.resolve())]
+        p = _run_xschem(xschem, argv, cwd=work)
+        if not status.is_file():                  # xschem ended before its script began: once more, then say so
+            p = _run_xschem(xschem, argv, cwd=work)
         state = status.read_text().splitlines() if status.is_file() else []
         errors = [s[6:] for s in state if s.startswith("error ")]
         if errors or "ok" not in state:
-            why = errors[0] if errors else (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[-1]
+            why = errors[0] if errors else ((p.stderr + p.stdout).strip().splitlines()
+                                            or [f"exit {p.returncode}, before its script ran"])[-1]
             raise NetlistError(f"xschem netlisting of {sch.name} failed: {why}")
         for f in (lvs, sim):
             if not f.is_file():
