@@ -144,7 +144,7 @@ def cond_values(cond, fault=None, sizes=None):
     out.update(ts=B.fmt(cond["noise_ts"]), ts_delay=B.fmt(cond["noise_ts"] / 2.1), noise_seed=str(int(cond["noise_seed"])), f_white=B.fmt(cond["noise_f_white"]),
                )
     if sizes is not None:
-        tr = sizes["options"]["t_reset"]
+        tr = min(sizes["options"]["t_reset"], cond["noise_reset"])
         cyc = tr + hold
         kt = 1.380649e-23 * (cond["temp"] + 273.15)
         # S3's channel noise, 4kT/R_on one-sided, from trrandom steps of ts: sigma = sqrt(S / (2 ts))

@@ -1,6 +1,6 @@
 {header}
 
-* The noise frozen on V_x, sampled in the time domain: S3 closes for t_reset and opens for t_hold, over
+* The noise frozen on V_x, sampled in the time domain: S3 closes for t_reset (at most noise_reset) and opens for t_hold, over
 * and over; V_x is sampled at the end of each open phase. ngspice's transient has no device noise, so
 * the bench adds two sources (fixed seed, trrandom): S3's channel noise (a current 4kT/R_on across S3,
 * gated by its control; R_on the sizing's) and the preamp's input-referred noise (a voltage in series
