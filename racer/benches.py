@@ -192,7 +192,7 @@ def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None
         "vdd": fmt(corner_info["vdd"]), "v_cm": fmt(cond["v_cm"]),
         "v_refp": fmt(cond["v_cm"] + cond["v_ref"]), "v_refn": fmt(cond["v_cm"] - cond["v_ref"]),
         "netlist": netlist["source"], "dut_nodes": " ".join(netlist["nodes"]),
-        **{k: v for k, v in netlist.items() if k.endswith(("_nodes", "_source"))},
+        **{k: v for k, v in netlist.items() if k.endswith(("_nodes", "_source", "_net"))},
     }
     vals.update(values)
     mc = f"setseed {seed}\nmc_source" if seed is not None else "* nominal corner: no Monte Carlo draw"

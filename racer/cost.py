@@ -57,7 +57,9 @@ def _runs(cell):
 
 
 def _steps():
-    """{(cell, step): seconds} of the last sign-off (signoff_logs/<name>.txt holds no time: the report)."""
+    """{(cell, step): seconds} of the last sign-off, from its report (signoff_logs/<name>.txt holds no time):
+    each step's own CPU seconds (the tools it waited for included) where the report has them, else its
+    wall seconds (a report written before the CPU column; steps side by side share the cores)."""
     rep = paths.build_root() / "signoff.md"
     out = {}
     if not rep.is_file():
@@ -66,10 +68,10 @@ def _steps():
     for ln in rep.read_text().splitlines():
         if ln.startswith("## Cell "):
             cell = ln[8:].strip()
-        elif cell and ln.startswith("| ") and ln.count("|") == 5:
+        elif cell and ln.startswith("| ") and ln.count("|") in (5, 6):
             parts = [x.strip() for x in ln.strip("|").split("|")]
             try:
-                out[(cell, parts[0].removeprefix(f"{cell}_"))] = float(parts[2])
+                out[(cell, parts[0].removeprefix(f"{cell}_"))] = float(parts[3] if ln.count("|") == 6 else parts[2])
             except ValueError:
                 continue
     return out
@@ -95,6 +97,7 @@ def table(n_cores=2):
     longest = 0.0
     tool_s = {"short": 0.0, "long": 0.0}
     tool_max = 0.0
+    ran = set()
     for name in cells.names():
         spec = specmod.load(name)
         runs = _runs(name)
@@ -106,7 +109,9 @@ def table(n_cores=2):
         groups = {}
         for tool, b, view, corner, sample, form, cpu, wall in runs:
             g = groups.setdefault((b, view, tool), {"short": [0, 0.0, 0.0], "long": [0, 0.0, 0.0]})
-            g.setdefault(form, [0, 0.0, 0.0])
+            if form != "long":                               # the form it ran (short, or a sensor's)
+                ran.add(form)
+                form = "short"
             g[form][0] += 1
             g[form][1] += cpu
             g[form][2] += wall
@@ -137,7 +142,8 @@ def table(n_cores=2):
         cpu, _, n = totals[form]
         # the bench runs share the cores (one a core); the tools of every cell run side by side before them
         two = max(cpu / n_cores, longest) + max(tool_s[form] / n_cores, tool_max)
-        lines.append(f"{form} form: {n} ngspice runs, {cpu:.0f} CPU s of ngspice, tools {tool_s[form]:.0f} s; "
+        label = ("/".join(sorted(ran)) or "short") if form == "short" else form
+        lines.append(f"{label} form: {n} ngspice runs, {cpu:.0f} CPU s of ngspice, tools {tool_s[form]:.0f} s; "
                      f"on {n_cores} cores about {two:.0f} s ({two / 60:.1f} min) for the sign-off")
     return "\n".join(lines) + "\n"
 

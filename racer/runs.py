@@ -104,11 +104,12 @@ def context(args, step):
     blocks, ports = B.read_dut(netlist_p, cell.name)
     nodes = B.dut_nodes(ports, cell.pins, cell.name, fig.BENCH_NODE)
     blocks, note = fig.apply_fault(blocks, ports, fault, cell.name)
+    read_off = fig.netlist_values(blocks, ports, cell.name) if hasattr(fig, "netlist_values") else {}
     around = B.around_cells(fig, view) if step == "racer sim" else ()
     dut = B.dut_text(blocks, netlist_p, cell.name, note, tool=step, around=around)
     netlist = {"source": str(netlist_p.resolve()), "nodes": nodes,
                **{f"{a['cell']}_nodes": " ".join(a["nodes"]) for a in around},
-               **{f"{a['cell']}_source": a["source"] for a in around}}
+               **{f"{a['cell']}_source": a["source"] for a in around}, **read_off}
     return Context(cell, spec, sizes, sizes_p, view, netlist_p, nodes, dut, netlist, fault, note,
                    form_of(args, spec), kit.spiceinit_text(), raw)
 

@@ -17,6 +17,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -58,15 +59,24 @@ def _racer(*argv):
 class Step:
     def __init__(self, cell, name, argv):
         self.cell, self.name, self.argv = cell, name, argv
-        self.rc, self.seconds, self.out, self.err = None, 0.0, "", ""
+        self.rc, self.seconds, self.cpu, self.out, self.err = None, 0.0, 0.0, "", ""
         self.env = None
 
     def run(self, logdir):
+        # its output into files and its own CPU time (os.wait4: the step and every tool it waited for,
+        # whatever runs beside it), which `make cost` projects to the CI machine's cores
         t0 = time.monotonic()
-        p = subprocess.run(self.argv, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=self.env)
+        with tempfile.TemporaryFile() as fo, tempfile.TemporaryFile() as fe:
+            p = subprocess.Popen(self.argv, stdout=fo, stderr=fe, stdin=subprocess.DEVNULL, env=self.env)
+            _, status, usage = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
+            fo.seek(0)
+            fe.seek(0)
+            out, err = (f.read().decode(errors="replace") for f in (fo, fe))
         self.seconds = time.monotonic() - t0
-        self.rc, self.out = p.returncode, p.stdout + p.stderr
-        self.err = p.stderr
+        self.cpu = usage.ru_utime + usage.ru_stime
+        self.rc, self.out = p.returncode, out + err
+        self.err = err
         paths.write_text(logdir / f"{self.name}.txt", " ".join(map(str, self.argv)) + "\n\n" + self.out)
         return self
 
@@ -419,8 +429,8 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor):
         if mc:
             out += [f"Monte Carlo: {mc['samples']} samples at {mc['corner']}, seed {mc['seed']} (sample k: "
                     f"`setseed seed+k`, `mc_source`), sections {', '.join(mc['sections'])}.", ""]
-        out += ["| step | exit | seconds | note |", "|---|---|---|---|"]
-        out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {'' if s.rc == 0 else s.why()} |"
+        out += ["| step | exit | seconds | CPU s | note |", "|---|---|---|---|---|"]
+        out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {s.cpu:.1f} | {'' if s.rc == 0 else s.why()} |"
                 for s in steps if s.cell in (n, "-")]
         ln, m = specmod.tightest(spec, lines)
         if ln is not None:

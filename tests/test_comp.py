@@ -9,7 +9,8 @@ import shutil
 
 import pytest
 
-from racer import cells
+from racer import benches, cells
+from racer.errors import RacerInputError
 from racer import spec as specmod
 
 from conftest import racer
@@ -122,9 +123,37 @@ def test_noise_against_the_hand_analysis_and_the_transient(records, spec, hand):
 
 
 def test_current_against_the_hand_analysis(records, hand):
-    for v in ("schematic", "extracted"):
-        i = _rec(records, "i_quiescent", "tt", v)["value"]
-        assert 0.85 < i / hand["i_total"] < 1.15, (v, i, hand["i_total"])
+    """At every corner and view it ran: an operating point left on the SR latch's balance point draws
+    about 0.4 mA more (625 uA at ff_cold), which a transient may never leave."""
+    got = [r for r in records if r["row"] == "i_quiescent" and not r["used"].get("fault")]
+    assert {r["view"] for r in got} == {"schematic", "extracted"} and len(got) >= 4
+    for r in got:
+        assert 0.85 < r["value"] / hand["i_total"] < 1.15, (r["corner"], r["view"], r["value"], hand["i_total"])
+
+
+def _latch_net(tmp_path, lines):
+    p = tmp_path / "dut.spice"
+    p.write_text("\n".join([".subckt racer_comp VX VCM VFB AZ CLK DOUT IBIAS VDD VSS", *lines, ".ends", ""]))
+    fig = cells.get(CELL).figures
+    blocks, ports = benches.read_dut(p, CELL)
+    return fig.netlist_values(blocks, ports, CELL)
+
+
+def test_the_latch_starts_holding_a_decision(signoff, tmp_path):
+    """Every comparator bench starts the SR latch in a state (.ic on the net two inverters before DOUT),
+    found in either view's netlist; a netlist where DOUT is not so driven is bad input in one line."""
+    fig = cells.get(CELL).figures
+    for net in (signoff["build"] / CELL / "netlist" / f"{CELL}.spice", signoff["build"] / CELL / "pex" / f"{CELL}_pex.spice"):
+        got = fig.netlist_values(*benches.read_dut(net, CELL), CELL)["latch_state_net"]
+        assert got.startswith("xdut.") and got != "xdut.dout", (net, got)
+    decks = list((signoff["build"] / CELL / "sim").glob("*/deck.spice"))
+    assert decks and all(".ic v(xdut." in d.read_text() for d in decks)
+    inv = ["XP1 QI Q VDD VDD sg13_hv_pmos w=1u l=0.4u", "XN1 QI Q VSS VSS sg13_hv_nmos w=1u l=0.45u",
+           "XP2 DOUT QI VDD VDD sg13_hv_pmos w=1u l=0.4u", "XN2 DOUT QI VSS VSS sg13_hv_nmos w=1u l=0.45u"]
+    assert _latch_net(tmp_path, inv) == {"latch_state_net": "xdut.q"}
+    with pytest.raises(RacerInputError, match="DOUT is not two inverters"):
+        _latch_net(tmp_path, inv[:2] + ["XN2 DOUT QI VSS VSS sg13_hv_nmos w=1u l=0.45u",
+                                        "XP2 DOUT CLK VDD VDD sg13_hv_pmos w=1u l=0.4u"])
 
 
 def test_decisions_and_threshold_agree(records, sizes):

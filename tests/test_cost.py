@@ -38,3 +38,18 @@ def test_cost_without_a_signoff_is_one_line(tmp_path):
     assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "run `make signoff`" in p.stderr
     p = cost(tmp_path, "--cores", "0")
     assert p.returncode == 2 and "--cores must be at least 1" in p.stderr
+
+
+def test_cost_counts_each_signed_off_sensor(sensors_signoff):
+    """A sensor's sign-off (the sensor form) counts as run in its own folder, with each step's own CPU
+    seconds from the report (the tools beside each other do not count twice), and make cost sums the
+    sensors; it prints, and holds no time."""
+    root = sensors_signoff["root"]
+    for folder in sorted(p.parent for p in root.glob("*/sensor.yaml")):
+        assert "| step | exit | seconds | CPU s | note |" in (folder / "signoff.md").read_text()
+        out = cost(folder).stdout
+        m = re.search(r"^sensor form: (\d+) ngspice runs, (\d+) CPU s of ngspice", out, re.M)
+        assert m and int(m.group(1)) > 0 and int(m.group(2)) > 0, (folder.name, out[-1500:])
+        assert re.search(r"^tools: .*drc [\d.]+ s", out, re.M), folder.name
+    out = cost(sensors_signoff["build"]).stdout
+    assert re.search(r"^the sensors add about \d+ s \([\d.]+ min\) on 2 cores", out, re.M), out[-1500:]

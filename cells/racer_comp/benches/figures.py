@@ -141,7 +141,7 @@ def cond_values(cond, fault=None, sizes=None):
     out["vz_to"] = "vfb_open" if fault == "vfb_open_from_s3" else "vfb"
     # the transient noise bench: S3 closed for t_reset, open for noise_hold, noise_samples times
     n, hold = int(cond["noise_samples"]), cond["noise_hold"]
-    out.update(ts=B.fmt(cond["noise_ts"]), ts_delay=B.fmt(cond["noise_ts"] / 2.1), noise_seed=str(int(cond["noise_seed"])), f_white=B.fmt(cond["noise_f_white"]),
+    out.update(ts=B.fmt(cond["noise_ts"]), noise_reltol=B.fmt(cond["noise_reltol"]), ts_delay=B.fmt(cond["noise_ts"] / 2.1), noise_seed=str(int(cond["noise_seed"])), f_white=B.fmt(cond["noise_f_white"]),
                )
     if sizes is not None:
         tr = min(sizes["options"]["t_reset"], cond["noise_reset"])
@@ -156,6 +156,29 @@ def cond_values(cond, fault=None, sizes=None):
         out["sample_print"] = "\n".join("print " + " ".join(f"n{k:03d}" for k in range(i, min(i + 10, n)))
                                         + " >> meas.txt" for i in range(0, n, 10))
     return out
+
+
+def netlist_values(blocks, ports, cell):
+    """Template values read off the DUT netlist (either view): `latch_state_net`, the bench's node of the
+    SR latch's state (DOUT is two inverters after it), which the header starts low (.ic): an operating
+    point found by gmin stepping can sit on the latch's balance point."""
+    idx, nets = spice.device_block(blocks, ports, cell)
+    if spice.header(blocks[idx][0])[0].lower() != cell.lower():
+        raise RacerInputError(f"{cell} bench: the netlist wraps the comparator's devices in a subckt of its own; "
+                              f"give them to .subckt {cell} directly (the bench names the latch's node under XDUT)")
+    gates = {}                                        # drain net -> the gates of the MOS that drive it
+    for ln in blocks[idx]:
+        toks, k = spice.split_instance(ln, spice.MOS)
+        if k and k >= 5:
+            gates.setdefault(toks[1].lower(), set()).add(toks[2].lower())
+    net = nets.get("dout")
+    for _ in range(2):                                # DOUT <- QI <- Q
+        g = gates.get(net, set())
+        if len(g) != 1:
+            raise RacerInputError(f"{cell} bench: DOUT is not two inverters after the latch's state node in the "
+                                  f"netlist (net {net} is driven by gates {sorted(g) or 'none'})")
+        net, = g
+    return {"latch_state_net": f"xdut.{net}"}
 
 
 # ------------------------------------------------------------------------------------------ faults

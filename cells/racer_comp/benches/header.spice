@@ -18,6 +18,12 @@ IBIAS vdd ibias {ibias}
 CP vx 0 {c_p}
 * the comparator under test ({netlist}): VX VCM VFB AZ CLK DOUT IBIAS VDD VSS
 XDUT {dut_nodes} {cell}
+* its output stage, an SR latch that holds the last decision while CLK is low, starts in one of its two
+* states, DOUT high: the operating point, found by gmin stepping, can sit on the SR latch's balance point
+* (both sides half on, 0.4 mA through them), which a transient leaves when its own numerical noise says.
+* The threshold moves with the state held, by as much either way (its loads on the first stage differ):
+* +-0.8 uV at tt, +-1.7 uV at ss_hot for sensor small_on_5p
+.ic v({latch_state_net})={vdd}
 * racer_core around it, the same view ({racer_core_source}); its VFB is node vfbc, joined to the
 * comparator's VFB by the bench's 0 V source VZ (the loop bench injects there)
 XCORE {racer_core_nodes} racer_core

@@ -2,7 +2,7 @@
 * levels off): delta as the comparator sees it near its threshold, and the preset
 alter @epre[gain]={probe}
 alter @estep[gain]=0
-tran {tran_step} {t_stop}
+tran {tran_step} {t_stop1}
 show c : capacitance > fingerprint.txt
 let ex = v(vx) - v(vcm)
 meas tran v_az find ex at={t_az}

@@ -15,7 +15,7 @@ print tau_step overshoot e_peak e_before > meas.txt
 * runs 2, 3: from V_cm - V_ref and from V_cm + V_ref
 alter @ekick[gain]=0
 alter vstart dc={v_refn}
-tran {step_tstep} {t_stop_s}
+tran {tran_step} {t_stop_s}
 let ex = v(vx) - v(vcm)
 meas tran e_final find ex at={t_stop_m}
 let err = abs(ex - e_final)
@@ -23,7 +23,7 @@ meas tran t_lo when err={settle_band} cross=LAST
 let settle_lo = t_lo - {t_close}
 print settle_lo e_final >> meas.txt
 alter vstart dc={v_refp}
-tran {step_tstep} {t_stop_s}
+tran {tran_step} {t_stop_s}
 let ex = v(vx) - v(vcm)
 meas tran e_final2 find ex at={t_stop_m}
 let err = abs(ex - e_final2)

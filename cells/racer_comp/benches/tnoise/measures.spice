@@ -12,6 +12,7 @@ print g_in g_s3 >> meas.txt
 alter vgnin dc = g_in
 alter vgs3 dc = g_s3
 setseed {noise_seed}
+option reltol={noise_reltol}
 tran {ts} {t_stop_n}
 let ex = v(vx) - v(vcm)
 {sample_meas}
