@@ -190,6 +190,7 @@ def _one(sensor, root, names, jobs, form, args):
     os.environ[paths.BUILD_ENV] = str(folder)     # every step, and this process's paths, use the sensor's folder
     for n in names:
         specmod.load(n)                          # a broken spec is bad input before anything runs
+    items = specmod.unbuilt(names)               # and so is a broken coverage table (the brief's items)
     kit.need("xschemrc", "run_drc", "run_lvs", "models", "osdi")   # each step needs one: missing, all would fail
     _tools()
     report = Path(args.report) if args.report else paths.build_root() / "signoff.md"
@@ -264,15 +265,15 @@ def _one(sensor, root, names, jobs, form, args):
         lines, unmet = specmod.evaluate(specmod.judged(specs[n]), specmod.load_records(paths.build_dir(n) / "results"),
                                         form)
         results[n] = (lines, unmet)
-    verdict = _verdict(specs, results, steps, ok)
-    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs, form, sensor))
+    verdict = _verdict(specs, results, steps, ok, items)
+    paths.write_text(report, _report(specs, results, steps, total, verdict, jobs, form, sensor, items))
     print()
     for n in names:
         print(f"== {n} ==")
         print(specmod.table(results[n][0]), end="")
         print()
-    print(specmod.unmet_text([u for n in names for u in specmod.unmet_rows(specs[n], results[n][1], results[n][0])]),
-          end="")
+    print(specmod.unmet_text([u for n in names for u in specmod.unmet_rows(specs[n], results[n][1], results[n][0])],
+                             items), end="")
     print(f"\n{verdict}\nreport: {report}  ({total:.0f} s)")
     bad = [s for s in steps if s.rc != 0]
     for s in bad:
@@ -281,7 +282,7 @@ def _one(sensor, root, names, jobs, form, args):
         return 2 if any(s.rc == 2 for s in steps) else 1
     if bad:
         return 1
-    return max(specmod.gate(specs[n], *results[n]) for n in names)
+    return max(specmod.gate(specs[n], *results[n], items) for n in names)
 
 
 def _sensors_report(done, root, names, form):
@@ -305,12 +306,12 @@ def _sensors_report(done, root, names, form):
     return "\n".join(out)
 
 
-def _verdict(specs, results, steps, ok):
+def _verdict(specs, results, steps, ok, items=()):
     fails = sum(len(specmod.failures(results[n][0])) for n in specs)
     unmet = sum(len(results[n][1]) for n in specs)
     bad = [f"{s.cell}/{s.name}" for s in steps if s.rc != 0]
     released = any(specs[n].get("released") for n in specs)
-    if not ok or bad or fails or (released and unmet):
+    if not ok or bad or fails or (released and (unmet or items)):
         why = []
         if bad:
             why.append(f"step(s) {', '.join(bad)} failed")
@@ -318,9 +319,13 @@ def _verdict(specs, results, steps, ok):
             why.append(f"{fails} check row(s) fail or are missing")
         if released and unmet:
             why.append(f"{unmet} row(s) unmet after the release")
+        if released and items:
+            why.append(f"{len(items)} item(s) of the brief not built after the release")
         return "VERDICT: FAIL (" + "; ".join(why) + ")"
     return (f"VERDICT: PASS: every check row of {', '.join(specs)} passes"
-            + (f"; {unmet} row(s) not yet met (the unmet list)" if unmet else ""))
+            + (f"; {unmet} row(s) not yet met" if unmet else "")
+            + (f"; {len(items)} item(s) of the brief not built" if items else "")
+            + (" (the unmet list)" if unmet or items else ""))
 
 
 def _git(*argv):
@@ -404,7 +409,7 @@ def _form_text(spec, form):
     return out + ("" if specmod.form_mc(spec, form) else "; no Monte Carlo (the long form runs it)")
 
 
-def _report(specs, results, steps, total, verdict, jobs, form, sensor):
+def _report(specs, results, steps, total, verdict, jobs, form, sensor, items=()):
     top = specs.get(cells.top()) or specmod.load(cells.top())
     commit = _git("rev-parse", "--short=12", "HEAD") or "unknown"
     dirty = _git("status", "--porcelain", "--untracked-files=no")
@@ -444,9 +449,9 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor):
         if leans:
             out += ["Rows measured on the benches' ideal stand-ins (the part each names is not yet a cell):", ""]
             out += [f"- {rid}: {'; '.join(s)}" for rid, s in leans.items()] + [""]
-    out += ["## Unmet binding rows", "", "```",
+    out += ["## Unmet list: rows not met, and items of the brief not built", "", "```",
             specmod.unmet_text([u for n in specs for u in specmod.unmet_rows(specs[n], results[n][1],
-                                                                              results[n][0])]).rstrip(),
+                                                                              results[n][0])], items).rstrip(),
             "```", "", "## Tools", ""]
     out += [f"- {k}: {v or 'unknown'}" for k, v in tool_versions().items()]
     out.append("")

@@ -1,20 +1,23 @@
-"""racer spec: a cell's spec file, its corners, forms and conditions, its limits over the sizing,
-verdicts, the table and the unmet list.
+"""racer spec: a cell's spec file, its corners, forms and conditions, its limits over the sizing, verdicts,
+the table and the unmet list.
 
-A cell's spec (cells/<cell>/spec.yaml) has its pins, rows and conditions; the corner tokens, corners
-and forms (short: what CI runs; long: make signoff-full) are the library's (cells/library.yaml),
-merged in by `load()`. A row has an id, a kind (binding: the brief's, gates the release; check: gates
-CI now; stretch: printed only), limits (min and/or max, inclusive), a unit, the views and corners it
-is measured at, the benches that measure it (`bench:`), and where the brief has one, the brief's
-figure. A limit or a bench condition that follows the sensor, the options or a sized figure is an
-expression over the sizing (racer.expr: `0.9 * delta`, `cell.ugf_min`, `clk_high * t_bit - edge`),
-evaluated once per sizing by `load(cell, sizes)`; the table prints its value, `limits()` its value and
-its expression. A limit never changes: a `revised:` entry is refused. A check row the design does not
-meet yet is marked `unmet:` with why: its misses stand in the unmet list, with its best figure,
-instead of failing CI (until the release, after which every miss fails). Records come from
-build/<cell>/results/*.json (docs/design.md); only records of this cell and of its sizing count, and
-of a layout step only those of the cell's own layout. A binding row that no bench measures, or that
-misses, stands in the unmet list.
+A cell's spec (cells/<cell>/spec.yaml) has its pins, rows and conditions; the corner tokens, corners and
+forms (short: what CI runs; long: make signoff-full) are the library's (cells/library.yaml), merged in
+by `load()`. A row has an id, a kind (binding: the brief's, gates the release; check: gates CI now;
+stretch: printed only), limits (min and/or max, inclusive; below and/or above, strict), a unit, the
+views and corners it is measured at, the benches that measure it (`bench:`), and where the brief has
+one, the brief's figure. A strict limit is `below:` (the value must be less than it: the brief's "< 1
+LSB") or `above:` (greater than it), in place of max or min. A limit or a bench condition that follows
+the sensor, the options or a sized figure is an expression over the sizing (racer.expr: `0.9 * delta`,
+`cell.ugf_min`, `clk_high * t_bit - edge`), evaluated once per sizing by `load(cell, sizes)`; the table
+prints its value, `limits()` its value and its expression. A limit never changes: a `revised:` entry is
+refused. A check row the design does not meet yet is marked `unmet:` with why: its misses stand in the
+unmet list, with its best figure, instead of failing CI (until the release, after which every miss
+fails). Records come from build/<cell>/results/*.json (docs/design.md); only records of this cell and of
+its sizing count, and of a layout step only those of the cell's own layout. A binding row that no bench
+measures, or that misses, stands in the unmet list; so does every item of the brief the library has not
+built yet (the library's coverage table, racer.coverage), with what it waits for, when the list covers
+the whole library.
 """
 import hashlib
 import math
@@ -37,6 +40,10 @@ FORMS = ("short", "long")      # every library has these two; conditions given p
 # long form (monte_carlo: false); a condition given per form takes the short form's value in any other form.
 FORM_KEYS = {"corners", "views", "monte_carlo"}
 FAULT_STEPS = ("layout", "sim", "bench")
+# A row's limit keys: min and max inclusive, above and below strict (the value must lie beyond them), typ
+# printed only. A side has one of its two keys: min or above below the value, max or below above it.
+LIMIT_KEYS = ("min", "above", "typ", "max", "below")
+LOWER, UPPER = ("min", "above"), ("max", "below")
 K_BOLTZMANN = 1.380649e-23
 ROW_KEYS = {"id", "kind", "name", "limit", "unit", "views", "corners", "measured_by", "bench", "reason", "brief",
             "conditions", "unmet"}
@@ -208,9 +215,9 @@ def evaluate_limits(spec, sizes=None):
         lim = r.get("limit") or {}
         r["limit_expr"] = dict(lim)
         r["limit"] = {k: expr.evaluate(v, env, f"row {r['id']}: limit {k}") for k, v in lim.items()}
-        if "min" in r["limit"] and "max" in r["limit"] and r["limit"]["min"] > r["limit"]["max"]:
-            raise RacerInputError(f"row {r['id']}: min > max over this sizing "
-                                  f"({r['limit']['min']:g} > {r['limit']['max']:g})")
+        empty = _empty(r["limit"])
+        if empty:
+            raise RacerInputError(f"row {r['id']}: {empty} over this sizing")
     spec["sizing"] = sizing_id(sizes)
     return spec
 
@@ -230,6 +237,30 @@ def _number(x, where):
     if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(float(x)):
         raise RacerInputError(f"{where} must be a finite number, got {x!r}")
     return float(x)
+
+
+def bounds(lim):
+    """((lower, strict), (upper, strict)) of a limit: min or above, max or below (None where it has none)."""
+    def side(keys):
+        for k, strict in zip(keys, (False, True)):
+            if k in lim:
+                return lim[k], strict
+        return None, False
+    return side(LOWER), side(UPPER)
+
+
+def _empty(lim):
+    """Why no value passes a limit of numbers (its lower bound above its upper one, or a strict side on
+    the other's value), or None."""
+    (lo, lo_strict), (hi, hi_strict) = bounds(lim)
+    if lo is None or hi is None:
+        return None
+    lo_k, hi_k = LOWER[lo_strict], UPPER[hi_strict]
+    if float(lo) > float(hi):
+        return f"{lo_k} > {hi_k} ({float(lo):g} > {float(hi):g})"
+    if float(lo) == float(hi) and (lo_strict or hi_strict):
+        return f"{lo_k} = {hi_k} ({float(lo):g}) and one is strict: no value passes"
+    return None
 
 
 def validate(spec):
@@ -269,19 +300,23 @@ def validate(spec):
             raise RacerInputError(f"spec: row {rid}: unknown key(s) {', '.join(sorted(extra))}")
         lim = r.get("limit", {}) or {}
         if not isinstance(lim, dict):
-            raise RacerInputError(f"spec: row {rid}: limit must be a mapping of min, typ, max")
-        if set(lim) - {"min", "typ", "max"}:
-            raise RacerInputError(f"spec: row {rid}: limit keys are min, typ, max")
+            raise RacerInputError(f"spec: row {rid}: limit must be a mapping of {', '.join(LIMIT_KEYS)}")
+        if set(lim) - set(LIMIT_KEYS):
+            raise RacerInputError(f"spec: row {rid}: limit keys are {', '.join(LIMIT_KEYS)} (above and below strict)")
+        for a, b in (LOWER, UPPER):
+            if a in lim and b in lim:
+                raise RacerInputError(f"spec: row {rid}: a limit has {a} or {b} on its side, not both")
         for k, v in lim.items():
             if isinstance(v, str):
                 expr.check(v, f"spec: row {rid}: limit {k}")      # it parses; its names: over a sizing
             else:
                 _number(v, f"spec: row {rid}: limit {k}")
-        if r["kind"] != "stretch" and not ({"min", "max"} & set(lim)):
-            raise RacerInputError(f"spec: row {rid}: a {r['kind']} row needs a min or a max")
-        if ("min" in lim and "max" in lim and not isinstance(lim["min"], str) and not isinstance(lim["max"], str)
-                and float(lim["min"]) > float(lim["max"])):
-            raise RacerInputError(f"spec: row {rid}: min > max")
+        if r["kind"] != "stretch" and not (set(LOWER + UPPER) & set(lim)):
+            raise RacerInputError(f"spec: row {rid}: a {r['kind']} row needs a min or a max (or above, below)")
+        if not any(isinstance(lim[k], str) for k in set(LOWER + UPPER) & set(lim)):
+            empty = _empty(lim)
+            if empty:
+                raise RacerInputError(f"spec: row {rid}: {empty}")
         if r.get("unmet") is not None and (r["kind"] != "check" or not isinstance(r["unmet"], str)
                                            or len(r["unmet"]) < 20):
             raise RacerInputError(f"spec: row {rid}: 'unmet:' marks a check row not met yet, with why (a sentence)")
@@ -430,6 +465,10 @@ def verdict(r, value):
         return "fail"
     if "max" in lim and value > float(lim["max"]):
         return "fail"
+    if "above" in lim and not value > float(lim["above"]):
+        return "fail"
+    if "below" in lim and not value < float(lim["below"]):
+        return "fail"
     return "pass"
 
 
@@ -440,7 +479,7 @@ def margin(r, value):
     lim = r.get("limit", {}) or {}
     if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
         return None
-    lo, hi = lim.get("min"), lim.get("max")
+    (lo, _), (hi, _) = bounds(lim)
     if lo is not None and hi is not None:
         lo, hi = float(lo), float(hi)
         return None if hi == lo else min(value - lo, hi - value) / ((hi - lo) / 2)
@@ -476,15 +515,18 @@ def fmt_value(v, unit, digits=5):
 
 
 def _lim_text(lim, u):
-    lo, hi = lim.get("min"), lim.get("max")
+    (lo, lo_strict), (hi, hi_strict) = bounds(lim)
     f = (lambda x: fmt_value(float(x), u, 4)) if u in SI_UNITS else (lambda x: f"{float(x):g}")
     tail = "" if u in SI_UNITS or u in ("ratio", "pass", "-", "") else f" {u}"
     if lo is not None and hi is not None:
-        s = f"{f(lo)} .. {f(hi)}" if float(lo) != float(hi) else f"= {f(lo)}"
+        if float(lo) == float(hi) and not (lo_strict or hi_strict):
+            s = f"= {f(lo)}"
+        else:
+            s = f"{'> ' if lo_strict else ''}{f(lo)} .. {'< ' if hi_strict else ''}{f(hi)}"
     elif hi is not None:
-        s = f"<= {f(hi)}"
+        s = f"{'<' if hi_strict else '<='} {f(hi)}"
     elif lo is not None:
-        s = f">= {f(lo)}"
+        s = f"{'>' if lo_strict else '>='} {f(lo)}"
     else:
         return "-"
     return f"{s}{tail}"
@@ -512,7 +554,7 @@ def limits(spec):
             continue
         ex = r["limit_expr"]
         parts = []
-        for k in ("min", "typ", "max"):
+        for k in LIMIT_KEYS:
             if k in ex:
                 val = r["limit"].get(k)
                 shown = "-" if isinstance(val, str) or val is None else fmt_value(float(val), r.get("unit", ""), 5)
@@ -630,12 +672,11 @@ def best_figure(r, lines):
     got = [ln for ln in lines if ln["row"] == r["id"] and isinstance(ln.get("value"), (int, float))]
     if not got:
         return None
-    lim = r.get("limit") or {}
+    (lo, _), (hi, _) = bounds(r.get("limit") or {})
 
     def short(ln):
         v = ln["value"]
-        return max(float(lim["min"]) - v if "min" in lim else -math.inf, v - float(lim["max"]) if "max" in lim
-                   else -math.inf)
+        return max(float(lo) - v if lo is not None else -math.inf, v - float(hi) if hi is not None else -math.inf)
     w = max(got, key=short)
     return w["value"], w["corner"], w["view"]
 
@@ -659,29 +700,53 @@ def table(lines, markdown=False):
     return "\n".join(out) + "\n"
 
 
-def unmet_text(unmet_rows):
-    """The one unmet list: [(cell, row dict, best figure or None)] of rows not yet met: the brief's
-    binding rows, and check rows marked unmet (a restored limit the design misses)."""
-    if not unmet_rows:
-        return "UNMET rows: none\n"
-    out = [f"UNMET rows ({len(unmet_rows)}): the release waits for each"]
+def unmet_text(unmet_rows, unbuilt=()):
+    """The one unmet list: [(cell, row dict, best figure or None)] of rows not yet met (the brief's
+    binding rows, and check rows marked unmet: a restored limit the design misses), and `unbuilt`,
+    [(item, entry)] of the brief's items not built yet (racer.coverage.unbuilt), each with what it waits
+    for. An item that names a row (`row: cell/row`) standing in the list is said on that row's line."""
+    if not unmet_rows and not unbuilt:
+        return "UNMET: none\n"
+    waits = {e["row"]: (item, e) for item, e in unbuilt if e.get("row")}
+    shown = set()
+    rows = []
     for cell, r, best in unmet_rows:
         fig = ("not measured yet" if best is None else
                f"its figure {fmt_value(best[0], r.get('unit', ''))} ({best[1]}, {best[2]}: the worst against the limit)")
         why = f"brief: {r.get('brief')}" if r["kind"] == "binding" else r.get("unmet", "")
-        out.append(f"  - {cell}/{r['id']} ({r['kind']}): {r.get('name', '')} [{limit_text(r)}]; {fig}; {why}")
-    return "\n".join(out) + "\n"
+        line = f"  - {cell}/{r['id']} ({r['kind']}): {r.get('name', '')} [{limit_text(r)}]; {fig}; {why}"
+        item = waits.get(f"{cell}/{r['id']}")
+        if item:
+            line += f"; brief item {item[0]} not built: waits for {item[1]['waits']}"
+            shown.add(item[0])
+        rows.append(line)
+    items = [f"  - brief item {item}: not built; waits for {e['waits']}" for item, e in unbuilt if item not in shown]
+    head = [f"{len(unmet_rows)} row(s) not met"]
+    if unbuilt:
+        head.append(f"{len(unbuilt)} item(s) of the brief not built")
+    return "\n".join([f"UNMET ({', '.join(head)}): the release waits for each"] + rows + items) + "\n"
 
 
 def unmet_rows(spec, unmet, lines=()):
     return [(spec["cell"], row(spec, rid), best_figure(row(spec, rid), lines)) for rid in unmet]
 
 
-def gate(spec, lines, unmet):
-    """Exit code: 1 when a check row fails or is missing, or (once released) a row is unmet."""
+def unbuilt(which):
+    """The brief's items the library has not built yet ([(item, entry)], the library's coverage table),
+    when `which` is every cell of the library: the unmet list of the whole library holds them; one cell's
+    list does not."""
+    from . import coverage
+    if sorted(which) != sorted(cells.names()):
+        return []
+    return coverage.unbuilt(coverage.load())
+
+
+def gate(spec, lines, unmet, items=()):
+    """Exit code: 1 when a check row fails or is missing, or (once released) a row is unmet or an item of
+    the brief (`items`, as unbuilt() gives them) is not built."""
     if failures(lines):
         return 1
-    if spec.get("released") and unmet:
+    if spec.get("released") and (unmet or items):
         return 1
     return 0
 
@@ -716,6 +781,7 @@ def run(args):
         recs = load_records(args.results or paths.build_dir(name) / "results")
         work.append((spec, *evaluate(spec, recs, form)))
     rc, all_unmet = 0, []
+    items = unbuilt(which)
     for spec, lines, unmet in work:
         if not args.unmet_only:
             print(f"== {spec['cell']} ({form} form) ==")
@@ -730,6 +796,6 @@ def run(args):
             print(f"{spec['cell']}: {len(bad)} check row(s) fail or are missing: "
                   + ", ".join(sorted({b['row'] for b in bad})))
         all_unmet += unmet_rows(spec, unmet, lines)
-        rc = max(rc, gate(spec, lines, unmet))
-    print(unmet_text(all_unmet), end="")
+        rc = max(rc, gate(spec, lines, unmet, items))
+    print(unmet_text(all_unmet, items), end="")
     return rc

@@ -122,6 +122,25 @@ def test_expression_limits_judge_just_past_their_value(example):
     assert specmod.verdict(r, math.nextafter(r["limit"]["max"], 1)) == "fail"
 
 
+def test_the_briefs_strict_limit_fails_at_its_value(example):
+    """The brief's calibrated residual is '< 1 LSB': strict. Its row's limit is `below: 1.0`, so a residual
+    of exactly 1.0 LSB fails and 0.999 passes (a `max:` would let 1.0 pass); the table prints '< 1 LSB'.
+    No other row of any cell is strict."""
+    r = specmod.row(specmod.load("racer_core", sizes=example), "calibrated_residual")
+    assert r["limit"] == {"below": 1.0} and r["kind"] == "binding"
+    assert specmod.verdict(r, 1.0) == "fail"
+    assert specmod.verdict(r, 0.999) == "pass"
+    assert specmod.verdict(r, math.nextafter(1.0, 0)) == "pass"
+    assert specmod.verdict(r, -5.0) == "pass" and specmod.verdict(r, 1.001) == "fail"
+    assert specmod.limit_text(r) == "< 1 LSB"
+    assert specmod.verdict(dict(r, limit={"max": 1.0}), 1.0) == "pass"        # what max would have let through
+    assert specmod.verdict(dict(r, limit={"above": 1.0}), 1.0) == "fail"       # the strict lower side alike
+    assert specmod.verdict(dict(r, limit={"above": 1.0}), math.nextafter(1.0, 2)) == "pass"
+    strict = [(c, x["id"]) for c in cells.names() for x in specmod.load(c, sizes=example)["rows"]
+              if {"above", "below"} & set(x.get("limit") or {})]
+    assert strict == [("racer_core", "calibrated_residual")]
+
+
 def test_a_sizing_of_the_earlier_lsb_c_is_refused(tmp_path, example):
     """A sizes.json written when lsb_c was the DAC's LSB on C_C (now lsb_cc; the reading's was lsb_c_seq)
     would give a limit over lsb_c |g| times its value: given, it is bad input; found in the build folder,

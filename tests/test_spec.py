@@ -48,17 +48,27 @@ def test_every_brief_row_is_a_binding_row(brief, spec):
             assert r.get("conditions") == b["conditions"], b["id"]
 
 
+def _strict(figure):
+    """A brief figure written '< x' or '> x' (not '<=', '>='): its limit excludes its own value."""
+    return re.match(r"\s*[<>](?!=)", figure or "") is not None
+
+
 def test_limits_equal_the_brief(brief, spec):
     """A limit never changes (the brief: no limit is revised): every binding row carries the brief's
-    limit as it stands, and no row of any cell carries a revision."""
+    limit as it stands, strict where the brief's figure is ('< 1 LSB': below, not max), and no row of
+    any cell carries a revision."""
     for b in brief["binding_rows"]:
         r = specmod.row(spec, b["id"])
         blim = {k: v for k, v in (b.get("limit") or {}).items() if k != "unit"}
         if "unit" in (b.get("limit") or {}):
             assert r["unit"] == b["limit"]["unit"], b["id"]
-        for k, v in blim.items():
+        want = {({"max": "below", "min": "above"}[k] if _strict(b.get("figure")) else k): v for k, v in blim.items()}
+        if want:
+            assert set(r["limit"]) == set(want), f"{b['id']}: limit keys {set(r['limit'])}, the brief's {set(want)}"
+        for k, v in want.items():
             assert float(r["limit"][k]) == float(v), f"{b['id']}.{k}: differs from the brief"
             assert r["limit_expr"][k] == v, f"{b['id']}.{k}: the brief's figure is a number, not an expression"
+    assert [b["id"] for b in brief["binding_rows"] if _strict(b.get("figure"))] == ["calibrated_residual"]
     for c in cells.names():
         for r in specmod.load(c, sizes=example_sizes())["rows"]:
             assert "revised" not in r, (c, r["id"])
@@ -227,16 +237,17 @@ def _gated_rows(spec):
 
 
 def _edge_cases(spec):
-    """(row, value, expected verdict): at each limit, just inside, and just past, on each side."""
+    """(row, value, expected verdict): at each limit (pass if inclusive, fail if strict), just inside, and
+    just past, on each side."""
     cases = []
     for r in _gated_rows(spec):
-        for side in ("min", "max"):
+        for side in specmod.LOWER + specmod.UPPER:
             if side not in r["limit"]:
                 continue
             lim = float(r["limit"][side])
             step = 1 if r.get("unit") in ("count", "pass") else max(abs(lim), 1e-30) * 1e-6
-            outward = -step if side == "min" else step
-            cases.append((r["id"], lim, "pass"))
+            outward = -step if side in specmod.LOWER else step
+            cases.append((r["id"], lim, "fail" if side in ("above", "below") else "pass"))
             cases.append((r["id"], lim - outward, "pass"))
             cases.append((r["id"], lim + outward, "fail"))
     return cases
@@ -248,8 +259,9 @@ def _edge_cases(spec):
 def test_every_gate_passes_at_and_inside_its_limit_and_fails_just_past(cell, rid, value, expected):
     """Every gate of every cell, its limits evaluated over the example's sizing (an expression's value)."""
     r = specmod.row(specmod.load(cell, sizes=example_sizes()), rid)
-    if r["limit"].get("min") is not None and r["limit"].get("max") is not None:
-        lo, hi = float(r["limit"]["min"]), float(r["limit"]["max"])
+    (lo, _), (hi, _) = specmod.bounds(r["limit"])
+    if lo is not None and hi is not None:
+        lo, hi = float(lo), float(hi)
         if lo == hi and value != lo:                         # an equality gate: any other value fails
             expected = "fail"
         elif not (lo <= value <= hi):
@@ -300,6 +312,11 @@ def test_a_failing_check_fails_the_gate_and_a_stretch_row_never_does(spec):
 @pytest.mark.parametrize("mutate, words", [
     (lambda s: s["rows"][4].update(kind="maybe"), "kind"),
     (lambda s: s["rows"][4].update(limit={"min": 2, "max": 1}), "min > max"),
+    (lambda s: s["rows"][4].update(limit={"above": 2, "below": 1}), "above > below"),
+    (lambda s: s["rows"][4].update(limit={"min": 1, "below": 1}), "no value passes"),
+    (lambda s: s["rows"][4].update(limit={"max": 1, "below": 1}), "max or below on its side, not both"),
+    (lambda s: s["rows"][4].update(limit={"min": 0, "above": 0}), "min or above on its side, not both"),
+    (lambda s: s["rows"][4].update(limit={"under": 1}), "limit keys are"),
     (lambda s: s["rows"][4].update(limit={}), "needs a min or a max"),
     (lambda s: s["rows"].append(copy.deepcopy(s["rows"][0])), "repeated"),
     (lambda s: s["corners"]["tt"].update(process="xx"), "unknown process token"),

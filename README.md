@@ -15,8 +15,14 @@ layout generator and benches side by side; `make cells` lists them). Today it ho
 C_C, the bottom-plate switches S1 and S2 (V_ref+, V_cm, V_ref- each), and S3; and `racer_comp`,
 the comparator with its preamplifier, which racer_core's S3 closes in unity feedback (the paper's
 closed loop), with two auto-zeroed gain stages and a StrongARM latch, signed off with racer_core
-and the sensor's C_P around it. The DAC, the SAR and the calibration cycle come as cells of later
-issues; until then the brief's binding rows stand in the unmet list that CI prints.
+and the sensor's C_P around it. That is not yet the readout: the DAC, the SAR and sequencer, the
+calibration cycle and switching sequences 1, 6 and 9 at transistor level, the readout laid out whole,
+its LEF, Verilog-A model and datasheet, the brief's four binding rows, and the brief's planted faults
+caught on the real readout all wait for later issues (racer_core's equation benches drive an ideal
+DAC, preamp and comparator, and prove none of them). `cells/coverage.yaml` maps every item of the
+brief to the spec row or test that proves it, or to the issue it waits for; CI prints the one unmet
+list (`racer spec --cell all`): every row not met, with its best figure, and every item of the brief
+not built, with what it waits for.
 
 ## Set-up (a fresh Debian machine with the kit under `$PDK_ROOT`, default /opt/pdk)
 
@@ -95,7 +101,7 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 | `racer lvs [GDS NETLIST]` | kit's LVS, judged from the lvsdb (every circuit matches, no port error) |
 | `racer pex [GDS]` | klayout-pex 2.5D extraction, canonicalised, checked to simulate |
 | `racer sim [--view V] [--corner C] [--bench LIST] [--mc [N]] [--long]` | the cell's ngspice benches at the form's corners (or `--corner`) and in Monte Carlo, one thread a run, every core |
-| `racer spec [--cell all] [--long]` | the spec table (row, corner, view, value, limit, verdict), the limits that follow the sizing (expression and value), and the unmet list |
+| `racer spec [--cell all] [--long]` | the spec table (row, corner, view, value, limit, verdict), the limits that follow the sizing (expression and value), and the unmet list (with `--cell all`, every item of the brief not built too) |
 | `racer signoff [--long \| --form sensor] [--cs .. --cr .. --cp .. --vref .. --bits .. [options] \| --sensor NAME\|FILE\|all]` | the whole road for every cell, for the example (build/, report `build/signoff.md`) or a sensor (its own `build/sensors/<name>/`, the report naming it); `--sensor all` each sensor of `cells/sensors.yaml`, with `build/sensors/signoff.md` over them |
 
 Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback); it
@@ -103,13 +109,17 @@ checks its inputs and output folders before it deletes or writes anything.
 
 ## Where things are
 
-- `cells/library.yaml`: the cells, the top cell, corner tokens and corners (defined once), and the
-  forms (short: CI's corners; long: every corner). `$RACER_CELLS` names another library folder.
+- `cells/library.yaml`: the cells, the top cell, corner tokens and corners (defined once), the
+  forms (short: CI's corners; long: every corner), and the coverage table. `$RACER_CELLS` names
+  another library folder.
+- `cells/coverage.yaml`: every item of the brief and where it is proven (a spec row, a test) or the
+  issue it waits for; `tests/test_coverage.py` holds it against the brief.
 - `cells/<cell>/`: a room with everything of the cell: `spec.yaml` (the one spec of the cell: pins,
   limits with their reasons, numbers or expressions over the sizing, bench conditions, the benches
   of each row, the brief's binding rows and planted faults), `sizing.py` (its devices from the
-  system's budget), `schematic/`, `layout.py`, `benches/`. A new cell is a new room and one line in
-  `library.yaml`; `racer.cells` holds each room to its interface. `tests/test_spec.py` holds the
+  system's budget), `schematic/`, `layout.py`, `benches/`. A limit's min and max are inclusive,
+  below and above strict (the brief's "< 1 LSB" is `below: 1.0`). A new cell is a new room and one
+  line in `library.yaml`; `racer.cells` holds each room to its interface. `tests/test_spec.py` holds the
   specs against `../shared/brief/racer_brief.yaml`.
 - `racer/`: the Python package (the system budget, the steps, the shared layout primitives and
   rules, one SPICE reader, one expression evaluator); no cell's name or net is typed there.

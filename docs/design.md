@@ -49,10 +49,16 @@ cells); `racer sim` reads netlists of several .subckt. The test library `tests/c
 `cells/library.yaml` holds what all cells share: the top cell (the default of every `--cell`), the
 sign-off order (a cell after the cells it places or its benches put around it), `released`, the
 forms of a sign-off (short: CI's corners, tt and the two extremes; long: every corner), and the
-corner tokens and corners, defined once. `$RACER_CELLS` names another library folder of the same
-shape. Every step takes the cell as a parameter: `racer netlist|layout|drc|lvs|pex|sim|spec --cell
-NAME`; `racer signoff` signs off every cell (or `--cell NAME`), with a section per cell in
-`build/signoff.md`.
+corner tokens and corners, defined once, and `coverage:`, the coverage table beside it
+(`cells/coverage.yaml`, `racer.coverage`): every item of the brief mapped to the spec rows
+(`cell/row`, measured and not marked unmet) and tests (`tests/file.py::test`) that prove it, or to
+`waits:`, the issue that builds it (`row:` the binding row that will hold it). An item counts only
+where the parts it names are real: what racer_core proves with ideal stand-ins (its equation
+benches' DAC, preamp and comparator) does not prove the readout, and the brief's planted faults wait
+until the converter catches them. `$RACER_CELLS` names another library folder of the same shape (a
+library may name no coverage table). Every step takes the cell as a parameter:
+`racer netlist|layout|drc|lvs|pex|sim|spec --cell NAME`; `racer signoff` signs off every cell (or
+`--cell NAME`), with a section per cell in `build/signoff.md`.
 
 ## Limits that follow the sizing
 
@@ -68,8 +74,10 @@ constant conditions. For the default example each evaluates to the value first w
 (rounded as it was written: `sig`, `round`, `ceil`). A limit never changes: a `revised:` entry is
 refused; a row the design misses after its first limit came back is marked `unmet:` with why, and
 stands in the unmet list with its figure (its worst measurement against the limit) instead of
-failing CI until the release. A condition may take a value per form (`{short: 50, long: 100}`).
-Records carry the sizing's fingerprint; `racer spec` judges a record of another sizing as stale.
+failing CI until the release. Limit keys: min and max (inclusive), above and below (strict: the
+brief's "< 1 LSB" is `below: 1.0`, and 1.0 fails), typ (printed only); a side has one of its two. A
+condition may take a value per form (`{short: 50, long: 100}`). Records carry the sizing's
+fingerprint; `racer spec` judges a record of another sizing as stale.
 
 ## Sizing at the worst corner, the envelope, and a sensor's sign-off
 
@@ -263,7 +271,9 @@ Each check writes `build/<cell>/results/<name>.json` atomically: a list of recor
 `lvs.json`, `pex.json` hold the checks of the cell's own layout (`build/<cell>/layout/<cell>.gds`);
 a check of any other file writes `<step>_<gds-stem>.json` with `used.own_layout` false. `racer spec`
 counts only records of its cell, of its own layout, and of no planted fault; it prints row, corner,
-view, value, limit (in the row's unit, SI prefixes), verdict, then the one unmet list.
+view, value, limit (in the row's unit, SI prefixes), verdict, then the one unmet list: the rows not
+met, and (`--cell all`, and the sign-off of every cell) each item of the brief not built with what it
+waits for; after the release any of them fails.
 
 ## Bad input
 
