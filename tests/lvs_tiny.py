@@ -3,7 +3,9 @@
 The cell `tiny`: C_S = 2 cmim units PS-VX, C_R = 2 larger units PR-VX (interleaved S R R S), an
 hv nmos (A-B, gate G) inside a p+ substrate ring on VSS, and an hv pmos (C-D, gate H) in an NWell
 tied to VDD. The shapes are only good enough for the
-kit's LVS extraction (no DRC). `VARIANTS` are the faults each drawing can carry.
+kit's LVS extraction (no DRC). `VARIANTS` are the faults each drawing can carry; `PAST_VARIANTS` the
+just-past ones of tests/test_just_past.py (one grid step off in W or L, two pin labels exchanged, an extra
+device, a missing device, a black box, a placed cell the reference does not know).
 """
 from pathlib import Path
 
@@ -17,6 +19,9 @@ MN_W, MN_L = 0.85, 0.45
 MP_W, MP_L = 1.7, 0.4
 PINS = ["VX", "PS", "PR", "A", "B", "G", "VSS", "C", "D", "H", "VDD"]
 VARIANTS = ("match", "short", "open", "wide", "no_label", "missing_unit")
+GRID = 0.005          # the kit's manufacturing grid, um
+PAST_VARIANTS = ("w_step", "l_step", "swapped_pins", "extra_device", "missing_device", "black_box", "unknown_cell")
+BOX = "pmos_box"      # the placed cell of black_box and unknown_cell (where the pmos stands)
 
 
 class _Draw:
@@ -24,9 +29,10 @@ class _Draw:
         self.ly = db.Layout()
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell(top)
+        self.cur = self.top           # the cell box() draws into
 
     def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.ly.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+        self.cur.shapes(self.ly.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
 
     def label(self, layer, text, x, y, datatype=25):
         ln = LAYERS[layer][0]
@@ -40,21 +46,25 @@ class _Draw:
         self.box("TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
         self.box("TopMetal1", x + 0.2, y + 0.2, x + w - 0.2, y + w - 0.2)
 
-    def nmos(self, x, y, w, l, pmos=False):
-        self.box("Activ", x - 1.0, y, x + l + 1.0, y + w)
+    def nmos(self, x, y, w, l, pmos=False, bare=False):
+        """An hv MOS (pmos: in an NWell with an n+ tie); `bare`: its Metal1 pads only, no device."""
+        def dev(layer, *b):
+            if not bare:
+                self.box(layer, *b)
+        dev("Activ", x - 1.0, y, x + l + 1.0, y + w)
         if pmos:
-            self.box("pSD", x - 1.2, y - 0.2, x + l + 1.2, y + w + 0.2)
-            self.box("NWell", x - 2.5, y - 1.5, x + l + 6.0, y + w + 2.0)
-            self.box("Activ", x + l + 3.0, y, x + l + 4.0, y + w)          # n+ well tie
-            self.box("Cont", x + l + 3.42, y + w / 2 - 0.08, x + l + 3.58, y + w / 2 + 0.08)
+            dev("pSD", x - 1.2, y - 0.2, x + l + 1.2, y + w + 0.2)
+            dev("NWell", x - 2.5, y - 1.5, x + l + 6.0, y + w + 2.0)
+            dev("Activ", x + l + 3.0, y, x + l + 4.0, y + w)          # n+ well tie
+            dev("Cont", x + l + 3.42, y + w / 2 - 0.08, x + l + 3.58, y + w / 2 + 0.08)
             self.box("Metal1", x + l + 3.2, y, x + l + 3.8, y + w)
-        self.box("GatPoly", x, y - 0.3, x + l, y + w + 0.8)
-        self.box("TGO", x - 1.5, y - 1.0, x + l + 1.5, y + w + 1.5)
+        dev("GatPoly", x, y - 0.3, x + l, y + w + 0.8)
+        dev("TGO", x - 1.5, y - 1.0, x + l + 1.5, y + w + 1.5)
         for sx in (x - 0.7, x + l + 0.5):
-            self.box("Cont", sx, y + w / 2 - 0.08, sx + 0.16, y + w / 2 + 0.08)
+            dev("Cont", sx, y + w / 2 - 0.08, sx + 0.16, y + w / 2 + 0.08)
             self.box("Metal1", sx - 0.1, y, sx + 0.26, y + w)
         gx = x + l / 2
-        self.box("Cont", gx - 0.08, y + w + 0.5, gx + 0.08, y + w + 0.66)
+        dev("Cont", gx - 0.08, y + w + 0.5, gx + 0.08, y + w + 0.66)
         self.box("Metal1", gx - 0.2, y + w + 0.4, gx + 0.2, y + w + 1.2)
         return {"A": (x - 0.62, y + w / 2), "B": (x + l + 0.58, y + w / 2), "G": (gx, y + w + 1.0),
                 "W": (x + l + 3.5, y + w / 2)}
@@ -71,7 +81,7 @@ class _Draw:
 
 def draw(path, variant="match", top="tiny"):
     """Write the tiny cell (with the fault `variant`) to path; return path."""
-    if variant not in VARIANTS:
+    if variant not in VARIANTS + PAST_VARIANTS:
         raise ValueError(variant)
     d = _Draw(top)
     order = ["PS", "PR", "PR", "PS"]
@@ -102,27 +112,47 @@ def draw(path, variant="match", top="tiny"):
     d.label("Metal5", "VX", 1.0, -1.5, datatype=vx_dt)
     d.label("TopMetal1", "PS", 1.0, 6.5)
     d.label("TopMetal1", "PR", 1.0, -4.5)
-    p = d.nmos(50.0, 0.0, 2 * MN_W if variant == "wide" else MN_W, MN_L)
+    mn_w = {"wide": 2 * MN_W, "w_step": MN_W + GRID}.get(variant, MN_W)
+    mn_l = MN_L + GRID if variant == "l_step" else MN_L
+    p = d.nmos(50.0, 0.0, mn_w, mn_l)
+    if variant == "swapped_pins":                  # the labels of A (source) and G (gate) exchanged
+        p["A"], p["G"] = p["G"], p["A"]
     for k in ("A", "B", "G"):
         d.label("Metal1", k, *p[k])
+    if variant == "extra_device":                  # a second nmos: drain on B, gate on G, source open
+        e = d.nmos(53.5, 0.0, MN_W, MN_L)
+        d.box("Metal1", p["B"][0], 0.0, e["A"][0], 0.2)
+        d.box("Metal1", p["G"][0], 1.7, e["G"][0], 2.0)
     d.ring(45.0, -5.0, 56.0, 5.0)
     d.label("Metal1", "VSS", 46.0, -4.75)
-    q = d.nmos(65.0, 0.0, MP_W, MP_L, pmos=True)
+    if variant in ("black_box", "unknown_cell"):   # the pmos's place taken by a placed cell of its own
+        d.cur = d.ly.create_cell(BOX)
+    q = d.nmos(65.0, 0.0, MP_W, MP_L, pmos=True, bare=variant in ("missing_device", "black_box"))
+    if d.cur is not d.top:
+        d.top.insert(db.CellInstArray(d.cur.cell_index(), db.Trans()))
+        d.cur = d.top
     for k, n in (("A", "C"), ("B", "D"), ("G", "H"), ("W", "VDD")):
         d.label("Metal1", n, *q[k])
     d.ly.write(str(path))
     return Path(path)
 
 
-def reference(path, top="tiny"):
-    """The matching LVS reference, in the form `racer netlist` writes (xschem vector unit names)."""
-    lines = [f".subckt {top} {' '.join(PINS)}",
+def reference(path, top="tiny", variant="match"):
+    """The matching LVS reference, in the form `racer netlist` writes (xschem vector unit names).
+    For `black_box` the pmos sits in a .subckt of its own (BOX), where the layout places a cell of that
+    name; every other variant's reference is the matching one."""
+    mp = f"MMP1 C H D VDD sg13_hv_pmos w={MP_W}u l={MP_L}u ng=1 m=1"
+    head = []
+    if variant == "black_box":
+        head = [f".subckt {BOX} C H D VDD", mp, ".ends", ""]
+        mp = f"XBOX C H D VDD {BOX}"
+    lines = head + [f".subckt {top} {' '.join(PINS)}",
              f"CCS[1] PS VX cap_cmim w={CS_W}u l={CS_W}u m=1",
              f"CS[0] PS VX cap_cmim w={CS_W}u l={CS_W}u m=1",
              f"CCR[1] PR VX cap_cmim w={CR_W}u l={CR_W}u m=1",
              f"CR[0] PR VX cap_cmim w={CR_W}u l={CR_W}u m=1",
              f"MMN1 B G A VSS sg13_hv_nmos w={MN_W}u l={MN_L}u ng=1 m=1",
-             f"MMP1 C H D VDD sg13_hv_pmos w={MP_W}u l={MP_L}u ng=1 m=1",
+             mp,
              ".ends", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)

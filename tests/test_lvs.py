@@ -3,6 +3,7 @@
 Every LVS run has its own folder under tmp_path (parallel workers never share one).
 """
 import json
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -22,14 +23,15 @@ EXAMPLE = ["--cs", "100f", "--cr", "103f", "--cp", "1p", "--vref", "1.65", "--bi
 
 @pytest.fixture(scope="module")
 def tiny(tmp_path_factory):
-    """Run the kit's LVS on every tiny variant (side by side, one run folder each)."""
+    """Run the kit's LVS on every tiny variant (side by side, no more than the cores this process may use,
+    one run folder each)."""
     d = tmp_path_factory.mktemp("tiny")
 
     def one(v):
         gds = lvs_tiny.draw(d / f"tiny_{v}.gds", v)
         net = lvs_tiny.reference(d / f"tiny_{v}.spice")
         return v, lvs.run_lvs(gds, net, run_dir=d / f"run_{v}")
-    with ThreadPoolExecutor(3) as ex:
+    with ThreadPoolExecutor(max(1, min(3, len(os.sched_getaffinity(0))))) as ex:
         return dict(ex.map(one, lvs_tiny.VARIANTS))
 
 
