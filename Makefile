@@ -91,9 +91,9 @@ cost: ## a benchmark (it prints, no test) of the last sign-off: each bench's run
 kit-corners: ## the kit's device facts at every library corner, measured with ngspice, into racer/kit_corners.json
 	$(VENV)/bin/python -m racer.corners --write
 
-.PHONY: paper-fixtures
-paper-fixtures: ## the paper's Tables II-IV parsed from docs/refs into tests/fixtures/paper_tables.json
-	$(VENV)/bin/python -m racer.paper --out tests/fixtures/paper_tables.json
+.PHONY: paper-tables
+paper-tables: ## the paper's Tables I-IV parsed from docs/refs into tests/cases/paper_tables.json (the project writes it: a case)
+	$(VENV)/bin/python -m racer.paper --out tests/cases/paper_tables.json
 
 test: ## the test suite (what CI runs)
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,8 +1,8 @@
 """The paper's Tables I to IV as numbers, parsed from its text in docs/refs.
 
 `python -m racer.paper [--ref FILE] [--out FILE]` reads the paper's text (default the copy in
-docs/refs) and writes the three tables as one JSON object; `make paper-fixtures` writes
-tests/fixtures/paper_tables.json with it. Nothing here is typed in from the paper: every number
+docs/refs) and writes the three tables as one JSON object; `make paper-tables` writes
+tests/cases/paper_tables.json with it. Nothing here is typed in from the paper: every number
 comes from the table rows as the text holds them (tab-separated cells, LaTeX in `$...$`), and a row
 or cell this parser does not understand is bad input (one line, exit 2), not a guess.
 
@@ -26,7 +26,7 @@ from . import paths
 from .errors import EXIT_BAD_INPUT, RacerInputError
 
 REF = paths.ROOT / "docs" / "refs" / "000_c25fb7847d773c2f.txt"
-FIXTURE = paths.ROOT / "tests" / "fixtures" / "paper_tables.json"
+TABLES_JSON = paths.ROOT / "tests" / "cases" / "paper_tables.json"   # the project writes it: a case, not a fixture
 
 _NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 

@@ -1,6 +1,7 @@
-"""The paper's tables as the project reads them: tests/fixtures/paper_tables.json is what
-`python -m racer.paper` (make paper-fixtures) parses out of docs/refs, byte for byte, and
-racer.sequences keeps Table IV as the paper prints it."""
+"""The paper's tables as the project reads them: tests/cases/paper_tables.json is what
+`python -m racer.paper` (make paper-tables) parses out of docs/refs, byte for byte, and
+racer.sequences keeps Table IV as the paper prints it. The project writes that file itself, so it is a
+case (tests/cases/), not a fixture (tests/fixtures/ holds only files taken from elsewhere)."""
 import hashlib
 import json
 import re
@@ -12,12 +13,12 @@ import pytest
 from conftest import ROOT
 from racer import paper, read, sequences
 
-FIXTURE = ROOT / "tests" / "fixtures" / "paper_tables.json"
+CASE = ROOT / "tests" / "cases" / "paper_tables.json"
 
 
 @pytest.fixture(scope="module")
 def tables():
-    return json.loads(FIXTURE.read_text())
+    return json.loads(CASE.read_text())
 
 
 def parse_cmd(*argv):
@@ -25,21 +26,31 @@ def parse_cmd(*argv):
                           stdin=subprocess.DEVNULL, cwd=ROOT)
 
 
-def test_fixture_is_the_parse_of_the_paper(tmp_path):
+def test_case_is_the_parse_of_the_paper(tmp_path):
     out = tmp_path / "paper_tables.json"
     p = parse_cmd("--out", out)
     assert p.returncode == 0, p.stderr
-    assert out.read_bytes() == FIXTURE.read_bytes(), "run `make paper-fixtures` and commit the fixture"
+    assert out.read_bytes() == CASE.read_bytes(), "run `make paper-tables` and commit tests/cases/paper_tables.json"
 
 
-def test_make_target_writes_the_fixture():
+def test_make_target_writes_the_case():
     text = (ROOT / "Makefile").read_text()
-    m = re.search(r"^paper-fixtures:.*## .+\n\t(.+)$", text, re.M)
-    assert m, "Makefile has no paper-fixtures target with a ## help comment"
-    assert m.group(1).split()[1:] == ["-m", "racer.paper", "--out", "tests/fixtures/paper_tables.json"]
+    m = re.search(r"^paper-tables:.*## .+\n\t(.+)$", text, re.M)
+    assert m, "Makefile has no paper-tables target with a ## help comment"
+    assert m.group(1).split()[1:] == ["-m", "racer.paper", "--out", "tests/cases/paper_tables.json"]
+    assert paper.TABLES_JSON == CASE
 
 
-def test_fixture_names_its_source(tables):
+def test_nothing_the_project_writes_is_a_fixture():
+    """tests/fixtures/ holds only files taken from elsewhere: no make target or racer module names it as a
+    place to write (what the project writes itself, as the paper's tables, lives in tests/cases/)."""
+    places = [ROOT / "Makefile", *(ROOT / "racer").rglob("*.py")]
+    named = [str(p.relative_to(ROOT)) for p in places if "tests/fixtures" in p.read_text()]
+    assert named == []
+    assert not (ROOT / "tests" / "fixtures" / "paper_tables.json").exists()
+
+
+def test_case_names_its_source(tables):
     src = ROOT / tables["source"]
     assert src == paper.REF
     assert hashlib.sha256(src.read_bytes()).hexdigest() == tables["sha256"]

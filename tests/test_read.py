@@ -1,5 +1,5 @@
 """racer read against the paper's own arithmetic: every number comes from
-tests/fixtures/paper_tables.json (parsed from docs/refs by `make paper-fixtures`), none is typed in.
+tests/cases/paper_tables.json (parsed from docs/refs by `make paper-tables`), none is typed in.
 
 A printed cell is good to half a unit in its last digit (racer.paper.half_unit); a figure made from
 printed cells is good to the sum of their relative halves (first order), which is the "table's
@@ -12,8 +12,7 @@ import pytest
 from conftest import ROOT, racer
 from racer import paper, read, sequences
 
-FIXTURE = ROOT / "tests" / "fixtures" / "paper_tables.json"
-TABLES = json.loads(FIXTURE.read_text())
+TABLES = json.loads(paper.TABLES_JSON.read_text())
 T1 = TABLES["table_i"]["capacitors"]
 T3 = TABLES["table_iii"]["parameters"]
 COLS = paper.column_data(TABLES["table_ii"])

@@ -74,7 +74,7 @@ make test
 whatever options made it; only when there is none do they size the default example. Only `make size`
 and the sign-offs (`make signoff`, `signoff-full`: the default example's whole road) (re)write it. After a refused `racer size --out build/sizing` (which moves the sizing before it
 to `build/sizing/previous/`) they stop and say so. `make
-paper-fixtures` rewrites `tests/fixtures/paper_tables.json` (Tables I-IV) from the paper's text in
+paper-tables` rewrites `tests/cases/paper_tables.json` (Tables I-IV) from the paper's text in
 `docs/refs/`; a test holds the committed file to it. `make kit-corners` re-measures the kit's device
 facts at every corner of the library with ngspice (transmission-gate conductance, thresholds, kp, gm,
 the pmos Early voltage, the cmim factor) into `racer/kit_corners.json`, which `racer.kit.corner_facts`
