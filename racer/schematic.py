@@ -11,7 +11,8 @@ are not sizing results (a cap array's dummy ring) come from the cell's layout mo
 
 Two netlists, one xschem run, written into a temporary folder and moved into place only when both
 are checked (a failed run leaves the earlier netlists as they were):
-- `<cell>_lvs.spice`: the LVS reference (`lvs_netlist`: M and C prefixes, kit model names);
+- `<cell>_lvs.spice`: the LVS reference (`lvs_netlist`: M and C prefixes, kit model names; a C line
+  must be the kit's cap_cmim and an M line one of its hv MOS: a plain C or another model is refused);
 - `<cell>.spice`: a simulatable .subckt (`top_is_subckt`: the kit's X instances).
 The keys the schematic reads are found in the schematic itself (every `::racer(<key>)` and
 `units=<key>`); each must be in sizes.tcl or given by the cell.
@@ -42,6 +43,12 @@ _SET_RX = re.compile(r"^\s*set\s+::racer\((\w+)\)\s+(\S+)\s*$")
 _KEY_RX = re.compile(r"::racer\((\w+)\)")
 _UNITS_RX = re.compile(r"\bunits=(\w+)")
 XSCHEM_TIMEOUT = 120
+# What each netlist may hold, element letter -> the model names it may carry (lower case). The LVS
+# reference holds the kit's devices by model: a C line that is not cap_cmim (a plain "C1 a b 10f", or
+# another model) is no device the kit's LVS extracts, so it must not pass as one; the same for an M line
+# of another model. The simulation netlist calls the kit's device subckts (or a cell it defines itself).
+LVS_DEVICES = {"C": (kit.CMIM,), "M": kit.MOS}
+SIM_DEVICES = {"X": spice.DEVICE_MODELS}
 
 
 class NetlistError(Exception):
@@ -218,11 +225,12 @@ def _run_xschem(xschem, argv, cwd):
     return p
 
 
-def check_netlist(path, prefixes, pins, cell, child_pins=None):
+def check_netlist(path, devices, pins, cell, child_pins=None):
     """An xschem netlist as RACER needs it: .subckt `cell` has the spec's pins in order (and each placed
     cell of `child_pins`, {cell: its spec's pins}, its own), every attribute was resolved, and every
-    element line of every subckt is of a known kind (`prefixes`, or an X instance of a subckt the
-    netlist defines). Returns the netlist; NetlistError otherwise."""
+    element line of every subckt is a known device: its letter a key of `devices` ({letter: the model
+    names it may carry}, LVS_DEVICES or SIM_DEVICES) and its model one of them, or an X instance of a
+    subckt the netlist defines. Returns the netlist; NetlistError (one line) otherwise."""
     try:
         net = spice.read(path, "xschem netlist")
     except RacerInputError as e:                 # xschem's output, not the user's input
@@ -247,8 +255,16 @@ def check_netlist(path, prefixes, pins, cell, child_pins=None):
             if "tcleval" in line or "::racer" in line or "?" in line or "@" in line:
                 raise NetlistError(f"{path}: unresolved attribute in: {line[:100]}")
             local = inst.kind == "X" and inst.model is not None and net.find(inst.model) is not None
-            if inst.kind not in prefixes and not local:
+            if local:
+                continue
+            if inst.kind not in devices:
                 raise NetlistError(f"{path}: unexpected element: {line[:100]}")
+            models = tuple(m.lower() for m in devices[inst.kind])
+            if (inst.model or "").lower() not in models:
+                what = f"model {inst.model}" if inst.model else "no model"
+                plain = "a plain capacitor" if inst.kind == "C" else f"an {inst.kind} element"
+                raise NetlistError(f"{path}: {inst.name} is {plain} ({what}), not the kit's "
+                                   f"{' or '.join(devices[inst.kind])}: {line[:100]}")
     return net
 
 
@@ -333,9 +349,9 @@ def write_netlists(cell, sch, pins, sizes_tcl=None, outdir=None, children=(), ch
         for f in (lvs, sim):
             if not f.is_file():
                 raise NetlistError(f"xschem wrote no {f.name}")
-        for f, prefixes in ((lvs, "CM"), (sim, "X")):
+        for f, devices in ((lvs, LVS_DEVICES), (sim, SIM_DEVICES)):
             _no_missing_symbol(f)
-            check_netlist(f, prefixes, pins, cell, child_pins)
+            check_netlist(f, devices, pins, cell, child_pins)
         if svg:
             render_svg(xschem, sizes_tcl, units_tcl, sch, work / f"{cell}.svg", libdirs)
         for f in work.iterdir():

@@ -184,6 +184,24 @@ def test_bad_sizes_tcl(sized, tmp_path, edit, msg):
     assert p.returncode == 2 and p.stderr.startswith("racer netlist: error:") and len(p.stderr.splitlines()) == 1
 
 
+def test_a_plain_capacitor_fails_the_netlist_check(sized, tmp_path):
+    """A schematic with a plain capacitor (xschem's devices/capa.sym, "C99 VX VSS 10f") beside the kit's
+    cmim units: `racer netlist` fails (exit 1) with one line naming it, and writes no netlist. LVS
+    compares the kit's devices: a plain C in the reference is no device the layout can match."""
+    sch = tmp_path / "racer_core.sch"
+    sch.write_text(SCH.read_text().rstrip("\n") + "\n"
+                   "C {capa.sym} 4000 4000 0 0 {name=C99 m=1 value=10f footprint=1206 device=\"ceramic capacitor\"}\n"
+                   "C {lab_pin.sym} 4000 3970 0 0 {name=l_c99p sig_type=std_logic lab=VX}\n"
+                   "C {lab_pin.sym} 4000 4030 0 0 {name=l_c99m sig_type=std_logic lab=VSS}\n")
+    out = tmp_path / "nl"
+    p = racer("netlist", "--schematic", sch, "--sizes-tcl", sized / "sizes.tcl", "--out", out)
+    assert p.returncode == 1, p.stdout + p.stderr
+    lines = p.stdout.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in p.stderr, p.stdout + p.stderr
+    assert "C99 is a plain capacitor (no model), not the kit's cap_cmim" in lines[0], lines[0]
+    assert not list(out.glob("*.spice"))
+
+
 def test_missing_sizes_tcl(tmp_path):
     p = racer("netlist", "--sizes-tcl", tmp_path / "none.tcl", "--out", tmp_path / "nl")
     assert p.returncode == 2 and "sizes.tcl" in p.stderr and "does not exist" in p.stderr

@@ -271,7 +271,7 @@ def test_schematic_check_reads_every_subckt(tmp_path):
     good = (".subckt inv in out vdd vss\nMN out in vss vss sg13_hv_nmos w=1u l=0.45u\n.ends\n"
             ".subckt top IN OUT VDD VSS\nXI IN OUT VDD VSS inv\nC1 OUT VSS cap_cmim w=4u l=4u\n.ends\n")
     f.write_text(good)
-    net = schematic.check_netlist(f, "CM", ["IN", "OUT", "VDD", "VSS"], "top")
+    net = schematic.check_netlist(f, schematic.LVS_DEVICES, ["IN", "OUT", "VDD", "VSS"], "top")
     assert [s.name for s in net.subckts] == ["inv", "top"]
     for text, msg in [(good, "pins IN OUT VDD VSS are not the spec's"),
                       (good.replace("w=1u", "w=@w"), "unresolved attribute"),
@@ -281,8 +281,45 @@ def test_schematic_check_reads_every_subckt(tmp_path):
         f.write_text(text)
         pins = ["IN", "OUT", "VSS", "VDD"] if "pins" in msg else ["IN", "OUT", "VDD", "VSS"]
         with pytest.raises(schematic.NetlistError) as e:
-            schematic.check_netlist(f, "CM", pins, "top")
+            schematic.check_netlist(f, schematic.LVS_DEVICES, pins, "top")
         assert msg in one_line(e), msg
+
+
+@pytest.mark.parametrize("line, msg", [
+    ("C1 OUT VSS 10f", "C1 is a plain capacitor (no model), not the kit's cap_cmim"),
+    ("C1 OUT VSS 10f m=1", "C1 is a plain capacitor (no model), not the kit's cap_cmim"),
+    ("C1 OUT VSS c=10f", "C1 is a plain capacitor (no model), not the kit's cap_cmim"),
+    ("CM1 OUT VSS 1p", "CM1 is a plain capacitor (no model)"),             # "CM" is a C, not a cmim
+    ("C1 OUT VSS mycap w=4u l=4u", "C1 is a plain capacitor (model mycap), not the kit's cap_cmim"),
+    ("MN2 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u", "MN2 is an M element (model sg13_lv_nmos), not the kit's "
+                                                     "sg13_hv_nmos or sg13_hv_pmos"),
+    ("XC1 OUT VSS cap_cmim w=4u l=4u", "unexpected element: XC1"),         # the simulation flavour's line
+], ids=["value", "value-m", "c-param", "cm-prefix", "other-model", "lv-mos", "x-line"])
+def test_lvs_reference_holds_only_the_kits_devices(tmp_path, line, msg):
+    """The LVS reference's C lines are the kit's cap_cmim and its M lines the kit's hv MOS, by model: a
+    plain capacitor (a value, or a model that is not cap_cmim) is refused with one line naming it."""
+    f = tmp_path / "top_lvs.spice"
+    head = ".subckt top IN OUT VDD VSS\nC0 OUT VSS cap_cmim w=4u l=4u\nMN OUT IN VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+    f.write_text(head + ".ends\n")
+    schematic.check_netlist(f, schematic.LVS_DEVICES, ["IN", "OUT", "VDD", "VSS"], "top")
+    f.write_text(head + line + "\n.ends\n")
+    with pytest.raises(schematic.NetlistError) as e:
+        schematic.check_netlist(f, schematic.LVS_DEVICES, ["IN", "OUT", "VDD", "VSS"], "top")
+    assert msg in one_line(e) and len(str(e.value).splitlines()) == 1, str(e.value)
+
+
+def test_sim_netlist_calls_only_the_kits_devices(tmp_path):
+    """The simulation flavour: X lines of the kit's device subckts or of a subckt the netlist defines."""
+    f = tmp_path / "top.spice"
+    good = (".subckt inv in out vss\nXMN out in vss vss sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+            ".subckt top IN OUT VSS\nXI IN OUT VSS inv\nXC1 OUT VSS cap_cmim w=4u l=4u\n.ends\n")
+    f.write_text(good)
+    schematic.check_netlist(f, schematic.SIM_DEVICES, ["IN", "OUT", "VSS"], "top")
+    for bad, msg in [("XC1 OUT VSS cap_cmim", "C1 OUT VSS 10f"), ("XC1 OUT VSS cap_cmim", "XC1 OUT VSS mycap")]:
+        f.write_text(good.replace(bad, msg))
+        with pytest.raises(schematic.NetlistError) as e:
+            schematic.check_netlist(f, schematic.SIM_DEVICES, ["IN", "OUT", "VSS"], "top")
+        assert msg.split()[0] in one_line(e), str(e.value)
 
 
 def test_lvs_reference_follows_the_hierarchy(tmp_path):
