@@ -2,24 +2,22 @@
 
     racer drc [--cell NAME] [GDS] [--topcell NAME] [--run-dir DIR]
 
-Runs `$PYTHON_EXE .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density`
-with PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
+Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density` (RACER's own
+Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
 racer.layout.checks (the rules the cell's spec names in layout_rules) on the same GDS, prints a
 short table and writes build/<cell>/results/drc.json with the rows drc_kit and drc_own (view
 "layout"), or drc_<gds-stem>.json for a file other than the cell's own layout. A GDS whose top cell
 is not the cell is bad input (exit 2) unless --topcell names it. Exit 0 clean, 1 on any violation.
 """
-import os
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
 from . import cells
 from . import gds as gds_mod
 from . import kit as kitmod
-from . import paths
+from . import guard, paths
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
@@ -60,22 +58,32 @@ def count_lyrdb(path):
     return counts
 
 
-def run_kit_drc(gds, topcell, run_dir, timeout=3600):
-    """Run the kit's run_drc.py (full deck, extra rules, no density, one process).
+# The kit DRC's hang guard: CPU seconds it may use (racer.guard; run_drc.py and the klayout it starts each
+# on their own), never wall seconds. A cell of the library takes about 20 CPU s.
+DRC_CPU_S = 7200
+
+
+def run_kit_drc(gds, topcell, run_dir, cpu_s=DRC_CPU_S):
+    """Run the kit's run_drc.py (full deck, extra rules, no density, one process) under RACER's Python
+    (kit.tool_python(), as the kit's LVS).
 
     Returns (counts per category, seconds, path of the _full.lyrdb). The run folder is emptied first."""
     script, = kitmod.need("run_drc")
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
+    python = kitmod.tool_python()
     run_dir = paths.run_folder(run_dir, RUN_MARKS).resolve()
     shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--mp=1", "--no_density"]
     t0 = time.monotonic()
+    env = kitmod.tool_env()
     with open(run_dir / "run_drc.out", "w") as log:
-        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           env=kitmod.tool_env(), cwd=run_dir, timeout=timeout)
-    seconds = time.monotonic() - t0
+        p = subprocess.run(guard.argv(cmd, cpu_s, env), stdout=log, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL, env=env, cwd=run_dir)
+    seconds = time.monotonic() - t0                  # a record (the report's), never a verdict
+    why = guard.over(p.returncode, cpu_s, "the kit's DRC")
+    if why:
+        raise RacerInputError(f"{why} (log {run_dir / 'run_drc.out'})")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         tail = (run_dir / "run_drc.out").read_text().strip()

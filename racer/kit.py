@@ -5,6 +5,7 @@ the benches then measure; each is named here once.
 """
 import json
 import os
+import sys
 from pathlib import Path
 
 from .errors import RacerInputError
@@ -103,6 +104,15 @@ def need(*names, kit=DEFAULT_KIT):
             raise RacerInputError(f"the kit's {what} {p} is missing (PDK_ROOT={pdk_root()})")
         out.append(p)
     return out
+
+
+def tool_python():
+    """The Python that runs the kit's run_drc.py and run_lvs.py, both: RACER's own, the one this runs in
+    (.venv's from scripts/setup.sh, whose klayout module scripts/constraints.txt pins; both scripts need
+    only it and the `klayout` binary on PATH). Not $PYTHON_EXE nor `python3` on PATH: they differ from
+    machine to machine (Debian 13's python3 has no klayout module), and DRC and LVS would run under two
+    Pythons."""
+    return sys.executable
 
 
 def tool_env(name=DEFAULT_KIT):

@@ -5,21 +5,21 @@ writes (judge_lvsdb): LVS passes only if every circuit pair is a Match, every ne
 subcircuit pair is a complete Match, and the comparer logged no error (flag_missing_ports reports
 mislabelled ports there while the circuit can still read "Match").
 """
-import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
 from . import cells
 from . import gds as gds_mod
-from . import kit, paths, spice
+from . import guard, kit, paths, spice
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 ROW = "lvs"
 MAX_REASONS = 12
-LVS_TIMEOUT = 3600
+# The kit LVS's hang guard: CPU seconds it may use (racer.guard; run_lvs.py and the klayout it starts each
+# on their own), never wall seconds. A cell of the library takes about 5 CPU s.
+LVS_CPU_S = 7200
 
 
 
@@ -333,12 +333,6 @@ def read_reference(path, topcell):
     return net
 
 
-def _python_exe():
-    exe = os.environ.get("PYTHON_EXE")
-    if exe and Path(exe).is_file():
-        return exe
-    return sys.executable
-
 
 def flattened_cells(gds, topcell, netlist):
     """The cells placed under `topcell` in the GDS that the reference netlist has no .subckt for: the
@@ -363,17 +357,17 @@ def run_lvs(gds, netlist, topcell=None, run_dir=None, cell=None):
     for pattern in ("*.lvsdb", "*_extracted.cir", "*.log", "racer_lvs_stdout.txt"):   # an earlier run's
         for f in rd.glob(pattern):
             f.unlink()
-    argv = [_python_exe(), str(deck), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
+    argv = [kit.tool_python(), str(deck), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
             f"--run_dir={rd}", "--run_mode=deep"]
     t0 = time.monotonic()
-    try:
-        p = subprocess.run(argv, cwd=rd, env=kit.tool_env(), stdin=subprocess.DEVNULL, capture_output=True,
-                           text=True, timeout=LVS_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return {"ok": False, "reasons": [f"LVS did not finish in {LVS_TIMEOUT} s"], "lvsdb": None,
-                "run_dir": str(rd), "topcell": topcell, "seconds": time.monotonic() - t0, "returncode": None,
-                "flattened": flattened}
-    seconds = time.monotonic() - t0
+    env = kit.tool_env()
+    p = subprocess.run(guard.argv(argv, LVS_CPU_S, env), cwd=rd, env=env, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
+    seconds = time.monotonic() - t0                  # a record (the report's), never a verdict
+    why = guard.over(p.returncode, LVS_CPU_S, "the kit's LVS")
+    if why:                                          # whatever lvsdb it left is not the answer
+        return {"ok": False, "reasons": [why], "lvsdb": None, "run_dir": str(rd), "topcell": topcell,
+                "seconds": seconds, "returncode": p.returncode, "flattened": flattened}
     (rd / "racer_lvs_stdout.txt").write_text(" ".join(argv) + "\n\n" + p.stdout + p.stderr)
     dbs = sorted(rd.glob("*.lvsdb"), key=lambda f: f.stat().st_mtime)
     if not dbs:

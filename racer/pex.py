@@ -34,14 +34,18 @@ from pathlib import Path
 from . import cells
 from . import gds as gds_mod
 from . import kit as kitmod
-from . import paths
+from . import guard, paths
 from . import spice
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 
 DEFAULT_VENV = paths.ROOT / ".venv-pex"
 SUBSTRATE_PORT = "sub!"
-KPEX_TIMEOUT_S = 3600
-NGSPICE_TIMEOUT_S = 600
+# Hang guards, in CPU seconds each tool may use (racer.guard), never wall seconds: kpex extracts a cell
+# of the library in 25-30 CPU s and ngspice loads an extracted netlist in about 1; a run that used these
+# would never end. `kpex --version` only reads its install.
+KPEX_CPU_S = 3600
+KPEX_VERSION_CPU_S = 120
+NGSPICE_LOAD_CPU_S = 600
 # pins the load check biases (others sit at 0 V through 1 kOhm)
 LOAD_BIAS = {"VDD": 3.3}
 
@@ -64,9 +68,9 @@ def kpex_exe():
 
 def kpex_version():
     try:
-        p = subprocess.run([str(kpex_exe()), "--version"], capture_output=True, text=True, timeout=60,
-                           stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired):
+        p = subprocess.run(guard.argv([kpex_exe(), "--version"], KPEX_VERSION_CPU_S), capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL)
+    except OSError:
         return None
     return p.stdout.strip().split()[-1] if p.returncode == 0 and p.stdout.strip() else None
 
@@ -190,13 +194,13 @@ def extract(gds, lvs_netlist, outdir, topcell, mode="C", pdk=kitmod.DEFAULT_KIT,
     log = rundir / "kpex_stdout.log"
     started = time.strftime("%Y-%m-%d %H:%M:%S")
     t0 = time.monotonic()
-    try:
-        with open(log, "w") as fh:
-            p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=rundir,
-                               stdin=subprocess.DEVNULL, timeout=KPEX_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise PexError(f"kpex took over {KPEX_TIMEOUT_S} s (log {log})") from None
-    seconds = time.monotonic() - t0
+    with open(log, "w") as fh:
+        p = subprocess.run(guard.argv(cmd, KPEX_CPU_S, env), stdout=fh, stderr=subprocess.STDOUT, env=env,
+                           cwd=rundir, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - t0                  # a record (the report's), never a verdict
+    why = guard.over(p.returncode, KPEX_CPU_S, "kpex")
+    if why:
+        raise PexError(f"{why} (log {log})")
     log_text = log.read_text(errors="replace")
     log_text += "".join(q.read_text(errors="replace") for q in rundir.rglob("*_lvs.log"))
     if p.returncode != 0:
@@ -362,9 +366,9 @@ def loads_in_ngspice(path, subckt=None, pdk=kitmod.DEFAULT_KIT, bias=None, keep_
         (run_dir / "load.sp").write_text("\n".join(deck) + "\n")
         env = kitmod.tool_env(pdk)
         try:
-            p = subprocess.run(["ngspice", "-b", "load.sp"], cwd=run_dir, env=env, capture_output=True,
-                               text=True, stdin=subprocess.DEVNULL, timeout=NGSPICE_TIMEOUT_S)
-        except (OSError, subprocess.TimeoutExpired):
+            p = subprocess.run(guard.argv(["ngspice", "-b", "load.sp"], NGSPICE_LOAD_CPU_S, env), cwd=run_dir,
+                               env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except OSError:
             return False
         out = p.stdout + "\n" + p.stderr
         (run_dir / "load.log").write_text(out)

@@ -34,7 +34,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import cells, kit, paths, spice
+from . import cells, guard, kit, paths, spice
 from . import spec as specmod
 from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 from .units import parse_si
@@ -42,7 +42,10 @@ from .units import parse_si
 _SET_RX = re.compile(r"^\s*set\s+::racer\((\w+)\)\s+(\S+)\s*$")
 _KEY_RX = re.compile(r"::racer\((\w+)\)")
 _UNITS_RX = re.compile(r"\bunits=(\w+)")
-XSCHEM_TIMEOUT = 120
+# xschem's hang guard: CPU seconds it may use (racer.guard), never wall seconds. A netlist takes under
+# 1 CPU second; a run that used 300 would never end. xschem waiting (blocked) is not caught: xschem gets
+# no display and stdin /dev/null, and the caller's budget (CI's) ends a run that waits.
+XSCHEM_CPU_S = 300
 # What each netlist may hold, element letter -> the model names it may carry (lower case). The LVS
 # reference holds the kit's devices by model: a C line that is not cap_cmim (a plain "C1 a b 10f", or
 # another model) is no device the kit's LVS extracts, so it must not pass as one; the same for an M line
@@ -217,11 +220,11 @@ def _run_xschem(xschem, argv, cwd):
     # each run its own HOME (its run folder): two xschem runs side by side in one empty HOME (CI's) both
     # create ~/.xschem at start, and one of them could end with exit 1 before its script ran
     env = dict(kit.tool_env(), HOME=str(Path(cwd).resolve()))
-    try:
-        p = subprocess.run([xschem, *argv], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                           capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"xschem did not finish in {XSCHEM_TIMEOUT} s") from None
+    p = subprocess.run(guard.argv([xschem, *argv], XSCHEM_CPU_S, env), cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
+    why = guard.over(p.returncode, XSCHEM_CPU_S, "xschem")
+    if why:
+        raise NetlistError(why)
     return p
 
 

@@ -21,7 +21,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, kit, paths, sensors, sizing
+from . import cells, guard, kit, paths, sensors, sizing
 from . import spec as specmod
 from .errors import RacerInputError
 from . import runs
@@ -323,20 +323,25 @@ def _verdict(specs, results, steps, ok):
             + (f"; {unmet} row(s) not yet met (the unmet list)" if unmet else ""))
 
 
+# The report's commit and tool versions: each command under a hang guard of CPU seconds (racer.guard), not
+# a wall-clock timeout, which on a loaded machine would print "unknown" where the answer was coming.
+INFO_CPU_S = 60
+
+
 def _git(*argv):
     try:
-        p = subprocess.run(["git", *argv], cwd=paths.ROOT, capture_output=True, text=True, timeout=20,
+        p = subprocess.run(guard.argv(["git", *argv], INFO_CPU_S), cwd=paths.ROOT, capture_output=True, text=True,
                            stdin=subprocess.DEVNULL)
         return p.stdout.strip() if p.returncode == 0 else None
-    except (OSError, subprocess.TimeoutExpired):
+    except OSError:
         return None
 
 
 def _version(argv, pick=lambda s: s.splitlines()[0] if s else None):
     try:
-        p = subprocess.run(argv, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
-        return pick((p.stdout + p.stderr).strip())
-    except (OSError, subprocess.TimeoutExpired):
+        p = subprocess.run(guard.argv(argv, INFO_CPU_S), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        return None if guard.over(p.returncode, INFO_CPU_S, argv[0]) else pick((p.stdout + p.stderr).strip())
+    except OSError:
         return None
 
 

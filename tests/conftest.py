@@ -29,12 +29,14 @@ def _shared():
 SHARED = _shared()
 
 
-def racer(*argv, build=None, timeout=None):
+def racer(*argv, build=None):
+    """`racer argv` in a subprocess. No timeout: no wall-clock time is a test's verdict (a tool that could
+    spin forever runs under racer.guard's CPU-seconds limit; CI's budget is .ci/run's)."""
     env = dict(os.environ)
     if build is not None:
         env["RACER_BUILD"] = str(build)
     return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=env, cwd=ROOT, timeout=timeout)
+                          stdin=subprocess.DEVNULL, env=env, cwd=ROOT)
 
 
 @functools.lru_cache(maxsize=None)

@@ -183,6 +183,22 @@ def test_missing_pex_venv_exits_2_with_hint(tiny, tmp_path):
     assert "run scripts/setup-pex.sh" in p.stderr and p.stderr.count("\n") == 1
 
 
+def test_kpex_that_never_ends_fails_by_its_cpu_seconds(tiny, tmp_path, monkeypatch):
+    """kpex has no wall-clock limit: one that spins is stopped by its CPU-seconds guard (racer.guard) and
+    the extraction fails with one line saying so (a stand-in kpex in a venv of its own)."""
+    d, gds, lvs = tiny
+    venv = tmp_path / "venv"
+    (venv / "bin").mkdir(parents=True)
+    (venv / "bin" / "kpex").write_text("#!/bin/sh\nwhile :; do :; done\n")
+    (venv / "bin" / "kpex").chmod(0o755)
+    monkeypatch.setenv("RACER_PEX_VENV", str(venv))
+    monkeypatch.setattr(pex, "KPEX_CPU_S", 1)
+    with pytest.raises(pex.PexError) as e:
+        pex.extract(gds, lvs, tmp_path / "out", CELL)
+    assert str(e.value).startswith("kpex used its 1 CPU seconds (a hang guard: it did not end) (log ")
+    assert "\n" not in str(e.value)
+
+
 def test_parasitics_parser(tmp_path):
     f = tmp_path / "n.spice"
     f.write_text(".SUBCKT t VX PS sub!\nX$1 PS VX cap_cmim w=1e-05 l=1e-05 m=1\n"

@@ -202,6 +202,18 @@ def test_a_plain_capacitor_fails_the_netlist_check(sized, tmp_path):
     assert not list(out.glob("*.spice"))
 
 
+def test_xschem_that_never_ends_fails_by_its_cpu_seconds(tmp_path, monkeypatch):
+    """xschem has no wall-clock limit (a loaded machine's slow run is no failure): one that spins is
+    stopped by its CPU-seconds guard (racer.guard), and the netlist step fails with one line saying so."""
+    fake = tmp_path / "xschem"
+    fake.write_text("#!/bin/sh\nwhile :; do :; done\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(schematic, "XSCHEM_CPU_S", 1)
+    with pytest.raises(schematic.NetlistError) as e:
+        schematic._run_xschem(str(fake), ["-x", "-q"], cwd=tmp_path)
+    assert str(e.value) == "xschem used its 1 CPU seconds (a hang guard: it did not end)"
+
+
 def test_missing_sizes_tcl(tmp_path):
     p = racer("netlist", "--sizes-tcl", tmp_path / "none.tcl", "--out", tmp_path / "nl")
     assert p.returncode == 2 and "sizes.tcl" in p.stderr and "does not exist" in p.stderr
