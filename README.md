@@ -25,6 +25,14 @@ bash scripts/setup.sh            # system packages, .venv with racer, .venv-pex 
 source .venv/bin/activate
 ```
 
+`.venv` is made from `python3` (3.11 or newer; `$PYTHON` names another). klayout-pex installs only on
+Python 3.12: `scripts/setup-pex.sh` takes `$PEX_PYTHON`, else `python3.12` on PATH, else uv's
+(`uv python find 3.12`), else pyenv's 3.12.x; with none it installs one with `uv python install 3.12` where
+uv is, or the distribution's `python3.12` and `python3.12-venv` where apt has them (Debian 13 has not), or
+ends with one line naming what to install (`bash scripts/setup-pex.sh --find-python` shows its choice).
+The kit's DRC and LVS (`run_drc.py`, `run_lvs.py`) run under `.venv`'s Python, RACER's own, both of them,
+whatever `$PYTHON_EXE` or `python3` on PATH is.
+
 ## Sign off the default example (the paper's 3 % case: C_S 100 fF, C_R 103 fF, C_P 1 pF)
 
 ```sh
@@ -99,7 +107,9 @@ Every step but `size` takes `--cell NAME` (default the library's top cell, `cell
 | `racer signoff [--long \| --form sensor] [--cs .. --cr .. --cp .. --vref .. --bits .. [options] \| --sensor NAME\|FILE\|all]` | the whole road for every cell, for the example (build/, report `build/signoff.md`) or a sensor (its own `build/sensors/<name>/`, the report naming it); `--sensor all` each sensor of `cells/sensors.yaml`, with `build/sensors/signoff.md` over them |
 
 Every command exits 0 on pass, 1 when a check fails, 2 on bad input (one line, no traceback); it
-checks its inputs and output folders before it deletes or writes anything.
+checks its inputs and output folders before it deletes or writes anything. No step passes or fails on
+the clock: xschem, kpex, the kit's DRC and LVS run under a hang guard that counts the CPU seconds each
+uses (`racer/guard.py`), far above what they need, and the times the reports print are records.
 
 ## Where things are
 
