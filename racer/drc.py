@@ -3,7 +3,8 @@
     racer drc [--cell NAME] [GDS] [--topcell NAME] [--run-dir DIR]
 
 Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density` (RACER's own
-Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
+Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with
+PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
 racer.layout.checks (the rules the cell's spec names in layout_rules) on the same GDS, prints a
 short table and writes build/<cell>/results/drc.json with the rows drc_kit and drc_own (view
 "layout"), or drc_<gds-stem>.json for a file other than the cell's own layout. A GDS whose top cell

@@ -333,7 +333,6 @@ def read_reference(path, topcell):
     return net
 
 
-
 def flattened_cells(gds, topcell, netlist):
     """The cells placed under `topcell` in the GDS that the reference netlist has no .subckt for: the
     kit's LVS compares them flattened into their parents (KLayout's align), not as circuits of their
