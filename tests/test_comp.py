@@ -68,25 +68,18 @@ def test_every_row_was_measured_where_the_spec_says(spec, records):
                 _rec(records, r["id"], c, v)
 
 
-def test_benches_used_the_spec_conditions_corners_and_limits(spec, records, sizes, hand):
-    cond = spec["conditions"]
+def test_records_carry_this_spec_and_sizing(spec, records):
+    """The benches ran at the short form's corners; each record names the limit it was judged under, the
+    sizing and the form: what makes it count in the table. The conditions each ran under (corner, V_cm,
+    V_ref, C_P, IBIAS, the noise band, reltol, seeds) are read back from its decks (tests/test_decks.py)."""
     sims = [r for r in records if r.get("view") in ("schematic", "extracted") and r["row"] != "pex"]
     assert sims
-    assert {r["corner"] for r in sims} == {"tt", "ss_hot", "ff_cold"}
+    assert {r["corner"] for r in sims} == set(specmod.form_corners(spec, "short"))
+    assert spec["conditions"]["ibias"] == "cell.ibias"          # the sizing's unit current, an expression
     for r in sims:
-        c = specmod.corner(spec, r["corner"], sizes)
         used = r["used"]
-        for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
-            assert used["corner"][k] == (pytest.approx(c[k]) if isinstance(c[k], float) else c[k]), (r["row"], k)
-        for k in ("edge", "t_az_lead", "clk_high", "big_step", "noise_samples"):    # a form's value (short)
-            assert used["conditions"][k] == pytest.approx(float(specmod.form_value(cond[k], "short"))), (r["row"], k)
-        assert cond["ibias"] == "cell.ibias"                        # the sizing's unit current, an expression
-        assert used["conditions"]["ibias"] == pytest.approx(hand["ibias"]), r["row"]
         assert used.get("limit", {}) == (specmod.row(spec, r["row"]).get("limit") or {}), r["row"]
         assert used["sizing"] == spec["sizing"] and used["form"] == "short", r["row"]
-    mc = cond["monte_carlo"]
-    for r in [r for r in records if r["row"] == "threshold_offset_mc"]:
-        assert r["used"]["samples"] == mc["samples"] and r["used"]["seed"] == mc["seed"]
 
 
 # --- each simulated figure against the sizing's hand analysis: tight enough to catch a factor of 2,

@@ -22,7 +22,7 @@ from pathlib import Path
 import pytest
 
 from racer import benches as B
-from racer import cells
+from racer import cells, deckread
 from racer import kit as kitmod
 from racer import spec as specmod
 
@@ -204,16 +204,12 @@ def test_injection_against_s3_alone(build, detail, spec, tmp_path):
                                                                      rel=1e-9)
 
 
-def test_used_carries_the_spec(build, spec):
-    tt = specmod.corner(spec, "tt", build["sizes"])
+def test_records_carry_this_spec_and_sizing(build, spec):
+    """Each record at tt names the limit it was judged under, the sizing, the tool, the form and the cell:
+    what makes it count. The corner and conditions it ran under are its decks' (tests/test_decks.py)."""
     for rid, r in build["rows"].items():
         u = r["used"]
-        for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref", "rc"):
-            assert u["corner"][k] == tt[k], (rid, k)
-        for k in ("edge", "t_phase", "dac_step", "ac_freq", "reltol"):
-            assert u["conditions"][k] == pytest.approx(float(spec["conditions"][k])), (rid, k)
         assert u["limit"] == (specmod.row(spec, rid).get("limit") or {}), rid
-        assert u["sections"] == [tt["mos"], tt["cap"]]
         assert (u["sizing"], u["tool"], u["form"], u["topcell"]) == (spec["sizing"], "racer sim", "short", CELL), rid
 
 
@@ -274,18 +270,20 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, scratch, spec):
     a = results(build["base"], "sim_schematic_mc")
     sa = a["mc_dc_sigma"]["detail"]["samples"]
     assert len(sa) == mc["samples"]
-    for rid in ("mc_error_mean", "mc_error_sigma", "mc_dc_sigma"):
-        u = a[rid]["used"]
-        assert u["seed"] == mc["seed"] and u["samples"] == mc["samples"] and u["sections"] == list(mc["sections"])
-    rc, b = mc_rows(scratch["base"], scratch["net"], mc["seed"] + 1, n=3)
+    n = 3
+    rc, b = mc_rows(scratch["base"], scratch["net"], mc["seed"] + 1, n=n)
     assert rc == 0
     sb = b["mc_dc_sigma"]["detail"]["samples"]
+    assert len(sb) == n
+    # the seeds and sections the decks ran under, read back (the sign-off's: tests/test_decks.py)
+    for k, s in enumerate(sb):
+        for f in s["folders"].values():
+            got = deckread.ran_under(deckread.read(f))
+            assert (got["mc"], [got["mos"], got["cap"]]) == (mc["seed"] + 1 + k, list(mc["sections"])), f
     keys = ("c_s", "c_r", "true_dc", "reading_dc", "s3_injection", "mc_error")
     for k in keys:
-        assert [s[k] for s in sb] == [s[k] for s in sa[1:4]], k         # same seed, same numbers
+        assert [s[k] for s in sb] == [s[k] for s in sa[1:1 + n]], k     # same seed, same numbers
         assert all(s[k] != sa[0][k] for s in sb), k                      # another seed, another draw
-    u = b["mc_error_sigma"]["used"]
-    assert u["seed"] == mc["seed"] + 1 and u["samples"] == 3 and u["sections"] == list(mc["sections"])
     # cmim mismatch: each sample's C_S and C_R differ; MOS mismatch: the injection differs
     nominal = build["rows"]["eq1_error"]["detail"]
     assert len({s["c_s"] for s in sa}) == len(sa) and all(s["c_s"] != nominal["c_s"] for s in sa)

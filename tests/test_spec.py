@@ -359,7 +359,8 @@ def test_planted_fault_records_never_reach_the_table(spec):
     assert all(ln["value"] != 30.0 for ln in lines)
 
 
-# --- the values the benches actually used, from the sign-off's records, against the spec ---
+# --- the sign-off's records: of this spec, this sizing and the short form's corners. What a bench ran under
+# is read back from its deck (tests/test_decks.py), not from the record's copy of the spec ---
 
 @pytest.fixture(scope="module")
 def records(signoff):
@@ -373,42 +374,29 @@ def signed(signoff):
     return specmod.load(sizes=sizes), sizes
 
 
-def test_benches_used_the_spec_corners_and_rc_pairs(signed, records):
-    spec, sizes = signed
+def test_the_benches_ran_at_the_short_forms_corners(signed, records):
+    spec, _ = signed
     sims = [r for r in records if r.get("view") in ("schematic", "extracted") and r["row"] != "pex"]
     assert sims
-    assert {r["corner"] for r in sims} == {"tt", "ss_hot", "ff_cold"}          # the short form's corners
-    for r in sims:
-        c = specmod.corner(spec, r["corner"], sizes)
-        used = r["used"]["corner"]
-        for k in ("mos", "cap", "temp", "vdd", "v_cm", "v_ref"):
-            assert used[k] == pytest.approx(c[k]) if isinstance(c[k], float) else used[k] == c[k], (r["row"], k)
-        if r["view"] == "extracted":
-            assert used["rc"] == c["rc"], r["row"]
+    assert {r["corner"] for r in sims} == set(specmod.form_corners(spec, "short"))    # tt, ss_hot, ff_cold
 
 
-def test_benches_used_the_spec_conditions_and_limits(signed, records):
+def test_records_carry_this_spec_and_sizing(signed, records):
+    """Each record names the limit it was judged under, the sizing, the tool and the form it ran: what
+    makes it count in this table (a record of another sizing is stale). The conditions it ran under are
+    its decks' (tests/test_decks.py)."""
     spec, sizes = signed
-    cond = spec["conditions"]
     for r in records:
         if r.get("view") not in ("schematic", "extracted") or r["row"] == "pex":
             continue
         used = r["used"]
-        for k in ("edge", "t_phase", "dac_step", "ac_freq"):
-            assert used["conditions"][k] == pytest.approx(float(cond[k])), (r["row"], k)
-        # V_ref over the sizing at the corner's supply (an expression of the spec)
-        assert used["conditions"]["v_ref"] == pytest.approx(
-            sizes["inputs"]["v_ref"] * used["corner"]["vdd"] / spec["process"]["supply_v"]), r["row"]
         row = specmod.row(spec, r["row"])
         assert used.get("limit", {}) == (row.get("limit") or {}), r["row"]
-        # each record names the sizing, the tool and the form it ran
         assert used["sizing"] == spec["sizing"] == specmod.sizing_id(sizes), r["row"]
         assert used["tool"] == row["measured_by"] and used["form"] == "short", r["row"]
 
 
-def test_monte_carlo_used_the_spec_seed_and_count(spec, records):
-    mc = spec["conditions"]["monte_carlo"]
+def test_monte_carlo_ran_on_both_views(records):
+    """The Monte Carlo rows on both views (their decks' seeds and sample count: tests/test_decks.py)."""
     recs = [r for r in records if r["row"] == "mc_error_sigma"]
-    assert sorted(r["view"] for r in recs) == ["extracted", "schematic"]          # both views
-    for r in recs:
-        assert r["used"]["samples"] == mc["samples"] and r["used"]["seed"] == mc["seed"]
+    assert sorted(r["view"] for r in recs) == ["extracted", "schematic"]

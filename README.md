@@ -133,6 +133,10 @@ uses (`racer/guard.py`), far above what they need, and the times the reports pri
   specs against `../shared/brief/racer_brief.yaml`.
 - `racer/`: the Python package (the system budget, the steps, the shared layout primitives and
   rules, one SPICE reader, one expression evaluator); no cell's name or net is typed there.
+  `racer.deckread` reads back from a rendered deck what it ran under (corner sections, .temp, supply,
+  V_cm, V_ref, C_P, reltol, .noise and .ac bands, Monte Carlo seed); `tests/test_decks.py` holds every
+  deck of the sign-off against the library's corners, the sizing and the spec's conditions: a record's
+  `used` is the tool's copy of the spec, not proof of what ran.
 - `docs/design.md`: the contract between sizing, schematic, layout and benches. `docs/refs/`: the paper.
 - `build/` (ignored): everything generated: `sizing/`, `<cell>/` (GDS, netlists, run folders,
   results), `signoff.md`.
