@@ -60,6 +60,17 @@ def test_every_limit_for_the_example_is_its_first_value(cell, example, table):
                 assert got[k] == pytest.approx(v, rel=1e-12, abs=0), (cell, r["id"], k, got[k], v)
 
 
+def test_the_bands_are_as_first_written(table):
+    """A band bounds its rows as a limit does (a narrower one eases them): racer_comp's .noise band starts
+    where it was first written, 1 kHz."""
+    conds = table["conditions"]
+    assert conds["racer_comp"]["noise_fmin"] == 1000
+    for cell, want in conds.items():
+        got = specmod.load(cell, sizes=_example())["conditions"]
+        for k, v in want.items():
+            assert float(got[k]) == pytest.approx(v, rel=1e-12), (cell, k, got[k], v)
+
+
 def test_the_restored_rows_carry_why_they_are_not_met(example):
     for cell, rid in (("racer_core", "delta"), ("racer_comp", "delta_loaded"), ("racer_comp", "i_quiescent")):
         r = specmod.row(specmod.load(cell, sizes=example), rid)
@@ -73,7 +84,7 @@ def test_limits_that_follow_the_sizing_are_expressions(example):
                              "eq4_delta_ratio", "eq5_cal_ratio", "eq6_vos_ratio", "eq8_ratio", "eq10_vx_noise"},
               "racer_comp": {"ugf", "reset_settling", "decision_time", "kickback", "delta_loaded", "threshold_offset",
                              "preamp_offset", "preamp_offset_mean", "preamp_offset_sigma", "threshold_offset_mc",
-                             "noise_frozen", "noise_decision"}}
+                             "noise_frozen", "noise_decision", "noise_frozen_cal", "noise_decision_cal"}}
     for cell, rows in follow.items():
         spec = specmod.load(cell, sizes=example)
         got = {r["id"] for r in spec["rows"] if specmod.follows(r)}

@@ -82,13 +82,16 @@ def test_a_revised_limit_is_refused(tmp_path):
 # the limits first written, restored (each was eased once), and marked unmet: the design misses them yet
 RESTORED = {"racer_core": {"delta": {"min": "0.9 * delta", "max": "1.05 * delta"}},
             "racer_comp": {"delta_loaded": {"min": "0.9 * delta", "max": "1.05 * delta"},
-                           "i_quiescent": {"max": 200e-6}}}
+                           "i_quiescent": {"max": 200e-6},
+                           # its band restored (1 kHz up, tests/cases/limits_example.yaml conditions), its limit as
+                           # first written
+                           "noise_frozen": {"max": "sig(sqrt(k_b * (temp_max + 273.15) / c_total * (1 + comp_noise_ratio**2)), 3)"}}}
 
 
 def test_restored_limits_carry_unmet_with_their_first_limits(sizes):
     """delta (racer_core), delta_loaded and i_quiescent (racer_comp) got their first limits back: 0.9x..1.05x
-    the sized delta (0.1283..0.1497 for the example) and 200 uA; each is a check row marked `unmet:` with
-    why, and no other row is."""
+    the sized delta (0.1283..0.1497 for the example) and 200 uA, and noise_frozen its first band; each is a
+    check row marked `unmet:` with why, and no other row is."""
     for c in cells.names():
         spec = specmod.load(c, sizes=sizes)
         marked = {r["id"] for r in spec["rows"] if r.get("unmet")}
@@ -102,13 +105,17 @@ def test_restored_limits_carry_unmet_with_their_first_limits(sizes):
                 assert r["limit"]["max"] == pytest.approx(1.05 * sizes["delta"], rel=1e-12)
                 assert (round(r["limit"]["min"], 4), round(r["limit"]["max"], 4)) == (0.1283, 0.1497)
                 assert specmod.limit_text(r) == f"{0.9 * sizes['delta']:g} .. {1.05 * sizes['delta']:g}"
+            elif rid == "noise_frozen":
+                assert r["limit"] == {"max": 140e-6}
             else:
                 assert r["limit"] == {"max": 200e-6}
         # racer spec prints the limits that follow the sizing: the expression and its value
         lim = "\n".join(specmod.limits(spec))
         for rid, first in RESTORED.get(c, {}).items():
-            if specmod.follows(specmod.row(spec, rid)):
+            if specmod.follows(specmod.row(spec, rid)) and "delta" in rid:
                 assert f"{rid}: min 0.9 * delta = 0.12832; max 1.05 * delta = 0.1497" in lim, lim
+            elif specmod.follows(specmod.row(spec, rid)):
+                assert f"{rid}: max " in lim and "= 140 uV" in lim, lim
 
 
 def test_a_miss_of_an_unmet_row_stands_in_the_unmet_list_with_its_best_figure(spec):

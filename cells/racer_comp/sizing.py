@@ -88,9 +88,10 @@ AVT = 10e-9                 # V m: hv pair mismatch, sigma(dV_T) sqrt(W L) (seen
 VA_PER_L_P = 45e6           # V/m: hv pmos Early voltage per length (fitted: 8.9 / 0.4 um at 40 uA, ngspice)
 C_OVERLAP_PER_W = 0.35e-9   # F/m (kit.py hv_cov_per_w)
 C_JUNCTION_PER_W = 1.0e-9   # F/m: drain junction at mid-rail, per width (estimate)
-DECISION_EXCESS = 1.9       # the decision noise (.noise at VFB over the DC gain, S3 open) over the output pole's white
-                            # noise alone: the pair's and the load's 1/f noise and the second stage add to it; measured
-                            # 1.96, 1.75 and 2.0x at tt, ss_hot and ff_cold on the example (100 kHz up)
+DECISION_EXCESS = 2.05      # the decision noise a reading sees (.noise at VFB over the DC gain, S3 open, weighted as
+                            # two samples one conversion apart: noise_decision_cal) over the output pole's white noise
+                            # alone: the pair's and the load's 1/f noise and the second stage add to it; measured 0.95
+                            # to 1.24x of 1.9 on the example and three sensors at tt, ss_hot and ff_cold: 2.05 centres it
 FROZEN_EXCESS = 1.09        # the frozen noise's preamp part over 2 gamma (1 + gm_load / gm) kT/C_total, and a floor
 FROZEN_FLOOR = 37e-6        # independent of C_total (V at 300 K, added in power): fitted to the frozen noise measured
                             # on the example and three sensors (0.64 to 5.1 pF) at tt, within 3 %

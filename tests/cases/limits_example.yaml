@@ -58,6 +58,8 @@ racer_comp:
   noise_frozen: {max: 0.00014}
   noise_frozen_c: {}
   noise_decision: {max: 0.000125}
+  noise_frozen_cal: {max: 0.00014}             # new row (issue 17): noise_frozen's budget, weighted as a reading sees it
+  noise_decision_cal: {max: 0.000125}          # new row (issue 17): noise_decision's budget, weighted likewise
   noise_frozen_model: {min: 0.8, max: 1.2}     # new row (issue 16): first written as this
   noise_decision_model: {min: 0.8, max: 1.2}   # new row (issue 16): first written as this
   noise_tran_ratio: {min: 0.8, max: 1.2}
@@ -67,3 +69,8 @@ racer_comp:
   drc_own: {max: 0}
   lvs: {min: 1, max: 1}
   pex: {min: 1, max: 1}
+
+# The conditions that bound a row as a limit does (a band is a limit: narrower is eased), as first written.
+conditions:
+  racer_comp:
+    noise_fmin: 1000    # restored: first written in e4f7ea1 (1 kHz); moved to 100 kHz in 8104bdb

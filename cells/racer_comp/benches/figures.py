@@ -38,11 +38,11 @@ EXPECT = {
     "decision": ("v_az", "v_open", "d1", "d2", "d3", "d4", "d5"),
     "offset": ("v_az", "dact"),
     "opoff": ("v_az",),
-    "noise": ("frozen",),
+    "noise": ("frozen", "frozen_cal"),
     "tnoise": ("s_in", "n000"),
 }
 MC_SAMPLE_KEYS = ("preamp_offset", "threshold_offset", "delta_offset_bench", "preamp_offset_transient")
-SIZES_KEYS = ("cell", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs")
+SIZES_KEYS = ("cell", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs", "t_conversion")
 EXPECTED_DOUT = (0, 1, 0, 1, 0)       # the decision bench's bits: -big, +res, -res, +res/2, -res/2
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
 PROBE = 1e-3                          # V: the DAC probe that measures delta (V_x moves 140 uV: the preamp
@@ -138,6 +138,8 @@ def cond_values(cond, fault=None, sizes=None):
         u = (-cond["big_step"] * cond["v_ref"], res / d, -res / d, res / (2 * d), -res / (2 * d))
         out.update({f"u{k + 1}": B.fmt(x) for k, x in enumerate(u)})
         out["t_bit"] = B.fmt(sizes["options"]["t_bit"])
+        # the noise a reading sees: two samples one conversion apart (calibration, then measurement)
+        out["t_cal"], out["f_cal"] = B.fmt(sizes["t_conversion"]), B.fmt(1 / (2 * sizes["t_conversion"]))
     out["vz_to"] = "vfb_open" if fault == "vfb_open_from_s3" else "vfb"
     # the transient noise bench: S3 closed for t_reset, open for noise_hold, noise_samples times
     n, hold = int(cond["noise_samples"]), cond["noise_hold"]
@@ -279,17 +281,20 @@ def figures(runs, cond, sizes, fault=None):
                  threshold_bracket=of.get("bracket"), delta_offset_bench=of["dact"])
     if nz is not None:
         f.update(noise_frozen=nz["frozen"], noise_frozen_c=nz["frozen"] * sizes["c_total"] / sizes["inputs"]["v_ref"],
-                 vfb_noise=nz.get("vfb_noise"))
+                 vfb_noise=nz.get("vfb_noise"), noise_frozen_cal=nz.get("frozen_cal"))
     if nz is not None and lp is not None:
         f["noise_decision"] = _f(lambda n, a: n / 10 ** (a / 20), nz.get("vfb_noise"), lp.get("a0_db"))
-    # the sizing's noise model at this corner (racer_comp's sizing, per corner) against the measured noise
+        f["noise_decision_cal"] = _f(lambda n, a: n / 10 ** (a / 20), nz.get("vfb_noise_cal"), lp.get("a0_db"))
+    # the sizing's noise model at this corner (racer_comp's sizing, per corner) against the noise a reading
+    # sees (what the calibration does not cancel): the figure the sizing sizes the averaging count from
     model = (sizes["cell"].get("corners") or {}).get(cond.get("corner"))
-    if model and nz is not None:
-        f["noise_frozen_model"] = _f(lambda a, b: a / b, nz["frozen"], model["v_frozen"])
-    if model and f.get("noise_decision") is not None:
-        f["noise_decision_model"] = _f(lambda a, b: a / b, f["noise_decision"], model["v_decision"])
+    if model and f.get("noise_frozen_cal") is not None:
+        f["noise_frozen_model"] = _f(lambda a, b: a / b, f["noise_frozen_cal"], model["v_frozen"])
+    if model and f.get("noise_decision_cal") is not None:
+        f["noise_decision_model"] = _f(lambda a, b: a / b, f["noise_decision_cal"], model["v_decision"])
     if tn is not None and nz is not None:
-        f.update(noise_tran_ratio=_tran_sigma(tn) / nz["frozen"], tnoise_sigma=_tran_sigma(tn),
+        f.update(noise_tran_ratio=_f(lambda a, b: a / b, _tran_sigma(tn), nz.get("frozen_cal")),
+                 tnoise_sigma=_tran_sigma(tn),
                  tnoise_s_in=tn["s_in"], tnoise_samples=len(_tran_samples(tn)))
     return f
 
