@@ -47,8 +47,12 @@ EXPECTED_DOUT = (0, 1, 0, 1, 0)       # the decision bench's bits: -big, +res, -
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
 PROBE = 1e-3                          # V: the DAC probe that measures delta (V_x moves 140 uV: the preamp
                                       # stays linear, as near its threshold)
-SPAN_RES = 3                          # the bisection's half span in comparator resolutions
-ITERATIONS = 9                        # bisection steps: 6 res / 2^9 = 0.6 uV
+SPAN_RES = 1.5                        # the bisection's half span in comparator resolutions (6x its limit,
+                                      # res / 4: a threshold beyond reads as the span's edge, a fail)
+ITERATIONS = 7                        # bisection steps (a transient each): 3 res / 2^7 = res / 43, a tenth of
+                                      # the limit (1.2 uV for the example; 9 steps from 3 res cost 25 % more
+                                      # for half the bracket, below the latch's own +-1 uV memory of its last
+                                      # decision)
 NARROW = 0.8
 # Numbers of the bench circuits themselves (the templates hold none): each with its reason.
 R_DANGLE = 1e12      # Ohm: the node a vfb_open fault leaves racer_core's VFB on (DC defined, open for all else)
