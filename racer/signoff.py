@@ -447,6 +447,9 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor, items=())
             out += ["", f"Tightest passing row: {ln['row']} at {ln['corner']}, {ln['view']}: "
                         f"{specmod.fmt_value(ln['value'], ln['unit'])} against {ln['limit']} ({m:.0%} of its room left)."]
         out += ["", specmod.table(lines, markdown=True)]
+        ys = specmod.yields_text(spec, specmod.load_records(paths.build_dir(n) / "results"))
+        if ys:
+            out += [ys]
         lim = specmod.limits(spec)
         if lim:
             out += ["Limits that follow the sizing (expression = value for this sizing):", "", "```", *lim, "```", ""]

@@ -763,6 +763,53 @@ def add_arguments(p):
     p.add_argument("--unmet-only", action="store_true", help="print only the unmet list")
 
 
+def wilson(k, n, z=1.96):
+    """The 95 % interval (Wilson) of a share k / n."""
+    if n <= 0:
+        return (0.0, 1.0)
+    p = k / n
+    den = 1 + z * z / n
+    mid = (p + z * z / (2 * n)) / den
+    half = z * math.sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / den
+    return (max(0.0, mid - half), min(1.0, mid + half))
+
+
+def mc_yields(spec, records):
+    """[(view, figure, row, limit text, samples, inside, (low, high))]: each Monte Carlo sample's figure that
+    conditions.monte_carlo.yields names, against its nominal row's limit, per view the records hold."""
+    mc = (spec.get("conditions") or {}).get("monte_carlo") or {}
+    out = []
+    for key, rid in (mc.get("yields") or {}).items():
+        r = row(spec, rid)
+        seen = set()
+        for rec in records:
+            d = rec.get("detail") or {}
+            if (rec.get("used") or {}).get("fault") or not isinstance(d, dict) or "samples" not in d:
+                continue
+            if rec["view"] in seen:
+                continue
+            vals = [s.get(key) for s in d["samples"]]
+            vals = [v for v in vals if isinstance(v, (int, float)) and math.isfinite(v)]
+            if not vals:
+                continue
+            seen.add(rec["view"])
+            k = sum(1 for v in vals if verdict(r, v) == "pass")
+            out.append((rec["view"], key, rid, limit_text(r), len(vals), k, wilson(k, len(vals))))
+    return sorted(out)
+
+
+def yields_text(spec, records):
+    ys = mc_yields(spec, records)
+    if not ys:
+        return ""
+    lines = [f"Monte Carlo yields of {spec['cell']} (each sample against its nominal row's limit; 95 % interval from "
+             "the sample count, Wilson):"]
+    for view, key, rid, lim, n, k, (lo, hi) in ys:
+        lines.append(f"  {key:<18} {view:<10} inside {rid} [{lim}]: {k} of {n} ({k / n:.0%}), "
+                     f"95 % interval {lo:.0%} .. {hi:.0%}")
+    return "\n".join(lines) + "\n"
+
+
 def run(args):
     which = cells.names() if args.cell == "all" else [cells.check(args.cell)]
     if (args.spec or args.results) and len(which) > 1:
@@ -771,7 +818,7 @@ def run(args):
         paths.need_dir(args.results, "results folder")
     sizes = paths.load_sizes(args.sizes) if args.sizes else None
     from .runs import form_of
-    work = []
+    work, recs_of = [], {}
     for name in which:
         spec = load(name, args.spec, sizes=sizes)
         form = form_of(args, spec)
@@ -779,6 +826,7 @@ def run(args):
             raise RacerInputError(f"spec '{args.spec}' is the spec of cell {spec['cell']!r}, not of {name} "
                                   f"(give --cell {spec['cell']} if the library has it)")
         recs = load_records(args.results or paths.build_dir(name) / "results")
+        recs_of[name] = recs
         work.append((spec, *evaluate(spec, recs, form)))
     rc, all_unmet = 0, []
     items = unbuilt(which)
@@ -790,6 +838,7 @@ def run(args):
             if lim:
                 print("limits that follow the sizing (expression = value):")
                 print("\n".join(lim))
+            print(yields_text(spec, recs_of[spec["cell"]]), end="")
             print()
         bad = failures(lines)
         if bad:

@@ -5,7 +5,7 @@ import re
 import pytest
 import yaml
 
-from conftest import SHARED, example_sizes
+from conftest import SHARED, example_sizes, racer
 from racer import cells, paths
 from racer import spec as specmod
 from racer.errors import RacerInputError
@@ -407,3 +407,30 @@ def test_monte_carlo_ran_on_both_views(records):
     """The Monte Carlo rows on both views (their decks' seeds and sample count: tests/test_decks.py)."""
     recs = [r for r in records if r["row"] == "mc_error_sigma"]
     assert sorted(r["view"] for r in recs) == ["extracted", "schematic"]
+
+
+def test_monte_carlo_yields_and_their_interval():
+    """Each Monte Carlo sample's figure against its nominal row's limit: the share inside and its 95 %
+    interval from the sample count (Wilson): 20 of 20 leaves 84 %, not 100 %; one miss shows."""
+    lo, hi = specmod.wilson(20, 20)
+    assert hi == 1.0 and 0.83 < lo < 0.85
+    lo, hi = specmod.wilson(0, 20)
+    assert lo == 0.0 and 0.15 < hi < 0.17
+    spec = specmod.load("racer_comp", sizes=example_sizes())
+    lim = specmod.row(spec, "preamp_offset")["limit"]["max"]
+    samples = [{"preamp_offset": 0.5 * lim, "threshold_offset": 0.0} for _ in range(19)] + \
+              [{"preamp_offset": 1.01 * lim, "threshold_offset": 0.0}]
+    recs = [{"row": "preamp_offset_mean", "view": "schematic", "corner": "tt", "used": {},
+             "detail": {"samples": samples}}]
+    got = {y[1]: y for y in specmod.mc_yields(spec, recs)}
+    view, key, rid, text, n, k, (lo, hi) = got["preamp_offset"]
+    assert (view, rid, n, k) == ("schematic", "preamp_offset", 20, 19) and lo < 0.95 < hi
+    assert got["threshold_offset"][5] == 20
+    assert "19 of 20 (95%)" in specmod.yields_text(spec, recs)
+
+
+def test_the_signoff_prints_its_monte_carlo_yields(signoff):
+    p = racer("spec", "--cell", "all", build=signoff["build"])
+    for key in ("mc_error", "preamp_offset", "threshold_offset"):
+        assert re.search(rf"^  {key}\s+(schematic|extracted)\s+inside \w+ \[.*\]: \d+ of 20 \(\d+%\), 95 % interval",
+                         p.stdout, re.M), key
