@@ -8,7 +8,8 @@ share one netlist:
   source VZ, then a current source IZ; T = (T_v T_i - 1) / (T_v + T_i + 2)): DC loop gain, UGF, phase
   margin.
 - `step`: the same loop in the time domain: a small DAC kick (tau of the recovery, overshoot), then
-  V_x started at V_cm - V_ref and V_cm + V_ref by an ideal bench switch: the reset settling time.
+  V_x started at V_cm - V_ref and V_cm + V_ref by an ideal bench switch: the reset settling time, and
+  the time constant of its linear tail (the loop's time constant measured a second way).
 - `decision`: AZ falls t_az_lead before S3 opens; a preset puts V_x back on its level at AZ's fall
   (as the calibration does); five bits: -V_ref/2 (saturating), +res, -res, +res/2, -res/2 at V_x;
   DOUT at each bit's end, CLK-to-DOUT delay, V_x's kick, supply current; delta with the comparator on.
@@ -59,6 +60,8 @@ AC_PPD, NOISE_PPD = 40, 20      # points per decade of the loop's AC and of the 
 HOLD_SWITCH = "vt=0.5 vh=0.1 ron=10 roff=1e15"   # the ideal bench switch that holds V_x at its start
 TAU_FROM = 0.8       # the step bench's tau: from 0.8 of the kick's peak to 0.8/e (an exponential's ratio)
 TAU_TO = TAU_FROM * math.exp(-1)
+TAIL_BANDS = 64      # the step bench's settling tail: from 64 settling bands (0.8 mV for the example) to one, 4.2 time
+                     # constants of the closed loop after the slew has ended (the pair's linear range is 0.57 V)
 LOOP_FDC = 10.0      # Hz: the loop bench reads its DC loop gain here, far below the loop's dominant pole
                      # (the preamp's output resistance on C_total through S3: 1 MOhm on 5 pF is 32 kHz; the
                      # noise band's 100 kHz would read UGF / 100 kHz there, not the DC gain)
@@ -118,7 +121,8 @@ def values(sizes, fault=None):
          "tau_from": B.fmt(TAU_FROM), "tau_to": B.fmt(TAU_TO), "loop_fdc": B.fmt(LOOP_FDC),
          "probe": B.fmt(PROBE), "iterations": str(ITERATIONS),
          "span": B.fmt(SPAN_RES * sizes["comparator_resolution"]),
-         "settle_band": B.fmt(sizes["comparator_resolution"] / 4), "step_dac": B.fmt(STEP_KICK)}
+         "settle_band": B.fmt(sizes["comparator_resolution"] / 4), "step_dac": B.fmt(STEP_KICK),
+         "tail_band": B.fmt(TAIL_BANDS * sizes["comparator_resolution"] / 4)}
     return v
 
 
@@ -251,7 +255,8 @@ def figures(runs, cond, sizes, fault=None):
                   ("loop_gain_db", "ugf", "pm", "v_frozen", "v_decision", "i_total", "sigma_after", "sigma_pre")}}
     lp, st, dc, of, nz, tn = (runs.get(b) for b in ("loop", "step", "decision", "offset", "noise", "tnoise"))
     if lp is not None:
-        f.update(loop_gain=lp.get("a0_db"), ugf=lp.get("ugf"), phase_margin=lp.get("pm"))
+        # vx_op: V_x - V_cm at the loop bench's operating point (S3 closed): the preamp's offset by a DC analysis
+        f.update(loop_gain=lp.get("a0_db"), ugf=lp.get("ugf"), phase_margin=lp.get("pm"), vx_op=lp.get("vx_op"))
     if st is not None:
         t = _timing(sizes, cond)
         window = t["t_stop_s"] - t["t_close"]
@@ -261,7 +266,8 @@ def figures(runs, cond, sizes, fault=None):
         f.update(step_overshoot=_f(lambda x: max(0.0, x), st.get("overshoot")),
                  reset_settling=max(_num(s_lo, window), _num(s_hi, window)) if same_end else window,
                  settle_lo=s_lo, settle_hi=s_hi, settle_same_end=same_end, e_final_lo=st["e_final"],
-                 e_final_hi=st["e_final2"], tau_step=st.get("tau_step"))
+                 e_final_hi=st["e_final2"], tau_step=st.get("tau_step"),
+                 tau_tail=_f(lambda t: t / math.log(TAIL_BANDS), st.get("tail_lo")))
     if st is not None and lp is not None:
         f["loop_tau_ratio"] = _f(lambda a, b: a * 2 * math.pi * b, st.get("tau_step"), lp.get("ugf"))
     if dc is not None:

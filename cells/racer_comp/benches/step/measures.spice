@@ -22,6 +22,11 @@ let err = abs(ex - e_final)
 meas tran t_lo when err={settle_band} cross=LAST
 let settle_lo = t_lo - {t_close}
 print settle_lo e_final >> meas.txt
+* the settling's linear tail, from tail_bands settling bands down to one: tail_bands' log of the closed
+* loop's time constants (the loop's time constant a second way: loop_tau_ratio's second measurement)
+meas tran t_lo_tail when err={tail_band} cross=LAST
+let tail_lo = t_lo - t_lo_tail
+print tail_lo >> meas.txt
 alter vstart dc={v_refp}
 tran {tran_step} {t_stop_s}
 let ex = v(vx) - v(vcm)

@@ -1,0 +1,416 @@
+# Every figure the spec tables print, held by a second measurement (issue 17 section 3): for each printed row of
+# each cell (check and stretch: every row a tool measures; the brief's binding rows, which nothing measures yet,
+# are out), the second method, at the same corner and view as the record, and the comparison that must hold at
+# every corner and view the sign-off ran. tests/test_second.py holds this table against the specs (a printed row
+# with no entry, or with two, fails), checks every comparison on the records of the build ($RACER_BUILD), and
+# plants a factor of 2, a swapped sign and a best-for-worst into a copy of the records, each of which must fail.
+#
+# kind: record (another bench's record, or another analysis in the same records, of the same corner and view),
+#       deck (a deck tests/test_second.py runs itself, at the same corner and view), hand (a hand figure from
+#       the same corner's model values: the sizing's per-corner figures, sizes.json corners and
+#       cells.<cell>.corners, the kit's files), waits (nothing independent yet: `waits:` says what would
+#       measure it).
+# figure: the second figure in the row's unit, an expression (racer.expr) over
+#       value, detail       the row's record: its value is never readable here (the test takes it out, and the
+#                           detail's copy of it, before it evaluates `figure`: no row is compared with itself)
+#       core.<row>, comp.<row>   the cells' records of the same corner and view: .value, .detail
+#       sizes, at           sizes.json and its budget at the corner (sizes.json corners.<corner>)
+#       core_at, comp_at, core_fig, comp_fig   sizes.json cells.<cell>.corners.<corner> and .figures
+#       wire                kpex's capacitance of racer_core's V_x to each net (pex record; 0 on the schematic),
+#                           wire.total all of it
+#       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
+#       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.* (its docstrings say how)
+# compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
+#       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
+#       expression), equal: true (pass rows).
+# scale: for a row that is an error of a figure (value = figure - reference): the figure itself, on which a factor
+#       of 2 (value + scale, value - scale / 2) and a swapped sign (value - 2 scale) are planted; without it they
+#       are planted on the value (2 value, value / 2, -value).
+# plants: a planted value other than those (an expression over value and the names above).
+# worst_of: {side: max|min, of: [expressions]}: the row is the worst of these; it is checked to be that worst, and
+#       a best-for-worst (min for max) is planted.
+# catches: the plants that must fail; misses: why a plant (factor_2, sign, min_for_max for a worst-of row) is not
+#       among them. why: one line, why the tolerance catches them.
+
+# Hand figures used below, evaluated in this order at each corner and view (the corner's model values: the cmim
+# factor the kit's models give at the corner, racer/kit_corners.json through sizes.json; the sensor's C_P fixed;
+# on the extracted view kpex's capacitances of V_x to each net).
+names:
+  k: at.cmim_factor
+  cs_h: k * sizes.c_s_drawn + wire.PS
+  cr_h: k * sizes.c_r_drawn + wire.PR
+  cc_h: k * sizes.c_c + wire.VDAC
+  ctot_h: sizes.inputs.c_p + k * (sizes.c_total - sizes.inputs.c_p) + wire.total
+  eq1_h: sizes.sequence.gain * at.v_ref * (cr_h - cs_h) / cc_h
+  delta_h: cc_h / ctot_h
+  asked: sizes.inputs.c_r - sizes.inputs.c_s
+  s3_floor: 5e-6        # V: S3 alone and the cell agree within it where the step is a few uV (ss_cold, where the
+                        # schematic's injection changes sign): below it a factor 2 is not told from the plates' share
+
+rows:
+  # ------------------------------------------------------------------------------------------ racer_core, racer sim
+  - row: racer_core/eq1_error
+    kind: hand
+    second: "eq. (1) with the hand's caps (the corner's cmim factor, kpex's wiring) in place of the transient's reading, against the same AC caps: (eq1_hand - eq1_AC) / lsb_v; the AC caps themselves are held by dc_drawn_error's and gain_error's entries"
+    figure: (eq1_h - detail.eq1_v) / detail.lsb_v
+    compare: {diff: 0.25}
+    scale: detail.reading_v / detail.lsb_v
+    catches: [factor_2, sign]
+    why: "the hand's caps give the reading within 0.09 LSB at every corner and view (the cmim factor is one unit's); a reading doubled or halved is 30-61 LSB off, a swapped sign 121"
+  - row: racer_core/gain_error
+    kind: hand
+    second: "the ratio read over the hand's (C_R - C_S) / C_S (the corner's cmim factor, kpex's wiring) in place of the AC's"
+    figure: detail.reading_ratio / ((cr_h - cs_h) / cs_h) - 1
+    compare: {diff: 0.003}
+    scale: 1 + value
+    catches: [factor_2, sign]
+    why: "the hand's ratio follows the AC's within 0.14 % at the cap corners (one unit's cmim factor for all four; area and perimeter scale apart), 0 at tt; a ratio read doubled or halved is 0.5-1 off, a swapped sign 2"
+  - row: racer_core/reading_error
+    kind: hand
+    second: "the reading of the hand's caps converted as the readout converts it ((C_R - C_S)_hand x C_C,sizing / C_C,hand) in place of the transient's, against the C_R - C_S asked for"
+    figure: (cr_h - cs_h) * sizes.c_c / cc_h - asked
+    compare: {diff: 0.25 * sizes.lsb_c}
+    scale: value + asked
+    catches: [factor_2, sign]
+    why: "the hand's reading is within 0.09 LSB of the reading's 61 at every corner and view; a reading doubled or halved is 30-61 LSB off, a swapped sign 121"
+  - row: racer_core/dc_drawn_error
+    kind: hand
+    second: "the hand's drawn pair ((C_R - C_S) / C_S of the sizing's units at the corner's cmim factor, kpex's wiring) referred to C_S as asked, in place of the AC's"
+    figure: (cr_h - cs_h) / cs_h * sizes.inputs.c_s - asked
+    compare: {diff: 0.25 * sizes.lsb_c}
+    scale: value + asked
+    catches: [factor_2, sign]
+    why: "the AC's caps follow the kit's cmim formula to 0.09 LSB of the 3 fF (61 LSB) pair; a pair doubled or halved is 30-61 LSB off, a swapped sign 121"
+  - row: racer_core/delta
+    kind: hand
+    second: "eq. (4) by hand at the corner: C_C / C_total of the sizing's units at the corner's cmim factor, C_P fixed, kpex's wiring on V_x"
+    figure: delta_h
+    compare: {ratio: [0.99, 1.01]}
+    catches: [factor_2, sign]
+    why: "the hand leaves out the switches' junctions on V_x (about 1.2 fF of 1400) and takes one unit's cmim factor: within 0.2 % at every corner and view; a delta doubled, halved or of the wrong sign is far outside 1 %"
+  - row: racer_core/delta_error
+    kind: hand
+    second: "the transient's delta over the hand's eq. (4) (C_C / C_total at the corner's cmim factor, C_P fixed, kpex's wiring) in place of the AC's, minus 1"
+    figure: detail.delta / delta_h - 1
+    compare: {diff: 0.005}
+    scale: 1 + value
+    catches: [factor_2, sign]
+    why: "hand and AC caps agree on delta within 0.2 %; half the row's 1 % window; a delta doubled or halved is 0.5-1 off, a swapped sign 2"
+  - row: racer_core/s3_injection
+    kind: deck
+    second: "S3 alone (its transmission gate and control inverter from sizes.json, the corner's models, temperature and supply, VFB an ideal V_cm) opening on the hand's C_total of the corner and view, with kpex's capacitance of S3's two gate nets to V_x on the extracted view: the V_x step"
+    figure: s3.step
+    compare: {ratio: [0.9, 1.1], floor: s3_floor}
+    catches: [factor_2, sign]
+    why: "S3 alone gives the cell's step within 4 % at every corner and view (it leaves out the plate switches' junctions), the extracted view's 2.7-7x the schematic's included (its gate nets' coupling to V_x); a factor 2 or a swapped sign is far outside 10 % (where the step is a few uV, a difference within s3_floor passes: a factor 2 of a step under it is not caught)"
+  - row: racer_core/s3_injection_c
+    kind: deck
+    second: "S3 alone's step (s3_injection's second) times the hand's C_total over the corner's V_ref"
+    figure: s3.step * ctot_h / at.v_ref
+    compare: {ratio: [0.9, 1.1], floor: s3_floor * ctot_h / at.v_ref}
+    catches: [factor_2, sign]
+    why: "as s3_injection's (within 4 %, or s3_floor where the step is a few uV), with C_total by hand (within 0.2 %)"
+  - row: racer_core/mc_error_mean
+    kind: record
+    second: "each sample's reading error with its transient reading replaced by eq. (1) over the same sample's AC caps (another analysis of the same draw), averaged: mean of true_dc (C_C/C_S,sizing x C_S / C_C - 1) / lsb_c"
+    figure: mc.ac_error_mean
+    compare: {diff: 0.05}
+    scale: mc.reading_lsb
+    catches: [factor_2, sign]
+    why: "eq. (1) holds per die within 1e-4 LSB (the calibration subtracts S3's injection): 0.05 LSB is a tenth of the row's limit; a reading doubled or halved moves the mean by 30-60 LSB, a swapped sign by 120"
+  - row: racer_core/mc_error_sigma
+    kind: hand
+    second: "the kit's cmim matching by hand: sigma of C_C / C_S (n_cc and four units of agauss 1 % / sqrt(area in um2) each, capacitors_mod_mismatch.lib) times the drawn reading in LSB of the reading (the spec's 0.09 LSB)"
+    figure: sqrt(1 / sizes.n_cc + 1 / sizes.units.n_per_cap) * kit.cmim_mm / sqrt(sizes.units.cs.w * sizes.units.cs.l * 1e12) * sizes.dc_drawn / sizes.lsb_c
+    compare: {ratio: [0.65, 1.35]}
+    catches: [factor_2, sign]
+    why: "the sigma of 20 samples scatters by 1 / sqrt(2 x 19) = 16 %: +-35 % is 2.2 of it; a sigma doubled or halved (1.9-2.3, 0.47-0.57 of the hand here) is outside"
+  - row: racer_core/mc_dc_sigma
+    kind: hand
+    second: "the kit's cmim matching by hand: sqrt(n) x C_unit x 1 % / sqrt(unit area in um2) for C_S and for C_R (capacitors_mod_mismatch.lib), added in power"
+    figure: kit.cmim_mm * sqrt(sizes.units.n_per_cap) * sqrt(sizes.units.cs.c ** 2 / (sizes.units.cs.w * sizes.units.cs.l * 1e12) + sizes.units.cr.c ** 2 / (sizes.units.cr.w * sizes.units.cr.l * 1e12))
+    compare: {ratio: [0.65, 1.35]}
+    catches: [factor_2, sign]
+    why: "as mc_error_sigma's: 20 samples scatter a sigma by 16 %; the hand reads 0.18 fF, the samples 0.16"
+  - row: racer_core/mc_dc_miss
+    kind: waits
+    waits: "the long Monte Carlo (200 samples: a sigma within 5 %) in the short form, or a miss counted from enough dice: with 20 samples the normal law's two tails move by x/2.4 at two sigma of the sample sigma (16 %), so no window around the hand's figure (0.10 from the kit's matching) catches a factor of 2 honestly"
+  - row: racer_core/drc_kit
+    kind: waits
+    waits: "a second DRC engine on the same GDS: magic's sg13g2 deck (on this machine) reports 235 errors on racer_core.gds, all at the cmim units (M5.e beside the MIM bottom plate, MIM.i Via4 on it), where its MIM layers differ from the kit's KLayout deck; reconciling the two decks at the cmim"
+  - row: racer_core/drc_own
+    kind: waits
+    waits: "a second implementation of RACER's layout rules (ring, centroid, neighbours, Vmim) over the GDS, by another route than racer/layout/checks.py; tests/test_layout_rules.py plants one-grid-step faults into the rules' input, which is a check of the rules, not a second measurement"
+  - row: racer_core/lvs
+    kind: record
+    second: "RACER's own comparison of the devices kpex extracted from the layout (pex netlist) with the schematic's: for each device its model, finger width, length and the ports on its gate, drain/source and bulk, counted; kpex's devices come from the same KLayout device extraction as the kit's LVS, the comparison is not KLayout's"
+    figure: lvs.match
+    compare: {equal: true}
+    catches: [flip]
+    why: "a device mis-sized, missing, extra or moved to another port differs in the counts"
+  - row: racer_core/pex
+    kind: record
+    second: "the extracted view's benches: every row racer sim measures on the extracted view has a finite value at every corner the sign-off ran (the extracted netlist simulated)"
+    figure: pexsim.ok
+    compare: {equal: true}
+    catches: [flip]
+    why: "an extracted netlist that does not simulate leaves those rows without a value"
+
+  # ---------------------------------------------------------------------------------------- racer_core, racer bench
+  - row: racer_core/eq1_null_ratio
+    kind: record
+    second: "eq. (1) with racer sim's AC caps of the same corner (another analysis) in place of the bench's null, over the bench's hand figure"
+    figure: core.eq1_error.detail.eq1_v / detail.hand_figure
+    compare: {diff: sizes.lsb_v / abs(sizes.v_dac_eq1_drawn) / 4}
+    catches: [factor_2, sign]
+    why: "charge conservation: the null and the AC's eq. (1) agree within 1e-4 LSB; a quarter LSB of the 48.9 mV reading (0.4 %); a factor 2 reads 2 or 0.5, a swapped sign -1"
+  - row: racer_core/eq3_vx_ratio
+    kind: record
+    second: "racer sim's AC delta (C_C / C_total of the same corner's AC caps) over the bench's hand delta: the V_x error of half an LSB, delta lsb_v / 2, by another analysis"
+    figure: core.eq1_error.detail.delta_eq4_ac / detail.hand.delta
+    compare: {ratio: [0.99, 1.01]}
+    catches: [factor_2, sign]
+    why: "linear caps: the transient's step and the AC's delta agree within 1e-4; a factor 2 or a swapped sign is far outside 1 %"
+  - row: racer_core/eq4_delta_ratio
+    kind: record
+    second: "racer sim's AC delta (C_C / C_total of the same corner's AC caps) over the bench's hand delta"
+    figure: core.eq1_error.detail.delta_eq4_ac / detail.hand_figure
+    compare: {ratio: [0.99, 1.01]}
+    catches: [factor_2, sign]
+    why: "as eq3_vx_ratio's"
+  - row: racer_core/eq5_cal_ratio
+    kind: deck
+    second: "eq. (5) against Q_S3 measured another way: the closed loop's V_DAC_cal over -Q_S3 / C_C with Q_S3 = C_total x S3 alone's step at V_x = V_cm + V_os (the deck of s3_injection's second, the hand's C_total and C_C), not the same run's step"
+    figure: detail.v_dac_cal_vos / (-s3.step_vos * ctot_h / cc_h)
+    compare: {ratio: [0.9, 1.1]}
+    catches: [factor_2, sign]
+    why: "S3 alone's step is within 4 % of the closed loop's (the stand-in preamp's output resistance shares the charge a little differently): 10 %; a factor 2 or a swapped sign is far outside"
+  - row: racer_core/eq5_vos_gain
+    kind: deck
+    second: "S3 alone at V_x = V_cm and V_cm + V_os (the deck of s3_injection's second): the change of its step per volt, times -C_total / C_C (the hand's): how much of the gate charge follows V_x, by another deck"
+    figure: -(s3.step_vos - s3.step) * ctot_h / cc_h / sizes.options.vos
+    compare: {ratio: [0.9, 1.1]}
+    catches: [factor_2, sign]
+    why: "S3 alone's two steps give the closed loop's sensitivity within 2 % at every corner; a factor 2 or a swapped sign (the open loop's +7 would be both) is far outside"
+  - row: racer_core/eq6_vos_ratio
+    kind: record
+    second: "C_total / C_C from racer sim's AC caps of the same corner (1 / delta_AC) over the bench's hand C_total / C_C"
+    figure: 1 / core.eq1_error.detail.delta_eq4_ac / detail.hand_figure
+    compare: {ratio: [0.99, 1.01]}
+    catches: [factor_2, sign]
+    why: "the open loop's offset gain is 1 / delta: bench and AC agree within 1e-4; a factor 2 or a swapped sign is far outside 1 %"
+  - row: racer_core/eq7_meas_error
+    kind: record
+    second: "racer sim's reading of the same corner (the null by linear solve from two DAC codes, another method than the SAR's binary search) in place of the SAR's V_DAC_meas, against the bench's hand figure, in LSB"
+    figure: (core.eq1_error.detail.reading_v - detail.hand_figure) / detail.hand.lsb
+    compare: {diff: 2.0}
+    scale: detail.simulated / detail.hand.lsb
+    catches: [factor_2, sign]
+    why: "the SAR's two quantizations (calibration, measurement) put it within 2 LSB of the linear solve (eq. 7's 4 dV); a reading doubled or halved is 30-61 LSB off, a swapped sign 121"
+  - row: racer_core/eq8_ratio
+    kind: record
+    second: "racer sim's ratio read (the linear solve's reading, eq. 8 with the sizing's C_C/C_S) over the bench's drawn ratio"
+    figure: core.eq1_error.detail.reading_ratio / detail.hand_figure
+    compare: {diff: sizes.eq9_ratio_error / abs(sizes.dc_drawn / sizes.c_s_drawn)}
+    catches: [factor_2, sign]
+    why: "the SAR reading lies within one eq. (9) bar of the linear solve's (3.3 % of the ratio); a factor 2 reads 2 or 0.5, a swapped sign -1"
+  - row: racer_core/eq9_error_bar
+    kind: record
+    second: "racer sim's ratio read (the linear solve's) against the bench's drawn ratio, in bars"
+    figure: (core.eq1_error.detail.reading_ratio - detail.ratio_drawn) / detail.eq9_bar
+    compare: {diff: 1.0}
+    scale: detail.ratio_read / detail.eq9_bar
+    catches: [factor_2, sign]
+    why: "one bar is the SAR's quantization against the linear solve; a ratio read doubled or halved is 15-30 bars off, a swapped sign 61"
+  - row: racer_core/eq10_vx_noise
+    kind: hand
+    second: "by hand at the corner: V_x's variance is kT times the V_x entry of the inverse node-capacitance matrix, sqrt(C_total / (C_total - C_R - C_S)) of kT/C_total (the plates hang on their switches), with the hand's caps at the corner"
+    figure: sqrt(ctot_h / (ctot_h - cs_h - cr_h))
+    compare: {ratio: [0.97, 1.03]}
+    catches: [factor_2, sign]
+    why: "within 0.5 % at every corner (the MOS channel's noise a little above 4kT/R); a factor 2 or a swapped sign is far outside 3 %"
+  - row: racer_core/eq10_frozen_noise
+    kind: waits
+    waits: "another analysis of the charge S3 freezes: a transient-noise run of racer_core (S3's and the plate switches' channel noise as trrandom sources, sampled after S3 opens, as racer_comp's tnoise does for the loop), 50 samples at each corner; the hand figure kT/C_total is the bench's own reference (its value is the ratio to it), not a second measurement"
+
+  # ------------------------------------------------------------------------------------------------------ racer_comp
+  - row: racer_comp/loop_gain
+    kind: hand
+    second: "the sizing's loop gain at the corner: gm x r_o of the pmos mirror with the kit's gm and Early voltage there (sizes.json cells.racer_comp.corners.<corner>.a1_db)"
+    figure: comp_at.a1_db
+    compare: {diff: 3.0}
+    plants: {factor_2: [value + 20 * log10(2), value - 20 * log10(2)]}
+    catches: [factor_2, sign]
+    why: "within 0.7 dB at every corner and view; 6 dB is a factor 2 of the gain, a swapped sign reads -38 to -44 dB"
+  - row: racer_comp/ugf
+    kind: hand
+    second: "the sizing's UGF at the corner: the pair's gm there (the kit's, same W, L, I_D) over 2 pi C_total there (sizes.json cells.racer_comp.corners.<corner>.ugf)"
+    figure: comp_at.ugf
+    compare: {ratio: [0.6, 1.2]}
+    catches: [factor_2, sign]
+    why: "the loop reads 0.77-0.87 of the model (the drawn pair's gm/I_D under its design value, the V_x wiring); doubled 1.5-1.7, halved 0.38-0.44: outside"
+  - row: racer_comp/phase_margin
+    kind: hand
+    second: "the sizing's phase margin at the corner: the S3 pole (R_on there with the output node) and the mirror's doublet against the UGF there (sizes.json cells.racer_comp.corners.<corner>.pm)"
+    figure: comp_at.pm
+    compare: {diff: 10.0}
+    catches: [factor_2, sign]
+    why: "within 3 deg at every corner and view; a factor 2 either way (43 or 174 deg) or a swapped sign is far outside 10 deg"
+  - row: racer_comp/loop_tau_ratio
+    kind: record
+    second: "the loop's time constant a second way: the linear tail of the step bench's big-step run (from V_cm - V_ref: from 64 settling bands down to one, over ln 64), times 2 pi UGF (the loop bench's), in place of the small kick's"
+    figure: detail.tau_tail * 2 * pi * comp.ugf.value
+    compare: {ratio: [0.85, 1.25]}
+    catches: [factor_2, sign]
+    why: "the tail's tau is 0.93-1.13 of the kick's at every corner and view (the kick's exponential sees the second pole less); a UGF or tau read wrong by a factor 2 is far outside"
+  - row: racer_comp/step_overshoot
+    kind: hand
+    second: "the overshoot of a two-pole loop with the loop bench's phase margin (the AC's): exp(-pi zeta / sqrt(1 - zeta^2)) for zeta < 1, none above (76 deg)"
+    figure: loop2.overshoot
+    compare: {diff: 0.01}
+    catches: []
+    misses:
+      factor_2: "the loop is overdamped at 85-87 deg (the hand's overshoot is 0) and the figure is numerical, under 1e-6: a factor 2 of it is no error and no tolerance could see it; an overshoot of a percent where the AC's margin says none fails"
+      sign: "the figure is clamped at 0 (an undershoot is no overshoot): a swapped sign reads 0, as the hand"
+    why: "1 % is a tenth of the row's limit: an overshoot the AC's margin does not predict (a pole the probe missed, a margin read wrong) shows"
+  - row: racer_comp/reset_settling
+    kind: hand
+    second: "by hand with the loop's measured UGF: slewing C_total (the hand's at the corner and view) by V_ref at the preamp's tail current, then the sizing's n_tau time constants of 1 / (2 pi UGF) (the loop bench's)"
+    figure: ctot_h * at.v_ref / comp_fig.i_tail + comp_fig.n_tau / (2 * pi * comp.ugf.value)
+    compare: {ratio: [0.8, 1.25]}
+    worst_of: {side: max, of: [detail.settle_lo, detail.settle_hi]}
+    catches: [factor_2, sign, min_for_max]
+    why: "the hand reads 0.93-1.08 of the bench at every corner and view; a time doubled or halved is outside; the row is the worse of the two starts, checked to be their max (they differ by about a nanosecond)"
+  - row: racer_comp/decision
+    kind: record
+    second: "the offset bench's bisected threshold (another deck) predicts each of the four small decisions from V_x's level before CLK rises (the decision bench's x2..x5 against its level at AZ's fall): right when each lies on the side its expected bit says"
+    figure: decide.right
+    compare: {equal: true}
+    catches: [flip]
+    why: "a decision bench that read DOUT with its sense swapped, or a threshold on the wrong side, disagrees"
+  - row: racer_comp/decision_time
+    kind: waits
+    waits: "another deck timing the same decisions (e.g. the offset bench's bisection steps, each CLK-to-DOUT, at overdrives on both sides of +-res/2), or a hand figure of the latch's regeneration (t0 + tau_latch ln(V_DD / 2 / (A v_in))) from the corner's devices; the bench's four delays are one run's"
+  - row: racer_comp/kickback
+    kind: waits
+    waits: "issue 17 section 3's kickback bullet: the row's window leaves out CLK's fall and reads the junctions' leakage drift at ss_hot (7 to 711 nV, below the solver's tolerance on V_x); the kicks' peak at the clock edges (9-24 uV) and what is left at the next decision, then measured again in another deck (the offset bench's bisection decides nine times)"
+  - row: racer_comp/delta_loaded
+    kind: record
+    second: "racer_core's AC delta of the same corner and view (C_C / C_total of its AC caps) with the comparator's input gate added by hand (the sizing's gate_cap_vx) on C_total"
+    figure: core.eq1_error.detail.delta_eq4_ac * core.eq1_error.detail.c_total / (core.eq1_error.detail.c_total + comp_fig.gate_cap_vx)
+    compare: {ratio: [0.9, 1.05]}
+    catches: [factor_2, sign]
+    why: "0.97-0.99 at every corner and view (what is left is S3's VFB-to-V_x coupling times the loop gain, on the extracted view); the comparator only adds capacitance, so 1.05 above; a factor 2 or a swapped sign is far outside"
+  - row: racer_comp/threshold_offset
+    kind: waits
+    waits: "a second bisection of the threshold in another deck with a bracket under a tenth of the figure (the figure is 0.1-2.4 uV, the offset bench's bracket 0.6 uV): the decision bench's +-res/2 decisions only bound it to +-25 uV; a factor 2 of a microvolt cannot be caught by what exists"
+  - row: racer_comp/preamp_offset
+    kind: record
+    second: "the loop bench's operating point (a DC analysis, S3 closed): V_x - V_cm there, in place of the offset bench's transient before AZ falls"
+    figure: detail.vx_op
+    compare: {ratio: [0.95, 1.05]}
+    catches: [factor_2, sign]
+    why: "the DC analysis and the transient agree within 1e-6 at every corner and view; a factor 2 or a swapped sign is far outside 5 %"
+  - row: racer_comp/preamp_offset_mean
+    kind: record
+    second: "each sample's own transient (the offset bench's V_x - V_cm before AZ falls, the same draw), averaged, in place of the operating point's"
+    figure: mc.tran_mean
+    compare: {ratio: [0.95, 1.05]}
+    catches: [factor_2, sign]
+    why: "the transient and the operating point agree within a microvolt on every sample; a factor 2 or a swapped sign is far outside 5 %"
+  - row: racer_comp/preamp_offset_sigma
+    kind: record
+    second: "the sigma of each sample's own transient offset (the offset bench's V_x - V_cm before AZ falls)"
+    figure: mc.tran_sigma
+    compare: {ratio: [0.95, 1.05]}
+    catches: [factor_2, sign]
+    why: "as preamp_offset_mean's"
+  - row: racer_comp/threshold_offset_mc
+    kind: waits
+    waits: "as threshold_offset's: another deck's bisection of each sample's threshold with a bracket finer than a tenth of the worst (0.3 uV); the samples' thresholds are the offset bench's alone"
+  - row: racer_comp/threshold_offset_sigma
+    kind: waits
+    waits: "as threshold_offset_mc's; the sizing's hand sigma (the latch's offset over the gain to it, sigma_after 2.8 uV) is 2.9x the samples' 0.96 uV: the hand's gain or A_vt is off, and reconciling it waits with the bisection"
+  - row: racer_comp/noise_frozen
+    kind: hand
+    second: "the sizing's noise model at the corner (kT/C_total there with the preamp's channel noise frozen by S3: sizes.json cells.racer_comp.corners.<corner>.v_frozen)"
+    figure: comp_at.v_frozen
+    compare: {ratio: [0.7, 1.4]}
+    catches: [factor_2, sign]
+    why: "1.05-1.16 of the model at every corner and view (the row holds the flicker noise below 100 kHz that the model leaves to the _cal figure); doubled 2.1-2.3, halved 0.52-0.58: outside"
+  - row: racer_comp/noise_frozen_c
+    kind: hand
+    second: "the sizing's frozen noise at the corner (noise_frozen's second) referred to capacitance as the row is: times the sizing's C_total over its V_ref"
+    figure: comp_at.v_frozen * sizes.c_total / sizes.inputs.v_ref
+    compare: {ratio: [0.7, 1.4]}
+    catches: [factor_2, sign]
+    why: "as noise_frozen's"
+  - row: racer_comp/noise_decision
+    kind: hand
+    second: "the sizing's decision noise at the corner (the output pole's white noise times the measured excess: sizes.json cells.racer_comp.corners.<corner>.v_decision)"
+    figure: comp_at.v_decision
+    compare: {ratio: [0.7, 1.4]}
+    catches: [factor_2, sign]
+    why: "0.96-1.28 of the model at every corner and view; doubled 1.9-2.6, halved 0.48-0.64: outside"
+  - row: racer_comp/noise_frozen_cal
+    kind: hand
+    second: "the sizing's frozen noise at the corner (sizes.json cells.racer_comp.corners.<corner>.v_frozen; its excess and floor were fitted at tt to this figure of the example and three sensors: a prediction at the other corners and on the extracted view)"
+    figure: comp_at.v_frozen
+    compare: {ratio: [0.7, 1.4]}
+    catches: [factor_2, sign]
+    why: "0.97-1.04 of the model; doubled or halved is outside"
+  - row: racer_comp/noise_decision_cal
+    kind: hand
+    second: "the sizing's decision noise at the corner (sizes.json cells.racer_comp.corners.<corner>.v_decision; its excess fitted at tt, schematic)"
+    figure: comp_at.v_decision
+    compare: {ratio: [0.65, 1.4]}
+    catches: [factor_2, sign]
+    why: "0.78-1.09 of the model at every corner and view (the extracted output node is slower: less of its noise); doubled 1.6-2.2, halved 0.39-0.55: outside"
+  - row: racer_comp/noise_frozen_model
+    kind: waits
+    waits: "an independent measurement of the frozen noise a reading sees: the only other one, the transient's sampled sigma (tnoise), takes its preamp source from the same corner's .noise (its white density at noise_f_white), so .noise against it is no second measurement (issue 17); a transient whose preamp source comes from elsewhere (the sizing's gm at the corner, or the devices' own noise) would be one. The model itself is this row's reference, held against .noise by the row and against the transient by noise_tran_ratio's entry"
+  - row: racer_comp/noise_decision_model
+    kind: waits
+    waits: "another analysis of the decision noise: a transient with the preamp's and the latch's noise as trrandom sources deciding many times at a fixed small step (the probit's sigma: the decision scatter); the sizing's model is this row's own reference and the .noise its own measurement"
+  - row: racer_comp/noise_tran_ratio
+    kind: hand
+    second: "the sizing's frozen noise at the corner (its model, sizes.json) in place of the transient's sigma, over the same .noise figure: value / figure is the transient's sigma over the hand's model, which takes nothing from .noise (the transient's preamp source does: .noise is no second measurement of it)"
+    figure: comp_at.v_frozen / detail.noise_frozen_cal
+    compare: {ratio: [0.8, 1.25]}
+    catches: [factor_2, sign]
+    why: "the transient reads 0.92-0.94 of the model at every corner; 50 samples scatter it by 10 %; a factor 2 is far outside"
+  - row: racer_comp/i_quiescent
+    kind: hand
+    second: "the sizing's static current: its bias units (preamp tail, the bias branches, the second and third stages) times IBIAS (sizes.json cells.racer_comp.figures.i_total); every current is mirrored from IBIAS at every corner. (The operating point's supply current sits on the SR latch's balance point, 0.3-0.6 mA, and a transient from the latch's .ic gives the decision bench's number again: neither is a second measurement)"
+    figure: comp_fig.i_total
+    compare: {ratio: [0.85, 1.15]}
+    catches: [factor_2, sign]
+    why: "0.93-0.99 of the count at every corner and view (the mirrors' output resistance); a factor 2 or a current of the wrong sign is far outside"
+  - row: racer_comp/i_bit
+    kind: hand
+    second: "the sizing's static current (as i_quiescent's); the latch draws little beside it"
+    figure: comp_fig.i_total
+    compare: {ratio: [0.85, 1.15]}
+    catches: [factor_2, sign]
+    why: "0.93-1.0 of the count at every corner and view; a factor 2 or a wrong sign is far outside"
+  - row: racer_comp/drc_kit
+    kind: waits
+    waits: "a second DRC engine on the same GDS (magic's sg13g2 deck, on this machine; its MIM layers disagree with the kit's deck at racer_core's cmim units: reconcile them first)"
+  - row: racer_comp/drc_own
+    kind: waits
+    waits: "a second implementation of the guard-ring rule over the GDS, by another route than racer/layout/checks.py"
+  - row: racer_comp/lvs
+    kind: record
+    second: "RACER's own comparison of the devices kpex extracted from the layout with the schematic's (as racer_core's lvs)"
+    figure: lvs.match
+    compare: {equal: true}
+    catches: [flip]
+    why: "a device mis-sized, missing, extra or moved to another port differs in the counts"
+  - row: racer_comp/pex
+    kind: record
+    second: "the extracted view's benches: every row racer sim measures on the extracted view has a finite value at every corner the sign-off ran"
+    figure: pexsim.ok
+    compare: {equal: true}
+    catches: [flip]
+    why: "an extracted netlist that does not simulate leaves those rows without a value"

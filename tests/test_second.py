@@ -1,0 +1,497 @@
+"""Every printed figure held by a second measurement at its own corners and views (issue 17 section 3).
+
+The table, tests/cases/second_measurements.yaml, gives each row the spec tables print (check and stretch: every
+row a tool measures) one entry: its second method (another bench's record, a deck run here, or a hand figure from
+the same corner's model values), the comparison and its tolerance, or `waits:` with what would measure it. Here:
+the table holds every printed row once (a new row without an entry fails); every comparison holds on the records of
+the sign-off's build ($RACER_BUILD) at every corner and view they were measured; the second never reads the row's
+own value (it is taken out of the records before the figure is evaluated: no row is compared with itself); and a
+factor of 2, a swapped sign and a best-for-worst planted into a copy of the records each make the comparison fail.
+
+The decks this file runs itself (ngspice, a fraction of a second each): S3 alone at each corner and view (the
+second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain)."""
+import collections
+import copy
+import math
+import re
+import statistics
+import subprocess
+from collections.abc import Mapping
+
+import pytest
+
+from conftest import ROOT, example_sizes
+from racer import benches as B
+from racer import cells, coverage, expr, paths, spice
+from racer import kit as kitmod
+from racer import spec as specmod
+from racer.errors import RacerInputError
+
+TABLE = ROOT / "tests" / "cases" / "second_measurements.yaml"
+KINDS = ("record", "deck", "hand", "waits")
+PLANTS = ("factor_2", "sign", "min_for_max", "flip")
+COMPARES = ("ratio", "diff", "equal")
+ENTRY_KEYS = {"row", "kind", "second", "figure", "compare", "scale", "plants", "worst_of", "catches", "misses", "why",
+              "waits"}
+WORST_WORDS = ("worst", "worse", "largest", "slowest", "smallest")   # a row named so is a worst-of figure
+COVERAGE_ITEM = "ci/independent_check"
+CORE, COMP = "racer_core", "racer_comp"          # the cells whose records the table's names reach (core., comp.)
+GROUPS = {CORE: "core", COMP: "comp"}
+SIM_TOOLS = ("racer sim", "racer sim --mc")
+
+
+# ------------------------------------------------------------------------------------------------ the table
+
+def load_table(path=TABLE):
+    t = specmod.read_yaml(path)
+    if not isinstance(t, dict) or not isinstance(t.get("rows"), list) or not isinstance(t.get("names"), dict):
+        raise RacerInputError(f"{path}: a mapping of names: and rows: (a list of entries)")
+    for e in t["rows"]:
+        if not isinstance(e, dict) or not isinstance(e.get("row"), str) or "/" not in e["row"]:
+            raise RacerInputError(f"{path}: an entry without its row (cell/row): {e!r}"[:160])
+    return t
+
+
+def printed_rows(specs):
+    """{cell/row: spec row} of every row the spec tables print with a value: each row a tool measures (check
+    and stretch); the brief's binding rows, which nothing measures yet, are out."""
+    return {f"{cell}/{r['id']}": r for cell, spec in specs.items() for r in spec["rows"] if r.get("measured_by")}
+
+
+def held(table, printed):
+    """(printed rows with no entry, entries of no printed row, rows with more than one entry)."""
+    count = collections.Counter(e["row"] for e in table["rows"])
+    return (sorted(set(printed) - set(count)), sorted(set(count) - set(printed)),
+            sorted(r for r, n in count.items() if n > 1))
+
+
+@pytest.fixture(scope="module")
+def table():
+    return load_table()
+
+
+ENTRIES = load_table()["rows"]
+MEASURED = [e for e in ENTRIES if e["kind"] != "waits"]
+
+
+@pytest.fixture(scope="module")
+def specs():
+    sizes = example_sizes()
+    return {c: specmod.load(c, sizes=sizes) for c in cells.names()}
+
+
+def test_every_printed_row_has_exactly_one_entry(table, specs):
+    missing, extra, twice = held(table, printed_rows(specs))
+    assert missing == [], f"printed rows with no second measurement in {TABLE.name}: {missing}"
+    assert extra == [], f"entries of no printed row: {extra}"
+    assert twice == [], f"rows with more than one entry: {twice}"
+
+
+def test_a_new_row_without_an_entry_fails(table, specs):
+    """A row added to a spec with no line in the table, a line twice, a line of a row the tables do not print
+    (a binding row nothing measures): each is named."""
+    printed = printed_rows(specs)
+    grown = dict(printed, **{"racer_comp/made_up_row": {"id": "made_up_row", "measured_by": "racer sim"}})
+    assert held(table, grown) == (["racer_comp/made_up_row"], [], [])
+    t = copy.deepcopy(table)
+    t["rows"].append(dict(t["rows"][0]))
+    assert held(t, printed) == ([], [], [t["rows"][0]["row"]])
+    t = copy.deepcopy(table)
+    t["rows"].append({"row": "racer_core/resolution", "kind": "waits", "waits": "the converter"})
+    assert held(t, printed) == ([], ["racer_core/resolution"], [])
+
+
+def test_each_entry_says_its_method_tolerance_and_what_it_catches(table, specs):
+    printed = printed_rows(specs)
+    for e in table["rows"]:
+        rid = e["row"]
+        assert set(e) <= ENTRY_KEYS, (rid, set(e) - ENTRY_KEYS)
+        assert e.get("kind") in KINDS, rid
+        r = printed[rid]
+        worst = any(w in r.get("name", "").lower() for w in WORST_WORDS)
+        if e["kind"] == "waits":
+            assert len(e.get("waits", "")) > 60 and set(e) == {"row", "kind", "waits"}, rid
+            continue
+        for k in ("second", "figure", "compare", "why"):
+            assert e.get(k), (rid, k)
+        kinds = set(e["compare"]) - {"floor"}
+        assert len(kinds) == 1 and kinds <= set(COMPARES) and ("floor" not in e["compare"] or kinds == {"ratio"}), rid
+        if "ratio" in e["compare"]:
+            lo, hi = e["compare"]["ratio"]
+            assert 0.5 < lo <= 1 <= hi < 2, (rid, "a ratio window that lets a factor of 2 through")
+        catches, misses = e.get("catches", []), e.get("misses") or {}
+        assert set(catches) <= set(PLANTS) and set(misses) <= set(PLANTS) and not set(catches) & set(misses), rid
+        if "flip" not in catches:                    # a figure: a factor 2 and a sign, caught or said why not
+            assert {"factor_2", "sign"} <= set(catches) | set(misses), rid
+        if worst:                                    # a worst-of figure is checked as the worst
+            assert "worst_of" in e and "min_for_max" in catches, (rid, "a worst-of row")
+        if "worst_of" in e:
+            assert e["worst_of"]["side"] in ("max", "min") and len(e["worst_of"]["of"]) >= 2, rid
+        if r.get("unit") == "pass":
+            assert e["compare"] == {"equal": True} and catches == ["flip"], rid
+
+
+def test_the_coverage_item_names_every_row_that_waits(table):
+    """ci/independent_check is proven by this file when no row waits; else it waits, naming each waiting row."""
+    item = coverage.load()["items"][COVERAGE_ITEM]
+    waiting = [e["row"] for e in table["rows"] if e["kind"] == "waits"]
+    if waiting:
+        assert "waits" in item, COVERAGE_ITEM
+        for rid in waiting:
+            assert rid in item["waits"], (COVERAGE_ITEM, rid)
+        named = set(re.findall(r"\b(?:%s)/\w+" % "|".join(cells.names()), item["waits"]))
+        assert named == set(waiting), (COVERAGE_ITEM, "names rows that do not wait", named - set(waiting))
+    else:
+        assert any(p.startswith("tests/test_second.py::") for p in item.get("proven", [])), COVERAGE_ITEM
+
+
+# ------------------------------------------------------------------------------------------ the build's records
+
+class Lazy(Mapping):
+    """A group of the figures' names computed on first use (a deck runs only where a figure asks for it)."""
+
+    def __init__(self, **fns):
+        self._fns, self._got = fns, {}
+
+    def __getitem__(self, k):
+        if k not in self._fns:
+            raise KeyError(k)
+        if k not in self._got:
+            self._got[k] = self._fns[k]()
+        return self._got[k]
+
+    def __iter__(self):
+        return iter(self._fns)
+
+    def __len__(self):
+        return len(self._fns)
+
+
+def _kit_cmim_mismatch():
+    """The kit's cmim mismatch per unit: agauss(1, sigma, ..) scaled by 1 / sqrt(area in um^2)."""
+    text = (kitmod.ngspice_models() / "capacitors_mod_mismatch.lib").read_text()
+    m = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)", text)
+    assert m, "the kit's cmim mismatch (capacitors_mod_mismatch.lib: cap_carea_mm) is not where it was"
+    return float(m.group(1))
+
+
+def _devices(path, cell):
+    """The devices of a cell's netlist, counted by model, finger width and length (nm) and the ports on their
+    terminals (gate, drain and source as a pair, bulk; an internal net is '*'; a cmim by its two plates)."""
+    s = spice.read(path).subckt(cell)
+    ports = {p.lower() for p in s.pins}
+    out = collections.Counter()
+
+    def port(n):
+        return n if n in ports else "*"
+    for ln in s.elements:
+        i = spice.Instance.parse(ln)
+        m = (i.model or "").lower()
+        if m not in spice.DEVICE_MODELS:
+            continue
+        n = [x.lower() for x in i.nodes]
+        if m == kitmod.CMIM:
+            out[(m, round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted(map(port, n))))] += int(i.get("m", 1))
+        else:
+            ng = int(i.get("ng", 1))
+            d, g, s_, b = n
+            out[(m, round(i.get("w") / ng * 1e9), round(i.get("l") * 1e9), port(g), tuple(sorted((port(d), port(s_)))),
+                 port(b))] += ng * int(i.get("m", 1))
+    return out
+
+
+def _two_pole_overshoot(pm_deg):
+    """The step overshoot of a unity-feedback loop of two poles with this phase margin (0 when overdamped)."""
+    def pm(z):
+        return math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)))
+    if pm_deg >= pm(1.0):
+        return 0.0
+    lo, hi = 1e-6, 1.0
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if pm(mid) < pm_deg else (lo, mid)
+    z = (lo + hi) / 2
+    return math.exp(-math.pi * z / math.sqrt(1 - z * z))
+
+
+class Build:
+    """The sign-off's build: its sizing, specs, records (those that count for the tables), and the decks and
+    helper figures the table's entries name."""
+
+    def __init__(self, base, tmp):
+        self.base, self.tmp = base, tmp
+        self.sizes = paths.load_sizes(base / "sizing" / "sizes.json")
+        self.specs = {c: specmod.load(c, sizes=self.sizes) for c in cells.names()}
+        self.records = {}
+        for c, spec in self.specs.items():
+            for rec in specmod.load_records(base / c / "results"):
+                if specmod._counts(spec, rec):
+                    self.records[(c, rec["row"], rec.get("corner", "-"), rec.get("view", "-"))] = rec
+        self.kit = {"cmim_mm": _kit_cmim_mismatch()}
+        self._s3 = {}
+        self._lvs = {}
+
+    def points(self, rid):
+        cell, row = rid.split("/")
+        return sorted((c, v) for (ce, r, c, v) in self.records if (ce, r) == (cell, row))
+
+    # --- the names of an entry's figure at a corner and view
+    def env(self, rid, corner, view, records=None, names=()):
+        """The figure's names at (corner, view) over `records` (default the build's): the row's own value is
+        left out, and every copy of it in the records' details, so that a figure reading it fails."""
+        records = self.records if records is None else records
+        cell, row = rid.split("/")
+
+        def group(c):
+            out = {}
+            for (ce, r, co, vi), rec in records.items():
+                if ce == c and co == corner and vi == view:
+                    d = {k: v for k, v in (rec.get("detail") or {}).items() if not (ce == cell and k == row)}
+                    out[r] = {"value": None if (ce, r) == (cell, row) else rec.get("value"), "detail": d}
+            return out
+        env = {GROUPS[c]: group(c) for c in GROUPS}
+        own = env[GROUPS[cell]].get(row, {"value": None, "detail": {}})
+        env.update(detail=own["detail"], sizes=self.sizes, pi=math.pi, kit=self.kit,
+                   core_fig=self.sizes["cells"][CORE]["figures"], comp_fig=self.sizes["cells"][COMP]["figures"])
+        if corner in self.sizes["corners"]:
+            env.update(at=self.sizes["corners"][corner], core_at=self.sizes["cells"][CORE]["corners"][corner],
+                       comp_at=self.sizes["cells"][COMP]["corners"][corner])
+        pex = records.get((CORE, "pex", "-", "extracted"), {}).get("detail") or {}
+        cpl = dict(pex.get("net_coupling_f") or {}, total=pex.get("net_total_f", 0.0))
+        env["wire"] = cpl if view == "extracted" else {k: 0.0 for k in cpl}
+        if "at" in env:
+            for k, ex in names:
+                env[k] = expr.evaluate(ex, env, f"{TABLE.name}: names: {k}")
+        env["s3"] = Lazy(step=lambda: self.s3_step(corner, view, env, 0.0),
+                         step_vos=lambda: self.s3_step(corner, view, env, self.sizes["options"]["vos"]))
+        env["mc"] = Lazy(ac_error_mean=lambda: self.mc(env, "ac_error_mean"),
+                         reading_lsb=lambda: self.mc(env, "reading_lsb"),
+                         tran_mean=lambda: self.mc(env, "tran_mean"), tran_sigma=lambda: self.mc(env, "tran_sigma"))
+        env["loop2"] = Lazy(overshoot=lambda: _two_pole_overshoot(env["comp"]["phase_margin"]["value"]))
+        env["decide"] = Lazy(right=lambda: self.decide(env))
+        env["lvs"] = Lazy(match=lambda: self.lvs_match(cell))
+        env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
+        return env
+
+    # --- the helper figures
+    def s3_step(self, corner, view, env, offset):
+        """V_x's step when S3 alone opens: its transmission gate and inverter (sizes.json), the corner's models,
+        temperature and supply, VFB an ideal source at V_cm + offset, on the hand's C_total (ctot_h) of the
+        corner and view; on the extracted view with kpex's capacitance of S3's two gate nets to V_x."""
+        key = (corner, view, offset)
+        if key in self._s3:
+            return self._s3[key]
+        spec = self.specs[CORE]
+        ci = B.corner(spec, corner, self.sizes)
+        cond = B.conditions(spec, ci, self.sizes)
+        t = B.timing(cond)
+        d = self.sizes["cells"][CORE]["devices"]
+        s3, inv = d["s3"], d["inv"]
+        extra = []
+        if view == "extracted":
+            net = spice.read(self.base / CORE / "pex" / f"{CORE}_pex.spice").subckt(CORE)
+            cpl = {k.lower(): v for k, v in env["wire"].items()}
+            for ln in net.elements:
+                i = spice.Instance.parse(ln)
+                if (i.model or "").lower() in kitmod.MOS and {i.nodes[0].lower(), i.nodes[2].lower()} == {"vx", "vfb"}:
+                    node = "s3" if "nmos" in i.model.lower() else "s3b"
+                    extra.append(f"CG{len(extra)} vx {node} {B.fmt(cpl[i.nodes[1].lower()])}")
+            assert len(extra) == 2, f"S3's two devices between VX and VFB in the extracted netlist: {extra}"
+        f = B.fmt
+        deck = "\n".join([
+            f"* S3 alone: racer_core's S3 at corner {corner}, view {view}, VFB at V_cm + {f(offset)}",
+            f".lib cornerMOShv.lib {ci['mos']}", f".temp {f(ci['temp'])}", f".options reltol={f(cond['reltol'])}",
+            f"VDD vdd 0 {f(ci['vdd'])}", f"VFB vfb 0 {f(cond['v_cm'] + offset)}",
+            f"VS3 s3 0 pwl(0 {f(ci['vdd'])} {f(t['t1'])} {f(ci['vdd'])} {f(t['t1e'])} 0)",
+            f"XMN vx s3 vfb 0 sg13_hv_nmos w={f(s3['wn'])} l={f(s3['ln'])}",
+            f"XMP vfb s3b vx vdd sg13_hv_pmos w={f(s3['wp'])} l={f(s3['lp'])}",
+            f"XIN s3b s3 0 0 sg13_hv_nmos w={f(inv['wn'])} l={f(inv['ln'])}",
+            f"XIP s3b s3 vdd vdd sg13_hv_pmos w={f(inv['wp'])} l={f(inv['lp'])}",
+            f"CX vx 0 {f(env['ctot_h'])}", *extra,
+            ".control", f"tran {f(t['tstep'])} {f(t['t2'] + t['tstep'])}", "let d = v(vx) - v(vfb)",
+            f"meas tran a find d at={f(t['t1'])}", f"meas tran b find d at={f(t['t2'])}", "let step = b - a",
+            "print step > out.txt", ".endc", ".end", ""])
+        run = self.tmp / f"s3_{corner}_{view}_{len(self._s3)}"
+        run.mkdir()
+        (run / "deck.spice").write_text(deck)
+        (run / ".spiceinit").write_text(kitmod.spiceinit_text())
+        subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, capture_output=True, env=kitmod.tool_env(),
+                       stdin=subprocess.DEVNULL)
+        m = re.search(r"step\s*=\s*(\S+)", (run / "out.txt").read_text() if (run / "out.txt").is_file() else "")
+        assert m, f"S3 alone did not run at {corner} {view}: {run}"
+        self._s3[key] = float(m.group(1))
+        return self._s3[key]
+
+    def mc(self, env, what):
+        """racer_core: each sample's reading error with eq. (1) over its AC caps in place of its transient
+        reading (mean), and the mean reading in LSB; racer_comp: the mean and sigma of each sample's transient
+        preamp offset."""
+        if what in ("ac_error_mean", "reading_lsb"):
+            s = env["core"]["mc_error_mean"]["detail"]["samples"] if "mc_error_mean" in env["core"] else \
+                env["core"]["mc_error_sigma"]["detail"]["samples"]
+            ratio = self.sizes["c_c"] / self.sizes["c_s_drawn"]
+            if what == "reading_lsb":
+                return statistics.fmean(x["reading_dc"] / x["lsb_c"] for x in s)
+            return statistics.fmean((x["true_dc"] * ratio * x["c_s"] / x["c_c"] - x["true_dc"]) / x["lsb_c"] for x in s)
+        s = next(r["detail"]["samples"] for r in env["comp"].values() if "samples" in r["detail"])
+        tr = [x["preamp_offset_transient"] for x in s]
+        return statistics.fmean(tr) if what == "tran_mean" else statistics.stdev(tr)
+
+    def decide(self, env):
+        """1 when the offset bench's threshold puts each of the decision bench's four small steps (V_x before
+        CLK rises, against its level at AZ's fall) on the side its expected bit says, else 0."""
+        d, thr = env["detail"], env["comp"]["threshold_offset"]["value"]
+        return float(all((x - thr > 0) == bool(bit) for x, bit in zip(d["vx_steps"], d["expected_dout"][1:])))
+
+    def lvs_match(self, cell):
+        if cell not in self._lvs:
+            a = _devices(self.base / cell / "netlist" / f"{cell}.spice", cell)
+            b = _devices(self.base / cell / "pex" / f"{cell}_pex.spice", cell)
+            self._lvs[cell] = float(a == b and sum(a.values()) > 0)
+        return self._lvs[cell]
+
+    def pex_simulates(self, cell, records):
+        """1 when every row racer sim measures on the extracted view has a finite value at each corner the
+        sign-off ran it."""
+        spec = self.specs[cell]
+        got = 0
+        for r in spec["rows"]:
+            if r.get("measured_by") not in SIM_TOOLS or "extracted" not in (r.get("views") or []):
+                continue
+            for c in specmod.row_corners(spec, r, "short", "extracted"):
+                rec = records.get((cell, r["id"], c, "extracted"))
+                v = None if rec is None else rec.get("value")
+                if not isinstance(v, (int, float)) or not math.isfinite(v):
+                    return 0.0
+                got += 1
+        return float(got > 0)
+
+
+def judge(build, e, corner, view, records=None, value=None):
+    """(verdict, value, second, why) of an entry at a corner and view over `records` (default the build's),
+    its value `value` when given (a planted one), else the record's."""
+    records = build.records if records is None else records
+    cell, row = e["row"].split("/")
+    rec = records[(cell, row, corner, view)]
+    v = rec.get("value") if value is None else value
+    env = build.env(e["row"], corner, view, records, build.names)
+    second = expr.evaluate(e["figure"], env, f"{e['row']}: figure")
+    envv = dict(env, value=v)
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+        return False, v, second, "no value"
+    cmp = e["compare"]
+    if "ratio" in cmp:
+        lo, hi = cmp["ratio"]
+        ok = second != 0 and lo <= v / second <= hi
+        why = f"value / second = {v / second if second else math.inf:.4g}, window {lo}..{hi}"
+        if not ok and "floor" in cmp:                # a figure near 0 (a sign change): within the floor
+            floor = expr.evaluate(cmp["floor"], envv, f"{e['row']}: floor")
+            ok = abs(v - second) <= floor
+            why += f", or |value - second| = {abs(v - second):.4g} within the floor {floor:.4g}"
+    elif "diff" in cmp:
+        tol = expr.evaluate(cmp["diff"], envv, f"{e['row']}: tolerance")
+        ok = abs(v - second) <= tol
+        why = f"|value - second| = {abs(v - second):.4g}, tolerance {tol:.4g}"
+    else:
+        ok = v == second
+        why = f"value {v:g}, second {second:g}"
+    if ok and "worst_of" in e:
+        w = e["worst_of"]
+        parts = [expr.evaluate(x, envv, f"{e['row']}: worst_of") for x in w["of"]]
+        worst = max(parts) if w["side"] == "max" else min(parts)
+        ok = math.isclose(v, worst, rel_tol=1e-9, abs_tol=0.0)
+        why += f"; the {w['side']} of {[f'{p:.6g}' for p in parts]} is {worst:.6g}"
+    return ok, v, second, why
+
+
+def plants(build, e, corner, view):
+    """{kind: [planted values]} of the entry's catches at (corner, view), from the record's value."""
+    cell, row = e["row"].split("/")
+    rec = build.records[(cell, row, corner, view)]
+    v = rec["value"]
+    env = dict(build.env(e["row"], corner, view, names=build.names), value=v)
+    given = e.get("plants") or {}
+    out = {}
+    for kind in e.get("catches", []):
+        if kind in given:
+            exs = given[kind] if isinstance(given[kind], list) else [given[kind]]
+            out[kind] = [expr.evaluate(x, env, f"{e['row']}: plant {kind}") for x in exs]
+        elif kind == "factor_2":
+            s = expr.evaluate(e["scale"], env, f"{e['row']}: scale") if "scale" in e else None
+            out[kind] = [2 * v, v / 2] if s is None else [v + s, v - s / 2]
+        elif kind == "sign":
+            s = expr.evaluate(e["scale"], env, f"{e['row']}: scale") if "scale" in e else None
+            out[kind] = [-v] if s is None else [v - 2 * s]
+        elif kind == "flip":
+            out[kind] = [1 - v]
+        elif kind == "min_for_max":
+            w = e["worst_of"]
+            parts = [expr.evaluate(x, env, f"{e['row']}: worst_of") for x in w["of"]]
+            out[kind] = [min(parts) if w["side"] == "max" else max(parts)]
+    return out
+
+
+@pytest.fixture(scope="module")
+def build(signoff, tmp_path_factory, table):
+    b = Build(signoff["build"], tmp_path_factory.mktemp("second"))
+    b.names = list(table["names"].items())
+    return b
+
+
+def _plan(build, rid):
+    """The (corner, view) points the short form measures a row at."""
+    cell, row = rid.split("/")
+    spec = build.specs[cell]
+    r = specmod.row(spec, row)
+    return {(c, v) for v in r.get("views", ["-"]) for c in specmod.row_corners(spec, r, "short", v)}
+
+
+@pytest.mark.parametrize("e", MEASURED, ids=[e["row"] for e in MEASURED])
+def test_the_second_measurement_agrees_at_every_corner_and_view(build, e):
+    """At every corner and view the build measured the row (the short form's at least), the comparison holds."""
+    pts = build.points(e["row"])
+    assert _plan(build, e["row"]) <= set(pts), (e["row"], sorted(_plan(build, e["row"]) - set(pts)))
+    bad = []
+    for c, v in pts:
+        ok, val, second, why = judge(build, e, c, v)
+        print(f"{e['row']:34s} {c:8s} {v:10s} value {val:.6g}  second {second:.6g}  {why}")
+        if not ok:
+            bad.append(f"{c} {v}: value {val:.6g}, second {second:.6g}: {why}")
+    assert not bad, f"{e['row']}: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("e", [e for e in MEASURED if e.get("catches")],
+                         ids=[e["row"] for e in MEASURED if e.get("catches")])
+def test_a_planted_fault_in_a_copy_of_the_records_fails(build, e):
+    """A factor of 2 either way, a swapped sign, a best-for-worst (each as the entry's `catches` say), planted into
+    one record of a copy of the records at a time: the comparison fails at that corner and view."""
+    cell, row = e["row"].split("/")
+    tried = collections.Counter()
+    for c, v in build.points(e["row"]):
+        for kind, values in plants(build, e, c, v).items():
+            value = build.records[(cell, row, c, v)]["value"]
+            floor = e["compare"].get("floor")
+            if floor is not None:
+                floor = expr.evaluate(floor, dict(build.env(e["row"], c, v, names=build.names), value=value), "floor")
+            for planted in values:
+                if planted == value or (floor is not None and abs(planted - value) <= floor):
+                    continue                           # nothing to plant (both starts settle alike), or a change
+                                                       # within the floor the table allows a figure near 0
+                recs = dict(build.records)
+                recs[(cell, row, c, v)] = dict(copy.deepcopy(recs[(cell, row, c, v)]), value=planted)
+                ok, _, second, why = judge(build, e, c, v, recs)
+                assert not ok, f"{e['row']} {c} {v}: planted {kind} ({planted:.6g}) passes: {why}"
+                tried[kind] += 1
+    assert set(tried) == set(e["catches"]), (e["row"], "planted nowhere", set(e["catches"]) - set(tried))
+
+
+def test_no_second_reads_the_row_itself(build):
+    """The row's value and the detail's copy of it are out of the names a second is evaluated over: an entry
+    comparing a row with itself fails to evaluate."""
+    for rid, c, v, fig in (("racer_comp/ugf", "tt", "schematic", "detail.ugf"),
+                           ("racer_comp/ugf", "tt", "schematic", "comp.ugf.value"),
+                           ("racer_core/delta", "tt", "extracted", "detail.delta"),
+                           ("racer_comp/loop_tau_ratio", "ss_hot", "schematic", "comp.ugf.detail.loop_tau_ratio")):
+        e = {"row": rid, "figure": fig, "compare": {"ratio": [0.9, 1.1]}}
+        with pytest.raises(RacerInputError):
+            judge(build, e, c, v)

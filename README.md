@@ -124,6 +124,11 @@ uses (`racer/guard.py`), far above what they need, and the times the reports pri
   another library folder.
 - `cells/coverage.yaml`: every item of the brief and where it is proven (a spec row, a test) or the
   issue it waits for; `tests/test_coverage.py` holds it against the brief.
+- `tests/cases/second_measurements.yaml`: every row the spec tables print, with its second
+  measurement (another bench's record, a deck of its own, or a hand figure from the same corner's
+  model values), its tolerance and what it catches, or what it waits for; `tests/test_second.py`
+  holds every printed row to one entry, checks each comparison at every corner and view of the
+  build, and plants a factor of 2, a swapped sign and a best-for-worst into a copy of the records.
 - `cells/<cell>/`: a room with everything of the cell: `spec.yaml` (the one spec of the cell: pins,
   limits with their reasons, numbers or expressions over the sizing, bench conditions, the benches
   of each row, the brief's binding rows and planted faults), `sizing.py` (its devices from the
