@@ -2,7 +2,7 @@
 
     racer drc [--cell NAME] [GDS] [--topcell NAME] [--run-dir DIR]
 
-Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density` (RACER's own
+Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density --density_thr=1` (RACER's own
 Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with
 PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
 racer.layout.checks (the rules the cell's spec names in layout_rules) on the same GDS, prints a
@@ -75,7 +75,10 @@ def run_kit_drc(gds, topcell, run_dir, cpu_s=DRC_CPU_S):
     shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--mp=1", "--no_density"]
+           f"--run_dir={run_dir}", "--mp=1", "--no_density", "--density_thr=1"]   # klayout's threads: the
+    # machine's every core by default, whatever the process may use; one thread costs the least CPU on
+    # a cell this size (racer_core: 13.5 CPU s against 15.7 with eight on two cores), and the sign-off
+    # runs the cells' tools side by side
     t0 = time.monotonic()
     env = kitmod.tool_env()
     with open(run_dir / "run_drc.out", "w") as log:
@@ -128,7 +131,7 @@ def run(args):
         print(f"  {v.rule}: {v.message} at {v.where}")
 
     used = {"gds": str(gds.resolve()), "topcell": topcell, "own_layout": own, "run_dir": str(run_dir),
-            "deck": "run_drc.py full, extra rules", "switches": ["--mp=1", "--no_density"], "seconds": round(seconds, 1)}
+            "deck": "run_drc.py full, extra rules", "switches": ["--mp=1", "--no_density", "--density_thr=1"], "seconds": round(seconds, 1)}
     records = [
         {"row": "drc_kit", "corner": "-", "view": "layout", "value": n_kit, "unit": "count",
          "used": used, "detail": {"per_rule": kit_counts, "report": str(report)}},
