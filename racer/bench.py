@@ -85,6 +85,7 @@ def run(args):
     # every deck first: a template, sizing or condition error stops here, before any folder is touched
     tasks = []
     bench_dir = paths.build_dir(cell.name) / "bench"
+    duts = {e: _bench_dut(ctx, eqmod, e) for e in eqs}
     for cname, e in tasks_plan:
         ci = B.corner(spec, cname, sizes)
         cond = B.conditions(spec, ci, sizes, ctx.form)
@@ -93,7 +94,8 @@ def run(args):
         deck = B.render(cell.name, e, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
                         tool=MEASURED_BY)
         lim = eqmod.limits_text(e, cell.name, cname, view, sizes, ci, cond, rows, ctx.fault)
-        tasks.append(runs.Task((cname, None), e, bench_dir / f"{e}_{cname}_{view}{suffix}", deck, {"limits.txt": lim}))
+        tasks.append(runs.Task((cname, None), e, bench_dir / f"{e}_{cname}_{view}{suffix}", deck, {"limits.txt": lim},
+                               duts[e]))
     if not args.write_only:
         paths.results_dir(cell.name)
     paths.out_dir(bench_dir, "bench folder")
@@ -104,7 +106,7 @@ def run(args):
         for t in tasks:
             paths.out_dir(t.folder, "bench folder")
         for t in tasks:
-            B.write_run(t.folder, t.deck, ctx.dut, ctx.init)
+            B.write_run(t.folder, t.deck, t.dut or ctx.dut, ctx.init)
             (t.folder / "limits.txt").write_text(t.files["limits.txt"])
         print(head + f"; {len(tasks)} bench folder(s) written (run `ngspice -b deck.spice` in each):")
         for t in tasks:
@@ -177,6 +179,18 @@ def run(args):
     if failed:
         print("fails: " + "; ".join(failed))
     return EXIT_FAIL if (problems or failed) else EXIT_PASS
+
+
+def _bench_dut(ctx, eqmod, eq):
+    """The dut.spice of a bench whose equations module edits its own copy of the netlist (its
+    bench_netlist, e.g. an ammeter), else None (the context's)."""
+    if not hasattr(eqmod, "bench_netlist"):
+        return None
+    blocks, note = eqmod.bench_netlist(eq, ctx.blocks, ctx.ports, ctx.cell.name)
+    if note is None:
+        return None
+    head, rest = B.dut_text(blocks, ctx.netlist_p, ctx.cell.name, ctx.fault_note, tool=MEASURED_BY).split("\n", 1)
+    return f"{head}\n* bench {eq}'s copy: {note}\n{rest}"
 
 
 def _fmt(x, unit):

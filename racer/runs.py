@@ -77,6 +77,8 @@ class Context:
     form: str
     init: str
     raw: dict             # sizes.json as read (its fingerprint keys the records)
+    blocks: list = None   # the DUT's subckt blocks (the fault applied) and its ports: a bench's own copy
+    ports: list = None
 
     def used(self, tool, ci, cond, limit, **more):
         """The `used` of a record: what the run was, for a reviewer and for `racer spec`."""
@@ -111,7 +113,7 @@ def context(args, step):
                **{f"{a['cell']}_nodes": " ".join(a["nodes"]) for a in around},
                **{f"{a['cell']}_source": a["source"] for a in around}, **read_off}
     return Context(cell, spec, sizes, sizes_p, view, netlist_p, nodes, dut, netlist, fault, note,
-                   form_of(args, spec), kit.spiceinit_text(), raw)
+                   form_of(args, spec), kit.spiceinit_text(), raw, blocks, ports)
 
 
 def form_of(args, spec):
@@ -177,6 +179,7 @@ class Task:
     folder: Path
     deck: str
     files: dict = field(default_factory=dict)     # more files of the run folder: name -> text
+    dut: str = None       # the run's own dut.spice (a bench's copy of the netlist), else the context's
 
 
 SLOTS_ENV = "RACER_JOB_SLOTS"      # a folder of slot files that the steps of one sign-off share
@@ -237,7 +240,7 @@ def execute(tasks, ctx, jobs, expect, order=None, first=()):
     for t in tasks:                              # every run folder checked before one is touched
         paths.out_dir(t.folder, "run folder")
     for t in tasks:
-        B.write_run(t.folder, t.deck, ctx.dut, ctx.init)
+        B.write_run(t.folder, t.deck, t.dut or ctx.dut, ctx.init)
         for name, text in t.files.items():
             (t.folder / name).write_text(text)
     idx = list(order) if order is not None else list(range(len(tasks)))

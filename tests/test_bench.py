@@ -152,9 +152,10 @@ def test_hand_figures_are_the_sizings(build):
     if "eq9_ratio_error" in s:
         assert hand("eq9_error_bar") == pytest.approx(s["eq9_ratio_error"], rel=1e-9)
     assert hand("eq5_vos_gain") == 0.0
-    # eq5's hand is -Q_S3 / C_C from the same run's S3 step: C_total / C_C times minus that step
+    # eq5's hand is -Q_S3 / C_C: the charge its ammeter integrated over the sizing's C_C (not the same run's
+    # V_x step times C_total / C_C, which made the row a ratio of deltas)
     d = rows["eq5_cal_ratio"]["detail"]
-    assert hand("eq5_cal_ratio") == pytest.approx(-d["s3_step_vos"] * s["c_total"] / s["c_c"], rel=1e-9)
+    assert hand("eq5_cal_ratio") == pytest.approx(-d["q_s3"] / s["c_c"], rel=1e-9)
     assert d["vos"] == pytest.approx(s.get("options", {}).get("vos", EQ.VOS_DEFAULT))
 
 
@@ -172,6 +173,11 @@ def test_figures_against_the_physics(build):
     # eq. (4): delta is the same up and down (linear caps)
     d4 = rows["eq4_delta_ratio"]["detail"]
     assert d4["delta_up"] == pytest.approx(d4["delta_down"], rel=1e-4)
+    # eq. (5): Q_S3 measured twice at each corner, S3's current integrated and the sizing's C_total times
+    # V_x's step to the DAC step, within 0.5 % (the junctions on V_x); the same sign
+    for c, by_row in build["corners"].items():
+        d5 = by_row["eq5_cal_ratio"]["detail"]
+        assert d5["q_s3"] == pytest.approx(d5["q_s3_from_step"], rel=5e-3), (c, d5["q_s3"], d5["q_s3_from_step"])
     # eq. (5) closed loop: V_os barely moves the calibration; eq. (6) open loop: by C_total / C_C
     assert abs(rows["eq5_vos_gain"]["value"]) < s["c_total"] / s["c_c"] / 50          # 50x below the open loop
     assert rows["eq6_vos_ratio"]["detail"]["simulated"] > 0.9 * s["c_total"] / s["c_c"]
@@ -254,9 +260,9 @@ def test_the_default_plan_runs_each_bench_at_its_rows_corners(form):
 # ------------------------------------------------------------------------------------------ faults
 
 @pytest.mark.parametrize("fault, eqs, must_fail", [
-    ("dac_read_with_wrong_sign", "eq1,eq4,eq7,eq8", ("eq1_null_ratio", "eq4_delta_ratio", "eq7_meas_error",
-                                                     "eq8_ratio", "eq9_error_bar")),
-    ("c_c_halved", "eq1,eq4", ("eq1_null_ratio", "eq4_delta_ratio")),
+    ("dac_read_with_wrong_sign", "eq1,eq4,eq5,eq7,eq8", ("eq1_null_ratio", "eq4_delta_ratio", "eq5_cal_ratio",
+                                                         "eq7_meas_error", "eq8_ratio", "eq9_error_bar")),
+    ("c_c_halved", "eq1,eq4,eq5", ("eq1_null_ratio", "eq4_delta_ratio", "eq5_cal_ratio")),
     ("s3_four_times_wider_with_calibration_off", "eq1", ("eq1_null_ratio",)),
     ("c_s_unit_mis_sized", "eq1", ("eq1_null_ratio",)),
 ])
@@ -272,8 +278,10 @@ def test_a_planted_fault_is_seen(build, fault_build, fault, eqs, must_fail):
     if fault == "dac_read_with_wrong_sign":               # the sign swapped: eq. (1) and delta read negative
         assert recs["eq1_null_ratio"]["value"] == pytest.approx(-1, rel=1e-3)
         assert recs["eq4_delta_ratio"]["value"] == pytest.approx(-1, rel=2e-3)
+        assert recs["eq5_cal_ratio"]["value"] == pytest.approx(-1, rel=5e-3)
     if fault == "c_c_halved":
         assert recs["eq1_null_ratio"]["value"] == pytest.approx(2, rel=1e-3)
+        assert recs["eq5_cal_ratio"]["value"] == pytest.approx(2, rel=5e-3)      # Q_S3 stays, C_C halves
     # the fault's records never reach the table: the good run's records are untouched
     good = [r for rows in build["corners"].values() for r in rows.values()]
     spec = specmod.load(CELL, sizes=build["sizes"])

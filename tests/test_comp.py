@@ -162,6 +162,28 @@ def test_decisions_and_threshold_agree(records, sizes):
         assert [x > 0.5 * max(d["dout"]) for x in d["dout"]] == [bool(b) for b in d["expected_dout"]]
 
 
+def test_kickback_measured_twice_and_below_its_peak(records, spec):
+    """What a bit's latch events leave on V_x at the next decision, at every corner and view of the short
+    form, two ways: against the decision bench's run with CLK held low (the row, bits 1 to 5) and from the
+    clocked run alone (x_(k+1) - x_k less the DAC step asked at the measured delta and the quiet stretch's
+    drift over the bit, bits 2 to 5): within 1 uV, a twelfth of the limit (the second reads up to 0.6 uV:
+    V_x's step departs from the asked one, at ss_hot by the leakage drift run 1's probe of delta holds).
+    The kicks themselves (kickback_peak, from CLK's rise through its fall) peak far above what they leave:
+    they decay within the bit."""
+    row = specmod.row(spec, "kickback")
+    for c in specmod.row_corners(spec, row, "short"):
+        for v in row["views"]:
+            r = _rec(records, "kickback", c, v)
+            d = r["detail"]
+            assert len(d["kicks_left"]) == 5 and len(d["kicks_left_arith"]) == 4, (c, v)
+            assert r["value"] == max(abs(x) for x in d["kicks_left"]), (c, v)
+            for a, b in zip(d["kicks_left"][1:], d["kicks_left_arith"]):
+                assert abs(a - b) < 1e-6, (c, v, a, b)
+            peak = _rec(records, "kickback_peak", c, v)
+            assert len(peak["detail"]["kick_peaks"]) == 5 and peak["value"] == max(peak["detail"]["kick_peaks"])
+            assert peak["value"] > 10 * r["value"], (c, v, peak["value"], r["value"])
+
+
 def test_threshold_offset_monte_carlo_against_the_hand_sigma(records, hand):
     sig = _rec(records, "threshold_offset_sigma", "tt", "schematic")["value"]
     assert sig < 4 * hand["sigma_after"] + 1e-6, (sig, hand["sigma_after"])

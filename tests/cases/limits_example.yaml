@@ -48,6 +48,7 @@ racer_comp:
   decision: {min: 1, max: 1}
   decision_time: {max: 5.75e-08}
   kickback: {max: 1.26e-05}
+  kickback_peak: {}                            # new row (issue 17): the kicks' peak, printed beside kickback
   delta_loaded: {min: 0.128, max: 0.15}    # restored: first written in ddc878b (racer_core's delta, which it follows); eased to {min: 0.12, max: 0.16}
   threshold_offset: {min: -1.26e-05, max: 1.26e-05}
   preamp_offset: {min: -0.01, max: 0.01}

@@ -11,7 +11,10 @@ share one netlist:
   V_x started at V_cm - V_ref and V_cm + V_ref by an ideal bench switch: the reset settling time.
 - `decision`: AZ falls t_az_lead before S3 opens; a preset puts V_x back on its level at AZ's fall
   (as the calibration does); five bits: -V_ref/2 (saturating), +res, -res, +res/2, -res/2 at V_x;
-  DOUT at each bit's end, CLK-to-DOUT delay, V_x's kick, supply current; delta with the comparator on.
+  DOUT at each bit's end, CLK-to-DOUT delay, supply current; delta with the comparator on; the latch
+  events' kicks on V_x: what they leave at the next decision (against a reference run with CLK held
+  low, no latch event; a sixth bit without a DAC step closes bit 5) and their peak (net of S3's
+  junction leakage drift, read over the quiet bit after S3 opens).
 - `offset`: the threshold after auto-zero by bisection of a one-bit step; the preamp's own offset
   (V_x - V_cm with S3 closed). Also the Monte Carlo bench (mos and cap mismatch, fixed seed).
 - `noise`: .noise of the closed loop at V_x (frozen when S3 opens) and of the open preamp at VFB.
@@ -44,6 +47,9 @@ EXPECT = {
 MC_SAMPLE_KEYS = ("preamp_offset", "threshold_offset", "delta_offset_bench", "preamp_offset_transient")
 SIZES_KEYS = ("cell", "comparator_resolution", "delta", "c_total", "options", "sequence", "inputs", "t_conversion")
 EXPECTED_DOUT = (0, 1, 0, 1, 0)       # the decision bench's bits: -big, +res, -res, +res/2, -res/2
+BIT_LEVELS = (1, -1, 0.5, -0.5)       # bits 2 to 5: V_x's level about its level at AZ's fall, in comparator
+                                      # resolutions (bit 1: -big_step x V_ref at the DAC)
+JUST_BEFORE = 1e-9                    # s: where the decision bench reads V_x "just before" an edge
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
 PROBE = 1e-3                          # V: the DAC probe that measures delta (V_x moves 140 uV: the preamp
                                       # stays linear, as near its threshold)
@@ -92,17 +98,21 @@ def _timing(sizes, cond):
         raise RacerInputError("spec conditions: t_az_lead, edge and clk_high do not fit the sizing's reset and bit times")
     b1 = tr + tb                       # S3 opens, then one bit time (the plates' step in the readout)
     on = cond["clk_high"] * tb
-    for k in range(1, 6):
+    for k in range(1, 7):              # bit 6: no DAC step; V_x just before its CLK rise closes bit 5
         tk = b1 + (k - 1) * tb
         t[f"t_b{k}"], t[f"t_b{k}e"] = tk, tk + e
         t[f"t_rise{k}"] = tk + tb - on
-        t[f"t_r{k}m"] = tk + tb - on - 1e-9
+        t[f"t_r{k}m"] = tk + tb - on - JUST_BEFORE
         t[f"t_e{k}"] = tk + tb - e
     t["t_rise1_e"] = t["t_rise1"] + e
     t["t_clk_on"] = on - 2 * e
-    t["t_stop"] = b1 + 5 * tb + 5e-9
+    t["t_stop"] = t["t_rise6"]
     t["t_stop1"] = b1 + tb + 5e-9
-    t["t_end"] = b1 + tb - 1e-9
+    t["t_end"] = b1 + tb - JUST_BEFORE
+    # the quiet stretch: the second half of the bit V_x rests after S3 opens (no clock, no DAC step), where
+    # the decision bench reads V_x's drift (S3's junction leakage at 125 C)
+    t["t_q0"], t["t_q1"] = b1 - tb / 2, b1 - JUST_BEFORE
+    t["t_quiet"] = t["t_q1"] - t["t_q0"]
     t["t_iq0"], t["t_iq1"] = tr - cond["t_az_lead"] - 40e-9, tr - cond["t_az_lead"] - 5e-9
     # step bench: S3 closes at t_close; the small kick after 1.5 reset times; 3 reset times in all
     t["t_close"], t["t_close_e"] = 2e-9, 2e-9 + e
@@ -136,12 +146,17 @@ def cond_values(cond, fault=None, sizes=None):
         out.update(_core_figures().plate_controls(seq["levels"], cond["vdd"]), sequence=str(seq["number"]))
         t = _timing(sizes, cond)
         out.update({k: B.fmt(x) for k, x in t.items()})
-        out["t_stop_m"] = B.fmt(t["t_stop_s"] - 1e-9)
+        out["t_stop_m"] = B.fmt(t["t_stop_s"] - JUST_BEFORE)
         out["t_stop"] = B.fmt(t["t_stop"])
         res, d = sizes["comparator_resolution"], sizes["delta"]
-        u = (-cond["big_step"] * cond["v_ref"], res / d, -res / d, res / (2 * d), -res / (2 * d))
+        u = (-cond["big_step"] * cond["v_ref"],) + tuple(m * res / d for m in BIT_LEVELS)
         out.update({f"u{k + 1}": B.fmt(x) for k, x in enumerate(u)})
         out["t_bit"] = B.fmt(sizes["options"]["t_bit"])
+        # CLK: high for the last clk_high of each bit; the decision bench's reference run holds it low (no
+        # latch event), the same source with its high level at its low one
+        clk = [0.0, cond["vdd"], t["t_rise1"], cond["edge"], cond["edge"], t["t_clk_on"], sizes["options"]["t_bit"]]
+        out["clk_pulse"] = "pulse(" + " ".join(B.fmt(x) for x in clk) + ")"
+        out["clk_held_low"] = "[ " + " ".join(B.fmt(x) for x in clk[:1] + clk[:1] + clk[2:]) + " ]"
         # the noise a reading sees: two samples one conversion apart (calibration, then measurement)
         out["t_cal"], out["f_cal"] = B.fmt(sizes["t_conversion"]), B.fmt(1 / (2 * sizes["t_conversion"]))
     out["vz_to"] = "vfb_open" if fault == "vfb_open_from_s3" else "vfb"
@@ -271,13 +286,15 @@ def figures(runs, cond, sizes, fault=None):
     if dc is not None:
         dout = [dc[f"d{k}"] for k in range(1, 6)]
         delays = [dc.get(f"td{k}") for k in range(2, 6)]
-        kicks = [_f(lambda y, x: y - x, dc.get(f"y{k}"), dc.get(f"x{k}")) for k in range(2, 6)]
+        left, peaks, arith = _kicks(dc, res, sizes["options"]["t_bit"])
         f.update(decision=1.0 if all((d > vhalf) == bool(w) for d, w in zip(dout, EXPECTED_DOUT)) else 0.0,
                  decision_time=None if None in delays else max(delays),
-                 kickback=None if None in kicks else max(abs(k) for k in kicks),
+                 kickback=None if None in left else max(abs(k) for k in left),
+                 kickback_peak=None if None in peaks else max(peaks),
                  delta_loaded=dc.get("delta_loaded"),
                  i_quiescent=_f(lambda i: -i, dc.get("i_q")), i_bit=_f(lambda i: -i, dc.get("i_bit")),
-                 dout=dout, expected_dout=list(EXPECTED_DOUT), delays=delays, kicks=kicks,
+                 dout=dout, expected_dout=list(EXPECTED_DOUT), delays=delays, kicks_left=left, kick_peaks=peaks,
+                 kicks_left_arith=arith, kick_tail_bit5=dc.get("tail5"), vx_drift=dc.get("drift"),
                  vx_steps=[_f(lambda x, v: x - v, dc.get(f"x{k}"), dc["v_az"]) for k in range(2, 6)],
                  v_az=dc["v_az"], v_open=dc["v_open"], s3_step=dc["v_open"] - dc["v_az"])
     if of is not None:
@@ -301,6 +318,26 @@ def figures(runs, cond, sizes, fault=None):
                  tnoise_sigma=_tran_sigma(tn),
                  tnoise_s_in=tn["s_in"], tnoise_samples=len(_tran_samples(tn)))
     return f
+
+
+def _kicks(dc, res, t_bit):
+    """(left, peaks, left_arith) of the latch events on V_x (V, from the decision bench's measures).
+    x_k is V_x just before CLK rises in bit k (run 2), r_k the same in the reference run with CLK held
+    low (run 3: no latch event, the same DAC steps and leakage): what bit k's events leave at the next
+    decision is (x_(k+1) - r_(k+1)) - (x_k - r_k), bits 1 to 5 (bit 6 has no DAC step). The peaks (bits 1
+    to 5) come from the deck, drift removed. left_arith, its second measurement from run 2 alone (bits
+    2 to 5): x_(k+1) - x_k less the step the DAC asked at V_x (res x the levels' difference: run 2
+    scales the DAC by delta_sized / delta_measured) and the drift over the bit (the quiet stretch's rate
+    x t_bit); it also holds how far V_x's step departs from the asked one (at ss_hot mostly the leakage
+    drift run 1's probe of delta holds: 0.5 % of each step)."""
+    dx = [_f(lambda x, r: x - r, dc.get(f"x{k}"), dc.get(f"r{k}")) for k in range(1, 7)]
+    left = [_f(lambda a, b: b - a, dx[k], dx[k + 1]) for k in range(len(dx) - 1)]
+    xs = [dc.get(f"x{k}") for k in range(2, 7)]
+    want = [res * m for m in BIT_LEVELS] + [res * BIT_LEVELS[-1]]
+    arith = [_f(lambda a, b, d, k=k: (b - a) - (want[k + 1] - want[k]) - d * t_bit,
+                xs[k], xs[k + 1], dc.get("drift")) for k in range(len(xs) - 1)]
+    peaks = [_f(abs, dc.get(f"p{k}")) for k in range(1, 6)]
+    return left, peaks, arith
 
 
 def _tran_samples(tn):

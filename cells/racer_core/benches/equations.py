@@ -17,8 +17,10 @@ What each bench measures, and its rows (value = simulated / hand unless said):
 - eq3: the DAC at the null +- 1/2 LSB: the V_x error it leaves, against delta lsb_v / 2.  eq3_vx_ratio
 - eq4: delta = V_x step / DAC step after step 2, against C_C / C_total.     eq4_delta_ratio
 - eq5: closed loop (the preamp, with a planted input offset V_os, drives VFB): V_DAC_cal by linear
-  solve against -Q_S3 / C_C, Q_S3 = C_total x the V_x step when S3 opens (same run); and the
-  calibration's change with V_os (0 and options.vos), which the closed loop cancels.
+  solve against -Q_S3 / C_C, Q_S3 the charge S3 puts on V_x measured as a current (its V_x terminals
+  through a 0 V source in eq5's copy of the netlist, integrated from S3's opening to the DAC step;
+  C_C the sizing's at the cap corner); and the calibration's change with V_os (0 and options.vos),
+  which the closed loop cancels.
                                                           eq5_cal_ratio, eq5_vos_gain (V/V, hand 0)
 - eq6: open loop (VFB on a V_cm source; V_os the comparator's threshold): (V_DAC_cal(V_os) -
   V_DAC_cal(0)) / V_os against C_total / C_C.                                 eq6_vos_ratio
@@ -41,6 +43,7 @@ import math
 
 from racer import benches as B
 from racer import sequences
+from racer import spice
 from racer.errors import RacerInputError
 
 K_BOLTZMANN = 1.380649e-23
@@ -74,6 +77,17 @@ PREAMP = {"gain": 1e5, "gbw": 5e6, "swing": 0.5, "r": 1e6}
 # R_on on their few fF of junction, ~0.5 GHz) lie four decades inside 1 kHz .. 1 THz; 20 points a decade.
 NOISE = {"fmin": 1e3, "fmax": 1e12, "per_decade": 20}
 
+# eq5's ammeter: a 0 V source between S3's V_x terminals (every MOS between VX and VFB, and in an extracted
+# netlist every capacitor between VX and S3's gates) and VX, in the copy of the netlist eq5 runs; a CCCS
+# copies its current into an integrating capacitor, whose voltage times its capacitance is the charge S3
+# has put on V_x, Q_S3: measured apart from V_x's step and C_total. The integral is the simulator's own,
+# made with the circuit's integration formula and time steps: for the example it agrees with C_total x V_x's
+# step within 0.1 %, where a meas integ of the ammeter's current over the output points read 15 to 40 % off.
+# c: Q_S3 (0.05 to 0.4 fC for the example) reads 0.05 to 0.4 V on 1 fF, far above ngspice's vntol;
+# r: the integrator's DC path (none else), R C = 1 s against a 1.6 us run, a droop of 2e-6.
+S3_AMMETER = {"source": "VRACERQS3", "net": "racer_s3_vx", "cccs": "FRACERQS3", "q_net": "racer_qs3",
+              "cap": "CRACERQS3", "c": 1e-15, "res": "RRACERQS3", "r": 1e15}
+
 NULL_RESIDUAL_MAX_LSB = 0.1     # a run at a null must land V_x within this of its target (as racer sim)
 AGREE_REL = 1e-6                # the deck's own figure and racer bench's must agree to this
 
@@ -104,7 +118,7 @@ EQUATIONS = {
               (DAC, VFB_SOURCE), ("u_v2", "u_v3", "d_v2", "d_v3", "eq4_delta_ratio"), 2),
     "eq5": Eq("eq. (5): closed-loop V_DAC_cal against -Q_S3 / C_C, and its change with V_os",
               (DAC, PREAMP_NOTE),
-              tuple(f"{p}_{k}" for p in "ab" for k in ("v0", "v1", "v2", "v3", "w3"))
+              tuple(f"{p}_{k}" for p in "ab" for k in ("v0", "v1", "v2", "v3", "w3", "q1", "q2"))
               + ("eq5_cal_ratio", "eq5_vos_gain"), 4),
     "eq6": Eq("eq. (6): open-loop V_DAC_cal per V_os against C_total / C_C",
               (DAC, COMPARATOR),
@@ -205,6 +219,42 @@ def hand(sizes, corner_info, cond):
     }
 
 
+def bench_netlist(eq, blocks, ports, cell):
+    """(blocks, note) of the netlist copy a bench runs: eq5's with S3_AMMETER in series with S3's V_x
+    terminals; the others' unchanged (note None)."""
+    if eq != "eq5":
+        return blocks, None
+    idx, nets = spice.device_block(blocks, ports, cell)
+    vx, vfb = nets.get("vx"), nets.get("vfb")
+    src, net = S3_AMMETER["source"], S3_AMMETER["net"]
+    body, gates, n = list(blocks[idx]), set(), 0
+    for i, ln in enumerate(body):
+        toks, k = spice.split_instance(ln, spice.MOS)
+        if not k or k < 5 or {toks[1].lower(), toks[3].lower()} != {vx, vfb}:
+            continue
+        toks[1 if toks[1].lower() == vx else 3] = net
+        gates.add(toks[2].lower())
+        body[i] = " ".join(toks)
+        n += 1
+    if not n:
+        raise RacerInputError(f"bench eq5: no MOS between VX and VFB (S3) in the {cell} netlist")
+    caps = 0
+    for i, ln in enumerate(body):
+        toks = spice.tokens(ln)
+        if len(toks) >= 3 and toks[0][:1].upper() == "C" and {t.lower() for t in toks[1:3]} & gates \
+                and vx in (toks[1].lower(), toks[2].lower()):
+            toks[1 if toks[1].lower() == vx else 2] = net
+            body[i] = " ".join(toks)
+            caps += 1
+    a = S3_AMMETER
+    body[-1:-1] = [f"{src} {net} {vx} 0", f"{a['cccs']} 0 {a['q_net']} {src} 1",
+                   f"{a['cap']} {a['q_net']} 0 {B.fmt(a['c'])}", f"{a['res']} {a['q_net']} 0 {B.fmt(a['r'])}"]
+    blocks = list(blocks)
+    blocks[idx] = body
+    return blocks, (f"S3's V_x terminals ({n} MOS" + (f", {caps} capacitors to its gates" if caps else "")
+                    + f") through {src}, 0 V, its current integrated on {a['cap']}: Q_S3")
+
+
 # ------------------------------------------------------------------------------------------ decks
 
 _PLATES = (("s1", "PR", 0, 2), ("s2", "PS", 1, 3))      # switch, plate, index of its step-1 and step-2 level
@@ -297,6 +347,7 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
         "pre_gain": f(PREAMP["gain"]), "pre_r": f(PREAMP["r"]), "pre_c": f(pre_c),
         "pre_swing": f(PREAMP["swing"] * cond["v_ref"]),
         "hand_eq1": f(h["eq1"]), "hand_eq3": f(h["eq3"]), "hand_delta": f(h["delta"]), "ctot_over_cc": f(h["eq6"]),
+        "c_c": f(h["c_c"]), "q_s3_node": f"xdut.{S3_AMMETER['q_net']}", "q_s3_c": f(S3_AMMETER["c"]),
         "hand_eq8": f(h["eq8"]), "cc_over_cs": f(h["cc_over_cs"]), "g_vref": f(g * cond["v_ref"]),
         "eq9_bar": f(h["eq9_bar"]), "hand_ktc": f(h["ktc"]), "k_r": f(h["k_r"]), "k_s": f(h["k_s"]),
         "noise_fmin": f(NOISE["fmin"]), "noise_fmax": f(NOISE["fmax"]), "noise_ppd": str(NOISE["per_decade"]),
@@ -331,7 +382,8 @@ def hand_text(rid, h):
         "eq1_null_ratio": f"g V_ref (C_R - C_S)_drawn / C_C = {h['eq1'] * 1e3:.6g} mV",
         "eq3_vx_ratio": f"delta lsb_v / 2 = {h['eq3'] * 1e6:.6g} uV",
         "eq4_delta_ratio": f"C_C / C_total = {h['delta']:.6g}",
-        "eq5_cal_ratio": f"-Q_S3 / C_C = -(V_x step when S3 opens) x C_total / C_C, C_total / C_C = {h['eq6']:.6g}",
+        "eq5_cal_ratio": (f"-Q_S3 / C_C, Q_S3 = the charge through S3's V_x terminals from its opening to the DAC "
+                          f"step (current integral), C_C = {h['c_c'] * 1e15:.6g} fF"),
         "eq5_vos_gain": f"0 V/V (closed loop; the open loop's would be {h['eq6']:.6g})",
         "eq6_vos_ratio": f"C_total / C_C = {h['eq6']:.6g} V/V",
         "eq7_meas_error": (f"g V_ref (C_R - C_S)_drawn / C_C = {h['eq1'] * 1e3:.6g} mV, "
@@ -397,12 +449,22 @@ def figures(eq, m, sizes, corner_info, cond, fault=None):
         gain = (cal["b"] - cal["a"]) / vos
         detail.update(v_dac_cal_vos0=cal["a"], v_dac_cal_vos=cal["b"], vos=vos)
         if eq == "eq5":
-            inj = {p: m[f"{p}_v1"] - m[f"{p}_v0"] for p in "ab"}
-            hb = -inj["b"] * h["eq6"]                        # -Q_S3 / C_C, Q_S3 = C_total x V_x step
+            # Q_S3: the charge S3's V_x terminals carry from its opening (x0) to the DAC step (x2, what the
+            # null cancels: S3's injection, and its junction's leakage until then), by the ammeter
+            q = {p: m[f"{p}_q2"] for p in "ab"}
+            hb = -q["b"] / h["c_c"]                          # eq. (5): -Q_S3 / C_C
             rows["eq5_cal_ratio"] = (cal["b"], hb, cal["b"] / hb)
             rows["eq5_vos_gain"] = (gain, 0.0, gain)
-            detail.update(s3_step_vos0=inj["a"], s3_step_vos=inj["b"], q_s3=inj["b"] * h["c_total"],
-                          cal_ratio_vos0=cal["a"] / (-inj["a"] * h["eq6"]), open_loop_gain_hand=h["eq6"])
+            inj = {p: m[f"{p}_v1"] - m[f"{p}_v0"] for p in "ab"}
+            held = {p: m[f"{p}_v2"] - m[f"{p}_v0"] for p in "ab"}
+            detail.update(q_s3=q["b"], q_s3_vos0=q["a"], q_s3_open=m["b_q1"],
+                          cal_ratio_vos0=cal["a"] / (-q["a"] / h["c_c"]),
+                          s3_step_vos0=inj["a"], s3_step_vos=inj["b"], vx_held_vos=held["b"],
+                          # the same charge from V_x's step (C_total, the sizing's): a second reading of Q_S3,
+                          # and the ratio as first written (V_DAC_cal over -C_total x the step at S3's
+                          # opening / C_C: a ratio of deltas, the sizing's over the bench's)
+                          q_s3_from_step=held["b"] * h["c_total"],
+                          cal_ratio_same_run_step=cal["b"] / (-inj["b"] * h["eq6"]), open_loop_gain_hand=h["eq6"])
         else:
             rows["eq6_vos_ratio"] = (gain, h["eq6"], gain / h["eq6"])
     elif eq in ("eq7", "eq8"):

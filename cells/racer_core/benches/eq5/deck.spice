@@ -4,7 +4,8 @@
 * offset V_os) drives VFB: with S3 closed it holds V_x at its threshold V_th = V_cm + V_os; S3 opens and
 * injects Q_S3; no plate moves (the plates hold their step-1 levels of sequence {sequence}: C_R {lr1},
 * C_S {ls1}); the DAC code steps. V_DAC_cal (by linear solve, back to V_th, then a run there) against
-* -Q_S3 / C_C, Q_S3 = C_total x the V_x step when S3 opens; once with V_os = 0 and once with the planted
+* -Q_S3 / C_C, Q_S3 the charge through S3's V_x terminals (dut.spice: a 0 V source in series with them)
+* from S3's opening to the DAC step, C_C the sizing's; once with V_os = 0 and once with the planted
 * V_os: the closed loop cancels it. Phases of t_phase: 0 reset, 1 S3 open, 2 hold, 3 the DAC code steps.
 VOS vth vcm dc 0
 * the preamp: gain, one pole (R, C), output clamped to V_cm +- swing; S3 closes the loop onto VX

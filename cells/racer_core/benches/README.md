@@ -66,7 +66,7 @@ says what each bench measures and how it becomes a row (racer sim's `figures.py`
 | `eq1/` | calibration cycle (no plate moves) and measurement cycle (the plates switch): each null by linear solve from two DAC codes, then a run at the null; reading = difference | `eq1_null_ratio`: reading / g V_ref (C_R - C_S)_drawn / C_C |
 | `eq3/` | the null (linear solve), then the DAC at the null +- 1/2 LSB | `eq3_vx_ratio`: the V_x error / (delta lsb_v / 2) |
 | `eq4/` | after step 2 the DAC steps by +dac_step (and -dac_step) | `eq4_delta_ratio`: V_x step / DAC step / (C_C / C_total) |
-| `eq5/` | closed loop: the preamp (VCVS, one pole, clamped output; a planted input offset V_os) drives VFB; S3 opens, no plate moves; V_DAC_cal by linear solve back to V_th = V_cm + V_os, with V_os = 0 and the sizing's `options.vos` | `eq5_cal_ratio`: V_DAC_cal / (-Q_S3 / C_C), Q_S3 = C_total x S3's V_x step (same run); `eq5_vos_gain`: dV_DAC_cal / dV_os (hand 0) |
+| `eq5/` | closed loop: the preamp (VCVS, one pole, clamped output; a planted input offset V_os) drives VFB; S3 opens, no plate moves; V_DAC_cal by linear solve back to V_th = V_cm + V_os, with V_os = 0 and the sizing's `options.vos` | `eq5_cal_ratio`: V_DAC_cal / (-Q_S3 / C_C), Q_S3 the charge through S3's V_x terminals from its opening to the DAC step (eq5's `dut.spice`: a 0 V source in series with them, its current integrated on a capacitor by a CCCS), C_C the sizing's; `eq5_vos_gain`: dV_DAC_cal / dV_os (hand 0) |
 | `eq6/` | open loop: VFB a V_cm source, the comparator's threshold V_cm + V_os; V_DAC_cal with V_os = 0 and `options.vos` | `eq6_vos_ratio`: dV_DAC_cal / dV_os / (C_total / C_C) |
 | `eq7/` | closed loop as eq5; a SAR of `bits` bits in the `.control` loop (`alter`, one `tran` per trial; the comparator decides on V_x - V_th) reads V_DAC_cal, its negative is preset on C_C, a second SAR reads V_DAC_meas | `eq7_meas_error`: (V_DAC_meas - g V_ref (C_R - C_S)_drawn / C_C) / lsb_v, limit +-4 dV |
 | `eq8/` | as eq7, the DAC at V_cm in step 1 of both cycles, the calibration subtracted digitally; eq. (8) with the sizing's C_C/C_S | `eq8_ratio`: dC/C_S read / drawn; `eq9_error_bar`: its error / the eq. (9) bar |
