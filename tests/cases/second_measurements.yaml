@@ -294,7 +294,10 @@ rows:
     waits: "another deck timing the same decisions (e.g. the offset bench's bisection steps, each CLK-to-DOUT, at overdrives on both sides of +-res/2), or a hand figure of the latch's regeneration (t0 + tau_latch ln(V_DD / 2 / (A v_in))) from the corner's devices; the bench's four delays are one run's"
   - row: racer_comp/kickback
     kind: waits
-    waits: "issue 17 section 3's kickback bullet: the row's window leaves out CLK's fall and reads the junctions' leakage drift at ss_hot (7 to 711 nV, below the solver's tolerance on V_x); the kicks' peak at the clock edges (9-24 uV) and what is left at the next decision, then measured again in another deck (the offset bench's bisection decides nine times)"
+    waits: "redefined (issue 17): what the latch's events leave at the next decision, against the decision bench's run with CLK held low; the clocked run alone gives it a second way (x_(k+1) - x_k less the asked DAC step and the quiet stretch's drift: tests/test_comp.py::test_kickback_measured_twice_and_below_its_peak holds the two within 1 uV), but the figure is tens of nV and the second reads up to 0.6 uV off (V_x's step departs from the asked one), so no window catches a factor of 2: a second method resolving nV (a differential pair of runs at a tighter reltol) would"
+  - row: racer_comp/kickback_peak
+    kind: waits
+    waits: "new row (issue 17): the kicks' peak from CLK's rise through its fall; a second deck at a tenth of the time step read the same peaks within 0.5 % (by hand, not in CI); a hand figure of the latch's charge through its input pair's gate-drain overlap onto C_total would hold it"
   - row: racer_comp/delta_loaded
     kind: record
     second: "racer_core's AC delta of the same corner and view (C_C / C_total of its AC caps) with the comparator's input gate added by hand (the sizing's gate_cap_vx) on C_total"
