@@ -47,7 +47,7 @@ INTERFACE = {
         "MC_SAMPLE_KEYS": "the figures a Monte Carlo sample keeps",
         "check_sizes": "check_sizes(sizes, where)",
         "values": "values(sizes, fault) -> template values",
-        "cond_values": "cond_values(cond, fault, sizes) -> template values",
+        "cond_values": "cond_values(cond, fault, sizes) -> template values (cond: the corner's conditions, with the Monte Carlo sample and seed, None at a corner)",
         "apply_fault": "apply_fault(blocks, ports, fault, cell) -> (blocks, note): a planted fault in a copy of the netlist",
         "figures": "figures(runs, cond, sizes, fault) -> {row or figure: value}",
         "mc_figures": "mc_figures(runs, cond, sizes, fault) -> figures of one Monte Carlo sample",

@@ -160,13 +160,14 @@ def long_benches(spec):
     return {b for b, o in (spec.get("benches") or {}).items() if isinstance(o, dict) and o.get("long") is True}
 
 
-def benches_for(spec, rows, fault=None):
-    """The benches these rows need, in the spec's order; under a planted fault, not the long ones."""
+def benches_for(spec, rows, fault=None, asked=None):
+    """The benches these rows need, in the spec's order; under a planted fault, not the long ones unless
+    `asked` (the run's --bench) names them."""
     out = []
     for r in rows:
         out += [b for b in r.get("bench") or [] if b not in out]
     if fault is not None:
-        out = [b for b in out if b not in long_benches(spec)]
+        out = [b for b in out if b not in long_benches(spec) or b in (asked or ())]
     return out
 
 

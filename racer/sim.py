@@ -22,6 +22,7 @@ from .errors import EXIT_FAIL, EXIT_PASS, RacerInputError
 VIEWS = runs.VIEWS
 CORNER_BY = "racer sim"
 MC_BY = "racer sim --mc"
+MC_LEAST = 2           # the fewest Monte Carlo samples a run takes: two give a sigma
 
 
 def add_arguments(p):
@@ -44,8 +45,8 @@ def plan_runs(args, spec, form):
     if args.mc is not None:
         mc = B.monte_carlo(spec)
         n = int(mc["samples_long" if form == "long" else "samples"]) if args.mc == -1 else args.mc
-        if n < 2:
-            raise RacerInputError(f"--mc needs at least 2 samples for a sigma, got {n}")
+        if n < MC_LEAST:
+            raise RacerInputError(f"--mc needs at least {MC_LEAST} samples for a sigma, got {n}")
         seed = int(mc["seed"]) if args.seed is None else args.seed
         if seed < 0:
             raise RacerInputError(f"--seed must be >= 0, got {seed}")
@@ -86,8 +87,11 @@ def run(args):
     for cname, sample, seed, sections in plan:
         ci = B.corner(spec, cname, sizes)
         cond = B.conditions(spec, ci, sizes, ctx.form)
-        vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(cond, ctx.fault, sizes))
-        for bench in runs.benches_for(spec, rows_here(cname, sample), ctx.fault):
+        # the conditions with the Monte Carlo sample and its seed (None at a corner): a planted fault may draw
+        # per die from the seed (a DAC gain that spreads from die to die)
+        vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(dict(cond, sample=sample, seed=seed), ctx.fault,
+                                                                    sizes))
+        for bench in runs.benches_for(spec, rows_here(cname, sample), ctx.fault, only):
             folder = sim_dir / (f"{bench}_{cname}_{view}" + (f"_{sample:03d}" if sample is not None else "") + suffix)
             deck = B.render(cell.name, bench, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
                             sample=sample, seed=seed, sections=sections)
@@ -149,7 +153,7 @@ def run(args):
         mc = B.monte_carlo(spec)
         samples = [dict(sample=s, seed=seed, seconds=figs[(c, s)]["seconds"], cpu=figs[(c, s)]["cpu"],
                         folders=figs[(c, s)]["folders"], retried=figs[(c, s)]["retried"],
-                        **{k: figs[(c, s)][k] for k in fig.MC_SAMPLE_KEYS})
+                        **{k: figs[(c, s)][k] for k in fig.MC_SAMPLE_KEYS if k in figs[(c, s)]})
                    for c, s, seed, _ in plan if s is not None and (c, s) in figs]
         if len(samples) == len(mc_keys):
             values, detail, bad = fig.monte_carlo(samples, spec)

@@ -40,6 +40,11 @@ FORMS = ("short", "long")      # every library has these two; conditions given p
 # long form (monte_carlo: false); a condition given per form takes the short form's value in any other form.
 FORM_KEYS = {"corners", "views", "monte_carlo"}
 FAULT_STEPS = ("layout", "sim", "bench")
+# The rows a planted fault of the benches drives past a limit (its `fails:`), by the tool that measures them,
+# and the Monte Carlo its run takes: the form's samples (short), or the fewest `racer sim --mc` takes (least):
+# a fault that moves every die alike fails a mean or a worst-of over the samples at any count.
+FAULT_MEASURED_BY = ("racer sim", "racer sim --mc", "racer bench")
+FAULT_MC = ("short", "least")
 # A row's limit keys: min and max inclusive, above and below strict (the value must lie beyond them), typ
 # printed only. A side has one of its two keys: min or above below the value, max or below above it.
 LIMIT_KEYS = ("min", "above", "typ", "max", "below")
@@ -369,6 +374,7 @@ def validate(spec):
     for name, b in (spec.get("benches") or {}).items():
         if not isinstance(b, dict) or set(b) - {"long"} or not isinstance(b.get("long", False), bool):
             raise RacerInputError(f"spec: benches: {name}: only 'long: true|false' is known")
+    rows = {r["id"]: r for r in spec["rows"]}
     for name, f in (spec.get("planted_faults") or {}).items():
         if not isinstance(f, dict) or not isinstance(f.get("check"), str):
             raise RacerInputError(f"spec: planted fault {name}: needs the row it must fail (check:)")
@@ -378,6 +384,67 @@ def validate(spec):
         if not isinstance(steps, list) or not steps or any(s not in FAULT_STEPS for s in steps):
             raise RacerInputError(f"spec: planted fault {name}: steps must list where it is planted "
                                   f"({', '.join(FAULT_STEPS)})")
+        fails = f.get("fails", {})
+        if not isinstance(fails, dict):
+            raise RacerInputError(f"spec: planted fault {name}: fails maps a row to the side of its limit it "
+                                  f"drives the row past ({', '.join(LOWER + UPPER)})")
+        for rid, side in fails.items():
+            _gated_side(spec, rid, side, f"spec: planted fault {name}: fails {rid}")
+        if f["check"] in rows and rows[f["check"]].get("measured_by") in FAULT_MEASURED_BY and fails \
+                and f["check"] not in fails:
+            raise RacerInputError(f"spec: planted fault {name}: its check {f['check']} is not among the rows it fails")
+        if f.get("monte_carlo", "short") not in FAULT_MC:
+            raise RacerInputError(f"spec: planted fault {name}: monte_carlo is one of {', '.join(FAULT_MC)}")
+    unreachable = spec.get("unreachable", {})
+    if not isinstance(unreachable, dict):
+        raise RacerInputError("spec: unreachable maps a row to {side: why no fault can drive it past that side}")
+    for rid, sides in unreachable.items():
+        if not isinstance(sides, dict) or not sides:
+            raise RacerInputError(f"spec: unreachable {rid}: a mapping of side to why")
+        for side, why in sides.items():
+            _gated_side(spec, rid, side, f"spec: unreachable {rid}")
+            if not isinstance(why, str) or len(why) < 40:
+                raise RacerInputError(f"spec: unreachable {rid}.{side}: say why no fault reaches it (a sentence)")
+            if any(rid in (f.get("fails") or {}) and (f.get("fails") or {})[rid] == side
+                   for f in (spec.get("planted_faults") or {}).values()):
+                raise RacerInputError(f"spec: unreachable {rid}.{side}: a planted fault fails it there")
+
+
+def _gated_side(spec, rid, side, where):
+    """RacerInputError unless row `rid` is a gated row of a bench (check, racer sim or racer bench) with a
+    limit on `side` (min, above, max or below)."""
+    r = next((x for x in spec["rows"] if x["id"] == rid), None)
+    if r is None:
+        raise RacerInputError(f"{where}: not a row")
+    if r["kind"] != "check" or r.get("measured_by") not in FAULT_MEASURED_BY:
+        raise RacerInputError(f"{where}: not a check row of a bench ({', '.join(FAULT_MEASURED_BY)})")
+    if side not in LOWER + UPPER or side not in (r.get("limit") or {}):
+        raise RacerInputError(f"{where}: side {side!r} is not a side of its limit "
+                              f"({', '.join(k for k in r.get('limit') or {} if k in LOWER + UPPER)})")
+
+
+def gated_sides(spec):
+    """[(row id, side)] of every gated row of a bench (kind check, measured by racer sim, racer sim --mc or
+    racer bench) and each side of its limit: the sides a planted fault must drive past, or the spec's
+    `unreachable` say why none can."""
+    return [(r["id"], k) for r in spec["rows"] if r["kind"] == "check" and r.get("measured_by") in FAULT_MEASURED_BY
+            for k in LOWER + UPPER if k in (r.get("limit") or {})]
+
+
+def side_past(r, value):
+    """The side of its limit a value lies past (min, above, max or below), or None (inside, or no value)."""
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        return None
+    lim = r.get("limit", {}) or {}
+    if "min" in lim and value < float(lim["min"]):
+        return "min"
+    if "above" in lim and not value > float(lim["above"]):
+        return "above"
+    if "max" in lim and value > float(lim["max"]):
+        return "max"
+    if "below" in lim and not value < float(lim["below"]):
+        return "below"
+    return None
 
 
 def row(spec, rid):

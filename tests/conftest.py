@@ -76,3 +76,19 @@ def sensors_signoff(signoff):
     p = racer("signoff", "--sensor", "all", "--form", "sensor", build=base)
     print(p.stdout[-4000:], p.stderr[-2000:])
     return dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+
+
+@pytest.fixture(scope="session")
+def planted(signoff, tmp_path_factory):
+    """Each planted fault of the benches run once a session, at tt on the schematic, its rows' benches only
+    (tests/plant.py): the table's test and the cells' own fault tests read the same runs. At the session's end
+    the CPU seconds of their ngspice runs go to <basetemp>/planted_cpu.json (a record, never a verdict)."""
+    from plant import Planted
+    p = Planted(signoff, tmp_path_factory, racer)
+    yield p
+    cpu = {f"{c}/{f}": dict(v["cpu"]) for (c, f), v in p.done.items()}
+    if cpu:
+        out = tmp_path_factory.getbasetemp() / "planted_cpu.json"
+        total = sum(sum(x.values()) for x in cpu.values())
+        out.write_text(json.dumps({"faults": cpu, "total": total}, indent=1) + "\n")
+        print(f"\nplanted faults: {len(cpu)} run, {total:.1f} CPU s of ngspice ({out})")

@@ -2,8 +2,8 @@
 
 The runs of every bench on the default sizing (schematic netlist) are the sign-off's (`racer bench` at
 the short form's corners, in the session's build folder): not run again here. The planted faults run
-only the benches that must see them, in a build folder of their own seeded with the sign-off's sizing
-and netlist. Independent references: the sizing's own hand figures in sizes.json (eq. 1 drawn, eq. 3, delta, C_total / C_C,
+only the benches of the rows they fail (tests/plant.py, once a session, shared with tests/test_plant.py),
+in a build folder of their own seeded with the sign-off's sizing and netlist. Independent references: the sizing's own hand figures in sizes.json (eq. 1 drawn, eq. 3, delta, C_total / C_C,
 the eq. 9 bar, kT/C), the spec's limits, and a rerun of a written folder by hand (`ngspice -b`).
 """
 import json
@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 from conftest import example_sizes
+from plant import runs_of
 from racer import bench as benchmod
 from racer import cells
 from racer import kit as kitmod
@@ -50,15 +51,6 @@ def build(signoff):
     sizes = json.loads((base / "sizing" / "sizes.json").read_text())
     return {"base": base, "out": log.read_text(), "sizes": sizes, "rows": results(base, "bench_schematic_tt"),
             "corners": {c: results(base, f"bench_schematic_{c}") for c in SHORT}}
-
-
-@pytest.fixture(scope="module")
-def fault_build(build, tmp_path_factory):
-    """A build folder for the planted faults' runs, seeded with the sign-off's sizing and netlist."""
-    base = tmp_path_factory.mktemp("benchfaults")
-    shutil.copytree(build["base"] / "sizing", base / "sizing")
-    shutil.copytree(build["base"] / CELL / "netlist", base / CELL / "netlist")
-    return base
 
 
 # ------------------------------------------------------------------------------------ the spec rows
@@ -260,12 +252,12 @@ def test_the_default_plan_runs_each_bench_at_its_rows_corners(form):
     ("s3_four_times_wider_with_calibration_off", "eq1", ("eq1_null_ratio",)),
     ("c_s_unit_mis_sized", "eq1", ("eq1_null_ratio",)),
 ])
-def test_a_planted_fault_is_seen(build, fault_build, fault, eqs, must_fail):
+def test_a_planted_fault_is_seen(build, planted, fault, eqs, must_fail):
+    """At tt, the benches of the rows the fault fails (tests/plant.py: the session's run, shared with
+    tests/test_plant.py, in a build folder of its own seeded with the sign-off's sizing and netlist)."""
     assert fault in cells.get(CELL).faults("bench")          # the spec plants it at this step
-    base = fault_build
-    p = racer("bench", "--eq", eqs, "--corner", "tt", "--fault", fault, "--jobs", 2, build=base)
-    assert p.returncode == 1, p.stdout + p.stderr
-    recs = results(base, f"bench_schematic_tt_{fault}")
+    assert set(eqs.split(",")) <= set(runs_of(SPEC, fault)["bench"])      # the run holds these benches
+    recs = planted.run(CELL, fault)["bench"]
     for rid in must_fail:
         assert specmod.verdict(specmod.row(SPEC, rid), recs[rid]["value"]) == "fail", (fault, rid, recs[rid]["value"])
         assert recs[rid]["used"]["fault"] == fault

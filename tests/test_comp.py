@@ -196,37 +196,33 @@ def fault_build(signoff, tmp_path):
     return build
 
 
-def _fault_sim(signoff, tmp_path, spec, fault):
-    """The fault at tt on the schematic, only the benches of the row the spec says it must fail."""
+def _fault_sim(planted, spec, fault):
+    """The fault's racer sim run at tt on the schematic, with the benches of the rows it fails (tests/plant.py:
+    once a session, in a build folder of its own, shared with tests/test_plant.py): its records by row."""
     assert fault in cells.get(CELL).faults("sim")
     row = spec["planted_faults"][fault]["check"]
-    build = fault_build(signoff, tmp_path)
-    benches = ",".join(specmod.row(spec, row)["bench"])
-    p = racer("sim", "--cell", CELL, "--corner", "tt", "--bench", benches, "--fault", fault, build=build)
-    assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]
-    out = build / CELL / "results" / f"sim_schematic_tt_{fault}.json"
-    recs = {r["row"]: r for r in json.loads(out.read_text())}
+    recs = planted.run(CELL, fault)["sim"]
     assert row in recs and all(r["used"]["fault"] == fault for r in recs.values())
-    return recs, p.stdout
+    return recs
 
 
 def _fails(spec, rec):
     return specmod.verdict(specmod.row(spec, rec["row"]), rec["value"]) == "fail"
 
 
-def test_input_device_narrow_fails_the_offset_row(signoff, spec, tmp_path):
-    recs, out = _fault_sim(signoff, tmp_path, spec, "input_device_20pct_narrow")
+def test_input_device_narrow_fails_the_offset_row(planted, spec):
+    recs = _fault_sim(planted, spec, "input_device_20pct_narrow")
     assert _fails(spec, recs["preamp_offset"]), recs["preamp_offset"]["value"]
     assert recs["preamp_offset"]["used"]["fault"] == "input_device_20pct_narrow"
 
 
-def test_vfb_open_fails_the_settling_row(signoff, spec, tmp_path):
-    recs, out = _fault_sim(signoff, tmp_path, spec, "vfb_open_from_s3")
+def test_vfb_open_fails_the_settling_row(planted, spec):
+    recs = _fault_sim(planted, spec, "vfb_open_from_s3")
     assert _fails(spec, recs["reset_settling"]), recs["reset_settling"]["value"]
 
 
-def test_clock_inverted_fails_the_decision_row(signoff, spec, tmp_path):
-    recs, out = _fault_sim(signoff, tmp_path, spec, "latch_clock_inverted")
+def test_clock_inverted_fails_the_decision_row(planted, spec):
+    recs = _fault_sim(planted, spec, "latch_clock_inverted")
     assert _fails(spec, recs["decision"]), recs["decision"]["detail"]["dout"]
 
 

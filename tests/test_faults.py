@@ -110,10 +110,15 @@ def test_s3_wide_layout(spec, signoff, tmp_path):
     lvs_fails(spec, b, layout_fault(b, "key_device_mis_sized"), "size mismatch")
 
 
-def sim_fault(spec, signoff, tmp_path, fault, view="schematic"):
+def sim_fault(spec, signoff, tmp_path, fault, view="schematic", planted=None):
+    """The fault's racer sim records at tt: on the schematic the session's run (tests/plant.py, shared with
+    tests/test_plant.py), on the extracted view a run of its own."""
+    if view == "schematic":
+        recs = list(planted.run(CELL, fault)["sim"].values())
+        assert recs and all(x["used"]["fault"] == fault for x in recs)
+        return recs
     b = fault_build(signoff, tmp_path)
-    net = (b / CELL / "netlist" / f"{CELL}.spice" if view == "schematic"
-           else signoff["cell"] / "pex" / f"{CELL}_pex.spice")
+    net = signoff["cell"] / "pex" / f"{CELL}_pex.spice"
     p = racer("sim", "--netlist", net, "--view", view, "--corner", "tt", "--fault", fault, build=b)
     assert p.returncode == 1, p.stdout + p.stderr              # the fault fails a check: exit 1
     recs = [x for f in (b / CELL / "results").glob("*.json") for x in json.loads(f.read_text())]
@@ -121,15 +126,15 @@ def sim_fault(spec, signoff, tmp_path, fault, view="schematic"):
     return recs
 
 
-def _fault_fails(spec, signoff, tmp_path, fault, row="eq1_error", view="schematic"):
-    recs = sim_fault(spec, signoff, tmp_path, fault, view)
+def _fault_fails(spec, signoff, tmp_path, fault, row="eq1_error", view="schematic", planted=None):
+    recs = sim_fault(spec, signoff, tmp_path, fault, view, planted)
     v = verdicts(spec, recs, row)
     assert v and all(x == "fail" for x in v), recs
     return recs
 
 
-def _fault_eq1(spec, signoff, tmp_path, fault):
-    return _fault_fails(spec, signoff, tmp_path, fault, "eq1_error")
+def _fault_eq1(spec, signoff, tmp_path, fault, planted):
+    return _fault_fails(spec, signoff, tmp_path, fault, "eq1_error", planted=planted)
 
 
 def good_eq1(signoff):
@@ -137,8 +142,8 @@ def good_eq1(signoff):
             if x["row"] == "eq1_error"][0]
 
 
-def test_c_c_halved(spec, signoff, tmp_path):
-    recs = _fault_fails(spec, signoff, tmp_path, "c_c_halved", "gain_error")
+def test_c_c_halved(spec, signoff, tmp_path, planted):
+    recs = _fault_fails(spec, signoff, tmp_path, "c_c_halved", "gain_error", planted=planted)
     row = {x["row"]: x for x in recs}
     good = good_eq1(signoff)
     # half the C_C: the null doubles while the readout still converts with the sizing's ratio
@@ -151,10 +156,10 @@ def test_c_c_halved(spec, signoff, tmp_path):
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
-def test_cs_unit_mis_sized(spec, signoff, tmp_path, view):
+def test_cs_unit_mis_sized(spec, signoff, tmp_path, view, planted):
     """One C_S unit 5 % wider (+2.6 % of C_S): the readout, converting with the sizing's C_C/C_S, reports the
     ratio 2.6 % high against the drawn one, in either view."""
-    recs = _fault_fails(spec, signoff, tmp_path, "c_s_unit_mis_sized", "gain_error", view)
+    recs = _fault_fails(spec, signoff, tmp_path, "c_s_unit_mis_sized", "gain_error", view, planted)
     row = {x["row"]: x for x in recs}
     d = row["gain_error"]["detail"]
     u = json.loads((signoff["sizing"] / "sizes.json").read_text())["cells"][CELL]["devices"]["unit_cs"]
@@ -164,15 +169,15 @@ def test_cs_unit_mis_sized(spec, signoff, tmp_path, view):
     assert abs(row["eq1_error"]["value"]) < 0.05
 
 
-def test_dac_sign(spec, signoff, tmp_path):
-    recs = _fault_eq1(spec, signoff, tmp_path, "dac_read_with_wrong_sign")
+def test_dac_sign(spec, signoff, tmp_path, planted):
+    recs = _fault_eq1(spec, signoff, tmp_path, "dac_read_with_wrong_sign", planted)
     e = [x for x in recs if x["row"] == "eq1_error"][0]
     assert e["detail"]["reading_v"] == pytest.approx(-good_eq1(signoff)["detail"]["reading_v"], rel=0.01)
     assert e["value"] < -10                         # read as -3 fF: about -60 LSB
 
 
-def test_s3_wide_nocal(spec, signoff, tmp_path):
-    recs = _fault_eq1(spec, signoff, tmp_path, "s3_four_times_wider_with_calibration_off")
+def test_s3_wide_nocal(spec, signoff, tmp_path, planted):
+    recs = _fault_eq1(spec, signoff, tmp_path, "s3_four_times_wider_with_calibration_off", planted)
     e = [x for x in recs if x["row"] == "eq1_error"][0]
     assert e["detail"]["calibration_subtracted"] is False
     inj = [x for x in recs if x["row"] == "s3_injection"][0]["value"]

@@ -26,6 +26,7 @@ from racer import benches as B
 from racer import spice
 from racer import cells
 from racer.errors import RacerInputError
+from racer.units import fmt_si
 
 AROUND = ("racer_core",)
 AROUND_NODE = {"racer_core": lambda pin: "vfbc" if pin == "VFB" else pin.lower()}
@@ -62,10 +63,64 @@ TAU_TO = TAU_FROM * math.exp(-1)
 LOOP_FDC = 10.0      # Hz: the loop bench reads its DC loop gain here, far below the loop's dominant pole
                      # (the preamp's output resistance on C_total through S3: 1 MOhm on 5 pF is 32 kHz; the
                      # noise band's 100 kHz would read UGF / 100 kHz there, not the DC gain)
+# Planted faults (the spec's planted_faults, each with the rows it drives past a limit): a copy of the netlist
+# edited (apply_fault: devices resized, or an element added to the comparator's subckt), or the bench's wiring
+# (values, cond_values). Each number below with why it is that large: past its rows' limits at tt with room.
+REFERENCE_NARROW = NARROW        # the VCM device narrowed as the VX one: the offset the other way (-40 mV at tt)
+PAIR_SHRINK = 16                 # the pair's area a sixteenth: its Vt mismatch sigma x4 (4.1 -> about 16 mV, the
+                                 # sigma row allows the sizing's 10 mV); its flicker noise x16, which the calibration
+                                 # does not cancel above 1 / (pi t_conversion) and the transient's white sources
+                                 # leave out: the frozen noise a reading sees 106 -> 234 uV (max 140 uV), 0.60 of it
+                                 # sampled in the transient (noise_tran_ratio, min 0.8)
+LOAD_LONG = 50                   # the mirror's output resistance x50 at the same W/L: the loop gain 42 -> 63.5 dB
+                                 # (max 60 dB; 20x reads 61.9)
+R_VFB_LEAK = 20e3                # Ohm: the preamp's gain gm x 20 kOhm, the loop gain 42 -> 17 dB (min 34 dB)
+R_VX_GATE = 300e3                # Ohm: with the pair's gate a pole near the UGF: phase margin 87 -> 39 deg (min 60),
+                                 # the step overshoots 28 % (max 10 %), the reset settles in 190 ns (max 100 ns)
+R_VCM_GATE = 1e6                 # Ohm: its 4kTR on the VCM gate, kT/C of the gate (about 35 fF): the frozen noise
+                                 # 116 -> 594 uV, the decision noise 93 -> 444 uV (max 140, 125 uV)
+C_VFB_LOAD = 1e-12               # F on VFB: the preamp's output pole band (the decision noise) 0.49 of the model's
+                                 # (min 0.8); the step's kick shares its charge with it through S3 faster than the
+                                 # loop (tau x 2 pi UGF 0.58, min 0.7)
+STORAGE_WIDE = 8                 # the switch's charge injection on its storage plate, unbalanced: the threshold
+                                 # -1.5 -> +33 / -36 uV (+-12.6 uV allowed)
+C_LATCH_KICK = 1e-15             # F from the latch's tail to VX: each decision kicks V_x by about 1.2 mV (12.6 uV)
+C_DOUT_LOAD = 10e-12             # F on DOUT: the decision takes about 116 ns (57.5 ns allowed)
+TAIL_WIDE = 2                    # the preamp's tail x2: the supply current 215 -> 363 uA (max 200 uA)
+DAC_KICK_TAU = 20e-9             # s: the step bench's DAC kick settles five loop time constants slowly: the step's
+                                 # tau reads the DAC (tau x 2 pi UGF 4.7, max 1.3)
+TNOISE_RIPPLE = (300e-6, 1e6)    # V, Hz: a ripple on V_cm that .noise cannot see: V_x follows it in the loop and
+                                 # freezes its phase at each sample (a cycle of t_reset + noise_hold, 140 ns, steps
+                                 # it by a seventh of a turn), 212 uV rms beside the 97 uV sampled: the ratio about
+                                 # 2.2 (max 1.2)
 FAULTS = {
     "input_device_20pct_narrow": "the preamp's VX input device 20 % narrower in a copy of the netlist",
     "vfb_open_from_s3": "the comparator's VFB left unconnected from racer_core's S3 (bench wiring)",
     "latch_clock_inverted": "the latch's clock inverted inside a copy of the netlist (an inverter on CLK)",
+    "reference_device_20pct_narrow": "the preamp's VCM input device 20 % narrower in a copy of the netlist",
+    "input_pair_shrunk": f"both devices of the preamp's input pair 1/{PAIR_SHRINK:g} as wide in a copy of the netlist",
+    "preamp_load_long": f"the preamp's pmos mirror {LOAD_LONG:g}x long and {LOAD_LONG:g}x wide (the same W/L) in a copy "
+                        "of the netlist",
+    "vfb_leak": f"a {fmt_si(R_VFB_LEAK, 'Ohm')} resistor from the preamp's output (VFB) to VCM in a copy of the netlist",
+    "vx_input_through_resistor": f"the preamp's VX input device's gate reached through {fmt_si(R_VX_GATE, 'Ohm')} in a "
+                                 "copy of the netlist",
+    "vcm_input_through_resistor": f"the preamp's VCM input device's gate reached through {fmt_si(R_VCM_GATE, 'Ohm')} in "
+                                  "a copy of the netlist",
+    "vfb_loaded": f"a {fmt_si(C_VFB_LOAD, 'F')} capacitor from the preamp's output (VFB) to VSS in a copy of the netlist",
+    "storage_switch_wide_vfb_side": f"the storage switch of the second stage's VFB side {STORAGE_WIDE:g}x wide in a copy "
+                                    "of the netlist",
+    "storage_switch_wide_vcm_side": f"the storage switch of the second stage's VCM side {STORAGE_WIDE:g}x wide in a copy "
+                                    "of the netlist",
+    "latch_tail_coupled_to_vx": f"{fmt_si(C_LATCH_KICK, 'F')} from the latch's clocked tail node to VX in a copy of the "
+                                "netlist",
+    "dout_loaded": f"a {fmt_si(C_DOUT_LOAD, 'F')} capacitor on DOUT in a copy of the netlist",
+    "preamp_tail_twice_wide": f"the preamp's tail device {TAIL_WIDE:g}x as wide in a copy of the netlist",
+    **{k: f"the sensor's C_P {v:g}x the stated (bench wiring)"
+       for k, v in cells.module(AROUND[0], "figures").C_P_FAULTS.items()},      # racer_core's factors, its names
+    "dac_settles_slowly": f"the step bench's DAC kick settles with a {fmt_si(DAC_KICK_TAU, 's')} time constant (bench "
+                          "wiring)",
+    "tnoise_vcm_ripple": f"a {fmt_si(TNOISE_RIPPLE[0], 'V')}, {fmt_si(TNOISE_RIPPLE[1], 'Hz')} ripple on the comparator's "
+                         "V_cm input in the transient noise bench (bench wiring)",
 }
 
 
@@ -112,7 +167,7 @@ def _timing(sizes, cond):
 
 def values(sizes, fault=None):
     """The cell's own template values (the sizing's figures; the fault's bench wiring)."""
-    v = {"c_p": B.fmt(sizes["inputs"]["c_p"]), "delta_sized": B.fmt(sizes["delta"]),
+    v = {"c_p": B.fmt(_core_figures().c_p(sizes, fault)), "delta_sized": B.fmt(sizes["delta"]),
          "r_dangle": B.fmt(R_DANGLE), "l_dc": B.fmt(L_DC), "r_dc": B.fmt(R_DC), "ac_ppd": str(AC_PPD),
          "noise_ppd": str(NOISE_PPD), "half_turn": "180", "hold_switch": HOLD_SWITCH,
          "tau_from": B.fmt(TAU_FROM), "tau_to": B.fmt(TAU_TO), "loop_fdc": B.fmt(LOOP_FDC),
@@ -133,6 +188,12 @@ def cond_values(cond, fault=None, sizes=None):
         t = _timing(sizes, cond)
         out.update({k: B.fmt(x) for k, x in t.items()})
         out["t_stop_m"] = B.fmt(t["t_stop_s"] - 1e-9)
+        # the step bench's DAC kick: a step (of STEP_KICK at t_kick, edge t_kick_e - t_kick), or for
+        # dac_settles_slowly an exponential of DAC_KICK_TAU from t_kick
+        # (its fall back, exp's second delay, at twice the run's end: never)
+        out["kick_wave"] = (f"exp(0 {B.fmt(STEP_KICK)} {out['t_kick']} {B.fmt(DAC_KICK_TAU)} {B.fmt(2 * t['t_stop_s'])} "
+                            f"{B.fmt(DAC_KICK_TAU)})" if fault == "dac_settles_slowly" else
+                            f"pwl(0 0 {out['t_kick']} 0 {out['t_kick_e']} {B.fmt(STEP_KICK)})")
         out["t_stop"] = B.fmt(t["t_stop"])
         res, d = sizes["comparator_resolution"], sizes["delta"]
         u = (-cond["big_step"] * cond["v_ref"], res / d, -res / d, res / (2 * d), -res / (2 * d))
@@ -143,6 +204,9 @@ def cond_values(cond, fault=None, sizes=None):
     out["vz_to"] = "vfb_open" if fault == "vfb_open_from_s3" else "vfb"
     # the transient noise bench: S3 closed for t_reset, open for noise_hold, noise_samples times
     n, hold = int(cond["noise_samples"]), cond["noise_hold"]
+    amp, f_rip = TNOISE_RIPPLE
+    out["vcm_ripple"] = (f"{B.fmt(amp)} * sin({B.fmt(2 * math.pi * f_rip)} * time)" if fault == "tnoise_vcm_ripple"
+                         else "0")
     out.update(ts=B.fmt(cond["noise_ts"]), noise_reltol=B.fmt(cond["noise_reltol"]), ts_delay=B.fmt(cond["noise_ts"] / 2.1), noise_seed=str(int(cond["noise_seed"])), f_white=B.fmt(cond["noise_f_white"]),
                )
     if sizes is not None:
@@ -187,42 +251,155 @@ def netlist_values(blocks, ports, cell):
 
 def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
-    if fault not in ("input_device_20pct_narrow", "latch_clock_inverted"):
+    if fault not in NETLIST_FAULTS:
         return blocks, ({"vfb_open_from_s3": "VZ joins racer_core's VFB to a dangling node"}.get(fault))
     idx, nets = spice.device_block(blocks, ports, cell)
     body = list(blocks[idx])
-    if fault == "input_device_20pct_narrow":
-        vx = nets.get("vx")
-        hits = 0
-        for i, ln in enumerate(body):
-            toks, k = spice.split_instance(ln, spice.MOS)
-            if k and k >= 5 and toks[2].lower() == vx:
-                w = spice.get_param(toks, "w")
-                if w is None:
-                    raise RacerInputError(f"fault input_device_20pct_narrow: no w= on '{ln}'")
-                spice.set_param(toks, "w", NARROW * w)
-                body[i] = " ".join(toks)
-                hits += 1
-        if not hits:
-            raise RacerInputError("fault input_device_20pct_narrow: no MOS with its gate on VX in the netlist")
-        note = f"VX input: {hits} MOS widths x{NARROW}"
-    else:
-        clk, vdd, vss = nets.get("clk"), nets.get("vdd"), nets.get("vss")
-        hits = 0
-        for i, ln in enumerate(body):
-            toks, k = spice.split_instance(ln, spice.MOS)
-            if k and k >= 5 and toks[2].lower() == clk:
-                toks[2] = "racer_fault_clkb"
-                body[i] = " ".join(toks)
-                hits += 1
-        if not hits:
-            raise RacerInputError("fault latch_clock_inverted: no MOS with its gate on CLK in the netlist")
-        body[-1:-1] = [f"XRACERFAULTN racer_fault_clkb {clk} {vss} {vss} sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
-                       f"XRACERFAULTP racer_fault_clkb {clk} {vdd} {vdd} sg13_hv_pmos w=2u l=0.4u ng=1 m=1"]
-        note = f"CLK inverted into {hits} latch gates"
+    note = NETLIST_FAULTS[fault](body, nets, fault)
     blocks = list(blocks)
     blocks[idx] = body
     return blocks, note
+
+
+def _mos(body):
+    """[(line index, tokens, drain, gate, source, model)] of the MOS lines of a subckt body (nets lower case)."""
+    out = []
+    for i, ln in enumerate(body):
+        toks, k = spice.split_instance(ln, spice.MOS)
+        if k and k >= 5:
+            out.append((i, toks, toks[1].lower(), toks[2].lower(), toks[3].lower(), toks[k].lower()))
+    return out
+
+
+def _scale(body, hits, fault, **factors):
+    """Multiply the named parameters (w=, l=) of the MOS `hits` (from _mos) in place."""
+    if not hits:
+        raise RacerInputError(f"fault {fault}: the netlist has no such device")
+    for i, toks, *_ in hits:
+        for key, f in factors.items():
+            v = spice.get_param(toks, key)
+            if v is None:
+                raise RacerInputError(f"fault {fault}: no {key}= on '{body[i]}'")
+            spice.set_param(toks, key, f * v)
+        body[i] = " ".join(toks)
+    return f"{len(hits)} MOS " + ", ".join(f"{k} x{f:g}" for k, f in factors.items())
+
+
+def _add(body, line):
+    """Add an element before the subckt's .ends."""
+    body[-1:-1] = [line]
+
+
+def _inputs(body, nets, fault):
+    """(the preamp's VX input devices, its VCM input devices): the MOS with their gate on VX, and the MOS with
+    their gate on VCM and their source on the VX devices' (the pair's tail)."""
+    vx = [m for m in _mos(body) if m[3] == nets.get("vx")]
+    tails = {m[4] for m in vx}
+    ref = [m for m in _mos(body) if m[3] == nets.get("vcm") and m[4] in tails]
+    if not vx or not ref:
+        raise RacerInputError(f"fault {fault}: no input pair (gates on VX and VCM, one tail) in the netlist")
+    return vx, ref
+
+
+def _narrow(body, nets, fault):
+    vx, ref = _inputs(body, nets, fault)
+    hits = vx if fault == "input_device_20pct_narrow" else ref
+    factor = NARROW if fault == "input_device_20pct_narrow" else REFERENCE_NARROW
+    return f"{'VX' if hits is vx else 'VCM'} input: " + _scale(body, hits, fault, w=factor)
+
+
+def _shrink(body, nets, fault):
+    vx, ref = _inputs(body, nets, fault)
+    for i, toks, *_ in vx + ref:                 # one finger: the narrow device keeps the kit's least finger width
+        spice.set_param(toks, "ng", 1)
+    return "input pair, one finger each: " + _scale(body, vx + ref, fault, w=1 / PAIR_SHRINK)
+
+
+def _load_long(body, nets, fault):
+    out = [m for m in _mos(body) if m[2] == nets.get("vfb") and "pmos" in m[5]]
+    gates = {m[3] for m in out}
+    diode = [m for m in _mos(body) if m[2] == m[3] and m[2] in gates and "pmos" in m[5]]
+    if len(out) != 1 or not diode:
+        raise RacerInputError(f"fault {fault}: no pmos mirror (a diode and the device driving VFB) in the netlist")
+    return "the preamp's mirror: " + _scale(body, out + diode, fault, w=LOAD_LONG, l=LOAD_LONG)
+
+
+def _gate_through(body, nets, fault):
+    vx, ref = _inputs(body, nets, fault)
+    hits, pin, r = (vx, "vx", R_VX_GATE) if fault == "vx_input_through_resistor" else (ref, "vcm", R_VCM_GATE)
+    node = f"racer_fault_{pin}_gate"
+    for i, toks, *_ in hits:
+        toks[2] = node
+        body[i] = " ".join(toks)
+    _add(body, f"RRACERFAULT {node} {nets[pin]} {B.fmt(r)}")
+    return f"the preamp's {pin.upper()} gate ({len(hits)} MOS) through {B.fmt(r)} Ohm"
+
+
+def _element(body, nets, fault):
+    kind, a, b, value = {"vfb_leak": ("R", "vfb", "vcm", R_VFB_LEAK), "vfb_loaded": ("C", "vfb", "vss", C_VFB_LOAD),
+                         "dout_loaded": ("C", "dout", "vss", C_DOUT_LOAD)}[fault]
+    _add(body, f"{kind}RACERFAULT {nets[a]} {nets[b]} {B.fmt(value)}")
+    return f"{kind} {B.fmt(value)} from {a.upper()} to {b.upper()}"
+
+
+def _storage_switch(body, nets, fault):
+    """The AZ switch on the second stage's storage plate of one side: from the stage's input device (gate VFB,
+    or gate VCM on the same source), through its cascode to the storage cap, to the switch on its far plate."""
+    mos = _mos(body)
+    first = [m for m in mos if m[3] == nets.get("vfb")]
+    if fault.endswith("vcm_side"):
+        first = [m for m in mos if m[3] == nets.get("vcm") and m[4] in {x[4] for x in first}]
+    casc = [m for m in mos if m[4] in {x[2] for x in first}]
+    out = {m[2] for m in casc}
+    plates = set()
+    for ln in body:
+        toks, k = spice.split_instance(ln, (spice.CMIM,))
+        ends = {t.lower() for t in toks[1:k]} if k else set()
+        if ends & out:
+            plates |= ends - out
+    hits = [m for m in mos if m[3] == nets.get("az") and {m[2], m[4]} & plates]
+    if len(first) != 1 or len(hits) != 1:
+        raise RacerInputError(f"fault {fault}: no single storage switch on the second stage's plate in the netlist")
+    return "storage switch: " + _scale(body, hits, fault, w=STORAGE_WIDE)
+
+
+def _latch_kick(body, nets, fault):
+    tail = [m for m in _mos(body) if m[3] == nets.get("clk") and m[4] == nets.get("vss") and "nmos" in m[5]]
+    if len(tail) != 1:
+        raise RacerInputError(f"fault {fault}: no single clocked nmos tail of the latch in the netlist")
+    _add(body, f"CRACERFAULT {tail[0][2]} {nets['vx']} {B.fmt(C_LATCH_KICK)}")
+    return f"C {B.fmt(C_LATCH_KICK)} from the latch's tail ({tail[0][2]}) to VX"
+
+
+def _tail_wide(body, nets, fault):
+    vx, _ = _inputs(body, nets, fault)
+    hits = [m for m in _mos(body) if m[2] in {x[4] for x in vx}]
+    return "the preamp's tail: " + _scale(body, hits, fault, w=TAIL_WIDE)
+
+
+def _clock_inverted(body, nets, fault):
+    clk, vdd, vss = nets.get("clk"), nets.get("vdd"), nets.get("vss")
+    hits = 0
+    for i, toks, d, g, *_ in _mos(body):
+        if g == clk:
+            toks[2] = "racer_fault_clkb"
+            body[i] = " ".join(toks)
+            hits += 1
+    if not hits:
+        raise RacerInputError("fault latch_clock_inverted: no MOS with its gate on CLK in the netlist")
+    body[-1:-1] = [f"XRACERFAULTN racer_fault_clkb {clk} {vss} {vss} sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
+                   f"XRACERFAULTP racer_fault_clkb {clk} {vdd} {vdd} sg13_hv_pmos w=2u l=0.4u ng=1 m=1"]
+    return f"CLK inverted into {hits} latch gates"
+
+
+NETLIST_FAULTS = {
+    "input_device_20pct_narrow": _narrow, "reference_device_20pct_narrow": _narrow, "input_pair_shrunk": _shrink,
+    "preamp_load_long": _load_long, "vfb_leak": _element, "vx_input_through_resistor": _gate_through,
+    "vcm_input_through_resistor": _gate_through, "vfb_loaded": _element, "dout_loaded": _element,
+    "storage_switch_wide_vfb_side": _storage_switch, "storage_switch_wide_vcm_side": _storage_switch,
+    "latch_tail_coupled_to_vx": _latch_kick, "preamp_tail_twice_wide": _tail_wide,
+    "latch_clock_inverted": _clock_inverted,
+}
 
 
 # ----------------------------------------------------------------------------------------- figures
@@ -309,11 +486,16 @@ def _tran_sigma(tn):
 
 def mc_figures(runs, cond, sizes, fault=None):
     """One Monte Carlo sample: the preamp's offset, a DC figure, from the operating point (opoff); the
-    threshold after auto-zero from the offset bench's bisection."""
-    of = runs["offset"]
-    return {"preamp_offset": runs["opoff"]["v_az"], "threshold_offset": of["threshold"],
-            "delta_offset_bench": of["dact"], "threshold_bracket": of["bracket"],
-            "preamp_offset_transient": of["v_az"]}
+    threshold after auto-zero from the offset bench's bisection (each of the benches that ran: `racer sim
+    --mc --bench opoff` runs the first alone)."""
+    out = {}
+    if "opoff" in runs:
+        out["preamp_offset"] = runs["opoff"]["v_az"]
+    if "offset" in runs:
+        of = runs["offset"]
+        out.update(threshold_offset=of["threshold"], delta_offset_bench=of["dact"], threshold_bracket=of["bracket"],
+                   preamp_offset_transient=of["v_az"])
+    return out
 
 
 def check_figures(f):
@@ -336,14 +518,15 @@ def one_line(name, f):
 
 
 def monte_carlo(samples, spec):
-    """(values of the Monte Carlo rows, detail, problems) from the samples' figures."""
-    pre = [x["preamp_offset"] for x in samples]
-    thr = [x["threshold_offset"] for x in samples]
-    problems = []
-    if not statistics.stdev(pre) > 0:
-        problems.append("Monte Carlo: the preamp offset does not vary: MOS mismatch is not active")
-    values = {"preamp_offset_mean": statistics.fmean(pre), "preamp_offset_sigma": statistics.stdev(pre),
-              "threshold_offset_mc": max(abs(x) for x in thr), "threshold_offset_sigma": statistics.stdev(thr)}
-    detail = {"samples": samples, "threshold_mean": statistics.fmean(thr), "threshold_min": min(thr),
-              "threshold_max": max(thr)}
+    """(values of the Monte Carlo rows, detail, problems) from the samples' figures (of the benches that ran)."""
+    values, detail, problems = {}, {"samples": samples}, []
+    pre = [x["preamp_offset"] for x in samples if "preamp_offset" in x]
+    thr = [x["threshold_offset"] for x in samples if "threshold_offset" in x]
+    if pre:
+        if not statistics.stdev(pre) > 0:
+            problems.append("Monte Carlo: the preamp offset does not vary: MOS mismatch is not active")
+        values.update(preamp_offset_mean=statistics.fmean(pre), preamp_offset_sigma=statistics.stdev(pre))
+    if thr:
+        values.update(threshold_offset_mc=max(abs(x) for x in thr), threshold_offset_sigma=statistics.stdev(thr))
+        detail.update(threshold_mean=statistics.fmean(thr), threshold_min=min(thr), threshold_max=max(thr))
     return values, detail, problems

@@ -40,6 +40,7 @@ V_cm + V_os). C_P is the sensor's fixed capacitor, as in racer sim's benches.
 import math
 
 from racer import benches as B
+from racer import cells
 from racer import sequences
 from racer.errors import RacerInputError
 
@@ -47,15 +48,15 @@ K_BOLTZMANN = 1.380649e-23
 
 SIZES_KEYS = ("c_c", "c_s_drawn", "c_r_drawn", "c_total", "delta", "inputs")
 
-# Planted faults: the netlist faults are racer sim's (figures.apply_fault edits a copy of the netlist);
-# dac_sign drives the DAC with the sign opposite to what the readout assumes; s3_wide_nocal widens S3
-# by 4 and leaves the calibration out (no subtraction in eq1/eq8, no preset in eq7).
-FAULTS = {
-    "c_c_halved": "C_C units halved in a copy of the netlist",
-    "dac_read_with_wrong_sign": "the DAC driven with the inverted sign of what the readout assumes",
-    "s3_four_times_wider_with_calibration_off": "S3 4x wider, calibration not applied",
-    "c_s_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
-}
+def _faults():
+    """The faults this step plants: racer sim's (figures.py FAULTS) of its netlist and C_P, the preamp's own."""
+    fig = cells.module("racer_core", "figures")
+    mine = ("c_c_halved", "dac_read_with_wrong_sign", "s3_four_times_wider_with_calibration_off", "c_s_unit_mis_sized",
+            "s3_pmos_wide", *fig.C_P_FAULTS)
+    return {**{k: fig.FAULTS[k] for k in mine},
+            "preamp_gain_too_low": f"the preamp stand-in's gain {PREAMP_LOW_GAIN:g} (bench wiring): the closed loop "
+                                   f"leaves V_os / {PREAMP_LOW_GAIN + 1:g} uncancelled"}
+
 
 # The comparator offset the benches plant when the sizing names none (sizes.json options.vos).
 # A few mV: an untrimmed hv input pair (sigma(dVgs) 15 mV was seen on a 1u/0.45u pair at 1 uA).
@@ -69,6 +70,15 @@ VOS_DEFAULT = 5e-3
 # S3's devices off) while the DAC walks V_x during a SAR. A pole-less high-gain VCVS stalls ngspice
 # (time step too small) when S3 opens.
 PREAMP = {"gain": 1e5, "gbw": 5e6, "swing": 0.5, "r": 1e6}
+# preamp_gain_too_low's gain (the same GBW): the closed loop cancels V_os only by A / (1 + A), so V_os / (1 + A)
+# reaches the calibration times C_total / C_C: eq5_vos_gain 0.6 V/V against its +-0.05
+PREAMP_LOW_GAIN = 10
+
+# Planted faults: the netlist faults are racer sim's (figures.apply_fault edits a copy of the netlist);
+# dac_sign drives the DAC with the sign opposite to what the readout assumes; s3_wide_nocal widens S3
+# by 4 and leaves the calibration out (no subtraction in eq1/eq8, no preset in eq7); the C_P faults put
+# racer sim's C_P (figures.c_p) on V_x; preamp_gain_too_low gives the preamp stand-in PREAMP_LOW_GAIN.
+FAULTS = _faults()
 
 # The noise analysis (eq10): V_x's pole (S3's R_on on C_total, 20-40 MHz) and the plates' (S1/S2's
 # R_on on their few fF of junction, ~0.5 GHz) lie four decades inside 1 kHz .. 1 THz; 20 points a decade.
@@ -279,9 +289,10 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
     vdd = corner_info["vdd"]
     waves = _waves(levels, vdd, t)
     f = B.fmt
-    pre_c = 1 / (2 * math.pi * PREAMP["gbw"] / PREAMP["gain"] * PREAMP["r"])     # pole = GBW / A
+    gain = PREAMP_LOW_GAIN if fault == "preamp_gain_too_low" else PREAMP["gain"]
+    pre_c = 1 / (2 * math.pi * PREAMP["gbw"] / gain * PREAMP["r"])     # pole = GBW / A
     v = {
-        "c_p": f(sizes["inputs"]["c_p"]),
+        "c_p": f(cells.module("racer_core", "figures").c_p(sizes, fault)),
         "sequence": str(n), "g": str(g),
         "lr1": _level_name(levels[0]), "ls1": _level_name(levels[1]),
         "lr2": _level_name(levels[2]), "ls2": _level_name(levels[3]),
@@ -294,7 +305,7 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
         "lsb": f(h["lsb"]), "half_lsb": f(h["lsb"] / 2), "bits": str(h["bits"]), "sar_half": str(2 ** (h["bits"] - 1)),
         "cal_on": "0" if fault == "s3_four_times_wider_with_calibration_off" else "1",
         "vos": f(h["vos"]),
-        "pre_gain": f(PREAMP["gain"]), "pre_r": f(PREAMP["r"]), "pre_c": f(pre_c),
+        "pre_gain": f(gain), "pre_r": f(PREAMP["r"]), "pre_c": f(pre_c),
         "pre_swing": f(PREAMP["swing"] * cond["v_ref"]),
         "hand_eq1": f(h["eq1"]), "hand_eq3": f(h["eq3"]), "hand_delta": f(h["delta"]), "ctot_over_cc": f(h["eq6"]),
         "hand_eq8": f(h["eq8"]), "cc_over_cs": f(h["cc_over_cs"]), "g_vref": f(g * cond["v_ref"]),

@@ -29,6 +29,7 @@ follow Kung, Lee, Howe:
   against the brief's 3 % row (how many dice of this pair would miss 3 % +- a tenth).
 """
 import math
+import random
 import statistics
 
 from racer import benches as B
@@ -49,13 +50,29 @@ NULL_RESIDUAL_MAX_LSB = 0.1     # the run at the null must land V_x within this 
                                 # linear solve is not trusted (the run counts as failed)
 S3_WIDE_FACTOR = 4
 CS_UNIT_FACTOR = 1.05
+S3_DEVICE_FACTOR = 8     # one of S3's two devices 8x wider: its channel charge no longer cancelled by the other's
+                         # (the nmos alone injects -6.5 mV at tt, the pmos alone +7.7 mV: s3_injection's window is
+                         # +-1.5 mV), and the pmos's 8x gate drags eq5_vos_gain past -0.05 (-0.058)
+DAC_GAIN_ERROR = 0.05    # the DAC's gain 5 % off its code: the reading 3 LSB off eq. (1) (1 LSB allowed), the
+                         # ratio read 5 % off (0.1 % allowed), delta 5 % off the AC caps' (1 % allowed)
+DAC_GAIN_SPREAD = 0.02   # the DAC's gain drawn per die with 2 % sigma: 1.2 LSB on the 61 LSB reading, where
+                         # mc_error_sigma allows 0.5 LSB (the cmim units' own spread: 0.09 LSB by hand)
+C_P_FAULTS = {"c_p_halved": 0.5, "c_p_quadrupled": 4.0}    # the sensor's C_P off the stated: x its value
 FAULTS = {
     "c_c_halved": "C_C units halved in a copy of the netlist",
-    "dac_read_with_wrong_sign": "the DAC driven with the inverted sign of what the readout assumes",
-    "s3_four_times_wider_with_calibration_off": "S3 4x wider, calibration not subtracted",
+    "dac_read_with_wrong_sign": "the DAC driven with the inverted sign of what the readout assumes (bench wiring)",
+    "s3_four_times_wider_with_calibration_off": "S3 4x wider in a copy of the netlist, calibration not subtracted",
     "c_s_unit_mis_sized": "one C_S unit drawn 5 % wider in a copy of the netlist",
+    "s3_nmos_wide": f"S3's nmos {S3_DEVICE_FACTOR}x wider in a copy of the netlist",
+    "s3_pmos_wide": f"S3's pmos {S3_DEVICE_FACTOR}x wider in a copy of the netlist",
+    "dac_gain_high": f"the DAC's output {DAC_GAIN_ERROR:.0%} above its code (bench wiring: the DAC's gain)",
+    "dac_gain_low": f"the DAC's output {DAC_GAIN_ERROR:.0%} below its code (bench wiring: the DAC's gain)",
+    "dac_gain_spread": f"the DAC's gain drawn per Monte Carlo die, {DAC_GAIN_SPREAD:.0%} sigma, from the sample's seed "
+                       "(bench wiring)",
+    **{k: f"the sensor's C_P {v:g}x the stated (bench wiring)" for k, v in C_P_FAULTS.items()},
 }
-NETLIST_FAULTS = ("c_c_halved", "s3_four_times_wider_with_calibration_off", "c_s_unit_mis_sized")   # edit a copy
+NETLIST_FAULTS = ("c_c_halved", "s3_four_times_wider_with_calibration_off", "c_s_unit_mis_sized",
+                  "s3_nmos_wide", "s3_pmos_wide")   # edit a copy
 
 
 def check_sizes(sizes, where):
@@ -69,10 +86,25 @@ def check_sizes(sizes, where):
             raise RacerInputError(f"{where}: inputs.{k} is not a number >= 0 (rewrite it with `racer size`)")
 
 
-def values(sizes, fault=None):
-    """The cell's own template values: the sensor's fixed C_P and the DAC's sign."""
+def c_p(sizes, fault=None):
+    """The sensor's C_P the benches put on V_x: the stated one, or a planted fault's."""
+    return C_P_FAULTS.get(fault, 1.0) * sizes["inputs"]["c_p"]
+
+
+def dac_factor(fault=None, cond=None):
+    """The DAC's output per volt of its code: its sign (-1 for dac_read_with_wrong_sign) times its gain (1,
+    or a planted gain fault's; dac_gain_spread draws it per Monte Carlo die from the sample's seed, 1 at a
+    corner)."""
     sign = -1 if fault == "dac_read_with_wrong_sign" else 1
-    return {"c_p": B.fmt(sizes["inputs"]["c_p"]), "dac_sign": str(sign)}
+    gain = {"dac_gain_high": 1 + DAC_GAIN_ERROR, "dac_gain_low": 1 - DAC_GAIN_ERROR}.get(fault, 1.0)
+    if fault == "dac_gain_spread" and (cond or {}).get("seed") is not None:
+        gain = random.Random(cond["seed"]).gauss(1.0, DAC_GAIN_SPREAD)
+    return sign * gain
+
+
+def values(sizes, fault=None):
+    """The cell's own template values: the sensor's fixed C_P and the DAC's sign (and gain)."""
+    return {"c_p": B.fmt(c_p(sizes, fault)), "dac_sign": B.fmt(dac_factor(fault))}
 
 
 def plate_controls(levels, vdd):
@@ -91,8 +123,8 @@ def plate_controls(levels, vdd):
 
 
 def cond_values(cond, fault=None, sizes=None):
-    sign = -1 if fault == "dac_read_with_wrong_sign" else 1
-    out = {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(sign * cond["dac_step"]),
+    k = dac_factor(fault, cond)
+    out = {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(k * cond["dac_step"]), "dac_sign": B.fmt(k),
            "ac_freq": B.fmt(cond["ac_freq"])}
     if sizes is not None:
         seq = sizes["sequence"]
@@ -148,6 +180,21 @@ def apply_fault(blocks, ports, fault, cell):
         else:
             raise RacerInputError("fault c_s_unit_mis_sized: no cap_cmim between PS and VX in the netlist")
         note = f"one C_S unit: w x{CS_UNIT_FACTOR}"
+    elif fault in ("s3_nmos_wide", "s3_pmos_wide"):
+        kind = "nmos" if fault.startswith("s3_nmos") else "pmos"
+        n = 0
+        for i, ln in enumerate(body):
+            toks, k = spice.split_instance(ln, spice.MOS)
+            if k and k >= 5 and {toks[1].lower(), toks[3].lower()} == {vx, vfb} and kind in toks[k].lower():
+                w = spice.get_param(toks, "w")
+                if w is None:
+                    raise RacerInputError(f"fault {fault}: no w= on '{ln}'")
+                spice.set_param(toks, "w", S3_DEVICE_FACTOR * w)
+                body[i] = " ".join(toks)
+                n += 1
+        if n == 0:
+            raise RacerInputError(f"fault {fault}: no {kind} between VX and VFB in the netlist")
+        note = f"S3's {kind}: {n} MOS widths x{S3_DEVICE_FACTOR}"
     else:
         n = 0
         for i, ln in enumerate(body):

@@ -12,7 +12,8 @@ VS3 s3 0 pwl(0 0 {t_close} 0 {t_close_e} {vdd})
 VAZ az 0 {vdd}
 VCLK clk 0 0
 EKICK vdac vcm kick 0 1
-VK kick 0 pwl(0 0 {t_kick} 0 {t_kick_e} {step_dac})
+* the kick: a step of step_dac at t_kick (a planted fault, dac_settles_slowly: an exponential)
+VK kick 0 {kick_wave}
 VSTART vst 0 dc {v_start}
 SSTART vx vst sst 0 racer_hold
 VSST sst 0 pwl(0 1 {t_close_e} 1 {t_release} 0)

@@ -6,7 +6,8 @@
 * gated by its control; R_on the sizing's) and the preamp's input-referred noise (a voltage in series
 * with its VCM input, its density from the .noise run of this deck at the same corner).
 VNIN vcmd vn1 dc 0 ac 1
-BNIN vn1 vcm v = v(nu2) * v(gnin)
+* (plus a planted fault's ripple, tnoise_vcm_ripple: 0 otherwise)
+BNIN vn1 vcm v = v(nu2) * v(gnin) + {vcm_ripple}
 VGNIN gnin 0 dc 0
 VNU2 nu2 0 dc 0 trrandom(2 {ts} {ts_delay} 1 0)
 BS3N vx vfbc i = v(nu1) * v(gs3) * v(s3) / {vdd}

@@ -126,7 +126,8 @@ uses (`racer/guard.py`), far above what they need, and the times the reports pri
   issue it waits for; `tests/test_coverage.py` holds it against the brief.
 - `cells/<cell>/`: a room with everything of the cell: `spec.yaml` (the one spec of the cell: pins,
   limits with their reasons, numbers or expressions over the sizing, bench conditions, the benches
-  of each row, the brief's binding rows and planted faults), `sizing.py` (its devices from the
+  of each row, the brief's binding rows and planted faults: each fault of the benches with every row it
+  drives past a limit and the side, `tests/test_plant.py` runs them all), `sizing.py` (its devices from the
   system's budget), `schematic/`, `layout.py`, `benches/`. A limit's min and max are inclusive,
   below and above strict (the brief's "< 1 LSB" is `below: 1.0`). A new cell is a new room and one
   line in `library.yaml`; `racer.cells` holds each room to its interface. `tests/test_spec.py` holds the

@@ -31,12 +31,17 @@ netlist, layout, DRC, LVS and a bench with no file under `racer/` changed).
 The spec says which rows each bench measures (`bench:`), at which views and corners; `racer sim` and
 `racer bench` run, at each corner and view, the benches of the rows planned there (one run skeleton,
 `racer.runs`). A spec's `benches:` marks long benches (`long: true`: started first, left out of a
-planted fault's run). `racer sim` puts the cells a cell's benches need around it (figures.py
+planted fault's run unless its `--bench` names them). `racer sim` puts the cells a cell's benches need around it (figures.py
 `AROUND`: racer_comp's benches take racer_core's netlist of the same view from the build folder).
 
 Planted faults have one name everywhere: the spec's `planted_faults` key, with the row that must fail
 (`check`), the steps that plant it (`steps: [layout, sim, bench]`) and its test; the generators' and
-benches' `FAULTS` are keyed by the same names.
+benches' `FAULTS` are keyed by the same names. A fault of the benches also lists every row it drives past a
+limit and on which side (`fails: {row: min | max | above | below}`, at tt on the schematic), and the samples
+of its Monte Carlo run (`monte_carlo: short | least`); with the spec's `unreachable` (a side of a row no
+fault can drive past, and why) it is the table of just-past cases: every side of every gated row of a
+bench has a fault or a reason (`tests/test_plant.py` holds the table and runs every fault). A fault edits a
+copy of the netlist or the bench's wiring (a bench variant), never the cell.
 
 Hierarchy: a layout generator places another cell's layout (`cells.get(child).build_layout(sizes)`,
 `CellLayout.place`): the GDS holds the child as a cell of its own, the as-drawn netlist its .subckt
