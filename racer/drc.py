@@ -77,7 +77,7 @@ def run_kit_drc(gds, topcell, run_dir, cpu_s=DRC_CPU_S):
     cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--mp=1", "--no_density", "--density_thr=1"]   # klayout's threads: the
     # machine's every core by default, whatever the process may use; one thread costs the least CPU on
-    # a cell this size (racer_core: 13.5 CPU s against 15.7 with eight on two cores), and the sign-off
+    # a cell this size (the top cell: 13.5 CPU s against 15.7 with eight on two cores), and the sign-off
     # runs the cells' tools side by side
     t0 = time.monotonic()
     env = kitmod.tool_env()
