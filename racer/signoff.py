@@ -229,11 +229,11 @@ def _one(sensor, root, names, jobs, form, args):
     t_all = time.monotonic()
     steps = []
 
-    def stage(group):
-        # every step of a stage at once: each runs its own tool processes (a bench step up to --jobs
-        # ngspice runs); the machine's scheduler shares the cores, and no stage waits on its slowest
-        # step's tail while cores idle
-        with cf.ThreadPoolExecutor(max_workers=max(1, len(group))) as pool:
+    def stage(group, at_once=None):
+        # the bench steps all at once: their ngspice runs share --jobs slots, and no stage waits on its
+        # slowest step's tail while cores idle; the tools (netlist, layout, DRC, LVS, PEX) --jobs at a
+        # time: six kit tools on two cores took 30 to 80 % more CPU seconds each than one a core
+        with cf.ThreadPoolExecutor(max_workers=max(1, min(len(group), at_once or len(group)))) as pool:
             done = list(pool.map(lambda s: s.run(logdir), group))
         steps.extend(done)
         for s in done:
@@ -257,7 +257,7 @@ def _one(sensor, root, names, jobs, form, args):
         group = [s for n in names for s in plans[n][k]]
         for s in group:
             s.name = f"{s.cell}_{s.name}" if len(names) > 1 else s.name
-        ok = stage(group)
+        ok = stage(group, at_once=None if k == 2 else jobs)
     total = time.monotonic() - t_all
 
     results = {}
