@@ -6,8 +6,8 @@ forms (short: what CI runs; long: make signoff-full) are the library's (cells/li
 by `load()`. A row has an id, a kind (binding: the brief's, gates the release; check: gates CI now;
 stretch: printed only), limits (min and/or max, inclusive; below and/or above, strict), a unit, the
 views and corners it is measured at, the benches that measure it (`bench:`), and where the brief has
-one, the brief's figure. A strict limit is `below:` (the value must be less than it: the brief's "< 1
-LSB") or `above:` (greater than it), in place of max or min. A limit or a bench condition that follows
+one, the brief's figure. A strict limit is `below:` (the value must be less than it) or `above:`
+(greater than it), in place of max or min: for a new row only (a limit as first written never changes). A limit or a bench condition that follows
 the sensor, the options or a sized figure is an expression over the sizing (racer.expr: `0.9 * delta`,
 `cell.ugf_min`, `clk_high * t_bit - edge`), evaluated once per sizing by `load(cell, sizes)`; the table
 prints its value, `limits()` its value and its expression. A limit never changes: a `revised:` entry is

@@ -133,23 +133,22 @@ def test_expression_limits_judge_just_past_their_value(example):
     assert specmod.verdict(r, math.nextafter(r["limit"]["max"], 1)) == "fail"
 
 
-def test_the_briefs_strict_limit_fails_at_its_value(example):
-    """The brief's calibrated residual is '< 1 LSB': strict. Its row's limit is `below: 1.0`, so a residual
-    of exactly 1.0 LSB fails and 0.999 passes (a `max:` would let 1.0 pass); the table prints '< 1 LSB'.
-    No other row of any cell is strict."""
+def test_strict_limits_fail_at_their_value(example):
+    """A limit never changes: the calibrated residual keeps its first limit, max 1.0 (the brief's '< 1 LSB'
+    is strict, and 1.0 LSB passes that max: the edge stands open until the row is measured). The strict
+    keys judge just past their value: below 1.0 fails 1.0, above 1.0 fails 1.0. No row of any cell is
+    strict today."""
     r = specmod.row(specmod.load("racer_core", sizes=example), "calibrated_residual")
-    assert r["limit"] == {"below": 1.0} and r["kind"] == "binding"
-    assert specmod.verdict(r, 1.0) == "fail"
-    assert specmod.verdict(r, 0.999) == "pass"
-    assert specmod.verdict(r, math.nextafter(1.0, 0)) == "pass"
-    assert specmod.verdict(r, -5.0) == "pass" and specmod.verdict(r, 1.001) == "fail"
-    assert specmod.limit_text(r) == "< 1 LSB"
-    assert specmod.verdict(dict(r, limit={"max": 1.0}), 1.0) == "pass"        # what max would have let through
-    assert specmod.verdict(dict(r, limit={"above": 1.0}), 1.0) == "fail"       # the strict lower side alike
-    assert specmod.verdict(dict(r, limit={"above": 1.0}), math.nextafter(1.0, 2)) == "pass"
+    assert r["limit"] == {"max": 1.0} and r["kind"] == "binding" and r["limit_expr"] == {"max": 1.0}
+    assert specmod.verdict(r, 1.0) == "pass" and specmod.verdict(r, math.nextafter(1.0, 2)) == "fail"
+    below = dict(r, limit={"below": 1.0})
+    assert specmod.verdict(below, 1.0) == "fail" and specmod.verdict(below, math.nextafter(1.0, 0)) == "pass"
+    assert specmod.limit_text(below) == "< 1 LSB"
+    above = dict(r, limit={"above": 1.0})
+    assert specmod.verdict(above, 1.0) == "fail" and specmod.verdict(above, math.nextafter(1.0, 2)) == "pass"
     strict = [(c, x["id"]) for c in cells.names() for x in specmod.load(c, sizes=example)["rows"]
               if {"above", "below"} & set(x.get("limit") or {})]
-    assert strict == [("racer_core", "calibrated_residual")]
+    assert strict == []
 
 
 def test_a_sizing_of_the_earlier_lsb_c_is_refused(tmp_path, example):

@@ -134,7 +134,7 @@ uses (`racer/guard.py`), far above what they need, and the times the reports pri
   of each row, the brief's binding rows and planted faults: each fault of the benches with every row it
   drives past a limit and the side, `tests/test_plant.py` runs them all), `sizing.py` (its devices from the
   system's budget), `schematic/`, `layout.py`, `benches/`. A limit's min and max are inclusive,
-  below and above strict (the brief's "< 1 LSB" is `below: 1.0`). A new cell is a new room and one
+  below and above strict (for new rows; a limit as first written keeps its keys). A new cell is a new room and one
   line in `library.yaml`; `racer.cells` holds each room to its interface. `tests/test_spec.py` holds the
   specs against `../shared/brief/racer_brief.yaml`.
 - `racer/`: the Python package (the system budget, the steps, the shared layout primitives and

@@ -80,7 +80,8 @@ constant conditions. For the default example each evaluates to the value first w
 refused; a row the design misses after its first limit came back is marked `unmet:` with why, and
 stands in the unmet list with its figure (its worst measurement against the limit) instead of
 failing CI until the release. Limit keys: min and max (inclusive), above and below (strict: the
-brief's "< 1 LSB" is `below: 1.0`, and 1.0 fails), typ (printed only); a side has one of its two. A
+for a new row: a limit as first written keeps its keys, so calibrated_residual keeps max 1.0 though
+the brief writes "< 1 LSB"), typ (printed only); a side has one of its two. A
 condition may take a value per form (`{short: 50, long: 100}`). Records carry the sizing's
 fingerprint; `racer spec` judges a record of another sizing as stale.
 
