@@ -134,6 +134,25 @@ def cond_values(cond, fault=None, sizes=None):
 
 # ------------------------------------------------------------------------------------------ faults
 
+def _widen_s3(body, vx, vfb, fault, factor, kind=None):
+    """S3's MOS (drain and source on VX and VFB; only the nmos or pmos when `kind` says) `factor` times
+    wider, in place in the subckt's lines; how many. None there is bad input."""
+    n = 0
+    for i, ln in enumerate(body):
+        toks, k = spice.split_instance(ln, spice.MOS)
+        if not k or k < 5 or {toks[1].lower(), toks[3].lower()} != {vx, vfb} or (kind and kind not in toks[k].lower()):
+            continue
+        w = spice.get_param(toks, "w")
+        if w is None:
+            raise RacerInputError(f"fault {fault}: no w= on '{ln}'")
+        spice.set_param(toks, "w", factor * w)
+        body[i] = " ".join(toks)
+        n += 1
+    if n == 0:
+        raise RacerInputError(f"fault {fault}: no {kind or 'MOS'} between VX and VFB in the netlist")
+    return n
+
+
 def apply_fault(blocks, ports, fault, cell):
     """Edit a copy of the netlist for a fault; return (blocks, a note of what was edited)."""
     if fault not in NETLIST_FAULTS:
@@ -182,35 +201,10 @@ def apply_fault(blocks, ports, fault, cell):
         note = f"one C_S unit: w x{CS_UNIT_FACTOR}"
     elif fault in ("s3_nmos_wide", "s3_pmos_wide"):
         kind = "nmos" if fault.startswith("s3_nmos") else "pmos"
-        n = 0
-        for i, ln in enumerate(body):
-            toks, k = spice.split_instance(ln, spice.MOS)
-            if k and k >= 5 and {toks[1].lower(), toks[3].lower()} == {vx, vfb} and kind in toks[k].lower():
-                w = spice.get_param(toks, "w")
-                if w is None:
-                    raise RacerInputError(f"fault {fault}: no w= on '{ln}'")
-                spice.set_param(toks, "w", S3_DEVICE_FACTOR * w)
-                body[i] = " ".join(toks)
-                n += 1
-        if n == 0:
-            raise RacerInputError(f"fault {fault}: no {kind} between VX and VFB in the netlist")
+        n = _widen_s3(body, vx, vfb, fault, S3_DEVICE_FACTOR, kind)
         note = f"S3's {kind}: {n} MOS widths x{S3_DEVICE_FACTOR}"
     else:
-        n = 0
-        for i, ln in enumerate(body):
-            toks, k = spice.split_instance(ln, spice.MOS)
-            if not k or k < 5:
-                continue
-            d, s = toks[1].lower(), toks[3].lower()
-            if {d, s} == {vx, vfb}:
-                w = spice.get_param(toks, "w")
-                if w is None:
-                    raise RacerInputError(f"fault s3_four_times_wider_with_calibration_off: no w= on '{ln}'")
-                spice.set_param(toks, "w", S3_WIDE_FACTOR * w)
-                body[i] = " ".join(toks)
-                n += 1
-        if n == 0:
-            raise RacerInputError("fault s3_four_times_wider_with_calibration_off: no MOS between VX and VFB in the netlist")
+        n = _widen_s3(body, vx, vfb, fault, S3_WIDE_FACTOR)
         note = f"S3: {n} MOS widths x{S3_WIDE_FACTOR}"
     blocks = list(blocks)
     blocks[idx] = body
