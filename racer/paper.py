@@ -25,7 +25,7 @@ import sys
 from . import paths
 from .errors import EXIT_BAD_INPUT, RacerInputError
 
-REF = paths.ROOT / "docs" / "refs" / "000_c25fb7847d773c2f.txt"
+REF = paths.ROOT / "docs" / "refs" / "kung-lee-howe-digital-readout-capacitive-sensors.txt"
 TABLES_JSON = paths.ROOT / "tests" / "cases" / "paper_tables.json"   # the project writes it: a case, not a fixture
 
 _NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
