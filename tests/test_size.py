@@ -522,11 +522,12 @@ def test_cr_unit_brings_the_drawn_pair_within_the_reading_error_limit():
 
 def test_the_example_keeps_its_figures():
     """The default example: C_R's unit stays the 4.09 um square (no rectangle comes closer), the drawn
-    error -0.0384 fF within the 0.147 fF limit; C_C 8 units, S3 0.85 um (sized at ss_hot, its worst corner, within 3 %)."""
+    error -0.0384 fF within the 0.1465 fF limit (3 LSB of the reading, unrounded); C_C 8 units, S3 0.85 um (sized at ss_hot, its worst corner, within 3 %)."""
     s = _sized(["--example"])["sizes"]
     assert (s["units"]["cr"]["w"], s["units"]["cr"]["l"]) == (4.09e-6, 4.09e-6)
     assert s["dc_drawn_error"] == pytest.approx(-0.0384e-15, abs=1e-20)
-    assert s["reading_error_limit"]["max"] == pytest.approx(0.147e-15) and s["warnings"] == []
+    assert s["reading_error_limit"]["max"] == pytest.approx(3 * s["lsb_c"], rel=1e-12) and s["warnings"] == []
+    assert s["reading_error_limit"]["max"] == pytest.approx(0.1465e-15, rel=2e-4)     # the first value, 146.5 aF
     assert s["n_cc"] == 8 and s["s3_width"] == pytest.approx(0.85e-6)
 
 

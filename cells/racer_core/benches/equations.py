@@ -352,6 +352,7 @@ def values(eq, sizes, corner_info, cond, spec_rows, fault=None):
                         + _alter_block(waves, "move")),
         "dac_sign": str(-1 if fault == "dac_read_with_wrong_sign" else 1),
         "dac_step": f(cond["dac_step"]), "minus_dac_step": f(-cond["dac_step"]),
+        "sar_tmax": f(cond["sar_tmax"]),
         "lsb": f(h["lsb"]), "half_lsb": f(h["lsb"] / 2), "bits": str(h["bits"]), "sar_half": str(2 ** (h["bits"] - 1)),
         "cal_on": "0" if fault == "s3_four_times_wider_with_calibration_off" else "1",
         "vos": f(h["vos"]),

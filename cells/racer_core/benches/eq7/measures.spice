@@ -15,7 +15,7 @@ let bit = {bits} - 1
 while bit >= 0
   let trial = code + 2^bit
   alter @estep[gain] = (trial - {sar_half}) * {lsb} - preset
-  tran {tstep} {tstop}
+  tran {tstep} {tstop} 0 {sar_tmax}
   let vxd = v(vx) - v(vth)
   meas tran x3 find vxd at={t4}
   echo sar cal trial $&trial vx-vth $&x3
@@ -37,7 +37,7 @@ let bit = {bits} - 1
 while bit >= 0
   let trial = code + 2^bit
   alter @estep[gain] = (trial - {sar_half}) * {lsb} - preset
-  tran {tstep} {tstop}
+  tran {tstep} {tstop} 0 {sar_tmax}
   let vxd = v(vx) - v(vth)
   meas tran x3 find vxd at={t4}
   echo sar meas trial $&trial vx-vth $&x3
