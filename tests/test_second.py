@@ -230,6 +230,7 @@ class Build:
         self.kit = {"cmim_mm": _kit_cmim_mismatch()}
         self._s3 = {}
         self._lvs = {}
+        self._own2 = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -271,6 +272,7 @@ class Build:
         env["decide"] = Lazy(right=lambda: self.decide(env))
         env["lvs"] = Lazy(match=lambda: self.lvs_match(cell))
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
+        env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         return env
 
     # --- the helper figures
@@ -349,6 +351,15 @@ class Build:
             b = _devices(self.base / cell / "pex" / f"{cell}_pex.spice", cell)
             self._lvs[cell] = float(a == b and sum(a.values()) > 0)
         return self._lvs[cell]
+
+    def own_rules2(self, cell):
+        """RACER's layout rules counted a second way (tests/layout_rules2.py) on the sign-off's GDS and its lvsdb."""
+        if cell not in self._own2:
+            import layout_rules2
+            gds = self.base / cell / "layout" / f"{cell}.gds"
+            lvsdb = self.base / cell / "lvs" / cell / f"{cell}.lvsdb"
+            self._own2[cell] = float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
+        return self._own2[cell]
 
     def pex_simulates(self, cell, records):
         """1 when every row racer sim measures on the extracted view has a finite value at each corner the

@@ -20,7 +20,7 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -140,8 +140,12 @@ rows:
     kind: waits
     waits: "a second DRC engine on the same GDS: magic's sg13g2 deck (on this machine) reports 235 errors on racer_core.gds, all at the cmim units (M5.e beside the MIM bottom plate, MIM.i Via4 on it), where its MIM layers differ from the kit's KLayout deck; reconciling the two decks at the cmim"
   - row: racer_core/drc_own
-    kind: waits
-    waits: "a second implementation of RACER's layout rules (ring, centroid, neighbours, Vmim) over the GDS, by another route than racer/layout/checks.py; tests/test_layout_rules.py plants one-grid-step faults into the rules' input, which is a check of the rules, not a second measurement"
+    kind: deck
+    second: "RACER's layout rules counted a second way (tests/layout_rules2.py): the units and their nets from the kit's LVS (every cap_cmim unit the lvsdb holds, each by its own transformation), the ring by the complement (what the p+ leaves free, from the cell's edge, touches no unit; the ring's Metal1 the same) and its net by probing every layer of the lvsdb, the pitch as the commonest row step, Vmim against MIM shrunk by MIM.d; racer/layout/checks.py uses its own connectivity and labels, the ring polygon's holes and a median pitch"
+    figure: own2.count
+    compare: {equal: true}
+    catches: [flip]
+    why: "both count 0 on the sign-off's GDS; a count of 1 (a violation that one of them alone sees) fails; tests/test_layout_rules2.py cuts the ring and its Metal1, moves a unit, drops one and names another net in copies, and the second count sees each"
   - row: racer_core/lvs
     kind: record
     second: "RACER's own comparison of the devices kpex extracted from the layout (pex netlist) with the schematic's: for each device its model, finger width, length and the ports on its gate, drain/source and bulk, counted; kpex's devices come from the same KLayout device extraction as the kit's LVS, the comparison is not KLayout's"
@@ -401,8 +405,12 @@ rows:
     kind: waits
     waits: "a second DRC engine on the same GDS (magic's sg13g2 deck, on this machine; its MIM layers disagree with the kit's deck at racer_core's cmim units: reconcile them first)"
   - row: racer_comp/drc_own
-    kind: waits
-    waits: "a second implementation of the guard-ring rule over the GDS, by another route than racer/layout/checks.py"
+    kind: deck
+    second: "the guard-ring rule counted a second way (tests/layout_rules2.py, as racer_core's drc_own): the units from the kit's lvsdb, the ring by the complement, its net by probing the lvsdb's layers"
+    figure: own2.count
+    compare: {equal: true}
+    catches: [flip]
+    why: "both count 0; a count of 1 fails"
   - row: racer_comp/lvs
     kind: record
     second: "RACER's own comparison of the devices kpex extracted from the layout with the schematic's (as racer_core's lvs)"

@@ -1,0 +1,118 @@
+"""The second count of RACER's layout rules (tests/layout_rules2.py, the drc_own rows' second measurement) sees
+what it must: on copies of the sign-off's racer_core (its GDS and the kit's lvsdb) a cut in the guard ring's p+, a
+cut in its Metal1, a unit moved by two grid steps, a unit dropped and a ring named on another net each count; on
+the sign-off's own cells it counts 0, as racer/layout/checks.py does. Each cut is a deliberate test fault made
+here in a copy, never in the product."""
+import klayout.db as db
+import pytest
+
+import layout_rules2 as L2
+from racer import cells
+from racer import spec as specmod
+from racer.layout import checks
+from racer.layout.primitives import LAYERS
+from racer.layout.rules import GRID
+
+CORE = "racer_core"
+
+
+@pytest.fixture(scope="module")
+def core(signoff):
+    base = signoff["build"] / CORE
+    gds, lvsdb = base / "layout" / f"{CORE}.gds", base / "lvs" / CORE / f"{CORE}.lvsdb"
+    assert gds.is_file() and lvsdb.is_file(), "the sign-off wrote racer_core's GDS and lvsdb"
+    rules = specmod.load(CORE)["layout_rules"]
+    return gds, lvsdb, rules
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_both_counts_are_zero_on_the_signed_off_cells(signoff, cell):
+    base = signoff["build"] / cell
+    gds, lvsdb = base / "layout" / f"{cell}.gds", base / "lvs" / cell / f"{cell}.lvsdb"
+    rules = specmod.load(cell)["layout_rules"]
+    assert L2.count(gds, cell, lvsdb, rules) == 0
+    assert checks.check_gds(gds, cell, rules) == []
+
+
+def _cut(gds, out, layer, box_of):
+    """A copy of `gds` with `layer` cut by the box box_of(ring bbox) (a deliberate test fault)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(CORE)
+    li = ly.find_layer(*LAYERS[layer])
+    reg = db.Region(db.RecursiveShapeIterator(ly, top, li))
+    ring = (db.Region(db.RecursiveShapeIterator(ly, top, ly.find_layer(*LAYERS["Activ"])))
+            & db.Region(db.RecursiveShapeIterator(ly, top, ly.find_layer(*LAYERS["pSD"])))).merged()
+    flat = reg - db.Region(box_of(ring.bbox()))
+    top.flatten(True)
+    top.shapes(li).clear()
+    top.shapes(li).insert(flat)
+    ly.write(str(out))
+    return out
+
+
+def _across_left_side(b):
+    """A box 2 um high across the left side of the ring (whatever lies there inside the cell stays)."""
+    y = (b.bottom + b.top) // 2
+    return db.Box(b.left - 1000, y - 1000, b.left + 3000, y + 1000)
+
+
+@pytest.mark.parametrize("layer", ["Activ", "Metal1"])
+def test_a_cut_ring_counts(core, tmp_path, layer):
+    gds, lvsdb, rules = core
+    bad = _cut(gds, tmp_path / f"cut_{layer}.gds", layer, _across_left_side)
+    assert L2.count(bad, CORE, lvsdb, {"ring": rules["ring"]}) >= 1
+    assert [v for v in checks.check_gds(bad, CORE, rules) if v.rule == "ring"]      # checks.py sees it too
+
+
+def _units_and_lvs(core):
+    gds, lvsdb, rules = core
+    ly = db.Layout()
+    ly.read(str(gds))
+    us, lvs = L2.units(lvsdb, CORE)
+    return ly, ly.cell(CORE), us, lvs, rules
+
+
+def test_the_units_are_the_arrays(core):
+    ly, cell, us, lvs, rules = _units_and_lvs(core)
+    assert len(us) == len(checks._units(ly, cell, checks._Nets(ly, cell)))     # every MIM, each once
+    assert {u[1] for u in us} >= {"PS", "PR", "VDAC"} and {u[2] for u in us} >= {"VX", "VSS"}
+
+
+def test_a_moved_unit_breaks_the_centroid(core):
+    ly, cell, us, lvs, rules = _units_and_lvs(core)
+    assert L2.count_units(ly, cell, us, lvs, {"centroid": rules["centroid"]}) == 0
+    k = next(i for i, u in enumerate(us) if u[1] == "PR")
+    n = sum(u[1] == "PR" for u in us)
+    for steps, want in ((n, 0), (n + 1, 1)):        # the centroid moves by steps / n grid steps: at one, past it
+        for sign in (1, -1):
+            moved = list(us)
+            moved[k] = (us[k][0].moved(sign * steps * GRID, 0), us[k][1], us[k][2])
+            assert L2.count_units(ly, cell, moved, lvs, {"centroid": rules["centroid"]}) == want, (steps, sign)
+
+
+def test_a_dropped_unit_leaves_a_neighbour_missing(core):
+    ly, cell, us, lvs, rules = _units_and_lvs(core)
+    assert L2.count_units(ly, cell, us, lvs, {"neighbours": rules["neighbours"]}) == 0
+    act = [L2._centre(u[0]) for u in us if u[2] == "VX"]
+    px = L2._commonest_step(us, "x")
+
+    def beside(u):                                                  # a dummy one pitch from an active unit
+        x, y = L2._centre(u[0])
+        return u[2] == "VSS" and any(abs(abs(x - a) - px) <= GRID and abs(y - b) <= GRID for a, b in act)
+    k = next(i for i, u in enumerate(us) if beside(u))
+    assert L2.count_units(ly, cell, us[:k] + us[k + 1:], lvs, {"neighbours": rules["neighbours"]}) >= 1
+
+
+def test_a_ring_on_another_net_counts(core):
+    ly, cell, us, lvs, rules = _units_and_lvs(core)
+    assert L2.count_units(ly, cell, us, lvs, {"ring": {"net": "VDD"}}) == 1
+
+
+def test_no_unit_from_a_garbled_lvsdb(core, tmp_path):
+    """A garbled lvsdb is no input: reading it fails (it never counts 0)."""
+    gds, lvsdb, rules = core
+    bad = tmp_path / "garbled.lvsdb"
+    bad.write_text(lvsdb.read_text()[: len(lvsdb.read_text()) // 3])
+    with pytest.raises(Exception):
+        L2.count(gds, CORE, bad, rules)
