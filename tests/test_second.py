@@ -231,6 +231,7 @@ class Build:
         self._s3 = {}
         self._lvs = {}
         self._own2 = {}
+        self._drc2 = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -273,6 +274,7 @@ class Build:
         env["lvs"] = Lazy(match=lambda: self.lvs_match(cell))
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
+        env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
         return env
 
     # --- the helper figures
@@ -360,6 +362,15 @@ class Build:
             lvsdb = self.base / cell / "lvs" / cell / f"{cell}.lvsdb"
             self._own2[cell] = float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
         return self._own2[cell]
+
+    def drc_flat(self, cell):
+        """The kit's full deck run again on the sign-off's GDS in flat mode, its report's markers counted from the
+        XML (tests/drc_flat.py)."""
+        if cell not in self._drc2:
+            import drc_flat
+            gds = self.base / cell / "layout" / f"{cell}.gds"
+            self._drc2[cell] = float(drc_flat.count(gds, cell, self.tmp / f"drc_flat_{cell}"))
+        return self._drc2[cell]
 
     def pex_simulates(self, cell, records):
         """1 when every row racer sim measures on the extracted view has a finite value at each corner the

@@ -20,7 +20,7 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -137,8 +137,12 @@ rows:
     kind: waits
     waits: "the long Monte Carlo (200 samples: a sigma within 5 %) in the short form, or a miss counted from enough dice: with 20 samples the normal law's two tails move by x/2.4 at two sigma of the sample sigma (16 %), so no window around the hand's figure (0.10 from the kit's matching) catches a factor of 2 honestly"
   - row: racer_core/drc_kit
-    kind: waits
-    waits: "a second DRC engine on the same GDS: magic's sg13g2 deck (on this machine) reports 235 errors on racer_core.gds, all at the cmim units (M5.e beside the MIM bottom plate, MIM.i Via4 on it), where its MIM layers differ from the kit's KLayout deck; reconciling the two decks at the cmim"
+    kind: deck
+    second: "the kit's full deck (extra rules, no density) run again in KLayout's flat mode (the sign-off runs it deep), a run of its own, its report's markers counted from the report's XML, not through klayout.rdb (tests/drc_flat.py); not a second rule set: magic's sg13g2 deck, the other engine here, reports 220 markers on racer_core's cmim units (its MIM.i, Via4 under a MIM's bottom plate, which its own comment says the rule document does not define, and its MIM.e on TopMetal1 it takes as unrelated) where its MIM rules differ from the kit's KLayout deck, and reconciling the two decks is still to do"
+    figure: drc2.count
+    compare: {equal: true}
+    catches: [flip]
+    why: "both count 0 on the sign-off's GDS; a count of 1 fails; tests/test_drc_flat.py draws a Metal1 sliver under M1.a into a copy and the flat run counts it"
   - row: racer_core/drc_own
     kind: deck
     second: "RACER's layout rules counted a second way (tests/layout_rules2.py): the units and their nets from the kit's LVS (every cap_cmim unit the lvsdb holds, each by its own transformation), the ring by the complement (what the p+ leaves free, from the cell's edge, touches no unit; the ring's Metal1 the same) and its net by probing every layer of the lvsdb, the pitch as the commonest row step, Vmim against MIM shrunk by MIM.d; racer/layout/checks.py uses its own connectivity and labels, the ring polygon's holes and a median pitch"
@@ -402,8 +406,12 @@ rows:
     catches: [factor_2, sign]
     why: "0.93-1.0 of the count at every corner and view; a factor 2 or a wrong sign is far outside"
   - row: racer_comp/drc_kit
-    kind: waits
-    waits: "a second DRC engine on the same GDS (magic's sg13g2 deck, on this machine; its MIM layers disagree with the kit's deck at racer_core's cmim units: reconcile them first)"
+    kind: deck
+    second: "as racer_core's drc_kit: the kit's full deck in flat mode, its markers counted from the report's XML (magic's deck flags 16 markers here, MIM.i and MIM.e at the auto-zero caps, the decks' MIM differences)"
+    figure: drc2.count
+    compare: {equal: true}
+    catches: [flip]
+    why: "both count 0; a count of 1 fails"
   - row: racer_comp/drc_own
     kind: deck
     second: "the guard-ring rule counted a second way (tests/layout_rules2.py, as racer_core's drc_own): the units from the kit's lvsdb, the ring by the complement, its net by probing the lvsdb's layers"
