@@ -20,16 +20,17 @@ Floorplan (x right, y up, the array's centre at the origin):
       so that PR's middle exit passes the C_C units beside it (_array_params).
     - every active unit is a tile, alike for C_S, C_R and C_C: its V_x Metal5 is its MIM with the
       MIM.c margin; its TopMetal1 plate (one size for all active units) covers that Metal5 and the
-      VX_GAP gap round it (1 um, where M5.b would allow 0.21); its only way up is a TopVia2 to
-      TopMetal2. Between the tiles the Metal5 is a VSS sheet (the dummies' bottom plate), and the tiles
-      join through Metal3 legs (one on each side of every tile, out to the channel's middle) under VSS
-      Metal4 collars that close the gaps from below. The wide gap is delta's: at M5.b the tiles' sidewalls
-      to the sheet put 84 fF of V_x on VSS (kpex, the example) and the extracted delta at cap_bcs read
-      0.1268 against its 0.1283 floor; at 1 um 72 fF, 0.1291 (the array's pitch 7.46 -> 9.04 um).
-      So V_x is in sight of its own units' plates only: PS, PR and VDAC couple to V_x per unit
-      (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D
-      gives PS-VX 3.408 fF, PR-VX 3.450 fF (C_R's units are larger) and VDAC-VX 6.816 fF for the
-      default sizes. An odd count's centre row: Metal3 links under its dummies join the tiles above
+      VX_GAP gap round it (M5.b, 0.21 um); its only way up is a TopVia2 to TopMetal2. Between the tiles
+      the Metal5 is a VSS sheet (the dummies' bottom plate), and the tiles join through Metal3 legs (one
+      on each side of every tile, out to the channel's middle) under VSS Metal4 collars that close the
+      gaps from below. So V_x is in sight of its own units' plates only: PS, PR and VDAC couple to V_x
+      per unit (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D gives
+      PS-VX 2.274 fF, PR-VX 2.302 fF (C_R's units are larger) and VDAC-VX 4.550 fF for the default
+      sizes. A 1 um gap was tried for delta (racer_core's spec, delta's unmet reason): V_x to VSS 84 ->
+      72 fF and the example's extracted delta at cap_bcs 0.1268 -> 0.1291, over its 0.1283 floor; but
+      the plate then overhangs the tile by the gap, its fringe onto V_x grows (VDAC-VX 4.55 -> 6.82 fF,
+      about 0.017 fF per um of tile edge per um of overhang), and on sensor small_on_5p's small units
+      (7.5 fF) that put the extracted delta at 1.055 x its sized figure, past 1.05. An odd count's centre row: Metal3 links under its dummies join the tiles above
       and below them (the middle column parts C_S's and C_R's halves; they meet there).
     - V_x leaves on Metal3 at y = 0 to the right, under the VSS sheet and the guard ring, to its own
       Metal5 lane (VX_CLEAR beyond any switched-plate wiring) and reaches S3 below the switch row,
@@ -99,7 +100,7 @@ WIRE = 0.40             # Metal3/Metal4 wire width
 BUS_W = 0.60            # bus width (Metal4)
 BUS_PITCH = 1.30
 VX_W = 1.20             # V_x Metal5 lane width
-VX_GAP = 1.00           # V_x's Metal5 tiles to the VSS Metal5 sheet round them (at least M5.b)
+VX_GAP = 0.21           # V_x's Metal5 tiles to the VSS Metal5 sheet round them (at least M5.b): see the module doc
 VX_CLEAR = 8.50         # V_x's lane beyond the nearest switched-plate wiring (past the 2.5D extraction's 8 um halo)
 HOP = 4.00              # left-hand corner exits: TopMetal1 hop from their TopVia2 landing to their Metal3 landing
 S3_GAP = 2.00           # extra room between S3 (V_x) and its neighbour slice (PS)
