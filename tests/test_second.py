@@ -29,6 +29,10 @@ from racer.errors import RacerInputError
 
 TABLE = ROOT / "tests" / "cases" / "second_measurements.yaml"
 KINDS = ("record", "deck", "hand", "waits")
+FROZEN_SAMPLES = 200     # eq10_frozen_noise's second: q's samples (its sigma within 1 / sqrt(2 n): 5 %)
+FROZEN_SEED = 4243       # their trrandom seed (setseed: the sources repeat)
+FROZEN_TS = 0.5e-9       # s, the noise source's step: white to 1 GHz, 25 times S3's corner at ff_cold (R_on C_total
+                         # 2.8 ns): the held steps lose 1.5 % of q's variance
 PLANTS = ("factor_2", "sign", "min_for_max", "flip")
 COMPARES = ("ratio", "diff", "equal")
 ENTRY_KEYS = {"row", "kind", "second", "figure", "compare", "scale", "plants", "worst_of", "catches", "misses", "why",
@@ -232,6 +236,7 @@ class Build:
         self._lvs = {}
         self._own2 = {}
         self._drc2 = {}
+        self._ktc2 = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -275,6 +280,8 @@ class Build:
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
+        env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
+                           r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
 
     # --- the helper figures
@@ -362,6 +369,64 @@ class Build:
             lvsdb = self.base / cell / "lvs" / cell / f"{cell}.lvsdb"
             self._own2[cell] = float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
         return self._own2[cell]
+
+    def _ngspice(self, run, deck, dut):
+        """Run `deck` in a new folder `run` beside a copy of the netlist `dut` (dut.spice); out.txt's text."""
+        run.mkdir(parents=True)
+        (run / "dut.spice").write_text(dut.read_text())
+        (run / "deck.spice").write_text(deck)
+        (run / ".spiceinit").write_text(kitmod.spiceinit_text())
+        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, capture_output=True, text=True,
+                           env=kitmod.tool_env(), stdin=subprocess.DEVNULL)
+        (run / "ngspice.log").write_text(p.stdout + p.stderr)
+        out = run / "out.txt"
+        assert out.is_file(), f"ngspice wrote no out.txt in {run} (exit {p.returncode})"
+        return out.read_text()
+
+    def frozen_tran(self, corner, view):
+        """The charge S3 freezes on V_x, sampled in the time domain (eq10_frozen_noise's second): racer_core's eq10
+        deck of the sign-off at the corner (its netlist, corner, plates and charge probe q), S3 closed, with S3's
+        channel noise as a white current source across it (trrandom, fixed seed) of 4kT / R_on, R_on measured in
+        the same netlist by a DC operating point (V_x held, VFB 1 mV apart); q sampled FROZEN_SAMPLES times, four
+        time constants R_on C_total apart (the hand's C_total at the corner), after five to settle. The bench's
+        .noise integrates q's spectrum with S3 closed: the same variance, read in the frequency domain. The plate
+        switches' noise reaches q through S3 only, (C_R / C_total)^2 R_12 / R_3 of kT C_total: left out (0.2 %).
+        Returns {sigma: q's rms over the samples, V at V_x; r_on: Ohm}."""
+        key = (corner, view)
+        if key in self._ktc2:
+            return self._ktc2[key]
+        src = self.base / CORE / "bench" / f"eq10_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        vfb = re.search(r"^VFB vfb 0 dc (\S+) ac 1$", head, re.M)
+        assert vfb, f"{src}: no 'VFB vfb 0 dc V ac 1' line"
+        v = float(vfb.group(1))
+        temp = float(re.search(r"^\.temp (\S+)$", head, re.M).group(1))
+        c_total = self.env(f"{CORE}/eq10_frozen_noise", corner, view, names=self.names)["ctot_h"]
+        f = B.fmt
+        base = self.tmp / f"ktc2_{corner}_{view}"
+        # R_on: V_x held at VFB's level, then VFB 1 mV above it: S3's current
+        op = head.replace(vfb.group(0), f"VFB vfb 0 dc {f(v)}\nVXD vx 0 dc {f(v)}")
+        op += "\n".join([".control", "op", "print i(vfb) > out.txt", f"alter vfb dc = {f(v + 1e-3)}", "op",
+                          "print i(vfb) >> out.txt", ".endc", ".end", ""])
+        got = [float(x) for x in re.findall(r"i\(vfb\)\s*=\s*(\S+)", self._ngspice(base / "op", op, src / "dut.spice"))]
+        assert len(got) == 2 and got[1] != got[0], f"S3's R_on at {corner}: {got}"
+        r_on = 1e-3 / abs(got[1] - got[0])
+        ts, n = FROZEN_TS, FROZEN_SAMPLES
+        g = math.sqrt(4 * 1.380649e-23 * (temp + 273.15) / r_on / (2 * ts))
+        tau = r_on * c_total
+        at = [5 * tau + k * 4 * tau for k in range(n)]      # 4 tau apart: successive samples correlate by e^-4, 2 %
+        deck = head + "\n".join([
+            "* S3's channel noise, 4kT/R_on one-sided, from trrandom steps of ts: sigma = sqrt(S / (2 ts))",
+            f"BNS vx vfb i = v(nu) * {f(g)}", f"VNU nu 0 dc 0 trrandom(2 {f(ts)} {f(ts / 2.1)} 1 0)",
+            ".control", f"setseed {FROZEN_SEED}", "option reltol=1e-4", f"tran {f(ts)} {f(at[-1] + ts)}",
+            *[f"meas tran q{k:03d} find v(q) at={f(t)}" for k, t in enumerate(at)],
+            *["print " + " ".join(f"q{k:03d}" for k in range(i, min(i + 10, n))) + " >> out.txt" for i in range(0, n, 10)],
+            ".endc", ".end", ""])
+        qs = [float(x) for x in re.findall(r"q\d{3}\s*=\s*(\S+)", self._ngspice(base / "tran", deck, src / "dut.spice"))]
+        assert len(qs) == n, f"the frozen-charge transient gave {len(qs)} of {n} samples at {corner}: {base / 'tran'}"
+        self._ktc2[key] = {"sigma": statistics.stdev(qs), "r_on": r_on}
+        return self._ktc2[key]
 
     def drc_flat(self, cell):
         """The kit's full deck run again on the sign-off's GDS in flat mode, its report's markers counted from the

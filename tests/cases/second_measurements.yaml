@@ -20,7 +20,7 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -239,8 +239,12 @@ rows:
     catches: [factor_2, sign]
     why: "within 0.5 % at every corner (the MOS channel's noise a little above 4kT/R); a factor 2 or a swapped sign is far outside 3 %"
   - row: racer_core/eq10_frozen_noise
-    kind: waits
-    waits: "another analysis of the charge S3 freezes: a transient-noise run of racer_core (S3's and the plate switches' channel noise as trrandom sources, sampled after S3 opens, as racer_comp's tnoise does for the loop), 50 samples at each corner; the hand figure kT/C_total is the bench's own reference (its value is the ratio to it), not a second measurement"
+    kind: deck
+    second: "the charge probe q sampled in the time domain (test_second.py's frozen_tran): the sign-off's eq10 deck at the corner, S3 closed, S3's channel noise as a white trrandom current of 4kT / R_on across it (R_on from a DC operating point of the same netlist), q sampled 200 times four R_on C_total apart; its rms over the same hand sqrt(kT / C_total) the bench divides by. The bench integrates q's .noise spectrum (the devices' own noise): the same variance, read in the frequency domain"
+    figure: ktc2.sigma / detail.hand_figure
+    compare: {ratio: [0.75, 1.33]}
+    catches: [factor_2, sign]
+    why: "200 samples put the sampled sigma within 5 % (1 / sqrt(2 n)); the held steps of 0.5 ns take 1 to 3 % off it (S3 at ff_cold: R_on C_total 2.4 ns); a factor 2 (2 or 0.5) or a swapped sign is far outside 0.75 .. 1.33"
 
   # ------------------------------------------------------------------------------------------------------ racer_comp
   - row: racer_comp/loop_gain
