@@ -29,6 +29,7 @@ from racer.errors import RacerInputError
 
 TABLE = ROOT / "tests" / "cases" / "second_measurements.yaml"
 KINDS = ("record", "deck", "hand", "waits")
+FINE_STEPS = 12          # threshold_offset's second: bisection steps (the bench's 7: a 32 times finer bracket)
 FROZEN_SAMPLES = 200     # eq10_frozen_noise's second: q's samples (its sigma within 1 / sqrt(2 n): 5 %)
 FROZEN_SEED = 4243       # their trrandom seed (setseed: the sources repeat)
 FROZEN_TS = 0.5e-9       # s, the noise source's step: white to 1 GHz, 25 times S3's corner at ff_cold (R_on C_total
@@ -237,6 +238,7 @@ class Build:
         self._own2 = {}
         self._drc2 = {}
         self._ktc2 = {}
+        self._thr2 = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -280,6 +282,8 @@ class Build:
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
+        env["thr2"] = Lazy(threshold=lambda: self.fine_threshold(corner, view)["threshold"],
+                           bracket=lambda: self.fine_threshold(corner, view)["bracket"])
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -428,6 +432,26 @@ class Build:
         self._ktc2[key] = {"sigma": statistics.stdev(qs), "r_on": r_on}
         return self._ktc2[key]
 
+    def fine_threshold(self, corner, view):
+        """The decision threshold after auto-zero bisected again, finely (threshold_offset's second): the sign-off's
+        offset deck at the corner and view (its netlists, preset and DAC probe) run anew with FINE_STEPS bisection
+        steps over the same span in place of its 7, so that the bracket is 2^(FINE_STEPS - 7) times finer.
+        Returns {threshold, bracket} in V at V_x, relative to V_x at AZ's fall, as the bench reports them."""
+        key = (corner, view)
+        if key in self._thr2:
+            return self._thr2[key]
+        src = self.base / COMP / "sim" / f"offset_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        assert text.count("\nrepeat 7\n") == 1, f"{src}: the offset deck's bisection ('repeat 7') not found once"
+        deck = text.replace("\nrepeat 7\n", f"\nrepeat {FINE_STEPS}\n")
+        deck = re.sub(r"^print threshold bracket >> meas.txt$", "print threshold bracket > out.txt", deck, flags=re.M)
+        assert "> out.txt" in deck, f"{src}: the offset deck prints no 'threshold bracket'"
+        out = self._ngspice(self.tmp / f"thr2_{corner}_{view}", deck, src / "dut.spice")
+        got = dict((k, float(v)) for k, v in re.findall(r"^(threshold|bracket)\s*=\s*(\S+)", out, re.M))
+        assert set(got) == {"threshold", "bracket"}, f"the fine bisection at {corner} {view}: {out[:200]}"
+        self._thr2[key] = got
+        return got
+
     def drc_flat(self, cell):
         """The kit's full deck run again on the sign-off's GDS in flat mode, its report's markers counted from the
         XML (tests/drc_flat.py)."""
@@ -561,9 +585,10 @@ def test_a_planted_fault_in_a_copy_of_the_records_fails(build, e):
             if floor is not None:
                 floor = expr.evaluate(floor, dict(build.env(e["row"], c, v, names=build.names), value=value), "floor")
             for planted in values:
-                if planted == value or (floor is not None and abs(planted - value) <= floor):
+                if planted == value or (floor is not None and abs(planted - value) <= 2 * floor):
                     continue                           # nothing to plant (both starts settle alike), or a change
-                                                       # within the floor the table allows a figure near 0
+                                                       # the floor cannot tell: the second may lie a floor off the
+                                                       # value, and a plant within a floor of the second passes
                 recs = dict(build.records)
                 recs[(cell, row, c, v)] = dict(copy.deepcopy(recs[(cell, row, c, v)]), value=planted)
                 ok, _, second, why = judge(build, e, c, v, recs)
