@@ -239,6 +239,7 @@ class Build:
         self._drc2 = {}
         self._ktc2 = {}
         self._thr2 = {}
+        self._dec2 = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -282,6 +283,8 @@ class Build:
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
+        env["dec2"] = Lazy(slowest=lambda: max(self.ideal_core_decisions(corner, view)),
+                           **{f"d{k}": (lambda k=k: env["detail"]["delays"][k]) for k in range(4)})
         env["thr2"] = Lazy(threshold=lambda: self.fine_threshold(corner, view)["threshold"],
                            bracket=lambda: self.fine_threshold(corner, view)["bracket"])
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
@@ -431,6 +434,35 @@ class Build:
         assert len(qs) == n, f"the frozen-charge transient gave {len(qs)} of {n} samples at {corner}: {base / 'tran'}"
         self._ktc2[key] = {"sigma": statistics.stdev(qs), "r_on": r_on}
         return self._ktc2[key]
+
+    def ideal_core_decisions(self, corner, view):
+        """The four small decisions timed again with racer_core replaced by ideal parts (decision_time's second):
+        the sign-off's decision deck at the corner and view (the comparator's netlist of that view, its clock, AZ,
+        preset and DAC steps), its racer_core instance taken out and V_x made of the hand's capacitors at the
+        corner and view (C_C from the DAC node, the rest of C_total to ground beside C_P) and S3 an ideal switch
+        of the sizing's on-resistance there. Returns the four CLK-to-DOUT delays, s."""
+        key = (corner, view)
+        if key in self._dec2:
+            return self._dec2[key]
+        src = self.base / COMP / "sim" / f"decision_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        core = re.findall(r"^XCORE (vx vdac (\w+) .*) racer_core$", text, re.M)
+        assert len(core) == 1, f"{src}: the racer_core instance (XCORE vx vdac VFB ...) not found once"
+        env = self.env(f"{COMP}/decision_time", corner, view, names=self.names)
+        f = B.fmt
+        r_on = env["core_at"]["s3_r_on"]
+        vdd = float(re.search(r"^VDD vdd 0 (\S+)$", text, re.M).group(1))
+        ideal = "\n".join([
+            "* racer_core taken out (a deck of test_second.py): V_x on the hand's capacitors, S3 an ideal switch",
+            f"CCC vx vdac {f(env['cc_h'])}", f"CREST vx 0 {f(env['ctot_h'] - self.sizes['inputs']['c_p'] - env['cc_h'])}",
+            f"SW3 vx {core[0][1]} s3 0 sw3", f".model sw3 sw vt={f(vdd / 2)} vh=0.1 ron={f(r_on)} roff=1e12"])
+        deck = re.sub(r"^XCORE .* racer_core$", lambda m: ideal, text, flags=re.M)
+        deck = re.sub(r"^print td2 td3 td4 td5 >> meas\.txt$", "print td2 td3 td4 td5 > out.txt", deck, flags=re.M)
+        out = self._ngspice(self.tmp / f"dec2_{corner}_{view}", deck, src / "dut.spice")
+        got = dict((k, float(v)) for k, v in re.findall(r"^(td[2-5])\s*=\s*(\S+)", out, re.M))
+        assert sorted(got) == ["td2", "td3", "td4", "td5"], f"the ideal-core decisions at {corner} {view}: {out[:300]}"
+        self._dec2[key] = [got[k] for k in ("td2", "td3", "td4", "td5")]
+        return self._dec2[key]
 
     def fine_threshold(self, corner, view):
         """The decision threshold after auto-zero bisected again, finely (threshold_offset's second): the sign-off's

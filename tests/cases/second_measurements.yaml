@@ -20,7 +20,7 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, thr2.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, thr2.*, dec2.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -302,8 +302,13 @@ rows:
     catches: [flip]
     why: "a decision bench that read DOUT with its sense swapped, or a threshold on the wrong side, disagrees"
   - row: racer_comp/decision_time
-    kind: waits
-    waits: "another deck timing the same decisions (e.g. the offset bench's bisection steps, each CLK-to-DOUT, at overdrives on both sides of +-res/2), or a hand figure of the latch's regeneration (t0 + tau_latch ln(V_DD / 2 / (A v_in))) from the corner's devices; the bench's four delays are one run's"
+    kind: deck
+    second: "the four small decisions timed again in a deck of their own (test_second.py's ideal_core_decisions): the sign-off's decision deck at the corner and view with racer_core taken out, V_x made of the hand's capacitors there (C_C from the DAC node, the rest of C_total to ground) and S3 an ideal switch of the sizing's on-resistance at the corner; the slowest of its four CLK-to-DOUT delays"
+    figure: dec2.slowest
+    compare: {ratio: [0.8, 1.25]}
+    worst_of: {side: max, of: [dec2.d0, dec2.d1, dec2.d2, dec2.d3]}
+    catches: [factor_2, sign, min_for_max]
+    why: "the comparator decides as fast on ideal parts as on racer_core (the same steps at V_x, the latch the same): a delay doubled or halved, or of the other sign, is far outside 0.8..1.25; the row is checked to be the slowest of the bench's four, and the fastest planted in its place fails"
   - row: racer_comp/kickback
     kind: waits
     waits: "redefined (issue 17): what the latch's events leave at the next decision, against the decision bench's run with CLK held low; the clocked run alone gives it a second way (x_(k+1) - x_k less the asked DAC step and the quiet stretch's drift: tests/test_comp.py::test_kickback_measured_twice_and_below_its_peak holds the two within 1 uV), but the figure is tens of nV and the second reads up to 0.6 uV off (V_x's step departs from the asked one), so no window catches a factor of 2: a second method resolving nV (a differential pair of runs at a tighter reltol) would"
