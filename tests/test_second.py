@@ -283,8 +283,10 @@ class Build:
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
-        env["dec2"] = Lazy(slowest=lambda: max(self.ideal_core_decisions(corner, view)),
-                           **{f"d{k}": (lambda k=k: env["detail"]["delays"][k]) for k in range(4)})
+        env["dec2"] = Lazy(slowest=lambda: max(self.ideal_core_decisions(corner, view)["delays"]),
+                           peak=lambda: max(self.ideal_core_decisions(corner, view)["peaks"]),
+                           **{f"d{k}": (lambda k=k: env["detail"]["delays"][k]) for k in range(4)},
+                           **{f"p{k}": (lambda k=k: env["detail"]["kick_peaks"][k]) for k in range(5)})
         env["thr2"] = Lazy(threshold=lambda: self.fine_threshold(corner, view)["threshold"],
                            bracket=lambda: self.fine_threshold(corner, view)["bracket"])
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
@@ -440,7 +442,8 @@ class Build:
         the sign-off's decision deck at the corner and view (the comparator's netlist of that view, its clock, AZ,
         preset and DAC steps), its racer_core instance taken out and V_x made of the hand's capacitors at the
         corner and view (C_C from the DAC node, the rest of C_total to ground beside C_P) and S3 an ideal switch
-        of the sizing's on-resistance there. Returns the four CLK-to-DOUT delays, s."""
+        of the sizing's on-resistance there. Returns {delays: the four CLK-to-DOUT delays, s; peaks: the five bits'
+        peak kicks at V_x, V, as the bench measures them (|V_x - x_k| from CLK's rise through its fall)}."""
         key = (corner, view)
         if key in self._dec2:
             return self._dec2[key]
@@ -457,11 +460,14 @@ class Build:
             f"CCC vx vdac {f(env['cc_h'])}", f"CREST vx 0 {f(env['ctot_h'] - self.sizes['inputs']['c_p'] - env['cc_h'])}",
             f"SW3 vx {core[0][1]} s3 0 sw3", f".model sw3 sw vt={f(vdd / 2)} vh=0.1 ron={f(r_on)} roff=1e12"])
         deck = re.sub(r"^XCORE .* racer_core$", lambda m: ideal, text, flags=re.M)
-        deck = re.sub(r"^print td2 td3 td4 td5 >> meas\.txt$", "print td2 td3 td4 td5 > out.txt", deck, flags=re.M)
+        for line in ("print td2 td3 td4 td5", "print p1 p2 p3 p4 p5 tail5"):
+            assert deck.count(f"\n{line} >> meas.txt\n") == 1, f"{src}: '{line}' not found once"
+            deck = deck.replace(f"\n{line} >> meas.txt\n", f"\n{line} >> out.txt\n")
         out = self._ngspice(self.tmp / f"dec2_{corner}_{view}", deck, src / "dut.spice")
-        got = dict((k, float(v)) for k, v in re.findall(r"^(td[2-5])\s*=\s*(\S+)", out, re.M))
-        assert sorted(got) == ["td2", "td3", "td4", "td5"], f"the ideal-core decisions at {corner} {view}: {out[:300]}"
-        self._dec2[key] = [got[k] for k in ("td2", "td3", "td4", "td5")]
+        got = dict((k, float(v)) for k, v in re.findall(r"^(td[2-5]|p[1-5])\s*=\s*(\S+)", out, re.M))
+        want = [f"td{k}" for k in range(2, 6)] + [f"p{k}" for k in range(1, 6)]
+        assert sorted(got) == sorted(want), f"the ideal-core decisions at {corner} {view}: {out[:300]}"
+        self._dec2[key] = {"delays": [got[f"td{k}"] for k in range(2, 6)], "peaks": [got[f"p{k}"] for k in range(1, 6)]}
         return self._dec2[key]
 
     def fine_threshold(self, corner, view):

@@ -313,8 +313,13 @@ rows:
     kind: waits
     waits: "redefined (issue 17): what the latch's events leave at the next decision, against the decision bench's run with CLK held low; the clocked run alone gives it a second way (x_(k+1) - x_k less the asked DAC step and the quiet stretch's drift: tests/test_comp.py::test_kickback_measured_twice_and_below_its_peak holds the two within 1 uV), but the figure is tens of nV and the second reads up to 0.6 uV off (V_x's step departs from the asked one), so no window catches a factor of 2: a second method resolving nV (a differential pair of runs at a tighter reltol) would"
   - row: racer_comp/kickback_peak
-    kind: waits
-    waits: "new row (issue 17): the kicks' peak from CLK's rise through its fall; a second deck at a tenth of the time step read the same peaks within 0.5 % (by hand, not in CI); a hand figure of the latch's charge through its input pair's gate-drain overlap onto C_total would hold it"
+    kind: deck
+    second: "the kicks' peaks in decision_time's deck of its own (racer_core taken out, V_x on the hand's capacitors at the corner and view, S3 an ideal switch): the largest of its five bits' peaks of |V_x - x_k| from CLK's rise through its fall; the kick is the latch's charge shared onto C_total, which the ideal parts hold as racer_core does"
+    figure: dec2.peak
+    compare: {ratio: [0.8, 1.25]}
+    worst_of: {side: max, of: [dec2.p0, dec2.p1, dec2.p2, dec2.p3, dec2.p4]}
+    catches: [factor_2, sign, min_for_max]
+    why: "the kick divides onto the same C_total either way: a peak doubled or halved, or of the other sign, is outside 0.8..1.25; the row is checked to be the largest of the bench's five peaks: the smallest planted in its place fails that check (0.6 to 0.9 of the largest)"
   - row: racer_comp/delta_loaded
     kind: record
     second: "racer_core's AC delta of the same corner and view (C_C / C_total of its AC caps) with the comparator's input gate added by hand (the sizing's gate_cap_vx) on C_total"
