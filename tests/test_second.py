@@ -11,9 +11,12 @@ factor of 2, a swapped sign and a best-for-worst planted into a copy of the reco
 The decks this file runs itself (ngspice, a fraction of a second each): S3 alone at each corner and view (the
 second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain)."""
 import collections
+import concurrent.futures
 import copy
+import os
 import math
 import re
+import shutil
 import statistics
 import subprocess
 from collections.abc import Mapping
@@ -245,6 +248,22 @@ class Build:
         cell, row = rid.split("/")
         return sorted((c, v) for (ce, r, c, v) in self.records if (ce, r) == (cell, row))
 
+    def prefetch(self):
+        """The decks of their own that the table's figures name, run side by side (one ngspice or klayout a
+        worker, as many workers as this process may use cores) before the tests read them one by one; each
+        caches its result, a failure shows when a test reads it."""
+        jobs = [(self.drc_flat, (c,)) for c in cells.names()]
+        jobs += [(self.frozen_tran, p) for p in self.points(f"{CORE}/eq10_frozen_noise")]
+        jobs += [(self.fine_threshold, p) for p in self.points(f"{COMP}/threshold_offset")]
+        jobs += [(self.ideal_core_decisions, p) for p in self.points(f"{COMP}/decision_time")]
+        workers = max(1, len(os.sched_getaffinity(0)))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            for fut in [pool.submit(fn, *args) for fn, args in jobs]:
+                try:
+                    fut.result()
+                except Exception:      # the test that reads the figure calls it again and fails with its message
+                    pass
+
     # --- the names of an entry's figure at a corner and view
     def env(self, rid, corner, view, records=None, names=()):
         """The figure's names at (corner, view) over `records` (default the build's): the row's own value is
@@ -381,6 +400,8 @@ class Build:
 
     def _ngspice(self, run, deck, dut):
         """Run `deck` in a new folder `run` beside a copy of the netlist `dut` (dut.spice); out.txt's text."""
+        if run.exists():                       # a run that failed in prefetch() runs again, anew
+            shutil.rmtree(run)
         run.mkdir(parents=True)
         (run / "dut.spice").write_text(dut.read_text())
         (run / "deck.spice").write_text(deck)
@@ -496,7 +517,10 @@ class Build:
         if cell not in self._drc2:
             import drc_flat
             gds = self.base / cell / "layout" / f"{cell}.gds"
-            self._drc2[cell] = float(drc_flat.count(gds, cell, self.tmp / f"drc_flat_{cell}"))
+            run = self.tmp / f"drc_flat_{cell}"
+            if run.exists():                   # a run that failed in prefetch() runs again, anew
+                shutil.rmtree(run)
+            self._drc2[cell] = float(drc_flat.count(gds, cell, run))
         return self._drc2[cell]
 
     def pex_simulates(self, cell, records):
@@ -584,6 +608,7 @@ def plants(build, e, corner, view):
 def build(signoff, tmp_path_factory, table):
     b = Build(signoff["build"], tmp_path_factory.mktemp("second"))
     b.names = list(table["names"].items())
+    b.prefetch()
     return b
 
 
