@@ -96,7 +96,7 @@ def _pins(netlist, name, what, error=RacerInputError):
 
 def _kpex_cmd(gds, lvs_netlist, topcell, rundir, mode, pdk, raw):
     # warnings and errors only: kpex's rich tables of every layer and step took a tenth of its CPU seconds on
-    # racer_comp (44.6 -> 40.0 s); the LVS verdict is read from the kit LVS's own log (*_lvs.log) either way
+    # the example's comparator (44.6 -> 40.0 s); the LVS verdict is read from the kit LVS's own log (*_lvs.log) either way
     cmd = [str(kpex_exe()), "extract", "--log-level", "warning", "--pdk", pdk, "--gds", str(gds)]
     if lvs_netlist is not None:
         cmd += ["--schematic", str(lvs_netlist)]

@@ -85,7 +85,7 @@ OPTIONS = {
 INTERNAL = {
     "units_per_cap": 4,       # C_S and C_R: 2 x 2 interleaved units each (common centroid)
     "vx_wiring": 0.05,        # V_x wiring to its VSS shield, a share of C_total (kpex: 84 fF of 1.40 pF, 6 %, for the
-                              # example at 8e9de7b: racer_core delta's unmet reason)
+                              # example at 8e9de7b: the top cell's delta row, its unmet reason)
 }
 AVERAGES_LIMIT = 4096
 T_RESET_STEP = 10e-9      # a lengthened reset in steps of 10 ns
