@@ -131,6 +131,12 @@ def test_expression_limits_judge_just_past_their_value(example):
     assert specmod.verdict(r, r["limit"]["min"]) == "pass"
     assert specmod.verdict(r, math.nextafter(r["limit"]["min"], 0)) == "fail"
     assert specmod.verdict(r, math.nextafter(r["limit"]["max"], 1)) == "fail"
+    r = specmod.row(specmod.load("racer_core", sizes=example), "reading_error")
+    first = 1.5 * 9.768027343750002e-17          # +-1.5 LSB of 3225217's lsb_c (its racer size: 2 C_C / 2^12)
+    assert r["limit"]["max"] == pytest.approx(first, rel=1e-12) and r["limit"]["min"] == pytest.approx(-first, rel=1e-12)
+    for side, toward in (("min", -1), ("max", 1)):
+        assert specmod.verdict(r, r["limit"][side]) == "pass"
+        assert specmod.verdict(r, math.nextafter(r["limit"][side], toward)) == "fail", side
 
 
 def test_strict_limits_fail_at_their_value(example):

@@ -12,7 +12,7 @@ racer_core:
   dac_sign: {min: 1, max: 1}
   eq1_error: {min: -1, max: 1}
   gain_error: {min: -0.001, max: 0.001}
-  reading_error: {min: -1.465e-16, max: 1.465e-16}    # restored: first written in 3225217 as +-1.5 LSB of 97.7 aF; eased to 147 aF by rounding (sig(3 * lsb_c, 3))
+  reading_error: {min: -1.4652041015625e-16, max: 1.4652041015625e-16}    # restored: first written in 3225217 as +-1.5 LSB, its lsb_c 97.68027 aF there (racer size of 3225217: C_C 200.0492 fF, 2 C_C / 2^12); eased to 147 aF by rounding (sig(3 * lsb_c, 3))
   dc_drawn_error: {}
   delta: {min: 0.128, max: 0.15}    # restored: first written in ddc878b; eased to {min: 0.12, max: 0.16}
   delta_error: {min: -0.01, max: 0.01}
