@@ -306,8 +306,6 @@ class Build:
                            peak=lambda: max(self.ideal_core_decisions(corner, view)["peaks"]),
                            **{f"d{k}": (lambda k=k: env["detail"]["delays"][k]) for k in range(4)},
                            **{f"p{k}": (lambda k=k: env["detail"]["kick_peaks"][k]) for k in range(5)})
-        env["thr2"] = Lazy(threshold=lambda: self.fine_threshold(corner, view)["threshold"],
-                           bracket=lambda: self.fine_threshold(corner, view)["bracket"])
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -351,12 +349,7 @@ class Build:
             f"meas tran a find d at={f(t['t1'])}", f"meas tran b find d at={f(t['t2'])}", "let step = b - a",
             "print step > out.txt", ".endc", ".end", ""])
         run = self.tmp / f"s3_{corner}_{view}_{len(self._s3)}"
-        run.mkdir()
-        (run / "deck.spice").write_text(deck)
-        (run / ".spiceinit").write_text(kitmod.spiceinit_text())
-        subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, capture_output=True, env=kitmod.tool_env(),
-                       stdin=subprocess.DEVNULL)
-        m = re.search(r"step\s*=\s*(\S+)", (run / "out.txt").read_text() if (run / "out.txt").is_file() else "")
+        m = re.search(r"step\s*=\s*(\S+)", self._ngspice(run, deck))
         assert m, f"S3 alone did not run at {corner} {view}: {run}"
         self._s3[key] = float(m.group(1))
         return self._s3[key]
@@ -398,12 +391,14 @@ class Build:
             self._own2[cell] = float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
         return self._own2[cell]
 
-    def _ngspice(self, run, deck, dut):
-        """Run `deck` in a new folder `run` beside a copy of the netlist `dut` (dut.spice); out.txt's text."""
+    def _ngspice(self, run, deck, dut=None):
+        """Run `deck` in a new folder `run` (beside a copy of the netlist `dut`, as dut.spice, if given); the
+        text of the out.txt it writes."""
         if run.exists():                       # a run that failed in prefetch() runs again, anew
             shutil.rmtree(run)
         run.mkdir(parents=True)
-        (run / "dut.spice").write_text(dut.read_text())
+        if dut is not None:
+            (run / "dut.spice").write_text(dut.read_text())
         (run / "deck.spice").write_text(deck)
         (run / ".spiceinit").write_text(kitmod.spiceinit_text())
         p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, capture_output=True, text=True,
@@ -648,16 +643,51 @@ def test_a_planted_fault_in_a_copy_of_the_records_fails(build, e):
             if floor is not None:
                 floor = expr.evaluate(floor, dict(build.env(e["row"], c, v, names=build.names), value=value), "floor")
             for planted in values:
-                if planted == value or (floor is not None and abs(planted - value) <= 2 * floor):
+                if planted == value or (floor is not None and abs(planted - value) <= floor):
                     continue                           # nothing to plant (both starts settle alike), or a change
-                                                       # the floor cannot tell: the second may lie a floor off the
-                                                       # value, and a plant within a floor of the second passes
+                                                       # within the floor the table allows a figure near 0
                 recs = dict(build.records)
                 recs[(cell, row, c, v)] = dict(copy.deepcopy(recs[(cell, row, c, v)]), value=planted)
                 ok, _, second, why = judge(build, e, c, v, recs)
                 assert not ok, f"{e['row']} {c} {v}: planted {kind} ({planted:.6g}) passes: {why}"
                 tried[kind] += 1
     assert set(tried) == set(e["catches"]), (e["row"], "planted nowhere", set(e["catches"]) - set(tried))
+
+
+def _outside_bracket(build, c, v, value=None):
+    """Why the bench's threshold at (c, v) (or `value` in its place) lies farther from the fine run's than half the
+    bench's bracket and half the fine one, or None."""
+    rec = build.records[(COMP, "threshold_offset", c, v)]
+    value = rec["value"] if value is None else value
+    fine = build.fine_threshold(c, v)
+    tol = rec["detail"]["threshold_bracket"] / 2 + fine["bracket"] / 2
+    gap = abs(value - fine["threshold"])
+    print(f"{COMP}/threshold_offset {c} {v}: bench {value:.4g} V, fine {fine['threshold']:.4g} V, apart {gap:.3g} "
+          f"(<= {tol:.3g})")
+    return None if gap <= tol * (1 + 1e-9) else f"{c} {v}: {gap:.3g} V apart, more than {tol:.3g}"
+
+
+def test_the_threshold_lies_in_its_bracket(build):
+    """threshold_offset against a run of its own with a bracket 32 times finer (fine_threshold): the bench reports
+    the middle of its bracket, so the two lie within half the bench's bracket and half the fine one of each other
+    at every corner and view. This holds the bisection (its bracket, its middle, its sign), not a factor 2 of a
+    figure that small: the row waits for that (tests/cases/second_measurements.yaml)."""
+    bad = [w for c, v in build.points(f"{COMP}/threshold_offset") if (w := _outside_bracket(build, c, v))]
+    assert not bad, "; ".join(bad)
+
+
+def test_a_threshold_just_past_its_bracket_fails(build):
+    """The same check with the bench's figure planted a part in a million past the tolerance on either side of the
+    fine run's, at one point at a time (the others as measured): that point alone fails."""
+    pts = build.points(f"{COMP}/threshold_offset")
+    for c, v in pts:
+        rec = build.records[(COMP, "threshold_offset", c, v)]
+        fine = build.fine_threshold(c, v)
+        tol = rec["detail"]["threshold_bracket"] / 2 + fine["bracket"] / 2
+        for side in (1, -1):
+            assert _outside_bracket(build, c, v, fine["threshold"] + side * tol) is None, (c, v, side)
+            assert _outside_bracket(build, c, v, fine["threshold"] + side * tol * (1 + 1e-6)), (c, v, side)
+        assert all(_outside_bracket(build, c2, v2) is None for c2, v2 in pts if (c2, v2) != (c, v))
 
 
 def test_no_second_reads_the_row_itself(build):

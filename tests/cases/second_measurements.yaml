@@ -20,7 +20,7 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, thr2.*, dec2.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, dec2.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -328,14 +328,8 @@ rows:
     catches: [factor_2, sign]
     why: "0.97-0.99 at every corner and view (what is left is S3's VFB-to-V_x coupling times the loop gain, on the extracted view); the comparator only adds capacitance, so 1.05 above; a factor 2 or a swapped sign is far outside"
   - row: racer_comp/threshold_offset
-    kind: deck
-    second: "the threshold bisected again in a run of its own (test_second.py's fine_threshold): the sign-off's offset deck at the corner and view with 12 bisection steps over the same span in place of its 7 (a bracket 32 times finer: 37 nV for the example); both report the middle of their bracket, relative to V_x at AZ's fall"
-    figure: thr2.threshold
-    compare: {ratio: [0.6, 1.6], floor: detail.threshold_bracket + thr2.bracket}
-    catches: [sign]
-    misses:
-      factor_2: "the bench's 7 steps leave a bracket of 1.2 uV (the example) about figures of 0.1 to 2.1 uV: its figure lies up to half a bracket from the finer run's (0.46 uV at tt, 0.53 at ss_hot), so a figure doubled or halved moves by no more than the bench's own uncertainty and no window can tell it (a plant within two floors of the figure is not tried); a bench of 10 steps would, at 40 % more of its CPU and of its Monte Carlo's"
-    why: "the finer run agrees within the floor (the bench's whole bracket) at every corner and view; where the threshold is over the floor (tt and ss_hot on the schematic, 1.8 and 2.1 uV) a swapped sign is 3 to 4 uV off and fails"
+    kind: waits
+    waits: "a bench precise enough to be held to a factor of 2: the offset bench's 7 bisection steps leave a bracket of 1.2 uV (the example) about figures of 0.1 to 2.1 uV, so its figure lies up to half a bracket from the truth (a finer run of its own deck, 12 steps, reads it 0.46 uV off at tt and 0.53 at ss_hot: tests/test_second.py::test_the_threshold_lies_in_its_bracket holds that) and a figure doubled, halved or of the other sign near 0 moves by no more than that; a bench of 10 steps would let a finer run catch them, at 40 % more of its CPU and of its Monte Carlo's"
   - row: racer_comp/preamp_offset
     kind: record
     second: "the loop bench's operating point (a DC analysis, S3 closed): V_x - V_cm there, in place of the offset bench's transient before AZ falls"
