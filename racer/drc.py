@@ -2,8 +2,8 @@
 
     racer drc [--cell NAME] [GDS] [--topcell NAME] [--run-dir DIR]
 
-Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density --density_thr=1` (RACER's own
-Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with
+Runs `<python> .../run_drc.py --path=GDS --topcell=TOP --run_dir=DIR --mp=1 --no_density --density_thr=1
+--run_mode=deep` (kit_drc_argv; RACER's own Python, kit.tool_python(), as the kit's LVS; under a hang guard of CPU seconds, racer.guard) with
 PDK=ihp-sg13g2, counts the violations of DIR/*_full.lyrdb per category (klayout.rdb), runs
 racer.layout.checks (the rules the cell's spec names in layout_rules) on the same GDS, prints a
 short table and writes build/<cell>/results/drc.json with the rows drc_kit and drc_own (view
@@ -64,21 +64,29 @@ def count_lyrdb(path):
 DRC_CPU_S = 7200
 
 
+def kit_drc_argv(gds, topcell, run_dir, mode="deep"):
+    """The kit's run_drc.py as RACER runs it (full deck, extra rules, no density, one process), in KLayout's
+    `mode` (deep, hierarchical, as the sign-off; flat, as the tests' second run of it)."""
+    script, = kitmod.need("run_drc")
+    if mode not in ("deep", "flat"):
+        raise RacerInputError(f"the kit's DRC mode must be deep or flat, got {mode!r}")
+    return [kitmod.tool_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+            f"--run_dir={Path(run_dir).resolve()}", "--mp=1", "--no_density", "--density_thr=1",
+            f"--run_mode={mode}"]   # klayout's threads: the machine's every core by default, whatever the
+    # process may use; one thread costs the least CPU on a cell this size (the top cell: 13.5 CPU s against
+    # 15.7 with eight on two cores), and the sign-off runs the cells' tools side by side
+
+
 def run_kit_drc(gds, topcell, run_dir, cpu_s=DRC_CPU_S):
     """Run the kit's run_drc.py (full deck, extra rules, no density, one process) under RACER's Python
     (kit.tool_python(), as the kit's LVS).
 
     Returns (counts per category, seconds, path of the _full.lyrdb). The run folder is emptied first."""
-    script, = kitmod.need("run_drc")
-    python = kitmod.tool_python()
+    kitmod.need("run_drc")
     run_dir = paths.run_folder(run_dir, RUN_MARKS).resolve()
     shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [python, str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--mp=1", "--no_density", "--density_thr=1"]   # klayout's threads: the
-    # machine's every core by default, whatever the process may use; one thread costs the least CPU on
-    # a cell this size (the top cell: 13.5 CPU s against 15.7 with eight on two cores), and the sign-off
-    # runs the cells' tools side by side
+    cmd = kit_drc_argv(gds, topcell, run_dir)
     t0 = time.monotonic()
     env = kitmod.tool_env()
     with open(run_dir / "run_drc.out", "w") as log:
@@ -131,7 +139,8 @@ def run(args):
         print(f"  {v.rule}: {v.message} at {v.where}")
 
     used = {"gds": str(gds.resolve()), "topcell": topcell, "own_layout": own, "run_dir": str(run_dir),
-            "deck": "run_drc.py full, extra rules", "switches": ["--mp=1", "--no_density", "--density_thr=1"], "seconds": round(seconds, 1)}
+            "deck": "run_drc.py full, extra rules", "switches": kit_drc_argv(gds, topcell, run_dir)[5:],
+            "seconds": round(seconds, 1)}
     records = [
         {"row": "drc_kit", "corner": "-", "view": "layout", "value": n_kit, "unit": "count",
          "used": used, "detail": {"per_rule": kit_counts, "report": str(report)}},

@@ -13,7 +13,7 @@ import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from racer import guard
+from racer import drc, guard
 from racer import kit as kitmod
 
 CPU_S = 7200          # a hang guard in CPU seconds (racer.guard), never a verdict
@@ -22,11 +22,9 @@ CPU_S = 7200          # a hang guard in CPU seconds (racer.guard), never a verdi
 def count(gds, topcell, run_dir):
     """Markers of the kit's full deck on `topcell` of `gds`, flat mode, read from the report's XML. A run that
     writes no report, ends other than 0 (clean) or 1 (violations), or whose report does not parse, raises."""
-    script, = kitmod.need("run_drc")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=False)
-    cmd = [kitmod.tool_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir.resolve()}", "--mp=1", "--no_density", "--density_thr=1", "--run_mode=flat"]
+    cmd = drc.kit_drc_argv(gds, topcell, run_dir, mode="flat")     # the sign-off's command, in flat mode
     env = kitmod.tool_env()
     with open(run_dir / "run_drc.out", "w") as log:
         p = subprocess.run(guard.argv(cmd, CPU_S, env), stdout=log, stderr=subprocess.STDOUT,
