@@ -1,6 +1,6 @@
-"""The drc_kit rows' second run (tests/drc_flat.py: the kit's deck in flat mode, its report read as XML) sees a
-violation: a copy of the sign-off's racer_comp GDS with a Metal1 sliver one grid step under M1.a drawn beside the
-cell (a deliberate test fault, in the copy only) counts at least one marker (the sign-off's own GDS counts none:
+"""A deliberate test bug, made here in a copy and never in the product: a Metal1 sliver one grid step under M1.a
+drawn beside the sign-off's racer_comp. The drc_kit rows' second run (tests/drc_flat.py: the kit's deck in flat
+mode, its report read as XML) counts at least one marker on that copy (the sign-off's own GDS counts none:
 tests/test_second.py)."""
 import klayout.db as db
 

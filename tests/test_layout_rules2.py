@@ -1,8 +1,8 @@
-"""The second count of RACER's layout rules (tests/layout_rules2.py, the drc_own rows' second measurement) sees
-what it must: on copies of the sign-off's racer_core (its GDS and the kit's lvsdb) a cut in the guard ring's p+, a
-cut in its Metal1, a unit moved by two grid steps, a unit dropped and a ring named on another net each count; on
-the sign-off's own cells it counts 0, as racer/layout/checks.py does. Each cut is a deliberate test fault made
-here in a copy, never in the product."""
+"""Deliberate test bugs, each made here in a copy and never in the product: a cut in the guard ring's p+ or in
+its Metal1 (copies of the sign-off's racer_core GDS), a PR unit moved so that the centroid moves to one grid step
+and just past it, a dummy beside V_x dropped, the ring named on another net, a garbled lvsdb (copies of the units
+read from the kit's lvsdb). The second count of RACER's layout rules (tests/layout_rules2.py, the drc_own rows'
+second measurement) sees each; on the sign-off's own cells it counts 0, as racer/layout/checks.py does."""
 import klayout.db as db
 import pytest
 
