@@ -351,8 +351,7 @@ def test_other_sizes_draw_clean(point, tmp_path):
                                                                          d["unit_cc"]["n"])}
     gr = core.grid(d["unit_cs"]["n"], d["unit_cr"]["n"], d["unit_cc"]["n"])
     assert (lay.info["rows"], lay.info["cols"]) == (gr["rows"], gr["cols"])
-    gap = max(core.VX_GAP, rules.R("M5.b"))          # the plate covers V_x's tile and its gap to the VSS sheet
-    assert lay.info["active_plate_um"] >= _um(d["unit_cr"]["w"]) + 2 * (rules.R("MIM.c") + gap) - 1e-9
+    assert lay.info["active_plate_um"] >= _um(d["unit_cr"]["w"]) + 2 * (rules.R("MIM.c") + rules.R("M5.b")) - 1e-9
 
 
 def test_unsupported_counts_are_bad_input(sizes):

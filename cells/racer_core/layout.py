@@ -20,17 +20,18 @@ Floorplan (x right, y up, the array's centre at the origin):
       so that PR's middle exit passes the C_C units beside it (_array_params).
     - every active unit is a tile, alike for C_S, C_R and C_C: its V_x Metal5 is its MIM with the
       MIM.c margin; its TopMetal1 plate (one size for all active units) covers that Metal5 and the
-      VX_GAP gap round it (M5.b, 0.21 um); its only way up is a TopVia2 to TopMetal2. Between the tiles
-      the Metal5 is a VSS sheet (the dummies' bottom plate), and the tiles join through Metal3 legs (one
-      on each side of every tile, out to the channel's middle) under VSS Metal4 collars that close the
-      gaps from below. So V_x is in sight of its own units' plates only: PS, PR and VDAC couple to V_x
-      per unit (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D gives
-      PS-VX 2.274 fF, PR-VX 2.302 fF (C_R's units are larger) and VDAC-VX 4.550 fF for the default
-      sizes. A 1 um gap was tried for delta (racer_core's spec, delta's unmet reason): V_x to VSS 84 ->
-      72 fF and the example's extracted delta at cap_bcs 0.1268 -> 0.1291, over its 0.1283 floor; but
-      the plate then overhangs the tile by the gap, its fringe onto V_x grows (VDAC-VX 4.55 -> 6.82 fF,
-      about 0.017 fF per um of tile edge per um of overhang), and on sensor small_on_5p's small units
-      (7.5 fF) that put the extracted delta at 1.055 x its sized figure, past 1.05. An odd count's centre row: Metal3 links under its dummies join the tiles above
+      M5.b gap round it; its only way up is a TopVia2 to TopMetal2. Between the tiles the Metal5 is
+      a VSS sheet (the dummies' bottom plate), and the tiles join through Metal3 legs (one on each
+      side of every tile, out to the channel's middle) under VSS Metal4 collars that close the
+      M5.b gaps from below. So V_x is in sight of its own units' plates only: PS, PR and VDAC couple
+      to V_x per unit (C_C/C_S keeps its 8 : 4 in the extracted cell), never through wiring. kpex 2.5D
+      gives PS-VX 2.274 fF, PR-VX 2.302 fF (C_R's units are larger) and VDAC-VX 4.550 fF for the
+      default sizes. A 1 um gap between the tiles and the VSS sheet was tried for delta (racer_core's
+      spec, delta's unmet reason, 790480f): V_x to VSS 84 -> 72 fF and the example's extracted delta
+      at cap_bcs 0.1268 -> 0.1291, over its 0.1283 floor; but the plate then overhangs the tile by the
+      gap, its fringe onto V_x grows (VDAC-VX 4.55 -> 6.82 fF, about 0.017 fF per um of tile edge per um
+      of overhang), and on sensor small_on_5p's small units (7.5 fF) that put the extracted delta at
+      1.055 x its sized figure, past 1.05: taken back. An odd count's centre row: Metal3 links under its dummies join the tiles above
       and below them (the middle column parts C_S's and C_R's halves; they meet there).
     - V_x leaves on Metal3 at y = 0 to the right, under the VSS sheet and the guard ring, to its own
       Metal5 lane (VX_CLEAR beyond any switched-plate wiring) and reaches S3 below the switch row,
@@ -100,7 +101,6 @@ WIRE = 0.40             # Metal3/Metal4 wire width
 BUS_W = 0.60            # bus width (Metal4)
 BUS_PITCH = 1.30
 VX_W = 1.20             # V_x Metal5 lane width
-VX_GAP = 0.21           # V_x's Metal5 tiles to the VSS Metal5 sheet round them (at least M5.b): see the module doc
 VX_CLEAR = 8.50         # V_x's lane beyond the nearest switched-plate wiring (past the 2.5D extraction's 8 um halo)
 HOP = 4.00              # left-hand corner exits: TopMetal1 hop from their TopVia2 landing to their Metal3 landing
 S3_GAP = 2.00           # extra room between S3 (V_x) and its neighbour slice (PS)
@@ -230,16 +230,16 @@ def _array_params(ds):
                               f"TopMetal1 via field must fit inside every MIM)")
     plate = field
     # active units: a plate of one size covering the largest active unit's Metal5 (MIM.c all round)
-    # and the VX_GAP gap round it, so that nothing of V_x is in sight from above but under a unit's
+    # and the M5.b gap round it, so that nothing of V_x is in sight from above but under a unit's
     # own plate
     biggest = max(_side(ds[k]) for k in ("unit_cs", "unit_cr", "unit_cc"))
-    aplate = nm(biggest) + 2 * r("MIM.c") + 2 * max(nm(VX_GAP), r("M5.b"))
-    # pitch: TM1.b between two active plates; a VSS Metal5 strip (VX_GAP each side) between two V_x
+    aplate = nm(biggest) + 2 * r("MIM.c") + 2 * r("M5.b")
+    # pitch: TM1.b between two active plates; a VSS Metal5 strip (M5.b each side) between two V_x
     # tiles; MIM.b between units; a dummy plate and its TopMetal1 bridges are smaller than these;
     # and room for PR's TopMetal2 exit in the middle channel of every C_C row, with the C_C units
     # beside it keeping their TopVia2 a TopMetal2 space from it and its TopMetal1 pad on their plate
     p1 = aplate * DBU + R("TM1.b")
-    p2 = biggest + 2 * R("MIM.c") + 2 * max(VX_GAP, R("M5.b")) + R("M5.a")
+    p2 = biggest + 2 * R("MIM.c") + 2 * R("M5.b") + R("M5.a")
     p3 = (2 * _mid_room() + _tv2_pad("TopMetal1") - aplate) * DBU
     pitch = max(p1, p2, p3, size + R("MIM.b")) + PITCH_MARGIN
     pitch = -(-nm(pitch) // (4 * G)) * (4 * G)           # half and quarter pitch stay on the grid
@@ -407,7 +407,7 @@ def build(cell, sizes, fault=None):
     # ---- V_x: the tiles, joined by Metal3 legs under VSS Metal4 collars. Each tile has one leg on
     # each side, from a via stack (Metal3 to Metal5) at its MIM's edge out to the channel's middle: two
     # legs make a link between neighbours, a leg towards a dummy ends there. Round each tile a VSS
-    # Metal4 collar lies under the VX_GAP gap between the tile and the VSS sheet, so that from above the
+    # Metal4 collar lies under the M5.b gap between the tile and the VSS sheet, so that from above the
     # only V_x in sight is the tile itself, under its own plate (which also covers that gap).
     vx = db.Region()
     for u in act:
@@ -415,7 +415,7 @@ def build(cell, sizes, fault=None):
     top.add("Metal5", vx)
     pos = {(u["i"], u["j"]): u for u in act}
     w = nm(WIRE)
-    gap5 = max(nm(VX_GAP), r("M5.b"))
+    gap5 = r("M5.b")
     probe = via_stack("Metal3", "Metal5", 0, 0)
     pad4 = probe.ports["Metal4"][1].width()             # the stack's Metal4 pad (square)
     inset = pad4 + r("M4.b")                            # collar's inner edge from the MIM edge
@@ -468,7 +468,7 @@ def build(cell, sizes, fault=None):
 
     # ---- VSS Metal5: one sheet from the tiles out over the guard ring (the dummies' bottom plates)
     outer = db.Box(-ring_out, -ring_out_y, ring_out, ring_out_y)
-    vss_m5 = db.Region(outer) - vx.sized(max(nm(VX_GAP), r("M5.b")))
+    vss_m5 = db.Region(outer) - vx.sized(r("M5.b"))
     top.add("Metal5", vss_m5)
 
     # ---- guard ring, tied to the VSS Metal5 by via stacks (none where V_x's Metal3 leaves)
