@@ -8,8 +8,11 @@ the sign-off's build ($RACER_BUILD) at every corner and view they were measured;
 own value (it is taken out of the records before the figure is evaluated: no row is compared with itself); and a
 factor of 2, a swapped sign and a best-for-worst planted into a copy of the records each make the comparison fail.
 
-The decks this file runs itself (ngspice, a fraction of a second each): S3 alone at each corner and view (the
-second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain)."""
+The decks this file runs itself, each at the corners and views of its row (Build's methods say how): S3 alone (the
+second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain; a fraction of a second each), the charge
+S3 freezes sampled in time (eq10_frozen_noise), the offset deck's finer bisection (threshold_offset's bracket), the
+decision deck on ideal parts (decision_time, kickback_peak), the tnoise deck with the model's preamp source
+(noise_frozen_model; about 20 s of one core each), and the kit's DRC in flat mode (drc_kit)."""
 import collections
 import concurrent.futures
 import copy
@@ -20,6 +23,7 @@ import shutil
 import statistics
 import subprocess
 from collections.abc import Mapping
+from pathlib import Path
 
 import pytest
 
@@ -243,6 +247,8 @@ class Build:
         self._ktc2 = {}
         self._thr2 = {}
         self._dec2 = {}
+        self._tnm = {}
+        self._glatch = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -255,7 +261,10 @@ class Build:
         jobs = [(self.drc_flat, (c,)) for c in cells.names()]
         jobs += [(self.frozen_tran, p) for p in self.points(f"{CORE}/eq10_frozen_noise")]
         jobs += [(self.fine_threshold, p) for p in self.points(f"{COMP}/threshold_offset")]
+        jobs += [(self.fine_worst, (v,)) for c, v in self.points(f"{COMP}/threshold_offset_mc")]
         jobs += [(self.ideal_core_decisions, p) for p in self.points(f"{COMP}/decision_time")]
+        jobs += [(self.model_tran, p) for p in self.points(f"{COMP}/noise_frozen_model")]
+        jobs += [(self.latch_gain, (v,)) for c, v in self.points(f"{COMP}/threshold_offset_sigma")]
         workers = max(1, len(os.sched_getaffinity(0)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             for fut in [pool.submit(fn, *args) for fn, args in jobs]:
@@ -306,6 +315,12 @@ class Build:
                            peak=lambda: max(self.ideal_core_decisions(corner, view)["peaks"]),
                            **{f"d{k}": (lambda k=k: env["detail"]["delays"][k]) for k in range(4)},
                            **{f"p{k}": (lambda k=k: env["detail"]["kick_peaks"][k]) for k in range(5)})
+        env["thr2"] = Lazy(threshold=lambda: self.fine_threshold(corner, view)["threshold"],
+                           bracket=lambda: self.fine_threshold(corner, view)["bracket"],
+                           worst=lambda: abs(self.fine_worst(view)["threshold"]),
+                           worst_bracket=lambda: self.fine_worst(view)["bracket"])
+        env["glatch"] = Lazy(gain=lambda: self.latch_gain(view))
+        env["tnm"] = Lazy(sigma=lambda: self.model_tran(corner, view))
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -486,25 +501,109 @@ class Build:
         self._dec2[key] = {"delays": [got[f"td{k}"] for k in range(2, 6)], "peaks": [got[f"p{k}"] for k in range(1, 6)]}
         return self._dec2[key]
 
-    def fine_threshold(self, corner, view):
-        """The decision threshold after auto-zero bisected again, finely (threshold_offset's second): the sign-off's
-        offset deck at the corner and view (its netlists, preset and DAC probe) run anew with FINE_STEPS bisection
-        steps over the same span in place of its 7, so that the bracket is 2^(FINE_STEPS - 7) times finer.
-        Returns {threshold, bracket} in V at V_x, relative to V_x at AZ's fall, as the bench reports them."""
+    def latch_gain(self, view):
+        """The gain from V_x to the latch's inputs as the comparator decides (threshold_offset_sigma's second): the
+        sign-off's noise deck at tt on `view` (its netlists; V_x held at the preamp's threshold at DC by its
+        inductor from VFB, open above a few Hz) with S3 open, AZ low and CLK low, the four offset-storage nodes
+        held at VCM at DC by 1 TOhm each (their AZ switches are off: open at any frequency that matters), an AC
+        analysis at 100 kHz from the comparator's VCM input (the deck's VNIN, ac 1). The storage nodes are the
+        terminals of the AZ-gated switches that are not VCM; the latch's inputs are the two of them that gate the
+        pair standing on the CLK-gated tail (either terminal: an extracted device may name its drain first) (found from the netlist's devices, so the extracted view's numbered
+        nets are found as the schematic's named ones). Returns |v(K1) - v(K2)| per volt at the input."""
+        if view in self._glatch:
+            return self._glatch[view]
+        src = self.base / COMP / "sim" / f"noise_tt_{view}"
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        for old in ("VS3 s3 0 dc ", "VAZ az 0 "):
+            assert len(re.findall(rf"^{old}\S+$", head, re.M)) == 1, f"{src}: '{old}...' not found once"
+            head = re.sub(rf"^{old}\S+$", old + "0", head, flags=re.M)
+        assert re.search(r"^VNIN vcmd vcm dc 0 ac 1$", head, re.M), f"{src}: no 'VNIN vcmd vcm dc 0 ac 1'"
+        assert re.search(r"^VCLK clk 0 0$", head, re.M), f"{src}: CLK is not held low"
+        dut = (src / "dut.spice").read_text()
+        m = re.search(r"^\.subckt racer_comp (.*?)^\.ends", dut, re.M | re.S | re.I)
+        assert m, f"{src}/dut.spice: no .subckt racer_comp"
+        nmos = [ln.split()[1:5] for ln in m.group(1).splitlines()
+                if ln[:1].upper() == "X" and "sg13_hv_nmos" in ln.split()]
+        store = sorted({(s_ if d.upper() == "VCM" else d) for d, g, s_, b in nmos if g.upper() == "AZ"})
+        assert len(store) == 4, f"{src}: the AZ switches' storage nodes are {store}, not four"
+        tails = {(d if s_.upper() == "VSS" else s_) for d, g, s_, b in nmos if g.upper() == "CLK" and "VSS" in (d.upper(), s_.upper())}
+        latch = sorted({g for d, g, s_, b in nmos if tails & {d, s_} and g in store})   # a drain and a source swap
+        assert len(tails) == 1 and len(latch) == 2, f"{src}: the latch's inputs are {latch} (tails {tails})"
+        hold = "".join(f"RHOLD{i} {n} VCM 1e12\n" for i, n in enumerate(store))
+        held = self.tmp / f"glatch_{view}_dut.spice"
+        held.write_text(dut[: m.end() - len(".ends")] + hold + dut[m.end() - len(".ends"):])
+        k1, k2 = (f"xdut.{n.lower()}" for n in latch)
+        deck = head + "\n".join([".control", "op", "ac lin 1 1e5 1e5", f"let gk = vm({k1}, {k2})", "print gk > out.txt",
+                                  ".endc", ".end", ""])
+        out = self._ngspice(self.tmp / f"glatch_{view}", deck, held)
+        got = re.findall(r"^gk\s*=\s*(\S+)", out, re.M)
+        assert len(got) == 1, f"the latch gain at tt {view}: {out[:200]}"
+        self._glatch[view] = float(got[0].rstrip(","))
+        return self._glatch[view]
+
+    def model_tran(self, corner, view):
+        """The noise frozen on V_x sampled in the time domain with the preamp's source taken from the sizing's noise
+        model (noise_frozen_model's second): the sign-off's tnoise deck at the corner and view (its netlists, S3
+        pulses, S3's 4kT/R_on source, seed and samples) run anew with the preamp's input-referred white density
+        set to the model's at the corner (sizes.json cells.racer_comp.corners.<corner>.noise_in_psd: 2 x 4kT gamma
+        (1 + gm_load / gm) / gm with the kit's gm there) in place of the one its own .noise reads. Returns the
+        samples' sigma, V at V_x."""
         key = (corner, view)
+        if key in self._tnm:
+            return self._tnm[key]
+        src = self.base / COMP / "sim" / f"tnoise_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        m = re.findall(r"^let g_in = s_in / sqrt\(2 \* (\S+)\)$", text, re.M)
+        assert len(m) == 1, f"{src}: the preamp source's 'let g_in = s_in / sqrt(2 * ts)' not found once"
+        s_model = self.sizes["cells"][COMP]["corners"][corner]["noise_in_psd"]
+        deck = re.sub(r"^let g_in = s_in / sqrt\(2 \* \S+\)$",
+                      f"let g_in = {B.fmt(math.sqrt(s_model))} / sqrt(2 * {m[0]})", text, flags=re.M)
+        deck = re.sub(r"^print s_in > meas.txt$", "print s_in > out.txt", deck, flags=re.M)
+        deck = re.sub(r">> meas.txt$", ">> out.txt", deck, flags=re.M)
+        assert "meas.txt" not in deck, f"{src}: a print to meas.txt left in the copy"
+        out = self._ngspice(self.tmp / f"tnm_{corner}_{view}", deck, src / "dut.spice")
+        got = [float(v) for v in re.findall(r"^n\d{3}\s*=\s*(\S+)", out, re.M)]
+        n = len(re.findall(r"^meas tran n\d{3} ", text, re.M))
+        assert n >= 10 and len(got) == n, f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
+        self._tnm[key] = statistics.stdev(got)
+        return self._tnm[key]
+
+    def fine_threshold(self, corner, view, folder=None):
+        """The decision threshold after auto-zero bisected again, finely (threshold_offset's second, and
+        threshold_offset_mc's on its worst sample): the sign-off's offset deck at the corner and view (its netlists,
+        preset and DAC probe), or a Monte Carlo sample's (its run folder `folder`, its draw and seed), run anew with
+        FINE_STEPS bisection steps over the same span in place of its 7, so that the bracket is 2^(FINE_STEPS - 7)
+        times finer. Returns {threshold, bracket} in V at V_x, relative to V_x at AZ's fall, as the bench reports
+        them."""
+        key = (corner, view, folder)
         if key in self._thr2:
             return self._thr2[key]
-        src = self.base / COMP / "sim" / f"offset_{corner}_{view}"
+        src = self.base / COMP / "sim" / f"offset_{corner}_{view}" if folder is None else Path(folder)
         text = (src / "deck.spice").read_text()
         assert text.count("\nrepeat 7\n") == 1, f"{src}: the offset deck's bisection ('repeat 7') not found once"
         deck = text.replace("\nrepeat 7\n", f"\nrepeat {FINE_STEPS}\n")
         deck = re.sub(r"^print threshold bracket >> meas.txt$", "print threshold bracket > out.txt", deck, flags=re.M)
         assert "> out.txt" in deck, f"{src}: the offset deck prints no 'threshold bracket'"
-        out = self._ngspice(self.tmp / f"thr2_{corner}_{view}", deck, src / "dut.spice")
+        out = self._ngspice(self.tmp / f"thr2_{corner}_{view}{'' if folder is None else '_' + src.name}", deck,
+                            src / "dut.spice")
         got = dict((k, float(v)) for k, v in re.findall(r"^(threshold|bracket)\s*=\s*(\S+)", out, re.M))
         assert set(got) == {"threshold", "bracket"}, f"the fine bisection at {corner} {view}: {out[:200]}"
         self._thr2[key] = got
         return got
+
+    def worst_sample(self, view):
+        """The Monte Carlo sample (its record in threshold_offset_mc's detail) whose |threshold| is the largest, at
+        tt on `view`: the sample the row reports."""
+        rec = self.records.get((COMP, "threshold_offset_mc", "tt", view))
+        assert rec is not None, f"no threshold_offset_mc record at tt {view}"
+        samples = [x for x in rec["detail"]["samples"] if "threshold_offset" in x]
+        assert samples, f"threshold_offset_mc at tt {view}: no sample has a threshold"
+        return max(samples, key=lambda x: abs(x["threshold_offset"]))
+
+    def fine_worst(self, view):
+        """The worst Monte Carlo sample's threshold bisected again, finely (fine_threshold in its own folder)."""
+        return self.fine_threshold("tt", view, self.worst_sample(view)["folders"]["offset"])
 
     def drc_flat(self, cell):
         """The kit's full deck run again on the sign-off's GDS in flat mode, its report's markers counted from the
@@ -670,8 +769,8 @@ def _outside_bracket(build, c, v, value=None):
 def test_the_threshold_lies_in_its_bracket(build):
     """threshold_offset against a run of its own with a bracket 32 times finer (fine_threshold): the bench reports
     the middle of its bracket, so the two lie within half the bench's bracket and half the fine one of each other
-    at every corner and view. This holds the bisection (its bracket, its middle, its sign), not a factor 2 of a
-    figure that small: the row waits for that (tests/cases/second_measurements.yaml)."""
+    at every corner and view. This holds the bisection (its bracket, its middle, its sign); the table's entry holds
+    the figure against the same run within a ratio window, or within this tolerance where the figure is that small."""
     bad = [w for c, v in build.points(f"{COMP}/threshold_offset") if (w := _outside_bracket(build, c, v))]
     assert not bad, "; ".join(bad)
 

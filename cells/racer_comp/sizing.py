@@ -260,7 +260,7 @@ def _size(c_total, comp_res, v_ref, vdd, t_reset, t_bit, temp_c, noise_budget, f
             dec = DECISION_EXCESS * math.sqrt(s_in_c / (4 * tau_o_c))
             ugf_c = gm_c / (2 * math.pi * f["c_total"])
             f_s3_c = 1 / (2 * math.pi * r_on.get(c, r_s3) * c_o)
-            per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro,
+            per[c] = {"v_ktc": math.sqrt(kT_c / f["c_total"]), "v_frozen_ota": fro, "noise_in_psd": s_in_c,
                       "v_frozen": math.hypot(math.sqrt(kT_c / f["c_total"]), fro), "v_decision": dec,
                       "v_comp": math.hypot(fro, dec), "ugf": ugf_c, "ugf_margin": ugf_c / ugf_min,
                       "slew_margin": i_tail / i_slew_c[c], "a1_db": 20 * math.log10(gm_c * ro_c),

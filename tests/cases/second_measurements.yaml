@@ -328,8 +328,12 @@ rows:
     catches: [factor_2, sign]
     why: "0.97-0.99 at every corner and view (what is left is S3's VFB-to-V_x coupling times the loop gain, on the extracted view); the comparator only adds capacitance, so 1.05 above; a factor 2 or a swapped sign is far outside"
   - row: racer_comp/threshold_offset
-    kind: waits
-    waits: "a bench precise enough to be held to a factor of 2: the offset bench's 7 bisection steps leave a bracket of 1.2 uV (the example) about figures of 0.1 to 2.1 uV, so its figure lies up to half a bracket from the truth (a finer run of its own deck, 12 steps, reads it 0.46 uV off at tt and 0.53 at ss_hot: tests/test_second.py::test_the_threshold_lies_in_its_bracket holds that) and a figure doubled, halved or of the other sign near 0 moves by no more than that; a bench of 10 steps would let a finer run catch them, at 40 % more of its CPU and of its Monte Carlo's"
+    kind: deck
+    second: "the sign-off's offset deck at the corner and view (its netlists, preset and DAC probe) run anew with 12 bisection steps in place of its 7 over the same span, a bracket 32 times finer (test_second.py fine_threshold): the middle of its bracket"
+    figure: thr2.threshold
+    compare: {ratio: [0.7, 1.4], floor: "detail.threshold_bracket / 2 + thr2.bracket / 2"}
+    catches: [factor_2, sign]
+    why: "the bench reports the middle of its bracket, so the two lie within half of each bracket (the floor, 0.13 uV for the example, whose bracket is 0.25 uV since the span became 1.25 times the limit); above a few tenths of a uV that is inside the ratio window, and a doubled, halved or negated figure lies outside both. A plant within the floor of the figure (a threshold under 0.13 uV) is not planted: its double is not told from it"
   - row: racer_comp/preamp_offset
     kind: record
     second: "the loop bench's operating point (a DC analysis, S3 closed): V_x - V_cm there, in place of the offset bench's transient before AZ falls"
@@ -352,11 +356,20 @@ rows:
     catches: [factor_2, sign]
     why: "as preamp_offset_mean's"
   - row: racer_comp/threshold_offset_mc
-    kind: waits
-    waits: "as threshold_offset's: another deck's bisection of each sample's threshold with a bracket finer than a tenth of the worst (0.3 uV); the samples' thresholds are the offset bench's alone"
+    kind: deck
+    second: "the worst sample (the largest |threshold| among the Monte Carlo's, as the row's detail lists them) bisected again in its own run folder, its draw and seed, with 12 steps in place of 7 (fine_threshold): |the middle of its bracket|"
+    figure: thr2.worst
+    compare: {ratio: [0.7, 1.4], floor: "comp.threshold_offset.detail.threshold_bracket / 2 + thr2.worst_bracket / 2"}
+    worst_of: {side: max, of: ["abs(detail.threshold_max)", "abs(detail.threshold_min)"]}
+    catches: [factor_2, sign, min_for_max]
+    why: "the same sample's threshold, 32 times finer: within half of each bracket (the nominal run's bracket: every sample's span is the same); the row is the largest |threshold| of the samples (the larger of |max| and |min|), and the smaller of the two planted in its place fails the worst-of check"
   - row: racer_comp/threshold_offset_sigma
-    kind: waits
-    waits: "as threshold_offset_mc's; the sizing's hand sigma (the latch's offset over the gain to it, sigma_after 2.8 uV) is 2.9x the samples' 0.96 uV: the hand's gain or A_vt is off, and reconciling it waits with the bisection"
+    kind: deck
+    second: "the latch's own offset (the sizing's: sqrt(2) A_vt / sqrt(W L) of its input pair, A_vt 10 mV um, 7.07 mV for the example) over the gain from V_x to the latch's inputs measured by an AC analysis of the same view (test_second.py latch_gain: the noise deck at tt with S3 open, AZ and CLK low, the storage nodes held at DC by 1 TOhm, 100 kHz): what the latch's pair alone leaves after auto-zero"
+    figure: comp_fig.latch_sigma / glatch.gain
+    compare: {ratio: [0.7, 1.6]}
+    catches: [factor_2, sign]
+    why: "the samples' sigma holds the latch pair's share and what the storage switches' injection and the latch's other devices add, so a little above the second: run on the example (the sign-off, racer signoff, of the commit that brought this entry, whose bisection brackets are 0.25 uV), 0.99 uV against 0.89 uV on the schematic (a measured gain of 7940, where the sizing's hand reckons 2540: its sigma_after, 2.8 uV, is three times too large) and 1.14 against 1.04 uV extracted (gain 6780), ratios 1.11 and 1.10; 20 samples scatter a sigma by 16 %. A doubled figure reads 2.2, a halved one 0.55, a negated one below 0: outside"
   - row: racer_comp/noise_frozen
     kind: hand
     second: "the sizing's noise model at the corner (kT/C_total there with the preamp's channel noise frozen by S3: sizes.json cells.racer_comp.corners.<corner>.v_frozen)"
@@ -393,8 +406,12 @@ rows:
     catches: [factor_2, sign]
     why: "0.78-1.09 of the model at every corner and view (the extracted output node is slower: less of its noise); doubled 1.6-2.2, halved 0.39-0.55: outside"
   - row: racer_comp/noise_frozen_model
-    kind: waits
-    waits: "an independent measurement of the frozen noise a reading sees: the only other one, the transient's sampled sigma (tnoise), takes its preamp source from the same corner's .noise (its white density at noise_f_white), so .noise against it is no second measurement (issue 17); a transient whose preamp source comes from elsewhere (the sizing's gm at the corner, or the devices' own noise) would be one. The model itself is this row's reference, held against .noise by the row and against the transient by noise_tran_ratio's entry"
+    kind: deck
+    second: "the frozen noise sampled in the time domain with the preamp's source from the sizing's model, not from .noise: the sign-off's tnoise deck at the corner (its netlists, S3 pulses, S3's 4kT/R_on source, seed and 50 samples) run anew with the preamp's white density set to the model's there (2 x 4kT gamma (1 + gm_load / gm) / gm, the kit's gm at the corner: sizes.json cells.racer_comp.corners.<corner>.noise_in_psd); its samples' sigma over the model's frozen noise at the corner"
+    figure: tnm.sigma / comp_at.v_frozen
+    compare: {ratio: [0.8, 1.9]}
+    catches: [factor_2, sign]
+    why: "run on the example (its tnoise decks of the sign-off at 622d0ac, ngspice -b): the model-sourced transient reads 0.708, 0.727 and 0.685 of the model at tt, ss_hot and ff_cold, and the row (.noise over the model) 1.01 to 1.04, so value / second is 1.40 to 1.48, not 1: the model's density is 0.74 of what .noise reads at 30 MHz (8.6 against 11.6 nV/rtHz at tt), and its frozen figure (the density over a gm / 4 C_total band, times 1.09, with a floor) comes out 1.4 times what the circuit freezes from that density; the held 2 ns steps lose about 8 % more. A doubled row reads 2.8 to 3.0, a halved one 0.70 to 0.74, a negated one below 0: outside; the 50 samples scatter a sigma by 10 %, inside"
   - row: racer_comp/noise_decision_model
     kind: waits
     waits: "another analysis of the decision noise: a transient with the preamp's and the latch's noise as trrandom sources deciding many times at a fixed small step (the probit's sigma: the decision scatter); the sizing's model is this row's own reference and the .noise its own measurement"

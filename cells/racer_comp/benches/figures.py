@@ -55,12 +55,16 @@ JUST_BEFORE = 1e-9                    # s: where the decision bench reads V_x "j
 STEP_KICK = 10e-3                     # V: the DAC kick of the step bench (V_x moves delta x 10 mV)
 PROBE = 1e-3                          # V: the DAC probe that measures delta (V_x moves 140 uV: the preamp
                                       # stays linear, as near its threshold)
-SPAN_RES = 1.5                        # the bisection's half span in comparator resolutions (6x its limit,
-                                      # res / 4: a threshold beyond reads as the span's edge, a fail)
-ITERATIONS = 7                        # bisection steps (a transient each): 3 res / 2^7 = res / 43, a tenth of
-                                      # the limit (1.2 uV for the example; 9 steps from 3 res cost 25 % more
-                                      # for half the bracket, below the latch's own +-1 uV memory of its last
-                                      # decision)
+SPAN_RES = 0.3125                     # the bisection's half span in comparator resolutions: 1.25 times the
+                                      # limit (res / 4), so a threshold beyond it reads as the span's edge, a
+                                      # fail, as any beyond the limit must (it was 6 times the limit, 1.5 res,
+                                      # until the issue's second measurement asked for a finer bracket)
+ITERATIONS = 7                        # bisection steps (a transient each): 0.625 res / 2^7 = res / 205, a
+                                      # fiftieth of the limit (0.25 uV for the example, where 1.5 res gave
+                                      # 1.2 uV): the same runs, a bracket 4.8 times finer, so that a second run
+                                      # can tell a figure of 0.3 to 2 uV from its double (each bisection run
+                                      # starts from t = 0: the latch's +-1 uV memory of its last decision is
+                                      # the same in every run, and the threshold it bisects is one number)
 NARROW = 0.8
 # Numbers of the bench circuits themselves (the templates hold none): each with its reason.
 R_DANGLE = 1e12      # Ohm: the node a vfb_open fault leaves racer_core's VFB on (DC defined, open for all else)

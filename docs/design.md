@@ -190,6 +190,58 @@ with cross-coupled pmos `s2x`, tail `tail2`), each driving a cmim offset storage
 plate (TopMetal1) a switch (`sw`) holds at VCM while AZ is high; a StrongARM latch (`lt`, `li`, `ln`,
 `lp`, `lr`); a NAND set-reset latch and a buffer (`gn`, `gp`). All nmos bulks on VSS, pmos on VDD.
 
+## The DAC: architecture by hand analysis (issue 19; the cell is not built yet)
+
+What it must do: span V_cm +- V_ref in 2^bits codes on V_x's charge balance through C_C, switching only the bench's
+VREFP, VCM and VREFN. A reading is the difference of two codes near mid-scale: 61 codes apart for the example's 3 %
+(sequence 9), at most 205 (its range, C_S / 10). Its error budget (reading_error, 3 lsb_c) leaves the DAC about
+one code at three sigma over such a window: sigma of the windowed error at most 0.33 LSB at 61 and at 205 codes;
+monotonic, no missing code.
+
+Matching measured from the kit's mismatch libraries (`bash docs/dac/run.sh OUT` at 92e5318, three seeds, 1024
+resistors or 256 capacitors a seed): rppd 2u x 8u 0.40-0.41 %, 4u x 16u 0.19-0.20 % (1/sqrt(area)); cmim
+12.5 fF (2.834 um square) 0.33-0.36 %, the kit's 1 % / sqrt(area in um^2). The example's numbers below: 12 bits,
+V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
+
+1. A binary cmim array in place of C_C, split 6 + 6 with a bridge: units of C_C / 64 = 3.1 fF (sigma 0.71 %); at
+   the mid-scale carry 32 units stand against 32, each worth 64 LSB: DNL sigma 3.6 LSB. Out: C_C is set by the
+   LSB bound, and its area is too small to split into 12 bits.
+2. Unary C_C units for the top bits (8 of 25 fF, sigma 0.25 %) with a 512-tap string on one unit: every unit
+   boundary is 512 LSB, sigma 1.8 LSB. Out.
+3. One string of 2^bits rppd units with a row/column select: window sigma 0.03 / 0.06 LSB, but 4096 resistors and
+   4160 hv switches (about 0.1 mm^2), and one 300 ns transient of it took 57 s of one core (10 bits: 6.3 s; run.sh
+   step 4, 4u x 4u units, which had not settled by then: the string's 284 kOhm at mid-scale). The sensors sign
+   the DAC off too: out by CI time and area.
+4. Two strings in two steps without buffers (64 + 64): the fine string across the selected coarse resistor
+   compresses it (DNL 64 R_C / R_F at every coarse boundary) and the two switches that carry its current add
+   128 R_sw / R_F. For 0.05 LSB each, R_F >= 2560 R_sw (2.6 MOhm for 1 kOhm switches), whose R_F / 4 settles 300 fF
+   with tau 190 ns against a 250 ns bit. Out. With buffers, their offsets (mV) land at every coarse boundary.
+5. Chosen: a coarse string of 2^(bits - m) rppd units, and C_C in 2^m equal units that interpolate between two
+   adjacent taps: code 2^m k + f puts f units on tap k + 1 and 2^m - f on tap k. Two buses, E (even taps) and O
+   (odd taps), each a binary tree of hv switches driven by the code bits; E's first level is shifted by k's last
+   bit, so the pair is always (k, k + 1) with no adder; a unit's plate goes to O when (unit < f) XOR (k odd), else
+   to E. For 12 bits m = 4: 256 resistors, 16 units of 12.5 fF. Windowed error sigma_R sqrt(W 2^m): 0.13 / 0.23
+   LSB at 61 / 205 codes with 0.41 % units (0.06 / 0.11 with 0.20 %); DNL sigma at a coarse boundary 0.09 LSB;
+   what the units' own mismatch adds, 0.007 LSB; INL sigma at a quarter of full scale 0.37 LSB with the middle
+   tap tied to VCM (0.52 untied); monotonic and without missing codes by construction. m = 3 halves the windowed
+   error for twice the resistors and tree; m = 5 reaches 0.33 LSB at 205 codes.
+   Run on the prototype (run.sh at 92e5318: the string, both trees and the 16 units with their switches, about
+   940 hv devices, with ideal gate lines in place of the decoder, V_x on the units and 50 fF only): one operating
+   point 0.09 s of analysis (1.6 s with parsing), a 1 us transient 14-15 s. Settling with 4u x 4u units (277 Ohm,
+   71 kOhm in all: 46 uA from VREFP to VREFN) and 0.5u / 1u switches: the mid-scale carry moves every tree node,
+   whose charge bumps the string by tens of mV (E by 36 mV though its final value does not change); the string
+   recovers with tau 29 ns, within 330 uV (1e-4 of full scale) in 154 ns, 67 uV left on E at 200 ns, which the
+   readout's V_x sees times delta (about 0.14 of the plates' step): about 9 uV, inside a quarter of the comparator
+   resolution (12.6 uV) at tt, with little margin. The string's recovery is the slow part: wider switches are
+   slower (their capacitance), and a string of 1.07 kOhm units settles with tau 70 to 370 ns. Not run yet: the
+   other corners, the middle tap tied to VCM (which should cut the string's slowest mode four times), the decoder.
+
+What it asks of racer_core: C_C becomes 2^m units with a plate each, in racer_core's common-centroid array (its own
+rows, every unit a tile alike, dummies around): the single VDAC pin becomes 2^m plate pins (or racer_core takes the
+code pins and the units' switches). Any C_C then fits (its unit is C_C / 2^m, no longer C_S's unit) as long as
+C_C / 2^m is at least the smallest legal cmim, 2.1 fF: C_C >= 34 fF for m = 4. The interface in the issue (code
+pins D<bits-1:0> MSB first, MID, VREFP, VCM, VREFN, VDD, VSS) is kept; the outputs are the units' plates.
+
 ## Layout conventions
 
 - Switched plates of C_S, C_R and C_C are cmim top plates (TopMetal1); V_x is the Metal5 side.
