@@ -33,3 +33,17 @@ done
 # 4. the rejected full string: 2^12 rppd units and 4160 hv switches, one 300 ns transient of the carry (timed only)
 python3 "$here/fullstring.py" 12 full12.sp; ngspice -b full12.sp > full12.log 2>&1
 echo "full string, 12 bits: $(cpu full12.log) s analysis, $(grep -c '^XS' full12.sp) tap switches"
+# 5. the mid-scale carry at three corners, the string's middle tap free and tied to VCM (--tie; ngspice's default
+#    solver: KLU stops the tied transient with "timestep too small"); E's settling (the worst of E, O and V_x)
+for corner in "tt mos_tt res_typ cap_typ 27 0.8" "ss mos_ss res_wcs cap_wcs 125 0.81437" "ff mos_ff res_typ cap_typ -40 0.79996"; do
+  set -- $corner; cc="--mos $2 --res $3 --cap $4 --temp $5"; g=$6
+  for tie in free tied; do
+    n=carry_$1_$tie; c="--rw 4u --rl 4u --wn 0.5u --wp 1u --nodeset $cc"
+    if [ $tie = tied ]; then c="$c --tie"; else c="$c --opts klu"; fi
+    python3 "$here/gen.py" $n.op.sp --mode op --codeA 2048 $c; ngspice -b $n.op.sp > $n.op.log 2>&1
+    eb=$(awk '/^v\(e\) =/{print $3}' $n.op.log); ob=$(awk '/^v\(o\) =/{print $3}' $n.op.log)
+    python3 "$here/gen.py" $n.sp --mode tran --codeA 2047 --codeB 2048 --tstep 1n --tstop 1u --wrdata $n.txt $c
+    ngspice -b $n.sp > $n.log 2>&1
+    echo "carry at $1, middle tap $tie ($(cpu $n.log) s): $(python3 "$here/settle.py" $n.txt $eb $ob --codeA 2047 --codeB 2048 --g $g | grep '^E ')"
+  done
+done
