@@ -198,7 +198,7 @@ VREFP, VCM and VREFN. A reading is the difference of two codes near mid-scale: 6
 one code at three sigma over such a window: sigma of the windowed error at most 0.33 LSB at 61 and at 205 codes;
 monotonic, no missing code.
 
-Matching measured from the kit's mismatch libraries (`bash docs/dac/run.sh OUT` at 92e5318, three seeds, 1024
+Matching measured from the kit's mismatch libraries (`bash docs/dac/run.sh OUT` at 92e5318 and 28e9ec6, three seeds, 1024
 resistors or 256 capacitors a seed): rppd 2u x 8u 0.40-0.41 %, 4u x 16u 0.19-0.20 % (1/sqrt(area)); cmim
 12.5 fF (2.834 um square) 0.33-0.36 %, the kit's 1 % / sqrt(area in um^2). The example's numbers below: 12 bits,
 V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
@@ -209,9 +209,9 @@ V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
 2. Unary C_C units for the top bits (8 of 25 fF, sigma 0.25 %) with a 512-tap string on one unit: every unit
    boundary is 512 LSB, sigma 1.8 LSB. Out.
 3. One string of 2^bits rppd units with a row/column select: window sigma 0.03 / 0.06 LSB, but 4096 resistors and
-   4160 hv switches (about 0.1 mm^2), and one 300 ns transient of it took 57 s of one core (10 bits: 6.3 s; run.sh
-   step 4, 4u x 4u units, which had not settled by then: the string's 284 kOhm at mid-scale). The sensors sign
-   the DAC off too: out by CI time and area.
+   4160 hv switches (about 0.1 mm^2), and one 300 ns transient of it took 57 to 87 s of one core (run.sh step 4,
+   4u x 4u units, which had not settled by then: the string's 284 kOhm at mid-scale). The sensors sign the DAC
+   off too: out by CI time and area.
 4. Two strings in two steps without buffers (64 + 64): the fine string across the selected coarse resistor
    compresses it (DNL 64 R_C / R_F at every coarse boundary) and the two switches that carry its current add
    128 R_sw / R_F. For 0.05 LSB each, R_F >= 2560 R_sw (2.6 MOhm for 1 kOhm switches), whose R_F / 4 settles 300 fF
@@ -225,22 +225,36 @@ V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
    what the units' own mismatch adds, 0.007 LSB; INL sigma at a quarter of full scale 0.37 LSB with the middle
    tap tied to VCM (0.52 untied); monotonic and without missing codes by construction. m = 3 halves the windowed
    error for twice the resistors and tree; m = 5 reaches 0.33 LSB at 205 codes.
-   Run on the prototype (run.sh at 92e5318: the string, both trees and the 16 units with their switches, about
-   940 hv devices, with ideal gate lines in place of the decoder, V_x on the units and 50 fF only): one operating
-   point 0.09 s of analysis (1.6 s with parsing), a 1 us transient 14-15 s. Settling with 4u x 4u units (277 Ohm,
-   71 kOhm in all: 46 uA from VREFP to VREFN) and 0.5u / 1u switches: the mid-scale carry moves every tree node,
-   whose charge bumps the string by tens of mV (E by 36 mV though its final value does not change); the string
-   recovers with tau 29 ns, within 330 uV (1e-4 of full scale) in 154 ns, 67 uV left on E at 200 ns, which the
-   readout's V_x sees times delta (about 0.14 of the plates' step): about 9 uV, inside a quarter of the comparator
-   resolution (12.6 uV) at tt, with little margin. The string's recovery is the slow part: wider switches are
-   slower (their capacitance), and a string of 1.07 kOhm units settles with tau 70 to 370 ns. Not run yet: the
-   other corners, the middle tap tied to VCM (which should cut the string's slowest mode four times), the decoder.
+   Run on the prototype (`bash docs/dac/run.sh OUT` at 28e9ec6: the string, both
+   trees and the 16 units with their switches, about 940 hv devices, with ideal 3.3 V gate lines in place of the
+   decoder, V_x on the units and 50 fF only): one operating point 0.1 to 0.2 s of analysis (about 1.6 s with
+   parsing), a 1 us transient 13 to 24 s. Settling, 4u x 4u units (277 Ohm, 71 kOhm in all: 42 to 52 uA from VREFP
+   to VREFN over the rppd corners) and 0.5u / 1u switches: the mid-scale carry moves every tree node, and their
+   charge bumps the string by tens of mV (E by 25 to 37 mV though its final value does not change). With the
+   string's middle free, it recovers with tau 26 to 37 ns; the error left on E 200 ns after the carry is 67 uV at
+   tt, 328 uV at ss_hot's devices (mos_ss, res_wcs, cap_wcs, 125 C) and 26 uV at ff_cold's (mos_ff, -40 C). With
+   the middle tap tied to VCM (`--tie`), the taps recover in 2 to 5 ns and what is left is the trees' series
+   switches charging E (tau 10, 16 and 25 ns at ff, tt and ss): 0.04, 0.07 and 10.7 uV left at 200 ns. The
+   readout's V_x sees the plates' error times delta (about 0.14): 1.5 uV at ss_hot tied, against a quarter of the
+   comparator resolution (12.6 uV); 46 uV free, which misses. So the middle tap is tied. Wider switches are slower
+   (their capacitance), and a string of 1.07 kOhm units settles with tau 70 to 370 ns. The full string of option 3
+   took 57 and 87 s of one core for one 300 ns transient in two runs of step 4. Not run yet: the supply corners
+   (the prototype's gate lines and VDD stay at 3.3 V), the decoder, the other steps at every corner.
 
 What it asks of racer_core: C_C becomes 2^m units with a plate each, in racer_core's common-centroid array (its own
 rows, every unit a tile alike, dummies around): the single VDAC pin becomes 2^m plate pins (or racer_core takes the
 code pins and the units' switches). Any C_C then fits (its unit is C_C / 2^m, no longer C_S's unit) as long as
 C_C / 2^m is at least the smallest legal cmim, 2.1 fF: C_C >= 34 fF for m = 4. The interface in the issue (code
 pins D<bits-1:0> MSB first, MID, VREFP, VCM, VREFN, VDD, VSS) is kept; the outputs are the units' plates.
+
+Across the envelope (8 to 12 bits): one topology for every sensor, a 256-unit string and 16 units (m = 12 - 8 at
+12 bits); a sensor of fewer bits drives the top `bits` code pins and holds the others low, so its LSB is 2^(12 -
+bits) of the DAC's. Its windowed error in its own LSB is then smaller still, and the cell's schematic and pins do
+not change with the sizing (a tree whose depth followed `bits` would need a schematic drawn per sizing). The
+sensors' C_C (75 to 200 fF for the three CI signs off) all hold 16 units above the 2.1 fF floor. With C_C's unit
+its own, the refusals that come from whole C_S units go: `racer size --cs 200f --cr 200f --cp 0.5p --vref 1.65
+--bits 8 --sequence 6` refuses today because C_C must lie between 20 and 39.75 fF and C_S's unit is 50 fF; 16
+units of 2.2 to 2.5 fF would fit.
 
 ## Layout conventions
 
