@@ -198,7 +198,7 @@ VREFP, VCM and VREFN. A reading is the difference of two codes near mid-scale: 6
 one code at three sigma over such a window: sigma of the windowed error at most 0.33 LSB at 61 and at 205 codes;
 monotonic, no missing code.
 
-Matching measured from the kit's mismatch libraries (`bash docs/dac/run.sh OUT` at 92e5318 and 28e9ec6, three seeds, 1024
+Matching measured from the kit's mismatch libraries (`bash docs/dac/run.sh OUT` at 92e5318 and 2b7175f, three seeds, 1024
 resistors or 256 capacitors a seed): rppd 2u x 8u 0.40-0.41 %, 4u x 16u 0.19-0.20 % (1/sqrt(area)); cmim
 12.5 fF (2.834 um square) 0.33-0.36 %, the kit's 1 % / sqrt(area in um^2). The example's numbers below: 12 bits,
 V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
@@ -225,7 +225,7 @@ V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
    what the units' own mismatch adds, 0.007 LSB; INL sigma at a quarter of full scale 0.37 LSB with the middle
    tap tied to VCM (0.52 untied); monotonic and without missing codes by construction. m = 3 halves the windowed
    error for twice the resistors and tree; m = 5 reaches 0.33 LSB at 205 codes.
-   Run on the prototype (`bash docs/dac/run.sh OUT` at 28e9ec6: the string, both
+   Run on the prototype (`bash docs/dac/run.sh OUT` at 2b7175f: the string, both
    trees and the 16 units with their switches, about 940 hv devices, with ideal 3.3 V gate lines in place of the
    decoder, V_x on the units and 50 fF only): one operating point 0.1 to 0.2 s of analysis (about 1.6 s with
    parsing), a 1 us transient 13 to 24 s. Settling, 4u x 4u units (277 Ohm, 71 kOhm in all: 42 to 52 uA from VREFP
