@@ -228,8 +228,9 @@ V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
    Run on the prototype (`bash docs/dac/run.sh OUT` at 2b7175f: the string, both
    trees and the 16 units with their switches, about 940 hv devices, with ideal 3.3 V gate lines in place of the
    decoder, V_x on the units and 50 fF only): one operating point 0.1 to 0.2 s of analysis (about 1.6 s with
-   parsing), a 1 us transient 13 to 24 s. Settling, 4u x 4u units (277 Ohm, 71 kOhm in all: 42 to 52 uA from VREFP
-   to VREFN over the rppd corners) and 0.5u / 1u switches: the mid-scale carry moves every tree node, and their
+   parsing), a 1 us transient 13 to 24 s. Settling, 4u x 4u units (by hand from the kit's rppd model: 260 Ohm a square and
+   two contact heads of 8.75 Ohm, 277.5 Ohm a unit, 71 kOhm in all: 46.5 uA from VREFP to VREFN; 42 to 51 uA
+   over the rppd corners' sheet at 27 C, 286 to 234 Ohm) and 0.5u / 1u switches: the mid-scale carry moves every tree node, and their
    charge bumps the string by tens of mV (E by 25 to 37 mV though its final value does not change). With the
    string's middle free, it recovers with tau 26 to 37 ns; the error left on E 200 ns after the carry is 67 uV at
    tt, 328 uV at ss_hot's devices (mos_ss, res_wcs, cap_wcs, 125 C) and 26 uV at ff_cold's (mos_ff, -40 C). With
