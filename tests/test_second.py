@@ -10,9 +10,10 @@ factor of 2, a swapped sign and a best-for-worst planted into a copy of the reco
 
 The decks this file runs itself, each at the corners and views of its row (Build's methods say how): S3 alone (the
 second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain; a fraction of a second each), the charge
-S3 freezes sampled in time (eq10_frozen_noise), the offset deck's finer bisection (threshold_offset's bracket), the
-decision deck on ideal parts (decision_time, kickback_peak), the tnoise deck with the model's preamp source
-(noise_frozen_model; about 20 s of one core each), and the kit's DRC in flat mode (drc_kit)."""
+S3 freezes sampled in time (eq10_frozen_noise), the offset deck's finer bisection (threshold_offset, and the worst
+sample of threshold_offset_mc), the decision deck on ideal parts (decision_time, kickback_peak), the tnoise deck
+with the model's preamp source (noise_frozen_model; about 20 s of one core each), an AC analysis of the gain to the
+latch (threshold_offset_sigma), and the kit's DRC in flat mode (drc_kit)."""
 import collections
 import concurrent.futures
 import copy
@@ -508,8 +509,9 @@ class Build:
         held at VCM at DC by 1 TOhm each (their AZ switches are off: open at any frequency that matters), an AC
         analysis at 100 kHz from the comparator's VCM input (the deck's VNIN, ac 1). The storage nodes are the
         terminals of the AZ-gated switches that are not VCM; the latch's inputs are the two of them that gate the
-        pair standing on the CLK-gated tail (either terminal: an extracted device may name its drain first) (found from the netlist's devices, so the extracted view's numbered
-        nets are found as the schematic's named ones). Returns |v(K1) - v(K2)| per volt at the input."""
+        pair standing on the CLK-gated tail, at either of its terminals (an extracted device may name its drain
+        first). They are found from the netlist's devices, so the extracted view's numbered nets are found as the
+        schematic's named ones. Returns |v(K1) - v(K2)| per volt at the input."""
         if view in self._glatch:
             return self._glatch[view]
         src = self.base / COMP / "sim" / f"noise_tt_{view}"
@@ -527,8 +529,9 @@ class Build:
                 if ln[:1].upper() == "X" and "sg13_hv_nmos" in ln.split()]
         store = sorted({(s_ if d.upper() == "VCM" else d) for d, g, s_, b in nmos if g.upper() == "AZ"})
         assert len(store) == 4, f"{src}: the AZ switches' storage nodes are {store}, not four"
-        tails = {(d if s_.upper() == "VSS" else s_) for d, g, s_, b in nmos if g.upper() == "CLK" and "VSS" in (d.upper(), s_.upper())}
-        latch = sorted({g for d, g, s_, b in nmos if tails & {d, s_} and g in store})   # a drain and a source swap
+        tails = {(d if s_.upper() == "VSS" else s_) for d, g, s_, b in nmos
+                 if g.upper() == "CLK" and "VSS" in (d.upper(), s_.upper())}
+        latch = sorted({g for d, g, s_, b in nmos if tails & {d, s_} and g in store})   # drain or source on the tail
         assert len(tails) == 1 and len(latch) == 2, f"{src}: the latch's inputs are {latch} (tails {tails})"
         hold = "".join(f"RHOLD{i} {n} VCM 1e12\n" for i, n in enumerate(store))
         held = self.tmp / f"glatch_{view}_dut.spice"
@@ -565,7 +568,8 @@ class Build:
         out = self._ngspice(self.tmp / f"tnm_{corner}_{view}", deck, src / "dut.spice")
         got = [float(v) for v in re.findall(r"^n\d{3}\s*=\s*(\S+)", out, re.M)]
         n = len(re.findall(r"^meas tran n\d{3} ", text, re.M))
-        assert n >= 10 and len(got) == n, f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
+        assert n >= 10 and len(got) == n, \
+            f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
         self._tnm[key] = statistics.stdev(got)
         return self._tnm[key]
 
