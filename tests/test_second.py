@@ -17,6 +17,7 @@ latch (threshold_offset_sigma), and the kit's DRC in flat mode (drc_kit)."""
 import collections
 import concurrent.futures
 import copy
+import functools
 import os
 import math
 import re
@@ -227,6 +228,18 @@ def _two_pole_overshoot(pm_deg):
     return math.exp(-math.pi * z / math.sqrt(1 - z * z))
 
 
+def _once(method):
+    """A Build method's result kept per arguments (its decks run once; a failure is not kept, and runs anew when a
+    test reads it)."""
+    @functools.wraps(method)
+    def once(self, *args):
+        key = (method.__name__, *args)
+        if key not in self._once:
+            self._once[key] = method(self, *args)
+        return self._once[key]
+    return once
+
+
 class Build:
     """The sign-off's build: its sizing, specs, records (those that count for the tables), and the decks and
     helper figures the table's entries name."""
@@ -242,14 +255,7 @@ class Build:
                     self.records[(c, rec["row"], rec.get("corner", "-"), rec.get("view", "-"))] = rec
         self.kit = {"cmim_mm": _kit_cmim_mismatch()}
         self._s3 = {}
-        self._lvs = {}
-        self._own2 = {}
-        self._drc2 = {}
-        self._ktc2 = {}
-        self._thr2 = {}
-        self._dec2 = {}
-        self._tnm = {}
-        self._glatch = {}
+        self._once = {}
 
     def points(self, rid):
         cell, row = rid.split("/")
@@ -391,21 +397,19 @@ class Build:
         d, thr = env["detail"], env["comp"]["threshold_offset"]["value"]
         return float(all((x - thr > 0) == bool(bit) for x, bit in zip(d["vx_steps"], d["expected_dout"][1:])))
 
+    @_once
     def lvs_match(self, cell):
-        if cell not in self._lvs:
-            a = _devices(self.base / cell / "netlist" / f"{cell}.spice", cell)
-            b = _devices(self.base / cell / "pex" / f"{cell}_pex.spice", cell)
-            self._lvs[cell] = float(a == b and sum(a.values()) > 0)
-        return self._lvs[cell]
+        a = _devices(self.base / cell / "netlist" / f"{cell}.spice", cell)
+        b = _devices(self.base / cell / "pex" / f"{cell}_pex.spice", cell)
+        return float(a == b and sum(a.values()) > 0)
 
+    @_once
     def own_rules2(self, cell):
         """RACER's layout rules counted a second way (tests/layout_rules2.py) on the sign-off's GDS and its lvsdb."""
-        if cell not in self._own2:
-            import layout_rules2
-            gds = self.base / cell / "layout" / f"{cell}.gds"
-            lvsdb = self.base / cell / "lvs" / cell / f"{cell}.lvsdb"
-            self._own2[cell] = float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
-        return self._own2[cell]
+        import layout_rules2
+        gds = self.base / cell / "layout" / f"{cell}.gds"
+        lvsdb = self.base / cell / "lvs" / cell / f"{cell}.lvsdb"
+        return float(layout_rules2.count(gds, cell, lvsdb, self.specs[cell]["layout_rules"]))
 
     def _ngspice(self, run, deck, dut=None):
         """Run `deck` in a new folder `run` (beside a copy of the netlist `dut`, as dut.spice, if given); the
@@ -424,6 +428,7 @@ class Build:
         assert out.is_file(), f"ngspice wrote no out.txt in {run} (exit {p.returncode})"
         return out.read_text()
 
+    @_once
     def frozen_tran(self, corner, view):
         """The charge S3 freezes on V_x, sampled in the time domain (eq10_frozen_noise's second): racer_core's eq10
         deck of the sign-off at the corner (its netlist, corner, plates and charge probe q), S3 closed, with S3's
@@ -433,9 +438,6 @@ class Build:
         .noise integrates q's spectrum with S3 closed: the same variance, read in the frequency domain. The plate
         switches' noise reaches q through S3 only, (C_R / C_total)^2 R_12 / R_3 of kT C_total: left out (0.2 %).
         Returns {sigma: q's rms over the samples, V at V_x; r_on: Ohm}."""
-        key = (corner, view)
-        if key in self._ktc2:
-            return self._ktc2[key]
         src = self.base / CORE / "bench" / f"eq10_{corner}_{view}"
         text = (src / "deck.spice").read_text()
         head = text[: text.index(".control")]
@@ -466,9 +468,9 @@ class Build:
             ".endc", ".end", ""])
         qs = [float(x) for x in re.findall(r"q\d{3}\s*=\s*(\S+)", self._ngspice(base / "tran", deck, src / "dut.spice"))]
         assert len(qs) == n, f"the frozen-charge transient gave {len(qs)} of {n} samples at {corner}: {base / 'tran'}"
-        self._ktc2[key] = {"sigma": statistics.stdev(qs), "r_on": r_on}
-        return self._ktc2[key]
+        return {"sigma": statistics.stdev(qs), "r_on": r_on}
 
+    @_once
     def ideal_core_decisions(self, corner, view):
         """The four small decisions timed again with racer_core replaced by ideal parts (decision_time's second):
         the sign-off's decision deck at the corner and view (the comparator's netlist of that view, its clock, AZ,
@@ -476,9 +478,6 @@ class Build:
         corner and view (C_C from the DAC node, the rest of C_total to ground beside C_P) and S3 an ideal switch
         of the sizing's on-resistance there. Returns {delays: the four CLK-to-DOUT delays, s; peaks: the five bits'
         peak kicks at V_x, V, as the bench measures them (|V_x - x_k| from CLK's rise through its fall)}."""
-        key = (corner, view)
-        if key in self._dec2:
-            return self._dec2[key]
         src = self.base / COMP / "sim" / f"decision_{corner}_{view}"
         text = (src / "deck.spice").read_text()
         core = re.findall(r"^XCORE (vx vdac (\w+) .*) racer_core$", text, re.M)
@@ -499,9 +498,9 @@ class Build:
         got = dict((k, float(v)) for k, v in re.findall(r"^(td[2-5]|p[1-5])\s*=\s*(\S+)", out, re.M))
         want = [f"td{k}" for k in range(2, 6)] + [f"p{k}" for k in range(1, 6)]
         assert sorted(got) == sorted(want), f"the ideal-core decisions at {corner} {view}: {out[:300]}"
-        self._dec2[key] = {"delays": [got[f"td{k}"] for k in range(2, 6)], "peaks": [got[f"p{k}"] for k in range(1, 6)]}
-        return self._dec2[key]
+        return {"delays": [got[f"td{k}"] for k in range(2, 6)], "peaks": [got[f"p{k}"] for k in range(1, 6)]}
 
+    @_once
     def latch_gain(self, view):
         """The gain from V_x to the latch's inputs as the comparator decides (threshold_offset_sigma's second): the
         sign-off's noise deck at tt on `view` (its netlists; V_x held at the preamp's threshold at DC by its
@@ -512,8 +511,6 @@ class Build:
         pair standing on the CLK-gated tail, at either of its terminals (an extracted device may name its drain
         first). They are found from the netlist's devices, so the extracted view's numbered nets are found as the
         schematic's named ones. Returns |v(K1) - v(K2)| per volt at the input."""
-        if view in self._glatch:
-            return self._glatch[view]
         src = self.base / COMP / "sim" / f"noise_tt_{view}"
         text = (src / "deck.spice").read_text()
         head = text[: text.index(".control")]
@@ -523,14 +520,13 @@ class Build:
         assert re.search(r"^VNIN vcmd vcm dc 0 ac 1$", head, re.M), f"{src}: no 'VNIN vcmd vcm dc 0 ac 1'"
         assert re.search(r"^VCLK clk 0 0$", head, re.M), f"{src}: CLK is not held low"
         dut = (src / "dut.spice").read_text()
-        m = re.search(r"^\.subckt racer_comp (.*?)^\.ends", dut, re.M | re.S | re.I)
+        nmos = [[n.upper() for n in i.nodes] for i in spice.read(src / "dut.spice").subckt(COMP).instances()
+                if (i.model or "").lower() == "sg13_hv_nmos"]
+        m = re.search(r"^\.subckt racer_comp .*?^\.ends", dut, re.M | re.S | re.I)
         assert m, f"{src}/dut.spice: no .subckt racer_comp"
-        nmos = [ln.split()[1:5] for ln in m.group(1).splitlines()
-                if ln[:1].upper() == "X" and "sg13_hv_nmos" in ln.split()]
-        store = sorted({(s_ if d.upper() == "VCM" else d) for d, g, s_, b in nmos if g.upper() == "AZ"})
+        store = sorted({(s_ if d == "VCM" else d) for d, g, s_, b in nmos if g == "AZ"})
         assert len(store) == 4, f"{src}: the AZ switches' storage nodes are {store}, not four"
-        tails = {(d if s_.upper() == "VSS" else s_) for d, g, s_, b in nmos
-                 if g.upper() == "CLK" and "VSS" in (d.upper(), s_.upper())}
+        tails = {(d if s_ == "VSS" else s_) for d, g, s_, b in nmos if g == "CLK" and "VSS" in (d, s_)}
         latch = sorted({g for d, g, s_, b in nmos if tails & {d, s_} and g in store})   # drain or source on the tail
         assert len(tails) == 1 and len(latch) == 2, f"{src}: the latch's inputs are {latch} (tails {tails})"
         hold = "".join(f"RHOLD{i} {n} VCM 1e12\n" for i, n in enumerate(store))
@@ -542,9 +538,9 @@ class Build:
         out = self._ngspice(self.tmp / f"glatch_{view}", deck, held)
         got = re.findall(r"^gk\s*=\s*(\S+)", out, re.M)
         assert len(got) == 1, f"the latch gain at tt {view}: {out[:200]}"
-        self._glatch[view] = float(got[0].rstrip(","))
-        return self._glatch[view]
+        return float(got[0].rstrip(","))
 
+    @_once
     def model_tran(self, corner, view):
         """The noise frozen on V_x sampled in the time domain with the preamp's source taken from the sizing's noise
         model (noise_frozen_model's second): the sign-off's tnoise deck at the corner and view (its netlists, S3
@@ -552,9 +548,6 @@ class Build:
         set to the model's at the corner (sizes.json cells.racer_comp.corners.<corner>.noise_in_psd: 2 x 4kT gamma
         (1 + gm_load / gm) / gm with the kit's gm there) in place of the one its own .noise reads. Returns the
         samples' sigma, V at V_x."""
-        key = (corner, view)
-        if key in self._tnm:
-            return self._tnm[key]
         src = self.base / COMP / "sim" / f"tnoise_{corner}_{view}"
         text = (src / "deck.spice").read_text()
         m = re.findall(r"^let g_in = s_in / sqrt\(2 \* (\S+)\)$", text, re.M)
@@ -570,9 +563,9 @@ class Build:
         n = len(re.findall(r"^meas tran n\d{3} ", text, re.M))
         assert n >= 10 and len(got) == n, \
             f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
-        self._tnm[key] = statistics.stdev(got)
-        return self._tnm[key]
+        return statistics.stdev(got)
 
+    @_once
     def fine_threshold(self, corner, view, folder=None):
         """The decision threshold after auto-zero bisected again, finely (threshold_offset's second, and
         threshold_offset_mc's on its worst sample): the sign-off's offset deck at the corner and view (its netlists,
@@ -580,9 +573,6 @@ class Build:
         FINE_STEPS bisection steps over the same span in place of its 7, so that the bracket is 2^(FINE_STEPS - 7)
         times finer. Returns {threshold, bracket} in V at V_x, relative to V_x at AZ's fall, as the bench reports
         them."""
-        key = (corner, view, folder)
-        if key in self._thr2:
-            return self._thr2[key]
         src = self.base / COMP / "sim" / f"offset_{corner}_{view}" if folder is None else Path(folder)
         text = (src / "deck.spice").read_text()
         assert text.count("\nrepeat 7\n") == 1, f"{src}: the offset deck's bisection ('repeat 7') not found once"
@@ -593,7 +583,6 @@ class Build:
                             src / "dut.spice")
         got = dict((k, float(v)) for k, v in re.findall(r"^(threshold|bracket)\s*=\s*(\S+)", out, re.M))
         assert set(got) == {"threshold", "bracket"}, f"the fine bisection at {corner} {view}: {out[:200]}"
-        self._thr2[key] = got
         return got
 
     def worst_sample(self, view):
@@ -609,17 +598,16 @@ class Build:
         """The worst Monte Carlo sample's threshold bisected again, finely (fine_threshold in its own folder)."""
         return self.fine_threshold("tt", view, self.worst_sample(view)["folders"]["offset"])
 
+    @_once
     def drc_flat(self, cell):
         """The kit's full deck run again on the sign-off's GDS in flat mode, its report's markers counted from the
         XML (tests/drc_flat.py)."""
-        if cell not in self._drc2:
-            import drc_flat
-            gds = self.base / cell / "layout" / f"{cell}.gds"
-            run = self.tmp / f"drc_flat_{cell}"
-            if run.exists():                   # a run that failed in prefetch() runs again, anew
-                shutil.rmtree(run)
-            self._drc2[cell] = float(drc_flat.count(gds, cell, run))
-        return self._drc2[cell]
+        import drc_flat
+        gds = self.base / cell / "layout" / f"{cell}.gds"
+        run = self.tmp / f"drc_flat_{cell}"
+        if run.exists():                       # a run that failed in prefetch() runs again, anew
+            shutil.rmtree(run)
+        return float(drc_flat.count(gds, cell, run))
 
     def pex_simulates(self, cell, records):
         """1 when every row racer sim measures on the extracted view has a finite value at each corner the

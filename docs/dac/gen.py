@@ -108,23 +108,28 @@ def switch(name, x, y, sel_when_one, bit, vmin, vmax):
 for t in range(NSTR + 1):
     ns[f"t{t}"] = vt(t)
 
-# O tree: leaves tap 2i+1, i = 0..127 ; level n (1..7) driven by k bit n
-if "O" in a.trees:
-    cur = {i: (f"t{2*i+1}", 2*i+1, 2*i+1) for i in range(128)}   # idx -> (node, tmin, tmax)
+def tree(prefix, root, cur, tap_of_leaf):
+    """Levels 1..7 of a binary tree driven by k's bits 1..7, from the nodes `cur` (idx -> (node, first tap, last
+    tap)) up to `root`; each node's nodeset is the tap its branch selects for code A (tap_of_leaf(leaf index))."""
     iA = kA >> 1
     for lev in range(1, 8):
         nxt = {}
         for j in range(len(cur) // 2):
-            node = "O" if lev == 7 else f"o{lev}_{j}"
+            node = root if lev == 7 else f"{prefix}{lev}_{j}"
             c0, c1 = cur[2*j], cur[2*j+1]
-            switch(f"o{lev}_{j}a", node, c0[0], 0, lev, vt(c0[1]), vt(c0[2]))
-            switch(f"o{lev}_{j}b", node, c1[0], 1, lev, vt(c1[1]), vt(c1[2]))
+            switch(f"{prefix}{lev}_{j}a", node, c0[0], 0, lev, vt(c0[1]), vt(c0[2]))
+            switch(f"{prefix}{lev}_{j}b", node, c1[0], 1, lev, vt(c1[1]), vt(c1[2]))
             nxt[j] = (node, c0[1], c1[2])
             # selected leaf for code A
             sel = (iA >> lev) == j
             leaf = iA if sel else ((j << lev) + (iA & ((1 << lev) - 1)))
-            ns[node] = vt(2*leaf+1)
+            ns[node] = vt(tap_of_leaf(leaf))
         cur = nxt
+
+
+# O tree: leaves tap 2i+1, i = 0..127 ; level n (1..7) driven by k bit n
+if "O" in a.trees:
+    tree("o", "O", {i: (f"t{2*i+1}", 2*i+1, 2*i+1) for i in range(128)}, lambda leaf: 2*leaf + 1)
 
 # E tree: first (shifted) level by k0: m_i = tap 2i (k0=0) or tap 2i+2 (k0=1); then 7 levels by k1..k7
 if "E" in a.trees:
@@ -136,19 +141,7 @@ if "E" in a.trees:
         switch(f"e0_{i}b", node, f"t{2*i+2}", 1, 0, vt(2*i+2), vt(2*i+2))
         cur[i] = (node, 2*i, 2*i+2)
         ns[node] = vt(2*i + 2*k0A)
-    iA = kA >> 1
-    for lev in range(1, 8):
-        nxt = {}
-        for j in range(len(cur) // 2):
-            node = "E" if lev == 7 else f"e{lev}_{j}"
-            c0, c1 = cur[2*j], cur[2*j+1]
-            switch(f"e{lev}_{j}a", node, c0[0], 0, lev, vt(c0[1]), vt(c0[2]))
-            switch(f"e{lev}_{j}b", node, c1[0], 1, lev, vt(c1[1]), vt(c1[2]))
-            nxt[j] = (node, c0[1], c1[2])
-            sel = (iA >> lev) == j
-            leaf = iA if sel else ((j << lev) + (iA & ((1 << lev) - 1)))
-            ns[node] = vt(2*(leaf + k0A))
-        cur = nxt
+    tree("e", "E", cur, lambda leaf: 2*(leaf + k0A))
 
 # fine stage
 if not a.nofine:
