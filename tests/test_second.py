@@ -745,6 +745,51 @@ def test_a_planted_fault_in_a_copy_of_the_records_fails(build, e):
     assert set(tried) == set(e["catches"]), (e["row"], "planted nowhere", set(e["catches"]) - set(tried))
 
 
+def _window(build, e, c, v):
+    """The values the entry's comparison passes at (c, v), as an interval [low, high] around its second figure: the
+    ratio window's (lo and hi times the second), widened by the floor where there is one, or the second +- the
+    diff's tolerance, or the second alone (equal). Its tolerances are read at the record's value."""
+    cell, row = e["row"].split("/")
+    value = build.records[(cell, row, c, v)]["value"]
+    env = build.env(e["row"], c, v, names=build.names)
+    second = expr.evaluate(e["figure"], env, f"{e['row']}: figure")
+    envv = dict(env, value=value)
+    cmp = e["compare"]
+    if "ratio" in cmp:
+        ends = [second * x for x in cmp["ratio"]]
+        low, high = min(ends), max(ends)
+        if "floor" in cmp:
+            f = expr.evaluate(cmp["floor"], envv, "floor")
+            low, high = min(low, second - f), max(high, second + f)
+    elif "diff" in cmp:
+        tol = expr.evaluate(cmp["diff"], envv, "tolerance")
+        low, high = second - tol, second + tol
+    else:
+        low = high = second
+    return low, high
+
+
+@pytest.mark.parametrize("e", MEASURED, ids=[e["row"] for e in MEASURED])
+def test_each_comparison_passes_at_its_edges_and_fails_just_past_them(build, e):
+    """Each entry's window, at every corner and view: a value planted just inside either edge passes (a millionth of
+    the window's width inside, or the second itself for equal), one a millionth of its width past either edge (a
+    part in a million of the second for equal) fails, in a copy of the records. The worst-of check is left out here
+    (the min_for_max plants hold it): a value planted anywhere but the worst would fail it at once."""
+    cell, row = e["row"].split("/")
+    plain = {k: x for k, x in e.items() if k != "worst_of"}
+    for c, v in build.points(e["row"]):
+        low, high = _window(build, e, c, v)
+        step = (high - low) * 1e-6 or abs(low) * 1e-6 or 1e-12
+        inside = [low + step, high - step] if high > low else [low]
+        past = [low - step, high + step]
+        for value, want in [(x, True) for x in inside] + [(x, False) for x in past]:
+            recs = dict(build.records)
+            recs[(cell, row, c, v)] = dict(copy.deepcopy(recs[(cell, row, c, v)]), value=value)
+            ok, _, second, why = judge(build, plain, c, v, recs)
+            assert ok == want, \
+                f"{e['row']} {c} {v}: {value!r} in [{low!r}, {high!r}] {'fails' if want else 'passes'}: {why}"
+
+
 def _outside_bracket(build, c, v, value=None):
     """Why the bench's threshold at (c, v) (or `value` in its place) lies farther from the fine run's than half the
     bench's bracket and half the fine one, or None."""
