@@ -20,7 +20,8 @@
 #                           wire.total all of it
 #       kit.cmim_mm         the kit's cmim mismatch per unit over sqrt(area in um^2) (capacitors_mod_mismatch.lib)
 #       pi                  and the names below (`names:`), and the deck and helper figures test_second.py
-#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, dec2.* (its docstrings say how)
+#                           computes: s3.*, mc.*, loop2.*, decide.*, lvs.*, pexsim.*, own2.*, drc2.*, ktc2.*, dec2.*, thr2.*, tnm.*,
+#                           glatch.* (its docstrings say how)
 # compare: ratio: [lo, hi] (lo <= value / figure <= hi; with floor: f, or |value - figure| <= f, for a figure that
 #       passes through 0 at some corner), diff: tol (|value - figure| <= tol, in the row's unit, a number or an
 #       expression), equal: true (pass rows).
@@ -369,7 +370,7 @@ rows:
     figure: comp_fig.latch_sigma / glatch.gain
     compare: {ratio: [0.7, 1.6]}
     catches: [factor_2, sign]
-    why: "the samples' sigma holds the latch pair's share and what the storage switches' injection and the latch's other devices add, so a little above the second: run on the example (the sign-off, racer signoff, of the commit that brought this entry, whose bisection brackets are 0.25 uV), 0.99 uV against 0.89 uV on the schematic (a measured gain of 7940, where the sizing's hand reckons 2540: its sigma_after, 2.8 uV, is three times too large) and 1.14 against 1.04 uV extracted (gain 6780), ratios 1.11 and 1.10; 20 samples scatter a sigma by 16 %. A doubled figure reads 2.2, a halved one 0.55, a negated one below 0: outside"
+    why: "the samples' sigma holds the latch pair's share and what the storage switches' injection and the latch's other devices add, so a little above the second: run on the example (the sign-off, racer signoff, at c0fd975, whose bisection brackets are 0.25 uV), 0.99 uV against 0.89 uV on the schematic (a measured gain of 7940, where the sizing's hand reckons 2540: its sigma_after, 2.8 uV, is three times too large) and 1.14 against 1.04 uV extracted (gain 6780), ratios 1.11 and 1.10; 20 samples scatter a sigma by 16 %. A doubled figure reads 2.2, a halved one 0.55, a negated one below 0: outside"
   - row: racer_comp/noise_frozen
     kind: hand
     second: "the sizing's noise model at the corner (kT/C_total there with the preamp's channel noise frozen by S3: sizes.json cells.racer_comp.corners.<corner>.v_frozen)"
