@@ -46,6 +46,7 @@ FUNCTIONS = {
     "sqrt": (math.sqrt, 1, 1), "abs": (abs, 1, 1), "log10": (math.log10, 1, 1), "exp": (math.exp, 1, 1),
     "min": (_minmax(min), 1, None), "max": (_minmax(max), 1, None),
     "round": (_round, 1, 2), "sig": (_sig, 2, 2), "ceil": (math.ceil, 1, 1), "floor": (math.floor, 1, 1),
+    "erfc": (math.erfc, 1, 1),
 }
 
 _BINARY = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,

@@ -115,8 +115,10 @@ def run(args):
         if not got:
             continue
         bad = [f"{Path(r['folder']).name}: {p}" for r in got.values() for p in r["problems"]]
-        fps = [r["fingerprint"] for r in got.values()]
-        if not bad and (None in fps or len(set(fps)) != 1):
+        # the sample's die: every bench that draws it prints the same fingerprint (a bench of the cell's
+        # OWN_DRAW draws dice of its own, not the die, and prints none)
+        fps = [r["fingerprint"] for b, r in got.items() if b not in getattr(fig, "OWN_DRAW", ())]
+        if not bad and fps and (None in fps or len(set(fps)) != 1):
             bad.append(f"{cname} sample {sample}: the benches did not draw the same circuit (fingerprint.txt)")
         if not bad:
             cond = B.conditions(spec, B.corner(spec, cname, sizes), sizes, ctx.form)

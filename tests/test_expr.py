@@ -30,7 +30,8 @@ def fails(text, what="spec rows.x.limit.min", names=NAMES):
     ("exp(0)", 1.0), ("round(2.675, 2)", 2.67), ("round(2.5)", 2.0), ("round(1234.5, -2)", 1200.0),
     ("sig(123456, 2)", 120000.0), ("sig(0.00123456, 3)", 0.00123), ("sig(-9.996, 3)", -10.0), ("sig(0, 3)", 0.0),
     ("sqrt(0)", 0.0), ("1/1e-300", 1e300), ("big * 1", 1e308), ("exp(709)", math.exp(709)),
-    ("(-8) ** 2", 64.0), ("(-8) ** 1.0", -8.0),
+    ("(-8) ** 2", 64.0), ("(-8) ** 1.0", -8.0), ("erfc(0)", 1.0), ("erfc(1)", 0.157299207050285),
+    ("0.5 * erfc(-2 / sqrt(2))", 0.977249868051821), ("erfc(30)", math.erfc(30.0)),
 ])
 def test_values(text, value):
     got = expr.evaluate(text, NAMES)
@@ -62,11 +63,12 @@ def test_numbers_pass_through():
     ("label", "n", "'label' is 'tt', not a number"),
     ("nothing", "n", "'nothing' is None, not a number"),
     ("'3'", "3", "'3' is not a number"),
-    ("sqr(4)", "sqrt(4)", "unknown function 'sqr' (known: sqrt, abs, log10, exp, min, max, round, sig, ceil, floor)"),
+    ("sqr(4)", "sqrt(4)", "unknown function 'sqr' (known: sqrt, abs, log10, exp, min, max, round, sig, ceil, floor, erfc)"),
     ("math.sqrt(4)", "sqrt(4)", "unknown function 'math.sqrt'"),
     ("cell.ugf_min(2)", "cell.ugf_min * 2", "unknown function 'cell.ugf_min'"),
     ("sqrt(4, 2)", "sqrt(4)", "sqrt() takes 1 argument, got 2"),
     ("sig(4)", "sig(4, 1)", "sig() takes 2 arguments, got 1"),
+    ("erfc(1, 2)", "erfc(1)", "erfc() takes 1 argument, got 2"),
     ("min()", "min(1)", "min() takes at least 1 argument, got 0"),
     ("round(1, x=2)", "round(1, 2)", "round() takes plain arguments only"),
     ("sqrt(-1e-300)", "sqrt(0)", "sqrt(-1e-300): math domain error"),

@@ -25,6 +25,8 @@ from racer import benches as B
 from racer import cells, deckread
 from racer import kit as kitmod
 from racer import spec as specmod
+from racer import spice
+from racer.errors import RacerInputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "racer_core"
@@ -214,9 +216,11 @@ def test_records_carry_this_spec_and_sizing(build, spec):
 
 
 def test_the_rows_name_their_benches(build, spec):
-    """Each row racer sim measures names its benches; the sign-off ran each of them at tt, and no other."""
+    """Each row racer sim measures names its benches; the sign-off ran each of its corner benches at tt, and
+    no other (the dice bench runs in the Monte Carlo only)."""
     benches = cells.get(CELL).benches("racer sim")
-    assert set(benches) == set(FIG.EXPECT)
+    mc = cells.get(CELL).benches("racer sim --mc")
+    assert set(benches) | set(mc) == set(FIG.EXPECT) and "dice" in set(mc) - set(benches)
     for rid, r in build["rows"].items():
         assert set(specmod.row(spec, rid)["bench"]) <= set(benches), rid
     ran = {p.name for p in (build["base"] / CELL / "sim").iterdir() if p.name.endswith("_tt_schematic")}
@@ -280,7 +284,7 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, scratch, spec):
         for f in s["folders"].values():
             got = deckread.ran_under(deckread.read(f))
             assert (got["mc"], [got["mos"], got["cap"]]) == (mc["seed"] + 1 + k, list(mc["sections"])), f
-    keys = ("c_s", "c_r", "true_dc", "reading_dc", "s3_injection", "mc_error")
+    keys = ("c_s", "c_r", "true_dc", "reading_dc", "s3_injection", "mc_error", "dice_ratios")
     for k in keys:
         assert [s[k] for s in sb] == [s[k] for s in sa[1:1 + n]], k     # same seed, same numbers
         assert all(s[k] != sa[0][k] for s in sb), k                      # another seed, another draw
@@ -296,6 +300,50 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, scratch, spec):
     # reading error of each sample = (reading - true C_R - C_S) / lsb_c
     for s in sa + sb:
         assert s["mc_error"] == pytest.approx((s["reading_dc"] - s["true_dc"]) / s["lsb_c"], rel=1e-9, abs=1e-9)
+
+
+def test_dice_count_the_netlists_own_pair(build, spec):
+    """mc_dc_miss counts the dice runs' copies of the drawn pair: each sample's dice run copies the DUT's
+    elements between PS and VX and between PR and VX (nothing else; the header's DUT is held, not read),
+    every copy draws its own units, and the row is the share of all copies outside the 3 % row's limits."""
+    a = results(build["base"], "sim_schematic_mc")
+    row, det = a["mc_dc_miss"], a["mc_dc_miss"]["detail"]
+    mc = spec["conditions"]["monte_carlo"]
+    ratios = [r for s in det["samples"] for r in s["dice_ratios"]]
+    assert len(ratios) == det["dice"] == mc["samples"] * FIG.DICE
+    lim = specmod.row(spec, FIG.MISMATCH_ROW)["limit"]
+    out = sum(not float(lim["min"]) <= r <= float(lim["max"]) for r in ratios)
+    assert det["dice_outside"] == out and row["value"] == out / len(ratios) and 0 < out < len(ratios)
+    assert len(set(ratios)) == len(ratios)                              # every copy its own draw
+    net = spice.parse((build["base"] / CELL / "netlist" / f"{CELL}.spice").read_text())
+    sub = net.subckt(CELL)
+    pair = [" ".join(i.tokens) for i in sub.instances()
+            if {n.lower() for n in i.nodes} in ({"ps", "vx"}, {"pr", "vx"})]
+    assert len(pair) == 2 * build["sizes"]["units"]["n_per_cap"]
+    deck = (build["base"] / CELL / "sim" / "dice_tt_schematic_000" / "deck.spice").read_text()
+    body = deck.split(".subckt racer_pair", 1)[1].split(".ends racer_pair", 1)[0].strip().splitlines()[1:]
+    assert sorted(" ".join(b.split()) for b in body) == sorted(pair)
+    assert not re.search(r"^\s*(let|print)\b.*\bvxh\b", deck, re.M | re.I)     # the DUT is held, not measured
+    assert len(re.findall(r"^XP\d+ ps pr d\d+ racer_pair$", deck, re.M)) == FIG.DICE
+
+
+def test_dice_pair_refuses_what_is_not_a_pair(tmp_path):
+    """The dice bench's pair: a subckt between C_S's or C_R's plate and VX that is not a cmim unit, or a
+    side with no cmim unit, is one line of error; an ideal capacitor there (extracted wiring) is kept."""
+    pins = " ".join(PINS)
+    def pair(body):
+        f = tmp_path / "n.spice"
+        f.write_text(f".subckt racer_core {pins}\n{body}\n.ends\n")
+        blocks, ports = B.read_dut(f, CELL)
+        return FIG.netlist_values(blocks, ports, CELL)["pair_source"]
+    ok = "XS PS VX cap_cmim w=4u l=4u\nXR PR VX cap_cmim w=4u l=4u\nCW PS VX 1f\nXC VDAC VX cap_cmim w=4u l=4u"
+    got = pair(ok).splitlines()
+    assert got[0] == ".subckt racer_pair ps pr vx" and got[-1] == ".ends racer_pair"
+    assert [g.split()[0] for g in got[1:-1]] == ["XS", "XR", "CW"]       # C_C's unit is not the pair's
+    with pytest.raises(RacerInputError, match="no cap_cmim between C_R's plate and VX"):
+        pair("XS PS VX cap_cmim w=4u l=4u\nCW PR VX 1f")
+    with pytest.raises(RacerInputError, match="is not a cmim unit"):
+        pair(ok + "\nXQ PR VX foo")
 
 
 # ---------------------------------------------------------------------------------- netlist parts

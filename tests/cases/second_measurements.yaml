@@ -46,6 +46,8 @@ names:
   eq1_h: sizes.sequence.gain * at.v_ref * (cr_h - cs_h) / cc_h
   delta_h: cc_h / ctot_h
   asked: sizes.inputs.c_r - sizes.inputs.c_s
+  # the sigma of the drawn pair's (C_R - C_S) / C_S from the kit's cmim matching: each cap's units in power, the wiring fixed
+  miss_sig: (cr_h / cs_h) * kit.cmim_mm * sqrt(sizes.units.n_per_cap) * sqrt((sizes.units.cs.c / cs_h) ** 2 / (sizes.units.cs.w * sizes.units.cs.l * 1e12) + (sizes.units.cr.c / cr_h) ** 2 / (sizes.units.cr.w * sizes.units.cr.l * 1e12))
   s3_floor: 5e-6        # V: S3 alone and the cell agree within it where the step is a few uV (ss_cold, where the
                         # schematic's injection changes sign): below it a factor 2 is not told from the plates' share
 
@@ -135,8 +137,12 @@ rows:
     catches: [factor_2, sign]
     why: "as mc_error_sigma's: 20 samples scatter a sigma by 16 %; the hand reads 0.18 fF, the samples 0.16"
   - row: racer_core/mc_dc_miss
-    kind: waits
-    waits: "the long Monte Carlo (200 samples: a sigma within 5 %) in the short form, or a miss counted from enough dice: with 20 samples the normal law's two tails move by x/2.4 at two sigma of the sample sigma (16 %), so no window around the hand's figure (0.10 from the kit's matching) catches a factor of 2 honestly"
+    kind: hand
+    second: "the normal law by hand in place of the count: the mean (C_R - C_S) / C_S of the hand's caps (kpex's wiring on the extracted view) and its sigma from the kit's cmim matching (four units a cap, agauss 1 % / sqrt(unit area in um2) each, capacitors_mod_mismatch.lib; the wiring does not vary), its two tails outside the 3 % row's edges (the record's detail names them)"
+    figure: 0.5 * erfc((cr_h / cs_h - 1 - detail.ratio_lo) / (miss_sig * sqrt(2))) + 0.5 * erfc((detail.ratio_hi - cr_h / cs_h + 1) / (miss_sig * sqrt(2)))
+    compare: {ratio: [0.75, 1.33]}
+    catches: [factor_2, sign]
+    why: "2000 dice count a share near 0.11 within 7 % (one sigma of a binomial count); the hand's law is the kit's own agauss, so it follows the count within that; a share doubled or halved (0.5 or 2 of the hand) is outside 0.75..1.33, a negated one below 0"
   - row: racer_core/drc_kit
     kind: deck
     second: "the kit's full deck (extra rules, no density) run again in KLayout's flat mode (the sign-off runs it deep), a run of its own, its report's markers counted from the report's XML, not through klayout.rdb (tests/drc_flat.py); not a second rule set: magic's sg13g2 deck, the other engine here, reports 220 markers on racer_core's cmim units (its MIM.i, Via4 under a MIM's bottom plate, which its own comment says the rule document does not define, and its MIM.e on TopMetal1 it takes as unrelated) where its MIM rules differ from the kit's KLayout deck, and reconciling the two decks is still to do"

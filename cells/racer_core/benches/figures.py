@@ -1,7 +1,7 @@
 """racer_core's benches: what they measure and how the measures become the spec's rows.
 
 `racer sim --cell racer_core` renders the three benches of this folder per corner, view and (Monte
-Carlo) sample into three run folders that share one netlist and one draw (each prints every
+Carlo) sample (and, per sample, the `dice` bench) into three run folders that share one netlist and one draw (each prints every
 capacitor's value to fingerprint.txt): `ac` (each cap from an AC current), `cal` (calibration
 cycle: the S3 injection and its null), `meas` (measurement cycle: the null of C_R - C_S). The rows
 follow Kung, Lee, Howe:
@@ -26,7 +26,9 @@ follow Kung, Lee, Howe:
 - Monte Carlo: reading error = (reading (C_C/C_S)_sizing C_S / (g V_ref) - (C_R - C_S)) / lsb_c with each
   sample's own caps (AC), lsb_c = 2 C_C / (|g| 2^bits) one LSB of the reading: what the die reads
   against what the die has; and the drawn pair's spread
-  against the brief's 3 % row (how many dice of this pair would miss 3 % +- a tenth).
+  against the brief's 3 % row: the share of dice of this pair that miss 3 % +- a tenth, counted over
+  the `dice` bench's copies (DICE a sample, each unit its own draw; the header's DUT is held, not read,
+  and the run prints no fingerprint).
 """
 import math
 import random
@@ -41,6 +43,10 @@ EXPECT = {
     "cal": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
     "meas": ("v0", "v1", "v2", "v3", "vnull", "w0", "w3"),
 }
+DICE = 100          # copies of the drawn pair in one Monte Carlo sample's `dice` run (each its own draw):
+                    # 2000 dice over the short form's 20 samples, 20000 over the long form's 200
+OWN_DRAW = ("dice",)   # draws its own dice, not the sample's die: no fingerprint (racer sim compares the others')
+EXPECT["dice"] = tuple(f"{x}{k:03d}" for x in "sr" for k in range(DICE))
 SIZES_KEYS = ("c_c", "c_s_drawn", "inputs", "delta", "v_dac_eq1", "sequence")
 MISMATCH_ROW = "mismatch_3pct"   # the brief's 3 % row: mc_dc_miss counts the dice of the drawn pair outside it
 AROUND = ()                      # no cell around it: its benches drive VFB with an ideal V_cm
@@ -107,6 +113,47 @@ def values(sizes, fault=None):
     return {"c_p": B.fmt(c_p(sizes, fault)), "dac_sign": B.fmt(dac_factor(fault))}
 
 
+def _dice_values(cond):
+    """The dice bench's lines: DICE copies of the pair (racer_pair, from netlist_values), each on its own
+    held V_x node; each copy's C_S (after the first AC) and C_R (after the second) printed to meas.txt."""
+    ks = range(DICE)
+    def prints(x):
+        lets = [f"let {x}{k:03d} = imag(i(vd{k:03d})) / (2 * pi * {B.fmt(cond['ac_freq'])})" for k in ks]
+        return "\n".join(lets + ["print " + " ".join(f"{x}{k:03d}" for k in range(i, min(i + 10, DICE)))
+                                 + " >> meas.txt" for i in range(0, DICE, 10)])
+    return {"dice_count": str(DICE),
+            "dice_instances": "\n".join(f"XP{k:03d} ps pr d{k:03d} racer_pair\nVD{k:03d} d{k:03d} 0 dc {B.fmt(cond['v_cm'])} ac 0"
+                                        for k in ks),
+            "dice_s": prints("s"), "dice_r": prints("r")}
+
+
+def netlist_values(blocks, ports, cell):
+    """Template values read off the DUT netlist (either view): `pair_source`, a subckt racer_pair
+    (PS, PR, VX) of the DUT's elements connected between PS and VX or between PR and VX, as the
+    netlist writes them (the cmim units; extracted, the wiring's capacitors too): the drawn pair that
+    the dice bench copies."""
+    idx, nets = spice.device_block(blocks, ports, cell)
+    ps, pr, vx = nets.get("ps"), nets.get("pr"), nets.get("vx")
+    sides = {frozenset((ps, vx)): "C_S", frozenset((pr, vx)): "C_R"}
+    body, units = [], {"C_S": 0, "C_R": 0}
+    for ln in blocks[idx]:
+        inst = spice.Instance.parse(ln)
+        if not inst.tokens or inst.kind not in ("X", "C"):
+            continue
+        side = sides.get(frozenset(n.lower() for n in inst.nodes))
+        if side is None or len(inst.nodes) != 2:
+            continue
+        cmim = inst.kind == "X" and (inst.model or "").lower() == spice.CMIM
+        if inst.kind == "X" and not cmim:
+            raise RacerInputError(f"{cell} netlist: '{ln}' joins {side}'s plate to VX and is not a cmim unit")
+        units[side] += cmim
+        body.append(ln)
+    missing = [s for s, n in units.items() if n == 0]
+    if missing:
+        raise RacerInputError(f"{cell} netlist: no cap_cmim between {' and '.join(missing)}'s plate and VX")
+    return {"pair_source": "\n".join([f".subckt racer_pair {ps} {pr} {vx}", *body, ".ends racer_pair"])}
+
+
 def plate_controls(levels, vdd):
     """The six plate controls of a switching sequence (sizes.json sequence.levels: V_R1, V_S1, V_R2,
     V_S2 in units of V_ref): for each, its level in step 1, between (break before make: low if it
@@ -125,7 +172,7 @@ def plate_controls(levels, vdd):
 def cond_values(cond, fault=None, sizes=None):
     k = dac_factor(fault, cond)
     out = {"dac_step": B.fmt(cond["dac_step"]), "dac_gain": B.fmt(k * cond["dac_step"]), "dac_sign": B.fmt(k),
-           "ac_freq": B.fmt(cond["ac_freq"])}
+           "ac_freq": B.fmt(cond["ac_freq"]), **_dice_values(cond)}
     if sizes is not None:
         seq = sizes["sequence"]
         out.update(plate_controls(seq["levels"], cond["vdd"]), sequence=str(seq["number"]))
@@ -268,12 +315,21 @@ def figures(runs, cond, sizes, fault=None):
     }
 
 
-mc_figures = figures     # a Monte Carlo sample: the same three benches, the same figures
+def mc_figures(runs, cond, sizes, fault=None):
+    """A Monte Carlo sample: the same three benches' figures, and the dice run's ratios
+    (C_R - C_S) / C_S of its copies of the pair (`dice_ratios`, in the copies' order)."""
+    f = figures(runs, cond, sizes, fault) if {"ac", "cal", "meas"} <= set(runs) else {}
+    if "dice" in runs:
+        d = runs["dice"]
+        f["dice_ratios"] = [d[f"r{k:03d}"] / d[f"s{k:03d}"] - 1 for k in range(DICE)]
+    return f
 
 
 def check_figures(f):
     """Problems that make the figures untrustworthy."""
     out = []
+    if "reading_v" not in f:
+        return out                               # a dice run alone: no null to check
     for k in ("null_residual_cal_lsb", "null_residual_meas_lsb"):
         if not abs(f[k]) <= NULL_RESIDUAL_MAX_LSB:
             out.append(f"the run at the null missed V_x's target by {f[k]:.3g} LSB ({k})")
@@ -288,7 +344,7 @@ def one_line(name, f):
 
 
 MC_SAMPLE_KEYS = ("mc_error", "true_dc", "reading_dc", "s3_injection", "delta", "c_s", "c_r", "c_c", "c_total",
-                  "lsb_c", "null_cal_v", "null_meas_v", "reading_error")
+                  "lsb_c", "null_cal_v", "null_meas_v", "reading_error", "dice_ratios")
 
 
 def _normal_cdf(x):
@@ -296,27 +352,44 @@ def _normal_cdf(x):
 
 
 def monte_carlo(samples, spec):
-    """(values of the Monte Carlo rows, detail, problems) from the samples' figures."""
-    errs = [x["mc_error"] for x in samples]
-    dcs = [x["true_dc"] for x in samples]
-    ratios = [x["true_dc"] / x["c_s"] for x in samples]
-    injs = [x["s3_injection"] for x in samples]
-    problems = []
-    if not statistics.stdev(dcs) > 0:
-        problems.append("Monte Carlo: the true C_R - C_S does not vary: cmim mismatch is not active")
-    if not statistics.stdev(injs) > 0:
-        problems.append("Monte Carlo: the S3 injection does not vary: MOS mismatch is not active")
-    # the drawn pair against the brief's 3 % row: the share of dice whose own (C_R - C_S) / C_S lies
-    # outside 3 % +- a tenth, from the normal law of the samples' ratio (and the count among them)
-    mu, sd = statistics.fmean(ratios), statistics.stdev(ratios)
+    """(values of the Monte Carlo rows, detail, problems) from the samples' figures: the three benches'
+    rows where the samples carry them, mc_dc_miss where they carry the dice run's ratios."""
+    values, detail, problems = {}, {"samples": samples}, []
     lim = next(r for r in spec["rows"] if r["id"] == MISMATCH_ROW)["limit"]
     lo, hi = float(lim["min"]), float(lim["max"])
-    miss = _normal_cdf((lo - mu) / sd) + 1 - _normal_cdf((hi - mu) / sd) if sd > 0 else float(not lo <= mu <= hi)
-    values = {"mc_error_mean": statistics.fmean(errs), "mc_error_sigma": statistics.stdev(errs),
-              "mc_dc_sigma": statistics.stdev(dcs), "mc_dc_miss": miss}
-    detail = {"samples": samples, "true_dc_mean": statistics.fmean(dcs),
-              "ratio_mean": mu, "ratio_sigma": sd, "ratio_row": [lo, hi],
-              "samples_missing_the_row": sum(not lo <= r <= hi for r in ratios),
-              "s3_injection_mean": statistics.fmean(injs), "s3_injection_sigma": statistics.stdev(injs),
-              "error_min": min(errs), "error_max": max(errs)}
+    if all("mc_error" in x for x in samples):
+        errs = [x["mc_error"] for x in samples]
+        dcs = [x["true_dc"] for x in samples]
+        ratios = [x["true_dc"] / x["c_s"] for x in samples]
+        injs = [x["s3_injection"] for x in samples]
+        if not statistics.stdev(dcs) > 0:
+            problems.append("Monte Carlo: the true C_R - C_S does not vary: cmim mismatch is not active")
+        if not statistics.stdev(injs) > 0:
+            problems.append("Monte Carlo: the S3 injection does not vary: MOS mismatch is not active")
+        # the samples' own dice against the brief's 3 % row: their count, and the normal law of their
+        # ratio (20 samples scatter its tails by x/2: a figure for the reader, not the row)
+        mu, sd = statistics.fmean(ratios), statistics.stdev(ratios)
+        law = _normal_cdf((lo - mu) / sd) + 1 - _normal_cdf((hi - mu) / sd) if sd > 0 else float(not lo <= mu <= hi)
+        values.update({"mc_error_mean": statistics.fmean(errs), "mc_error_sigma": statistics.stdev(errs),
+                       "mc_dc_sigma": statistics.stdev(dcs)})
+        detail.update({"true_dc_mean": statistics.fmean(dcs), "ratio_mean": mu, "ratio_sigma": sd,
+                       "samples_missing_the_row": sum(not lo <= r <= hi for r in ratios),
+                       "samples_normal_law_miss": law,
+                       "s3_injection_mean": statistics.fmean(injs), "s3_injection_sigma": statistics.stdev(injs),
+                       "error_min": min(errs), "error_max": max(errs)})
+    if all("dice_ratios" in x for x in samples):
+        # the drawn pair against the brief's 3 % row: the share of the dice (DICE copies a sample, each
+        # its own draw) whose own (C_R - C_S) / C_S lies outside 3 % +- a tenth; a ratio that is not a
+        # number counts as outside
+        dice = [r for x in samples for r in x["dice_ratios"]]
+        bad = sum(not math.isfinite(r) for r in dice)
+        out = sum(not lo <= r <= hi for r in dice)
+        fin = [r for r in dice if math.isfinite(r)]
+        if len(fin) > 1 and not statistics.stdev(fin) > 0:
+            problems.append("Monte Carlo: the dice's (C_R - C_S) / C_S does not vary: cmim mismatch is not active")
+        values["mc_dc_miss"] = out / len(dice) if dice else None
+        detail.update({"dice": len(dice), "dice_outside": out, "dice_not_finite": bad,
+                       "dice_ratio_mean": statistics.fmean(fin) if fin else None,
+                       "dice_ratio_sigma": statistics.stdev(fin) if len(fin) > 1 else None})
+    detail.update({"ratio_row": [lo, hi], "ratio_lo": lo, "ratio_hi": hi})
     return values, detail, problems

@@ -12,6 +12,7 @@ templates hold none. `figures.py` names the benches and their measures and turns
 | `cal/` | calibration cycle: S3 closed on VFB = V_cm (ideal preamp), S1 on VREFP, S2 on VCM, DAC at V_cm; S3 opens; no plate moves; the DAC steps by `dac_step`; then a second run with the DAC at the null | V_x at the end of each phase; the S3 injection; delta; the calibration null; the residual at the null |
 | `meas/` | measurement cycle (steps 1 and 2): as `cal/`, but after S3 opens C_R's plate goes VREFP to VCM and C_S's plate VCM to VREFP (break before make), then the DAC step; a second run at the null | as `cal/` |
 | `ac/` | each cap from an AC current at `ac_freq`, all switches open: VX held by an ideal source; PS, then PR, then VDAC driven with 1 V AC; then VX driven for C_total (S3 open, as while the DAC steps) | C_S, C_R, C_C, C_total |
+| `dice/` | Monte Carlo only: 100 copies of the drawn pair (the netlist's elements between PS and VX and between PR and VX: its cmim units, extracted also their wiring; no switches), each copy's V_x held by its own source, each unit its own draw; PS, then PR, driven with 1 V AC; the header's DUT held as in `ac/` and not read | each copy's C_S and C_R |
 
 Each bench folder holds `deck.spice` (the deck template: bench sources and the `.control` script)
 and `measures.spice` (the `meas` lines and what is printed to `meas.txt`). Placeholders are
@@ -21,7 +22,8 @@ Differences are measured as `v(vx)-v(vcm)` (meas keeps about 7 digits). The DAC 
 `EDAC` (V_cm + gain x a unit step), so the run at the null only alters its gain. In a Monte Carlo
 run every bench of one sample calls `setseed <seed + sample>` then `mc_source` and prints
 `fingerprint.txt` (every capacitor's value): `racer sim` checks that the three benches of a sample
-drew the same circuit.
+drew the same circuit. The `dice` run draws its own copies of the pair, not the sample's die, and prints
+no fingerprint (figures.py OWN_DRAW).
 
 `figures.py` turns the measures into the spec rows:
 
@@ -35,7 +37,8 @@ drew the same circuit.
 - delta_error = delta / (C_C / C_total) - 1; s3_injection = V_x(S3 open) - V_x(reset) in `cal/`,
   s3_injection_c = s3_injection x C_total / V_ref;
 - Monte Carlo: the reading error against each sample's own C_R - C_S, its mean and sigma; the sigma of
-  the drawn pair's C_R - C_S, and the share of dice whose own (C_R - C_S) / C_S misses 3 % +- a tenth.
+  the drawn pair's C_R - C_S; and, counted over the `dice` runs' copies (2000 in the short form), the share
+  of dice whose own (C_R - C_S) / C_S misses 3 % +- a tenth (a ratio that is not a number counts as a miss).
 
 C_P is the sensor's parasitic, outside the cell: the benches drive it as a fixed capacitor
 (`inputs.c_p` of sizes.json), the only ideal capacitor of a bench; it does not follow the cap corner.
