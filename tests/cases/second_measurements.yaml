@@ -317,8 +317,16 @@ rows:
     catches: [factor_2, sign, min_for_max]
     why: "the comparator decides as fast on ideal parts as on racer_core (the same steps at V_x, the latch the same): a delay doubled or halved, or of the other sign, is far outside 0.8..1.25; the row is checked to be the slowest of the bench's four, and the fastest planted in its place fails"
   - row: racer_comp/kickback
-    kind: waits
-    waits: "redefined (issue 17): what the latch's events leave at the next decision, against the decision bench's run with CLK held low; the clocked run alone gives it a second way (x_(k+1) - x_k less the asked DAC step and the quiet stretch's drift: tests/test_comp.py::test_kickback_measured_twice_and_below_its_peak holds the two within 1 uV), but the figure is tens of nV and the second reads up to 0.6 uV off (V_x's step departs from the asked one), so no window catches a factor of 2: a second method resolving nV (a differential pair of runs at a tighter reltol) would"
+    kind: record
+    second: "from the clocked run alone (run 2 of the decision deck, not the reference run with CLK held low): the largest over bits 2 to 5 of x_(k+1) - x_k less the DAC step asked at V_x and the quiet stretch's drift over the bit (the record's kick_arith_largest, from the x's and the asked levels; the row takes the x's against the reference run's r's)"
+    figure: detail.kick_arith_largest
+    compare: {diff: 1e-6}
+    worst_of: {side: max, of: [abs(detail.kick_left_1), abs(detail.kick_left_2), abs(detail.kick_left_3), abs(detail.kick_left_4), abs(detail.kick_left_5)]}
+    catches: [min_for_max]
+    misses:
+      factor_2: "the row reads 0 to 29 nV, below what either measurement resolves: ngspice's meas keeps 7 digits (1 nV on V_x's 2 mV, 12 nV on bit 1's -116 mV) and the transient's tolerance on the 1.65 V node is reltol x 1.65 V = 1.65 uV; the second, from run 2 alone, reads up to 0.57 uV (ss_hot: the drift run 1's probe of delta holds) where the row reads 4 nV. Within 1 uV both say the kick left is below a twelfth of the 12.6 uV limit; a doubled or halved row (58 or 15 nV) is within it too. The worst-of check below would fail a doubled row, but that holds the record against its own parts, not against a second measurement"
+      sign: "as factor_2: a negated row (-29 nV) is within 1 uV of the second; the worst-of check fails it (the row is the largest magnitude), which again holds the record against its own parts"
+    why: "both measurements put what a bit's latch events leave at the next decision below 1 uV at every corner and view (the second up to 0.57 uV); the row is checked to be the largest of the five bits' magnitudes, and the smallest planted in its place fails that check"
   - row: racer_comp/kickback_peak
     kind: deck
     second: "the kicks' peaks in decision_time's deck of its own (racer_core taken out, V_x on the hand's capacitors at the corner and view, S3 an ideal switch): the largest of its five bits' peaks of |V_x - x_k| from CLK's rise through its fall; the kick is the latch's charge shared onto C_total, which the ideal parts hold as racer_core does"

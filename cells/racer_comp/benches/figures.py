@@ -482,6 +482,8 @@ def figures(runs, cond, sizes, fault=None):
                  i_quiescent=_f(lambda i: -i, dc.get("i_q")), i_bit=_f(lambda i: -i, dc.get("i_bit")),
                  dout=dout, expected_dout=list(EXPECTED_DOUT), delays=delays, kicks_left=left, kick_peaks=peaks,
                  kicks_left_arith=arith, kick_tail_bit5=dc.get("tail5"), vx_drift=dc.get("drift"),
+                 **{f"kick_left_{k + 1}": x for k, x in enumerate(left)},
+                 kick_arith_largest=None if None in arith else max(abs(a) for a in arith),
                  vx_steps=[_f(lambda x, v: x - v, dc.get(f"x{k}"), dc["v_az"]) for k in range(2, 6)],
                  v_az=dc["v_az"], v_open=dc["v_open"], s3_step=dc["v_open"] - dc["v_az"])
     if of is not None:
