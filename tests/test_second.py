@@ -146,7 +146,8 @@ def test_each_entry_says_its_method_tolerance_and_what_it_catches(table, specs):
 
 
 def test_the_coverage_item_names_every_row_that_waits(table):
-    """ci/independent_check is proven by this file when no row waits; else it waits, naming each waiting row."""
+    """ci/independent_check waits naming each waiting row; when none waits, it is proven by this file, or waits for
+    another issue only (the Liberty's), its note naming this file's tests."""
     item = coverage.load()["items"][COVERAGE_ITEM]
     waiting = [e["row"] for e in table["rows"] if e["kind"] == "waits"]
     if waiting:
@@ -155,6 +156,10 @@ def test_the_coverage_item_names_every_row_that_waits(table):
             assert rid in item["waits"], (COVERAGE_ITEM, rid)
         named = set(re.findall(r"\b(?:%s)/\w+" % "|".join(cells.names()), item["waits"]))
         assert named == set(waiting), (COVERAGE_ITEM, "names rows that do not wait", named - set(waiting))
+    elif "waits" in item:                            # no row waits: what it still waits for is another issue's
+        assert "issue 17" not in item["waits"] and not re.search(r"\b(?:%s)/\w+" % "|".join(cells.names()),
+                                                                 item["waits"]), (COVERAGE_ITEM, item["waits"])
+        assert "tests/test_second.py::" in item.get("note", ""), COVERAGE_ITEM
     else:
         assert any(p.startswith("tests/test_second.py::") for p in item.get("proven", [])), COVERAGE_ITEM
 
@@ -272,6 +277,7 @@ class Build:
         jobs += [(self.ideal_core_decisions, p) for p in self.points(f"{COMP}/decision_time")]
         jobs += [(self.model_tran, p) for p in self.points(f"{COMP}/noise_frozen_model")]
         jobs += [(self.latch_gain, (v,)) for c, v in self.points(f"{COMP}/threshold_offset_sigma")]
+        jobs += [(self.decision_fit, p) for p in self.points(f"{COMP}/noise_decision_model")]
         workers = max(1, len(os.sched_getaffinity(0)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             for fut in [pool.submit(fn, *args) for fn, args in jobs]:
@@ -328,6 +334,7 @@ class Build:
                            worst_bracket=lambda: self.fine_worst(view)["bracket"])
         env["glatch"] = Lazy(gain=lambda: self.latch_gain(view))
         env["tnm"] = Lazy(sigma=lambda: self.model_tran(corner, view))
+        env["nzd"] = Lazy(fit=lambda: self.decision_fit(corner, view))
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -564,6 +571,40 @@ class Build:
         assert n >= 10 and len(got) == n, \
             f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
         return statistics.stdev(got)
+
+    @_once
+    def decision_fit(self, corner, view):
+        """The decision noise a reading sees, by another analysis than the row's (noise_decision_model's second):
+        the sign-off's noise deck at the corner and view (its netlists and bias), the preamp open as its second
+        analysis has it (S3 open, AZ high). The row integrates .noise's output spectrum at VFB with the
+        calibration's weight and refers it to the input by the loop bench's DC gain; here the input-referred
+        density is fitted from three spot values of .noise's inoise spectrum (its white floor, the least value
+        over the band, and the excess over it at the band's first frequency and a decade above: S_w + S_a (f_a /
+        f)^alpha), the transfer comes from an .ac analysis (|H(f)|^2 / |H(f_a)|^2), and their product with the
+        same weight is integrated over the same band. Returns the rms, V at the input."""
+        src = self.base / COMP / "sim" / f"noise_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        band = re.findall(r"^noise v\(vfb\) vnin dec (\S+) (\S+) (\S+)$", text, re.M)
+        tcal = re.findall(r"^let wcal = 2 \* sin\(pi \* fr \* (\S+)\)\^2 \* \(fr lt (\S+)\) \+ \(fr ge \S+\)$", text, re.M)
+        assert len(band) == 1 and len(set(tcal)) == 1 and "alter vs3 dc=0" in text, \
+            f"{src}: the open preamp's 'noise v(vfb) vnin dec ..' and the calibration's weight not found as written"
+        (ppd, f0, f1), (t_cal, f_cal) = band[0], tcal[0]
+        deck = head + "\n".join([
+            ".control", "set numdgt=10", "alter vs3 dc=0", "op",
+            f"noise v(vfb) vnin dec {ppd} {f0} {f1}", "setplot noise1",
+            "let s2 = inoise_spectrum^2", "let sw = vecmin(s2)",
+            f"let sa = s2[0] - sw", f"let sb = s2[{ppd}] - sw",      # the band's first point and a decade above
+            f"ac dec {ppd} {f0} {f1}", "let fr = real(frequency)", "let h2 = mag(v(vfb))^2",
+            f"let wcal = 2 * sin(pi * fr * {t_cal})^2 * (fr lt {f_cal}) + (fr ge {f_cal})",
+            "let alpha = ln(noise1.sa / noise1.sb) / ln(10)",
+            f"let sfit = noise1.sw + noise1.sa * ({f0} / fr)^alpha",
+            "let tot = integ(sfit * h2 / h2[0] * wcal)", "let v2 = tot[length(tot) - 1]",
+            "print alpha v2 > out.txt", ".endc", ".end", ""])
+        out = self._ngspice(self.tmp / f"nzd_{corner}_{view}", deck, src / "dut.spice")
+        got = dict(re.findall(r"^(alpha|v2)\s*=\s*(\S+)$", out, re.M))
+        assert set(got) == {"alpha", "v2"} and float(got["v2"]) > 0, f"the density fit at {corner} {view}: {out!r}"
+        return math.sqrt(float(got["v2"]))
 
     @_once
     def fine_threshold(self, corner, view, folder=None):

@@ -428,8 +428,12 @@ rows:
     catches: [factor_2, sign]
     why: "run on the example (its tnoise decks of the sign-off at 622d0ac, ngspice -b): the model-sourced transient reads 0.708, 0.727 and 0.685 of the model at tt, ss_hot and ff_cold, and the row (.noise over the model) 1.01 to 1.04, so value / second is 1.40 to 1.48, not 1: the model's density is 0.74 of what .noise reads at 30 MHz (8.6 against 11.6 nV/rtHz at tt), and its frozen figure (the density over a gm / 4 C_total band, times 1.09, with a floor) comes out 1.4 times what the circuit freezes from that density; the held 2 ns steps lose about 8 % more. A doubled row reads 2.8 to 3.0, a halved one 0.70 to 0.74, a negated one below 0: outside; the 50 samples scatter a sigma by 10 %, inside"
   - row: racer_comp/noise_decision_model
-    kind: waits
-    waits: "another analysis of the decision noise: a transient with the preamp's and the latch's noise as trrandom sources deciding many times at a fixed small step (the probit's sigma: the decision scatter); the sizing's model is this row's own reference and the .noise its own measurement"
+    kind: deck
+    second: "the decision noise by another analysis (test_second.py's decision_fit), over the same model: the sign-off's noise deck at the corner with the preamp open as the row has it, the input-referred density fitted from three spot values of .noise's inoise spectrum (the white floor, and the excess at the band's first frequency and a decade above: S_w + S_a (f_a / f)^alpha), times |H(f)|^2 from an .ac analysis over its value at the band's first frequency, weighted as the row (2 sin^2(pi f t_cal) below f_cal) and integrated over the same band; the row integrates .noise's output spectrum and refers it by the loop bench's DC gain. The same device noise (the kit's models through .noise): not a second noise model"
+    figure: nzd.fit / comp_at.v_decision
+    compare: {ratio: [0.8, 1.25]}
+    catches: [factor_2, sign]
+    why: "run on the example at 698e23f's sign-off (its noise decks, ngspice -b): the row over the fit reads 0.996, 1.046 and 0.995 at tt, ss_hot and ff_cold (schematic), 0.97-1.04 on the extracted decks; the white floor alone would read 1.26-1.55 (the flicker excess, alpha 1.13, carries the rest); a doubled or halved row (about 2 or 0.5), or a negated one, is outside"
   - row: racer_comp/noise_tran_ratio
     kind: hand
     second: "the sizing's frozen noise at the corner (its model, sizes.json) in place of the transient's sigma, over the same .noise figure: value / figure is the transient's sigma over the hand's model, which takes nothing from .noise (the transient's preamp source does: .noise is no second measurement of it)"
