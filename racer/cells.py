@@ -248,12 +248,13 @@ class Cell:
 
     # -- the road
     def steps(self):
-        """The steps the cell travels in a sign-off, in order: netlist and layout, then the checks of
-        its layout, then the benches its rows name on each view."""
+        """The steps the cell travels in a sign-off, in order: netlist and layout (a cell whose room has no
+        layout.py yet: its netlist only), then the checks of its layout, then the benches its rows name on
+        each view."""
         by = {}
         for r in self.spec["rows"]:
             by.setdefault(r.get("measured_by"), []).append(r)
-        out = ["netlist", "layout"]
+        out = ["netlist", "layout"] if self.has("layout") else ["netlist"]
         out += [s for s in ("drc", "lvs", "pex") if f"racer {s}" in by]
         return out
 

@@ -17,6 +17,7 @@ DEFAULT_KIT = "ihp-sg13g2"
 # M and C lines in the LVS reference).
 CMIM = "cap_cmim"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RPPD = "rppd"          # the p+ poly resistor (the DAC's string): X in simulation, an R line with $[rppd] in LVS
 
 # Facts per kit. Lengths in metres, capacitances in farads.
 FACTS = {

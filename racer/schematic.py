@@ -50,7 +50,7 @@ XSCHEM_CPU_S = 300
 # reference holds the kit's devices by model: a C line that is not cap_cmim (a plain "C1 a b 10f", or
 # another model) is no device the kit's LVS extracts, so it must not pass as one; the same for an M line
 # of another model. The simulation netlist calls the kit's device subckts (or a cell it defines itself).
-LVS_DEVICES = {"C": (kit.CMIM,), "M": kit.MOS}
+LVS_DEVICES = {"C": (kit.CMIM,), "M": kit.MOS, "R": (kit.RPPD,)}
 SIM_DEVICES = {"X": spice.DEVICE_MODELS}
 
 
@@ -154,8 +154,10 @@ def read_sizes_tcl(path, keys=(), counts=()):
 
 
 def cell_params(cell, vals):
-    """Values the cell adds to sizes.tcl (counts that are not sizing results), from its layout module."""
-    return dict(cells.get(cell).layout.netlist_params(vals))
+    """Values the cell adds to sizes.tcl (counts that are not sizing results), from its layout module (none for
+    a cell not laid out yet)."""
+    c = cells.get(cell)
+    return dict(c.layout.netlist_params(vals)) if c.has("layout") else {}
 
 
 def _tcl_path(p):
@@ -289,7 +291,7 @@ def netlist(cell, sizes_tcl=None, outdir=None, svg=False, schematic=None):
         cells.check(c)                        # a placed cell must be one of the library's
     given = set()
     for c in names:
-        given |= set(cells.get(c).layout.NETLIST_PARAMS)
+        given |= set(cells.get(c).layout.NETLIST_PARAMS) if cells.get(c).has("layout") else set()
     child_pins = {c: specmod.pin_names(specmod.load(c)) for c in names[1:]}
 
     def params(vals):

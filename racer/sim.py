@@ -89,8 +89,8 @@ def run(args):
         cond = B.conditions(spec, ci, sizes, ctx.form)
         # the conditions with the Monte Carlo sample and its seed (None at a corner): a planted fault may draw
         # per die from the seed (a DAC gain that spreads from die to die)
-        vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(dict(cond, sample=sample, seed=seed), ctx.fault,
-                                                                    sizes))
+        vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(dict(cond, sample=sample, seed=seed,
+                                                                         read_off=ctx.netlist), ctx.fault, sizes))
         for bench in runs.benches_for(spec, rows_here(cname, sample), ctx.fault, only):
             folder = sim_dir / (f"{bench}_{cname}_{view}" + (f"_{sample:03d}" if sample is not None else "") + suffix)
             deck = B.render(cell.name, bench, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
@@ -124,7 +124,9 @@ def run(args):
             cond = B.conditions(spec, B.corner(spec, cname, sizes), sizes, ctx.form)
             fn = fig.figures if sample is None else fig.mc_figures
             try:
-                f = fn({b: r["values"] for b, r in got.items()}, dict(cond, corner=cname), sizes, ctx.fault)
+                # the conditions, the corner, and what the cell read off the DUT netlist (figures.netlist_values)
+                f = fn({b: r["values"] for b, r in got.items()}, dict(cond, corner=cname, read_off=ctx.netlist),
+                       sizes, ctx.fault)
             except ZeroDivisionError:
                 bad.append(f"{cname} sample {sample}: a zero step or cap (the DAC does not reach the DUT)")
             else:

@@ -815,6 +815,7 @@ def to_json(s):
 
 LENGTHS = ("w", "l", "wn", "wp", "ln", "lp")     # device parameters written to sizes.tcl in um
 COUNTS = ("n", "ng")                              # and as whole counts
+VALUES = ("r",)                                   # and as plain numbers (a resistor's ohms: its LVS value)
 
 
 def to_tcl(s):
@@ -828,12 +829,16 @@ def to_tcl(s):
     def um(x):
         return f"{x * 1e6:.4g}u"
     for name, c in s["cells"].items():
-        prefix = cellsmod.get(name).sizing.TCL_PREFIX
+        mod = cellsmod.get(name).sizing
+        prefix = mod.TCL_PREFIX
+        metres = getattr(mod, "TCL_METRES", ())   # devices whose lengths a symbol computes with (plain numbers)
         for dev, x in c["devices"].items():
             for k, v in x.items():
-                if k not in LENGTHS + COUNTS:
+                if k not in LENGTHS + COUNTS + VALUES:
                     continue
-                key, text = f"{prefix}{dev}_{k}", (um(v) if k in LENGTHS else str(int(v)))
+                length = f"{v:.4g}" if dev in metres else um(v)
+                key, text = f"{prefix}{dev}_{k}", (length if k in LENGTHS else f"{v:.6g}" if k in VALUES
+                                                   else str(int(v)))
                 if key in rows and rows[key] != text:
                     raise RacerInputError(f"sizes.tcl: cells {owner[key]} and {name} give ::racer({key}) "
                                           f"{rows[key]} and {text}: give one of them another TCL_PREFIX")

@@ -23,9 +23,9 @@ from dataclasses import dataclass, field
 
 from . import paths
 from .errors import RacerInputError
-from .kit import CMIM, MOS
+from .kit import CMIM, MOS, RPPD
 
-DEVICE_MODELS = (CMIM,) + MOS          # the kit's device models a cell's subckt instantiates
+DEVICE_MODELS = (CMIM,) + MOS + (RPPD,)   # the kit's device models a cell's subckt instantiates
 
 # SPICE scale factors (SPICE reads them in any case: 'M' is milli, 'MEG' mega, 'F' femto)
 PREFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -152,6 +152,9 @@ class Instance:
     @property
     def model(self):
         k = self.model_index
+        if k is None and self.kind == "R":      # the kit's LVS form: R<name> a b <value> $SUB=<bulk> $[<model>] ...
+            tagged = [t[2:-1] for t in self.tokens[3:] if t.startswith("$[") and t.endswith("]") and len(t) > 3]
+            return tagged[0] if len(tagged) == 1 else None
         return None if k is None else self.tokens[k]
 
     @property

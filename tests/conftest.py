@@ -29,10 +29,11 @@ def _shared():
 SHARED = _shared()
 
 
-def racer(*argv, build=None):
-    """`racer argv` in a subprocess. No timeout: no wall-clock time is a test's verdict (a tool that could
-    spin forever runs under racer.guard's CPU-seconds limit; CI's budget is .ci/run's)."""
-    env = dict(os.environ)
+def racer(*argv, build=None, env=None):
+    """`racer argv` in a subprocess (`env`: variables added to this process's). No timeout: no wall-clock time
+    is a test's verdict (a tool that could spin forever runs under racer.guard's CPU-seconds limit; CI's budget
+    is .ci/run's)."""
+    env = dict(os.environ, **(env or {}))
     if build is not None:
         env["RACER_BUILD"] = str(build)
     return subprocess.run([sys.executable, "-m", "racer.cli", *map(str, argv)], capture_output=True, text=True,

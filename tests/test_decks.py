@@ -37,7 +37,7 @@ def definition(lib, spec, sizes, corner, sample=None):
     env = {"vdd": vdd, "v_ref": sizes["inputs"]["v_ref"], "supply_v": spec["process"]["supply_v"]}
     v_cm = expr.evaluate(cond["v_cm"], env, "v_cm")
     v_ref = expr.evaluate(cond["v_ref"], env, "v_ref")
-    mc = cond["monte_carlo"]
+    mc = cond.get("monte_carlo")
     want = {"mos": tok["process"][c["process"]], "cap": tok["cap"][c["cap"]], "res": B.RES_SECTION,
             "temp": float(tok["temp"][c["temp"]]), "vdd": vdd, "v_cm": v_cm, "v_refp": v_cm + v_ref,
             "v_refn": v_cm - v_ref, "v_ref": v_ref, "v_ref_n": v_ref, "c_p": sizes["inputs"]["c_p"],
@@ -59,6 +59,8 @@ def bands(cell, spec):
         return {"noise": {"dec": (cond["noise_fmin"], cond["noise_fmax"]),
                           "lin": (cond["noise_f_white"], cond["noise_f_white"])},
                 "ac": {"dec": (None, cond["noise_fmax"])}}
+    if not cells.get(cell).has("equations"):   # racer_dac: the AC of its caps at ac_freq, no .noise
+        return {"noise": {}, "ac": {"lin": (cond["ac_freq"], cond["ac_freq"])}}
     eq = cells.get(cell).equations         # racer_core: its eq10 band is the bench module's (no spec condition)
     return {"noise": {"dec": (eq.NOISE["fmin"], eq.NOISE["fmax"])},
             "ac": {"lin": (cond["ac_freq"], cond["ac_freq"])}}
@@ -135,13 +137,16 @@ def test_every_deck_of_the_build_is_named_by_a_record(signed):
         assert on_disk, cell
         assert on_disk == set(c["runs"]), (cell, sorted(p.name for p in on_disk ^ set(c["runs"])))
         spec = c["spec"]
-        mc = spec["conditions"]["monte_carlo"]
-        # the short form's corners and both views ran, and the Monte Carlo's samples (each a deck per bench)
+        mc = spec["conditions"].get("monte_carlo")
+        # the short form's corners and the views its rows name ran, and the Monte Carlo's samples (each a deck
+        # per bench) where it has Monte Carlo rows
+        views = {v for r in spec["rows"] if r.get("measured_by") in ("racer sim", "racer bench") for v in r["views"]}
+        mc_views = {v for r in spec["rows"] if r.get("measured_by") == "racer sim --mc" for v in r["views"]}
         keys = {k for k, _ in c["runs"].values()}
         assert {(cn, v) for cn, v, s in keys if s is None} == {
-            (cn, v) for v in VIEWS for cn in specmod.form_corners(spec, "short")}, cell
+            (cn, v) for v in views for cn in specmod.form_corners(spec, "short")}, cell
         samples = {(v, s) for cn, v, s in keys if s is not None}
-        assert samples == {(v, k) for v in VIEWS for k in range(mc["samples"])}, cell
+        assert samples == {(v, k) for v in mc_views for k in range(mc["samples"] if mc_views else 0)}, cell
 
 
 def test_every_deck_ran_under_its_corner_as_the_library_defines_it(signed, read_back):
@@ -170,7 +175,7 @@ def test_every_noise_and_ac_analysis_runs_over_the_spec_band(signed, read_back):
         want = bands(cell, c["spec"])
         noisy = {p.parent.name for p in cells.bench_dir(cell).glob("*/measures.spice")
                  if any(ln.split()[:1] == ["noise"] for ln in p.read_text().splitlines())}
-        assert noisy, cell
+        assert bool(noisy) == bool(want["noise"]), cell           # a cell with a band runs a .noise
         for f in c["runs"]:
             got = read_back[(cell, f)]
             bad = band_differences(got, want)

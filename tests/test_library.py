@@ -48,7 +48,7 @@ def library(tmp_path_factory):
     copy_room(lib, "racer_comp", NEW)
     y = lib / "library.yaml"
     text = y.read_text()
-    new = re.sub(r"^cells: \[racer_core, racer_comp\]", f"cells: [racer_core, racer_comp, {NEW}]", text, flags=re.M)
+    new = re.sub(r"^cells: \[([^\]]*)\]", rf"cells: [\1, {NEW}]", text, flags=re.M)
     assert new != text
     y.write_text(new)                                       # the one line a new cell adds to a library
     env = dict(os.environ, RACER_CELLS=str(lib), RACER_BUILD=str(base / "build"))
@@ -93,9 +93,9 @@ def test_a_room_lacking_part_of_its_interface_is_one_line(library, tmp_path):
 
 
 @pytest.mark.parametrize("edit, words", [
-    (lambda t: t.replace("cells: [racer_core, racer_comp, comp_copy]", "cells: [racer_core, racer_comp, nocell]"),
+    (lambda t: t.replace(f"racer_dac, {NEW}]", "racer_dac, nocell]"),
      "cell nocell has no nocell/spec.yaml"),
-    (lambda t: t.replace("cells: [racer_core, racer_comp, comp_copy]", "cells: [racer_core, racer_comp, racer_comp]"),
+    (lambda t: t.replace(f"racer_dac, {NEW}]", "racer_dac, racer_comp]"),
      "a cell is named twice"),
     (lambda t: t.replace("top: racer_core", "top: nocell"), "top cell 'nocell' is not in 'cells'"),
 ])

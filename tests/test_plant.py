@@ -8,6 +8,7 @@ check, measured by racer sim, racer sim --mc or racer bench) has a fault or a re
 names, on the side it names, further past than the sign-off's own figure, in records that name the fault.
 """
 import copy
+from pathlib import Path
 
 import pytest
 
@@ -20,12 +21,18 @@ from racer.errors import RacerInputError
 SPECS = {c: specmod.load(c, sizes=example_sizes()) for c in cells.names()}
 CASES = [(c, f) for c, s in SPECS.items() for f, e in (s.get("planted_faults") or {}).items() if e.get("fails")]
 LOWER = specmod.LOWER
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def _table(spec):
-    """{(row, side): [faults]} of a spec's planted faults."""
+    """{(row, side): [faults]} of a spec's planted faults and of the cell's test patches (tests/faults/<cell>/
+    faults.yaml: a patch each, applied to a copy of the library by the cell's own fault test)."""
     out = {}
-    for name, f in (spec.get("planted_faults") or {}).items():
+    patches = ROOT / "tests" / "faults" / spec["cell"] / "faults.yaml"
+    table = dict(spec.get("planted_faults") or {})
+    if patches.is_file():
+        table.update({f"patch:{n}": f for n, f in (specmod.read_yaml(patches) or {}).items()})
+    for name, f in table.items():
         for rid, side in (f.get("fails") or {}).items():
             out.setdefault((rid, side), []).append(name)
     return out
@@ -51,7 +58,7 @@ def test_each_fault_is_planted_at_the_steps_of_its_rows_and_described(cell):
     a step is described in the cell's FAULTS of that step (figures.py for racer sim, equations.py for racer
     bench), by the spec's name."""
     spec, cell_ = SPECS[cell], cells.get(cell)
-    for name, f in spec["planted_faults"].items():
+    for name, f in (spec.get("planted_faults") or {}).items():
         kinds = runs_of(spec, name)
         want = ({"sim"} if {"sim", "mc"} & set(kinds) else set()) | ({"bench"} if "bench" in kinds else set())
         assert want <= set(f["steps"]), (name, f["steps"])

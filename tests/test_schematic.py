@@ -237,7 +237,7 @@ def test_array_grid_rule():
         core.dummy_count(4, 2, 8)
 
 
-@pytest.mark.parametrize("cell", ["racer_core", "racer_comp"])
+@pytest.mark.parametrize("cell", ["racer_core", "racer_comp", "racer_dac"])
 def test_committed_drawing_is_what_the_script_draws(tmp_path, cell):
     """cells/<cell>/schematic/<cell>.sch and .sym are the output of its draw.py, unchanged."""
     import importlib.util

@@ -49,8 +49,8 @@ ENTRY_KEYS = {"row", "kind", "second", "figure", "compare", "scale", "plants", "
               "waits"}
 WORST_WORDS = ("worst", "worse", "largest", "slowest", "smallest")   # a row named so is a worst-of figure
 COVERAGE_ITEM = "ci/independent_check"
-CORE, COMP = "racer_core", "racer_comp"          # the cells whose records the table's names reach (core., comp.)
-GROUPS = {CORE: "core", COMP: "comp"}
+CORE, COMP, DAC = "racer_core", "racer_comp", "racer_dac"   # the cells whose records the names reach (core., ...)
+GROUPS = {CORE: "core", COMP: "comp", DAC: "dac"}
 SIM_TOOLS = ("racer sim", "racer sim --mc")
 
 
@@ -278,6 +278,7 @@ class Build:
         jobs += [(self.model_tran, p) for p in self.points(f"{COMP}/noise_frozen_model")]
         jobs += [(self.latch_gain, (v,)) for c, v in self.points(f"{COMP}/threshold_offset_sigma")]
         jobs += [(self.decision_fit, p) for p in self.points(f"{COMP}/noise_decision_model")]
+        jobs += [(self.dac_ops, p) for p in self.points(f"{DAC}/dac_dnl")]
         workers = max(1, len(os.sched_getaffinity(0)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             for fut in [pool.submit(fn, *args) for fn, args in jobs]:
@@ -335,6 +336,8 @@ class Build:
         env["glatch"] = Lazy(gain=lambda: self.latch_gain(view))
         env["tnm"] = Lazy(sigma=lambda: self.model_tran(corner, view))
         env["nzd"] = Lazy(fit=lambda: self.decision_fit(corner, view))
+        env["dtl"] = Lazy(**{k: (lambda k=k: self.dac_ops(corner, view)[k])
+                             for k in ("dnl", "dnl_abs", "gain", "inl", "inl_abs", "window", "monotonic")})
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -571,6 +574,44 @@ class Build:
         assert n >= 10 and len(got) == n, \
             f"the model-sourced transient at {corner} {view} gave {len(got)} of {n} samples"
         return statistics.stdev(got)
+
+    @_once
+    def dac_ops(self, corner, view):
+        """The DAC's transfer at three codes by transistor-level operating points (the racer_dac rows' second):
+        the sign-off's transfer deck at the corner, MID low and the code pins set, one op a code (ngspice steps
+        gmin from a cold start: 15 to 40 s each): mid - 1 and mid (the mid-scale carry) and mid + W (the sizing's
+        range, window_codes); V at a code is the units' plate levels weighted by the record's AC capacitances
+        (the same deck's). The row's transfer routes each unit to a tap read off the netlist switch-level and
+        takes the taps of one op at mid-scale; here every plate is the circuit's own. Returns, in LSB of the
+        reading: the carry's DNL, the gain over mid .. mid + W, the INL at mid + W against mid, and whether the
+        carry's step is positive."""
+        src = self.base / DAC / "sim" / f"transfer_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        rec = self.records[(DAC, "dac_dnl", corner, view)]
+        d = rec["detail"]
+        bits = int(self.sizes["inputs"]["bits"])
+        per, mid, win = 2 ** (12 - bits), 2 ** (bits - 1), int(d["window_codes"])
+        codes = [mid - 1, mid, mid + win]
+        assert re.search(r"^VMID mid 0 \S+$", head, re.M) and all(
+            re.search(rf"^VD{n} d{n} 0 0$", head, re.M) for n in range(12)), f"{src}: the code sources not as written"
+        head = re.sub(r"^VMID mid 0 \S+$", "VMID mid 0 0", head, flags=re.M)
+        vdd = float(re.search(r"^VDD vdd 0 (\S+)$", head, re.M).group(1))
+        lines = [".control", "set numdgt=12"]
+        for i, c in enumerate(codes):
+            lines += [f"alter vd{n} dc = {vdd if (c * per >> n) & 1 else 0}" for n in range(12)]
+            lines += ["op", f"print " + " ".join(f"v(u{j})" for j in range(16)) + (" > out.txt" if i == 0 else " >> out.txt")]
+        out = self._ngspice(self.tmp / f"dtl_{corner}_{view}", head + "\n".join(lines + [".endc", ".end", ""]),
+                            src / "dut.spice")
+        vals = [float(x) for x in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
+        assert len(vals) == 16 * len(codes), f"the DAC's ops at {corner} gave {len(vals)} plate levels: {out[:300]!r}"
+        caps = d["caps"]
+        v = {c: sum(cj * x for cj, x in zip(caps, vals[16 * i:16 * i + 16])) / sum(caps) for i, c in enumerate(codes)}
+        lsb = d["lsb_v"]
+        step = (v[mid] - v[mid - 1]) / lsb
+        inl = (v[mid + win] - v[mid]) / lsb - win
+        return {"dnl": step - 1, "dnl_abs": abs(step - 1), "gain": (v[mid + win] - v[mid]) / lsb / win - 1,
+                "inl": inl, "inl_abs": abs(inl), "window": abs(inl), "monotonic": 1.0 if step > 0 else 0.0}
 
     @_once
     def decision_fit(self, corner, view):

@@ -71,6 +71,13 @@ racer_comp:
   lvs: {min: 1, max: 1}
   pex: {min: 1, max: 1}
 
+racer_dac:                                     # new cell (issue 19): its rows as first written
+  dac_dnl: {max: 0.5}
+  dac_window: {max: 1}
+  dac_gain_error: {min: -0.004878048780487805, max: 0.004878048780487805}    # -+1 / window_codes, 205 codes
+  dac_monotonic: {min: 1, max: 1}
+  dac_inl: {}
+
 # The conditions that bound a row as a limit does (a band is a limit: narrower is eased), as first written.
 conditions:
   racer_comp:

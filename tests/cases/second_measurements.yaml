@@ -483,3 +483,58 @@ rows:
     compare: {equal: true}
     catches: [flip]
     why: "an extracted netlist that does not simulate leaves those rows without a value"
+  # ------------------------------------------------------------------------------------------ racer_dac, racer sim
+  # The DAC's rows at a corner read the transfer of an ideal-matching string: zero to within what the transfer
+  # resolves (1e-6 LSB at 27 C; the trees' leakage, 0.02-0.03 LSB at ss_hot). Its second (test_second.py's
+  # dac_ops) runs transistor-level operating points at the mid-scale carry and at the range's end; a factor of
+  # 2 or a sign of a figure that small is not told from the figure, so those plants are misses, written here.
+  - row: racer_dac/dac_dnl
+    kind: deck
+    second: "the mid-scale carry's DNL from two transistor-level operating points of the whole DAC (codes mid - 1 and mid: every plate the circuit's own level, not a routed tap), weighted by the record's unit capacitances"
+    figure: dtl.dnl_abs
+    compare: {diff: 0.05}
+    worst_of: {side: max, of: [abs(detail.dnl_lo), abs(detail.dnl_hi)]}
+    catches: [min_for_max]
+    misses:
+      factor_2: "at a corner the row reads 2e-6 to 7e-5 LSB (an ideal-matching string; the largest at ss_hot, the trees' leakage): doubled or halved it stays within the 0.05 LSB the routed transfer may leave out (the leakage at mid-scale, check_figures' bound); the Monte Carlo rows (issue 19, not built) carry the figures a factor 2 would show in"
+      sign: "as factor_2: the row is a magnitude, a negated one below 0 is within 0.05 LSB of the second; the worst-of check fails it (the row is the largest magnitude), which holds the record against its own parts"
+    why: "the routed transfer and the circuit's own plates agree at the carry within the leakage the routing leaves out (0.05 LSB); the row is checked to be the larger of the largest DNL of either sign, and the smaller planted in its place fails"
+  - row: racer_dac/dac_window
+    kind: deck
+    second: "the INL at the range's end against mid-scale (codes mid and mid + W, W the sizing's window_codes) from transistor-level operating points of the whole DAC, the record's unit capacitances: one of the windows the row's maximum runs over"
+    figure: dtl.window
+    compare: {diff: 0.05}
+    worst_of: {side: max, of: [detail.window_up, detail.window_down]}
+    catches: [min_for_max]
+    misses:
+      factor_2: "at a corner the row reads 5e-4 to 0.012 LSB: doubled or halved it stays within the 0.05 LSB the routed transfer may leave out; the Monte Carlo rows (not built) will carry figures a factor 2 shows in"
+      sign: "the row is a magnitude: a negated one lies within 0.05 LSB of the second; the worst-of check fails it"
+    why: "the circuit's own plates at the window's ends agree with the routed transfer within 0.05 LSB; the row is checked to be the larger of the largest window error of either sign, and the smaller planted in its place fails"
+  - row: racer_dac/dac_inl
+    kind: deck
+    second: "the INL at the range's end against mid-scale from transistor-level operating points of the whole DAC (codes mid and mid + W), the record's unit capacitances"
+    figure: dtl.inl_abs
+    compare: {diff: 0.05}
+    worst_of: {side: max, of: [abs(detail.inl_lo), abs(detail.inl_hi)]}
+    catches: [min_for_max]
+    misses:
+      factor_2: "at a corner the row reads 1e-3 to 0.03 LSB: doubled or halved it stays within the 0.05 LSB the routed transfer may leave out"
+      sign: "the row is a magnitude: a negated one lies within 0.05 LSB of the second; the worst-of check fails it"
+    why: "as dac_window's; the row is checked to be the larger of the largest INL of either sign, and the smaller planted in its place fails"
+  - row: racer_dac/dac_gain_error
+    kind: deck
+    second: "the slope between mid-scale and the range's end (W codes) from transistor-level operating points of the whole DAC, less 1"
+    figure: dtl.gain
+    compare: {diff: 0.05 / detail.window_codes}
+    misses:
+      factor_2: "at a corner the row reads 1e-10 to 4e-6 (the string's taps are ratiometric): doubled or halved it stays within the 0.05 LSB over W codes the routed transfer may leave out (2.4e-4 for the example)"
+      sign: "as factor_2: a negated row stays within the same 2.4e-4; the planted fault refs_exchanged (tests/test_dac_faults.py) drives the row to -2, far past the limit, in both measurements"
+    why: "the circuit's own plates give the same slope within 0.05 LSB over the range"
+  - row: racer_dac/dac_monotonic
+    kind: deck
+    second: "the mid-scale carry's step from two transistor-level operating points of the whole DAC: positive"
+    figure: dtl.monotonic
+    compare: {equal: true}
+    catches: [flip]
+    why: "a DAC whose carry step went the wrong way, or a bench reading it with the sense swapped, disagrees"
+

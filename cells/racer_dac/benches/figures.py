@@ -1,0 +1,333 @@
+"""racer_dac's benches: what they measure and how the measures become the spec's rows.
+
+`racer sim --cell racer_dac` renders `transfer` per corner into its run folder. One DC operating point of
+the DAC at mid-scale (MID high) gives every tap of its rppd string and the units' plates; an AC analysis
+with V_x driven gives each unit's capacitance (C_C's 16 units are kit cmim devices of the bench until
+racer_core's array holds them, issue 20) and C_total (with C_S, C_R and the sensor's C_P as the readout
+has them).
+
+Every other code: a DC operating point of the whole DAC costs 15 to 20 s of one core here (the string's
+OSDI resistors stop Newton from a cold start, so ngspice steps gmin), and a transient 19 s a code, so the
+transfer does not run one per code. The code pins route each unit's plate to one tap through the trees
+(no DC current flows through a switch that is on: its plate sits at its tap); `Router` reads that routing
+off the DUT netlist itself, switch-level: every MOS a switch on its gate's level, the logic's levels found
+by pulling each net to VDD or VSS through the switches that are on, the trees' nets to the tap they join.
+V at a code is then sum_j C_j V(tap of unit j) / sum_j C_j (C_C's charge balance on V_x, eq. 1), in LSB of
+the reading (lsb_v = 2 V_ref / 2^bits; a sensor of fewer bits uses the top pins, 2^(12 - bits) DAC codes a
+LSB). What that leaves out, the trees' junction leakage through the switches that are on, shows at
+mid-scale: the op's own plates there sit within PLATE_TOL_LSB of the routed taps, or the run fails
+(check_figures); the detail keeps the figure (plate_error_mid_lsb).
+
+Codes: every code within the sizing's range (its window_codes) of mid-scale, and the coarse carries (k
+2^(bits - 4) and the code below, k = 1 .. 15). Rows: dac_dnl = max |step - 1| over consecutive codes of the
+set; dac_monotonic = every such step positive; dac_inl = max |V - mid - (code - mid)|; dac_window = max over
+pairs at most window_codes apart, within the window, of |their difference less their code difference|;
+dac_gain_error = the least-squares slope over the set, less 1.
+"""
+import math
+
+from racer import benches as B
+from racer import spice
+from racer.errors import RacerInputError
+
+AROUND = ()
+AROUND_NODE = {}
+BENCH_NODE = str.lower                   # every pin on the bench node of its own name
+FAULTS = {}                              # the DAC's planted faults are test patches (tests/), none here
+MC_SAMPLE_KEYS = ()
+BITS, FINE = 12, 4                       # the cell's code pins and its fine bits (cells/racer_dac/sizing.py)
+COARSE = 2 ** (BITS - FINE)
+UNITS = 2 ** FINE
+EXPECT = {"transfer": tuple(f"t{t:03d}" for t in range(COARSE + 1)) + tuple(f"p{j:02d}" for j in range(UNITS))
+          + tuple(f"c{j:02d}" for j in range(UNITS)) + ("c_total",)}
+PLATE_TOL_LSB = 0.05     # the op's plates at mid-scale against the taps the routing gives them, in LSB: what the
+                         # routed transfer leaves out (the trees' junction leakage through the switches that are on:
+                         # 0.02 LSB at ss_hot for the example, under 1e-3 LSB at 27 C) stays a twentieth of the
+                         # window row's limit
+SIZES_KEYS = ("cell", "cells", "inputs", "options")
+
+
+def check_sizes(sizes, where):
+    missing = [k for k in SIZES_KEYS if k not in sizes]
+    if missing or "racer_core" not in sizes.get("cells", {}) or not isinstance(sizes["cell"].get("figures"), dict):
+        raise RacerInputError(f"{where}: not a racer sizes.json with the DAC and racer_core (no "
+                              f"{', '.join(missing) or 'figures'}; rewrite it with `racer size`)")
+
+
+def values(sizes, fault=None):
+    """The bench's own lines: C_C's units on the DAC's outputs, racer_core's C_S and C_R units, C_P, the code
+    pins held low, the prints of the taps and plates."""
+    unit = sizes["cell"]["devices"]["unit_cc"]
+    core = sizes["cells"]["racer_core"]["devices"]
+    cc = [f"VU{j} u{j} uc{j} 0\nXCC{j} uc{j} vx cap_cmim w={B.fmt(unit['w'])} l={B.fmt(unit['l'])} m=1"
+          for j in range(UNITS)]
+    sr = [f"X{name.upper()}{i} {plate} vx cap_cmim w={B.fmt(core[name]['w'])} l={B.fmt(core[name]['l'])} m=1"
+          for name, plate in (("unit_cs", "ps"), ("unit_cr", "pr")) for i in range(int(core[name]["n"]))]
+    taps = [f"let t{t:03d} = v({_tap_node(t)})" for t in range(COARSE + 1)]
+    taps += ["print " + " ".join(f"t{t:03d}" for t in range(i, min(i + 10, COARSE + 1))) + " >> meas.txt"
+             for i in range(0, COARSE + 1, 10)]
+    plates = [f"let p{j:02d} = v(u{j})" for j in range(UNITS)]
+    plates += ["print " + " ".join(f"p{j:02d}" for j in range(i, i + 8)) + " >> meas.txt" for i in (0, 8)]
+    return {"cc_units": "\n".join(cc), "cs_cr_units": "\n".join(sr), "c_p": B.fmt(sizes["inputs"]["c_p"]),
+            "code_low": "\n".join(f"VD{n} d{n} 0 0" for n in range(BITS)),
+            "tap_prints": "\n".join(taps), "plate_prints": "\n".join(plates)}
+
+
+def _tap_node(t):
+    return {0: "vrefn", COARSE // 2: "vcm", COARSE: "vrefp"}.get(t, f"xdut.t{t}")
+
+
+def cond_values(cond, fault=None, sizes=None):
+    f = B.fmt(cond["ac_freq"])
+    caps = [f"let c{j:02d} = abs(imag(i(vu{j}))) / (2 * pi * {f})" for j in range(UNITS)]
+    caps += ["print " + " ".join(f"c{j:02d}" for j in range(i, i + 8)) + " >> meas.txt" for i in (0, 8)]
+    router = (cond.get("read_off") or {}).get("dac_router")
+    return {"ac_freq": f, "cap_prints": "\n".join(caps),
+            "nodesets": _nodesets(router, cond) if router is not None else "* no routing read off the netlist"}
+
+
+def _nodesets(router, cond):
+    """.nodeset lines of the internal nets the switch levels decide at mid-scale (MID high), at the corner's
+    levels: a start for the operating point. From a cold start ngspice steps gmin for 15 to 420 s (the string's
+    OSDI resistors stop Newton); from these it converges directly (13 s). A wrong start would only slow it."""
+    lo, hi = cond["v_cm"] - cond["v_ref"], cond["v_cm"] + cond["v_ref"]
+    pins = set(router.pin.values())
+    items = []
+    for net, v in sorted(router.levels(0, mid=True).items()):
+        if net in pins:
+            continue
+        x = cond["vdd"] * v if not isinstance(v, tuple) else lo + (hi - lo) * v[1] / COARSE
+        items.append(f"v(xdut.{net})={B.fmt(x)}")
+    return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def apply_fault(blocks, ports, fault, cell):
+    return blocks, None
+
+
+# ------------------------------------------------------------------------------- the routing, switch-level
+
+class Router:
+    """The DAC netlist read as switches: for a code, the tap each unit output joins.
+
+    Nets are the subckt's own (its pins by their contract names). Sources: VDD (1), VSS (0), the code pins
+    and MID (their levels), and the string's taps, each by its name (T<k>; VREFN 0, VCM the middle, VREFP
+    COARSE: the nets whose levels the deck prints), the string one chain from VREFN to VREFP. A MOS conducts when its gate is at a level that turns it on (nmos 1, pmos
+    0). Each round joins the nets over the switches that conduct; a group with one source takes its level, a
+    group with two is a short (an error); the rounds end when no gate learns a level."""
+
+    def __init__(self, blocks, ports, cell):
+        idx, nets = spice.device_block(blocks, ports, cell)
+        self.pin = nets
+        self.mos, res = [], []
+        for ln in blocks[idx]:
+            inst = spice.Instance.parse(ln)
+            if not inst.tokens or inst.kind != "X":
+                continue
+            model = (inst.model or "").lower()
+            n = [x.lower() for x in inst.nodes]
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos") and len(n) == 4:
+                self.mos.append((model[-4], n[0], n[1], n[2]))           # (n|p, d, g, s)
+            elif model == "rppd" and len(n) == 3:
+                res.append((n[0], n[1]))
+            else:
+                raise RacerInputError(f"{cell} netlist: '{ln[:80]}' is neither an hv MOS nor an rppd unit")
+        self._chain(res, nets, cell)
+        # a tap by its name, as the deck prints it (t<k>: the net T<k>; VREFN 0, VCM the middle, VREFP the top):
+        # a unit's plate sits at the level of the net it joins, wherever that net lies on the string
+        named = {nets["vrefn"]: 0, nets["vcm"]: COARSE // 2, nets["vrefp"]: COARSE}
+        self.taps = {}
+        for a, b in res:
+            for net in (a, b):
+                if net in named:
+                    self.taps[net] = named[net]
+                elif net.startswith("t") and net[1:].isdigit() and 0 < int(net[1:]) < COARSE:
+                    self.taps[net] = int(net[1:])
+                else:
+                    raise RacerInputError(f"{cell} netlist: the string's net {net} is no tap the bench prints "
+                                          f"(T1 .. T{COARSE - 1}, VREFN, VCM, VREFP)")
+
+    @staticmethod
+    def _chain(res, nets, cell):
+        """The rppd chain from VREFN to VREFP, VCM its middle: [its nets in order], or one line of error."""
+        nxt = {}
+        for a, b in res:
+            nxt.setdefault(a, []).append(b)
+            nxt.setdefault(b, []).append(a)
+        lo, hi, mid = nets["vrefn"], nets["vrefp"], nets["vcm"]
+        order, prev, cur = [lo], None, lo
+        while cur != hi:
+            step = [x for x in nxt.get(cur, []) if x != prev]
+            if len(step) != 1:
+                raise RacerInputError(f"{cell} netlist: the rppd string is not one chain from VREFN to VREFP "
+                                      f"(at net {cur}: {len(step)} ways on)")
+            prev, cur = cur, step[0]
+            order.append(cur)
+        if len(order) != COARSE + 1 or len(res) != COARSE or order[COARSE // 2] != mid:
+            raise RacerInputError(f"{cell} netlist: a string of {len(order) - 1} units (middle {order[len(order) // 2]}),"
+                                  f" not {COARSE} with VCM in the middle")
+        return order
+
+    def route(self, code, mid=False):
+        """[the tap index of U0 .. U15] at a DAC code (MID high when `mid`)."""
+        value = self.levels(code, mid)
+        out = []
+        for j in range(UNITS):
+            v = value.get(self.pin[f"u{j}"])
+            if not (isinstance(v, tuple) and v[0] == "tap"):
+                raise RacerInputError(f"code {code}: output U{j} joins no tap (it reads {v!r})")
+            out.append(v[1])
+        return out
+
+    def levels(self, code, mid=False):
+        """{net: 0 | 1 | ("tap", index)} of every net the switch levels decide at a DAC code (MID high when
+        `mid`): a net no switch that is on joins to a source is left out."""
+        level = {self.pin["vdd"]: 1, self.pin["vss"]: 0, self.pin["mid"]: int(mid)}
+        for n in range(BITS):
+            level[self.pin[f"d{n}"]] = (code >> n) & 1
+        value = dict(level)
+        for _ in range(64):
+            parent = {}
+
+            def find(x):
+                while parent.get(x, x) != x:
+                    parent[x] = parent.get(parent[x], parent[x])
+                    x = parent[x]
+                return x
+            for kind, d, g, s in self.mos:
+                lv = value.get(g)
+                if lv is not None and lv == (1 if kind == "n" else 0):
+                    ra, rb = find(d), find(s)
+                    if ra != rb:
+                        parent[ra] = rb
+            groups = {}
+            for net in set(parent) | set(level) | set(self.taps):
+                groups.setdefault(find(net), []).append(net)
+            new = dict(level)
+            for members in groups.values():
+                src = {("level", level[m]) for m in members if m in level} | \
+                      {("tap", self.taps[m]) for m in members if m in self.taps}
+                if len(src) > 1:
+                    raise RacerInputError(f"code {code}: a short between {sorted(src)} through the switches that are "
+                                          f"on (nets {sorted(members)[:4]} ...)")
+                if src:
+                    kind, v = next(iter(src))
+                    for m in members:
+                        new[m] = v if kind == "level" else ("tap", v)
+            if new == value:
+                break
+            value = new
+        else:
+            raise RacerInputError(f"code {code}: the switch levels did not settle in 64 rounds")
+        return value
+
+
+def netlist_values(blocks, ports, cell):
+    """Read off the DUT netlist: the Router (no template value: figures() takes it from the conditions)."""
+    return {"dac_router": Router(blocks, ports, cell)}
+
+
+# ----------------------------------------------------------------------------------------- figures
+
+def code_set(bits, window):
+    """The transfer's codes of the reading: every code within `window` of mid-scale and the coarse carries."""
+    top, mid = 2 ** bits - 1, 2 ** (bits - 1)
+    codes = set(range(max(0, mid - window), min(top, mid + window) + 1))
+    step = 2 ** (bits - FINE)
+    for k in range(1, UNITS):
+        codes |= {k * step - 1, k * step}
+    return sorted(codes)
+
+
+def transfer(router, taps, caps, bits, window):
+    """{code: V} at every code of the set: the units' taps weighted by their capacitance."""
+    per = 2 ** (BITS - bits)
+    total = sum(caps)
+    out = {}
+    for c in code_set(bits, window):
+        route = router.route(c * per)
+        out[c] = sum(cj * taps[t] for cj, t in zip(caps, route)) / total
+    return out
+
+
+def rows_of(v, lsb, bits, window):
+    """The rows and their detail from {code: V}, lsb_v in volts."""
+    mid = 2 ** (bits - 1)
+    codes = sorted(v)
+    x = {c: (v[c] - v[mid]) / lsb for c in codes}
+    steps = [(c, x[c + 1] - x[c]) for c in codes if c + 1 in x]
+    dnl = [(c, s - 1) for c, s in steps]
+    inl = {c: x[c] - (c - mid) for c in codes}
+    win = [c for c in codes if abs(c - mid) <= window]
+    up, down, at_up, at_down = 0.0, 0.0, None, None          # the largest error of each sign between two codes
+    for i, c1 in enumerate(win):
+        for c2 in win[i + 1:]:
+            if c2 - c1 > window:
+                break
+            e = inl[c2] - inl[c1]
+            if e > up:
+                up, at_up = e, (c1, c2)
+            if -e > down:
+                down, at_down = -e, (c1, c2)
+    worst_w, at_w = (up, at_up) if up >= down else (down, at_down)
+    n = len(codes)
+    mc, mx = sum(codes) / n, sum(x.values()) / n
+    slope = sum((c - mc) * (x[c] - mx) for c in codes) / sum((c - mc) ** 2 for c in codes)
+    worst_dnl = max(dnl, key=lambda p: abs(p[1]))
+    worst_inl = max(inl.items(), key=lambda p: abs(p[1]))
+    values = {"dac_dnl": abs(worst_dnl[1]), "dac_monotonic": 1.0 if all(s > 0 for _, s in steps) else 0.0,
+              "dac_inl": abs(worst_inl[1]), "dac_window": worst_w, "dac_gain_error": slope - 1}
+    detail = {"codes": len(codes), "dnl_at": worst_dnl[0], "dnl_signed": worst_dnl[1], "inl_at": worst_inl[0],
+              "inl_signed": worst_inl[1], "window_at": at_w, "window_codes": window, "slope": slope,
+              "smallest_step": min(s for _, s in steps), "largest_step": max(s for _, s in steps),
+              "dnl_lo": min(d for _, d in dnl), "dnl_hi": max(d for _, d in dnl),
+              "inl_lo": min(inl.values()), "inl_hi": max(inl.values()), "window_up": up, "window_down": down}
+    return values, detail
+
+
+def figures(runs, cond, sizes, fault=None):
+    """Every figure of one corner from the transfer run's measures (SI units; the rows in LSB)."""
+    t = runs["transfer"]
+    router = (cond.get("read_off") or {}).get("dac_router")
+    if router is None:
+        raise RacerInputError("racer_dac figures: the conditions carry no routing read off the netlist")
+    bits = int(sizes["inputs"]["bits"])
+    window = int(sizes["cell"]["figures"]["window_codes"])
+    taps = [t[f"t{i:03d}"] for i in range(COARSE + 1)]
+    caps = [t[f"c{j:02d}"] for j in range(UNITS)]
+    lsb = 2 * cond["v_ref"] / 2 ** bits
+    v = transfer(router, taps, caps, bits, window)
+    values, detail = rows_of(v, lsb, bits, window)
+    mid_route = router.route(0, mid=True)
+    plate_err = max(abs(t[f"p{j:02d}"] - taps[r]) for j, r in enumerate(mid_route))
+    c_cc = sum(caps)
+    return dict(values, **detail, lsb_v=lsb, v_ref=cond["v_ref"], c_cc=c_cc, c_total=t["c_total"],
+                delta=c_cc / t["c_total"], vx_per_lsb=lsb * c_cc / t["c_total"], plate_error_mid=plate_err,
+                plate_error_mid_lsb=plate_err / lsb,
+                tap_step_min=min(b - a for a, b in zip(taps, taps[1:])), taps=taps, caps=caps,
+                transfer={str(c): v[c] for c in sorted(v)})
+
+
+def mc_figures(runs, cond, sizes, fault=None):
+    return figures(runs, cond, sizes, fault)
+
+
+def check_figures(f):
+    """Problems that make the figures untrustworthy."""
+    out = []
+    if not f.get("plate_error_mid_lsb", math.inf) <= PLATE_TOL_LSB:
+        out.append(f"the op's plates at mid-scale sit {f.get('plate_error_mid_lsb', math.inf):.3g} LSB from the taps the "
+                   f"netlist's routing gives them (more than {PLATE_TOL_LSB:g}): the routed transfer does not read the "
+                   "circuit")
+    return out
+
+
+def one_line(name, f):
+    return (f"{name}: DNL {f['dac_dnl']:.3g} LSB at {f['dnl_at']}, INL {f['dac_inl']:.3g} LSB, window "
+            f"{f['dac_window']:.3g} LSB, gain error {f['dac_gain_error']:.3g}; {f['codes']} codes, C_C "
+            f"{f['c_cc'] * 1e15:.4g} fF of C_total {f['c_total'] * 1e15:.4g} fF")
+
+
+def monte_carlo(samples, spec):
+    raise RacerInputError("racer_dac: no Monte Carlo row yet (issue 19: the transfer over cmim, rppd and MOS "
+                          "mismatch)")

@@ -1,0 +1,11 @@
+op
+show c : capacitance > fingerprint.txt
+* the string's taps (T1..T255; VREFN, VCM and VREFP are the pins) and the units' plates at mid-scale
+{tap_prints}
+{plate_prints}
+* each unit's capacitance and C_total: V_x driven with 1 V AC, the plates held by the DAC
+alter vxh acmag=1
+ac lin 1 {ac_freq} {ac_freq}
+{cap_prints}
+let c_total = -imag(i(vxh)) / (2 * pi * {ac_freq})
+print c_total >> meas.txt

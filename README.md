@@ -10,12 +10,15 @@ klayout.db layout of our own primitives, the kit's DRC and LVS, klayout-pex extr
 ngspice benches at corners and Monte Carlo, all held against one spec file.
 
 RACER is a library of cells, each a room of its own under `cells/<name>/` (its spec, schematic,
-layout generator and benches side by side; `make cells` lists them). Today it holds two cells:
+layout generator and benches side by side; `make cells` lists them). Today it holds three cells:
 `racer_core`, C_S and C_R in a common-centroid cmim array with dummies inside a p+ guard ring,
 C_C, the bottom-plate switches S1 and S2 (V_ref+, V_cm, V_ref- each), and S3; and `racer_comp`,
 the comparator with its preamplifier, which racer_core's S3 closes in unity feedback (the paper's
 closed loop), with two auto-zeroed gain stages and a StrongARM latch, signed off with racer_core
-and the sensor's C_P around it. That is not yet the readout: the DAC, the SAR and sequencer, the
+and the sensor's C_P around it; and `racer_dac`, the DAC that drives C_C (a 256-unit rppd string, two
+switch trees and 16 unit outputs, one per unit of C_C), at schematic level only: its transfer at the
+short form's corners, not yet its Monte Carlo, settling or layout. That is not yet the readout: the DAC's
+rest, the SAR and sequencer, the
 calibration cycle and switching sequences 1, 6 and 9 at transistor level, the readout laid out whole,
 its LEF, Verilog-A model and datasheet, the brief's four binding rows, and the brief's planted faults
 caught on the real readout all wait for later issues (racer_core's equation benches drive an ideal

@@ -140,7 +140,7 @@ one otherwise, since a reading divided by the wrong g is off by a factor of 2 or
 
 Subckt line: `.subckt racer_core VX VDAC VFB PR PS VREFP VCM VREFN S1P S1M S1N S2P S2M S2N S3 VDD VSS`
 
-## Devices (only sg13_hv_nmos, sg13_hv_pmos and cap_cmim)
+## racer_core's devices (only sg13_hv_nmos, sg13_hv_pmos and cap_cmim)
 
 - C_S: `unit_cs.n` cmim units, PLUS = PS, MINUS = VX. C_R: `unit_cr.n` units, PLUS = PR, MINUS = VX.
 - C_C: `unit_cc.n` units of the C_S unit, PLUS = VDAC, MINUS = VX.
@@ -190,7 +190,7 @@ with cross-coupled pmos `s2x`, tail `tail2`), each driving a cmim offset storage
 plate (TopMetal1) a switch (`sw`) holds at VCM while AZ is high; a StrongARM latch (`lt`, `li`, `ln`,
 `lp`, `lr`); a NAND set-reset latch and a buffer (`gn`, `gp`). All nmos bulks on VSS, pmos on VDD.
 
-## The DAC: architecture by hand analysis (issue 19; the cell is not built yet)
+## The DAC: architecture by hand analysis (issue 19; the cell racer_dac, below, draws it)
 
 What it must do: span V_cm +- V_ref in 2^bits codes on V_x's charge balance through C_C, switching only the bench's
 VREFP, VCM and VREFN. A reading is the difference of two codes near mid-scale: 61 codes apart for the example's 3 %
@@ -256,6 +256,50 @@ sensors' C_C (75 to 200 fF for the three CI signs off) all hold 16 units above t
 its own, the refusals that come from whole C_S units go: `racer size --cs 200f --cr 200f --cp 0.5p --vref 1.65
 --bits 8 --sequence 6` refuses today because C_C must lie between 20 and 39.75 fF and C_S's unit is 50 fF; 16
 units of 2.2 to 2.5 fF would fit.
+
+## Cell racer_dac: the DAC at schematic level (pins in this order; `pins:` in its spec.yaml)
+
+| pin | dir | what |
+|---|---|---|
+| D11 .. D0 | in | the code, MSB first, binary, 3.3 V levels; a sensor of fewer bits drives the top `bits` pins and holds the others low (2^(12 - bits) DAC codes a reading LSB) |
+| MID | in | high: mid-scale (D11 high, the rest low) whatever the code |
+| VREFP, VCM, VREFN | io | the string's top, middle tap and bottom (the bench's references) |
+| U0 .. U15 | out | the plates of C_C's 16 units (C_C / 16 each): unit j on tap k + 1 when f > j, else on tap k, for code 16 k + f |
+| VDD, VSS | io | 3.3 V and ground; nmos bulks and the rppd bodies on VSS, pmos bulks on VDD |
+
+Devices (cells/racer_dac/schematic/draw.py, sized by cells/racer_dac/sizing.py, keys `dac_*` in sizes.tcl): 256
+rppd units (`runit`, w = l, in metres in sizes.tcl with their resistance `dac_runit_r`: the kit's rppd symbol
+computes its LVS value from them); the E and O trees, the swap and the units' switches (`sw`: a transmission
+gate, or its nmos alone where the switch passes only taps in the string's bottom third, its pmos alone in the top
+third); the code conditioning (a NAND2 or NOR2 with MID, then two inverters of `drv` size driving each bit line
+and its complement) and the thermometer of the low four bits (NAND2/NOR2 and inverters, `lg`). 1334 MOS and
+256 rppd for every sensor.
+
+C_C's units stay in racer_core's array (one array, one centroid); until issue 20 splits racer_core's C_C into
+16 units with a plate each, this cell's benches put 16 kit cmim units of C_C / 16 on its outputs, and C_S, C_R
+(racer_core's units) and the sensor's C_P on the same V_x node.
+
+The transfer bench (`transfer`, every corner of the form, the schematic view): one DC operating point at
+mid-scale gives every tap and the plates; an AC analysis with V_x driven gives each unit's capacitance and
+C_total. A full operating point costs 11 s of one core with a start (the `.nodeset` of the levels the switches
+decide at mid-scale) and 15 to 420 s without one (ngspice steps gmin: the string's OSDI resistors stop Newton
+from a cold start); a transient costs about 19 s a code. So the other codes are not simulated one by one: the
+code pins route each unit's plate to one tap, with no DC current through the switches that are on, and
+figures.py's `Router` reads that routing off the netlist (switch-level: every MOS a switch on its gate's level;
+nets pulled to VDD, VSS or a tap through the switches that are on; a net joined to two sources is a short, an
+error). V at a code is then the units' taps weighted by their capacitances. What this leaves out, the trees'
+junction leakage through the switches that are on, shows at mid-scale, where the operating point's own plates
+must sit within 0.05 LSB of the routed taps (0.02 LSB at ss_hot for the example, 1e-6 LSB at 27 C). The
+second measurement (tests/test_second.py's `dac_ops`) runs transistor-level operating points at the mid-scale
+carry and at the range's end. Codes: every code within the sizing's range (`window_codes`, 205 for the example)
+of mid-scale, and the coarse carries; rows dac_dnl, dac_window, dac_gain_error, dac_monotonic (gated) and
+dac_inl (printed), in LSB of the reading.
+
+Not built yet (cells/coverage.yaml, readout/parts/dac): the transfer over Monte Carlo (the rows at a corner are
+those of an ideal-matching string, zero within 1e-6 to 0.03 LSB: the mismatch is what the rows are for), the
+settling at the mid-scale carry and at one LSB, the charge from VREFP, the planted faults "the MSB segment 5 %
+small" and "a driver's pmos removed", and the rppd's own corners (the library's corners carry no rppd token:
+every deck runs res_typ); then the layout (issue 20).
 
 ## Layout conventions
 
