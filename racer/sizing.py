@@ -425,7 +425,7 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
     sized = {}
     t_asked = o["t_reset"]
     why_longer = {}
-    charge_cc = 0.0
+    charge_cc, charge_why = 0.0, None
     for _ in range(12):
         n_cc, c_c, decides, lower, upper = choose(q_vx, charge_cc)
         c_total = c0 + c_c
@@ -446,8 +446,10 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
         sized = _size_cells(core, facts)
         q_new = sum(r["feedback"].get("q_vx", 0.0) for r in sized.values())
         c_need = max((r["feedback"].get("c_c_min", 0.0) for r in sized.values()), default=0.0)
-        if c_need > charge_cc * (1 + 1e-9):               # a cell's least C_C (S3's gate charge over it)
+        if c_need > charge_cc * (1 + 1e-9):               # a cell's least C_C (S3's gate charge over it, the DAC's unit)
             charge_cc = c_need
+            charge_why = next((r["feedback"].get("c_c_min_why") for r in sized.values()
+                               if r["feedback"].get("c_c_min", 0.0) == c_need), None)
             q_vx = q_new
             continue
         need = {n: r["feedback"]["t_reset_min"] for n, r in sized.items() if r["feedback"].get("t_reset_min")}
@@ -537,9 +539,10 @@ def _size(c_s, c_r, c_p, v_ref, bits, kit, options):
                                  f"V_x within the DAC's V_ref: C_C >= |g| dC_fs + |Q_inj| / V_ref")
     bounds["delta"]["reason"] = (f"the comparator is asked to resolve delta_min lsb_v / 2 (eq. 3) >= its floor "
                                  f"{o['comp_res_min'] * 1e6:.3g} uV, delta_min at the low cap corner with the V_x wiring")
-    bounds["charge"]["reason"] = ("S3's gate charge follows V_x's level: at the kit's least width it moves the closed-loop "
-                                  "calibration by its gate capacitance per volt over C_C, at most its cell's "
-                                  "eq5_vos_gain limit (0 where S3 can be narrow enough)")
+    bounds["charge"]["reason"] = charge_why or (
+        "S3's gate charge follows V_x's level: at the kit's least width it moves the closed-loop "
+        "calibration by its gate capacitance per volt over C_C, at most its cell's "
+        "eq5_vos_gain limit (0 where S3 can be narrow enough)")
     bounds["lsb"]["reason"] = (f"one LSB of the reading, 2 C_C / (|g| 2^bits), finer than the target "
                                f"{target * 1e15:.3g} fF")
     bounds["noise"]["reason"] = (f"kT/C, the comparator's budget and quantization, averaged {o['averages_max']} "

@@ -25,7 +25,7 @@ def core(signoff):
     return gds, lvsdb, rules
 
 
-@pytest.mark.parametrize("cell", cells.names())
+@pytest.mark.parametrize("cell", [c for c in cells.names() if cells.get(c).has("layout")])   # the laid-out cells
 def test_both_counts_are_zero_on_the_signed_off_cells(signoff, cell):
     base = signoff["build"] / cell
     gds, lvsdb = base / "layout" / f"{cell}.gds", base / "lvs" / cell / f"{cell}.lvsdb"

@@ -273,9 +273,15 @@ def test_schematic_check_reads_every_subckt(tmp_path):
     f.write_text(good)
     net = schematic.check_netlist(f, schematic.LVS_DEVICES, ["IN", "OUT", "VDD", "VSS"], "top")
     assert [s.name for s in net.subckts] == ["inv", "top"]
+    f.write_text(good.replace("MN out in vss vss sg13_hv_nmos w=1u l=0.45u",
+                              "RN out in 277.1 $SUB=vss $[rppd] w=4e-06 l=4e-06 b=0 m=1"))
+    schematic.check_netlist(f, schematic.LVS_DEVICES, ["IN", "OUT", "VDD", "VSS"], "top")   # the kit's rppd passes
     for text, msg in [(good, "pins IN OUT VDD VSS are not the spec's"),
                       (good.replace("w=1u", "w=@w"), "unresolved attribute"),
-                      (good.replace("MN out", "RN out"), "unexpected element: RN"),
+                      (good.replace("MN out", "LN out"), "unexpected element: LN"),
+                      (good.replace("MN out in vss vss sg13_hv_nmos", "RN out in 1k"), "RN is an R element (no model), not the kit's rppd"),
+                      (good.replace("MN out in vss vss sg13_hv_nmos", "RN out in 1k $SUB=vss $[rhigh]"),
+                       "RN is an R element (model rhigh), not the kit's rppd"),
                       (good.replace("inv\nC1", "amp\nC1"), "unexpected element: XI"),
                       (good.replace("top", "other"), "no .subckt top")]:
         f.write_text(text)

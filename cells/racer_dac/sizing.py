@@ -16,7 +16,7 @@ matching measured by docs/dac/run.sh); the cell's benches measure each one (cell
 """
 import math
 
-from racer.sizing import cmim_square
+from racer.sizing import cmim_square, cmim_value
 
 TCL_PREFIX = "dac_"      # sizes.tcl keys: dac_runit_w, ... (the schematic's ::racer(<key>))
 TCL_METRES = ("runit",)  # written in metres: the kit's rppd symbol computes its LVS value from w and l
@@ -38,6 +38,8 @@ INTERNAL = {
     "r_snap": (0.5e-6, "m", "the unit's side in steps of 0.5 um"),
     "settle_share": (0.5, "", "share of the bit time the plates may take to settle (the comparator decides in the "
                               "rest)"),
+    "tap_share": (0.5, "", "share of a plate's time constant the string's tap may take (the switches the rest): the "
+                           "string unit is drawn wider than long where a square one would take more"),
     "load_over_cc": (1.5, "", "the capacitance a tree path charges over C_C: the units' plates and the bus and tree "
                               "nodes' junctions (the prototype's 16 units on 100 fF of bus each)"),
     "sw_snap": (50e-9, "m", "switch widths in steps of 50 nm"),
@@ -76,6 +78,8 @@ def size(budget, sized, facts):
     b, o = budget, budget["options"]
     bits = int(b["inputs"]["bits"])
     v_ref, c_c = b["inputs"]["v_ref"], b["c_c"]
+    c_side_min = _snap_up(max(facts["cmim_w_min"], math.sqrt(facts["cmim_area_min"])), 10e-9)
+    c_unit_min = cmim_value(c_side_min + 10e-9, c_side_min + 10e-9, facts)   # a grid step inside the kit's floor
     lsb_c = 2 * c_c / (abs(b["sequence"]["gain"]) * 2 ** bits)    # one LSB of the reading in farads
     per = codes(bits)
     win = max(1, round(o["range"] / lsb_c))            # the sizing's range in codes of the reading
@@ -84,29 +88,39 @@ def size(budget, sized, facts):
     sig_r_max = _v("window_sigma_max") * per / math.sqrt(2 ** FINE_BITS * win * per)
     area_min = (RPPD_MM / sig_r_max) ** 2 * 1e-12 * _v("match_margin")
     side = max(_v("r_side_min"), _snap_up(math.sqrt(area_min), _v("r_snap")))
-    sig_r = RPPD_MM / (side * 1e6)
-    r_u = unit_r(side, side)
-    r_string = COARSE * r_u
-    figures = {"bits": bits, "codes_per_lsb": per, "window_codes": win, "sigma_r_max": sig_r_max, "sigma_r": sig_r,
-               "r_unit": r_u, "r_string": r_string, "side": side, "area_min": area_min}
-    figures.update(_matching(sig_r, win, per, b, lsb_c))
     # settling: a plate's path (N_SERIES switches and the tap's Thevenin resistance) charges the units and
-    # the buses; the largest step (bit 1: half of 2 V_ref at the plates) settles within settle_share of a bit
-    # to a quarter of the comparator resolution as V_x sees it (times delta)
+    # the buses; the largest step (up to V_ref at the plates) settles within settle_share of a bit to a
+    # quarter of the comparator resolution as V_x sees it (times delta)
     c_load = _v("load_over_cc") * c_c
-    r_tap = (COARSE // 4) * r_u / 2                   # a quarter tap between VCM and a rail, both halves in parallel
     res = b["comparator_resolution"]
     t_avail = _v("settle_share") * o["t_bit"]
     per_c = {}
     for name, f in b["corners"].items():
         delta = b["delta"] * f["cmim_factor"]          # within a few % at a cap corner; the bound is ln
-        step = f["v_ref"]
-        n_tau = math.log(step * delta / (res / 4))
-        tau_max = t_avail / n_tau
-        r_sw_max = (tau_max / c_load - r_tap) / N_SERIES
-        g = f["g_n_per_w"] + _v("wp_over_wn") * f["g_p_per_w"]       # a transmission gate at V_cm, per nmos width
-        per_c[name] = {"n_tau": n_tau, "tau_max": tau_max, "r_sw_max": r_sw_max, "g_per_wn": g,
-                       "wn": 1 / (r_sw_max * g) if r_sw_max > 0 else math.inf}
+        n_tau = math.log(max(f["v_ref"] * delta / (res / 4), math.e))
+        per_c[name] = {"n_tau": n_tau, "tau_max": t_avail / n_tau,
+                       "g_per_wn": f["g_n_per_w"] + _v("wp_over_wn") * f["g_p_per_w"]}
+    tau_min = min(x["tau_max"] for x in per_c.values())
+    # the string unit: square for matching, unless the tap's resistance (a quarter tap between VCM and a rail,
+    # 32 units) would take more than tap_share of the path's time constant: then wider than long, its area kept
+    l_u = w_u = side
+    r_u_max = _v("tap_share") * tau_min / c_load / (COARSE // 8)
+    if unit_r(side, side) > r_u_max:
+        k = 1.0
+        while unit_r(side * math.sqrt(k), side / math.sqrt(k)) > r_u_max and k < 1e4:
+            k *= 1.1
+        w_u = _snap_up(side * math.sqrt(k), _v("r_snap"))
+        l_u = max(_v("r_side_min"), _snap_up(area_min / w_u, _v("r_snap")))
+    sig_r = RPPD_MM / math.sqrt(w_u * l_u * 1e12)
+    r_u = unit_r(w_u, l_u)
+    r_string = COARSE * r_u
+    r_tap = (COARSE // 4) * r_u / 2
+    figures = {"bits": bits, "codes_per_lsb": per, "window_codes": win, "sigma_r_max": sig_r_max, "sigma_r": sig_r,
+               "r_unit": r_u, "r_string": r_string, "side": side, "area_min": area_min, "r_unit_max": r_u_max}
+    figures.update(_matching(sig_r, win, per, b, lsb_c))
+    for name, x in per_c.items():
+        x["r_sw_max"] = (x["tau_max"] / c_load - r_tap) / N_SERIES
+        x["wn"] = 1 / (x["r_sw_max"] * x["g_per_wn"])
     hard = max(per_c, key=lambda c: per_c[c]["wn"])
     wn = max(facts["hv_w_min"], _snap_up(per_c[hard]["wn"], _v("sw_snap")))
     wp = _snap_up(_v("wp_over_wn") * wn, _v("sw_snap"))
@@ -121,14 +135,20 @@ def size(budget, sized, facts):
     drv_wn = max(facts["hv_w_min"], _snap_up(c_gate / (_v("edge_max") / 2.2) / g_drv, _v("sw_snap")))
     lg_wn = facts["hv_w_min"] * 2                     # logic gates: NAND2/NOR2 and inverters, small
     devices = {
-        "runit": {"w": side, "l": side, "r": r_u, "n": COARSE},
+        "runit": {"w": w_u, "l": l_u, "r": r_u, "n": COARSE},
         "sw": {"wn": wn, "wp": wp, "ln": ln_, "lp": lp_},
         "lg": {"wn": lg_wn, "wp": _snap_up(_v("wp_over_wn") * lg_wn, _v("sw_snap")), "ln": ln_, "lp": lp_},
         "drv": {"wn": drv_wn, "wp": _snap_up(_v("wp_over_wn") * drv_wn, _v("sw_snap")), "ln": ln_, "lp": lp_},
         # C_C's unit, C_C / 16: racer_core's array will draw it (issue 20); this cell's benches put it on its outputs
-        "unit_cc": dict(cmim_square(c_c / 2 ** FINE_BITS, facts), n=2 ** FINE_BITS),
+        "unit_cc": dict(cmim_square(max(c_c / 2 ** FINE_BITS, c_unit_min), facts), n=2 ** FINE_BITS),
     }
     t_conv = o["t_reset"] + (bits + 1) * o["t_bit"]     # reset, the plate step, one bit time per bit
+    feedback = {}
+    if c_c / 2 ** FINE_BITS < c_unit_min * (1 - 1e-9):   # C_C's unit must be a legal cmim: C_C at least 16 of them
+        feedback["c_c_min"] = 2 ** FINE_BITS * c_unit_min
+        feedback["c_c_min_why"] = (f"the DAC's {2 ** FINE_BITS} units of C_C / {2 ** FINE_BITS} (cell racer_dac) are "
+                                   f"each at least the kit's least square cmim, {c_unit_min * 1e15:.3g} fF "
+                                   f"(its {c_side_min * 1e6:.3g} um side and its area floor)")
     i_str = 2 * v_ref / r_string
     figures.update({
         "c_load": c_load, "r_tap": r_tap, "settle_corner": hard, "c_gate_line": c_gate, "g_drv": g_drv,
@@ -140,7 +160,7 @@ def size(budget, sized, facts):
     })
     corners = {c: {"tau": x["tau"], "tau_max": x["tau_max"], "settle_margin": x["margin"], "r_sw": x["r_sw"]}
                for c, x in per_c.items()}
-    return {"devices": devices, "figures": figures, "corners": corners, "feedback": {}}
+    return {"devices": devices, "figures": figures, "corners": corners, "feedback": feedback}
 
 
 def figures_tt_g(b):
@@ -194,7 +214,8 @@ def hand_analysis(r, budget):
         f"- Architecture (docs/design.md, \"The DAC: architecture by hand analysis\"): a string of {COARSE} rppd "
         f"units (middle tap on VCM), an E and an O tree of hv switches and a swap giving taps k and k + 1, and "
         f"C_C in {2 ** FINE_BITS} units of {f['unit_cc'] * 1e15:.4g} fF interpolating between them; {DAC_BITS} "
-        f"code pins, the sensor's {f['bits']} bits on the top ones ({f['codes_per_lsb']} DAC codes a reading LSB).",
+        f"code pins, the sensor's {f['bits']} bits on the top ones ({f['codes_per_lsb']} DAC "
+        f"code{'s' if f['codes_per_lsb'] > 1 else ''} a reading LSB).",
         f"- String unit: rppd {d['runit']['w'] * 1e6:.3g} x {d['runit']['l'] * 1e6:.3g} um, {f['r_unit']:.4g} Ohm "
         f"(the kit's 260 Ohm a square and its heads), {f['r_string'] / 1e3:.4g} kOhm in all: "
         f"{f['i_string'] * 1e6:.3g} uA from VREFP to VREFN. Its sigma {f['sigma_r'] * 100:.3g} % "
