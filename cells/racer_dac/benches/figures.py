@@ -6,12 +6,13 @@ with V_x driven gives each unit's capacitance (C_C's 16 units are kit cmim devic
 racer_core's array holds them, issue 20) and C_total (with C_S, C_R and the sensor's C_P as the readout
 has them).
 
-Every other code: a DC operating point of the whole DAC costs 15 to 20 s of one core here (the string's
-OSDI resistors stop Newton from a cold start, so ngspice steps gmin), and a transient 19 s a code, so the
-transfer does not run one per code. The code pins route each unit's plate to one tap through the trees
-(no DC current flows through a switch that is on: its plate sits at its tap); `Router` reads that routing
-off the DUT netlist itself, switch-level: every MOS a switch on its gate's level, the logic's levels found
-by pulling each net to VDD or VSS through the switches that are on, the trees' nets to the tap they join.
+Every other code: a DC operating point of the whole DAC costs 15 to 420 s of one core here from a cold start
+(the string's OSDI resistors stop Newton, so ngspice steps gmin) and 11 s from the .nodeset start the bench
+gives it; a transient costs about 19 s a code. So the transfer does not run one per code. The code pins
+route each unit's plate to one tap through the trees (no DC current flows through a switch that is on: its
+plate sits at its tap); `Router` reads that routing off the DUT netlist itself, switch-level: every MOS a
+switch on its gate's level, the logic's levels found by pulling each net to VDD or VSS through the switches
+that are on, the trees' nets to the tap they join.
 V at a code is then sum_j C_j V(tap of unit j) / sum_j C_j (C_C's charge balance on V_x, eq. 1), in LSB of
 the reading (lsb_v = 2 V_ref / 2^bits; a sensor of fewer bits uses the top pins, 2^(12 - bits) DAC codes a
 LSB). What that leaves out, the trees' junction leakage through the switches that are on, shows at
@@ -42,7 +43,7 @@ EXPECT = {"transfer": tuple(f"t{t:03d}" for t in range(COARSE + 1)) + tuple(f"p{
           + tuple(f"c{j:02d}" for j in range(UNITS)) + ("c_total",)}
 PLATE_TOL_LSB = 0.05     # the op's plates at mid-scale against the taps the routing gives them, in LSB: what the
                          # routed transfer leaves out (the trees' junction leakage through the switches that are on:
-                         # 0.02 LSB at ss_hot for the example, under 1e-3 LSB at 27 C) stays a twentieth of the
+                         # 0.027 LSB at ss_hot for the example, 1e-6 to 3e-6 LSB at tt and ff_cold) stays a twentieth of the
                          # window row's limit
 SIZES_KEYS = ("cell", "cells", "inputs", "options")
 
@@ -112,9 +113,10 @@ class Router:
 
     Nets are the subckt's own (its pins by their contract names). Sources: VDD (1), VSS (0), the code pins
     and MID (their levels), and the string's taps, each by its name (T<k>; VREFN 0, VCM the middle, VREFP
-    COARSE: the nets whose levels the deck prints), the string one chain from VREFN to VREFP. A MOS conducts when its gate is at a level that turns it on (nmos 1, pmos
-    0). Each round joins the nets over the switches that conduct; a group with one source takes its level, a
-    group with two is a short (an error); the rounds end when no gate learns a level."""
+    COARSE: the nets whose levels the deck prints), the string one chain from VREFN to VREFP. A MOS conducts
+    when its gate is at a level that turns it on (nmos 1, pmos 0). Each round joins the nets over the switches
+    that conduct; a group with one source takes its level, a group with two is a short (an error); the rounds
+    end when no gate learns a level."""
 
     def __init__(self, blocks, ports, cell):
         idx, nets = spice.device_block(blocks, ports, cell)

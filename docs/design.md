@@ -289,7 +289,8 @@ figures.py's `Router` reads that routing off the netlist (switch-level: every MO
 nets pulled to VDD, VSS or a tap through the switches that are on; a net joined to two sources is a short, an
 error). V at a code is then the units' taps weighted by their capacitances. What this leaves out, the trees'
 junction leakage through the switches that are on, shows at mid-scale, where the operating point's own plates
-must sit within 0.05 LSB of the routed taps (0.02 LSB at ss_hot for the example, 1e-6 LSB at 27 C). The
+must sit within 0.05 LSB of the routed taps (0.027 LSB at ss_hot for the example, 1e-6 to 3e-6 LSB at tt and
+ff_cold). The
 second measurement (tests/test_second.py's `dac_ops`) runs transistor-level operating points at the mid-scale
 carry and at the range's end. Codes: every code within the sizing's range (`window_codes`, 205 for the example)
 of mid-scale, and the coarse carries; rows dac_dnl, dac_window, dac_gain_error, dac_monotonic (gated) and
