@@ -578,8 +578,8 @@ class Build:
     @_once
     def dac_ops(self, corner, view):
         """The DAC's transfer at three codes by transistor-level operating points (the racer_dac rows' second):
-        the sign-off's transfer deck at the corner, MID low and the code pins set, one op a code (ngspice steps
-        gmin from a cold start: 15 to 40 s each): mid - 1 and mid (the mid-scale carry) and mid + W (the sizing's
+        the sign-off's transfer deck at the corner, MID low and the code pins set, one op a code (each from the
+        deck's own .nodeset start, the levels at mid-scale): mid - 1 and mid (the mid-scale carry) and mid + W (the sizing's
         range, window_codes); V at a code is the units' plate levels weighted by the record's AC capacitances
         (the same deck's). The row's transfer routes each unit to a tap read off the netlist switch-level and
         takes the taps of one op at mid-scale; here every plate is the circuit's own. Returns, in LSB of the
