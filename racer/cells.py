@@ -40,17 +40,15 @@ INTERFACE = {
     },
     "figures": {
         "EXPECT": "{bench: the measures without which its run failed}",
-        "FAULTS": "{planted fault: what it changes in the benches}",
         "AROUND": "the cells its benches put around it, () for none",
         "AROUND_NODE": "{cell around it: pin -> bench node}",
         "BENCH_NODE": "pin -> bench node of the cell itself",
         "MC_SAMPLE_KEYS": "the figures a Monte Carlo sample keeps",
         "check_sizes": "check_sizes(sizes, where)",
-        "values": "values(sizes, fault) -> template values",
-        "cond_values": "cond_values(cond, fault, sizes) -> template values (cond: the corner's conditions, with the Monte Carlo sample and seed, None at a corner)",
-        "apply_fault": "apply_fault(blocks, ports, fault, cell) -> (blocks, note): a planted fault in a copy of the netlist",
-        "figures": "figures(runs, cond, sizes, fault) -> {row or figure: value}",
-        "mc_figures": "mc_figures(runs, cond, sizes, fault) -> figures of one Monte Carlo sample",
+        "values": "values(sizes, [fault=]) -> template values",
+        "cond_values": "cond_values(cond, sizes=, [fault=]) -> template values (cond: the corner's conditions, with the Monte Carlo sample and seed, None at a corner)",
+        "figures": "figures(runs, cond, sizes, [fault=]) -> {row or figure: value}",
+        "mc_figures": "mc_figures(runs, cond, sizes, [fault=]) -> figures of one Monte Carlo sample",
         "check_figures": "check_figures(figures) -> problems",
         "one_line": "one_line(corner, figures) -> a log line",
         "monte_carlo": "monte_carlo(samples, spec) -> (values, detail, problems)",
@@ -66,6 +64,13 @@ INTERFACE = {
         "sequence": "sequence(sizes) -> (number, levels, g)",
     },
 }
+# What a cell's figures.py defines besides, where its spec plants faults in racer sim (and then racer sim passes
+# `fault=` to the functions above): the product's planted-fault switches, which issue 31 moves into the tests'
+# patches; a cell without them (its faults patches in tests/faults/<cell>/) needs none of this.
+PLANTED = {"figures": {
+        "FAULTS": "{planted fault: what it changes in the benches}",
+        "apply_fault": "apply_fault(blocks, ports, fault, cell) -> (blocks, note): a planted fault in a copy of the netlist",
+}}
 # Where each module lies in the room.
 PLACES = {"sizing": ("sizing.py",), "layout": ("layout.py",), "figures": ("benches", "figures.py"),
           "equations": ("benches", "equations.py")}
@@ -198,10 +203,11 @@ class Cell:
             except BaseException:
                 sys.modules.pop(key, None)
                 raise
-        missing = [n for n in INTERFACE[part] if not hasattr(mod, n)]
+        need = dict(INTERFACE[part], **(PLANTED.get(part, {}) if self.faults("sim") else {}))
+        missing = [n for n in need if not hasattr(mod, n)]
         if missing:
             raise RacerInputError(f"cell {self.name}: {'/'.join(PLACES[part])} lacks {missing[0]} "
-                                  f"({INTERFACE[part][missing[0]]})")
+                                  f"({need[missing[0]]})")
         self._mods[part] = mod
         return mod
 

@@ -105,7 +105,7 @@ def context(args, step):
     netlist_p = Path(args.netlist) if args.netlist else default_netlist(cell.name, view)
     blocks, ports = B.read_dut(netlist_p, cell.name)
     nodes = B.dut_nodes(ports, cell.pins, cell.name, fig.BENCH_NODE)
-    blocks, note = fig.apply_fault(blocks, ports, fault, cell.name)
+    blocks, note = fig.apply_fault(blocks, ports, fault, cell.name) if fault else (blocks, None)
     read_off = fig.netlist_values(blocks, ports, cell.name) if hasattr(fig, "netlist_values") else {}
     around = B.around_cells(fig, view) if step == "racer sim" else ()
     dut = B.dut_text(blocks, netlist_p, cell.name, note, tool=step, around=around)

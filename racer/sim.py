@@ -77,6 +77,7 @@ def run(args):
     plan = plan_runs(args, spec, ctx.form)
     jobs = runs.jobs_count(args.jobs)
     suffix = f"_{ctx.fault}" if ctx.fault else ""
+    planted = {"fault": ctx.fault} if ctx.fault else {}     # only a cell that plants faults takes one
 
     def rows_here(cname, sample):
         rows = runs.rows_at(spec, MC_BY if sample is not None else CORNER_BY, cname, view)
@@ -89,8 +90,8 @@ def run(args):
         cond = B.conditions(spec, ci, sizes, ctx.form)
         # the conditions with the Monte Carlo sample and its seed (None at a corner): a planted fault may draw
         # per die from the seed (a DAC gain that spreads from die to die)
-        vals = dict(fig.values(sizes, ctx.fault), **fig.cond_values(dict(cond, sample=sample, seed=seed,
-                                                                         read_off=ctx.netlist), ctx.fault, sizes))
+        vals = dict(fig.values(sizes, **planted), **fig.cond_values(dict(cond, sample=sample, seed=seed,
+                                                                         read_off=ctx.netlist), sizes=sizes, **planted))
         for bench in runs.benches_for(spec, rows_here(cname, sample), ctx.fault, only):
             folder = sim_dir / (f"{bench}_{cname}_{view}" + (f"_{sample:03d}" if sample is not None else "") + suffix)
             deck = B.render(cell.name, bench, corner_info=ci, cond=cond, values=vals, netlist=ctx.netlist, view=view,
@@ -126,7 +127,7 @@ def run(args):
             try:
                 # the conditions, the corner, and what the cell read off the DUT netlist (figures.netlist_values)
                 f = fn({b: r["values"] for b, r in got.items()}, dict(cond, corner=cname, read_off=ctx.netlist),
-                       sizes, ctx.fault)
+                       sizes, **planted)
             except ZeroDivisionError:
                 bad.append(f"{cname} sample {sample}: a zero step or cap (the DAC does not reach the DUT)")
             else:

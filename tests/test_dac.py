@@ -101,3 +101,14 @@ def test_a_cell_without_a_layout_travels_its_netlist_only():
     cell = cells.get(CELL)
     assert not cell.has("layout") and cell.steps() == ["netlist"]
     assert cells.get("racer_core").steps()[:2] == ["netlist", "layout"]
+
+
+def test_the_routed_transfer_check_passes_at_its_bound_and_fails_just_past():
+    """check_figures: the op's plates at mid-scale within PLATE_TOL_LSB of the routed taps pass, a part in a
+    million past fails, and a figure that is missing (the check cannot run) fails."""
+    import math
+    tol = FIG.PLATE_TOL_LSB
+    assert FIG.check_figures({"plate_error_mid_lsb": tol}) == []
+    assert FIG.check_figures({"plate_error_mid_lsb": tol * (1 + 1e-6)})
+    assert FIG.check_figures({"plate_error_mid_lsb": math.nan})
+    assert FIG.check_figures({})

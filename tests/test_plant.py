@@ -64,7 +64,7 @@ def test_each_fault_is_planted_at_the_steps_of_its_rows_and_described(cell):
         assert want <= set(f["steps"]), (name, f["steps"])
         if f.get("fails"):
             assert f["check"] in f["fails"], name
-    described = {"sim": cell_.figures.FAULTS}
+    described = {"sim": cell_.figures.FAULTS if cell_.faults("sim") else {}}
     assert set(described["sim"]) == set(cell_.faults("sim"))
     if cell_.faults("bench"):
         described["bench"] = cell_.equations.FAULTS

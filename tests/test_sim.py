@@ -327,6 +327,21 @@ def test_dice_count_the_netlists_own_pair(build, spec):
     assert len(re.findall(r"^XP\d+ ps pr d\d+ racer_pair$", deck, re.M)) == FIG.DICE
 
 
+def test_dice_outside_the_row_are_counted_at_its_edges(spec):
+    """mc_dc_miss's count: a die at either edge of the 3 % row's limits is inside, one a float step past either
+    edge is outside, and a ratio that is not a number counts as outside."""
+    import math
+    lim = specmod.row(spec, FIG.MISMATCH_ROW)["limit"]
+    lo, hi = float(lim["min"]), float(lim["max"])
+    mid = (lo + hi) / 2
+    def miss(ratios):
+        return FIG.monte_carlo([{"dice_ratios": ratios}, {"dice_ratios": [mid, mid * 1.001]}], spec)[0]["mc_dc_miss"]
+    assert miss([lo, hi]) == 0
+    assert miss([math.nextafter(lo, -1), hi]) == 1 / 4
+    assert miss([lo, math.nextafter(hi, 1)]) == 1 / 4
+    assert miss([math.nan, mid]) == 1 / 4
+
+
 def test_dice_pair_refuses_what_is_not_a_pair(tmp_path):
     """The dice bench's pair: a subckt between C_S's or C_R's plate and VX that is not a cmim unit, or a
     side with no cmim unit, is one line of error; an ideal capacitor there (extracted wiring) is kept."""

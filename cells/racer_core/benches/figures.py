@@ -269,7 +269,15 @@ def null_of(values, step):
 
 
 def figures(runs, cond, sizes, fault=None):
-    """Every figure of one corner/view/sample from the three runs' measures (SI units)."""
+    """Every figure of one corner/view/sample from the three runs' measures (SI units); with a Monte Carlo
+    sample's dice run, its copies' ratios (C_R - C_S) / C_S (`dice_ratios`, in the copies' order), and those
+    alone when the dice ran alone (`racer sim --mc --bench dice`)."""
+    dice = {}
+    if "dice" in runs:
+        d = runs["dice"]
+        dice["dice_ratios"] = [d[f"r{k:03d}"] / d[f"s{k:03d}"] - 1 for k in range(DICE)]
+    if not {"ac", "cal", "meas"} <= set(runs):
+        return dice
     ac, cal, meas = runs["ac"], runs["cal"], runs["meas"]
     step, v_ref = cond["dac_step"], cond["v_ref"]
     bits = int(sizes["inputs"]["bits"])
@@ -290,6 +298,7 @@ def figures(runs, cond, sizes, fault=None):
     inj = cal["v1"] - cal["v0"]
     delta_eq4 = c_c / c_tot
     return {
+        **dice,
         "eq1_error": (reading - eq1) / lsb_v,
         "gain_error": reading_ratio / (true_dc / c_s) - 1,
         "reading_error": reading * cc_d / (g * v_ref) - dc_asked,
@@ -315,14 +324,7 @@ def figures(runs, cond, sizes, fault=None):
     }
 
 
-def mc_figures(runs, cond, sizes, fault=None):
-    """A Monte Carlo sample: the same three benches' figures, and the dice run's ratios
-    (C_R - C_S) / C_S of its copies of the pair (`dice_ratios`, in the copies' order)."""
-    f = figures(runs, cond, sizes, fault) if {"ac", "cal", "meas"} <= set(runs) else {}
-    if "dice" in runs:
-        d = runs["dice"]
-        f["dice_ratios"] = [d[f"r{k:03d}"] / d[f"s{k:03d}"] - 1 for k in range(DICE)]
-    return f
+mc_figures = figures     # a Monte Carlo sample: the same benches, the same figures (and the dice's ratios)
 
 
 def check_figures(f):

@@ -34,7 +34,6 @@ from racer.errors import RacerInputError
 AROUND = ()
 AROUND_NODE = {}
 BENCH_NODE = str.lower                   # every pin on the bench node of its own name
-FAULTS = {}                              # the DAC's planted faults are test patches (tests/), none here
 MC_SAMPLE_KEYS = ()
 BITS, FINE = 12, 4                       # the cell's code pins and its fine bits (cells/racer_dac/sizing.py)
 COARSE = 2 ** (BITS - FINE)
@@ -55,7 +54,7 @@ def check_sizes(sizes, where):
                               f"{', '.join(missing) or 'figures'}; rewrite it with `racer size`)")
 
 
-def values(sizes, fault=None):
+def values(sizes):
     """The bench's own lines: C_C's units on the DAC's outputs, racer_core's C_S and C_R units, C_P, the code
     pins held low, the prints of the taps and plates."""
     unit = sizes["cell"]["devices"]["unit_cc"]
@@ -78,7 +77,7 @@ def _tap_node(t):
     return {0: "vrefn", COARSE // 2: "vcm", COARSE: "vrefp"}.get(t, f"xdut.t{t}")
 
 
-def cond_values(cond, fault=None, sizes=None):
+def cond_values(cond, sizes=None):
     f = B.fmt(cond["ac_freq"])
     caps = [f"let c{j:02d} = abs(imag(i(vu{j}))) / (2 * pi * {f})" for j in range(UNITS)]
     caps += ["print " + " ".join(f"c{j:02d}" for j in range(i, i + 8)) + " >> meas.txt" for i in (0, 8)]
@@ -100,10 +99,6 @@ def _nodesets(router, cond):
         x = cond["vdd"] * v if not isinstance(v, tuple) else lo + (hi - lo) * v[1] / COARSE
         items.append(f"v(xdut.{net})={B.fmt(x)}")
     return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
-
-
-def apply_fault(blocks, ports, fault, cell):
-    return blocks, None
 
 
 # ------------------------------------------------------------------------------- the routing, switch-level
@@ -287,7 +282,7 @@ def rows_of(v, lsb, bits, window):
     return values, detail
 
 
-def figures(runs, cond, sizes, fault=None):
+def figures(runs, cond, sizes):
     """Every figure of one corner from the transfer run's measures (SI units; the rows in LSB)."""
     t = runs["transfer"]
     router = (cond.get("read_off") or {}).get("dac_router")
@@ -310,8 +305,7 @@ def figures(runs, cond, sizes, fault=None):
                 transfer={str(c): v[c] for c in sorted(v)})
 
 
-def mc_figures(runs, cond, sizes, fault=None):
-    return figures(runs, cond, sizes, fault)
+mc_figures = figures     # no Monte Carlo row yet (monte_carlo below says so)
 
 
 def check_figures(f):
