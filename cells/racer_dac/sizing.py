@@ -16,7 +16,7 @@ matching measured by docs/dac/run.sh); the cell's benches measure each one (cell
 """
 import math
 
-from racer.sizing import cmim_square, cmim_value
+from racer.sizing import _snap_up, cmim_square, cmim_value
 
 TCL_PREFIX = "dac_"      # sizes.tcl keys: dac_runit_w, ... (the schematic's ::racer(<key>))
 TCL_METRES = ("runit",)  # written in metres: the kit's rppd symbol computes its LVS value from w and l
@@ -56,10 +56,6 @@ RPPD_HEAD = 70e-6
 
 def _v(key):
     return INTERNAL[key][0]
-
-
-def _snap_up(x, step):
-    return math.ceil(round(x / step, 6)) * step
 
 
 def unit_r(w, l):
@@ -131,7 +127,7 @@ def size(budget, sized, facts):
         x["margin"] = x["tau_max"] / x["tau"]
     # code-line drivers: drv_fanout switch gates (nmos and pmos of a transmission gate) within edge_max
     c_gate = _v("drv_fanout") * facts["hv_cox"] * (wn * ln_ + wp * lp_)
-    g_drv = figures_tt_g(b)
+    g_drv = _g_drive(b)
     drv_wn = max(facts["hv_w_min"], _snap_up(c_gate / (_v("edge_max") / 2.2) / g_drv, _v("sw_snap")))
     lg_wn = facts["hv_w_min"] * 2                     # logic gates: NAND2/NOR2 and inverters, small
     devices = {
@@ -156,14 +152,14 @@ def size(budget, sized, facts):
         "settle_margin": per_c.get("tt", per_c[hard])["margin"], "settle_margin_worst": per_c[hard]["margin"],
         "i_string": i_str, "q_string": i_str * t_conv, "t_conversion": t_conv,
         "q_switching": c_c * v_ref, "unit_cc": c_c / 2 ** FINE_BITS,
-        "area_string": COARSE * (side + 1.0e-6) * (side + 2 * 0.86e-6 + 0.6e-6),
+        "area_string": COARSE * (w_u + 1.0e-6) * (l_u + 2 * 0.86e-6 + 0.6e-6),   # heads 0.86 um (the kit's lhead)
     })
     corners = {c: {"tau": x["tau"], "tau_max": x["tau_max"], "settle_margin": x["margin"], "r_sw": x["r_sw"]}
                for c, x in per_c.items()}
     return {"devices": devices, "figures": figures, "corners": corners, "feedback": feedback}
 
 
-def figures_tt_g(b):
+def _g_drive(b):
     """A driver's conductance per metre of nmos width at the typical corner (its pmos twice as wide pulls up as
     well): the kit's nmos at V_cm, as the transmission gates' figure, a conservative stand-in for a full gate drive."""
     f = b["corners"].get("tt") or next(iter(b["corners"].values()))
