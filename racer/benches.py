@@ -20,13 +20,13 @@ from .errors import RacerInputError
 
 SUBSTRATE_PORTS = ("sub!", "sub", "substrate", "gnd!")   # tied to VSS
 GROUND = "0"                                               # the benches' VSS
-RES_SECTION = "res_typ"                                    # ptap1 needs cornerRES (no resistor in the cells)
 CORNER_LIBS = ("cornerMOShv.lib", "cornerCAP.lib", "cornerRES.lib")   # the kit's corner libraries (hv MOS, cap, res)
+SECTION_KINDS = ("mos", "cap", "res")                                  # their sections' kinds, in that order
 
 
-def lib_lines(mos, cap, res=RES_SECTION):
+def lib_lines(mos, cap, res):
     """A deck's .lib lines of one corner: the kit's MOS, cap and res corner libraries at these sections
-    (the cells' header.spice spell the same three lines)."""
+    (the cells' header.spice spell the same three lines; rppd and ptap1 need cornerRES)."""
     return "\n".join(f".lib {f} {s}" for f, s in zip(CORNER_LIBS, (mos, cap, res)))
 
 
@@ -72,14 +72,19 @@ def monte_carlo(spec):
     return mc
 
 
-def mc_sections(mc):
-    """(mos section, cap section) of the Monte Carlo: one of each, both loaded together."""
-    mos = [s for s in mc["sections"] if s.startswith("mos_")]
-    cap = [s for s in mc["sections"] if s.startswith("cap_")]
-    if len(mos) != 1 or len(cap) != 1 or len(mc["sections"]) != 2:
-        raise RacerInputError(f"spec monte_carlo.sections must name one mos_ and one cap_ section, "
-                              f"got {mc['sections']}")
-    return mos[0], cap[0]
+def mc_sections(mc, corner_info):
+    """(mos, cap, res) sections of the Monte Carlo, loaded together: the spec's one mos_ and one cap_
+    section, and its one res_ section where it names one, else the res section of the Monte Carlo's
+    corner `corner_info` (racer.spec.corner's dict of monte_carlo.corner)."""
+    got = mc["sections"]
+    if not isinstance(got, list) or not all(isinstance(s, str) for s in got):
+        raise RacerInputError(f"spec monte_carlo.sections must be a list of the kit's section names, got {got!r}")
+    by = {k: [s for s in got if s.startswith(f"{k}_")] for k in SECTION_KINDS}
+    if (len(by["mos"]) != 1 or len(by["cap"]) != 1 or len(by["res"]) > 1
+            or len(got) != sum(map(len, by.values()))):
+        raise RacerInputError(f"spec monte_carlo.sections must name one mos_ and one cap_ section (and at most one "
+                              f"res_ section), got {got}")
+    return by["mos"][0], by["cap"][0], (by["res"] or [corner_info["res"]])[0]
 
 
 def read_dut(path, cell):
@@ -182,12 +187,13 @@ def check_kit_models():
 def render(cell, bench, *, corner_info, cond, values, netlist, view, sample=None, seed=None, sections=None,
            tool="racer sim"):
     """The deck text of one bench run: cells/<cell>/benches/header.spice, then <bench>/deck.spice
-    with <bench>/measures.spice, filled from the corner, the conditions and the cell's `values`."""
-    mos, cap = sections if sections else (corner_info["mos"], corner_info["cap"])
+    with <bench>/measures.spice, filled from the corner, the conditions and the cell's `values`. The kit's
+    corner sections are the corner's, or a Monte Carlo run's `sections` (mos, cap, res: mc_sections)."""
+    mos, cap, res = sections if sections else (corner_info["mos"], corner_info["cap"], corner_info["res"])
     vals = {
         "cell": cell, "bench": bench, "corner": corner_info["name"], "view": view, "tool": tool,
         "sample_note": f", Monte Carlo sample {sample} (seed {seed})" if sample is not None else "",
-        "mos_section": mos, "cap_section": cap, "res_section": RES_SECTION,
+        "mos_section": mos, "cap_section": cap, "res_section": res,
         "temp": fmt(corner_info["temp"]), "reltol": fmt(cond["reltol"]),
         "vdd": fmt(corner_info["vdd"]), "v_cm": fmt(cond["v_cm"]),
         "v_refp": fmt(cond["v_cm"] + cond["v_ref"]), "v_refn": fmt(cond["v_cm"] - cond["v_ref"]),

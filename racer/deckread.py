@@ -2,9 +2,9 @@
 
 A record's `used` says which corner and conditions its bench was rendered for (a copy the tool made
 of the spec); this reads what ngspice was actually given, from `deck.spice` as a run folder holds it
-(the kit's corner sections, the temperature, the ideal supply and references, the sensor's C_P, the
-options, the .noise band, the Monte Carlo seed), so that a test can hold it against the library's
-corner definition and the sizing, not against another copy of the spec.
+(the kit's corner sections of hv MOS, cap and res, the temperature, the ideal supply and references,
+the sensor's C_P, the options, the .noise band, the Monte Carlo seed), so that a test can hold it
+against the library's corner definition and the sizing, not against another copy of the spec.
 
     d = deckread.read("build/<cell>/sim/<bench>_tt_schematic/deck.spice")
     got = deckread.ran_under(d)          # {"mos": "mos_tt", "temp": 27.0, "vdd": 3.3, "v_ref": 1.65, ...}
@@ -24,11 +24,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
-from .benches import CORNER_LIBS
+from .benches import CORNER_LIBS, SECTION_KINDS
 from .errors import RacerInputError
 
-# The corner libraries' kinds, by the kit's file names (the same three every bench header loads).
-LIB_KINDS = dict(zip((f.lower() for f in CORNER_LIBS), ("mos", "cap", "res")))
+# The corner libraries' kinds, by the kit's file names (the same three every bench header loads: the hv MOS,
+# cap and res sections, cornerRES for rppd and ptap1).
+LIB_KINDS = dict(zip((f.lower() for f in CORNER_LIBS), SECTION_KINDS))
 # The bench headers' ideal supply, references and the sensor's C_P (cells/*/benches/header.spice):
 # the elements whose values are the conditions a bench runs under.
 SUPPLY, COMMON, REF_P, REF_N, SENSOR_CP = "vdd", "vcm", "vrefp", "vrefn", "cp"

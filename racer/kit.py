@@ -142,7 +142,7 @@ CORNER_TABLE = Path(__file__).with_name("kit_corners.json")
 def corner_facts(name=DEFAULT_KIT, path=None):
     """{corner: {figure: value}} of the kit at every corner of the library (racer/kit_corners.json); one-line
     RacerInputError when the table is missing, is another kit's, lacks a corner or a figure, or was measured
-    at a corner whose sections, temperature or supply the library has since changed."""
+    at a corner whose sections (MOS, cap, res), temperature or supply the library has since changed."""
     from .corners import FIGURES, library_corners
     check_kit(name)
     p = Path(path or CORNER_TABLE)
@@ -159,8 +159,8 @@ def corner_facts(name=DEFAULT_KIT, path=None):
         t = got.get(c["name"])
         if not isinstance(t, dict):
             raise RacerInputError(f"the kit's corner table {p} lacks the library's corner {c['name']}: {redo}")
-        was = (t.get("mos"), t.get("cap"), t.get("temp_c"), t.get("vdd"))
-        now = (c["mos"], c["cap"], c["temp"], c["vdd"])
+        was = (t.get("mos"), t.get("cap"), t.get("res"), t.get("temp_c"), t.get("vdd"))
+        now = (c["mos"], c["cap"], c["res"], c["temp"], c["vdd"])
         if was != now:
             raise RacerInputError(f"the kit's corner table {p} is stale at {c['name']} (measured at {was}, the "
                                   f"library's is {now}): {redo}")

@@ -85,7 +85,7 @@ class Context:
         out = dict(netlist=str(self.netlist_p.resolve()), sizes=str(self.sizes_p.resolve()),
                    sizing=specmod.sizing_id(self.raw), fault=self.fault, view=self.view, topcell=self.cell.name,
                    tool=tool, form=self.form, conditions=cond, corner=ci, limit=limit,
-                   sections=[ci["mos"], ci["cap"]])
+                   sections=[ci["mos"], ci["cap"], ci["res"]])
         out.update(more)
         return out
 
@@ -144,13 +144,13 @@ def corners_of(spec, arg, form, view=None):
     return [c for c in spec["corners"] if c in names]
 
 
-def rows_at(spec, measured_by, corner, view):
-    """The spec's rows `measured_by` measures at this corner and view (their own corners and views)."""
+def rows_at(spec, measured_by, corner, view, form="short"):
+    """The spec's rows `measured_by` measures at this corner and view (their own corners in the form, and views)."""
     out = []
     for r in spec["rows"]:
         if r.get("measured_by") != measured_by or view not in (r.get("views") or []):
             continue
-        cs = r.get("corners")
+        cs = specmod.own_corners(r, form)
         if cs == "all" or (isinstance(cs, list) and corner in cs):
             out.append(r)
     return out

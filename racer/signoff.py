@@ -21,6 +21,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from . import benches as B
 from . import cells, guard, kit, paths, sensors, sizing
 from . import spec as specmod
 from .errors import RacerInputError
@@ -426,10 +427,11 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor, items=())
            f"{datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, "
            f"{total:.0f} s on {jobs} jobs, the {form} form ({_form_text(top, form)})", ""]
     out += ["## Sized values", ""] + _sized(paths.sizing_dir()) + [""]
-    out += ["## Corners", "", "| corner | process | cap | temperature | VDD | V_cm, V_ref | RC |", "|---|---|---|---|---|---|---|"]
+    out += ["## Corners", "", "| corner | process | cap | res | temperature | VDD | V_cm, V_ref | RC |",
+            "|---|---|---|---|---|---|---|---|"]
     sz = paths.sizes_path()
     for c in specmod.corners(top, paths.load_sizes(sz) if sz.is_file() else None):
-        out.append(f"| {c['name']} | {c['mos']} | {c['cap']} | {c['temp']:g} C | {c['vdd']:g} V | "
+        out.append(f"| {c['name']} | {c['mos']} | {c['cap']} | {c['res']} | {c['temp']:g} C | {c['vdd']:g} V | "
                    f"{c['v_cm']:g} V, {c['v_ref']:g} V | {c['rc']} |")
     out.append("")
     for n, spec in specs.items():
@@ -437,8 +439,12 @@ def _report(specs, results, steps, total, verdict, jobs, form, sensor, items=())
         out += [f"## Cell {n}", ""]
         mc = (spec.get("conditions") or {}).get("monte_carlo")
         if mc:
+            try:                                 # the sections its decks load: the spec's, the res the corner's if none
+                sections = B.mc_sections(mc, specmod.corner(spec, mc["corner"]))
+            except RacerInputError:              # refused by racer sim already: the spec's own words
+                sections = mc["sections"]
             out += [f"Monte Carlo: {mc['samples']} samples at {mc['corner']}, seed {mc['seed']} (sample k: "
-                    f"`setseed seed+k`, `mc_source`), sections {', '.join(mc['sections'])}.", ""]
+                    f"`setseed seed+k`, `mc_source`), sections {', '.join(sections)}.", ""]
         out += ["| step | exit | seconds | CPU s | note |", "|---|---|---|---|---|"]
         out += [f"| {s.name} | {s.rc} | {s.seconds:.1f} | {s.cpu:.1f} | {'' if s.rc == 0 else s.why()} |"
                 for s in steps if s.cell in (n, "-")]

@@ -38,7 +38,7 @@ def add_arguments(p):
 
 
 def plan_runs(args, spec, form):
-    """[(corner, sample or None, seed or None, (mos, cap) sections or None)] to run."""
+    """[(corner, sample or None, seed or None, (mos, cap, res) sections or None)] to run."""
     out = []
     if args.corner is not None or args.mc is None:
         out += [(c, None, None, None) for c in runs.corners_of(spec, args.corner, form, args.view)]
@@ -50,8 +50,7 @@ def plan_runs(args, spec, form):
         seed = int(mc["seed"]) if args.seed is None else args.seed
         if seed < 0:
             raise RacerInputError(f"--seed must be >= 0, got {seed}")
-        B.corner(spec, mc["corner"])
-        sections = B.mc_sections(mc)
+        sections = B.mc_sections(mc, B.corner(spec, mc["corner"]))
         out += [(mc["corner"], k, seed + k, sections) for k in range(n)]
     elif args.seed is not None:
         raise RacerInputError("--seed applies to --mc only")
@@ -80,7 +79,7 @@ def run(args):
     planted = {"fault": ctx.fault} if ctx.fault else {}     # only a cell that plants faults takes one
 
     def rows_here(cname, sample):
-        rows = runs.rows_at(spec, MC_BY if sample is not None else CORNER_BY, cname, view)
+        rows = runs.rows_at(spec, MC_BY if sample is not None else CORNER_BY, cname, view, ctx.form)
         return [r for r in rows if only is None or set(r["bench"]) <= only]
 
     # every deck first: a template or condition error stops here, before any folder is touched
@@ -166,8 +165,8 @@ def run(args):
             ci = B.corner(spec, mc["corner"], sizes)
             cond = B.conditions(spec, ci, sizes, ctx.form)
             for r in rows_here(mc["corner"], 0):
-                used = ctx.used(MC_BY, ci, cond, r["limit"], sections=list(B.mc_sections(mc)), samples=len(mc_keys),
-                                seed=plan[len(plan) - len(mc_keys)][2], mc_corner=mc["corner"],
+                used = ctx.used(MC_BY, ci, cond, r["limit"], sections=list(B.mc_sections(mc, ci)),
+                                samples=len(mc_keys), seed=plan[len(plan) - len(mc_keys)][2], mc_corner=mc["corner"],
                                 seeding="sample k: setseed seed+k, then mc_source")
                 records.append({"row": r["id"], "corner": mc["corner"], "view": view, "value": values.get(r["id"]),
                                 "unit": r.get("unit", ""), "used": used, "detail": detail})

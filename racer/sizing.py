@@ -817,7 +817,7 @@ def to_json(s):
 
 
 LENGTHS = ("w", "l", "wn", "wp", "ln", "lp")     # device parameters written to sizes.tcl in um
-COUNTS = ("n", "ng")                              # and as whole counts
+COUNTS = ("n", "ng", "ngn", "ngp")                # and as whole counts (ngn, ngp: a pair's nmos and pmos fingers)
 VALUES = ("r",)                                   # and as plain numbers (a resistor's ohms: its LVS value)
 
 

@@ -34,7 +34,7 @@ KINDS = ("binding", "check", "stretch")
 VIEWS = ("schematic", "extracted", "layout")
 SI_UNITS = ("F", "V", "s", "A", "Hz", "Ohm")
 LIBRARY_KEYS = ("tokens", "corners", "released", "forms")
-CORNER_KEYS = ("process", "cap", "temp", "vdd", "rc")
+CORNER_KEYS = ("process", "cap", "res", "temp", "vdd", "rc")
 FORMS = ("short", "long")      # every library has these two; conditions given per form name these
 # A form may also name the corners of a view (views: {extracted: [tt]}), and leave the Monte Carlo to the
 # long form (monte_carlo: false); a condition given per form takes the short form's value in any other form.
@@ -142,7 +142,7 @@ def _default_sizes():
 
 def form_value(v, form):
     """A condition given per form ({short: x, long: y}) at `form`; any other value as it is."""
-    if isinstance(v, dict) and set(v) == set(FORMS):
+    if isinstance(v, dict) and set(FORMS) <= set(v):
         return v[form] if form in v else v["short"]
     return v
 
@@ -337,12 +337,22 @@ def validate(spec):
             if v not in VIEWS:
                 raise RacerInputError(f"spec: row {rid}: unknown view {v}")
         cs = r.get("corners")
-        if isinstance(cs, list):
-            for c in cs:
-                if c not in spec["corners"]:
-                    raise RacerInputError(f"spec: row {rid}: unknown corner {c}")
-        elif cs not in (None, "all"):
-            raise RacerInputError(f"spec: row {rid}: corners must be 'all' or a list of corner names")
+        if isinstance(cs, dict):                 # per form: every form of the library named
+            forms_ = spec.get("forms") or {}
+            if set(cs) != set(forms_):
+                raise RacerInputError(f"spec: row {rid}: corners per form must name each form of the library "
+                                      f"({', '.join(forms_)}), got {', '.join(map(str, cs))}")
+            alts = list(cs.values())
+        else:
+            alts = [cs]
+        for cs in alts:
+            if isinstance(cs, list):
+                for c in cs:
+                    if c not in spec["corners"]:
+                        raise RacerInputError(f"spec: row {rid}: unknown corner {c}")
+            elif cs not in (None, "all"):
+                raise RacerInputError(f"spec: row {rid}: corners must be 'all' or a list of corner names (or "
+                                      "one of them per form)")
     for name, c in spec["corners"].items():
         if not isinstance(c, dict):
             raise RacerInputError(f"spec: corner {name}: not a mapping of tokens")
@@ -369,8 +379,9 @@ def validate(spec):
         if not isinstance(v.get("monte_carlo", True), bool):
             raise RacerInputError(f"spec: form {f}: monte_carlo is true or false")
     for k, v in (spec.get("conditions") or {}).items():
-        if isinstance(v, dict) and k != "monte_carlo" and set(v) != set(FORMS):
-            raise RacerInputError(f"spec: condition {k}: a mapping gives its value per form (short, long)")
+        if isinstance(v, dict) and k != "monte_carlo" and (not set(FORMS) <= set(v) or set(v) - set(forms)):
+            raise RacerInputError(f"spec: condition {k}: a mapping gives its value per form (short, long, and any "
+                                  f"other form of the library: {', '.join(forms)})")
     for name, b in (spec.get("benches") or {}).items():
         if not isinstance(b, dict) or set(b) - {"long"} or not isinstance(b.get("long", False), bool):
             raise RacerInputError(f"spec: benches: {name}: only 'long: true|false' is known")
@@ -459,13 +470,13 @@ def pin_names(spec):
 
 
 def corner(spec, name, sizes=None):
-    """A corner with its tokens resolved: mos, cap, temp, vdd, rc, v_cm, v_ref (the spec's conditions
-    over the sizing at this corner), and its token names."""
+    """A corner with its tokens resolved: mos, cap, res (the kit's corner sections), temp, vdd, rc, v_cm,
+    v_ref (the spec's conditions over the sizing at this corner), and its token names."""
     if name not in spec["corners"]:
         raise RacerInputError(f"unknown corner '{name}' (known: {', '.join(spec['corners'])})")
     c = spec["corners"][name]
     t = spec["tokens"]
-    out = {"name": name, "mos": t["process"][c["process"]], "cap": t["cap"][c["cap"]],
+    out = {"name": name, "mos": t["process"][c["process"]], "cap": t["cap"][c["cap"]], "res": t["res"][c["res"]],
            "temp": float(t["temp"][c["temp"]]), "vdd": float(t["vdd"][c["vdd"]]), "rc": t["rc"][c["rc"]]}
     cond = spec.get("conditions") or {}
     if sizes is not None:
@@ -506,13 +517,20 @@ def corners(spec, sizes=None):
 
 
 def corner_text(c):
-    """'mos_ss, cap_wcs, 125 C, VDD 3.0 V, RC typical'."""
-    return f"{c['mos']}, {c['cap']}, {c['temp']:g} C, VDD {c['vdd']:g} V, RC {c['rc']}"
+    """'mos_ss, cap_wcs, res_wcs, 125 C, VDD 3.0 V, RC typical'."""
+    return f"{c['mos']}, {c['cap']}, {c['res']}, {c['temp']:g} C, VDD {c['vdd']:g} V, RC {c['rc']}"
+
+
+def own_corners(r, form):
+    """A row's own corners in a form: 'all', a list, or None (its `corners`, or its entry for the form where it
+    gives them per form)."""
+    cs = r.get("corners")
+    return cs.get(form) if isinstance(cs, dict) else cs
 
 
 def row_corners(spec, r, form="long", view=None):
     """The corners a row is measured at in a form (on a view): its own ('all' or a list) among the form's."""
-    cs = r.get("corners")
+    cs = own_corners(r, form)
     if cs is None:
         return ["-"]
     if r.get("measured_by") == "racer sim --mc" and not form_mc(spec, form):

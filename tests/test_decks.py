@@ -38,16 +38,19 @@ def definition(lib, spec, sizes, corner, sample=None):
     v_cm = expr.evaluate(cond["v_cm"], env, "v_cm")
     v_ref = expr.evaluate(cond["v_ref"], env, "v_ref")
     mc = cond.get("monte_carlo")
-    want = {"mos": tok["process"][c["process"]], "cap": tok["cap"][c["cap"]], "res": B.RES_SECTION,
+    want = {"mos": tok["process"][c["process"]], "cap": tok["cap"][c["cap"]], "res": tok["res"][c["res"]],
             "temp": float(tok["temp"][c["temp"]]), "vdd": vdd, "v_cm": v_cm, "v_refp": v_cm + v_ref,
             "v_refn": v_cm - v_ref, "v_ref": v_ref, "v_ref_n": v_ref, "c_p": sizes["inputs"]["c_p"],
             "reltol": float(cond["reltol"]), "mc": None, "libs_other": [], "altered": []}
     if sample is not None:
-        # the Monte Carlo's sections (each the corner's own with its mismatch) and sample k's seed
+        # the Monte Carlo's sections (each the corner's own with its mismatch; the res section the corner's
+        # where the spec names none) and sample k's seed
         mos = [s for s in mc["sections"] if s.startswith(want["mos"])]
         cap = [s for s in mc["sections"] if s.startswith(want["cap"])]
-        assert len(mos) == len(cap) == 1 and len(mc["sections"]) == 2, (mc["sections"], corner)
-        want.update(mos=mos[0], cap=cap[0], mc=int(mc["seed"]) + sample)
+        res = [s for s in mc["sections"] if s.startswith(want["res"])]
+        assert len(mos) == len(cap) == 1 and len(res) <= 1 and len(mc["sections"]) == 2 + len(res), \
+            (mc["sections"], corner)
+        want.update(mos=mos[0], cap=cap[0], res=(res or [want["res"]])[0], mc=int(mc["seed"]) + sample)
     return want
 
 
@@ -218,11 +221,12 @@ def test_the_records_say_what_their_decks_ran(signed, read_back):
             u = r["used"]
             for f, sample in runs:
                 got = read_back[(cell, f)]
-                assert [got["mos"], got["cap"]] == u["sections"], (cell, r["row"], f)
+                assert [got["mos"], got["cap"], got["res"]] == u["sections"], (cell, r["row"], f)
                 claimed = {k: u["corner"][k] for k in ("temp", "vdd", "v_cm", "v_ref")}
                 assert not deckread.differences(got, claimed), (cell, r["row"], f)
                 if sample is None:
-                    assert [got["mos"], got["cap"]] == [u["corner"]["mos"], u["corner"]["cap"]], (cell, r["row"])
+                    assert [got[k] for k in B.SECTION_KINDS] == [u["corner"][k] for k in B.SECTION_KINDS], \
+                        (cell, r["row"])
             samples = sorted({s for _, s in runs if s is not None})
             if samples:
                 assert u["samples"] == len(samples) and samples == list(range(len(samples))), (cell, r["row"])
@@ -257,6 +261,7 @@ def _wrong_copies(d):
         "temp": _edit(t, f".temp {f(w['temp'])}\n", f".temp {f(o['temp'])}\n"),
         "mos": _edit(t, f"cornerMOShv.lib {w['mos']}\n", f"cornerMOShv.lib {o['mos']}\n"),
         "cap": _edit(t, f"cornerCAP.lib {w['cap']}\n", f"cornerCAP.lib {o['cap']}\n"),
+        "res": _edit(t, f"cornerRES.lib {w['res']}\n", f"cornerRES.lib {o['res']}\n"),
         "vdd": _edit(t, f"VDD vdd 0 {f(w['vdd'])}\n", f"VDD vdd 0 {f(o['vdd'])}\n"),
         "v_cm": _edit(t, f"VCM vcm 0 {f(w['v_cm'])}\n", f"VCM vcm 0 {f(o['v_cm'])}\n"),
         "v_refp": _edit(t, f"VREFP vrefp 0 {f(w['v_refp'])}\n", f"VREFP vrefp 0 {f(o['v_refp'])}\n"),
@@ -271,7 +276,7 @@ def _wrong_copies(d):
     }
 
 
-@pytest.mark.parametrize("what", ["temp", "mos", "cap", "vdd", "v_cm", "v_refp", "v_refn", "c_p", "reltol",
+@pytest.mark.parametrize("what", ["temp", "mos", "cap", "res", "vdd", "v_cm", "v_refp", "v_refn", "c_p", "reltol",
                                   "no_temp", "mc", "mc_unseeded", "altered"])
 def test_a_deck_edited_to_a_wrong_condition_fails(tt_deck, tmp_path, what):
     """The sign-off's deck reads back clean; a copy with one condition of another corner (or a doubled
@@ -328,15 +333,36 @@ def test_a_deck_rendered_at_a_swapped_corner_fails(signed, tmp_path):
     swapped = dict(B.corner(spec, "ss_hot", sizes), name="tt")
     assert deckread.differences(deck(tt), definition(lib, spec, signed["sizes"], "tt")) == []
     bad = deckread.differences(deck(swapped), definition(lib, spec, signed["sizes"], "tt"))
-    assert {b.split(":")[0] for b in bad} >= {"mos", "cap", "temp", "vdd", "v_cm", "v_ref"}, bad
+    assert {b.split(":")[0] for b in bad} >= {"mos", "cap", "res", "temp", "vdd", "v_cm", "v_ref"}, bad
     mc = spec["conditions"]["monte_carlo"]
-    sections = B.mc_sections(B.monte_carlo(spec))
+    sections = B.mc_sections(B.monte_carlo(spec), B.corner(spec, mc["corner"], sizes))
     k = mc["samples"] - 1                                   # the last sample of the short form's
     want = definition(lib, spec, signed["sizes"], mc["corner"], k)
     ok = deck(B.corner(spec, mc["corner"], sizes), sample=k, seed=mc["seed"] + k, sections=sections)
     assert deckread.differences(ok, want) == []
     off = deck(B.corner(spec, mc["corner"], sizes), sample=k, seed=mc["seed"] + k + 1, sections=sections)
     assert [b.split(":")[0] for b in deckread.differences(off, want)] == ["mc"]
+    # a Monte Carlo sample rendered with another res section than its sections' fails on that alone
+    other = next(s for s in lib["tokens"]["res"].values() if s != sections[2])
+    off = deck(B.corner(spec, mc["corner"], sizes), sample=k, seed=mc["seed"] + k, sections=(*sections[:2], other))
+    assert [b.split(":")[0] for b in deckread.differences(off, want)] == ["res"]
+
+
+def test_monte_carlo_sections_take_an_optional_res_section():
+    """mc_sections: the spec's mos_ and cap_ sections, and its res_ section where it names one, else the Monte
+    Carlo corner's own res section; any other list is one line."""
+    lib = library()
+    ci = specmod.corner(dict(lib, conditions={}), "ss_hot")
+    two = {"sections": ["mos_ss_mismatch", "cap_wcs_mismatch"]}
+    assert B.mc_sections(two, ci) == ("mos_ss_mismatch", "cap_wcs_mismatch", "res_wcs")
+    three = {"sections": ["res_wcs_mismatch", "mos_ss_mismatch", "cap_wcs_mismatch"]}
+    assert B.mc_sections(three, ci) == ("mos_ss_mismatch", "cap_wcs_mismatch", "res_wcs_mismatch")
+    for bad in (["mos_tt_mismatch"], ["mos_tt_mismatch", "cap_typ_mismatch", "res_typ_mismatch", "res_typ"],
+                ["mos_tt_mismatch", "cap_typ_mismatch", "dio_typ"], ["mos_tt", "mos_tt_mismatch", "cap_typ"],
+                "mos_tt_mismatch"):
+        with pytest.raises(RacerInputError) as e:
+            B.mc_sections({"sections": bad}, ci)
+        assert "monte_carlo.sections" in str(e.value) and "\n" not in str(e.value), bad
 
 
 @pytest.mark.parametrize("edit, words", [

@@ -1,7 +1,10 @@
 """racer/kit_corners.json, the kit's device facts at every corner of the library: re-measured with ngspice
 (every corner, about 10 s of CPU) it holds (1 %, thresholds 2 mV); the figures agree with methods that do
-not share their code (a swapped sense, a factor 2 or a swapped corner shows); racer.kit.corner_facts
-refuses a missing, foreign or stale table in one line."""
+not share their code (a swapped sense, a factor 2 or a swapped corner shows): among them the rppd's sheet,
+heads and capacitance against the kit's own model values, and the transmission gate's capacitance against
+a measurement made outside racer.corners, each check passing at its tolerance and failing just past it;
+racer.kit.corner_facts refuses a missing, foreign or stale table (its MOS, cap or res section, temperature)
+in one line."""
 import json
 import math
 
@@ -11,7 +14,7 @@ from racer import corners, kit
 from racer.errors import RacerInputError
 
 VOLTS = ("vth_n", "vth_p", "vt_sat_n", "vt_sat_p", "vgs_gm")
-EXACT = ("mos", "cap", "temp_c", "vdd", "v_cm")
+EXACT = ("mos", "cap", "res", "temp_c", "vdd", "v_cm")
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +58,15 @@ def test_transmission_gate_is_its_two_devices(fresh):
         assert t["g_tg_per_wn"] == pytest.approx(parts, rel=0.02), name
 
 
+def test_the_pmos_at_three_quarters_conducts_more_than_at_v_cm(fresh):
+    """g_p_hi_per_w: the same pmos with its terminals at three quarters of VDD has more overdrive than at V_cm (a
+    swapped sense or bias would read below it), and follows the p corner: fast p (sf) above tt above slow p (fs)."""
+    c = fresh["corners"]
+    for name, t in c.items():
+        assert 1.5 < t["g_p_hi_per_w"] / t["g_p_per_w"] < 6, name
+    assert c["sf"]["g_p_hi_per_w"] > c["tt"]["g_p_hi_per_w"] > c["fs"]["g_p_hi_per_w"]
+
+
 def test_s3_on_resistance_at_ss_hot_is_the_toolchain_notes(fresh):
     # toolchain.md: S3 (n 0.85 um, p 1.7 um) measured 6.03 kOhm at ss_hot, about 2x its tt value
     g = fresh["corners"]
@@ -95,6 +107,91 @@ def test_cmim_factor_is_the_cap_sections_area_scale(fresh):
         assert c["cmim_factor"] == pytest.approx(scale[c["cap"]], abs=0.005), n
 
 
+# ------------------------------------------------------------------------------ rppd and tg capacitance
+
+# The kit's rppd model values as its files hold them, typed here (a hand figure, no code shared with racer.corners):
+# cornerRES.lib's rsh_rppd per res section; resistors_mod.lib's res_rppd model (r3_cmc) tc1 and tc2 about
+# ngspice's nominal 27 C, and its rppd subckt: rzspec (Ohm m, each contact head), lhead, and cax (F/um2)
+# and cpx (F/um) on each of its two ends, of area (l + lhead) w / 2 and perimeter l + lhead + w (um).
+RSH_RPPD = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
+TC1, TC2, TNOM = 170e-6, 0.4e-6, 27.0
+RZSPEC, LHEAD_UM, CAX, CPX = 35e-6, 0.86, 90e-18, 25e-18
+REL_KIT = 0.01
+# Measured at tt outside racer.corners (the figures given with the request for these figures): the transmission
+# gate of nmos 1 um and pmos 2 um, one terminal's capacitance on and off.
+TG_HAND = {"c_tg_on": 3.42e-15, "c_tg_off": 1.45e-15}
+
+
+def rppd_by_hand(c):
+    """What the kit's model values give at corner `c` (a table row): the sheet at its res section and
+    temperature, the heads (at 27 C only: their temperature law is the simulator's), each unit's capacitance."""
+    dt = c["temp_c"] - TNOM
+    out = {"r_rppd_sq": RSH_RPPD[c["res"]] * (1 + TC1 * dt + TC2 * dt * dt)}
+    if dt == 0:
+        out["r_rppd_head"] = 2 * RZSPEC
+    for k, (w, l) in enumerate(corners.RPPD_C_UNITS):
+        w_um, l_um = w * 1e6, l * 1e6
+        out[f"c_unit_{k}"] = 2 * (CAX * (l_um + LHEAD_UM) * w_um / 2 + CPX * (l_um + LHEAD_UM + w_um))
+    return out
+
+
+def rppd_figures(c):
+    """The table row's rppd figures as rppd_by_hand gives them: each capacitance unit's from the two coefficients."""
+    out = {k: c[k] for k in ("r_rppd_sq", "r_rppd_head")}
+    for k, (w, l) in enumerate(corners.RPPD_C_UNITS):
+        out[f"c_unit_{k}"] = c["c_rppd_area"] * w * l + c["c_rppd_perim"] * 2 * (w + l)
+    return out
+
+
+def apart(got, want, rel):
+    """['key: got, want'] for every key of `want` whose `got` lies farther than rel from it (the edge inclusive,
+    to a part in 1e9: its rounding)."""
+    return [f"{k}: {got[k]:.6g}, expected {w:.6g}" for k, w in want.items()
+            if not abs(got[k] - w) <= rel * abs(w) * (1 + 1e-9)]
+
+
+def tg_off_above_on(table):
+    """[corner] where the gate's capacitance off is not below its capacitance on (the channel adds to it)."""
+    return [n for n, c in table.items() if not c["c_tg_off_per_w"] < c["c_tg_on_per_w"]]
+
+
+def tg_caps(c):
+    """The table row's gate capacitances of the TG devices (nmos 1 um, pmos 2 um), on and off."""
+    w = (1 + corners.TG_WP_OVER_WN) * corners.TG_WN
+    return {"c_tg_on": c["c_tg_on_per_w"] * w, "c_tg_off": c["c_tg_off_per_w"] * w}
+
+
+def test_rppd_figures_are_the_kits_model_values(fresh):
+    """The sheet follows the corner's res section and temperature (a swapped res section is 10 % off, a swapped
+    temperature 3 %), the heads are the subckt's two rzspec at 27 C, and the two coefficients give each unit
+    the capacitance the subckt's expressions give (a factor 2 on the perimeter shows): within 1 %."""
+    bad = [f"{n} {m}" for n, c in fresh["corners"].items() for m in apart(rppd_figures(c), rppd_by_hand(c), REL_KIT)]
+    assert not bad, "; ".join(bad)
+    assert {c["res"] for c in fresh["corners"].values()} == set(RSH_RPPD)
+
+
+def test_tg_capacitance_is_the_outside_measurement_and_on_above_off(fresh):
+    assert apart(tg_caps(fresh["corners"]["tt"]), TG_HAND, REL_KIT) == []
+    assert tg_off_above_on(fresh["corners"]) == []
+
+
+def test_each_new_check_passes_at_its_tolerance_and_fails_just_past(table):
+    """rppd_figures against rppd_by_hand, and the gate's capacitance at tt against TG_HAND: a
+    figure planted at the tolerance on either side passes, a part in a million past it fails, alone; the gate
+    off planted equal to on fails."""
+    cases = [(n, rppd_by_hand(c)) for n, c in table["corners"].items()] + [("tt", TG_HAND)]
+    for n, want in cases:
+        for k, w in want.items():
+            for side in (1, -1):
+                edge = {**want, k: w * (1 + side * REL_KIT)}
+                past = {**want, k: w * (1 + side * REL_KIT * (1 + 1e-6))}
+                assert apart(edge, want, REL_KIT) == [], (n, k, side)
+                assert [m.split(":")[0] for m in apart(past, want, REL_KIT)] == [k], (n, k, side)
+    for n in table["corners"]:
+        equal = {m: dict(c, c_tg_off_per_w=c["c_tg_on_per_w"]) if m == n else c for m, c in table["corners"].items()}
+        assert tg_off_above_on(equal) == [n]
+
+
 # ------------------------------------------------------------------------------------ corner_facts
 
 def test_corner_facts_reads_every_library_corner():
@@ -122,6 +219,12 @@ def test_corner_facts_refuses_a_missing_foreign_short_or_stale_table(tmp_path, t
     p.write_text(json.dumps(stale))
     _one_line(p, "stale at ss_hot")
     stale["corners"]["ss_hot"]["temp_c"] = 125.0
+    stale["corners"]["ss_hot"]["res"] = "res_typ"               # measured at another res section
+    p.write_text(json.dumps(stale))
+    _one_line(p, "stale at ss_hot")
+    stale["corners"]["ss_hot"]["res"] = "res_wcs"
+    p.write_text(json.dumps(stale))
+    assert kit.corner_facts(kit.DEFAULT_KIT, path=p)["ss_hot"]["r_rppd_sq"] == table["corners"]["ss_hot"]["r_rppd_sq"]
     del stale["corners"]["ss_hot"]["kp_n"]
     p.write_text(json.dumps(stale))
     _one_line(p, "lacks kp_n at ss_hot")

@@ -236,6 +236,7 @@ def test_run_folders_one_thread_and_the_kit(build, spec):
         deck = (f / "deck.spice").read_text()
         tt = specmod.corner(spec, "tt", build["sizes"])
         assert f".lib cornerMOShv.lib {tt['mos']}" in deck and f".lib cornerCAP.lib {tt['cap']}" in deck
+        assert f".lib cornerRES.lib {tt['res']}" in deck
         assert re.search(rf"^\.temp {tt['temp']:g}$", deck, re.M)
         assert "{" not in deck and "}" not in deck
         cp = build["sizes"]["inputs"]["c_p"]
@@ -283,7 +284,8 @@ def test_monte_carlo_repeats_and_draws_both_mismatches(build, scratch, spec):
     for k, s in enumerate(sb):
         for f in s["folders"].values():
             got = deckread.ran_under(deckread.read(f))
-            assert (got["mc"], [got["mos"], got["cap"]]) == (mc["seed"] + 1 + k, list(mc["sections"])), f
+            assert (got["mc"], [got["mos"], got["cap"], got["res"]]) == (
+                mc["seed"] + 1 + k, list(B.mc_sections(mc, specmod.corner(spec, mc["corner"])))), f
     keys = ("c_s", "c_r", "true_dc", "reading_dc", "s3_injection", "mc_error", "dice_ratios")
     for k in keys:
         assert [s[k] for s in sb] == [s[k] for s in sa[1:1 + n]], k     # same seed, same numbers

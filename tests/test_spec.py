@@ -170,11 +170,14 @@ def test_corners_combine_tokens_defined_once(spec):
     assert len(spec["corners"]) >= 3                       # typical and two extremes (brief ci.corners)
     assert "tt" in spec["corners"]
     tt = specmod.corner(spec, "tt")
-    assert (tt["mos"], tt["cap"], tt["temp"], tt["vdd"]) == ("mos_tt", "cap_typ", 27.0, 3.3)
+    assert (tt["mos"], tt["cap"], tt["res"], tt["temp"], tt["vdd"]) == ("mos_tt", "cap_typ", "res_typ", 27.0, 3.3)
     assert tt["v_ref"] == pytest.approx(1.65) and tt["v_cm"] == pytest.approx(1.65)
     extremes = [specmod.corner(spec, n) for n in spec["corners"] if n != "tt"]
     assert {c["mos"] for c in extremes} == {"mos_ss", "mos_ff", "mos_sf", "mos_fs"}   # the n/p skews too
     assert {c["cap"] for c in extremes} >= {"cap_wcs", "cap_bcs"}
+    # the rppd's sheet goes with the cap: high (wcs, the DAC's slow settling) at the slow corners, low at the fast
+    assert all(c["res"] == c["cap"].replace("cap_", "res_") for c in specmod.corners(spec))
+    assert {c["res"] for c in extremes} >= {"res_wcs", "res_bcs"}
     assert {c["temp"] > 27 for c in extremes} == {True, False}
     assert {c["vdd"] > 3.3 for c in extremes} == {True, False}
     # the corners the issue names: the worst extracted injection (ff hot), the sign change (ss cold)
@@ -327,12 +330,35 @@ def test_a_failing_check_fails_the_gate_and_a_stretch_row_never_does(spec):
     (lambda s: s["rows"][4].update(bench=None), "names its bench"),
     (lambda s: s["forms"]["short"].update(corners=["nowhere"]), "form short"),
     (lambda s: s["planted_faults"]["c_c_halved"].update(steps=["tapeout"]), "steps must list"),
+    (lambda s: s["rows"][4].update(corners={"short": "all", "long": "all"}), "name each form of the library"),
+    (lambda s: s["rows"][4].update(corners={"short": "all", "long": "all", "sensor": ["nowhere"]}), "unknown corner"),
+    (lambda s: s["conditions"].update(made_up={"short": 1, "sensor": 0}), "gives its value per form"),
+    (lambda s: s["conditions"].update(made_up={"short": 1, "long": 1, "tapeout": 0}), "gives its value per form"),
 ])
 def test_a_broken_spec_is_a_clear_error(mutate, words):
     bad = copy.deepcopy(_raw())
     mutate(bad)
     with pytest.raises(RacerInputError, match=words):
         specmod.validate(bad)
+
+
+def test_a_row_and_a_condition_may_be_given_per_form():
+    """A row's corners per form (every form of the library named) and a condition per form (short and long, and any
+    other form of the library): each form reads its own; a form a condition does not name reads the short one's."""
+    raw = copy.deepcopy(_raw())
+    raw["rows"][4]["corners"] = {"short": "all", "long": ["tt"], "sensor": ["ss_hot"]}
+    raw["conditions"]["made_up"] = {"short": 1, "long": 2, "sensor": 3}
+    specmod.validate(raw)
+    r = raw["rows"][4]
+    assert specmod.own_corners(r, "sensor") == ["ss_hot"] and specmod.own_corners(r, "long") == ["tt"]
+    assert specmod.row_corners(raw, r, "sensor", r["views"][0]) == ["ss_hot"]
+    assert specmod.row_corners(raw, r, "short", r["views"][0]) == specmod.form_corners(raw, "short", r["views"][0])
+    assert [specmod.form_value(raw["conditions"]["made_up"], f) for f in ("short", "long", "sensor")] == [1, 2, 3]
+    assert specmod.form_value({"short": 1, "long": 2}, "sensor") == 1
+    from racer import runs
+    by, view = r["measured_by"], r["views"][0]
+    assert r in runs.rows_at(raw, by, "ss_hot", view, "sensor") and r not in runs.rows_at(raw, by, "tt", view, "sensor")
+    assert r in runs.rows_at(raw, by, "tt", view, "long") and r not in runs.rows_at(raw, by, "ss_hot", view, "long")
 
 
 @pytest.mark.parametrize("cell", cells.names())

@@ -17,8 +17,8 @@ the comparator with its preamplifier, which racer_core's S3 closes in unity feed
 closed loop), with two auto-zeroed gain stages and a StrongARM latch, signed off with racer_core
 and the sensor's C_P around it; and `racer_dac`, the DAC that drives C_C (a 256-unit rppd string, two
 switch trees and 16 unit outputs, one per unit of C_C), at schematic level only: its transfer at the
-short form's corners, not yet its Monte Carlo, settling or layout. That is not yet the readout: the DAC's
-rest, the SAR and sequencer, the
+form's corners and over Monte Carlo, its settling in one conversion, not yet its layout. That is not yet
+the readout: the DAC's layout, the SAR and sequencer, the
 calibration cycle and switching sequences 1, 6 and 9 at transistor level, the readout laid out whole,
 its LEF, Verilog-A model and datasheet, the brief's four binding rows, and the brief's planted faults
 caught on the real readout all wait for later issues (racer_core's equation benches drive an ideal
@@ -93,8 +93,9 @@ and the sign-offs (`make signoff`, `signoff-full`: the default example's whole r
 to `build/sizing/previous/`) they stop and say so. `make
 paper-tables` rewrites `tests/cases/paper_tables.json` (Tables I-IV) from the paper's text in
 `docs/refs/`; a test holds the committed file to it. `make kit-corners` re-measures the kit's device
-facts at every corner of the library with ngspice (transmission-gate conductance, thresholds, kp, gm,
-the pmos Early voltage, the cmim factor) into `racer/kit_corners.json`, which `racer.kit.corner_facts`
+facts at every corner of the library (its MOS, cap and res sections) with ngspice (transmission-gate
+conductance and capacitance on and off, the pmos alone at three quarters of VDD, thresholds, kp, gm, the
+pmos Early voltage, the cmim factor, the rppd's sheet, contact heads and capacitance) into `racer/kit_corners.json`, which `racer.kit.corner_facts`
 reads and `tests/test_kit_corners.py` re-measures.
 
 ## The tool
