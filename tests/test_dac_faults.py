@@ -1,8 +1,11 @@
 """racer_dac's planted faults: patches (tests/faults/racer_dac/*.patch, each opening with the words that it is a
 deliberate test bug) applied with `patch -p1` to a copy of the library, never to cells/. Each patched copy goes
-through racer netlist and racer sim at tt on the schematic, in a build folder of its own seeded with the
-sign-off's sizing; each row its faults.yaml names must fail on the side it names, past the sign-off's own
-figure. A patch that no longer applies, or a run that writes no record of a row, fails.
+through racer netlist and racer sim at tt on the schematic (the benches of the rows its faults.yaml names), and
+through racer sim --mc with the least samples racer sim takes when it names a Monte Carlo row, in a build folder of
+its own seeded with the sign-off's sizing; each row `fails:` names must fail on the side it names, past the
+sign-off's own figure. A fault the design tolerates by its hand analysis names no row to fail: its `tolerated:`
+gives each row's predicted window, and the run must read every such row inside it and passing (the bench sees the
+fault; the limit holds it). A patch that no longer applies, or a run that writes no record of a row, fails.
 """
 import json
 import shutil
@@ -11,17 +14,23 @@ import subprocess
 import pytest
 
 from conftest import ROOT, racer
+from racer import sim as simmod
 from racer import spec as specmod
 
 CELL = "racer_dac"
 FOLDER = ROOT / "tests" / "faults" / CELL
 TABLE = specmod.read_yaml(FOLDER / "faults.yaml")
+MC_BY = "racer sim --mc"
 
 
-def _records(folder):
-    p = folder / CELL / "results" / "sim_schematic_tt.json"
+def _records(folder, name):
+    p = folder / CELL / "results" / f"{name}.json"
     assert p.is_file(), f"no record at {p}"
     return {r["row"]: r for r in json.loads(p.read_text())}
+
+
+def _rows(entry):
+    return dict(entry.get("fails") or {}, **{r: "window" for r in entry.get("tolerated") or {}})
 
 
 def test_every_patch_is_in_the_table_and_says_what_it_is():
@@ -30,6 +39,10 @@ def test_every_patch_is_in_the_table_and_says_what_it_is():
     for name in patches:
         head = (FOLDER / f"{name}.patch").read_text().splitlines()[0]
         assert head.startswith("Deliberate test bug"), (name, head)
+        entry = TABLE[name]
+        assert bool(entry.get("fails")) != bool(entry.get("tolerated")), f"{name}: fails or tolerated, one of them"
+        if entry.get("tolerated"):
+            assert len(entry.get("why", "")) > 40, f"{name}: a tolerated fault says why (its hand analysis)"
 
 
 @pytest.mark.parametrize("name", sorted(TABLE))
@@ -49,9 +62,8 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
     assert p.returncode != 0
 
 
-@pytest.mark.parametrize("name", sorted(TABLE))
-def test_a_planted_fault_fails_its_rows(name, signoff, tmp_path):
-    base = signoff["build"]
+def _run(name, base, tmp_path):
+    """The patched copy's records: {"sim": {row: record}, "mc": {row: record}} and the runs' exits."""
     lib = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", lib)
     p = subprocess.run(["patch", "-p1", "-i", str(FOLDER / f"{name}.patch")], cwd=tmp_path, capture_output=True,
@@ -62,15 +74,42 @@ def test_a_planted_fault_fails_its_rows(name, signoff, tmp_path):
     env = {"RACER_CELLS": str(lib)}
     p = racer("netlist", "--cell", CELL, build=build, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
-    p = racer("sim", "--cell", CELL, "--corner", "tt", "--view", "schematic", "--jobs", "1", build=build, env=env)
-    assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]           # its rows fail: exit 1, not 2
-    got, ours = _records(build), _records(base)
     spec = specmod.load(CELL, sizes=base / "sizing" / "sizes.json")
-    for rid, side in TABLE[name]["fails"].items():
-        lim = specmod.row(spec, rid)["limit"]
-        v, own = got[rid]["value"], ours[rid]["value"]
+    rows = {rid: specmod.row(spec, rid) for rid in _rows(TABLE[name])}
+    out, exits = {}, {}
+    sim = sorted({b for r in rows.values() if r["measured_by"] != MC_BY for b in r["bench"]})
+    if sim:
+        p = racer("sim", "--cell", CELL, "--corner", "tt", "--view", "schematic", "--bench", ",".join(sim),
+                  build=build, env=env)
+        exits["sim"] = (p.returncode, p.stdout[-2000:] + p.stderr[-2000:])
+        out["sim"] = _records(build, "sim_schematic_tt")
+    mc = sorted({b for r in rows.values() if r["measured_by"] == MC_BY for b in r["bench"]})
+    if mc:
+        p = racer("sim", "--cell", CELL, "--mc", str(simmod.MC_LEAST), "--view", "schematic", "--bench",
+                  ",".join(mc), build=build, env=env)
+        exits["mc"] = (p.returncode, p.stdout[-2000:] + p.stderr[-2000:])
+        out["mc"] = _records(build, "sim_schematic_mc")
+    return spec, rows, out, exits
+
+
+@pytest.mark.parametrize("name", sorted(TABLE))
+def test_a_planted_fault_fails_its_rows(name, signoff, tmp_path):
+    base = signoff["build"]
+    spec, rows, got, exits = _run(name, base, tmp_path)
+    ours = {"sim": _records(base, "sim_schematic_tt"), "mc": _records(base, "sim_schematic_mc")}
+    entry = TABLE[name]
+    for rid, side in (entry.get("fails") or {}).items():
+        kind = "mc" if rows[rid]["measured_by"] == MC_BY else "sim"
+        assert exits[kind][0] == 1, (name, kind, exits[kind])          # its rows fail: exit 1, not 2
+        lim = rows[rid]["limit"]
+        v, own = got[kind][rid]["value"], ours[kind][rid]["value"]
         assert v is not None, (name, rid)
         if side == "max":
             assert v > float(lim["max"]) and v > own, (name, rid, v, lim, own)
         else:
             assert v < float(lim["min"]) and v < own, (name, rid, v, lim, own)
+    for rid, (lo, hi) in (entry.get("tolerated") or {}).items():
+        kind = "mc" if rows[rid]["measured_by"] == MC_BY else "sim"
+        v = got[kind][rid]["value"]
+        assert v is not None and lo <= v <= hi, (name, rid, v, (lo, hi))
+        assert specmod.verdict(rows[rid], v) == "pass", (name, rid, v)

@@ -13,7 +13,10 @@ second of s3_injection, s3_injection_c, eq5_cal_ratio and eq5_vos_gain; a fracti
 S3 freezes sampled in time (eq10_frozen_noise), the offset deck's finer bisection (threshold_offset, and the worst
 sample of threshold_offset_mc), the decision deck on ideal parts (decision_time, kickback_peak), the tnoise deck
 with the model's preamp source (noise_frozen_model; about 20 s of one core each), an AC analysis of the gain to the
-latch (threshold_offset_sigma), and the kit's DRC in flat mode (drc_kit)."""
+latch (threshold_offset_sigma), the kit's DRC in flat mode (drc_kit), the DAC's operating points at three codes (the
+racer_dac transfer rows), its settle deck's segments again at fine numerics (the settle rows; 1 to 2 min of one core a
+corner) and the Monte Carlo's worst samples again with operating points (dac_window_mc, dac_dnl_mc, dac_inl_mc; about a
+minute each)."""
 import collections
 import concurrent.futures
 import copy
@@ -43,6 +46,12 @@ FROZEN_SAMPLES = 200     # eq10_frozen_noise's second: q's samples (its sigma wi
 FROZEN_SEED = 4243       # their trrandom seed (setseed: the sources repeat)
 FROZEN_TS = 0.5e-9       # s, the noise source's step: white to 1 GHz, 25 times S3's corner at ff_cold (R_on C_total
                          # 2.8 ns): the held steps lose 1.5 % of q's variance
+SETTLE_FINE = {"reltol": 1e-5, "trtol": 7, "tstep": 2e-9}   # the DAC settle rows' second: its transient's
+                         # numerics (the sign-off's settle bench runs at reltol 1e-4, trtol 7 and a 5 ns largest step;
+                         # the trapezoidal rule's ringing on the plates' decay shrinks with the step)
+MC_OPS = {"dac_window_mc": "dac_window", "dac_dnl_mc": "dac_dnl", "dac_inl_mc": "dac_inl"}   # the DAC's Monte
+                         # Carlo rows whose worst sample runs again with operating points (mc_ops): the sample's
+                         # figure each reads
 PLANTS = ("factor_2", "sign", "min_for_max", "flip")
 COMPARES = ("ratio", "diff", "equal")
 ENTRY_KEYS = {"row", "kind", "second", "figure", "compare", "scale", "plants", "worst_of", "catches", "misses", "why",
@@ -279,6 +288,9 @@ class Build:
         jobs += [(self.latch_gain, (v,)) for c, v in self.points(f"{COMP}/threshold_offset_sigma")]
         jobs += [(self.decision_fit, p) for p in self.points(f"{COMP}/noise_decision_model")]
         jobs += [(self.dac_ops, p) for p in self.points(f"{DAC}/dac_dnl")]
+        jobs += [(self.settle_fine, p) for p in self.points(f"{DAC}/dac_settle")]
+        jobs += [(self.mc_ops, (row, *p)) for row in MC_OPS for p in self.points(f"{DAC}/{row}")]
+        cells.get(DAC).figures        # the DAC's figures.py loaded here, once, not by two workers at a time
         workers = max(1, len(os.sched_getaffinity(0)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             for fut in [pool.submit(fn, *args) for fn, args in jobs]:
@@ -338,6 +350,14 @@ class Build:
         env["nzd"] = Lazy(fit=lambda: self.decision_fit(corner, view))
         env["dtl"] = Lazy(**{k: (lambda k=k: self.dac_ops(corner, view)[k])
                              for k in ("dnl", "dnl_abs", "gain", "inl", "inl_abs", "window", "monotonic")})
+        env["stl2"] = Lazy(worst=lambda: (lambda s: s["segments"][s["worst"]]["bound"])(self.settle_fine(corner, view)),
+                           carry=lambda: self.settle_fine(corner, view)["segments"]["cc"]["bound"],
+                           lsb=lambda: self.settle_fine(corner, view)["segments"]["cl"]["bound"])
+        env["rstep"] = Lazy(worst=lambda: max(abs(x) for x in self.routed_steps(env).values()))
+        env["mcop"] = Lazy(**{k[4:]: (lambda r=r: self.mc_ops(r, corner, view)["figure"]) for r, k in MC_OPS.items()})
+        env["mch"] = Lazy(gain=lambda: self.mc_hand(env, "gain"), monotonic=lambda: self.mc_hand(env, "monotonic"))
+        env["mcs"] = {f"s{x['sample']}": x for x in own["detail"].get("samples") or []
+                      if isinstance(x, dict) and "sample" in x}
         env["ktc2"] = Lazy(sigma=lambda: self.frozen_tran(corner, view)["sigma"],
                            r_on=lambda: self.frozen_tran(corner, view)["r_on"])
         return env
@@ -614,6 +634,188 @@ class Build:
                 "inl": inl, "inl_abs": abs(inl), "window": abs(inl), "monotonic": 1.0 if step > 0 else 0.0}
 
     @_once
+    def settle_fine(self, corner, view):
+        """The DAC's settling at fine numerics (the second of dac_settle, dac_settle_carry and dac_settle_lsb): a deck
+        of its own from the sign-off's settle deck at the corner (its header, DUT, .nodeset start and V_x's resistor to
+        V_cm kept; its code waveforms and control replaced) that plays only the reset (MID high), the segment before
+        the conversion's worst (the record's settle_at; its predecessor in figures.settle_plan, none when the worst is
+        the plate step), the worst, then mid - 1, mid and mid + 1 (the carry and one LSB), a bit time each (the spec's
+        t_reset, t_bit, t_settle and edge at the corner), at SETTLE_FINE's numerics in place of the bench's. V_x read as
+        the bench reads it: at t_settle into each segment, at three quarters of it and at its end (a bit time less an
+        edge); KLU solves it, as the DAC's bench header loads it. Returns {segments: {name: {code, error, tail, end, bound}} of the segments it
+        played (V at V_x; error and tail against the end, bound = |error| + |tail|, the bench's), worst: the name of
+        the record's worst segment}."""
+        src = self.base / DAC / "sim" / f"settle_{corner}_{view}"
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        fig = cells.get(DAC).figures
+        spec = self.specs[DAC]
+        cond = B.conditions(spec, B.corner(spec, corner, self.sizes), self.sizes)
+        t0, tb, ts, e, vdd = (cond[k] for k in ("t_reset", "t_bit", "t_settle", "edge", "vdd"))
+        f = B.fmt
+        mid_line = f"VMID mid 0 pwl(0 {f(vdd)} {f(t0)} {f(vdd)} {f(t0 + e)} 0)"
+        assert head.count(f"\n{mid_line}\n") == 1, f"{src}: the reset ('{mid_line}') is not the spec's at {corner}"
+        bits = int(self.sizes["inputs"]["bits"])
+        per, mid = 2 ** (fig.BITS - bits), 2 ** (bits - 1)
+        plan = fig.settle_plan(bits, mid + int(self.sizes["cells"][DAC]["figures"]["reading_codes"]))
+        worst = self.records[(DAC, "dac_settle", corner, view)]["detail"]["settle_at"]
+        names = [n for n, _ in plan]
+        i = names.index(worst)
+        assert i <= bits, f"{src}: the record's worst segment {worst} is no conversion segment"
+        play = plan[max(0, i - 1): i + 1] + plan[-3:]
+        starts = [t0 + k * tb for k in range(len(play))]
+        codes = [c * per for _, c in play]
+        waves = []
+        for n in range(fig.BITS):
+            pts, lv = [(0.0, 0)], 0
+            for t, c in zip(starts, codes):
+                b = (c >> n) & 1
+                if b != lv:
+                    pts += [(t, lv), (t + e, b)]
+                    lv = b
+            waves.append(f"VD{n} d{n} 0 pwl(" + " ".join(f"{f(t)} {f(vdd * v)}" for t, v in pts) + ")")
+        for n in range(fig.BITS):
+            assert len(re.findall(rf"^VD{n} d{n} 0 pwl\(.*\)$", head, re.M)) == 1, f"{src}: VD{n}'s pwl not found once"
+        head = re.sub(r"^VD(\d+) d\1 0 pwl\(.*\)$", lambda m: waves[int(m.group(1))], head, flags=re.M)
+        reads = [(f"s{k}_{part}", t + dt) for k, t in enumerate(starts)
+                 for part, dt in zip(fig.SEG_PARTS, (ts, 0.75 * tb, tb - e))]
+        deck = head + "\n".join([
+            ".control", "set numdgt=12",
+            f"option reltol={f(SETTLE_FINE['reltol'])} trtol={f(SETTLE_FINE['trtol'])}",
+            f"tran {f(SETTLE_FINE['tstep'])} {f(starts[-1] + tb)}", "let ex = v(vx) - v(vcm)",
+            *[f"meas tran {n} find ex at={f(t)}" for n, t in reads],
+            *["print " + " ".join(n for n, _ in reads[k:k + 9]) + (" > out.txt" if k == 0 else " >> out.txt")
+              for k in range(0, len(reads), 9)],
+            ".endc", ".end", ""])
+        out = self._ngspice(self.tmp / f"stl2_{corner}_{view}", deck, src / "dut.spice")
+        got = {k: float(v) for k, v in re.findall(r"^(s\d+_[a-z])\s*=\s*(\S+)$", out, re.M)}
+        assert set(got) == {n for n, _ in reads}, f"the fine settle run at {corner} {view}: {out[:300]!r}"
+        segs = {}
+        for k, (name, code) in enumerate(play):
+            end = got[f"s{k}_e"]
+            err, tail = got[f"s{k}_a"] - end, got[f"s{k}_q"] - end
+            segs[name] = {"code": code, "error": err, "tail": tail, "end": end, "bound": abs(err) + abs(tail)}
+        return {"segments": segs, "worst": worst}
+
+    @_once
+    def dac_router(self):
+        """The DAC's own Router (figures.Router, switch-level) on the sign-off's netlist."""
+        blocks, ports = B.read_dut(self.base / DAC / "netlist" / f"{DAC}.spice", DAC)
+        return cells.get(DAC).figures.Router(blocks, ports, DAC)
+
+    def routed_steps(self, env):
+        """Each settle segment's step at V_x against the ROUTED transfer's step in place of the ideal code step
+        (dac_step_error's second): the record's segment ends (the step from the previous segment's end, the first from
+        the reset's level) over one LSB at V_x (lsb_v times the transfer's C_C / C_total, delta), less the step of the
+        transfer's taps and unit caps at the same corner (the dac_dnl record's detail) between the two codes as the
+        DAC's own Router routes them off the sign-off's netlist (the reset with MID high), in LSB. Returns {segment:
+        measured - routed}."""
+        d, t = env["detail"], env["dac"]["dac_dnl"]["detail"]
+        fig = cells.get(DAC).figures
+        router = self.dac_router()
+        bits = int(self.sizes["inputs"]["bits"])
+        per, mid = 2 ** (fig.BITS - bits), 2 ** (bits - 1)
+        taps, caps = t["taps"], t["caps"]
+
+        def volts(code, at_mid=False):
+            return sum(c * taps[k] for c, k in zip(caps, router.route(code * per, mid=at_mid))) / sum(caps)
+        scale = t["lsb_v"] * t["delta"]
+        plan = fig.settle_plan(bits, mid + int(self.sizes["cells"][DAC]["figures"]["reading_codes"]))
+        seg = d["settle_segments"]
+        prev_v, prev_end = volts(mid, at_mid=True), d["settle_x_reset"]
+        out = {}
+        for name, code in plan:
+            v = volts(code)
+            out[name] = (seg[name]["end"] - prev_end) / scale - (v - prev_v) / t["lsb_v"]
+            prev_v, prev_end = v, seg[name]["end"]
+        return out
+
+    @_once
+    def mc_ops(self, row, corner, view):
+        """A DAC Monte Carlo row's worst sample again, by transistor-level operating points (the second of
+        dac_window_mc, dac_dnl_mc and dac_inl_mc): the sample whose figure (MC_OPS) is the largest of the record's
+        samples, its own run folder's deck (its draw: setseed and mc_source, its AC and its op at mid-scale as it ran)
+        run again with operating points added at the codes that define the figure (window: the two codes of its
+        window_at; DNL: dnl_at and the code above; INL: inl_at and mid-scale), MID low and the code pins set, each op
+        from the deck's own .nodeset start (as dac_ops; KLU solves them, as the bench header loads it); V at a code is the units' plates
+        weighted by the same run's AC caps, which must equal the sample's (the same draw). Returns, in LSB of the
+        reading (lsb_v = 2 V_ref / 2^bits at the corner): the figure (|INL(c2) - INL(c1)|, |step - 1| or |INL(inl_at)|
+        against mid-scale), the sample and the codes."""
+        key = MC_OPS[row]
+        samples = self.records[(DAC, row, corner, view)]["detail"]["samples"]
+        x = max(samples, key=lambda s: s[key])
+        bits = int(self.sizes["inputs"]["bits"])
+        fig = cells.get(DAC).figures
+        per, mid = 2 ** (fig.BITS - bits), 2 ** (bits - 1)
+        codes = {"dac_window": [int(c) for c in x["window_at"]], "dac_dnl": [x["dnl_at"], x["dnl_at"] + 1],
+                 "dac_inl": [x["inl_at"], mid]}[key]
+        src = Path(x["folders"]["transfer"])
+        text = (src / "deck.spice").read_text()
+        head = text[: text.index(".control")]
+        vdd = float(re.search(r"^VDD vdd 0 (\S+)$", head, re.M).group(1))
+        assert re.search(rf"^VMID mid 0 {re.escape(B.fmt(vdd))}$", head, re.M) and all(
+            re.search(rf"^VD{n} d{n} 0 0$", head, re.M) for n in range(fig.BITS)), \
+            f"{src}: the code sources not as written"
+        assert text.count("\n.endc\n") == 1 and re.search(r"^setseed \d+\nmc_source$", text, re.M), \
+            f"{src}: not a Monte Carlo sample's deck (setseed, mc_source, one .endc)"
+        lines = ["alter vmid dc = 0"]
+        for c in codes:
+            lines += [f"alter vd{n} dc = {B.fmt(vdd) if (c * per >> n) & 1 else 0}" for n in range(fig.BITS)]
+            lines += ["op", "print " + " ".join(f"v(u{j})" for j in range(16)) + " >> out.txt"]
+        deck = text.replace(">> meas.txt", ">> out.txt").replace("\n.endc\n",
+                                                                                 "\n" + "\n".join(lines) + "\n.endc\n")
+        out = self._ngspice(self.tmp / f"mcop_{key}_{src.name}", deck, src / "dut.spice")
+        caps = [float(v) for v in re.findall(r"^c\d\d\s*=\s*(\S+)$", out, re.M)]
+        was = [float(v) for v in re.findall(r"^c\d\d\s*=\s*(\S+)$", (src / "meas.txt").read_text(), re.M)]
+        assert len(caps) == 16 and len(was) == 16 and all(math.isclose(a, b, rel_tol=1e-9)
+                                                          for a, b in zip(caps, was)), \
+            f"the run again of {src.name} drew other caps than the sample's: {caps[:2]} against {was[:2]}"
+        vals = [float(v) for v in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
+        assert len(vals) == 16 * len(codes), f"the ops of {src.name} gave {len(vals)} plate levels: {out[-300:]!r}"
+        v = {c: sum(cj * p for cj, p in zip(caps, vals[16 * i:16 * i + 16])) / sum(caps) for i, c in enumerate(codes)}
+        spec = self.specs[DAC]
+        lsb = 2 * B.conditions(spec, B.corner(spec, corner, self.sizes), self.sizes)["v_ref"] / 2 ** bits
+        c1, c2 = codes
+        if key == "dac_dnl":
+            got = abs((v[c2] - v[c1]) / lsb - 1)
+        else:                     # the window's two codes, or inl_at against mid-scale: INL(c1) - INL(c2)
+            got = abs((v[c1] - v[c2]) / lsb - (c1 - c2))
+        return {"figure": got, "sample": x["sample"], "codes": codes}
+
+    def mc_hand(self, env, what):
+        """The DAC's Monte Carlo transfer by hand from each sample's taps (its run folder's meas.txt, t000 .. t256) with
+        the units taken equal: V at code 16 k + f = tap k + f / 16 (tap k+1 - tap k), in LSB of the reading (2 V_ref /
+        2^bits, the corner's V_ref), over the transfer's code set (figures.code_set with the record's window_codes).
+        `gain`: the least-squares slope less 1 of the sample whose gain error (the record's) is farthest from zero;
+        `monotonic`: 1 when every sample's smallest step between consecutive codes of the set is positive."""
+        fig = cells.get(DAC).figures
+        bits = int(self.sizes["inputs"]["bits"])
+        per, mid = 2 ** (fig.BITS - bits), 2 ** (bits - 1)
+        lsb = 2 * env["at"]["v_ref"] / 2 ** bits
+        samples = env["detail"]["samples"]
+
+        def transfer(x):
+            meas = (Path(x["folders"]["transfer"]) / "meas.txt").read_text()
+            taps = [float(v) for v in re.findall(r"^t\d{3}\s*=\s*(\S+)$", meas, re.M)]
+            assert len(taps) == fig.COARSE + 1, f"{x['folders']['transfer']}: {len(taps)} taps"
+            codes = fig.code_set(bits, int(x["window_codes"]))
+
+            def volts(c):
+                k, f = divmod(c * per, fig.UNITS)
+                return taps[k] + f / fig.UNITS * (taps[k + 1] - taps[k]) if f else taps[k]
+            return {c: (volts(c) - volts(mid)) / lsb for c in codes}
+        if what == "gain":
+            t = transfer(max(samples, key=lambda x: abs(x["dac_gain_error"])))
+            n = len(t)
+            mc, mx = sum(t) / n, sum(t.values()) / n
+            return sum((c - mc) * (t[c] - mx) for c in t) / sum((c - mc) ** 2 for c in t) - 1
+        least = math.inf
+        for x in samples:
+            t = transfer(x)
+            least = min([least] + [t[c + 1] - t[c] for c in t if c + 1 in t])
+        return 1.0 if least > 0 else 0.0
+
+    @_once
     def decision_fit(self, corner, view):
         """The decision noise a reading sees, by another analysis than the row's (noise_decision_model's second):
         the sign-off's noise deck at the corner and view (its netlists and bias), the preamp open as its second
@@ -740,8 +942,10 @@ def judge(build, e, corner, view, records=None, value=None):
         w = e["worst_of"]
         parts = [expr.evaluate(x, envv, f"{e['row']}: worst_of") for x in w["of"]]
         worst = max(parts) if w["side"] == "max" else min(parts)
-        ok = math.isclose(v, worst, rel_tol=1e-9, abs_tol=0.0)
-        why += f"; the {w['side']} of {[f'{p:.6g}' for p in parts]} is {worst:.6g}"
+        at = expr.evaluate(w["value"], envv, f"{e['row']}: worst_of value") if "value" in w else v
+        ok = math.isclose(at, worst, rel_tol=1e-9, abs_tol=0.0)
+        why += f"; the {w['side']} of {[f'{p:.6g}' for p in parts]} is {worst:.6g}" + (
+            f", the row as the check reads it ({w['value']}) {at:.6g}" if "value" in w else "")
     return ok, v, second, why
 
 

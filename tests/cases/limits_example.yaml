@@ -77,6 +77,17 @@ racer_dac:                                     # new cell (issue 19): its rows a
   dac_gain_error: {min: -0.004878048780487805, max: 0.004878048780487805}    # -+1 / window_codes, 205 codes
   dac_monotonic: {min: 1, max: 1}
   dac_inl: {}
+  # new rows (issue 19, the settle bench and the Monte Carlo), as first written
+  dac_settle: {max: 1.26e-05}                    # sig(comparator_resolution / 4, 3): 50.6 uV / 4 for the example
+  dac_settle_carry: {max: 1.26e-05}
+  dac_settle_lsb: {max: 1.26e-05}
+  dac_step_error: {max: 0.25}
+  dac_vrefp_charge: {}
+  dac_dnl_mc: {max: 0.5}
+  dac_window_mc: {max: 1}
+  dac_gain_error_mc: {min: -0.004878048780487805, max: 0.004878048780487805}
+  dac_monotonic_mc: {min: 1, max: 1}
+  dac_inl_mc: {}
 
 # The conditions that bound a row as a limit does (a band is a limit: narrower is eased), as first written.
 conditions:

@@ -6,6 +6,9 @@
 .include dut.spice
 .temp {temp}
 .options reltol={reltol}
+* KLU: the DAC's 1600 devices solve an operating point in 1.7 s of one core with it, 14.9 s with ngspice's default
+* sparse solver (the same figures within 2 nV and 1e-9 of the caps); a settle transient about 20 % faster
+.options klu
 
 * supply and references: ideal sources of the bench; VSS is node 0
 VDD vdd 0 {vdd}

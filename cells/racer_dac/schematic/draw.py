@@ -24,7 +24,8 @@ FINE = 4                 # the low bits: 16 unit outputs
 COARSE = 2 ** (BITS - FINE)   # 256 string units
 N_ONLY = COARSE // 3     # a tree switch whose taps all lie at or below this passes with its nmos alone
 P_ONLY = COARSE - COARSE // 3         # and at or above this with its pmos alone (the top third)
-SW, LG, DRV = "dac_sw", "dac_lg", "dac_drv"     # size keys (sizes.tcl prefix): path switches, logic, line drivers
+SW, USW, LG, DRV = "dac_sw", "dac_usw", "dac_lg", "dac_drv"   # size keys (sizes.tcl prefix): the trees' and the swap's
+                                                 # switches, the units' switches, logic, line drivers
 
 
 # The unit's resistance for the LVS reference (its R line's value): the sizing's, from the kit's sheet and head
@@ -68,15 +69,17 @@ class Drawing:
 
     def mos(self, kind, name, d, g, s, key):
         y = self._next()
-        self.s.mos(kind, name, self.x, y, d, g, s, "VSS" if kind == "nmos" else "VDD", key)
+        pol = kind[0]
+        keys = (f"{key}_w{pol}", f"{key}_l{pol}", f"{key}_ng{pol}") if key == DRV else None   # the drivers in fingers
+        self.s.mos(kind, name, self.x, y, d, g, s, "VSS" if kind == "nmos" else "VDD", key, size_keys=keys)
         self.count[kind] += 1
 
-    def switch(self, name, a, b, on_hi, on_lo, kind="tg"):
+    def switch(self, name, a, b, on_hi, on_lo, kind="tg", key=SW):
         """A switch between a and b: nmos gated by on_hi (high when on), pmos by on_lo (low when on)."""
         if kind in ("n", "tg"):
-            self.mos("nmos", f"MN{name}", a, on_hi, b, SW)
+            self.mos("nmos", f"MN{name}", a, on_hi, b, key)
         if kind in ("p", "tg"):
-            self.mos("pmos", f"MP{name}", a, on_lo, b, SW)
+            self.mos("pmos", f"MP{name}", a, on_lo, b, key)
 
     def rppd(self, name, a, b):
         y = self._next(100)
@@ -177,12 +180,14 @@ def topology(d):
             nxt[j] = (t_hi, t_lo)
         prev = nxt
 
-    # the units: U<j> on H when f > j, else on L (U15 never on H: its H switch held off, drawn alike)
+    # the units: U<j> on H when f > j, else on L (U15 never on H: its H switch held off, drawn alike). Each
+    # carries one unit's charge only: its own size (usw), small, so that the buses and plates it hangs on them
+    # stay light (the trees' switches carry all 16)
     d.column("unit outputs: U<j> to H when f > j, else to L")
     for j in range(2 ** FINE):
         on_h, off_h = prev[j] if j in prev else ("VSS", "VDD")
-        d.switch(f"U{j}H", f"U{j}", "H", on_h, off_h)
-        d.switch(f"U{j}L", f"U{j}", "L", off_h, on_h)
+        d.switch(f"U{j}H", f"U{j}", "H", on_h, off_h, key=USW)
+        d.switch(f"U{j}L", f"U{j}", "L", off_h, on_h, key=USW)
 
 
 def _tree(d, root, cur):

@@ -242,6 +242,34 @@ V_ref 1.65 V, C_C 200 fF, LSB 0.806 mV.
    took 57 and 87 s of one core for one 300 ns transient in two runs of step 4. Not run yet: the supply corners
    (the prototype's gate lines and VDD stay at 3.3 V), the decoder, the other steps at every corner.
 
+Settling in the cell itself (the settle bench, issue 19): the cell as first sized (every switch of a plate's path
+at one size, Wn 1.55 / Wp 3.1 um, 4 x 4 um string units, the hand's load 1.5 C_C) took the conversion's largest step,
+the third bit's trial (2048 to 3072: V_ref / 2 at the plates, 117 mV at V_x) with a time constant of 17.7 ns at tt
+and 21.4 ns at ss_hot, against the hand's 7.8 and 12.5: V_x was 85 and 359 uV from its end 125 ns after the step
+(t_settle), against a quarter of the comparator resolution, 12.6 uV. Read off the run (a copy of the sign-off's deck,
+one step, by hand): the charge the references gave was 0.57 pF times the step, not 0.30; the tap itself recovered as
+slowly as the plates (at a quarter tap the string's impedance has a time constant of 11 ns by an AC analysis: every
+tree node is joined to one tap through the switches that are on, about 20 fF a tap hang on the string, and the
+string's own segment from VCM to a reference is a distributed RC line). Tried on copies of the netlist at tt and
+ss_hot: the units' 32 switches at the least size (each carries one unit's charge only) 13.6 / 15.7 ns; then the
+trees' and swap's switches at 0.5, 0.7 and 1.5 times their width 12.7 / 18.2, 12.3 / 15.6 and 17.9 / 18.9 ns (a
+wider switch hangs more on the string than it takes from the path); the string units at half their resistance 8.2
+/ 10.8 ns, at a quarter 6.3 / 9.1 ns. So the sizing now models what the runs showed (racer size, The DAC,
+`settle_tau`): the string's segment with the trees hung on its taps (its slowest mode, R C / pi^2 of its totals),
+the quarter tap's resistance and the nine shared switches (at the least conductance where the largest step lands:
+a pmos alone at three quarters of VDD, `g_p_hi_per_w`) on C_C's plates and the switch ends on them, the unit's own
+switch on its unit; each switch end the mean of the kit's transmission-gate capacitance on and off, the rppd's
+capacitance per area and perimeter (racer/kit_corners.json, measured at every corner). The units' switches are the
+least size (`usw`); the trees' width is the one that settles fastest by that model at its worst corner (2.2 um for
+the example); the string unit keeps its area (matching) and grows wider than long until the model meets its bound at
+every corner: 6.5 x 2.5 um for the example (110.7 Ohm, 28.3 kOhm in all, 116 uA from VREFP, two and a half times the
+first string's current). The model then reads 9.27 ns at tt and 11.9 ns at ss_hot; one step run alone at fine
+numerics (reltol 1e-5, 1 ns; a copy of the sign-off's settle deck) reads 7.8, 9.8 and 6.6 ns at tt, ss_hot and
+ff_cold, 0.0, 0.4 and 0.0 uV left at t_settle: the model is about 20 % slow, the side that keeps the sizing's
+margins. The first hand figure of a step's DNL (0.07 LSB sigma) was sixteen times the string unit's share: a code step
+moves one C_C unit by one tap step, so its relative error is the string unit's and the C_C unit's, 0.0054 LSB sigma for
+the example (the Monte Carlo's worst over 20 samples: 0.019 LSB).
+
 What it asks of racer_core: C_C becomes 2^m units with a plate each, in racer_core's common-centroid array (its own
 rows, every unit a tile alike, dummies around): the single VDAC pin becomes 2^m plate pins (or racer_core takes the
 code pins and the units' switches). Any C_C then fits (its unit is C_C / 2^m, no longer C_S's unit) as long as
@@ -268,39 +296,74 @@ units of 2.2 to 2.5 fF would fit.
 | VDD, VSS | io | 3.3 V and ground; nmos bulks and the rppd bodies on VSS, pmos bulks on VDD |
 
 Devices (cells/racer_dac/schematic/draw.py, sized by cells/racer_dac/sizing.py, keys `dac_*` in sizes.tcl): 256
-rppd units (`runit`, w = l, in metres in sizes.tcl with their resistance `dac_runit_r`: the kit's rppd symbol
-computes its LVS value from them); the E and O trees, the swap and the units' switches (`sw`: a transmission
-gate, or its nmos alone where the switch passes only taps in the string's bottom third, its pmos alone in the top
-third); the code conditioning (a NAND2 or NOR2 with MID, then two inverters of `drv` size driving each bit line
-and its complement) and the thermometer of the low four bits (NAND2/NOR2 and inverters, `lg`). 1334 MOS and
-256 rppd for every sensor.
+rppd units (`runit`, square for matching or wider than long for settling, in metres in sizes.tcl with their
+resistance `dac_runit_r`: the kit's rppd symbol computes its LVS value from them); the E and O trees and the swap
+(`sw`: a transmission gate, or its nmos alone where the switch passes only taps in the string's bottom third, its
+pmos alone in the top third); the units' switches (`usw`, the least size: each carries its unit's charge alone); the
+code conditioning (a NAND2 or NOR2 with MID, then two inverters of `drv` size driving each bit line and its
+complement, in as many fingers as the kit's widest finger needs: `ngn`, `ngp`) and the thermometer of the low four
+bits (NAND2/NOR2 and inverters, `lg`). 1334 MOS and 256 rppd for every sensor.
 
 C_C's units stay in racer_core's array (one array, one centroid); until issue 20 splits racer_core's C_C into
 16 units with a plate each, this cell's benches put 16 kit cmim units of C_C / 16 on its outputs, and C_S, C_R
-(racer_core's units) and the sensor's C_P on the same V_x node.
+(racer_core's units) and the sensor's C_P on the same V_x node. Every deck loads its corner's rppd section (the
+library's res token: res_wcs with the slow corners, res_bcs with the fast).
 
-The transfer bench (`transfer`, every corner of the form, the schematic view): one DC operating point at
-mid-scale gives every tap and the plates; an AC analysis with V_x driven gives each unit's capacitance and
-C_total. A full operating point costs 11 s of one core with a start (the `.nodeset` of the levels the switches
-decide at mid-scale) and 15 to 420 s without one (ngspice steps gmin: the string's OSDI resistors stop Newton
-from a cold start); a transient costs about 19 s a code. So the other codes are not simulated one by one: the
-code pins route each unit's plate to one tap, with no DC current through the switches that are on, and
-figures.py's `Router` reads that routing off the netlist (switch-level: every MOS a switch on its gate's level;
-nets pulled to VDD, VSS or a tap through the switches that are on; a net joined to two sources is a short, an
-error). V at a code is then the units' taps weighted by their capacitances. What this leaves out, the trees'
-junction leakage through the switches that are on, shows at mid-scale, where the operating point's own plates
-must sit within 0.05 LSB of the routed taps (0.027 LSB at ss_hot for the example, 1e-6 to 3e-6 LSB at tt and
-ff_cold). The
-second measurement (tests/test_second.py's `dac_ops`) runs transistor-level operating points at the mid-scale
-carry and at the range's end. Codes: every code within the sizing's range (`window_codes`, 205 for the example)
-of mid-scale, and the coarse carries; rows dac_dnl, dac_window, dac_gain_error, dac_monotonic (gated) and
-dac_inl (printed), in LSB of the reading.
+The transfer bench (`transfer`, every corner of the form and the Monte Carlo, the schematic view): one AC analysis
+at 1 kHz with V_x driven gives each unit's capacitance and C_total (first at 1 MHz: there the DAC's output
+resistance in series with C_C lowered them by (2 pi f R C_C)^2, up to 1e-3, which the settle bench's steps showed);
+its own DC operating point (ngspice's keepopinfo keeps it as a plot) gives every tap and the plates at mid-scale. An
+operating point costs about 5 s of one core with a start (the `.nodeset` of the levels the switches decide at
+mid-scale) and 15 to 420 s without one (ngspice steps gmin: the string's OSDI resistors stop Newton from a cold
+start): a run about 9 s of one core alone. So the other codes are not simulated one by one: the code pins route each
+unit's plate to one tap, with no DC current through the switches that are on, and figures.py's `Router` reads that
+routing off the netlist (switch-level: every MOS a switch on its gate's level; nets pulled to VDD, VSS or a tap
+through the switches that are on; a net joined to two sources is a short; a code that leaves a unit on no tap, or
+shorts two, fails the run's rows). V at a code is then the units' taps weighted by their capacitances. What this
+leaves out, the trees' junction leakage through the switches that are on, shows at mid-scale, where the operating
+point's own plates must sit within 0.05 LSB of the routed taps. The second measurement (tests/test_second.py's
+`dac_ops`) runs transistor-level operating points at the mid-scale carry and at the range's end. Codes: every code
+within the sizing's range (`window_codes`, 205 for the example) of mid-scale and the coarse carries in the short
+form, every code in the long form (`every_code`: 10 ms a code, 41 s for 4096 once a run); rows dac_dnl, dac_window,
+dac_gain_error, dac_monotonic (gated) and dac_inl (printed), in LSB of the reading. Their Monte Carlo (`racer sim
+--mc`: cmim, rppd and MOS mismatch, sections mos_tt_mismatch, cap_typ_mismatch, res_typ_mismatch, 20 samples, 200
+in the long form, seed 1919): dac_dnl_mc, dac_window_mc, dac_gain_error_mc, dac_monotonic_mc (the worst sample of
+each, gated), dac_inl_mc (printed), and each nominal row's yield.
 
-Not built yet (cells/coverage.yaml, readout/parts/dac): the transfer over Monte Carlo (the rows at a corner are
-those of an ideal-matching string, zero within 1e-6 to 0.03 LSB: the mismatch is what the rows are for), the
-settling at the mid-scale carry and at one LSB, the charge from VREFP, the planted faults "the MSB segment 5 %
-small" and "a driver's pmos removed", and the rppd's own corners (the library's corners carry no rppd token:
-every deck runs res_typ); then the layout (issue 20).
+The settle bench (`settle`, every corner of the short and long forms; a sensor of cells/sensors.yaml at ss_hot only,
+the row's corners per form, and there the plate step and the largest trial alone, then the carry and one LSB:
+`settle_conversion`; a whole conversion's run costs one to two minutes of one core): V_x floats on its capacitors (10 TOhm to V_cm
+set its DC level) and the code pins play one conversion as the SAR plays it: MID high through the reset, the plate
+step (MID low, the pins at mid-scale), one trial a bit MSB first towards mid-scale plus the sizing's reading (a trial
+kept when it is at most the target), then mid - 1, mid (the mid-scale carry) and mid + 1 (one LSB); a bit time a
+segment, 5 ns edges. V_x is read at t_settle (the share of the bit the sizing gives the plates, half of it), at three
+quarters and at the end of each segment; a segment's figure is |V_x at t_settle - its end| plus |at three quarters -
+its end| (the tail bounds how far the end lies from the settled value; a tail above a quarter of the limit makes the
+run untrusted). Rows: dac_settle (the conversion's largest), dac_settle_carry, dac_settle_lsb (limit a quarter of
+the comparator resolution each), dac_step_error (each segment's step at V_x against its code step through the
+transfer's C_C / C_total: a code the DAC does not take in time), dac_vrefp_charge (the charge from VREFP over the
+conversion, printed). The transient runs at reltol 1e-4, trtol 7 and a 5 ns largest step, with the KLU solver (the
+DAC's benches load it: its operating point takes 1.7 s of one core with it, 14.9 s without). A larger step is not
+safe here: the charge on C_C's small units stays below ngspice's chgtol, so the truncation error does not hold the
+step down, and the trapezoidal rule rings on the plates' decay. With a 20 ns step V_x read up to 13 uV of error 125
+ns after the 1024-code step on sensor smallest_seq6 at ss_hot (reltol 1e-5: 7 uV; Gear's rule: 13 uV; chgtol 1e-20:
+7 uV), where that step run alone at 1 ns and reltol 1e-5 reads 0.4 uV; trtol 20 also stopped with "timestep too
+small" at a string tap on sensor small_on_5p. At 5 ns every segment reads within 0.05 uV of a reltol 1e-5 run, 2285
+time points and 76 s of one core for the example at tt. Its current tolerance is 1e-10 A (ngspice's default
+1e-12): on sensor small_on_5p at ss_hot Newton took 22 iterations a time point at the default (344 s of one core) and
+9 at 1e-10 (90 s), the figures within 0.14 uV.
+
+Planted faults (test patches, tests/faults/racer_dac/, run by tests/test_dac_faults.py at tt and, for the Monte Carlo
+rows, with two samples): bits 4 and 5 swapped; VREFP and VREFN exchanged; bit 10's line driver without its pmos
+(dac_step_error); unit 0's plate loaded with 11 pF (dac_settle, dac_settle_carry, dac_settle_lsb); one string unit inside the window at a quarter
+of its resistance (dac_dnl, dac_window and their Monte Carlo rows); the sixteen top string units at half their
+resistance (dac_gain_error and its Monte Carlo row, max). The issue's "MSB segment 5 % small" is a string unit 5 %
+small here (the largest weight of one element, 16 LSB, the middle tap holding each half): 0.05 LSB a step and about
+0.8 LSB across it, within dac_dnl's and dac_window's limits; the design tolerates it, and the test holds both rows
+inside those windows and passing.
+
+Not built yet (cells/coverage.yaml, readout/parts/dac): the layout (issue 20), and the DAC in the converting loop
+(issue 21).
 
 ## Layout conventions
 
