@@ -25,6 +25,7 @@ LAYERS = {
     "NWell": (31, 0), "MIM": (36, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "Vmim": (129, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),     # the rppd's (the kit's LVS layer table)
 }
 PIN_DATATYPE = 2       # pin shapes <layer>/2
 LABEL_DATATYPE = 25    # label texts <layer>/25 (read by the kit's LVS)
@@ -436,6 +437,64 @@ def cmim_unit(w, l, plate, plus, minus, name="C", bottom=True, via_plate=None):
     return g
 
 
+# --------------------------------------------------------------------------------------------
+# rppd unit (p+ poly resistor)
+
+def rppd_unit(w, l, nets, name="R"):
+    """The kit's rppd of width w and length l (um): a straight GatPoly bar along x with a contact head
+    at each end. nets: (a, b, body) or {"a", "b", "body"}; a is the left head, b the right, body the
+    substrate the kit's LVS ties the resistor to (the caller draws the substrate tie).
+
+    Local frame: the resistor's body (PolyRes) from (0, 0) to (l, w); there pSD, SalBlock, EXTBlock
+    and PolyRes all cover the GatPoly, which the kit's LVS extracts as one rppd (w across the bar, l
+    between the SalBlock's edges, b=0) with its body on the substrate. Each head is GatPoly beyond the
+    SalBlock: one column of contacts exactly Rppd.c from the SalBlock (the rule's min and max), the
+    GatPoly ending Cnt.d beyond them, Metal1 over them (M1.c1 all round, stretched across the bar to
+    M1.d). pSD and EXTBlock enclose the GatPoly (Rppd.b, pSD.n, Rppd.d) and the SalBlock.
+
+    Ports: a, b (the heads' Metal1), poly (the GatPoly bar), res (the PolyRes body), acont and bcont
+    (the heads' contact columns). Two units share a head (a string) when the second is placed with its
+    a port on the first's b port: move it by (b - a) of the ports' centres along x."""
+    if isinstance(nets, dict):
+        nets = (nets["a"], nets["b"], nets["body"])
+    a_net, b_net, body_net = nets
+    for what, v, rule in (("w", w, "Rppd.a"), ("l", l, "Rppd.e")):
+        if v < R(rule) - 1e-9:
+            raise ValueError(f"rppd {what} {v} um below the kit's {rule} {R(rule)} um")
+    g = Geo(name)
+    W, L = nm(w), nm(l)
+    if abs(W * DBU - w) > 1e-9 or abs(L * DBU - l) > 1e-9:
+        raise ValueError(f"rppd {w} x {l} um is off the {GRID} um grid")
+    ca, cb, cd, m1e = r("Cnt.a"), r("Cnt.b"), r("Cnt.d"), r("M1.c1")
+    sc = r("Rppd.c")                         # SalBlock edge to the contacts, exactly
+    head = sc + ca + cd                      # GatPoly beyond the SalBlock edge
+    body = g.box("PolyRes", 0, 0, L, W)
+    g.port("res", "PolyRes", body)
+    poly = g.box("GatPoly", -head, 0, L + head, W)
+    g.port("poly", "GatPoly", poly)
+    sal = g.box("SalBlock", 0, -r("Sal.c"), L, W + r("Sal.c"))
+    enc = max(r("Rppd.b"), r("pSD.n"), r("Rppd.d"))
+    implant = grow(poly, enc) + sal          # pSD and EXTBlock one box: EXTB.c (space to pSD) finds no pair
+    g.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
+    g.box("EXTBlock", implant.left, implant.bottom, implant.right, implant.top)
+    # contact heads: one column each, centred across the bar
+    n = _fit(W, ca, cb, cd)
+    span = n * ca + (n - 1) * cb
+    y0 = (W - span) // 2 // G * G
+    m1min = nm_up(R("M1.d") / ((ca + 2 * m1e) * DBU))
+    for side, x in (("a", -sc - ca), ("b", L + sc)):
+        for i in range(n):
+            g.box("Cont", x, y0 + i * (ca + cb), x + ca, y0 + i * (ca + cb) + ca)
+        g.port(side + "cont", "Cont", db.Box(x, y0, x + ca, y0 + span))
+        lo, hi = y0 - m1e, y0 + span + m1e
+        if hi - lo < m1min:                  # meet the Metal1 area: grow across the bar, both ways
+            extra = (m1min - (hi - lo) + 2 * G - 1) // (2 * G) * G
+            lo, hi = lo - extra, hi + extra
+        g.port(side, "Metal1", g.box("Metal1", x - m1e, lo, x + ca + m1e, hi))
+    g.device("rppd", name, {"a": a_net, "b": b_net, "body": body_net}, w=round(W * DBU, 4), l=round(L * DBU, 4))
+    return g
+
+
 def wire(g, layer, x1, y1, x2, y2, width):
     """Straight Manhattan wire of `width` (dbu) between two points (same x or same y), ends extended by width/2."""
     h = width // 2
@@ -450,7 +509,7 @@ def wire(g, layer, x1, y1, x2, y2, width):
 # netlist of what was drawn
 
 def spice_netlist(geo, cell, pins, instances=()):
-    """Reference netlist of a Geo's devices as drawn (M/C prefixes, as the kit's LVS wants): one
+    """Reference netlist of a Geo's devices as drawn (M/C/R prefixes, as the kit's LVS wants): one
     .subckt `cell` with `pins` in order; every MOS finger its own line (the LVS adds parallel fingers);
     then one X line per placed cell instance (`Instance`), its nets in the child's pin order."""
     lines = [f"* {cell}: devices as drawn by cells/{cell}/layout.py", f".subckt {cell} {' '.join(pins)}"]
@@ -462,6 +521,9 @@ def spice_netlist(geo, cell, pins, instances=()):
                          f"w={d['w']:.4g}u l={d['l']:.4g}u ng=1 m=1")
         elif d["kind"] == "cmim":
             lines.append(f"C{d['name']} {n['plus']} {n['minus']} cap_cmim w={d['w']:.4g}u l={d['l']:.4g}u m=1")
+        elif d["kind"] == "rppd":      # xschem's LVS form of the kit's rppd; the kit's reader drops the value
+            lines.append(f"R{d['name']} {n['a']} {n['b']} 0 $SUB={n['body']} $[rppd] "
+                         f"w={d['w'] * 1e-6:.6g} l={d['l'] * 1e-6:.6g} b=0 m=1")
     for inst in instances:
         lines.append(inst.spice_line())
     lines.append(".ends")
@@ -597,7 +659,7 @@ class CellLayout:
         return cell.cell_index()
 
     def spice(self):
-        """Reference netlist of what was drawn (M/C prefixes, as the kit's LVS wants): each child's
+        """Reference netlist of what was drawn (M/C/R prefixes, as the kit's LVS wants): each child's
         .subckt once (children first), then this cell's with its devices and X lines."""
         parts = [spice_netlist(c.geo, c.cell, c.pins, c.instances) for c in self.cells()]
         return "".join(parts) + spice_netlist(self.geo, self.cell, self.pins, self.instances)

@@ -50,6 +50,16 @@ RULES = {
     "pSD.i1": 0.40,    # pSD enclosure of a PFET gate inside ThickGateOx
     "pSD.j1": 0.40,    # pSD space to an NFET gate inside ThickGateOx
     "pSD.k": 0.25,     # min pSD area (um2)
+    "pSD.n": 0.18,     # pSD enclosure of p-type poly resistors
+    # EXTBlock and SalBlock (docs/extra_rules.md calls the EXTBlock rules EXT.a-c; the deck and the JSON EXTB)
+    "EXTB.a": 0.31,    # min EXTBlock width
+    "EXTB.b": 0.31,    # min EXTBlock space or notch
+    "EXTB.c": 0.31,    # min EXTBlock space to pSD
+    "Sal.a": 0.42,     # min SalBlock width
+    "Sal.b": 0.42,     # min SalBlock space or notch
+    "Sal.c": 0.20,     # SalBlock extension over Activ or GatPoly
+    "Sal.d": 0.20,     # min SalBlock space to unrelated Activ or GatPoly
+    "Sal.e": 0.20,     # min SalBlock space to Cont
     # 5.14 Cont
     "Cnt.a": 0.16,     # Cont width (min and max)
     "Cnt.b": 0.18,     # min Cont space
@@ -88,6 +98,12 @@ RULES = {
     "MIM.e": 0.60,     # TopMetal1 space to MIM
     "MIM.f": 1.30,     # min MIM area per device (um2)
     "MIM.g": 5625.0,   # max MIM area per device (um2)
+    # rppd, the p+ poly resistor (docs/extra_rules.md; Rppd.d is in the deck and the JSON, not the doc)
+    "Rppd.a": 0.50,    # min GatPoly width (the resistor's w)
+    "Rppd.b": 0.18,    # pSD enclosure of GatPoly
+    "Rppd.c": 0.20,    # SalBlock space to Cont, min and max (the head's contacts sit exactly there)
+    "Rppd.d": 0.18,    # EXTBlock enclosure of GatPoly
+    "Rppd.e": 0.50,    # min SalBlock length (the resistor's l)
     # 7.2 latch-up
     "LU.a": 20.0,      # max distance of P+Activ in NWell to an NWell tie
     "LU.b": 20.0,      # max distance of N+Activ in PWell to a substrate tie
