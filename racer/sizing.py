@@ -830,7 +830,7 @@ def to_tcl(s):
     rows, owner = {}, {}
 
     def um(x):
-        return f"{x * 1e6:.4g}u"
+        return f"{x * 1e6:.6g}u"     # six digits: a size on the 5 nm grid up to 1 mm, as the layout draws it
     for name, c in s["cells"].items():
         mod = cellsmod.get(name).sizing
         prefix = mod.TCL_PREFIX

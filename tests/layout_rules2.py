@@ -12,9 +12,17 @@ LayoutToNetlist over the metal stack and RACER's labels) and tests the ring by t
 - the pitch of the neighbours rule is the commonest distance between units of a row (checks.py: a median);
 - Vmim: what of it lies outside MIM shrunk by MIM.d.
 
+- a ring `around` other layers than MIM (racer_dac: PolyRes and GatPoly) holds every device the kit's LVS extracted
+  of the matching classes (rppd for PolyRes, the hv MOS and rppd for GatPoly), by the devices' own boxes;
+- the string: the units are the rppd devices of the lvsdb, their bodies the GDS's GatPoly under SalBlock that each
+  device's box holds, the dummies the bodies no device holds; each unit needs a body of its size at the
+  commonest pitch on each side along x; the metal over each body is compared by its area on each layer (checks.py
+  compares the shapes themselves).
+
 `count(gds, topcell, lvsdb, rules)` returns the number of violations, in checks.py's units: one for each ring
 fault, one for a centroid off by more than a grid step, one for each missing neighbour of an active unit, one
-for each Vmim shape outside its enclosure.
+for each Vmim shape outside its enclosure, one for each missing side of a string unit and one for each unit
+whose metal differs from the first's.
 """
 from collections import Counter
 
@@ -27,6 +35,28 @@ from racer.layout.rules import GRID, R
 def _gds_region(ly, cell, name):
     li = ly.find_layer(*LAYERS[name])
     return db.Region() if li is None else db.Region(db.RecursiveShapeIterator(ly, cell, li)).merged()
+
+
+# the device classes of the kit's LVS whose boxes stand for a layer a ring is asked to hold
+AROUND = {"MIM": ("cap_cmim",), "PolyRes": ("rppd",), "GatPoly": ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")}
+
+
+def device_boxes(lvsdb, topcell, classes):
+    """[box in um] of every device of `classes` the kit's LVS extracted (each unit of a combined device)."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    circuit = lvs.netlist().circuit_by_name(topcell)
+    assert circuit is not None, f"{lvsdb}: no circuit {topcell}"
+    ly = lvs.internal_layout()
+    out = []
+    for d in circuit.each_device():
+        if d.device_class().name not in classes:
+            continue
+        refs = [(db.DCplxTrans(), d.device_abstract)]
+        refs += [(r.trans, r.device_abstract) for r in d.each_combined_abstract()]
+        for t, ab in refs:
+            out.append(d.trans * t * ly.cell(ab.cell_index()).bbox().to_dtype(ly.dbu))
+    return out, lvs
 
 
 def units(lvsdb, topcell):
@@ -80,7 +110,7 @@ def _ring(ly, cell, us, lvs, net):
     """Violations of the ring rule: the p+ closed round every unit (by the complement), contacted, under Metal1
     that covers it and is closed round them too, and on `net` in the kit's LVS."""
     if not us:
-        return 0
+        return 1                                      # nothing for the ring to hold: a check that cannot run
     dbu = ly.dbu
     unit_reg = db.Region([db.Box(b.to_itype(dbu)) for b, _, _ in us])
     big = db.Box(ly.cell(cell.cell_index()).bbox()).enlarged(int(round(1.0 / dbu)))
@@ -127,7 +157,43 @@ def count(gds, topcell, lvsdb, rules):
     cell = ly.cell(topcell)
     assert cell is not None, f"{gds}: no cell {topcell}"
     us, lvs = units(lvsdb, topcell)
-    return count_units(ly, cell, us, lvs, rules)
+    bad = 0
+    around = (rules.get("ring") or {}).get("around")
+    if around:                                        # the ring holds devices of other layers than MIM
+        classes = {c for a in around for c in AROUND[a]}
+        boxes, _ = device_boxes(lvsdb, topcell, classes)
+        bad += _ring(ly, cell, [(b, None, None) for b in boxes], lvs, rules["ring"]["net"])
+        rules = {k: v for k, v in rules.items() if k != "ring"}
+    if "string" in rules:
+        boxes, _ = device_boxes(lvsdb, topcell, AROUND["PolyRes"])
+        bad += _string(ly, cell, boxes)
+    return bad + count_units(ly, cell, us, lvs, rules)
+
+
+def _string(ly, cell, boxes):
+    """Violations of the string rule: the lvsdb's rppd devices (`boxes`, um) with the GDS's bodies."""
+    dbu = ly.dbu
+    bodies = [p.bbox().to_dtype(dbu) for p in (_gds_region(ly, cell, "GatPoly") & _gds_region(ly, cell, "SalBlock")).each()]
+    units = [b for b in bodies if any(d.overlaps(b) for d in boxes)]
+    if not units:
+        return 1
+    step = _commonest_step([(b, None, None) for b in units], "x")
+    bad = 0
+    for u in units:
+        for sign in (1, -1):
+            if step is None or not any(abs(v.center().x - u.center().x - sign * step) <= GRID
+                                       and abs(v.center().y - u.center().y) <= GRID
+                                       and abs(v.width() - u.width()) < GRID / 2 and abs(v.height() - u.height()) < GRID / 2
+                                       for v in bodies):
+                bad += 1
+    metals = [_gds_region(ly, cell, m) for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                                                 "TopMetal2")]
+
+    def areas(b):
+        return [(m & db.Region(b.to_itype(dbu))).area() for m in metals]
+    first = areas(units[0])
+    bad += sum(areas(u) != first for u in units[1:])
+    return bad
 
 
 def count_units(ly, cell, us, lvs, rules):

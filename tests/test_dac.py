@@ -50,6 +50,31 @@ def test_each_code_routes_its_units_to_taps_k_and_k_plus_1(router):
     assert router.route(1234, mid=True) == [128] * 16           # MID holds mid-scale whatever the code
 
 
+def test_the_routing_does_not_hang_on_a_terminal_order(built, router):
+    """Every MOS written source first (as kpex writes its extracted netlist, 'VSS in out' for a driver) routes as the
+    schematic does; a Router that listed a group's nets from the union's keys alone left a driver's output undecided
+    there and U0 joined no tap."""
+    blocks, ports = built["blocks"], built["ports"]
+    idx = next(i for i, b in enumerate(blocks) if b and b[0].lower().startswith(".subckt racer_dac"))
+    swapped = [list(b) for b in blocks]
+
+    def flip(ln):
+        t = ln.split()
+        if len(t) > 5 and t[5].lower() in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            t[1], t[3] = t[3], t[1]
+        return " ".join(t)
+    swapped[idx] = [flip(ln) for ln in swapped[idx]]
+    assert swapped[idx] != blocks[idx]
+    r = FIG.Router(swapped, ports, CELL)
+    for code in (0, 255, 2047, 2048, 3072, 4095):
+        assert r.route(code) == router.route(code), code
+    assert r.route(1234, mid=True) == [128] * 16
+    # the extracted view's string is named by kpex (n<k>): its taps by their place on the chain
+    renamed = [[ln.replace(" T77 ", " n9 ") for ln in b] for b in blocks]
+    r = FIG.Router(renamed, ports, CELL)
+    assert r.chain[77] == "n9" and r.route(77 * 16 + 3)[:3] == [78, 78, 78]
+
+
 def test_a_short_or_an_unread_device_is_one_line(built):
     blocks, ports = built["blocks"], built["ports"]
     idx = next(i for i, b in enumerate(blocks) if b and b[0].lower().startswith(".subckt racer_dac"))
@@ -101,11 +126,12 @@ def test_the_gain_row_reads_the_slope_either_way():
         assert FIG.rows_of(v, 1.0, 4, 8)[0]["dac_gain_error"] == pytest.approx(g - 1)
 
 
-def test_a_cell_without_a_layout_travels_its_netlist_only():
-    """racer_dac has no layout.py yet (issue 20): its sign-off steps are its netlist and its benches."""
+def test_the_laid_out_cell_travels_every_layout_step():
+    """racer_dac has its layout.py (issue 20): its sign-off steps are its netlist, its layout and the checks of
+    the layout its rows name (DRC and LVS; its extraction is not in the sign-off yet: no row of it names racer pex)."""
     cell = cells.get(CELL)
-    assert not cell.has("layout") and cell.steps() == ["netlist"]
-    assert cells.get("racer_core").steps()[:2] == ["netlist", "layout"]
+    assert cell.has("layout") and cell.steps() == ["netlist", "layout", "drc", "lvs"]
+    assert cells.get("racer_core").steps() == ["netlist", "layout", "drc", "lvs", "pex"]
 
 
 def test_the_routed_transfer_check_passes_at_its_bound_and_fails_just_past():

@@ -5,11 +5,14 @@ through racer sim --mc with the least samples racer sim takes when it names a Mo
 its own seeded with the sign-off's sizing; each row `fails:` names must fail on the side it names, past the
 sign-off's own figure. A fault the design tolerates by its hand analysis names no row to fail: its `tolerated:`
 gives each row's predicted window, and the run must read every such row inside it and passing (the bench sees the
-fault; the limit holds it). A patch that no longer applies, or a run that writes no record of a row, fails.
+fault; the limit holds it). A patch that no longer applies, or a run that writes no record of a row, fails. The patched
+copies run side by side, one a core.
 """
 import json
+import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -80,22 +83,41 @@ def _run(name, base, tmp_path):
     sim = sorted({b for r in rows.values() if r["measured_by"] != MC_BY for b in r["bench"]})
     if sim:
         p = racer("sim", "--cell", CELL, "--corner", "tt", "--view", "schematic", "--bench", ",".join(sim),
-                  build=build, env=env)
+                  "--jobs", "1", build=build, env=env)
         exits["sim"] = (p.returncode, p.stdout[-2000:] + p.stderr[-2000:])
         out["sim"] = _records(build, "sim_schematic_tt")
     mc = sorted({b for r in rows.values() if r["measured_by"] == MC_BY for b in r["bench"]})
     if mc:
         p = racer("sim", "--cell", CELL, "--mc", str(simmod.MC_LEAST), "--view", "schematic", "--bench",
-                  ",".join(mc), build=build, env=env)
+                  ",".join(mc), "--jobs", "1", build=build, env=env)
         exits["mc"] = (p.returncode, p.stdout[-2000:] + p.stderr[-2000:])
         out["mc"] = _records(build, "sim_schematic_mc")
     return spec, rows, out, exits
 
 
-@pytest.mark.parametrize("name", sorted(TABLE))
-def test_a_planted_fault_fails_its_rows(name, signoff, tmp_path):
+@pytest.fixture(scope="module")
+def planted(signoff, tmp_path_factory):
+    """Every patch's run (_run), side by side: one patched copy a worker, as many workers as this process may use
+    cores (each racer sim here runs one ngspice at a time: --jobs 1). A run that raised is kept as its exception; the test of
+    that patch raises it again."""
     base = signoff["build"]
-    spec, rows, got, exits = _run(name, base, tmp_path)
+
+    def one(name):
+        try:
+            return _run(name, base, tmp_path_factory.mktemp(name))
+        except Exception as e:          # an assertion in _run: the patch's own test fails with it
+            return e
+    workers = max(1, min(len(TABLE), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(sorted(TABLE), pool.map(one, sorted(TABLE))))
+
+
+@pytest.mark.parametrize("name", sorted(TABLE))
+def test_a_planted_fault_fails_its_rows(name, signoff, planted):
+    base = signoff["build"]
+    if isinstance(planted[name], Exception):
+        raise planted[name]
+    spec, rows, got, exits = planted[name]
     ours = {"sim": _records(base, "sim_schematic_tt"), "mc": _records(base, "sim_schematic_mc")}
     entry = TABLE[name]
     for rid, side in (entry.get("fails") or {}).items():

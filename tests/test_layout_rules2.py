@@ -1,5 +1,6 @@
 """Deliberate test bugs, each made here in a copy and never in the product: a cut in the guard ring's p+ or in
-its Metal1 (copies of the sign-off's racer_core GDS), a PR unit moved so that the centroid moves to one grid step
+its Metal1 (copies of the sign-off's racer_core GDS; racer_dac's: its ring's p+ cut, the dummy beside VREFN cut
+away, a Metal5 square over one string unit), a PR unit moved so that the centroid moves to one grid step
 and just past it, a dummy beside V_x dropped, the ring named on another net, a garbled lvsdb (copies of the units
 read from the kit's lvsdb). The second count of RACER's layout rules (tests/layout_rules2.py, the drc_own rows'
 second measurement) sees each; on the sign-off's own cells it counts 0, as racer/layout/checks.py does."""
@@ -116,3 +117,76 @@ def test_no_unit_from_a_garbled_lvsdb(core, tmp_path):
     bad.write_text(lvsdb.read_text()[: len(lvsdb.read_text()) // 3])
     with pytest.raises(Exception):
         L2.count(gds, CORE, bad, rules)
+
+
+# ------------------------------------------------------------------------------------------------ racer_dac's rules
+
+DAC = "racer_dac"
+
+
+@pytest.fixture(scope="module")
+def dac(signoff):
+    base = signoff["build"] / DAC
+    gds, lvsdb = base / "layout" / f"{DAC}.gds", base / "lvs" / DAC / f"{DAC}.lvsdb"
+    assert gds.is_file() and lvsdb.is_file(), "the sign-off wrote racer_dac's GDS and lvsdb"
+    return gds, lvsdb, specmod.load(DAC)["layout_rules"]
+
+
+def _edit(gds, out, fn):
+    """A copy of `gds` (racer_dac, flattened) with fn(layout, top cell) applied: a deliberate test fault."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(DAC)
+    top.flatten(True)
+    fn(ly, top)
+    ly.write(str(out))
+    return out
+
+
+def _bodies(ly, top):
+    reg = lambda n: db.Region(top.shapes(ly.find_layer(*LAYERS[n]))).merged()
+    return sorted((p.bbox() for p in (reg("GatPoly") & reg("SalBlock")).each()), key=lambda b: b.center().x)
+
+
+def test_a_dropped_end_dummy_counts_both_ways(dac, tmp_path):
+    """The string's first body (the dummy beside VREFN) cut away with its SalBlock: unit 0 has nothing at its left."""
+    gds, lvsdb, rules = dac
+
+    def drop(ly, top):
+        b = _bodies(ly, top)[0]
+        for n in ("GatPoly", "SalBlock"):
+            li = ly.find_layer(*LAYERS[n])
+            keep = db.Region(top.shapes(li)) - db.Region(b)
+            top.shapes(li).clear()
+            top.shapes(li).insert(keep)
+    bad = _edit(gds, tmp_path / "drop.gds", drop)
+    assert L2.count(bad, DAC, lvsdb, rules) >= 1
+    assert "string" in {v.rule for v in checks.check_gds(bad, DAC, rules)}
+
+
+def test_metal_over_one_unit_counts_both_ways(dac, tmp_path):
+    """A Metal5 square over the body of unit 100 alone: its metal differs from the first unit's."""
+    gds, lvsdb, rules = dac
+
+    def add(ly, top):
+        b = _bodies(ly, top)[101]                 # the dummy is body 0: unit 100 is body 101
+        top.shapes(ly.layer(*LAYERS["Metal5"])).insert(db.Box(b.center(), b.center()).enlarged(400))
+    bad = _edit(gds, tmp_path / "m5.gds", add)
+    assert L2.count(bad, DAC, lvsdb, rules) == 1
+    assert [v.rule for v in checks.check_gds(bad, DAC, rules)] == ["string"]
+
+
+def test_a_cut_dac_ring_counts_both_ways(dac, tmp_path):
+    """The DAC's guard ring cut across its left side (Activ): it no longer holds the gates and the string."""
+    gds, lvsdb, rules = dac
+
+    def cut(ly, top):
+        li = ly.find_layer(*LAYERS["Activ"])
+        reg = db.Region(top.shapes(li))
+        bb = top.bbox()
+        slit = db.Box(bb.left - 10, bb.center().y, bb.left + 3000, bb.center().y + 1000)
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg - db.Region(slit))
+    bad = _edit(gds, tmp_path / "cut.gds", cut)
+    assert L2.count(bad, DAC, lvsdb, rules) >= 1
+    assert "ring" in {v.rule for v in checks.check_gds(bad, DAC, rules)}

@@ -205,7 +205,8 @@ def _kit_cmim_mismatch():
 
 def _devices(path, cell):
     """The devices of a cell's netlist, counted by model, finger width and length (nm) and the ports on their
-    terminals (gate, drain and source as a pair, bulk; an internal net is '*'; a cmim by its two plates)."""
+    terminals (gate, drain and source as a pair, bulk; an internal net is '*'; a cmim by its two plates; an rppd
+    by its two heads and its body)."""
     s = spice.read(path).subckt(cell)
     ports = {p.lower() for p in s.pins}
     out = collections.Counter()
@@ -220,11 +221,42 @@ def _devices(path, cell):
         n = [x.lower() for x in i.nodes]
         if m == kitmod.CMIM:
             out[(m, round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted(map(port, n))))] += int(i.get("m", 1))
+        elif m == kitmod.RPPD:            # its two heads as a pair, its body
+            out[(m, round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted(map(port, n[:2]))),
+                 port(n[2]))] += int(i.get("m", 1))
         else:
             ng = int(i.get("ng", 1))
             d, g, s_, b = n
             out[(m, round(i.get("w") / ng * 1e9), round(i.get("l") * 1e9), port(g), tuple(sorted((port(d), port(s_)))),
                  port(b))] += ng * int(i.get("m", 1))
+    return out
+
+
+def _widths(path, cell):
+    """The devices of a cell's netlist as the kit's LVS compares them, parallel fingers merged: the total width (nm) of
+    the MOS of each model, length and the ports on their terminals (gate, drain and source as a pair, bulk; an
+    internal net is '*'), and the count of the rppd of each size and ports (heads as a pair, body). Reads an xschem
+    netlist (X lines) and the kit LVS's extracted netlist (M lines, R lines naming rppd after the body) alike."""
+    s = spice.read(path).subckt(cell)
+    ports = {p.lower() for p in s.pins}
+    out = collections.Counter()
+
+    def port(n):
+        return n if n in ports else "*"
+    for ln in s.elements:
+        i = spice.Instance.parse(ln)
+        toks = [t.lower() for t in i.tokens]
+        if "rppd" in toks:
+            a, b, body = toks[1:4]
+            out[("rppd", round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted((port(a), port(b)))),
+                 port(body))] += int(i.get("m", 1))
+            continue
+        m = (i.model or "").lower()
+        if m not in kitmod.MOS:
+            continue
+        d, g, s_, b = [x.lower() for x in i.nodes]
+        out[(m, round(i.get("l") * 1e9), port(g), tuple(sorted((port(d), port(s_)))), port(b))] += \
+            round(i.get("w") * 1e9) * int(i.get("m", 1))
     return out
 
 
@@ -334,6 +366,7 @@ class Build:
         env["loop2"] = Lazy(overshoot=lambda: _two_pole_overshoot(env["comp"]["phase_margin"]["value"]))
         env["decide"] = Lazy(right=lambda: self.decide(env))
         env["lvs"] = Lazy(match=lambda: self.lvs_match(cell))
+        env["lvs2"] = Lazy(match=lambda: self.lvs_widths(cell))
         env["pexsim"] = Lazy(ok=lambda: self.pex_simulates(cell, records))
         env["own2"] = Lazy(count=lambda: self.own_rules2(cell))
         env["drc2"] = Lazy(count=lambda: self.drc_flat(cell))
@@ -431,6 +464,13 @@ class Build:
     def lvs_match(self, cell):
         a = _devices(self.base / cell / "netlist" / f"{cell}.spice", cell)
         b = _devices(self.base / cell / "pex" / f"{cell}_pex.spice", cell)
+        return float(a == b and sum(a.values()) > 0)
+
+    def lvs_widths(self, cell):
+        """1 when the devices the kit's LVS extracted from the layout (its run folder's *_extracted.cir) equal the
+        schematic's, counted by RACER (_widths: total MOS width and rppd count per model, size and ports)."""
+        a = _widths(self.base / cell / "netlist" / f"{cell}.spice", cell)
+        b = _widths(self.base / cell / "lvs" / cell / f"{cell}_extracted.cir", cell)
         return float(a == b and sum(a.values()) > 0)
 
     @_once
@@ -599,7 +639,7 @@ class Build:
     def dac_ops(self, corner, view):
         """The DAC's transfer at three codes by transistor-level operating points (the racer_dac rows' second):
         the sign-off's transfer deck at the corner, MID low and the code pins set, one op a code (each from the
-        deck's own .nodeset start, the levels at mid-scale): mid - 1 and mid (the mid-scale carry) and mid + W (the sizing's
+        .nodeset start the DAC's Router gives that code, _code_start): mid - 1 and mid (the mid-scale carry) and mid + W (the sizing's
         range, window_codes); V at a code is the units' plate levels weighted by the record's AC capacitances
         (the same deck's). The row's transfer routes each unit to a tap read off the netlist switch-level and
         takes the taps of one op at mid-scale; here every plate is the circuit's own. Returns, in LSB of the
@@ -617,13 +657,13 @@ class Build:
             re.search(rf"^VD{n} d{n} 0 0$", head, re.M) for n in range(12)), f"{src}: the code sources not as written"
         head = re.sub(r"^VMID mid 0 \S+$", "VMID mid 0 0", head, flags=re.M)
         vdd = float(re.search(r"^VDD vdd 0 (\S+)$", head, re.M).group(1))
-        lines = [".control", "set numdgt=12"]
-        for i, c in enumerate(codes):
-            lines += [f"alter vd{n} dc = {vdd if (c * per >> n) & 1 else 0}" for n in range(12)]
-            lines += ["op", f"print " + " ".join(f"v(u{j})" for j in range(16)) + (" > out.txt" if i == 0 else " >> out.txt")]
-        out = self._ngspice(self.tmp / f"dtl_{corner}_{view}", head + "\n".join(lines + [".endc", ".end", ""]),
-                            src / "dut.spice")
-        vals = [float(x) for x in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
+        vals = []
+        for c in codes:                         # one deck a code: its own .nodeset start
+            deck = self._code_start(head, c * per, corner) + "\n".join(
+                [".control", "set numdgt=12", *[f"alter vd{n} dc = {vdd if (c * per >> n) & 1 else 0}" for n in range(12)],
+                 "op", "print " + " ".join(f"v(u{j})" for j in range(16)) + " > out.txt", ".endc", ".end", ""])
+            out = self._ngspice(self.tmp / f"dtl_{corner}_{view}_{c}", deck, src / "dut.spice")
+            vals += [float(x) for x in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
         assert len(vals) == 16 * len(codes), f"the DAC's ops at {corner} gave {len(vals)} plate levels: {out[:300]!r}"
         caps = d["caps"]
         v = {c: sum(cj * x for cj, x in zip(caps, vals[16 * i:16 * i + 16])) / sum(caps) for i, c in enumerate(codes)}
@@ -697,6 +737,19 @@ class Build:
             segs[name] = {"code": code, "error": err, "tail": tail, "end": end, "bound": abs(err) + abs(tail)}
         return {"segments": segs, "worst": worst}
 
+    def _code_start(self, head, code, corner):
+        """A deck's text before .control with its .nodeset lines in place of the mid-scale ones the bench wrote: the
+        levels the DAC's own Router gives at `code` (MID low; figures._nodesets), a start for the operating point
+        only. The op converges to the circuit's own solution from any start; from the mid-scale start a code far
+        from it stepped gmin for 25 to 35 s of one core an op."""
+        fig = cells.get(DAC).figures
+        spec = self.specs[DAC]
+        cond = B.conditions(spec, B.corner(spec, corner, self.sizes), self.sizes)
+        lines = head.split("\n")
+        at = [i for i, ln in enumerate(lines) if ln.startswith(".nodeset ")]
+        assert at and at == list(range(at[0], at[-1] + 1)), "the deck's .nodeset lines are not one block"
+        return "\n".join(lines[:at[0]] + [fig._nodesets(self.dac_router(), cond, code)] + lines[at[-1] + 1:])
+
     @_once
     def dac_router(self):
         """The DAC's own Router (figures.Router, switch-level) on the sign-off's netlist."""
@@ -736,8 +789,8 @@ class Build:
         dac_window_mc, dac_dnl_mc and dac_inl_mc): the sample whose figure (MC_OPS) is the largest of the record's
         samples, its own run folder's deck (its draw: setseed and mc_source, its AC and its op at mid-scale as it ran)
         run again with operating points added at the codes that define the figure (window: the two codes of its
-        window_at; DNL: dnl_at and the code above; INL: inl_at and mid-scale), MID low and the code pins set, each op
-        from the deck's own .nodeset start (as dac_ops; KLU solves them, as the bench header loads it); V at a code is the units' plates
+        window_at; DNL: dnl_at and the code above; INL: inl_at and mid-scale), MID low and the code pins set, a deck
+        a code, each op from the .nodeset start the DAC's Router gives its code (_code_start, as dac_ops; KLU solves them, as the bench header loads it); V at a code is the units' plates
         weighted by the same run's AC caps, which must equal the sample's (the same draw). Returns, in LSB of the
         reading (lsb_v = 2 V_ref / 2^bits at the corner): the figure (|INL(c2) - INL(c1)|, |step - 1| or |INL(inl_at)|
         against mid-scale), the sample and the codes."""
@@ -758,19 +811,22 @@ class Build:
             f"{src}: the code sources not as written"
         assert text.count("\n.endc\n") == 1 and re.search(r"^setseed \d+\nmc_source$", text, re.M), \
             f"{src}: not a Monte Carlo sample's deck (setseed, mc_source, one .endc)"
-        lines = ["alter vmid dc = 0"]
-        for c in codes:
-            lines += [f"alter vd{n} dc = {B.fmt(vdd) if (c * per >> n) & 1 else 0}" for n in range(fig.BITS)]
-            lines += ["op", "print " + " ".join(f"v(u{j})" for j in range(16)) + " >> out.txt"]
-        deck = text.replace(">> meas.txt", ">> out.txt").replace("\n.endc\n",
-                                                                                 "\n" + "\n".join(lines) + "\n.endc\n")
-        out = self._ngspice(self.tmp / f"mcop_{key}_{src.name}", deck, src / "dut.spice")
-        caps = [float(v) for v in re.findall(r"^c\d\d\s*=\s*(\S+)$", out, re.M)]
         was = [float(v) for v in re.findall(r"^c\d\d\s*=\s*(\S+)$", (src / "meas.txt").read_text(), re.M)]
-        assert len(caps) == 16 and len(was) == 16 and all(math.isclose(a, b, rel_tol=1e-9)
-                                                          for a, b in zip(caps, was)), \
-            f"the run again of {src.name} drew other caps than the sample's: {caps[:2]} against {was[:2]}"
-        vals = [float(v) for v in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
+        vals = []
+        for c in codes:                         # one deck a code: its own .nodeset start, the sample's own draw
+            lines = ["alter vmid dc = 0", *[f"alter vd{n} dc = {B.fmt(vdd) if (c * per >> n) & 1 else 0}"
+                                            for n in range(fig.BITS)],
+                     "op", "print " + " ".join(f"v(u{j})" for j in range(16)) + " >> out.txt"]
+            ctl = text[text.index(".control"):]
+            deck = self._code_start(head, c * per, corner) + ctl.replace(">> meas.txt", ">> out.txt").replace(
+                "\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
+            out = self._ngspice(self.tmp / f"mcop_{key}_{src.name}_{c}", deck, src / "dut.spice")
+            caps = [float(v) for v in re.findall(r"^c\d\d\s*=\s*(\S+)$", out, re.M)]
+            assert len(caps) == 16 and len(was) == 16 and all(math.isclose(a, b, rel_tol=1e-9)
+                                                              for a, b in zip(caps, was)), \
+                f"the run again of {src.name} drew other caps than the sample's: {caps[:2]} against {was[:2]}"
+            vals += [float(v) for v in re.findall(r"^v\(u\d+\)\s*=\s*(\S+)$", out, re.M)]
+        caps = was
         assert len(vals) == 16 * len(codes), f"the ops of {src.name} gave {len(vals)} plate levels: {out[-300:]!r}"
         v = {c: sum(cj * p for cj, p in zip(caps, vals[16 * i:16 * i + 16])) / sum(caps) for i, c in enumerate(codes)}
         spec = self.specs[DAC]

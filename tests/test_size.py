@@ -196,8 +196,21 @@ def test_writes_the_one_source_of_sizes(tmp_path, sized):
     assert p.returncode == 0, p.stderr
     s = json.loads((tmp_path / "sizes.json").read_text())
     tcl = (tmp_path / "sizes.tcl").read_text()
-    assert f"set ::racer(s3_wn) {s['cells']['racer_core']['devices']['s3']['wn'] * 1e6:.4g}u" in tcl
+    assert f"set ::racer(s3_wn) {s['cells']['racer_core']['devices']['s3']['wn'] * 1e6:.6g}u" in tcl
     assert "eq. (1)" in (tmp_path / "hand_analysis.md").read_text()
+
+
+def test_sizes_tcl_keeps_every_grid_step(sized):
+    """A width on the 5 nm grid reaches the schematic as the layout draws it: sensor large_seq1's driver pmos, 23.205
+    um in three fingers, was written 23.2u (four digits) and its LVS failed on every driver; five and six digits
+    are kept, one more than a 5 nm step of a millimetre would need is not asked."""
+    import copy
+    from racer.sizing import to_tcl
+    s = copy.deepcopy(sized.get("sizes", sized))
+    drv = s["cells"]["racer_dac"]["devices"]["drv"]
+    for w, text in ((23.205e-6, "23.205u"), (123.455e-6, "123.455u"), (0.3e-6, "0.3u")):
+        drv["wp"] = w
+        assert f"set ::racer(dac_drv_wp) {text}" in to_tcl(s), w
 
 
 @pytest.mark.parametrize("argv, words", [

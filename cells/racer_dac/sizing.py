@@ -136,9 +136,11 @@ def size(budget, sized, facts):
     # code-line drivers: drv_fanout switch gates (nmos and pmos of a transmission gate) within edge_max
     c_gate = _v("drv_fanout") * facts["hv_cox"] * (wn * ln_ + wp * lp_)
     g_drv = _g_drive(b)
-    drv_wn = max(facts["hv_w_min"], _snap_up(c_gate / (_v("edge_max") / 2.2) / g_drv, _v("sw_snap")))
-    drv_wp = _snap_up(_v("wp_over_wn") * drv_wn, _v("sw_snap"))
     fingers = lambda w: math.ceil(w / facts["hv_w_max"] - 1e-9)     # the kit's width a finger at most
+    # each finger drawn on the layout's grid: the width grows (by less than a grid step a finger) to a multiple of it
+    on_grid = lambda w: fingers(w) * _snap_up(w / fingers(w), facts["grid"])
+    drv_wn = on_grid(max(facts["hv_w_min"], _snap_up(c_gate / (_v("edge_max") / 2.2) / g_drv, _v("sw_snap"))))
+    drv_wp = on_grid(_snap_up(_v("wp_over_wn") * drv_wn, _v("sw_snap")))
     lg_wn = facts["hv_w_min"] * 2                     # logic gates: NAND2/NOR2 and inverters, small
     devices = {
         "runit": {"w": w_u, "l": l_u, "r": r_u, "n": COARSE},

@@ -2,13 +2,19 @@
 
     ring        the p+ guard ring (Activ and pSD, contacted, with Metal1 over it) is closed around
                 the cap array: one ring polygon has a hole that holds every MIM shape, its Metal1
-                closes around them too, and it sits on the VSS net when the layout labels one
+                closes around them too, and it sits on the VSS net when the layout labels one;
+                `around` names the layers it must hold instead of MIM (a resistor string: every rppd body,
+                PolyRes, and every gate, GatPoly); nothing of them drawn is a violation
     centroid    C_S and C_R units share one centroid within one grid step; the units are told apart
                 by connectivity: a MIM whose top plate (TopMetal1 through the TopVia1 inside it)
                 reaches a PS label is C_S, PR is C_R; top plates that reach both labels are a violation
     neighbours  every active unit (a MIM whose Metal5 side is on the VX net) has a unit or dummy
                 centred one array pitch away on each of its four sides
     vmim        if Vmim is drawn, every Vmim lies inside MIM with the MIM.d enclosure
+    string      a resistor string's units alike: every rppd body (GatPoly under SalBlock and PolyRes)
+                has a body of its own size one string pitch away on its left and on its right (a
+                unit, or a dummy: the same body without PolyRes), and each carries the same metal
+                over it (Metal1..TopMetal2 over the body, compared with the first unit's, moved)
 
 `check_gds(path, topcell, rules)` / `check_layout(layout, cell, rules)` return a list of Violation(rule, message, where);
 `rules` is a cell spec's layout_rules, each with the nets it looks at.
@@ -28,6 +34,7 @@ RULES = {
     "centroid": "C_S and C_R units share one centroid within one grid step",
     "neighbours": "every active unit has a unit or dummy one pitch away on all four sides",
     "vmim": "Vmim inside MIM with the MIM.d enclosure",
+    "string": "every rppd unit of the string has a body of its size one pitch away on each side and the same metal over it",
 }
 
 _VIAS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
@@ -154,7 +161,13 @@ def check_layout(ly, cell, rules):
     units = _units(ly, cell, nets)
     um = lambda v: v * ly.dbu
     if "ring" in rules:
-        out += _check_ring(ly, cell, nets, units, um, _net(rules, "ring"))
+        around = (rules["ring"] or {}).get("around", ["MIM"])
+        if not isinstance(around, list) or not around or not all(a in LAYERS for a in around):
+            raise ValueError(f"layout rule ring: around must list drawing layers, got {around!r}")
+        held = db.Region()
+        for layer in around:
+            held += _region(ly, cell, layer)
+        out += _check_ring(ly, cell, nets, held.merged(), um, _net(rules, "ring"), "/".join(around))
     if "centroid" in rules:
         for a, b in (rules["centroid"] or {}).get("pairs", []):
             out += _check_centroid(nets, units, grid, um, a, b)
@@ -162,6 +175,8 @@ def check_layout(ly, cell, rules):
         out += _check_neighbours(nets, units, grid, um, _net(rules, "neighbours"))
     if "vmim" in rules:
         out += _check_vmim(ly, cell, um)
+    if "string" in rules:
+        out += _check_string(ly, cell, grid, um)
     return out
 
 
@@ -186,16 +201,16 @@ def _closed_around(region, targets):
     return found
 
 
-def _check_ring(ly, cell, nets, units, um, net_name):
-    if not units:
-        return []
-    mims = db.Region([u["poly"] for u in units])
+def _check_ring(ly, cell, nets, mims, um, net_name, what="MIM"):
+    """The ring around every shape of `mims` (a Region: the MIM shapes, or the layers `around` names)."""
+    if mims.is_empty():
+        return [Violation("ring", f"no {what} shape drawn: nothing for the ring to hold", "-")]
     b = mims.bbox()
     where = _at(um(b.left), um(b.bottom))
     p_act = (_region(ly, cell, "Activ") & _region(ly, cell, "pSD")).merged()
     rings = _closed_around(p_act, mims)
     if not rings:
-        return [Violation("ring", "no closed p+ ring (Activ and pSD) holds every MIM shape", where)]
+        return [Violation("ring", f"no closed p+ ring (Activ and pSD) holds every {what} shape", where)]
     ring = db.Region(rings[0])
     out = []
     cont = _region(ly, cell, "Cont") & ring
@@ -299,4 +314,46 @@ def _check_vmim(ly, cell, um):
     for ep in mim.enclosing_check(vmim & mim, d).each():
         c = ep.bbox().center()
         out.append(Violation("vmim", f"MIM encloses Vmim by less than MIM.d ({R('MIM.d')} um)", _at(um(c.x), um(c.y))))
+    return out
+
+
+# -- (e) a resistor string's units alike
+
+_OVER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def _check_string(ly, cell, grid, um):
+    bodies = (_region(ly, cell, "GatPoly") & _region(ly, cell, "SalBlock")).merged()
+    res = _region(ly, cell, "PolyRes")
+    units = [p.bbox() for p in bodies.each()]
+    active = [b for b in units if not (res & db.Region(b)).is_empty()]
+    if not active:
+        return [Violation("string", "no rppd unit (GatPoly under SalBlock and PolyRes) found", "-")]
+    d = []
+    for u in active:
+        nxt = [v.center().x - u.center().x for v in units
+               if abs(v.center().y - u.center().y) <= grid and v.center().x - u.center().x > grid]
+        if nxt:
+            d.append(min(nxt))
+    pitch = median(d) if d else None
+    out = []
+    for u in active:
+        c = u.center()
+        for sign, side in ((1, "right"), (-1, "left")):
+            ok = pitch is not None and any(
+                abs(v.center().x - (c.x + sign * pitch)) <= grid and abs(v.center().y - c.y) <= grid
+                and v.width() == u.width() and v.height() == u.height() for v in units)
+            if not ok:
+                out.append(Violation("string", f"rppd unit has no body of its size on its {side} at the string pitch"
+                                               f" ({um(pitch) if pitch else 0:.3f} um)", _at(um(c.x), um(c.y))))
+    ref = active[0]
+    metals = {m: _region(ly, cell, m) for m in _OVER}
+    want = {m: (r & db.Region(ref)).moved(-ref.left, -ref.bottom) for m, r in metals.items()}
+    for u in active[1:]:
+        for m, r in metals.items():
+            got = (r & db.Region(u)).moved(-u.left, -u.bottom)
+            if not (got ^ want[m]).is_empty() or u.width() != ref.width() or u.height() != ref.height():
+                out.append(Violation("string", f"{m} over this rppd unit differs from the first unit's",
+                                     _at(um(u.center().x), um(u.center().y))))
+                break
     return out

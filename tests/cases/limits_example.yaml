@@ -88,6 +88,10 @@ racer_dac:                                     # new cell (issue 19): its rows a
   dac_gain_error_mc: {min: -0.004878048780487805, max: 0.004878048780487805}
   dac_monotonic_mc: {min: 1, max: 1}
   dac_inl_mc: {}
+  # new rows (issue 20, the layout), as first written
+  drc_kit: {max: 0}
+  drc_own: {max: 0}
+  lvs: {min: 1, max: 1}
 
 # The conditions that bound a row as a limit does (a band is a limit: narrower is eased), as first written.
 conditions:

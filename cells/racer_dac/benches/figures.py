@@ -79,18 +79,20 @@ def values(sizes):
           for j in range(UNITS)]
     sr = [f"X{name.upper()}{i} {plate} vx cap_cmim w={B.fmt(core[name]['w'])} l={B.fmt(core[name]['l'])} m=1"
           for name, plate in (("unit_cs", "ps"), ("unit_cr", "pr")) for i in range(int(core[name]["n"]))]
-    taps = [f"let t{t:03d} = v({_tap_node(t)})" for t in range(COARSE + 1)]
-    taps += ["print " + " ".join(f"t{t:03d}" for t in range(i, min(i + 10, COARSE + 1))) + " >> meas.txt"
-             for i in range(0, COARSE + 1, 10)]
     plates = [f"let p{j:02d} = v(u{j})" for j in range(UNITS)]
     plates += ["print " + " ".join(f"p{j:02d}" for j in range(i, i + 8)) + " >> meas.txt" for i in (0, 8)]
     return {"cc_units": "\n".join(cc), "cs_cr_units": "\n".join(sr), "c_p": B.fmt(sizes["inputs"]["c_p"]),
-            "code_low": "\n".join(f"VD{n} d{n} 0 0" for n in range(BITS)),
-            "tap_prints": "\n".join(taps), "plate_prints": "\n".join(plates)}
+            "code_low": "\n".join(f"VD{n} d{n} 0 0" for n in range(BITS)), "plate_prints": "\n".join(plates)}
 
 
-def _tap_node(t):
-    return {0: "vrefn", COARSE // 2: "vcm", COARSE: "vrefp"}.get(t, f"xdut.t{t}")
+def _tap_prints(router):
+    """The prints of the string's taps t000 .. t256 in the string's order as the netlist chains its units (the
+    Router's chain: a schematic's T<k>, an extracted view's n<k>); the pins by the bench's own nodes."""
+    pins = {0: "vrefn", COARSE // 2: "vcm", COARSE: "vrefp"}
+    taps = [f"let t{t:03d} = v({pins.get(t, 'xdut.' + net)})" for t, net in enumerate(router.chain)]
+    taps += ["print " + " ".join(f"t{t:03d}" for t in range(i, min(i + 10, COARSE + 1))) + " >> meas.txt"
+             for i in range(0, COARSE + 1, 10)]
+    return "\n".join(taps)
 
 
 def cond_values(cond, sizes=None):
@@ -100,6 +102,7 @@ def cond_values(cond, sizes=None):
     router = (cond.get("read_off") or {}).get("dac_router")
     return {"ac_freq": f, "cap_prints": "\n".join(caps),
             "nodesets": _nodesets(router, cond) if router is not None else "* no routing read off the netlist",
+            "tap_prints": _tap_prints(router) if router is not None else "* no string read off the netlist",
             **_settle_values(cond, sizes)}
 
 
@@ -161,14 +164,16 @@ def _settle_values(cond, sizes):
             "r_vx": fmt(cond["r_vx"])}
 
 
-def _nodesets(router, cond):
-    """.nodeset lines of the internal nets the switch levels decide at mid-scale (MID high), at the corner's
-    levels: a start for the operating point. From a cold start ngspice steps gmin for 15 to 420 s (the string's
-    OSDI resistors stop Newton); from these it converges directly (13 s). A wrong start would only slow it."""
+def _nodesets(router, cond, code=None):
+    """.nodeset lines of the internal nets the switch levels decide at mid-scale (MID high), or at a DAC code
+    (MID low) when `code` is given, at the corner's levels: a start for the operating point. From a cold start
+    ngspice steps gmin for 15 to 420 s (the string's OSDI resistors stop Newton); from these it converges directly
+    (13 s). A wrong start would only slow it."""
     lo, hi = cond["v_cm"] - cond["v_ref"], cond["v_cm"] + cond["v_ref"]
     pins = set(router.pin.values())
     items = []
-    for net, v in sorted(router.levels(0, mid=True).items()):
+    at = router.levels(0, mid=True) if code is None else router.levels(code)
+    for net, v in sorted(at.items()):
         if net in pins:
             continue
         x = cond["vdd"] * v if not isinstance(v, tuple) else lo + (hi - lo) * v[1] / COARSE
@@ -187,8 +192,9 @@ class Router:
     """The DAC netlist read as switches: for a code, the tap each unit output joins.
 
     Nets are the subckt's own (its pins by their contract names). Sources: VDD (1), VSS (0), the code pins
-    and MID (their levels), and the string's taps, each by its name (T<k>; VREFN 0, VCM the middle, VREFP
-    COARSE: the nets whose levels the deck prints), the string one chain from VREFN to VREFP. A MOS conducts
+    and MID (their levels), and the string's taps, each by its place on the string (the string one chain from
+    VREFN, tap 0, to VREFP, tap COARSE, VCM its middle: `chain`, the nets whose levels the deck prints; a
+    schematic names them T<k>, an extracted view n<k>). A MOS conducts
     when its gate is at a level that turns it on (nmos 1, pmos 0). Each round joins the nets over the switches
     that conduct; a group with one source takes its level, a group with two is a short (an error); the rounds
     end when no gate learns a level."""
@@ -211,20 +217,14 @@ class Router:
                 continue                    # a capacitor joins nothing at DC: no part of the routing
             else:
                 raise RacerInputError(f"{cell} netlist: '{ln[:80]}' is neither an hv MOS, an rppd unit nor a cmim")
-        self._chain(res, nets, cell)
-        # a tap by its name, as the deck prints it (t<k>: the net T<k>; VREFN 0, VCM the middle, VREFP the top):
-        # a unit's plate sits at the level of the net it joins, wherever that net lies on the string
-        named = {nets["vrefn"]: 0, nets["vcm"]: COARSE // 2, nets["vrefp"]: COARSE}
-        self.taps = {}
-        for a, b in res:
-            for net in (a, b):
-                if net in named:
-                    self.taps[net] = named[net]
-                elif net.startswith("t") and net[1:].isdigit() and 0 < int(net[1:]) < COARSE:
-                    self.taps[net] = int(net[1:])
-                else:
-                    raise RacerInputError(f"{cell} netlist: the string's net {net} is no tap the bench prints "
-                                          f"(T1 .. T{COARSE - 1}, VREFN, VCM, VREFP)")
+        # a tap by its place on the string, as the deck prints it (t<k>: the chain's k-th net): a unit's plate sits
+        # at the level of the net it joins, wherever that net lies on the string
+        self.chain = self._chain(res, nets, cell)
+        self.taps = {net: k for k, net in enumerate(self.chain)}
+        # every net a switch joins: each takes its group's level whatever the terminal order. A group's root in the
+        # union below (the last terminal joined) is in no parent's keys: the schematic writes a driver 'out in VSS',
+        # its root the source; the extracted view 'VSS in out', its root the output, which must still be listed
+        self.nets = {x for _, d, _, s in self.mos for x in (d, s)}
 
     @staticmethod
     def _chain(res, nets, cell):
@@ -288,7 +288,7 @@ class Router:
                     if ra != rb:
                         parent[ra] = rb
             groups = {}
-            for net in set(parent) | set(level) | set(self.taps):
+            for net in self.nets | set(level) | set(self.taps):
                 groups.setdefault(find(net), []).append(net)
             new = dict(level)
             for members in groups.values():

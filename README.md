@@ -16,9 +16,10 @@ C_C, the bottom-plate switches S1 and S2 (V_ref+, V_cm, V_ref- each), and S3; an
 the comparator with its preamplifier, which racer_core's S3 closes in unity feedback (the paper's
 closed loop), with two auto-zeroed gain stages and a StrongARM latch, signed off with racer_core
 and the sensor's C_P around it; and `racer_dac`, the DAC that drives C_C (a 256-unit rppd string, two
-switch trees and 16 unit outputs, one per unit of C_C), at schematic level only: its transfer at the
-form's corners and over Monte Carlo, its settling in one conversion, not yet its layout. That is not yet
-the readout: the DAC's layout, the SAR and sequencer, the
+switch trees and 16 unit outputs, one per unit of C_C), signed off on its schematic (its transfer at the
+form's corners and over Monte Carlo, its settling in one conversion) and laid out (kit DRC, RACER's own
+layout rules and LVS), not yet on its extracted view. That is not yet the readout: the DAC's extracted
+view, the SAR and sequencer, the
 calibration cycle and switching sequences 1, 6 and 9 at transistor level, the readout laid out whole,
 its LEF, Verilog-A model and datasheet, the brief's four binding rows, and the brief's planted faults
 caught on the real readout all wait for later issues (racer_core's equation benches drive an ideal

@@ -362,8 +362,56 @@ small here (the largest weight of one element, 16 LSB, the middle tap holding ea
 0.8 LSB across it, within dac_dnl's and dac_window's limits; the design tolerates it, and the test holds both rows
 inside those windows and passing.
 
-Not built yet (cells/coverage.yaml, readout/parts/dac): the layout (issue 20), and the DAC in the converting loop
-(issue 21).
+### racer_dac's layout (issue 20: cells/racer_dac/layout.py, layout_logic.py)
+
+Drawn with racer.layout's own primitives (the rppd unit, hv MOS, ties, vias; no kit PCell), every device, net and
+size key read from draw.py's topology and every size from sizes.json (`racer layout --cell racer_dac`):
+
+- The string: 256 rppd units in one row, neighbours sharing a head (tap t at x = t p, p = l + 0.56 um for the
+  example's 6.5 x 2.5 um units: 3.06 um), one dummy at each end drawn as a unit without the PolyRes mark (the kit's
+  LVS sees poly of the end tap, no device), so every unit has the same neighbours.
+- The trees: a binary tree over a row of taps fixes its nodes' x, so each level is one row of switches at its
+  children's x, wired horizontally in Metal2 inside the row and vertically in Metal3 from a child to its parent; the
+  O tree above the string (the odd taps go up), the E tree below (the even taps go down), so that no tap's vertical
+  crosses the other tree. A row: a substrate tie, the level's B and BB gate tracks, the nmos sub-row, the landing
+  gap, the pmos sub-row in its NWell, its tracks, an NWell tie; a switch of the string's bottom third is its nmos
+  alone, of the top third its pmos alone. E's level 0 shares one source diffusion for the two switches on each even tap.
+- The logic (layout_logic.logic_block: MID's inverter, the code gates, the line drivers in fingers, the
+  thermometer, the swap and the 32 unit switches) as standard-cell-like rows east of the trees, placed flat (the
+  reference is flat: a placed cell of our own would be compared flattened, which racer lvs refuses); a band of Metal3
+  columns, one a net, joins its gate lines and the tree roots to the trees' tracks on Metal4.
+- A closed p+ guard ring on VSS round everything. RACER's own rules for the cell (spec `layout_rules`, racer drc's
+  drc_own): `ring` around every rppd body and every gate (PolyRes, GatPoly), and `string`: every unit has a body of
+  its size one pitch away on both sides and the same metal over it (tests/test_layout_rules_string.py holds both at
+  their limits; tests/layout_rules2.py counts them a second way from the kit's lvsdb).
+
+Measured on the example (its sizing at commit 3057fdf, `racer layout`, `racer drc`, `racer lvs`, `racer pex --cell
+racer_dac` on one core each): 942.2 x 238.2 um (the string and trees 811.8 x 238.0 um, the logic 124 x 119 um);
+layout 4.4 s; the kit's DRC (full deck, no density) 0 violations in 65 s; LVS match (1334 hv MOS, 256 rppd, with
+sizes and pins) in 12 s; kpex 2.5D 8819 parasitic capacitors (7.88 pF in all) in 577 s. The sensors' sizings draw
+the same cell at their unit sizes (small_on_5p, 10 bits: 2 x 2 um units, 812 x 180 um), which their sign-offs hold
+to the same DRC and LVS.
+
+Planted faults in the layout (tests/test_dac_layout_faults.py, deliberate test bugs in copies of the sign-off's GDS):
+the top string unit (R255, beside VREFP) 5 % narrower fails LVS by its size (the schematic's DNL tolerates it, as
+above); a Metal1 finger from tap 100's head pad one grid step nearer tap 101's than M1.b fails the kit's DRC with
+M1.b alone (the same finger exactly at M1.b is clean on a crop); D7's stub cut fails LVS by its pin; a bar joining
+D3's and D11's stubs fails LVS by the short.
+
+The extracted view, run once outside the sign-off (kpex 2.5D of the example's layout; a copy of the library whose
+racer_dac rows name the extracted view; racer sim at tt, ss_hot, ff_cold): every transfer row passes and reads as the
+schematic's to 3 or 4 digits (dac_window 4.345e-4 / 7.206e-3 / 4.650e-4 LSB); dac_settle misses at ss_hot, 38.3 uV
+against 12.6 uV (the b10 trial, 2048 to 3072; 2.4 uV at tt, 0.2 uV at ff_cold): the decay's time constant grows from
+9.6 to 14.9 ns with the wiring of the tree roots E and O, the buses H and L and the unit outputs (360 fF of the
+extraction's 7.88 pF; without them the trial reads 1.3 uV, with them at 0.6 x 12.2 uV). A layout that places the
+swap and the unit switches at the tree roots and spaces E and O from the supply and code columns is the next step;
+a string of wider units also meets it (2 x: 7.7 uV) at twice its current. The extracted netlist names the string's
+taps n<k>: the Router reads a tap by its place on the chain, and lists every net a switch joins whatever the order
+of its terminals (kpex writes a driver source first; tests/test_dac.py holds both).
+
+Not built yet (cells/coverage.yaml, readout/parts/dac): the extracted view in the sign-off (kpex's 577 s of one core
+on the example, and the sensors' extractions besides, do not fit CI's budget as the sign-off stands), the DAC's rows
+after extraction, C_C's 16 units in racer_core's array, and the DAC in the converting loop (issue 21).
 
 ## Layout conventions
 
