@@ -5,6 +5,7 @@ sign-off's build folder instead (the `signoff` fixture): it ran each of them onc
 import functools
 import json
 import os
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -53,30 +54,62 @@ def example_sizes():
     return json.loads(_example_json())["sizes"]
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that read the sensors' sign-off run last: it runs in the background (`signoff` starts it) while the
+    others run, most of them on one core."""
+    late = [i for i in items if "sensors_signoff" in getattr(i, "fixturenames", ())]
+    items[:] = [i for i in items if i not in late] + late
+
+
+_SENSORS = {}    # the sensors' sign-off started in the background: its process and its output file
+
+
 @pytest.fixture(scope="session")
 def signoff(tmp_path_factory):
-    """Run `racer signoff` once; tests read its build folder (build/<cell>/ inside RACER_BUILD)."""
+    """Run `racer signoff` once; tests read its build folder (build/<cell>/ inside RACER_BUILD). Then start the
+    sensors' sign-off (`sensors_signoff`) in the background on one job: the test suite runs mostly on one core, so
+    the other signs the sensors off meanwhile. At the session's end a sensors' run that no test waited for is
+    ended (its process group)."""
     base = Path(os.environ.get("RACER_BUILD") or tmp_path_factory.mktemp("build"))
     cell = base / "racer_core"
     found = {"build": base, "cell": cell, "sizing": base / "sizing", "report": base / "signoff.md"}
     if os.environ.get("RACER_REUSE_BUILD") == "1" and (base / "signoff.md").is_file():
-        return dict(found, rc=0, out="(reused)")
+        yield dict(found, rc=0, out="(reused)")
+        return
     p = racer("signoff", build=base)
     print(p.stdout[-4000:], p.stderr[-2000:])
-    return dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+    if p.returncode == 0 or (base / "signoff.md").is_file():
+        out = tmp_path_factory.getbasetemp() / "sensors_signoff.out"
+        fh = open(out, "w")
+        _SENSORS["proc"] = subprocess.Popen(
+            [sys.executable, "-m", "racer.cli", "signoff", "--sensor", "all", "--form", "sensor", "--jobs", "1"],
+            stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT, start_new_session=True,
+            env=dict(os.environ, RACER_BUILD=str(base)))
+        _SENSORS.update(out=out, fh=fh)
+    yield dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+    proc = _SENSORS.get("proc")
+    if proc is not None and proc.poll() is None:       # no test waited for it: end it, its tools with it
+        os.killpg(proc.pid, signal.SIGTERM)
+        proc.wait()
 
 
 @pytest.fixture(scope="session")
 def sensors_signoff(signoff):
-    """Run `racer signoff --sensor all --form sensor` once, after the example's (its cores are free then):
-    each sensor of cells/sensors.yaml in its own folder, <build>/sensors/<name>/."""
+    """`racer signoff --sensor all --form sensor`, once: each sensor of cells/sensors.yaml in its own folder,
+    <build>/sensors/<name>/. `signoff` started it in the background; this waits for it to end."""
     base = signoff["build"]
     found = {"build": base, "root": base / "sensors", "report": base / "sensors" / "signoff.md"}
     if os.environ.get("RACER_REUSE_BUILD") == "1" and found["report"].is_file():
         return dict(found, rc=0, out="(reused)")
-    p = racer("signoff", "--sensor", "all", "--form", "sensor", build=base)
-    print(p.stdout[-4000:], p.stderr[-2000:])
-    return dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+    proc = _SENSORS.get("proc")
+    if proc is None:              # the example's sign-off wrote no report: the sensors' runs as they stand
+        p = racer("signoff", "--sensor", "all", "--form", "sensor", build=base)
+        return dict(found, rc=p.returncode, out=p.stdout + p.stderr)
+    rc = proc.wait()
+    _SENSORS["fh"].close()
+    out = _SENSORS["out"].read_text()
+    print(out[-4000:])
+    return dict(found, rc=rc, out=out)
 
 
 @pytest.fixture(scope="session")

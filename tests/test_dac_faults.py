@@ -96,7 +96,7 @@ def _run(name, base, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def planted(signoff, tmp_path_factory):
+def patched_runs(signoff, tmp_path_factory):
     """Every patch's run (_run), side by side: one patched copy a worker, as many workers as this process may use
     cores (each racer sim here runs one ngspice at a time: --jobs 1). A run that raised is kept as its exception; the test of
     that patch raises it again."""
@@ -113,11 +113,11 @@ def planted(signoff, tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", sorted(TABLE))
-def test_a_planted_fault_fails_its_rows(name, signoff, planted):
+def test_a_planted_fault_fails_its_rows(name, signoff, patched_runs):
     base = signoff["build"]
-    if isinstance(planted[name], Exception):
-        raise planted[name]
-    spec, rows, got, exits = planted[name]
+    if isinstance(patched_runs[name], Exception):
+        raise patched_runs[name]
+    spec, rows, got, exits = patched_runs[name]
     ours = {"sim": _records(base, "sim_schematic_tt"), "mc": _records(base, "sim_schematic_mc")}
     entry = TABLE[name]
     for rid, side in (entry.get("fails") or {}).items():
