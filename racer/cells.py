@@ -33,10 +33,9 @@ INTERFACE = {
         "hand_analysis": "hand_analysis(result, budget) -> markdown lines",
     },
     "layout": {
-        "FAULTS": "{planted fault: what it draws}",
         "NETLIST_PARAMS": "the keys it gives racer netlist beside sizes.tcl",
         "netlist_params": "netlist_params(vals) -> {key: value}",
-        "build": "build(cell, sizes, fault=None) -> CellLayout",
+        "build": "build(cell, sizes) -> CellLayout (and a fault= the cell's spec plants at layout, where it plants any)",
     },
     "figures": {
         "EXPECT": "{bench: the measures without which its run failed}",
@@ -64,12 +63,14 @@ INTERFACE = {
         "sequence": "sequence(sizes) -> (number, levels, g)",
     },
 }
-# What a cell's figures.py defines besides, where its spec plants faults in racer sim (and then racer sim passes
-# `fault=` to the functions above): the product's planted-fault switches, which issue 31 moves into the tests'
+# What a cell's figures.py (layout.py) defines besides, where its spec plants faults in racer sim (racer layout; and
+# then racer sim or racer layout passes `fault=` to the functions above): the product's planted-fault switches, which issue 31 moves into the tests'
 # patches; a cell without them (its faults patches in tests/faults/<cell>/) needs none of this.
 PLANTED = {"figures": {
         "FAULTS": "{planted fault: what it changes in the benches}",
         "apply_fault": "apply_fault(blocks, ports, fault, cell) -> (blocks, note): a planted fault in a copy of the netlist",
+}, "layout": {
+        "FAULTS": "{planted fault: what it draws}",
 }}
 # Where each module lies in the room.
 PLACES = {"sizing": ("sizing.py",), "layout": ("layout.py",), "figures": ("benches", "figures.py"),
@@ -203,7 +204,8 @@ class Cell:
             except BaseException:
                 sys.modules.pop(key, None)
                 raise
-        need = dict(INTERFACE[part], **(PLANTED.get(part, {}) if self.faults("sim") else {}))
+        step = "layout" if part == "layout" else "sim"       # the step whose planted faults the part draws
+        need = dict(INTERFACE[part], **(PLANTED.get(part, {}) if self.faults(step) else {}))
         missing = [n for n in need if not hasattr(mod, n)]
         if missing:
             raise RacerInputError(f"cell {self.name}: {'/'.join(PLACES[part])} lacks {missing[0]} "

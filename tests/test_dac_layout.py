@@ -28,7 +28,6 @@ from conftest import racer
 
 CELL = racer_cells.get("racer_dac")
 dac = CELL.module("layout")
-HAS_LOGIC = (CELL.room / "layout_logic.py").is_file()
 
 TREE = re.compile(r"^MM[NP][OE]\d")          # the trees' devices in the reference (MMNO1_0a ...)
 BOUNDARY = ["VREFP", "VCM", "VREFN", "VDD", "VSS", "O", "E"] + [f"{ln}{b}" for b in range(4, 12) for ln in ("B", "BB")]
@@ -80,9 +79,13 @@ def trees(build):
 # without a tool
 
 def test_no_planted_fault_switch(build):
-    assert dac.FAULTS == {}
-    with pytest.raises(RacerInputError):
-        dac.build(CELL, build["sizes"], fault="string_unit_quarter")
+    """The generator draws no fault (its faults are patches on copies, tests/test_dac_layout_faults.py): no FAULTS
+    table, no fault parameter, and racer layout refuses --fault for the cell with exit 2."""
+    import inspect
+    assert not hasattr(dac, "FAULTS") and "fault" not in inspect.signature(dac.build).parameters
+    p = racer("layout", "--cell", "racer_dac", "--fault", "string_unit_quarter", "--out", build["dir"] / "x.gds",
+              build=build["dir"])
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
 def test_sizes_it_cannot_read_are_refused(build):
@@ -158,8 +161,6 @@ def test_string_and_trees_as_the_schematic(build, trees):
 
 
 def test_whole_cell_pins(build):
-    if not HAS_LOGIC:
-        pytest.skip("cells/racer_dac/layout_logic.py is not there yet")
     lay = dac.build(CELL, build["sizes"])
     assert {t for _, t, _ in lay.geo.pins} == set(CELL.pins)
     assert lay.pins == CELL.pins

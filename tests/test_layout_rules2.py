@@ -17,20 +17,22 @@ from racer.layout.rules import GRID
 CORE = "racer_core"
 
 
+def _signed_off(signoff, cell):
+    """(GDS, lvsdb, layout_rules) of a cell as the sign-off left them."""
+    base = signoff["build"] / cell
+    gds, lvsdb = base / "layout" / f"{cell}.gds", base / "lvs" / cell / f"{cell}.lvsdb"
+    assert gds.is_file() and lvsdb.is_file(), f"the sign-off wrote {cell}'s GDS and lvsdb"
+    return gds, lvsdb, specmod.load(cell)["layout_rules"]
+
+
 @pytest.fixture(scope="module")
 def core(signoff):
-    base = signoff["build"] / CORE
-    gds, lvsdb = base / "layout" / f"{CORE}.gds", base / "lvs" / CORE / f"{CORE}.lvsdb"
-    assert gds.is_file() and lvsdb.is_file(), "the sign-off wrote racer_core's GDS and lvsdb"
-    rules = specmod.load(CORE)["layout_rules"]
-    return gds, lvsdb, rules
+    return _signed_off(signoff, CORE)
 
 
 @pytest.mark.parametrize("cell", [c for c in cells.names() if cells.get(c).has("layout")])   # the laid-out cells
 def test_both_counts_are_zero_on_the_signed_off_cells(signoff, cell):
-    base = signoff["build"] / cell
-    gds, lvsdb = base / "layout" / f"{cell}.gds", base / "lvs" / cell / f"{cell}.lvsdb"
-    rules = specmod.load(cell)["layout_rules"]
+    gds, lvsdb, rules = _signed_off(signoff, cell)
     assert L2.count(gds, cell, lvsdb, rules) == 0
     assert checks.check_gds(gds, cell, rules) == []
 
@@ -126,10 +128,7 @@ DAC = "racer_dac"
 
 @pytest.fixture(scope="module")
 def dac(signoff):
-    base = signoff["build"] / DAC
-    gds, lvsdb = base / "layout" / f"{DAC}.gds", base / "lvs" / DAC / f"{DAC}.lvsdb"
-    assert gds.is_file() and lvsdb.is_file(), "the sign-off wrote racer_dac's GDS and lvsdb"
-    return gds, lvsdb, specmod.load(DAC)["layout_rules"]
+    return _signed_off(signoff, DAC)
 
 
 def _edit(gds, out, fn):

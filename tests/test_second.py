@@ -203,22 +203,32 @@ def _kit_cmim_mismatch():
     return float(m.group(1))
 
 
-def _devices(path, cell):
-    """The devices of a cell's netlist, counted by model, finger width and length (nm) and the ports on their
-    terminals (gate, drain and source as a pair, bulk; an internal net is '*'; a cmim by its two plates; an rppd
-    by its two heads and its body)."""
+def _elements(path, cell):
+    """(model, nodes, instance, port) of each device line of a cell's netlist, lower case: an xschem netlist's X
+    lines, a kpex netlist's, and the kit LVS's extracted netlist (M lines; R lines name rppd after the body); port(n)
+    is n for a subcircuit pin, '*' for an internal net."""
     s = spice.read(path).subckt(cell)
     ports = {p.lower() for p in s.pins}
-    out = collections.Counter()
 
     def port(n):
         return n if n in ports else "*"
     for ln in s.elements:
         i = spice.Instance.parse(ln)
-        m = (i.model or "").lower()
-        if m not in spice.DEVICE_MODELS:
+        toks = [t.lower() for t in i.tokens]
+        if "rppd" in toks:
+            yield kitmod.RPPD, toks[1:4], i, port
             continue
-        n = [x.lower() for x in i.nodes]
+        m = (i.model or "").lower()
+        if m in spice.DEVICE_MODELS:
+            yield m, [x.lower() for x in i.nodes], i, port
+
+
+def _devices(path, cell):
+    """The devices of a cell's netlist, counted by model, finger width and length (nm) and the ports on their
+    terminals (gate, drain and source as a pair, bulk; an internal net is '*'; a cmim by its two plates; an rppd
+    by its two heads and its body)."""
+    out = collections.Counter()
+    for m, n, i, port in _elements(path, cell):
         if m == kitmod.CMIM:
             out[(m, round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted(map(port, n))))] += int(i.get("m", 1))
         elif m == kitmod.RPPD:            # its two heads as a pair, its body
@@ -233,30 +243,18 @@ def _devices(path, cell):
 
 
 def _widths(path, cell):
-    """The devices of a cell's netlist as the kit's LVS compares them, parallel fingers merged: the total width (nm) of
-    the MOS of each model, length and the ports on their terminals (gate, drain and source as a pair, bulk; an
-    internal net is '*'), and the count of the rppd of each size and ports (heads as a pair, body). Reads an xschem
-    netlist (X lines) and the kit LVS's extracted netlist (M lines, R lines naming rppd after the body) alike."""
-    s = spice.read(path).subckt(cell)
-    ports = {p.lower() for p in s.pins}
+    """The devices of a cell's netlist as the kit's LVS compares them, parallel fingers merged: the total width (nm)
+    of the MOS of each model, length and ports (gate, drain and source as a pair, bulk), and the count of the rppd
+    of each size and ports (heads as a pair, body)."""
     out = collections.Counter()
-
-    def port(n):
-        return n if n in ports else "*"
-    for ln in s.elements:
-        i = spice.Instance.parse(ln)
-        toks = [t.lower() for t in i.tokens]
-        if "rppd" in toks:
-            a, b, body = toks[1:4]
-            out[("rppd", round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted((port(a), port(b)))),
-                 port(body))] += int(i.get("m", 1))
-            continue
-        m = (i.model or "").lower()
-        if m not in kitmod.MOS:
-            continue
-        d, g, s_, b = [x.lower() for x in i.nodes]
-        out[(m, round(i.get("l") * 1e9), port(g), tuple(sorted((port(d), port(s_)))), port(b))] += \
-            round(i.get("w") * 1e9) * int(i.get("m", 1))
+    for m, n, i, port in _elements(path, cell):
+        if m == kitmod.RPPD:
+            out[(m, round(i.get("w") * 1e9), round(i.get("l") * 1e9), tuple(sorted(map(port, n[:2]))),
+                 port(n[2]))] += int(i.get("m", 1))
+        elif m in kitmod.MOS:
+            d, g, s_, b = n
+            out[(m, round(i.get("l") * 1e9), port(g), tuple(sorted((port(d), port(s_)))), port(b))] += \
+                round(i.get("w") * 1e9) * int(i.get("m", 1))
     return out
 
 

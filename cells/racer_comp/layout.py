@@ -65,7 +65,6 @@ import klayout.db as db
 from racer.errors import RacerInputError
 from racer.layout import primitives as P
 from racer.layout.primitives import DBU, G, Geo, grow, nm, r, via_stack, wire
-from racer.layout.rules import GRID
 
 HERE = Path(__file__).resolve().parent
 FAULTS = {
@@ -163,14 +162,7 @@ def device_sizes(sizes, devs, caps, cell):
         for key in sorted({d["key"] for d in devs.values()}):
             e = table[key]
             ng = int(e["ng"])
-            w, l = _um(e["w"]), _um(e["l"])
-            if ng < 1 or not (w > 0 and l > 0):
-                raise RacerInputError(f"sizes: comparator.{key}: w, l must be positive and ng at least 1")
-            wf = round(w / ng, 4)
-            for name, v in (("w/ng", wf), ("l", l)):
-                if abs(v / GRID - round(v / GRID)) > 1e-6:
-                    raise RacerInputError(f"sizes: comparator.{key}.{name} = {v} um is off the "
-                                          f"{GRID * 1000:.0f} nm grid")
+            wf, l = P.finger(e["w"], e["l"], ng, f"comparator.{key}")
             out[key] = {"w": wf, "l": l, "ng": ng}
         for key in sorted({c["key"] for c in caps.values()}):
             e = table[key]

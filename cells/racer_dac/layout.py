@@ -57,7 +57,7 @@ Floorplan (x right, y up; string tap t at x = t p, p the string's unit pitch wit
   - The string's unit pitch must hold E's level 0 (a switch pair every two taps): RowFrame.min_pitch; a unit too
     short for it is refused (Metal1 jumpers between units would widen the pitch; not drawn, no sizing needs it).
 
-No planted faults: FAULTS is empty (faults are test patches applied to copies).
+No planted faults here: faults are test patches applied to copies (tests/test_dac_layout_faults.py).
 """
 import importlib.util
 from pathlib import Path
@@ -70,7 +70,6 @@ from racer.layout.primitives import DBU, G, Geo, grow, nm, r, via_stack
 from racer.layout.rules import GRID
 
 HERE = Path(__file__).resolve().parent
-FAULTS = {}
 NETLIST_PARAMS = ()      # every count and size is the sizing's
 
 
@@ -382,30 +381,21 @@ def Layout(cell_name, pins, geo, info):
 
 def _logic_module():
     where = HERE / "layout_logic.py"
-    if not where.is_file():
-        return None
     spec = importlib.util.spec_from_file_location("racer_dac_layout_logic", where)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
 
 
-def build(cell, sizes, fault=None, logic=None):
-    """Draw racer_dac (racer.cells.Cell) from a sizes dict (sizes.json). No planted faults: fault must be None.
-    logic: None to place cells/racer_dac/layout_logic.py's block when that module exists, False to draw the
-    string and the trees alone (boundary nets as pins), True to require the block."""
-    if fault is not None:
-        raise RacerInputError(f"racer_dac's layout plants no faults (got '{fault}'): faults are test patches")
+def build(cell, sizes, logic=True):
+    """Draw racer_dac (racer.cells.Cell) from a sizes dict (sizes.json). logic: True to place
+    cells/racer_dac/layout_logic.py's block, False to draw the string and the trees alone (boundary nets as pins)."""
     name = getattr(cell, "name", "racer_dac")
     pins = list(getattr(cell, "pins", []))
     ds = device_sizes(sizes, name)
     devs, res, drawmod = topology()
     switches, _logic_devices = tree_switches(devs)
-    lmod = None
-    if logic is not False:
-        lmod = _logic_module()
-        if lmod is None and logic:
-            raise RacerInputError("cells/racer_dac/layout_logic.py is missing: the code logic cannot be drawn")
+    lmod = _logic_module() if logic else None
     top = Geo(name)
     info = {"logic": lmod is not None}
     fr = RowFrame(ds["sw"])

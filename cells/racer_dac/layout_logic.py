@@ -46,7 +46,7 @@ import klayout.db as db
 from racer.errors import RacerInputError
 from racer.layout import primitives as P
 from racer.layout.primitives import DBU, G, Geo, grow, nm, nm_up, r, via_stack, wire
-from racer.layout.rules import GRID, R
+from racer.layout.rules import R
 
 HERE = Path(__file__).resolve().parent
 CELL = "racer_dac"
@@ -107,10 +107,6 @@ def topology():
     return {n: v for n, v in rec.devs.items() if not TREE.match(n)}
 
 
-def _um(v):
-    return round(float(v) * 1e6, 4)
-
-
 def device_sizes(sizes, devs):
     """{(size key, kind): {w (um per finger), l (um), ng}} from sizes["cells"]["racer_dac"]["devices"]."""
     try:
@@ -123,16 +119,10 @@ def device_sizes(sizes, devs):
         try:
             e = table[key[len(PREFIX):] if key.startswith(PREFIX) else key]
             ng = int(e.get(f"ng{pol}", 1))
-            w, l = _um(e[f"w{pol}"]), _um(e[f"l{pol}"])
+            w, l = float(e[f"w{pol}"]), float(e[f"l{pol}"])
         except (KeyError, TypeError, ValueError) as ex:
             raise RacerInputError(f"sizes: racer_dac.{key} ({kind}): missing or bad entry ({ex})") from None
-        if ng < 1 or not (w > 0 and l > 0):
-            raise RacerInputError(f"sizes: racer_dac.{key}: w, l must be positive and ng at least 1")
-        wf = round(w / ng, 4)
-        for name, v in (("w/ng", wf), ("l", l)):
-            if abs(v / GRID - round(v / GRID)) > 1e-6:
-                raise RacerInputError(f"sizes: racer_dac.{key}.{name} ({kind}) = {v} um is off the "
-                                      f"{GRID * 1000:.0f} nm grid")
+        wf, l = P.finger(w, l, ng, f"racer_dac.{key} ({kind})")
         out[(key, kind)] = {"w": wf, "l": l, "ng": ng}
     return out
 

@@ -57,7 +57,7 @@ def run(args):
     paths.out_file(args.out or out, "--out", suffixes=(".gds", ".gds2", ".gdsii"))   # as typed: 'x/' is a folder
     drawn = paths.out_file(out.with_name(out.stem + "_drawn.spice"), "drawn netlist beside --out")
     try:
-        lay = gen.build(cell, sizes, args.fault)
+        lay = gen.build(cell, sizes, args.fault) if args.fault else gen.build(cell, sizes)
         spice = lay.spice()                             # both files made before either is written
     except (ValueError, KeyError, TypeError) as e:     # a size the primitives cannot draw
         raise RacerInputError(f"cannot draw these sizes: {e}") from None

@@ -215,6 +215,20 @@ def cut_array(g, layer, area, size, space, margin):
     return out
 
 
+def finger(w, l, ng, what):
+    """(width of one finger, length) in um of a MOS whose total width w and length l are given in metres, drawn in
+    ng fingers: both on the layout's grid. RacerInputError naming `what` (the sizing's entry) if it cannot be drawn."""
+    from ..errors import RacerInputError
+    w, l = round(float(w) * 1e6, 4), round(float(l) * 1e6, 4)
+    if ng < 1 or not (w > 0 and l > 0):
+        raise RacerInputError(f"sizes: {what}: w, l must be positive and ng at least 1")
+    wf = round(w / ng, 4)
+    for name, v in (("w/ng", wf), ("l", l)):
+        if abs(v / GRID - round(v / GRID)) > 1e-6:
+            raise RacerInputError(f"sizes: {what}.{name} = {v} um is off the {GRID * 1000:.0f} nm grid")
+    return wf, l
+
+
 def gate_pad():
     """(width, height) in dbu of the Metal1 pad on a MOS gate contact: the contact with its Metal1
     end cap all round, stretched to the Metal1 minimum area."""
